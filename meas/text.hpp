@@ -1,0 +1,55 @@
+// Text helpers for the readers and tools
+#pragma once
+
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace gyre {
+
+inline std::string lower(std::string text) {
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+inline std::vector<std::string> split(const std::string& line, char separator = ' ') {
+    std::vector<std::string> words;
+    if (separator == ' ') {
+        std::istringstream stream(line);
+        std::string word;
+        while (stream >> word)
+            words.push_back(word);
+        return words;
+    }
+    std::string word;
+    std::istringstream stream(line);
+    while (std::getline(stream, word, separator))
+        words.push_back(word);
+    return words;
+}
+
+// Whole word as a finite number, nothing left over
+inline bool parse_number(const std::string& word, double& number) {
+    if (word.empty())
+        return false;
+    errno = 0;
+    char* end = nullptr;
+    number = std::strtod(word.c_str(), &end);
+    return end == word.c_str() + word.size() && errno == 0 && std::isfinite(number);
+}
+
+inline bool parse_integer(const std::string& word, long& number) {
+    if (word.empty())
+        return false;
+    errno = 0;
+    char* end = nullptr;
+    number = std::strtol(word.c_str(), &end, 0);
+    return end == word.c_str() + word.size() && errno == 0;
+}
+
+}  // namespace gyre
