@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "prbs.hpp"
+#include "text.hpp"
 
 namespace gyre::stimulus {
 
@@ -48,27 +49,15 @@ struct Stimulus {
 };
 
 inline double parse_number(const std::string& option, const std::string& text) {
-    size_t used = 0;
     double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
+    if (!gyre::parse_number(text, value))
         throw std::invalid_argument(option + ": '" + text + "' is not a number");
     return value;
 }
 
 inline long parse_integer(const std::string& option, const std::string& text) {
-    size_t used = 0;
     long value = 0;
-    try {
-        value = std::stol(text, &used, 0);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size())
+    if (!gyre::parse_integer(text, value))
         throw std::invalid_argument(option + ": '" + text + "' is not an integer");
     return value;
 }

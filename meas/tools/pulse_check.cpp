@@ -9,6 +9,8 @@
 #include <string>
 #include <vector>
 
+#include "text.hpp"
+
 namespace {
 
 using Complex = std::complex<double>;
@@ -47,14 +49,8 @@ Table read_table(const std::string& path) {
         std::istringstream fields(line);
         std::vector<double> values;
         for (std::string field; fields >> field;) {
-            size_t used = 0;
             double value = 0;
-            try {
-                value = std::stod(field, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != field.size() || used == 0)
+            if (!gyre::parse_number(field, value))
                 throw std::runtime_error(path + ": row " + std::to_string(row) + ": bad number '" + field + "'");
             values.push_back(value);
         }
@@ -123,15 +119,9 @@ struct Options {
     double fit_high = 10e9;
 };
 
-double parse_number(const std::string& option, const std::string& text) {
-    size_t used = 0;
+double parse_positive(const std::string& option, const std::string& text) {
     double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value) || value <= 0)
+    if (!gyre::parse_number(text, value) || value <= 0)
         throw std::invalid_argument(option + ": '" + text + "' is not a positive number");
     return value;
 }
@@ -154,11 +144,11 @@ Options parse_options(const std::vector<std::string>& args) {
         else if (option == "--output")
             options.output = value;
         else if (option == "--step")
-            options.step = parse_number(option, value);
+            options.step = parse_positive(option, value);
         else if (option == "--fit-low")
-            options.fit_low = parse_number(option, value);
+            options.fit_low = parse_positive(option, value);
         else if (option == "--fit-high")
-            options.fit_high = parse_number(option, value);
+            options.fit_high = parse_positive(option, value);
         else
             throw std::invalid_argument("unknown option " + option);
     }

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had no part in it and who read only the requirements and the plan. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added cases 12 to 16; nothing was simulated for them at the time. The table gives each fault, its severity, the fix carried into the design and what covers it. "Pending" names the part that will cover it and stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The AC coupling (100 nF into 50 ohm per side, 10 us) charges to a data level at the operating point when the driver starts on a one; the slicers then see every level shifted by H and three UIs in four decode wrong.
+     - serious
+     - Every bench driver holds both legs at their common mode through the operating point and the first UI.
+     - ``benches/lane.sh`` fails when the victim's mean differential at the pads over the settling bits exceeds 5 mV. The stimulus tool ends the settling window where the precoded symbols balance, and ``tests/test_stimulus.cpp`` checks the hold.
+   * - 2
+     - One 4 GHz clock for both phases' demuxes leaves 5 to 12 ps of window once the slicer's data-dependent delay is counted.
+     - serious
+     - div2 gives I and Q at 4 GHz, and the two phases' demuxes take different ones, so each stream has its own 125 ps window. Timing put the even streams on Q (inverted) and the odd streams on I, which places each capture edge about 100 ps after its slicer's clock edge, near the middle of the data window.
+     - ``benches/demux_timing.sp`` at tt, ss_cold and ff with the slicer's fastest and slowest outputs; the lane bench at every corner.
+   * - 3
+     - The CTLE input-pair offset is never trimmed, since cal steers its tails into a dummy pair; the lower threshold then sits off its eye centre by 1.5 times that offset.
+     - serious
+     - Two-sided level adaptation (E+ and E-), with the common part moving all six trims and D = (E+ - E-)/4.
+     - Pending: the offset bench (CTLE drawn with mismatch) and a logic bench case with a 3 sigma CTLE offset.
+   * - 4
+     - The outer-level loop stepping one code per vote limit-cycles E by about 100 mV.
+     - serious
+     - Votes add 1/256 code to a fractional register; the DAC takes its top bits; the MM integrator waits for E to settle.
+     - Pending: logic bench case on E's peak-to-peak at lock, and the training trace.
+   * - 5
+     - A PI code change from 31 to 32 switches all six bits; a late bit gives a runt on the sampling clock.
+     - serious
+     - The code moves one step a cycle, and the PI retimes its code on a clock from its own output.
+     - Row pi_glitch in ``benches/pi.sp``.
+   * - 6
+     - Freezing the loop for an eye scan while the far end runs 200 ppm off slips a bit within about 2,500 UI.
+     - serious
+     - The scan stops only the loop's updates and keeps the integral path turning the phase; release removes the offset one code a cycle and reseeds the checker.
+     - Pending: the 10^7-bit model runs at +-200 ppm with one scan each.
+   * - 7
+     - Eye-scan rows 16 mV apart miss the eye's tips, so a 0.25 UI eye reads 0.12 UI.
+     - serious
+     - E steps one code at a time over 32 rows from a base register.
+     - Pending: row eyescan_agreement.
+   * - 8
+     - A full 2,048-bit scan map pushes the logic to about 11,000 cells.
+     - serious
+     - The scan holds one row of 32 cells and waits for it to be read.
+     - Pending: the flow bench's cell count.
+   * - 9
+     - StrongARM plus SR latch overrun the half period for small inputs.
+     - serious
+     - q settles within 45 ps for 5 mV at the slow corners; the smallest input that settles is the sensitivity given to the model.
+     - ``benches/slicer.sp`` at every corner (time to q and sensitivity).
+   * - 10
+     - The agreement row is finer than the model's PI grid.
+     - serious
+     - Width from interpolated zero crossings on a 0.25 ps grid; the comparison uses the lane's own patterns and codes with noise and jitter off.
+     - Eye tests in ``tests/``; pending: row model_agreement.
+   * - 11
+     - Neighbours on the victim's bit clock put their crosstalk at the duobinary sampling instant.
+     - minor
+     - Kept as the stated worst case.
+     - Stretch row xtalk_loss, from the lane bench's front-end runs with and without the neighbours.
+   * - 12
+     - Skewed bits of the binary PI code, retimed on different 8 GHz edges, can select code 63 for a period while stepping from 31 to 32.
+     - serious
+     - The logic sends the code as Gray code straight from flip-flops; the PI retimes the Gray bits on its own output clock, decodes them and retimes the decoded controls.
+     - Row pi_glitch with the code bits skewed by 20 ps across each quadrant boundary.
+   * - 13
+     - Slicer offset trimmed at zero threshold leaves more than 10 mV at the working thresholds, because the unbalanced pairs have less gm.
+     - serious
+     - The slicer pairs inp with refp and inn with refn, so both pairs balance at the decision; the offset bench measures the trimmed offset at the working thresholds for H = 150 and 200 mV.
+     - Pending: the offset bench at the working thresholds.
+   * - 14
+     - The 2 GHz interface between the lane and the logic has no timing agreement, so the logic can capture a word while it changes.
+     - serious
+     - The demuxes launch all 24 bits on clk2g's falling edge; their delay range from clk2g, measured with the real load at each corner, becomes the flow's input delay.
+     - ``benches/demux_timing.sp`` (clk2g to output delay range); pending: the flow's input delays.
+   * - 15
+     - The eye scan waits for the host with the loop frozen; 1 ppm of residual frequency error moves the phase 1.6 UI by the next row.
+     - serious
+     - The loop is frozen only while a row is counted; while waiting, the offset is removed, E restored and the loop tracks.
+     - Pending: a model case with a slow reader.
+   * - 16
+     - The eye scan reads a closed eye on ordinary traffic, because the free-running PRBS7 checker disagrees with half the bits.
+     - serious
+     - The checker term sits behind a register bit, off for ordinary traffic; with it off, the scan counts error-slicer disagreements and duobinary rule violations.
+     - Pending: a model scan with data other than PRBS7.

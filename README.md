@@ -1,0 +1,70 @@
+# gyre-duo
+
+gyre-duo is a 16 Gb/s duobinary receive slice for the host-facing electrical input of an optical module's retimer, on the ASAP7 predictive FinFET kit at 0.7 V. The far end sends precoded NRZ. The host channel and one CTLE stage shape each pulse into the duobinary 1+D response, so the slicers see three levels (-H, 0, +H). Two data slicers at +-H/2 and their XOR decode every bit on its own, so a wrong decision never propagates. Sampling is half rate, with an even and an odd phase at 8 GHz, and a 1:4 demultiplexer on each stream delivers 24 bits and clk2g at 2 GHz.
+
+```
+far end -- channel --> pad+ESD -> term -> CTLE -+-> even: hi lo err -> XOR --+
+(bench)   (3 pairs)                  ^          +-> odd:  hi lo err -> XOR --+
+                                 vcm, bias   thr_dac (+-D, E)   trim_dac x6  |
+I,Q 8 GHz (bench) -> pi -> cml2cmos -> clkbuf (ck0, ck180) -> slicers        |
+iref (bench) -> bias      +-> div2: 4 GHz I, Q -> div2: 2 GHz (clk2g)        |
+                                   demux 1:4 x6 <----------------------------+
+                                                 | data, hi, err (8 each), clk2g
+```
+
+Every block of the data path is transistors (nmos_lvt and pmos_lvt) with ideal resistors and capacitors that follow the corner's spread. The logic, the C++ link model and the eye scan are not built yet (see `signoff/pending`).
+
+## Results
+
+All figures come from the schematic (transistors with estimated wire loads, no layout) unless the row says model. Nothing is extracted, because nothing analog is drawn on ASAP7.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors at tt, neighbours switching | RESULT_ERRORS in RESULT_BITS bits | 0 in at least 127 | `make lane`, schematic |
+| Eye at the slicer inputs at tt, worse of two | RESULT_EYE | 30 mV and 0.25 UI at ss and ss_cold | `make lane`, schematic |
+| Energy at tt | RESULT_ENERGY pJ/bit | 0.8 pJ/bit | `make lane`, schematic |
+| Differential return loss, 10 MHz to 8 GHz | RESULT_RL dB worst over the four corners | 10 dB | `signoff run`, bench rl, schematic |
+| CTLE peaking at 4 GHz, code 3 | RESULT_PEAK dB at ss, ss_cold | 4 dB | `signoff run`, bench ctle, schematic |
+| PI steps over 64 codes and the wrap | RESULT_PI | monotonic, 4 ps | `signoff run`, bench pi, schematic |
+| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | `benches/channel.sp`, channel model |
+
+Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the eye has no device noise.
+
+## Setting up and running
+
+The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ and make. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine, two commands do all the set-up. The first runs the lane at the typical corner, which is the main job (about 20 minutes on one core):
+
+    make lane
+
+The second builds and passes the measurement tests:
+
+    make test
+
+CI (`.ci/run`) installs its packages, builds everything, runs `make test` and then `signoff run signoff/lane.toml` whole, and prints `signoff/pending`.
+
+## How the lane bench chooses its codes
+
+Until the logic and the link model exist, the lane bench (`benches/lane.sh`) chooses its own codes with the C++ measurement code, and the rows that need the model or the logic stay pending. It runs the front end alone (pads, termination, bias and CTLE into the slicers' estimated load) through the channel at each CTLE code and keeps the code with the tallest eye. The outer level sets E, and the two level midpoints set D. The trims stay at mid scale. A short run of the clock path at eight interpolator codes gives the interpolator curve, and the code whose ck0 edge lands on the eye's centre is chosen. The whole lane then runs with those codes for the settling bits and at least 127 compared bits of PRBS7, with both neighbours sending PRBS15. The bench fails when the victim's mean differential at the pads over the settling bits exceeds 5 mV, which guards against an AC coupling charged to a data level.
+
+## Project layout
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the phase slice and lane top above them |
+| `channel/` | the channel model and the bench's far end |
+| `benches/` | ngspice decks and the lane's command bench |
+| `meas/` | C++ measurement code and its command-line tools |
+| `tests/` | measurement tests (`cases/`, `fixtures/`, `faults/` are kept for inputs and planted faults) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures and plots |
+| `runs/` | recorded sweeps, each with the command that made it |
+
+## Circuit conventions
+
+Every device gives its junction areas and perimeters from its fin count, with the 27 nm fin pitch and a 36 nm source and drain length, written once at the top of each block. Resistors scale with `rfac` and capacitors with `cfac`. Every local net carries 0.15 fF and every long net 0.2 fF/um of its estimated length, both scaled by `cfac` and `wire`.
+
+## References
+
+The design follows two documents, cited by title and section: S. S. Walklin, *Multilevel Signaling for Increasing the Capacity of High-Speed Optical Communication Systems* (doctoral thesis, University of Alberta, 1997), sections 2.4 and 2.4.2 (duobinary signalling, precoding and decoding) and 7.3.1.2 (the lowpass duobinary filter with its cutoff near a quarter of the bit rate); and a doctoral dissertation on signal-integrity enhancement circuits for wired and wireless communication systems, chapter 2 (dispersion and its electronic compensation). Channels are the project's own models, and no compliance with a standard is claimed.

@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Entries stay after the fix, so that the same failure is recognised when it comes back.
+
+## Channel and stimulus
+
+| What failed | Cause | Fix |
+|---|---|---|
+| FEXT only 1.3% with a 24 ps connector at kl=0.2 | The aggressor edges at the receive-end connector are slowed by the 14 dB line, so dV/dt is about 2.4 mV/ps | Connector lengthened to 48 ps (six 8 ps slices), kl=0.286 with 8 fF mutual capacitance gives 5.0% |
+| SDD21 ripple up to about 1 dB above 10 GHz, and the 8 GHz figure moved 0.1 dB with the T-line delay | Ladder cell mismatched (about 39 ohm at 8 GHz) because the skin R-L and dielectric R-C branches add their own L and C on top of L0=150p, C0=60f | L0 and C0 reduced to 130 pH and 15 fF, chosen by an ABCD sweep for the lowest S11 from 1 to 16 GHz; rs and gd rescaled to keep -14 dB |
+| pulse delay measure failed ("out of interval") | `meas when vpulse=pmax` compares against the exact maximum | Used `max_at` for the peak and a 50% crossing for the edge delay |
+| Two stimulus tests failed on first run | Tests took source pair 1 as the victim, but the victim is pair 0 (Vtvp/Vtvn come first) | Test indices fixed, with a comment on the pair order |
+| pulse_check alignment read 33 ps on a deliberately wrong input | Parabolic refinement ran at the edge of the lag window | Refinement limited to one sample |
+| Settling mean at the receiver about 4.5 mV with victim seed 0x7f (limit 5 mV) | Long skin-effect tail of the last settling symbols falls outside the window, and settle is 96 bits for this seed | The lane bench uses victim seed 0x22, whose settling window is 40 bits, and shifts the window by the latency that the front-end eye gives. |
+
+## Front end
+
+| What failed | Cause | Fix |
+|---|---|---|
+| CTLE DC gain 1.5 dB low at tt and 3.3 dB spread between ss and ss_cold | Dummy pair gates tied to vdd. In normal mode the dummy devices sat in triode (gds 0.53 mS each) and, through the dummy degeneration resistor, put about 4.7 kohm across the outputs, a value that moves strongly with corner | Dummy gates driven from cal, so the dummy pair is off in normal mode |
+| Output common mode 15 to 19 mV lower in cal than in normal mode | Dummy sources sit near 0.36 V instead of 0.20 V, so the dummy tails see more drain voltage and carry about 8% more current | Dummy tails 83 fins instead of 90; cal and normal common modes now agree within 3 mV at every corner |
+| ff pulse under-equalised at code 3 with binary 1:2 peaking capacitors (H 135 mV, h2 5 mV) | rfac 0.85 and cfac 0.90 shorten every RC by about 25%, moving the zero up | pk1 weighs three times pk0 (50 and 150 fF per side). Code 2 is the flattest at tt, code 3 flattens ff |
+
+## Decision blocks
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Threshold DAC as a resistor string with PMOS tree selectors needed about 760 switches for four outputs. A test deck with 400 static switches took 56 s for 2 ns. | Every BSIM-CMG instance is evaluated at every time step, static or not, so the tree would have dominated the lane's run time. | Four R-2R ladders driven by the code bits (13 inverters, 26 devices), with resistive scaling to 2 mV a side and 0.50 V common mode. |
+| First slicer never flipped at 5 mV. | NAND latch straight on xa and xb: the NAND holding q low has its nmos channel inverted, so xa and xb saw different loads depending on the stored bit (hysteresis of several mV). | Skewed inverters on xa and xb, then pmos/nmos output drivers with a weak keeper. Hysteresis fell to about 0.5 mV. |
+| tq about 64 ps at tt with 50 mV. | NAND stack of 3 fins driving 6.5 fF of output load. | 10-fin output drivers. |
+| At ss (125 C) the slicer kept the same decision for 5 mV of alternating input. | 2-fin reset pmos left xa, xb, a and b 30 to 60 mV low at the next edge, so the last decision was remembered. | Reset pmos 4 fins on xa and xb, 3 fins on a and b. |
+| Trim with bottom-plate switched capacitors was not monotonic on paper. | The 0.15 fF local wire load on every switch node is larger than the 10 to 40 aF trim unit. | NMOS varactors with the gate on a or b and the channel on a control line, so no new node touches a or b. |
+| Trim LSB 3.5 mV, above the 3 mV limit. | Node a was about 2 fF, and one varactor fin adds about 45 aF. | 10-fin input devices and 0.5 fF on each of a and b, LSB about 2.5 mV at tt. |
+| q rise through an nmos pull-up gated by xan did not reach 50% in time at ss. | Source follower stops near vdd - Vt, the 1-fin keeper had to finish the swing into 6.5 fF. | Kept the pmos pull-up on xa, sized 10 fins so rise and fall match at ss. |
+| Bench figures lost between runs. | ngspice keeps a vector made after an analysis in that analysis's plot, and `destroy all` removes it. | Every loop variable is created in the const plot before the first analysis. |
+| At ss the trip point sat 10.5 mV below the threshold DAC's 95 mV (code 25), so 5 mV around the nominal threshold never flipped the slicer. | The DAC's common mode scales with vdd (475 mV at ss) while the bench held the inputs at 500 mV, so the reference pair had less gm than the signal pair. Stiff 95 mV references at the input common mode gave +0.6 mV. | The bench now puts the inputs at the DAC's common mode. The lane still needs the CTLE's and the DAC's common modes to track (open). |
+| Sensitivity at ss came out as 1 uV. | With an alternating pattern a slicer whose threshold moves away from its last decision toggles by itself. | Test edges follow a 50 mV set cycle of either sign, both same-sign and opposite-sign cases. |
+
+## Clock path
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First netlist took 3 min for 2 ns and the operating point failed | 1040 BSIM-CMG devices (static TG flops, gate-switched unit sources); model load is about 12 us a device an iteration | Dynamic C2MOS flops, current-steering units (3 devices each), one decode stage, 15 thermometer units plus one unit on g5 xor g4 instead of a shifted thermometer; 477 devices |
+| Mixer and buffers starved, output swing 40 mV | Sized for 60 to 80 uA a fin; lvt gives about 64 uA a fin at full 0.7 V gate drive | Reference 4 fins at 5 uA a fin, units 4 fins, pairs 12 to 16 fins; inputs AC-coupled and rebiased to 0.55 V for tail headroom |
+| Operating point fails after adding clock delay stages | Floating dynamic flop nodes | `.option rshunt=1e9` in the bench |
+| First codes of a sweep off by up to 3 ps | AC-coupling nodes start from the t=0 source levels | Feedback resistors 50k to 20k, sweep starts at 1 ns |
+| Steps of -3.5 ps and +8 ps where bits 2 and 3 change | Gray-to-binary gates with 1 fin drove 15 decoder inputs; decode took 150 ps, so the control flops captured a wrong code (7 units instead of 4) for a cycle | XOR gates and m3 buffer sized to 4 fins; decode now settles within one 125 ps cycle at tt |
+| Some codes read as the previous code in the sweep (steps near 0 followed by steps near 4 ps) | Threshold gates with 1-fin stacks of four took over a cycle, and the bench measured 340 ps after the segment start while a bit delayed by 100 ps can take 320 ps to reach the output | Decoder inputs driven by 6-fin gates and threshold gates at 2 fins; the bench measures 440 ps after the changing bit arrives and stretches a segment when the next change comes on a less delayed bit |
+| ck0 rise time printed as a negative number | 10 % and 90 % crossings counted from t=0, where the self-biased converter starts mid-rail | Count the crossings from 1 ns (td) |
+| ck0 edges 27 ps (10-90 %) at tt | Drivers of 10 n / 12 p fins behind a 3-fin first stage | First stage 6 fins, drivers 23 n / 28 p, converter outputs 5 fins; 14.0 ps rise and 13.7 ps fall at tt |
+| ss (125 C) sweep shows steps of -0.8 ps and 4.4 ps | A unit switch disturbs the tails for more than 100 ps, and at ss the 440 ps measurement point is not yet settled; a run with 800 ps a code gives regular 1.9 to 2.2 ps steps on codes 1 to 4 | Open: faster tail settling or a longer dwell |
+
+## Dividers and demultiplexer
+
+| What failed | Cause | Fix |
+|---|---|---|
+| tt bench, first working run: 8 bit errors, all in the odd word (q0, q2, q3), even words correct. | Odd demux on clk4 = i4. Its word-register inputs change about 30 ps after i4 rises, and the word register sampled about 55 ps after i4 rises (div2 #2 clock-to-output delay plus one local inverter). Setup slack was negative. | Analysis over both phases: with S the clk2 fall, the even and odd inputs change 62.5 ps apart, so S can only be centred by delay. Put nine inverters on clk2 inside the demux (sample about 64 ps after the clk2g fall). Internal slack at tt is now 65 ps (odd, setup side) and 101 ps (even, hold side). The other assignment (even on q4, odd on i4b) was rejected because its even hold slack is 62.5 + tcq - t2, about 37 ps at tt and shrinking at slow corners. |
+| tt: setup margin only 22 ps, hold margin above 64 ps. A flat 60 ps data delay already dropped even q3 bits. | 4 GHz edges at the flops were slow (27 ps, 20 to 80 %) because the div2 6-fin drivers carried 20 clock gates per demux. The master's 1-fin pmos stack stops pulling up early in the rising clock edge, so the flop sampled about 30 ps before the clock's 50 % point. | Local two-inverter clock buffers in the demux (1 fin, then 3 fins). Edges are sharp, capture moves about 20 ps later, divider load drops, and the div2 drivers were cut to 4 fins. tt margins went to 32 / 60 ps. |
+| Operating point failed at ss_cold and ff (-40 C): gmin and source stepping failed, "timestep too small" at t = 0. | Bistable latch loops with the supply on. | The bench ramps vdd_div and vdd_dmx from 0 V over 50 ps, so the operating point is trivial and the latches settle during the ramp. |
+| Bench control script: vectors not found after `linearize`. | `linearize` makes a new current plot, and `let` vectors of the tran plot are no longer visible. | Scalars needed after `linearize` are carried in `set` variables. |
+
+## Measurement code
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Eye tool on an RC-filtered NRZ copy of the precoded PRBS7 reported the upper eye at latency 0 and the lower eye at latency 7, with a lower eye of 466 mV (larger than any real level pair). | Each eye was searched over the whole delay range on its own. Precoded PRBS7 obeys the LFSR recurrence, so p(k+6) = b(k) (or its complement) and a 6 UI shift of the NRZ opens one level pair alone. | The latency is fixed where min(upper, lower) is largest, and each eye's height and width are taken within one UI either side of that instant. Test "eye keeps both level pairs at one latency" covers it (fails with the old search). |
+| The same regression test first passed against the old search. | The synthetic waveform ended 2 UI after the last compared symbol, so the delay search never reached the wrong latency. | The test compares 16 fewer UIs, so the search spans 18 UI. |
+| Tool tests passed with shell syntax errors (`v(a)` unquoted in popen). | A non-zero exit was accepted as the expected failure. | Column names are quoted, and failure cases require exit status 1 exactly. |
+| Mutation runs showed no failures after the first mutant. | Restoring a source with `mv` kept an mtime older than the mutant's object, so make did not rebuild. | Touch the restored file (scratch copy only; nothing in the tree). |
+| Two test expectations were wrong (latency 4 instead of 3, one differential crossing instead of two). | Arithmetic slips in the tests, the code was right. | Tests corrected. |
+## Lane integration
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The lane deck stopped with "unknown subckt" for the lane top. | The deck included the cells but not the levels above them. | The lane bench includes `circuits/phase.sp` and `circuits/lane.sp` itself, and the sign-off configuration lists only the leaf blocks. |
+| Under sign-off the slicer's subckt parameters failed to parse ("Mismatch: 2 formal but 0 actual params"). | trim_dac was listed beside slicer, which already brings it in, so the netlist defined trim_dac twice and ngspice dropped the second definition halfway. | trim_dac is left out of the cell lists and comes in with slicer. |
+| The clock-path run failed its operating point, and the lane bench treated singular-matrix warnings as errors. | Dynamic flip-flop nodes and the trim's control lines float at the operating point. | Every lane deck sets `rshunt=1e9`, and the bench fails only on errors, interrupted runs and time-step failures. |
+| A 64-code interpolator sweep inside the lane bench ran at about 95 s a code. | Every code needed a new operating point of the clock path and its loads. | The bench measures every eighth code in one stepped transient and interpolates; the full sweep stays in `benches/pi.sp`. |
+| The whole lane ran at about 330 s a simulated nanosecond. | Sparse 1.3 and a 5,000-iteration operating point dominated, with about 2,500 BSIM-CMG devices. | The lane deck runs under KLU (falling back to the default solver if KLU's operating point fails), and the run was cut to 208 data bits, which still compares at least 127. |
