@@ -230,7 +230,8 @@ write_deck main "$decks/main.sp" "$levels
 $codes" "set wr_singlescale
 set wr_vecnames
 tran 1p $stop 0 1p
-meas tran pad_mean AVG v(rxp,rxn) from=$settle_from to=$settle_to
+let pad_difference = v(rxp) - v(rxn)
+meas tran pad_mean AVG pad_difference from=$settle_from to=$settle_to
 echo pad_mean_value \$&pad_mean
 wrdata main.dat v(clk2g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(xl.outp) v(xl.outn) i(vsupply)" stimulus.inc
 run_large_deck main

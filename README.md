@@ -20,13 +20,19 @@ All figures come from the schematic (transistors with estimated wire loads, no l
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors at tt, neighbours switching | RESULT_ERRORS in RESULT_BITS bits | 0 in at least 127 | `make lane`, schematic |
-| Eye at the slicer inputs at tt, worse of two | RESULT_EYE | 30 mV and 0.25 UI at ss and ss_cold | `make lane`, schematic |
-| Energy at tt | RESULT_ENERGY pJ/bit | 0.8 pJ/bit | `make lane`, schematic |
-| Differential return loss, 10 MHz to 8 GHz | RESULT_RL dB worst over the four corners | 10 dB | `signoff run`, bench rl, schematic |
-| CTLE peaking at 4 GHz, code 3 | RESULT_PEAK dB at ss, ss_cold | 4 dB | `signoff run`, bench ctle, schematic |
-| PI steps over 64 codes and the wrap | RESULT_PI | monotonic, 4 ps | `signoff run`, bench pi, schematic |
-| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | `benches/channel.sp`, channel model |
+| PRBS7 errors at tt, neighbours switching | 0 in 136 compared bits | 0 in at least 127 | `make lane`, schematic |
+| Eye at the slicer inputs at tt, worse of two | 80.0 mV, 0.549 UI | 30 mV and 0.25 UI (held at ss and ss_cold) | `make lane`, schematic |
+| Energy at tt, whole lane with the reference current | 0.125 pJ/bit (1.99 mW) | 0.8 pJ/bit | `make lane`, schematic |
+| Eye height lost to the neighbours at tt | 39.3 % | 40 % (stretch) | `make lane`, front-end runs with the slicers' estimated load, schematic |
+| Victim's mean differential at the pads over the settling bits | -0.19 mV | 5 mV | `make lane`, schematic |
+| Codes chosen at tt | CTLE 3, PI 8, D 21, E 44, trims 0 | | `make lane` |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | `benches/rl.sp` by hand at four corners, `runs/block_benches.md`, schematic |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | `benches/ctle.sp` by hand, `runs/block_benches.md`, schematic |
+| PI steps over 64 codes and the wrap | 0.42 to 3.10 ps at ss_cold, -0.80 to 4.36 ps at ss | monotonic, at most 4 ps | `benches/pi.sp` by hand, `runs/block_benches.md`, schematic |
+| Shortest sampling-clock pulse across the quadrant boundaries | 56.7 ps worst (tt) | 45 ps | `benches/pi.sp` by hand, `runs/block_benches.md`, schematic |
+| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | `make channel`, channel model |
+
+The lane rows at ss, ss_cold and ff are run by `signoff run` in CI, and `signoff/pending` says which of them are not met yet. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png` and the channel's loss in `doc/plots/channel_loss.png`; `make plots` remakes both after `make lane`.
 
 Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the eye has no device noise.
 
@@ -34,7 +40,7 @@ Only a short run is simulated on transistors (the bit count is given with each e
 
 The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ and make. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, two commands do all the set-up. The first runs the lane at the typical corner, which is the main job (about 20 minutes on one core):
+On a fresh machine, two commands do all the set-up. The first builds the tools and runs the lane at the typical corner under `signoff sim`, which is the main job (about 40 minutes on one core):
 
     make lane
 
