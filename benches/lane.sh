@@ -53,7 +53,7 @@ run_deck() {
 # Run a large deck under KLU, and again under the default solver if KLU's operating point fails
 run_large_deck() {
     local name=$1
-    sed 's/^\.option rshunt=1e9$/.option rshunt=1e9 klu/' "$name.sp" > "$name.klu.sp"
+    sed 's/^\.option rshunt=1e8$/.option rshunt=1e8 klu/' "$name.sp" > "$name.klu.sp"
     log "ngspice $name under KLU"
     if ngspice -b "$name.klu.sp" > "$name.log" 2>&1 && grep -q "^run_finished" "$name.log" \
         && ! grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
@@ -71,8 +71,9 @@ write_deck() {
         echo "* lane bench, $name, corner ${SIGNOFF_CORNER:-unknown}"
         echo ".include $header"
         echo ".include $netlist"
-        # Dynamic flip-flop and trim nodes float at the operating point, so every node gets 1 Gohm to ground.
-        echo ".option rshunt=1e9"
+        # Dynamic flip-flop and trim nodes float at the operating point, so every node gets 100 Mohm to ground
+        # (1 Gohm left the whole lane without an operating point at ss).
+        echo ".option rshunt=1e8"
         echo "$params"
         echo ".include $decks/supply.sp"
         if [ -n "$stimulus" ]; then
@@ -182,7 +183,8 @@ for ((bit = 5; bit >= 0; bit--)); do
     done
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
-write_deck clock "$decks/clock.sp" "$sources" "tran 1p $(awk -v n=${#curve_codes[@]} -v h=$hold 'BEGIN { printf "%.4e", n * h }') 0 1p
+# Run 250 ps past the last code, because a slow corner's ck0 edge can come after the last hold ends.
+write_deck clock "$decks/clock.sp" "$sources" "tran 1p $(awk -v n=${#curve_codes[@]} -v h=$hold 'BEGIN { printf "%.4e", n * h + 250e-12 }') 0 1p
 $control"
 run_deck clock
 grep '^curve ' clock.log | awk '{ print $2, $3 }' > pi_curve.txt
