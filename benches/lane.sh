@@ -16,6 +16,9 @@ data_bits=208
 settle_min=40
 min_compared=127
 lsb_mv=4
+# The slicers decide about 7 ps after ck0's mid-swing crossing. This was read from the tt lane run by
+# finding the sampling phase whose ideal decisions on the slicer-input waveform match every output bit.
+slicer_delay_ps=7
 cslicer=1f
 
 fail() {
@@ -190,14 +193,14 @@ run_deck clock
 grep '^curve ' clock.log | awk '{ print $2, $3 }' > pi_curve.txt
 [ "$(wc -l < pi_curve.txt)" -eq ${#curve_codes[@]} ] || fail "interpolator curve has $(wc -l < pi_curve.txt) codes, not ${#curve_codes[@]}"
 
-# PI code whose ck0 edge lands on the eye centre, modulo one UI, interpolated between measured codes
+# PI code whose slicer decision lands on the eye centre, modulo one UI, interpolated between measured codes
 latency=$(figure latency_ui front.eye)
 phase_ps=$(figure phase_ps front.eye)
-pi_code=$(awk -v lat="$latency" -v ph="$phase_ps" -v ui=62.5 -v period=125 '
+pi_code=$(awk -v lat="$latency" -v ph="$phase_ps" -v delay="$slicer_delay_ps" -v ui=62.5 -v period=125 '
     function wrap(x, m) { x = x % m; if (x < 0) x += m; return x }
     { code[NR] = $1; edge[NR] = wrap($2 * 1e12, period) }
     END {
-        target = wrap(ui + lat * ui + ph, ui)
+        target = wrap(ui + lat * ui + ph - delay, ui)
         for (n = 1; n <= NR; n++) {
             next_n = n % NR + 1
             span = wrap(edge[next_n] - edge[n], period)

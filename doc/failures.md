@@ -77,3 +77,11 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The clock-path run failed its operating point, and the lane bench treated singular-matrix warnings as errors. | Dynamic flip-flop nodes and the trim's control lines float at the operating point. | Every lane deck sets `rshunt=1e9`, and the bench fails only on errors, interrupted runs and time-step failures. |
 | A 64-code interpolator sweep inside the lane bench ran at about 95 s a code. | Every code needed a new operating point of the clock path and its loads. | The bench measures every eighth code in one stepped transient and interpolates; the full sweep stays in `benches/pi.sp`. |
 | The whole lane ran at about 330 s a simulated nanosecond. | Sparse 1.3 and a 5,000-iteration operating point dominated, with about 2,500 BSIM-CMG devices. | The lane deck runs under KLU (falling back to the default solver if KLU's operating point fails), and the run was cut to 208 data bits, which still compares at least 127. |
+| The lane's interpolator curve failed at ss and ss_cold ("out of interval" on the last code). | The run ended with the last code's hold, and at the slow corners ck0's next rising edge came after it. | The clock run goes on 250 ps past the last code. |
+| The whole lane had no operating point at ss (125 C) under either solver ("trouble with node iref"). | With 1 Gohm shunts the floating dynamic nodes still left the Newton iteration without a foothold. | The shunts are 100 Mohm, which converged at ss; their leakage is nanoamperes against microampere bias currents. |
+
+## Clock path at the slow corners
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The interpolator sweep under sign-off read steps of -21.5 and +26.3 ps and ck0 pulses of 12 to 14 ps at ss and ss_cold, after passing there by hand. | The converter's output stages had been enlarged to 5 fins after the slow-corner sweeps. Its 2-fin self-biased input inverters, driven by about 0.2 V at ss_cold, could then no longer flip the 1-fin cross-coupled pair within a half period, and the converter locked to every third edge. A fixed-code run showed it, so neither the retiming nor the decode was involved. | The converter's four input inverters are 3 fins. Short sweeps across the wrap then gave 0.81 to 3.05 ps steps and a 60.2 ps shortest pulse at ss_cold. |
