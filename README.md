@@ -21,18 +21,19 @@ All figures come from the schematic (transistors with estimated wire loads, no l
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 errors at tt, neighbours switching | 0 in 136 compared bits | 0 in at least 127 | `make lane`, schematic |
-| Eye at the slicer inputs at tt, worse of two | 80.0 mV, 0.549 UI | 30 mV and 0.25 UI (held at ss and ss_cold) | `make lane`, schematic |
-| Energy at tt, whole lane with the reference current | 0.125 pJ/bit (1.99 mW) | 0.8 pJ/bit | `make lane`, schematic |
-| Eye height lost to the neighbours at tt | 39.3 % | 40 % (stretch) | `make lane`, front-end runs with the slicers' estimated load, schematic |
+| Eye at the slicer inputs at tt, worse of two | 77.2 mV, 0.545 UI | 30 mV and 0.25 UI (held at ss and ss_cold) | `make lane`, schematic |
+| Energy at tt, whole lane with the reference current | 0.125 pJ/bit (2.00 mW) | 0.8 pJ/bit | `make lane`, schematic |
+| Eye height lost to the neighbours at tt | 39.2 % | 40 % (stretch) | `make lane`, front-end runs with the slicers' estimated load, schematic |
 | Victim's mean differential at the pads over the settling bits | -0.19 mV | 5 mV | `make lane`, schematic |
-| Codes chosen at tt | CTLE 3, PI 8, D 21, E 44, trims 0 | | `make lane` |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | `benches/rl.sp` by hand at four corners, `runs/block_benches.md`, schematic |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | `benches/ctle.sp` by hand, `runs/block_benches.md`, schematic |
-| PI steps over 64 codes and the wrap | 0.42 to 3.10 ps at ss_cold, -0.80 to 4.36 ps at ss | monotonic, at most 4 ps | `benches/pi.sp` by hand, `runs/block_benches.md`, schematic |
-| Shortest sampling-clock pulse across the quadrant boundaries | 56.7 ps worst (tt) | 45 ps | `benches/pi.sp` by hand, `runs/block_benches.md`, schematic |
+| Codes chosen at tt | CTLE 3, PI 12, D 21, E 44, trims 0 | | `make lane` |
+| Lane at ss, ff and ss_cold | ss: 24 errors in 136 bits with a 101.5 mV, 0.676 UI eye (clock aimed at ck0's crossing); with the 7 ps aim the ss deck and the ss_cold deck find no operating point; ff: 2 errors in 136 bits, 51.0 mV, 0.360 UI (clock aimed at ck0's crossing) | as at tt | `signoff sim signoff/lane.toml lane --corner C`, schematic (`runs/signoff_sims.md`) |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | `signoff run`, bench rl, schematic (`runs/signoff_ci_first.md`) |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | `signoff run`, bench ctle, schematic |
+| PI steps over 64 codes and the wrap | 0.75 to 3.11 ps at ss_cold, -0.69 to 4.42 ps at ss | monotonic, at most 4 ps | `signoff sim`, bench pi, schematic (`runs/signoff_sims.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries, code bits skewed 20 ps | 56.2 ps worst (tt) | 45 ps | `signoff sim`, bench pi at four corners, schematic |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | `make channel`, channel model |
 
-The lane rows at ss, ss_cold and ff are run by `signoff run` in CI, and `signoff/pending` says which of them are not met yet. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png` and the channel's loss in `doc/plots/channel_loss.png`; `make plots` remakes both after `make lane`.
+What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png` and the channel's loss in `doc/plots/channel_loss.png`; `make plots` remakes both after `make lane`.
 
 Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the eye has no device noise.
 
@@ -52,7 +53,7 @@ CI (`.ci/run`) installs its packages, builds everything, runs `make test` and th
 
 ## How the lane bench chooses its codes
 
-Until the logic and the link model exist, the lane bench (`benches/lane.sh`) chooses its own codes with the C++ measurement code, and the rows that need the model or the logic stay pending. It runs the front end alone (pads, termination, bias and CTLE into the slicers' estimated load) through the channel at each CTLE code and keeps the code with the tallest eye. The outer level sets E, and the two level midpoints set D. The trims stay at mid scale. A short run of the clock path at eight interpolator codes gives the interpolator curve, and the code whose ck0 edge lands on the eye's centre is chosen. The whole lane then runs with those codes for the settling bits and at least 127 compared bits of PRBS7, with both neighbours sending PRBS15. The bench fails when the victim's mean differential at the pads over the settling bits exceeds 5 mV, which guards against an AC coupling charged to a data level.
+Until the logic and the link model exist, the lane bench (`benches/lane.sh`) chooses its own codes with the C++ measurement code, and the rows that need the model or the logic stay pending. It runs the front end alone (pads, termination, bias and CTLE into the slicers' estimated load) through the channel at each CTLE code and keeps the code with the tallest eye. The outer level sets E, and the two level midpoints set D. The trims stay at mid scale. A short run of the clock path at eight interpolator codes gives the interpolator curve, and the code is chosen whose slicer decision lands on the eye's centre. The slicers decide about 7 ps after ck0's mid-swing crossing, a figure read from the lane run at tt, so the clock is aimed that much early. The whole lane then runs with those codes for the settling bits and at least 127 compared bits of PRBS7, with both neighbours sending PRBS15. The bench fails when the victim's mean differential at the pads over the settling bits exceeds 5 mV, which guards against an AC coupling charged to a data level.
 
 ## Project layout
 

@@ -79,6 +79,10 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The whole lane ran at about 330 s a simulated nanosecond. | Sparse 1.3 and a 5,000-iteration operating point dominated, with about 2,500 BSIM-CMG devices. | The lane deck runs under KLU (falling back to the default solver if KLU's operating point fails), and the run was cut to 208 data bits, which still compares at least 127. |
 | The lane's interpolator curve failed at ss and ss_cold ("out of interval" on the last code). | The run ended with the last code's hold, and at the slow corners ck0's next rising edge came after it. | The clock run goes on 250 ps past the last code. |
 | The whole lane had no operating point at ss (125 C) under either solver ("trouble with node iref"). | With 1 Gohm shunts the floating dynamic nodes still left the Newton iteration without a foothold. | The shunts are 100 Mohm, which converged at ss; their leakage is nanoamperes against microampere bias currents. |
+| After the converter's fix the lane at tt gave 2 errors in 136 bits, with an 80 mV, 0.55 UI eye at the slicer inputs. | The bench aimed ck0's mid-swing crossing at the eye's centre, but the slicers decide about 7 ps later: ideal decisions on the slicer-input waveform match every output bit, the two errors included, only at 44 to 46 ps into the UI, against the 38 ps aimed for. | The bench aims the clock 7 ps early. The delay is a fixed figure read at tt; a slicer aperture measurement at each corner is still to be built. |
+| The lane at ss gave 24 errors in 136 bits with a 101 mV, 0.68 UI eye. | Not yet found. No single sampling phase reproduces the output bits, and the errors fall in every data bit, so the decision or the demultiplexer timing at 125 C is suspected (the slicer's clock to q is 44 ps there, against 45 ps allowed, and the demux timing bench was not run at ss on the final netlists). | Open. |
+| The whole lane has no operating point at ss_cold: it failed with 100 Mohm shunts under KLU and the default solver, with 10 Mohm and 1 Mohm shunts, with a larger gmin, and with a 5 ns transient operating point; longer transient operating points were stopped unfinished. | Not yet found; the dividers' own bench needed its supplies ramped from zero at -40 C for the same reason. | Open. |
+| With the 7 ps decision delay the lane lost its operating point at ss and, under KLU, at ff, while tt still converged; the earlier ss run with another interpolator code had converged. | The failing node is ck0. At the operating point the bench's I and Q clocks sit at their starting levels, and for some codes the interpolator's weighted sum is near zero, which leaves the converter's cross-coupled pair and the clock buffer at their high-gain balance point. | Open: start the clock path from a defined state (for example a node set on the converter's outputs) and rerun every corner. |
 
 ## Clock path at the slow corners
 
