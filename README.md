@@ -26,7 +26,7 @@ All figures come from the schematic (transistors with estimated wire loads, no l
 | Eye height lost to the neighbours at tt | 39.2 % | 40 % (stretch) | `make lane`, front-end runs with the slicers' estimated load, schematic |
 | Victim's mean differential at the pads over the settling bits | -0.19 mV | 5 mV | `make lane`, schematic |
 | Codes chosen at tt | CTLE 3, PI 12, D 21, E 44, trims 0 | | `make lane` |
-| Lane at ss, ff and ss_cold | ss: 24 errors in 136 bits with a 101.5 mV, 0.676 UI eye (clock aimed at ck0's crossing); with the 7 ps aim the ss deck and the ss_cold deck find no operating point; ff: 2 errors in 136 bits, 51.0 mV, 0.360 UI (clock aimed at ck0's crossing) | as at tt | `signoff sim signoff/lane.toml lane --corner C`, schematic (`runs/signoff_sims.md`) |
+| Lane at ss, ff and ss_cold | ss: 24 errors in 136 bits with a 101.5 mV, 0.676 UI eye (clock aimed at ck0's crossing); with the 7 ps aim the ss deck and the ss_cold deck find no operating point; ff: 1 error in 136 bits, 49.4 mV, 0.352 UI | as at tt | `signoff sim signoff/lane.toml lane --corner C`, schematic (`runs/signoff_sims.md`) |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | `signoff run`, bench rl, schematic (`runs/signoff_ci_first.md`) |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | `signoff run`, bench ctle, schematic |
 | PI steps over 64 codes and the wrap | 0.75 to 3.11 ps at ss_cold, -0.69 to 4.42 ps at ss | monotonic, at most 4 ps | `signoff sim`, bench pi, schematic (`runs/signoff_sims.md`) |

@@ -21,6 +21,6 @@ Each run is `signoff sim signoff/lane.toml BENCH --corner C` in its own fresh cl
 | aimed at ck0's crossing | ss_cold | no operating point | | | | |
 | aimed 7 ps early | tt | 0 in 136 | 77.2 mV, 0.545 UI | 0.125 | 39.2 | 3, 12, 21, 44 |
 | aimed 7 ps early | ss | no operating point (node ck0) | | | | 3, 42, -, - |
-| aimed 7 ps early | ff | KLU found no operating point; the run under the default solver had reached 8.3 of 13.1 ns when this was written | | | | 3, 50, -, - |
+| aimed 7 ps early | ff | 1 in 136 (KLU found no operating point, so the default solver ran it) | 49.4 mV, 0.352 UI | 0.144 | 56.0 | 3, 50, 18, 38 |
 
 Before the converter's fix, the first whole sign-off run (`runs/signoff_ci_first.md`) gave 0 errors in 136 bits at tt with the clock aimed at ck0's crossing and PI code 8, and 1 error at ff.
