@@ -1,0 +1,107 @@
+# Receive logic registers
+
+The register port of `rx_top` runs on clk500. You write a register by setting `reg_addr` and `reg_wdata` with `reg_write` high for one clk500 cycle. Reads need no strobe: `reg_rdata` is registered and shows the register at `reg_addr` one clk500 cycle after the address is set. Every address holds one 32-bit register. Bits not listed read as zero and ignore writes, and addresses not listed read as zero.
+
+Signed fields are two's complement in the registers. The pins use their own formats (Gray PI code, sign-and-magnitude trims), and the conversion is done once, in `rx_pkg`.
+
+## Training
+
+You start training by setting `run` after the other registers are written. The sequencer then moves through the states below and stops in RUN or FAIL. Clearing `run` returns it to RESET from any state, and setting `run` again starts a new training with a fresh calibration.
+
+| State | Code | What happens | Leaves for |
+|---|---|---|---|
+| RESET | 0 | codes held at zero, PI code walks to `pi_init` | CAL when `run` is set |
+| CAL | 1 | `ctle_cal` set, D = 0 and E = 0, each slicer's trim stepped in turn until its decisions change side | LOCK, or FAIL on an end stop or the CAL time-out |
+| LOCK | 2 | level loop and clock loop run; the integral path starts once the levels have settled | CHECK after `lock_dwell`, or a retry on the LOCK time-out |
+| CHECK | 3 | the PRBS7 checker seeds itself and must see 256 error-free words in a row | RUN, or a retry on the CHECK time-out |
+| RUN | 4 | loops keep tracking; the checker and the rule-violation counter count | RESET when `run` is cleared |
+| FAIL | 5 | every code frozen, cause in STATUS | RESET when `run` is cleared |
+
+On the first LOCK or CHECK time-out the sequencer retries LOCK once. It clears the integral path and walks the PI code 16 codes later, one code a cycle, before the loop restarts. A second time-out ends in FAIL.
+
+With `check_rules` set, CHECK counts words without a duobinary rule violation instead of error-free PRBS7 words, for traffic other than PRBS7.
+
+Calibration takes one decision a word from each slicer (UI 0 for the even phase, UI 1 for the odd phase). For each step it waits `settle_cycles`, then sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction (a positive sum raises the trim), and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL with that slicer in the cause.
+
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop and in the clock loop.
+
+The clock loop counts, on the same UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus `mm_bias`, drives the phase down (earlier) through the proportional path, 2^`kp` / 16384 code for each 1/16 vote, and through the integral path, 2^`ki` x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
+
+## Register map
+
+| Address | Name | Access | Reset value |
+|---|---|---|---|
+| 0x00 | CONTROL | read and write | 0x0000_0000 |
+| 0x01 | STATUS | read only | 0x0000_0000 |
+| 0x02 | CTLE | read and write | 0x0000_0003 |
+| 0x03 | TIMEOUTS | read and write | 0x0004_4020 |
+| 0x04 | CAL | read and write | 0x0000_2040 |
+| 0x05 | LEVEL | read and write | 0x1018_0080 |
+| 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
+| 0x07 | MM | read and write | 0x0000_0446 |
+| 0x08 | PI_INIT | read and write | 0x0000_0000 |
+| 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
+| 0x11 | PRBS_BITS | read only | 0x0000_0000 |
+| 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
+| 0x13 | LEVELS | read only | 0x0000_0000 |
+| 0x14 | TRIMS_EVEN | read only | 0x0000_0000 |
+| 0x15 | TRIMS_ODD | read only | 0x0000_0000 |
+| 0x16 | PHASE | read only | 0x0000_0000 |
+| 0x17 | FREQ | read only | 0x0000_0000 |
+
+## Fields
+
+| Register | Bits | Field | Meaning |
+|---|---|---|---|
+| CONTROL | 0 | `run` | starts training from RESET; clearing it returns to RESET |
+| CONTROL | 1 | `check_rules` | CHECK uses duobinary rule violations instead of the PRBS7 checker |
+| CONTROL | 2 | `clear_counts` | writing 1 clears PRBS_ERRORS, PRBS_BITS and RULE_VIOLATIONS; reads as 0 |
+| STATUS | 2:0 | `state` | sequencer state, as on the `state` pins |
+| STATUS | 7:4 | `cause` | fail cause, see below |
+| STATUS | 8 | `locked` | state is RUN |
+| STATUS | 9 | `retried` | the one retry of LOCK has been used |
+| STATUS | 10 | `settled` | the level loop has settled |
+| STATUS | 11 | `seeded` | the PRBS7 checker is seeded |
+| CTLE | 1:0 | `ctle_pk` | CTLE peaking code, straight to the pins |
+| TIMEOUTS | 7:0 | `cal_timeout` | CAL time-out in units of 1024 clk500 cycles (32) |
+| TIMEOUTS | 15:8 | `lock_timeout` | LOCK time-out in units of 1024 clk500 cycles (64) |
+| TIMEOUTS | 23:16 | `check_timeout` | CHECK time-out in units of 1024 clk500 cycles (4) |
+| CAL | 7:0 | `step_words` | decisions summed at each trim step (64) |
+| CAL | 15:8 | `settle_cycles` | cycles waited after each trim step (32) |
+| LEVEL | 11:0 | `block_cycles` | length of each E+ or E- block in clk500 cycles (128) |
+| LEVEL | 23:16 | `discard_cycles` | cycles of votes discarded after each swap (24) |
+| LEVEL | 31:24 | `settle_pairs` | block pairs in the coarse step, and half the pairs before the levels count as settled (16) |
+| LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` codes when LOCK is entered (32) |
+| MM | 2:0 | `kp` | proportional gain exponent (6) |
+| MM | 6:4 | `ki` | integral gain exponent (4) |
+| MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (4) |
+| MM | 23:16 | `mm_bias` | signed, added to every cycle's vote difference in 1/16 vote; a positive bias moves the lock point earlier |
+| PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
+| PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
+| PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
+| RULE_VIOLATIONS | 31:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
+| LEVELS | 6:0 | `e_plus` | signed E+ DAC code |
+| LEVELS | 14:8 | `e_minus` | signed E- DAC code |
+| LEVELS | 21:16 | `d` | D DAC code |
+| LEVELS | 29:24 | `common_trim` | signed common trim added to every slicer |
+| TRIMS_EVEN | 5:0, 13:8, 21:16 | `even_hi`, `even_lo`, `even_err` | signed trims as applied, common part included |
+| TRIMS_ODD | 5:0, 13:8, 21:16 | `odd_hi`, `odd_lo`, `odd_err` | signed trims as applied, common part included |
+| PHASE | 15:0 | `phase` | phase register, code in bits 15:10 and fraction in 1/1024 code in bits 9:0 |
+| PHASE | 21:16 | `pi_code` | binary PI code (the pins carry its Gray code one cycle later) |
+| FREQ | 19:0 | `freq` | signed integral path in 2^-20 code a cycle (200 ppm is about 0.2 code a cycle) |
+
+The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_counts`, and count only in RUN.
+
+## Fail causes
+
+| Cause | Meaning |
+|---|---|
+| 0 | none |
+| 1 | CAL time-out |
+| 2 | LOCK time-out after the retry |
+| 3 | CHECK time-out after the retry |
+| 8 + n | trim of slicer n at its end stop, n = 0 even_hi, 1 even_lo, 2 even_err, 3 odd_hi, 4 odd_lo, 5 odd_err |
+
+## Latency
+
+Every pin is driven from a flip-flop on clk500, one cycle after the register or loop value that it shows. The words that the loops see are the last four 2 GHz words captured before the clk500 rising edge.
