@@ -60,3 +60,31 @@ plots: channel
 
 clean:
 	rm -rf $(BUILD)
+
+# Logic: lint, Verilator tests and a generic synthesis for the cell count
+RTL_FILES := $(shell cat rtl/files.f)
+LOGIC_BUILD := $(BUILD)/logic
+LOGIC_VERILATOR := verilator --cc --exe --build -j 1 -Wall -CFLAGS "-O1 -std=c++17 -I$(CURDIR)/meas -I$(CURDIR)/tb"
+LOGIC_TESTS := $(LOGIC_BUILD)/prbs_pair/test_prbs $(LOGIC_BUILD)/rx_top/test_sequencer
+
+.PHONY: logic-lint logic-test logic-synth
+
+logic-lint:
+	verilator --lint-only -Wall -f rtl/files.f --top-module rx_top
+
+# The PRBS pair uses only part of rx_pkg, so its unused parameters are expected
+$(LOGIC_BUILD)/prbs_pair/test_prbs: $(RTL_FILES) tb/prbs_pair.sv tb/test_prbs.cpp tb/check.hpp meas/prbs.hpp
+	$(LOGIC_VERILATOR) -Wno-UNUSEDPARAM -Mdir $(LOGIC_BUILD)/prbs_pair -o test_prbs \
+	    rtl/rx_pkg.sv rtl/prbs7_gen.sv rtl/prbs7_chk.sv tb/prbs_pair.sv tb/test_prbs.cpp --top-module prbs_pair
+
+$(LOGIC_BUILD)/rx_top/test_sequencer: $(RTL_FILES) tb/test_sequencer.cpp tb/rx_harness.hpp tb/check.hpp meas/prbs.hpp
+	$(LOGIC_VERILATOR) -Mdir $(LOGIC_BUILD)/rx_top -o test_sequencer \
+	    -f rtl/files.f tb/test_sequencer.cpp --top-module rx_top
+
+logic-test: $(LOGIC_TESTS)
+	@status=0; for test in $(LOGIC_TESTS); do echo "== $$test"; $$test || status=1; done; exit $$status
+
+logic-synth:
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -p "read_slang $(RTL_FILES) --top rx_top; synth -top rx_top; stat" > $(LOGIC_BUILD)/synth.log 2>&1
+	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " generic cells" }' $(LOGIC_BUILD)/synth.log
