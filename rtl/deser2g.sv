@@ -14,6 +14,7 @@ module deser2g (
 );
 
   logic [1:0]  reset_sync;
+  logic        divider_rst_n;
   logic [1:0]  phase;
   logic [31:0] data_shift, hi_shift, err_shift;
 
@@ -24,16 +25,24 @@ module deser2g (
     else
       reset_sync <= {reset_sync[0], 1'b1};
 
-  assign rst500_n = reset_sync[1];
+  assign divider_rst_n = reset_sync[1];
 
-  // Divide by four on the falling edge, so that clk500 rises midway between two captures
-  always_ff @(negedge clk2g or negedge rst500_n)
-    if (!rst500_n)
-      phase <= 2'd0;
+  // Divide by four on the falling edge, so that clk500 rises midway between two captures.
+  // Starting at 1 brings the first clk500 edge one clk2g cycle after release.
+  always_ff @(negedge clk2g or negedge divider_rst_n)
+    if (!divider_rst_n)
+      phase <= 2'd1;
     else
       phase <= phase + 2'd1;
 
   assign clk500 = phase[1];
+
+  // Hold the clk500 domain in reset over the first clk500 edge, so that it also resets in a two-state simulator
+  always_ff @(posedge clk500 or negedge divider_rst_n)
+    if (!divider_rst_n)
+      rst500_n <= 1'b0;
+    else
+      rst500_n <= 1'b1;
 
   // Shift in the three streams, earliest byte lowest
   always_ff @(posedge clk2g) begin

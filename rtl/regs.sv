@@ -36,7 +36,7 @@ module regs (
   input  logic        seeded,
   input  logic [31:0] prbs_errors,
   input  logic [31:0] prbs_bits,
-  input  logic [31:0] rule_violations,
+  input  logic [15:0] rule_violations,
   input  logic [6:0]  e_plus,
   input  logic [6:0]  e_minus,
   input  logic [5:0]  d_code,
@@ -141,7 +141,7 @@ module regs (
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;
         ADDR_PRBS_BITS:       reg_rdata <= prbs_bits;
-        ADDR_RULE_VIOLATIONS: reg_rdata <= rule_violations;
+        ADDR_RULE_VIOLATIONS: reg_rdata <= {16'd0, rule_violations};
         ADDR_LEVELS:          reg_rdata <= {2'd0, common_trim, 2'd0, d_code, 1'b0, e_minus, 1'b0, e_plus};
         ADDR_TRIMS_EVEN:      reg_rdata <= {10'd0, trims[17:12], 2'd0, trims[11:6], 2'd0, trims[5:0]};
         ADDR_TRIMS_ODD:       reg_rdata <= {10'd0, trims[35:30], 2'd0, trims[29:24], 2'd0, trims[23:18]};

@@ -67,8 +67,8 @@ module rx_top (
   logic [31:0] level_plus, level_minus, violations;
   logic        last_plus, last_minus;
   logic        rule_clean;
-  logic [31:0] rule_violations;
-  logic [32:0] violation_sum;
+  logic [15:0] rule_violations;
+  logic [16:0] violation_sum;
 
   deser2g deser (
     .clk2g     (clk2g),
@@ -245,7 +245,7 @@ module rx_top (
                        (level_minus & {level_plus[30:0], last_plus});
   assign rule_clean  = violations == 32'd0;
 
-  assign violation_sum = {1'b0, rule_violations} + {27'd0, popcount32(violations)};
+  assign violation_sum = {1'b0, rule_violations} + {11'd0, popcount32(violations)};
 
   always_ff @(posedge clk500 or negedge rst500_n)
     if (!rst500_n) begin
@@ -258,7 +258,7 @@ module rx_top (
       if (count_clear || clear_counts)
         rule_violations <= '0;
       else if (count_enable)
-        rule_violations <= violation_sum[32] ? '1 : violation_sum[31:0];
+        rule_violations <= violation_sum[16] ? '1 : violation_sum[15:0];
     end
 
   // Trims with the common part, clamped to -31..+31

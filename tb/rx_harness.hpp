@@ -70,21 +70,22 @@ public:
 
     RxBench() : rng_(12345), prbs_(gyre::prbs7()) {
         top.clk2g = 0;
-        top.rst_n = 1;
         top.reg_write = 0;
         top.reg_addr = 0;
         top.reg_wdata = 0;
         top.data_in = top.hi_in = top.err_in = 0;
 
-        // Verilator starts every flop at zero, so the internal reset must rise before it can fall
-        for (int i = 0; i < 4; ++i)
-            step2g();
+        // Reset from the first evaluation, with no falling edge on rst_n
         top.rst_n = 0;
         top.eval();
         for (int i = 0; i < 8; ++i)
             step2g();
         top.rst_n = 1;
         top.eval();
+
+        // First register write no earlier than two clk500 cycles after release
+        for (int i = 0; i < 8; ++i)
+            step2g();
         last_pi_ = pi_from_gray(top.pi_gray);
     }
 

@@ -55,10 +55,12 @@ void training_on_prbs7() {
     bench.write(logic_test::REG_CONTROL, 1);
 
     // Calibration with the CTLE in cal and both thresholds at zero
+    // The pins follow the state one cycle later
     bool cal_pins = true;
+    int cal_cycles = 0;
     while (bench.state() != logic_test::STATE_LOCK && bench.state() != logic_test::STATE_FAIL && bench.cycles < 60000) {
         bench.cycle();
-        if (bench.state() == logic_test::STATE_CAL && bench.cycles > 4)
+        if (bench.state() == logic_test::STATE_CAL && ++cal_cycles > 1)
             cal_pins = cal_pins && bench.top.ctle_cal && bench.top.d_code == 0 && bench.top.e_code == 0;
     }
     tally.check(bench.state() == logic_test::STATE_LOCK, "calibration ends in LOCK");

@@ -79,7 +79,7 @@ The clock loop counts, on the same UIs and with the level that E is tracking, la
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
 | PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
 | PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
-| RULE_VIOLATIONS | 31:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
+| RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
 | LEVELS | 6:0 | `e_plus` | signed E+ DAC code |
 | LEVELS | 14:8 | `e_minus` | signed E- DAC code |
 | LEVELS | 21:16 | `d` | D DAC code |
@@ -101,6 +101,10 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 | 2 | LOCK time-out after the retry |
 | 3 | CHECK time-out after the retry |
 | 8 + n | trim of slicer n at its end stop, n = 0 even_hi, 1 even_lo, 2 even_err, 3 odd_hi, 4 odd_lo, 5 odd_err |
+
+## Reset
+
+`rst_n` resets all of the logic asynchronously. clk500 stops while `rst_n` is low, and after release the clk500 domain stays in reset over its first clock edge, so the logic also resets in a two-state simulator that starts with `rst_n` low. You must wait at least 10 clk2g cycles after releasing `rst_n` before the first register write.
 
 ## Latency
 
