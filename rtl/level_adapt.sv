@@ -53,7 +53,7 @@ module level_adapt (
   // Votes from UIs decided at the level being tracked
   always_comb begin
     selected = '0;
-    for (int k = 0; k < VOTE_UIS; k++)
+    for (int k = 0; k < LEVEL_UIS; k++)
       selected[k] = !data_word[k] && (upper ? hi_word[k] : !hi_word[k]);
   end
 

@@ -26,7 +26,7 @@ module mm_cdr (
   localparam logic signed [20:0] FREQ_MAX = 21'sh7ffff;
   localparam logic signed [20:0] FREQ_MIN = -21'sh80000;
 
-  logic [VOTE_UIS:0]  same_level, at_zero, above;
+  logic [CLOCK_UIS:0]  same_level, at_zero, above;
   logic [31:0]        vote_early, vote_late;
   logic signed [10:0] net_votes;
   logic signed [17:0] proportional;
@@ -38,7 +38,7 @@ module mm_cdr (
 
   // Levels of each UI, mirrored while E tracks -H
   always_comb
-    for (int k = 0; k <= VOTE_UIS; k++) begin
+    for (int k = 0; k <= CLOCK_UIS; k++) begin
       at_zero[k]    = data_word[k];
       same_level[k] = !data_word[k] && (upper ? hi_word[k] : !hi_word[k]);
       above[k]      = upper ? err_word[k] : !err_word[k];
@@ -48,7 +48,7 @@ module mm_cdr (
   always_comb begin
     vote_late  = '0;
     vote_early = '0;
-    for (int k = 0; k < VOTE_UIS; k++) begin
+    for (int k = 0; k < CLOCK_UIS; k++) begin
       vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] : at_zero[k + 1]);
       vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] : same_level[k + 1]);
     end
@@ -61,8 +61,8 @@ module mm_cdr (
                      11'sd0;
 
   // Proportional path in 1/1024 code, integral path in 2^-20 code a cycle
-  assign proportional  = ({{7{net_votes[10]}}, net_votes} <<< kp) >>> 4;
-  assign integral_step = {{7{net_votes[10]}}, net_votes} <<< ki;
+  assign proportional  = $signed({{7{net_votes[10]}}, net_votes} << kp) >>> 4;
+  assign integral_step = {{7{net_votes[10]}}, net_votes} << ki;
   assign freq_next     = {freq[19], freq} - {{3{integral_step[17]}}, integral_step};
   assign phase_step    = {{8{freq[19]}}, freq[19:10]} - proportional;
 

@@ -26,6 +26,9 @@ module regs (
   output logic [2:0]  ki,
   output logic [7:0]  lock_dwell,
   output logic [7:0]  mm_bias,
+  output logic [2:0]  kp_lock,
+  output logic [2:0]  ki_lock,
+  output logic [7:0]  bias_lock,
   output logic [5:0]  pi_init,
 
   // Read-back
@@ -59,6 +62,7 @@ module regs (
   localparam logic [7:0] ADDR_LEVEL_INIT      = 8'h06;
   localparam logic [7:0] ADDR_MM              = 8'h07;
   localparam logic [7:0] ADDR_PI_INIT         = 8'h08;
+  localparam logic [7:0] ADDR_MM_LOCK         = 8'h09;
   localparam logic [7:0] ADDR_PRBS_ERRORS     = 8'h10;
   localparam logic [7:0] ADDR_PRBS_BITS       = 8'h11;
   localparam logic [7:0] ADDR_RULE_VIOLATIONS = 8'h12;
@@ -84,11 +88,14 @@ module regs (
       discard_cycles <= 8'd24;
       settle_pairs   <= 8'd16;
       e_init         <= 6'd32;
-      kp             <= 3'd6;
-      ki             <= 3'd4;
-      lock_dwell     <= 8'd4;
-      mm_bias        <= 8'd0;
+      kp             <= 3'd4;
+      ki             <= 3'd1;
+      lock_dwell     <= 8'd32;
+      mm_bias        <= 8'hfc;
       pi_init        <= 6'd0;
+      kp_lock        <= 3'd7;
+      ki_lock        <= 3'd2;
+      bias_lock      <= 8'hf0;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
       if (reg_write)
@@ -120,6 +127,11 @@ module regs (
             mm_bias    <= reg_wdata[23:16];
           end
           ADDR_PI_INIT: pi_init <= reg_wdata[5:0];
+          ADDR_MM_LOCK: begin
+            kp_lock   <= reg_wdata[2:0];
+            ki_lock   <= reg_wdata[6:4];
+            bias_lock <= reg_wdata[23:16];
+          end
           default: ;
         endcase
     end
@@ -139,6 +151,7 @@ module regs (
         ADDR_LEVEL_INIT:      reg_rdata <= {26'd0, e_init};
         ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, 1'b0, ki, 1'b0, kp};
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
+        ADDR_MM_LOCK:         reg_rdata <= {8'd0, bias_lock, 9'd0, ki_lock, 1'b0, kp_lock};
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;
         ADDR_PRBS_BITS:       reg_rdata <= prbs_bits;
         ADDR_RULE_VIOLATIONS: reg_rdata <= {16'd0, rule_violations};

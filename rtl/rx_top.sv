@@ -39,6 +39,9 @@ module rx_top (
   logic [5:0]  e_init;
   logic [2:0]  kp, ki;
   logic [7:0]  lock_dwell, mm_bias;
+  logic [2:0]  kp_lock, ki_lock;
+  logic [7:0]  bias_lock;
+  logic        acquiring;
   logic [5:0]  pi_init;
 
   // Sequencer controls
@@ -107,6 +110,9 @@ module rx_top (
     .ki              (ki),
     .lock_dwell      (lock_dwell),
     .mm_bias         (mm_bias),
+    .kp_lock         (kp_lock),
+    .ki_lock         (ki_lock),
+    .bias_lock       (bias_lock),
     .pi_init         (pi_init),
     .state           (state),
     .cause           (cause),
@@ -202,6 +208,9 @@ module rx_top (
     .common_trim    (common_trim)
   );
 
+  // Acquisition gains and bias in the first LOCK, tracking ones in the retry and after
+  assign acquiring = state == STATE_LOCK && !retried;
+
   mm_cdr clock_loop (
     .clk        (clk500),
     .rst_n      (rst500_n),
@@ -215,9 +224,9 @@ module rx_top (
     .err_word   (err_word),
     .upper      (upper),
     .vote_valid (vote_valid),
-    .kp         (kp),
-    .ki         (ki),
-    .bias       (mm_bias),
+    .kp         (acquiring ? kp_lock : kp),
+    .ki         (acquiring ? ki_lock : ki),
+    .bias       (acquiring ? bias_lock : mm_bias),
     .pi_code    (pi_code),
     .phase      (phase),
     .freq       (freq)

@@ -21,6 +21,7 @@ enum : uint8_t {
     REG_LEVEL_INIT = 0x06,
     REG_MM = 0x07,
     REG_PI_INIT = 0x08,
+    REG_MM_LOCK = 0x09,
     REG_PRBS_ERRORS = 0x10,
     REG_PRBS_BITS = 0x11,
     REG_RULE_VIOLATIONS = 0x12,

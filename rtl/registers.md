@@ -17,15 +17,17 @@ You start training by setting `run` after the other registers are written. The s
 | RUN | 4 | loops keep tracking; the checker and the rule-violation counter count | RESET when `run` is cleared |
 | FAIL | 5 | every code frozen, cause in STATUS | RESET when `run` is cleared |
 
-On the first LOCK or CHECK time-out the sequencer retries LOCK once. It clears the integral path and walks the PI code 16 codes later, one code a cycle, before the loop restarts. A second time-out ends in FAIL.
+On the first LOCK or CHECK time-out the sequencer retries LOCK once. It walks the PI code 16 codes later, one code a cycle, and restarts the level loop's settling count before the clock loop runs again. The integral path keeps the frequency that it has learned. A second time-out ends in FAIL.
 
 With `check_rules` set, CHECK counts words without a duobinary rule violation instead of error-free PRBS7 words, for traffic other than PRBS7.
 
 Calibration takes one decision a word from each slicer (UI 0 for the even phase, UI 1 for the odd phase). For each step it waits `settle_cycles`, then sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction (a positive sum raises the trim), and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL with that slicer in the cause.
 
-The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop and in the clock loop.
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 0 to 30 in the clock loop.
 
-The clock loop counts, on the same UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus `mm_bias`, drives the phase down (earlier) through the proportional path, 2^`kp` / 16384 code for each 1/16 vote, and through the integral path, 2^`ki` x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
+The clock loop counts, on the same UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
+
+The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whose large gain and bias hold the phase against a 200 ppm offset while the integral path learns the frequency. The retry, CHECK and RUN use MM. Note that the vote sees no precursor on the early side of a causal pulse, so it pushes only later there. A negative bias is needed to give the loop a restoring force from that side, and it places the lock point where the late votes outweigh the bias.
 
 ## Register map
 
@@ -38,8 +40,9 @@ The clock loop counts, on the same UIs and with the level that E is tracking, la
 | 0x04 | CAL | read and write | 0x0000_2040 |
 | 0x05 | LEVEL | read and write | 0x1018_0080 |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
-| 0x07 | MM | read and write | 0x0000_0446 |
+| 0x07 | MM | read and write | 0x00FC_2014 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
+| 0x09 | MM_LOCK | read and write | 0x00F0_0027 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
@@ -72,11 +75,14 @@ The clock loop counts, on the same UIs and with the level that E is tracking, la
 | LEVEL | 23:16 | `discard_cycles` | cycles of votes discarded after each swap (24) |
 | LEVEL | 31:24 | `settle_pairs` | block pairs in the coarse step, and half the pairs before the levels count as settled (16) |
 | LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` codes when LOCK is entered (32) |
-| MM | 2:0 | `kp` | proportional gain exponent (6) |
-| MM | 6:4 | `ki` | integral gain exponent (4) |
-| MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (4) |
-| MM | 23:16 | `mm_bias` | signed, added to every cycle's vote difference in 1/16 vote; a positive bias moves the lock point earlier |
+| MM | 2:0 | `kp` | proportional gain exponent for tracking (4) |
+| MM | 6:4 | `ki` | integral gain exponent for tracking (1) |
+| MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
+| MM | 23:16 | `mm_bias` | signed, added to every cycle's vote difference in 1/16 vote for tracking; a positive bias moves the lock point earlier (-4) |
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
+| MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
+| MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
+| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK (-16) |
 | PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
 | PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
 | RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
