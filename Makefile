@@ -10,9 +10,27 @@ TOOLS := $(patsubst meas/tools/%.cpp,$(BUILD)/bin/%,$(wildcard meas/tools/*.cpp)
 TEST_SRC := $(wildcard tests/*.cpp)
 TEST_BIN := $(BUILD)/bin/meas_tests
 
-.PHONY: all tools test lane channel plots clean
+# Link model, with rx_top through Verilator when the rtl is present
+MODEL_SRC := $(filter-out model/verilated_logic.cpp model/no_logic.cpp,$(wildcard model/*.cpp))
+MODEL_OBJ := $(patsubst model/%.cpp,$(BUILD)/obj/model/%.o,$(MODEL_SRC))
+MODEL_HDR := $(wildcard meas/*.hpp model/*.hpp)
+MODEL_TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cpp))
+RTL := $(wildcard rtl/*.sv)
+VERILATOR ?= verilator
+VERILATED := $(BUILD)/verilated
+ifneq ($(wildcard rtl/rx_top.sv),)
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+LOGIC_OBJ := $(BUILD)/obj/model/verilated_logic.o
+LOGIC_LIBS := $(VERILATED)/Vrx_top__ALL.a $(VERILATED)/libverilated.a -pthread
+else
+LOGIC_OBJ := $(BUILD)/obj/model/no_logic.o
+LOGIC_LIBS :=
+endif
+SPEED_PARAMS ?= tests/cases/synthetic.params
 
-all: tools
+.PHONY: all tools test lane channel plots clean model-speed
+
+all: tools $(MODEL_TOOLS)
 
 tools: $(TOOLS)
 
@@ -24,12 +42,36 @@ $(BUILD)/bin/%: meas/tools/%.cpp $(MEAS_OBJ) $(wildcard meas/*.hpp)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas $< $(MEAS_OBJ) -o $@
 
-$(TEST_BIN): $(TEST_SRC) $(MEAS_OBJ) $(wildcard meas/*.hpp tests/*.hpp)
+$(BUILD)/obj/model/%.o: model/%.cpp $(MODEL_HDR)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imeas -Itests $(TEST_SRC) $(MEAS_OBJ) -o $@
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c $< -o $@
+
+# Verilator runs its own make; -j 1 keeps it to one core
+$(VERILATED)/Vrx_top__ALL.a: $(RTL)
+	@mkdir -p $(VERILATED)
+	$(VERILATOR) --cc --build -j 1 -O3 --x-assign fast --x-initial fast -Wno-fatal \
+	    --top-module rx_top -Mdir $(VERILATED) -CFLAGS "-O2" $(RTL) > $(VERILATED)/verilator.log 2>&1 \
+	    || { tail -40 $(VERILATED)/verilator.log; exit 1; }
+
+$(BUILD)/obj/model/verilated_logic.o: model/verilated_logic.cpp $(MODEL_HDR) $(VERILATED)/Vrx_top__ALL.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -Imeas -Imodel -I$(VERILATED) -I$(VERILATOR_ROOT)/include \
+	    -I$(VERILATOR_ROOT)/include/vltstd -c $< -o $@
+
+$(BUILD)/bin/%: model/tools/%.cpp $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel $< $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(LOGIC_LIBS) -o $@
+
+$(TEST_BIN): $(TEST_SRC) $(MEAS_OBJ) $(MODEL_OBJ) $(BUILD)/obj/model/no_logic.o $(MODEL_HDR) $(wildcard tests/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -Itests $(TEST_SRC) $(MEAS_OBJ) $(MODEL_OBJ) $(BUILD)/obj/model/no_logic.o -o $@
 
 test: $(TEST_BIN) tools
 	$(TEST_BIN)
+
+# Bits a second with the logic in the loop, on one core
+model-speed: $(BUILD)/bin/model_speed
+	$(BUILD)/bin/model_speed --params $(SPEED_PARAMS)
 
 # Channel model against its targets: SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21
 channel: tools

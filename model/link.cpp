@@ -1,0 +1,308 @@
+// Bit-by-bit link: far end, channel and CTLE by superposition, slicers, clock
+#include "link.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace gyre::model {
+
+namespace {
+
+// Largest pulse length the symbol windows hold
+constexpr int max_groups = 16;
+
+double wrap_half(double x, double period) {
+    x = std::fmod(x, period);
+    if (x >= period / 2)
+        x -= period;
+    if (x < -period / 2)
+        x += period;
+    return x;
+}
+
+}  // namespace
+
+Pattern::Pattern(uint32_t victim_seed, std::array<uint32_t, neighbour_count> neighbour_seeds)
+    : victim_(gyre::prbs7(victim_seed)),
+      neighbours_{gyre::prbs15(neighbour_seeds[0]), gyre::prbs15(neighbour_seeds[1])} {}
+
+void Pattern::lead_with(const std::vector<int>& bits, const std::vector<int>& precoded) {
+    if (bits.size() != precoded.size() || bits.size() < 7)
+        throw std::invalid_argument("pattern: the lead needs at least 7 bits, each with its precoded symbol");
+
+    // Check that the lead is one PRBS7 sequence, precoded
+    uint32_t state = 0;
+    for (size_t k = 0; k < 7; ++k)
+        state = (state << 1) | static_cast<uint32_t>(bits[k] & 1);
+    gyre::Prbs check(7, 6, state);
+    for (size_t k = 7; k < bits.size(); ++k)
+        if (check.next() != bits[k])
+            throw std::invalid_argument("pattern: lead bit " + std::to_string(k) + " breaks the PRBS7 sequence");
+    for (size_t k = 1; k < bits.size(); ++k)
+        if ((precoded[k] ^ precoded[k - 1]) != bits[k])
+            throw std::invalid_argument("pattern: lead symbol " + std::to_string(k) + " is not precoded");
+
+    // Continue from the lead's last seven bits
+    state = 0;
+    for (size_t k = bits.size() - 7; k < bits.size(); ++k)
+        state = (state << 1) | static_cast<uint32_t>(bits[k] & 1);
+    victim_ = gyre::Prbs(7, 6, state);
+    lead_bits_ = bits;
+    lead_precoded_ = precoded;
+    lead_used_ = 0;
+    precoded_ = precoded.back();
+}
+
+unsigned Pattern::next() {
+    unsigned symbols = 0;
+    if (lead_used_ < lead_precoded_.size()) {
+        symbols = static_cast<unsigned>(lead_precoded_[lead_used_++]);
+    } else {
+        precoded_ ^= victim_.next();
+        symbols = static_cast<unsigned>(precoded_);
+    }
+    for (int n = 0; n < neighbour_count; ++n)
+        symbols |= static_cast<unsigned>(neighbours_[n].next()) << (n + 1);
+    return symbols;
+}
+
+double pulse_at(const std::vector<double>& pulse_mv, double step_ps, double t_ps) {
+    if (t_ps < 0.0)
+        return 0.0;
+    const double position = t_ps / step_ps;
+    const auto index = static_cast<size_t>(position);
+    if (index + 1 >= pulse_mv.size())
+        return index + 1 == pulse_mv.size() && position == static_cast<double>(index) ? pulse_mv[index] : 0.0;
+    const double fraction = position - static_cast<double>(index);
+    return pulse_mv[index] + fraction * (pulse_mv[index + 1] - pulse_mv[index]);
+}
+
+PulseTable::PulseTable(const std::vector<double>& pulse_mv, double step_ps, double ui_ps) {
+    const double length_ui = static_cast<double>(pulse_mv.size()) * step_ps / ui_ps;
+    groups_ = static_cast<int>(std::ceil((length_ui + 1.0) / 8.0));
+    if (groups_ > max_groups)
+        throw std::invalid_argument("pulse response of " + std::to_string(length_ui) + " UI is longer than the " +
+                                    std::to_string(8 * max_groups) + " UI that the model holds");
+
+    // Each entry sums the 8 symbols of one group, bit i of the pattern at age 8 g + 7 - i
+    table_.assign(static_cast<size_t>(phases + 1) * groups_ * 256, 0.0f);
+    std::array<double, 8> tap{};
+    for (int phase = 0; phase <= phases; ++phase) {
+        const double tau = ui_ps * phase / phases;
+        for (int group = 0; group < groups_; ++group) {
+            for (int i = 0; i < 8; ++i)
+                tap[i] = pulse_at(pulse_mv, step_ps, tau + (8 * group + 7 - i) * ui_ps);
+            float* entry = table_.data() + (static_cast<size_t>(phase) * groups_ + group) * 256;
+            for (int pattern = 0; pattern < 256; ++pattern) {
+                double sum = 0.0;
+                for (int i = 0; i < 8; ++i)
+                    sum += (pattern >> i) & 1 ? tap[i] : -tap[i];
+                entry[pattern] = static_cast<float>(sum);
+            }
+        }
+    }
+}
+
+double PulseTable::sum(int phase, const uint64_t* windows) const {
+    double total = 0.0;
+    for (int group = 0; group < groups_; ++group) {
+        const uint64_t window = windows[group >> 3];
+        const auto pattern = static_cast<unsigned>(window >> (56 - 8 * (group & 7))) & 0xffu;
+        total += row(phase, group)[pattern];
+    }
+    return total;
+}
+
+Link::Link(const Params& params, const LinkOptions& options, Pattern pattern)
+    : params_(params),
+      options_(options),
+      pattern_(std::move(pattern)),
+      period_(64),
+      noise_rng_(options.seed),
+      jitter_rng_(options.seed ^ 0x5a5a5a5a5a5a5a5aull),
+      noise_(0.0, options.noise_mv > 0.0 ? options.noise_mv : 1.0),
+      jitter_(0.0, options.jitter_ps > 0.0 ? options.jitter_ps : 1.0) {
+    if (options.noise_mv < 0.0 || options.jitter_ps < 0.0)
+        throw std::invalid_argument("noise and jitter must not be negative");
+
+    // Tabulate every pulse response
+    for (int code = 0; code < ctle_codes; ++code) {
+        tables_[0][code] = PulseTable(params.pulse_victim[code], params.pulse_step_ps, params.ui_ps);
+        for (int n = 0; n < neighbour_count; ++n)
+            tables_[n + 1][code] = PulseTable(params.pulse_neighbour[n][code], params.pulse_step_ps, params.ui_ps);
+    }
+
+    // Start from all-zero pins with E settled
+    pi_unwrapped_ps_ = params.pi_phase_ps[0];
+    apply(Codes{});
+    e_mv_ = e_target_mv_;
+}
+
+void Link::apply(const Codes& pins) {
+    const Codes registers = registers_of(pins);
+
+    // Follow the interpolator's phase through the wrap
+    const int code = registers[Bus::pi];
+    if (code != pi_code_) {
+        const double period = 2.0 * params_.ui_ps;
+        pi_unwrapped_ps_ += wrap_half(params_.pi_phase_ps[code] - params_.pi_phase_ps[pi_code_], period);
+        pi_code_ = code;
+    }
+
+    // Look up the thresholds and trims
+    d_mv_ = params_.dac_d_mv[pins[Bus::d]];
+    e_target_mv_ = params_.dac_e_mv[pins[Bus::e]];
+    for (int s = 0; s < slicer_count; ++s)
+        trim_mv_[s] = params_.trim_mv[s][pins.value[Bus::trim_even_hi + s]];
+    e_step_ = 1.0 - std::exp(-params_.ui_ps / (params_.dac_e_tau_ns * 1e3));
+    pins_ = pins;
+}
+
+double Link::sampling_ps() const {
+    const double period = 2.0 * params_.ui_ps;
+    const double count = static_cast<double>(period_);
+    return count * period + count * period * options_.ppm * 1e-6 + params_.clock_i_phase_ps + pi_unwrapped_ps_ -
+           options_.launch_ps;
+}
+
+void Link::fill_to(int64_t symbol) {
+    while (filled_ < symbol) {
+        ++filled_;
+        const unsigned symbols = pattern_.next();
+        const auto word = static_cast<size_t>(filled_ >> 6) % ring_words;
+        const uint64_t bit = 1ull << (filled_ & 63);
+        for (int line = 0; line < line_count; ++line) {
+            if ((symbols >> line) & 1u)
+                ring_[line][word] |= bit;
+            else
+                ring_[line][word] &= ~bit;
+        }
+    }
+}
+
+uint64_t Link::window(int line, int64_t newest, int age) const {
+    const int64_t oldest = newest - age - 63;
+    const auto word = static_cast<size_t>(oldest >> 6);
+    const int shift = static_cast<int>(oldest & 63);
+    const auto& ring = ring_[line];
+    const uint64_t low = ring[word % ring_words] >> shift;
+    return shift == 0 ? low : low | ring[(word + 1) % ring_words] << (64 - shift);
+}
+
+double Link::input_mv(double t_ps) {
+    if (pins_.cal)
+        return params_.ctle_cal_offset_mv;
+
+    // Newest symbol launched and the phase inside its UI
+    const double ui = params_.ui_ps;
+    const double position = std::floor(t_ps / ui);
+    const auto newest = static_cast<int64_t>(position);
+    const double scaled = (t_ps - position * ui) / ui * PulseTable::phases;
+    const int phase = std::min(static_cast<int>(scaled), PulseTable::phases - 1);
+    const double fraction = scaled - phase;
+    fill_to(newest);
+
+    // Superpose the victim and the neighbours
+    const int code = pins_[Bus::ctle];
+    const int lines = options_.quiet_neighbours ? 1 : line_count;
+    double v = params_.ctle_offset_mv;
+    for (int line = 0; line < lines; ++line) {
+        const PulseTable& table = tables_[line][code];
+        uint64_t windows[2] = {window(line, newest, 0), 0};
+        if (table.groups() > 8)
+            windows[1] = window(line, newest, 64);
+        const double early = table.sum(phase, windows);
+        const double late = table.sum(phase + 1, windows);
+        v += early + fraction * (late - early);
+    }
+    return v;
+}
+
+bool Link::slice(int slicer, double v_mv, double threshold_mv) {
+    const double x = v_mv - threshold_mv - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
+    if (std::fabs(x) >= params_.slicer_sensitivity_mv[slicer])
+        previous_[slicer] = x > 0.0;
+    return previous_[slicer];
+}
+
+Link::Decision Link::decide(double start_ps, int first_slicer) {
+    const double jitter = options_.jitter_ps > 0.0 ? jitter_(jitter_rng_) : 0.0;
+    e_mv_ += (e_target_mv_ - e_mv_) * e_step_;
+    const std::array<double, 3> threshold{d_mv_, -d_mv_, e_mv_};
+    std::array<bool, 3> q{};
+    for (int s = 0; s < 3; ++s) {
+        const int slicer = first_slicer + s;
+        double v = input_mv(start_ps + params_.slicer_aperture_ps[slicer] + jitter);
+        if (options_.noise_mv > 0.0)
+            v += noise_(noise_rng_);
+        q[s] = slice(slicer, v, threshold[s]);
+    }
+    return {q[0], q[1], q[2]};
+}
+
+Word Link::next_word() {
+    Word word;
+    for (int i = 0; i < 4; ++i) {
+        const double even = sampling_ps();
+        const double odd = even + params_.ui_ps + params_.ck180_delay_ps;
+        const Decision first = decide(even, Slicer::even_hi);
+        const Decision second = decide(odd, Slicer::odd_hi);
+        const int bit = 2 * i;
+        word.hi |= static_cast<uint8_t>(first.hi << bit | second.hi << (bit + 1));
+        word.data |= static_cast<uint8_t>((first.hi ^ first.lo) << bit | (second.hi ^ second.lo) << (bit + 1));
+        word.err |= static_cast<uint8_t>(first.err << bit | second.err << (bit + 1));
+        ++period_;
+    }
+    return word;
+}
+
+Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,
+                      const std::array<std::vector<int>, neighbour_count>& neighbour_bits, double first_edge_ps,
+                      double step_ps) {
+    if (ctle_code < 0 || ctle_code >= ctle_codes)
+        throw std::invalid_argument("CTLE code " + std::to_string(ctle_code) + " out of range");
+    const double ui = params.ui_ps;
+
+    // Lines with their symbols as +-1; a line sends nothing before bit 0 or after its last bit
+    struct Line {
+        const std::vector<double>* pulse;
+        std::vector<int> symbol;
+    };
+    std::vector<Line> lines;
+    lines.push_back({&params.pulse_victim[ctle_code], {}});
+    for (int p : precoded)
+        lines.back().symbol.push_back(2 * p - 1);
+    for (int n = 0; n < neighbour_count; ++n) {
+        if (neighbour_bits[n].empty())
+            continue;
+        lines.push_back({&params.pulse_neighbour[n][ctle_code], {}});
+        for (int b : neighbour_bits[n])
+            lines.back().symbol.push_back(2 * b - 1);
+    }
+
+    // Sum every pulse that reaches each point
+    const double end = first_edge_ps + (static_cast<double>(precoded.size()) + 1) * ui;
+    const auto points = static_cast<size_t>(end / step_ps) + 1;
+    Trace trace;
+    trace.time.resize(points);
+    trace.value.resize(points);
+    for (size_t i = 0; i < points; ++i) {
+        const double t = static_cast<double>(i) * step_ps;
+        double v = params.ctle_offset_mv;
+        for (const Line& line : lines) {
+            const double length = static_cast<double>(line.pulse->size()) * params.pulse_step_ps;
+            const auto last = static_cast<int64_t>(std::floor((t - first_edge_ps) / ui));
+            const auto first = static_cast<int64_t>(std::ceil((t - first_edge_ps - length) / ui));
+            for (int64_t j = std::max<int64_t>(first, 0); j <= last && j < static_cast<int64_t>(line.symbol.size());
+                 ++j)
+                v += line.symbol[static_cast<size_t>(j)] *
+                     pulse_at(*line.pulse, params.pulse_step_ps, t - first_edge_ps - static_cast<double>(j) * ui);
+        }
+        trace.time[i] = t * 1e-12;
+        trace.value[i] = v * 1e-3;
+    }
+    return trace;
+}
+
+}  // namespace gyre::model

@@ -1,0 +1,142 @@
+// Bit-by-bit link: far end, channel and CTLE by superposition, slicers, clock
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <random>
+#include <vector>
+
+#include "codes.hpp"
+#include "params.hpp"
+#include "prbs.hpp"
+#include "waveform.hpp"
+
+namespace gyre::model {
+
+constexpr int line_count = 1 + neighbour_count;
+
+// Symbols of the victim (precoded) and of the neighbours, one UI at a time
+class Pattern {
+public:
+    Pattern(uint32_t victim_seed, std::array<uint32_t, neighbour_count> neighbour_seeds);
+
+    // Lead with these bits and precoded symbols, then continue the same PRBS7
+    void lead_with(const std::vector<int>& bits, const std::vector<int>& precoded);
+
+    // Bit 0 victim, bits 1 and 2 the neighbours; 1 is a +1 symbol
+    unsigned next();
+
+private:
+    std::vector<int> lead_bits_;
+    std::vector<int> lead_precoded_;
+    size_t lead_used_ = 0;
+    gyre::Prbs victim_;
+    std::array<gyre::Prbs, neighbour_count> neighbours_;
+    int precoded_ = 0;
+};
+
+struct LinkOptions {
+    double ppm = 0.0;          // far end's frequency offset, positive when it runs fast
+    double noise_mv = 1.0;     // Gaussian at each slicer input
+    double jitter_ps = 0.5;    // Gaussian on each sampling instant
+    uint64_t seed = 0x67797265;
+    double launch_ps = 0.0;    // far end's bit 0 launch in the clock's time base
+    bool quiet_neighbours = false;
+};
+
+// One 2 GHz word, bit 0 earliest
+struct Word {
+    uint8_t data = 0;
+    uint8_t hi = 0;
+    uint8_t err = 0;
+};
+
+// Slicer input for a symbol window, interpolated on a fixed grid of phases inside the UI
+class PulseTable {
+public:
+    static constexpr int phases = 128;
+
+    PulseTable() = default;
+    PulseTable(const std::vector<double>& pulse_mv, double step_ps, double ui_ps);
+
+    int groups() const { return groups_; }
+
+    // Sum over 8-symbol groups; window bit 63 is the newest symbol
+    double sum(int phase, const uint64_t* windows) const;
+
+private:
+    const float* row(int phase, int group) const {
+        return table_.data() + (static_cast<size_t>(phase) * groups_ + group) * 256;
+    }
+
+    int groups_ = 0;
+    std::vector<float> table_;
+};
+
+// Pulse response at t after the launch of its symbol, linear between samples
+double pulse_at(const std::vector<double>& pulse_mv, double step_ps, double t_ps);
+
+class Link {
+public:
+    Link(const Params& params, const LinkOptions& options, Pattern pattern);
+
+    // Codes as pin bits; they act from the next word on
+    void apply(const Codes& pins);
+    const Codes& applied() const { return pins_; }
+
+    Word next_word();
+
+    // Noiseless slicer input at t in the clock's time base
+    double input_mv(double t_ps);
+
+    // Even phase's sampling instant, before aperture and jitter, against bit 0's launch
+    double sampling_ps() const;
+    uint64_t periods() const { return period_; }
+    double error_threshold_mv() const { return e_mv_; }
+    const LinkOptions& options() const { return options_; }
+    const Params& params() const { return params_; }
+
+private:
+    struct Decision {
+        bool hi, lo, err;
+    };
+
+    Decision decide(double start_ps, int first_slicer);
+    bool slice(int slicer, double v_mv, double threshold_mv);
+    void fill_to(int64_t symbol);
+    uint64_t window(int line, int64_t newest, int age) const;
+
+    const Params& params_;
+    LinkOptions options_;
+    Pattern pattern_;
+    std::array<std::array<PulseTable, ctle_codes>, line_count> tables_;
+
+    // Applied codes and their analog values
+    Codes pins_;
+    int pi_code_ = 0;
+    double pi_unwrapped_ps_ = 0.0;
+    double d_mv_ = 0.0;
+    double e_target_mv_ = 0.0;
+    double e_mv_ = 0.0;
+    double e_step_ = 0.0;
+    std::array<double, slicer_count> trim_mv_{};
+    std::array<bool, slicer_count> previous_{};
+
+    // Symbols sent, in a ring of bits per line
+    static constexpr int ring_words = 256;
+    std::array<std::array<uint64_t, ring_words>, line_count> ring_{};
+    int64_t filled_ = -1;
+
+    uint64_t period_;
+    std::mt19937_64 noise_rng_;
+    std::mt19937_64 jitter_rng_;
+    std::normal_distribution<double> noise_;
+    std::normal_distribution<double> jitter_;
+};
+
+// Noiseless slicer input over a whole symbol list, as a waveform for the eye code
+Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,
+                      const std::array<std::vector<int>, neighbour_count>& neighbour_bits, double first_edge_ps,
+                      double step_ps);
+
+}  // namespace gyre::model

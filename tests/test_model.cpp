@@ -1,0 +1,300 @@
+// Link model: parameter file, superposition, clock and slicers
+#include <cmath>
+#include <filesystem>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "link.hpp"
+#include "model.hpp"
+#include "params.hpp"
+#include "prbs.hpp"
+#include "test_registry.hpp"
+
+using gyre::test::check;
+using gyre::test::near;
+namespace model = gyre::model;
+namespace fs = std::filesystem;
+
+namespace {
+
+const double ui = 62.5;
+const double step = 2.5;
+const int points = 50 * 25;
+
+std::string repeat(const std::string& value, int count) {
+    std::string text;
+    for (int i = 0; i < count; ++i)
+        text += (i ? " " : "") + value;
+    return text;
+}
+
+// Pulse at a constant level over each listed UI, zero after
+std::string taps(const std::vector<double>& level) {
+    std::ostringstream text;
+    for (int i = 0; i < points; ++i) {
+        const size_t cursor = static_cast<size_t>(i / 25);
+        text << (i ? " " : "") << (cursor < level.size() ? level[cursor] : 0.0);
+    }
+    return text.str();
+}
+
+// A valid parameter set of flat curves and two-tap pulses, as key and values
+std::map<std::string, std::string> flat_params() {
+    std::map<std::string, std::string> keys{
+        {"corner", "test"},
+        {"vdd_v", "0.7"},
+        {"ui_ps", "62.5"},
+        {"pulse_step_ps", "2.5"},
+        {"ctle_offset_mv", "1.5"},
+        {"ctle_cal_offset_mv", "-2"},
+        {"slicer_offset_mv", repeat("0", 6)},
+        {"slicer_sensitivity_mv", repeat("0", 6)},
+        {"slicer_aperture_ps", repeat("0", 6)},
+        {"dac_d_mv", repeat("0", 64)},
+        {"dac_e_mv", repeat("0", 128)},
+        {"dac_e_tau_ns", "1.2"},
+        {"ck180_delay_ps", "0"},
+        {"clock_i_phase_ps", "0"},
+    };
+    for (int code = 0; code < 4; ++code) {
+        const std::string suffix = "_ctle" + std::to_string(code) + "_mv";
+        const double gain = code == 1 ? 2.0 : 1.0;
+        keys["pulse_victim" + suffix] = taps({100 * gain, 50 * gain});
+        keys["pulse_neighbour1" + suffix] = taps({-20});
+        keys["pulse_neighbour2" + suffix] = taps({0, 10});
+    }
+    for (const char* name : model::slicer_names) {
+        std::string trims;
+        for (int pins = 0; pins < 64; ++pins)
+            trims += (pins ? " " : "") + std::to_string((pins & 32 ? -1.5 : 1.5) * (pins & 31));
+        keys[std::string("trim_") + name + "_mv"] = trims;
+    }
+    std::string phases;
+    for (int code = 0; code < 64; ++code)
+        phases += (code ? " " : "") + std::to_string(code * 125.0 / 64);
+    keys["pi_phase_ps"] = phases;
+    return keys;
+}
+
+std::string text_of(const std::map<std::string, std::string>& keys) {
+    std::string text = "# test parameters\n";
+    for (const auto& [key, value] : keys)
+        text += key + " = " + value + "\n";
+    return text;
+}
+
+std::string error_of(const std::map<std::string, std::string>& keys) {
+    try {
+        model::Params::parse(text_of(keys), "test.params");
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void has(const std::string& message, const std::string& part) {
+    check(message.find(part) != std::string::npos, "message '" + message + "' lacks '" + part + "'");
+}
+
+fs::path cases() { return fs::read_symlink("/proc/self/exe").parent_path() / "../../tests/cases"; }
+
+model::LinkOptions quiet_options() {
+    model::LinkOptions options;
+    options.noise_mv = 0.0;
+    options.jitter_ps = 0.0;
+    return options;
+}
+
+}  // namespace
+
+TEST_CASE("params: a whole file reads") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    check(params.corner == "test", "corner");
+    near(params.pulse_victim[1][30], 100.0, 1e-12, "victim pulse at code 1, second UI");
+    near(params.trim_mv[model::odd_err][35], -4.5, 1e-12, "trim at pins 100011");
+    const auto synthetic = model::Params::read((cases() / "synthetic.params").string());
+    check(synthetic.corner == "synthetic", "synthetic case file");
+}
+
+TEST_CASE("params: a missing key is named") {
+    auto keys = flat_params();
+    keys.erase("dac_e_tau_ns");
+    has(error_of(keys), "missing key 'dac_e_tau_ns'");
+    has(error_of({}), "no parameters");
+    try {
+        model::Params::read("/nonexistent/model.params");
+        check(false, "a missing file was read");
+    } catch (const std::runtime_error& error) {
+        has(error.what(), "cannot open");
+    }
+}
+
+TEST_CASE("params: a wrong count is named") {
+    auto keys = flat_params();
+    keys["dac_d_mv"] = repeat("4", 63);
+    has(error_of(keys), "'dac_d_mv' has 63 values, expected 64");
+    keys = flat_params();
+    keys["pulse_neighbour2_ctle3_mv"] = repeat("1", 100);
+    has(error_of(keys), "'pulse_neighbour2_ctle3_mv' has 100 values, expected at least 1200");
+}
+
+TEST_CASE("params: a garbled value is named") {
+    auto keys = flat_params();
+    keys["slicer_offset_mv"] = "4 -6 x2 -3 5 -1";
+    has(error_of(keys), "value 3 of 'slicer_offset_mv' ('x2') is not a number");
+    keys = flat_params();
+    keys["ui_ps"] = "62.5ps";
+    has(error_of(keys), "'ui_ps'");
+    has(error_of(keys), "is not a number");
+}
+
+TEST_CASE("params: a key given twice or a line without '=' is refused") {
+    auto message = std::string();
+    try {
+        model::Params::parse("corner = a\ncorner = b\n", "twice.params");
+    } catch (const std::exception& error) {
+        message = error.what();
+    }
+    has(message, "twice.params:2: key 'corner' given twice");
+    try {
+        model::Params::parse("corner a\n", "bare.params");
+    } catch (const std::exception& error) {
+        message = error.what();
+    }
+    has(message, "bare.params:1: expected 'key = values'");
+}
+
+TEST_CASE("link: two-tap pulses superpose as computed by hand") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    model::Link link(params, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+
+    // Symbols as the far end sends them
+    const size_t count = 400;
+    const auto victim = gyre::precode(gyre::prbs7(0x22).take(count));
+    const auto first = gyre::prbs15(0x1234).take(count);
+    const auto second = gyre::prbs15(0x4321).take(count);
+
+    // Mid-UI and off-grid instants, at both CTLE codes
+    for (int code : {0, 1}) {
+        model::Codes pins;
+        pins[model::Bus::ctle] = code;
+        link.apply(pins);
+        const double gain = code == 1 ? 2.0 : 1.0;
+        for (size_t k = 130; k < count; k += 7) {
+            const double want = 1.5 + gain * (100.0 * (2 * victim[k] - 1) + 50.0 * (2 * victim[k - 1] - 1)) -
+                                20.0 * (2 * first[k] - 1) + 10.0 * (2 * second[k - 1] - 1);
+            near(link.input_mv(k * ui + 31.25), want, 1e-4, "mid-UI sample of UI " + std::to_string(k));
+            near(link.input_mv(k * ui + 20.1), want, 1e-4, "off-grid sample of UI " + std::to_string(k));
+        }
+    }
+}
+
+TEST_CASE("link: tabulated superposition matches the direct sum") {
+    const auto params = model::Params::read((cases() / "synthetic.params").string());
+    model::Link link(params, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+    const size_t count = 400;
+    const auto victim = gyre::precode(gyre::prbs7(0x22).take(count));
+    const std::array<std::vector<int>, 2> neighbours{gyre::prbs15(0x1234).take(count),
+                                                     gyre::prbs15(0x4321).take(count)};
+    for (int code = 0; code < 4; ++code) {
+        model::Codes pins;
+        pins[model::Bus::ctle] = code;
+        link.apply(pins);
+        const auto trace = model::slicer_waveform(params, code, victim, neighbours, 0.0, 0.25);
+
+        // Both sides interpolate the 5 ps pulse samples on their own grids, so they differ near each sample
+        // by up to a quarter of the grid times the slope's change there.
+        for (double t = 140 * ui + 0.37; t < 300 * ui; t += 13.1)
+            near(link.input_mv(t), trace.at(t * 1e-12) * 1e3, 0.2, "sample at " + std::to_string(t) + " ps");
+    }
+}
+
+TEST_CASE("link: +-200 ppm ramps the sampling phase by 0.4 ps a 500 MHz cycle") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    for (double ppm : {200.0, -200.0}) {
+        auto options = quiet_options();
+        options.ppm = ppm;
+        model::Link link(params, options, model::Pattern(0x22, {0x1234, 0x4321}));
+        const double start = link.sampling_ps();
+        const int cycles = 1000;
+        for (int word = 0; word < 4 * cycles; ++word)
+            link.next_word();
+        const double drift = link.sampling_ps() - start - cycles * 16 * 125.0;
+        near(drift, ppm > 0 ? 400.0 : -400.0, 1e-6, "phase after 1000 cycles at " + std::to_string(ppm) + " ppm");
+    }
+}
+
+TEST_CASE("link: the interpolator's phase follows the code through the wrap") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    model::Link link(params, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+    const double start = link.sampling_ps();
+    model::Codes registers;
+    for (int code : {63, 62, 63, 0, 1}) {
+        registers[model::Bus::pi] = code;
+        link.apply(model::pins_of(registers));
+    }
+    near(link.sampling_ps() - start, 125.0 / 64, 1e-9, "phase after 0, 63, 62, 63, 0, 1");
+}
+
+TEST_CASE("link: slicers keep their decision inside the sensitivity, trims raise the threshold") {
+    auto keys = flat_params();
+    for (int code = 0; code < 4; ++code) {
+        const std::string suffix = "_ctle" + std::to_string(code) + "_mv";
+        keys["pulse_victim" + suffix] = repeat("0", points);
+        keys["pulse_neighbour1" + suffix] = repeat("0", points);
+        keys["pulse_neighbour2" + suffix] = repeat("0", points);
+    }
+    keys["slicer_sensitivity_mv"] = repeat("0.5", 6);
+    keys["ctle_offset_mv"] = "0.3";
+    const auto small = model::Params::parse(text_of(keys), "test.params");
+    model::Link held(small, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+    check(held.next_word().hi == 0x00, "0.3 mV inside a 0.5 mV sensitivity keeps the reset decision");
+
+    keys["ctle_offset_mv"] = "3";
+    const auto large = model::Params::parse(text_of(keys), "test.params");
+    model::Link link(large, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+    check(link.next_word().hi == 0xff, "3 mV above a zero threshold reads 1");
+    model::Codes registers;
+    registers[model::Bus::trim_even_hi] = 3;
+    link.apply(model::pins_of(registers));
+    check(link.next_word().hi == 0xaa, "trim +3 (4.5 mV) lifts the even upper slicer above 3 mV");
+    registers[model::Bus::trim_even_hi] = -3;
+    registers[model::Bus::d] = 1;
+    link.apply(model::pins_of(registers));
+    const model::Word word = link.next_word();
+    check(word.hi == 0xff && word.data == 0x00, "lower slicers stay at 1 with D at 0 mV");
+}
+
+TEST_CASE("link: E follows its DAC's first-order step") {
+    auto keys = flat_params();
+    std::string levels;
+    for (int pins = 0; pins < 128; ++pins)
+        levels += (pins ? " " : "") + std::to_string(4.0 * (pins & 64 ? pins - 128 : pins));
+    keys["dac_e_mv"] = levels;
+    const auto params = model::Params::parse(text_of(keys), "test.params");
+    model::Link link(params, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}));
+    model::Codes registers;
+    registers[model::Bus::e] = 40;
+    link.apply(model::pins_of(registers));
+    const int words = 3;
+    for (int w = 0; w < words; ++w)
+        link.next_word();
+    near(link.error_threshold_mv(), 160.0 * (1 - std::exp(-words * 8 * ui / 1200.0)), 1e-9, "E after 3 words");
+}
+
+TEST_CASE("model: fixed codes and the reference checker count no errors on a clean link") {
+    const auto params = model::Params::read((cases() / "synthetic.params").string());
+    model::Codes registers;
+    registers[model::Bus::ctle] = 2;
+    registers[model::Bus::d] = 20;
+    registers[model::Bus::pi] = 16;
+    model::Model run(params, quiet_options(), model::Pattern(0x22, {0x1234, 0x4321}),
+                     std::make_unique<model::FixedLogic>(registers));
+    run.run_words(64);
+    run.checker().restart();
+    run.run_ui(20000);
+    check(run.checker().bits() > 19000, "checker counted the bits");
+    check(run.checker().errors() == 0, std::to_string(run.checker().errors()) + " errors with fixed codes");
+}
