@@ -12,6 +12,9 @@ namespace {
 // Largest pulse length the symbol windows hold
 constexpr int max_groups = 16;
 
+// Grid phases shared by one clock edge's slicers
+constexpr int max_span = 12;
+
 double wrap_half(double x, double period) {
     x = std::fmod(x, period);
     if (x >= period / 2)
@@ -86,32 +89,33 @@ PulseTable::PulseTable(const std::vector<double>& pulse_mv, double step_ps, doub
                                     std::to_string(8 * max_groups) + " UI that the model holds");
 
     // Each entry sums the 8 symbols of one group, bit i of the pattern at age 8 g + 7 - i
-    table_.assign(static_cast<size_t>(phases + 1) * groups_ * 256, 0.0f);
+    table_.assign(static_cast<size_t>(groups_) * 256 * (phases + 1), 0.0f);
     std::array<double, 8> tap{};
     for (int phase = 0; phase <= phases; ++phase) {
         const double tau = ui_ps * phase / phases;
         for (int group = 0; group < groups_; ++group) {
             for (int i = 0; i < 8; ++i)
                 tap[i] = pulse_at(pulse_mv, step_ps, tau + (8 * group + 7 - i) * ui_ps);
-            float* entry = table_.data() + (static_cast<size_t>(phase) * groups_ + group) * 256;
-            for (int pattern = 0; pattern < 256; ++pattern) {
+            for (unsigned pattern = 0; pattern < 256; ++pattern) {
                 double sum = 0.0;
                 for (int i = 0; i < 8; ++i)
                     sum += (pattern >> i) & 1 ? tap[i] : -tap[i];
-                entry[pattern] = static_cast<float>(sum);
+                table_[(static_cast<size_t>(phase) * groups_ + group) * 256 + pattern] = static_cast<float>(sum);
             }
         }
     }
 }
 
-double PulseTable::sum(int phase, const uint64_t* windows) const {
-    double total = 0.0;
-    for (int group = 0; group < groups_; ++group) {
-        const uint64_t window = windows[group >> 3];
-        const auto pattern = static_cast<unsigned>(window >> (56 - 8 * (group & 7))) & 0xffu;
-        total += row(phase, group)[pattern];
+void PulseTable::sums(int first, int count, const uint64_t* windows, double* out) const {
+    std::array<unsigned, max_groups> pattern{};
+    for (int group = 0; group < groups_; ++group)
+        pattern[group] = static_cast<unsigned>(windows[group >> 3] >> (56 - 8 * (group & 7))) & 0xffu;
+    for (int i = 0; i < count; ++i) {
+        double sum = 0.0;
+        for (int group = 0; group < groups_; ++group)
+            sum += row(first + i, group)[pattern[group]];
+        out[i] = sum;
     }
-    return total;
 }
 
 Link::Link(const Params& params, const LinkOptions& options, Pattern pattern)
@@ -125,13 +129,6 @@ Link::Link(const Params& params, const LinkOptions& options, Pattern pattern)
       jitter_(0.0, options.jitter_ps > 0.0 ? options.jitter_ps : 1.0) {
     if (options.noise_mv < 0.0 || options.jitter_ps < 0.0)
         throw std::invalid_argument("noise and jitter must not be negative");
-
-    // Tabulate every pulse response
-    for (int code = 0; code < ctle_codes; ++code) {
-        tables_[0][code] = PulseTable(params.pulse_victim[code], params.pulse_step_ps, params.ui_ps);
-        for (int n = 0; n < neighbour_count; ++n)
-            tables_[n + 1][code] = PulseTable(params.pulse_neighbour[n][code], params.pulse_step_ps, params.ui_ps);
-    }
 
     // Start from all-zero pins with E settled
     pi_unwrapped_ps_ = params.pi_phase_ps[0];
@@ -191,32 +188,70 @@ uint64_t Link::window(int line, int64_t newest, int age) const {
 }
 
 double Link::input_mv(double t_ps) {
-    if (pins_.cal)
-        return params_.ctle_cal_offset_mv;
+    std::array<double, 3> v{};
+    superpose(t_ps, {0.0, 0.0, 0.0}, v);
+    return v[0];
+}
 
-    // Newest symbol launched and the phase inside its UI
+// Slicer inputs at t plus each offset; the offsets lie within a few grid phases of each other
+void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::array<double, 3>& v_mv) {
+    if (pins_.cal) {
+        v_mv.fill(params_.ctle_cal_offset_mv);
+        return;
+    }
+
+    // Newest symbol launched at the earliest instant, and each instant's phase on the grid from there
     const double ui = params_.ui_ps;
-    const double position = std::floor(t_ps / ui);
+    const double earliest = t_ps + *std::min_element(offsets_ps.begin(), offsets_ps.end());
+    const double position = std::floor(earliest / ui);
     const auto newest = static_cast<int64_t>(position);
-    const double scaled = (t_ps - position * ui) / ui * PulseTable::phases;
-    const int phase = std::min(static_cast<int>(scaled), PulseTable::phases - 1);
-    const double fraction = scaled - phase;
+    const double grid = ui / PulseTable::phases;
+    std::array<int, 3> phase{};
+    std::array<double, 3> fraction{};
+    int last = 0;
+    for (int s = 0; s < 3; ++s) {
+        const double scaled = (t_ps + offsets_ps[s] - position * ui) / grid;
+        phase[s] = static_cast<int>(scaled);
+        if (phase[s] == PulseTable::phases && scaled - phase[s] < 1e-6)
+            phase[s] = PulseTable::phases - 1;
+        fraction[s] = scaled - phase[s];
+        last = std::max(last, phase[s] + 1);
+    }
+    const int first = *std::min_element(phase.begin(), phase.end());
+    if (last > PulseTable::phases || last - first >= max_span) {
+        for (int s = 0; s < 3; ++s)
+            v_mv[s] = input_mv(t_ps + offsets_ps[s]);
+        return;
+    }
     fill_to(newest);
 
-    // Superpose the victim and the neighbours
+    // Tabulate this CTLE code's pulses on first use
     const int code = pins_[Bus::ctle];
+    if (tables_[0][code].groups() == 0) {
+        tables_[0][code] = PulseTable(params_.pulse_victim[code], params_.pulse_step_ps, ui);
+        for (int n = 0; n < neighbour_count; ++n)
+            tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
+    }
+
+    // Superpose the victim and the neighbours on the grid phases that the instants need
     const int lines = options_.quiet_neighbours ? 1 : line_count;
-    double v = params_.ctle_offset_mv;
+    std::array<double, max_span> total{};
+    std::array<double, max_span> part{};
+    const int count = last - first + 1;
     for (int line = 0; line < lines; ++line) {
         const PulseTable& table = tables_[line][code];
         uint64_t windows[2] = {window(line, newest, 0), 0};
         if (table.groups() > 8)
             windows[1] = window(line, newest, 64);
-        const double early = table.sum(phase, windows);
-        const double late = table.sum(phase + 1, windows);
-        v += early + fraction * (late - early);
+        table.sums(first, count, windows, part.data());
+        for (int i = 0; i < count; ++i)
+            total[i] += part[i];
     }
-    return v;
+    for (int s = 0; s < 3; ++s) {
+        const double early = total[phase[s] - first];
+        const double late = total[phase[s] - first + 1];
+        v_mv[s] = params_.ctle_offset_mv + early + fraction[s] * (late - early);
+    }
 }
 
 bool Link::slice(int slicer, double v_mv, double threshold_mv) {
@@ -230,13 +265,16 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
     const double jitter = options_.jitter_ps > 0.0 ? jitter_(jitter_rng_) : 0.0;
     e_mv_ += (e_target_mv_ - e_mv_) * e_step_;
     const std::array<double, 3> threshold{d_mv_, -d_mv_, e_mv_};
+    const std::array<double, 3> aperture{params_.slicer_aperture_ps[first_slicer],
+                                         params_.slicer_aperture_ps[first_slicer + 1],
+                                         params_.slicer_aperture_ps[first_slicer + 2]};
+    std::array<double, 3> v{};
+    superpose(start_ps + jitter, aperture, v);
     std::array<bool, 3> q{};
     for (int s = 0; s < 3; ++s) {
-        const int slicer = first_slicer + s;
-        double v = input_mv(start_ps + params_.slicer_aperture_ps[slicer] + jitter);
         if (options_.noise_mv > 0.0)
-            v += noise_(noise_rng_);
-        q[s] = slice(slicer, v, threshold[s]);
+            v[s] += noise_(noise_rng_);
+        q[s] = slice(first_slicer + s, v[s], threshold[s]);
     }
     return {q[0], q[1], q[2]};
 }

@@ -61,10 +61,11 @@ public:
 
     int groups() const { return groups_; }
 
-    // Sum over 8-symbol groups; window bit 63 is the newest symbol
-    double sum(int phase, const uint64_t* windows) const;
+    // Sums over 8-symbol groups at count phases from first; window bit 63 is the newest symbol
+    void sums(int first, int count, const uint64_t* windows, double* out) const;
 
 private:
+    // One phase's groups sit together, so that the few phases in use stay in the first-level cache
     const float* row(int phase, int group) const {
         return table_.data() + (static_cast<size_t>(phase) * groups_ + group) * 256;
     }
@@ -102,6 +103,7 @@ private:
     };
 
     Decision decide(double start_ps, int first_slicer);
+    void superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::array<double, 3>& v_mv);
     bool slice(int slicer, double v_mv, double threshold_mv);
     void fill_to(int64_t symbol);
     uint64_t window(int line, int64_t newest, int age) const;
