@@ -47,16 +47,16 @@ $(BUILD)/obj/model/%.o: model/%.cpp $(MODEL_HDR)
 	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c $< -o $@
 
 # Verilator runs its own make; -j 1 keeps it to one core
-$(VERILATED)/Vrx_top__ALL.a: $(RTL)
+$(VERILATED)/Vrx_top__ALL.a: $(RTL) rtl/files.f
 	@mkdir -p $(VERILATED)
 	$(VERILATOR) --cc --build -j 1 -O3 --x-assign fast --x-initial fast -Wno-fatal \
-	    --top-module rx_top -Mdir $(VERILATED) -CFLAGS "-O2" $(RTL) > $(VERILATED)/verilator.log 2>&1 \
+	    --top-module rx_top -Mdir $(VERILATED) -CFLAGS "-O2" -f rtl/files.f > $(VERILATED)/verilator.log 2>&1 \
 	    || { tail -40 $(VERILATED)/verilator.log; exit 1; }
 
 $(BUILD)/obj/model/verilated_logic.o: model/verilated_logic.cpp $(MODEL_HDR) $(VERILATED)/Vrx_top__ALL.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -Imeas -Imodel -I$(VERILATED) -I$(VERILATOR_ROOT)/include \
-	    -I$(VERILATOR_ROOT)/include/vltstd -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Wno-unused-parameter -Imeas -Imodel -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+	    -isystem $(VERILATOR_ROOT)/include/vltstd -c $< -o $@
 
 $(BUILD)/bin/%: model/tools/%.cpp $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(MODEL_HDR)
 	@mkdir -p $(dir $@)

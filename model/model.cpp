@@ -31,7 +31,10 @@ void Model::run_words(uint64_t words) {
         step();
 }
 
+// Verilator starts every flip-flop at zero, so the logic's synchronised reset must rise before it can fall
 void Model::reset(int cycles) {
+    logic_->hold_reset(false);
+    run_words(8);
     logic_->hold_reset(true);
     run_words(static_cast<uint64_t>(cycles));
     logic_->hold_reset(false);

@@ -13,7 +13,7 @@ class VerilatedLogic : public Logic {
 public:
     VerilatedLogic() : context_(std::make_unique<VerilatedContext>()), top_(std::make_unique<Vrx_top>(context_.get())) {
         top_->clk2g = 0;
-        top_->rst_n = 0;
+        top_->rst_n = 1;
         top_->reg_write = 0;
         top_->reg_addr = 0;
         top_->reg_wdata = 0;

@@ -12,12 +12,24 @@ def gauss(t, centre, width):
     return math.exp(-0.5 * ((t - centre) / width) ** 2)
 
 
+def raised_cosine(t, centre, rolloff):
+    x = (t - centre) / ui
+    if abs(x) > 8.0:
+        return 0.0
+    sinc = 1.0 if x == 0.0 else math.sin(math.pi * x) / (math.pi * x)
+    denominator = 1.0 - (2.0 * rolloff * x) ** 2
+    if abs(denominator) < 1e-9:
+        return sinc * math.pi / 4.0
+    return sinc * math.cos(math.pi * rolloff * x) / denominator
+
+
 def victim(code):
-    # Duobinary: two equal bumps one UI apart, outer level near 160 mV at code 2
+    # Duobinary: two raised-cosine pulses one UI apart, so the precursor crosses zero at the eye centre;
+    # the outer level is near 160 mV at code 2, and a slow undershoot stands for the channel's tail
     amplitude = 72.0 + 4.0 * code
-    width = 24.0 - 2.0 * code
-    return [amplitude * (gauss(t, 300.0, width) + gauss(t, 300.0 + ui, width)) - 0.4 * gauss(t, 500.0, 120.0)
-            for t in (i * step for i in range(points))]
+    rolloff = 0.9 - 0.1 * code
+    return [amplitude * (raised_cosine(t, 300.0, rolloff) + raised_cosine(t, 300.0 + ui, rolloff))
+            - 0.4 * gauss(t, 900.0, 300.0) for t in (i * step for i in range(points))]
 
 
 def neighbour(code, sign):

@@ -1,0 +1,42 @@
+// Register map of rx_top, as rtl/registers.md gives it
+#pragma once
+
+#include <cstdint>
+
+namespace gyre::model::reg {
+
+constexpr uint8_t control = 0x00;
+constexpr uint8_t status = 0x01;
+constexpr uint8_t ctle = 0x02;
+constexpr uint8_t timeouts = 0x03;
+constexpr uint8_t cal = 0x04;
+constexpr uint8_t level = 0x05;
+constexpr uint8_t level_init = 0x06;
+constexpr uint8_t mm = 0x07;
+constexpr uint8_t pi_init = 0x08;
+constexpr uint8_t prbs_errors = 0x10;
+constexpr uint8_t prbs_bits = 0x11;
+constexpr uint8_t rule_violations = 0x12;
+constexpr uint8_t levels = 0x13;
+constexpr uint8_t trims_even = 0x14;
+constexpr uint8_t trims_odd = 0x15;
+constexpr uint8_t phase = 0x16;
+constexpr uint8_t freq = 0x17;
+
+// CONTROL bits
+constexpr uint32_t run = 1u << 0;
+constexpr uint32_t check_rules = 1u << 1;
+constexpr uint32_t clear_counts = 1u << 2;
+
+// Signed field of width bits at shift
+inline int signed_field(uint32_t value, int shift, int width) {
+    const uint32_t mask = (1u << width) - 1u;
+    const uint32_t bits = (value >> shift) & mask;
+    return bits & (1u << (width - 1)) ? static_cast<int>(bits) - static_cast<int>(mask + 1u) : static_cast<int>(bits);
+}
+
+inline int unsigned_field(uint32_t value, int shift, int width) {
+    return static_cast<int>((value >> shift) & ((1u << width) - 1u));
+}
+
+}  // namespace gyre::model::reg

@@ -1,0 +1,164 @@
+// Training at +-200 ppm and on the lane's own stimulus, long PRBS7 runs and the model's eye
+#include <cmath>
+#include <string>
+
+#include "cli.hpp"
+#include "training.hpp"
+
+namespace model = gyre::model;
+
+namespace {
+
+const char* tool = "model";
+
+void print_codes(const std::string& prefix, const model::Lock& lock) {
+    const model::Codes codes = model::registers_of(lock.pins);
+    gyre::print_figure(prefix + "locked", lock.locked ? 1 : 0);
+    gyre::print_figure(prefix + "state", lock.state);
+    gyre::print_figure(prefix + "fail_cause", lock.cause);
+    gyre::print_figure(prefix + "retried", lock.retried ? 1 : 0);
+    gyre::print_figure(prefix + "training_cycles", static_cast<double>(lock.cycles));
+    for (int bus = 0; bus < model::bus_count; ++bus)
+        gyre::print_figure(prefix + model::fields[bus].name + "_code", codes.value[bus]);
+    gyre::print_figure(prefix + "e_plus_code", lock.e_plus);
+    gyre::print_figure(prefix + "e_minus_code", lock.e_minus);
+    gyre::print_figure(prefix + "common_trim_code", lock.common_trim);
+    gyre::print_figure(prefix + "freq_ppm", lock.freq_codes * (125.0 / 64) / 2000.0 * 1e6);
+}
+
+// One training at an offset, then the long run
+void offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+                int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
+    model::LinkOptions options = base;
+    options.ppm = ppm;
+    model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
+    gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
+    const model::Lock lock = model::train(run, ctle_code, max_cycles);
+    gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
+                             std::to_string(lock.cycles) + " clk500 cycles");
+    print_codes(name + "_", lock);
+    if (!lock.locked) {
+        gyre::print_figure(name + "_errors", -1);
+        gyre::print_figure(name + "_bits", 0);
+        return;
+    }
+
+    gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
+    const model::Count count = model::check(run, bits);
+    gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
+    gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
+    gyre::print_figure(name + "_rule_violations", static_cast<double>(count.rule_violations));
+    gyre::print_figure(name + "_stayed_in_run", count.stayed ? 1 : 0);
+    gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
+    gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
+    print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
+}
+
+// Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
+void lane_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+              int ctle_code, uint64_t max_cycles, int reads) {
+    model::LinkOptions options = base;
+    options.ppm = 0.0;
+    options.launch_ps = lane.symbols.first_edge * 1e12;
+    options.quiet_neighbours = lane.quiet_neighbours;
+    model::Model run(params, options, lane.pattern(), model::make_verilated_logic());
+    gyre::progress(tool, "training at 0 ppm on the lane's stimulus");
+    const model::Lock lock = model::train(run, ctle_code, max_cycles);
+    gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state));
+    print_codes("lane_", lock);
+    if (!lock.locked)
+        return;
+
+    // Average the phase register, then take the other codes as they stand
+    const double phase = model::average_phase(run, reads);
+    const int pi_code = static_cast<int>(std::lround(phase)) % 64;
+    model::Codes registers = model::registers_of(run.pins());
+    registers[model::Bus::pi] = pi_code;
+    registers[model::Bus::e] = lock.e_plus;
+    const model::Codes pins = model::pins_of(registers);
+    gyre::print_figure("lane_phase_codes", phase);
+    gyre::print_figure("lane_phase_reads", reads);
+    for (int bus = 0; bus < model::bus_count; ++bus) {
+        gyre::print_figure(std::string("lane_") + model::fields[bus].name + "_value", registers.value[bus]);
+        gyre::print_figure(std::string("lane_") + model::fields[bus].name + "_pins", pins.value[bus]);
+    }
+    model::Codes minus = registers;
+    minus[model::Bus::e] = lock.e_minus;
+    gyre::print_figure("lane_e_minus_pins", model::pins_of(minus)[model::Bus::e]);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return gyre::run_tool(tool, [&] {
+        const gyre::Options options(argc, argv,
+                                    {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
+                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads"},
+                                    {"no-offset-runs", "no-lane", "quiet-neighbours"});
+        const auto params = model::Params::read(options.text("params"));
+        model::LinkOptions link;
+        link.noise_mv = options.number("noise-mv", link.noise_mv);
+        link.jitter_ps = options.number("jitter-ps", link.jitter_ps);
+        link.seed = static_cast<uint64_t>(options.count("seed", static_cast<long>(link.seed)));
+        const auto bits = static_cast<uint64_t>(options.count("bits", 10000000));
+        const double ppm = options.number("ppm", 200.0);
+        const auto max_cycles = static_cast<uint64_t>(options.count("max-cycles", 400000));
+        const int reads = static_cast<int>(options.count("phase-reads", 256));
+
+        // The lane's own stimulus, or PRBS7 as the lane would send it
+        model::LanePattern lane = model::LanePattern::generated(400, 40);
+        if (options.has("lane-symbols"))
+            lane.symbols = gyre::Symbols::read(options.text("lane-symbols"));
+        if (options.has("neighbour-seeds")) {
+            const auto seeds = options.list("neighbour-seeds");
+            if (seeds.size() != model::neighbour_count)
+                throw std::invalid_argument("--neighbour-seeds takes two seeds");
+            for (int n = 0; n < model::neighbour_count; ++n)
+                lane.neighbour_seeds[n] = static_cast<uint32_t>(std::stoul(seeds[n], nullptr, 0));
+        }
+        lane.quiet_neighbours = options.has("quiet-neighbours");
+
+        // Print what the runs assume
+        gyre::print_figure("noise_mv", link.noise_mv);
+        gyre::print_figure("jitter_ps", link.jitter_ps);
+        gyre::print_figure("seed", static_cast<double>(link.seed));
+        gyre::print_figure("freq_offset_ppm", ppm);
+
+        // CTLE code from the option, else the one with the highest model eye
+        int ctle_code = -1;
+        double best = -1e9;
+        for (int code = 0; code < model::ctle_codes; ++code) {
+            const gyre::Eye eye = model::model_eye(params, code, lane);
+            gyre::progress(tool, "CTLE code " + std::to_string(code) + ": model eye " +
+                                     std::to_string(eye.height * 1e3) + " mV, " +
+                                     std::to_string(eye.width / lane.symbols.ui) + " UI");
+            if (eye.height > best) {
+                best = eye.height;
+                ctle_code = code;
+            }
+        }
+        if (options.has("ctle"))
+            ctle_code = static_cast<int>(options.count("ctle"));
+        if (ctle_code < 0 || ctle_code >= model::ctle_codes)
+            throw std::invalid_argument("--ctle must be 0 to 3");
+        gyre::print_figure("ctle_code", ctle_code);
+
+        // Model eye on the lane's patterns and codes, noise and jitter off
+        const gyre::Eye eye = model::model_eye(params, ctle_code, lane);
+        const double ui = lane.symbols.ui;
+        gyre::print_figure("model_eye_height_mv", eye.height * 1e3);
+        gyre::print_figure("model_eye_width_ui", eye.width / ui);
+        gyre::print_figure("model_eye_width_ps", eye.width * 1e12);
+        gyre::print_figure("model_upper_width_ui", eye.upper.width / ui);
+        gyre::print_figure("model_lower_width_ui", eye.lower.width / ui);
+        gyre::print_figure("model_latency_ui", gyre::latency_of(eye.centre, ui));
+        gyre::print_figure("model_phase_ps", gyre::phase_of(eye.centre, ui) * 1e12);
+
+        if (!options.has("no-offset-runs")) {
+            offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
+            offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+        }
+        if (!options.has("no-lane"))
+            lane_run(params, link, lane, ctle_code, max_cycles, reads);
+    });
+}

@@ -1,0 +1,111 @@
+// Training sequences on the model
+#include "training.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+#include "registers.hpp"
+
+namespace gyre::model {
+
+Lock train(Model& model, int ctle_code, uint64_t max_cycles) {
+    // Start from reset with the CTLE code written
+    model.reset();
+    model.write(reg::ctle, static_cast<uint32_t>(ctle_code));
+    const uint64_t start = model.words();
+    model.write(reg::control, reg::run);
+
+    // Wait for the sequencer to stop
+    model.run_until(run_state, fail_state, max_cycles);
+    Lock lock;
+    lock.cycles = (model.words() - start) / 4;
+    lock.state = model.state();
+    lock.locked = lock.state == run_state;
+    lock.pins = model.pins();
+
+    // Read the loops' values
+    const uint32_t status = model.read(reg::status);
+    lock.cause = reg::unsigned_field(status, 4, 4);
+    lock.retried = (status >> 9) & 1u;
+    const uint32_t levels = model.read(reg::levels);
+    lock.e_plus = reg::signed_field(levels, 0, 7);
+    lock.e_minus = reg::signed_field(levels, 8, 7);
+    lock.d = reg::unsigned_field(levels, 16, 6);
+    lock.common_trim = reg::signed_field(levels, 24, 6);
+    lock.freq_codes = reg::signed_field(model.read(reg::freq), 0, 20) / 1048576.0;
+    return lock;
+}
+
+Count check(Model& model, uint64_t bits) {
+    model.write(reg::control, reg::run | reg::clear_counts);
+    model.checker().restart();
+
+    // Run in slices until the logic's checker has counted enough bits
+    Count count;
+    const uint64_t slice = 1u << 20;
+    for (int guard = 0; count.bits < bits && guard < 64; ++guard) {
+        const uint64_t left = bits - count.bits;
+        model.run_ui(std::max<uint64_t>(std::min(left, slice), 256));
+        count.bits = model.read(reg::prbs_bits);
+    }
+    count.errors = model.read(reg::prbs_errors);
+    count.rule_violations = model.read(reg::rule_violations);
+    count.reference_errors = model.checker().errors();
+    count.reference_bits = model.checker().bits();
+    count.stayed = model.state() == run_state;
+    return count;
+}
+
+double average_phase(Model& model, int reads) {
+    double first = 0.0;
+    double sum = 0.0;
+    for (int i = 0; i < reads; ++i) {
+        const double phase = reg::unsigned_field(model.read(reg::phase), 0, 16) / 1024.0;
+        if (i == 0)
+            first = phase;
+        sum += std::remainder(phase - first, 64.0);
+    }
+    const double mean = std::fmod(first + sum / reads, 64.0);
+    return mean < 0.0 ? mean + 64.0 : mean;
+}
+
+LanePattern LanePattern::generated(size_t bits, size_t settle) {
+    LanePattern lane;
+    auto& symbols = lane.symbols;
+    symbols.ui = 62.5e-12;
+    symbols.first_edge = 62.5e-12;
+    symbols.settle = settle;
+    symbols.bit = gyre::prbs7(0x22).take(bits);
+    symbols.precoded = gyre::precode(symbols.bit);
+    symbols.level = gyre::duobinary(symbols.precoded);
+    return lane;
+}
+
+Pattern LanePattern::pattern() const {
+    Pattern pattern(0x22, neighbour_seeds);
+    pattern.lead_with(symbols.bit, symbols.precoded);
+    return pattern;
+}
+
+std::array<std::vector<int>, neighbour_count> LanePattern::neighbour_bits() const {
+    std::array<std::vector<int>, neighbour_count> bits;
+    if (!quiet_neighbours)
+        for (int n = 0; n < neighbour_count; ++n)
+            bits[n] = gyre::prbs15(neighbour_seeds[n]).take(symbols.count());
+    return bits;
+}
+
+gyre::Eye model_eye(const Params& params, int ctle_code, const LanePattern& lane) {
+    const auto& symbols = lane.symbols;
+    if (std::fabs(symbols.ui * 1e12 - params.ui_ps) > 1e-6)
+        throw std::runtime_error("the pattern's UI of " + std::to_string(symbols.ui * 1e12) +
+                                 " ps differs from the parameters' " + std::to_string(params.ui_ps) + " ps");
+    const Trace trace = slicer_waveform(params, ctle_code, symbols.precoded, lane.neighbour_bits(),
+                                        symbols.first_edge * 1e12, 0.25);
+    gyre::EyeSearch search;
+    search.from_ui = symbols.settle;
+    search.to_ui = symbols.count() - 16;
+    return gyre::measure_eye(trace, symbols.ui, symbols.first_edge, symbols.level, search);
+}
+
+}  // namespace gyre::model
