@@ -1,0 +1,11 @@
+* Threshold DAC with its reference loads
+
+* supply
+Vsupply vdd 0 {vdd}
+
+* DAC, code pins driven by the control block
+Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven vdd 0 thr_dac
+Cw_vdp vdp 0 {0.2f*50*cfac*wire}
+Cw_vdn vdn 0 {0.2f*50*cfac*wire}
+Cw_vep vep 0 {0.2f*50*cfac*wire}
+Cw_ven ven 0 {0.2f*50*cfac*wire}

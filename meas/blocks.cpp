@@ -1,0 +1,428 @@
+// Block measurements for the link model
+#include "blocks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+#include "text.hpp"
+
+namespace gyre {
+
+double wrap(double value, double period) {
+    double result = std::fmod(value, period);
+    if (result < 0)
+        result += period;
+    return result;
+}
+
+namespace {
+
+double centred(double value, double period) {
+    double result = wrap(value, period);
+    if (result >= period / 2)
+        result -= period;
+    return result;
+}
+
+size_t samples_per_ui(double step, double ui) {
+    if (!(step > 0) || !(ui > 0))
+        throw std::invalid_argument("step and UI must be positive");
+    const double ratio = ui / step;
+    const double whole = std::round(ratio);
+    if (whole < 1 || std::fabs(ratio - whole) > 1e-6 * ratio)
+        throw std::invalid_argument("the UI must be a whole number of pulse steps");
+    return static_cast<size_t>(whole);
+}
+
+}  // namespace
+
+std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet) {
+    if (!(step > 0) || count == 0 || !(quiet > 0))
+        throw std::invalid_argument("pulse step, count and quiet window must be positive");
+    const double base = mean(trace, launch - quiet, launch);
+    std::vector<double> pulse(count);
+    for (size_t i = 0; i < count; ++i)
+        pulse[i] = trace.at(launch + static_cast<double>(i) * step) - base;
+    return pulse;
+}
+
+DuobinaryLevel duobinary_level(const std::vector<double>& pulse, double step, double ui) {
+    const size_t span = samples_per_ui(step, ui);
+    if (pulse.size() <= span)
+        throw std::invalid_argument("pulse shorter than one UI");
+    DuobinaryLevel best;
+    best.outer = -std::numeric_limits<double>::infinity();
+    for (size_t i = 0; i + span < pulse.size(); ++i) {
+        const double outer = pulse[i] + pulse[i + span];
+        if (outer <= best.outer)
+            continue;
+        best.outer = outer;
+        best.index = i;
+    }
+
+    // Sum the other cursors at the chosen phase
+    best.residual = 0.0;
+    for (size_t k = best.index % span; k < pulse.size(); k += span)
+        if (k != best.index && k != best.index + span)
+            best.residual += std::fabs(pulse[k]);
+    best.opening = best.outer - 2 * best.residual;
+    return best;
+}
+
+StepFit fit_step(const Trace& trace, double start) {
+    std::vector<double> t;
+    std::vector<double> v;
+    for (size_t i = 0; i < trace.time.size(); ++i) {
+        if (trace.time[i] < start)
+            continue;
+        t.push_back(trace.time[i] - start);
+        v.push_back(trace.value[i]);
+    }
+    if (t.size() < 8)
+        throw std::invalid_argument("step response has fewer than 8 points after the step");
+    const double span = t.back();
+    if (!(span > 0))
+        throw std::invalid_argument("step response has no length");
+
+    // Least squares of v = final + amplitude * exp(-t / tau) at one tau
+    auto solve = [&](double tau, StepFit& fit) {
+        double s1 = 0, se = 0, see = 0, sv = 0, sve = 0;
+        for (size_t i = 0; i < t.size(); ++i) {
+            const double e = std::exp(-t[i] / tau);
+            s1 += 1;
+            se += e;
+            see += e * e;
+            sv += v[i];
+            sve += v[i] * e;
+        }
+        const double det = s1 * see - se * se;
+        if (!(std::fabs(det) > 0))
+            return std::numeric_limits<double>::infinity();
+        const double final = (sv * see - sve * se) / det;
+        const double amplitude = (s1 * sve - se * sv) / det;
+        double error = 0;
+        for (size_t i = 0; i < t.size(); ++i) {
+            const double r = v[i] - final - amplitude * std::exp(-t[i] / tau);
+            error += r * r;
+        }
+        fit.tau = tau;
+        fit.final = final;
+        fit.initial = final + amplitude;
+        fit.rms_error = std::sqrt(error / static_cast<double>(t.size()));
+        return error;
+    };
+
+    // Scan tau on a log grid, then refine by golden section
+    const double low = std::log(span * 1e-4);
+    const double high = std::log(span * 10);
+    const int grid = 80;
+    int best = 0;
+    double best_error = std::numeric_limits<double>::infinity();
+    StepFit fit;
+    for (int i = 0; i <= grid; ++i) {
+        const double error = solve(std::exp(low + (high - low) * i / grid), fit);
+        if (error < best_error) {
+            best_error = error;
+            best = i;
+        }
+    }
+    double a = low + (high - low) * std::max(0, best - 1) / grid;
+    double b = low + (high - low) * std::min(grid, best + 1) / grid;
+    const double ratio = (std::sqrt(5.0) - 1) / 2;
+    for (int i = 0; i < 60; ++i) {
+        const double c = b - ratio * (b - a);
+        const double d = a + ratio * (b - a);
+        StepFit scratch;
+        if (solve(std::exp(c), scratch) < solve(std::exp(d), scratch))
+            b = d;
+        else
+            a = c;
+    }
+    solve(std::exp((a + b) / 2), fit);
+    if (best == grid)
+        throw std::runtime_error("step response still moving at the end of the run; run longer");
+    return fit;
+}
+
+ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, double first, double hold,
+                       size_t codes, double settle, double level, double period) {
+    if (codes < 2 || !(hold > 0) || !(period > 0))
+        throw std::invalid_argument("clock curve needs two codes or more and a positive hold and period");
+    const auto i_edges = crossings(i_source, 0.0, Edge::rising);
+    if (i_edges.empty())
+        throw std::runtime_error("no rising crossing of the I source");
+    const auto rises = crossings(ck0, level, Edge::rising);
+    const auto falls = crossings(ck0, level, Edge::falling);
+    const auto rises180 = crossings(ck180, level, Edge::rising);
+
+    ClockCurve curve;
+    curve.i_phase = wrap(i_edges.front(), period);
+    double delay_sum = 0;
+    double delay_min = std::numeric_limits<double>::infinity();
+    double delay_max = -delay_min;
+    for (size_t code = 0; code < codes; ++code) {
+        // Take ck0's first rising crossing after the code has settled
+        const double from = first + static_cast<double>(code) * hold + settle;
+        const auto rise = std::lower_bound(rises.begin(), rises.end(), from);
+        if (rise == rises.end() || *rise >= from + period)
+            throw std::runtime_error("no rising crossing of ck0 for code " + std::to_string(code));
+        curve.phase.push_back(wrap(*rise - i_edges.front(), period));
+
+        // Find ck180's rising crossing nearest ck0's next falling crossing
+        const auto fall = std::lower_bound(falls.begin(), falls.end(), *rise);
+        if (fall == falls.end())
+            throw std::runtime_error("no falling crossing of ck0 for code " + std::to_string(code));
+        double nearest = std::numeric_limits<double>::infinity();
+        for (double t : rises180)
+            if (std::fabs(t - *fall) < std::fabs(nearest))
+                nearest = t - *fall;
+        if (!(std::fabs(nearest) < period / 2))
+            throw std::runtime_error("no rising crossing of ck180 near code " + std::to_string(code));
+        delay_sum += nearest;
+        delay_min = std::min(delay_min, nearest);
+        delay_max = std::max(delay_max, nearest);
+    }
+    curve.ck180_delay = delay_sum / static_cast<double>(codes);
+    curve.ck180_spread = delay_max - delay_min;
+
+    // Steps between neighbouring codes, with the wrap from the last code to the first
+    curve.largest_step = -std::numeric_limits<double>::infinity();
+    curve.smallest_step = std::numeric_limits<double>::infinity();
+    for (size_t code = 0; code < codes; ++code) {
+        const double step = centred(curve.phase[(code + 1) % codes] - curve.phase[code], period);
+        curve.largest_step = std::max(curve.largest_step, step);
+        curve.smallest_step = std::min(curve.smallest_step, step);
+    }
+    return curve;
+}
+
+namespace {
+
+const char* kind_name(SearchKind kind) {
+    switch (kind) {
+    case SearchKind::trip:
+        return "trip";
+    case SearchKind::sensitivity:
+        return "sensitivity";
+    case SearchKind::aperture:
+        return "aperture";
+    }
+    return "";
+}
+
+}  // namespace
+
+std::vector<Search> read_searches(const std::string& text, const std::string& source) {
+    std::vector<Search> searches;
+    std::istringstream stream(text);
+    std::string line;
+    size_t number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        const auto words = split(line);
+        if (words.empty())
+            continue;
+        const std::string where = source + ":" + std::to_string(number) + ": ";
+        if (words.size() != 7 && words.size() != 8)
+            throw std::runtime_error(where + "a search is: name kind low high center amplitude shift [expansions]");
+        Search search;
+        search.name = words[0];
+        if (words[1] == "trip")
+            search.kind = SearchKind::trip;
+        else if (words[1] == "sensitivity")
+            search.kind = SearchKind::sensitivity;
+        else if (words[1] == "aperture")
+            search.kind = SearchKind::aperture;
+        else
+            throw std::runtime_error(where + "unknown search kind '" + words[1] + "'");
+        double* fields[] = {&search.low, &search.high, &search.center, &search.amplitude, &search.shift};
+        for (size_t i = 0; i < 5; ++i)
+            if (!parse_number(words[i + 2], *fields[i]))
+                throw std::runtime_error(where + "'" + words[i + 2] + "' is not a number");
+        if (words.size() == 8) {
+            long expansions = 0;
+            if (!parse_integer(words[7], expansions) || expansions < 0)
+                throw std::runtime_error(where + "'" + words[7] + "' is not a count");
+            search.expansions = static_cast<int>(expansions);
+        }
+        if (!(search.high > search.low))
+            throw std::runtime_error(where + "the high end must lie above the low end");
+        for (const auto& other : searches)
+            if (other.name == search.name)
+                throw std::runtime_error(where + "search " + search.name + " named twice");
+        searches.push_back(search);
+    }
+    if (searches.empty())
+        throw std::runtime_error(source + ": no searches");
+    return searches;
+}
+
+std::string write_searches(const std::vector<Search>& searches) {
+    std::ostringstream text;
+    text << std::setprecision(12);
+    for (const auto& search : searches)
+        text << search.name << " " << kind_name(search.kind) << " " << search.low << " " << search.high << " "
+             << search.center << " " << search.amplitude << " " << search.shift << " " << search.expansions << "\n";
+    return text.str();
+}
+
+std::vector<double> search_levels(const Search& search, int levels) {
+    if (levels < 1)
+        throw std::invalid_argument("a run needs at least one level");
+    std::vector<double> result;
+    for (int i = 0; i <= levels + 1; ++i)
+        result.push_back(search.low + (search.high - search.low) * i / (levels + 1));
+    return result;
+}
+
+namespace {
+
+int search_cycles(const Search& search, size_t levels) {
+    return static_cast<int>(search.kind == SearchKind::trip ? levels : 2 * levels + 1);
+}
+
+}  // namespace
+
+Drive search_drive(const Search& search, const SearchTiming& timing) {
+    const auto levels = search_levels(search, timing.levels);
+    auto edge = [&](int cycle) { return timing.first_edge + cycle * timing.period; };
+
+    // Input value of each cycle, changed a lead time before its clock edge
+    std::vector<double> values;
+    std::vector<double> change;
+    if (search.kind == SearchKind::trip) {
+        for (double level : levels)
+            values.push_back(level);
+        for (size_t n = 0; n < values.size(); ++n)
+            change.push_back(edge(static_cast<int>(n)) - timing.lead);
+    } else if (search.kind == SearchKind::sensitivity) {
+        values.push_back(search.center - 0.05);
+        for (double level : levels) {
+            values.push_back(search.center + std::pow(10.0, level));
+            values.push_back(search.center - std::pow(10.0, level));
+        }
+        for (size_t n = 0; n < values.size(); ++n)
+            change.push_back(edge(static_cast<int>(n)) - timing.lead);
+    } else {
+        // Step across the center at the tried offset from each clock edge, up then down
+        if (!(search.amplitude > 0))
+            throw std::invalid_argument("search " + search.name + " needs a positive amplitude");
+        if (search.low - timing.ramp < -timing.period / 2 || search.high + timing.ramp > timing.period / 2)
+            throw std::invalid_argument("search " + search.name + " tries offsets beyond half a period");
+        values.push_back(search.center - search.amplitude);
+        change.push_back(edge(0) - timing.lead);
+        int cycle = 1;
+        for (double level : levels) {
+            values.push_back(search.center + search.amplitude);
+            change.push_back(edge(cycle++) + level);
+            values.push_back(search.center - search.amplitude);
+            change.push_back(edge(cycle++) + level);
+        }
+    }
+
+    Drive drive;
+    drive.cycles = search_cycles(search, levels.size());
+    drive.time.push_back(0.0);
+    drive.value.push_back(values.front());
+    for (size_t n = 1; n < values.size(); ++n) {
+        drive.time.push_back(change[n] - timing.ramp / 2);
+        drive.value.push_back(values[n - 1]);
+        drive.time.push_back(change[n] + timing.ramp / 2);
+        drive.value.push_back(values[n]);
+    }
+    drive.time.push_back(edge(drive.cycles) + timing.period);
+    drive.value.push_back(values.back());
+    if (drive.time[1] <= 0)
+        throw std::invalid_argument("first clock edge too early for the input lead time");
+    return drive;
+}
+
+void update_search(Search& search, const SearchTiming& timing, const Trace& q, const std::vector<double>& clock_edges,
+                   double vdd) {
+    const auto levels = search_levels(search, timing.levels);
+    const int count = static_cast<int>(levels.size());
+    const int cycles = search_cycles(search, levels.size());
+
+    // Match each cycle to its measured clock edge
+    std::vector<double> edges;
+    double shift = 0;
+    for (int n = 0; n < cycles; ++n) {
+        const double nominal = timing.first_edge + n * timing.period;
+        double nearest = std::numeric_limits<double>::infinity();
+        for (double t : clock_edges)
+            if (std::fabs(t - nominal) < std::fabs(nearest - nominal))
+                nearest = t;
+        if (!(std::fabs(nearest - nominal) < timing.period / 4))
+            throw std::runtime_error("no clock edge near cycle " + std::to_string(n) + " for " + search.name);
+        edges.push_back(nearest);
+        shift += nearest - nominal;
+    }
+    shift /= cycles;
+    auto high_at = [&](int n, double delay) { return q.at(edges[n] + delay) > vdd / 2; };
+
+    // Count the levels below the answer, separately for each direction of test
+    int below_low = 0;
+    int below_high = 0;
+    if (search.kind == SearchKind::trip) {
+        for (int i = 0; i < count; ++i)
+            below_low += high_at(i, timing.decision_check) ? 0 : 1;
+        below_high = below_low;
+    } else if (search.kind == SearchKind::sensitivity) {
+        for (int i = 0; i < count; ++i) {
+            const bool pass = high_at(2 * i + 1, timing.settle_check) && !high_at(2 * i + 2, timing.settle_check);
+            below_low += pass ? 0 : 1;
+        }
+        below_high = below_low;
+    } else {
+        int up = 0;
+        int down = 0;
+        for (int i = 0; i < count; ++i) {
+            up += high_at(2 * i + 1, timing.decision_check) ? 1 : 0;
+            down += high_at(2 * i + 2, timing.decision_check) ? 0 : 1;
+        }
+        below_low = std::min(up, down);
+        below_high = std::max(up, down);
+        search.shift = shift;
+    }
+
+    // Narrow the bracket, or move it when the answer lies outside both ends
+    const double width = search.high - search.low;
+    if (below_high == 0) {
+        search.high = levels.front();
+        search.low = levels.front() - 2 * width;
+        ++search.expansions;
+    } else if (below_low == count) {
+        search.low = levels.back();
+        search.high = levels.back() + 2 * width;
+        ++search.expansions;
+    } else {
+        search.low = levels[std::max(below_low, 1) - 1];
+        search.high = levels[std::min(below_high, count - 1)];
+    }
+    if (search.expansions > 4)
+        throw std::runtime_error("search " + search.name + " moved its bracket more than 4 times");
+}
+
+double search_estimate(const Search& search) {
+    const double middle = (search.low + search.high) / 2;
+    if (search.kind == SearchKind::sensitivity)
+        return std::pow(10.0, middle);
+    if (search.kind == SearchKind::aperture)
+        return middle - search.shift;
+    return middle;
+}
+
+double search_resolution(const Search& search) {
+    if (search.kind == SearchKind::sensitivity)
+        return std::pow(10.0, search.high) - std::pow(10.0, search.low);
+    return (search.high - search.low) / 2;
+}
+
+}  // namespace gyre

@@ -1,0 +1,92 @@
+// Block measurements for the link model
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "waveform.hpp"
+
+namespace gyre {
+
+// Pulse response sampled on a fixed grid from launch, less the quiet level before it
+std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet);
+
+// Outer duobinary level of a pulse: the best sum of two samples one UI apart, and the ISI left at that phase
+struct DuobinaryLevel {
+    double outer = 0.0;
+    double residual = 0.0;
+    double opening = 0.0;
+    size_t index = 0;
+};
+DuobinaryLevel duobinary_level(const std::vector<double>& pulse, double step, double ui);
+
+// Single-pole fit of a step response from start to the end of the trace
+struct StepFit {
+    double tau = 0.0;
+    double initial = 0.0;
+    double final = 0.0;
+    double rms_error = 0.0;
+};
+StepFit fit_step(const Trace& trace, double start);
+
+// Interpolator curve from ck0's rising crossings, one code held for each window
+struct ClockCurve {
+    std::vector<double> phase;
+    double i_phase = 0.0;
+    double ck180_delay = 0.0;
+    double ck180_spread = 0.0;
+    double largest_step = 0.0;
+    double smallest_step = 0.0;
+};
+ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, double first, double hold,
+                       size_t codes, double settle, double level, double period);
+
+// Wrap into [0, period)
+double wrap(double value, double period);
+
+// Searches on the slicers, one instance each, several levels a run
+enum class SearchKind { trip, sensitivity, aperture };
+
+struct Search {
+    std::string name;
+    SearchKind kind = SearchKind::trip;
+    double low = 0.0;
+    double high = 0.0;
+    double center = 0.0;
+    double amplitude = 0.0;
+    double shift = 0.0;
+    int expansions = 0;
+};
+
+struct SearchTiming {
+    double first_edge = 0.0;
+    double period = 125e-12;
+    double ramp = 5e-12;
+    double lead = 45e-12;
+    double settle_check = 62.5e-12;
+    double decision_check = 110e-12;
+    int levels = 4;
+};
+
+std::vector<Search> read_searches(const std::string& text, const std::string& source);
+std::string write_searches(const std::vector<Search>& searches);
+
+// Levels tried in one run, ascending, both ends included
+std::vector<double> search_levels(const Search& search, int levels);
+
+// Differential input of one instance as PWL points, and the cycles it needs
+struct Drive {
+    std::vector<double> time;
+    std::vector<double> value;
+    int cycles = 0;
+};
+Drive search_drive(const Search& search, const SearchTiming& timing);
+
+// Narrow one search from its decisions: q against time and the slicer clock's rising crossings
+void update_search(Search& search, const SearchTiming& timing, const Trace& q, const std::vector<double>& clock_edges,
+                   double vdd);
+
+double search_estimate(const Search& search);
+double search_resolution(const Search& search);
+
+}  // namespace gyre

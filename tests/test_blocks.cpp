@@ -1,0 +1,213 @@
+// Block measurement tests
+#include <cmath>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "test_registry.hpp"
+
+using gyre::test::check;
+using gyre::test::near;
+using gyre::test::throws;
+
+namespace {
+
+gyre::Trace sampled(double from, double to, double step, double (*f)(double)) {
+    gyre::Trace trace;
+    for (double t = from; t <= to + step / 2; t += step) {
+        trace.time.push_back(t);
+        trace.value.push_back(f(t));
+    }
+    return trace;
+}
+
+// Slicer model: decides on its input at edge + instant, q settles later the smaller the input
+struct FakeSlicer {
+    double trip = 0.0;
+    double instant = 8e-12;
+    double sensitivity = 0.2e-3;
+    double tau = 4e-12;
+    double half = 62.5e-12;
+
+    gyre::Trace q(const gyre::Drive& drive, const std::vector<double>& edges, double vdd) const {
+        gyre::Trace input{drive.time, drive.value};
+        gyre::Trace out;
+        double level = 0.0;
+        out.time.push_back(0.0);
+        out.value.push_back(level);
+        for (double edge : edges) {
+            const double x = input.at(edge + instant) - trip;
+            const double next = x > 0 ? vdd : 0.0;
+            // Settle exactly at the half period when |x| equals the sensitivity
+            const double delay = half + tau * std::log(sensitivity / std::fabs(x));
+            const double when = edge + std::max(1e-12, std::min(delay, 120e-12));
+            out.time.push_back(when - 0.25e-12);
+            out.value.push_back(level);
+            out.time.push_back(when + 0.25e-12);
+            out.value.push_back(next);
+            level = next;
+        }
+        out.time.push_back(edges.back() + 200e-12);
+        out.value.push_back(level);
+        return out;
+    }
+};
+
+std::vector<double> clock_edges(const gyre::SearchTiming& timing, int cycles, double skew) {
+    std::vector<double> edges;
+    for (int n = 0; n < cycles; ++n)
+        edges.push_back(timing.first_edge + n * timing.period + skew);
+    return edges;
+}
+
+double run_search(gyre::Search search, const FakeSlicer& slicer, int rounds, double skew = 0.0) {
+    gyre::SearchTiming timing;
+    timing.first_edge = 150e-12;
+    for (int round = 0; round < rounds; ++round) {
+        const auto drive = gyre::search_drive(search, timing);
+        const auto edges = clock_edges(timing, drive.cycles, skew);
+        gyre::update_search(search, timing, slicer.q(drive, edges, 0.7), edges, 0.7);
+    }
+    return gyre::search_estimate(search);
+}
+
+}  // namespace
+
+TEST_CASE("pulse extraction removes the quiet level and keeps the sign") {
+    const auto trace = sampled(0, 400e-12, 0.5e-12, [](double t) {
+        return 0.010 + (t > 100e-12 && t < 162.5e-12 ? -0.080 : 0.0);
+    });
+    const auto pulse = gyre::extract_pulse(trace, 100e-12, 1.25e-12, 100, 40e-12);
+    check(pulse.size() == 100, "pulse length");
+    near(pulse[10], -0.080, 1e-9, "inside the UI");
+    near(pulse[60], 0.0, 1e-9, "after the UI");
+    throws([&] { gyre::extract_pulse(trace, 100e-12, 1.25e-12, 400, 40e-12); }, "pulse past the run");
+}
+
+TEST_CASE("duobinary level sums two cursors one UI apart in either order") {
+    const double step = 1.25e-12;
+    std::vector<double> pulse(50 * 6, 0.0);
+    pulse[50] = 0.100;
+    pulse[100] = 0.060;
+    pulse[150] = -0.004;
+    pulse[0] = 0.002;
+    auto level = gyre::duobinary_level(pulse, step, 62.5e-12);
+    near(level.outer, 0.160, 1e-12, "outer level");
+    near(level.residual, 0.006, 1e-12, "residual");
+    near(level.opening, 0.148, 1e-12, "opening");
+    check(level.index == 50, "phase of the first cursor");
+
+    std::swap(pulse[50], pulse[100]);
+    pulse[150] = 0.100;
+    pulse[100] = 0.020;
+    level = gyre::duobinary_level(pulse, step, 62.5e-12);
+    near(level.outer, 0.120, 1e-12, "outer level, larger cursor second");
+    check(level.index == 100, "phase when the larger cursor comes second");
+    throws([&] { gyre::duobinary_level(pulse, 1e-12, 62.5e-12); }, "UI not a whole number of steps");
+}
+
+TEST_CASE("step fit finds the time constant and the levels") {
+    const auto trace = sampled(0, 40e-9, 50e-12, [](double t) {
+        return t < 1e-9 ? -0.175 : 0.176 - 0.351 * std::exp(-(t - 1e-9) / 5.5e-9);
+    });
+    const auto fit = gyre::fit_step(trace, 1e-9);
+    near(fit.tau, 5.5e-9, 0.01e-9, "tau");
+    near(fit.initial, -0.175, 1e-4, "initial level");
+    near(fit.final, 0.176, 1e-4, "final level");
+    const auto slow = sampled(0, 4e-9, 50e-12, [](double t) { return 0.2 * (1 - std::exp(-t / 1e-6)); });
+    throws([&] { gyre::fit_step(slow, 0); }, "response still moving");
+    throws([&] { gyre::fit_step(trace, 39.9e-9); }, "too few points");
+}
+
+TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
+    const double period = 125e-12;
+    const double hold = 125e-12;
+    const double first = 500e-12;
+    auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
+    gyre::Trace ck0, ck180, i_source;
+    for (int cycle = 0; cycle < 72; ++cycle) {
+        const double start = cycle * period;
+        const int code = std::max(0, std::min(63, static_cast<int>(std::floor((start - first) / hold))));
+        const double rise = start + 12.5e-12 + delay(code);
+        const double fall = rise + period / 2;
+        for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
+            ck0.time.push_back(t);
+            ck0.value.push_back(v);
+        }
+        for (auto [t, v] : {std::pair{fall - 4e-12, 0.0}, {fall + 6e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
+                            {fall + period / 2 + 5e-12, 0.0}}) {
+            ck180.time.push_back(t);
+            ck180.value.push_back(v);
+        }
+        for (auto [t, v] : {std::pair{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
+                            {start + 87.5e-12, -0.3}}) {
+            i_source.time.push_back(t);
+            i_source.value.push_back(v);
+        }
+    }
+    const auto curve = gyre::clock_curve(ck0, ck180, i_source, first, hold, 64, 40e-12, 0.35, period);
+    near(curve.i_phase, 12.5e-12, 1e-15, "I source crossing");
+    near(curve.phase[0], delay(0), 1e-15, "code 0");
+    near(curve.phase[63], gyre::wrap(delay(63), period), 1e-15, "code 63 wrapped");
+    near(curve.largest_step, 2.95e-12, 1e-15, "largest step");
+    check(curve.smallest_step > 0, "every step later");
+    near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
+    throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 40e-12, 0.35, period); },
+           "codes past the run");
+}
+
+TEST_CASE("trip search converges from either side of its bracket") {
+    FakeSlicer slicer;
+    for (double trip : {0.0913, -0.0127, 0.1321}) {
+        slicer.trip = trip;
+        gyre::Search search;
+        search.name = "s";
+        search.low = 0.060;
+        search.high = 0.110;
+        near(run_search(search, slicer, 6), trip, 0.05e-3, "trip " + std::to_string(trip));
+    }
+    slicer.trip = 0.5;
+    gyre::Search lost;
+    lost.name = "lost";
+    lost.low = 0.0;
+    lost.high = 0.01;
+    throws([&] { run_search(lost, slicer, 8); }, "trip far outside the bracket");
+}
+
+TEST_CASE("sensitivity and sampling instant searches find the model's values") {
+    FakeSlicer slicer;
+    slicer.trip = 0.088;
+    slicer.sensitivity = 0.3e-3;
+    gyre::Search sensitivity;
+    sensitivity.name = "sens";
+    sensitivity.kind = gyre::SearchKind::sensitivity;
+    sensitivity.low = -5;
+    sensitivity.high = -2;
+    sensitivity.center = slicer.trip;
+    near(run_search(sensitivity, slicer, 4), 0.3e-3, 0.01e-3, "sensitivity");
+
+    for (double instant : {6e-12, -3e-12}) {
+        slicer.instant = instant;
+        gyre::Search aperture;
+        aperture.name = "ap";
+        aperture.kind = gyre::SearchKind::aperture;
+        aperture.low = -30e-12;
+        aperture.high = 40e-12;
+        aperture.center = slicer.trip;
+        aperture.amplitude = 0.005;
+        near(run_search(aperture, slicer, 4, 2e-12), instant, 0.15e-12, "sampling instant");
+    }
+}
+
+TEST_CASE("search states reject garbled lines") {
+    const auto searches = gyre::read_searches("a trip 0.01 0.02 0 0 0\nb aperture -3e-11 4e-11 0.1 0.005 0 2\n", "x");
+    check(searches.size() == 2 && searches[1].expansions == 2, "two searches read");
+    const auto again = gyre::read_searches(gyre::write_searches(searches), "y");
+    near(again[1].low, -3e-11, 1e-20, "round trip");
+    throws([] { gyre::read_searches("a trip 0.02 0.01 0 0 0\n", "x"); }, "reversed bracket");
+    throws([] { gyre::read_searches("a walk 0.01 0.02 0 0 0\n", "x"); }, "unknown kind");
+    throws([] { gyre::read_searches("a trip 0.01 zero 0 0 0\n", "x"); }, "not a number");
+    throws([] { gyre::read_searches("a trip 0.01 0.02 0 0\n", "x"); }, "short line");
+    throws([] { gyre::read_searches("a trip 0 1 0 0 0\na trip 0 1 0 0 0\n", "x"); }, "name twice");
+    throws([] { gyre::read_searches("# nothing\n", "x"); }, "empty state");
+}
