@@ -37,8 +37,8 @@ void offset_run(const model::Params& params, const model::LinkOptions& base, con
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
                              std::to_string(lock.cycles) + " clk500 cycles");
     print_codes(name + "_", lock);
+    // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
-        gyre::print_figure(name + "_errors", -1);
         gyre::print_figure(name + "_bits", 0);
         return;
     }
