@@ -298,3 +298,17 @@ TEST_CASE("model: fixed codes and the reference checker count no errors on a cle
     check(run.checker().bits() > 19000, "checker counted the bits");
     check(run.checker().errors() == 0, std::to_string(run.checker().errors()) + " errors with fixed codes");
 }
+
+TEST_CASE("pattern: a lead of the lane's symbols continues as the same PRBS7") {
+    const auto bits = gyre::prbs7(0x22).take(300);
+    const auto precoded = gyre::precode(bits);
+    model::Pattern pattern(0x7f, {0x1234, 0x4321});
+    pattern.lead_with(std::vector<int>(bits.begin(), bits.begin() + 208),
+                      std::vector<int>(precoded.begin(), precoded.begin() + 208));
+    for (size_t k = 0; k < bits.size(); ++k)
+        check(static_cast<int>(pattern.next() & 1u) == precoded[k], "victim symbol " + std::to_string(k));
+
+    auto broken = std::vector<int>(bits.begin(), bits.begin() + 50);
+    broken[30] ^= 1;
+    gyre::test::throws([&] { pattern.lead_with(broken, gyre::precode(broken)); }, "a lead that is not PRBS7");
+}

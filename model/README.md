@@ -1,0 +1,97 @@
+# Link model
+
+The link model runs the receive slice bit by bit in C++ with the real logic, rx_top, built by Verilator, in the loop. Every analog figure that it uses comes from one corner's block runs in model.params. The model decides each UI with the six slicers, hands the logic one 2 GHz word at a time, and applies the codes that the logic drives.
+
+## How a UI is decided
+
+The far end sends precoded PRBS7 (p(k) = b(k) xor p(k−1)) as symbols of ±1, launched at k × ui_ps after bit 0. Each neighbour sends PRBS15 from its own seed, with its edges on the victim's bit clock. The slicer input at time t is the CTLE offset plus the sum, over the three lines and every symbol still inside its pulse response, of the symbol times that line's pulse response at t minus the symbol's launch. The pulse responses are those of the CTLE code on the `ctle_pk` pins. With `ctle_cal` set, the input is the CTLE's calibration offset alone.
+
+The even phase samples on ck0's rising crossing, which for binary PI code c lies at `clock_i_phase_ps + pi_phase_ps[c]` within each 125 ps clock period. The odd phase samples one UI plus `ck180_delay_ps` later. Each slicer weighs the input at its own aperture after its clock. The interpolator's phase is followed through the wrap from code 63 to 0, so a code that steps across the wrap moves the sampling instant by one step and not by a whole period.
+
+A far end that runs fast by ε ppm is modelled as a clock period of 125 × (1 + ε × 10⁻⁶) ps in the far end's time base. At +200 ppm the sampling instant therefore moves 0.4 ps (0.2 PI code) later against the data every 500 MHz cycle, and the logic must walk the code down to follow it.
+
+Each slicer decides 1 when its input, plus noise, exceeds its threshold, offset and trim shift:
+
+| Slicer | Threshold |
+|---|---|
+| hi | +`dac_d_mv`[D pins] |
+| lo | −`dac_d_mv`[D pins] |
+| err | E, which follows `dac_e_mv`[E pins] as a first-order step with `dac_e_tau_ns` |
+
+The trim shift is `trim_<slicer>_mv` at the slicer's trim pins. An input within ±`slicer_sensitivity_mv` of the threshold keeps the slicer's previous decision. The bit is hi xor lo.
+
+Noise is Gaussian at each slicer input and jitter is Gaussian on each clock edge (one draw for the three slicers of that edge). Both come from std::mt19937_64 generators with a fixed default seed, and every tool prints the noise, jitter and seed that it used.
+
+## The logic in the loop
+
+Each 2 GHz word carries eight UIs, bit 0 earliest, even UIs in bits 0, 2, 4 and 6. The model computes the word with the codes that stand, clocks rx_top once with it (clk2g high, then low), reads the code pins, and applies them from the next word on. A code that the logic changes at a clk500 edge therefore reaches the slicers one 2 GHz word (8 UI) after the pins change. The logic's own pipeline (the pins are driven one clk500 cycle after the value, and the loops see the last four words before each edge) comes on top.
+
+The register port is driven as rtl/registers.md describes, with the link running during every access. The Makefile builds rx_top with Verilator into build/verilated when rtl/rx_top.sv is present. Without it, the tools are built against a stand-in that holds fixed codes, and any training stops with a message.
+
+## Driving the model from another program
+
+`gyre::model::Model` (model/model.hpp) wraps the link and the logic:
+
+| Call | Does |
+|---|---|
+| `Model(params, options, pattern, logic)` | builds the link from a `Params` and a `LinkOptions` (ppm, noise, jitter, seed, launch offset) |
+| `reset()` | pulses rst_n with the link running |
+| `write(address, value)`, `read(address)` | register port, one clk500 cycle each way |
+| `run_words(n)`, `run_ui(n)` | runs whole 2 GHz words |
+| `state()`, `pins()`, `codes()` | state pins, code pins, and the same codes as register values |
+| `checker()` | a free-running PRBS7 checker of the model's own on the decoded bits |
+
+`make_verilated_logic()` gives rx_top, and `FixedLogic` gives fixed codes without registers. training.hpp holds the training sequence, the long check and the averaged phase register.
+
+## Register fields and pin bits
+
+model/codes.hpp holds the one table from register fields to pin bits, and its conversions both ways. The model, the logic bench and the lane bench all use it.
+
+| Bus | Width | Register range | Pin format |
+|---|---|---|---|
+| pi | 6 | 0 to 63 | Gray, g = b xor (b >> 1) |
+| d | 6 | 0 to 63 | unsigned |
+| e | 7 | −64 to 63 | two's complement |
+| trim (six) | 6 | −31 to 31 | sign and magnitude, bit 5 set when negative |
+| ctle | 2 | 0 to 3 | unsigned |
+
+## The model tool
+
+`build/bin/model --params model.params` runs, in order:
+
+1. the model's eye at the slicer inputs on the lane's patterns, with noise and jitter off, for each CTLE code, measured by meas/eye.cpp; the highest eye sets the CTLE code unless `--ctle` is given,
+2. training from RESET at +200 ppm, then 10⁷ bits of PRBS7 counted by the logic's checker,
+3. the same at −200 ppm,
+4. a third training at 0 ppm on the lane's own symbols and time base (`--lane-symbols` names the stimulus tool's .symbols file), which prints the codes for the lane as pin bits, with the PI code taken from the phase register averaged over 256 reads.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--noise-mv` | 1 | noise sigma at each slicer input |
+| `--jitter-ps` | 0.5 | jitter sigma on each sampling instant |
+| `--seed` | fixed | seed of the noise and jitter generators |
+| `--bits` | 10000000 | bits counted after each lock |
+| `--ppm` | 200 | size of the far end's offset in both runs |
+| `--lane-symbols` | 400 bits of PRBS7 | the lane's symbols; the victim continues the same PRBS7 after them |
+| `--neighbour-seeds` | 0x1234,0x4321 | the neighbours' PRBS15 seeds |
+| `--max-cycles` | 400000 | clk500 cycles allowed for a training |
+| `--no-offset-runs`, `--no-lane` | | skip the ±200 ppm runs or the lane's training |
+
+Every result is a `name = value` line on stdout, and progress goes to stderr. The main figures are listed below. A training that does not reach RUN prints no error count, so that its row cannot pass.
+
+| Figure | Meaning |
+|---|---|
+| `ppm_plus_locked`, `ppm_minus_locked` | 1 when training reached RUN |
+| `ppm_plus_errors`, `ppm_plus_bits` (and minus) | the logic's PRBS7 counts after lock |
+| `ppm_plus_reference_errors` (and minus) | the same bits counted by the model's own checker |
+| `ppm_plus_<bus>_code` (and minus) | codes at lock, as register values |
+| `freq_offset_ppm` | size of the offset in both runs |
+| `noise_mv`, `jitter_ps`, `seed` | what the runs assumed |
+| `lane_<bus>_pins` | codes for the lane, as pin bits |
+| `lane_phase_codes` | the averaged phase register, in PI codes |
+| `model_eye_height_mv`, `model_eye_width_ui` | the model's eye on the lane's patterns and CTLE code |
+
+The bench `model` (benches/model.sh) runs benches/characterise.sh at the corner to write model.params, then the tool without the lane's training, and prints its figures as the model rows.
+
+## Speed
+
+`make model-speed` prints the bits a second with rx_top in the loop on one core, at +200 ppm with the default noise and jitter. It reads tests/cases/synthetic.params unless `SPEED_PARAMS` names another file. The superposition uses, for each line and CTLE code, a table of the sums of every 8-symbol group at 128 phases a UI, interpolated linearly between phases. The three slicers of one clock edge share the table lookups.
