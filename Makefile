@@ -66,7 +66,7 @@ $(TEST_BIN): $(TEST_SRC) $(MEAS_OBJ) $(MODEL_OBJ) $(BUILD)/obj/model/no_logic.o 
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas -Imodel -Itests $(TEST_SRC) $(MEAS_OBJ) $(MODEL_OBJ) $(BUILD)/obj/model/no_logic.o -o $@
 
-test: $(TEST_BIN) tools
+test: $(TEST_BIN) tools $(MODEL_TOOLS)
 	$(TEST_BIN)
 
 # Bits a second with the logic in the loop, on one core

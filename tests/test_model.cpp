@@ -1,6 +1,8 @@
 // Link model: parameter file, superposition, clock and slicers
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <map>
 #include <sstream>
 #include <string>
@@ -311,4 +313,29 @@ TEST_CASE("pattern: a lead of the lane's symbols continues as the same PRBS7") {
     auto broken = std::vector<int>(bits.begin(), bits.begin() + 50);
     broken[30] ^= 1;
     gyre::test::throws([&] { pattern.lead_with(broken, gyre::precode(broken)); }, "a lead that is not PRBS7");
+}
+
+TEST_CASE("model tool: a missing or garbled parameter file stops it with the reason") {
+    const fs::path tool = fs::read_symlink("/proc/self/exe").parent_path() / "model";
+    check(fs::exists(tool), tool.string() + " is not built");
+    auto run = [&](const std::string& params) {
+        const std::string command = tool.string() + " --params " + params + " --no-offset-runs --no-lane 2>&1";
+        FILE* pipe = popen(command.c_str(), "r");
+        check(pipe != nullptr, "cannot start the model tool");
+        std::string output;
+        char buffer[512];
+        while (std::fgets(buffer, sizeof buffer, pipe))
+            output += buffer;
+        const int status = pclose(pipe);
+        check(status != 0, "the model tool passed on " + params);
+        return output;
+    };
+    has(run("/nonexistent/model.params"), "cannot open the parameter file");
+
+    auto keys = flat_params();
+    keys["dac_e_mv"] = repeat("4", 100) + " four" + repeat(" 4", 27);
+    const fs::path garbled = fs::temp_directory_path() / "gyre_model_garbled.params";
+    std::ofstream(garbled) << text_of(keys);
+    has(run(garbled.string()), "value 101 of 'dac_e_mv' ('four') is not a number");
+    fs::remove(garbled);
 }
