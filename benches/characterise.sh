@@ -38,10 +38,12 @@ timing_rounds=4
 first_edge=150e-12
 aperture_step_mv=5
 
-# Interpolator sweep: each binary code held one clock period
-pi_first=500e-12
-pi_hold=125e-12
-pi_settle=40e-12
+# Interpolator sweep: each binary code held a little over one clock period, so that the interpolator's
+# own retiming latches every code, and each code's crossing taken 70 ps or more after its pins change
+# (the retiming reached ck0 64 to 69 ps after the pins at tt)
+pi_first=1e-9
+pi_hold=130e-12
+pi_settle=70e-12
 
 fail() {
     echo "characterise: $*" >&2
@@ -411,7 +413,7 @@ aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
 
-# Interpolator curve: binary codes in turn, Gray at the pins, each held one period
+# Interpolator curve: binary codes in turn, Gray at the pins
 sources=""
 for ((bit = 5; bit >= 0; bit--)); do
     points="0 0"
@@ -426,7 +428,7 @@ for ((bit = 5; bit >= 0; bit--)); do
     done
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
-pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 125e-12")
+pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 200e-12")
 write_deck clock "$sources" "set wr_singlescale
 set wr_vecnames
 tran 5p $pi_stop

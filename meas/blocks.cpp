@@ -161,19 +161,59 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
 
     ClockCurve curve;
     curve.i_phase = wrap(i_edges.front(), period);
+
+    // Give each ck0 edge the code on the pins one latency earlier, keeping the last edge of each code
+    auto assign = [&](double latency, std::vector<double>& chosen) {
+        chosen.assign(codes, std::numeric_limits<double>::quiet_NaN());
+        for (double edge : rises) {
+            const double at = (edge - latency - first) / hold;
+            if (at < 0 || at >= static_cast<double>(codes))
+                continue;
+            chosen[static_cast<size_t>(at)] = edge;
+        }
+        for (double edge : chosen)
+            if (std::isnan(edge))
+                return false;
+        return true;
+    };
+
+    // Take the latency whose curve has the most even steps, the middle of the best span
+    const double mean_step = period / static_cast<double>(codes);
+    const int tries = 250;
+    double best_cost = std::numeric_limits<double>::infinity();
+    double best_low = 0;
+    double best_high = 0;
+    std::vector<double> chosen;
+    for (int n = 0; n < tries; ++n) {
+        const double latency = settle + period * n / tries;
+        if (!assign(latency, chosen))
+            continue;
+        double cost = 0;
+        for (size_t code = 0; code + 1 < codes; ++code) {
+            const double step = centred(chosen[code + 1] - chosen[code], period) - mean_step;
+            cost += step * step;
+        }
+        if (cost < best_cost * (1 - 1e-9)) {
+            best_cost = cost;
+            best_low = best_high = latency;
+        } else if (cost <= best_cost * (1 + 1e-9)) {
+            best_high = latency;
+        }
+    }
+    if (!std::isfinite(best_cost))
+        throw std::runtime_error("no latency gives every code a rising crossing of ck0");
+    curve.latency = (best_low + best_high) / 2;
+    assign(curve.latency, chosen);
+
     double delay_sum = 0;
     double delay_min = std::numeric_limits<double>::infinity();
     double delay_max = -delay_min;
     for (size_t code = 0; code < codes; ++code) {
-        // Take ck0's first rising crossing after the code has settled
-        const double from = first + static_cast<double>(code) * hold + settle;
-        const auto rise = std::lower_bound(rises.begin(), rises.end(), from);
-        if (rise == rises.end() || *rise >= from + period)
-            throw std::runtime_error("no rising crossing of ck0 for code " + std::to_string(code));
-        curve.phase.push_back(wrap(*rise - i_edges.front(), period));
+        const double rise = chosen[code];
+        curve.phase.push_back(wrap(rise - i_edges.front(), period));
 
         // Find ck180's rising crossing nearest ck0's next falling crossing
-        const auto fall = std::lower_bound(falls.begin(), falls.end(), *rise);
+        const auto fall = std::lower_bound(falls.begin(), falls.end(), rise);
         if (fall == falls.end())
             throw std::runtime_error("no falling crossing of ck0 for code " + std::to_string(code));
         double nearest = std::numeric_limits<double>::infinity();

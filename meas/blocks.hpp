@@ -29,9 +29,12 @@ struct StepFit {
 };
 StepFit fit_step(const Trace& trace, double start);
 
-// Interpolator curve from ck0's rising crossings, one code held for each window
+// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold.
+// Each crossing takes the code on the pins one latency earlier, and the latency, searched from settle
+// over one period, is the one that gives the most even steps.
 struct ClockCurve {
     std::vector<double> phase;
+    double latency = 0.0;
     double i_phase = 0.0;
     double ck180_delay = 0.0;
     double ck180_spread = 0.0;

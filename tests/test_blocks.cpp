@@ -121,14 +121,17 @@ TEST_CASE("step fit finds the time constant and the levels") {
 
 TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
     const double period = 125e-12;
-    const double hold = 125e-12;
-    const double first = 500e-12;
+    const double hold = 130e-12;
+    const double first = 1000e-12;
+    const double latency = 60e-12;
     auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
+    auto code_at = [&](double t) { return std::max(0, std::min(63, static_cast<int>(std::floor((t - first) / hold)))); };
+
+    // Each rising edge takes the code that was on the pins one latency earlier
     gyre::Trace ck0, ck180, i_source;
-    for (int cycle = 0; cycle < 72; ++cycle) {
-        const double start = cycle * period;
-        const int code = std::max(0, std::min(63, static_cast<int>(std::floor((start - first) / hold))));
-        const double rise = start + 12.5e-12 + delay(code);
+    double rise = 12.5e-12 + delay(0);
+    int code = 0;
+    for (int cycle = 0; cycle < 80; ++cycle) {
         const double fall = rise + period / 2;
         for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
             ck0.time.push_back(t);
@@ -139,20 +142,26 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
             ck180.time.push_back(t);
             ck180.value.push_back(v);
         }
+        const double start = cycle * period;
         for (auto [t, v] : {std::pair{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
                             {start + 87.5e-12, -0.3}}) {
             i_source.time.push_back(t);
             i_source.value.push_back(v);
         }
+        const int next = code_at(rise + period - latency);
+        rise += period + delay(next) - delay(code);
+        code = next;
     }
-    const auto curve = gyre::clock_curve(ck0, ck180, i_source, first, hold, 64, 40e-12, 0.35, period);
+    const auto curve = gyre::clock_curve(ck0, ck180, i_source, first, hold, 64, 0.0, 0.35, period);
     near(curve.i_phase, 12.5e-12, 1e-15, "I source crossing");
     near(curve.phase[0], delay(0), 1e-15, "code 0");
+    near(curve.phase[41], delay(41), 1e-15, "code 41");
     near(curve.phase[63], gyre::wrap(delay(63), period), 1e-15, "code 63 wrapped");
     near(curve.largest_step, 2.95e-12, 1e-15, "largest step");
     check(curve.smallest_step > 0, "every step later");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
-    throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 40e-12, 0.35, period); },
+    check(curve.latency > 55e-12 && curve.latency < 65e-12, "latency near 60 ps, got " + std::to_string(curve.latency));
+    throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 0.0, 0.35, period); },
            "codes past the run");
 }
 
