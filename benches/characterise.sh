@@ -31,10 +31,13 @@ pulse_ui=48
 pulse_step=1.25e-12
 pulse_tran_step=2.5p
 
-# Slicer searches: rounds of one run each, levels tried a run
-search_levels=4
-search_rounds=4
+# Slicer searches: rounds of one run each, levels tried a run, and the narrowest trip bracket, about
+# the spread that the slicer's history gives its decisions
+search_levels=5
+search_rounds=3
+timing_levels=4
 timing_rounds=4
+trip_floor=0.1e-3
 first_edge=150e-12
 aperture_step_mv=5
 
@@ -55,7 +58,7 @@ log() {
 }
 
 # Check tools, decks and kit
-for tool in pulses slicer_search step_tau pi_curve; do
+for tool in pulses slicer_search step_tau pi_curve trim_curve; do
     [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
 done
 for deck in front clock dac dac_loads slicer; do
@@ -271,14 +274,18 @@ run_deck_finer dac_step 50p 20p
 dac_e_tau_ns=$(figure tau_ns dac_step.out)
 log "E step time constant $dac_e_tau_ns ns"
 
-# Slicer instances: name, reference pair, trim pin code, load
-trim_codes=(0 1 2 4 8 16 31 33 34 36 40 48 63)
+# Slicer instances: name, reference pair, trim pin code, load. The upper data and error slicers take the
+# knots of the trim interpolation and two direct codes to check it; the lower data slicer takes code 0
+# and one code of each sign to check that it mirrors the upper one.
+trim_codes=(0 1 2 4 8 16 31 33 34 36 40 48 63 21 44)
 instances=()
 for code in "${trim_codes[@]}"; do
     instances+=("hi_$code:$vdp_level:$vdn_level:$code:light")
     instances+=("err_$code:$vep_level:$ven_level:$code:light")
 done
-instances+=("lo_0:$vdn_level:$vdp_level:0:light")
+for code in 0 16 48; do
+    instances+=("lo_$code:$vdn_level:$vdp_level:$code:light")
+done
 
 # Write the slicer instances of one search state
 slicer_instances() {
@@ -315,8 +322,8 @@ slicer_instances() {
 
 # Run the rounds of one search state
 run_searches() {
-    local tag=$1 rounds=$2
-    shift 2
+    local tag=$1 rounds=$2 levels=$3 floor=$4
+    shift 4
     local entries=("$@") round name columns=""
     slicer_instances "${entries[@]}" > "$tag.instances"
     for entry in "${entries[@]}"; do
@@ -325,7 +332,7 @@ run_searches() {
     done
     for ((round = 1; round <= rounds; round++)); do
         "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
-            --first-edge "$first_edge" --levels "$search_levels" > "$tag.deck.out" 2> "$tag.deck.err" \
+            --first-edge "$first_edge" --levels "$levels" > "$tag.deck.out" 2> "$tag.deck.err" \
             || fail "slicer_search deck failed: $(cat "$tag.deck.err")"
         local run_stop
         run_stop=$(figure stop "$tag.deck.out")
@@ -336,7 +343,7 @@ tran 5p $run_stop
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
         run_deck "$tag$round"
         "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" --first-edge "$first_edge" \
-            --levels "$search_levels" --vdd "$vdd" 2> "$tag.update.err" \
+            --levels "$levels" --floor "$floor" --vdd "$vdd" 2> "$tag.update.err" \
             || fail "slicer_search update failed after $tag$round: $(cat "$tag.update.err")"
         rm -f "$tag$round.dat"
     done
@@ -344,14 +351,14 @@ wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/
         || fail "slicer_search report failed: $(cat "$tag.report.err")"
 }
 
-# Trip points: each bracket spans the threshold, 25 mV either side plus 4 mV a trim step
+# Trip points: each bracket spans the threshold, 20 mV either side plus 3 mV a trim step
 : > trip.state
 for entry in "${instances[@]}"; do
     IFS=: read -r name refp refn code load <<< "$entry"
-    calc "c = $refp - $refn; w = 0.025 + 0.004 * ($code % 32)
+    calc "c = $refp - $refn; w = 0.020 + 0.003 * ($code % 32)
           printf \"%s trip %.6f %.6f 0 0 0\n\", \"$name\", c - w, c + w" >> trip.state
 done
-run_searches trip "$search_rounds" "${instances[@]}"
+run_searches trip "$search_rounds" "$search_levels" "$trip_floor" "${instances[@]}"
 
 # Offsets at trim 0 and the shift of each trim code from it, in mV
 trip_mv() {
@@ -362,38 +369,23 @@ lo_offset=$(calc "printf \"%.3f\", ($(figure lo_0 trip.out) + $d_threshold) * 10
 err_offset=$(calc "printf \"%.3f\", ($(figure err_0 trip.out) - $e_threshold) * 1000")
 log "offsets at trim 0: hi $hi_offset mV, lo $lo_offset mV, error $err_offset mV"
 
-# Trim curve of one slicer from its bit weights, checked against the full-scale codes
+# Trim curve of one slicer in mV, interpolated over the magnitude and checked at the direct codes
 trim_curve() {
-    local kind=$1 mirror=$2 code weights=() zero sum
-    zero=$(trip_mv "${kind}_0")
-    for code in 1 2 4 8 16 33 34 36 40 48; do
-        weights[code]=$(calc "printf \"%.4f\", $(trip_mv "${kind}_$code") - $zero")
-    done
-    for code in 31 63; do
-        sum=0
-        for bit in 0 1 2 3 4; do
-            sum=$(calc "print $sum + ${weights[(code & 32) + (1 << bit)]}")
-        done
-        local direct
-        direct=$(calc "printf \"%.3f\", $(trip_mv "${kind}_$code") - $zero")
-        log "$kind trim code $code: sum of bit weights $sum mV, direct $direct mV"
-        calc "exit !(($sum - $direct) < 1.5 && ($direct - $sum) < 1.5)" \
-            || fail "$kind trim code $code: sum of bit weights $sum mV differs from the direct $direct mV by over 1.5 mV"
-    done
-    for ((code = 0; code < 64; code++)); do
-        sum=0
-        for bit in 0 1 2 3 4; do
-            if (( (code >> bit) & 1 )); then
-                sum=$(calc "print $sum + ${weights[(code & 32) + (1 << bit)]}")
-            fi
-        done
-        calc "printf \"%s%.3f\", ($code ? \" \" : \"\"), $mirror * $sum"
-    done
+    local kind=$1 source=$2 name
+    shift 2
+    awk -v kind="$source" '$2 == "=" && $1 ~ "^" kind "_[0-9]+$" { sub(kind "_", "", $1); print $1, $3 }' trip.out \
+        > "trim_$kind.trips"
+    "$bin/trim_curve" --trips "trim_$kind.trips" --scale 1000 --tolerance 1.5 "$@" > "trim_$kind.out" \
+        2> "trim_$kind.err" || fail "trim curve of the $kind slicer: $(cat "trim_$kind.err")"
+    log "$kind trim: interpolation against the direct codes, worst $(figure check_worst "trim_$kind.out") mV"
+    values trim "trim_$kind.out"
 }
-trim_hi=$(trim_curve hi 1)
-trim_err=$(trim_curve err 1)
+trim_hi=$(trim_curve hi hi)
+trim_err=$(trim_curve err err)
 # The lower data slicer is the upper one with its sides swapped, so its curve is the upper's negated with the sign bit flipped
-trim_lo=$(echo "$trim_hi" | awk '{ for (i = 1; i <= 64; i++) printf "%s%.3f", (i > 1 ? " " : ""), -$(((i - 1) ^ 32) + 1) }')
+trim_lo=$(trim_curve lo hi --mirror)
+lo_check=$(calc "printf \"%.3f %.3f\", ($(figure lo_16 trip.out) - $(figure lo_0 trip.out)) * 1000, ($(figure lo_48 trip.out) - $(figure lo_0 trip.out)) * 1000")
+log "lower data slicer, codes 16 and 48: $lo_check mV direct, $(echo "$trim_lo" | awk '{ print $17, $49 }') mV mirrored"
 
 # Sensitivity and sampling instant of the data and error slicers around their trip points at trim 0
 hi_trip=$(figure hi_0 trip.out)
@@ -406,7 +398,7 @@ timing_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
-run_searches timing "$timing_rounds" "${timing_instances[@]}"
+run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
 sens_hi=$(calc "printf \"%.4f\", $(figure shi timing.out) * 1000")
 sens_err=$(calc "printf \"%.4f\", $(figure serr timing.out) * 1000")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")

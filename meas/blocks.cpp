@@ -432,22 +432,29 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
         search.shift = shift;
     }
 
-    // Narrow the bracket, or move it when the answer lies outside both ends
+    // Narrow the bracket, or move it when the answer lies outside both ends. Decisions near the trip
+    // depend on the slicer's history by a few tenths of a mV, so a bracket that has narrowed past that
+    // can find the answer outside itself. It then grows to three widths, keeping the end that was passed.
     const double width = search.high - search.low;
     if (below_high == 0) {
-        search.high = levels.front();
-        search.low = levels.front() - 2 * width;
+        search.high = search.low + width;
+        search.low -= 2 * width;
         ++search.expansions;
     } else if (below_low == count) {
-        search.low = levels.back();
-        search.high = levels.back() + 2 * width;
+        search.low = search.high - width;
+        search.high += 2 * width;
         ++search.expansions;
     } else {
         search.low = levels[std::max(below_low, 1) - 1];
         search.high = levels[std::min(below_high, count - 1)];
     }
-    if (search.expansions > 4)
-        throw std::runtime_error("search " + search.name + " moved its bracket more than 4 times");
+    if (search.high - search.low < timing.floor) {
+        const double middle = (search.low + search.high) / 2;
+        search.low = middle - timing.floor / 2;
+        search.high = middle + timing.floor / 2;
+    }
+    if (search.expansions > 6)
+        throw std::runtime_error("search " + search.name + " moved its bracket more than 6 times");
 }
 
 double search_estimate(const Search& search) {
@@ -463,6 +470,101 @@ double search_resolution(const Search& search) {
     if (search.kind == SearchKind::sensitivity)
         return std::pow(10.0, search.high) - std::pow(10.0, search.low);
     return (search.high - search.low) / 2;
+}
+
+namespace {
+
+const int trim_knots[] = {0, 1, 2, 4, 8, 16, 31};
+
+// Monotonic cubic through the points, Fritsch and Carlson
+double monotonic_cubic(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    const size_t n = x.size();
+    std::vector<double> slope(n - 1);
+    for (size_t i = 0; i + 1 < n; ++i)
+        slope[i] = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+    std::vector<double> tangent(n);
+    tangent[0] = slope[0];
+    tangent[n - 1] = slope[n - 2];
+    for (size_t i = 1; i + 1 < n; ++i)
+        tangent[i] = slope[i - 1] * slope[i] <= 0 ? 0.0 : (slope[i - 1] + slope[i]) / 2;
+    for (size_t i = 0; i + 1 < n; ++i) {
+        if (slope[i] == 0) {
+            tangent[i] = tangent[i + 1] = 0;
+            continue;
+        }
+        const double a = tangent[i] / slope[i];
+        const double b = tangent[i + 1] / slope[i];
+        const double length = std::hypot(a, b);
+        if (length > 3) {
+            tangent[i] = 3 * a / length * slope[i];
+            tangent[i + 1] = 3 * b / length * slope[i];
+        }
+    }
+    size_t i = 0;
+    while (i + 2 < n && at > x[i + 1])
+        ++i;
+    const double h = x[i + 1] - x[i];
+    const double t = (at - x[i]) / h;
+    const double t2 = t * t;
+    const double t3 = t2 * t;
+    return (2 * t3 - 3 * t2 + 1) * y[i] + (t3 - 2 * t2 + t) * h * tangent[i] + (-2 * t3 + 3 * t2) * y[i + 1] +
+           (t3 - t2) * h * tangent[i + 1];
+}
+
+std::vector<double> interpolated_trim(const std::vector<std::pair<int, double>>& trips) {
+    auto find = [&](int code) {
+        for (const auto& [measured, trip] : trips)
+            if (measured == code)
+                return trip;
+        throw std::runtime_error("trim code " + std::to_string(code) + " was not measured");
+    };
+    for (const auto& [code, trip] : trips)
+        if (code < 0 || code > 63 || !std::isfinite(trip))
+            throw std::runtime_error("trim code " + std::to_string(code) + " out of range or not a number");
+    const double zero = find(0);
+    std::vector<double> curve(64, 0.0);
+    for (int sign = 0; sign < 2; ++sign) {
+        std::vector<double> x;
+        std::vector<double> y;
+        for (int magnitude : trim_knots) {
+            x.push_back(magnitude);
+            y.push_back(magnitude == 0 ? 0.0 : find(sign * 32 + magnitude) - zero);
+        }
+        for (int magnitude = 0; magnitude < 32; ++magnitude)
+            curve[sign * 32 + magnitude] = monotonic_cubic(x, y, magnitude);
+    }
+    return curve;
+}
+
+}  // namespace
+
+std::vector<double> trim_curve(const std::vector<std::pair<int, double>>& trips) {
+    auto curve = interpolated_trim(trips);
+    double origin = 0;
+    for (const auto& [code, trip] : trips)
+        if (code == 0)
+            origin = trip;
+    for (const auto& [code, trip] : trips)
+        curve[code] = trip - origin;
+    return curve;
+}
+
+std::vector<std::pair<int, double>> trim_check(const std::vector<std::pair<int, double>>& trips) {
+    const auto curve = interpolated_trim(trips);
+    double origin = 0;
+    for (const auto& [code, trip] : trips)
+        if (code == 0)
+            origin = trip;
+    std::vector<std::pair<int, double>> checks;
+    for (const auto& [code, trip] : trips) {
+        const int magnitude = code % 32;
+        bool knot = false;
+        for (int k : trim_knots)
+            knot = knot || k == magnitude;
+        if (!knot)
+            checks.push_back({code, curve[code] - (trip - origin)});
+    }
+    return checks;
 }
 
 }  // namespace gyre

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "waveform.hpp"
@@ -69,6 +70,7 @@ struct SearchTiming {
     double settle_check = 62.5e-12;
     double decision_check = 110e-12;
     int levels = 4;
+    double floor = 0.0;
 };
 
 std::vector<Search> read_searches(const std::string& text, const std::string& source);
@@ -91,5 +93,14 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);
+
+// Trim curve over all 64 pin codes from the trip points of the codes measured, in the same unit.
+// Each sign's shift from code 0 is interpolated over the magnitude, monotonic and piecewise cubic,
+// through magnitudes 1, 2, 4, 8, 16 and 31, which must be measured for both signs; any other
+// measured code keeps its own value.
+std::vector<double> trim_curve(const std::vector<std::pair<int, double>>& trips);
+
+// The interpolated value at each measured code that is not a knot, against the measured one
+std::vector<std::pair<int, double>> trim_check(const std::vector<std::pair<int, double>>& trips);
 
 }  // namespace gyre

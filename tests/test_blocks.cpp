@@ -28,6 +28,7 @@ struct FakeSlicer {
     double sensitivity = 0.2e-3;
     double tau = 4e-12;
     double half = 62.5e-12;
+    double hysteresis = 0.0;
 
     gyre::Trace q(const gyre::Drive& drive, const std::vector<double>& edges, double vdd) const {
         gyre::Trace input{drive.time, drive.value};
@@ -36,7 +37,7 @@ struct FakeSlicer {
         out.time.push_back(0.0);
         out.value.push_back(level);
         for (double edge : edges) {
-            const double x = input.at(edge + instant) - trip;
+            const double x = input.at(edge + instant) - trip - (level > 0 ? -hysteresis : hysteresis) / 2;
             const double next = x > 0 ? vdd : 0.0;
             // Settle exactly at the half period when |x| equals the sensitivity
             const double delay = half + tau * std::log(sensitivity / std::fabs(x));
@@ -175,12 +176,24 @@ TEST_CASE("trip search converges from either side of its bracket") {
         search.high = 0.110;
         near(run_search(search, slicer, 6), trip, 0.05e-3, "trip " + std::to_string(trip));
     }
-    slicer.trip = 0.5;
+    slicer.trip = 50.0;
     gyre::Search lost;
     lost.name = "lost";
     lost.low = 0.0;
     lost.high = 0.01;
     throws([&] { run_search(lost, slicer, 8); }, "trip far outside the bracket");
+}
+
+TEST_CASE("trip search holds a slicer with hysteresis to within it") {
+    FakeSlicer slicer;
+    slicer.trip = 0.1753;
+    slicer.hysteresis = 0.6e-3;
+    gyre::Search search;
+    search.name = "h";
+    search.low = 0.150;
+    search.high = 0.200;
+    const double found = run_search(search, slicer, 8);
+    near(found, slicer.trip, 0.6e-3, "trip with hysteresis");
 }
 
 TEST_CASE("sensitivity and sampling instant searches find the model's values") {
@@ -219,4 +232,30 @@ TEST_CASE("search states reject garbled lines") {
     throws([] { gyre::read_searches("a trip 0.01 0.02 0 0\n", "x"); }, "short line");
     throws([] { gyre::read_searches("a trip 0 1 0 0 0\na trip 0 1 0 0 0\n", "x"); }, "name twice");
     throws([] { gyre::read_searches("# nothing\n", "x"); }, "empty state");
+}
+
+TEST_CASE("trim curve interpolates each sign over the magnitude and keeps direct codes") {
+    auto shift = [](int code) {
+        const double m = code % 32;
+        return code < 32 ? 3.0 * m - 0.03 * m * m : -(2.8 * m - 0.02 * m * m);
+    };
+    std::vector<std::pair<int, double>> trips;
+    for (int code : {0, 1, 2, 4, 8, 16, 31, 33, 34, 36, 40, 48, 63, 21, 44})
+        trips.push_back({code, 5.0 + shift(code)});
+    const auto curve = gyre::trim_curve(trips);
+    near(curve[0], 0.0, 1e-12, "code 0");
+    near(curve[32], 0.0, 1e-12, "negative zero");
+    near(curve[21], shift(21), 1e-12, "direct code kept");
+    near(curve[11], shift(11), 0.15, "positive code between knots");
+    near(curve[32 + 27], shift(32 + 27), 1.0, "negative code between knots");
+    check(curve[31] > 0 && curve[63] < 0, "sign bit set lowers the threshold here");
+    for (int code = 1; code < 32; ++code)
+        check(curve[code] > curve[code - 1] && curve[32 + code] < curve[32 + code - 1], "monotonic");
+    const auto checks = gyre::trim_check(trips);
+    check(checks.size() == 2, "two check codes");
+    near(checks[0].second, 0.0, 1.0, "check at 21");
+
+    trips.erase(trips.begin() + 4);
+    throws([&] { gyre::trim_curve(trips); }, "knot 8 missing");
+    throws([&] { gyre::trim_curve({{0, 1.0}, {64, 2.0}}); }, "code out of range");
 }
