@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "waveform.hpp"
@@ -29,9 +30,12 @@ struct StepFit {
 };
 StepFit fit_step(const Trace& trace, double start);
 
-// Interpolator curve from ck0's rising crossings, one code held for each window
+// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold.
+// Each crossing takes the code on the pins one latency earlier, and the latency, searched from settle
+// over one period, is the one that gives the most even steps.
 struct ClockCurve {
     std::vector<double> phase;
+    double latency = 0.0;
     double i_phase = 0.0;
     double ck180_delay = 0.0;
     double ck180_spread = 0.0;
@@ -66,6 +70,7 @@ struct SearchTiming {
     double settle_check = 62.5e-12;
     double decision_check = 110e-12;
     int levels = 4;
+    double floor = 0.0;
 };
 
 std::vector<Search> read_searches(const std::string& text, const std::string& source);
@@ -88,5 +93,14 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);
+
+// Trim curve over all 64 pin codes from the trip points of the codes measured, in the same unit.
+// Each sign's shift from code 0 is interpolated over the magnitude, monotonic and piecewise cubic,
+// through magnitudes 1, 2, 4, 8, 16 and 31, which must be measured for both signs; any other
+// measured code keeps its own value.
+std::vector<double> trim_curve(const std::vector<std::pair<int, double>>& trips);
+
+// The interpolated value at each measured code that is not a knot, against the measured one
+std::vector<std::pair<int, double>> trim_check(const std::vector<std::pair<int, double>>& trips);
 
 }  // namespace gyre
