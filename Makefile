@@ -130,3 +130,10 @@ logic-synth:
 	@mkdir -p $(LOGIC_BUILD)
 	yosys -p "read_slang $(RTL_FILES) --top rx_top; synth -top rx_top; stat" > $(LOGIC_BUILD)/synth.log 2>&1
 	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " generic cells" }' $(LOGIC_BUILD)/synth.log
+
+# Logic bench around the link model
+all: $(BUILD)/bin/logic_bench
+
+$(BUILD)/bin/logic_bench: tb/logic_bench.cpp $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel $< $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(LOGIC_LIBS) -o $@

@@ -14,6 +14,7 @@ constexpr uint8_t level = 0x05;
 constexpr uint8_t level_init = 0x06;
 constexpr uint8_t mm = 0x07;
 constexpr uint8_t pi_init = 0x08;
+constexpr uint8_t mm_lock = 0x09;
 constexpr uint8_t prbs_errors = 0x10;
 constexpr uint8_t prbs_bits = 0x11;
 constexpr uint8_t rule_violations = 0x12;
