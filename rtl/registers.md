@@ -25,9 +25,9 @@ Calibration takes one decision a word from each slicer (UI 0 for the even phase,
 
 The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 0 to 30 in the clock loop.
 
-The clock loop counts, on the same UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
+The clock loop counts, on its UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
 
-The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whose large gain and bias hold the phase against a 200 ppm offset while the integral path learns the frequency. The retry, CHECK and RUN use MM. Note that the vote sees no precursor on the early side of a causal pulse, so it pushes only later there. A negative bias is needed to give the loop a restoring force from that side, and it places the lock point where the late votes outweigh the bias.
+The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whose large gain and bias hold the phase against a 200 ppm offset while the integral path learns the frequency. The retry, CHECK and RUN use MM. Note that a causal pulse has no precursor on the early side of the eye, so the mean vote is zero there. A negative bias is needed to give the loop a restoring force from that side, and it places the lock point where the late votes outweigh the bias.
 
 ## Register map
 
