@@ -12,6 +12,8 @@ module mm_cdr (
   input  logic [31:0] hi_word,
   input  logic [31:0] err_word,
   input  logic        upper,
+  input  logic        zero_timing,
+  input  logic        zero_block,
   input  logic        vote_valid,
   input  logic [2:0]  kp,
   input  logic [2:0]  ki,
@@ -27,7 +29,9 @@ module mm_cdr (
   localparam logic signed [20:0] FREQ_MIN = -21'sh80000;
 
   logic [CLOCK_UIS:0]  same_level, at_zero, above;
+  logic [31:0]        level_plus, level_minus;
   logic [31:0]        vote_early, vote_late;
+  logic               counting;
   logic signed [10:0] net_votes;
   logic signed [17:0] proportional;
   logic signed [17:0] integral_step;
@@ -44,18 +48,29 @@ module mm_cdr (
       above[k]      = upper ? err_word[k] : !err_word[k];
     end
 
-  // z(k) = e(k) s(k+1) on UIs at the tracked level, late when positive
+  assign level_plus  = hi_word & ~data_word;
+  assign level_minus = ~hi_word & ~data_word;
+
+  // z(k) = e(k) s(k+1) on UIs at the tracked level, late when positive.
+  // With zero_timing, the sign of each UI at 0 after an outer level instead, read with E = 0;
+  // it is zero where the two cursors are equal.
   always_comb begin
     vote_late  = '0;
     vote_early = '0;
-    for (int k = 0; k < CLOCK_UIS; k++) begin
-      vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] : at_zero[k + 1]);
-      vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] : same_level[k + 1]);
-    end
+    for (int k = 0; k < CLOCK_UIS; k++)
+      if (zero_timing) begin
+        vote_late[k + 1]  = data_word[k + 1] && (err_word[k + 1] ? level_minus[k] : level_plus[k]);
+        vote_early[k + 1] = data_word[k + 1] && (err_word[k + 1] ? level_plus[k] : level_minus[k]);
+      end else begin
+        vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] : at_zero[k + 1]);
+        vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] : same_level[k + 1]);
+      end
   end
 
+  assign counting = vote_valid && (zero_timing ? zero_block : !zero_block);
+
   // Net votes in 1/16 vote, bias added
-  assign net_votes = vote_valid ?
+  assign net_votes = counting ?
                      {1'b0, popcount32(vote_late), 4'd0} - {1'b0, popcount32(vote_early), 4'd0} +
                      {{3{bias[7]}}, bias} :
                      11'sd0;

@@ -11,6 +11,7 @@ module regs (
   // Control fields
   output logic        run,
   output logic        check_rules,
+  output logic        zero_timing,
   output logic        clear_counts,
   output logic [1:0]  ctle_peaking,
   output logic [7:0]  cal_timeout,
@@ -77,6 +78,7 @@ module regs (
     if (!rst_n) begin
       run            <= 1'b0;
       check_rules    <= 1'b0;
+      zero_timing    <= 1'b1;
       clear_counts   <= 1'b0;
       ctle_peaking   <= 2'd3;
       cal_timeout    <= 8'd32;
@@ -88,10 +90,10 @@ module regs (
       discard_cycles <= 8'd24;
       settle_pairs   <= 8'd16;
       e_init         <= 6'd32;
-      kp             <= 3'd4;
-      ki             <= 3'd1;
+      kp             <= 3'd3;
+      ki             <= 3'd0;
       lock_dwell     <= 8'd32;
-      mm_bias        <= 8'hfc;
+      mm_bias        <= 8'h00;
       pi_init        <= 6'd0;
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
@@ -121,8 +123,9 @@ module regs (
           end
           ADDR_LEVEL_INIT: e_init <= reg_wdata[5:0];
           ADDR_MM: begin
-            kp         <= reg_wdata[2:0];
-            ki         <= reg_wdata[6:4];
+            kp          <= reg_wdata[2:0];
+            ki          <= reg_wdata[6:4];
+            zero_timing <= reg_wdata[7];
             lock_dwell <= reg_wdata[15:8];
             mm_bias    <= reg_wdata[23:16];
           end
@@ -149,7 +152,7 @@ module regs (
         ADDR_CAL:             reg_rdata <= {16'd0, settle_cycles, step_words};
         ADDR_LEVEL:           reg_rdata <= {settle_pairs, discard_cycles, 4'd0, block_cycles};
         ADDR_LEVEL_INIT:      reg_rdata <= {26'd0, e_init};
-        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, 1'b0, ki, 1'b0, kp};
+        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, zero_timing, ki, 1'b0, kp};
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
         ADDR_MM_LOCK:         reg_rdata <= {8'd0, bias_lock, 9'd0, ki_lock, 1'b0, kp_lock};
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;

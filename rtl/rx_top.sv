@@ -31,7 +31,7 @@ module rx_top (
   logic [31:0] data_word, hi_word, err_word;
 
   // Register fields
-  logic        run, check_rules, clear_counts;
+  logic        run, check_rules, clear_counts, zero_timing;
   logic [7:0]  cal_timeout, lock_timeout, check_timeout;
   logic [7:0]  step_words, settle_cycles;
   logic [11:0] block_cycles;
@@ -42,6 +42,7 @@ module rx_top (
   logic [2:0]  kp_lock, ki_lock;
   logic [7:0]  bias_lock;
   logic        acquiring;
+  logic        zero_votes;
   logic [5:0]  pi_init;
 
   // Sequencer controls
@@ -57,7 +58,7 @@ module rx_top (
   // Loop state
   logic [35:0] cal_trims;
   logic [35:0] trims;
-  logic        upper, vote_valid, settled;
+  logic        upper, zero_block, vote_valid, settled;
   logic [6:0]  level_e, e_plus, e_minus;
   logic [5:0]  level_d, common_trim;
   logic [5:0]  pi_code;
@@ -95,6 +96,7 @@ module rx_top (
     .reg_rdata       (reg_rdata),
     .run             (run),
     .check_rules     (check_rules),
+    .zero_timing     (zero_timing),
     .clear_counts    (clear_counts),
     .ctle_peaking    (ctle_pk),
     .cal_timeout     (cal_timeout),
@@ -198,7 +200,9 @@ module rx_top (
     .discard_cycles (discard_cycles),
     .settle_pairs   (settle_pairs),
     .e_init         (e_init),
+    .zero_timing    (zero_votes),
     .upper          (upper),
+    .zero_block     (zero_block),
     .vote_valid     (vote_valid),
     .settled        (settled),
     .e_code         (level_e),
@@ -211,6 +215,9 @@ module rx_top (
   // Acquisition gains and bias in the first LOCK, tracking ones in the retry and after
   assign acquiring = state == STATE_LOCK && !retried;
 
+  // Zero-level timing votes once the frequency has been learned
+  assign zero_votes = zero_timing && !acquiring;
+
   mm_cdr clock_loop (
     .clk        (clk500),
     .rst_n      (rst500_n),
@@ -222,8 +229,10 @@ module rx_top (
     .data_word  (data_word),
     .hi_word    (hi_word),
     .err_word   (err_word),
-    .upper      (upper),
-    .vote_valid (vote_valid),
+    .upper       (upper),
+    .zero_timing (zero_votes),
+    .zero_block  (zero_block),
+    .vote_valid  (vote_valid),
     .kp         (acquiring ? kp_lock : kp),
     .ki         (acquiring ? ki_lock : ki),
     .bias       (acquiring ? bias_lock : mm_bias),

@@ -23,11 +23,14 @@ With `check_rules` set, CHECK counts words without a duobinary rule violation in
 
 Calibration takes one decision a word from each slicer (UI 0 for the even phase, UI 1 for the odd phase). For each step it waits `settle_cycles`, then sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction (a positive sum raises the trim), and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL with that slicer in the cause.
 
-The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 0 to 30 in the clock loop.
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. With `zero_timing` set, a third block with E = 0 follows every E- block, for the clock loop's votes. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 0 to 30 in the clock loop.
 
-The clock loop counts, on its UIs and with the level that E is tracking, late votes (z = +1) and early votes (z = -1). Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle.
+The clock loop counts late votes and early votes. Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle. The loop has two kinds of vote.
 
-The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whose large gain and bias hold the phase against a 200 ppm offset while the integral path learns the frequency. The retry, CHECK and RUN use MM. Note that a causal pulse has no precursor on the early side of the eye, so the mean vote is zero there. A negative bias is needed to give the loop a restoring force from that side, and it places the lock point where the late votes outweigh the bias.
+- The Mueller-Muller vote z = e(k) s(k+1) is counted in the E+ and E- blocks, on UIs at the level that E is tracking. It is late when positive, and its mean is zero where the precursor is zero.
+- The zero-level vote is counted in the E = 0 blocks, on UIs decided 0 that follow an outer level. Such a UI holds h1 - h0 times the sign of the outer level before it, so the error slicer at zero tells whether the sampling instant is early (h1 > h0) or late. Its mean is zero where the two cursors are equal.
+
+The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bias. Their large gain and negative bias hold the phase against a 200 ppm offset while the integral path learns the frequency. Note that a causal pulse has no precursor on the early side of the eye, so the mean Mueller-Muller vote is zero across the open eye, and a negative bias is needed to give the loop a restoring force from that side. That bias places the lock point on the eye's late edge. The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (the default) they use the zero-level vote, which centres the phase where h0 = h1.
 
 ## Register map
 
@@ -40,7 +43,7 @@ The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whos
 | 0x04 | CAL | read and write | 0x0000_2040 |
 | 0x05 | LEVEL | read and write | 0x1018_0080 |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
-| 0x07 | MM | read and write | 0x00FC_2014 |
+| 0x07 | MM | read and write | 0x0000_2083 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
 | 0x09 | MM_LOCK | read and write | 0x00F0_0027 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
@@ -75,10 +78,11 @@ The clock loop has two sets of gains and bias. The first LOCK uses MM_LOCK, whos
 | LEVEL | 23:16 | `discard_cycles` | cycles of votes discarded after each swap (24) |
 | LEVEL | 31:24 | `settle_pairs` | block pairs in the coarse step, and half the pairs before the levels count as settled (16) |
 | LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` codes when LOCK is entered (32) |
-| MM | 2:0 | `kp` | proportional gain exponent for tracking (4) |
-| MM | 6:4 | `ki` | integral gain exponent for tracking (1) |
+| MM | 2:0 | `kp` | proportional gain exponent after the first LOCK (3) |
+| MM | 6:4 | `ki` | integral gain exponent after the first LOCK (0) |
+| MM | 7 | `zero_timing` | zero-level vote after the first LOCK (1) |
 | MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
-| MM | 23:16 | `mm_bias` | signed, added to every cycle's vote difference in 1/16 vote for tracking; a positive bias moves the lock point earlier (-4) |
+| MM | 23:16 | `mm_bias` | signed, added to every counted cycle's vote difference in 1/16 vote after the first LOCK; a positive bias moves the lock point earlier (0) |
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
 | MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
 | MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
