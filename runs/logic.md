@@ -11,8 +11,8 @@ These runs were made on the RTL in `rtl/` with Verilator 5.046, Icarus Verilog 1
 | Unknown output bits 64 clk2g cycles after reset, of 94 | 0 | `signoff sim signoff/lane.toml reset --corner tt` |
 | Verilator unit tests | 9 passed, 0 failed (PRBS7 pair); 39 passed, 0 failed (sequencer) | `make logic-test` |
 | Logic bench on the model | 0 failures in 22 cases | `signoff sim signoff/lane.toml logic --corner tt` (17 s on one core) |
-| Generic cells after `synth -top rx_top` | 5,365 | `make logic-synth` |
-| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 4,704 | Yosys `synth`, `dfflegalize`, `dfflibmap` and `abc` on the ORFS asap7 Liberty files, not the flow |
+| Generic cells after `synth -top rx_top` | 5,534 | `make logic-synth` |
+| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 4,887 | Yosys `synth`, `dfflegalize`, `dfflibmap` and `abc` on the ORFS asap7 Liberty files, not the flow |
 
 The reset test was checked against a planted fault: with the phase register of `mm_cdr` reset to an unknown value, it reports `unknown_outputs = 6` (the Gray PI code).
 
@@ -28,8 +28,18 @@ The reset test was checked against a planted fault: with the phase register of `
 | LOCK time-out of 1024 cycles | retry walks 16 codes one a cycle, FAIL with cause 2, no step above one code |
 | 7 data bits flipped over three 2 GHz words in RUN | 7 errors counted |
 
-## Clock loop on the tt pulse
+## Clock loop on the tt blocks
 
-The same bench was run with `tests/cases/synthetic.params` whose four victim pulses were replaced by the tt pulses of `signoff sim signoff/lane.toml blocks --corner tt` (resampled from 1.25 ps to 5 ps), every other entry unchanged. It gave 20 failures in 22 cases: none of the 16 lock cases reached RUN with error-free data, and only the calibration failure and the time-out cases passed.
+Two more parameter files were used, both from the model.params that `signoff sim signoff/lane.toml blocks --corner tt` writes (`build/signoff/lane.sim.blocks/spec/blocks/tt/model.params`, schematic). The first is `tests/cases/synthetic.params` with its four victim pulses replaced by the tt pulses (resampled from 1.25 ps to 5 ps), every other entry unchanged. The second is that model.params whole. Each was run with `build/bin/logic_bench --params FILE`.
 
-The cause is the vote itself. On that pulse the precursor one UI ahead of the duobinary sampling point is 0.1 mV, and it stays at zero for every earlier phase, so the mean vote is zero across the whole open eye (PI codes 6 to 14 in the synthetic clock curve) and rises only where decisions start to fail. A bias then places the lock point on the eye's late edge, and the loop has no restoring force from the early side. On the synthetic pulse the mean vote rises while the decisions are still correct (PI codes 16 to 28), so the bias finds a lock point inside the eye.
+| Parameters | Clock loop | Failures in 22 cases |
+|---|---|---|
+| synthetic | Mueller-Muller vote only (MM = 0x00FC_2014) | 0 |
+| synthetic | zero-level vote after the first LOCK (defaults) | 0 |
+| synthetic with the tt pulses | Mueller-Muller vote only (MM = 0x00FC_2014) | 20 |
+| synthetic with the tt pulses | zero-level vote after the first LOCK (defaults) | 0 |
+| tt model.params | zero-level vote after the first LOCK (defaults) | 19 |
+
+With the Mueller-Muller vote alone, none of the 16 lock cases on the tt pulses reached RUN with error-free data. On that pulse the precursor one UI ahead of the duobinary sampling point is 0.1 mV, and it stays at zero for every earlier phase, so the mean vote is 0.00 to 0.03 across the whole open eye and rises only where decisions start to fail. A negative bias then puts the lock point on the eye's late edge or beyond it. The zero-level vote crosses zero inside the eye with a slope of about 0.3 a code (+0.44 at PI code 12, -0.15 at code 14 on the tt model.params), which is why it was added.
+
+On the whole tt model.params the loop reaches RUN in 11 of the 16 lock cases but counts 144 to 214 errors in 200,032 bits. The model itself limits this. With fixed codes (D 22, E 44, CTLE 3, trims 0, 1 mV noise, 0.5 ps jitter, neighbours switching) and 2 x 10^6 bits a code, only PI codes 14 and 15 are free of errors, and codes 13 and 16 give 17 and 7. The interpolator's measured curve in that file has steps of up to 5.96 ps and one of -0.77 ps, so a code a cycle at 200 ppm moves the sampling instant across most of that window.
