@@ -1,8 +1,10 @@
 // Training at +-200 ppm and on the lane's own stimulus, long PRBS7 runs and the model's eye
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 #include "cli.hpp"
+#include "registers.hpp"
 #include "training.hpp"
 
 namespace model = gyre::model;
@@ -72,9 +74,12 @@ void lane_run(const model::Params& params, const model::LinkOptions& base, const
     // Average the phase register, then take the other codes as they stand
     const double phase = model::average_phase(run, reads);
     const int pi_code = static_cast<int>(std::lround(phase)) % 64;
+    const uint32_t levels = run.read(model::reg::levels);
+    const int e_plus = model::reg::signed_field(levels, 0, 7);
+    const int e_minus = model::reg::signed_field(levels, 8, 7);
     model::Codes registers = model::registers_of(run.pins());
     registers[model::Bus::pi] = pi_code;
-    registers[model::Bus::e] = lock.e_plus;
+    registers[model::Bus::e] = e_plus;
     const model::Codes pins = model::pins_of(registers);
     gyre::print_figure("lane_phase_codes", phase);
     gyre::print_figure("lane_phase_reads", reads);
@@ -83,7 +88,7 @@ void lane_run(const model::Params& params, const model::LinkOptions& base, const
         gyre::print_figure(std::string("lane_") + model::fields[bus].name + "_pins", pins.value[bus]);
     }
     model::Codes minus = registers;
-    minus[model::Bus::e] = lock.e_minus;
+    minus[model::Bus::e] = e_minus;
     gyre::print_figure("lane_e_minus_pins", model::pins_of(minus)[model::Bus::e]);
 }
 
@@ -121,7 +126,7 @@ int main(int argc, char** argv) {
         // Print what the runs assume
         gyre::print_figure("noise_mv", link.noise_mv);
         gyre::print_figure("jitter_ps", link.jitter_ps);
-        gyre::print_figure("seed", static_cast<double>(link.seed));
+        std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));
         gyre::print_figure("freq_offset_ppm", ppm);
 
         // CTLE code from the option, else the one with the highest model eye
