@@ -1,6 +1,6 @@
 # Link model runs
 
-All figures here come from the C++ link model, with rx_top built by Verilator 5.046 from rtl/ as merged from the logic branch (commit c366a9f). Each run used one core on the shared 8-core machine, whose load average stood near 7 from other ngspice runs.
+All figures here come from the C++ link model, with rx_top built by Verilator 5.046 from rtl/ as merged from the logic branch (commit c366a9f, and 83e42ed where stated). Each run used one core on the shared 8-core machine, whose load average stood near 7 from other ngspice runs.
 
 ## Speed
 
@@ -41,3 +41,27 @@ A fixed-code sweep of the PI code (D = 22, E = +44, CTLE code 3, noise and jitte
 | 0 ppm, lane stimulus | FAIL, cause 3 | RUN, averaged phase 48.84 codes, PI code 49 |
 
 In rx_top as merged, `proportional` in mm_cdr.sv is shifted right with `>>>` on an unsigned concatenation, so every net early vote becomes a large late correction and the PI code runs down at up to one code a cycle. The right-hand column was run with that line wrapped in `$signed(...)`, in a copy of rtl/ outside the project. At −200 ppm the proportional path alone cannot hold the drift on the weak early side of the vote before the integral path starts, so CHECK begins while the code still slips. The checker then seeds on wrong bits and the retry fails the same way.
+
+## The model bench at tt
+
+`signoff sim signoff/lane.toml model --corner tt` ran the block characterisation (blocks branch at 3620acf) to the end and wrote model.params, and the model tool ran on it with rx_top at c366a9f.
+
+| Figure | Value |
+|---|---|
+| model_eye_height_mv, model_eye_width_ui (400 bits of PRBS7, CTLE code 3) | 68.2, 0.474 |
+| model.ppm_plus_locked, model.ppm_minus_locked | 0, 0 (FAIL, cause 3, both) |
+| model.freq_offset_ppm | 200 |
+| dac_e_tau_ns, slicer sensitivity (data, error), aperture (data, error) | 5.54 ns, 1.18 and 0.34 mV, 4.23 and 4.06 ps |
+
+The same model.params with rx_top at 83e42ed (the proportional path signed, acquisition gains), `build/bin/model --params tt.params --lane-symbols stim.inc.symbols`:
+
+| Run | Result |
+|---|---|
+| model eye on the lane's 208 bits, CTLE code 3 | 79.0 mV, 0.569 UI |
+| +200 ppm | FAIL, cause 3, integral path at −205 ppm |
+| −200 ppm | FAIL, cause 3, integral path at +5.5 ppm |
+| 0 ppm, lane stimulus | FAIL, cause 3 |
+
+With rx_top at c366a9f plus only the signed proportional path, the 0 ppm training on the lane's stimulus reached RUN with the phase register averaging 44.67 codes. That is 12.67 codes modulo one UI (32 codes), next to the code 12 with which the transistor lane at tt read 0 errors in 136 bits.
+
+The tt victim pulse at CTLE code 3, sampled at the model eye's centre (38.6 ps into the UI, 4 UI after the launch), has the cursors h(−1) = 0.1 mV, h0 = 89.0 mV, h1 = 88.6 mV, h2 = −6.4 mV and h3 = −5.3 mV. From 30 to 42 ps h(−1) stays between 0.0 and 0.1 mV while h0 − h1 moves from −53.7 to +22.1 mV. The Mueller-Muller vote z(k) = e(k) s(k+1), which drives h(−1) to zero, therefore has no zero crossing inside the eye. A fixed-code sweep on this file (D = 22, E = +44, trims 0, noise and jitter off, 32,000 UI a code) read a mean vote of +0.012 to +0.027 over the error-free codes 13 to 17 (37 to 43 ps) and +0.05 to +0.30 outside them. The same sweep shows the interpolator curve of this run stepping back by 0.68, 0.66 and 0.91 ps at codes 2, 5 and 9.
