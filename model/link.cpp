@@ -26,6 +26,22 @@ double wrap_half(double x, double period) {
 
 }  // namespace
 
+// Terms more than 8 sigmas beyond the closest margin are dropped, each under 1e-14 of the largest.
+void ErrorEstimate::add(double sigmas) {
+    ++decisions_;
+    if (sigmas > closest_ + 8.0)
+        return;
+    closest_ = std::min(closest_, sigmas);
+
+    // Gaussian tail, with its asymptote where erfc underflows
+    const double term = sigmas < 30.0 ? std::log10(0.5 * std::erfc(sigmas / std::sqrt(2.0)))
+                                      : -0.5 * sigmas * sigmas / std::log(10.0) -
+                                            std::log10(sigmas * std::sqrt(2.0 * M_PI));
+    const double high = std::max(term, log10_sum_);
+    const double low = std::min(term, log10_sum_);
+    log10_sum_ = high + std::log10(1.0 + std::pow(10.0, low - high));
+}
+
 Pattern::Pattern(uint32_t victim_seed, std::array<uint32_t, neighbour_count> neighbour_seeds)
     : victim_(gyre::prbs7(victim_seed)),
       neighbours_{gyre::prbs15(neighbour_seeds[0]), gyre::prbs15(neighbour_seeds[1])} {}
@@ -272,6 +288,11 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
     superpose(start_ps + jitter, aperture, v);
     std::array<bool, 3> q{};
     for (int s = 0; s < 3; ++s) {
+        if (options_.estimate_errors && s < 2 && options_.noise_mv > 0.0) {
+            const int slicer = first_slicer + s;
+            const double x = v[s] - threshold[s] - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
+            estimate_.add(std::fabs(x) / options_.noise_mv);
+        }
         if (options_.noise_mv > 0.0)
             v[s] += noise_(noise_rng_);
         q[s] = slice(first_slicer + s, v[s], threshold[s]);

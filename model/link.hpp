@@ -42,6 +42,24 @@ struct LinkOptions {
     uint64_t seed = 0x67797265;
     double launch_ps = 0.0;    // far end's bit 0 launch in the clock's time base
     bool quiet_neighbours = false;
+    bool estimate_errors = false;  // sum each data decision's chance of a noise error
+};
+
+// Log-domain sum of the chances that noise turns a data decision
+class ErrorEstimate {
+public:
+    void clear() { *this = ErrorEstimate(); }
+
+    // Margin of a decision from its threshold, in noise sigmas
+    void add(double sigmas);
+
+    double log10_sum() const { return log10_sum_; }
+    uint64_t decisions() const { return decisions_; }
+
+private:
+    double log10_sum_ = -1e300;
+    double closest_ = 1e300;
+    uint64_t decisions_ = 0;
 };
 
 // One 2 GHz word, bit 0 earliest
@@ -94,6 +112,7 @@ public:
     double sampling_ps() const;
     uint64_t periods() const { return period_; }
     double error_threshold_mv() const { return e_mv_; }
+    ErrorEstimate& estimate() { return estimate_; }
     const LinkOptions& options() const { return options_; }
     const Params& params() const { return params_; }
 
@@ -134,6 +153,7 @@ private:
     std::mt19937_64 jitter_rng_;
     std::normal_distribution<double> noise_;
     std::normal_distribution<double> jitter_;
+    ErrorEstimate estimate_;
 };
 
 // Noiseless slicer input over a whole symbol list, as a waveform for the eye code

@@ -39,6 +39,7 @@ Lock train(Model& model, int ctle_code, uint64_t max_cycles) {
 Count check(Model& model, uint64_t bits) {
     model.write(reg::control, reg::run | reg::clear_counts);
     model.checker().restart();
+    model.link().estimate().clear();
 
     // Run in slices until the logic's checker has counted enough bits
     Count count;
@@ -53,6 +54,8 @@ Count check(Model& model, uint64_t bits) {
     count.reference_errors = model.checker().errors();
     count.reference_bits = model.checker().bits();
     count.stayed = model.state() == run_state;
+    const auto& estimate = model.link().estimate();
+    count.ber_log10 = estimate.log10_sum() - std::log10(std::max<double>(1.0, estimate.decisions() / 2.0));
     return count;
 }
 

@@ -32,6 +32,7 @@ struct Count {
     uint64_t reference_errors = 0;
     uint64_t reference_bits = 0;
     uint64_t rule_violations = 0;
+    double ber_log10 = 0.0;  // noise errors expected a bit, from the margins of the data decisions
     bool stayed = false;  // still in RUN at the end
 };
 

@@ -29,10 +29,11 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 }
 
 // One training at an offset, then the long run
-void offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-                int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
+double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
     model::LinkOptions options = base;
     options.ppm = ppm;
+    options.estimate_errors = true;
     model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
     gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
     const model::Lock lock = model::train(run, ctle_code, max_cycles);
@@ -42,7 +43,7 @@ void offset_run(const model::Params& params, const model::LinkOptions& base, con
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
         gyre::print_figure(name + "_bits", 0);
-        return;
+        return 0.0;
     }
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
@@ -53,7 +54,9 @@ void offset_run(const model::Params& params, const model::LinkOptions& base, con
     gyre::print_figure(name + "_stayed_in_run", count.stayed ? 1 : 0);
     gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
     gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
+    gyre::print_figure(name + "_ber_log10", count.ber_log10);
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
+    return count.ber_log10;
 }
 
 // Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
@@ -159,9 +162,12 @@ int main(int argc, char** argv) {
         gyre::print_figure("model_latency_ui", gyre::latency_of(eye.centre, ui));
         gyre::print_figure("model_phase_ps", gyre::phase_of(eye.centre, ui) * 1e12);
 
+        // The error-rate estimate is the worse run's, and only when both locked
         if (!options.has("no-offset-runs")) {
-            offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
-            offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
+            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+            if (plus < 0.0 && minus < 0.0)
+                gyre::print_figure("ber_exponent", -std::max(plus, minus));
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads);
