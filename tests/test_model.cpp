@@ -339,3 +339,20 @@ TEST_CASE("model tool: a missing or garbled parameter file stops it with the rea
     has(run(garbled.string()), "value 101 of 'dac_e_mv' ('four') is not a number");
     fs::remove(garbled);
 }
+
+TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
+    model::ErrorEstimate estimate;
+    estimate.add(3.0);
+    near(estimate.log10_sum(), std::log10(1.349898e-3), 1e-5, "one decision 3 sigmas from its threshold");
+    estimate.add(3.0);
+    near(estimate.log10_sum(), std::log10(2 * 1.349898e-3), 1e-5, "two such decisions");
+    estimate.add(20.0);
+    near(estimate.log10_sum(), std::log10(2 * 1.349898e-3), 1e-5, "a far decision adds nothing visible");
+
+    // The asymptote takes over from erfc at 30 sigmas without a visible step
+    model::ErrorEstimate below, above;
+    below.add(29.999);
+    above.add(30.001);
+    near(above.log10_sum() - below.log10_sum(), -30.0 * 0.002 / std::log(10.0), 2e-3, "tail across 30 sigmas");
+    check(above.decisions() == 1, "decisions counted");
+}
