@@ -22,6 +22,8 @@ The trim shift is `trim_<slicer>_mv` at the slicer's trim pins. An input within 
 
 Noise is Gaussian at each slicer input and jitter is Gaussian on each clock edge (one draw for the three slicers of that edge). Both come from std::mt19937_64 generators with a fixed default seed, and every tool prints the noise, jitter and seed that it used.
 
+A run of 10⁷ bits shows no error rate below 10⁻⁷, so the model also estimates the rate. For every data decision it takes the noiseless margin x from the slicer's threshold, at the jittered instant, and adds the Gaussian tail Q(|x|/σ). The sum over the run, divided by the UIs, is the estimated rate. The sum is kept as a logarithm, and terms more than 8σ beyond the closest margin seen are dropped, because each is below 10⁻¹⁴ of the largest.
+
 ## The logic in the loop
 
 Each 2 GHz word carries eight UIs, bit 0 earliest, even UIs in bits 0, 2, 4 and 6. The model computes the word with the codes that stand, clocks rx_top once with it (clk2g high, then low), reads the code pins, and applies them from the next word on. A code that the logic changes at a clk500 edge therefore reaches the slicers one 2 GHz word (8 UI) after the pins change. The logic's own pipeline (the pins are driven one clk500 cycle after the value, and the loops see the last four words before each edge) comes on top.
@@ -83,6 +85,8 @@ Every result is a `name = value` line on stdout, and progress goes to stderr. Th
 | `ppm_plus_locked`, `ppm_minus_locked` | 1 when training reached RUN |
 | `ppm_plus_errors`, `ppm_plus_bits` (and minus) | the logic's PRBS7 counts after lock |
 | `ppm_plus_reference_errors` (and minus) | the same bits counted by the model's own checker |
+| `ppm_plus_ber_log10` (and minus) | log10 of the error rate that noise would cause, estimated from the margins of the data decisions |
+| `ber_exponent` | minus the worse of the two, printed only when both runs locked |
 | `ppm_plus_<bus>_code` (and minus) | codes at lock, as register values |
 | `freq_offset_ppm` | size of the offset in both runs |
 | `noise_mv`, `jitter_ps`, `seed` | what the runs assumed |

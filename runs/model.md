@@ -42,6 +42,13 @@ A fixed-code sweep of the PI code (D = 22, E = +44, CTLE code 3, noise and jitte
 
 In rx_top as merged, `proportional` in mm_cdr.sv is shifted right with `>>>` on an unsigned concatenation, so every net early vote becomes a large late correction and the PI code runs down at up to one code a cycle. The right-hand column was run with that line wrapped in `$signed(...)`, in a copy of rtl/ outside the project. At −200 ppm the proportional path alone cannot hold the drift on the weak early side of the vote before the integral path starts, so CHECK begins while the code still slips. The checker then seeds on wrong bits and the retry fails the same way.
 
+With rx_top at 83e42ed the same command (`--bits 10000000 --no-lane`) gave:
+
+| Run | Result |
+|---|---|
+| +200 ppm | RUN after 18,901 cycles, 0 errors in 10,000,064 bits, integral path at −199.7 ppm, estimated error rate 10^−841.6 |
+| −200 ppm | RUN after 18,901 cycles, 0 errors in 10,000,064 bits, integral path at +199.5 ppm, estimated error rate 10^−766.6 |
+
 ## The model bench at tt
 
 `signoff sim signoff/lane.toml model --corner tt` ran the block characterisation (blocks branch at 3620acf) to the end and wrote model.params, and the model tool ran on it with rx_top at c366a9f.
