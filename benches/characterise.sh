@@ -390,17 +390,21 @@ log "lower data slicer, codes 16 and 48: $lo_check mV direct, $(echo "$trim_lo" 
 # Sensitivity and sampling instant of the data and error slicers around their trip points at trim 0
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
-timing_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real"
+timing_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
+                  "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real"
                   "ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
+# Each sensitivity is the mean of the rising and the falling one, which cancels a small error in the trip point
 {
-    echo "shi sensitivity -5 -2 $hi_trip 0 0"
-    echo "serr sensitivity -5 -2 $err_trip 0 0"
+    echo "shi_up sensitivity -5 -2 $hi_trip 1 0"
+    echo "shi_down sensitivity -5 -2 $hi_trip -1 0"
+    echo "serr_up sensitivity -5 -2 $err_trip 1 0"
+    echo "serr_down sensitivity -5 -2 $err_trip -1 0"
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
-sens_hi=$(calc "printf \"%.4f\", $(figure shi timing.out) * 1000")
-sens_err=$(calc "printf \"%.4f\", $(figure serr timing.out) * 1000")
+sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up timing.out) + $(figure shi_down timing.out)) * 500")
+sens_err=$(calc "printf \"%.4f\", ($(figure serr_up timing.out) + $(figure serr_down timing.out)) * 500")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"

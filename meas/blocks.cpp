@@ -343,10 +343,13 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
     } else if (search.kind == SearchKind::sensitivity) {
-        values.push_back(search.center - 0.05);
+        // Test both directions in turn, or one direction after a 50 mV set of the other sign each time
+        const double set = search.amplitude < 0 ? 0.05 : -0.05;
+        values.push_back(search.center + set);
         for (double level : levels) {
-            values.push_back(search.center + std::pow(10.0, level));
-            values.push_back(search.center - std::pow(10.0, level));
+            const double size = std::pow(10.0, level);
+            values.push_back(search.center + (search.amplitude < 0 ? -size : size));
+            values.push_back(search.center + (search.amplitude == 0 ? -size : set));
         }
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
@@ -415,9 +418,11 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
             below_low += high_at(i, timing.decision_check) ? 0 : 1;
         below_high = below_low;
     } else if (search.kind == SearchKind::sensitivity) {
+        // A positive amplitude tests rising decisions only, a negative one falling decisions only
         for (int i = 0; i < count; ++i) {
-            const bool pass = high_at(2 * i + 1, timing.settle_check) && !high_at(2 * i + 2, timing.settle_check);
-            below_low += pass ? 0 : 1;
+            const bool first = high_at(2 * i + 1, timing.settle_check) == (search.amplitude >= 0);
+            const bool second = search.amplitude != 0 || !high_at(2 * i + 2, timing.settle_check);
+            below_low += first && second ? 0 : 1;
         }
         below_high = below_low;
     } else {
@@ -434,15 +439,15 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
     // Narrow the bracket, or move it when the answer lies outside both ends. Decisions near the trip
     // depend on the slicer's history by a few tenths of a mV, so a bracket that has narrowed past that
-    // can find the answer outside itself. It then grows to three widths, keeping the end that was passed.
+    // can find the answer just outside itself. It then doubles and centres on the end that was passed.
     const double width = search.high - search.low;
     if (below_high == 0) {
         search.high = search.low + width;
-        search.low -= 2 * width;
+        search.low -= width;
         ++search.expansions;
     } else if (below_low == count) {
         search.low = search.high - width;
-        search.high += 2 * width;
+        search.high += width;
         ++search.expansions;
     } else {
         search.low = levels[std::max(below_low, 1) - 1];
@@ -453,8 +458,8 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
         search.low = middle - timing.floor / 2;
         search.high = middle + timing.floor / 2;
     }
-    if (search.expansions > 6)
-        throw std::runtime_error("search " + search.name + " moved its bracket more than 6 times");
+    if (search.expansions > 8)
+        throw std::runtime_error("search " + search.name + " moved its bracket more than 8 times");
 }
 
 double search_estimate(const Search& search) {

@@ -181,7 +181,7 @@ TEST_CASE("trip search converges from either side of its bracket") {
     lost.name = "lost";
     lost.low = 0.0;
     lost.high = 0.01;
-    throws([&] { run_search(lost, slicer, 8); }, "trip far outside the bracket");
+    throws([&] { run_search(lost, slicer, 12); }, "trip far outside the bracket");
 }
 
 TEST_CASE("trip search holds a slicer with hysteresis to within it") {
@@ -207,6 +207,15 @@ TEST_CASE("sensitivity and sampling instant searches find the model's values") {
     sensitivity.high = -2;
     sensitivity.center = slicer.trip;
     near(run_search(sensitivity, slicer, 4), 0.3e-3, 0.01e-3, "sensitivity");
+
+    // Each direction alone, about a centre 0.1 mV high, averages to the sensitivity
+    sensitivity.center = slicer.trip + 0.1e-3;
+    sensitivity.amplitude = 1;
+    const double rising = run_search(sensitivity, slicer, 4);
+    sensitivity.amplitude = -1;
+    const double falling = run_search(sensitivity, slicer, 4);
+    near(rising, 0.2e-3, 0.01e-3, "rising alone");
+    near((rising + falling) / 2, 0.3e-3, 0.01e-3, "mean of both directions");
 
     for (double instant : {6e-12, -3e-12}) {
         slicer.instant = instant;
