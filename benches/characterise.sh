@@ -42,11 +42,9 @@ first_edge=150e-12
 aperture_step_mv=5
 
 # Interpolator sweep: each binary code held a little over one clock period, so that the interpolator's
-# own retiming latches every code, and each code's crossing taken 70 ps or more after its pins change
-# (the retiming reached ck0 64 to 69 ps after the pins at tt)
-pi_first=1e-9
+# own retiming latches every code. Code 0 is held 1.2 ns first, for the clock path to settle.
+pi_first=1.2e-9
 pi_hold=130e-12
-pi_settle=70e-12
 
 fail() {
     echo "characterise: $*" >&2
@@ -78,6 +76,18 @@ run_deck() {
     if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
         fail "ngspice $name reported an error, see $work/$name.log"
     fi
+}
+
+# Run a large deck under KLU, and again under the default solver if KLU's operating point fails
+run_large_deck() {
+    local name=$1
+    sed 's/^\.option rshunt=1e8$/.option rshunt=1e8 klu/' "$name.sp" > "$name.klu.sp"
+    if ( run_deck "$name.klu" ); then
+        mv "$name.klu.log" "$name.log"
+        return 0
+    fi
+    log "KLU run of $name failed, see $work/$name.klu.log; trying the default solver"
+    run_deck "$name"
 }
 
 # Run a deck, and again with a finer time step if ASAP7 stops it on a too-small step
@@ -425,12 +435,15 @@ for ((bit = 5; bit >= 0; bit--)); do
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
 pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 200e-12")
-write_deck clock "$sources" "set wr_singlescale
+# The interpolator's unused sign pair has a floating tail that drifts for nanoseconds after a ramped
+# supply and moves ck0 by several ps, so this deck starts from an operating point with 100 Mohm shunts.
+write_deck clock "$sources
+.option rshunt=1e8" "set wr_singlescale
 set wr_vecnames
 tran 5p $pi_stop
 wrdata clock.dat v(ck0) v(ck180) v(sip) v(sin)" "$decks/clock.sp"
-run_deck clock
-"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 --settle "$pi_settle" \
+run_large_deck clock
+"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 \
     --level "$(calc "print $vdd / 2")" > pi_curve.out 2> pi_curve.err || fail "pi_curve failed: $(cat pi_curve.err)"
 pi_phase=$(values pi_phase_ps pi_curve.out)
 
@@ -493,6 +506,7 @@ if (( print )); then
     echo "dac_e_tau_ns = $dac_e_tau_ns"
     echo "pi_largest_step_ps = $(figure pi_largest_step_ps pi_curve.out)"
     echo "pi_smallest_step_ps = $(figure pi_smallest_step_ps pi_curve.out)"
+    echo "pi_latency_ps = $(figure pi_latency_ps pi_curve.out)"
     echo "ck180_delay_ps = $(figure ck180_delay_ps pi_curve.out)"
     echo "clock_i_phase_ps = $(figure clock_i_phase_ps pi_curve.out)"
     echo "cpu_seconds = $cpu_seconds"
