@@ -42,11 +42,9 @@ first_edge=150e-12
 aperture_step_mv=5
 
 # Interpolator sweep: each binary code held a little over one clock period, so that the interpolator's
-# own retiming latches every code, and each code's crossing taken 70 ps or more after its pins change
-# (the retiming reached ck0 64 to 69 ps after the pins at tt)
-pi_first=1e-9
+# own retiming latches every code. Code 0 is held 1.2 ns first, for the clock path to settle.
+pi_first=1.2e-9
 pi_hold=130e-12
-pi_settle=70e-12
 
 fail() {
     echo "characterise: $*" >&2
@@ -78,6 +76,18 @@ run_deck() {
     if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
         fail "ngspice $name reported an error, see $work/$name.log"
     fi
+}
+
+# Run a large deck under KLU, and again under the default solver if KLU's operating point fails
+run_large_deck() {
+    local name=$1
+    sed 's/^\.option rshunt=1e8$/.option rshunt=1e8 klu/' "$name.sp" > "$name.klu.sp"
+    if ( run_deck "$name.klu" ); then
+        mv "$name.klu.log" "$name.log"
+        return 0
+    fi
+    log "KLU run of $name failed, see $work/$name.klu.log; trying the default solver"
+    run_deck "$name"
 }
 
 # Run a deck, and again with a finer time step if ASAP7 stops it on a too-small step
@@ -390,17 +400,21 @@ log "lower data slicer, codes 16 and 48: $lo_check mV direct, $(echo "$trim_lo" 
 # Sensitivity and sampling instant of the data and error slicers around their trip points at trim 0
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
-timing_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real"
+timing_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
+                  "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real"
                   "ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
+# Each sensitivity is the mean of the rising and the falling one, which cancels a small error in the trip point
 {
-    echo "shi sensitivity -5 -2 $hi_trip 0 0"
-    echo "serr sensitivity -5 -2 $err_trip 0 0"
+    echo "shi_up sensitivity -5 -2 $hi_trip 1 0"
+    echo "shi_down sensitivity -5 -2 $hi_trip -1 0"
+    echo "serr_up sensitivity -5 -2 $err_trip 1 0"
+    echo "serr_down sensitivity -5 -2 $err_trip -1 0"
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
-sens_hi=$(calc "printf \"%.4f\", $(figure shi timing.out) * 1000")
-sens_err=$(calc "printf \"%.4f\", $(figure serr timing.out) * 1000")
+sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up timing.out) + $(figure shi_down timing.out)) * 500")
+sens_err=$(calc "printf \"%.4f\", ($(figure serr_up timing.out) + $(figure serr_down timing.out)) * 500")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
@@ -421,12 +435,15 @@ for ((bit = 5; bit >= 0; bit--)); do
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
 pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 200e-12")
-write_deck clock "$sources" "set wr_singlescale
+# The interpolator's unused sign pair has a floating tail that drifts for nanoseconds after a ramped
+# supply and moves ck0 by several ps, so this deck starts from an operating point with 100 Mohm shunts.
+write_deck clock "$sources
+.option rshunt=1e8" "set wr_singlescale
 set wr_vecnames
 tran 5p $pi_stop
 wrdata clock.dat v(ck0) v(ck180) v(sip) v(sin)" "$decks/clock.sp"
-run_deck clock
-"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 --settle "$pi_settle" \
+run_large_deck clock
+"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 \
     --level "$(calc "print $vdd / 2")" > pi_curve.out 2> pi_curve.err || fail "pi_curve failed: $(cat pi_curve.err)"
 pi_phase=$(values pi_phase_ps pi_curve.out)
 
@@ -489,6 +506,7 @@ if (( print )); then
     echo "dac_e_tau_ns = $dac_e_tau_ns"
     echo "pi_largest_step_ps = $(figure pi_largest_step_ps pi_curve.out)"
     echo "pi_smallest_step_ps = $(figure pi_smallest_step_ps pi_curve.out)"
+    echo "pi_latency_ps = $(figure pi_latency_ps pi_curve.out)"
     echo "ck180_delay_ps = $(figure ck180_delay_ps pi_curve.out)"
     echo "clock_i_phase_ps = $(figure clock_i_phase_ps pi_curve.out)"
     echo "cpu_seconds = $cpu_seconds"
