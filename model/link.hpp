@@ -105,7 +105,7 @@ public:
 
     Word next_word();
 
-    // Noiseless slicer input at t in the clock's time base
+    // Noiseless slicer input at t after bit 0's launch
     double input_mv(double t_ps);
 
     // Even phase's sampling instant, before aperture and jitter, against bit 0's launch

@@ -72,3 +72,17 @@ The same model.params with rx_top at 83e42ed (the proportional path signed, acqu
 With rx_top at c366a9f plus only the signed proportional path, the 0 ppm training on the lane's stimulus reached RUN with the phase register averaging 44.67 codes. That is 12.67 codes modulo one UI (32 codes), next to the code 12 with which the transistor lane at tt read 0 errors in 136 bits.
 
 The tt victim pulse at CTLE code 3, sampled at the model eye's centre (38.6 ps into the UI, 4 UI after the launch), has the cursors h(−1) = 0.1 mV, h0 = 89.0 mV, h1 = 88.6 mV, h2 = −6.4 mV and h3 = −5.3 mV. From 30 to 42 ps h(−1) stays between 0.0 and 0.1 mV while h0 − h1 moves from −53.7 to +22.1 mV. The Mueller-Muller vote z(k) = e(k) s(k+1), which drives h(−1) to zero, therefore has no zero crossing inside the eye. A fixed-code sweep on this file (D = 22, E = +44, trims 0, noise and jitter off, 32,000 UI a code) read a mean vote of +0.012 to +0.027 over the error-free codes 13 to 17 (37 to 43 ps) and +0.05 to +0.30 outside them. The same sweep shows the interpolator curve of this run stepping back by 0.68, 0.66 and 0.91 ps at codes 2, 5 and 9.
+
+## The model bench at tt after the merges
+
+`signoff sim signoff/lane.toml model --corner tt` with the block characterisation at 023266a and rx_top at 1705923:
+
+| Figure | Value |
+|---|---|
+| model_eye_height_mv, model_eye_width_ui (400 bits of PRBS7, CTLE code 3) | 68.2, 0.474 |
+| slicer sensitivity (data, error), aperture (data, error), ck180_delay_ps | 0.21 and 0.16 mV, 4.23 and 4.29 ps, −2.28 |
+| model.ppm_plus_locked | 0 (FAIL, cause 3, after 42,146 cycles, integral path at −199.5 ppm) |
+| model.ppm_minus_locked | 0 (FAIL, cause 3, after 42,146 cycles, integral path at +199.7 ppm) |
+| model.freq_offset_ppm | 200 |
+
+Both trainings follow the offset but never pass CHECK, which fits a clock loop that settles outside the open eye when the vote has no zero crossing in it.
