@@ -32,7 +32,7 @@ The register port is driven as rtl/registers.md describes, with the link running
 
 ## Driving the model from another program
 
-`gyre::model::Model` (model/model.hpp) wraps the link and the logic:
+You drive the model through `gyre::model::Model` (model/model.hpp), which wraps the link and the logic:
 
 | Call | Does |
 |---|---|
@@ -59,7 +59,7 @@ model/codes.hpp holds the one table from register fields to pin bits, and its co
 
 ## The model tool
 
-`build/bin/model --params model.params` runs, in order:
+When you run `build/bin/model --params model.params`, it runs, in order:
 
 1. the model's eye at the slicer inputs on the lane's patterns, with noise and jitter off, for each CTLE code, measured by meas/eye.cpp; the highest eye sets the CTLE code unless `--ctle` is given,
 2. training from RESET at +200 ppm, then 10⁷ bits of PRBS7 counted by the logic's checker,
