@@ -86,3 +86,7 @@ The tt victim pulse at CTLE code 3, sampled at the model eye's centre (38.6 ps i
 | model.freq_offset_ppm | 200 |
 
 Both trainings follow the offset but never pass CHECK, which fits a clock loop that settles outside the open eye when the vote has no zero crossing in it.
+
+## The model bench at ss and ff
+
+`signoff sim signoff/lane.toml model --corner ss` (blocks at 3620acf) and `--corner ff` (blocks at 023266a) stopped in the block characterisation, so the model tool did not run and every model row reads "not measured". At ss the characterisation's own trim-curve check failed (an interpolated trim differs from a direct code by 2.30 mV, over its 1.5 mV bound), after it read slicer offsets at trim 0 of 12.9 mV (hi), −14.7 mV (lo) and 28.3 mV (error). At ff ngspice exited non-zero on the deck trip3.
