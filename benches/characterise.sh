@@ -403,18 +403,19 @@ err_trip=$(figure err_0 trip.out)
 timing_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
                   "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real"
                   "ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
-# Each sensitivity is the mean of the rising and the falling one, which cancels a small error in the trip point
+# Sensitivity is half the span between the level where a rising decision just settles within the half
+# period and the level where a falling one does, which leaves out any error in the trip point
 {
-    echo "shi_up sensitivity -5 -2 $hi_trip 1 0"
-    echo "shi_down sensitivity -5 -2 $hi_trip -1 0"
-    echo "serr_up sensitivity -5 -2 $err_trip 1 0"
-    echo "serr_down sensitivity -5 -2 $err_trip -1 0"
+    calc "printf \"shi_up sensitivity %.6f %.6f %.6f 1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
+    calc "printf \"shi_down sensitivity %.6f %.6f %.6f -1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
+    calc "printf \"serr_up sensitivity %.6f %.6f %.6f 1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
+    calc "printf \"serr_down sensitivity %.6f %.6f %.6f -1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
-sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up timing.out) + $(figure shi_down timing.out)) * 500")
-sens_err=$(calc "printf \"%.4f\", ($(figure serr_up timing.out) + $(figure serr_down timing.out)) * 500")
+sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up timing.out) - $(figure shi_down timing.out)) * 500")
+sens_err=$(calc "printf \"%.4f\", ($(figure serr_up timing.out) - $(figure serr_down timing.out)) * 500")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
@@ -434,7 +435,8 @@ for ((bit = 5; bit >= 0; bit--)); do
     done
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
-pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 200e-12")
+# The interpolator's own retiming and decoding take about three periods to reach ck0
+pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 550e-12")
 # The interpolator's unused sign pair has a floating tail that drifts for nanoseconds after a ramped
 # supply and moves ck0 by several ps, so this deck starts from an operating point with 100 Mohm shunts.
 write_deck clock "$sources
@@ -480,7 +482,8 @@ pi_phase=$(values pi_phase_ps pi_curve.out)
     echo "clock_i_phase_ps = $(figure clock_i_phase_ps pi_curve.out)"
 } > model.params
 # CPU time of every child so far, in seconds
-cpu_seconds=$(times | awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }')
+times > times.txt
+cpu_seconds=$(awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }' times.txt)
 log "wrote $work/model.params, $cpu_seconds CPU seconds"
 
 # Headline figures

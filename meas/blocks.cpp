@@ -179,13 +179,13 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
 
     // Take the latency whose curve has the most even steps, the middle of the best span
     const double mean_step = period / static_cast<double>(codes);
-    const int tries = 250;
+    const int tries = 1000;
     double best_cost = std::numeric_limits<double>::infinity();
     double best_low = 0;
     double best_high = 0;
     std::vector<double> chosen;
     for (int n = 0; n < tries; ++n) {
-        const double latency = settle + period * n / tries;
+        const double latency = settle + 4 * period * n / tries;
         if (!assign(latency, chosen))
             continue;
         double cost = 0;
@@ -343,13 +343,12 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
     } else if (search.kind == SearchKind::sensitivity) {
-        // Test both directions in turn, or one direction after a 50 mV set of the other sign each time
-        const double set = search.amplitude < 0 ? 0.05 : -0.05;
-        values.push_back(search.center + set);
+        // Test each level after a 50 mV set of the other sign, rising for a positive amplitude
+        const double set = search.center + (search.amplitude < 0 ? 0.05 : -0.05);
+        values.push_back(set);
         for (double level : levels) {
-            const double size = std::pow(10.0, level);
-            values.push_back(search.center + (search.amplitude < 0 ? -size : size));
-            values.push_back(search.center + (search.amplitude == 0 ? -size : set));
+            values.push_back(level);
+            values.push_back(set);
         }
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
@@ -418,12 +417,12 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
             below_low += high_at(i, timing.decision_check) ? 0 : 1;
         below_high = below_low;
     } else if (search.kind == SearchKind::sensitivity) {
-        // A positive amplitude tests rising decisions only, a negative one falling decisions only
-        for (int i = 0; i < count; ++i) {
-            const bool first = high_at(2 * i + 1, timing.settle_check) == (search.amplitude >= 0);
-            const bool second = search.amplitude != 0 || !high_at(2 * i + 2, timing.settle_check);
-            below_low += first && second ? 0 : 1;
-        }
+        // Either way q reads high at the check only above the answer: a rising level settled in time, or a
+        // falling one did not
+        if (search.amplitude == 0)
+            throw std::invalid_argument("sensitivity search " + search.name + " needs a direction");
+        for (int i = 0; i < count; ++i)
+            below_low += high_at(2 * i + 1, timing.settle_check) ? 0 : 1;
         below_high = below_low;
     } else {
         int up = 0;
@@ -464,16 +463,12 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search) {
     const double middle = (search.low + search.high) / 2;
-    if (search.kind == SearchKind::sensitivity)
-        return std::pow(10.0, middle);
     if (search.kind == SearchKind::aperture)
         return middle - search.shift;
     return middle;
 }
 
 double search_resolution(const Search& search) {
-    if (search.kind == SearchKind::sensitivity)
-        return std::pow(10.0, search.high) - std::pow(10.0, search.low);
     return (search.high - search.low) / 2;
 }
 

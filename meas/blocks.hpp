@@ -32,7 +32,7 @@ StepFit fit_step(const Trace& trace, double start);
 
 // Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold.
 // Each crossing takes the code on the pins one latency earlier, and the latency, searched from settle
-// over one period, is the one that gives the most even steps.
+// over four periods, is the one that gives the most even steps.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;

@@ -124,7 +124,7 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
     const double period = 125e-12;
     const double hold = 130e-12;
     const double first = 1000e-12;
-    const double latency = 60e-12;
+    const double latency = 380e-12;
     auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
     auto code_at = [&](double t) { return std::max(0, std::min(63, static_cast<int>(std::floor((t - first) / hold)))); };
 
@@ -132,7 +132,7 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
     gyre::Trace ck0, ck180, i_source;
     double rise = 12.5e-12 + delay(0);
     int code = 0;
-    for (int cycle = 0; cycle < 80; ++cycle) {
+    for (int cycle = 0; cycle < 84; ++cycle) {
         const double fall = rise + period / 2;
         for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
             ck0.time.push_back(t);
@@ -161,7 +161,7 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
     near(curve.largest_step, 2.95e-12, 1e-15, "largest step");
     check(curve.smallest_step > 0, "every step later");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
-    check(curve.latency > 55e-12 && curve.latency < 65e-12, "latency near 60 ps, got " + std::to_string(curve.latency));
+    check(curve.latency > 375e-12 && curve.latency < 385e-12, "latency near 380 ps, got " + std::to_string(curve.latency));
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 0.0, 0.35, period); },
            "codes past the run");
 }
@@ -200,22 +200,22 @@ TEST_CASE("sensitivity and sampling instant searches find the model's values") {
     FakeSlicer slicer;
     slicer.trip = 0.088;
     slicer.sensitivity = 0.3e-3;
+    // The level where a rising decision just settles in time lies a sensitivity above the trip, the
+    // falling one a sensitivity below, whatever the centre used for the set cycles
     gyre::Search sensitivity;
     sensitivity.name = "sens";
     sensitivity.kind = gyre::SearchKind::sensitivity;
-    sensitivity.low = -5;
-    sensitivity.high = -2;
-    sensitivity.center = slicer.trip;
-    near(run_search(sensitivity, slicer, 4), 0.3e-3, 0.01e-3, "sensitivity");
-
-    // Each direction alone, about a centre 0.1 mV high, averages to the sensitivity
-    sensitivity.center = slicer.trip + 0.1e-3;
+    sensitivity.low = slicer.trip - 0.004;
+    sensitivity.high = slicer.trip + 0.004;
+    sensitivity.center = slicer.trip + 0.0007;
     sensitivity.amplitude = 1;
     const double rising = run_search(sensitivity, slicer, 4);
     sensitivity.amplitude = -1;
     const double falling = run_search(sensitivity, slicer, 4);
-    near(rising, 0.2e-3, 0.01e-3, "rising alone");
-    near((rising + falling) / 2, 0.3e-3, 0.01e-3, "mean of both directions");
+    near(rising - slicer.trip, 0.3e-3, 0.02e-3, "rising level");
+    near(slicer.trip - falling, 0.3e-3, 0.02e-3, "falling level");
+    sensitivity.amplitude = 0;
+    throws([&] { run_search(sensitivity, slicer, 1); }, "no direction");
 
     for (double instant : {6e-12, -3e-12}) {
         slicer.instant = instant;
