@@ -38,6 +38,7 @@ search_rounds=3
 timing_levels=4
 timing_rounds=4
 trip_floor=0.1e-3
+settle_overdrives=0.003,0.006,0.012,0.024
 first_edge=150e-12
 aperture_step_mv=5
 
@@ -56,7 +57,7 @@ log() {
 }
 
 # Check tools, decks and kit
-for tool in pulses slicer_search step_tau pi_curve trim_curve; do
+for tool in pulses slicer_search settle_fit step_tau pi_curve trim_curve; do
     [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
 done
 for deck in front clock dac dac_loads slicer; do
@@ -400,22 +401,31 @@ log "lower data slicer, codes 16 and 48: $lo_check mV direct, $(echo "$trim_lo" 
 # Sensitivity and sampling instant of the data and error slicers around their trip points at trim 0
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
-timing_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
-                  "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real"
-                  "ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
-# Sensitivity is half the span between the level where a rising decision just settles within the half
-# period and the level where a falling one does, which leaves out any error in the trip point
+timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
 {
-    calc "printf \"shi_up sensitivity %.6f %.6f %.6f 1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
-    calc "printf \"shi_down sensitivity %.6f %.6f %.6f -1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
-    calc "printf \"serr_up sensitivity %.6f %.6f %.6f 1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
-    calc "printf \"serr_down sensitivity %.6f %.6f %.6f -1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
-sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up timing.out) - $(figure shi_down timing.out)) * 500")
-sens_err=$(calc "printf \"%.4f\", ($(figure serr_up timing.out) - $(figure serr_down timing.out)) * 500")
+
+# Sensitivity: decision time against overdrive, rising and falling averaged, extrapolated to the half period.
+# Trip points move by about a mV while the trim lines settle after the start, which is too coarse to
+# search for a fraction of a mV directly.
+settle_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real")
+slicer_instances "${settle_instances[@]}" > settle.instances
+"$bin/settle_fit" deck --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
+    --cm "$ctle_cm" --first-edge "$first_edge" --out settle.drive > settle.deck.out 2> settle.deck.err \
+    || fail "settle_fit deck failed: $(cat settle.deck.err)"
+write_deck settle ".param clock_delay=$(calc "printf \"%.6e\", $first_edge - 7.5e-12")" "set wr_singlescale
+set wr_vecnames
+tran 2p $(figure stop settle.deck.out)
+wrdata settle.dat v(q_shi) v(ck_shi) v(q_serr) v(ck_serr)" "$decks/slicer.sp" "$work/settle.instances" "$work/settle.drive"
+run_deck settle
+"$bin/settle_fit" fit --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
+    --first-edge "$first_edge" --wave settle.dat --vdd "$vdd" --limit "$(calc "print $ui")" > settle.out 2> settle.err \
+    || fail "settle_fit failed: $(cat settle.err)"
+sens_hi=$(calc "printf \"%.4f\", $(figure shi settle.out) * 1000")
+sens_err=$(calc "printf \"%.4f\", $(figure serr settle.out) * 1000")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"

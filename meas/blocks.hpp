@@ -94,6 +94,23 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);
 
+// Decision time against overdrive: each overdrive is tried rising and falling about the centre, each
+// test after a 50 mV set of the other sign, four cycles an overdrive
+Drive settle_drive(double center, const std::vector<double>& overdrives, const SearchTiming& timing);
+
+// Time from each test's clock edge to q's mid-swing crossing, rising and falling averaged for each overdrive
+std::vector<double> settle_times(const Trace& q, const std::vector<double>& clock_edges,
+                                 const std::vector<double>& overdrives, const SearchTiming& timing, double vdd);
+
+// Fit of time = delay - tau * ln(overdrive), and the overdrive that settles at the given time
+struct SettleFit {
+    double delay = 0.0;
+    double tau = 0.0;
+    double sensitivity = 0.0;
+    double rms_error = 0.0;
+};
+SettleFit fit_settle(const std::vector<double>& overdrives, const std::vector<double>& times, double limit);
+
 // Trim curve over all 64 pin codes from the trip points of the codes measured, in the same unit.
 // Each sign's shift from code 0 is interpolated over the magnitude, monotonic and piecewise cubic,
 // through magnitudes 1, 2, 4, 8, 16 and 31, which must be measured for both signs; any other

@@ -268,3 +268,24 @@ TEST_CASE("trim curve interpolates each sign over the magnitude and keeps direct
     throws([&] { gyre::trim_curve(trips); }, "knot 8 missing");
     throws([&] { gyre::trim_curve({{0, 1.0}, {64, 2.0}}); }, "code out of range");
 }
+
+TEST_CASE("decision time fit finds the overdrive that settles at the half period") {
+    FakeSlicer slicer;
+    slicer.trip = 0.0881;
+    slicer.sensitivity = 0.25e-3;
+    slicer.tau = 5e-12;
+    gyre::SearchTiming timing;
+    timing.first_edge = 150e-12;
+    const std::vector<double> overdrives{0.004, 0.008, 0.016, 0.032};
+
+    // A centre 0.5 mV off the trip moves the rising and falling times the opposite ways
+    const auto drive = gyre::settle_drive(slicer.trip + 0.0005, overdrives, timing);
+    const auto edges = clock_edges(timing, drive.cycles, 1e-12);
+    const auto times = gyre::settle_times(slicer.q(drive, edges, 0.7), edges, overdrives, timing, 0.7);
+    const auto fit = gyre::fit_settle(overdrives, times, 62.5e-12);
+    near(fit.tau, 5e-12, 0.1e-12, "regeneration time constant");
+    near(fit.sensitivity, 0.25e-3, 0.02e-3, "sensitivity");
+    throws([&] { gyre::fit_settle({0.004}, {50e-12}, 62.5e-12); }, "one point");
+    throws([&] { gyre::fit_settle({0.004, 0.008}, {40e-12, 50e-12}, 62.5e-12); }, "time rising with overdrive");
+    throws([&] { gyre::settle_drive(0.1, {0.06}, timing); }, "overdrive past the set");
+}
