@@ -179,13 +179,13 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
 
     // Take the latency whose curve has the most even steps, the middle of the best span
     const double mean_step = period / static_cast<double>(codes);
-    const int tries = 250;
+    const int tries = 1000;
     double best_cost = std::numeric_limits<double>::infinity();
     double best_low = 0;
     double best_high = 0;
     std::vector<double> chosen;
     for (int n = 0; n < tries; ++n) {
-        const double latency = settle + period * n / tries;
+        const double latency = settle + 4 * period * n / tries;
         if (!assign(latency, chosen))
             continue;
         double cost = 0;
@@ -343,13 +343,12 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
     } else if (search.kind == SearchKind::sensitivity) {
-        // Test both directions in turn, or one direction after a 50 mV set of the other sign each time
-        const double set = search.amplitude < 0 ? 0.05 : -0.05;
-        values.push_back(search.center + set);
+        // Test each level after a 50 mV set of the other sign, rising for a positive amplitude
+        const double set = search.center + (search.amplitude < 0 ? 0.05 : -0.05);
+        values.push_back(set);
         for (double level : levels) {
-            const double size = std::pow(10.0, level);
-            values.push_back(search.center + (search.amplitude < 0 ? -size : size));
-            values.push_back(search.center + (search.amplitude == 0 ? -size : set));
+            values.push_back(level);
+            values.push_back(set);
         }
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
@@ -418,12 +417,12 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
             below_low += high_at(i, timing.decision_check) ? 0 : 1;
         below_high = below_low;
     } else if (search.kind == SearchKind::sensitivity) {
-        // A positive amplitude tests rising decisions only, a negative one falling decisions only
-        for (int i = 0; i < count; ++i) {
-            const bool first = high_at(2 * i + 1, timing.settle_check) == (search.amplitude >= 0);
-            const bool second = search.amplitude != 0 || !high_at(2 * i + 2, timing.settle_check);
-            below_low += first && second ? 0 : 1;
-        }
+        // Either way q reads high at the check only above the answer: a rising level settled in time, or a
+        // falling one did not
+        if (search.amplitude == 0)
+            throw std::invalid_argument("sensitivity search " + search.name + " needs a direction");
+        for (int i = 0; i < count; ++i)
+            below_low += high_at(2 * i + 1, timing.settle_check) ? 0 : 1;
         below_high = below_low;
     } else {
         int up = 0;
@@ -464,17 +463,95 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search) {
     const double middle = (search.low + search.high) / 2;
-    if (search.kind == SearchKind::sensitivity)
-        return std::pow(10.0, middle);
     if (search.kind == SearchKind::aperture)
         return middle - search.shift;
     return middle;
 }
 
 double search_resolution(const Search& search) {
-    if (search.kind == SearchKind::sensitivity)
-        return std::pow(10.0, search.high) - std::pow(10.0, search.low);
     return (search.high - search.low) / 2;
+}
+
+Drive settle_drive(double center, const std::vector<double>& overdrives, const SearchTiming& timing) {
+    if (overdrives.empty())
+        throw std::invalid_argument("no overdrives to try");
+    std::vector<double> values{center - 0.05};
+    for (double overdrive : overdrives) {
+        if (!(overdrive > 0 && overdrive < 0.05))
+            throw std::invalid_argument("overdrives must lie between 0 and 50 mV");
+        values.insert(values.end(), {center + overdrive, center + 0.05, center - overdrive, center - 0.05});
+    }
+    Drive drive;
+    drive.cycles = static_cast<int>(values.size());
+    drive.time.push_back(0.0);
+    drive.value.push_back(values.front());
+    for (size_t n = 1; n < values.size(); ++n) {
+        const double change = timing.first_edge + static_cast<double>(n) * timing.period - timing.lead;
+        drive.time.push_back(change - timing.ramp / 2);
+        drive.value.push_back(values[n - 1]);
+        drive.time.push_back(change + timing.ramp / 2);
+        drive.value.push_back(values[n]);
+    }
+    drive.time.push_back(timing.first_edge + drive.cycles * timing.period + timing.period);
+    drive.value.push_back(values.back());
+    return drive;
+}
+
+std::vector<double> settle_times(const Trace& q, const std::vector<double>& clock_edges,
+                                 const std::vector<double>& overdrives, const SearchTiming& timing, double vdd) {
+    auto edge_of = [&](int cycle) {
+        const double nominal = timing.first_edge + cycle * timing.period;
+        for (double t : clock_edges)
+            if (std::fabs(t - nominal) < timing.period / 4)
+                return t;
+        throw std::runtime_error("no clock edge near cycle " + std::to_string(cycle));
+    };
+    auto delay = [&](int cycle, Edge direction) {
+        const double edge = edge_of(cycle);
+        const auto times = crossings(q, vdd / 2, direction, edge);
+        if (times.empty() || times.front() > edge + timing.period)
+            throw std::runtime_error("q did not decide within a period at cycle " + std::to_string(cycle));
+        return times.front() - edge;
+    };
+    std::vector<double> result;
+    for (size_t i = 0; i < overdrives.size(); ++i) {
+        const int cycle = 1 + 4 * static_cast<int>(i);
+        result.push_back((delay(cycle, Edge::rising) + delay(cycle + 2, Edge::falling)) / 2);
+    }
+    return result;
+}
+
+SettleFit fit_settle(const std::vector<double>& overdrives, const std::vector<double>& times, double limit) {
+    if (overdrives.size() != times.size() || overdrives.size() < 2)
+        throw std::invalid_argument("the fit needs two overdrives or more, each with a time");
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    const double n = static_cast<double>(times.size());
+    for (size_t i = 0; i < times.size(); ++i) {
+        if (!(overdrives[i] > 0))
+            throw std::invalid_argument("overdrives must be positive");
+        const double x = std::log(overdrives[i]);
+        sx += x;
+        sy += times[i];
+        sxx += x * x;
+        sxy += x * times[i];
+    }
+    const double det = n * sxx - sx * sx;
+    if (!(det > 0))
+        throw std::invalid_argument("the overdrives must differ");
+    const double slope = (n * sxy - sx * sy) / det;
+    SettleFit fit;
+    fit.tau = -slope;
+    fit.delay = (sy - slope * sx) / n;
+    if (!(fit.tau > 0))
+        throw std::runtime_error("decision time does not fall with overdrive");
+    double error = 0;
+    for (size_t i = 0; i < times.size(); ++i) {
+        const double r = times[i] - (fit.delay - fit.tau * std::log(overdrives[i]));
+        error += r * r;
+    }
+    fit.rms_error = std::sqrt(error / n);
+    fit.sensitivity = std::exp((fit.delay - limit) / fit.tau);
+    return fit;
 }
 
 namespace {

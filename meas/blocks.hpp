@@ -32,7 +32,7 @@ StepFit fit_step(const Trace& trace, double start);
 
 // Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold.
 // Each crossing takes the code on the pins one latency earlier, and the latency, searched from settle
-// over one period, is the one that gives the most even steps.
+// over four periods, is the one that gives the most even steps.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
@@ -93,6 +93,23 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);
+
+// Decision time against overdrive: each overdrive is tried rising and falling about the centre, each
+// test after a 50 mV set of the other sign, four cycles an overdrive
+Drive settle_drive(double center, const std::vector<double>& overdrives, const SearchTiming& timing);
+
+// Time from each test's clock edge to q's mid-swing crossing, rising and falling averaged for each overdrive
+std::vector<double> settle_times(const Trace& q, const std::vector<double>& clock_edges,
+                                 const std::vector<double>& overdrives, const SearchTiming& timing, double vdd);
+
+// Fit of time = delay - tau * ln(overdrive), and the overdrive that settles at the given time
+struct SettleFit {
+    double delay = 0.0;
+    double tau = 0.0;
+    double sensitivity = 0.0;
+    double rms_error = 0.0;
+};
+SettleFit fit_settle(const std::vector<double>& overdrives, const std::vector<double>& times, double limit);
 
 // Trim curve over all 64 pin codes from the trip points of the codes measured, in the same unit.
 // Each sign's shift from code 0 is interpolated over the magnitude, monotonic and piecewise cubic,
