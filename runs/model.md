@@ -90,3 +90,16 @@ Both trainings follow the offset but never pass CHECK, which fits a clock loop t
 ## The model bench at ss and ff
 
 `signoff sim signoff/lane.toml model --corner ss` (blocks at 3620acf) and `--corner ff` (blocks at 023266a) stopped in the block characterisation, so the model tool did not run and every model row reads "not measured". At ss the characterisation's own trim-curve check failed (an interpolated trim differs from a direct code by 2.30 mV, over its 1.5 mV bound), after it read slicer offsets at trim 0 of 12.9 mV (hi), −14.7 mV (lo) and 28.3 mV (error). At ff ngspice exited non-zero on the deck trip3.
+
+## The model bench at tt with the zero-level timing vote
+
+`signoff sim signoff/lane.toml model --corner tt` with the block characterisation at f4d0e1e (343 CPU seconds) and rx_top at add9e8f, whose clock loop centres the phase where h0 = h1 after the first LOCK:
+
+| Row or figure | Value |
+|---|---|
+| model.ppm_plus_locked | 0 (FAIL, cause 3, after 46,114 cycles, integral path at −199.7 ppm) |
+| model.ppm_minus_locked, errors, bits | 1, 9,298, 10,000,064 (the model's own checker also 9,298), estimated error rate 10^−3.94 |
+| model.freq_offset_ppm | 200 |
+| model_eye_height_mv, model_eye_width_ui (400 bits, CTLE code 3) | 68.2, 0.474 |
+
+The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`) reached RUN with the phase register averaging 13.97 codes, so PI code 14, D 23 and E+ 45. On this file's interpolator curve, code 14 samples 2.4 ps after code 12, with which the transistor lane read 0 errors in 136 bits. The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
