@@ -102,4 +102,4 @@ Both trainings follow the offset but never pass CHECK, which fits a clock loop t
 | model.freq_offset_ppm | 200 |
 | model_eye_height_mv, model_eye_width_ui (400 bits, CTLE code 3) | 68.2, 0.474 |
 
-The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`) reached RUN with the phase register averaging 13.97 codes, so PI code 14, D 23 and E+ 45. On this file's interpolator curve, code 14 samples 2.4 ps after code 12, with which the transistor lane read 0 errors in 136 bits. The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
+The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`) reached RUN with the phase register averaging 13.97 codes, so PI code 14, D 23 and E+ 45. On this file's interpolator curve, code 14 samples 2.9 ps after code 12, with which the transistor lane read 0 errors in 136 bits. The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
