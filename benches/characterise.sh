@@ -38,15 +38,14 @@ search_rounds=3
 timing_levels=4
 timing_rounds=4
 trip_floor=0.1e-3
+settle_overdrives=0.003,0.006,0.012,0.024
 first_edge=150e-12
 aperture_step_mv=5
 
 # Interpolator sweep: each binary code held a little over one clock period, so that the interpolator's
-# own retiming latches every code, and each code's crossing taken 70 ps or more after its pins change
-# (the retiming reached ck0 64 to 69 ps after the pins at tt)
-pi_first=1e-9
+# own retiming latches every code. Code 0 is held 1.2 ns first, for the clock path to settle.
+pi_first=1.2e-9
 pi_hold=130e-12
-pi_settle=70e-12
 
 fail() {
     echo "characterise: $*" >&2
@@ -58,7 +57,7 @@ log() {
 }
 
 # Check tools, decks and kit
-for tool in pulses slicer_search step_tau pi_curve trim_curve; do
+for tool in pulses slicer_search settle_fit step_tau pi_curve trim_curve; do
     [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
 done
 for deck in front clock dac dac_loads slicer; do
@@ -78,6 +77,18 @@ run_deck() {
     if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
         fail "ngspice $name reported an error, see $work/$name.log"
     fi
+}
+
+# Run a large deck under KLU, and again under the default solver if KLU's operating point fails
+run_large_deck() {
+    local name=$1
+    sed 's/^\.option rshunt=1e8$/.option rshunt=1e8 klu/' "$name.sp" > "$name.klu.sp"
+    if ( run_deck "$name.klu" ); then
+        mv "$name.klu.log" "$name.log"
+        return 0
+    fi
+    log "KLU run of $name failed, see $work/$name.klu.log; trying the default solver"
+    run_deck "$name"
 }
 
 # Run a deck, and again with a finer time step if ASAP7 stops it on a too-small step
@@ -390,17 +401,31 @@ log "lower data slicer, codes 16 and 48: $lo_check mV direct, $(echo "$trim_lo" 
 # Sensitivity and sampling instant of the data and error slicers around their trip points at trim 0
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
-timing_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real"
-                  "ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
+timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level:0:real")
 {
-    echo "shi sensitivity -5 -2 $hi_trip 0 0"
-    echo "serr sensitivity -5 -2 $err_trip 0 0"
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
-sens_hi=$(calc "printf \"%.4f\", $(figure shi timing.out) * 1000")
-sens_err=$(calc "printf \"%.4f\", $(figure serr timing.out) * 1000")
+
+# Sensitivity: decision time against overdrive, rising and falling averaged, extrapolated to the half period.
+# Trip points move by about a mV while the trim lines settle after the start, which is too coarse to
+# search for a fraction of a mV directly.
+settle_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real")
+slicer_instances "${settle_instances[@]}" > settle.instances
+"$bin/settle_fit" deck --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
+    --cm "$ctle_cm" --first-edge "$first_edge" --out settle.drive > settle.deck.out 2> settle.deck.err \
+    || fail "settle_fit deck failed: $(cat settle.deck.err)"
+write_deck settle ".param clock_delay=$(calc "printf \"%.6e\", $first_edge - 7.5e-12")" "set wr_singlescale
+set wr_vecnames
+tran 2p $(figure stop settle.deck.out)
+wrdata settle.dat v(q_shi) v(ck_shi) v(q_serr) v(ck_serr)" "$decks/slicer.sp" "$work/settle.instances" "$work/settle.drive"
+run_deck settle
+"$bin/settle_fit" fit --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
+    --first-edge "$first_edge" --wave settle.dat --vdd "$vdd" --limit "$(calc "print $ui")" > settle.out 2> settle.err \
+    || fail "settle_fit failed: $(cat settle.err)"
+sens_hi=$(calc "printf \"%.4f\", $(figure shi settle.out) * 1000")
+sens_err=$(calc "printf \"%.4f\", $(figure serr settle.out) * 1000")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
@@ -420,13 +445,17 @@ for ((bit = 5; bit >= 0; bit--)); do
     done
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
-pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 200e-12")
-write_deck clock "$sources" "set wr_singlescale
+# The interpolator's own retiming and decoding take about three periods to reach ck0
+pi_stop=$(calc "printf \"%.6e\", $pi_first + 64 * $pi_hold + 550e-12")
+# The interpolator's unused sign pair has a floating tail that drifts for nanoseconds after a ramped
+# supply and moves ck0 by several ps, so this deck starts from an operating point with 100 Mohm shunts.
+write_deck clock "$sources
+.option rshunt=1e8" "set wr_singlescale
 set wr_vecnames
 tran 5p $pi_stop
 wrdata clock.dat v(ck0) v(ck180) v(sip) v(sin)" "$decks/clock.sp"
-run_deck clock
-"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 --settle "$pi_settle" \
+run_large_deck clock
+"$bin/pi_curve" --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 \
     --level "$(calc "print $vdd / 2")" > pi_curve.out 2> pi_curve.err || fail "pi_curve failed: $(cat pi_curve.err)"
 pi_phase=$(values pi_phase_ps pi_curve.out)
 
@@ -463,7 +492,8 @@ pi_phase=$(values pi_phase_ps pi_curve.out)
     echo "clock_i_phase_ps = $(figure clock_i_phase_ps pi_curve.out)"
 } > model.params
 # CPU time of every child so far, in seconds
-cpu_seconds=$(times | awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }')
+times > times.txt
+cpu_seconds=$(awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }' times.txt)
 log "wrote $work/model.params, $cpu_seconds CPU seconds"
 
 # Headline figures
@@ -489,6 +519,7 @@ if (( print )); then
     echo "dac_e_tau_ns = $dac_e_tau_ns"
     echo "pi_largest_step_ps = $(figure pi_largest_step_ps pi_curve.out)"
     echo "pi_smallest_step_ps = $(figure pi_smallest_step_ps pi_curve.out)"
+    echo "pi_latency_ps = $(figure pi_latency_ps pi_curve.out)"
     echo "ck180_delay_ps = $(figure ck180_delay_ps pi_curve.out)"
     echo "clock_i_phase_ps = $(figure clock_i_phase_ps pi_curve.out)"
     echo "cpu_seconds = $cpu_seconds"

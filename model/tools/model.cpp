@@ -1,8 +1,10 @@
 // Training at +-200 ppm and on the lane's own stimulus, long PRBS7 runs and the model's eye
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 #include "cli.hpp"
+#include "registers.hpp"
 #include "training.hpp"
 
 namespace model = gyre::model;
@@ -27,10 +29,11 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 }
 
 // One training at an offset, then the long run
-void offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-                int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
+double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
     model::LinkOptions options = base;
     options.ppm = ppm;
+    options.estimate_errors = true;
     model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
     gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
     const model::Lock lock = model::train(run, ctle_code, max_cycles);
@@ -40,7 +43,7 @@ void offset_run(const model::Params& params, const model::LinkOptions& base, con
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
         gyre::print_figure(name + "_bits", 0);
-        return;
+        return 0.0;
     }
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
@@ -51,7 +54,9 @@ void offset_run(const model::Params& params, const model::LinkOptions& base, con
     gyre::print_figure(name + "_stayed_in_run", count.stayed ? 1 : 0);
     gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
     gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
+    gyre::print_figure(name + "_ber_log10", count.ber_log10);
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
+    return count.ber_log10;
 }
 
 // Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
@@ -72,9 +77,12 @@ void lane_run(const model::Params& params, const model::LinkOptions& base, const
     // Average the phase register, then take the other codes as they stand
     const double phase = model::average_phase(run, reads);
     const int pi_code = static_cast<int>(std::lround(phase)) % 64;
+    const uint32_t levels = run.read(model::reg::levels);
+    const int e_plus = model::reg::signed_field(levels, 0, 7);
+    const int e_minus = model::reg::signed_field(levels, 8, 7);
     model::Codes registers = model::registers_of(run.pins());
     registers[model::Bus::pi] = pi_code;
-    registers[model::Bus::e] = lock.e_plus;
+    registers[model::Bus::e] = e_plus;
     const model::Codes pins = model::pins_of(registers);
     gyre::print_figure("lane_phase_codes", phase);
     gyre::print_figure("lane_phase_reads", reads);
@@ -83,7 +91,7 @@ void lane_run(const model::Params& params, const model::LinkOptions& base, const
         gyre::print_figure(std::string("lane_") + model::fields[bus].name + "_pins", pins.value[bus]);
     }
     model::Codes minus = registers;
-    minus[model::Bus::e] = lock.e_minus;
+    minus[model::Bus::e] = e_minus;
     gyre::print_figure("lane_e_minus_pins", model::pins_of(minus)[model::Bus::e]);
 }
 
@@ -121,7 +129,7 @@ int main(int argc, char** argv) {
         // Print what the runs assume
         gyre::print_figure("noise_mv", link.noise_mv);
         gyre::print_figure("jitter_ps", link.jitter_ps);
-        gyre::print_figure("seed", static_cast<double>(link.seed));
+        std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));
         gyre::print_figure("freq_offset_ppm", ppm);
 
         // CTLE code from the option, else the one with the highest model eye
@@ -154,9 +162,12 @@ int main(int argc, char** argv) {
         gyre::print_figure("model_latency_ui", gyre::latency_of(eye.centre, ui));
         gyre::print_figure("model_phase_ps", gyre::phase_of(eye.centre, ui) * 1e12);
 
+        // The error-rate estimate is the worse run's, and only when both locked
         if (!options.has("no-offset-runs")) {
-            offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
-            offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
+            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+            if (plus < 0.0 && minus < 0.0)
+                gyre::print_figure("ber_exponent", -std::max(plus, minus));
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads);
