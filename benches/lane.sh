@@ -20,6 +20,9 @@ lsb_mv=4
 # finding the sampling phase whose ideal decisions on the slicer-input waveform match every output bit.
 slicer_delay_ps=7
 cslicer=1f
+# Truncation-error control already holds the 20 ps edges to steps of about 2 ps. A 5 ps cap keeps the
+# eye's sampling between those edges, and a 10 ps cap saved nothing more.
+max_step=5e-12
 
 fail() {
     echo "lane: $*" >&2
@@ -51,20 +54,13 @@ run_deck() {
     if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
         fail "ngspice $name reported an error, see $work/$name.log"
     fi
-}
-
-# Run a large deck under KLU, and again under the default solver if KLU's operating point fails
-run_large_deck() {
-    local name=$1
-    sed 's/^\.option rshunt=1e8$/.option rshunt=1e8 klu/' "$name.sp" > "$name.klu.sp"
-    log "ngspice $name under KLU"
-    if ngspice -b "$name.klu.sp" > "$name.log" 2>&1 && grep -q "^run_finished" "$name.log" \
-        && ! grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
-        return 0
-    fi
-    log "KLU run of $name failed, see $work/$name.klu.log; trying the default solver"
-    mv "$name.log" "$name.klu.log"
-    run_deck "$name"
+    awk -v name="$name" -F' = ' '
+        /^Transient timepoints/ { points = $2 }
+        /^Rejected timepoints/ { rejected = $2 }
+        /^Total iterations/ { iterations = $2 }
+        /^Total analysis time/ { seconds = $2 }
+        END { printf "lane: %s took %d time points (%d rejected), %d iterations, %.1f s\n", name, points, rejected, iterations, seconds }' \
+        "$name.log" >&2
 }
 
 # Write a deck from the corner's header, the cells and a body, with the channel when a stimulus is named
@@ -74,9 +70,7 @@ write_deck() {
         echo "* lane bench, $name, corner ${SIGNOFF_CORNER:-unknown}"
         echo ".include $header"
         echo ".include $netlist"
-        # Dynamic flip-flop and trim nodes float at the operating point, so every node gets 100 Mohm to ground
-        # (1 Gohm left the whole lane without an operating point at ss).
-        echo ".option rshunt=1e8"
+        echo ".option klu"
         echo "$params"
         echo ".include $decks/supply.sp"
         if [ -n "$stimulus" ]; then
@@ -88,6 +82,7 @@ write_deck() {
         cat "$body"
         echo ".control"
         echo "$control"
+        echo "rusage all"
         echo "echo run_finished"
         echo ".endc"
         echo ".end"
@@ -134,7 +129,7 @@ for code in 0 1 2 3; do
         ".param pk1=$((code >> 1)) pk0=$((code & 1)) cslicer=$cslicer" \
         "set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 1p
+tran 1p $stop 0 $max_step
 wrdata front$code.dat v(outp) v(outn)" stimulus.inc
     run_deck "front$code"
     "$bin/eye" --wave "front$code.dat" --plus "v(outp)" --minus "v(outn)" --symbols stimulus.inc.symbols \
@@ -167,11 +162,14 @@ e_code=$(awk -v p="$plus" -v lsb="$lsb_mv" 'BEGIN { printf "%d", p / lsb + 0.5 }
 log "levels $plus / $zero / $minus mV: D $d_code, E $e_code"
 
 # Interpolator curve: ck0's rising edge at every eighth code, each code held 500 ps
+# The first code is held 1 ns longer, while the converter's and interpolator's input couplings settle
+# after the clocked supply's ramp.
 curve_codes=(0 8 16 24 32 40 48 56)
 hold=500e-12
+lead=1e-9
 control="set wr_singlescale"
 for ((n = 0; n < ${#curve_codes[@]}; n++)); do
-    control+=$'\n'"meas tran edge$n when v(ck0)=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') rise=1 td=$(awk -v n=$n -v h=$hold 'BEGIN { printf "%.4e", (n + 0.75) * h }')"
+    control+=$'\n'"meas tran edge$n when v(ck0)=$(awk -v v="$vdd" 'BEGIN { print v / 2 }') rise=1 td=$(awk -v n=$n -v h=$hold -v l=$lead 'BEGIN { printf "%.4e", l + (n + 0.75) * h }')"
     control+=$'\n'"echo curve ${curve_codes[n]} \$&edge$n"
 done
 sources=""
@@ -181,13 +179,13 @@ for ((bit = 5; bit >= 0; bit--)); do
         code=${curve_codes[n]}
         value=0
         (( ((code ^ (code >> 1)) >> bit) & 1 )) && value="{vdd}"
-        points+=" $(awk -v n=$n -v h=$hold 'BEGIN { printf "%.4e", n * h + 1e-12 }') $value"
-        points+=" $(awk -v n=$n -v h=$hold 'BEGIN { printf "%.4e", (n + 1) * h }') $value"
+        points+=" $(awk -v n=$n -v h=$hold -v l=$lead 'BEGIN { printf "%.4e", (n > 0 ? l + n * h : 0) + 1e-12 }') $value"
+        points+=" $(awk -v n=$n -v h=$hold -v l=$lead 'BEGIN { printf "%.4e", l + (n + 1) * h }') $value"
     done
     sources+="Vc$bit c$bit 0 PWL($points)"$'\n'
 done
 # Run 250 ps past the last code, because a slow corner's ck0 edge can come after the last hold ends.
-write_deck clock "$decks/clock.sp" "$sources" "tran 1p $(awk -v n=${#curve_codes[@]} -v h=$hold 'BEGIN { printf "%.4e", n * h + 250e-12 }') 0 1p
+write_deck clock "$decks/clock.sp" "$sources" "tran 1p $(awk -v n=${#curve_codes[@]} -v h=$hold -v l=$lead 'BEGIN { printf "%.4e", l + n * h + 250e-12 }') 0 $max_step
 $control"
 run_deck clock
 grep '^curve ' clock.log | awk '{ print $2, $3 }' > pi_curve.txt
@@ -234,12 +232,13 @@ levels=".include $root/circuits/phase.sp
 write_deck main "$decks/main.sp" "$levels
 $codes" "set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 1p
+tran 1p $stop 0 $max_step
 let pad_difference = v(rxp) - v(rxn)
 meas tran pad_mean AVG pad_difference from=$settle_from to=$settle_to
 echo pad_mean_value \$&pad_mean
-wrdata main.dat v(clk2g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(xl.outp) v(xl.outn) i(vsupply)" stimulus.inc
-run_large_deck main
+let supply_current = i(vsupply) + i(vclock)
+wrdata main.dat v(clk2g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(xl.outp) v(xl.outn) supply_current" stimulus.inc
+run_deck main
 
 # Pads must sit at zero mean differential over the settling bits
 pad_mean_mv=$(awk '$1 == "pad_mean_value" { printf "%.3f", $2 * 1000 }' main.log)
@@ -261,8 +260,12 @@ skip_words=$(awk -v t="$skip_from" '$1 == "edge" && $3 < t { n++ } END { print n
 # Eye at the slicer inputs and energy
 "$bin/eye" --wave main.dat --plus "v(xl.outp)" --minus "v(xl.outn)" --symbols stimulus.inc.symbols \
     --from-ui "$settle" --to-ui $(( data_bits - 16 )) > main.eye || fail "eye failed on the lane run"
-"$bin/energy" --wave main.dat --current "i(vsupply)" --vdd "$vdd" --from "$settle_to" --to "$stop" --bitrate 16e9 > energy.out \
+"$bin/energy" --wave main.dat --current supply_current --vdd "$vdd" --from "$settle_to" --to "$stop" --bitrate 16e9 > energy.out \
     || fail "energy failed"
+
+# Report the CPU time of every run
+times > cpu_times.txt
+log "CPU time of all runs $(awk 'NR == 2 { for (n = 1; n <= 2; n++) { split($n, part, "m"); total += part[1] * 60 + part[2] } printf "%.1f", total / 60 }' cpu_times.txt) minutes"
 
 # Figures
 quiet_height=$(figure eye_height_mv quiet.eye)

@@ -12,7 +12,10 @@
 + data7 data6 data5 data4 data3 data2 data1 data0
 + hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
 + err7 err6 err5 err4 err3 err2 err1 err0
-+ clk2g vdd vss
++ clk2g vdd vddc vss
+
+* The front end stays on vdd at its DC state, because the 100 nF input coupling would hold a wrong
+* common mode for microseconds after a supply ramp. The clocked domain from the PI on runs from vddc.
 
 * pads, termination and bias
 Xpadp rxp inp vdd vss pad_esd
@@ -25,15 +28,15 @@ Xctle inp inn outp outn pk1 pk0 cal ictle vdd vss ctle
 Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven vdd vss thr_dac
 
 * clock path
-Xpi ip in qp qn c5 c4 c3 c2 c1 c0 ipi pip pin vdd vss pi
-Xcml pip pin cko ckob vdd vss cml2cmos
-Xckbuf cko ckob ck0 ck180 vdd vss clkbuf
-Xdiv4 ck0 ck180 i4 i4b q4 q4b vdd vss div2
-Xdiv2g i4 i4b clk2g clk2gb q2 q2b vdd vss div2
+Xpi ip in qp qn c5 c4 c3 c2 c1 c0 ipi pip pin vddc vss pi
+Xcml pip pin cko ckob vddc vss cml2cmos
+Xckbuf cko ckob ck0 ck180 vddc vss clkbuf
+Xdiv4 ck0 ck180 i4 i4b q4 q4b vddc vss div2
+Xdiv2g i4 i4b clk2g clk2gb q2 q2b vddc vss div2
 
 * even phase on ck0 captured by q4b, odd phase on ck180 by i4, each mid-window
-Xeven ck0 outp outn vdp vdn vep ven teh5 teh4 teh3 teh2 teh1 teh0 tel5 tel4 tel3 tel2 tel1 tel0 tee5 tee4 tee3 tee2 tee1 tee0 q4b q4 clk2g data6 data4 data2 data0 hi6 hi4 hi2 hi0 err6 err4 err2 err0 vdd vss phase
-Xodd ck180 outp outn vdp vdn vep ven toh5 toh4 toh3 toh2 toh1 toh0 tol5 tol4 tol3 tol2 tol1 tol0 toe5 toe4 toe3 toe2 toe1 toe0 i4 i4b clk2g data7 data5 data3 data1 hi7 hi5 hi3 hi1 err7 err5 err3 err1 vdd vss phase
+Xeven ck0 outp outn vdp vdn vep ven teh5 teh4 teh3 teh2 teh1 teh0 tel5 tel4 tel3 tel2 tel1 tel0 tee5 tee4 tee3 tee2 tee1 tee0 q4b q4 clk2g data6 data4 data2 data0 hi6 hi4 hi2 hi0 err6 err4 err2 err0 vddc vss phase
+Xodd ck180 outp outn vdp vdn vep ven toh5 toh4 toh3 toh2 toh1 toh0 tol5 tol4 tol3 tol2 tol1 tol0 toe5 toe4 toe3 toe2 toe1 toe0 i4 i4b clk2g data7 data5 data3 data1 hi7 hi5 hi3 hi1 err7 err5 err3 err1 vddc vss phase
 
 * long nets
 Cw_inp inp vss {0.2f*10*cfac*wire} $ 10 um pad to CTLE

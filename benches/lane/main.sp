@@ -8,7 +8,7 @@ Xl rxp rxn ip in qp qn iref pk1 pk0 cal
 + data7 data6 data5 data4 data3 data2 data1 data0
 + hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0
 + err7 err6 err5 err4 err3 err2 err1 err0
-+ clk2g vdd 0 lane
++ clk2g vdd vddc 0 lane
 
 * logic inputs, 1 fF each
 Cdata7 data7 0 1f

@@ -1,14 +1,25 @@
-* Lane bench supply, reference current and clocks
+* Lane bench supplies, reference current and clocks
 
-* supply and reference current
+* front-end supply and reference current
 Vsupply vdd 0 {vdd}
 Iref vdd iref 20u
 
-* quadrature 8 GHz clocks, 50 ohm per side, 20 ps edges (25 ps full swing)
-Vip sip 0 PULSE(0.30 0.60 0 25p 25p 37.5p 125p)
-Vin sin 0 PULSE(0.60 0.30 0 25p 25p 37.5p 125p)
-Vqp sqp 0 PULSE(0.30 0.60 31.25p 25p 25p 37.5p 125p)
-Vqn sqn 0 PULSE(0.60 0.30 31.25p 25p 25p 37.5p 125p)
+* clocked-domain supply, ramped from 0 V over the first 100 ps
+* The ramp gives the cross-coupled pairs and dynamic nodes a defined start, from all nodes at 0 V.
+Vclock vclock 0 PWL(0 0 100p {vdd})
+Rclock vclock vddc 0.1
+
+* quadrature 8 GHz clocks, 20 ps edges (25 ps full swing)
+Vphase_i phase_i 0 PULSE(0 1 0 25p 25p 37.5p 125p)
+Vphase_q phase_q 0 PULSE(0 1 31.25p 25p 25p 37.5p 125p)
+
+* CML drivers on the clocked supply, 0.3 V swing below it, 50 ohm per side
+* They ramp with vddc and sit near the interpolator's input bias, so its 30 fF input couplings start
+* without the 0.45 V step that a fixed driver leaves on them, which takes nanoseconds to settle.
+Bip sip 0 V = v(vclock)*(1 - {0.3/vdd}*(1 - v(phase_i)))
+Bin sin 0 V = v(vclock)*(1 - {0.3/vdd}*v(phase_i))
+Bqp sqp 0 V = v(vclock)*(1 - {0.3/vdd}*(1 - v(phase_q)))
+Bqn sqn 0 V = v(vclock)*(1 - {0.3/vdd}*v(phase_q))
 Rip sip ip 50
 Rin sin in 50
 Rqp sqp qp 50
