@@ -20,9 +20,10 @@ lsb_mv=4
 # finding the sampling phase whose ideal decisions on the slicer-input waveform match every output bit.
 slicer_delay_ps=7
 cslicer=1f
-# Truncation-error control already holds the 20 ps edges to steps of about 2 ps. A 5 ps cap keeps the
-# eye's sampling between those edges, and a 10 ps cap saved nothing more.
+# The stimulus's edges already hold the step to 2.5 ps on average, and a 10 ps cap saved nothing over 5 ps.
+# The front-end runs keep 2 ps, because at 5 ps their crosstalk loss moved by 0.6 points.
 max_step=5e-12
+front_step=2e-12
 
 fail() {
     echo "lane: $*" >&2
@@ -129,7 +130,7 @@ for code in 0 1 2 3; do
         ".param pk1=$((code >> 1)) pk0=$((code & 1)) cslicer=$cslicer" \
         "set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 $max_step
+tran 1p $stop 0 $front_step
 wrdata front$code.dat v(outp) v(outn)" stimulus.inc
     run_deck "front$code"
     "$bin/eye" --wave "front$code.dat" --plus "v(outp)" --minus "v(outn)" --symbols stimulus.inc.symbols \
