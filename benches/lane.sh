@@ -46,7 +46,7 @@ done
 cd "$work"
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 
-# Run one deck and insist that it finished
+# Run one deck, insist that it finished and log its cost
 run_deck() {
     local name=$1
     log "ngspice $name"
