@@ -1,6 +1,6 @@
 # Lane start-up and cost
 
-The lane's clocked domain (interpolator, converter, clock buffers, slicers with their trims, decoders, dividers and demultiplexers) runs from its own supply pin, vddc. The bench ramps vddc from 0 V to the corner's supply over the first 100 ps through 0.1 Ω, while the front end (pads, termination, bias, CTLE and threshold DAC) stays on vdd at its DC state. At the operating point every clocked node sits at 0 V, so the cross-coupled pairs and dynamic nodes need no shunt resistors. Every lane deck now runs under KLU with no `rshunt` and no fallback to the default solver.
+The lane's clocked domain (interpolator, converter, clock buffers, slicers with their trims, decoders, dividers and demultiplexers) runs from its own supply pin, vddc. The bench ramps vddc from 0 V to the corner's supply over the first 100 ps through 0.1 Ω, while the front end (pads, termination, bias, CTLE and threshold DAC) stays on vdd at its DC state. At the operating point every clocked node sits at 0 V, so the cross-coupled pairs and dynamic nodes need no shunt resistors. Every lane deck now runs under KLU with no `rshunt` and no fallback to the default solver. The domains meet only at gates and at the bias block's ipi current, which flows into the interpolator's NMOS mirror. At the operating point, with vddc at 0 V, 16 pA (tt) and 6 pA (ss_cold) flow from the front end into the clocked supply, so no junction between the domains conducts.
 
 The bench's I and Q clock drivers hang from the clocked supply (0.3 V swing below it, 50 Ω per side). Drivers fixed at a 0.45 V common mode left 0.45 V on the interpolator's 30 fF input couplings, which settle through about 14 kΩ (1.7 ns at tt), so ck0 started only after about 0.6 ns and the clock curve read codes 8 and 16 39 ps and 11 ps off. With the drivers on the clocked supply the couplings start near their final state. The interpolator's code retiming and the converter's input coupling (20 fF, 20 kΩ) still need about 1 ns after the ramp, during which ck0's period is about 146 ps, so the clock curve holds its first code 1 ns longer. The main deck compares no bit before 4 ns.
 
