@@ -22,7 +22,7 @@ Xbias iref ictle ipi vdd vss bias
 
 * equaliser and thresholds
 Xctle inp inn outp outn pk1 pk0 cal ictle vdd vss ctle
-Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven vdd vss thr_dac
+Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven outp outn ictle vdd vss thr_dac
 
 * clock path
 Xpi ip in qp qn c5 c4 c3 c2 c1 c0 ipi pip pin vdd vss pi

@@ -3,32 +3,32 @@
 .param fp=27n sdl=36n
 
 * invert the code bits for the falling ladders
-Nd5p d5b d5 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd5n d5b d5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Nd4p d4b d4 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd4n d4b d4 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Nd3p d3b d3 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd3n d3b d3 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Nd2p d2b d2 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd2n d2b d2 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Nd1p d1b d1 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd1n d1b d1 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Nd0p d0b d0 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Nd0n d0b d0 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne6p e6b e6 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne6n e6b e6 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne5p e5b e5 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne5n e5b e5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne4p e4b e4 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne4n e4b e4 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne3p e3b e3 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne3n e3b e3 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne2p e2b e2 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne2n e2b e2 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne1p e1b e1 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne1n e1b e1 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
-Ne0p e0b e0 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs, the pin sees gates only
-Ne0n e0b e0 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1 kohm against 100k legs
+Nd5p d5b d5 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd5n d5b d5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Nd4p d4b d4 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd4n d4b d4 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Nd3p d3b d3 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd3n d3b d3 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Nd2p d2b d2 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd2n d2b d2 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Nd1p d1b d1 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd1n d1b d1 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Nd0p d0b d0 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Nd0n d0b d0 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne6p e6b e6 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne6n e6b e6 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne5p e5b e5 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne5n e5b e5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne4p e4b e4 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne4n e4b e4 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne3p e3b e3 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne3n e3b e3 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne2p e2b e2 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne2n e2b e2 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne1p e1b e1 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne1n e1b e1 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
+Ne0p e0b e0 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, the pin sees gates only
+Ne0n e0b e0 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ about 1.5 kohm, counted in each leg
 
 * invert again for the rising ladders
 Nd5tp d5t d5b vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches the first inverter
@@ -64,7 +64,8 @@ Ndlo dlo vdd vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*
 
 * Every ladder has seven legs. D is offset binary with its top bit held, E has e6 inverted.
 * The falling ladders mirror the rising ones, termination included, so that each pair's
-* midpoint does not move with the code.
+* midpoint does not move with the code. Legs and terminations are 98.5k, so that with the
+* switch's 1.5 kohm they come to 2R.
 
 * vdp = mid + 2 mV x D
 Rldpl0 d0t ldp0 {98.5k*rfac}
@@ -82,10 +83,10 @@ Rldps2 ldp2 ldp3 {50k*rfac}
 Rldps3 ldp3 ldp4 {50k*rfac}
 Rldps4 ldp4 ldp5 {50k*rfac}
 Rldps5 ldp5 ldp6 {50k*rfac}
-Rldpa ldp6 vdp {18.36k*rfac}
-Rldph vdp vdd {83.3k*rfac}
-Rldpm vdp vmid {80.8k*rfac}
-Rldpx vdp ms {1Meg*rfac}
+Rldpa ldp6 vdp {18.36k*rfac} $ with the ladder's 50k, 0.366 of the output conductance for 2 mV a code
+Rldph vdp vdd {83.3k*rfac} $ keeps vmid below vdd less 0.12 V at ff
+Rldpm vdp vmid {80.8k*rfac} $ output at 25k in all
+Rldpx vdp ms {1Meg*rfac} $ senses the midpoint, 2.5% of the output conductance
 
 * vdn = mid - 2 mV x D
 Rldnl0 d0b ldn0 {98.5k*rfac}
@@ -103,10 +104,10 @@ Rldns2 ldn2 ldn3 {50k*rfac}
 Rldns3 ldn3 ldn4 {50k*rfac}
 Rldns4 ldn4 ldn5 {50k*rfac}
 Rldns5 ldn5 ldn6 {50k*rfac}
-Rldna ldn6 vdn {18.36k*rfac}
-Rldnh vdn vdd {83.3k*rfac}
-Rldnm vdn vmid {80.8k*rfac}
-Rldnx vdn ms {1Meg*rfac}
+Rldna ldn6 vdn {18.36k*rfac} $ with the ladder's 50k, 0.366 of the output conductance for 2 mV a code
+Rldnh vdn vdd {83.3k*rfac} $ keeps vmid below vdd less 0.12 V at ff
+Rldnm vdn vmid {80.8k*rfac} $ output at 25k in all
+Rldnx vdn ms {1Meg*rfac} $ senses the midpoint, 2.5% of the output conductance
 
 * vep = mid + 2 mV x E
 Rlepl0 e0t lep0 {98.5k*rfac}
@@ -124,10 +125,10 @@ Rleps2 lep2 lep3 {50k*rfac}
 Rleps3 lep3 lep4 {50k*rfac}
 Rleps4 lep4 lep5 {50k*rfac}
 Rleps5 lep5 lep6 {50k*rfac}
-Rlepa lep6 vep {18.36k*rfac}
-Rleph vep vdd {83.3k*rfac}
-Rlepm vep vmid {80.8k*rfac}
-Rlepx vep ms {1Meg*rfac}
+Rlepa lep6 vep {18.36k*rfac} $ with the ladder's 50k, 0.366 of the output conductance for 2 mV a code
+Rleph vep vdd {83.3k*rfac} $ keeps vmid below vdd less 0.12 V at ff
+Rlepm vep vmid {80.8k*rfac} $ output at 25k in all
+Rlepx vep ms {1Meg*rfac} $ senses the midpoint, 2.5% of the output conductance
 
 * ven = mid - 2 mV x E
 Rlenl0 e0b len0 {98.5k*rfac}
@@ -145,10 +146,10 @@ Rlens2 len2 len3 {50k*rfac}
 Rlens3 len3 len4 {50k*rfac}
 Rlens4 len4 len5 {50k*rfac}
 Rlens5 len5 len6 {50k*rfac}
-Rlena len6 ven {18.36k*rfac}
-Rlenh ven vdd {83.3k*rfac}
-Rlenm ven vmid {80.8k*rfac}
-Rlenx ven ms {1Meg*rfac}
+Rlena len6 ven {18.36k*rfac} $ with the ladder's 50k, 0.366 of the output conductance for 2 mV a code
+Rlenh ven vdd {83.3k*rfac} $ keeps vmid below vdd less 0.12 V at ff
+Rlenm ven vmid {80.8k*rfac} $ output at 25k in all
+Rlenx ven ms {1Meg*rfac} $ senses the midpoint, 2.5% of the output conductance
 
 * sense the CTLE's output common mode
 * The taps sit at the CTLE's outputs, so that the long route carries only the sensed node.
