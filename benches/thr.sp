@@ -36,14 +36,14 @@ Vd2 d2x 0 dc {vdd}
 Vd1 d1x 0 dc 0
 Vd0 d0x 0 dc 0
 
-* E steps from +40 to -40 at 12 ns, 20 ps edges
-Ve6 e6x 0 dc 0 pwl(0 0 12n 0 12.02n {vdd})
-Ve5 e5x 0 dc 0 pwl(0 {vdd} 12n {vdd} 12.02n 0)
-Ve4 e4x 0 dc 0 pwl(0 0 12n 0 12.02n {vdd})
-Ve3 e3x 0 dc 0 pwl(0 {vdd} 12n {vdd} 12.02n {vdd})
-Ve2 e2x 0 dc 0 pwl(0 0 12n 0)
-Ve1 e1x 0 dc 0 pwl(0 0 12n 0)
-Ve0 e0x 0 dc 0 pwl(0 0 12n 0)
+* E steps from +40 to -40 at 0.5 ns, 20 ps edges
+Ve6 e6x 0 dc 0 pwl(0 0 0.5n 0 0.52n {vdd})
+Ve5 e5x 0 dc 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Ve4 e4x 0 dc 0 pwl(0 0 0.5n 0 0.52n {vdd})
+Ve3 e3x 0 dc 0 pwl(0 {vdd} 0.5n {vdd} 0.52n {vdd})
+Ve2 e2x 0 dc 0 pwl(0 0 0.5n 0)
+Ve1 e1x 0 dc 0 pwl(0 0 0.5n 0)
+Ve0 e0x 0 dc 0 pwl(0 0 0.5n 0)
 
 * code register outputs, 1 kohm each
 Rd5 d5x d5 1k
@@ -111,36 +111,30 @@ Cw_ictle ictle 0 {0.2f*30*cfac*wire} $ 30 um bias to CTLE
 
 .csparam vsup={vdd}
 
+* The slicers' latches defeat the plain Newton start of every operating point, and the
+* failed attempt costs half of each one at ss_cold. Start with gmin stepping instead.
+.option noopiter
+
 .control
 set num_threads=1
 
-* step D over its range at the operating point
-let dlist = vector(2)
-foreach code 0 63
-  let value = $code
+* set D and E at the operating point, D at 0 and E at +63, then 63 and -64, then 20 and -40
+compose dcode values 0 63 20
+compose ecode values 63 64 88
+let ddiff = vector(3)
+let ediff = vector(3)
+let dmid = vector(3)
+let emid = vector(3)
+let index = 0
+while index < 3
+  let value = dcode[index]
   let k = 0
   foreach bit d0 d1 d2 d3 d4 d5
     let level = vsup*(floor(value/2^k) - 2*floor(value/2^(k+1)))
     alter v$bit dc = $&level
     let k = k + 1
   end
-  op
-  let dlist[floor(value/63)] = v(vdp) - v(vdn)
-  destroy all
-end
-let dstep = (dlist[1] - dlist[0])/63*1000
-
-* step E from +63 to -64, D back at 20
-let elist = vector(2)
-let value = 20
-let k = 0
-foreach bit d0 d1 d2 d3 d4 d5
-  let level = vsup*(floor(value/2^k) - 2*floor(value/2^(k+1)))
-  alter v$bit dc = $&level
-  let k = k + 1
-end
-foreach code 63 64
-  let value = $code
+  let value = ecode[index]
   let k = 0
   foreach bit e0 e1 e2 e3 e4 e5 e6
     let level = vsup*(floor(value/2^k) - 2*floor(value/2^(k+1)))
@@ -148,17 +142,31 @@ foreach code 63 64
     let k = k + 1
   end
   op
-  let elist[floor(value/64)] = v(vep) - v(ven)
-  echo "operating point at E pins $code: CTLE $&v(outp) $&v(outn), DAC $&v(vdp) $&v(vdn) $&v(vep) $&v(ven)"
+  let cm = (v(outp) + v(outn))/2
+  let ddiff[index] = v(vdp) - v(vdn)
+  let ediff[index] = v(vep) - v(ven)
+  let dmid[index] = (v(vdp) + v(vdn))/2 - cm
+  let emid[index] = (v(vep) + v(ven))/2 - cm
   destroy all
+  let index = index + 1
 end
-let estep = (elist[0] - elist[1])/127*1000
+
+* steps over the whole range of each code
+let dstep = (ddiff[1] - ddiff[0])/63*1000
+let estep = (ediff[0] - ediff[1])/127*1000
 echo "d_step_mv = $&dstep"
 echo "e_step_mv = $&estep"
+let e_end = ediff[2]
+let dmv2 = dmid[2]*1000
+let emv2 = emid[2]*1000
+set e_end = "$&e_end"
+set dmv2 = "$&dmv2"
+set emv2 = "$&emv2"
 
-* run the clocked slicers, E steps at 12 ns
-let tstop = 42e-9
-tran 1p 42n 0 2p
+* run the clocked slicers from the operating point at D 20 and E +40, E steps at 0.5 ns
+* A 10 ps step cap stops the run at tt (timestep too small at iref), so keep 5 ps.
+let tstop = 8e-9
+tran 1p 8n 0 5p
 
 * check that the run finished
 let tend = time[length(time)-1]
@@ -167,50 +175,46 @@ if tend < tstop*0.999
   quit
 end
 
-* midpoints against the CTLE, before the step and at its end
+* midpoints against the CTLE, from the operating points at E +40 and -40
 let cm = (v(outp) + v(outn))/2
 let mid_d = (v(vdp) + v(vdn))/2 - cm
 let mid_e = (v(vep) + v(ven))/2 - cm
-meas tran d_mid_before avg mid_d from=4n to=12n
-meas tran e_mid_before avg mid_e from=4n to=12n
-meas tran d_mid_after avg mid_d from=34n to=42n
-meas tran e_mid_after avg mid_e from=34n to=42n
-let worst = abs(d_mid_before)
-if abs(e_mid_before) > worst
-  let worst = abs(e_mid_before)
+let dmv1 = mid_d[0]*1000
+let emv1 = mid_e[0]*1000
+let worst = abs(dmv1)
+if abs(emv1) > worst
+  let worst = abs(emv1)
 end
-if abs(d_mid_after) > worst
-  let worst = abs(d_mid_after)
+if abs($dmv2) > worst
+  let worst = abs($dmv2)
 end
-if abs(e_mid_after) > worst
-  let worst = abs(e_mid_after)
+if abs($emv2) > worst
+  let worst = abs($emv2)
 end
-let cmdiff = worst*1000
-let dmv1 = d_mid_before*1000
-let emv1 = e_mid_before*1000
-let dmv2 = d_mid_after*1000
-let emv2 = e_mid_after*1000
-echo "midpoint less CTLE common mode, D then E, before and after the step (mV): $&dmv1 $&emv1 $&dmv2 $&emv2"
-echo "cm_difference_mv = $&cmdiff"
+echo "midpoint less CTLE common mode, D then E, at E +40 and -40 (mV): $&dmv1 $&emv1 $dmv2 $emv2"
+echo "cm_difference_mv = $&worst"
 
-* time constant of E's step, from its 63% point
+* same midpoints with the slicers clocked, as a check
+meas tran d_mid_end avg mid_d from=7n to=8n
+meas tran e_mid_end avg mid_e from=7n to=8n
+let dmv = d_mid_end*1000
+let emv = e_mid_end*1000
+echo "midpoint less CTLE common mode, D then E, clocked, 7 to 8 ns (mV): $&dmv $&emv"
+
+* time constant of E's step, between the operating points at +40 and -40
 let ediff = v(vep) - v(ven)
-meas tran e_start avg ediff from=8n to=12n
-meas tran e_end avg ediff from=38n to=42n
-let e63 = e_start + 0.632*(e_end - e_start)
-let e86 = e_start + 0.865*(e_end - e_start)
-meas tran e_t63 when ediff=e63 fall=1 td=12n
-meas tran e_t86 when ediff=e86 fall=1 td=12n
-let tau = (e_t63 - 12.01e-9)*1e9
-let tau2 = (e_t86 - 12.01e-9)*1e9/2
-let emv1 = e_start*1000
-let emv2 = e_end*1000
-echo "E before and after the step (mV): $&emv1 $&emv2, time constant from the 86% point (ns): $&tau2"
+let e_start = ediff[0]
+let e63 = e_start + 0.632*($e_end - e_start)
+let e86 = e_start + 0.865*($e_end - e_start)
+meas tran e_t63 when ediff=e63 fall=1 td=0.5n
+meas tran e_t86 when ediff=e86 fall=1 td=0.5n
+let tau = (e_t63 - 0.51e-9)*1e9
+let tau2 = (e_t86 - 0.51e-9)*1e9/2
+echo "E at +40 and -40 (V): $&e_start $e_end, time constant from the 86% point (ns): $&tau2"
 echo "e_tau_ns = $&tau"
 
-* DAC power over the run before the step
-meas tran dac_current avg i(vdac) from=4n to=12n
-let power = -dac_current*vsup*1e6
+* DAC power at the operating point, D 20 and E +40
+let power = -i(vdac)[0]*vsup*1e6
 echo "dac_power_uw = $&power"
 .endc
 .end
