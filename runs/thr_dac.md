@@ -1,17 +1,49 @@
 # Threshold DAC bench runs
 
-Each figure comes from `signoff sim signoff/lane.toml thr --corner C`, one corner at a time in the worktree, on the schematic (transistors with estimated wire loads). The bench `benches/thr.sp` holds the DAC at D 20 and E +40, loads it with six clocked slicers (trims at zero), their decoders and 50 um of wire on each output, and runs the CTLE at code 3 behind its pads and termination with a quiet input. E steps to -40 at 12 ns. The steps come from operating points at the ends of each code's range.
+Each figure comes from `signoff sim signoff/lane.toml thr --corner C`, one corner at a time in the worktree, on the schematic (transistors with estimated wire loads). The CPU time is the user plus system time that `/usr/bin/time -v` reports around that command:
 
-| Corner | Midpoint less CTLE common mode, D / E (mV) | `thr.cm_difference_mv` | D step (mV) | E step (mV) | E time constant (ns) | DAC power (uW) | CPU time (s) |
+    /usr/bin/time -v signoff sim signoff/lane.toml thr --corner tt
+
+The bench `benches/thr.sp` loads the DAC with six slicers (trims at zero), their decoders and 50 um of wire on each output, and runs the CTLE at code 3 behind its pads and termination with a quiet input. Three operating points give the steps and the midpoints: D 0 with E +63, D 63 with E -64, and D 20 with E -40. The transient starts from the operating point at D 20 and E +40, clocks all six slicers at 8 GHz and steps E to -40 at 0.5 ns. It ends at 8 ns with a 5 ps step cap.
+
+| Corner | Midpoint less CTLE common mode, D / E at E +40 (mV) | `thr.cm_difference_mv` | D step (mV) | E step (mV) | E time constant (ns) | DAC power (uW) | CPU time (s) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.58 / -0.48 | 0.58 | 4.000 | 4.000 | 2.78 | 38.2 | 423 |
-| ss | +1.40 / +1.54 | 1.62 | 3.800 | 3.795 | 3.51 | 31.1 | 487 |
-| ss_cold | -0.19 / -0.09 | 0.19 | 3.800 | 3.801 | 3.51 | 30.4 | 538 |
-| ff | -1.97 / -1.85 | 1.97 | 4.200 | 4.203 | 2.14 | 48.5 | 494 |
+| tt | -0.52 / -0.48 | 0.52 | 4.000 | 4.000 | 2.78 | 38.2 | 41 |
+| ss | +1.51 / +1.58 | 1.58 | 3.800 | 3.795 | 3.52 | 31.0 | 46 |
+| ss_cold | -0.11 / -0.07 | 0.11 | 3.800 | 3.801 | 3.51 | 30.4 | 54 |
+| ff | -1.94 / -1.91 | 1.94 | 4.200 | 4.203 | 2.14 | 48.5 | 43 |
 
-The midpoint is the mean over 4 to 12 ns (before the step) and over 34 to 42 ns (after it), and the figure is the largest magnitude of the four. The time constant is read at the 63% point of E's differential step, and the 86% point gives the same value within 0.01 ns at every corner, so the step is a single pole. The power is the DAC's own supply at D 20 and E +40. The code pins drive only gates, and their sources carry a few pA.
+The midpoints at E -40 differ from those at E +40 by less than 0.01 mV, and the figure is the largest magnitude of the four. The time constant is read where E's differential output has gone 63% of the way between the operating points at +40 and -40. The 86% point gives the same value within 0.01 ns at every corner, so the step is a single pole. The power is the DAC's own supply at the operating point with D 20 and E +40.
 
-The first ss_cold run printed the same figures but judged none of them, because `signoff` took 0.19 mV against a 10 mV bar for a lost unit prefix. The bench now lists `cm_difference_mv` in `as_printed`.
+## Clocked load and the operating points
+
+The midpoints come from operating points because the slicers' clocked load moves them very little. The bench prints the same midpoints averaged over 7 to 8 ns with the slicers clocked, as a check.
+
+| Corner | Operating point, D / E (mV) | Clocked, 7 to 8 ns, D / E (mV) | Largest change (mV) |
+|---|---|---|---|
+| tt | -0.52 / -0.48 | -0.60 / -0.50 | 0.07 |
+| ss | +1.51 / +1.58 | +1.39 / +1.48 | 0.12 |
+| ss_cold | -0.11 / -0.07 | -0.20 / -0.12 | 0.09 |
+| ff | -1.94 / -1.91 | -1.98 / -1.88 | 0.04 |
+
+## Cost of the bench
+
+The earlier bench ran a 42 ns transient with a 2 ps step cap and took E's step at 12 ns, with the midpoints and the end values of the step averaged over the waveform. It is kept in commit 50bb0ac. Its figures and CPU times, from the same command, are below.
+
+| Corner | `thr.cm_difference_mv` | D step (mV) | E step (mV) | E time constant (ns) | DAC power (uW) | CPU time (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.58 | 4.000 | 4.000 | 2.78 | 38.2 | 423 |
+| ss | 1.62 | 3.800 | 3.795 | 3.51 | 31.1 | 487 |
+| ss_cold | 0.19 | 3.800 | 3.801 | 3.51 | 30.4 | 538 |
+| ff | 1.97 | 4.200 | 4.203 | 2.14 | 48.5 | 494 |
+
+The common-mode figure moves by at most 0.08 mV and the time constant by at most 0.2%. Three changes brought the cost down:
+
+- The transient is 8 ns long with a 5 ps cap. A 10 ps cap stopped the run at 2.4 ns at tt with a time step too small at `iref`.
+- The end values of E's step, the midpoints and the power come from operating points, and the D and E steps share them, so four operating points are solved instead of seven.
+- Every operating point starts with gmin stepping (`.option noopiter`). The plain Newton start always fails on the slicers' latches, and at ss_cold it cost half of each operating point. At ss_cold its solutions agree with those of the plain start within a few nanovolts.
+
+The first ss_cold run printed the figures but judged none of them, because `signoff` took 0.19 mV against a 10 mV bar for a lost unit prefix. The bench now lists `cm_difference_mv` in `as_printed`.
 
 ## Operating points by hand
 
