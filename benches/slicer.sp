@@ -9,8 +9,13 @@ Vck ckx 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
 Rck ckx clk 25
 Cw_clk clk 0 {0.2f*30*cfac*wire}
 
+* bias for the DAC's common-mode loop, 20 uA into a diode
+Iref vdd ictle 20u
+Nref ictle ictle 0 0 nmos_lvt nfin=4 asej={4*27n*36n} adej={4*27n*36n} psej={2*(4*27n+36n)} pdej={2*(4*27n+36n)} $ mirror reference for the DAC
+Cw_ictle ictle 0 {0.15f*cfac*wire}
+
 * threshold DAC on the references, code bits altered by the control block
-Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven vdd 0 thr_dac
+Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven inp inn ictle vdd 0 thr_dac
 Vd5 d5 0 0
 Vd4 d4 0 0
 Vd3 d3 0 0
