@@ -89,3 +89,28 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | What failed | Cause | Fix |
 |---|---|---|
 | The interpolator sweep under sign-off read steps of -21.5 and +26.3 ps and ck0 pulses of 12 to 14 ps at ss and ss_cold, after passing there by hand. | The converter's output stages had been enlarged to 5 fins after the slow-corner sweeps. Its 2-fin self-biased input inverters, driven by about 0.2 V at ss_cold, could then no longer flip the 1-fin cross-coupled pair within a half period, and the converter locked to every third edge. A fixed-code run showed it, so neither the retiming nor the decode was involved. | The converter's four input inverters are 3 fins. Short sweeps across the wrap then gave 0.81 to 3.05 ps steps and a 60.2 ps shortest pulse at ss_cold. |
+
+## Threshold DAC common mode
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The DAC's midpoint sat +25.9 mV above the CTLE's output common mode at ss and 32.1 mV below it at ff. | The ladders' outputs scaled with vdd, while the CTLE's common mode is vdd less its load drop. | A common-mode loop sets every output around the CTLE's sensed output common mode (`runs/thr_dac.md`). |
+| While the loop was designed, every pair read equal at every code. | The sense resistors were written `1M`, which SPICE reads as 1 milliohm. | Written `1Meg`. |
+| The differential at code zero was -1.26 mV (0.3 of a step). | Each switch's 1.5 kohm in series with its 100 kohm leg broke the R-2R ratio. | Legs and terminations are 98.5 kohm, each termination through an always-on switch; the error is now at most 0.34 mV. |
+
+## Logic
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The clock loop's phase jumped a whole code the wrong way. | `>>>` applied to an unsigned concatenation in the proportional path. | `$signed` on the operand. |
+| Under Verilator every register came up at zero, the time-outs were 0 and training failed at once. | Two-state start with no falling edge on the derived reset, and clk500 stopped during reset. | The clk500 domain is held in reset over its first edge and the divider starts at 1. The model also raises rst_n for 8 words before its reset pulse. |
+| The clock loop could not acquire +-200 ppm. | No restoring force on the early side, so the integrator was biased during slips. | Acquisition gains and bias in the first LOCK, 31 voting UIs, and the learned frequency kept through the retry. |
+| No lock on the tt pulse with the Mueller-Muller vote alone (20 of 22 logic bench cases failed on the synthetic file carrying the tt pulses). | The precursor one UI ahead of the duobinary sampling point is 0.1 mV across the whole open eye, so the mean vote is 0.00 to 0.03 there and rises only where decisions fail. | A zero-level vote (error slicer at E = 0 on UIs decided 0 after an outer level, which reads h1 - h0) centres the phase after acquisition; the Mueller-Muller vote acquires. |
+
+## Link model
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Every training went to FAIL, cause 1, after 3 cycles. | Verilator starts every flip-flop at 0 and rst_n began low, so the clk500 domain never saw a reset. | The model raises rst_n for 8 words before the reset pulse. |
+| The PI code ran down one code a cycle and never locked. | The logic's proportional path sign fault above. | Fixed in the logic. |
+| Synthetic Gaussian pulses gave the Mueller-Muller vote no lock point. | No negative precursor. | The synthetic pulses are raised-cosine. |
