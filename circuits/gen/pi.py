@@ -61,13 +61,12 @@ def inverter(name, a, y, nfin=1, why='minimum, one load'):
     local.append(y)
 
 
-def clocked(name, a, y, when_high):
+def clocked(name, a, y, when_high, nfin=1, why='minimum, dynamic at 8 GHz'):
     on_n, on_p = ('clk', 'clkb') if when_high else ('clkb', 'clk')
-    why = 'minimum, dynamic at 8 GHz'
-    dev(f'{name}_p1', f'{name}_xp', a, 'vdd', 'p', 1, why)
-    dev(f'{name}_p2', y, on_p, f'{name}_xp', 'p', 1, why)
-    dev(f'{name}_n2', y, on_n, f'{name}_xn', 'n', 1, why)
-    dev(f'{name}_n1', f'{name}_xn', a, 'vss', 'n', 1, why)
+    dev(f'{name}_p1', f'{name}_xp', a, 'vdd', 'p', nfin, why)
+    dev(f'{name}_p2', y, on_p, f'{name}_xp', 'p', nfin, why)
+    dev(f'{name}_n2', y, on_n, f'{name}_xn', 'n', nfin, why)
+    dev(f'{name}_n1', f'{name}_xn', a, 'vss', 'n', nfin, why)
     local.extend([f'{name}_xp', f'{name}_xn'])
 
 
@@ -145,34 +144,36 @@ inverter('rk4', 'rk3', 'clkb', 4, 'drives half the flop clocks')
 inverter('rk5', 'clkb', 'clk', 6, 'drives the other half and the complement')
 
 section('retime the Gray bits')
-for bit in range(6):
+emit('* The thermometer bits buffer both polarities for their many gate loads.')
+drivers = {0: (4, 4), 1: (5, 5), 2: (6, 6), 3: (4, 12)}
+for bit in range(4):
+    inner, outer = drivers[bit]
+    clocked(f'fa{bit}_a', f'c{bit}', f'fa{bit}_m', False)
+    clocked(f'fa{bit}_b', f'fa{bit}_m', f'g{bit}r', True, 2, 'drives its own buffer pair')
+    inverter(f'ga{bit}', f'g{bit}r', f'g{bit}b', inner, 'fanout of four')
+    inverter(f'gb{bit}', f'g{bit}b', f'g{bit}', outer, 'fanout of four')
+    local.append(f'fa{bit}_m')
+for bit in (4, 5):
     flop(f'fa{bit}', f'c{bit}', f'g{bit}', f'g{bit}b')
 
-section('convert Gray to binary')
-gate('xa', ('p', ('s', 'g3', 'g2b'), ('s', 'g3b', 'g2')), 'x32b', 3, 'two 6-fin loads')
-gate('xb', ('p', ('s', 'g3', 'g2'), ('s', 'g3b', 'g2b')), 'x32', 6, 'fans out to the decoder')
-gate('xc', ('p', ('s', 'g1', 'g0b'), ('s', 'g1b', 'g0')), 'x10b', 3, 'two 6-fin loads')
-gate('xd', ('p', ('s', 'g1', 'g0'), ('s', 'g1b', 'g0b')), 'x10', 3, 'two 6-fin loads')
-gate('xe', ('p', ('s', 'x32', 'g1'), ('s', 'x32b', 'g1b')), 'd1', 6, 'fans out to the decoder')
-gate('xf', ('p', ('s', 'x32', 'x10'), ('s', 'x32b', 'x10b')), 'd0', 6, 'fans out to the decoder')
-gate('xg', ('p', ('s', 'g5', 'g4'), ('s', 'g5b', 'g4b')), 'd4')
-inverter('xm', 'g3b', 'd3', 6, 'fans out to the decoder')
-
-section('decode the thermometer')
-emit('* Each gate gives the complement of m >= j, where m = d3 x32 d1 d0.')
-m3, m2, m1, m0 = 'd3', 'x32', 'd1', 'd0'
+section('decode the thermometer from the Gray bits')
+emit('* Each gate gives the complement of m >= j, where m is the binary count of g3..g0.')
+emit('* Its network holds every prime implicant, so the one bit that a code step')
+emit('* changes cannot glitch it, and the skew between g and gb does not matter.')
 thresholds = {
-    1: ('p', m3, m2, m1, m0), 2: ('p', m3, m2, m1), 3: ('p', m3, m2, ('s', m1, m0)),
-    4: ('p', m3, m2), 5: ('p', m3, ('s', m2, ('p', m1, m0))), 6: ('p', m3, ('s', m2, m1)),
-    7: ('p', m3, ('s', m2, m1, m0)), 8: m3, 9: ('s', m3, ('p', m2, m1, m0)),
-    10: ('s', m3, ('p', m2, m1)), 11: ('s', m3, ('p', m2, ('s', m1, m0))), 12: ('s', m3, m2),
-    13: ('s', m3, m2, ('p', m1, m0)), 14: ('s', m3, m2, m1), 15: ('s', m3, m2, m1, m0),
+    1: ('p', 'g3', 'g2', 'g1', 'g0'), 2: ('p', 'g3', 'g2', 'g1'), 3: ('p', 'g3', 'g2', ('s', 'g1', 'g0b')),
+    4: ('p', 'g3', 'g2'), 5: ('p', 'g3', ('s', 'g2', ('p', 'g1b', 'g0'))), 6: ('p', 'g3', ('s', 'g2', 'g1b')),
+    7: ('p', 'g3', ('s', 'g2', 'g1b', 'g0b')), 8: 'g3', 9: ('s', 'g3', ('p', 'g2b', 'g1', 'g0')),
+    10: ('s', 'g3', ('p', 'g2b', 'g1')), 11: ('s', 'g3', ('p', 'g2b', ('s', 'g1', 'g0b'))),
+    12: ('s', 'g3', 'g2b'), 13: ('s', 'g3', 'g2b', ('p', 'g1b', 'g0')), 14: ('s', 'g3', 'g2b', 'g1b'),
+    15: ('s', 'g3', 'g2b', 'g1b', 'g0b'),
 }
 for j, expr in thresholds.items():
     if isinstance(expr, str):
-        inverter(f'th{j}', expr, f'th{j}b', 2, 'settles within a cycle')
+        inverter(f'th{j}', expr, f'th{j}b', 2, 'one flop load')
     else:
-        gate(f'th{j}', expr, f'th{j}b', 2, 'stacks of four settle within a cycle')
+        gate(f'th{j}', expr, f'th{j}b', 2, 'one flop load, stacks of four settle in half a cycle')
+gate('xg', ('p', ('s', 'g5', 'g4'), ('s', 'g5b', 'g4b')), 'd4')
 
 section('retime the unit and sign controls')
 emit('* Unit 16 follows g5 xor g4. It adds the one unit that the reflected Gray count')
