@@ -70,11 +70,11 @@ def clocked(name, a, y, when_high, nfin=1, why='minimum, dynamic at 8 GHz'):
     local.extend([f'{name}_xp', f'{name}_xn'])
 
 
-def flop(name, d, q, qb):
+def flop(name, d, q, qb, nfin=1, why='minimum, complement for the decoder'):
     # master drives while clk is low, slave while clk is high
     clocked(f'{name}_a', d, f'{name}_m', False)
-    clocked(f'{name}_b', f'{name}_m', q, True)
-    inverter(f'{name}_c', q, qb, 1, 'minimum, complement for the decoder')
+    clocked(f'{name}_b', f'{name}_m', q, True, nfin, why) if nfin > 1 else clocked(f'{name}_b', f'{name}_m', q, True)
+    inverter(f'{name}_c', q, qb, nfin, why)
     local.extend([f'{name}_m', q])
 
 
@@ -123,8 +123,8 @@ local.extend(['ti', 'tq'])
 
 section('steer the sixteen weight units')
 for j in range(1, 17):
-    dev(f'ui{j}', 'ti', f'sel{j}b', f'u{j}', 'n', 2, 'full gate drive, small drop')
-    dev(f'uq{j}', 'tq', f'sel{j}', f'u{j}', 'n', 2, 'full gate drive, small drop')
+    dev(f'ui{j}', 'ti', f'sel{j}b', f'u{j}', 'n', 6, 'small drop keeps the unit source out of triode')
+    dev(f'uq{j}', 'tq', f'sel{j}', f'u{j}', 'n', 6, 'small drop keeps the unit source out of triode')
     dev(f'us{j}', f'u{j}', 'ibias', 'vss', 'n', 4, '20 uA unit')
     local.append(f'u{j}')
 
@@ -180,8 +180,8 @@ emit('* Unit 16 follows g5 xor g4. It adds the one unit that the reflected Gray 
 emit('* lacks in quadrants 1 and 3, so every code step moves exactly one unit.')
 emit('* The I sign follows g4 and the Q sign follows g5.')
 for j in range(1, 16):
-    flop(f'fc{j}', f'th{j}b', f'sel{j}b', f'sel{j}')
-flop('fc16', 'd4', 'sel16', 'sel16b')
+    flop(f'fc{j}', f'th{j}b', f'sel{j}b', f'sel{j}', 2, 'drives a 6-fin switch')
+flop('fc16', 'd4', 'sel16', 'sel16b', 2, 'drives a 6-fin switch')
 flop('fci', 'g4', 'invi', 'invib')
 flop('fcq', 'g5', 'invq', 'invqb')
 
