@@ -70,11 +70,11 @@ def clocked(name, a, y, when_high, nfin=1, why='minimum, dynamic at 8 GHz'):
     local.extend([f'{name}_xp', f'{name}_xn'])
 
 
-def flop(name, d, q, qb, nfin=1, why='minimum, complement for the decoder'):
+def flop(name, d, q, qb, nfin=1, why=None):
     # master drives while clk is low, slave while clk is high
     clocked(f'{name}_a', d, f'{name}_m', False)
-    clocked(f'{name}_b', f'{name}_m', q, True, nfin, why) if nfin > 1 else clocked(f'{name}_b', f'{name}_m', q, True)
-    inverter(f'{name}_c', q, qb, nfin, why)
+    clocked(f'{name}_b', f'{name}_m', q, True, nfin, why or 'minimum, dynamic at 8 GHz')
+    inverter(f'{name}_c', q, qb, nfin, why or 'minimum, complement for the decoder')
     local.extend([f'{name}_m', q])
 
 
@@ -144,7 +144,7 @@ inverter('rk4', 'rk3', 'clkb', 4, 'drives half the flop clocks')
 inverter('rk5', 'clkb', 'clk', 6, 'drives the other half and the complement')
 
 section('retime the Gray bits')
-emit('* The thermometer bits buffer both polarities for their many gate loads.')
+emit('* Buffer both polarities of g3..g0 for the decoder\'s many gate loads.')
 drivers = {0: (4, 4), 1: (5, 5), 2: (6, 6), 3: (4, 12)}
 for bit in range(4):
     inner, outer = drivers[bit]
@@ -160,6 +160,8 @@ section('decode the thermometer from the Gray bits')
 emit('* Each gate gives the complement of m >= j, where m is the binary count of g3..g0.')
 emit('* Its network holds every prime implicant, so the one bit that a code step')
 emit('* changes cannot glitch it, and the skew between g and gb does not matter.')
+emit('* One stage keeps the decode inside the cycle at ss, so the controls switch one')
+emit('* cycle after the Gray bits and settle well before the next code.')
 thresholds = {
     1: ('p', 'g3', 'g2', 'g1', 'g0'), 2: ('p', 'g3', 'g2', 'g1'), 3: ('p', 'g3', 'g2', ('s', 'g1', 'g0b')),
     4: ('p', 'g3', 'g2'), 5: ('p', 'g3', ('s', 'g2', ('p', 'g1b', 'g0'))), 6: ('p', 'g3', ('s', 'g2', 'g1b')),
@@ -172,7 +174,7 @@ for j, expr in thresholds.items():
     if isinstance(expr, str):
         inverter(f'th{j}', expr, f'th{j}b', 2, 'one flop load')
     else:
-        gate(f'th{j}', expr, f'th{j}b', 2, 'one flop load, stacks of four settle in half a cycle')
+        gate(f'th{j}', expr, f'th{j}b', 2, 'one flop load, stacks of four settle within the cycle')
 gate('xg', ('p', ('s', 'g5', 'g4'), ('s', 'g5b', 'g4b')), 'd4')
 
 section('retime the unit and sign controls')
