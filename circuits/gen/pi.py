@@ -152,7 +152,7 @@ for bit in range(4):
     clocked(f'fa{bit}_b', f'fa{bit}_m', f'g{bit}r', True, 2, 'drives its own buffer pair')
     inverter(f'ga{bit}', f'g{bit}r', f'g{bit}b', inner, 'fanout of four')
     inverter(f'gb{bit}', f'g{bit}b', f'g{bit}', outer, 'fanout of four')
-    local.append(f'fa{bit}_m')
+    local.extend([f'fa{bit}_m', f'g{bit}r'])
 for bit in (4, 5):
     flop(f'fa{bit}', f'c{bit}', f'g{bit}', f'g{bit}b')
 
