@@ -30,7 +30,7 @@ Each full run is `signoff sim signoff/lane.toml pi --corner C` from the worktree
 | 4 | same, with wire loads on g0r..g3r | ss | 64 | 0.96 | 3.50 | 59.5 | 416 |
 | 4 | same | tt | 64 | 1.18 | 3.20 | 60.0 | 496 |
 | 4 | same | ff | 64 | 0.72 | 3.93 | 60.8 | 560 |
-| 4 | same | ss_cold | SC_CODES | SC_MIN | SC_MAX | SC_PULSE | SC_POWER |
+| 4 | same | ss_cold | 64 | 1.22 | 3.04 | 59.9 | 426 |
 
 The first cut measured 489 µW at tt (`runs/signoff_sims.md`), against the budget of 1.5 mW for the interpolator with its input buffers.
 
