@@ -51,7 +51,7 @@ The causes were found on cut-down copies of the bench. `python3 benches/gen/pi_b
 | codes 0 to 17 | attempt 3, buffer loads 1300 Ω | ff | 0.88 | 3.73 | too little gain to keep |
 | codes 0 to 17 | attempt 3, output poles 30 fF | ff | 0.87 | 3.87 | rejected |
 
-The sweeps from codes 33 and 30 start the pins at code 0 and step them to the first code at 300 ps. With the pins held at code 2 or code 33 from time zero, the operating point fails at ss ("timestep too small"), while code 0 converges.
+The sweeps from codes 33 and 30 start the pins at code 0 and step them to the first code at 300 ps. With the pins held at code 2 or code 33 from time zero, the operating point of the final circuit fails at ss ("timestep too small"). The first cut fails the same way at code 33 and converges at code 2. Both converge at code 0, where the bench starts.
 
 ## What remains
 
