@@ -28,14 +28,14 @@ The midpoints come from operating points because the slicers' clocked load moves
 
 ## Cost of the bench
 
-The earlier bench ran a 42 ns transient with a 2 ps step cap and took E's step at 12 ns, with the midpoints and the end values of the step averaged over the waveform. It is kept in commit 50bb0ac. Its figures and CPU times, from the same command, are below.
+The earlier bench ran a 42 ns transient with a 2 ps step cap and took E's step at 12 ns, with the midpoints and the end values of the step averaged over the waveform. It is kept in commit 50bb0ac. Its figures and CPU times, from the same command, are below. The rerun column comes from that deck run again at tt and ss_cold next to the new bench's runs, with the same figures. The CPU time of one run varies by a third with the machine's load, so compare runs made at the same time.
 
-| Corner | `thr.cm_difference_mv` | D step (mV) | E step (mV) | E time constant (ns) | DAC power (uW) | CPU time (s) |
-|---|---|---|---|---|---|---|
-| tt | 0.58 | 4.000 | 4.000 | 2.78 | 38.2 | 423 |
-| ss | 1.62 | 3.800 | 3.795 | 3.51 | 31.1 | 487 |
-| ss_cold | 0.19 | 3.800 | 3.801 | 3.51 | 30.4 | 538 |
-| ff | 1.97 | 4.200 | 4.203 | 2.14 | 48.5 | 494 |
+| Corner | `thr.cm_difference_mv` | D step (mV) | E step (mV) | E time constant (ns) | DAC power (uW) | CPU time (s) | CPU time, rerun (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.58 | 4.000 | 4.000 | 2.78 | 38.2 | 423 | 335 |
+| ss | 1.62 | 3.800 | 3.795 | 3.51 | 31.1 | 487 | |
+| ss_cold | 0.19 | 3.800 | 3.801 | 3.51 | 30.4 | 538 | 324 |
+| ff | 1.97 | 4.200 | 4.203 | 2.14 | 48.5 | 494 | |
 
 The common-mode figure moves by at most 0.08 mV and the time constant by at most 0.2%. Three changes brought the cost down:
 
