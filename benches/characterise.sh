@@ -38,7 +38,7 @@ search_rounds=3
 timing_levels=4
 timing_rounds=4
 trip_floor=0.1e-3
-settle_overdrives=0.003,0.006,0.012,0.024
+sens_rounds=10
 first_edge=150e-12
 aperture_step_mv=5
 
@@ -57,7 +57,7 @@ log() {
 }
 
 # Check tools, decks and kit
-for tool in pulses slicer_search settle_fit step_tau pi_curve trim_curve; do
+for tool in pulses slicer_search step_tau pi_curve trim_curve; do
     [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
 done
 for deck in front clock dac dac_loads slicer; do
@@ -333,8 +333,12 @@ slicer_instances() {
 
 # Run the rounds of one search state
 run_searches() {
-    local tag=$1 rounds=$2 levels=$3 floor=$4
+    local tag=$1 rounds=$2 levels=$3 floor=$4 inside=()
     shift 4
+    if [ "${*: -1}" = --inside ]; then
+        inside=(--inside)
+        set -- "${@:1:$#-1}"
+    fi
     local entries=("$@") round name columns=""
     slicer_instances "${entries[@]}" > "$tag.instances"
     for entry in "${entries[@]}"; do
@@ -343,7 +347,7 @@ run_searches() {
     done
     for ((round = 1; round <= rounds; round++)); do
         "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
-            --first-edge "$first_edge" --levels "$levels" > "$tag.deck.out" 2> "$tag.deck.err" \
+            --first-edge "$first_edge" --levels "$levels" "${inside[@]}" > "$tag.deck.out" 2> "$tag.deck.err" \
             || fail "slicer_search deck failed: $(cat "$tag.deck.err")"
         local run_stop
         run_stop=$(figure stop "$tag.deck.out")
@@ -354,7 +358,7 @@ tran 5p $run_stop
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
         run_deck "$tag$round"
         "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" --first-edge "$first_edge" \
-            --levels "$levels" --floor "$floor" --vdd "$vdd" 2> "$tag.update.err" \
+            --levels "$levels" --floor "$floor" "${inside[@]}" --vdd "$vdd" 2> "$tag.update.err" \
             || fail "slicer_search update failed after $tag$round: $(cat "$tag.update.err")"
         rm -f "$tag$round.dat"
     done
@@ -408,24 +412,21 @@ timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
 
-# Sensitivity: decision time against overdrive, rising and falling averaged, extrapolated to the half period.
-# Trip points move by about a mV while the trim lines settle after the start, which is too coarse to
-# search for a fraction of a mV directly.
-settle_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real")
-slicer_instances "${settle_instances[@]}" > settle.instances
-"$bin/settle_fit" deck --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
-    --cm "$ctle_cm" --first-edge "$first_edge" --out settle.drive > settle.deck.out 2> settle.deck.err \
-    || fail "settle_fit deck failed: $(cat settle.deck.err)"
-write_deck settle ".param clock_delay=$(calc "printf \"%.6e\", $first_edge - 7.5e-12")" "set wr_singlescale
-set wr_vecnames
-tran 2p $(figure stop settle.deck.out)
-wrdata settle.dat v(q_shi) v(ck_shi) v(q_serr) v(ck_serr)" "$decks/slicer.sp" "$work/settle.instances" "$work/settle.drive"
-run_deck settle
-"$bin/settle_fit" fit --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
-    --first-edge "$first_edge" --wave settle.dat --vdd "$vdd" --limit "$(calc "print $ui")" > settle.out 2> settle.err \
-    || fail "settle_fit failed: $(cat settle.err)"
-sens_hi=$(calc "printf \"%.4f\", $(figure shi settle.out) * 1000")
-sens_err=$(calc "printf \"%.4f\", $(figure serr settle.out) * 1000")
+# Sensitivity: the input that still settles q within the half period, found rising and falling by
+# bisection with one test a run, each in the cycle after a 50 mV set of the other sign. Trip points move
+# by about a mV over the first nanoseconds while the trim lines settle, so every test sits at the same
+# cycle, and half the span between the two levels leaves the trip point out.
+sens_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
+                "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real")
+{
+    calc "printf \"shi_up sensitivity %.6f %.6f %.6f 1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
+    calc "printf \"shi_down sensitivity %.6f %.6f %.6f -1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
+    calc "printf \"serr_up sensitivity %.6f %.6f %.6f 1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
+    calc "printf \"serr_down sensitivity %.6f %.6f %.6f -1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
+} > sens.state
+run_searches sens "$sens_rounds" 1 0 "${sens_instances[@]}" --inside
+sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up sens.out) - $(figure shi_down sens.out)) * 500")
+sens_err=$(calc "printf \"%.4f\", ($(figure serr_up sens.out) - $(figure serr_down sens.out)) * 500")
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"

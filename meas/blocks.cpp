@@ -313,11 +313,11 @@ std::string write_searches(const std::vector<Search>& searches) {
     return text.str();
 }
 
-std::vector<double> search_levels(const Search& search, int levels) {
+std::vector<double> search_levels(const Search& search, int levels, bool ends) {
     if (levels < 1)
         throw std::invalid_argument("a run needs at least one level");
     std::vector<double> result;
-    for (int i = 0; i <= levels + 1; ++i)
+    for (int i = ends ? 0 : 1; i <= (ends ? levels + 1 : levels); ++i)
         result.push_back(search.low + (search.high - search.low) * i / (levels + 1));
     return result;
 }
@@ -331,7 +331,7 @@ int search_cycles(const Search& search, size_t levels) {
 }  // namespace
 
 Drive search_drive(const Search& search, const SearchTiming& timing) {
-    const auto levels = search_levels(search, timing.levels);
+    const auto levels = search_levels(search, timing.levels, timing.ends);
     auto edge = [&](int cycle) { return timing.first_edge + cycle * timing.period; };
 
     // Input value of each cycle, changed a lead time before its clock edge
@@ -388,7 +388,7 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
 
 void update_search(Search& search, const SearchTiming& timing, const Trace& q, const std::vector<double>& clock_edges,
                    double vdd) {
-    const auto levels = search_levels(search, timing.levels);
+    const auto levels = search_levels(search, timing.levels, timing.ends);
     const int count = static_cast<int>(levels.size());
     const int cycles = search_cycles(search, levels.size());
 
@@ -440,7 +440,10 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
     // depend on the slicer's history by a few tenths of a mV, so a bracket that has narrowed past that
     // can find the answer just outside itself. It then doubles and centres on the end that was passed.
     const double width = search.high - search.low;
-    if (below_high == 0) {
+    if (!timing.ends) {
+        search.low = below_low > 0 ? levels[below_low - 1] : search.low;
+        search.high = below_high < count ? levels[below_high] : search.high;
+    } else if (below_high == 0) {
         search.high = search.low + width;
         search.low -= width;
         ++search.expansions;
@@ -470,88 +473,6 @@ double search_estimate(const Search& search) {
 
 double search_resolution(const Search& search) {
     return (search.high - search.low) / 2;
-}
-
-Drive settle_drive(double center, const std::vector<double>& overdrives, const SearchTiming& timing) {
-    if (overdrives.empty())
-        throw std::invalid_argument("no overdrives to try");
-    std::vector<double> values{center - 0.05};
-    for (double overdrive : overdrives) {
-        if (!(overdrive > 0 && overdrive < 0.05))
-            throw std::invalid_argument("overdrives must lie between 0 and 50 mV");
-        values.insert(values.end(), {center + overdrive, center + 0.05, center - overdrive, center - 0.05});
-    }
-    Drive drive;
-    drive.cycles = static_cast<int>(values.size());
-    drive.time.push_back(0.0);
-    drive.value.push_back(values.front());
-    for (size_t n = 1; n < values.size(); ++n) {
-        const double change = timing.first_edge + static_cast<double>(n) * timing.period - timing.lead;
-        drive.time.push_back(change - timing.ramp / 2);
-        drive.value.push_back(values[n - 1]);
-        drive.time.push_back(change + timing.ramp / 2);
-        drive.value.push_back(values[n]);
-    }
-    drive.time.push_back(timing.first_edge + drive.cycles * timing.period + timing.period);
-    drive.value.push_back(values.back());
-    return drive;
-}
-
-std::vector<double> settle_times(const Trace& q, const std::vector<double>& clock_edges,
-                                 const std::vector<double>& overdrives, const SearchTiming& timing, double vdd) {
-    auto edge_of = [&](int cycle) {
-        const double nominal = timing.first_edge + cycle * timing.period;
-        for (double t : clock_edges)
-            if (std::fabs(t - nominal) < timing.period / 4)
-                return t;
-        throw std::runtime_error("no clock edge near cycle " + std::to_string(cycle));
-    };
-    auto delay = [&](int cycle, Edge direction) {
-        const double edge = edge_of(cycle);
-        const auto times = crossings(q, vdd / 2, direction, edge);
-        if (times.empty() || times.front() > edge + timing.period)
-            throw std::runtime_error("q did not decide within a period at cycle " + std::to_string(cycle));
-        return times.front() - edge;
-    };
-    std::vector<double> result;
-    for (size_t i = 0; i < overdrives.size(); ++i) {
-        const int cycle = 1 + 4 * static_cast<int>(i);
-        result.push_back((delay(cycle, Edge::rising) + delay(cycle + 2, Edge::falling)) / 2);
-    }
-    return result;
-}
-
-SettleFit fit_settle(const std::vector<double>& overdrives, const std::vector<double>& times, double limit) {
-    if (overdrives.size() != times.size() || overdrives.size() < 2)
-        throw std::invalid_argument("the fit needs two overdrives or more, each with a time");
-    double sx = 0, sy = 0, sxx = 0, sxy = 0;
-    const double n = static_cast<double>(times.size());
-    for (size_t i = 0; i < times.size(); ++i) {
-        if (!(overdrives[i] > 0))
-            throw std::invalid_argument("overdrives must be positive");
-        const double x = std::log(overdrives[i]);
-        sx += x;
-        sy += times[i];
-        sxx += x * x;
-        sxy += x * times[i];
-    }
-    const double det = n * sxx - sx * sx;
-    if (!(det > 0))
-        throw std::invalid_argument("the overdrives must differ");
-    const double slope = (n * sxy - sx * sy) / det;
-    SettleFit fit;
-    fit.tau = -slope;
-    fit.delay = (sy - slope * sx) / n;
-    if (!(fit.tau > 0))
-        throw std::runtime_error("decision time does not fall with overdrive");
-    double error = 0;
-    for (size_t i = 0; i < times.size(); ++i) {
-        const double r = times[i] - (fit.delay - fit.tau * std::log(overdrives[i]));
-        error += r * r;
-    }
-    fit.rms_error = std::sqrt(error / n);
-    fit.sensitivity = std::exp((fit.delay - limit) / fit.tau);
-    return fit;
 }
 
 namespace {

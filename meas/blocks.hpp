@@ -71,13 +71,14 @@ struct SearchTiming {
     double decision_check = 110e-12;
     int levels = 4;
     double floor = 0.0;
+    bool ends = true;
 };
 
 std::vector<Search> read_searches(const std::string& text, const std::string& source);
 std::string write_searches(const std::vector<Search>& searches);
 
-// Levels tried in one run, ascending, both ends included
-std::vector<double> search_levels(const Search& search, int levels);
+// Levels tried in one run, ascending, with both ends of the bracket or inside it only
+std::vector<double> search_levels(const Search& search, int levels, bool ends);
 
 // Differential input of one instance as PWL points, and the cycles it needs
 struct Drive {
@@ -93,23 +94,6 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
 
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);
-
-// Decision time against overdrive: each overdrive is tried rising and falling about the centre, each
-// test after a 50 mV set of the other sign, four cycles an overdrive
-Drive settle_drive(double center, const std::vector<double>& overdrives, const SearchTiming& timing);
-
-// Time from each test's clock edge to q's mid-swing crossing, rising and falling averaged for each overdrive
-std::vector<double> settle_times(const Trace& q, const std::vector<double>& clock_edges,
-                                 const std::vector<double>& overdrives, const SearchTiming& timing, double vdd);
-
-// Fit of time = delay - tau * ln(overdrive), and the overdrive that settles at the given time
-struct SettleFit {
-    double delay = 0.0;
-    double tau = 0.0;
-    double sensitivity = 0.0;
-    double rms_error = 0.0;
-};
-SettleFit fit_settle(const std::vector<double>& overdrives, const std::vector<double>& times, double limit);
 
 // Trim curve over all 64 pin codes from the trip points of the codes measured, in the same unit.
 // Each sign's shift from code 0 is interpolated over the magnitude, monotonic and piecewise cubic,

@@ -61,9 +61,12 @@ std::vector<double> clock_edges(const gyre::SearchTiming& timing, int cycles, do
     return edges;
 }
 
-double run_search(gyre::Search search, const FakeSlicer& slicer, int rounds, double skew = 0.0) {
+double run_search(gyre::Search search, const FakeSlicer& slicer, int rounds, double skew = 0.0, int levels = 4,
+                  bool ends = true) {
     gyre::SearchTiming timing;
     timing.first_edge = 150e-12;
+    timing.levels = levels;
+    timing.ends = ends;
     for (int round = 0; round < rounds; ++round) {
         const auto drive = gyre::search_drive(search, timing);
         const auto edges = clock_edges(timing, drive.cycles, skew);
@@ -213,6 +216,8 @@ TEST_CASE("sensitivity and sampling instant searches find the model's values") {
     sensitivity.amplitude = -1;
     const double falling = run_search(sensitivity, slicer, 4);
     near(rising - slicer.trip, 0.3e-3, 0.02e-3, "rising level");
+    sensitivity.amplitude = 1;
+    near(run_search(sensitivity, slicer, 12, 0.0, 1, false) - slicer.trip, 0.3e-3, 0.01e-3, "one level a run");
     near(slicer.trip - falling, 0.3e-3, 0.02e-3, "falling level");
     sensitivity.amplitude = 0;
     throws([&] { run_search(sensitivity, slicer, 1); }, "no direction");
@@ -267,25 +272,4 @@ TEST_CASE("trim curve interpolates each sign over the magnitude and keeps direct
     trips.erase(trips.begin() + 4);
     throws([&] { gyre::trim_curve(trips); }, "knot 8 missing");
     throws([&] { gyre::trim_curve({{0, 1.0}, {64, 2.0}}); }, "code out of range");
-}
-
-TEST_CASE("decision time fit finds the overdrive that settles at the half period") {
-    FakeSlicer slicer;
-    slicer.trip = 0.0881;
-    slicer.sensitivity = 0.25e-3;
-    slicer.tau = 5e-12;
-    gyre::SearchTiming timing;
-    timing.first_edge = 150e-12;
-    const std::vector<double> overdrives{0.004, 0.008, 0.016, 0.032};
-
-    // A centre 0.5 mV off the trip moves the rising and falling times the opposite ways
-    const auto drive = gyre::settle_drive(slicer.trip + 0.0005, overdrives, timing);
-    const auto edges = clock_edges(timing, drive.cycles, 1e-12);
-    const auto times = gyre::settle_times(slicer.q(drive, edges, 0.7), edges, overdrives, timing, 0.7);
-    const auto fit = gyre::fit_settle(overdrives, times, 62.5e-12);
-    near(fit.tau, 5e-12, 0.1e-12, "regeneration time constant");
-    near(fit.sensitivity, 0.25e-3, 0.02e-3, "sensitivity");
-    throws([&] { gyre::fit_settle({0.004}, {50e-12}, 62.5e-12); }, "one point");
-    throws([&] { gyre::fit_settle({0.004, 0.008}, {40e-12, 50e-12}, 62.5e-12); }, "time rising with overdrive");
-    throws([&] { gyre::settle_drive(0.1, {0.06}, timing); }, "overdrive past the set");
 }

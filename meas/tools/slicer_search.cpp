@@ -33,6 +33,7 @@ gyre::SearchTiming timing_from(const gyre::Options& options) {
     timing.period = options.number("period", timing.period);
     timing.levels = static_cast<int>(options.count("levels", timing.levels));
     timing.floor = options.number("floor", 0.0);
+    timing.ends = !options.has("inside");
     return timing;
 }
 
@@ -46,7 +47,7 @@ int main(int argc, char** argv) {
         const gyre::Options options(argc - 1, argv + 1,
                                     {"state", "out", "cm", "first-edge", "period", "levels", "floor", "source-ohms", "wave",
                                      "vdd"},
-                                    {});
+                                    {"inside"});
         const std::string state = options.text("state");
         auto searches = gyre::read_searches(read_text(state), state);
 
