@@ -335,9 +335,9 @@ slicer_instances() {
 run_searches() {
     local tag=$1 rounds=$2 levels=$3 floor=$4 inside=()
     shift 4
-    if [ "${*: -1}" = --inside ]; then
-        inside=(--inside)
-        set -- "${@:1:$#-1}"
+    if [ "${*: -3:1}" = --inside ]; then
+        inside=(--inside --check "${*: -1}")
+        set -- "${@:1:$#-3}"
     fi
     local entries=("$@") round name columns=""
     slicer_instances "${entries[@]}" > "$tag.instances"
@@ -413,20 +413,30 @@ timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
 
 # Sensitivity: the input that still settles q within the half period, found rising and falling by
-# bisection with one test a run, each in the cycle after a 50 mV set of the other sign. Trip points move
-# by about a mV over the first nanoseconds while the trim lines settle, so every test sits at the same
-# cycle, and half the span between the two levels leaves the trip point out.
-sens_instances=("shi_up:$vdp_level:$vdn_level:0:real" "shi_down:$vdp_level:$vdn_level:0:real"
-                "serr_up:$vep_level:$ven_level:0:real" "serr_down:$vep_level:$ven_level:0:real")
-{
-    calc "printf \"shi_up sensitivity %.6f %.6f %.6f 1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
-    calc "printf \"shi_down sensitivity %.6f %.6f %.6f -1 0\n\", $hi_trip - 0.004, $hi_trip + 0.004, $hi_trip"
-    calc "printf \"serr_up sensitivity %.6f %.6f %.6f 1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
-    calc "printf \"serr_down sensitivity %.6f %.6f %.6f -1 0\n\", $err_trip - 0.004, $err_trip + 0.004, $err_trip"
-} > sens.state
-run_searches sens "$sens_rounds" 1 0 "${sens_instances[@]}" --inside
-sens_hi=$(calc "printf \"%.4f\", ($(figure shi_up sens.out) - $(figure shi_down sens.out)) * 500")
-sens_err=$(calc "printf \"%.4f\", ($(figure serr_up sens.out) - $(figure serr_down sens.out)) * 500")
+# bisection with one test a run, each in the cycle after a 50 mV set of the other sign. The trip point
+# then depends on the set's sign by a few tenths of a mV and moves by about a mV over the first
+# nanoseconds while the trim lines settle, so every test sits at the same cycle and each direction is
+# measured from its own trip point, read 110 ps after the clock edge.
+sensitivity_searches() {
+    local tag=$1 check=$2 entry name trip
+    : > "$tag.state"
+    for entry in "hi:$hi_trip" "err:$err_trip"; do
+        IFS=: read -r name trip <<< "$entry"
+        calc "printf \"${tag}_${name}_up sensitivity %.6f %.6f %.6f 1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
+        calc "printf \"${tag}_${name}_down sensitivity %.6f %.6f %.6f -1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
+    done
+    run_searches "$tag" "$sens_rounds" 1 0 "${tag}_hi_up:$vdp_level:$vdn_level:0:real" \
+        "${tag}_hi_down:$vdp_level:$vdn_level:0:real" "${tag}_err_up:$vep_level:$ven_level:0:real" \
+        "${tag}_err_down:$vep_level:$ven_level:0:real" --inside --check "$check"
+}
+sensitivity_searches settle "$(calc "print $ui")"
+sensitivity_searches decide 110e-12
+sensitivity() {
+    calc "printf \"%.4f\", ($(figure "settle_$1_up" settle.out) - $(figure "decide_$1_up" decide.out) \
+        + $(figure "decide_$1_down" decide.out) - $(figure "settle_$1_down" settle.out)) * 500"
+}
+sens_hi=$(sensitivity hi)
+sens_err=$(sensitivity err)
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"

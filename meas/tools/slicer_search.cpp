@@ -34,6 +34,7 @@ gyre::SearchTiming timing_from(const gyre::Options& options) {
     timing.levels = static_cast<int>(options.count("levels", timing.levels));
     timing.floor = options.number("floor", 0.0);
     timing.ends = !options.has("inside");
+    timing.settle_check = options.number("check", timing.settle_check);
     return timing;
 }
 
@@ -45,7 +46,7 @@ int main(int argc, char** argv) {
             throw std::invalid_argument("give a step: deck, update or report");
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
-                                    {"state", "out", "cm", "first-edge", "period", "levels", "floor", "source-ohms", "wave",
+                                    {"state", "out", "cm", "first-edge", "period", "levels", "floor", "check", "source-ohms", "wave",
                                      "vdd"},
                                     {"inside"});
         const std::string state = options.text("state");
