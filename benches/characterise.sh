@@ -431,9 +431,11 @@ sensitivity_searches() {
 }
 sensitivity_searches settle "$(calc "print $ui")"
 sensitivity_searches decide 110e-12
+# A sensitivity below the bisection's resolution is given as the resolution
 sensitivity() {
-    calc "printf \"%.4f\", ($(figure "settle_$1_up" settle.out) - $(figure "decide_$1_up" decide.out) \
-        + $(figure "decide_$1_down" decide.out) - $(figure "settle_$1_down" settle.out)) * 500"
+    calc "s = ($(figure "settle_$1_up" settle.out) - $(figure "decide_$1_up" decide.out) \
+        + $(figure "decide_$1_down" decide.out) - $(figure "settle_$1_down" settle.out)) * 500
+          r = 8 / 2 ^ $sens_rounds; printf \"%.4f\", (s > r ? s : r)"
 }
 sens_hi=$(sensitivity hi)
 sens_err=$(sensitivity err)
@@ -520,6 +522,8 @@ if (( print )); then
     echo "slicer_offset_err_mv = $err_offset"
     echo "slicer_sensitivity_mv = $sens_hi"
     echo "slicer_sensitivity_err_mv = $sens_err"
+    echo "slicer_memory_hi_mv = $(calc "printf \"%.3f\", ($(figure decide_hi_down decide.out) - $(figure decide_hi_up decide.out)) * 1000")"
+    echo "slicer_memory_err_mv = $(calc "printf \"%.3f\", ($(figure decide_err_down decide.out) - $(figure decide_err_up decide.out)) * 1000")"
     echo "slicer_aperture_ps = $aperture_hi"
     echo "slicer_aperture_err_ps = $aperture_err"
     echo "trim_step_max_mv = $trim_step"
