@@ -439,6 +439,15 @@ sensitivity() {
 }
 sens_hi=$(sensitivity hi)
 sens_err=$(sensitivity err)
+
+# Offsets of the upper data and error slicers from the mean of their trip points after each sign of set,
+# which share one cycle and so carry neither the start-up drift nor the memory
+offset_of() {
+    calc "printf \"%.3f\", (($(figure "decide_$1_up" decide.out) + $(figure "decide_$1_down" decide.out)) / 2 - $2) * 1000"
+}
+hi_offset=$(offset_of hi "$d_threshold")
+err_offset=$(offset_of err "$e_threshold")
+log "offsets at trim 0 from the set trip points: hi $hi_offset mV, error $err_offset mV"
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
