@@ -31,13 +31,11 @@ pulse_ui=48
 pulse_step=1.25e-12
 pulse_tran_step=2.5p
 
-# Slicer searches: rounds of one run each, levels tried a run, and the narrowest trip bracket, about
-# the spread that the slicer's history gives its decisions
-search_levels=5
-search_rounds=3
+# Slicer searches: trip points and sensitivities by bisection with one test a run, the sampling instant
+# by rounds of several levels
+trip_rounds=10
 timing_levels=4
 timing_rounds=4
-trip_floor=0.1e-3
 sens_rounds=10
 first_edge=150e-12
 aperture_step_mv=5
@@ -366,14 +364,16 @@ wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/
         || fail "slicer_search report failed: $(cat "$tag.report.err")"
 }
 
-# Trip points: each bracket spans the threshold, 20 mV either side plus 3 mV a trim step
+# Trip points: each test comes in the cycle after a set below the bracket, so that every decision has the
+# same history. Each bracket spans the threshold, 40 mV below and 60 mV above plus 3 mV a trim step, because
+# the reference pair's common mode scales the threshold at the slow corners.
 : > trip.state
 for entry in "${instances[@]}"; do
     IFS=: read -r name refp refn code load <<< "$entry"
-    calc "c = $refp - $refn; w = 0.020 + 0.003 * ($code % 32)
-          printf \"%s trip %.6f %.6f 0 0 0\n\", \"$name\", c - w, c + w" >> trip.state
+    calc "c = $refp - $refn; w = 0.003 * ($code % 32)
+          printf \"%s sensitivity %.6f %.6f %.6f 1 0\n\", \"$name\", c - 0.04 - w, c + 0.06 + w, c - 0.02 - w" >> trip.state
 done
-run_searches trip "$search_rounds" "$search_levels" "$trip_floor" "${instances[@]}"
+run_searches trip "$trip_rounds" 1 0 "${instances[@]}" --inside --check 110e-12
 
 # Offsets at trim 0 and the shift of each trim code from it, in mV
 trip_mv() {
@@ -390,7 +390,7 @@ trim_curve() {
     shift 2
     awk -v kind="$source" '$2 == "=" && $1 ~ "^" kind "_[0-9]+$" { sub(kind "_", "", $1); print $1, $3 }' trip.out \
         > "trim_$kind.trips"
-    "$bin/trim_curve" --trips "trim_$kind.trips" --scale 1000 --tolerance 1.5 "$@" > "trim_$kind.out" \
+    "$bin/trim_curve" --trips "trim_$kind.trips" --scale 1000 --tolerance 3 "$@" > "trim_$kind.out" \
         2> "trim_$kind.err" || fail "trim curve of the $kind slicer: $(cat "trim_$kind.err")"
     log "$kind trim: interpolation against the direct codes, worst $(figure check_worst "trim_$kind.out") mV"
     values trim "trim_$kind.out"

@@ -325,7 +325,9 @@ std::vector<double> search_levels(const Search& search, int levels, bool ends) {
 namespace {
 
 int search_cycles(const Search& search, size_t levels) {
-    return static_cast<int>(search.kind == SearchKind::trip ? levels : 2 * levels + 1);
+    if (search.kind == SearchKind::trip)
+        return static_cast<int>(levels);
+    return static_cast<int>(search.kind == SearchKind::sensitivity ? 2 * levels : 2 * levels + 1);
 }
 
 }  // namespace
@@ -350,6 +352,7 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
             values.push_back(level);
             values.push_back(set);
         }
+        values.pop_back();
         for (size_t n = 0; n < values.size(); ++n)
             change.push_back(edge(static_cast<int>(n)) - timing.lead);
     } else {
