@@ -9,8 +9,8 @@ namespace gyre::model {
 
 namespace {
 
-// Largest pulse length the symbol windows hold
-constexpr int max_groups = 16;
+// Longest pulse, in UI, that the symbol ring holds
+constexpr int max_taps = 128;
 
 // Grid phases shared by one clock edge's slicers
 constexpr int max_span = 12;
@@ -99,37 +99,32 @@ double pulse_at(const std::vector<double>& pulse_mv, double step_ps, double t_ps
 
 PulseTable::PulseTable(const std::vector<double>& pulse_mv, double step_ps, double ui_ps) {
     const double length_ui = static_cast<double>(pulse_mv.size()) * step_ps / ui_ps;
-    groups_ = static_cast<int>(std::ceil((length_ui + 1.0) / 8.0));
-    if (groups_ > max_groups)
+    taps_ = lane * static_cast<int>(std::ceil((length_ui + 1.0) / lane));
+    if (taps_ > max_taps)
         throw std::invalid_argument("pulse response of " + std::to_string(length_ui) + " UI is longer than the " +
-                                    std::to_string(8 * max_groups) + " UI that the model holds");
+                                    std::to_string(max_taps - 1) + " UI that the model holds");
 
-    // Each entry sums the 8 symbols of one group, bit i of the pattern at age 8 g + 7 - i
-    table_.assign(static_cast<size_t>(groups_) * 256 * (phases + 1), 0.0f);
-    std::array<double, 8> tap{};
+    // Tap t of a row weighs the symbol of age taps - 1 - t
+    table_.assign(static_cast<size_t>(taps_) * (phases + 1), 0.0f);
     for (int phase = 0; phase <= phases; ++phase) {
         const double tau = ui_ps * phase / phases;
-        for (int group = 0; group < groups_; ++group) {
-            for (int i = 0; i < 8; ++i)
-                tap[i] = pulse_at(pulse_mv, step_ps, tau + (8 * group + 7 - i) * ui_ps);
-            for (unsigned pattern = 0; pattern < 256; ++pattern) {
-                double sum = 0.0;
-                for (int i = 0; i < 8; ++i)
-                    sum += (pattern >> i) & 1 ? tap[i] : -tap[i];
-                table_[(static_cast<size_t>(phase) * groups_ + group) * 256 + pattern] = static_cast<float>(sum);
-            }
-        }
+        for (int t = 0; t < taps_; ++t)
+            table_[static_cast<size_t>(phase) * taps_ + t] =
+                static_cast<float>(pulse_at(pulse_mv, step_ps, tau + (taps_ - 1 - t) * ui_ps));
     }
 }
 
-void PulseTable::sums(int first, int count, const uint64_t* windows, double* out) const {
-    std::array<unsigned, max_groups> pattern{};
-    for (int group = 0; group < groups_; ++group)
-        pattern[group] = static_cast<unsigned>(windows[group >> 3] >> (56 - 8 * (group & 7))) & 0xffu;
+// Independent partial sums, one a lane, so that the compiler can keep them in vector registers
+void PulseTable::sums(int first, int count, const float* symbols, double* out) const {
     for (int i = 0; i < count; ++i) {
+        const float* tap = row(first + i);
+        std::array<float, lane> part{};
+        for (int t = 0; t < taps_; t += lane)
+            for (int j = 0; j < lane; ++j)
+                part[j] += tap[t + j] * symbols[t + j];
         double sum = 0.0;
-        for (int group = 0; group < groups_; ++group)
-            sum += row(first + i, group)[pattern[group]];
+        for (int j = 0; j < lane; ++j)
+            sum += part[j];
         out[i] = sum;
     }
 }
@@ -139,12 +134,14 @@ Link::Link(const Params& params, const LinkOptions& options, Pattern pattern)
       options_(options),
       pattern_(std::move(pattern)),
       period_(64),
-      noise_rng_(options.seed),
-      jitter_rng_(options.seed ^ 0x5a5a5a5a5a5a5a5aull),
-      noise_(0.0, options.noise_mv > 0.0 ? options.noise_mv : 1.0),
-      jitter_(0.0, options.jitter_ps > 0.0 ? options.jitter_ps : 1.0) {
+      noise_(options.seed),
+      jitter_(options.seed ^ 0x5a5a5a5a5a5a5a5aull) {
     if (options.noise_mv < 0.0 || options.jitter_ps < 0.0)
         throw std::invalid_argument("noise and jitter must not be negative");
+
+    // Lines sent -1 before the first symbol
+    for (auto& ring : ring_)
+        ring.assign(2 * ring_size, -1.0f);
 
     // Start from all-zero pins with E settled
     pi_unwrapped_ps_ = params.pi_phase_ps[0];
@@ -183,24 +180,13 @@ void Link::fill_to(int64_t symbol) {
     while (filled_ < symbol) {
         ++filled_;
         const unsigned symbols = pattern_.next();
-        const auto word = static_cast<size_t>(filled_ >> 6) % ring_words;
-        const uint64_t bit = 1ull << (filled_ & 63);
+        const auto slot = static_cast<size_t>(filled_ % ring_size);
         for (int line = 0; line < line_count; ++line) {
-            if ((symbols >> line) & 1u)
-                ring_[line][word] |= bit;
-            else
-                ring_[line][word] &= ~bit;
+            const float value = (symbols >> line) & 1u ? 1.0f : -1.0f;
+            ring_[line][slot] = value;
+            ring_[line][slot + ring_size] = value;
         }
     }
-}
-
-uint64_t Link::window(int line, int64_t newest, int age) const {
-    const int64_t oldest = newest - age - 63;
-    const auto word = static_cast<size_t>(oldest >> 6);
-    const int shift = static_cast<int>(oldest & 63);
-    const auto& ring = ring_[line];
-    const uint64_t low = ring[word % ring_words] >> shift;
-    return shift == 0 ? low : low | ring[(word + 1) % ring_words] << (64 - shift);
 }
 
 double Link::input_mv(double t_ps) {
@@ -243,7 +229,7 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
 
     // Tabulate this CTLE code's pulses on first use
     const int code = pins_[Bus::ctle];
-    if (tables_[0][code].groups() == 0) {
+    if (tables_[0][code].taps() == 0) {
         tables_[0][code] = PulseTable(params_.pulse_victim[code], params_.pulse_step_ps, ui);
         for (int n = 0; n < neighbour_count; ++n)
             tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
@@ -256,10 +242,8 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
     const int count = last - first + 1;
     for (int line = 0; line < lines; ++line) {
         const PulseTable& table = tables_[line][code];
-        uint64_t windows[2] = {window(line, newest, 0), 0};
-        if (table.groups() > 8)
-            windows[1] = window(line, newest, 64);
-        table.sums(first, count, windows, part.data());
+        const auto oldest = static_cast<size_t>((newest - table.taps() + 1 + ring_size) % ring_size);
+        table.sums(first, count, ring_[line].data() + oldest, part.data());
         for (int i = 0; i < count; ++i)
             total[i] += part[i];
     }
@@ -278,7 +262,7 @@ bool Link::slice(int slicer, double v_mv, double threshold_mv) {
 }
 
 Link::Decision Link::decide(double start_ps, int first_slicer) {
-    const double jitter = options_.jitter_ps > 0.0 ? jitter_(jitter_rng_) : 0.0;
+    const double jitter = options_.jitter_ps > 0.0 ? options_.jitter_ps * jitter_() : 0.0;
     e_mv_ += (e_target_mv_ - e_mv_) * e_step_;
     const std::array<double, 3> threshold{d_mv_, -d_mv_, e_mv_};
     const std::array<double, 3> aperture{params_.slicer_aperture_ps[first_slicer],
@@ -294,7 +278,7 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
             estimate_.add(std::fabs(x) / options_.noise_mv);
         }
         if (options_.noise_mv > 0.0)
-            v[s] += noise_(noise_rng_);
+            v[s] += options_.noise_mv * noise_();
         q[s] = slice(first_slicer + s, v[s], threshold[s]);
     }
     return {q[0], q[1], q[2]};

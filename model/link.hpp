@@ -3,10 +3,10 @@
 
 #include <array>
 #include <cstdint>
-#include <random>
 #include <vector>
 
 #include "codes.hpp"
+#include "gaussian.hpp"
 #include "params.hpp"
 #include "prbs.hpp"
 #include "waveform.hpp"
@@ -69,26 +69,25 @@ struct Word {
     uint8_t err = 0;
 };
 
-// Slicer input for a symbol window, interpolated on a fixed grid of phases inside the UI
+// Pulse samples on a fixed grid of phases inside the UI, oldest symbol's tap first
 class PulseTable {
 public:
     static constexpr int phases = 128;
+    static constexpr int lane = 8;
 
     PulseTable() = default;
     PulseTable(const std::vector<double>& pulse_mv, double step_ps, double ui_ps);
 
-    int groups() const { return groups_; }
+    // Symbols that reach one instant, a multiple of lane
+    int taps() const { return taps_; }
 
-    // Sums over 8-symbol groups at count phases from first; window bit 63 is the newest symbol
-    void sums(int first, int count, const uint64_t* windows, double* out) const;
+    // Sums at count phases from first over the last taps() symbols, oldest first, as +-1
+    void sums(int first, int count, const float* symbols, double* out) const;
 
 private:
-    // One phase's groups sit together, so that the few phases in use stay in the first-level cache
-    const float* row(int phase, int group) const {
-        return table_.data() + (static_cast<size_t>(phase) * groups_ + group) * 256;
-    }
+    const float* row(int phase) const { return table_.data() + static_cast<size_t>(phase) * taps_; }
 
-    int groups_ = 0;
+    int taps_ = 0;
     std::vector<float> table_;
 };
 
@@ -125,7 +124,6 @@ private:
     void superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::array<double, 3>& v_mv);
     bool slice(int slicer, double v_mv, double threshold_mv);
     void fill_to(int64_t symbol);
-    uint64_t window(int line, int64_t newest, int age) const;
 
     const Params& params_;
     LinkOptions options_;
@@ -143,16 +141,14 @@ private:
     std::array<double, slicer_count> trim_mv_{};
     std::array<bool, slicer_count> previous_{};
 
-    // Symbols sent, in a ring of bits per line
-    static constexpr int ring_words = 256;
-    std::array<std::array<uint64_t, ring_words>, line_count> ring_{};
+    // Symbols sent as +-1, each written twice so that every window is contiguous; callers may look back 16k UI
+    static constexpr int ring_size = 16384;
+    std::array<std::vector<float>, line_count> ring_;
     int64_t filled_ = -1;
 
     uint64_t period_;
-    std::mt19937_64 noise_rng_;
-    std::mt19937_64 jitter_rng_;
-    std::normal_distribution<double> noise_;
-    std::normal_distribution<double> jitter_;
+    Gaussian noise_;
+    Gaussian jitter_;
     ErrorEstimate estimate_;
 };
 

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "gaussian.hpp"
 #include "link.hpp"
 #include "model.hpp"
 #include "params.hpp"
@@ -355,4 +356,27 @@ TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
     above.add(30.001);
     near(above.log10_sum() - below.log10_sum(), -30.0 * 0.002 / std::log(10.0), 2e-3, "tail across 30 sigmas");
     check(above.decisions() == 1, "decisions counted");
+}
+
+TEST_CASE("gaussian: unit sigma, zero mean and the tails of a normal") {
+    model::Gaussian draw(0x67797265);
+    const int count = 2000000;
+    double sum = 0.0, squares = 0.0;
+    int beyond_two = 0, beyond_four = 0;
+    for (int i = 0; i < count; ++i) {
+        const double x = draw();
+        sum += x;
+        squares += x * x;
+        beyond_two += std::fabs(x) > 2.0;
+        beyond_four += std::fabs(x) > 4.0;
+    }
+    near(sum / count, 0.0, 0.003, "mean");
+    near(std::sqrt(squares / count), 1.0, 0.002, "sigma");
+    near(static_cast<double>(beyond_two) / count, 0.0455003, 0.0006, "share beyond 2 sigmas");
+    near(static_cast<double>(beyond_four) / count, 6.3342e-5, 2.5e-5, "share beyond 4 sigmas");
+
+    // The same seed gives the same stream
+    model::Gaussian first(7), second(7);
+    for (int i = 0; i < 1000; ++i)
+        check(first() == second(), "repeatable stream");
 }
