@@ -125,6 +125,7 @@ int main(int argc, char** argv) {
                 lane.neighbour_seeds[n] = static_cast<uint32_t>(std::stoul(seeds[n], nullptr, 0));
         }
         lane.quiet_neighbours = options.has("quiet-neighbours");
+        link.quiet_neighbours = lane.quiet_neighbours;
 
         // Print what the runs assume
         gyre::print_figure("noise_mv", link.noise_mv);
