@@ -20,7 +20,7 @@ Each slicer decides 1 when its input, plus noise, exceeds its threshold, offset 
 
 The trim shift is `trim_<slicer>_mv` at the slicer's trim pins. An input within ±`slicer_sensitivity_mv` of the threshold keeps the slicer's previous decision. The bit is hi xor lo.
 
-Noise is Gaussian at each slicer input and jitter is Gaussian on each clock edge (one draw for the three slicers of that edge). Both come from std::mt19937_64 generators with a fixed default seed, and every tool prints the noise, jitter and seed that it used.
+Noise is Gaussian at each slicer input and jitter is Gaussian on each clock edge (one draw for the three slicers of that edge). Both are drawn by a ziggurat (model/gaussian.hpp) on a 64-bit xorshift generator with a fixed default seed, and every tool prints the noise, jitter and seed that it used. A sigma of zero draws nothing.
 
 A run of 10⁷ bits shows no error rate below 10⁻⁷, so the model also estimates the rate. For every data decision it takes the noiseless margin x from the slicer's threshold, at the jittered instant, and adds the Gaussian tail Q(|x|/σ). The sum over the run, divided by the UIs, is the estimated rate. The sum is kept as a logarithm, and terms more than 8σ beyond the closest margin seen are dropped, because each is below 10⁻¹⁴ of the largest.
 
@@ -77,6 +77,7 @@ When you run `build/bin/model --params model.params`, it runs, in order:
 | `--neighbour-seeds` | 0x1234,0x4321 | the neighbours' PRBS15 seeds |
 | `--max-cycles` | 400000 | clk500 cycles allowed for a training |
 | `--no-offset-runs`, `--no-lane` | | skip the ±200 ppm runs or the lane's training |
+| `--quiet-neighbours` | | neighbours send nothing, in the eye and in every run |
 
 Every result is a `name = value` line on stdout, and progress goes to stderr. The main figures are listed below. A training that does not reach RUN prints no error count, so that its row cannot pass.
 
@@ -96,6 +97,10 @@ Every result is a `name = value` line on stdout, and progress goes to stderr. Th
 
 The bench `model` (benches/model.sh) runs benches/characterise.sh at the corner to write model.params, then the tool without the lane's training, and prints its figures as the model rows.
 
+## Fixed-code sweep
+
+`build/bin/model_sweep --params model.params` runs the link without the logic at fixed codes (`--ctle`, `--d`, `--e`, trims 0) and prints, for each PI code from `--first` to `--last`, the even phase's sampling instant inside the UI and the errors that the model's own checker counts in `--bits` bits. With `--eye-bits N` it first measures the eye on N bits of the same patterns with meas/eye.cpp, and prints the worst margin of the even upper and lower data slicers at the applied D for each phase from 20 to 60 ps. The margins use the latency of the eye's centre. Noise, jitter, ppm and quiet neighbours take the same options as the model tool.
+
 ## Speed
 
-`make model-speed` prints the bits a second with rx_top in the loop on one core, at +200 ppm with the default noise and jitter. It reads tests/cases/synthetic.params unless `SPEED_PARAMS` names another file. The superposition uses, for each line and CTLE code, a table of the sums of every 8-symbol group at 128 phases a UI, interpolated linearly between phases. The three slicers of one clock edge share the table lookups.
+`make model-speed` prints the bits a second with rx_top in the loop on one core, at +200 ppm with the default noise and jitter. It reads tests/cases/synthetic.params unless `SPEED_PARAMS` names another file. Each pulse is sampled once, at 128 phases a UI, as a row of taps (one a symbol, oldest first). Each line keeps the symbols sent as ±1 in a ring that is written twice over, so that the last taps' worth is always one contiguous block. A clock edge takes the dot product of that block with the rows of the two grid phases around each slicer's instant, and interpolates linearly between them. The three slicers of one edge share the rows.

@@ -4,12 +4,16 @@ All figures here come from the C++ link model, with rx_top built by Verilator 5.
 
 ## Speed
 
-| Command | Parameters | Bits | Time | Bits a second |
-|---|---|---|---|---|
-| `make model-speed` | tests/cases/synthetic.params, +200 ppm, noise 1 mV, jitter 0.5 ps | 2 × 10⁷ | 25.1 s | 0.80 × 10⁶ |
-| `build/bin/model_speed --params tests/cases/synthetic.params --bits 4000000 --fixed` | the same, fixed codes instead of rx_top | 4 × 10⁶ | 3.6 s | 1.1 × 10⁶ |
+| Command | Link | Bits a second | Instructions a bit (callgrind) |
+|---|---|---|---|
+| `make model-speed` (tests/cases/synthetic.params, +200 ppm, noise 1 mV, jitter 0.5 ps, rx_top in the loop) | 8-symbol group tables, std::normal_distribution on std::mt19937_64 | 0.80 to 1.3 × 10⁶ | 3,450 |
+| the same | tap rows against a ring of signed symbols, ziggurat on xorshift | 1.3 to 1.9 × 10⁶ | 2,890 |
 
-The goal of 10⁷ bits a second is not met. rx_top takes under 2% of the time. The table lookups of the superposition take about half, and the Gaussian noise a quarter. Two runs of 10⁷ bits and their training take about 25 s a corner at this speed.
+The instruction counts come from `valgrind --tool=callgrind build/bin/model_speed --params tests/cases/synthetic.params --bits 200000` and include the tables' set-up. The wall-clock figures spread by a factor of 1.5 from run to run, because the other cores ran ngspice throughout. The goal of 10⁷ bits a second is not met.
+
+Before the change, `perf record` put 40% of the time in the group-table lookups and a quarter in the Gaussian draws. The tables held 7 groups × 256 patterns × 129 phases for each line, 2.8 MB at one CTLE code, and the ±200 ppm ramp moves the phase through all of them every 156 clk500 cycles, so most lookups missed the core's own caches. The tap rows take 87 KB. The dot products are now the cost (53% of the instructions, 3 lines × 56 taps at 2 or 3 grid phases a clock edge), with rx_top at about 5%. A further large step needs fewer multiply-adds a UI, for example group tables built at the instant for each code, which the ramp makes stale every few cycles.
+
+With noise and jitter off the new link decides exactly as before. The fixed-code sweep below (200,000 bits a code, codes 8 to 20) gave the same error count at every code before and after the change.
 
 ## Model eye against the transistor lane at tt
 
@@ -103,3 +107,46 @@ Both trainings follow the offset but never pass CHECK, which fits a clock loop t
 | model_eye_height_mv, model_eye_width_ui (400 bits, CTLE code 3) | 68.2, 0.474 |
 
 The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`) reached RUN with the phase register averaging 13.97 codes, so PI code 14, D 23 and E+ 45. On this file's interpolator curve, code 14 samples 2.9 ps after code 12, with which the transistor lane read 0 errors in 136 bits. The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
+
+## Where the errors at tt come from
+
+These runs used the tt model.params that `signoff sim signoff/lane.toml model --corner tt` wrote with the block characterisation at f4d0e1e, copied to build/diag/tt.params. Every fixed-code run holds CTLE code 3, D = 22 (88.1 mV), E = +44 and trims 0, with the neighbours switching unless stated.
+
+`build/bin/model_sweep --params tt.params --first 8 --last 20 --bits 200000 --noise-mv 0 --jitter-ps 0` (errors counted by the model's own checker, 199,993 bits a code):
+
+| PI code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Even phase in the UI (ps) | 33.0 | 32.4 | 33.6 | 34.8 | 36.1 | 37.8 | 39.1 | 40.2 | 41.7 | 44.2 | 46.9 | 50.0 | 52.5 |
+| Errors, neighbours switching | 1,971 | 2,949 | 1,300 | 561 | 70 | 0 | 0 | 0 | 0 | 226 | 2,235 | 102,134 | 100,465 |
+| Errors, quiet neighbours | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 97,632 |
+
+The same tool with `--eye-bits N --first 1 --last 0` measured the eye with meas/eye.cpp on N bits of the same patterns:
+
+| Bits | Neighbours | Eye height (mV) | Eye width (UI) |
+|---|---|---|---|
+| 208 | switching | 79.0 | 0.569 |
+| 1,000 | switching | 59.4 | 0.399 |
+| 4,000 | switching | 48.7 | 0.307 |
+| 16,000 | switching | 47.0 | 0.290 |
+| 4,000 | quiet | 136.0 | 0.782 |
+
+On 16,000 bits the worst margins of the even data slicers at D = 22 are positive only from 34.7 to 42.4 ps (upper slicer from 34.7 to 43.2 ps), with at most 21.9 mV at 39 ps. The eye's own width of 18 ps is wider because it lets the threshold follow the phase, while the slicer holds D. The odd phase samples 2.28 ps earlier than the even phase (`ck180_delay_ps`), so both phases are inside the margins only for even phases of 37.0 to 42.4 ps. That is codes 13 to 16, exactly the error-free codes of the sweep, so the model's decisions agree with the eye that meas/eye.cpp measures on the model's own waveform. No fault was found in the sampling instant, the aperture, the even and odd phases or the superposition.
+
+The narrow window therefore has three causes, in order of size:
+
+1. The neighbours' crosstalk. The tt neighbour pulses at CTLE code 3 have cursors of +10.2 mV and −10.7 mV at the eye centre and 24 to 27 mV of absolute sum, so two neighbours can take about 50 mV from either level. The lane's 208 bits hold few of the worst neighbour patterns. Over long runs the eye loses 65% of its quiet height, against the 40% of the stretch row.
+2. The fixed threshold. The sweep over D (noise and jitter off) gave error-free codes 14 to 15 at D = 20, 13 to 16 at D = 22, 12 to 16 at D = 24 and 11 to 17 at D = 26, so a threshold 16 mV above half the outer level, where the level loop puts D, widens the window from 4 codes to 7.
+3. The skew of 2.28 ps between the even and odd phases.
+
+With 1 mV noise and 0.5 ps jitter, 2 × 10⁶ bits a code, codes 13 to 16 read 9, 0, 0 and 7 errors (`--bits 2000000`). With `slicer_sensitivity_mv` set to 1 mV (build/diag/tt_sensitivity_1mv.params, not measured) they read 3, 0, 0 and 7, so the sensitivity of 0.0002 mV is not a cause.
+
+`build/bin/model --params tt.params --no-lane` (seed 1736012389, noise 1 mV, jitter 0.5 ps):
+
+| Parameters | +200 ppm | −200 ppm |
+|---|---|---|
+| tt.params | RUN, 8,375 errors in 10,000,064 bits | RUN, 9,126 errors in 10,000,064 bits |
+| tt.params with `pi_phase_ps` uniform at 125/64 ps a code through code 14 (build/diag/tt_pi_uniform.params, not measured) | RUN, 566 errors | RUN, 562 errors |
+| tt.params, `--quiet-neighbours` | RUN, 0 errors | FAIL, cause 3, integral path at +160 ppm |
+| uniform interpolator, `--quiet-neighbours` | RUN, 0 errors | RUN, 353 errors, integral path at +184 ppm |
+
+At ±200 ppm the clock loop walks through every PI code, a step each 5 clk500 cycles. The measured interpolator curve steps by +5.35 ps (code 3 to 4) and +5.96 ps (36 to 37) and back by 0.64 ps (8 to 9) and 0.77 ps (40 to 41), each larger than the 4 ps error-free window, so each pass costs a burst of errors. With uniform steps the errors drop by a factor of 16. benches/pi.sp read steps of 0.94 to 3.34 ps at tt (runs/signoff_sims.md), so the characterisation's curve and the interpolator bench disagree. With quiet neighbours at −200 ppm the integral path stops short of the offset, so the proportional path holds a standing phase error and the loop sits off centre.
