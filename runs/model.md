@@ -11,7 +11,7 @@ All figures here come from the C++ link model, with rx_top built by Verilator 5.
 
 The instruction counts come from `valgrind --tool=callgrind build/bin/model_speed --params tests/cases/synthetic.params --bits 200000` and include the tables' set-up. The wall-clock figures spread by a factor of 1.5 from run to run, because the other cores ran ngspice throughout. The goal of 10⁷ bits a second is not met.
 
-Before the change, `perf record` put 40% of the time in the group-table lookups and a quarter in the Gaussian draws. The tables held 7 groups × 256 patterns × 129 phases for each line, 2.8 MB at one CTLE code, and the ±200 ppm ramp moves the phase through all of them every 156 clk500 cycles, so most lookups missed the core's own caches. The tap rows take 87 KB. The dot products are now the cost (53% of the instructions, 3 lines × 56 taps at 2 or 3 grid phases a clock edge), with rx_top at about 5%. A further large step needs fewer multiply-adds a UI, for example group tables built at the instant for each code, which the ramp makes stale every few cycles.
+Before the change, `perf record` put 40% of the time in the group-table lookups and a quarter in the Gaussian draws. The tables held 7 groups × 256 patterns × 129 phases for each line, 2.8 MB at one CTLE code, and the speed run keeps rx_top's codes from reset, so the ±200 ppm ramp moves the phase through all of them every 156 clk500 cycles and most lookups missed the core's own caches. The tap rows take 87 KB. The dot products are now the cost (53% of the instructions, 3 lines × 56 taps at 2 or 3 grid phases a clock edge), with rx_top at about 5%. A further large step needs fewer multiply-adds a UI, for example group tables built at the instant for each code, which the ramp makes stale every few cycles.
 
 With noise and jitter off the new link decides exactly as before. The fixed-code sweep below (200,000 bits a code, codes 8 to 20) gave the same error count at every code before and after the change.
 
