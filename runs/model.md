@@ -6,10 +6,10 @@ All figures here come from the C++ link model, with rx_top built by Verilator 5.
 
 | Command | Link | Bits a second | Instructions a bit (callgrind) |
 |---|---|---|---|
-| `make model-speed` (tests/cases/synthetic.params, +200 ppm, noise 1 mV, jitter 0.5 ps, rx_top in the loop) | 8-symbol group tables, std::normal_distribution on std::mt19937_64 | 0.80 to 1.3 × 10⁶ | 3,450 |
-| the same | tap rows against a ring of signed symbols, ziggurat on xorshift | 1.3 to 1.9 × 10⁶ | 2,890 |
+| `make model-speed` (tests/cases/synthetic.params, +200 ppm, noise 1 mV, jitter 0.5 ps, rx_top in the loop) | 8-symbol group tables, std::normal_distribution on std::mt19937_64 | 0.80 to 1.03 × 10⁶ | 3,450 |
+| the same | tap rows against a ring of signed symbols, ziggurat on xorshift | 1.18 to 1.93 × 10⁶ | 2,890 |
 
-The instruction counts come from `valgrind --tool=callgrind build/bin/model_speed --params tests/cases/synthetic.params --bits 200000` and include the tables' set-up. The wall-clock figures spread by a factor of 1.5 from run to run, because the other cores ran ngspice throughout. The goal of 10⁷ bits a second is not met.
+The instruction counts come from `valgrind --tool=callgrind build/bin/model_speed --params tests/cases/synthetic.params --bits 200000` and include the tables' set-up. The wall-clock figures spread by a factor of 1.6 from run to run, because the other cores ran ngspice throughout. The goal of 10⁷ bits a second is not met.
 
 Before the change, `perf record` put 40% of the time in the group-table lookups and a quarter in the Gaussian draws. The tables held 7 groups × 256 patterns × 129 phases for each line, 2.8 MB at one CTLE code, and the speed run keeps rx_top's codes from reset, so the ±200 ppm ramp moves the phase through all of them every 156 clk500 cycles and most lookups missed the core's own caches. The tap rows take 87 KB. The dot products are now the cost (53% of the instructions, 3 lines × 56 taps at 2 or 3 grid phases a clock edge), with rx_top at about 5%. A further large step needs fewer multiply-adds a UI, for example group tables built at the instant for each code, which the ramp makes stale every few cycles.
 
@@ -150,3 +150,18 @@ With 1 mV noise and 0.5 ps jitter, 2 × 10⁶ bits a code, codes 13 to 16 read 9
 | uniform interpolator, `--quiet-neighbours` | RUN, 0 errors | RUN, 353 errors, integral path at +184 ppm |
 
 At ±200 ppm the clock loop walks through every PI code, a step each 5 clk500 cycles. The measured interpolator curve steps by +5.35 ps (code 3 to 4) and +5.96 ps (36 to 37) and back by 0.64 ps (8 to 9) and 0.77 ps (40 to 41), each larger than the 4 ps error-free window, so each pass costs a burst of errors. With uniform steps the errors drop by a factor of 16. benches/pi.sp read steps of 0.94 to 3.34 ps at tt (runs/signoff_sims.md), so the characterisation's curve and the interpolator bench disagree. With quiet neighbours at −200 ppm the integral path stops short of the offset, so the proportional path holds a standing phase error and the loop sits off centre.
+
+## The model bench at tt on the newest block measurements
+
+`signoff sim signoff/lane.toml model --corner tt` with the block characterisation at 1d83af3 (346 CPU seconds) and the link above. This model.params reads slicer offsets of 0.022 mV (hi), 0.186 mV (lo) and 0.069 mV (error), a sensitivity of 0.0078 mV, apertures of 4.51 ps (data) and 4.79 ps (error), and the same interpolator curve as before. Noise 1 mV, jitter 0.5 ps, seed 1736012389.
+
+| Row or figure | Value |
+|---|---|
+| model.ppm_plus_locked, errors, bits | 1, 6,873, 10,000,064 (PI code 46 at lock, integral path at −198.5 ppm) |
+| model.ppm_minus_locked, errors, bits | 1, 7,646, 10,000,064 (PI code 29 at lock, integral path at +201.3 ppm) |
+| ber_exponent | 4.02 |
+| model_eye_height_mv, model_eye_width_ui (400 bits, CTLE code 3) | 68.2, 0.474 |
+
+The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`, with the stimulus command above) reached RUN with the phase register averaging 13.96 codes. It gives PI code 14 (pins 9), D 22, E+ 44 (E− −45), CTLE code 3 and trims of −2 (hi and lo even, odd hi) and 0 (the rest). The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
+
+The fixed-code sweep on this file (`--first 10 --last 18 --bits 2000000`, noise 1 mV, jitter 0.5 ps) read 12,610, 5,153, 777, 2, 0, 0, 38, 3,923 and 30,511 errors at codes 10 to 18. The same file with a uniform interpolator curve through code 14 (build/diag/tt_new_pi_uniform.params, not measured) locked at both offsets with 301 errors (+200 ppm) and 284 errors (−200 ppm) in 10,000,064 bits.
