@@ -22,9 +22,11 @@ log() {
 # Measure the blocks at this corner into model.params
 log "block characterisation at corner ${SIGNOFF_CORNER:-unknown}"
 rm -f "$work/model.params"
-bash "$root/benches/characterise.sh" > "$work/characterise.out" 2> "$work/characterise.log" \
+bash "$root/benches/characterise.sh" --print > "$work/characterise.out" 2> "$work/characterise.log" \
     || fail "block characterisation failed, see $work/characterise.log"
 [ -s "$work/model.params" ] || fail "block characterisation wrote no $work/model.params"
+grep -E '^[a-z0-9_]+ = ' "$work/characterise.out" | sed 's/^/block_/' \
+    || fail "block characterisation printed no figures"
 
 # Train at +200 and -200 ppm and run 10^7 bits after each lock
 log "training and long runs"

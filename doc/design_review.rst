@@ -92,3 +92,63 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - serious
      - The checker term sits behind a register bit, off for ordinary traffic; with it off, the scan counts error-slicer disagreements and duobinary rule violations.
      - Pending: a model scan with data other than PRBS7.
+   * - 17
+     - No defined start: at ss the whole lane had no operating point under either solver (node xl.ck0), at ss_cold none (node iref), at ff only under the default solver. Cross-coupled pairs and dynamic flip-flops have no DC state, and 100 Mohm shunts stood in.
+     - serious
+     - The clocked domain (interpolator, converter, clock buffers, slicers, decoders, dividers, demultiplexers) runs from its own supply pin vddc, which the bench ramps from 0 V over 100 ps. The front end stays on vdd at its DC state. No shunts.
+     - The lane deck at all four corners under KLU without shunts or a fallback solver (``runs/lane_cost.md``).
+   * - 18
+     - Errors with an open eye at ss (24 in 136 bits with a 101.5 mV, 0.676 UI eye): the slicer's q and the XOR's output settle too late for the demultiplexer's capture.
+     - serious
+     - DECISION_FIX
+     - DECISION_COVER
+   * - 19
+     - The threshold DAC's outputs scaled with vdd while the CTLE's output common mode is vdd less its load drop, so the reference pair ran at another gm than the signal pair (+25.9 mV at ss, -32.1 mV at ff).
+     - serious
+     - A common-mode loop sets the DAC's outputs around the CTLE's sensed output common mode, within 2 mV at every corner.
+     - Row thr_cm of ``signoff/lane.toml`` at every corner (``runs/thr_dac.md``).
+   * - 20
+     - Interpolator steps of -0.69 and 4.42 ps at ss. The runs traced them to a three-level thermometer decode that missed its capture edge and glitched on carries, and to a common-mode shift a code that the converter's coupling passed on, not to the mixer's tails.
+     - serious
+     - One-level decode from the Gray bits with complete prime-implicant covers, buffered Gray flops, 6-fin unit switches.
+     - Rows pi_monotonic and pi_max_step at ss and ss_cold, pi_glitch at every corner (``runs/pi_settling.md``).
+   * - 21
+     - The lane cost about 7.5 CPU-seconds a simulated bit (26 CPU-minutes at tt), and CI 117 CPU-minutes.
+     - serious
+     - The ramped start removes an 80 s operating point, and a 5 ps maximum step halves the time points of the clock and main decks (2 ps for front-end runs, where 5 ps moved the crosstalk figure).
+     - ``runs/lane_cost.md`` before and after; CI's CPU time in each closing note.
+   * - 22
+     - A drifting run picks the lane's PI code: at +-200 ppm the code at lock depends on when lock came.
+     - serious
+     - A third training at 0 ppm on the lane's own patterns and time base, with the full 64-code PI curve; the code is the phase register averaged over 256 reads.
+     - LANE_COVER
+   * - 23
+     - Three code formats (Gray PI, sign-and-magnitude trims, two's-complement E) can be confused between the model, the logic bench and the lane bench.
+     - serious
+     - One C++ table, ``model/codes.hpp``, turns register fields into pin bits for all three.
+     - ``tests/test_codes.cpp``: PI 21, trim -3, E -1 and both ends of every range against hand-written pin patterns.
+   * - 24
+     - Trims trained on drawn slicers or a drawn CTLE would put the undrawn lane's thresholds up to 20 mV off.
+     - serious
+     - The lane's training reads the corner's own ``model.params`` from ``benches/characterise.sh`` on the undrawn blocks.
+     - The lane rows at every corner; drawn values belong to the offset bench (not built yet).
+   * - 25
+     - E alternating faster than the DAC settles would run E+ and E- to their ends.
+     - serious
+     - E alternates in blocks of 128 cycles and 24 cycles of votes are discarded after each swap (at least five time constants at every corner); the model filters E through the measured first-order step.
+     - Figure thr.e_tau_ns at every corner (2.1 to 3.5 ns); logic bench case on E's peak-to-peak at lock.
+   * - 26
+     - The eye scan inside the 10^7-bit runs would stop the data decisions while a row is counted.
+     - serious
+     - The checker has a pause input and runs free without a reseed.
+     - Pending: the eye scan is not built yet.
+   * - 27
+     - The Mueller-Muller vote as planned cannot centre the clock on the real pulse: the precursor one UI ahead of the duobinary sampling point is 0.1 mV across the whole open eye at tt, so the mean vote is 0.00 to 0.03 there and a bias puts the lock on the eye's late edge.
+     - serious
+     - The Mueller-Muller vote acquires in the first LOCK. From the retry on, a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level, which reads h1 - h0) centres the phase where h0 = h1. MM bit 7 switches back to the plain vote. This changes the architecture's clock loop and is recorded here for that reason.
+     - Logic bench on the synthetic pulses and on the tt pulses (``runs/logic.md``: 20 misses of 22 with the plain vote, 0 with both).
+   * - 28
+     - A two-state simulator starts every flip-flop at zero, so a reset derived inside the logic never asserted and training failed at once under Verilator.
+     - minor
+     - The clk500 domain is held in reset over its first edge and the divider starts at 1.
+     - ``make logic-test`` and the model's training.
