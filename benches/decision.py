@@ -16,22 +16,20 @@ D_MV, E_MV = 4 * D_CODE, 4 * E_CODE
 # across its threshold 5 mV beyond it and at the largest input, both ways, and walks
 # the bit into and out of the zero level, slowly and fast. Names stand for 5 mV past a
 # slicer's own threshold, found first with the real source impedance (hi+ is 5 mV
-# above the hi slicer's threshold for a rising decision, hi- 5 mV below its threshold
-# for a falling one). A 5 mV level that changes a decision follows a level near it,
-# because the CTLE's 444 ohm load leaves about 2 % of a large step at the sample.
+# above the hi slicer's threshold, hi- 5 mV below it). A 5 mV level that changes a
+# decision follows a level near it, because the CTLE's 444 ohm load leaves about 2 %
+# of a large step at the sample.
 PATTERN = [0, "hi-", "hi+", "hi-", 250, "err+", "err-", "err+", -250, "lo-", "lo+", "lo-",
            0, -250, 250, 0, 250, "lo+", "lo-", "hi-", "hi+", 0]
-LARGEST_MV = 250
 OVERDRIVE_MV = 5
 SLICERS = (("hi", D_MV), ("lo", -D_MV), ("err", E_MV))
 
-# threshold search by bisection, centred 8 % beyond each nominal threshold, because
-# kickback on the CTLE's load leaves the slicers' thresholds several percent wide
-SEARCH_SCALE = 1.08
+# threshold search by bisection, because the slicers' thresholds land up to a third
+# away from the DAC's setting (wide at tt and ff, narrow at ss)
+SEARCH_SCALE = 1.0
 SEARCH_MV = 15
-SEARCH_SHARE = 0.12
-SEARCH_STEPS = 6
-
+SEARCH_SHARE = 0.45
+SEARCH_STEPS = 8
 
 # clock and pattern timing
 PERIOD = 125 * PS
@@ -392,7 +390,7 @@ def slicer_thresholds():
     bracket = {u: [SEARCH_SCALE * u[1] - width[u], SEARCH_SCALE * u[1] + width[u]] for u in units}
     start = {u: list(bracket[u]) for u in units}
     half = VDD / 2
-    saves = ["ck0"] + [f"q{name}e" for name, _ in SLICERS]
+    saves = ["ck0", "vdp", "vdn", "vep", "ven"] + [f"q{name}e" for name, _ in SLICERS]
     for step in range(SEARCH_STEPS):
         levels, trials = [0], []
         for unit in units:
@@ -420,7 +418,8 @@ def slicer_thresholds():
                 bracket[unit][1] = trial
             else:
                 bracket[unit][0] = trial
-    found = {}
+    found = {"dac_d": 1000 * (wave["vdp"][-1] - wave["vdn"][-1]),
+             "dac_e": 1000 * (wave["vep"][-1] - wave["ven"][-1])}
     for unit in units:
         name, nominal, sense = unit
         low, high = bracket[unit]
@@ -515,6 +514,7 @@ def decision_path(limits, found):
     setups = {"bit": [], "hi": [], "err": []}
     holds = {"bit": [], "hi": [], "err": []}
     settle = {"bit": [], "hi": [], "err": []}
+    delays = {"bit": [], "hi": [], "err": []}
     errors = 0
     for phase, samples in phases.items():
         for stream, node, demux, expect in (
@@ -532,29 +532,54 @@ def decision_path(limits, found):
                 end = samples[k + 1][0] + tq_min if k + 1 < len(samples) else time[-1]
                 own.append([(t, s) for t, s in moves if edge < t <= end])
 
-            # slack of each decision at the demux edge that takes it
-            for k in range(SKIP, len(samples) - 1):
+            # Setup slack runs from the decision's last change at d to the capture edge, less
+            # the flop's setup time for that data sense. Hold slack runs from the capture edge
+            # to the next decision's first change, less the flop's hold time for its sense.
+            def slack(k, when, flop):
+                setup = hold = None
+                if own[k]:
+                    last, sense = own[k][-1]
+                    setup = when - last - limits[(flop, sense)][0]
+                if own[k + 1]:
+                    nxt, sense = own[k + 1][0]
+                    hold = nxt - when - limits[(flop, sense)][1]
+                return setup, hold
+
+            # Consecutive capture edges take consecutive decisions. The edge that takes the
+            # first decision is the one of three candidates that gives the best worst slack.
+            captures.sort()
+            base = next(i for i, (t, _) in enumerate(captures) if t > samples[SKIP][0])
+            best = None
+            for shift in (-1, 0, 1):
+                pairs = [(k, captures[base + k - SKIP + shift])
+                         for k in range(SKIP, len(samples) - 1)
+                         if 0 <= base + k - SKIP + shift < len(captures)]
+                if len(pairs) < len(samples) - 1 - SKIP - 1:
+                    continue
+                worst = min(x for k, (t, f) in pairs for x in slack(k, t, f) if x is not None)
+                if best is None or worst > best[0]:
+                    best = (worst, pairs)
+            if best is None:
+                fail(f"{phase} {stream}: too few capture edges")
+            for k, (when, flop) in best[1]:
                 edge, level = samples[k]
-                end = samples[k + 1][0] + tq_min
-                caught = [(t, f) for t, f in captures if edge + tq_min < t <= end]
-                if len(caught) != 1:
-                    fail(f"{phase} {stream}: {len(caught)} capture edges for the decision at "
-                         f"{edge / PS:.1f} ps")
-                when, flop = caught[0]
                 if (value_at(time, d, when) > half) != expect(level):
                     errors += 1
                     log(f"{phase} {stream}: wrong value at the capture of the decision at "
                         f"{edge / PS:.1f} ps ({level:.1f} mV)")
-                if own[k]:
-                    last, sense = own[k][-1]
-                    setups[stream].append(when - last - limits[(flop, sense)][0])
-                    settle[stream].append(when - limits[(flop, sense)][0] - edge)
-                if own[k + 1]:
-                    nxt, sense = own[k + 1][0]
-                    holds[stream].append(nxt - when - limits[(flop, sense)][1])
+                setup, hold = slack(k, when, flop)
+                if setup is not None:
+                    setups[stream].append(setup)
+                    settle[stream].append(setup + own[k][-1][0] - edge)
+                if hold is not None:
+                    holds[stream].append(hold)
+                delays[stream].append(when - edge)
     for stream in setups:
         if not setups[stream] or not holds[stream]:
             fail(f"the {stream} streams never changed across a capture")
+    for stream in delays:
+        log(f"{stream} captures {min(delays[stream]) / PS:.1f} to {max(delays[stream]) / PS:.1f} ps "
+            "after the slicer clock edge")
     return setups, holds, settle, tq_slow, tq_all, errors
 
 
@@ -568,18 +593,20 @@ def main():
     # report the figures
     t_setup = max(v[0] for v in limits.values())
     t_hold = max(v[1] for v in limits.values())
-    print(f"decision.capture_setup_ps = {t_setup / PS:.2f}")
-    print(f"decision.capture_hold_ps = {t_hold / PS:.2f}")
-    print(f"decision.slicer_tq_ps = {max(tq_slow) / PS:.2f}")
-    print(f"decision.slicer_tq_min_ps = {min(tq_all) / PS:.2f}")
+    print(f"capture_setup_ps = {t_setup / PS:.2f}")
+    print(f"capture_hold_ps = {t_hold / PS:.2f}")
+    print(f"slicer_tq_ps = {max(tq_slow) / PS:.2f}")
+    print(f"slicer_tq_min_ps = {min(tq_all) / PS:.2f}")
     for stream in ("bit", "hi", "err"):
-        print(f"decision.{stream}_setup_ps = {min(setups[stream]) / PS:.2f}")
-        print(f"decision.{stream}_hold_ps = {min(holds[stream]) / PS:.2f}")
-    print(f"decision.err_settle_ps = {min(settle['err']) / PS:.2f}")
-    print(f"decision.capture_errors = {errors}")
+        print(f"{stream}_setup_ps = {min(setups[stream]) / PS:.2f}")
+        print(f"{stream}_hold_ps = {min(holds[stream]) / PS:.2f}")
+    print(f"err_settle_ps = {min(settle['err']) / PS:.2f}")
+    print(f"capture_errors = {errors}")
+    print(f"dac_d_mv = {found['dac_d']:.2f}")
+    print(f"dac_e_mv = {found['dac_e']:.2f}")
     for name, nominal in SLICERS:
         shift = (found[(name, 1)] + found[(name, -1)]) / 2 - nominal
-        print(f"decision.{name}_threshold_shift_mv = {shift:.2f}")
+        print(f"{name}_threshold_shift_mv = {shift:.2f}")
 
 
 if __name__ == "__main__":

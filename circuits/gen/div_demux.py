@@ -81,7 +81,7 @@ def div2():
 
 
 def flop(nl, x, d, ck, ckb, why, out_nfin=1, out_why="keeper loop only",
-         out=None):
+         out=None, master_nfin=1, master_why=None):
     """C2MOS master-slave flop on the rising edge of ck.
 
     x_mb holds ~d, x_s holds d, x_sb (or out) is ~d from the slave inverter.
@@ -90,7 +90,7 @@ def flop(nl, x, d, ck, ckb, why, out_nfin=1, out_why="keeper loop only",
     nl.net(f"{x}_mb", f"{x}_m", f"{x}_s")
     if out is None:
         nl.net(sb)
-    nl.clocked(f"{x}mi", d, f"{x}_mb", ckb, ck, 1, why)
+    nl.clocked(f"{x}mi", d, f"{x}_mb", ckb, ck, master_nfin, master_why or why)
     nl.inverter(f"{x}mv", f"{x}_mb", f"{x}_m", 1, "keeper loop only")
     nl.clocked(f"{x}mk", f"{x}_m", f"{x}_mb", ck, ckb, 1, "minimum keeper")
     nl.clocked(f"{x}si", f"{x}_mb", f"{x}_s", ck, ckb, 1, why)
@@ -115,9 +115,12 @@ def demux():
     nl.inverter("kb2", "clk4b_inv", "clk4b_loc", 3, "20 clock gates of five flops")
     nl.text()
     nl.text("* capture both 4 GHz edges")
-    flop(nl, "a", "d", "clk4_loc", "clk4b_loc", "minimum, 4 GHz")
+    nl.text("* The master inputs are 3 fins, because a minimum master took up to 43 ps of setup at tt")
+    nl.text("* and left the bit stream no slack.")
+    capture = dict(master_nfin=3, master_why="short setup for the decision path")
+    flop(nl, "a", "d", "clk4_loc", "clk4b_loc", "minimum, 4 GHz", **capture)
     nl.text()
-    flop(nl, "b", "d", "clk4b_loc", "clk4_loc", "minimum, 4 GHz")
+    flop(nl, "b", "d", "clk4b_loc", "clk4_loc", "minimum, 4 GHz", **capture)
     nl.text()
     nl.text("* align four bits on the rising edge of clk4")
     flop(nl, "c", "a_sb", "clk4_loc", "clk4b_loc", "minimum, 4 GHz")
