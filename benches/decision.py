@@ -355,7 +355,7 @@ def path_body(assign, levels):
 def path_saves():
     saves = ["v(ck0)", "v(ck180)"]
     for phase, _ in PHASES:
-        saves += [f"v(x{phase}.{n})" for n in ("qhi", "qlo", "qerr", "bit")]
+        saves += [f"v(x{phase}.{n})" for n in ("qhi", "qlo", "qerr", "bit", "qhid", "qerrd")]
         for demux in ("xdbit", "xdhi", "xderr"):
             saves += [f"v(x{phase}.{demux}.clk4_loc)", f"v(x{phase}.{demux}.clk4b_loc)"]
     return saves
@@ -363,14 +363,14 @@ def path_saves():
 
 def threshold_body(levels):
     body = front_lines(levels)
-    body.append("* the six slicers with their decoders, demux inputs as pins, trims at zero")
+    body.append("* the six slicers with their decoders, the delay decoders as pins, trims at zero")
     for phase, clock in PHASES:
         tag = phase[0]
         zeros = " ".join(["0"] * 6)
         for name, refp, refn in (("hi", "vdp", "vdn"), ("lo", "vdn", "vdp"), ("err", "vep", "ven")):
             body += [f"X{name}{tag} {clock} outp outn {refp} {refn} {zeros} q{name}{tag} "
                      f"qb{name}{tag} vddc 0 slicer",
-                     f"Cw_q{name}{tag} q{name}{tag} 0 {{0.2f*20*cfac*wire + 1f}}",
+                     f"Cw_q{name}{tag} q{name}{tag} 0 {{0.2f*5*cfac*wire + 1f}}",
                      f"Cw_qb{name}{tag} qb{name}{tag} 0 {{0.15f*cfac*wire}}"]
         body += [f"Xdec{tag} qhi{tag} qlo{tag} bit{tag} vddc 0 xor_dec",
                  f"Cw_bit{tag} bit{tag} 0 {{0.2f*20*cfac*wire + 1f}}"]
@@ -519,8 +519,8 @@ def decision_path(limits, found):
     for phase, samples in phases.items():
         for stream, node, demux, expect in (
                 ("bit", "bit", "xdbit", bit_of),
-                ("hi", "qhi", "xdhi", lambda v: v > middle["hi"]),
-                ("err", "qerr", "xderr", lambda v: v > middle["err"])):
+                ("hi", "qhid", "xdhi", lambda v: v > middle["hi"]),
+                ("err", "qerrd", "xderr", lambda v: v > middle["err"])):
             d = wave[f"x{phase}.{node}"]
             moves = crossings(time, d, half)
             captures = [(t, "a") for t in rising(time, wave[f"x{phase}.{demux}.clk4_loc"], half)]

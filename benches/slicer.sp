@@ -55,12 +55,13 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-* loads, a decoder, one demux input and 20 um on q
+* loads as in the phase slice, the decoder and the delay decoder beside the slicer
 Xdec q 0 bit vdd 0 xor_dec
-Cdmx q 0 1f
-Cw_q q 0 {0.2f*20*cfac*wire}
+Xdly q 0 qd vdd 0 xor_dec
+Cw_q q 0 {0.2f*5*cfac*wire}
 Cw_qb qb 0 {0.15f*cfac*wire}
 Cw_bit bit 0 {0.2f*20*cfac*wire}
+Cw_qd qd 0 {0.2f*20*cfac*wire}
 
 * supply value for the control block
 .csparam vsup={vdd}
