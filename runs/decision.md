@@ -16,12 +16,14 @@ Setup slack runs from a decision's last change at the demux input to the capture
 
 | Corner | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Slicer q at 5 mV (ps) | Capture errors |
 |---|---|---|---|---|---|---|
+| tt | 31.4 / 46.8 | 39.6 / 52.4 | 27.9 / 50.5 | 90.6 | 30.9 | 0 |
 | ss | 21.2 / 28.4 | 31.9 / 41.6 | 16.9 / 34.2 | 105.7 | 41.6 | 0 |
 | ss_cold | 25.1 / 43.0 | 37.5 / 51.2 | 21.6 / 47.7 | 99.7 | 38.8 | 0 |
 | ff | 40.5 / 51.7 | 44.1 / 55.6 | 36.1 / 54.4 | 82.5 | 23.6 | 0 |
 
 The error window is the latest settling, after its clock edge, of an error decision that the error demux still takes. | Corner | Capture flop's worst setup / hold (ps) | Demux edge after the slicer clock edge (ps) |
 |---|---|---|
+| tt | 28.9 / -5.5 | 120 to 131 |
 | ss | 40.9 / -8.4 | 146 to 163 |
 | ss_cold | 34.9 / -8.4 | 134 to 149 |
 | ff | 20.0 / -2.4 | 102 to 112 |
@@ -32,7 +34,7 @@ With the CTLE's 444 ohm source, the slicers' thresholds do not sit at the DAC's 
 
 | Corner | DAC D / E output (mV) | Hi / lo / error threshold (mV) |
 |---|---|---|
-| tt | 100.4 / 199.9 | 108.4 / -110.1 / 217.8 |
+| tt | 100.4 / 200.0 | 108.2 / -109.6 / 218.5 |
 | ss | 95.4 / 189.7 | 87.1 / -88.0 / 175.8 |
 | ss_cold | 95.3 / 189.9 | 89.5 / -90.9 / 177.4 |
 | ff | 105.6 / 210.3 | 130.2 / -131.6 / 271.8 |
