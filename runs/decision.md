@@ -58,3 +58,11 @@ With the faster decoder and 3-fin capture masters, but the hi and error slicers 
 | ff | 38.0 / 54.2 | 62.9 / 36.8 | 58.7 / 36.0 | 25.5 | 0 |
 
 At ss the demux edges come 146 to 163 ps after the slicer clock edge, later than the next hi decision (tq from 29.6 ps), so the hi and error streams lost their hold slack and took the next decision.
+
+## Slicer with the new loads
+
+`benches/slicer.sp` now loads q as the phase slice does (decoder and delay decoder beside the slicer, 5 um). It was run at ss from a scratch folder with plain ngspice, the ss header of the sign-off run and `circuits/{slicer,trim_dac,thr_dac,xor_dec}.sp` prepended, as in `runs/block_benches.md`.
+
+| Corner | Clock to q at 5 mV, threshold 0 / +100 mV (ps) | Sensitivity (mV) | Energy a decision (fJ) | Trim range, threshold 0 / +100 mV (mV) | Largest trim step (mV) | Offset at code 0, threshold 0 / +100 mV (mV) |
+|---|---|---|---|---|---|---|
+| ss | 39.2 / 39.4 | 0.95 | 6.2 | +-31.9 / +-33.0 | 1.88 / 1.83 | -0.39 / 0.39 |
