@@ -37,7 +37,7 @@ Other figures from the same runs:
 
 ## Misses and narrow margins
 
-The interpolator misses its 4 ps largest step at both passive crossings, by 0.016 ps at ss_lowrc and 0.024 ps at ff_highrc. The locked corners give 3.50 ps (ss) and 3.93 ps (ff). All 64 codes and the wrap are monotonic, and the shortest ck0 pulse keeps 14 ps of margin. The steps repeat the same pattern in all four quadrants, so neither settling nor the decoder sets them. They follow the interpolation law itself.
+The interpolator misses its 4 ps largest step at both passive crossings, by 0.016 ps at ss_lowrc and 0.024 ps at ff_highrc. The locked corners give 3.50 ps (ss) and 3.93 ps (ff). All 64 codes and the wrap are monotonic, and the shortest ck0 pulse keeps 14 ps of margin. The steps repeat the same pattern in all four quadrants, so neither settling nor the decoder sets them.
 
 | Code step in each quadrant | ss_lowrc (ps) | ff_highrc (ps) | ff_hot_lowv (ps) |
 |---|---|---|---|
@@ -46,9 +46,19 @@ The interpolator misses its 4 ps largest step at both passive crossings, by 0.01
 | middle (8→9 and the like) | 1.10 to 1.20 | 1.37 to 1.53 | 1.41 to 1.52 |
 | last before the boundary | 3.01 to 3.28 | 1.43 to 1.74 | 1.59 to 1.85 |
 
-- At ss_lowrc the law is symmetric, with 1.1 ps steps in the middle of each quadrant and 3 to 4 ps steps on both sides of every boundary. The mixer's output pole (Rop 800 Ω × rfac with Cop 20 fF × cfac, about 25 ps at tt) is about 40% shorter than at ss (0.765 against 1.265 times its tt value), and the full-scale output swing falls to 320 µA × 680 Ω = 0.22 V. The mixed edge is therefore less smoothed and smaller where the two axes share the current, so the phase moves least in the middle of the quadrant and most at its ends.
-- At ff_highrc the law leans toward the start of each quadrant, with steps of 3.9 to 4.0 ps at the fourth code and 0.9 to 1.0 ps near the end. The output pole is 65% longer than at ff (1.265 against 0.765 times its tt value) and the fast cold devices give the sharpest input edges, so the single-pole tail of each axis dominates the crossing and bends the law to one side. At ff_hot_lowv, with the same fast process but short passives, the same lean peaks at 3.10 ps.
-- The locked corners keep the pole near its target because they pair slow devices with long passives and fast devices with short ones. The crossings break that pairing, and the interpolator has no margin left for it. These causes are read from the step pattern and are not yet confirmed. A waveform run of outp, outn and ck at codes 0, 1, 4 and 8 is needed to tell the output pole from the converter's slope dependence.
+Short sweeps of codes 0 to 9 split each ck0 step into the interpolator's own step (the rising crossing of outp − outn) and the change of the delay from that crossing to ck0 through cml2cmos and clkbuf. Up to code 8 they reproduce the full sweeps' steps within 0.01 ps, and the last step (8→9) differs by up to 0.15 ps.
+
+| Corner | Largest ck0 step in codes 0 to 9 (ps) | Interpolator's own step (ps) | Converter and buffer delay, before and after (ps) | Delay over codes 0 to 9 (ps) | Amplitude of outp − outn (mV) | Slope at the crossing (mV/ps) |
+|---|---|---|---|---|---|---|
+| ss_lowrc | 4.02 (0→1) | 1.67 | 63.9 → 66.3 | 59.1 to 66.7 | 76 to 104 | 2.8 to 7.0 |
+| ss | 2.80 (0→1) | 2.70 | 67.0 → 67.1 | 60.5 to 67.1 | 120 to 142 | 3.8 to 7.2 |
+| ff_highrc | 3.87 (3→4) | 1.69 | 39.8 → 42.0 | 35.4 to 43.2 | 179 to 197 | 4.0 to 13.6 |
+| ff | 3.77 (5→6) | 2.03 | 40.3 → 42.1 | 32.5 to 42.1 | 142 to 152 | 4.1 to 15.2 |
+
+- The interpolator's output crossing does not move evenly with the code, and its slope at the crossing changes by a factor of two to four over a quarter of a quadrant. The converter's delay follows that slope and the swing, so it moves by 7 to 10 ps over codes 0 to 9 at every corner. Where the delay grows in the same direction as the crossing moves, the two add up in one ck0 step.
+- At ss_lowrc, 2.4 ps of the 4.02 ps step at 0→1 is the converter's delay. The interpolator's amplitude there is 76 to 104 mV against 120 to 142 mV at ss, because its 320 µA tail is fixed while Rop (800 Ω × rfac) is 26% lower. On the smaller, slower edge the converter's delay depends more on the code, and at ss the same step adds only 0.1 ps.
+- At ff_highrc, 2.2 ps of the 3.87 ps step at 3→4 is the converter's delay, and the full sweep reaches 4.02 ps at 19→20. At the locked ff the converter adds 1.8 ps to the largest step of the short sweep, and the full sweep stands at 3.93 ps. The output pole (Rop × Cop) is 65% longer at ff_highrc than at ff, which moves the largest step by only 0.1 ps, but that is enough to cross the limit.
+- Neither miss comes from settling or the decoder, because each pattern repeats in all four quadrants of the full sweep. A repair must make the converter's delay independent of the interpolator's edge, or give the interpolator more swing at low rfac.
 
 The threshold DAC meets thr_cm at ss_lowrc, but with only 0.24 mV of margin (9.76 mV, and 9.85 mV with the slicers clocked against 1.58 mV at the locked ss). The short load resistors lift the CTLE's output common mode to 0.505 V, only 0.16 V below the supply. The DAC's loop must then raise vmid to 0.523 V, so the 4-fin PMOS Nout has 0.142 V of Vds and needs its gate g at 0.322 V. The error amplifier can pull g only to 0.083 V above its tail (tl at 0.239 V), so Ninb leaves saturation and the loop gain collapses, which leaves ms 9.7 mV below cs. At the locked ss, g sits 0.196 V above the tail. Any further rise of the CTLE's common mode (a lower rfac or a hotter die) would miss the row.
 
@@ -75,5 +85,7 @@ signoff cannot set rfac or cfac on these benches. Both `--at rfac=0.85 --at cfac
 ff_highrc used `7nm_FF.pm`, `.temp -40.0`, `vdd=0.735`, `rfac=1.15` and `cfac=1.1` in the same way. Every log was checked for the figures and for the bench's own "transient stopped" error. The same edit to the locked ss values (`rfac=1.15`, `cfac=1.1`) reproduced `signoff sim signoff/lane.toml rl ctle --corner ss` exactly (11.369 dB and 6.454 dB), and an operating point of the thr deck edited in the same way gave the table's +1.50 mV midpoint at ss.
 
 The operating points quoted for the threshold DAC come from copies of the hand-made decks with the `.control` block replaced by `op` and a `print` of the named nodes (v(xdac.vmid), v(xdac.g), v(xdac.tl), v(xdac.ms), v(xdac.cs) and the CTLE outputs).
+
+The short sweeps were written with `python3 benches/gen/pi_bench.py build/crossed/short/pi10.sp 10 0`, given the same header for each corner and `wrdata wave.txt v(outp)-v(outn) v(ck0) v(ip)` after the transient, and run with `ngspice -b run.sp` in build/crossed/short/CORNER. The crossings were read from wave.txt with the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit). Each took about 55 CPU-seconds.
 
 Each pi run took about 4.5 CPU-minutes and each thr run under a minute. The rl and ctle runs take about a second.
