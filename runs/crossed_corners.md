@@ -58,9 +58,9 @@ Short sweeps of codes 0 to 9 split each ck0 step into the interpolator's own ste
 - The interpolator's output crossing does not move evenly with the code, and its slope at the crossing changes by a factor of two to four over a quarter of a quadrant. The converter's delay follows that slope and the swing, so it moves by 7 to 10 ps over codes 0 to 9 at every corner. Where the delay grows in the same direction as the crossing moves, the two add up in one ck0 step.
 - At ss_lowrc, 2.4 ps of the 4.02 ps step at 0→1 is the converter's delay. The interpolator's amplitude there is 76 to 104 mV against 120 to 142 mV at ss, because its 320 µA tail is fixed while Rop (800 Ω × rfac) is 26% lower. On the smaller, slower edge the converter's delay depends more on the code, and at ss the same step adds only 0.1 ps.
 - At ff_highrc, 2.2 ps of the 3.87 ps step at 3→4 is the converter's delay, and the full sweep reaches 4.02 ps at 19→20. At the locked ff the converter adds 1.8 ps to the largest step of the short sweep, and the full sweep stands at 3.93 ps. The output pole (Rop × Cop) is 65% longer at ff_highrc than at ff, which moves the largest step by only 0.1 ps, but that is enough to cross the limit.
-- Neither miss comes from settling or the decoder, because each pattern repeats in all four quadrants of the full sweep. A repair must make the converter's delay independent of the interpolator's edge, or give the interpolator more swing at low rfac.
+- A repair must make the converter's delay independent of the interpolator's edge, or give the interpolator more swing at low rfac.
 
-The threshold DAC meets thr_cm at ss_lowrc, but with only 0.24 mV of margin (9.76 mV, and 9.85 mV with the slicers clocked against 1.58 mV at the locked ss). The short load resistors lift the CTLE's output common mode to 0.505 V, only 0.16 V below the supply. The DAC's loop must then raise vmid to 0.523 V, so the 4-fin PMOS Nout has 0.142 V of Vds and needs its gate g at 0.322 V. The error amplifier can pull g only to 0.083 V above its tail (tl at 0.239 V), so Ninb leaves saturation and the loop gain collapses, which leaves ms 9.7 mV below cs. At the locked ss, g sits 0.196 V above the tail. Any further rise of the CTLE's common mode (a lower rfac or a hotter die) would miss the row.
+The threshold DAC meets thr_cm at ss_lowrc, but with only 0.24 mV of margin (9.76 mV, and 9.85 mV with the slicers clocked against 1.58 mV at the locked ss). The short load resistors lift the CTLE's output common mode to 0.505 V, only 0.16 V below the supply. The DAC's loop must then raise vmid to 0.523 V, so the 4-fin PMOS Nout has 0.142 V of Vds and needs its gate g at 0.322 V. The error amplifier can pull g only to 0.083 V above its tail (tl at 0.239 V), so Ninb leaves saturation and the loop gain collapses, which leaves ms 9.7 mV below cs. At the locked ss, g sits 0.196 V above the tail. The 0.24 mV of margin is left before any offset of the error amplifier is counted.
 
 The CTLE keeps 0.70 dB of peaking margin at ss_lowrc, the least of any corner run. The return loss keeps 1.26 dB of margin at ff_highrc, where the termination resistors are 15% high and every capacitor 10% high.
 
@@ -82,7 +82,7 @@ signoff cannot set rfac or cfac on these benches. Both `--at rfac=0.85 --at cfac
         -e 's|^\.param cfac=.*|.param cfac=0.9|' $src/run.sp > $dir/run.sp
     cd $dir && ngspice -b run.sp > run.log
 
-ff_highrc used `7nm_FF.pm`, `.temp -40.0`, `vdd=0.735`, `rfac=1.15` and `cfac=1.1` in the same way. Every log was checked for the figures and for the bench's own "transient stopped" error. The same edit to the locked ss values (`rfac=1.15`, `cfac=1.1`) reproduced `signoff sim signoff/lane.toml rl ctle --corner ss` exactly (11.369 dB and 6.454 dB), and an operating point of the thr deck edited in the same way gave the table's +1.50 mV midpoint at ss.
+ff_highrc used `7nm_FF.pm`, `.temp -40.0`, `vdd=0.735`, `rfac=1.15` and `cfac=1.1` in the same way. Every log was checked for the figures and for the bench's own "transient stopped" error. The same edit to the locked ss values (`rfac=1.15`, `cfac=1.1`) reproduced `signoff sim signoff/lane.toml rl ctle --corner ss` exactly (11.369 dB and 6.454 dB), and an operating point of the thr deck edited in the same way gave a D midpoint of +1.50 mV, against the +1.51 mV that `runs/thr_dac.md` gives at ss.
 
 The operating points quoted for the threshold DAC come from copies of the hand-made decks with the `.control` block replaced by `op` and a `print` of the named nodes (v(xdac.vmid), v(xdac.g), v(xdac.tl), v(xdac.ms), v(xdac.cs) and the CTLE outputs).
 
