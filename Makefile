@@ -28,7 +28,7 @@ LOGIC_LIBS :=
 endif
 SPEED_PARAMS ?= tests/cases/synthetic.params
 
-.PHONY: all tools test lane channel plots clean model-speed
+.PHONY: all tools test lane channel plots training-plot clean model-speed
 
 all: tools $(MODEL_TOOLS)
 
@@ -86,6 +86,12 @@ channel: tools
 	@awk '$$1 == "pulse_rms_error_pct" { n++; if ($$3 > 1) bad = 1 } \
 	      END { if (n != 1 || bad) { print "channel: pulse differs from the IFFT of S21"; exit 1 } }' $(BUILD)/channel/pulse.out
 	@echo "channel: on target"
+
+# Training trace at tt on the model, plotted
+training-plot: $(BUILD)/bin/model_trace
+	@mkdir -p $(BUILD)/plots
+	$(BUILD)/bin/model_trace --params tests/cases/model_tt.params --cycles 40000 --every 50 > $(BUILD)/plots/training.dat
+	gnuplot doc/plots/training.gp
 
 lane: tools
 	signoff sim signoff/lane.toml lane --corner tt
