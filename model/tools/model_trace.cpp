@@ -1,4 +1,5 @@
 // Training trace of the loops on the model
+#include <cmath>
 #include <cstdio>
 #include <string>
 
@@ -42,16 +43,23 @@ int main(int argc, char** argv) {
                                  std::to_string(link.jitter_ps) + " ps");
 
         // Read the loops every few cycles; each read takes two cycles of its own
-        std::printf("# time_us state e_plus e_minus d pi_code\n");
+        // Unwrap the phase across the wrap from 63 to 0, so that a frequency offset reads as a ramp
+        std::printf("# time_us state e_plus e_minus d phase_codes\n");
         const uint64_t start = run.words();
+        double last = 0.0;
+        double unwrapped = 0.0;
         while (static_cast<long>((run.words() - start) / 4) < cycles) {
             run.run_words(4 * static_cast<uint64_t>(every));
             const uint32_t levels = run.read(model::reg::levels);
             const uint32_t phase = run.read(model::reg::phase);
             const double time_us = (run.words() - start) * 0.5e-3;
+            const double code = model::reg::unsigned_field(phase, 0, 16) / 1024.0;
+            double step = code - last;
+            step -= 64.0 * std::floor((step + 32.0) / 64.0);
+            unwrapped += step;
+            last = code;
             std::printf("%.3f %d %d %d %d %.3f\n", time_us, run.state(), model::reg::signed_field(levels, 0, 7),
-                        model::reg::signed_field(levels, 8, 7), model::reg::unsigned_field(levels, 16, 6),
-                        model::reg::unsigned_field(phase, 0, 16) / 1024.0);
+                        model::reg::signed_field(levels, 8, 7), model::reg::unsigned_field(levels, 16, 6), unwrapped);
         }
     });
 }
