@@ -1,9 +1,10 @@
 Threshold DAC against the CTLE's output common mode
 
 * supplies, the DAC and the slicers on their own sources for the power figure
+* The slicers' supply ramps from 0 V as the lane's clocked supply does, because their latches have no DC state.
 Vdd vdd 0 {vdd}
 Vdac vdac 0 {vdd}
-Vdds vdds 0 {vdd}
+Vdds vdds 0 pwl(0 0 100p {vdd})
 Iref vdd iref 20u
 Xbias iref ictle ipi vdd 0 bias
 Rpi ipi 0 15k
@@ -60,9 +61,9 @@ Re2 e2x e2 1k
 Re1 e1x e1 1k
 Re0 e0x e0 1k
 
-* 8 GHz clocks, 15 ps edges, through 25 ohm
-Vck0 ck0x 0 pulse(0 {vdd} 50p 15p 15p 47.5p 125p)
-Vck1 ck1x 0 pulse({vdd} 0 50p 15p 15p 47.5p 125p)
+* 8 GHz clocks, 15 ps edges, through 25 ohm, starting once the slicers' supply is up
+Vck0 ck0x 0 pulse(0 {vdd} 175p 15p 15p 47.5p 125p)
+Vck1 ck1x 0 pulse(0 {vdd} 237.5p 15p 15p 47.5p 125p)
 Rck0 ck0x ck0 25
 Rck1 ck1x ck180 25
 Cw_ck0 ck0 0 {0.2f*30*cfac*wire}
