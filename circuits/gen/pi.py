@@ -108,6 +108,11 @@ for axis in ('i', 'q'):
     dev(f'b{axis}5', f'ta{axis}', f'inv{axis}b', f'tc{axis}', 'n', 8, 'full gate drive, small drop')
     dev(f'b{axis}6', f'tb{axis}', f'inv{axis}', f'tc{axis}', 'n', 8, 'full gate drive, small drop')
     dev(f'b{axis}7', f'tc{axis}', 'ibias', 'vss', 'n', 32, '160 uA tail')
+    if axis == 'i':
+        emit('* Hold the idle tail at the supply so its pair stays off. Left floating, it')
+        emit('* charges through leakage for nanoseconds and its junctions pull the phase.')
+    dev(f'b{axis}8', f'ta{axis}', f'inv{axis}b', 'vdd', 'p', 1, 'only outruns leakage, least load on the tail')
+    dev(f'b{axis}9', f'tb{axis}', f'inv{axis}', 'vdd', 'p', 1, 'only outruns leakage, least load on the tail')
     local.extend([op, on, f'ta{axis}', f'tb{axis}', f'tc{axis}'])
 
 section('mix the two axes')
