@@ -13,8 +13,9 @@ The interpolator bench moves the Gray code one step every 440 ps and reads ck0 a
 | Gray flops, bits 0 to 3 | 1-fin slave, 1-fin complement | 2-fin slave into an inverter pair (4 to 12 fins) | Each bit drives up to 60 fins of decoder gates |
 | Unit switches | 2 fins | 6 fins | The unit source stays out of triode on the loaded side, so the output common mode moves less a code |
 | Control flops | 1-fin slave and complement | 2 fins | Each drives a 6-fin switch |
+| Sign select tails (tai, tbi, taq, tbq) | idle tail floats | idle tail held at the supply by a 1-fin pmos on the same select (Nbi8, Nbi9, Nbq8, Nbq9) | The idle pair stays off from power-up, with no shunt in the bench |
 
-The bench, its 440 ps per code and its read point are unchanged. The subcircuit's ports are unchanged. The interpolator has 435 devices instead of 477.
+The bench, its 440 ps per code and its read point are unchanged. The subcircuit's ports are unchanged. The interpolator has 439 devices instead of 477.
 
 ## Attempts
 
@@ -31,8 +32,29 @@ Each full run is `signoff sim signoff/lane.toml pi --corner C` from the worktree
 | 4 | same | tt | 64 | 1.18 | 3.20 | 60.0 | 496 |
 | 4 | same | ff | 64 | 0.72 | 3.93 | 60.8 | 560 |
 | 4 | same | ss_cold | 64 | 1.22 | 3.04 | 59.9 | 426 |
+| 5 | idle sign pair tails held at the supply | ss | 64 | 0.96 | 3.50 | 59.5 | 416 |
+| 5 | same | ss_cold | 64 | 1.22 | 3.03 | 59.9 | 426 |
+| 5 | same | tt | 64 | 1.18 | 3.20 | 60.0 | 496 |
+| 5 | same | ff | 64 | 0.72 | 3.93 | 60.8 | 560 |
 
 The first cut measured 489 µW at tt (`runs/signoff_sims.md`), against the budget of 1.5 mW for the interpolator with its input buffers.
+
+## Idle sign pair after power-up
+
+The sign select connects one tail of each axis's buffer (ta for the direct pair, tb for the crossed pair) to the 160 µA source. The other tail used to float, so its level after power-up was set by leakage and by the operating point, and its junctions moved with it. Each tail is now held at the supply while its pair is idle. The pair's gates swing from 0.4 to 0.7 V, so it cannot conduct from a source at the supply. The 1-fin pmos adds no load to the buffer outputs, and the shortest ck0 pulse, which is taken across the quadrant changes, is unchanged at every corner.
+
+The drift was measured on a short deck that is not kept in the project. It holds the interpolator, converter and clock buffer on one supply ramped from 0 V over 100 ps, with the clocks of `benches/lane/supply.sp` (CML drivers that ramp with the supply, 50 Ω a side), 20 µA into ibias, the code pins held from the start and the ck0 and ck180 loads of `benches/pi.sp`. It runs `tran 0.5p 6.2n 0 4p` with `ngspice -b` and the corner's model, temperature, supply and factors, and reads ck0's rising crossing at half the supply against the midpoint of the I source's rising edge in every period. Drift is the phase at the last crossing less the phase at the first crossing after 1 ns.
+
+| Corner | Code | Idle tail before, 1 ns to 6 ns (V) | Drift before (ps) | Drift after (ps) | Drift from 2 ns, before / after (ps) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.571 to 0.631 (tbi, tbq) | +0.34 | +0.36 | -0.003 / 0.000 |
+| tt | 33 | 0.581 to 0.632 (tai, taq) | +0.33 | +0.33 | -0.003 / 0.000 |
+| ss_cold | 0 | 0.483 to 0.536 (tbi, tbq) | +0.90 | +0.90 | -0.057 / -0.049 |
+SS_COLD_33
+
+After the fix the idle tails sit at the supply from 1 ns on. With a ramped supply the floating tail is pulled up by its own pair while the gates lead the supply, so it starts above the level where the pair conducts, and its later creep moves ck0 by less than 0.06 ps. The drift that remains after 1 ns settles by 2 ns and is the same with and without the fix, so it belongs to the input couplings and the converter.
+
+OP_RUNS
 
 ## Short runs
 
