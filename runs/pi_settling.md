@@ -50,11 +50,11 @@ The drift was measured on a short deck that is not kept in the project. It holds
 | tt | 0 | 0.571 to 0.631 (tbi, tbq) | +0.34 | +0.36 | -0.003 / 0.000 |
 | tt | 33 | 0.581 to 0.632 (tai, taq) | +0.33 | +0.33 | -0.003 / 0.000 |
 | ss_cold | 0 | 0.483 to 0.536 (tbi, tbq) | +0.90 | +0.90 | -0.057 / -0.049 |
-SS_COLD_33
+| ss_cold | 33 | 0.491 to 0.536 (tai, taq) | +0.72 | +0.74 | -0.054 / -0.046 |
 
 After the fix the idle tails sit at the supply from 1 ns on. With a ramped supply the floating tail is pulled up by its own pair while the gates lead the supply, so it starts above the level where the pair conducts, and its later creep moves ck0 by less than 0.06 ps. The drift that remains after 1 ns settles by 2 ns and is the same with and without the fix, so it belongs to the input couplings and the converter.
 
-OP_RUNS
+The same deck at tt and code 0 with a fixed supply and `.option rshunt=1e8`, started from an operating point, gave the floating tail 0.623 V at 1 ns falling to 0.599 V at 6 ns, and ck0 moved by -0.35 ps after 1 ns before the fix and -0.35 ps after it, again settled by 2 ns. Neither start reproduces the 0.39 V tail and the 8 ps drift of the block characterisation, whose clock deck also carries the bias block, the slicer loads and a sweeping code. The held tail removes the dependence on the start in every case.
 
 ## Short runs
 
