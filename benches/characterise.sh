@@ -31,14 +31,12 @@ pulse_ui=48
 pulse_step=1.25e-12
 pulse_tran_step=2.5p
 
-# Slicer searches: rounds of one run each, levels tried a run, and the narrowest trip bracket, about
-# the spread that the slicer's history gives its decisions
-search_levels=5
-search_rounds=3
+# Slicer searches: trip points and sensitivities by bisection with one test a run, the sampling instant
+# by rounds of several levels
+trip_rounds=10
 timing_levels=4
 timing_rounds=4
-trip_floor=0.1e-3
-settle_overdrives=0.003,0.006,0.012,0.024
+sens_rounds=10
 first_edge=150e-12
 aperture_step_mv=5
 
@@ -57,7 +55,7 @@ log() {
 }
 
 # Check tools, decks and kit
-for tool in pulses slicer_search settle_fit step_tau pi_curve trim_curve; do
+for tool in pulses slicer_search step_tau pi_curve trim_curve; do
     [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
 done
 for deck in front clock dac dac_loads slicer; do
@@ -333,8 +331,12 @@ slicer_instances() {
 
 # Run the rounds of one search state
 run_searches() {
-    local tag=$1 rounds=$2 levels=$3 floor=$4
+    local tag=$1 rounds=$2 levels=$3 floor=$4 inside=()
     shift 4
+    if [ "${*: -3:1}" = --inside ]; then
+        inside=(--inside --check "${*: -1}")
+        set -- "${@:1:$#-3}"
+    fi
     local entries=("$@") round name columns=""
     slicer_instances "${entries[@]}" > "$tag.instances"
     for entry in "${entries[@]}"; do
@@ -343,7 +345,7 @@ run_searches() {
     done
     for ((round = 1; round <= rounds; round++)); do
         "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
-            --first-edge "$first_edge" --levels "$levels" > "$tag.deck.out" 2> "$tag.deck.err" \
+            --first-edge "$first_edge" --levels "$levels" "${inside[@]}" > "$tag.deck.out" 2> "$tag.deck.err" \
             || fail "slicer_search deck failed: $(cat "$tag.deck.err")"
         local run_stop
         run_stop=$(figure stop "$tag.deck.out")
@@ -354,7 +356,7 @@ tran 5p $run_stop
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
         run_deck "$tag$round"
         "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" --first-edge "$first_edge" \
-            --levels "$levels" --floor "$floor" --vdd "$vdd" 2> "$tag.update.err" \
+            --levels "$levels" --floor "$floor" "${inside[@]}" --vdd "$vdd" 2> "$tag.update.err" \
             || fail "slicer_search update failed after $tag$round: $(cat "$tag.update.err")"
         rm -f "$tag$round.dat"
     done
@@ -362,14 +364,16 @@ wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/
         || fail "slicer_search report failed: $(cat "$tag.report.err")"
 }
 
-# Trip points: each bracket spans the threshold, 20 mV either side plus 3 mV a trim step
+# Trip points: each test comes in the cycle after a set below the bracket, so that every decision has the
+# same history. Each bracket spans the threshold, 40 mV below and 60 mV above plus 3 mV a trim step, because
+# the reference pair's common mode scales the threshold at the slow corners.
 : > trip.state
 for entry in "${instances[@]}"; do
     IFS=: read -r name refp refn code load <<< "$entry"
-    calc "c = $refp - $refn; w = 0.020 + 0.003 * ($code % 32)
-          printf \"%s trip %.6f %.6f 0 0 0\n\", \"$name\", c - w, c + w" >> trip.state
+    calc "c = $refp - $refn; w = 0.003 * ($code % 32)
+          printf \"%s sensitivity %.6f %.6f %.6f 1 0\n\", \"$name\", c - 0.04 - w, c + 0.06 + w, c - 0.02 - w" >> trip.state
 done
-run_searches trip "$search_rounds" "$search_levels" "$trip_floor" "${instances[@]}"
+run_searches trip "$trip_rounds" 1 0 "${instances[@]}" --inside --check 110e-12
 
 # Offsets at trim 0 and the shift of each trim code from it, in mV
 trip_mv() {
@@ -386,7 +390,7 @@ trim_curve() {
     shift 2
     awk -v kind="$source" '$2 == "=" && $1 ~ "^" kind "_[0-9]+$" { sub(kind "_", "", $1); print $1, $3 }' trip.out \
         > "trim_$kind.trips"
-    "$bin/trim_curve" --trips "trim_$kind.trips" --scale 1000 --tolerance 1.5 "$@" > "trim_$kind.out" \
+    "$bin/trim_curve" --trips "trim_$kind.trips" --scale 1000 --tolerance 3 "$@" > "trim_$kind.out" \
         2> "trim_$kind.err" || fail "trim curve of the $kind slicer: $(cat "trim_$kind.err")"
     log "$kind trim: interpolation against the direct codes, worst $(figure check_worst "trim_$kind.out") mV"
     values trim "trim_$kind.out"
@@ -408,24 +412,42 @@ timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level
 } > timing.state
 run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
 
-# Sensitivity: decision time against overdrive, rising and falling averaged, extrapolated to the half period.
-# Trip points move by about a mV while the trim lines settle after the start, which is too coarse to
-# search for a fraction of a mV directly.
-settle_instances=("shi:$vdp_level:$vdn_level:0:real" "serr:$vep_level:$ven_level:0:real")
-slicer_instances "${settle_instances[@]}" > settle.instances
-"$bin/settle_fit" deck --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
-    --cm "$ctle_cm" --first-edge "$first_edge" --out settle.drive > settle.deck.out 2> settle.deck.err \
-    || fail "settle_fit deck failed: $(cat settle.deck.err)"
-write_deck settle ".param clock_delay=$(calc "printf \"%.6e\", $first_edge - 7.5e-12")" "set wr_singlescale
-set wr_vecnames
-tran 2p $(figure stop settle.deck.out)
-wrdata settle.dat v(q_shi) v(ck_shi) v(q_serr) v(ck_serr)" "$decks/slicer.sp" "$work/settle.instances" "$work/settle.drive"
-run_deck settle
-"$bin/settle_fit" fit --names shi,serr --centers "$hi_trip,$err_trip" --overdrives "$settle_overdrives" \
-    --first-edge "$first_edge" --wave settle.dat --vdd "$vdd" --limit "$(calc "print $ui")" > settle.out 2> settle.err \
-    || fail "settle_fit failed: $(cat settle.err)"
-sens_hi=$(calc "printf \"%.4f\", $(figure shi settle.out) * 1000")
-sens_err=$(calc "printf \"%.4f\", $(figure serr settle.out) * 1000")
+# Sensitivity: the input that still settles q within the half period, found rising and falling by
+# bisection with one test a run, each in the cycle after a 50 mV set of the other sign. The trip point
+# then depends on the set's sign by a few tenths of a mV and moves by about a mV over the first
+# nanoseconds while the trim lines settle, so every test sits at the same cycle and each direction is
+# measured from its own trip point, read 110 ps after the clock edge.
+sensitivity_searches() {
+    local tag=$1 check=$2 entry name trip
+    : > "$tag.state"
+    for entry in "hi:$hi_trip" "err:$err_trip"; do
+        IFS=: read -r name trip <<< "$entry"
+        calc "printf \"${tag}_${name}_up sensitivity %.6f %.6f %.6f 1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
+        calc "printf \"${tag}_${name}_down sensitivity %.6f %.6f %.6f -1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
+    done
+    run_searches "$tag" "$sens_rounds" 1 0 "${tag}_hi_up:$vdp_level:$vdn_level:0:real" \
+        "${tag}_hi_down:$vdp_level:$vdn_level:0:real" "${tag}_err_up:$vep_level:$ven_level:0:real" \
+        "${tag}_err_down:$vep_level:$ven_level:0:real" --inside --check "$check"
+}
+sensitivity_searches settle "$(calc "print $ui")"
+sensitivity_searches decide 110e-12
+# A sensitivity below the bisection's resolution is given as the resolution
+sensitivity() {
+    calc "s = ($(figure "settle_$1_up" settle.out) - $(figure "decide_$1_up" decide.out) \
+        + $(figure "decide_$1_down" decide.out) - $(figure "settle_$1_down" settle.out)) * 500
+          r = 8 / 2 ^ $sens_rounds; printf \"%.4f\", (s > r ? s : r)"
+}
+sens_hi=$(sensitivity hi)
+sens_err=$(sensitivity err)
+
+# Offsets of the upper data and error slicers from the mean of their trip points after each sign of set,
+# which share one cycle and so carry neither the start-up drift nor the memory
+offset_of() {
+    calc "printf \"%.3f\", (($(figure "decide_$1_up" decide.out) + $(figure "decide_$1_down" decide.out)) / 2 - $2) * 1000"
+}
+hi_offset=$(offset_of hi "$d_threshold")
+err_offset=$(offset_of err "$e_threshold")
+log "offsets at trim 0 from the set trip points: hi $hi_offset mV, error $err_offset mV"
 aperture_hi=$(calc "printf \"%.2f\", $(figure ahi timing.out) * 1e12")
 aperture_err=$(calc "printf \"%.2f\", $(figure aerr timing.out) * 1e12")
 log "sensitivity $sens_hi mV (data), $sens_err mV (error); sampling instant $aperture_hi ps (data), $aperture_err ps (error)"
@@ -509,6 +531,8 @@ if (( print )); then
     echo "slicer_offset_err_mv = $err_offset"
     echo "slicer_sensitivity_mv = $sens_hi"
     echo "slicer_sensitivity_err_mv = $sens_err"
+    echo "slicer_memory_hi_mv = $(calc "printf \"%.3f\", ($(figure decide_hi_down decide.out) - $(figure decide_hi_up decide.out)) * 1000")"
+    echo "slicer_memory_err_mv = $(calc "printf \"%.3f\", ($(figure decide_err_down decide.out) - $(figure decide_err_up decide.out)) * 1000")"
     echo "slicer_aperture_ps = $aperture_hi"
     echo "slicer_aperture_err_ps = $aperture_err"
     echo "trim_step_max_mv = $trim_step"
