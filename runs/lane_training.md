@@ -22,12 +22,12 @@ Each row is `/usr/bin/time -v signoff sim signoff/lane.toml lane --corner C` in 
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0 in 136 | 77.81, 0.558 | 0.1261 | 0.569 | 2.13 | 41.88 | 3, 15, 22, 44 | 8, −8, 16 | 14.3 |
 | ss | 19 in 136 | 99.00, 0.678 | 0.1121 | 0.661 | 2.38 | 36.98 | 3, 36, 22, 44 | 12, −10, 24 | 13.4 |
-| ss_cold | SSCOLD_ERRORS | SSCOLD_EYE | SSCOLD_ENERGY | SSCOLD_MODEL | SSCOLD_PCT | SSCOLD_XT | SSCOLD_CODES | SSCOLD_TRIMS | SSCOLD_CPU |
+| ss_cold | 15 in 136 | 91.89, 0.649 | 0.1049 | 0.661 | 1.84 | 39.32 | 2, 37, 26, 51 | 11, −10, 22 (even), 12, −10, 21 (odd) | 14.6 |
 | ff | main deck aborted | | | 0.354 | | 57.61 | 3, 53, 18, 35 | 8, −6, 12 | 9.2 to the abort |
 
-The characterisation took 354 s (tt), 326 s (ss) and 409 s (ff) of CPU time, the model's training and eyes about 3 s, and the main deck 495 s (tt) and 470 s (ss) of analysis time.
+The characterisation took 354 s (tt), 326 s (ss), 364 s (ss_cold) and 409 s (ff) of CPU time, the model's training and eyes about 3 s, and the main deck 495 s (tt), 470 s (ss) and 506 s (ss_cold) of analysis time. At ss_cold the model's eye is higher at CTLE code 2 (96.7 mV) than at code 3 (92.3 mV), so the logic runs with code 2, as the characterisation's own choice does.
 
-The errors at ss are those of runs/lane_cost.md (19, from the decision path), now with PI code 36 and trims set.
+These four rows ran before the decision path's repair was merged. The errors at ss (19) and ss_cold (15) are of the kind that runs/lane_cost.md traces to the decision path (19 and 13 there), now with trained PI codes and trims.
 
 ## ff
 
