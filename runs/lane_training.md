@@ -27,7 +27,9 @@ Each row is `/usr/bin/time -v signoff sim signoff/lane.toml lane --corner C` in 
 
 The characterisation took 354 s (tt), 326 s (ss), 364 s (ss_cold) and 409 s (ff) of CPU time, the model's training and eyes about 3 s, and the main deck 495 s (tt), 470 s (ss) and 506 s (ss_cold) of analysis time. At ss_cold the model's eye is higher at CTLE code 2 (96.7 mV) than at code 3 (92.3 mV), so the logic runs with code 2, as the characterisation's own choice does.
 
-These four rows ran before the decision path's repair was merged. The errors at ss (19) and ss_cold (15) are of the kind that runs/lane_cost.md traces to the decision path (19 and 13 there), now with trained PI codes and trims.
+| ss, decision path merged | 0 in 136 | 99.74, 0.677 | 0.1135 | 0.661 | 2.37 | 36.98 | 3, 37, 23, 45 | 12, −10, 24 | 15.5 |
+
+The first four rows ran before the decision path's repair was merged. The errors at ss (19) and ss_cold (15) are of the kind that runs/lane_cost.md traces to the decision path (19 and 13 there), now with trained PI codes and trims. With the decision branch merged (commit 2cf4993) the same ss run reads no error in 136 bits. ss_cold was not rerun after the merge.
 
 ## ff
 
