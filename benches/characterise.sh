@@ -246,7 +246,8 @@ done
 sources=""
 for bit in 5 4 3 2 1 0; do sources+="Vd$bit d$bit 0 0"$'\n'; done
 for bit in 6 5 4 3 2 1 0; do sources+="Ve$bit e$bit 0 0"$'\n'; done
-write_deck dac_curve "$sources" "$control" "$decks/dac.sp"
+write_deck dac_curve "$sources
+.param incm=$ctle_cm" "$control" "$decks/dac.sp"
 run_deck dac_curve
 awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac_curve.log > dac_curve.txt
 [ "$(wc -l < dac_curve.txt)" -eq 128 ] || fail "DAC curve has $(wc -l < dac_curve.txt) codes, not 128"
