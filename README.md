@@ -1,6 +1,6 @@
 # gyre-duo
 
-gyre-duo is a 16 Gb/s duobinary receive slice for the host-facing electrical input of an optical module's retimer, on the ASAP7 predictive FinFET kit at 0.7 V. The far end sends precoded NRZ. The host channel and one CTLE stage shape each pulse into the duobinary 1+D response, so the slicers see three levels (-H, 0, +H). Two data slicers at +-H/2 and their XOR decode every bit on its own, so a wrong decision never propagates. Sampling is half rate, with an even and an odd phase at 8 GHz, and a 1:4 demultiplexer on each stream delivers 24 bits and clk2g at 2 GHz.
+gyre-duo is a 16 Gb/s duobinary receive slice for the host-facing electrical input of an optical module's retimer, on the ASAP7 predictive FinFET kit at 0.7 V. The far end sends precoded NRZ. The host channel and one CTLE stage shape each pulse into the duobinary 1+D response, so the slicers see three levels (-H, 0, +H). Two data slicers at +-H/2 and their XOR decode every bit on its own, so a wrong decision never propagates. Sampling is half rate, with an even and an odd phase at 8 GHz, and a 1:4 demultiplexer on each stream delivers 24 bits and clk2g at 2 GHz. The logic (rtl/) turns them into 32-bit words at 500 MHz, calibrates the slicers, adapts the outer level and recovers the clock. A bit-by-bit C++ link model (model/) runs the Verilated logic on pulse responses and block figures measured in ngspice at the same corner, and the transistor lane runs with the codes that the logic finds on it.
 
 ```
 far end -- channel --> pad+ESD -> term -> CTLE -+-> even: hi lo err -> XOR --+
@@ -10,50 +10,66 @@ I,Q 8 GHz (bench) -> pi -> cml2cmos -> clkbuf (ck0, ck180) -> slicers        |
 iref (bench) -> bias      +-> div2: 4 GHz I, Q -> div2: 2 GHz (clk2g)        |
                                    demux 1:4 x6 <----------------------------+
                                                  | data, hi, err (8 each), clk2g
+                          rx_top: deser2g -> words at 500 MHz, sequencer, regs,
+                          PRBS7, offset_cal, level_adapt, mm_cdr -> codes
 ```
 
-Every block of the data path is transistors (nmos_lvt and pmos_lvt) with ideal resistors and capacitors that follow the corner's spread. The logic, the C++ link model and the eye scan are not built yet (see `signoff/pending`).
+Every block of the data path is transistors (nmos_lvt and pmos_lvt) with ideal resistors and capacitors that follow the corner's spread. The front end (pads, termination, bias, CTLE, threshold DAC) runs from vdd. The clocked domain (interpolator, converter, clock buffers, slicers, decoders, dividers, demultiplexers) runs from its own pin vddc, which the bench ramps from 0 V over the first 100 ps, so every latch starts from a defined state without shunt resistors.
 
 ## Results
 
-All figures come from the schematic (transistors with estimated wire loads, no layout) unless the row says model. Nothing is extracted, because nothing analog is drawn on ASAP7.
+Figures come from the schematic (transistors with estimated wire loads, no layout) unless the row says model. Nothing is extracted, because nothing analog is drawn on ASAP7. The run named in each row is recorded in `runs/`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 errors at tt, neighbours switching | 0 in 136 compared bits | 0 in at least 127 | `make lane`, schematic |
-| Eye at the slicer inputs at tt, worse of two | 77.2 mV, 0.545 UI | 30 mV and 0.25 UI (held at ss and ss_cold) | `make lane`, schematic |
-| Energy at tt, whole lane with the reference current | 0.125 pJ/bit (2.00 mW) | 0.8 pJ/bit | `make lane`, schematic |
-| Eye height lost to the neighbours at tt | 39.2 % | 40 % (stretch) | `make lane`, front-end runs with the slicers' estimated load, schematic |
-| Victim's mean differential at the pads over the settling bits | -0.19 mV | 5 mV | `make lane`, schematic |
-| Codes chosen at tt | CTLE 3, PI 12, D 21, E 44, trims 0 | | `make lane` |
-| Lane at ss, ff and ss_cold | ss: 24 errors in 136 bits with a 101.5 mV, 0.676 UI eye (clock aimed at ck0's crossing); with the 7 ps aim the ss deck and the ss_cold deck find no operating point; ff: 1 error in 136 bits, 49.4 mV, 0.352 UI | as at tt | `signoff sim signoff/lane.toml lane --corner C`, schematic (`runs/signoff_sims.md`) |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | `signoff run`, bench rl, schematic (`runs/signoff_ci_first.md`) |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | `signoff run`, bench ctle, schematic |
-| PI steps over 64 codes and the wrap | 0.75 to 3.11 ps at ss_cold, -0.69 to 4.42 ps at ss | monotonic, at most 4 ps | `signoff sim`, bench pi, schematic (`runs/signoff_sims.md`) |
-| Shortest sampling-clock pulse across the quadrant boundaries, code bits skewed 20 ps | 56.2 ps worst (tt) | 45 ps | `signoff sim`, bench pi at four corners, schematic |
-| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | `make channel`, channel model |
+RESULTS_TABLE
 
-What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png` and the channel's loss in `doc/plots/channel_loss.png`; `make plots` remakes both after `make lane`.
+What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
 
-Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the eye has no device noise.
+Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the transistor eye has no device noise. The model adds 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, from seeded generators, and calls its error rate an estimate.
 
 ## Setting up and running
 
-The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, g++ and make. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, two commands do all the set-up. The first builds the tools and runs the lane at the typical corner under `signoff sim`, which is the main job (about 40 minutes on one core):
+On a fresh machine, two commands do all the set-up. The first builds the tools, the logic and the model, and runs the lane at the typical corner under `signoff sim`, which is the main job (about 16 CPU-minutes):
 
     make lane
 
-The second builds and passes the measurement tests:
+The second builds and passes the measurement and model tests:
 
     make test
 
-CI (`.ci/run`) installs its packages, builds everything, runs `make test` and then `signoff run signoff/lane.toml` whole, and prints `signoff/pending`.
+CI (`.ci/run`) installs its packages, builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic.
 
-## How the lane bench chooses its codes
+## How training picks the codes
 
-Until the logic and the link model exist, the lane bench (`benches/lane.sh`) chooses its own codes with the C++ measurement code, and the rows that need the model or the logic stay pending. It runs the front end alone (pads, termination, bias and CTLE into the slicers' estimated load) through the channel at each CTLE code and keeps the code with the tallest eye. The outer level sets E, and the two level midpoints set D. The trims stay at mid scale. A short run of the clock path at eight interpolator codes gives the interpolator curve, and the code is chosen whose slicer decision lands on the eye's centre. The slicers decide about 7 ps after ck0's mid-swing crossing, a figure read from the lane run at tt, so the clock is aimed that much early. The whole lane then runs with those codes for the settling bits and at least 127 compared bits of PRBS7, with both neighbours sending PRBS15. The bench fails when the victim's mean differential at the pads over the settling bits exceeds 5 mV, which guards against an AC coupling charged to a data level.
+Every code that the transistor lane runs with comes from the logic trained on the model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own undrawn blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's offsets, the slicers' offsets, trim curves, sensitivity and sampling instants, the threshold DAC's curves and E's time constant, and the 64-code interpolator curve against the bench's I clock. These go into `model.params`. The model tool then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. The CTLE code is a register, and the model picks it from its eye at each code, as firmware would. The PI code is the phase register averaged over 256 reads, and D, E and the six trims are what the logic drives in RUN. `build/bin/lane_sources` turns the pin codes into the deck's sources through the one table of register fields and pin formats (`model/codes.hpp`: Gray PI code, sign-and-magnitude trims, two's-complement E), and the whole lane then runs with them. The model bench (`benches/model.sh`) runs the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
+
+The clock loop acquires with the Mueller-Muller vote and, from the retry on, centres the phase with a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level reads h1 - h0). The plain Mueller-Muller vote sees no precursor across the open eye of the real pulse, so it has no lock point inside the eye (`doc/design_review.rst`, finding 27). Bit 7 of register MM selects the plain vote.
+
+## Registers
+
+The register port runs on clk500: set `reg_addr` and `reg_wdata` with `reg_write` high for one cycle to write, and `reg_rdata` shows the register at `reg_addr` one cycle later. `rtl/registers.md` gives every field, the training sequence and the fail causes.
+
+| Address | Name | Access | Reset value | Holds |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read and write | 0x0000_0000 | run, rule-based check, clear counts |
+| 0x01 | STATUS | read only | 0x0000_0000 | state, fail cause, locked, retried, settled, seeded |
+| 0x02 | CTLE | read and write | 0x0000_0003 | CTLE peaking code |
+| 0x03 | TIMEOUTS | read and write | 0x0004_4020 | CAL, LOCK and CHECK time-outs |
+| 0x04 | CAL | read and write | 0x0000_2040 | trim step length and settling |
+| 0x05 | LEVEL | read and write | 0x1018_0080 | E block length, discarded cycles, coarse pairs |
+| 0x06 | LEVEL_INIT | read and write | 0x0000_0020 | starting E+ and E- |
+| 0x07 | MM | read and write | 0x0000_2083 | clock loop gains, zero-level vote, lock dwell, bias |
+| 0x08 | PI_INIT | read and write | 0x0000_0000 | starting PI code |
+| 0x09 | MM_LOCK | read and write | 0x00F0_0027 | clock loop gains and bias in the first LOCK |
+| 0x10 | PRBS_ERRORS | read only | 0x0000_0000 | checker errors in RUN |
+| 0x11 | PRBS_BITS | read only | 0x0000_0000 | checker bits in RUN |
+| 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 | +H next to -H in RUN |
+| 0x13 | LEVELS | read only | 0x0000_0000 | E+, E-, D, common trim |
+| 0x14 | TRIMS_EVEN | read only | 0x0000_0000 | even slicers' trims |
+| 0x15 | TRIMS_ODD | read only | 0x0000_0000 | odd slicers' trims |
+| 0x16 | PHASE | read only | 0x0000_0000 | phase register and binary PI code |
+| 0x17 | FREQ | read only | 0x0000_0000 | integral path |
 
 ## Project layout
 
@@ -61,12 +77,15 @@ Until the logic and the link model exist, the lane bench (`benches/lane.sh`) cho
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the phase slice and lane top above them |
 | `channel/` | the channel model and the bench's far end |
-| `benches/` | ngspice decks and the lane's command bench |
+| `benches/` | ngspice decks, the block characterisation and the lane's and model's command benches |
+| `rtl/` | the logic, one SystemVerilog module a file, and its register map |
+| `tb/` | the Icarus reset test, Verilator unit tests and the logic bench around the model |
+| `model/` | the C++ link model, the register and pin table, and its tools |
 | `meas/` | C++ measurement code and its command-line tools |
-| `tests/` | measurement tests (`cases/`, `fixtures/`, `faults/` are kept for inputs and planted faults) |
+| `tests/` | measurement and model tests (`cases/` holds inputs the project writes, `fixtures/` and `faults/` are kept for outside files and planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
-| `runs/` | recorded sweeps, each with the command that made it |
+| `runs/` | recorded runs, each with the command that made it |
 
 ## Circuit conventions
 
