@@ -90,7 +90,9 @@ int main(int argc, char** argv) {
             const auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
             const auto levels = dec::search_levels(searches, overdrive_mv);
             write_text(options.text("out"), dec::input_sources(levels, timing));
-            gyre::print_figure("stop", run_stop(levels.size(), timing));
+
+            // Stop once the last trial has been read and the closing level clocked
+            gyre::print_figure("stop", timing.first_sample() + (levels.size() - 2) * timing.period + 160 * ps);
         } else if (step == "update") {
             auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
             dec::update_searches(searches, gyre::Waveform::read(options.text("wave")), options.number("vdd"),
