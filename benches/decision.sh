@@ -9,10 +9,11 @@ work=${SIGNOFF_DIR:?the decision bench runs under signoff}
 vdd=${SIGNOFF_VDD:?}
 osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
 search_steps=8
-# A 5 ps step cap moved the error slicer's threshold by 3.7 mV at tt, 3 ps stays within 0.8 mV of a 1 ps cap.
+# A 5 ps step cap with seven search steps put the error slicer's threshold 3.7 mV low at tt, 3 ps stays
+# within 0.5 mV and 0.4 ps of a 1 ps cap.
 max_step=3p
 # The toggle walks in 1.5 ps steps from 51 ps before to 4.5 ps after each capture edge, which brackets the
-# flop's setup (at most 41 ps) and hold (at least -2.4 ps) at every corner.
+# flop's setup (at most 41 ps) and hold (at most -2.4 ps) at every corner.
 ramp_first=-51
 ramp_tests=38
 
