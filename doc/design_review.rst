@@ -100,8 +100,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 18
      - Errors with an open eye at ss (24 in 136 bits with a 101.5 mV, 0.676 UI eye): the slicer's q and the XOR's output settle too late for the demultiplexer's capture.
      - serious
-     - DECISION_FIX
-     - DECISION_COVER
+     - The decoder has 3-fin input inverters and 4-fin stacks, and the demultiplexer's capture masters 3 fins. The hi and error streams pass through copies of the decoder (lo held low), so all three streams reach their demultiplexers together and share one capture instant.
+     - Bench decision (``benches/decision.sh``) with rows decision_bit_setup, decision_bit_hold, decision_hi_setup and decision_hi_hold (at least 15 ps) and decision_capture at every corner (``runs/decision.md``); the lane at ss.
    * - 19
      - The threshold DAC's outputs scaled with vdd while the CTLE's output common mode is vdd less its load drop, so the reference pair ran at another gm than the signal pair (+25.9 mV at ss, -32.1 mV at ff).
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - A drifting run picks the lane's PI code: at +-200 ppm the code at lock depends on when lock came.
      - serious
      - A third training at 0 ppm on the lane's own patterns and time base, with the full 64-code PI curve; the code is the phase register averaged over 256 reads.
-     - LANE_COVER
+     - The lane bench at every corner trains at 0 ppm on its own stimulus (``benches/lane.sh``, ``runs/lane_training.md``); row model_agreement.
    * - 23
      - Three code formats (Gray PI, sign-and-magnitude trims, two's-complement E) can be confused between the model, the logic bench and the lane bench.
      - serious
@@ -152,3 +152,13 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - minor
      - The clk500 domain is held in reset over its first edge and the divider starts at 1.
      - ``make logic-test`` and the model's training.
+   * - 29
+     - The slicers' thresholds are off the DAC's setting when the reference pair and the signal pair see the CTLE's 444 ohm source: the block measurements read trip points 13 to 21 mV off D and 28 to 38 mV off E at trim 0, with the sign and size changing with corner.
+     - serious
+     - The trims trained on the corner's own measured offsets take these up (+8, -8 and +16 codes at tt). The cause in the slicer is not repaired yet.
+     - The lane at every corner with trained trims; the figures block_slicer_offset_* of the model bench.
+   * - 30
+     - Over 16,000 bits the neighbours take 65% of the eye height at tt (136 to 47 mV) in the model, where the lane's 208-bit pattern shows 39%. Long model runs at +-200 ppm at tt count a few hundred errors in 10^7 bits.
+     - serious
+     - None yet. The model's thresholds and the interpolator curve's largest steps set the error-free window; see ``runs/model.md``.
+     - Rows model_errors_plus and model_errors_minus (pending).

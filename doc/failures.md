@@ -114,3 +114,37 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | Every training went to FAIL, cause 1, after 3 cycles. | Verilator starts every flip-flop at 0 and rst_n began low, so the clk500 domain never saw a reset. | The model raises rst_n for 8 words before the reset pulse. |
 | The PI code ran down one code a cycle and never locked. | The logic's proportional path sign fault above. | Fixed in the logic. |
 | Synthetic Gaussian pulses gave the Mueller-Muller vote no lock point. | No negative precursor. | The synthetic pulses are raised-cosine. |
+
+## Decision path
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The bit streams lost their setup slack at ss (24 errors in 136 bits with an open eye). | The demultiplexer's 1-fin capture master needed up to 43 ps of setup, and the decoder's 1-fin input inverters drove 3-fin stacks. | 3-fin decoder inverters, 4-fin stacks and 3-fin capture masters (`runs/decision.md`). |
+| After that fix the hi and error streams lost their hold slack at ss (3.1 and 2.0 ps, 13 wrong captures). | At ss the demultiplexer's edges come 146 to 163 ps after the slicer's edge, past the next hi decision. | The hi and error streams pass through copies of the decoder with lo held low, so all three streams share the bit's window. |
+| The bench thr lost its operating point at ss_cold once the new decoders were in. | Its slicers and decoders sat on a fixed supply, and their latches have no DC state. | The bench ramps the slicers' supply from 0 V, as the lane's clocked supply is ramped, and starts its clocks after it. |
+
+## Interpolator at the slow corner
+
+| What failed | Cause | Fix |
+|---|---|---|
+| pi_monotonic and pi_max_step at ss (-0.69 and 4.42 ps). | The three-level thermometer decode (about 90 ps) missed its capture edge, so the controls switched about 400 ps after the pins, at the bench's read; it also glitched on carry steps. | One-level threshold gates from the Gray bits with complete prime-implicant covers, and buffered Gray flops (`runs/pi_settling.md`). |
+| ck0 overshot by 0.3 to 0.5 ps after each code. | Unit sources in triode on the loaded side moved the output common mode 1.3 mV a code, which the converter's coupling passed on. | 6-fin unit switches. |
+| The idle sign pair's tail floated, and its level after power-up depended on leakage. | Nothing held the tail of the deselected pair. | A 1-fin pmos to the supply on each tail, gated by its select. |
+
+## Lane start and cost
+
+| What failed | Cause | Fix |
+|---|---|---|
+| No operating point at ss and ss_cold, and at ff only under the default solver. | Cross-coupled pairs and dynamic nodes have no DC state, and shunts stood in for one. | The clocked domain runs on vddc, ramped from 0 V over 100 ps, the front end on vdd; no shunts and KLU only at all four corners (`runs/lane_cost.md`). This replaces the 100 Mohm shunts of the lane integration table above. |
+| After the ramp ck0 started late and the clock curve read up to 39 ps off. | Clock drivers fixed at a 0.45 V common mode charged the interpolator's 30 fF input couplings, which settle in 1.7 ns. | The bench's clock drivers hang from the clocked supply. |
+| The lane bench cost 33 CPU-minutes at tt. | A 1 ps step cap everywhere and an 80 s operating point. | A 5 ps cap on the main deck, 2 ps on the front-end runs, and the ramped start: 11 to 16 CPU-minutes a corner. |
+
+## Block characterisation and the lane's training
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Summing the trim bits' weights gave 75.5 mV against 62.9 mV measured at code +31. | The varactor trim is compressive. | The curve is interpolated over the magnitude and checked at direct codes (`runs/blocks.md`). |
+| Slicer searches contradicted themselves by about 1 mV. | The trim lines settle for about 2 ns after the start, and the trip point depends on the previous decision. | One test a run, in the cycle after a set. |
+| Sensitivity extrapolated from decision time against overdrive read 0.16 uV. | Decision time is not linear in the log of the input over four decades. | A bisection on settling within 62.5 ps. |
+| The characterisation stopped at the DAC curve ("Too few parameters for subcircuit thr_dac"). | The DAC's new sense and bias pins were not in the characterisation's deck. | The deck feeds the DAC a bias and holds its sense inputs at the CTLE's measured common mode. |
+| The lane's crosstalk figure read 41.9% at tt from the model against 39.2% from the transistor front end. | The model's eye with the neighbours switching was 3.5 mV lower than the transistors'. | The lane bench takes the figure from two front-end transistor runs again, as the row states. |
