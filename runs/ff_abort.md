@@ -15,3 +15,10 @@ The ff main deck of the lane bench stops with "Timestep too small ... trouble wi
 Up to the abort, iref stays at 0.298783 V within 0.1 uV. The DAC's loop nodes are also quiet: ictle stays within 1 mV of 0.336 V, g within 0.3 mV of 0.377 V, vmid within 3 mV of 0.602 V, and cs and ms stay within 1 mV of 0.5567 V. The node that ngspice names carries no fault, and the DAC loop neither rings nor runs away.
 
 Every abort falls 0.25 ps before a 2 GHz clock edge (1.6 ns or 2.1 ns, which are 500 ps apart). The warnings come just before it, on divider and demux nodes in the clocked domain. Extra capacitance on iref moves the abort to an earlier edge but does not remove it. Reverting either the DAC or the interpolator removes it in the short runs. This points to a numerical hazard in the clocked domain at a 2 GHz edge, which any change to the circuit can reveal or hide. It is not a fault in one block.
+
+The same deck with the current circuits, run to 2.3 ns, confirms that the abort is numerical:
+
+| Change to the current deck | Result |
+|---|---|
+| 2 ps step cap instead of 5 ps | ran to the end, past 2.1 ns |
+| `.option method=gear` | abort at 2.29151 ns, trouble with node iref |
