@@ -35,3 +35,14 @@ The characterisation's interpolator curve is taken while the code steps every pe
 | logic: failures in 22 cases | 1 | | | |
 
 The thr figure at ss_cold is from the bench with the slicers' supply ramped; the earlier deck lost its operating point there once the new decoders were merged.
+
+## Lane (`signoff sim signoff/lane.toml lane --corner C`)
+
+With the codes of the logic trained on the model at 0 ppm, and the crosstalk loss from the front end on transistors with and without the neighbours.
+
+| Corner | Errors | Eye (mV, UI) | Energy (pJ/bit) | Model eye width error (%) | Crosstalk loss (%) | Codes (CTLE, PI, D, E) | Trims hi, lo, err (even; odd) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 in 136 | 77.81, 0.558 | 0.1269 | 2.13 | 39.22 | 3, 15, 22, 44 | 8, -8, 16; 8, -8, 16 |
+| ss_cold | 0 in 136 | 91.89, 0.648 | 0.1060 | 1.91 | 39.19 | 2, 37, 26, 51 | 11, -10, 22; 12, -10, 21 |
+
+ss (0 in 136, 99.74 mV, 0.677 UI) is recorded in runs/lane_training.md, and ff's abort in runs/ff_abort.md.
