@@ -20,7 +20,26 @@ Every block of the data path is transistors (nmos_lvt and pmos_lvt) with ideal r
 
 Figures come from the schematic (transistors with estimated wire loads, no layout) unless the row says model. Nothing is extracted, because nothing analog is drawn on ASAP7. The run named in each row is recorded in `runs/`.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Source and run |
+|---|---|---|---|
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 136 bits at tt, ss and ss_cold; at ff the main deck stops at about 2.1 ns ("timestep too small") | 0 in at least 127 | schematic, lane bench (`runs/signoff_round2.md`, `runs/lane_training.md`, `runs/ff_abort.md`) |
+| Eye at the slicer inputs, worse of two | 99.7 mV and 0.677 UI at ss, 91.9 mV and 0.648 UI at ss_cold (77.8 mV and 0.558 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
+| Energy at tt, both supplies and the reference current | 0.127 pJ/bit (2.03 mW) | 0.8 pJ/bit | schematic, lane bench |
+| Model eye width against the lane's | 2.13 % at tt, 2.37 % at ss, 1.91 % at ss_cold | 20 % | model against schematic, lane bench |
+| Eye height lost to the neighbours | 39.22 % at tt, 39.19 % at ss_cold | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
+| Codes trained at tt | CTLE 3, PI 15, D 22, E 44, trims 8, -8, 16 on both phases | | model with the Verilated logic, lane bench |
+| Training and 10^7 bits at +-200 ppm | locks at every corner but -200 ppm at ff; errors 333 and 394 at tt, 0 and 1 at ss, 0 and 1 at ss_cold, 4,729 at ff (+200 ppm) | lock, 0 errors | model, model bench (`runs/signoff_round2.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.0 at tt, 10^-7.2 at ss, 10^-8.2 at ss_cold (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
+| Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi_settling.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries | 59.45 ps worst (ss) | 45 ps | schematic, bench pi |
+| Decision-path slack, bit and hi streams | 21.05 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
+| Logic bench, loops closed around the model | 21 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
+| Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
+| Lane bench cost, training included | 14.3 CPU-minutes at tt | 20 | `runs/lane_training.md` |
+| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
 
