@@ -93,7 +93,7 @@ training-plot: $(BUILD)/bin/model_trace
 	$(BUILD)/bin/model_trace --params tests/cases/model_tt.params --cycles 40000 --every 50 > $(BUILD)/plots/training.dat
 	gnuplot doc/plots/training.gp
 
-lane: tools
+lane: all
 	signoff sim signoff/lane.toml lane --corner tt
 
 # Fold the lane's slicer input over two UI, past the settling bits, and plot it with the channel loss
