@@ -5,7 +5,9 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -50,6 +52,23 @@ inline bool parse_integer(const std::string& word, long& number) {
     char* end = nullptr;
     number = std::strtol(word.c_str(), &end, 0);
     return end == word.c_str() + word.size() && errno == 0;
+}
+
+// Whole file as text, or write one
+inline std::string read_text(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+inline void write_text(const std::string& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw std::runtime_error(path + ": cannot write");
 }
 
 }  // namespace gyre

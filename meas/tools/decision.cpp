@@ -22,22 +22,6 @@ const char* const path_pattern = "0 hi- hi+ hi- 250 err+ err- err+ -250 lo- lo+ 
 
 constexpr double overdrive_mv = 5;
 
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    if (!file)
-        throw std::runtime_error(path + ": cannot write");
-}
-
 double run_stop(std::size_t levels, const dec::Timing& timing) {
     return timing.clock_start + (levels + 1) * timing.period;
 }
@@ -63,13 +47,13 @@ int main(int argc, char** argv) {
             // Write the data toggles across the probe's capture edges
             const auto still = gyre::Waveform::read(options.text("wave"));
             const auto plan = dec::plan_ramp(still, options.number("vdd"), ramp, 2 * timing.period);
-            write_text(options.text("out"), dec::toggle_source(plan.toggles, options.number("vdd"), timing));
+            gyre::write_text(options.text("out"), dec::toggle_source(plan.toggles, options.number("vdd"), timing));
             gyre::print_figure("stop", plan.stop);
         } else if (step == "flop") {
             // Read each flop's setup and hold time for each data sense
             const auto wave = gyre::Waveform::read(options.text("wave"));
             const auto limits = dec::capture_limits(wave, options.number("vdd"), ramp);
-            write_text(options.text("out"), dec::write_limits(limits));
+            gyre::write_text(options.text("out"), dec::write_limits(limits));
             double setup = -1e300, hold = -1e300;
             for (const auto& [key, value] : limits) {
                 char line[96];
@@ -82,25 +66,25 @@ int main(int argc, char** argv) {
             gyre::print_figure("capture_setup_ps", setup / ps);
             gyre::print_figure("capture_hold_ps", hold / ps);
         } else if (step == "start") {
-            write_text(options.text("state"),
+            gyre::write_text(options.text("state"),
                        dec::write_searches(dec::start_searches(options.number("d-mv"), options.number("e-mv"),
                                                                options.number("margin-mv"), options.number("share"))));
         } else if (step == "search") {
             // Write the input for the next bisection step
-            const auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
+            const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
             const auto levels = dec::search_levels(searches, overdrive_mv);
-            write_text(options.text("out"), dec::input_sources(levels, timing));
+            gyre::write_text(options.text("out"), dec::input_sources(levels, timing));
 
             // Stop once the last trial has been read and the closing level clocked
             gyre::print_figure("stop", timing.first_sample() + (levels.size() - 2) * timing.period + 160 * ps);
         } else if (step == "update") {
-            auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
+            auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
             dec::update_searches(searches, gyre::Waveform::read(options.text("wave")), options.number("vdd"),
                                  overdrive_mv, timing);
-            write_text(options.text("state"), dec::write_searches(searches));
+            gyre::write_text(options.text("state"), dec::write_searches(searches));
         } else if (step == "thresholds") {
             // Report the DAC's outputs and where each slicer's threshold landed
-            const auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
+            const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
             const auto wave = gyre::Waveform::read(options.text("wave"));
             gyre::print_figure("dac_d_mv", 1000 * (wave.trace("vdp").value.back() - wave.trace("vdn").value.back()));
             gyre::print_figure("dac_e_mv", 1000 * (wave.trace("vep").value.back() - wave.trace("ven").value.back()));
@@ -113,13 +97,13 @@ int main(int argc, char** argv) {
                 gyre::print_figure(search.name + "_threshold_shift_mv", found - search.nominal);
             }
         } else if (step == "path-deck") {
-            const auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
+            const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
             const auto pattern = dec::pattern_levels(gyre::split(path_pattern), searches, overdrive_mv);
-            write_text(options.text("out"), dec::input_sources(pattern.levels, timing));
+            gyre::write_text(options.text("out"), dec::input_sources(pattern.levels, timing));
             gyre::print_figure("stop", run_stop(pattern.levels.size(), timing));
         } else if (step == "path") {
-            const auto searches = dec::read_searches(read_text(options.text("state")), options.text("state"));
-            const auto limits = dec::read_limits(read_text(options.text("limits")), options.text("limits"));
+            const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
+            const auto limits = dec::read_limits(gyre::read_text(options.text("limits")), options.text("limits"));
             const auto pattern = dec::pattern_levels(gyre::split(path_pattern), searches, overdrive_mv);
             const auto figures = dec::path_figures(gyre::Waveform::read(options.text("wave")), options.number("vdd"),
                                                    pattern, searches, limits, timing);

@@ -8,24 +8,9 @@
 
 #include "blocks.hpp"
 #include "cli.hpp"
+#include "text.hpp"
 
 namespace {
-
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    if (!file)
-        throw std::runtime_error(path + ": cannot write");
-}
 
 gyre::SearchTiming timing_from(const gyre::Options& options) {
     gyre::SearchTiming timing;
@@ -50,7 +35,7 @@ int main(int argc, char** argv) {
                                      "vdd"},
                                     {"inside"});
         const std::string state = options.text("state");
-        auto searches = gyre::read_searches(read_text(state), state);
+        auto searches = gyre::read_searches(gyre::read_text(state), state);
 
         if (step == "deck") {
             // Write each instance's input pair and give the run length
@@ -73,7 +58,7 @@ int main(int argc, char** argv) {
                          << search.name << " " << ohms << "\n";
                 }
             }
-            write_text(options.text("out"), text.str());
+            gyre::write_text(options.text("out"), text.str());
             gyre::print_figure("cycles", cycles);
             gyre::print_figure("stop", timing.first_edge + cycles * timing.period);
         } else if (step == "update") {
@@ -85,7 +70,7 @@ int main(int argc, char** argv) {
                 const auto edges = gyre::crossings(wave.trace("ck_" + search.name), vdd / 2, gyre::Edge::rising);
                 gyre::update_search(search, timing, wave.trace("q_" + search.name), edges, vdd);
             }
-            write_text(state, gyre::write_searches(searches));
+            gyre::write_text(state, gyre::write_searches(searches));
             gyre::progress("slicer_search", "updated " + std::to_string(searches.size()) + " searches");
         } else if (step == "report") {
             for (const auto& search : searches) {
