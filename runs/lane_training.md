@@ -1,5 +1,7 @@
 # Lane with the codes of the trained logic
 
+The runs below took the crosstalk figure from the model. The bench now takes it from two front-end transistor runs at the trained CTLE code, with the neighbours switching and quiet, as the row states (`runs/signoff_ci_round2.md`).
+
 The lane bench (`benches/lane.sh`) no longer picks its own codes. At each corner it runs the block characterisation (`benches/characterise.sh`, in the `blocks` subfolder of the run), trains rx_top on the link model at 0 ppm with the lane's own symbols and time base, and runs the transistor lane with the codes that the logic drives at the end of training. The model tool picks the CTLE code from its own eye at each code, as firmware would, and writes it to the CTLE register before the run bit. `build/bin/lane_sources` turns the model's `lane_*_pins` figures into the deck's static sources through model/codes.hpp and refuses a training that did not reach RUN, a pin pattern wider than its bus, a fraction and a negative-zero trim.
 
 The PI code is the phase register averaged over 256 reads. E is E+ (the level near +H), D and the six trims are as the logic drives them in RUN, and cal is low.
