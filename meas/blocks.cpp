@@ -244,8 +244,6 @@ namespace {
 
 const char* kind_name(SearchKind kind) {
     switch (kind) {
-    case SearchKind::trip:
-        return "trip";
     case SearchKind::sensitivity:
         return "sensitivity";
     case SearchKind::aperture:
@@ -274,9 +272,7 @@ std::vector<Search> read_searches(const std::string& text, const std::string& so
             throw std::runtime_error(where + "a search is: name kind low high center amplitude shift [expansions]");
         Search search;
         search.name = words[0];
-        if (words[1] == "trip")
-            search.kind = SearchKind::trip;
-        else if (words[1] == "sensitivity")
+        if (words[1] == "sensitivity")
             search.kind = SearchKind::sensitivity;
         else if (words[1] == "aperture")
             search.kind = SearchKind::aperture;
@@ -325,8 +321,6 @@ std::vector<double> search_levels(const Search& search, int levels, bool ends) {
 namespace {
 
 int search_cycles(const Search& search, size_t levels) {
-    if (search.kind == SearchKind::trip)
-        return static_cast<int>(levels);
     return static_cast<int>(search.kind == SearchKind::sensitivity ? 2 * levels : 2 * levels + 1);
 }
 
@@ -339,12 +333,7 @@ Drive search_drive(const Search& search, const SearchTiming& timing) {
     // Input value of each cycle, changed a lead time before its clock edge
     std::vector<double> values;
     std::vector<double> change;
-    if (search.kind == SearchKind::trip) {
-        for (double level : levels)
-            values.push_back(level);
-        for (size_t n = 0; n < values.size(); ++n)
-            change.push_back(edge(static_cast<int>(n)) - timing.lead);
-    } else if (search.kind == SearchKind::sensitivity) {
+    if (search.kind == SearchKind::sensitivity) {
         // Test each level after a 50 mV set of the other sign, rising for a positive amplitude
         const double set = search.center + (search.amplitude < 0 ? 0.05 : -0.05);
         values.push_back(set);
@@ -415,11 +404,7 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
     // Count the levels below the answer, separately for each direction of test
     int below_low = 0;
     int below_high = 0;
-    if (search.kind == SearchKind::trip) {
-        for (int i = 0; i < count; ++i)
-            below_low += high_at(i, timing.decision_check) ? 0 : 1;
-        below_high = below_low;
-    } else if (search.kind == SearchKind::sensitivity) {
+    if (search.kind == SearchKind::sensitivity) {
         // Either way q reads high at the check only above the answer: a rising level settled in time, or a
         // falling one did not
         if (search.amplitude == 0)
@@ -457,11 +442,6 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
     } else {
         search.low = levels[std::max(below_low, 1) - 1];
         search.high = levels[std::min(below_high, count - 1)];
-    }
-    if (search.high - search.low < timing.floor) {
-        const double middle = (search.low + search.high) / 2;
-        search.low = middle - timing.floor / 2;
-        search.high = middle + timing.floor / 2;
     }
     if (search.expansions > 8)
         throw std::runtime_error("search " + search.name + " moved its bracket more than 8 times");

@@ -49,11 +49,11 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
 double wrap(double value, double period);
 
 // Searches on the slicers, one instance each, several levels a run
-enum class SearchKind { trip, sensitivity, aperture };
+enum class SearchKind { sensitivity, aperture };
 
 struct Search {
     std::string name;
-    SearchKind kind = SearchKind::trip;
+    SearchKind kind = SearchKind::sensitivity;
     double low = 0.0;
     double high = 0.0;
     double center = 0.0;
@@ -70,7 +70,6 @@ struct SearchTiming {
     double settle_check = 62.5e-12;
     double decision_check = 110e-12;
     int levels = 4;
-    double floor = 0.0;
     bool ends = true;
 };
 

@@ -62,9 +62,10 @@ std::vector<double> clock_edges(const gyre::SearchTiming& timing, int cycles, do
 }
 
 double run_search(gyre::Search search, const FakeSlicer& slicer, int rounds, double skew = 0.0, int levels = 4,
-                  bool ends = true) {
+                  bool ends = true, double check = 62.5e-12) {
     gyre::SearchTiming timing;
     timing.first_edge = 150e-12;
+    timing.settle_check = check;
     timing.levels = levels;
     timing.ends = ends;
     for (int round = 0; round < rounds; ++round) {
@@ -169,33 +170,35 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
            "codes past the run");
 }
 
+// A trip point is a rising search read late, 110 ps after the edge, as the characterisation runs it
+gyre::Search trip_search(const std::string& name, double low, double high) {
+    gyre::Search search;
+    search.name = name;
+    search.kind = gyre::SearchKind::sensitivity;
+    search.low = low;
+    search.high = high;
+    search.center = (low + high) / 2;
+    search.amplitude = 1;
+    return search;
+}
+
 TEST_CASE("trip search converges from either side of its bracket") {
     FakeSlicer slicer;
     for (double trip : {0.0913, -0.0127, 0.1321}) {
         slicer.trip = trip;
-        gyre::Search search;
-        search.name = "s";
-        search.low = 0.060;
-        search.high = 0.110;
-        near(run_search(search, slicer, 6), trip, 0.05e-3, "trip " + std::to_string(trip));
+        near(run_search(trip_search("s", 0.060, 0.110), slicer, 6, 0.0, 4, true, 110e-12), trip, 0.05e-3,
+             "trip " + std::to_string(trip));
     }
     slicer.trip = 50.0;
-    gyre::Search lost;
-    lost.name = "lost";
-    lost.low = 0.0;
-    lost.high = 0.01;
-    throws([&] { run_search(lost, slicer, 12); }, "trip far outside the bracket");
+    throws([&] { run_search(trip_search("lost", 0.0, 0.01), slicer, 12, 0.0, 4, true, 110e-12); },
+           "trip far outside the bracket");
 }
 
 TEST_CASE("trip search holds a slicer with hysteresis to within it") {
     FakeSlicer slicer;
     slicer.trip = 0.1753;
     slicer.hysteresis = 0.6e-3;
-    gyre::Search search;
-    search.name = "h";
-    search.low = 0.150;
-    search.high = 0.200;
-    const double found = run_search(search, slicer, 8);
+    const double found = run_search(trip_search("h", 0.150, 0.200), slicer, 8, 0.0, 4, true, 110e-12);
     near(found, slicer.trip, 0.6e-3, "trip with hysteresis");
 }
 
@@ -236,15 +239,15 @@ TEST_CASE("sensitivity and sampling instant searches find the model's values") {
 }
 
 TEST_CASE("search states reject garbled lines") {
-    const auto searches = gyre::read_searches("a trip 0.01 0.02 0 0 0\nb aperture -3e-11 4e-11 0.1 0.005 0 2\n", "x");
+    const auto searches = gyre::read_searches("a sensitivity 0.01 0.02 0 0 0\nb aperture -3e-11 4e-11 0.1 0.005 0 2\n", "x");
     check(searches.size() == 2 && searches[1].expansions == 2, "two searches read");
     const auto again = gyre::read_searches(gyre::write_searches(searches), "y");
     near(again[1].low, -3e-11, 1e-20, "round trip");
-    throws([] { gyre::read_searches("a trip 0.02 0.01 0 0 0\n", "x"); }, "reversed bracket");
+    throws([] { gyre::read_searches("a sensitivity 0.02 0.01 0 0 0\n", "x"); }, "reversed bracket");
     throws([] { gyre::read_searches("a walk 0.01 0.02 0 0 0\n", "x"); }, "unknown kind");
-    throws([] { gyre::read_searches("a trip 0.01 zero 0 0 0\n", "x"); }, "not a number");
-    throws([] { gyre::read_searches("a trip 0.01 0.02 0 0\n", "x"); }, "short line");
-    throws([] { gyre::read_searches("a trip 0 1 0 0 0\na trip 0 1 0 0 0\n", "x"); }, "name twice");
+    throws([] { gyre::read_searches("a sensitivity 0.01 zero 0 0 0\n", "x"); }, "not a number");
+    throws([] { gyre::read_searches("a sensitivity 0.01 0.02 0 0\n", "x"); }, "short line");
+    throws([] { gyre::read_searches("a sensitivity 0 1 0 0 0\na sensitivity 0 1 0 0 0\n", "x"); }, "name twice");
     throws([] { gyre::read_searches("# nothing\n", "x"); }, "empty state");
 }
 

@@ -17,7 +17,6 @@ gyre::SearchTiming timing_from(const gyre::Options& options) {
     timing.first_edge = options.number("first-edge");
     timing.period = options.number("period", timing.period);
     timing.levels = static_cast<int>(options.count("levels", timing.levels));
-    timing.floor = options.number("floor", 0.0);
     timing.ends = !options.has("inside");
     timing.settle_check = options.number("check", timing.settle_check);
     return timing;
@@ -31,7 +30,7 @@ int main(int argc, char** argv) {
             throw std::invalid_argument("give a step: deck, update or report");
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
-                                    {"state", "out", "cm", "first-edge", "period", "levels", "floor", "check", "source-ohms", "wave",
+                                    {"state", "out", "cm", "first-edge", "period", "levels", "check", "source-ohms", "wave",
                                      "vdd"},
                                     {"inside"});
         const std::string state = options.text("state");
