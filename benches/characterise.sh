@@ -332,8 +332,8 @@ slicer_instances() {
 
 # Run the rounds of one search state
 run_searches() {
-    local tag=$1 rounds=$2 levels=$3 floor=$4 inside=()
-    shift 4
+    local tag=$1 rounds=$2 levels=$3 inside=()
+    shift 3
     if [ "${*: -3:1}" = --inside ]; then
         inside=(--inside --check "${*: -1}")
         set -- "${@:1:$#-3}"
@@ -357,7 +357,7 @@ tran 5p $run_stop
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
         run_deck "$tag$round"
         "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" --first-edge "$first_edge" \
-            --levels "$levels" --floor "$floor" "${inside[@]}" --vdd "$vdd" 2> "$tag.update.err" \
+            --levels "$levels" "${inside[@]}" --vdd "$vdd" 2> "$tag.update.err" \
             || fail "slicer_search update failed after $tag$round: $(cat "$tag.update.err")"
         rm -f "$tag$round.dat"
     done
@@ -374,7 +374,7 @@ for entry in "${instances[@]}"; do
     calc "c = $refp - $refn; w = 0.003 * ($code % 32)
           printf \"%s sensitivity %.6f %.6f %.6f 1 0\n\", \"$name\", c - 0.04 - w, c + 0.06 + w, c - 0.02 - w" >> trip.state
 done
-run_searches trip "$trip_rounds" 1 0 "${instances[@]}" --inside --check 110e-12
+run_searches trip "$trip_rounds" 1 "${instances[@]}" --inside --check 110e-12
 
 # Offsets at trim 0 and the shift of each trim code from it, in mV
 trip_mv() {
@@ -411,7 +411,7 @@ timing_instances=("ahi:$vdp_level:$vdn_level:0:real" "aerr:$vep_level:$ven_level
     echo "ahi aperture -30e-12 40e-12 $hi_trip $(calc "print $aperture_step_mv / 1000") 0"
     echo "aerr aperture -30e-12 40e-12 $err_trip $(calc "print $aperture_step_mv / 1000") 0"
 } > timing.state
-run_searches timing "$timing_rounds" "$timing_levels" 0 "${timing_instances[@]}"
+run_searches timing "$timing_rounds" "$timing_levels" "${timing_instances[@]}"
 
 # Sensitivity: the input that still settles q within the half period, found rising and falling by
 # bisection with one test a run, each in the cycle after a 50 mV set of the other sign. The trip point
@@ -426,7 +426,7 @@ sensitivity_searches() {
         calc "printf \"${tag}_${name}_up sensitivity %.6f %.6f %.6f 1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
         calc "printf \"${tag}_${name}_down sensitivity %.6f %.6f %.6f -1 0\n\", $trip - 0.004, $trip + 0.004, $trip" >> "$tag.state"
     done
-    run_searches "$tag" "$sens_rounds" 1 0 "${tag}_hi_up:$vdp_level:$vdn_level:0:real" \
+    run_searches "$tag" "$sens_rounds" 1 "${tag}_hi_up:$vdp_level:$vdn_level:0:real" \
         "${tag}_hi_down:$vdp_level:$vdn_level:0:real" "${tag}_err_up:$vep_level:$ven_level:0:real" \
         "${tag}_err_down:$vep_level:$ven_level:0:real" --inside --check "$check"
 }
