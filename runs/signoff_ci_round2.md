@@ -25,3 +25,7 @@ Command: `bash .ci/run` in a fresh clone of main beside a copy of the shared fol
 | reset: unknown outputs | 0 | | | | 0 |
 
 At ff the lane's main deck stopped with "timestep too small" (runs/ff_abort.md), and the -200 ppm training ended in FAIL with cause 3.
+
+## Second run, on the final commit
+
+The same command was run again after the review of the change had removed the slicer search's unused trip kind and floor option and moved the tools' file helpers into meas/text.hpp. It exited 0 with SIGNOFF OPEN, every failing row on the pending list, `make test` 79 passed, 0 failed, and the same figures as the table above at every corner. Wall time 21.9 minutes, CPU time 138.9 minutes (8,275 s user and 57 s system).
