@@ -26,9 +26,10 @@ else
 LOGIC_OBJ := $(BUILD)/obj/model/no_logic.o
 LOGIC_LIBS :=
 endif
+comma := ,
 SPEED_PARAMS ?= tests/cases/synthetic.params
 
-.PHONY: all tools test lane channel plots training-plot clean model-speed
+.PHONY: all tools test lane channel plots training-plot clean model-speed wire2
 
 all: tools $(MODEL_TOOLS)
 
@@ -105,6 +106,25 @@ plots: channel
 	     $(LANE_RUN)/main.dat > $(BUILD)/plots/lane_eye.dat
 	gnuplot doc/plots/lane_eye.gp
 	gnuplot -e "data='$(BUILD)/channel/channel_ac.txt'" doc/plots/channel_loss.gp
+
+# Every bench at every corner with doubled wire loads, beside the same benches at wire = 1.
+# WIRE1_VALUES names the values.csv of an earlier whole run at wire = 1, so that only wire = 2 is run.
+WIRE_BENCHES ?= rl ctle pi thr decision model lane
+WIRE_CORNERS ?= tt,ss,ss_cold,ff
+WIRE_JOBS ?= $(shell nproc)
+WIRE1_VALUES ?=
+wire2: all
+	@mkdir -p $(BUILD)/plots
+	signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(if $(WIRE1_VALUES),2,1$(comma)2) \
+	    -j $(WIRE_JOBS) --out $(BUILD)/wire2
+	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml \
+	    --values $(BUILD)/wire2/spec/values.csv$(if $(WIRE1_VALUES),$(comma)$(WIRE1_VALUES)) \
+	    --command "make wire2 WIRE_BENCHES='$(WIRE_BENCHES)' WIRE_CORNERS=$(WIRE_CORNERS)$(if $(WIRE1_VALUES), WIRE1_VALUES=$(WIRE1_VALUES))" \
+	    --plot $(BUILD)/plots/wire_margin.dat > $(BUILD)/wire2/wire_load.table
+	{ echo "# Wire loads doubled"; echo; \
+	  echo "Written by \`make wire2\` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met."; \
+	  echo; cat $(BUILD)/wire2/wire_load.table; } > runs/wire_load.md
+	gnuplot doc/plots/wire_margin.gp
 
 clean:
 	rm -rf $(BUILD)
