@@ -48,6 +48,8 @@ module level_adapt (
   logic signed [15:0] e_tracked, e_next;
   logic signed [14:0] e_limited;
   logic signed [14:0] common_next;
+  logic [4:0]         fraction_sum;
+  logic signed [7:0]  code_sum;
   logic signed [13:0] common_step;
   logic signed [8:0]  code_span;
   logic signed [8:0]  d_rounded;
@@ -76,8 +78,12 @@ module level_adapt (
   assign block_end  = block_next == block_cycles;
   assign vote_valid = active && voting;
 
-  // Common part moves the trims, once a pair of blocks
-  assign common_step = {{3{e_plus[14]}}, e_plus[14:4]} + {{3{e_minus[14]}}, e_minus[14:4]};
+  // Common part moves the trims, once a pair of blocks.
+  // The DAC takes the top bits, so on average each level sits half a code below its tracked value,
+  // and one code comes off the sum; without it the midpoint settles half a code low.
+  assign fraction_sum = {1'b0, e_plus[7:4]} + {1'b0, e_minus[7:4]};
+  assign code_sum     = {e_plus[14], e_plus[14:8]} + {e_minus[14], e_minus[14:8]} - {7'd0, !fraction_sum[4]};
+  assign common_step  = {{2{code_sum[7]}}, code_sum, fraction_sum[3:0]};
   assign common_next = {common[13], common} + {common_step[13], common_step};
 
   always_ff @(posedge clk or negedge rst_n)

@@ -228,11 +228,12 @@ void planted_burst(Bench& bench) {
 
 int main(int argc, char** argv) {
     return gyre::run_tool("logic_bench", [&] {
-        const gyre::Options options(argc, argv, {"params", "noise-mv", "jitter-ps"}, {});
+        const gyre::Options options(argc, argv, {"params", "noise-mv", "jitter-ps", "seed"}, {});
         Bench bench;
         bench.params = model::Params::read(options.text("params"));
         bench.link.noise_mv = options.number("noise-mv", bench.link.noise_mv);
         bench.link.jitter_ps = options.number("jitter-ps", bench.link.jitter_ps);
+        bench.link.seed = static_cast<uint64_t>(options.number("seed", static_cast<double>(bench.link.seed)));
         gyre::progress("logic_bench", "params " + options.text("params") + ", corner " + bench.params.corner);
 
         lock_cases(bench, 200.0);

@@ -14,7 +14,7 @@ int main(int argc, char** argv) {
     return gyre::run_tool("model_sweep", [&] {
         const gyre::Options options(argc, argv,
                                     {"params", "ctle", "d", "e", "bits", "noise-mv", "jitter-ps", "ppm", "first",
-                                     "last", "eye-bits"},
+                                     "last", "eye-bits", "trim-hi", "trim-lo", "trim-err"},
                                     {"quiet-neighbours"});
         const auto params = model::Params::read(options.text("params"));
         model::LinkOptions link;
@@ -31,6 +31,14 @@ int main(int argc, char** argv) {
         registers[model::Bus::ctle] = static_cast<int>(options.count("ctle", 3));
         registers[model::Bus::d] = static_cast<int>(options.count("d", 22));
         registers[model::Bus::e] = static_cast<int>(options.count("e", 44));
+
+        // Same trims on both phases, as calibration leaves them
+        for (int phase = 0; phase < 2; ++phase) {
+            const int first_trim = model::Bus::trim_even_hi + 3 * phase;
+            registers.value[first_trim] = static_cast<int>(options.number("trim-hi", 0));
+            registers.value[first_trim + 1] = static_cast<int>(options.number("trim-lo", 0));
+            registers.value[first_trim + 2] = static_cast<int>(options.number("trim-err", 0));
+        }
         gyre::print_figure("noise_mv", link.noise_mv);
         gyre::print_figure("jitter_ps", link.jitter_ps);
         std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));

@@ -17,13 +17,14 @@ const char* tool = "model_trace";
 
 int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
-        const gyre::Options options(argc, argv, {"params", "ctle", "ppm", "cycles", "every", "noise-mv", "jitter-ps"},
+        const gyre::Options options(argc, argv, {"params", "ctle", "ppm", "cycles", "every", "noise-mv", "jitter-ps", "seed"},
                                     {});
         const auto params = model::Params::read(options.text("params"));
         model::LinkOptions link;
         link.ppm = options.number("ppm", 200.0);
         link.noise_mv = options.number("noise-mv", link.noise_mv);
         link.jitter_ps = options.number("jitter-ps", link.jitter_ps);
+        link.seed = static_cast<uint64_t>(options.count("seed", static_cast<long>(link.seed)));
         const int ctle_code = static_cast<int>(options.count("ctle", 3));
         const long cycles = options.count("cycles", 60000);
         const long every = options.count("every", 100);
@@ -44,7 +45,7 @@ int main(int argc, char** argv) {
 
         // Read the loops every few cycles; each read takes two cycles of its own
         // Unwrap the phase across the wrap from 63 to 0, so that a frequency offset reads as a ramp
-        std::printf("# time_us state e_plus e_minus d phase_codes\n");
+        std::printf("# time_us state e_plus e_minus d phase_codes even_phase_ps\n");
         const uint64_t start = run.words();
         double last = 0.0;
         double unwrapped = 0.0;
@@ -58,8 +59,11 @@ int main(int argc, char** argv) {
             step -= 64.0 * std::floor((step + 32.0) / 64.0);
             unwrapped += step;
             last = code;
-            std::printf("%.3f %d %d %d %d %.3f\n", time_us, run.state(), model::reg::signed_field(levels, 0, 7),
-                        model::reg::signed_field(levels, 8, 7), model::reg::unsigned_field(levels, 16, 6), unwrapped);
+            const double even_phase =
+                std::fmod(run.link().sampling_ps() + params.slicer_aperture_ps[0], params.ui_ps);
+            std::printf("%.3f %d %d %d %d %.3f %.2f\n", time_us, run.state(), model::reg::signed_field(levels, 0, 7),
+                        model::reg::signed_field(levels, 8, 7), model::reg::unsigned_field(levels, 16, 6), unwrapped,
+                        even_phase < 0.0 ? even_phase + params.ui_ps : even_phase);
         }
     });
 }
