@@ -93,11 +93,11 @@ module regs (
       kp             <= 3'd3;
       ki             <= 3'd0;
       lock_dwell     <= 8'd32;
-      mm_bias        <= 8'h00;
+      mm_bias        <= 8'hf0;
       pi_init        <= 6'd0;
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
-      bias_lock      <= 8'hf0;
+      bias_lock      <= 8'hd8;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
       if (reg_write)

@@ -32,9 +32,9 @@ void reset_values() {
         {logic_test::REG_CONTROL, 0x00000000u, "CONTROL"},   {logic_test::REG_STATUS, 0x00000000u, "STATUS"},
         {logic_test::REG_CTLE, 0x00000003u, "CTLE"},         {logic_test::REG_TIMEOUTS, 0x00044020u, "TIMEOUTS"},
         {logic_test::REG_CAL, 0x00002040u, "CAL"},           {logic_test::REG_LEVEL, 0x10180080u, "LEVEL"},
-        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00002083u, "MM"},
+        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f02083u, "MM"},
         {logic_test::REG_PI_INIT, 0x00000000u, "PI_INIT"},
-        {logic_test::REG_MM_LOCK, 0x00f00027u, "MM_LOCK"},
+        {logic_test::REG_MM_LOCK, 0x00d80027u, "MM_LOCK"},
     };
     for (const auto& entry : expected) {
         const uint32_t value = bench.read(entry.address);

@@ -78,9 +78,9 @@ The register port runs on clk500: set `reg_addr` and `reg_wdata` with `reg_write
 | 0x04 | CAL | read and write | 0x0000_2040 | trim step length and settling |
 | 0x05 | LEVEL | read and write | 0x1018_0080 | E block length, discarded cycles, coarse pairs |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 | starting E+ and E- |
-| 0x07 | MM | read and write | 0x0000_2083 | clock loop gains, zero-level vote, lock dwell, bias |
+| 0x07 | MM | read and write | 0x00F0_2083 | clock loop gains, zero-level vote, lock dwell, bias |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 | starting PI code |
-| 0x09 | MM_LOCK | read and write | 0x00F0_0027 | clock loop gains and bias in the first LOCK |
+| 0x09 | MM_LOCK | read and write | 0x00D8_0027 | clock loop gains and bias in the first LOCK |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 | checker errors in RUN |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 | checker bits in RUN |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 | +H next to -H in RUN |

@@ -43,9 +43,9 @@ The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bi
 | 0x04 | CAL | read and write | 0x0000_2040 |
 | 0x05 | LEVEL | read and write | 0x1018_0080 |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
-| 0x07 | MM | read and write | 0x0000_2083 |
+| 0x07 | MM | read and write | 0x00F0_2083 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
-| 0x09 | MM_LOCK | read and write | 0x00F0_0027 |
+| 0x09 | MM_LOCK | read and write | 0x00D8_0027 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
