@@ -8,9 +8,11 @@
 
 namespace gyre::model {
 
-Lock train(Model& model, int ctle_code, uint64_t max_cycles) {
-    // Start from reset with the CTLE code written
+Lock train(Model& model, int ctle_code, uint64_t max_cycles, const std::vector<Write>& writes) {
+    // Start from reset with the registers and the CTLE code written
     model.reset();
+    for (const Write& write : writes)
+        model.write(write.address, write.value);
     model.write(reg::ctle, static_cast<uint32_t>(ctle_code));
     const uint64_t start = model.words();
     model.write(reg::control, reg::run);
@@ -34,6 +36,33 @@ Lock train(Model& model, int ctle_code, uint64_t max_cycles) {
     lock.common_trim = reg::signed_field(levels, 24, 6);
     lock.freq_codes = reg::signed_field(model.read(reg::freq), 0, 20) / 1048576.0;
     return lock;
+}
+
+std::vector<Write> parse_writes(const std::string& text) {
+    std::vector<Write> writes;
+    size_t start = 0;
+    while (start < text.size()) {
+        size_t end = text.find(',', start);
+        if (end == std::string::npos)
+            end = text.size();
+        const std::string item = text.substr(start, end - start);
+        const size_t equals = item.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == item.size())
+            throw std::invalid_argument("register write '" + item + "' is not ADDRESS=VALUE");
+        size_t used = 0;
+        const unsigned long address = std::stoul(item.substr(0, equals), &used, 0);
+        if (used != equals || address > 0xff)
+            throw std::invalid_argument("bad register address in '" + item + "'");
+        const std::string value_text = item.substr(equals + 1);
+        const unsigned long value = std::stoul(value_text, &used, 0);
+        if (used != value_text.size() || value > 0xffffffffUL)
+            throw std::invalid_argument("bad register value in '" + item + "'");
+        writes.push_back({static_cast<uint8_t>(address), static_cast<uint32_t>(value)});
+        start = end + 1;
+    }
+    if (writes.empty() || text.back() == ',')
+        throw std::invalid_argument("empty register write list");
+    return writes;
 }
 
 Count check(Model& model, uint64_t bits) {

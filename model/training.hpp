@@ -36,8 +36,17 @@ struct Count {
     bool stayed = false;  // still in RUN at the end
 };
 
-// Reset, set the CTLE code and the run bit, and wait for RUN or FAIL
-Lock train(Model& model, int ctle_code, uint64_t max_cycles);
+// Register written before training starts
+struct Write {
+    uint8_t address = 0;
+    uint32_t value = 0;
+};
+
+// Reset, write the registers and the CTLE code, set the run bit, and wait for RUN or FAIL
+Lock train(Model& model, int ctle_code, uint64_t max_cycles, const std::vector<Write>& writes = {});
+
+// Writes from text such as 0x07=0x00f02083,0x09=0x00d80027
+std::vector<Write> parse_writes(const std::string& text);
 
 // Clear the counts and check at least this many bits in RUN
 Count check(Model& model, uint64_t bits);

@@ -14,6 +14,7 @@
 #include "params.hpp"
 #include "prbs.hpp"
 #include "test_registry.hpp"
+#include "training.hpp"
 
 using gyre::test::check;
 using gyre::test::near;
@@ -379,4 +380,15 @@ TEST_CASE("gaussian: unit sigma, zero mean and the tails of a normal") {
     model::Gaussian first(7), second(7);
     for (int i = 0; i < 1000; ++i)
         check(first() == second(), "repeatable stream");
+}
+
+TEST_CASE("training: register writes parse and reject bad text") {
+    const auto writes = model::parse_writes("0x07=0x00f02083,9=216");
+    check(writes.size() == 2, "two writes");
+    check(writes[0].address == 0x07 && writes[0].value == 0x00f02083u, "first write");
+    check(writes[1].address == 0x09 && writes[1].value == 216u, "second write");
+    gyre::test::throws([] { model::parse_writes("0x07"); }, "no value");
+    gyre::test::throws([] { model::parse_writes("0x107=1"); }, "address above 0xff");
+    gyre::test::throws([] { model::parse_writes("7=0x1x"); }, "trailing text in a value");
+    gyre::test::throws([] { model::parse_writes("7=1,"); }, "trailing comma");
 }

@@ -30,13 +30,14 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 
 // One training at an offset, then the long run
 double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name) {
+                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
+                  const std::vector<model::Write>& writes) {
     model::LinkOptions options = base;
     options.ppm = ppm;
     options.estimate_errors = true;
     model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
     gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
-    const model::Lock lock = model::train(run, ctle_code, max_cycles);
+    const model::Lock lock = model::train(run, ctle_code, max_cycles, writes);
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
                              std::to_string(lock.cycles) + " clk500 cycles");
     print_codes(name + "_", lock);
@@ -61,20 +62,23 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
 
 // Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
 void lane_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-              int ctle_code, uint64_t max_cycles, int reads) {
+              int ctle_code, uint64_t max_cycles, int reads, uint64_t settle_cycles,
+              const std::vector<model::Write>& writes) {
     model::LinkOptions options = base;
     options.ppm = 0.0;
     options.launch_ps = lane.symbols.first_edge * 1e12;
     options.quiet_neighbours = lane.quiet_neighbours;
     model::Model run(params, options, lane.pattern(), model::make_verilated_logic());
     gyre::progress(tool, "training at 0 ppm on the lane's stimulus");
-    const model::Lock lock = model::train(run, ctle_code, max_cycles);
+    const model::Lock lock = model::train(run, ctle_code, max_cycles, writes);
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state));
     print_codes("lane_", lock);
     if (!lock.locked)
         return;
 
-    // Average the phase register, then take the other codes as they stand
+    // Let the loops settle in RUN, average the phase register, then take the other codes as they stand.
+    // CHECK can pass with the phase still near the acquisition point, which the zero-level vote then leaves.
+    run.run_words(4 * settle_cycles);
     const double phase = model::average_phase(run, reads);
     const int pi_code = static_cast<int>(std::lround(phase)) % 64;
     const uint32_t levels = run.read(model::reg::levels);
@@ -101,7 +105,7 @@ int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
         const gyre::Options options(argc, argv,
                                     {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
-                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads"},
+                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles"},
                                     {"no-offset-runs", "no-lane", "quiet-neighbours"});
         const auto params = model::Params::read(options.text("params"));
         model::LinkOptions link;
@@ -112,6 +116,9 @@ int main(int argc, char** argv) {
         const double ppm = options.number("ppm", 200.0);
         const auto max_cycles = static_cast<uint64_t>(options.count("max-cycles", 400000));
         const int reads = static_cast<int>(options.count("phase-reads", 256));
+        const auto settle_cycles = static_cast<uint64_t>(options.count("settle-cycles", 20000));
+        const auto writes = options.has("registers") ? model::parse_writes(options.text("registers"))
+                                                     : std::vector<model::Write>{};
 
         // The lane's own stimulus, or PRBS7 as the lane would send it
         model::LanePattern lane = model::LanePattern::generated(400, 40);
@@ -165,12 +172,12 @@ int main(int argc, char** argv) {
 
         // The error-rate estimate is the worse run's, and only when both locked
         if (!options.has("no-offset-runs")) {
-            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus");
-            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus");
+            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
+            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
             if (plus < 0.0 && minus < 0.0)
                 gyre::print_figure("ber_exponent", -std::max(plus, minus));
         }
         if (!options.has("no-lane"))
-            lane_run(params, link, lane, ctle_code, max_cycles, reads);
+            lane_run(params, link, lane, ctle_code, max_cycles, reads, settle_cycles, writes);
     });
 }

@@ -27,16 +27,16 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Energy at tt, both supplies and the reference current | 0.127 pJ/bit (2.03 mW) | 0.8 pJ/bit | schematic, lane bench |
 | Model eye width against the lane's | 2.13 % at tt, 2.45 % at ss, 1.91 % at ss_cold | 20 % | model against schematic, lane bench |
 | Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
-| Codes trained at tt | CTLE 3, PI 15, D 22, E 44, trims 8, -8, 16 on both phases | | model with the Verilated logic, lane bench |
-| Training and 10^7 bits at +-200 ppm | locks at every corner but -200 ppm at ff; errors 333 and 394 at tt, 0 and 1 at ss, 0 and 1 at ss_cold, 4,729 at ff (+200 ppm) | lock, 0 errors | model, model bench in the CI run (`runs/signoff_ci_round2.md`) |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.0 at tt, 10^-7.2 at ss, 10^-8.2 at ss_cold (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
+| Codes trained at tt | CTLE 3, PI 15, D 22, E 44, trims 7, -9, 15 on both phases | | model with the Verilated logic, trained as the lane bench trains them (`runs/model.md`); the lane bench has not been rerun with them |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 161 and 152 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 2,385 and 3,281 at ff | lock, 0 errors | model, model bench (`runs/model.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.3 at tt, 10^-7.3 at ss, 10^-7.2 at ss_cold, 10^-4.2 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
 | Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi_settling.md`) |
 | Shortest sampling-clock pulse across the quadrant boundaries | 59.45 ps worst (ss) | 45 ps | schematic, bench pi |
 | Decision-path slack, bit and hi streams | 21.05 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
-| Logic bench, loops closed around the model | 21 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
+| Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
 | Lane bench cost, training included | 15.4 to 16.4 CPU-minutes a corner | 20 | the CI run |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
@@ -61,9 +61,9 @@ CI (`.ci/run`) installs its packages, builds everything, runs `make test`, check
 
 ## How training picks the codes
 
-Every code that the transistor lane runs with comes from the logic trained on the model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own undrawn blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's offsets, the slicers' offsets, trim curves, sensitivity and sampling instants, the threshold DAC's curves and E's time constant, and the 64-code interpolator curve against the bench's I clock. These go into `model.params`. The model tool then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. The CTLE code is a register, and the model picks it from its eye at each code, as firmware would. The PI code is the phase register averaged over 256 reads, and D, E and the six trims are what the logic drives in RUN. `build/bin/lane_sources` turns the pin codes into the deck's sources through the one table of register fields and pin formats (`model/codes.hpp`: Gray PI code, sign-and-magnitude trims, two's-complement E), and the whole lane then runs with them. The model bench (`benches/model.sh`) runs the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
+Every code that the transistor lane runs with comes from the logic trained on the model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own undrawn blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's offsets, the slicers' offsets, trim curves, sensitivity and sampling instants, the threshold DAC's curves and E's time constant, and the 64-code interpolator curve against the bench's I clock. These go into `model.params`. The model tool then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. The CTLE code is a register, and the model picks it from its eye at each code, as firmware would. The PI code is the phase register averaged over 256 reads after 20,000 cycles in RUN, and D, E and the six trims are what the logic drives then. `build/bin/lane_sources` turns the pin codes into the deck's sources through the one table of register fields and pin formats (`model/codes.hpp`: Gray PI code, sign-and-magnitude trims, two's-complement E), and the whole lane then runs with them. The model bench (`benches/model.sh`) runs the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
 
-The clock loop acquires with the Mueller-Muller vote and, from the retry on, centres the phase with a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level reads h1 - h0). The plain Mueller-Muller vote sees no precursor across the open eye of the real pulse, so it has no lock point inside the eye (`doc/design_review.rst`, finding 27). Bit 7 of register MM selects the plain vote.
+The clock loop acquires with the Mueller-Muller vote and, after the first LOCK, centres the phase with a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level reads h1 - h0). The plain Mueller-Muller vote sees no precursor across the open eye of the real pulse, so it has no lock point inside the eye (`doc/design_review.rst`, finding 27). Bit 7 of register MM selects the plain vote.
 
 ## Registers
 

@@ -64,7 +64,7 @@ When you run `build/bin/model --params model.params`, it runs, in order:
 1. the model's eye at the slicer inputs on the lane's patterns, with noise and jitter off, for each CTLE code, measured by meas/eye.cpp; the highest eye sets the CTLE code unless `--ctle` is given,
 2. training from RESET at +200 ppm, then 10⁷ bits of PRBS7 counted by the logic's checker,
 3. the same at −200 ppm,
-4. a third training at 0 ppm on the lane's own symbols and time base (`--lane-symbols` names the stimulus tool's .symbols file), which prints the codes for the lane as pin bits, with the PI code taken from the phase register averaged over 256 reads.
+4. a third training at 0 ppm on the lane's own symbols and time base (`--lane-symbols` names the stimulus tool's .symbols file), which prints the codes for the lane as pin bits. It first runs `--settle-cycles` clk500 cycles in RUN, so that the zero-level vote has moved the phase off the acquisition point, and then takes the PI code from the phase register averaged over 256 reads.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -76,6 +76,8 @@ When you run `build/bin/model --params model.params`, it runs, in order:
 | `--lane-symbols` | 400 bits of PRBS7 | the lane's symbols; the victim continues the same PRBS7 after them |
 | `--neighbour-seeds` | 0x1234,0x4321 | the neighbours' PRBS15 seeds |
 | `--max-cycles` | 400000 | clk500 cycles allowed for a training |
+| `--settle-cycles` | 20000 | clk500 cycles in RUN before the lane's codes are read |
+| `--registers` | none | registers written after reset in every training, as ADDRESS=VALUE,... (for example 0x07=0x00f02083) |
 | `--no-offset-runs`, `--no-lane` | | skip the ±200 ppm runs or the lane's training |
 | `--quiet-neighbours` | | neighbours send nothing, in the eye and in every run |
 
@@ -99,7 +101,11 @@ The bench `model` (benches/model.sh) runs benches/characterise.sh at the corner 
 
 ## Fixed-code sweep
 
-`build/bin/model_sweep --params model.params` runs the link without the logic at fixed codes (`--ctle`, `--d`, `--e`, trims 0) and prints, for each PI code from `--first` to `--last`, the even phase's sampling instant inside the UI and the errors that the model's own checker counts in `--bits` bits. With `--eye-bits N` it first measures the eye on N bits of the same patterns with meas/eye.cpp, and prints the worst margin of the even upper and lower data slicers at the applied D for each phase from 20 to 60 ps. The margins use the latency of the eye's centre. Noise, jitter, ppm and quiet neighbours take the same options as the model tool.
+`build/bin/model_sweep --params model.params` runs the link without the logic at fixed codes (`--ctle`, `--d`, `--e`, and `--trim-hi`, `--trim-lo` and `--trim-err` on both phases, 0 unless given) and prints, for each PI code from `--first` to `--last`, the even phase's sampling instant inside the UI and the errors that the model's own checker counts in `--bits` bits. With `--eye-bits N` it first measures the eye on N bits of the same patterns with meas/eye.cpp, and prints the worst margin of the even upper and lower data slicers at the applied D for each phase from 20 to 60 ps. The margins use the latency of the eye's centre. Noise, jitter, ppm and quiet neighbours take the same options as the model tool.
+
+## Training trace
+
+`build/bin/model_trace --params model.params` trains from reset at `--ppm` (200 unless given) and prints, every `--every` cycles, the time, the sequencer state, E+, E-, D, the unwrapped phase register in PI codes and the even sampling instant inside the UI in ps. `--seed` sets the noise and jitter generators as in the model tool.
 
 ## Speed
 

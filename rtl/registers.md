@@ -30,7 +30,9 @@ The clock loop counts late votes and early votes. Their difference in 1/16 vote,
 - The Mueller-Muller vote z = e(k) s(k+1) is counted in the E+ and E- blocks, on UIs at the level that E is tracking. It is late when positive, and its mean is zero where the precursor is zero.
 - The zero-level vote is counted in the E = 0 blocks, on UIs decided 0 that follow an outer level. Such a UI holds h1 - h0 times the sign of the outer level before it, so the error slicer at zero tells whether the sampling instant is early (h1 > h0) or late. Its mean is zero where the two cursors are equal.
 
-The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bias. Their large gain and negative bias hold the phase against a 200 ppm offset while the integral path learns the frequency. Note that a causal pulse has no precursor on the early side of the eye, so the mean Mueller-Muller vote is zero across the open eye, and a negative bias is needed to give the loop a restoring force from that side. That bias places the lock point on the eye's late edge. The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (the default) they use the zero-level vote, which centres the phase where h0 = h1.
+The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bias. Their large gain and negative bias hold the phase against a 200 ppm offset while the integral path learns the frequency. Note that a causal pulse has no precursor on the early side of the eye, so the mean Mueller-Muller vote is zero across the open eye, and a negative bias is needed to give the loop a restoring force from that side. That bias places the lock point on the eye's late edge. Against a far end that runs slow it alone holds the phase until the integral path starts, so it must move the phase faster than the offset: with `kp_lock` = 7 a bias of b moves the phase b x 2^7 / 16384 code in each counted cycle, and 104 of every 128 cycles are counted. The default of -40 gives 0.25 code a cycle against the 0.20 of 200 ppm.
+
+The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (the default) they use the zero-level vote, which centres the phase where h0 = h1. On the ff and tt block measurements that point lies 1 to 2 ps ahead of the centre of the error-free window, and the default bias of -16 holds the phase about that much later.
 
 ## Register map
 
@@ -82,11 +84,11 @@ The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bi
 | MM | 6:4 | `ki` | integral gain exponent after the first LOCK (0) |
 | MM | 7 | `zero_timing` | zero-level vote after the first LOCK (1) |
 | MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
-| MM | 23:16 | `mm_bias` | signed, added to every counted cycle's vote difference in 1/16 vote after the first LOCK; a positive bias moves the lock point earlier (0) |
+| MM | 23:16 | `mm_bias` | signed, added to every counted cycle's vote difference in 1/16 vote after the first LOCK; a positive bias moves the lock point earlier (-16) |
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
 | MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
 | MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
-| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK (-16) |
+| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK (-40) |
 | PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
 | PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
 | RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |

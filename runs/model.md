@@ -165,3 +165,76 @@ At ±200 ppm the clock loop walks through every PI code, a step each 5 clk500 cy
 The lane's training on the same file (`build/bin/model --params model.params --lane-symbols stim.inc.symbols --no-offset-runs`, with the stimulus command above) reached RUN with the phase register averaging 13.96 codes. It gives PI code 14 (pins 9), D 22, E+ 44 (E− −45), CTLE code 3 and trims of −2 (hi and lo even, odd hi) and 0 (the rest). The model's eye on the lane's 208 bits is 79.0 mV and 0.569 UI.
 
 The fixed-code sweep on this file (`--first 10 --last 18 --bits 2000000`, noise 1 mV, jitter 0.5 ps) read 12,610, 5,153, 777, 2, 0, 0, 38, 3,923 and 30,511 errors at codes 10 to 18. The same file with a uniform interpolator curve through code 14 (build/diag/tt_new_pi_uniform.params, not measured) locked at both offsets with 301 errors (+200 ppm) and 284 errors (−200 ppm) in 10,000,064 bits.
+
+## Training at -200 ppm at ff
+
+These runs used the model.params that `signoff sim signoff/lane.toml model --corner C` wrote for C = tt, ss, ss_cold and ff, with the block characterisation at 889a81a, copied to build/diag/C.params. The model tool with rx_top at 889a81a gave the same figures on these files as the CI run (`runs/signoff_ci_round2.md`), so the blocks are the same. Every figure in this section is from the model with the Verilated logic, noise 1 mV, jitter 0.5 ps, seed 1736012389 unless a seed is given. The model picks CTLE code 3 at tt, ss and ff and code 2 at ss_cold.
+
+### What fails at ff
+
+`build/bin/model_trace --params ff.params --ppm -200 --cycles 30000 --every 10` (rx_top at 889a81a) prints the even sampling phase inside the UI at each read. The first LOCK ends with the even phase at -2 to -4 ps, half a UI from the eye, where the Mueller-Muller vote with its bias holds it. In CHECK the zero-level vote pulls the phase into the eye within about 1,500 cycles, but CHECK needs 256 clean words in a row and times out. The retry's walk of 16 codes then takes the phase from 33 ps to -6 ps, where the loop stays until the second CHECK times out (FAIL, cause 3). At +200 ppm the same walk happens to take the phase from the edge into the eye, and RUN follows.
+
+The error-free window at ff is narrow. `build/bin/model_sweep --params ff.params --d 18 --e 35 --trim-hi 8 --trim-lo -6 --trim-err 12 --bits 200000` (the codes that the +200 ppm training ends with, neighbours switching) gives:
+
+| PI code | 18 | 19 | 20 | 21 | 22 | 23 |
+|---|---|---|---|---|---|---|
+| Even phase (ps) | 26.71 | 29.26 | 32.65 | 35.83 | 39.58 | 42.53 |
+| Errors in 200,000 bits | 7,152 | 1,627 | 13 | 0 | 484 | 4,845 |
+
+Codes 51 to 54 give the same picture (1,093, 42, 0 and 404 errors at 29.66, 32.15, 35.64 and 39.37 ps), so the window runs from about 30.5 to 38.5 ps with its centre near 34.5 ps.
+
+The interpolator curve at ff steps by 0.34 to 3.76 ps. Against a straight line it bends by -3.2 to +3.2 ps, with the same shape in each quadrant of 16 codes. At 200 ppm the loop steps one code every 5 cycles, so the sampling instant wobbles by that much, faster than the loop can follow. Over CHECK at -200 ppm the even phase averaged 32.4 ps (standard deviation 3.1 ps, 22.3 to 38.0 ps), and over RUN at +200 ppm 33.9 ps (2.3 ps, 28.8 to 38.4 ps). The same file with `pi_phase_ps` made uniform at 125/64 ps a code (build/diag/ff_pi_uniform.params, not measured) locks at both offsets with 48 and 45 errors in 10^7 bits. The wobble and a lock point 1 to 2 ps ahead of the window's centre together leave too few clean stretches for CHECK.
+
+### What fails at -200 ppm in the first LOCK
+
+The same trace at ss, -200 ppm (rx_top at f0d7857, whose clock loop is that of 889a81a), shows the phase sweeping through the whole UI for all of the first LOCK. The integral path, once the levels settle, learns 282 ppm instead of 200, and the training ends in FAIL with cause 3. The Mueller-Muller vote has no early votes on the causal pulse, so against a far end that runs slow only the bias pushes the phase later. With kp_lock = 7 a bias of b moves the phase b x 2^7 / 16,384 code in each counted cycle, and the first LOCK counts 104 of every 128 cycles. A bias of -16 gives 0.10 code a cycle against the 0.20 code a cycle of 200 ppm, so the phase slips until the integral path starts, and whether the training then recovers depends on the noise. A bias of -40 gives 0.25 code a cycle.
+
+### Register defaults
+
+Both biases were varied with `build/bin/model --params C.params --no-lane --bits 0 --seed S --registers LIST` over 12 seeds (1736012389 and 1 to 11) and both offsets, 24 trainings a row. The runs at 889a81a used that commit's own model tool without the register option.
+
+| rx_top | MM bias | MM_LOCK bias | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|---|
+| 889a81a | 0 | -16 | 24 | 20 | 24 | 9 |
+| f0d7857 and later | 0 | -16 | | 21 | | 12 |
+| f0d7857 and later | 0 | -40 | | 24 | | 12 |
+| f0d7857 and later | -16 | -16 | | 21 | | 24 |
+| f0d7857 and later | -16 | -32 | | 15 | | 24 |
+| f0d7857 and later | -16 | -48 | | 20 | | 24 |
+| f0d7857 and later | -24 | -40 | | 24 | | 24 |
+| b300df8 (defaults) | -16 | -40 | 24 | 24 | 24 | 24 |
+
+The MM bias after the first LOCK decides ff, and the acquisition bias decides ss. At ss the acquisition bias has a narrow range: -32 is barely above the 0.20 code a cycle that -200 ppm needs and fails there, while -48 needs so many late votes at +200 ppm that some of those trainings slip. -40 lies between them, with no wide margin on either side.
+
+With the new defaults `build/bin/model_trace --params ff.params --ppm P --cycles 60000 --every 20` holds the even phase in RUN at 34.5 ps (+200 ppm) and 34.4 ps (-200 ppm), both with a standard deviation of 2.4 ps, on the window's centre. At tt (window 37.4 to 41.6 ps error-free, centre about 39.8 ps by the sweep at D 23, E 45, trims 7, -9, 15) the mean phase in RUN at +200 ppm moved from 38.5 to 39.6 ps, and at ss_cold (CTLE code 2, window 39.0 to 45.6 ps, centre about 42.3 ps) from 41.7 to 42.4 ps.
+
+### Results
+
+`signoff sim signoff/lane.toml model --corner C` at each corner, one after another, with build/bin/model built at b300df8. Before is the model tool at 889a81a on the same model.params (`build/bin/model --params C.params --no-lane`), which gave the CI run's figures.
+
+| Row or figure | tt before | tt after | ss before | ss after | ss_cold before | ss_cold after | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|
+| model.ppm_plus_locked, errors | 1, 333 | 1, 161 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 4,729 | 1, 2,385 |
+| model.ppm_minus_locked, errors | 1, 394 | 1, 152 | 1, 1 | 1, 1 | 1, 1 | 1, 0 | 0 (FAIL, cause 3), none | 1, 3,281 |
+| bits checked at -200 ppm | 10,000,064 | 10,000,064 | 10,000,064 | 10,000,064 | 10,000,064 | 10,000,064 | 0 | 10,000,064 |
+| training cycles, +200 and -200 ppm | 47,958, 25,596 | 26,519, 47,958 | 50,506, 50,506 | 50,506, 50,506 | 49,918, 27,557 | 29,237, 29,220 | 48,848, 50,426 | 46,586, 47,342 |
+| ber_exponent (estimate) | 4.98 | 5.31 | 7.19 | 7.34 | 8.15 | 7.24 | none | 4.17 |
+| bench CPU seconds (signoff sim) | 277 | 243 | 218 | 259 | 245 | 259 | | 347 |
+| model step CPU seconds | 8.8 | 10.0 | 8.6 | 8.9 | 8.2 | 8.5 | 5.6 | 10.8 |
+
+The bench's CPU time is almost all the block characterisation, whose ngspice runs took 235 to 335 seconds and varied by up to a fifth between runs of the same decks while other work shared the machine. The before column of the bench is from runs of the same characterisation earlier that day, which called intermediate builds of the model tool, and the ff bench was not timed before. The model step was timed on its own with `/usr/bin/time` on both builds. At ff it costs 5 seconds more because the -200 ppm run now checks its 10^7 bits.
+
+The error counts at tt fall by about half and those at ff fall from 4,729 to 2,385 and 3,281. At ss and ss_cold they stay at 0 or 1. The estimated error rate at ss_cold drops from 10^-8.15 to 10^-7.24, which is still counted as a miss of the stretch row at every corner.
+
+### Codes for the lane
+
+The lane bench reads its codes from a training at 0 ppm on its own stimulus (`build/bin/model --params C.params --lane-symbols stim.inc.symbols --neighbour-seeds 0x1234,0x4321 --no-offset-runs`, with the stimulus command of `benches/lane.sh`). With the new defaults CHECK often passes right after the first LOCK, with the phase still near the acquisition point, and the codes were read before the zero-level vote had moved it. At ss this gave E 44 and D 22 against 50 and 25 before. The model tool now runs 20,000 cycles in RUN before it averages the phase (option `--settle-cycles`).
+
+| Corner | Before (889a81a): PI, D, E, trims even hi, lo, err | New defaults, codes read at once | New defaults, after 20,000 cycles in RUN |
+|---|---|---|---|
+| tt | 15, 22, 44, 8, -8, 16 | 16, 21, 42, 8, -8, 16 | 15, 22, 44, 7, -9, 15 |
+| ss | 37, 25, 50, 12, -10, 24 | 6, 22, 44, 10, -12, 22 | 4, 26, 51, 10, -12, 22 |
+| ss_cold | 37, 26, 51, 11, -10, 22 | 7, 24, 47, 9, -12, 20 | 6, 26, 52, 10, -11, 21 |
+| ff | 53, 17, 34, 8, -6, 12 | 21, 17, 34, 7, -7, 11 | 21, 18, 36, 7, -7, 11 |
+
+PI codes 32 apart sample the same instant of the next UI. The lane bench itself was not rerun with these codes.
