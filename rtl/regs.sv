@@ -93,10 +93,12 @@ module regs (
       kp             <= 3'd3;
       ki             <= 3'd0;
       lock_dwell     <= 8'd32;
+      // -16 moves the zero-level lock point about 1 ps later, onto the error-free window's centre
       mm_bias        <= 8'hf0;
       pi_init        <= 6'd0;
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
+      // -40 moves the phase 0.25 code a cycle, faster than the 0.20 of a far end 200 ppm slow
       bias_lock      <= 8'hd8;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
