@@ -166,7 +166,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The plan gives 200 ppm as 0.20 PI code a cycle and lets the Mueller-Muller vote with a bias acquire, but that vote has no early votes on a causal pulse, so against a slow far end only the bias holds the phase until the integral path starts. The acquisition bias of -16 at kp_lock 7 moves the phase 0.10 code a cycle over a block of E+ or E- (104 counted cycles of 128), so at -200 ppm the first LOCK slipped through every phase, and the integral path then learned up to 282 ppm (ss).
      - serious
      - MM_LOCK's bias defaults to -40, which moves the phase 0.25 code a cycle.
-     - Rows model_lock_minus at every corner; 24 of 24 trainings over 12 noise seeds at each corner (``runs/model.md``).
+     - Rows model_lock_minus at every corner; 96 of 96 trainings over 48 noise seeds at tt, ss_cold and ff, and 92 of 96 at ss, where a fast far end now slips in the first LOCK three times in 48 (``runs/model.md``; pending as acquisition_ss).
    * - 32
      - The plan lets the DAC take the top bits of each tracked level and moves the trims by the common part (E+ + E-)/2. Taken from the tracked values, that common part is a whole code above the levels that the DAC applies, because each level dithers across a code boundary and applies half a code less than it tracks, so the trims leave the midpoint half a code low.
      - minor

@@ -204,6 +204,8 @@ Both biases were varied with `build/bin/model --params C.params --no-lane --bits
 | f0d7857 and later | -24 | -40 | | 24 | | 24 |
 | b300df8 (defaults) | -16 | -40 | 24 | 24 | 24 | 24 |
 
+Over 36 more seeds (12 to 47, `build/bin/model --params C.params --no-lane --bits 0 --seed S`) the new defaults lock in all 72 trainings at tt, ss_cold and ff, and in 68 of 72 at ss, where 889a81a also locks in 68. The four misses at ss are one at -200 ppm (seed 12) and three at +200 ppm (seeds 13, 27 and 43). Each ends in FAIL with cause 3 and an integral path far from the offset (378 ppm at -200 ppm, and -0.1, 91 and 79 ppm at +200 ppm), so the first LOCK slipped before the integral path started. Against a far end that runs fast the bias and the offset both push the phase later, and the late edge must then give about 4.4 net late votes in each counted cycle at -40.
+
 The MM bias after the first LOCK decides ff, and the acquisition bias decides ss. At ss the acquisition bias has a narrow range: -32 is barely above the 0.20 code a cycle that -200 ppm needs and fails there, while -48 needs so many late votes at +200 ppm that some of those trainings slip. -40 lies between them, with no wide margin on either side.
 
 With the new defaults `build/bin/model_trace --params ff.params --ppm P --cycles 60000 --every 20` holds the even phase in RUN at 34.5 ps (+200 ppm) and 34.4 ps (-200 ppm), both with a standard deviation of 2.4 ps, on the window's centre. At tt (window 37.4 to 41.6 ps error-free, centre about 39.8 ps by the sweep at D 23, E 45, trims 7, -9, 15) the mean phase in RUN at +200 ppm moved from 38.5 to 39.6 ps, and at ss_cold (CTLE code 2, window 39.0 to 45.6 ps, centre about 42.3 ps) from 41.7 to 42.4 ps.
