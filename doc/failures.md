@@ -107,7 +107,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The clock loop could not acquire +-200 ppm. | No restoring force on the early side, so the integrator was biased during slips. | Acquisition gains and bias in the first LOCK, 31 voting UIs, and the learned frequency kept through the retry. |
 | No lock on the tt pulse with the Mueller-Muller vote alone (20 of 22 logic bench cases failed on the synthetic file carrying the tt pulses). | The precursor one UI ahead of the duobinary sampling point is 0.1 mV across the whole open eye, so the mean vote is 0.00 to 0.03 there and rises only where decisions fail. | A zero-level vote (error slicer at E = 0 on UIs decided 0 after an outer level, which reads h1 - h0) centres the phase after acquisition; the Mueller-Muller vote acquires. |
 | At -200 ppm the first LOCK slipped through every phase until the integral path started (seen at ss, and at tt on some noise seeds); the integral path then learned up to 282 ppm and CHECK timed out. | The Mueller-Muller vote has no early votes on the causal pulse, so only the bias holds the phase against a slower far end. A bias of -16 at kp_lock 7 moves the phase 0.10 code a cycle over a block against the 0.20 that 200 ppm needs. | MM_LOCK's bias defaults to -40 (0.25 code a cycle). Over 48 noise seeds 96 of 96 trainings lock at tt, ss_cold and ff and 92 of 96 at ss (88 before); the rest stays open (`runs/model.md`). |
-| At ff the -200 ppm training ended in FAIL with cause 3. | The interpolator's curve at ff bends by +-3.2 ps over each quadrant, and at 200 ppm the code sweeps through it, so the phase wobbles across an error-free window of about 8 ps. The zero-level vote held the even phase at 32.3 to 33.6 ps on average, 1 to 2 ps ahead of the window's centre (34.5 ps), and no 256 clean words in a row came before the time-out. The retry's walk of 16 codes then left the phase half a UI off. | MM's bias defaults to -16, which holds the phase later. Both offsets lock at ff on 24 of 24 seeds, with 2,385 and 3,281 errors in 10^7 bits (`runs/model.md`). |
+| At ff the -200 ppm training ended in FAIL with cause 3. | The interpolator's curve at ff bends by +-3.2 ps over each quadrant, and at 200 ppm the code sweeps through it, so the phase wobbles across an error-free window of about 8 ps. The zero-level vote held the even phase at 32.3 to 33.6 ps on average, 1 to 2 ps ahead of the window's centre (34.5 ps), and no 256 clean words in a row came before the time-out. The retry's walk of 16 codes then left the phase half a UI off. | MM's bias defaults to -16, which holds the phase later. Both offsets lock at ff in 96 of 96 trainings over 48 seeds, with 2,385 and 3,281 errors in 10^7 bits at the bench's seed (`runs/model.md`). |
 
 ## Link model
 
