@@ -15,9 +15,14 @@ ui=62.5e-12
 data_bits=208
 settle_min=40
 min_compared=127
+# The main deck stops 8 UI before the stimulus ends. Its compare window of 8.25 ns after the settling
+# bits and the pipeline still holds 16 or 17 words (128 or 136 bits) at any clk2g phase.
+main_bits=200
 neighbour_seeds=0x1234,0x4321
 # The stimulus's edges already hold the step to 2.5 ps on average, and a 10 ps cap saved nothing over 5 ps.
-max_step=5e-12
+# A 5 ps step across a clock edge at ff sent the Newton iterate of the BSIM-CMG devices, which have no
+# voltage limiting, far enough to stop the run. A 4 ps cap keeps every corner running at about the same cost.
+max_step=4e-12
 
 fail() { echo "lane: $*" >&2; exit 1; }
 log() { echo "lane: $*" >&2; }
@@ -92,7 +97,7 @@ latency=$(figure model_latency_ui model.out)
 log "codes: CTLE $ctle_code, PI $(figure pi_code codes.out), D $(figure d_code codes.out), E $(figure e_code codes.out)"
 
 # Whole lane on transistors
-stop=$(calc "printf \"%.4e\", ($data_bits + 1) * $ui")
+stop=$(calc "printf \"%.4e\", ($main_bits + 1) * $ui")
 settle_from=$(calc "printf \"%.4e\", (1 + $latency) * $ui")
 settle_to=$(calc "printf \"%.4e\", (1 + $settle + $latency) * $ui")
 {
@@ -148,7 +153,7 @@ skip_words=$(awk -v t="$skip_from" '$1 == "edge" && $3 < t { n++ } END { print n
 
 # Measure the eye at the slicer inputs and the energy
 "$bin/eye" --wave main.dat --plus "v(xl.outp)" --minus "v(xl.outn)" --symbols stimulus.inc.symbols \
-    --from-ui "$settle" --to-ui $(( data_bits - 16 )) > main.eye || fail "eye failed on the lane run"
+    --from-ui "$settle" --to-ui $(( main_bits - 16 )) > main.eye || fail "eye failed on the lane run"
 "$bin/energy" --wave main.dat --current supply_current --vdd "$vdd" --from "$settle_to" --to "$stop" --bitrate 16e9 > energy.out \
     || fail "energy failed"
 times > cpu_times.txt
