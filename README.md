@@ -22,11 +22,11 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 136 bits at tt, ss and ss_cold; at ff the main deck stops at about 2.1 ns ("timestep too small") | 0 in at least 127 | schematic, lane bench in the CI run (`runs/signoff_ci_round2.md`, `runs/ff_abort.md`) |
-| Eye at the slicer inputs, worse of two | 99.7 mV and 0.678 UI at ss, 91.9 mV and 0.648 UI at ss_cold (77.8 mV and 0.558 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss, ss_cold and ff | 0 in at least 127 | schematic, lane bench (`runs/lane_step_cap.md`) |
+| Eye at the slicer inputs, worse of two | 99.1 mV and 0.678 UI at ss, 92.5 mV and 0.647 UI at ss_cold (78.9 mV and 0.559 UI at tt, 50.3 mV and 0.355 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
 | Energy at tt, both supplies and the reference current | 0.127 pJ/bit (2.03 mW) | 0.8 pJ/bit | schematic, lane bench |
-| Model eye width against the lane's | 2.13 % at tt, 2.45 % at ss, 1.91 % at ss_cold | 20 % | model against schematic, lane bench |
-| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
+| Model eye width against the lane's | 1.85 % at tt, 2.43 % at ss, 2.05 % at ss_cold, 0.26 % at ff | 20 % | model against schematic, lane bench |
+| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
 | Codes trained at tt | CTLE 3, PI 15, D 22, E 44, trims 8, -8, 16 on both phases | | model with the Verilated logic, lane bench |
 | Training and 10^7 bits at +-200 ppm | locks at every corner but -200 ppm at ff; errors 333 and 394 at tt, 0 and 1 at ss, 0 and 1 at ss_cold, 4,729 at ff (+200 ppm) | lock, 0 errors | model, model bench in the CI run (`runs/signoff_ci_round2.md`) |
 | Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.0 at tt, 10^-7.2 at ss, 10^-8.2 at ss_cold (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
@@ -38,7 +38,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
 | Logic bench, loops closed around the model | 21 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
-| Lane bench cost, training included | 15.4 to 16.4 CPU-minutes a corner | 20 | the CI run |
+| Lane bench cost, training included | 11.6 to 13.9 CPU-minutes a corner | 20 | `signoff sim` one corner at a time, two at once (`runs/lane_step_cap.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
