@@ -26,3 +26,14 @@ All figures come from the schematic, except the model eye width, which comes fro
 Every corner compares 16 words (128 bits). At tt, ss and ss_cold the eye heights are within 1.5% and the eye widths within 0.002 UI of the 5 ps runs of `runs/signoff_ci_round2.md`, which measured the eye over 8 more UI and compared 136 bits.
 
 At ff the front end at CTLE code 3 keeps 52.7 mV of eye height with the neighbours switching against 119.5 mV with them quiet, so the stretch row xtalk_loss misses at ff. The front-end runs are the same as before the step cap changed, and this figure appears now only because the bench runs to its end at ff.
+
+## Cost
+
+The tt main deck of the run above (`build/diag/tt`) was run twice side by side as `/usr/bin/time ngspice -b DECK.sp`, once as the bench now writes it and once with the old cap and length (`tran 1p 1.3063e-08 0 5e-12`).
+
+| Main deck at tt | Time points | Iterations | CPU (s) |
+|---|---|---|---|
+| 5 ps cap, 208 UI (before) | 5,273 | 20,371 | 453.3 |
+| 4 ps cap, 200 UI (now) | 5,648 | 21,338 | 459.6 |
+
+The cap adds 7% of time points and 5% of iterations over the same length, and the 8 UI that the deck no longer runs take most of that back, so the main deck costs 1.4% more. The ff bench costs more than before mainly because its main deck now runs to the end instead of stopping between 2.1 and 7.2 ns.
