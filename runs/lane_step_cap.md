@@ -36,4 +36,4 @@ The tt main deck of the run above (`build/diag/tt`) was run twice side by side a
 | 5 ps cap, 208 UI (before) | 5,273 | 20,371 | 453.3 |
 | 4 ps cap, 200 UI (now) | 5,648 | 21,338 | 459.6 |
 
-The cap adds 7% of time points and 5% of iterations over the same length, and the 8 UI that the deck no longer runs take most of that back, so the main deck costs 1.4% more. The ff bench costs more than before mainly because its main deck now runs to the end instead of stopping between 2.1 and 7.2 ns.
+Per simulated UI the 4 ps cap adds about 11% of time points, 9% of iterations and 5% of CPU time. The 8 UI that the deck no longer runs take most of that back, so the main deck costs 1.4% more (6 s). The ff bench costs more than before mainly because its main deck now runs to the end instead of stopping between 2.1 and 7.2 ns.
