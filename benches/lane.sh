@@ -21,8 +21,7 @@ main_bits=200
 neighbour_seeds=0x1234,0x4321
 # The stimulus's edges already hold the step to 2.5 ps on average, and a 10 ps cap saved nothing over 5 ps.
 # A 5 ps cap stopped the ff deck at a clock edge ("timestep too small"). The kit's BSIM-CMG devices have
-# no voltage limiting, and a step that failed there never recovered. With 4 ps every corner runs to the end
-# at about the same number of iterations.
+# no voltage limiting, and a step that failed there never recovered. With 4 ps every corner runs to the end.
 max_step=4e-12
 
 fail() { echo "lane: $*" >&2; exit 1; }

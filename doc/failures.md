@@ -147,7 +147,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | Slicer searches contradicted themselves by about 1 mV. | The trim lines settle for about 2 ns after the start, and the trip point depends on the previous decision. | One test a run, in the cycle after a set. |
 | Sensitivity extrapolated from decision time against overdrive read 0.16 uV. | Decision time is not linear in the log of the input over four decades. | A bisection on settling within 62.5 ps. |
 | The characterisation stopped at the DAC curve ("Too few parameters for subcircuit thr_dac"). | The DAC's new sense and bias pins were not in the characterisation's deck. | The deck feeds the DAC a bias and holds its sense inputs at the CTLE's measured common mode. |
-| The lane's main deck at ff stops between 2.1 and 7.2 ns with "timestep too small" (trouble with node iref or vddc). | Most likely a 5 ps step across a clock edge whose Newton iterate landed far off. The kit's BSIM-CMG devices have no voltage limiting and are evaluated at the last iterate, so no smaller step recovered; the named node and the warnings were incidental (`runs/ff_abort.md`). | A 4 ps step cap on the main deck at every corner, at about the same number of iterations. |
+| The lane's main deck at ff stops between 2.1 and 7.2 ns with "timestep too small" (trouble with node iref or vddc). | Most likely a 5 ps step across a clock edge whose Newton iterate landed far off. The kit's BSIM-CMG devices have no voltage limiting and are evaluated at the last iterate, so no smaller step recovered; the named node and the warnings were incidental (`runs/ff_abort.md`). | A 4 ps step cap on the main deck at every corner. The deck now stops at 200 UI, so it costs 1.4% more at tt (`runs/lane_step_cap.md`). |
 | The logic bench's case ctle_offset_minus_3sigma misses since the model's noise generator changed (E+ 41, E- -43). | Not found; the level loop leaves the midpoint one code off at -9 mV with this noise sequence. | Open, listed in signoff/pending. |
 | After the unused floor option of the slicer search was removed, the characterisation stopped at its first search. | The script still passed `--floor 0` on every search. | The argument is gone from the script; the model bench at tt gives the same figures as before. |
 | The lane's crosstalk figure read 41.9% at tt from the model against 39.2% from the transistor front end. | The model's eye with the neighbours switching was 3.5 mV lower than the transistors'. | The lane bench takes the figure from two front-end transistor runs again, as the row states. |

@@ -48,7 +48,7 @@ The cut decks are the main deck of the ff lane run in a copy of its folder (`bui
 | whole, 13.06 ns | 4 ps cap | ran to the end: 5,872 time points, 24,024 iterations | xpi.th3b at the operating point | 464 |
 | whole, 13.06 ns | 3 ps cap | ran to the end: 6,703 time points, 26,427 iterations | xpi.th3b at the operating point | 505 |
 
-The CPU times were taken with `/usr/bin/time` while other simulations shared the machine, so compare time points and iterations. The 5 ps ff deck of the earlier cost record (`runs/lane_cost.md`, with the circuits of that time) took 5,322 time points and 24,530 iterations, so the 4 ps cap adds about 10% of time points and no iterations.
+The CPU times were taken with `/usr/bin/time` while other simulations shared the machine, so compare time points and iterations. The cost of the 4 ps cap was measured side by side at tt (`runs/lane_step_cap.md`).
 
 ## Earlier attempts
 
