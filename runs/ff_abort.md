@@ -1,6 +1,6 @@
 # Lane abort at ff
 
-At ff (7nm_FF.pm, -40 C, vdd 0.735, rfac 0.85, cfac 0.90) the lane's main deck stopped with "Timestep too small" at a clock edge, and ngspice named a quiet node (iref, once vddc). The main deck now runs with a 4 ps step cap at every corner instead of 5 ps, and the ff deck runs to the end.
+At ff (7nm_FF.pm, -40 C, vdd 0.735, rfac 0.85, cfac 0.90) the lane's main deck stopped with "Timestep too small" at a clock edge, and ngspice named a quiet node (iref, once vddc). The main deck now runs with a 4 ps step cap at every corner instead of 5 ps. The ff deck runs to the end and reads 0 errors in 128 bits, as tt, ss and ss_cold do (`runs/lane_step_cap.md`).
 
 ## Cause
 
