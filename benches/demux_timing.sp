@@ -3,6 +3,7 @@
 .param ddel=45p dstep=2p
 
 * power the dividers and the demuxes separately
+* The demux supply feeds both word clocks and six demuxes, two of them with data.
 * The supplies ramp up from zero, because the operating point of the latch
 * loops does not converge at -40 C with the supply on.
 Vdiv vdd_div 0 pwl(0 0 50p {vdd})
@@ -23,8 +24,20 @@ Xdiv4 ck0 ck180 i4 i4b q4 q4b vdd_div 0 div2
 Xdiv2g i4 i4b clk2g clk2gb q2 q2b vdd_div 0 div2
 
 * demultiplex the even stream on q4b and the odd stream on i4
-Xeven q4b q4 clk2g de qe3 qe2 qe1 qe0 vdd_dmx 0 demux
-Xodd i4 i4b clk2g do qo3 qo2 qo1 qo0 vdd_dmx 0 demux
+* Each word clock also drives the two other demuxes of its phase slice, with
+* their data held low.
+Xck2e clk2g clk2de clk2dbe vdd_dmx 0 phase_clk2
+Xck2o clk2g clk2do clk2dbo vdd_dmx 0 phase_clk2
+Xeven q4b q4 clk2de clk2dbe de qe3 qe2 qe1 qe0 vdd_dmx 0 demux
+Xodd i4 i4b clk2do clk2dbo do qo3 qo2 qo1 qo0 vdd_dmx 0 demux
+Xeven1 q4b q4 clk2de clk2dbe 0 ne13 ne12 ne11 ne10 vdd_dmx 0 demux
+Xeven2 q4b q4 clk2de clk2dbe 0 ne23 ne22 ne21 ne20 vdd_dmx 0 demux
+Xodd1 i4 i4b clk2do clk2dbo 0 no13 no12 no11 no10 vdd_dmx 0 demux
+Xodd2 i4 i4b clk2do clk2dbo 0 no23 no22 no21 no20 vdd_dmx 0 demux
+Cw_clk2de clk2de 0 {0.2f*20*cfac*wire}
+Cw_clk2dbe clk2dbe 0 {0.2f*20*cfac*wire}
+Cw_clk2do clk2do 0 {0.2f*20*cfac*wire}
+Cw_clk2dbo clk2dbo 0 {0.2f*20*cfac*wire}
 
 * load the clock routes, 20 um to the demuxes and 40 um for clk2g
 Cw_i4 i4 0 {0.2f*20*cfac*wire}
@@ -36,13 +49,6 @@ Cw_clk2gb clk2gb 0 {0.15f*cfac*wire}
 Cw_q2 q2 0 {0.15f*cfac*wire}
 Cw_q2b q2b 0 {0.15f*cfac*wire}
 
-* load the clock pins of the four demuxes left out, one small inverter each
-Cpin_i4 i4 0 {2*cpin4}
-Cpin_i4b i4b 0 {2*cpin4}
-Cpin_q4 q4 0 {2*cpin4}
-Cpin_q4b q4b 0 {2*cpin4}
-Cpin_clk2g clk2g 0 {4*cpin2}
-.param cpin4=0.15f cpin2=0.15f
 
 * send each stream ddel after its clock edge, and from bit 24 on move
 * every bit dstep further
@@ -311,7 +317,7 @@ echo "hold_margin_ps = $hold_margin"
 echo "tco_min_ps = $&tcomin"
 echo "tco_max_ps = $&tcomax"
 echo "power_dividers_uw = $power_div"
-echo "power_demux_uw = $power_demux"
+echo "power_phase_demuxes_uw = $power_demux"
 if $ramp_end_setup = 0
   echo "note: no setup failure within the ramp, the setup margin is a lower bound"
 end
