@@ -53,12 +53,12 @@ Cw_kn kn vss {0.15f*cfac*wire}
 * buffer the 4 GHz clocks
 Nk1p clk4_inv clk4 vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; light load on the divider
 Nk1n clk4_inv clk4 vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; light load on the divider
-Nk2p clk4_loc clk4_inv vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} ; 14 fins of clock gates in five latches
-Nk2n clk4_loc clk4_inv vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} ; 14 fins of clock gates in five latches
+Nk2p clk4_loc clk4_inv vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} ; 14 fins of clock gates, stiff against the data coupling through the 3-fin masters
+Nk2n clk4_loc clk4_inv vss vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} ; 14 fins of clock gates, stiff against the data coupling through the 3-fin masters
 Nkb1p clk4b_inv clk4b vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; light load on the divider
 Nkb1n clk4b_inv clk4b vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; light load on the divider
-Nkb2p clk4b_loc clk4b_inv vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} ; 14 fins of clock gates in five latches
-Nkb2n clk4b_loc clk4b_inv vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} ; 14 fins of clock gates in five latches
+Nkb2p clk4b_loc clk4b_inv vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} ; 14 fins of clock gates, stiff against the data coupling through the 3-fin masters
+Nkb2n clk4b_loc clk4b_inv vss vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} ; 14 fins of clock gates, stiff against the data coupling through the 3-fin masters
 
 * Slow the first stage to put the capture edges near the middle of the decision
 * window. Without it the error streams at ss have 14.6 ps of setup slack

@@ -58,6 +58,9 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | tt: setup margin only 22 ps, hold margin above 64 ps. A flat 60 ps data delay already dropped even q3 bits. | 4 GHz edges at the flops were slow (27 ps, 20 to 80 %) because the div2 6-fin drivers carried 20 clock gates per demux. The master's 1-fin pmos stack stops pulling up early in the rising clock edge, so the flop sampled about 30 ps before the clock's 50 % point. | Local two-inverter clock buffers in the demux (1 fin, then 3 fins). Edges are sharp, capture moves about 20 ps later, divider load drops, and the div2 drivers were cut to 4 fins. tt margins went to 32 / 60 ps. |
 | Operating point failed at ss_cold and ff (-40 C): gmin and source stepping failed, "timestep too small" at t = 0. | Bistable latch loops with the supply on. | The bench ramps vdd_div and vdd_dmx from 0 V over 50 ps, so the operating point is trivial and the latches settle during the ramp. |
 | Bench control script: vectors not found after `linearize`. | `linearize` makes a new current plot, and `let` vectors of the tran plot are no longer visible. | Scalars needed after `linearize` are carried in `set` variables. |
+| The decision bench stopped at its first deck with "unknown subckt" for the shared word clock. | signoff copies into a run's cell file only the subcircuits that a listed cell instantiates, and the word clock was a second subcircuit in demux.sp that demux itself does not use. | The word clock (phase_clk2) is in phase.sp, which every deck that holds a phase slice or the probe demux includes. |
+| With latch retiming and the shared word clock, the error streams' setup slack at ss fell to 14.6 ps (bit streams 18.0 ps) while the hold slack grew to 37 ps (31 ps). | The local 4 GHz buffers drive 14 fins of clock gates instead of 24, so the capture edges came about 3 ps earlier than before. | A 1-fin second stage (edges 11 ps later, but slower, so the flop's own setup grew 7 ps and the bit hold slack fell to 17 ps) and two added stages (19 ps later, bit hold slack 12 ps) were rejected. 0.25 fF on each first-stage output moves the edges about 6 ps. |
+| The decision bench stopped at ff: "flop b+: the toggle ramp did not find the flop's setup and hold time". | With a 2-fin second stage, data toggles coupled through the 3-fin master inputs moved the clk4_loc edge by up to 1.2 ps, so flop b's clock-to-output (8 to 9 ps at ff) varied by more than the walk's 10 % cleanness bound even with the data 50 ps early. | The second stages are 3 fins again. At ff the capture limits and the path slacks are then within 0.4 ps of the full-flop demux's. |
 
 ## Measurement code
 

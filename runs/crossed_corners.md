@@ -86,6 +86,6 @@ ff_highrc used `7nm_FF.pm`, `.temp -40.0`, `vdd=0.735`, `rfac=1.15` and `cfac=1.
 
 The operating points quoted for the threshold DAC come from copies of the hand-made decks with the `.control` block replaced by `op` and a `print` of the named nodes (v(xdac.vmid), v(xdac.g), v(xdac.tl), v(xdac.ms), v(xdac.cs) and the CTLE outputs).
 
-The short sweeps were written with `python3 benches/gen/pi_bench.py build/crossed/short/pi10.sp 10 0`, given the same header for each corner and `wrdata wave.txt v(outp)-v(outn) v(ck0) v(ip)` after the transient, and run with `ngspice -b run.sp` in build/crossed/short/CORNER. The crossings were read from wave.txt with the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit). Each took about 55 CPU-seconds.
+The short sweeps were written with `python3 benches/gen/pi_bench.py build/crossed/short/pi10.sp 10 0`, given the same header for each corner and `wrdata wave.txt v(outp)-v(outn) v(ck0) v(ip)` after the transient, and run with `ngspice -b run.sp` in build/crossed/short/CORNER. The crossings were read from wave.txt with the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit). Each took about 55 CPU-seconds. That generator has since been removed. `benches/pi.sp` now computes the same sources in its control script, and `nseg` there sets the number of codes (`runs/netlists.md`).
 
 Each pi run took about 4.5 CPU-minutes and each thr run under a minute. The rl and ctle runs take about a second.

@@ -86,3 +86,35 @@ At ss the demux edges come 146 to 163 ps after the slicer clock edge, later than
 | Corner | Clock to q at 5 mV, threshold 0 / +100 mV (ps) | Sensitivity (mV) | Energy a decision (fJ) | Trim range, threshold 0 / +100 mV (mV) | Largest trim step (mV) | Offset at code 0, threshold 0 / +100 mV (mV) |
 |---|---|---|---|---|---|---|
 | ss | 39.2 / 39.4 | 0.95 | 6.2 | +-31.9 / +-33.0 | 1.88 / 1.83 | -0.39 / 0.39 |
+
+## Lean demultiplexer
+
+The demultiplexer now retimes with latches and takes its word clock from one chain a phase slice (`runs/netlists.md`). Its capture flops a and b are unchanged, and its local 4 GHz buffers were set so that the capture edges sit about where they were. The four corners were run with the same command on the final netlists.
+
+| Corner | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Slicer q at 5 mV (ps) | Capture errors | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 32.2 / 46.0 | 42.5 / 51.9 | 29.2 / 50.1 | 91.4 | 31.0 | 0 | 161 |
+| ss | 25.1 / 27.3 | 33.0 / 40.6 | 21.6 / 33.4 | 109.7 | 42.8 | 0 | 146 |
+| ss_cold | 26.6 / 38.4 | 39.2 / 46.8 | 23.8 / 43.6 | 101.4 | 39.4 | 0 | 166 |
+| ff | 41.8 / 51.6 | 45.1 / 55.7 | 39.2 / 54.7 | 83.0 | 22.4 | 0 | 159 |
+
+| Corner | Capture flop's worst setup / hold (ps) |
+|---|---|
+| tt | 28.7 / -5.4 |
+| ss | 37.8 / -8.4 |
+| ss_cold | 34.8 / -5.2 |
+| ff | 19.7 / -2.3 |
+
+The worst slack is now 21.6 ps (error setup at ss), against 17.6 ps before, and the bit streams' worst is 25.1 ps (setup at ss) against 21.1 ps. The bench takes about half its earlier CPU time, because the path deck holds 356 fewer devices. The thresholds and the slicer figures agree with the earlier runs, since the slicers and their search decks did not change.
+
+Three settings of the local 4 GHz buffers were tried on the way, each at one corner:
+
+| Second stage and first-stage load | Corner | Bit setup / hold (ps) | Error setup / hold (ps) | Outcome |
+|---|---|---|---|---|
+| 2 fins, no added load | ss | 18.0 / 31.1 | 14.6 / 37.2 | error setup below 15 ps |
+| 1 fin, no added load | ss | 21.9 / 17.4 | 18.6 / 23.4 | slow edges, capture setup 47.6 ps |
+| two more 1-fin stages, 2 fins | ss | 36.6 / 12.3 | 33.1 / 18.5 | bit hold below 15 ps |
+| 2 fins, 0.5 fF | ss | 30.4 / 18.4 | 26.9 / 24.5 | edges too late |
+| 2 fins, 0.25 fF | ss | 24.5 / 24.4 | 21.1 / 30.5 | met |
+| 2 fins, 0.25 fF | ff | | | the flop walk found no setup for flop b, see `doc/failures.md` |
+| 3 fins, 0.25 fF (final) | all four | see above | | met |

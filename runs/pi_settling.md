@@ -58,7 +58,7 @@ The same deck at tt and code 0 with a fixed supply and `.option rshunt=1e8`, sta
 
 ## Short runs
 
-The causes were found on cut-down copies of the bench. `python3 benches/gen/pi_bench.py OUT SEGMENTS FIRST` writes a sweep of SEGMENTS codes from code FIRST. The corner's header from signoff's `run.sp` was put in front, and `wrdata` of ck0, outp, outn and the controls sel1..sel16 was added before the figures. Each was run with `ngspice -b` from a folder whose `.spiceinit` loads `bsimcmg.osdi`.
+The causes were found on cut-down copies of the bench. `python3 benches/gen/pi_bench.py OUT SEGMENTS FIRST` writes a sweep of SEGMENTS codes from code FIRST. The corner's header from signoff's `run.sp` was put in front, and `wrdata` of ck0, outp, outn and the controls sel1..sel16 was added before the figures. Each was run with `ngspice -b` from a folder whose `.spiceinit` loads `bsimcmg.osdi`. That generator has since been removed. `benches/pi.sp` now computes the same sources in its control script, and `nseg` there sets the number of codes (`runs/netlists.md`).
 
 | Sweep | Circuit | Corner | Smallest step (ps) | Largest step (ps) | Finding |
 |---|---|---|---|---|---|
