@@ -61,21 +61,21 @@ Nkb2p clk4b_loc clk4b_inv vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl
 Nkb2n clk4b_loc clk4b_inv vss vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} ; 14 fins of clock gates, stiff against the data coupling through the 3-fin masters
 
 * Slow the first stage to put the capture edges near the middle of the decision
-* window. Without it the error streams at ss have 14.6 ps of setup slack
-* against 37 ps of hold slack.
+* window. The lighter clock load of the latch retiming had moved them early, and
+* the error streams' setup slack at ss had fallen below 15 ps.
 Cd_clk4 clk4_inv vss {0.25f*cfac} ; about 6 ps at ss
 Cd_clk4b clk4b_inv vss {0.25f*cfac} ; about 6 ps at ss
 
 * capture on both 4 GHz edges
 * The master inputs are 3 fins, because a minimum master took up to 43 ps of
 * setup at tt and left the bit stream no slack.
-Xam d a_mb a_m clk4b_loc clk4_loc vdd vss demux_c2mos nin=3 nout=1
-Xas a_mb a_s a_sb clk4_loc clk4b_loc vdd vss demux_c2mos nin=1 nout=2
-Xbm d b_mb b_m clk4_loc clk4b_loc vdd vss demux_c2mos nin=3 nout=1
-Xbs b_mb b_s b_sb clk4b_loc clk4_loc vdd vss demux_c2mos nin=1 nout=1
+Xam d a_mb a_m clk4b_loc clk4_loc vdd vss demux_c2mos nin=3 nout=1 ; short setup, minimum keeper loop
+Xas a_mb a_s a_sb clk4_loc clk4b_loc vdd vss demux_c2mos nin=1 nout=2 ; a_sb drives two latch inputs and an inverter
+Xbm d b_mb b_m clk4_loc clk4b_loc vdd vss demux_c2mos nin=3 nout=1 ; short setup, minimum keeper loop
+Xbs b_mb b_s b_sb clk4b_loc clk4_loc vdd vss demux_c2mos nin=1 nout=1 ; minimum, one latch input
 
 * hold b through the next clk4 high phase, so a and e change together
-Xe b_sb e_x e_y clk4_loc clk4b_loc vdd vss demux_tg ntg=1 nout=2
+Xe b_sb e_x e_y clk4_loc clk4b_loc vdd vss demux_tg ntg=1 nout=2 ; e_y drives a latch input and an inverter
 
 * invert for the paths with an odd latch count
 Nap a_p a_sb vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; one latch input
@@ -84,18 +84,18 @@ Nep e_n e_y vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)
 Nen e_n e_y vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} ; one latch input
 
 * take bits 1 and 0 on the falling edge of clk2d and hold them a half cycle
-Xa1m a_sb a1m_x a1m_y clk2d clk2db vdd vss demux_tg ntg=1 nout=1
-Xa1s a1m_y a1s_x a1s_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1
-Xa1o a1s_y a1o_x q1 clk2d clk2db vdd vss demux_tg ntg=2 nout=3
-Xe0m e_n e0m_x e0m_y clk2d clk2db vdd vss demux_tg ntg=1 nout=1
-Xe0s e0m_y e0s_x e0s_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1
-Xe0o e0s_y e0o_x q0 clk2d clk2db vdd vss demux_tg ntg=2 nout=3
+Xa1m a_sb a1m_x a1m_y clk2d clk2db vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xa1s a1m_y a1s_x a1s_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xa1o a1s_y a1o_x q1 clk2d clk2db vdd vss demux_tg ntg=2 nout=3 ; output drives 40 um and a logic input
+Xe0m e_n e0m_x e0m_y clk2d clk2db vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xe0s e0m_y e0s_x e0s_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xe0o e0s_y e0o_x q0 clk2d clk2db vdd vss demux_tg ntg=2 nout=3 ; output drives 40 um and a logic input
 
 * take bits 3 and 2 on the rising edge of clk2d
-Xa3m a_p a3m_x a3m_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1
-Xa3o a3m_y a3o_x q3 clk2d clk2db vdd vss demux_tg ntg=2 nout=3
-Xe2m e_y e2m_x e2m_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1
-Xe2o e2m_y e2o_x q2 clk2d clk2db vdd vss demux_tg ntg=2 nout=3
+Xa3m a_p a3m_x a3m_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xa3o a3m_y a3o_x q3 clk2d clk2db vdd vss demux_tg ntg=2 nout=3 ; output drives 40 um and a logic input
+Xe2m e_y e2m_x e2m_y clk2db clk2d vdd vss demux_tg ntg=1 nout=1 ; minimum
+Xe2o e2m_y e2o_x q2 clk2d clk2db vdd vss demux_tg ntg=2 nout=3 ; output drives 40 um and a logic input
 
 * local wire loads
 Cw_clk4_inv clk4_inv vss {0.15f*cfac*wire}

@@ -5,7 +5,7 @@
 * junction areas from its fin count: area nfin*fp*sdl, perimeter 2*(nfin*fp+sdl).
 .subckt div2_latch d x y en enb vdd vss params: nin=3 nout=2
 .param fp=27n sdl=36n
-Nip1 ip d vdd vdd pmos_lvt nfin={nin} asej={nin*fp*sdl} adej={nin*fp*sdl} psej={2*(nin*fp+sdl)} pdej={2*(nin*fp+sdl)} ; drives the next latch and an output driver at 8 GHz, ss_cold
+Nip1 ip d vdd vdd pmos_lvt nfin={nin} asej={nin*fp*sdl} adej={nin*fp*sdl} psej={2*(nin*fp+sdl)} pdej={2*(nin*fp+sdl)} ; set per latch
 Nip2 x enb ip vdd pmos_lvt nfin={nin} asej={nin*fp*sdl} adej={nin*fp*sdl} psej={2*(nin*fp+sdl)} pdej={2*(nin*fp+sdl)} ; as Nip1
 Nin2 x en in vss nmos_lvt nfin={nin} asej={nin*fp*sdl} adej={nin*fp*sdl} psej={2*(nin*fp+sdl)} pdej={2*(nin*fp+sdl)} ; as Nip1
 Nin1 in d vss vss nmos_lvt nfin={nin} asej={nin*fp*sdl} adej={nin*fp*sdl} psej={2*(nin*fp+sdl)} pdej={2*(nin*fp+sdl)} ; as Nip1
@@ -25,8 +25,8 @@ Cw_kn kn vss {0.15f*cfac*wire}
 .param fp=27n sdl=36n
 
 * sample the inverted slave while clk is low, pass it on while clk is high
-Xmaster s mb m clkb clk vdd vss div2_latch nin=3 nout=2
-Xslave mb sn s clk clkb vdd vss div2_latch nin=3 nout=3
+Xmaster s mb m clkb clk vdd vss div2_latch nin=3 nout=2 ; drives the slave and the qb driver at 8 GHz, ss_cold
+Xslave mb sn s clk clkb vdd vss div2_latch nin=3 nout=3 ; drives the master, the ib driver and, through s, the i driver
 
 * drive each output one stage from a latch node
 * The four drivers carry about 6 fF each of clock net and pins.
