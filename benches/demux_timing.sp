@@ -49,7 +49,6 @@ Cw_clk2gb clk2gb 0 {0.15f*cfac*wire}
 Cw_q2 q2 0 {0.15f*cfac*wire}
 Cw_q2b q2b 0 {0.15f*cfac*wire}
 
-
 * send each stream ddel after its clock edge, and from bit 24 on move
 * every bit dstep further
 Vde de_drv 0 pwl(

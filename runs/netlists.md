@@ -58,3 +58,20 @@ The decision figures are in `runs/decision.md`. Every row holds at every corner,
 | ff | 0.72 / 0.72 | 3.93 / 3.93 | 60.79 / 60.79 | 559.9 | 222 |
 
 The new bench writes exactly the sources of the generated one (all six pins and the stop time were compared point by point). At tt the hand-written netlist gave the same figures with the old deck and with the new one, and the power moved by 0.02 uW. The previous netlist and deck took 221 s of CPU at tt in the hand run, the new ones 187 s in the sign-off run.
+
+## Lane at tt
+
+`signoff sim signoff/lane.toml lane --corner tt` on the final netlists, against the tt column of `runs/signoff_ci_round2.md` (the whole sign-off run before the change, 8 cores).
+
+| Row | Before | After |
+|---|---|---|
+| Errors in compared bits | 0 in 136 | 0 in 136 |
+| Eye, worse of two (mV, UI) | 77.8, 0.558 | 77.8, 0.558 |
+| Energy (pJ/bit) | 0.127 | 0.124 |
+| Power (mW) | 2.03 | 1.99 |
+| Model eye width error (%) | 2.13 | 2.13 |
+| Crosstalk height loss (%) | 39.22 | 39.22 |
+| Trained codes (CTLE, PI, D, E, trims) | 3, 15, 22, 44, 8, -8, 16 | 3, 15, 22, 44, 8, -8, 16 |
+| CPU time (minutes) | 15.9 | 10.8 |
+
+The lane was not run at ss, ss_cold or ff on the new netlists.
