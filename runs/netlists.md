@@ -59,6 +59,28 @@ The decision figures are in `runs/decision.md`. Every row holds at every corner,
 
 The new bench writes exactly the sources of the generated one (all six pins and the stop time were compared point by point). At tt the hand-written netlist gave the same figures with the old deck and with the new one, and the power moved by 0.02 uW. The previous netlist and deck took 221 s of CPU at tt in the hand run, the new ones 187 s in the sign-off run.
 
+## Word timing
+
+`benches/demux_timing.sp` drives both dividers and an even and an odd demultiplexer with PRBS7 data that changes 45 ps after its clock edge and then 2 ps later on each bit (setup side), and 25 ps after it and then 2 ps earlier on each bit (hold side). The margins are the ramp's last passing step. Both cuts take every bit right at every corner.
+
+| Corner | Errors (bits), before / after | Setup margin (ps), before / after | Hold margin (ps), before / after | clk2 fall to output (ps), before | clk2 fall to output (ps), after |
+|---|---|---|---|---|---|
+| tt | 0 (208) / 0 (208) | 60 / 60 | 40 / 40 | 135 to 151 | 127 to 132 |
+| ss | 0 (224) / 0 (224) | at least 66 / at least 66 | 22 / 22 | 199 to 200 | 184 to 193 |
+| ss_cold | 0 (224) / 0 (224) | 64 / at least 66 | 32 / 24 | 173 to 193 | 162 to 169 |
+| ff | 0 (208) / 0 (208) | 46 / 46 | 60 / 56 | 93 to 104 | 89 to 92 |
+
+"At least" marks a ramp that ended without a failure. The hold margin at ss_cold and ff is smaller because the capture edges now come later, which the decision bench's hold slack shows as well. The deck's CPU time rose from 104 to 142 s to 273 to 303 s a corner, since it now holds six demultiplexers and two word clocks. It is not part of CI.
+
+The word register's position was read from the 4 ns copy. The table gives the smallest time from the last change of the register's inputs (a_sb and e_y of both demultiplexers) to the rising edge of clk2d, and from that edge to their next change.
+
+| Corner | clk2d rise after the clk2g fall (ps) | Inputs settled before it (ps) | Inputs steady after it (ps) | clk2d to clk2db skew (ps) |
+|---|---|---|---|---|
+| tt | 81 | 78 | 99 | 9.0 to 9.1 |
+| ss | 116 | 109 | 59 | 12.7 to 12.9 |
+| ss_cold | 102 | 97 | 77 | 10.5 to 10.7 |
+| ff | 58 | 57 | 124 | 6.6 to 6.8 |
+
 ## Lane at tt
 
 `signoff sim signoff/lane.toml lane --corner tt` on the final netlists, against the tt column of `runs/signoff_ci_round2.md` (the whole sign-off run before the change, 8 cores).
