@@ -19,7 +19,7 @@ The interpolator keeps its devices, sizes and decode. Threshold 8 was an inverte
 
 ## Demultiplexer
 
-The capture flops a (clk4) and b (clk4b) are the C2MOS flops of before, with 3-fin master inputs, and their nodes keep their names, so the decision bench measures them as before. Latch e holds b through the next clk4 high phase, so a and e both change on each clk4 rise and hold one bit for 250 ps. Each of the two streams then goes through a 1:2 stage on the word clock: bits 3 and 2 are taken on the rising edge of clk2d by a master and a slave latch, and bits 1 and 0 on the falling edge, held by a third latch that opens on the rising edge. All four outputs therefore change on the rising edge of clk2d, q0 holds the earliest bit, and the word register samples at the same instant as before.
+The capture flops a (clk4) and b (clk4b) are the C2MOS flops of before, with 3-fin master inputs, and their nodes keep their names, so the decision bench measures them as before. Latch e holds b through the next clk4 high phase, so a and e both change on each clk4 rise and hold one bit for 250 ps. Each of the two streams then goes through a 1:2 stage on the word clock: bits 3 and 2 are taken on the rising edge of clk2d by a master and a slave latch, and bits 1 and 0 on the falling edge, held by a third latch that opens on the rising edge. All four outputs therefore change on the rising edge of clk2d, and q0 holds the earliest bit. The word register samples at the same place in the 4 GHz windows as the earlier word flops did. The local 4 GHz buffers keep their 3-fin drivers, and 0.25 fF on each first-stage output puts the capture edges about 6 ps later, near the middle of the decision window.
 
 | Storage | Before | After |
 |---|---|---|
