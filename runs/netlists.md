@@ -38,9 +38,9 @@ The port clk2 became clk2d and clk2db. `circuits/phase.sp` instantiates the word
 
     signoff sim signoff/lane.toml decision --corner C
     signoff sim signoff/lane.toml pi --corner C
-    signoff sim signoff/lane.toml lane --corner tt
+    signoff sim signoff/lane.toml lane --corner C
 
-each under `/usr/bin/time`, with C in tt, ss, ss_cold and ff. `benches/demux_timing.sp` is not a sign-off bench. It was run by hand with plain ngspice from a scratch folder whose `.spiceinit` loads `bsimcmg.osdi`, with the corner's header from a sign-off run, `circuits/div2.sp`, `circuits/demux.sp` and the `phase_clk2` subcircuit of `circuits/phase.sp` in front of the deck. The runs before the change used the netlists and deck of commit 889a81a in the same way. A copy of that deck that writes clk2d, clk2db, both clk4_loc nets and the word register's inputs over 4 ns gave the word clock's position.
+each under `/usr/bin/time`, with C in tt, ss, ss_cold and ff (the lane at tt, ss and ff). `benches/demux_timing.sp` is not a sign-off bench. It was run by hand with plain ngspice from a scratch folder whose `.spiceinit` loads `bsimcmg.osdi`, with the corner's header from a sign-off run, `circuits/div2.sp`, `circuits/demux.sp` and the `phase_clk2` subcircuit of `circuits/phase.sp` in front of the deck. The runs before the change used the netlists and deck of commit 889a81a in the same way. A copy of that deck that writes clk2d, clk2db, both clk4_loc nets and the word register's inputs over 4 ns gave the word clock's position.
 
 ## Decision path
 
@@ -81,19 +81,18 @@ The word register's position was read from the 4 ns copy. The table gives the sm
 | ss_cold | 102 | 97 | 77 | 10.5 to 10.7 |
 | ff | 58 | 57 | 124 | 6.6 to 6.8 |
 
-## Lane at tt
+## Lane
 
-`signoff sim signoff/lane.toml lane --corner tt` on the final netlists, against the tt column of `runs/signoff_ci_round2.md` (the whole sign-off run before the change, 8 cores).
+`signoff sim signoff/lane.toml lane --corner C` on the final netlists, against the columns of `runs/signoff_ci_round2.md` (the whole sign-off run before the change, on 8 cores). The ss and ff runs used `--out` to separate folders so that they could run side by side.
 
-| Row | Before | After |
-|---|---|---|
-| Errors in compared bits | 0 in 136 | 0 in 136 |
-| Eye, worse of two (mV, UI) | 77.8, 0.558 | 77.8, 0.558 |
-| Energy (pJ/bit) | 0.127 | 0.124 |
-| Power (mW) | 2.03 | 1.99 |
-| Model eye width error (%) | 2.13 | 2.13 |
-| Crosstalk height loss (%) | 39.22 | 39.22 |
-| Trained codes (CTLE, PI, D, E, trims) | 3, 15, 22, 44, 8, -8, 16 | 3, 15, 22, 44, 8, -8, 16 |
-| CPU time (minutes) | 15.9 | 10.8 |
+| Row | tt, before | tt, after | ss, before | ss, after |
+|---|---|---|---|---|
+| Errors in compared bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 |
+| Eye, worse of two (mV, UI) | 77.8, 0.558 | 77.8, 0.558 | 99.7, 0.678 | 99.7, 0.678 |
+| Energy (pJ/bit) | 0.127 | 0.124 | 0.112 | 0.110 |
+| Model eye width error (%) | 2.13 | 2.13 | 2.45 | 2.45 |
+| Crosstalk height loss (%) | 39.22 | 39.22 | 31.89 | 31.89 |
+| Trained codes (CTLE, PI, D, E) | 3, 15, 22, 44 | 3, 15, 22, 44 | 3, 37, 25, 50 | 3, 37, 25, 50 |
+| CPU time (minutes) | 15.9 | 10.8 | 15.4 | 10.4 |
 
-The lane was not run at ss, ss_cold or ff on the new netlists.
+At tt the power fell from 2.03 to 1.99 mW. At ff the characterisation and the training ran and gave the codes of before (CTLE 3, PI 53, D 17, E 34), and the main deck again stopped with "timestep too small" (trouble with node iref), now at 3.54 ns instead of about 2.1 ns, after 7.9 CPU-minutes. Its one singular-matrix warning names xl.xodd.xdhi.a3m_x, a latch node of the new demultiplexer, at the operating point, where vddc is still 0 V. The ss and tt runs also warn once at the operating point, on nodes of the C2MOS capture flops (the keeper node xl.xodd.xdhi.xam.kp at ss, an internal node of a master input device in xl.xodd.xdhi.xbm at tt). The lane was not run at ss_cold.
