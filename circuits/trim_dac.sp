@@ -1,18 +1,17 @@
 * Slicer trim, switched capacitors and resistors
 .subckt trim_dac t5 t4 t3 t2 t1 t0 a b vdd vss
-.param fp=27n sdl=36n clsb=31a rlsb=1.37Meg
-
-* Bit weights in units of the LSB. A larger bit acts more strongly for each unit because its idle line follows its node
-* less, so the upper weights are cut below binary to keep the carries even.
-.param w4=11.2 w3=6.4 w2=3.6 w1=1.96 w0=1
+.param fp=27n sdl=36n rlsb=1.68Meg
 
 * sign inverter
 Nsignp t5b t5 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 Nsignn t5b t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 
-* sign select, np when t5 is low
-Nselp np t5b vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ sinks all ten lines of its sign
-Nseln nn t5 vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nselp
+* sign select, the positive set when t5 is low
+* Each select node gathers the lines of one slicer node only, so the idle sign's lines never link a to b.
+Nselpc pc t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ sinks the five capacitor lines on a
+Nselpr pr t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ sinks the five resistor lines on b
+Nselnc nc t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nselpc
+Nselnr nr t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nselpr
 
 * capacitor line pull-ups
 * An idle capacitor line sits at vdd and follows its node through the capacitor, which then adds only the line's own load.
@@ -28,57 +27,61 @@ Rcb1 cb1 vdd {1Meg*rfac}
 Rcb0 cb0 vdd {1Meg*rfac}
 
 * positive sign, capacitors load a and resistors pull b
-Nca4 ca4 t4 np vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ settles the largest capacitor within a picosecond
-Nca3 ca3 t3 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nca2 ca2 t2 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nca1 ca1 t1 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nca0 ca0 t0 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb4 rb4 t4 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, a few kohm against 110 kohm
-Nrb3 rb3 t3 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb2 rb2 t2 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb1 rb1 t1 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb0 rb0 t0 np vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca4 ca4 t4 pc vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ settles the largest capacitor within a picosecond
+Nca3 ca3 t3 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca2 ca2 t2 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca1 ca1 t1 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca0 ca0 t0 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb4 rb4 t4 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, a few kohm against 110 kohm
+Nrb3 rb3 t3 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb2 rb2 t2 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb1 rb1 t1 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb0 rb0 t0 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
 * negative sign, capacitors load b and resistors pull a
-Ncb4 cb4 t4 nn vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nca4
-Ncb3 cb3 t3 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Ncb2 cb2 t2 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Ncb1 cb1 t1 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Ncb0 cb0 t0 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra4 ra4 t4 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ matches Nrb4
-Nra3 ra3 t3 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra2 ra2 t2 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra1 ra1 t1 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra0 ra0 t0 nn vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb4 cb4 t4 nc vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nca4
+Ncb3 cb3 t3 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb2 cb2 t2 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb1 cb1 t1 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb0 cb0 t0 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra4 ra4 t4 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ matches Nrb4
+Nra3 ra3 t3 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra2 ra2 t2 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra1 ra1 t1 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra0 ra0 t0 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
-* binary capacitors
-Cca4 a ca4 {w4*clsb*cfac}
-Cca3 a ca3 {w3*clsb*cfac}
-Cca2 a ca2 {w2*clsb*cfac}
-Cca1 a ca1 {w1*clsb*cfac}
-Cca0 a ca0 {clsb*cfac}
-Ccb4 b cb4 {w4*clsb*cfac}
-Ccb3 b cb3 {w3*clsb*cfac}
-Ccb2 b cb2 {w2*clsb*cfac}
-Ccb1 b cb1 {w1*clsb*cfac}
-Ccb0 b cb0 {clsb*cfac}
+* capacitors, binary in their switched part
+* An idle capacitor sits in series with its line's load of about 0.17 fF, so each is sized for
+* C^2/(C + 0.17 fF) = 14 aF x 2^k rather than for C itself.
+Cca4 a ca4 {337a*cfac}
+Cca3 a ca3 {205a*cfac}
+Cca2 a ca2 {130a*cfac}
+Cca1 a ca1 {84a*cfac}
+Cca0 a ca0 {57a*cfac}
+Ccb4 b cb4 {337a*cfac}
+Ccb3 b cb3 {205a*cfac}
+Ccb2 b cb2 {130a*cfac}
+Ccb1 b cb1 {84a*cfac}
+Ccb0 b cb0 {57a*cfac}
 
 * binary resistors
-Rrb4 b rb4 {rlsb/w4*rfac}
-Rrb3 b rb3 {rlsb/w3*rfac}
-Rrb2 b rb2 {rlsb/w2*rfac}
-Rrb1 b rb1 {rlsb/w1*rfac}
+Rrb4 b rb4 {rlsb/16*rfac}
+Rrb3 b rb3 {rlsb/8*rfac}
+Rrb2 b rb2 {rlsb/4*rfac}
+Rrb1 b rb1 {rlsb/2*rfac}
 Rrb0 b rb0 {rlsb*rfac}
-Rra4 a ra4 {rlsb/w4*rfac}
-Rra3 a ra3 {rlsb/w3*rfac}
-Rra2 a ra2 {rlsb/w2*rfac}
-Rra1 a ra1 {rlsb/w1*rfac}
+Rra4 a ra4 {rlsb/16*rfac}
+Rra3 a ra3 {rlsb/8*rfac}
+Rra2 a ra2 {rlsb/4*rfac}
+Rra1 a ra1 {rlsb/2*rfac}
 Rra0 a ra0 {rlsb*rfac}
 
 * local wire loads
 Cw_t5b t5b vss {0.15f*cfac*wire}
-Cw_np np vss {0.15f*cfac*wire}
-Cw_nn nn vss {0.15f*cfac*wire}
+Cw_pc pc vss {0.15f*cfac*wire}
+Cw_pr pr vss {0.15f*cfac*wire}
+Cw_nc nc vss {0.15f*cfac*wire}
+Cw_nr nr vss {0.15f*cfac*wire}
 Cw_ca4 ca4 vss {0.15f*cfac*wire}
 Cw_ca3 ca3 vss {0.15f*cfac*wire}
 Cw_ca2 ca2 vss {0.15f*cfac*wire}
