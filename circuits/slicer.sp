@@ -26,7 +26,7 @@ Nrb b clk vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+
 * offset trim on a and b
 Xtrim t5 t4 t3 t2 t1 t0 a b vdd vss trim_dac
 
-* The fixed load on a and b sets the trim step near 2.5 mV.
+* fixed load on a and b, which the trim capacitors are weighed against
 Cta a vss {0.5f*cfac}
 Ctb b vss {0.5f*cfac}
 

@@ -7,11 +7,10 @@ Nsignp t5b t5 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1
 Nsignn t5b t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 
 * sign select, the positive set when t5 is low
-* Each select node gathers the lines of one slicer node only, so the idle sign's lines never link a to b.
+* The capacitor lines of each sign share a select node. Each resistor line has its own sign switch instead, because
+* resistors joined at an idle select node load their slicer node by an amount that depends on the code.
 Nselpc pc t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ sinks the five capacitor lines on a
-Nselpr pr t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ sinks the five resistor lines on b
 Nselnc nc t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nselpc
-Nselnr nr t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nselpr
 
 * capacitor line pull-ups
 * An idle capacitor line sits at vdd and follows its node through the capacitor, which then adds only the line's own load.
@@ -32,11 +31,11 @@ Nca3 ca3 t3 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp
 Nca2 ca2 t2 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 Nca1 ca1 t1 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 Nca0 ca0 t0 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb4 rb4 t4 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, a few kohm against 110 kohm
-Nrb3 rb3 t3 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb2 rb2 t2 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb1 rb1 t1 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nrb0 rb0 t0 pr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb4 rb4 t4 sb4 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ on-resistance 1% of the resistor in each bit, so the bits stay binary
+Nrb3 rb3 t3 sb3 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nrb2 rb2 t2 sb2 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nrb1 rb1 t1 sb1 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nrb0 rb0 t0 sb0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
 * negative sign, capacitors load b and resistors pull a
 Ncb4 cb4 t4 nc vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nca4
@@ -44,11 +43,23 @@ Ncb3 cb3 t3 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp
 Ncb2 cb2 t2 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 Ncb1 cb1 t1 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 Ncb0 cb0 t0 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra4 ra4 t4 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ matches Nrb4
-Nra3 ra3 t3 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra2 ra2 t2 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra1 ra1 t1 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nra0 ra0 t0 nr vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra4 ra4 t4 sa4 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nrb4
+Nra3 ra3 t3 sa3 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nra2 ra2 t2 sa2 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nra1 ra1 t1 sa1 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nra0 ra0 t0 sa0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+
+* resistor line sign switches
+Nsb4 sb4 t5b vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ in series with the bit switch, sized like it
+Nsb3 sb3 t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nsb2 sb2 t5b vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nsb1 sb1 t5b vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nsb0 sb0 t5b vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nsa4 sa4 t5 vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nsb4
+Nsa3 sa3 t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nsa2 sa2 t5 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nsa1 sa1 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nsa0 sa0 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
 * capacitors, binary in their switched part
 * An idle capacitor sits in series with its line's load of about 0.17 fF, so each is sized for
@@ -79,9 +90,7 @@ Rra0 a ra0 {rlsb*rfac}
 * local wire loads
 Cw_t5b t5b vss {0.15f*cfac*wire}
 Cw_pc pc vss {0.15f*cfac*wire}
-Cw_pr pr vss {0.15f*cfac*wire}
 Cw_nc nc vss {0.15f*cfac*wire}
-Cw_nr nr vss {0.15f*cfac*wire}
 Cw_ca4 ca4 vss {0.15f*cfac*wire}
 Cw_ca3 ca3 vss {0.15f*cfac*wire}
 Cw_ca2 ca2 vss {0.15f*cfac*wire}
@@ -102,4 +111,14 @@ Cw_rb3 rb3 vss {0.15f*cfac*wire}
 Cw_rb2 rb2 vss {0.15f*cfac*wire}
 Cw_rb1 rb1 vss {0.15f*cfac*wire}
 Cw_rb0 rb0 vss {0.15f*cfac*wire}
+Cw_sb4 sb4 vss {0.15f*cfac*wire}
+Cw_sb3 sb3 vss {0.15f*cfac*wire}
+Cw_sb2 sb2 vss {0.15f*cfac*wire}
+Cw_sb1 sb1 vss {0.15f*cfac*wire}
+Cw_sb0 sb0 vss {0.15f*cfac*wire}
+Cw_sa4 sa4 vss {0.15f*cfac*wire}
+Cw_sa3 sa3 vss {0.15f*cfac*wire}
+Cw_sa2 sa2 vss {0.15f*cfac*wire}
+Cw_sa1 sa1 vss {0.15f*cfac*wire}
+Cw_sa0 sa0 vss {0.15f*cfac*wire}
 .ends trim_dac
