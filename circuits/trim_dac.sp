@@ -75,15 +75,17 @@ Ccb2 b cb2 {130a*cfac}
 Ccb1 b cb1 {84a*cfac}
 Ccb0 b cb0 {57a*cfac}
 
-* binary resistors
-Rrb4 b rb4 {rlsb/16*rfac}
-Rrb3 b rb3 {rlsb/8*rfac}
-Rrb2 b rb2 {rlsb/4*rfac}
+* resistors, binary but for the upper three bits
+* Idle lines of the small bits follow their node slowly and draw part of the bit's current, so bits 2 to 4
+* are cut by 2, 2 and 5% to keep the carries even at ss and ff.
+Rrb4 b rb4 {rlsb/15.2*rfac}
+Rrb3 b rb3 {rlsb/7.85*rfac}
+Rrb2 b rb2 {rlsb/3.92*rfac}
 Rrb1 b rb1 {rlsb/2*rfac}
 Rrb0 b rb0 {rlsb*rfac}
-Rra4 a ra4 {rlsb/16*rfac}
-Rra3 a ra3 {rlsb/8*rfac}
-Rra2 a ra2 {rlsb/4*rfac}
+Rra4 a ra4 {rlsb/15.2*rfac}
+Rra3 a ra3 {rlsb/7.85*rfac}
+Rra2 a ra2 {rlsb/3.92*rfac}
 Rra1 a ra1 {rlsb/2*rfac}
 Rra0 a ra0 {rlsb*rfac}
 
