@@ -155,8 +155,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 29
      - The slicers' thresholds are off the DAC's setting when the reference pair and the signal pair see the CTLE's 444 ohm source: the block measurements read trip points 13 to 21 mV off D and 28 to 38 mV off E at trim 0, with the sign and size changing with corner.
      - serious
-     - The trims trained on the corner's own measured offsets take these up (+8, -8 and +16 codes at tt). The cause in the slicer is not repaired yet.
-     - The lane at every corner with trained trims; the figures block_slicer_offset_* of the model bench.
+     - The offsets come from the block characterisation's DAC deck, not from the slicer. That deck settles both pairs' midpoint at 0.4538 V at every code at tt, 48.6 mV below the CTLE's common mode of 0.5024 V that drives the signal, so the reference pair runs at a lower gm and the threshold scales by about 0.81. With both pairs at the CTLE's common mode, as the DAC's loop holds them in the lane (within 0.52 mV at tt, bench thr), the slicer trips within 0.7 to 4.1 mV of D and E at trim 0 at every corner (``runs/trim.md``), and the decision bench's thresholds at ss agree. The slicer is left as it is. Until the DAC deck is repaired, the trims trained on its offsets (+8, -8 and +16 codes at tt) move the lane's thresholds by about 17 mV (D) and 36 mV (E).
+     - Pending: the characterisation's DAC deck, then the figures block_slicer_offset_* of the model bench and the lane at every corner with trained trims.
    * - 30
      - Over 16,000 bits the neighbours take 65% of the eye height at tt (136 to 47 mV) in the model, where the lane's 208-bit pattern shows 39%. Long model runs at +-200 ppm at tt count a few hundred errors in 10^7 bits.
      - serious

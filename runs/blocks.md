@@ -38,3 +38,18 @@ Slicer figures are for the upper data slicer at +D, the lower one at -D and the 
 - The interpolator's unused sign pair has a floating tail (tbi, tbq). After a supply ramp it charges from 0.39 to 0.55 V between 2 and 4.75 ns at tt and ck0 drifts by about 8 ps. The clock deck starts from an operating point with 100 Mohm shunts instead.
 - The interpolator takes 260 to 400 ps (about three periods) from its code pins to ck0.
 - The characterisation costs 306 to 396 CPU seconds a corner, over the 240 s aim. The interpolator sweep takes about 190 s of it (830 devices over 10 ns), the pulses about 45 s and the slicer searches about 80 s.
+
+## Trim after the redesign
+
+`signoff sim signoff/lane.toml model --corner tt` at commit 73ae367 (switched resistors and capacitors in place of the varactors, `runs/trim.md`) passed the characterisation's trim check and went on to the model. Its block figures at tt:
+
+| Figure | Value |
+|---|---|
+| Trim +31 / -31, upper data slicer at D 22 (mV) | 44.179 / -41.286 |
+| Largest trim step (mV) | 1.589 |
+| Interpolation against the direct codes, worst of hi / err / lo (mV) | 0.108 / 0.022 / 0.108 |
+| Lower data slicer, codes 16 and 48, direct against mirrored (mV) | 22.883 / -23.438 against 22.477 / -23.461 |
+| Offsets at trim 0, hi / lo / err (mV) | -16.693 / 16.689 / -35.620 |
+| Characterisation CPU (s) | 363.6 |
+
+The offsets at trim 0 are not the slicer's. The characterisation's DAC deck (`dac_curve.txt` of the same run) puts the midpoint of both pairs at 0.4538 V at every code, 48.6 mV below the CTLE's common mode of 0.5024 V that the signal is driven at, so the reference pair runs at a lower gm than the signal pair and the threshold scales by about 0.81. The threshold bench reads the DAC's midpoint within 0.52 mV of the CTLE's common mode at tt, and the slicer trips within 1.6 mV (D) and 3.6 mV (E) of its threshold at trim 0 when both pairs share the common mode (`runs/trim.md`).
