@@ -52,4 +52,4 @@ Slicer figures are for the upper data slicer at +D, the lower one at -D and the 
 | Offsets at trim 0, hi / lo / err (mV) | -16.693 / 16.689 / -35.620 |
 | Characterisation CPU (s) | 363.6 |
 
-The offsets at trim 0 are not the slicer's. The characterisation's DAC deck (`dac_curve.txt` of the same run) puts the midpoint of both pairs at 0.4538 V at every code, 48.6 mV below the CTLE's common mode of 0.5024 V that the signal is driven at, so the reference pair runs at a lower gm than the signal pair and the threshold scales by about 0.81. The threshold bench reads the DAC's midpoint within 0.52 mV of the CTLE's common mode at tt, and the slicer trips within 1.6 mV (D) and 3.6 mV (E) of its threshold at trim 0 when both pairs share the common mode (`runs/trim.md`).
+The offsets at trim 0 are not the slicer's. The characterisation's DAC deck (`dac_curve.txt` of the same run) puts the midpoint of both pairs at 0.4538 V at every code, 48.6 mV below the CTLE's common mode of 0.5024 V that the signal is driven at, so the reference pair runs at a lower gm than the signal pair and the threshold scales by about 0.81. The threshold bench reads the DAC's midpoint within 0.52 mV of the CTLE's common mode at tt, and one slicer with both pairs at that common mode trips within 1.6 mV (D) and 3.6 mV (E) of its threshold at trim 0 (`runs/trim.md`). The trained trims of this run (+13, -11 and +23 codes) take up the deck's offsets instead.

@@ -74,4 +74,15 @@ The trip point at code 0 sits within 0.7 to 4.1 mV of the threshold at every cor
 | ss, D 98.8 mV | 50 fF references, signal through 200 ohm | -0.11 |
 | ff, D 75.6 mV | 50 fF references, signal through 200 ohm | +1.11 |
 
-The 13 to 38 mV of `doc/design_review.rst` (finding 29) are therefore not the slicer's. The block characterisation drives its references from the DAC deck's operating points, and in the model bench at tt that deck put both pairs' midpoint at 0.4538 V at every code against the CTLE's 0.5024 V (`runs/blocks.md`). The decision bench, which runs the DAC with its loop, places the thresholds at ss 1.5 mV (D) and 5.7 mV (E) above the DAC's own outputs of 94.97 and 189.74 mV (hi_threshold_shift_mv -3.52 and err_threshold_shift_mv -4.51 against nominal 100 and 200 mV), within its seven-step bisection's resolution of the figures here.
+The -16.7, +16.7 and -35.6 mV that the block characterisation reads at tt are not the slicer's. The characterisation drives its references from the DAC deck's operating points, and in the model bench at tt that deck put both pairs' midpoint at 0.4538 V at every code against the CTLE's 0.5024 V (`runs/blocks.md`).
+
+The decision bench runs six slicers on the DAC with its loop, with the signal at 0.5 V through 444 ohm and 3 ps steps. Its thresholds (nominal plus `*_threshold_shift_mv`) lie above the DAC's own outputs by more than this bench's trip errors, and by more at tt and ff than at ss:
+
+| Corner | DAC D / E (mV) | Upper data threshold less D (mV) | Error threshold less E (mV) |
+|---|---|---|---|
+| tt | 100.28 / 200.39 | +7.92 | +18.89 |
+| ss | 94.97 / 189.74 | +1.52 | +5.75 |
+| ss_cold | 95.24 / 190.31 | +5.93 | +14.20 |
+| ff | 105.57 / 210.84 | +11.54 | +26.48 |
+
+The single slicer here, with the DAC replaced by its 25 kohm and 200 fF, does not show this gain of 1.02 to 1.13, so it comes from the six slicers on shared references or from the DAC's loop. Its cause was not found.
