@@ -61,6 +61,19 @@ Nsa2 sa2 t5 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*f
 Nsa1 sa1 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
 Nsa0 sa0 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
+* sign node keepers
+* An idle sign node touches only switches that are off, so the operating point at ss_cold failed without a DC path. 1 Gohm leaks 0.2% of the LSB current.
+Rksb4 sb4 vss {1G*rfac}
+Rksb3 sb3 vss {1G*rfac}
+Rksb2 sb2 vss {1G*rfac}
+Rksb1 sb1 vss {1G*rfac}
+Rksb0 sb0 vss {1G*rfac}
+Rksa4 sa4 vss {1G*rfac}
+Rksa3 sa3 vss {1G*rfac}
+Rksa2 sa2 vss {1G*rfac}
+Rksa1 sa1 vss {1G*rfac}
+Rksa0 sa0 vss {1G*rfac}
+
 * capacitors, binary in their switched part
 * An idle capacitor sits in series with its line's load of about 0.17 fF, so each is sized for
 * C^2/(C + 0.17 fF) = 14 aF x 2^k rather than for C itself.
