@@ -156,9 +156,10 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 
 | What failed | Cause | Fix |
 |---|---|---|
-| The trim reached only 38.3 / 39.0 mV at ss (threshold 91 mV), and its largest step was 3.84 mV at ff. | A capacitive trim is referred to the input through the pair's I/gm, which grows from ss to ff, and the varactors' own capacitance grows with it: the trim's gain rose 2.4 to 2.7 times from ss to ff. | Switched resistors that pull the other node down, whose input-referred effect falls from ss to ff, beside switched capacitors (`runs/trim.md`). |
+| The trim reached only 38.3 / 39.0 mV at ss (threshold 91 mV), and its largest step was 3.84 mV at ff. | A capacitive trim is referred to the input through the pair's I/gm, which grows from ss to ff, and the varactors' own capacitance grows with it: the trim's gain rose 2.4 to 2.7 times from ss to ff. | Switched resistors that pull the other node down, whose input-referred effect falls from ss to ff, beside switched capacitors: at least 40.4 mV each way at every corner and a largest step of 3.00 mV (ss, E threshold) (`runs/trim.md`). |
 | The varactor bits did not add (75.5 mV against 62.9 mV at code +31, tt). | The varactors compress with the node's swing. | Binary resistors, and capacitors sized for the switched part of their load. |
 | Binary bottom-plate capacitors gave steps of 0.5 to 9.6 mV at the carries. | An idle capacitor sits in series with its line's 0.17 fF, so a 26 aF bit switched only a seventh of itself and a 416 aF bit two thirds. | Each capacitor is sized so that C^2/(C + 0.17 fF) is binary. |
 | The first combined trim stepped by 3.3 mV at codes 25 and 29 at ff (E threshold) and stepped back at ss. | One select node for each sign gathered the idle sign's lines, which linked a to b through a capacitor and a resistor, and later joined the idle resistors into a load that grew with the code. | The capacitor lines of each sign share a select node that serves one slicer node only, and each resistor line has its own sign switch. |
 | With one-fin resistor switches the top bit came 1.9 mV short at ss (E threshold), so code 16 stepped by 0.17 mV. | The two switches' on-resistance was about 15% of the top bit's 105 kohm at 125 C. | Switch fins grow with the bit (1, 1, 2, 4 and 8), so each on-resistance is about 1% of its resistor. |
 | Resistor switches placed at the slicer node left the operating point unsolved at ss_cold and cut the range at ss to 22 mV. | Idle resistors and their shared select nodes floated, and the joined resistors loaded the node. | The switches went back to the far end of each resistor line. |
+| The operating point failed in 110 of 383 trim runs at ss_cold ("timestep too small" at node clk). | Each idle sign node touched only switches that were off. | A 1 Gohm keeper from each sign node to vss. |

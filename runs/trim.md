@@ -60,6 +60,25 @@ Any trim that unbalances the two integrating nodes is referred to the input thro
 
 A positive code therefore loads a with capacitors and pulls b down with resistors, and a negative code does the opposite.
 
+## Final trim
+
+A positive code (t5 low) loads a with switched capacitors and pulls b down with switched resistors, and a negative code does the opposite. The capacitors (57, 84, 130, 205 and 337 aF, scaled by cfac) hang from lines that a 1 Mohm pull-up holds near vdd when idle and a bit switch pulls to a select node of their slicer node. Each is sized so that its switched part, C^2/(C + 0.17 fF) against the line's own load, is binary. The resistors (1.68 Mohm divided by 1, 2, 3.92, 7.85 and 15.2, scaled by rfac) each go to vss through a bit switch and a sign switch whose fins grow with the bit, and a 1 Gohm keeper gives every sign node a DC path. The block has 34 transistors against the varactor trim's 24. An active resistor draws vdd/R from its node while the clock is low, at most 13 uA a slicer at code +-31.
+
+The full curves (`codestep` 1) were run at commit 73ae367 and the ends of the range (`codestep` 31) at aefef9d, which adds only the 1 Gohm keepers. Without them the operating point failed in 110 of 383 runs at ss_cold, so the first full ss_cold curve was discarded.
+
+| Corner | Threshold (mV) | Offset at code 0 (mV) | Range + / - (mV) | Largest / smallest step (mV) | Monotonic | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | D 88.0 | +1.33 | 48.8 / 45.6 | not run | not run | 34 |
+| tt | E 176.0 | +3.30 | 59.7 / 52.2 | not run | not run | 36 |
+| ss | D 98.8 | +0.45 | 51.8 / 49.5 | not run | not run | 35 |
+| ss | E 193.8 | +1.95 | 62.6 / 56.7 | 3.00 / 1.31 | yes | 203 |
+| ss_cold | D 98.8 | +1.52 | 44.8 / 41.2 | not run | not run | 35 |
+| ss_cold | E 197.6 | +3.89 | 61.6 / 51.8 | not run | not run | 30 |
+| ff | D 75.6 | +1.89 | 42.8 / 40.4 | not run | not run | 36 |
+| ff | E 151.2 | +3.98 | 51.6 / 46.1 | 2.10 / 1.24 | yes | 285 |
+
+Every range is at least 40.4 mV each way, short of the 45 mV aimed at for D at ss_cold and ff. The error slicer's threshold gives the widest range and so the largest steps. At ss the largest step is 3.00 mV, at code 16, where bit 4 still acts 1.1 mV more than the bits below it, and the next largest are 2.75 mV (code 24) and 2.69 mV (code -1). The steps shrink towards the ends of the range (2.4 mV at code 1 to 1.5 mV at code 31 at ss) because the pair's gain falls as the trim moves its balance point. The model bench's characterisation at tt, which reads the curve through codes 0, 1, 2, 4, 8, 16 and 31, found its interpolation within 0.11 mV of the direct codes 21 and 44 (`runs/blocks.md`).
+
 ## Trip point at trim 0
 
 The trip point at code 0 sits within 0.7 to 4.1 mV of the threshold at every corner, with the varactor trim and with the final one alike (tables above and below). It moves little with the references' decoupling or the signal's source resistance, or with the time step. These runs used the varactor trim, D with `codestep` 31:
@@ -86,3 +105,18 @@ The decision bench runs six slicers on the DAC with its loop, with the signal at
 | ff | 105.57 / 210.84 | +11.54 | +26.48 |
 
 The single slicer here, with the DAC replaced by its 25 kohm and 200 fF, does not show this gain of 1.02 to 1.13, so it comes from the six slicers on shared references or from the DAC's loop. Its cause was not found.
+
+## Blocks that see the slicer
+
+Each row is one `signoff sim signoff/lane.toml BENCH --corner C` at commit 73ae367, wrapped in `/usr/bin/time`, on one core after `make all`. The earlier CPU times are those recorded in `runs/decision.md`, `runs/thr_dac.md` and `runs/model.md` with the varactor trim; the machine's load differs between them.
+
+| Bench, corner | Figures | CPU (s), varactor trim | CPU (s), this trim |
+|---|---|---|---|
+| decision, tt | bit setup / hold 31.87 / 46.30 ps, hi 40.00 / 52.26 ps, error 28.98 / 50.36 ps, slicer q at 5 mV 30.85 ps, 0 capture errors, all rows met | 319 | 210 |
+| decision, ss | bit 21.25 / 27.87 ps, hi 32.14 / 41.31 ps, error 17.83 / 34.03 ps, slicer q 42.00 ps (45 allowed), 0 capture errors, all rows met | 296 | 208 |
+| decision, ss_cold | bit 24.85 / 42.46 ps, hi 37.30 / 51.02 ps, error 22.76 / 47.92 ps, slicer q 40.28 ps, 0 capture errors, all rows met | 309 | 184 |
+| decision, ff | bit 41.41 / 51.59 ps, hi 44.91 / 55.72 ps, error 39.05 / 54.66 ps, slicer q 22.54 ps, 0 capture errors, all rows met | 332 | 174 |
+| thr, tt | midpoint 0.524 mV, D and E steps 4.000 mV, E time constant 2.79 ns, 38.2 uW, all rows met | 38 | 42 |
+| model, tt | characterisation passed its trim check (worst 0.108 mV); trims trained to +13, -11 and +23 codes; 145 and 154 errors in 10^7 bits at +200 and -200 ppm; estimated error rate 10^-5.36 | not recorded for the whole bench; its characterisation took 346 | 379, of which the characterisation 364 |
+
+The varactor trim's decision figures were bit setup 31.6, 21.1, 24.9 and 41.5 ps and slicer q 31.0, 42.8, 39.4 and 22.4 ps at tt, ss, ss_cold and ff, so the slicer is no slower. The thr figures are those of the run before the change to the last digit. The model bench's errors at +-200 ppm were 333 and 394 with the varactor trim; both runs miss the rows, which stay pending for the reasons in `runs/model.md`.
