@@ -81,7 +81,7 @@ Every range is at least 40.4 mV each way, short of the 45 mV aimed at for D at s
 
 ## Trip point at trim 0
 
-The trip point at code 0 sits within 0.7 to 4.1 mV of the threshold at every corner, with the varactor trim and with the final one alike (tables above and below). It moves little with the references' decoupling or the signal's source resistance, or with the time step. These runs used the varactor trim, D with `codestep` 31:
+The trip point at code 0 sits within 0.5 to 4.1 mV of the threshold at every corner, with the varactor trim and with the final one alike (tables above and below). It moves little with the references' decoupling or the signal's source resistance, or with the time step. These runs used the varactor trim, D with `codestep` 31:
 
 | Corner, threshold | Setting | Offset at code 0 (mV) |
 |---|---|---|
@@ -119,4 +119,4 @@ Each row is one `signoff sim signoff/lane.toml BENCH --corner C` at commit 73ae3
 | thr, tt | midpoint 0.524 mV, D and E steps 4.000 mV, E time constant 2.79 ns, 38.2 uW, all rows met | 38 | 42 |
 | model, tt | characterisation passed its trim check (worst 0.108 mV); trims trained to +13, -11 and +23 codes; 145 and 154 errors in 10^7 bits at +200 and -200 ppm; estimated error rate 10^-5.36 | not recorded for the whole bench; its characterisation took 346 | 379, of which the characterisation 364 |
 
-The varactor trim's decision figures were bit setup 31.6, 21.1, 24.9 and 41.5 ps and slicer q 31.0, 42.8, 39.4 and 22.4 ps at tt, ss, ss_cold and ff, so the slicer is no slower. The thr figures are those of the run before the change to the last digit. The model bench's errors at +-200 ppm were 333 and 394 with the varactor trim; both runs miss the rows, which stay pending for the reasons in `runs/model.md`.
+The 1 Gohm keepers of aefef9d came after these runs. The characterisation's memory at tt (trip after a +50 mV decision less the trip after a -50 mV one) reads 0.70 mV (data) and 0.84 mV (error), against 0.30 and 0.33 mV in the first block run with the varactor trim (`runs/blocks.md`). The varactor trim's decision figures were bit setup 31.6, 21.1, 24.9 and 41.5 ps and slicer q 31.0, 42.8, 39.4 and 22.4 ps at tt, ss, ss_cold and ff, so the slicer is no slower. The thr figures are those of the run before the change to the last digit. The model bench's errors at +-200 ppm were 333 and 394 with the varactor trim; both runs miss the rows, which stay pending for the reasons in `runs/model.md`.
