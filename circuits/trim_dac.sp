@@ -1,69 +1,139 @@
-* Slicer trim, switched varactors
+* Slicer trim, switched capacitors and resistors
 .subckt trim_dac t5 t4 t3 t2 t1 t0 a b vdd vss
-.param fp=27n sdl=36n
+.param fp=27n sdl=36n rlsb=1.68Meg
 
 * sign inverter
 Nsignp t5b t5 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 Nsignn t5b t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 
-* side select, a when t5 is low
-Nsela na t5b vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ sinks the charge of all five lines
-Nselb nb t5 vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nsela
+* sign select, the positive set when t5 is low
+* The capacitor lines of each sign share a select node. Each resistor line has its own sign switch instead, because
+* resistors joined at an idle select node load their slicer node by an amount that depends on the code.
+Nselpc pc t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ sinks the five capacitor lines on a
+Nselnc nc t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nselpc
 
-* line pull-ups
-* A line is held at vdd, which leaves its varactor depleted, until its bit and the side select pull it low.
-Rla4 la4 vdd {1Meg*rfac}
-Rla3 la3 vdd {1Meg*rfac}
-Rla2 la2 vdd {1Meg*rfac}
-Rla1 la1 vdd {1Meg*rfac}
-Rla0 la0 vdd {1Meg*rfac}
-Rlb4 lb4 vdd {1Meg*rfac}
-Rlb3 lb3 vdd {1Meg*rfac}
-Rlb2 lb2 vdd {1Meg*rfac}
-Rlb1 lb1 vdd {1Meg*rfac}
-Rlb0 lb0 vdd {1Meg*rfac}
+* capacitor line pull-ups
+* An idle capacitor line sits at vdd and follows its node through the capacitor, which then adds only the line's own load.
+Rca4 ca4 vdd {1Meg*rfac}
+Rca3 ca3 vdd {1Meg*rfac}
+Rca2 ca2 vdd {1Meg*rfac}
+Rca1 ca1 vdd {1Meg*rfac}
+Rca0 ca0 vdd {1Meg*rfac}
+Rcb4 cb4 vdd {1Meg*rfac}
+Rcb3 cb3 vdd {1Meg*rfac}
+Rcb2 cb2 vdd {1Meg*rfac}
+Rcb1 cb1 vdd {1Meg*rfac}
+Rcb0 cb0 vdd {1Meg*rfac}
 
-* line pull-downs, side a
-Nla4 la4 t4 na vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ keeps the 16-fin line still during evaluation
-Nla3 la3 t3 na vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of bit 4
-Nla2 la2 t2 na vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nla1 la1 t1 na vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nla0 la0 t0 na vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+* positive sign, capacitors load a and resistors pull b
+Nca4 ca4 t4 pc vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ settles the largest capacitor within a picosecond
+Nca3 ca3 t3 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca2 ca2 t2 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca1 ca1 t1 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nca0 ca0 t0 pc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nrb4 rb4 t4 sb4 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ on-resistance 1% of the resistor in each bit, so the bits stay binary
+Nrb3 rb3 t3 sb3 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nrb2 rb2 t2 sb2 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nrb1 rb1 t1 sb1 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nrb0 rb0 t0 sb0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
-* line pull-downs, side b
-Nlb4 lb4 t4 nb vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nla4
-Nlb3 lb3 t3 nb vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nla3
-Nlb2 lb2 t2 nb vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nlb1 lb1 t1 nb vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
-Nlb0 lb0 t0 nb vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+* negative sign, capacitors load b and resistors pull a
+Ncb4 cb4 t4 nc vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nca4
+Ncb3 cb3 t3 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb2 cb2 t2 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb1 cb1 t1 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Ncb0 cb0 t0 nc vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nra4 ra4 t4 sa4 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nrb4
+Nra3 ra3 t3 sa3 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nra2 ra2 t2 sa2 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nra1 ra1 t1 sa1 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nra0 ra0 t0 sa0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
-* binary varactors on a
-* Each gate sits on the slicer node, and a low line inverts its channel for about 45 aF a fin more.
-Nva4 la4 a la4 vss nmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ bit 4
-Nva3 la3 a la3 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ bit 3
-Nva2 la2 a la2 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ bit 2
-Nva1 la1 a la1 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ bit 1
-Nva0 la0 a la0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ LSB, about 2 mV
+* resistor line sign switches
+Nsb4 sb4 t5b vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ in series with the bit switch, sized like it
+Nsb3 sb3 t5b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nsb2 sb2 t5b vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nsb1 sb1 t5b vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nsb0 sb0 t5b vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
+Nsa4 sa4 t5 vss vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nsb4
+Nsa3 sa3 t5 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ half of the bit above
+Nsa2 sa2 t5 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ half of the bit above
+Nsa1 sa1 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum, 1% of its resistor
+Nsa0 sa0 t5 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 
-* binary varactors on b
-Nvb4 lb4 b lb4 vss nmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ matches Nva4
-Nvb3 lb3 b lb3 vss nmos_lvt nfin=8 asej={8*fp*sdl} adej={8*fp*sdl} psej={2*(8*fp+sdl)} pdej={2*(8*fp+sdl)} $ matches Nva3
-Nvb2 lb2 b lb2 vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ matches Nva2
-Nvb1 lb1 b lb1 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ matches Nva1
-Nvb0 lb0 b lb0 vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ matches Nva0
+* sign node keepers
+* An idle sign node touches only switches that are off, so the operating point at ss_cold failed without a DC path. 1 Gohm leaks 0.2% of the LSB current.
+Rksb4 sb4 vss {1G*rfac}
+Rksb3 sb3 vss {1G*rfac}
+Rksb2 sb2 vss {1G*rfac}
+Rksb1 sb1 vss {1G*rfac}
+Rksb0 sb0 vss {1G*rfac}
+Rksa4 sa4 vss {1G*rfac}
+Rksa3 sa3 vss {1G*rfac}
+Rksa2 sa2 vss {1G*rfac}
+Rksa1 sa1 vss {1G*rfac}
+Rksa0 sa0 vss {1G*rfac}
+
+* capacitors, binary in their switched part
+* An idle capacitor sits in series with its line's load of about 0.17 fF, so each is sized for
+* C^2/(C + 0.17 fF) = 14 aF x 2^k rather than for C itself.
+Cca4 a ca4 {337a*cfac}
+Cca3 a ca3 {205a*cfac}
+Cca2 a ca2 {130a*cfac}
+Cca1 a ca1 {84a*cfac}
+Cca0 a ca0 {57a*cfac}
+Ccb4 b cb4 {337a*cfac}
+Ccb3 b cb3 {205a*cfac}
+Ccb2 b cb2 {130a*cfac}
+Ccb1 b cb1 {84a*cfac}
+Ccb0 b cb0 {57a*cfac}
+
+* resistors, binary but for the upper three bits
+* Idle lines of the small bits follow their node slowly and draw part of the bit's current, so bits 2 to 4
+* are cut by 2, 2 and 5% to keep the carries even at ss and ff.
+Rrb4 b rb4 {rlsb/15.2*rfac}
+Rrb3 b rb3 {rlsb/7.85*rfac}
+Rrb2 b rb2 {rlsb/3.92*rfac}
+Rrb1 b rb1 {rlsb/2*rfac}
+Rrb0 b rb0 {rlsb*rfac}
+Rra4 a ra4 {rlsb/15.2*rfac}
+Rra3 a ra3 {rlsb/7.85*rfac}
+Rra2 a ra2 {rlsb/3.92*rfac}
+Rra1 a ra1 {rlsb/2*rfac}
+Rra0 a ra0 {rlsb*rfac}
 
 * local wire loads
 Cw_t5b t5b vss {0.15f*cfac*wire}
-Cw_na na vss {0.15f*cfac*wire}
-Cw_nb nb vss {0.15f*cfac*wire}
-Cw_la4 la4 vss {0.15f*cfac*wire}
-Cw_la3 la3 vss {0.15f*cfac*wire}
-Cw_la2 la2 vss {0.15f*cfac*wire}
-Cw_la1 la1 vss {0.15f*cfac*wire}
-Cw_la0 la0 vss {0.15f*cfac*wire}
-Cw_lb4 lb4 vss {0.15f*cfac*wire}
-Cw_lb3 lb3 vss {0.15f*cfac*wire}
-Cw_lb2 lb2 vss {0.15f*cfac*wire}
-Cw_lb1 lb1 vss {0.15f*cfac*wire}
-Cw_lb0 lb0 vss {0.15f*cfac*wire}
+Cw_pc pc vss {0.15f*cfac*wire}
+Cw_nc nc vss {0.15f*cfac*wire}
+Cw_ca4 ca4 vss {0.15f*cfac*wire}
+Cw_ca3 ca3 vss {0.15f*cfac*wire}
+Cw_ca2 ca2 vss {0.15f*cfac*wire}
+Cw_ca1 ca1 vss {0.15f*cfac*wire}
+Cw_ca0 ca0 vss {0.15f*cfac*wire}
+Cw_cb4 cb4 vss {0.15f*cfac*wire}
+Cw_cb3 cb3 vss {0.15f*cfac*wire}
+Cw_cb2 cb2 vss {0.15f*cfac*wire}
+Cw_cb1 cb1 vss {0.15f*cfac*wire}
+Cw_cb0 cb0 vss {0.15f*cfac*wire}
+Cw_ra4 ra4 vss {0.15f*cfac*wire}
+Cw_ra3 ra3 vss {0.15f*cfac*wire}
+Cw_ra2 ra2 vss {0.15f*cfac*wire}
+Cw_ra1 ra1 vss {0.15f*cfac*wire}
+Cw_ra0 ra0 vss {0.15f*cfac*wire}
+Cw_rb4 rb4 vss {0.15f*cfac*wire}
+Cw_rb3 rb3 vss {0.15f*cfac*wire}
+Cw_rb2 rb2 vss {0.15f*cfac*wire}
+Cw_rb1 rb1 vss {0.15f*cfac*wire}
+Cw_rb0 rb0 vss {0.15f*cfac*wire}
+Cw_sb4 sb4 vss {0.15f*cfac*wire}
+Cw_sb3 sb3 vss {0.15f*cfac*wire}
+Cw_sb2 sb2 vss {0.15f*cfac*wire}
+Cw_sb1 sb1 vss {0.15f*cfac*wire}
+Cw_sb0 sb0 vss {0.15f*cfac*wire}
+Cw_sa4 sa4 vss {0.15f*cfac*wire}
+Cw_sa3 sa3 vss {0.15f*cfac*wire}
+Cw_sa2 sa2 vss {0.15f*cfac*wire}
+Cw_sa1 sa1 vss {0.15f*cfac*wire}
+Cw_sa0 sa0 vss {0.15f*cfac*wire}
 .ends trim_dac
