@@ -162,12 +162,14 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     ClockCurve curve;
     curve.i_phase = wrap(i_edges.front(), period);
 
-    // Give each ck0 edge the code on the pins one latency earlier, keeping the last edge of each code
+    // Give each ck0 edge the code on the pins one latency earlier, keeping the last edge of each code.
+    // The sweep ends back at code 0, which anchors the latency to a whole number of codes.
+    const size_t segments = codes + 1;
     auto assign = [&](double latency, std::vector<double>& chosen) {
-        chosen.assign(codes, std::numeric_limits<double>::quiet_NaN());
+        chosen.assign(segments, std::numeric_limits<double>::quiet_NaN());
         for (double edge : rises) {
             const double at = (edge - latency - first) / hold;
-            if (at < 0 || at >= static_cast<double>(codes))
+            if (at < 0 || at >= static_cast<double>(segments))
                 continue;
             chosen[static_cast<size_t>(at)] = edge;
         }
@@ -177,8 +179,21 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         return true;
     };
 
-    // Take the latency whose curve has the most even steps, the middle of the best span
-    const double mean_step = period / static_cast<double>(codes);
+    // Take the latency at which every chosen crossing follows its neighbour by one period and code 0
+    // returns to its own phase, the middle of the best span. A crossing that the code has just moved
+    // comes a step away from its neighbour, and a latency a whole code out leaves code 0 a step away.
+    auto unsettled = [&](const std::vector<double>& edges) {
+        double cost = 0;
+        for (double edge : edges) {
+            const auto after = std::lower_bound(rises.begin(), rises.end(), edge);
+            if (after == rises.begin())
+                return std::numeric_limits<double>::infinity();
+            const double gap = edge - *(after - 1) - period;
+            cost += gap * gap;
+        }
+        return cost / static_cast<double>(edges.size());
+    };
+    auto return_error = [&](const std::vector<double>& edges) { return centred(edges[codes] - edges[0], period); };
     const int tries = 1000;
     double best_cost = std::numeric_limits<double>::infinity();
     double best_low = 0;
@@ -188,15 +203,11 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         const double latency = settle + 4 * period * n / tries;
         if (!assign(latency, chosen))
             continue;
-        double cost = 0;
-        for (size_t code = 0; code + 1 < codes; ++code) {
-            const double step = centred(chosen[code + 1] - chosen[code], period) - mean_step;
-            cost += step * step;
-        }
+        const double cost = unsettled(chosen) + std::pow(return_error(chosen), 2);
         if (cost < best_cost * (1 - 1e-9)) {
             best_cost = cost;
             best_low = best_high = latency;
-        } else if (cost <= best_cost * (1 + 1e-9)) {
+        } else if (cost <= best_cost * (1 + 1e-9) && latency - best_high < 1.5 * 4 * period / tries) {
             best_high = latency;
         }
     }
@@ -204,6 +215,9 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         throw std::runtime_error("no latency gives every code a rising crossing of ck0");
     curve.latency = (best_low + best_high) / 2;
     assign(curve.latency, chosen);
+    curve.settled_error = std::sqrt(unsettled(chosen));
+    curve.return_error = return_error(chosen);
+    chosen.pop_back();
 
     double delay_sum = 0;
     double delay_min = std::numeric_limits<double>::infinity();
@@ -238,6 +252,28 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         curve.smallest_step = std::min(curve.smallest_step, step);
     }
     return curve;
+}
+
+std::string gray_sources(size_t codes, size_t bits, double first, double hold, double high, double edge) {
+    if (codes < 2 || codes > (size_t{1} << bits) || !(hold > edge) || !(edge > 0))
+        throw std::invalid_argument("Gray sources need two codes or more within the bits and a hold longer than an edge");
+    std::ostringstream text;
+    text << std::setprecision(9);
+    for (size_t bit = bits; bit-- > 0;) {
+        text << "Vc" << bit << " c" << bit << " 0 PWL(0 0";
+        bool level = false;
+        for (size_t segment = 1; segment <= codes; ++segment) {
+            const size_t code = segment % codes;
+            const bool next = (((code ^ (code >> 1)) >> bit) & 1) != 0;
+            if (next == level)
+                continue;
+            const double at = first + static_cast<double>(segment) * hold;
+            text << "\n+ " << at << " " << (level ? high : 0.0) << " " << at + edge << " " << (next ? high : 0.0);
+            level = next;
+        }
+        text << ")\n";
+    }
+    return text.str();
 }
 
 namespace {
@@ -445,6 +481,99 @@ void update_search(Search& search, const SearchTiming& timing, const Trace& q, c
     }
     if (search.expansions > 8)
         throw std::runtime_error("search " + search.name + " moved its bracket more than 8 times");
+}
+
+std::vector<SlicerSite> read_sites(const std::string& text, const std::string& source) {
+    std::vector<SlicerSite> sites;
+    std::istringstream stream(text);
+    std::string line;
+    size_t number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        const auto words = split(line);
+        if (words.empty())
+            continue;
+        const std::string where = source + ":" + std::to_string(number) + ": ";
+        if (words.size() != 5 && words.size() != 6)
+            throw std::runtime_error(where + "a site is: name refp refn code light|real [trip]");
+        SlicerSite site;
+        site.name = words[0];
+        long code = 0;
+        if (!parse_number(words[1], site.refp) || !parse_number(words[2], site.refn) || !parse_integer(words[3], code) ||
+            code < 0 || code > 63)
+            throw std::runtime_error(where + "references must be numbers and the code 0 to 63");
+        site.code = static_cast<int>(code);
+        if (words[4] != "light" && words[4] != "real")
+            throw std::runtime_error(where + "the load is light or real, not '" + words[4] + "'");
+        site.real_load = words[4] == "real";
+        if (words.size() == 6 && !parse_number(words[5], site.trip))
+            throw std::runtime_error(where + "'" + words[5] + "' is not a trip point");
+        sites.push_back(site);
+    }
+    if (sites.empty())
+        throw std::runtime_error(source + ": no slicer sites");
+    return sites;
+}
+
+SearchPlan plan_searches(const std::vector<SlicerSite>& sites, PlanKind kind) {
+    SearchPlan plan;
+    for (const auto& site : sites) {
+        Search search;
+        search.name = site.name;
+        if (kind == PlanKind::trip) {
+            // Span the reference difference, 40 mV below and 60 mV above, because the reference pair's
+            // common mode scales the threshold at the slow corners. Each trim step moves the trip up to 3 mV,
+            // up for codes 1 to 31 and down for 33 to 63, so the bracket widens on that side only. The set
+            // before each test stays 3 mV a step further down at every code, because its distance from the
+            // trip moves the next decision by up to a mV.
+            const double difference = site.refp - site.refn;
+            const double widening = 0.003 * (site.code % 32);
+            const bool down = site.code >= 32;
+            search.low = difference - 0.04 - (down ? widening : 0.0);
+            search.high = difference + 0.06 + (down ? 0.0 : widening);
+            search.center = difference - 0.02 - widening;
+            search.amplitude = 1;
+            plan.searches.push_back(search);
+            plan.instances.push_back(site);
+        } else if (kind == PlanKind::sensitivity) {
+            // Rising and falling tests 4 mV either side of the trip, each on its own slicer
+            for (const char* direction : {"_up", "_down"}) {
+                search.name = site.name + direction;
+                search.low = site.trip - 0.004;
+                search.high = site.trip + 0.004;
+                search.center = site.trip;
+                search.amplitude = direction[1] == 'u' ? 1 : -1;
+                plan.searches.push_back(search);
+                SlicerSite instance = site;
+                instance.name = search.name;
+                plan.instances.push_back(instance);
+            }
+        } else {
+            // Steps of 5 mV across the trip, tried from 30 ps before to 40 ps after the clock edge
+            search.kind = SearchKind::aperture;
+            search.low = -30e-12;
+            search.high = 40e-12;
+            search.center = site.trip;
+            search.amplitude = 0.005;
+            plan.searches.push_back(search);
+            plan.instances.push_back(site);
+        }
+    }
+    return plan;
+}
+
+std::string site_netlist(const std::vector<SlicerSite>& sites) {
+    std::ostringstream text;
+    text << std::setprecision(9);
+    for (const auto& site : sites) {
+        const auto& n = site.name;
+        text << "X" << n << " ckx ck_" << n << " inp_" << n << " inn_" << n << " q_" << n;
+        for (int bit = 5; bit >= 0; --bit)
+            text << ((site.code >> bit) & 1 ? " vdd" : " 0");
+        text << " vdd 0 " << (site.real_load ? "slicer_real" : "slicer_light") << " refp=" << site.refp
+             << " refn=" << site.refn << "\n";
+    }
+    return text.str();
 }
 
 double search_estimate(const Search& search) {

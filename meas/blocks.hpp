@@ -30,12 +30,15 @@ struct StepFit {
 };
 StepFit fit_step(const Trace& trace, double start);
 
-// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold.
-// Each crossing takes the code on the pins one latency earlier, and the latency, searched from settle
-// over four periods, is the one that gives the most even steps.
+// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold,
+// and back to code 0. Each code takes the last crossing before the next code can reach ck0, one latency
+// after its pins change. The latency, searched from settle over four periods, is the one at which every
+// chosen crossing comes one period after the crossing before it and code 0 returns to its own phase.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
+    double settled_error = 0.0;
+    double return_error = 0.0;
     double i_phase = 0.0;
     double ck180_delay = 0.0;
     double ck180_spread = 0.0;
@@ -44,6 +47,10 @@ struct ClockCurve {
 };
 ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, double first, double hold,
                        size_t codes, double settle, double level, double period);
+
+// Gray code pin sources that step the interpolator through its binary codes, one each hold from first,
+// and back to code 0
+std::string gray_sources(size_t codes, size_t bits, double first, double hold, double high, double edge);
 
 // Wrap into [0, period)
 double wrap(double value, double period);
@@ -90,6 +97,29 @@ Drive search_drive(const Search& search, const SearchTiming& timing);
 // Narrow one search from its decisions: q against time and the slicer clock's rising crossings
 void update_search(Search& search, const SearchTiming& timing, const Trace& q, const std::vector<double>& clock_edges,
                    double vdd);
+
+// Slicer under search: name, reference pair in V, trim pin code, decoder load or not, and the trip point
+// that its sensitivity and sampling instant searches centre on
+struct SlicerSite {
+    std::string name;
+    double refp = 0.0;
+    double refn = 0.0;
+    int code = 0;
+    bool real_load = false;
+    double trip = 0.0;
+};
+std::vector<SlicerSite> read_sites(const std::string& text, const std::string& source);
+
+// Searches of one site and the slicer instances they run on
+struct SearchPlan {
+    std::vector<Search> searches;
+    std::vector<SlicerSite> instances;
+};
+enum class PlanKind { trip, sensitivity, aperture };
+SearchPlan plan_searches(const std::vector<SlicerSite>& sites, PlanKind kind);
+
+// Instance lines of the slicer sites in benches/blocks/slicer.sp
+std::string site_netlist(const std::vector<SlicerSite>& sites);
 
 double search_estimate(const Search& search);
 double search_resolution(const Search& search);

@@ -124,19 +124,26 @@ TEST_CASE("step fit finds the time constant and the levels") {
     throws([&] { gyre::fit_step(trace, 39.9e-9); }, "too few points");
 }
 
-TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
+TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     const double period = 125e-12;
-    const double hold = 130e-12;
+    const double hold = 2 * period + period / 64;
     const double first = 1000e-12;
-    const double latency = 380e-12;
+    const double latency = 300e-12;
     auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
-    auto code_at = [&](double t) { return std::max(0, std::min(63, static_cast<int>(std::floor((t - first) / hold)))); };
+    auto code_at = [&](double t) {
+        return std::max(0, std::min(64, static_cast<int>(std::floor((t - first) / hold)))) % 64;
+    };
 
-    // Each rising edge takes the code that was on the pins one latency earlier
+    // Each rising edge takes the code on the pins one latency earlier, 0.5 ps short of it on the first edge
     gyre::Trace ck0, ck180, i_source;
-    double rise = 12.5e-12 + delay(0);
+    double settled = 12.5e-12 + delay(0);
     int code = 0;
-    for (int cycle = 0; cycle < 84; ++cycle) {
+    for (int cycle = 0; cycle < 152; ++cycle) {
+        const int next = code_at(settled + period - latency);
+        const bool moved = next != code;
+        settled += period + delay(next) - delay(code);
+        code = next;
+        const double rise = settled - (moved ? 0.5e-12 : 0.0);
         const double fall = rise + period / 2;
         for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
             ck0.time.push_back(t);
@@ -153,21 +160,28 @@ TEST_CASE("clock curve follows a later crossing for a larger code and wraps") {
             i_source.time.push_back(t);
             i_source.value.push_back(v);
         }
-        const int next = code_at(rise + period - latency);
-        rise += period + delay(next) - delay(code);
-        code = next;
     }
     const auto curve = gyre::clock_curve(ck0, ck180, i_source, first, hold, 64, 0.0, 0.35, period);
     near(curve.i_phase, 12.5e-12, 1e-15, "I source crossing");
     near(curve.phase[0], delay(0), 1e-15, "code 0");
+    near(curve.phase[40], delay(40), 1e-15, "code 40 settled");
     near(curve.phase[41], delay(41), 1e-15, "code 41");
     near(curve.phase[63], gyre::wrap(delay(63), period), 1e-15, "code 63 wrapped");
     near(curve.largest_step, 2.95e-12, 1e-15, "largest step");
     check(curve.smallest_step > 0, "every step later");
+    near(curve.return_error, 0, 1e-15, "code 0 back at its own phase");
+    near(curve.settled_error, 0.5e-12, 0.02e-12, "each chosen crossing 0.5 ps past one period after the one before");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
-    check(curve.latency > 375e-12 && curve.latency < 385e-12, "latency near 380 ps, got " + std::to_string(curve.latency));
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 0.0, 0.35, period); },
            "codes past the run");
+}
+
+TEST_CASE("Gray sources step one pin a code") {
+    const auto text = gyre::gray_sources(8, 3, 1e-9, 250e-12, 0.7, 10e-12);
+    check(text.find("Vc2 c2 0 PWL(0 0\n+ 2e-09 0 2.01e-09 0.7\n+ 3e-09 0.7 3.01e-09 0)") != std::string::npos, "bit 2 rises at code 4 and falls back to code 0: " + text);
+    check(text.find("Vc0 c0 0 PWL(0 0\n+ 1.25e-09 0 1.26e-09 0.7\n+ 1.75e-09 0.7 1.76e-09 0") != std::string::npos,
+          "bit 0 rises at code 1 and falls at code 3: " + text);
+    throws([] { gyre::gray_sources(80, 6, 1e-9, 250e-12, 0.7, 10e-12); }, "more codes than the bits hold");
 }
 
 // A trip point is a rising search read late, 110 ps after the edge, as the characterisation runs it

@@ -1,25 +1,34 @@
 * Clock path with its real loads, for the interpolator curve
 
-* supply and reference current
+* front-end supply and reference current
 Vsupply vdd 0 {vdd}
 Iref vdd iref 20u
 
-* quadrature 8 GHz clocks, 50 ohm per side, 20 ps edges (25 ps full swing)
-Vip sip 0 PULSE(0.30 0.60 0 25p 25p 37.5p 125p)
-Vin sin 0 PULSE(0.60 0.30 0 25p 25p 37.5p 125p)
-Vqp sqp 0 PULSE(0.30 0.60 31.25p 25p 25p 37.5p 125p)
-Vqn sqn 0 PULSE(0.60 0.30 31.25p 25p 25p 37.5p 125p)
+* clocked-domain supply, ramped from 0 V over the first 100 ps as in the lane
+* The ramp starts the cross-coupled pairs and dynamic nodes from all nodes at 0 V, with no shunts.
+Vclock vclock 0 PWL(0 0 100p {vdd})
+Rclock vclock vddc 0.1
+
+* quadrature 8 GHz clocks, 20 ps edges (25 ps full swing)
+Vphase_i phase_i 0 PULSE(0 1 0 25p 25p 37.5p 125p)
+Vphase_q phase_q 0 PULSE(0 1 31.25p 25p 25p 37.5p 125p)
+
+* CML drivers on the clocked supply, 0.3 V swing below it, 50 ohm per side
+Bip sip 0 V = v(vclock)*(1 - {0.3/vdd}*(1 - v(phase_i)))
+Bin sin 0 V = v(vclock)*(1 - {0.3/vdd}*v(phase_i))
+Bqp sqp 0 V = v(vclock)*(1 - {0.3/vdd}*(1 - v(phase_q)))
+Bqn sqn 0 V = v(vclock)*(1 - {0.3/vdd}*v(phase_q))
 Rip sip ip 50
 Rin sin in 50
 Rqp sqp qp 50
 Rqn sqn qn 50
 
-* bias, interpolator, converter and clock buffer as in the lane top
+* bias on vdd, interpolator, converter and clock buffer on vddc, as in the lane top
 Xbias iref ictle ipi vdd 0 bias
 Ripi_ctle ictle 0 10k
-Xpi ip in qp qn c5 c4 c3 c2 c1 c0 ipi pip pin vdd 0 pi
-Xcml pip pin cko ckob vdd 0 cml2cmos
-Xckbuf cko ckob ck0 ck180 vdd 0 clkbuf
+Xpi ip in qp qn c5 c4 c3 c2 c1 c0 ipi pip pin vddc 0 pi
+Xcml pip pin cko ckob vddc 0 cml2cmos
+Xckbuf cko ckob ck0 ck180 vddc 0 clkbuf
 Cw_pip pip 0 {0.2f*10*cfac*wire}
 Cw_pin pin 0 {0.2f*10*cfac*wire}
 Cw_ck0 ck0 0 {0.2f*30*cfac*wire}
@@ -29,10 +38,12 @@ Cw_ck180 ck180 0 {0.2f*30*cfac*wire}
 Vsig_p sp 0 0.51
 Vsig_n sn 0 0.49
 Vref_cm scm 0 0.5
-Xs0 ck0 sp sn scm scm 0 0 0 0 0 0 q0 qb0 vdd 0 slicer
-Xs1 ck0 sp sn scm scm 0 0 0 0 0 0 q1 qb1 vdd 0 slicer
-Xs2 ck0 sp sn scm scm 0 0 0 0 0 0 q2 qb2 vdd 0 slicer
-Xs3 ck180 sp sn scm scm 0 0 0 0 0 0 q3 qb3 vdd 0 slicer
-Xs4 ck180 sp sn scm scm 0 0 0 0 0 0 q4 qb4 vdd 0 slicer
-Xs5 ck180 sp sn scm scm 0 0 0 0 0 0 q5 qb5 vdd 0 slicer
-Xdiv4 ck0 ck180 i4 i4b q4 q4b vdd 0 div2
+Xs0 ck0 sp sn scm scm 0 0 0 0 0 0 q0 qb0 vddc 0 slicer
+Xs1 ck0 sp sn scm scm 0 0 0 0 0 0 q1 qb1 vddc 0 slicer
+Xs2 ck0 sp sn scm scm 0 0 0 0 0 0 q2 qb2 vddc 0 slicer
+Xs3 ck180 sp sn scm scm 0 0 0 0 0 0 q3 qb3 vddc 0 slicer
+Xs4 ck180 sp sn scm scm 0 0 0 0 0 0 q4 qb4 vddc 0 slicer
+Xs5 ck180 sp sn scm scm 0 0 0 0 0 0 q5 qb5 vddc 0 slicer
+Xdiv4 ck0 ck180 i4 i4b q4 q4b vddc 0 div2
+
+.option klu

@@ -1,28 +1,52 @@
-// Interpolator curve against the I clock source
+// Interpolator code sweep and its curve against the I clock source
 #include <cstdio>
+#include <stdexcept>
 #include <string>
 
 #include "blocks.hpp"
 #include "cli.hpp"
+#include "text.hpp"
 
 int main(int argc, char** argv) {
     return gyre::run_tool("pi_curve", [&] {
-        const gyre::Options options(argc, argv,
-                                    {"wave", "first", "hold", "codes", "settle", "level", "period"}, {});
+        if (argc < 2)
+            throw std::invalid_argument("give a step: sources or curve");
+        const std::string step = argv[1];
+        const gyre::Options options(argc - 1, argv + 1,
+                                    {"wave", "first", "hold", "codes", "settle", "level", "period", "vdd", "out",
+                                     "reference", "reference-level"},
+                                    {});
+        const double period = options.number("period", 125e-12);
+        const auto codes = static_cast<size_t>(options.count("codes"));
+        const double first = options.number("first");
+        const double hold = options.number("hold");
+
+        if (step == "sources") {
+            // Write the Gray code pins, 10 ps edges
+            gyre::write_text(options.text("out"), gyre::gray_sources(codes, 6, first, hold, options.number("vdd"), 10e-12));
+            gyre::print_figure("stop", first + static_cast<double>(codes + 1) * hold);
+            return;
+        }
+        if (step != "curve")
+            throw std::invalid_argument("unknown step '" + step + "'");
+
+        // Read ck0, ck180 and the I source, offset so that it crosses zero mid-edge
         const auto wave = gyre::Waveform::read(options.text("wave"));
         gyre::progress("pi_curve", "read " + std::to_string(wave.time().size()) + " points");
+        auto reference = wave.trace(options.text("reference"));
+        for (double& value : reference.value)
+            value -= options.number("reference-level");
 
-        const double period = options.number("period", 125e-12);
-        const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), wave.difference("sip", "sin"),
-                                             options.number("first"), options.number("hold"),
-                                             static_cast<size_t>(options.count("codes")), options.number("settle", 0.0),
-                                             options.number("level"), period);
+        const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, first, hold, codes,
+                                             options.number("settle", 0.0), options.number("level"), period);
         std::printf("pi_phase_ps =");
         for (double phase : curve.phase)
             std::printf(" %.3f", phase * 1e12);
         std::printf("\n");
         gyre::print_figure("clock_i_phase_ps", curve.i_phase * 1e12);
         gyre::print_figure("pi_latency_ps", curve.latency * 1e12);
+        gyre::print_figure("pi_settled_error_ps", curve.settled_error * 1e12);
+        gyre::print_figure("pi_return_error_ps", curve.return_error * 1e12);
         gyre::print_figure("ck180_delay_ps", curve.ck180_delay * 1e12);
         gyre::print_figure("ck180_spread_ps", curve.ck180_spread * 1e12);
         gyre::print_figure("pi_largest_step_ps", curve.largest_step * 1e12);

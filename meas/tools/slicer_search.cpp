@@ -27,13 +27,32 @@ gyre::SearchTiming timing_from(const gyre::Options& options) {
 int main(int argc, char** argv) {
     return gyre::run_tool("slicer_search", [&] {
         if (argc < 2)
-            throw std::invalid_argument("give a step: deck, update or report");
+            throw std::invalid_argument("give a step: plan, deck, update or report");
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"state", "out", "cm", "first-edge", "period", "levels", "check", "source-ohms", "wave",
-                                     "vdd"},
+                                     "vdd", "sites", "kind", "instances"},
                                     {"inside"});
         const std::string state = options.text("state");
+
+        if (step == "plan") {
+            // Write the searches of the sites and their slicer instances, and name the columns to keep
+            const std::string sites_path = options.text("sites");
+            const auto sites = gyre::read_sites(gyre::read_text(sites_path), sites_path);
+            const std::string kind = options.text("kind");
+            if (kind != "trip" && kind != "sensitivity" && kind != "aperture")
+                throw std::invalid_argument("unknown search kind '" + kind + "'");
+            const auto plan = gyre::plan_searches(sites, kind == "trip"          ? gyre::PlanKind::trip
+                                                         : kind == "sensitivity" ? gyre::PlanKind::sensitivity
+                                                                                 : gyre::PlanKind::aperture);
+            gyre::write_text(state, gyre::write_searches(plan.searches));
+            gyre::write_text(options.text("instances"), gyre::site_netlist(plan.instances));
+            std::printf("columns =");
+            for (const auto& instance : plan.instances)
+                std::printf(" v(q_%s) v(ck_%s)", instance.name.c_str(), instance.name.c_str());
+            std::printf("\n");
+            return;
+        }
         auto searches = gyre::read_searches(gyre::read_text(state), state);
 
         if (step == "deck") {

@@ -1,0 +1,290 @@
+// Arithmetic of the block characterisation
+#include "characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+#include "blocks.hpp"
+#include "text.hpp"
+
+namespace gyre {
+
+namespace {
+
+std::string join(const std::vector<double>& values, const char* format) {
+    std::string text;
+    char buffer[64];
+    for (size_t i = 0; i < values.size(); ++i) {
+        std::snprintf(buffer, sizeof buffer, format, values[i]);
+        text += (i ? " " : "") + std::string(buffer);
+    }
+    return text;
+}
+
+std::string line(const std::string& name, const std::vector<double>& values, const char* format = "%.3f") {
+    return name + " = " + join(values, format) + "\n";
+}
+
+std::string line(const std::string& name, double value, const char* format = "%.6g") {
+    return line(name, std::vector<double>{value}, format);
+}
+
+int nearest_code(double value_mv, double lsb_mv) {
+    return static_cast<int>(std::floor(value_mv / lsb_mv + 0.5));
+}
+
+}  // namespace
+
+CtleChoice choose_ctle(const std::vector<Figures>& pulses, double lsb_mv) {
+    if (pulses.empty())
+        throw std::invalid_argument("no pulse runs to choose a CTLE code from");
+    CtleChoice choice;
+    choice.opening_mv = -std::numeric_limits<double>::infinity();
+    for (size_t code = 0; code < pulses.size(); ++code) {
+        const double opening = pulses[code].number("opening_mv");
+        if (opening > choice.opening_mv) {
+            choice.code = static_cast<int>(code);
+            choice.opening_mv = opening;
+            choice.outer_mv = pulses[code].number("outer_mv");
+            choice.main_mv = pulses[code].number("main_mv");
+        }
+    }
+    choice.d_code = nearest_code(choice.outer_mv / 2, lsb_mv);
+    choice.e_code = nearest_code(choice.outer_mv, lsb_mv);
+    if (choice.d_code < 1 || choice.d_code > 63)
+        throw std::runtime_error("D code " + std::to_string(choice.d_code) + " out of range");
+    if (choice.e_code < 1 || choice.e_code > 63)
+        throw std::runtime_error("E code " + std::to_string(choice.e_code) + " out of range");
+    return choice;
+}
+
+std::vector<double> pin_levels(int width, int value, double high) {
+    std::vector<double> levels;
+    for (int bit = width - 1; bit >= 0; --bit)
+        levels.push_back((value >> bit) & 1 ? high : 0.0);
+    return levels;
+}
+
+std::string pulse_drive(double ui, double window, std::vector<double>& launches) {
+    const char* lines[] = {"v", "1", "2"};
+    const double ramp = 25e-12;
+    std::ostringstream text;
+    text.precision(9);
+    launches.clear();
+    for (int n = 0; n < 3; ++n) {
+        // One UI of +1, 0.3 V on each open-circuit leg about 0.35 V, 25 ps ramps
+        const double t = ui + n * window;
+        launches.push_back(t);
+        const std::string name = lines[n];
+        text << "Vt" << name << "p s" << name << "p 0 PWL(0 0.35 " << t << " 0.35 " << t + ramp << " 0.65 " << t + ui
+             << " 0.65 " << t + ui + ramp << " 0.35)\n";
+        text << "Vt" << name << "n s" << name << "n 0 PWL(0 0.35 " << t << " 0.35 " << t + ramp << " 0.05 " << t + ui
+             << " 0.05 " << t + ui + ramp << " 0.35)\n";
+    }
+    return text.str();
+}
+
+std::string dac_sources() {
+    std::ostringstream text;
+    for (int bit = 5; bit >= 0; --bit)
+        text << "Vd" << bit << " d" << bit << " 0 0\n";
+    for (int bit = 6; bit >= 0; --bit)
+        text << "Ve" << bit << " e" << bit << " 0 0\n";
+    return text.str();
+}
+
+std::string dac_control(double vdd) {
+    std::ostringstream text;
+    for (int code = 0; code < 128; ++code) {
+        if (code < 64) {
+            const auto levels = pin_levels(6, code, vdd);
+            for (int i = 0; i < 6; ++i)
+                text << "alter vd" << 5 - i << " dc = " << levels[i] << "\n";
+        }
+        const auto levels = pin_levels(7, code, vdd);
+        for (int i = 0; i < 7; ++i)
+            text << "alter ve" << 6 - i << " dc = " << levels[i] << "\n";
+        text << "op\nlet dp = v(vdp)\nlet dn = v(vdn)\nlet ep = v(vep)\nlet en = v(ven)\n"
+             << "echo dac_code " << code << " $&dp $&dn $&ep $&en\ndestroy all\n";
+    }
+    return text.str();
+}
+
+DacCurve read_dac_curve(const std::string& log, const std::string& source) {
+    DacCurve curve;
+    std::array<bool, 128> seen{};
+    std::istringstream stream(log);
+    std::string text;
+    while (std::getline(stream, text)) {
+        const auto words = split(text);
+        if (words.empty() || words[0] != "dac_code")
+            continue;
+        long code = 0;
+        double v[4];
+        bool good = words.size() == 6 && parse_integer(words[1], code) && code >= 0 && code < 128;
+        for (int i = 0; good && i < 4; ++i)
+            good = parse_number(words[static_cast<size_t>(i) + 2], v[i]);
+        if (!good || seen[static_cast<size_t>(code)])
+            throw std::runtime_error(source + ": bad or repeated line '" + text + "'");
+        seen[static_cast<size_t>(code)] = true;
+        if (code < 64) {
+            curve.vdp[static_cast<size_t>(code)] = v[0];
+            curve.vdn[static_cast<size_t>(code)] = v[1];
+        }
+        curve.vep[static_cast<size_t>(code)] = v[2];
+        curve.ven[static_cast<size_t>(code)] = v[3];
+    }
+    const auto count = std::count(seen.begin(), seen.end(), true);
+    if (count != 128)
+        throw std::runtime_error(source + ": DAC curve has " + std::to_string(count) + " codes, not 128");
+    return curve;
+}
+
+std::string dac_step_sources(int d_code, int e_code, double vdd, double at) {
+    const int minus = (128 - e_code) & 127;
+    const auto from = pin_levels(7, minus, vdd);
+    const auto to = pin_levels(7, e_code, vdd);
+    const auto d = pin_levels(6, d_code, vdd);
+    std::ostringstream text;
+    text.precision(9);
+    for (int i = 0; i < 7; ++i)
+        text << "Ve" << 6 - i << " e" << 6 - i << " 0 PWL(0 " << from[i] << " " << at << " " << from[i] << " "
+             << at + 20e-12 << " " << to[i] << ")\n";
+    for (int i = 0; i < 6; ++i)
+        text << "Vd" << 5 - i << " d" << 5 - i << " 0 " << d[i] << "\n";
+    return text.str();
+}
+
+BlockResults block_results(const BlockInputs& in) {
+    const auto& f = in.figures;
+    const auto& dac = in.dac;
+    const auto d = static_cast<size_t>(in.ctle.d_code);
+    const auto e = static_cast<size_t>(in.ctle.e_code);
+    const double d_threshold = dac.vdp[d] - dac.vdn[d];
+    const double e_threshold = dac.vep[e] - dac.ven[e];
+
+    // Offsets at trim 0 from the mean of the trip points after each sign of set, which share one cycle;
+    // the lower data slicer's from its own trip point
+    auto set_mean = [&](const std::string& slicer) {
+        return (f.number("decide_" + slicer + "_up") + f.number("decide_" + slicer + "_down")) / 2;
+    };
+    const double hi_offset = (set_mean("hi") - d_threshold) * 1e3;
+    const double err_offset = (set_mean("err") - e_threshold) * 1e3;
+    const double lo_offset = (f.number("lo_0") + d_threshold) * 1e3;
+
+    // Sensitivity: half the span between the level that settles q in time and the trip point, both ways,
+    // no finer than the bisection's last bracket
+    auto sensitivity = [&](const std::string& slicer) {
+        const double span = f.number("settle_" + slicer + "_up") - f.number("decide_" + slicer + "_up") +
+                            f.number("decide_" + slicer + "_down") - f.number("settle_" + slicer + "_down");
+        const double floor = 2 * f.number("settle_" + slicer + "_up_resolution") * 1e3;
+        return std::max(span * 500, floor);
+    };
+    const double sens_hi = sensitivity("hi");
+    const double sens_err = sensitivity("err");
+    const double aperture_hi = f.number("ahi") * 1e12;
+    const double aperture_err = f.number("aerr") * 1e12;
+
+    // Trim curves in mV, interpolated over the magnitude; the lower data slicer is the upper one with
+    // its sides swapped, so its curve is the upper's negated with the sign bit flipped
+    auto trim_of = [&](const std::string& prefix) {
+        auto trips = f.coded(prefix);
+        for (const auto& [code, difference] : trim_check(trips))
+            if (std::fabs(difference) * 1e3 > in.trim_tolerance_mv)
+                throw std::runtime_error(prefix + " trim: interpolation misses code " + std::to_string(code) + " by " +
+                                         std::to_string(difference * 1e3) + " mV");
+        auto curve = trim_curve(trips);
+        for (double& value : curve)
+            value *= 1e3;
+        return curve;
+    };
+    const auto trim_hi = trim_of("hi_");
+    const auto trim_err = trim_of("err_");
+    std::vector<double> trim_lo(64);
+    for (int code = 0; code < 64; ++code)
+        trim_lo[static_cast<size_t>(code)] = -trim_hi[static_cast<size_t>(code ^ 32)];
+
+    std::vector<double> dac_d(64), dac_e(128);
+    for (size_t code = 0; code < 64; ++code)
+        dac_d[code] = (dac.vdp[code] - dac.vdn[code]) * 1e3;
+    for (size_t code = 0; code < 128; ++code)
+        dac_e[code] = (dac.vep[code] - dac.ven[code]) * 1e3;
+
+    BlockResults out;
+    std::string& p = out.params;
+    p += "# Block measurements, corner " + in.corner + ", from benches/characterise.sh\n";
+    p += "# Slicer figures come from one upper data slicer at +D, one error slicer at +E and one lower data slicer at -D;\n";
+    p += "# the six slicers are identical, so each odd slicer takes its even twin's figures.\n";
+    p += "corner = " + in.corner + "\n";
+    p += line("vdd_v", in.vdd);
+    p += line("ui_ps", in.ui_ps);
+    p += line("pulse_step_ps", in.pulse_step_ps);
+    for (size_t code = 0; code < in.pulses.size(); ++code)
+        for (const char* name : {"victim", "neighbour1", "neighbour2"}) {
+            const std::string key = std::string("pulse_") + name + "_ctle" + std::to_string(code) + "_mv";
+            p += line(key, in.pulses[code].list(key), "%.4f");
+        }
+    p += line("ctle_offset_mv", f.number("ctle_offset_mv"));
+    p += line("ctle_cal_offset_mv", f.number("ctle_cal_offset_mv"));
+    p += line("slicer_offset_mv", {hi_offset, lo_offset, err_offset, hi_offset, lo_offset, err_offset});
+    p += line("slicer_sensitivity_mv", {sens_hi, sens_hi, sens_err, sens_hi, sens_hi, sens_err}, "%.4f");
+    p += line("slicer_aperture_ps", {aperture_hi, aperture_hi, aperture_err, aperture_hi, aperture_hi, aperture_err},
+              "%.2f");
+    for (const char* phase : {"even", "odd"}) {
+        p += line(std::string("trim_") + phase + "_hi_mv", trim_hi);
+        p += line(std::string("trim_") + phase + "_lo_mv", trim_lo);
+        p += line(std::string("trim_") + phase + "_err_mv", trim_err);
+    }
+    p += line("dac_d_mv", dac_d);
+    p += line("dac_e_mv", dac_e);
+    p += line("dac_e_tau_ns", f.number("tau_ns"));
+    p += line("pi_phase_ps", f.list("pi_phase_ps"));
+    p += line("ck180_delay_ps", f.number("ck180_delay_ps"));
+    p += line("clock_i_phase_ps", f.number("clock_i_phase_ps"));
+
+    // Headline figures
+    double trim_step = 0;
+    for (size_t code = 1; code < 32; ++code)
+        trim_step = std::max(trim_step, std::fabs(trim_hi[code] - trim_hi[code - 1]));
+    std::string& h = out.headline;
+    h += line("ctle_code", in.ctle.code);
+    h += line("pulse_main_mv", in.ctle.main_mv);
+    h += line("outer_level_mv", in.ctle.outer_mv);
+    h += line("d_code", in.ctle.d_code);
+    h += line("e_code", in.ctle.e_code);
+    h += line("ctle_offset_mv", f.number("ctle_offset_mv"));
+    h += line("ctle_cal_offset_mv", f.number("ctle_cal_offset_mv"));
+    h += line("slicer_offset_hi_mv", hi_offset, "%.3f");
+    h += line("slicer_offset_lo_mv", lo_offset, "%.3f");
+    h += line("slicer_offset_err_mv", err_offset, "%.3f");
+    h += line("slicer_sensitivity_mv", sens_hi, "%.4f");
+    h += line("slicer_sensitivity_err_mv", sens_err, "%.4f");
+    h += line("slicer_memory_hi_mv", (f.number("decide_hi_down") - f.number("decide_hi_up")) * 1e3, "%.3f");
+    h += line("slicer_memory_err_mv", (f.number("decide_err_down") - f.number("decide_err_up")) * 1e3, "%.3f");
+    h += line("slicer_aperture_ps", aperture_hi, "%.2f");
+    h += line("slicer_aperture_err_ps", aperture_err, "%.2f");
+    h += line("trim_step_max_mv", trim_step, "%.3f");
+    h += line("trim_plus31_mv", trim_hi[31], "%.3f");
+    h += line("trim_minus31_mv", trim_hi[63], "%.3f");
+    h += line("dac_d_step_mv", (dac_d[63] - dac_d[0]) / 63, "%.3f");
+    h += line("dac_e_step_mv", (dac_e[63] - dac_e[64]) / 127, "%.3f");
+    h += line("dac_e_tau_ns", f.number("tau_ns"));
+    for (const char* name : {"pi_largest_step_ps", "pi_smallest_step_ps", "pi_latency_ps", "pi_settled_error_ps",
+                             "pi_return_error_ps", "ck180_delay_ps", "clock_i_phase_ps"})
+        h += line(name, f.number(name));
+
+    // Checks worth a look in the log
+    char buffer[200];
+    std::snprintf(buffer, sizeof buffer,
+                  "lower data slicer, codes 16 and 48: %.3f and %.3f mV direct, %.3f and %.3f mV mirrored",
+                  (f.number("lo_16") - f.number("lo_0")) * 1e3, (f.number("lo_48") - f.number("lo_0")) * 1e3,
+                  trim_lo[16], trim_lo[48]);
+    out.notes = buffer;
+    return out;
+}
+
+}  // namespace gyre

@@ -1,0 +1,65 @@
+// Arithmetic of the block characterisation
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "figures.hpp"
+
+namespace gyre {
+
+// CTLE code with the widest worst-case opening, and the working thresholds as DAC codes: D at half the
+// outer level, E at the outer level
+struct CtleChoice {
+    int code = 0;
+    double outer_mv = 0.0;
+    double main_mv = 0.0;
+    double opening_mv = 0.0;
+    int d_code = 0;
+    int e_code = 0;
+};
+CtleChoice choose_ctle(const std::vector<Figures>& pulses, double lsb_mv);
+
+// Single-UI pulses on the victim, then neighbour 1, then neighbour 2, one window apart from one UI on
+std::string pulse_drive(double ui, double window, std::vector<double>& launches);
+
+// Pin levels of a bus value, most significant bit first
+std::vector<double> pin_levels(int width, int value, double high);
+
+// Operating points of every D and E pin code: sources and the control block
+std::string dac_sources();
+std::string dac_control(double vdd);
+
+// DAC outputs per pin code, from the lines dac_code code vdp vdn vep ven of the run's log
+struct DacCurve {
+    std::array<double, 64> vdp{};
+    std::array<double, 64> vdn{};
+    std::array<double, 128> vep{};
+    std::array<double, 128> ven{};
+};
+DacCurve read_dac_curve(const std::string& log, const std::string& source);
+
+// E's pins stepping from -E to +E at a time, D's pins held
+std::string dac_step_sources(int d_code, int e_code, double vdd, double at);
+
+// Model parameters and headline figures from every measurement
+struct BlockInputs {
+    std::string corner;
+    double vdd = 0.0;
+    double ui_ps = 62.5;
+    double pulse_step_ps = 1.25;
+    std::vector<Figures> pulses;
+    Figures figures;
+    DacCurve dac;
+    CtleChoice ctle;
+    double trim_tolerance_mv = 3.0;
+};
+struct BlockResults {
+    std::string params;
+    std::string headline;
+    std::string notes;
+};
+BlockResults block_results(const BlockInputs& inputs);
+
+}  // namespace gyre
