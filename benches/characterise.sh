@@ -30,11 +30,12 @@ pulse_step=1.25e-12
 
 # Slicer searches: one test a run for trip points and sensitivities, rounds of four offsets for the
 # sampling instant. Eight rounds leave the trip points within 0.2 to 0.4 mV, under the 1 mV noise
-# that the model adds. The first clock edge comes 50 ps into each run.
+# that the model adds. The trim lines settle for about 2 ns from the start, which moves trip points and
+# sampling instants with the time of the test, so the first edge stays 150 ps into every run.
 trip_rounds=8
 sens_rounds=8
 timing_rounds=4
-first_edge=50e-12
+first_edge=150e-12
 
 # Interpolator sweep: each binary code held two periods and a 64th, so that the pins change at the same
 # phase of the rotating retiming clock and every code reaches ck0 for exactly two periods. Its second
