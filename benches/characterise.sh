@@ -37,12 +37,13 @@ sens_rounds=8
 timing_rounds=4
 first_edge=150e-12
 
-# Interpolator sweep: each binary code held two periods and a 64th, so that the pins change at the same
-# phase of the rotating retiming clock and every code reaches ck0 for exactly two periods. Its second
-# crossing comes one period after the code moved ck0, past the mixer's settling (about 0.5 ps at the
-# first crossing). The sweep ends back at code 0, and the last code needs about three periods to arrive.
-pi_first=1.0e-9
-pi_hold=251.953125e-12
+# Interpolator sweep: each binary code held three periods and a 64th, so that the pins change at the
+# same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. At ss a
+# step moves two crossings (about a third, then the rest and 0.4 ps more), so the third crossing is the
+# first settled one. The pins change 40 ps into the I period, away from the retiming clock's capture,
+# which rises near 86 ps into it at tt and 118 ps at ss. The sweep ends back at code 0.
+pi_first=1.04e-9
+pi_hold=376.953125e-12
 pi_tail=400e-12
 
 fail() {

@@ -179,9 +179,10 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         return true;
     };
 
-    // Take the latency at which every chosen crossing follows its neighbour by one period and code 0
-    // returns to its own phase, the middle of the best span. A crossing that the code has just moved
-    // comes a step away from its neighbour, and a latency a whole code out leaves code 0 a step away.
+    // Take the latency at which the chosen crossings move least from the crossings a period before them
+    // and code 0 returns to its own phase, the middle of the best span. A crossing that a code has just
+    // moved lies a step or a part of one from its neighbour, and a latency a whole code out leaves code 0
+    // a step away.
     auto unsettled = [&](const std::vector<double>& edges) {
         double cost = 0;
         for (double edge : edges) {
@@ -216,6 +217,10 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     curve.latency = (best_low + best_high) / 2;
     assign(curve.latency, chosen);
     curve.settled_error = std::sqrt(unsettled(chosen));
+    for (double edge : chosen) {
+        const auto at = std::lower_bound(rises.begin(), rises.end(), edge);
+        curve.worst_gap = std::max(curve.worst_gap, std::fabs(edge - *(at - 1) - period));
+    }
     curve.return_error = return_error(chosen);
     chosen.pop_back();
 

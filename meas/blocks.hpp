@@ -32,12 +32,14 @@ StepFit fit_step(const Trace& trace, double start);
 
 // Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold,
 // and back to code 0. Each code takes the last crossing before the next code can reach ck0, one latency
-// after its pins change. The latency, searched from settle over four periods, is the one at which every
-// chosen crossing comes one period after the crossing before it and code 0 returns to its own phase.
+// after its pins change. The latency, searched from settle over four periods, is the one at which the
+// chosen crossings move least from the crossings a period before them and code 0 returns to its own
+// phase. The worst gap is the largest of those last movements.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
     double settled_error = 0.0;
+    double worst_gap = 0.0;
     double return_error = 0.0;
     double i_phase = 0.0;
     double ck180_delay = 0.0;

@@ -126,7 +126,7 @@ TEST_CASE("step fit finds the time constant and the levels") {
 
 TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     const double period = 125e-12;
-    const double hold = 2 * period + period / 64;
+    const double hold = 3 * period + period / 64;
     const double first = 1000e-12;
     const double latency = 300e-12;
     auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
@@ -135,15 +135,17 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     };
 
     // Each rising edge takes the code on the pins one latency earlier, 0.5 ps short of it on the first edge
+    // and 0.2 ps on the second
     gyre::Trace ck0, ck180, i_source;
     double settled = 12.5e-12 + delay(0);
     int code = 0;
-    for (int cycle = 0; cycle < 152; ++cycle) {
+    int since = 9;
+    for (int cycle = 0; cycle < 220; ++cycle) {
         const int next = code_at(settled + period - latency);
-        const bool moved = next != code;
+        since = next != code ? 0 : since + 1;
         settled += period + delay(next) - delay(code);
         code = next;
-        const double rise = settled - (moved ? 0.5e-12 : 0.0);
+        const double rise = settled - (since == 0 ? 0.5e-12 : since == 1 ? 0.2e-12 : 0.0);
         const double fall = rise + period / 2;
         for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
             ck0.time.push_back(t);
@@ -170,7 +172,8 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     near(curve.largest_step, 2.95e-12, 1e-15, "largest step");
     check(curve.smallest_step > 0, "every step later");
     near(curve.return_error, 0, 1e-15, "code 0 back at its own phase");
-    near(curve.settled_error, 0.5e-12, 0.02e-12, "each chosen crossing 0.5 ps past one period after the one before");
+    near(curve.settled_error, 0.2e-12, 0.01e-12, "each chosen crossing 0.2 ps past one period after the one before");
+    near(curve.worst_gap, 0.2e-12, 1e-15, "the last movement of any code");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 0.0, 0.35, period); },
            "codes past the run");

@@ -14,7 +14,7 @@ int main(int argc, char** argv) {
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"wave", "first", "hold", "codes", "settle", "level", "period", "vdd", "out",
-                                     "reference", "reference-level"},
+                                     "reference", "reference-level", "gap-limit"},
                                     {});
         const double period = options.number("period", 125e-12);
         const auto codes = static_cast<size_t>(options.count("codes"));
@@ -39,6 +39,10 @@ int main(int argc, char** argv) {
 
         const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, first, hold, codes,
                                              options.number("settle", 0.0), options.number("level"), period);
+        const double limit = options.number("gap-limit", 1e-12);
+        if (curve.worst_gap > limit)
+            throw std::runtime_error("a chosen ck0 crossing lies " + std::to_string(curve.worst_gap * 1e12) +
+                                     " ps off one period after the crossing before it, so some code had not settled");
         std::printf("pi_phase_ps =");
         for (double phase : curve.phase)
             std::printf(" %.3f", phase * 1e12);
@@ -46,6 +50,7 @@ int main(int argc, char** argv) {
         gyre::print_figure("clock_i_phase_ps", curve.i_phase * 1e12);
         gyre::print_figure("pi_latency_ps", curve.latency * 1e12);
         gyre::print_figure("pi_settled_error_ps", curve.settled_error * 1e12);
+        gyre::print_figure("pi_worst_gap_ps", curve.worst_gap * 1e12);
         gyre::print_figure("pi_return_error_ps", curve.return_error * 1e12);
         gyre::print_figure("ck180_delay_ps", curve.ck180_delay * 1e12);
         gyre::print_figure("ck180_spread_ps", curve.ck180_spread * 1e12);
