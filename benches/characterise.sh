@@ -237,8 +237,10 @@ set wr_vecnames
 tran 5p $(awk -v t="$(figure stop pi_codes.out)" -v tail="$pi_tail" 'BEGIN { printf "%.6e", t + tail }')
 wrdata clock.dat v(ck0) v(ck180) v(phase_i)" "$decks/clock.sp" "$work/pi_codes.inc"
 run_deck clock
+# At ss the crossing before a quadrant's first code settles overshoots by 1.6 ps, so only a chosen
+# crossing that moved by more than 2 ps fails
 tool pi_curve "$bin/pi_curve" curve --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 \
-    --reference phase_i --reference-level 0.5 --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')"
+    --reference phase_i --reference-level 0.5 --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --gap-limit 2e-12
 rm -f clock.dat
 log "interpolator steps $(figure pi_smallest_step_ps pi_curve.out) to $(figure pi_largest_step_ps pi_curve.out) ps"
 

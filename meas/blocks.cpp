@@ -148,10 +148,19 @@ StepFit fit_step(const Trace& trace, double start) {
     return fit;
 }
 
-ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, double first, double hold,
+std::vector<double> sweep_starts(size_t codes, double first, double hold) {
+    if (codes < 2 || !(hold > 0))
+        throw std::invalid_argument("a sweep needs two codes or more and a positive hold");
+    std::vector<double> starts;
+    for (size_t segment = 0; segment <= codes + 1; ++segment)
+        starts.push_back(first + static_cast<double>(segment) * hold);
+    return starts;
+}
+
+ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, const std::vector<double>& starts,
                        size_t codes, double settle, double level, double period) {
-    if (codes < 2 || !(hold > 0) || !(period > 0))
-        throw std::invalid_argument("clock curve needs two codes or more and a positive hold and period");
+    if (codes < 2 || starts.size() != codes + 2 || !(period > 0))
+        throw std::invalid_argument("clock curve needs two codes or more, the start of every segment and a period");
     const auto i_edges = crossings(i_source, 0.0, Edge::rising);
     if (i_edges.empty())
         throw std::runtime_error("no rising crossing of the I source");
@@ -168,10 +177,10 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     auto assign = [&](double latency, std::vector<double>& chosen) {
         chosen.assign(segments, std::numeric_limits<double>::quiet_NaN());
         for (double edge : rises) {
-            const double at = (edge - latency - first) / hold;
-            if (at < 0 || at >= static_cast<double>(segments))
+            const auto after = std::upper_bound(starts.begin(), starts.end(), edge - latency);
+            if (after == starts.begin() || after == starts.end())
                 continue;
-            chosen[static_cast<size_t>(at)] = edge;
+            chosen[static_cast<size_t>(after - starts.begin() - 1)] = edge;
         }
         for (double edge : chosen)
             if (std::isnan(edge))
@@ -259,9 +268,9 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     return curve;
 }
 
-std::string gray_sources(size_t codes, size_t bits, double first, double hold, double high, double edge) {
-    if (codes < 2 || codes > (size_t{1} << bits) || !(hold > edge) || !(edge > 0))
-        throw std::invalid_argument("Gray sources need two codes or more within the bits and a hold longer than an edge");
+std::string gray_sources(size_t codes, size_t bits, const std::vector<double>& starts, double high, double edge) {
+    if (codes < 2 || codes > (size_t{1} << bits) || starts.size() != codes + 2 || !(edge > 0))
+        throw std::invalid_argument("Gray sources need two codes or more within the bits and the start of every segment");
     std::ostringstream text;
     text << std::setprecision(9);
     for (size_t bit = bits; bit-- > 0;) {
@@ -272,7 +281,7 @@ std::string gray_sources(size_t codes, size_t bits, double first, double hold, d
             const bool next = (((code ^ (code >> 1)) >> bit) & 1) != 0;
             if (next == level)
                 continue;
-            const double at = first + static_cast<double>(segment) * hold;
+            const double at = starts[segment];
             text << "\n+ " << at << " " << (level ? high : 0.0) << " " << at + edge << " " << (next ? high : 0.0);
             level = next;
         }

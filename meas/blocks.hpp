@@ -30,7 +30,7 @@ struct StepFit {
 };
 StepFit fit_step(const Trace& trace, double start);
 
-// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each hold,
+// Interpolator curve from ck0's rising crossings while the pins step through the codes, one each segment,
 // and back to code 0. Each code takes the last crossing before the next code can reach ck0, one latency
 // after its pins change. The latency, searched from settle over four periods, is the one at which the
 // chosen crossings move least from the crossings a period before them and code 0 returns to its own
@@ -47,12 +47,16 @@ struct ClockCurve {
     double largest_step = 0.0;
     double smallest_step = 0.0;
 };
-ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, double first, double hold,
+ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, const std::vector<double>& starts,
                        size_t codes, double settle, double level, double period);
 
-// Gray code pin sources that step the interpolator through its binary codes, one each hold from first,
+// Start of every segment of a sweep through the codes and back to code 0, each held hold; the last entry
+// ends the return to code 0
+std::vector<double> sweep_starts(size_t codes, double first, double hold);
+
+// Gray code pin sources that step the interpolator through its binary codes at the segment starts,
 // and back to code 0
-std::string gray_sources(size_t codes, size_t bits, double first, double hold, double high, double edge);
+std::string gray_sources(size_t codes, size_t bits, const std::vector<double>& starts, double high, double edge);
 
 // Wrap into [0, period)
 double wrap(double value, double period);

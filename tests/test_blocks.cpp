@@ -1,4 +1,5 @@
 // Block measurement tests
+#include <algorithm>
 #include <cmath>
 #include <string>
 #include <vector>
@@ -130,8 +131,10 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     const double first = 1000e-12;
     const double latency = 300e-12;
     auto delay = [](int code) { return 5e-12 + code * 1.95e-12 + (code == 40 ? 1.0e-12 : 0.0); };
+    const auto starts = gyre::sweep_starts(64, first, hold);
     auto code_at = [&](double t) {
-        return std::max(0, std::min(64, static_cast<int>(std::floor((t - first) / hold)))) % 64;
+        const auto after = std::upper_bound(starts.begin(), starts.end() - 1, t);
+        return after == starts.begin() ? 0 : static_cast<int>(after - starts.begin() - 1) % 64;
     };
 
     // Each rising edge takes the code on the pins one latency earlier, 0.5 ps short of it on the first edge
@@ -140,7 +143,7 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     double settled = 12.5e-12 + delay(0);
     int code = 0;
     int since = 9;
-    for (int cycle = 0; cycle < 220; ++cycle) {
+    for (int cycle = 0; cycle < 240; ++cycle) {
         const int next = code_at(settled + period - latency);
         since = next != code ? 0 : since + 1;
         settled += period + delay(next) - delay(code);
@@ -163,7 +166,7 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
             i_source.value.push_back(v);
         }
     }
-    const auto curve = gyre::clock_curve(ck0, ck180, i_source, first, hold, 64, 0.0, 0.35, period);
+    const auto curve = gyre::clock_curve(ck0, ck180, i_source, starts, 64, 0.0, 0.35, period);
     near(curve.i_phase, 12.5e-12, 1e-15, "I source crossing");
     near(curve.phase[0], delay(0), 1e-15, "code 0");
     near(curve.phase[40], delay(40), 1e-15, "code 40 settled");
@@ -175,16 +178,20 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     near(curve.settled_error, 0.2e-12, 0.01e-12, "each chosen crossing 0.2 ps past one period after the one before");
     near(curve.worst_gap, 0.2e-12, 1e-15, "the last movement of any code");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
-    throws([&] { gyre::clock_curve(ck0, ck180, i_source, first, hold, 80, 0.0, 0.35, period); },
+    throws([&] { gyre::clock_curve(ck0, ck180, i_source, gyre::sweep_starts(80, first, hold), 80, 0.0, 0.35,
+                                                period); },
            "codes past the run");
 }
 
 TEST_CASE("Gray sources step one pin a code") {
-    const auto text = gyre::gray_sources(8, 3, 1e-9, 250e-12, 0.7, 10e-12);
+    const auto starts = gyre::sweep_starts(8, 1e-9, 250e-12);
+    check(starts.size() == 10, "eight codes, the return to code 0 and its end");
+    const auto text = gyre::gray_sources(8, 3, starts, 0.7, 10e-12);
     check(text.find("Vc2 c2 0 PWL(0 0\n+ 2e-09 0 2.01e-09 0.7\n+ 3e-09 0.7 3.01e-09 0)") != std::string::npos, "bit 2 rises at code 4 and falls back to code 0: " + text);
     check(text.find("Vc0 c0 0 PWL(0 0\n+ 1.25e-09 0 1.26e-09 0.7\n+ 1.75e-09 0.7 1.76e-09 0") != std::string::npos,
           "bit 0 rises at code 1 and falls at code 3: " + text);
-    throws([] { gyre::gray_sources(80, 6, 1e-9, 250e-12, 0.7, 10e-12); }, "more codes than the bits hold");
+    throws([] { gyre::gray_sources(80, 6, gyre::sweep_starts(80, 1e-9, 250e-12), 0.7, 10e-12); },
+           "more codes than the bits hold");
 }
 
 // A trip point is a rising search read late, 110 ps after the edge, as the characterisation runs it

@@ -18,13 +18,12 @@ int main(int argc, char** argv) {
                                     {});
         const double period = options.number("period", 125e-12);
         const auto codes = static_cast<size_t>(options.count("codes"));
-        const double first = options.number("first");
-        const double hold = options.number("hold");
+        const auto starts = gyre::sweep_starts(codes, options.number("first"), options.number("hold"));
 
         if (step == "sources") {
             // Write the Gray code pins, 10 ps edges
-            gyre::write_text(options.text("out"), gyre::gray_sources(codes, 6, first, hold, options.number("vdd"), 10e-12));
-            gyre::print_figure("stop", first + static_cast<double>(codes + 1) * hold);
+            gyre::write_text(options.text("out"), gyre::gray_sources(codes, 6, starts, options.number("vdd"), 10e-12));
+            gyre::print_figure("stop", starts.back());
             return;
         }
         if (step != "curve")
@@ -37,9 +36,9 @@ int main(int argc, char** argv) {
         for (double& value : reference.value)
             value -= options.number("reference-level");
 
-        const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, first, hold, codes,
+        const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, starts, codes,
                                              options.number("settle", 0.0), options.number("level"), period);
-        const double limit = options.number("gap-limit", 1e-12);
+        const double limit = options.number("gap-limit");
         if (curve.worst_gap > limit)
             throw std::runtime_error("a chosen ck0 crossing lies " + std::to_string(curve.worst_gap * 1e12) +
                                      " ps off one period after the crossing before it, so some code had not settled");

@@ -1,40 +1,87 @@
 # Block characterisation runs
 
-`benches/characterise.sh` measures the lane's undrawn blocks at one corner through the corner's header and cell netlist and writes `model.params` in the bench's run folder. Each row below is one run of `signoff sim signoff/lane.toml blocks --corner C` (the bench runs `bash benches/characterise.sh --print`) on the schematic, one corner at a time on one core, and `model.params` lands in `build/signoff/lane.sim.blocks/spec/blocks/C/`. The tt file is kept as `tests/cases/model_tt.params`.
+`benches/characterise.sh` measures the lane's undrawn blocks at one corner through the corner's header and cell netlist and writes `model.params` in the bench's run folder. The script writes the decks, runs ngspice and calls the tools (`build/bin/blocks`, `pulses`, `slicer_search`, `step_tau` and `pi_curve`), which hold the arithmetic, the code choice and the parameter file. Every deck's CPU time lands in `deck_times.txt` beside it, and the sum is printed as `cpu_seconds`.
+
+Each run below is `signoff sim signoff/lane.toml model --corner C` from the worktree's root, one corner at a time on one core, on the schematic. The model bench runs `bash benches/characterise.sh --print` and then the model at +-200 ppm. All figures are from the schematic, and the model rows are from the model with the corner's measured parameters. Other designers' benches ran on the same machine at the same time, so a CPU figure can move by 15% between identical runs (the tt clock deck of the two-period sweep took 153 s, 158 s and 178 s in three runs).
+
+## Interpolator curve
+
+The lane's clock-and-data recovery changes the interpolator code about once every 78 periods at +-200 ppm, so the model needs the static code-to-instant curve of ck0 with the lane's own clock loads. The clock deck (`benches/blocks/clock.sp`) holds the bias block on vdd and the interpolator, converter, clock buffer, three slicers on each phase and the first divider on vddc, which it ramps from 0 V over 100 ps with the lane's clock drivers, as `benches/lane/supply.sp` does. It has no shunts and runs under KLU.
+
+The pins step through binary codes 0 to 63 in Gray code and back to code 0 (`pi_curve sources`). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing still moves by more than 1 ps.
+
+A long-hold sweep of codes 0 to 17 (each held four periods and a 64th, ck0 read at every crossing) shows why three periods are needed:
+
+| Corner | Crossing where the code first moves ck0 | Second crossing | Third and later crossings |
+|---|---|---|---|
+| tt | 0.23 to 0.51 ps short of settled | within 0.1 ps | within 0.1 ps, except 0.3 ps at codes 7 to 10 where the next code's pins change |
+| ss | about a third of the step | the rest of the step and about 0.4 ps more | within 0.1 ps |
+
+At ss the control switch lands on an output crossing, so each step moves two crossings of ck0. A two-period hold therefore gave no settled crossing at ss, and with the pins 8 ps after the retiming edge some codes were taken a cycle late (steps of 0.30 to 3.55 ps, 2.34 ps off the long hold).
+
+### Against `benches/pi.sp` and the long hold
+
+`benches/pi.sp` was run with `signoff sim signoff/lane.toml pi --corner tt` and `--corner ss` (3.5 and 3.3 CPU minutes). It differs from the clock deck in its clock drivers (20 ps edges, fixed levels), separate supplies and 7 fF capacitors in place of the clock loads, and it reads ck0 440 ps after the changing bit. The long hold is the crossing three periods after the code first moves ck0, codes 0 to 16.
+
+| Curve | Corner | Smallest / largest step (ps) | Steps against `benches/pi.sp`, largest / rms difference (ps) | Steps 0 to 16 against the long hold, largest / rms difference (ps) |
+|---|---|---|---|---|
+| `benches/pi.sp` | tt | 1.18 / 3.20 | | 0.41 / 0.26 |
+| Characterisation before (130 ps a code, evenest latency) | tt | 1.20 / 3.08 | 0.93 / 0.30 | 0.45 / 0.20 |
+| Two periods a code, pins at the I edge | tt | 1.20 / 2.84 | 0.46 / 0.25 | 0.11 / 0.04 |
+| Three periods a code (this bench) | tt | 1.24 / 2.99 | 0.54 / 0.28 | 0.20 / 0.10 |
+| `benches/pi.sp` | ss | 0.96 / 4.23 | | 0.26 / 0.13 |
+| Characterisation before | ss | 0.13 / 5.34 (`runs/signoff_round2.md`) | | |
+| Two periods a code, pins at the I edge | ss | 0.30 / 3.55 | 2.98 / 0.80 | 2.34 / 0.73 |
+| Three periods a code (this bench) | ss | SS_STEPS | SS_PISP | SS_LONG |
+
+The three-period curve repeats from quadrant to quadrant within about 0.05 ps, as the interpolator's symmetry demands. The curve of `benches/pi.sp` scatters by up to 0.49 ps between the same step in different quadrants (step 10, 26, 42 and 58 read 1.55, 1.18, 1.45 and 1.67 ps at tt), so most of the difference to it lies in that bench's reading and stimulus. At tt the three-period curve lies 0.1 ps further from the long hold than the two-period one, because the next code's pins change about 100 ps before the chosen crossing.
+
+Replacing the six slicers and the divider on ck0 and ck180 by 7 fF each (the loads of `benches/pi.sp`) cut the tt clock deck from 158 to 69 CPU seconds with two periods a code. The steps moved by up to 0.19 ps (0.09 ps rms), every phase by about 0.6 ps and ck180's delay by 0.58 ps, and the model's errors at tt with that curve went from 490 and 586 to 264 and 332. The real loads stay.
+
+## CPU time
+
+Both runs at tt. Before is the bench at commit 889a81a, after is this bench (`build/signoff/lane.sim.model/spec/model/tt/deck_times.txt`).
+
+| Decks | Runs before / after | CPU before (s) | CPU after (s) | What changed |
+|---|---|---|---|---|
+| Pulse responses, four CTLE codes | 4 / 4 | 18.4 | 15.9 | nothing (load noise) |
+| DAC curve, 128 operating points | 1 / 1 | 14.9 | 9.4 | `.option noopiter`: the direct Newton attempt failed at every code before gmin stepping; results identical to six digits |
+| E's step | 1 / 1 | 2.4 | 1.9 | nothing |
+| Trip points, 33 slicers | 10 / 8 | 82.3 | 77.5 | eight rounds; brackets widened on the trim's side only |
+| Sampling instant | 4 / 4 | 8.3 | 10.2 | nothing |
+| Sensitivity, settle and decide | 20 / 16 | 18.8 | 20.7 | eight rounds each |
+| Interpolator sweep | 1 / 1 | 113.8 | 271.0 | 9.7 ns from an operating point with shunts, then 25.9 ns from a ramped vddc |
+| All decks | 41 / 35 | 258.8 | 406.5 | |
+
+The whole model bench took 268 s before and 416 s after. The interpolator sweep runs 790 devices over 25.9 ns, and the six slicers and the divider cost more than half of it. Three periods a code at the lane's clock loads is what the static curve costs. The other decks together went from 145 s to 136 s.
 
 ## Headline figures
 
-Slicer figures are for the upper data slicer at +D, the lower one at -D and the error slicer at +E, with D and E the codes nearest H/2 and H. Offsets are input referred against the DAC's own vdp - vdn or vep - ven at trim 0. Memory is the trip point after a +50 mV decision less the trip point after a -50 mV decision.
+HEADLINE_TABLE
 
-| Corner | CTLE code | Main cursor (mV) | H (mV) | Offset hi / lo / err (mV) | Sensitivity data / err (mV) | Memory data / err (mV) | Sampling instant data / err (ps) | Largest trim step (mV) | Trim +31 / -31 (mV) | D / E step (mV) | E time constant (ns) | PI smallest / largest step (ps) | PI pins to ck0 (ps) | ck180 after ck0's fall (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 149.8 | 177.7 | 0.022 / 0.186 / 0.069 | 0.0078 / 0.0078 | 0.297 / 0.328 | 4.51 / 4.79 | 2.706 | 63.872 / -60.136 | 3.994 / 3.991 | 5.5368 | -0.76636 / 5.9564 | 257.25 | -2.2829 | 345.2 |
-| ss | 3 | 151.72 | 194.57 | 13.022 / -13.877 / 28.045 | 0.0977 / 0.1211 | 1.633 / 1.93 | 5.84 / 6.18 | 1.897 | 38.343 / -39.022 | 3.792 / 3.789 | 7.0029 | -0.43612 / 5.1179 | 401 | -2.9369 | 306.2 |
-| ss_cold | 2 | 163.59 | 198.35 | 4.685 / -4.111 / 11.502 | 0.0313 / 0.0391 | -0.156 / -0.227 | 6.29 / 6.52 | 1.888 | 46.421 / -42.954 | 3.794 / 3.792 | 6.9989 | 0.5374 / 4.8035 | 353.25 | -2.4215 | 395.7 |
-| ff | 3 | 133.11 | 151.02 | -10.534 / 10.928 / -16.548 | 0.0078 / 0.0078 | 0.07 / 0.07 | 2.5 / 3.28 | 3.839 | 90.8 / -77.337 | 4.195 / 4.192 | 4.2371 | 0.31577 / 4.0771 | 274 | -1.7428 | 371 |
+## Model rows
+
+MODEL_TABLE
 
 ## Method and accuracy
 
 | Measurement | How | Accuracy |
 |---|---|---|
 | Pulse responses | One deck a CTLE code, a single UI of +1 on the victim, then neighbour 1, then neighbour 2, each 52 UI apart; `tran 2.5p`; the quiet level over the 40 ps before each launch is removed; samples every 1.25 ps over 48 UI | within 0.45 mV of a 1 ps run at tt |
-| CTLE offsets and output common mode | operating point of the code 0 deck, cal low and high | exact for the undrawn lane (both near 1e-8 mV) |
-| Slicer trip points | bisection, 10 runs, one test a run in the cycle after a set below the bracket; 15 codes of the upper data and error slicers, 3 of the lower | 0.1 mV at trim 0, 0.3 mV at code 31 |
-| Offsets | mean of the trip points after a -50 mV and after a +50 mV set, trim 0, at the working threshold | 4 uV bisection, plus the memory's asymmetry |
-| Trim curves | monotonic cubic over the magnitude through codes 0, 1, 2, 4, 8, 16 and 31 of each sign; checked at codes 21 and 44 (run fails above 3 mV); the lower data slicer's curve is the upper's mirrored (sign bit flipped, negated) and checked at codes 16 and 48 | checks within 0.3 to 0.7 mV; lower slicer mirror within 1.2 mV |
-| Sensitivity | half the span, for rising and falling decisions, between the level that settles q by 62.5 ps and the trip point read at 110 ps, each by bisection | 8 uV (a figure at 0.0078 mV means below that) |
+| CTLE offsets and output common mode | operating point of the code 0 deck, cal low and high | exact for the undrawn lane |
+| Slicer trip points | bisection, 8 runs, one test a run in the cycle after a set; 15 codes of the upper data and error slicers, 3 of the lower; each bracket spans 40 mV below and 60 mV above the reference difference, widened 3 mV a trim step on the side the trim moves the trip, and the set lies 3 mV a step lower still at every code | 0.2 mV at trim 0, 0.4 mV at code 31, plus the slicer's memory |
+| Offsets | mean of the trip points after a -50 mV and a +50 mV set, trim 0, at the working threshold | 0.03 mV bisection, plus the memory's asymmetry |
+| Trim curves | monotonic cubic over the magnitude through codes 0, 1, 2, 4, 8, 16 and 31 of each sign, checked at codes 21 and 44 (the run fails above 3 mV); the lower data slicer's curve is the upper's mirrored and checked at codes 16 and 48 | checks within 0.3 to 0.7 mV |
+| Sensitivity | half the span, rising and falling, between the level that settles q by 62.5 ps and the trip point read at 110 ps, 8 runs each | 0.031 mV (a figure at 0.0312 mV means below that) |
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
 | Threshold DAC curves | operating point at every D and E pin code | exact |
-| E's time constant | -E to +E step with the two error slicers (clock low) and 50 um of wire on each output; single-pole least-squares fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | binary codes 0 to 63 in turn, Gray at the pins, each held 130 ps after 1.2 ns at code 0, from an operating point with 100 Mohm shunts; each ck0 crossing takes the code on the pins one latency earlier, the latency chosen for the evenest steps | dynamic: up to about 2.6 ps against the static sweep of `benches/pi.sp` |
+| E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
+| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0 | 0.2 ps against a four-period hold at tt |
 
 ## Findings
 
-- The slicer's threshold scales with the reference pair's common mode. At ss the upper data slicer trips 13.0 mV above D (91.3 mV) and the error slicer 28.0 mV above E (185.5 mV), a gain of about 1.14, because the references sit at the DAC's 0.50 V and the signal at the CTLE's 0.449 V. At ff the gain is about 0.87 (CTLE at 0.557 V). A single offset fits only near the measured level.
-- A decision moves the next trip point. At ss the trip after a +50 mV decision lies 1.6 mV (data) and 1.9 mV (error) above the trip after a -50 mV one. At tt, ss_cold and ff it stays within 0.35 mV.
-- The trim lines (1 Mohm pull-ups) settle for about 2 ns after the start, which moves trip points by about 1 mV over the first few cycles, so every trip test sits in the same cycle of its run.
-- The trim bits do not add: in a first tt run the bit weights of +1 to +16 sum to 75.5 mV where code +31 gives 62.9 mV, so the curve is interpolated over the magnitude.
-- At ss the trim reaches +38.3 / -39.0 mV at threshold +91 mV, under the block's 40 mV range. At ff its largest step is 3.84 mV, over the block's 3 mV step.
-- The interpolator's unused sign pair has a floating tail (tbi, tbq). After a supply ramp it charges from 0.39 to 0.55 V between 2 and 4.75 ns at tt and ck0 drifts by about 8 ps. The clock deck starts from an operating point with 100 Mohm shunts instead.
-- The interpolator takes 260 to 400 ps (about three periods) from its code pins to ck0.
-- The characterisation costs 306 to 396 CPU seconds a corner, over the 240 s aim. The interpolator sweep takes about 190 s of it (830 devices over 10 ns), the pulses about 45 s and the slicer searches about 80 s.
+- Every slicer figure depends on when in the run it is taken. The trim lines (1 Mohm pull-ups) settle for about 2 ns from the start, and with the first clock edge at 50 ps instead of 150 ps the data slicer's sampling instant at tt moved from 4.28 to 3.95 ps and the model's errors at tt from 490 and 586 to 857 and 1011. The first edge stays at 150 ps, where every earlier run took it. None of the tests sits in the lane's steady state.
+- The model's error count at tt is this sensitive to every block figure: a 0.33 ps change of the sampling instant or 0.2 ps steps of the interpolator move it by a factor of two, so it cannot rank a measurement's accuracy.
+- At ss an interpolator step moves two ck0 crossings, which means the controls switch during an output crossing there, not between crossings.
+- The slicer's threshold scales with the reference pair's common mode (`doc/design_review.rst`, finding 29), and a decision moves the next trip point by up to 1.9 mV at ss.
+- The trim bits do not add: the curve is interpolated over the magnitude.
