@@ -8,16 +8,16 @@ Each run below is `signoff sim signoff/lane.toml model --corner C` from the work
 
 The lane's clock-and-data recovery changes the interpolator code about once every 78 periods at +-200 ppm, so the model needs the static code-to-instant curve of ck0 with the lane's own clock loads. The clock deck (`benches/blocks/clock.sp`) holds the bias block on vdd and the interpolator, converter, clock buffer, three slicers on each phase and the first divider on vddc, which it ramps from 0 V over 100 ps with the lane's clock drivers, as `benches/lane/supply.sp` does. It has no shunts and runs under KLU.
 
-The pins step through binary codes 0 to 63 in Gray code and back to code 0 (`pi_curve sources`). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing still moves by more than 1 ps.
+The pins step through binary codes 0 to 63 in Gray code and back to code 0 (`pi_curve sources`). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing moved by more than 2 ps from the one before it.
 
 A long-hold sweep of codes 0 to 17 (each held four periods and a 64th, ck0 read at every crossing) shows why three periods are needed:
 
 | Corner | Crossing where the code first moves ck0 | Second crossing | Third and later crossings |
 |---|---|---|---|
 | tt | 0.23 to 0.51 ps short of settled | within 0.1 ps | within 0.1 ps, except 0.3 ps at codes 7 to 10 where the next code's pins change |
-| ss | about a third of the step | the rest of the step and about 0.4 ps more | within 0.1 ps |
+| ss | about a third of the step | the rest of the step and about 0.4 ps more (1.6 ps more at code 48) | within 0.12 ps |
 
-At ss the control switch lands on an output crossing, so each step moves two crossings of ck0. A two-period hold therefore gave no settled crossing at ss, and with the pins 8 ps after the retiming edge some codes were taken a cycle late (steps of 0.30 to 3.55 ps, 2.34 ps off the long hold).
+At ss the control switch lands on an output crossing, so each step moves two crossings of ck0. A two-period hold therefore gave no settled crossing at ss, and with the pins 8 ps after the retiming edge some codes were taken a cycle late (steps of 0.30 to 3.55 ps, 2.34 ps off the long hold). The code 48 row comes from a short deck that holds code 48 for six periods at ss; its third crossing lies 1.6 ps from the second and 0.12 ps from the settled phase, which is why the limit is 2 ps.
 
 ### Against `benches/pi.sp` and the long hold
 
@@ -32,9 +32,9 @@ At ss the control switch lands on an output crossing, so each step moves two cro
 | `benches/pi.sp` | ss | 0.96 / 4.23 | | 0.26 / 0.13 |
 | Characterisation before | ss | 0.13 / 5.34 (`runs/signoff_round2.md`) | | |
 | Two periods a code, pins at the I edge | ss | 0.30 / 3.55 | 2.98 / 0.80 | 2.34 / 0.73 |
-| Three periods a code (this bench) | ss | SS_STEPS | SS_PISP | SS_LONG |
+| Three periods a code (this bench) | ss | 1.30 / 3.03 | 1.19 / 0.21 | 0.19 / 0.07 |
 
-The three-period curve repeats from quadrant to quadrant within about 0.05 ps, as the interpolator's symmetry demands. The curve of `benches/pi.sp` scatters by up to 0.49 ps between the same step in different quadrants (step 10, 26, 42 and 58 read 1.55, 1.18, 1.45 and 1.67 ps at tt), so most of the difference to it lies in that bench's reading and stimulus. At tt the three-period curve lies 0.1 ps further from the long hold than the two-period one, because the next code's pins change about 100 ps before the chosen crossing.
+The three-period curve repeats from quadrant to quadrant within 0.08 ps at tt. At ss quadrants 0 and 2 agree within 0.03 ps, and so do 1 and 3, except at the steps into the next quadrant (up to 0.18 ps), while the two pairs differ by up to 0.37 ps at a step. The curve of `benches/pi.sp` scatters by up to 0.49 ps between the same step in different quadrants (step 10, 26, 42 and 58 read 1.55, 1.18, 1.45 and 1.67 ps at tt), so most of the difference to it lies in that bench's reading and stimulus. At tt the three-period curve lies 0.1 ps further from the long hold than the two-period one, because the next code's pins change about 100 ps before the chosen crossing.
 
 Replacing the six slicers and the divider on ck0 and ck180 by 7 fF each (the loads of `benches/pi.sp`) cut the tt clock deck from 158 to 69 CPU seconds with two periods a code. The steps moved by up to 0.19 ps (0.09 ps rms), every phase by about 0.6 ps and ck180's delay by 0.58 ps, and the model's errors at tt with that curve went from 490 and 586 to 264 and 332. The real loads stay.
 
@@ -76,7 +76,7 @@ MODEL_TABLE
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
 | Threshold DAC curves | operating point at every D and E pin code | exact |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0 | 0.2 ps against a four-period hold at tt |
+| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss |
 
 ## Findings
 
