@@ -57,11 +57,31 @@ The whole model bench took 268 s before and 416 s after. The interpolator sweep 
 
 ## Headline figures
 
-HEADLINE_TABLE
+Slicer figures are for the upper data slicer at +D, the lower one at -D and the error slicer at +E, with D and E the codes nearest H/2 and H. Offsets are input referred against the DAC's own vdp - vdn or vep - ven at trim 0. The latency runs from the pins to the first ck0 crossing that a code can move, and ck180's delay is taken after ck0's fall.
+
+| Corner | CTLE code | H (mV) | Offset hi, lo, err (mV) | Sampling instant data, err (ps) | Trim +31, -31 (mV) | Largest trim step (mV) | E time constant (ns) | PI step smallest, largest (ps) | PI latency (ps) | ck180 delay (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 177.7 | -16.7, 16.8, -35.8 | 4.28, 3.95 | 55.5, -52.5 | 2.40 | 2.76 | 1.24, 2.99 | 278 | -2.26 | 406 |
+| ss | 3 | 194.6 | -13.5, 12.9, -28.5 | 6.90, 6.57 | 30.9, -32.7 | 1.58 | 3.50 | 1.30, 3.03 | 299 | -3.01 | 384 |
+| ss_cold | 2 | 198.3 | -14.8, 15.3, -34.8 | 6.85, 6.74 | 39.3, -36.4 | 1.61 | 3.49 | 1.49, 2.81 | 233 | -2.47 | 453 |
+| ff | 3 | 151.0 | -20.9, 20.7, -38.4 | 0.15, 0.59 | 84.7, -70.1 | 3.79 | 2.12 | -0.01, 3.72 | 267 | -1.77 | 371 |
+
+The same figures before these changes are in `runs/signoff_round2.md`. Every other figure agrees with them within the searches' resolution (0.4 mV for the trims, about 0.1 ps for the sampling instants). The interpolator's steps were 1.20 to 3.08 ps at tt, 0.13 to 5.34 ps at ss, 0.63 to 5.24 ps at ss_cold and 0.34 to 3.76 ps at ff.
+
+At ff the two steps after code 14 of each quadrant read 0.02 and 0.97 ps, 0.00 and 0.97 ps, 1.00 and -0.01 ps and 0.95 and 0.02 ps, so one of codes 15 and 16 carries its neighbour's phase in every quadrant. No long-hold sweep was run at ff, so the ff curve is not checked.
 
 ## Model rows
 
-MODEL_TABLE
+Noise 1 mV, jitter 0.5 ps, seed 1736012389, +-200 ppm, 10^7 checked bits after each lock. Before is `runs/signoff_round2.md` (tt repeated here at commit 889a81a with the same counts).
+
+| Corner | +200 ppm before: locked, errors | +200 ppm after | -200 ppm before: locked, errors | -200 ppm after | Error rate before / after (-log10) |
+|---|---|---|---|---|---|
+| tt | 1, 333 | 1, 425 | 1, 394 | 1, 510 | 4.98 / 4.92 |
+| ss | 1, 0 | 1, 0 | 1, 1 | 1, 0 | 7.19 / 15.25 |
+| ss_cold | 1, 0 | 1, 0 | 1, 1 | 1, 0 | 8.15 / 7.40 |
+| ff | 1, 4,729 | 1, 5,685 | 0 (FAIL, cause 3) | 0 (FAIL, cause 3) | none / none |
+
+Every locked run checked 10,000,064 bits. The rows model_lock_plus, model_bits_plus, model_lock_minus (except ff), model_bits_minus (except ff) and model_ppm are met before and after; model_errors_plus and model_errors_minus miss at tt and ff as before.
 
 ## Method and accuracy
 
