@@ -19,6 +19,8 @@ A long-hold sweep of codes 0 to 17 (each held four periods and a 64th, ck0 read 
 
 At ss the control switch lands on an output crossing, so each step moves two crossings of ck0. A two-period hold therefore gave no settled crossing at ss, and with the pins 8 ps after the retiming edge some codes were taken a cycle late (steps of 0.30 to 3.55 ps, 2.34 ps off the long hold). The code 48 row comes from a short deck that holds code 48 for six periods at ss; its third crossing lies 1.6 ps from the second and 0.12 ps from the settled phase, which is why the limit is 2 ps.
 
+The long-hold sweeps, the code 48 deck and the capacitor-load deck below are copies of a run folder's `clock.sp` with their own code sources, run by hand with `ngspice -b` in a copy of the folder (its `.spiceinit` sets one thread). The long holds come from `build/bin/pi_curve sources --codes 64 --first 1.5e-9 --hold 501.953125e-12 --vdd V --out codes.inc` with the run stopped at 10.6 ns (codes 0 to 17). The code 48 deck holds code 46 from the start and steps to 47, 48 and 49 at 1.54, 1.917 and 2.670 ns. The capacitor-load deck replaces the six slicers and the divider of `benches/blocks/clock.sp` by 7 fF on each of ck0 and ck180.
+
 ### Against `benches/pi.sp` and the long hold
 
 `benches/pi.sp` was run with `signoff sim signoff/lane.toml pi --corner tt` and `--corner ss` (3.5 and 3.3 CPU minutes). It differs from the clock deck in its clock drivers (20 ps edges, fixed levels), separate supplies and 7 fF capacitors in place of the clock loads, and it reads ck0 440 ps after the changing bit. The long hold is the crossing three periods after the code first moves ck0, codes 0 to 16.
