@@ -85,6 +85,22 @@ Noise 1 mV, jitter 0.5 ps, seed 1736012389, +-200 ppm, 10^7 checked bits after e
 
 Every locked run checked 10,000,064 bits. The rows model_lock_plus, model_bits_plus, model_lock_minus (except ff), model_bits_minus (except ff) and model_ppm are met before and after; model_errors_plus and model_errors_minus miss at tt and ff as before.
 
+## Lane
+
+`signoff sim signoff/lane.toml lane --corner tt` with this characterisation, against `runs/signoff_round2.md`. The figures are from the transistor lane (schematic) with the codes that the logic trained on the model, and the model eye width from the model.
+
+| Figure | Before | After |
+|---|---|---|
+| Errors | 0 in 136 | 0 in 136 |
+| Eye height (mV), width (UI) | 77.81, 0.558 | 77.75, 0.558 |
+| Energy (pJ/bit) | 0.1269 | 0.1270 |
+| Model eye width error (%) | 2.13 | 2.12 |
+| Crosstalk loss (%) | 39.22 | 39.22 |
+| Codes (CTLE, PI, D, E) | 3, 15, 22, 44 | 3, 14, 22, 44 |
+| Trims hi, lo, err | 8, -8, 16 | 8, -8, 16 |
+
+Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of them in the characterisation.
+
 ## Method and accuracy
 
 | Measurement | How | Accuracy |
