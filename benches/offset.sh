@@ -1,0 +1,205 @@
+#!/usr/bin/env bash
+# Slicer mismatch bench
+set -euo pipefail
+
+root=$(pwd)
+bin=$root/build/bin
+decks=$root/benches/offset
+work=${SIGNOFF_DIR:?the offset bench runs under signoff}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:?}
+osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
+
+# Eight dies of six slicers and one CTLE each
+seeds=11,23,37,41,53,67,79,97
+levels=150,200
+base_level=200
+
+fail() {
+    echo "offset: $*" >&2
+    exit 1
+}
+
+log() {
+    echo "offset: $*" >&2
+}
+
+# Check tools, decks and kit
+for tool in offset offset_train; do
+    [ -x "$bin/$tool" ] || fail "missing $bin/$tool (run make first)"
+done
+for deck in ctle dac search; do
+    [ -f "$decks/$deck.sp" ] || fail "missing $decks/$deck.sp"
+done
+[ -f "$osdi" ] || fail "missing $osdi"
+
+cd "$work"
+printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
+
+# Run one deck and insist that it finished
+run_deck() {
+    local name=$1
+    log "ngspice $name"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice $name exited non-zero, see $work/$name.log"
+    grep -q "^run_finished" "$name.log" || fail "ngspice $name did not finish, see $work/$name.log"
+    if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
+        fail "ngspice $name reported an error, see $work/$name.log"
+    fi
+}
+
+# Write a deck from the corner's header, the cells, the drawn copies, bench files and a control block
+write_deck() {
+    local name=$1 control=$2
+    shift 2
+    {
+        echo "* offset bench, $name, corner $corner"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo ".include $work/drawn.sp"
+        for part in "$@"; do
+            echo ".include $part"
+        done
+        echo ".control"
+        echo "$control"
+        echo "echo run_finished"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# Draw the dies
+"$bin/offset" draw --circuits "$root/circuits" --seeds "$seeds" --netlist drawn.sp --record draws.txt > draw.out \
+    2> draw.err || fail "draw failed: $(cat draw.err)"
+samples=$(awk '$1 == "samples" { print $3 }' draw.out)
+log "$samples slicers and their CTLEs drawn, $(awk '$1 == "devices_drawn" { print $3 }' draw.out) devices"
+
+# CTLE offsets of each die at the operating point, in normal mode and in cal, beside an undrawn CTLE for the
+# common mode
+{
+    echo "* CTLE copies"
+    for seed in nominal ${seeds//,/ }; do
+        cell=ctle_s$seed
+        [ "$seed" = nominal ] && cell=ctle
+        echo "Iref_$seed vdd iref_$seed 20u"
+        echo "Xbias_$seed iref_$seed ictle_$seed ipi_$seed vdd 0 bias"
+        echo "Ripi_$seed ipi_$seed 0 10k"
+        echo "Xterm_$seed inp_$seed inn_$seed vcm_$seed vdd 0 term"
+        echo "Xctle_$seed inp_$seed inn_$seed outp_$seed outn_$seed 0 0 cal ictle_$seed vdd 0 $cell"
+    done
+} > ctle_copies.sp
+control="op"
+for seed in nominal ${seeds//,/ }; do
+    control+="
+let ctle_$seed = 1000 * (v(outp_$seed) - v(outn_$seed))
+let cm_$seed = (v(outp_$seed) + v(outn_$seed)) / 2
+echo ctle_normal $seed \$&ctle_$seed \$&cm_$seed"
+done
+control+="
+alter vcal dc = $vdd
+op"
+for seed in nominal ${seeds//,/ }; do
+    control+="
+let cal_$seed = 1000 * (v(outp_$seed) - v(outn_$seed))
+echo ctle_cal $seed \$&cal_$seed"
+done
+write_deck ctle "$control" "$decks/ctle.sp" "$work/ctle_copies.sp"
+run_deck ctle
+awk '$1 == "ctle_normal" && $2 != "nominal" { normal[$2] = $3 } $1 == "ctle_cal" && $2 != "nominal" { cal[$2] = $3 }
+     END { for (s in normal) print s, normal[s], cal[s] }' ctle.log | sort -n > ctle.txt
+[ "$(wc -l < ctle.txt)" -eq 8 ] || fail "CTLE offsets for $(wc -l < ctle.txt) dies, not 8"
+awk 'NF != 3 { exit 1 }' ctle.txt || fail "a CTLE offset is missing in ctle.log"
+ctle_cm=$(awk '$1 == "ctle_normal" && $2 == "nominal" { print $4 }' ctle.log)
+[ -n "$ctle_cm" ] || fail "no undrawn CTLE common mode in ctle.log"
+log "CTLE output common mode $ctle_cm V; drawn offsets (mV, normal and cal): $(awk '{ printf "%s %s / ", $2, $3 }' ctle.txt)"
+
+# Threshold DAC: every D and E pin code at the operating point, undrawn
+pin_levels() {
+    local width=$1 value=$2 bit levels=""
+    for ((bit = width - 1; bit >= 0; bit--)); do
+        if (( (value >> bit) & 1 )); then levels+=" $vdd"; else levels+=" 0"; fi
+    done
+    echo "$levels"
+}
+control=""
+for ((code = 0; code < 128; code++)); do
+    if (( code < 64 )); then
+        read -r -a pins <<< "$(pin_levels 6 "$code")"
+        for ((bit = 0; bit < 6; bit++)); do
+            control+="alter vd$((5 - bit)) dc = ${pins[bit]}"$'\n'
+        done
+    fi
+    read -r -a pins <<< "$(pin_levels 7 "$code")"
+    for ((bit = 0; bit < 7; bit++)); do
+        control+="alter ve$((6 - bit)) dc = ${pins[bit]}"$'\n'
+    done
+    control+="op
+let dp = v(vdp)
+let dn = v(vdn)
+let ep = v(vep)
+let en = v(ven)
+echo dac_code $code \$&dp \$&dn \$&ep \$&en
+destroy all"$'\n'
+done
+echo ".param incm=$ctle_cm" > dac_params.sp
+write_deck dac "$control" "$work/dac_params.sp" "$decks/dac.sp"
+run_deck dac
+awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
+[ "$(wc -l < dac.txt)" -eq 128 ] || fail "DAC curve has $(wc -l < dac.txt) codes, not 128"
+
+# Search decks, one a die: every search its own instance of a drawn slicer, with its own input, references
+# and static trim, so that no trim line or reference settles during the run
+run_searches() {
+    local stage=$1 seed name stop
+    shift
+    : > "$stage.plan"
+    : > "$stage.trips"
+    for seed in ${seeds//,/ }; do
+        name=${stage}_$seed
+        "$bin/offset" deck --stage "$stage" --seeds "$seed" --levels "$levels" --dac dac.txt --vdd "$vdd" \
+            --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
+            > "$name.deck.out" 2> "$name.deck.err" || fail "offset deck failed: $(cat "$name.deck.err")"
+        stop=$(awk '$1 == "stop" { print $3 }' "$name.deck.out")
+        write_deck "$name" "set wr_singlescale
+set wr_vecnames
+tran 5p $stop
+wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
+        run_deck "$name"
+        "$bin/offset" trips --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
+            > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
+        rm -f "$name.dat"
+        cat "$name.plan" >> "$stage.plan"
+        cat "$name.trips" >> "$stage.trips"
+    done
+}
+
+# Offsets at trim 0 for each outer level, and the trim curves
+run_searches measure
+
+# Train each die at each outer level on the model
+: > codes.txt
+for seed in ${seeds//,/ }; do
+    read -r ctle_mv ctle_cal_mv <<< "$(awk -v s="$seed" '$1 == s { print $2, $3 }' ctle.txt)"
+    for level in ${levels//,/ }; do
+        "$bin/offset_train" --plan measure.plan --trips measure.trips --dac dac.txt --ctle-mv "$ctle_mv" \
+            --ctle-cal-mv "$ctle_cal_mv" --seed "$seed" --level "$level" --base-level "$base_level" \
+            --corner "$corner" --vdd "$vdd" --params "model_${seed}_$level.params" >> codes.txt \
+            2> "train_${seed}_$level.log" || fail "training of die $seed at $level mV failed: $(tail -2 "train_${seed}_$level.log")"
+    done
+done
+log "trained codes (die, level, D, E+, E-, trims at the pins): $(tr '\n' '/' < codes.txt)"
+
+# Trip points with the trained codes
+run_searches check --codes codes.txt --ctle ctle.txt
+
+# Figures
+"$bin/offset" summary --measure-plan measure.plan --check-plan check.plan --measure-trips measure.trips \
+    --check-trips check.trips --ctle ctle.txt --levels "$levels" > summary.out 2> summary.err \
+    || fail "offset summary failed: $(cat summary.err)"
+grep -E '^[a-z0-9_]+ = ' summary.out || fail "offset summary printed no figures"
+
+# CPU time of every child
+times > times.txt
+cpu_seconds=$(awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }' times.txt)
+echo "cpu_seconds = $cpu_seconds"

@@ -1,0 +1,31 @@
+* Threshold DAC at its operating point
+
+* supply, reference current and the DAC's bias
+Vsupply vdd 0 {vdd}
+Iref vdd iref 20u
+Xbias iref ictle ipi vdd 0 bias
+Rpi ipi 0 15k
+
+* CTLE outputs held at the undrawn CTLE's common mode
+Voutp outp 0 {incm}
+Voutn outn 0 {incm}
+
+* DAC with its pins, which the control block steps through every code
+Xdac d5 d4 d3 d2 d1 d0 e6 e5 e4 e3 e2 e1 e0 vdp vdn vep ven outp outn ictle vdd 0 thr_dac
+Vd5 d5 0 0
+Vd4 d4 0 0
+Vd3 d3 0 0
+Vd2 d2 0 0
+Vd1 d1 0 0
+Vd0 d0 0 0
+Ve6 e6 0 0
+Ve5 e5 0 0
+Ve4 e4 0 0
+Ve3 e3 0 0
+Ve2 e2 0 0
+Ve1 e1 0 0
+Ve0 e0 0 0
+Cw_vdp vdp 0 {0.2f*50*cfac*wire} $ 50 um
+Cw_vdn vdn 0 {0.2f*50*cfac*wire} $ 50 um
+Cw_vep vep 0 {0.2f*50*cfac*wire} $ 50 um
+Cw_ven ven 0 {0.2f*50*cfac*wire} $ 50 um

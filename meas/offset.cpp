@@ -1,0 +1,262 @@
+// Slicer mismatch runs
+#include "offset.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+#include "text.hpp"
+
+namespace gyre::offset {
+
+uint64_t Normal::next() {
+    state_ += 0x9e3779b97f4a7c15ull;
+    uint64_t z = state_;
+    z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ull;
+    z = (z ^ (z >> 27)) * 0x94d049bb133111ebull;
+    return z ^ (z >> 31);
+}
+
+double Normal::uniform() {
+    return (static_cast<double>(next() >> 11) + 0.5) * 0x1.0p-53;
+}
+
+double Normal::operator()() {
+    if (spare_ready_) {
+        spare_ready_ = false;
+        return spare_;
+    }
+    const double radius = std::sqrt(-2.0 * std::log(uniform()));
+    const double angle = 2.0 * M_PI * uniform();
+    spare_ = radius * std::sin(angle);
+    spare_ready_ = true;
+    return radius * std::cos(angle);
+}
+
+double delvtrand_sigma_v(int nfin) {
+    if (nfin < 1)
+        throw std::invalid_argument("fin count " + std::to_string(nfin) + " is below 1");
+    return 0.010 / std::sqrt(static_cast<double>(nfin));
+}
+
+std::string subckt_text(const std::string& file_text, const std::string& name) {
+    std::istringstream stream(file_text);
+    std::string line;
+    std::string out;
+    bool inside = false;
+    while (std::getline(stream, line)) {
+        const auto words = split(line);
+        if (!inside && words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == name)
+            inside = true;
+        if (inside) {
+            out += line + "\n";
+            if (!words.empty() && lower(words[0]) == ".ends")
+                return out;
+        }
+    }
+    throw std::runtime_error(inside ? "subcircuit " + name + " has no .ends" : "no subcircuit " + name);
+}
+
+std::string drawn_copy(const std::string& subckt, const std::string& name,
+                       const std::map<std::string, std::string>& renames, Normal& normal, std::vector<Draw>& draws) {
+    std::istringstream stream(subckt);
+    std::string line;
+    std::string out;
+    std::string original;
+    int devices = 0;
+    while (std::getline(stream, line)) {
+        auto words = split(line);
+        if (words.empty() || line[0] == '*') {
+            out += line + "\n";
+            continue;
+        }
+
+        // Rename the subcircuit itself
+        const std::string first = lower(words[0]);
+        if (first == ".subckt" || first == ".ends") {
+            if (first == ".subckt")
+                original = words.at(1);
+            out += first == ".subckt" ? ".subckt " + name + line.substr(line.find(original) + original.size()) + "\n"
+                                      : ".ends " + name + "\n";
+            continue;
+        }
+        if (line.find("delvtrand") != std::string::npos || line.find("DELVTRAND") != std::string::npos)
+            throw std::runtime_error(original + ": " + words[0] + " already sets DELVTRAND");
+
+        // Rename inner subcircuits, the last word before any comment
+        const auto comment = line.find(" $");
+        std::string body = comment == std::string::npos ? line : line.substr(0, comment);
+        const std::string tail = comment == std::string::npos ? "" : line.substr(comment);
+        if (std::tolower(static_cast<unsigned char>(words[0][0])) == 'x') {
+            const auto instance = split(body);
+            const auto found = renames.find(instance.back());
+            if (found == renames.end())
+                throw std::runtime_error(original + ": no drawn copy named for " + instance.back());
+            body = body.substr(0, body.rfind(instance.back())) + found->second;
+            out += body + tail + "\n";
+            continue;
+        }
+
+        // Draw every device from its fin count
+        if (std::tolower(static_cast<unsigned char>(words[0][0])) == 'n') {
+            int nfin = 0;
+            for (const auto& word : split(body))
+                if (lower(word).rfind("nfin=", 0) == 0)
+                    nfin = std::stoi(word.substr(5));
+            if (nfin < 1)
+                throw std::runtime_error(original + ": device " + words[0] + " gives no fin count");
+            const double value = delvtrand_sigma_v(nfin) * normal();
+            char text[48];
+            std::snprintf(text, sizeof text, " delvtrand=%.6e", value);
+            out += body + text + tail + "\n";
+            draws.push_back({name, words[0], nfin, value});
+            ++devices;
+            continue;
+        }
+        out += line + "\n";
+    }
+    if (original.empty())
+        throw std::runtime_error("no .subckt line in the text to draw");
+    if (devices == 0)
+        throw std::runtime_error(original + ": no devices to draw");
+    return out;
+}
+
+Trip trip_of(const std::vector<Test>& tests, double allowed_overlap) {
+    double highest_low = -std::numeric_limits<double>::infinity();
+    double lowest_high = std::numeric_limits<double>::infinity();
+    int decided = 0;
+    for (const auto& test : tests) {
+        if (test.decision == 0)
+            highest_low = std::max(highest_low, test.x);
+        else if (test.decision == 1)
+            lowest_high = std::min(lowest_high, test.x);
+        else
+            continue;
+        ++decided;
+    }
+    if (decided < 2 || !std::isfinite(highest_low) || !std::isfinite(lowest_high))
+        throw std::runtime_error("the search saw one decision only, so the trip point lies beyond its reach");
+    if (highest_low - lowest_high > allowed_overlap) {
+        std::ostringstream text;
+        text << "decided low at " << highest_low * 1e3 << " mV but high at " << lowest_high * 1e3 << " mV";
+        throw std::runtime_error(text.str());
+    }
+    return {(highest_low + lowest_high) / 2, std::fabs(lowest_high - highest_low)};
+}
+
+std::vector<int> binary_trim_codes() {
+    return {1, 3, 7, 15, 31, 33, 35, 39, 47, 63};
+}
+
+std::vector<double> binary_trim_curve(const std::map<int, double>& trips) {
+    const auto trip = [&](int pins) {
+        const auto found = trips.find(pins);
+        if (found == trips.end())
+            throw std::runtime_error("trim code " + std::to_string(pins) + " was not measured");
+        return found->second;
+    };
+    std::vector<double> curve(64, 0.0);
+    for (int sign = 0; sign < 2; ++sign) {
+        std::array<double, 5> weight{};
+        double below = trip(0);
+        for (int bit = 0; bit < 5; ++bit) {
+            const double with = trip((sign << 5) | ((2 << bit) - 1));
+            weight[bit] = with - below;
+            below = with;
+        }
+        for (int magnitude = 0; magnitude < 32; ++magnitude) {
+            double shift = 0.0;
+            for (int bit = 0; bit < 5; ++bit)
+                if ((magnitude >> bit) & 1)
+                    shift += weight[bit];
+            curve[(sign << 5) | magnitude] = shift;
+        }
+    }
+    return curve;
+}
+
+double largest_trim_step(const std::vector<double>& curve) {
+    if (curve.size() != 64)
+        throw std::invalid_argument("a trim curve has 64 codes");
+    double largest = 0.0;
+    for (int sign = 0; sign < 2; ++sign)
+        for (int magnitude = 0; magnitude < 31; ++magnitude) {
+            const double from = magnitude == 0 ? curve[0] : curve[(sign << 5) | magnitude];
+            largest = std::max(largest, std::fabs(curve[(sign << 5) | (magnitude + 1)] - from));
+        }
+    return largest;
+}
+
+Schedule::Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles) {
+    double t = 0.0;
+    for (const auto& [range, cycles] : ranges_and_cycles) {
+        if (!(range > 0.0) || cycles < 2)
+            throw std::invalid_argument("a segment needs a positive range and at least two cycles");
+        Segment segment;
+        segment.start = t;
+        segment.range = range;
+        segment.cycles = cycles;
+        const double first = t + pause;
+        for (int n = 0; n < cycles; ++n)
+            segment.edges.push_back(first + n * period);
+        t = segment.edges.back() + period;
+        segments_.push_back(segment);
+    }
+    if (segments_.empty())
+        throw std::invalid_argument("a schedule needs at least one segment");
+    stop_ = t;
+}
+
+std::string Schedule::clock_pwl(double vdd) const {
+    std::ostringstream text;
+    text.precision(12);
+    text << "PWL(0 0";
+    for (const auto& segment : segments_)
+        for (double edge : segment.edges) {
+            const double rise = edge - clock_edge / 2;
+            const double fall = rise + period / 2;
+            text << "\n+ " << rise << " 0 " << rise + clock_edge << " " << vdd << " " << fall << " " << vdd << " "
+                 << fall + clock_edge << " 0";
+        }
+    text << ")";
+    return text.str();
+}
+
+std::string Schedule::gain_pwl() const {
+    const double ramp = 1e-12;
+    std::ostringstream text;
+    text.precision(12);
+    text << "PWL(0 0";
+    for (const auto& segment : segments_)
+        for (int n = 1; n < segment.cycles; ++n) {
+            const double from = segment.edges[n] + window_from;
+            const double rate = segment.range / std::pow(2.0, n) / (window_width - ramp);
+            text << "\n+ " << from << " 0 " << from + ramp << " " << rate << " " << from + window_width - ramp << " "
+                 << rate << " " << from + window_width << " 0";
+        }
+    text << ")";
+    return text.str();
+}
+
+std::vector<Test> tests_of(const Trace& x, const Trace& q, const Segment& segment, double vdd) {
+    std::vector<Test> tests;
+    for (size_t n = 1; n < segment.edges.size(); ++n) {
+        const double edge = segment.edges[n];
+        Test test;
+        test.x = x.at(edge);
+        const double level = q.at(edge + Schedule::decision_at);
+        if (level > 0.8 * vdd)
+            test.decision = 1;
+        else if (level < 0.2 * vdd)
+            test.decision = 0;
+        tests.push_back(test);
+    }
+    return tests;
+}
+
+}  // namespace gyre::offset

@@ -1,0 +1,104 @@
+// Slicer mismatch runs
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "waveform.hpp"
+
+namespace gyre::offset {
+
+// Seeded unit normal: splitmix64 and Box-Muller, the same stream on every host
+class Normal {
+public:
+    explicit Normal(uint64_t seed) : state_(seed) {}
+    double operator()();
+
+private:
+    uint64_t next();
+    double uniform();
+    uint64_t state_;
+    bool spare_ready_ = false;
+    double spare_ = 0.0;
+};
+
+// Threshold sigma of one device, 10 mV at one fin over the root of the fin count
+double delvtrand_sigma_v(int nfin);
+
+// One device's draw
+struct Draw {
+    std::string circuit;
+    std::string device;
+    int nfin = 0;
+    double delvtrand_v = 0.0;
+};
+
+// The text of one subcircuit, from its .subckt line to its .ends line
+std::string subckt_text(const std::string& file_text, const std::string& name);
+
+// A copy of a subcircuit under a new name with a DELVTRAND on every device, drawn in the order of the
+// devices; subcircuit instances inside it are renamed through renames
+std::string drawn_copy(const std::string& subckt, const std::string& name,
+                       const std::map<std::string, std::string>& renames, Normal& normal, std::vector<Draw>& draws);
+
+// One test of a trip-point search: the differential input and the decision (1 high, 0 low, -1 undecided)
+struct Test {
+    double x = 0.0;
+    int decision = -1;
+};
+
+struct Trip {
+    double value = 0.0;
+    double bracket = 0.0;
+};
+
+// Trip point as the middle of the highest input decided low and the lowest input decided high. The
+// search must have seen both decisions, and the two sets may overlap by at most allowed_overlap.
+Trip trip_of(const std::vector<Test>& tests, double allowed_overlap);
+
+// Trim curve of a sign-and-magnitude binary trim, the trip point's shift from code 0 at each pin code, by
+// superposition of bit weights read from the codes that switch on one bit more each: 0, 1, 3, 7, 15, 31 and
+// 33, 35, 39, 47, 63
+std::vector<int> binary_trim_codes();
+std::vector<double> binary_trim_curve(const std::map<int, double>& trips);
+
+// Largest move between neighbouring magnitudes of either sign, the steps from 0 included
+double largest_trim_step(const std::vector<double>& curve);
+
+// Search timing: segments of test cycles, each after a pause with the clock low. The first cycle of a
+// segment only wakes the slicer, because the first decision after the operating point can fall either way.
+struct Segment {
+    double start = 0.0;
+    double range = 0.0;
+    int cycles = 0;
+    std::vector<double> edges;
+};
+
+class Schedule {
+public:
+    static constexpr double period = 125e-12;
+    static constexpr double clock_edge = 15e-12;
+    static constexpr double window_from = 75e-12;
+    static constexpr double window_width = 30e-12;
+    static constexpr double decision_at = 95e-12;
+
+    Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles);
+    const std::vector<Segment>& segments() const { return segments_; }
+    double stop() const { return stop_; }
+
+    // Clock: low in the pauses, edges at 50% at each test time
+    std::string clock_pwl(double vdd) const;
+    // Update rate of the search in V/s, from the second cycle on, halving every cycle within a segment
+    std::string gain_pwl() const;
+
+private:
+    std::vector<Segment> segments_;
+    double stop_ = 0.0;
+};
+
+// Tests of one slicer in one segment after the first cycle: the input at each edge and the settled decision
+std::vector<Test> tests_of(const Trace& x, const Trace& q, const Segment& segment, double vdd);
+
+}  // namespace gyre::offset
