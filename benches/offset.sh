@@ -156,6 +156,9 @@ run_searches() {
     : > "$stage.plan"
     : > "$stage.trips"
     for seed in ${seeds//,/ }; do
+        if [ "$stage" = check ] && ! awk -v s="$seed" '$1 == s { found = 1 } END { exit !found }' codes.txt; then
+            continue
+        fi
         name=${stage}_$seed
         "$bin/offset" deck --stage "$stage" --seeds "$seed" --levels "$levels" --dac dac.txt --vdd "$vdd" \
             --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
@@ -166,7 +169,7 @@ set wr_vecnames
 tran 5p $stop
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
         run_deck "$name"
-        "$bin/offset" trips --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
+        "$bin/offset" trips --stage "$stage" --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"
         cat "$name.plan" >> "$stage.plan"
@@ -174,28 +177,41 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
     done
 }
 
-# Offsets at trim 0 for each outer level, and the trim curves
-run_searches measure
+# Offsets at trim 0 at each outer level's thresholds, then the trim curves from there
+run_searches offsets
+run_searches trims --offsets offsets.trips
+cat offsets.plan trims.plan > measure.plan
+cat offsets.trips trims.trips > measure.trips
 
-# Train each die at each outer level on the model
+# Train each die at each outer level on the model. A training that ends in FAIL leaves that die unchecked at
+# that level, so that its slicers do not count as samples.
 : > codes.txt
+: > failed.txt
 for seed in ${seeds//,/ }; do
     read -r ctle_mv ctle_cal_mv <<< "$(awk -v s="$seed" '$1 == s { print $2, $3 }' ctle.txt)"
     for level in ${levels//,/ }; do
+        name=train_${seed}_$level
         "$bin/offset_train" --plan measure.plan --trips measure.trips --dac dac.txt --ctle-mv "$ctle_mv" \
             --ctle-cal-mv "$ctle_cal_mv" --seed "$seed" --level "$level" --base-level "$base_level" \
-            --corner "$corner" --vdd "$vdd" --params "model_${seed}_$level.params" >> codes.txt \
-            2> "train_${seed}_$level.log" || fail "training of die $seed at $level mV failed: $(tail -2 "train_${seed}_$level.log")"
+            --corner "$corner" --vdd "$vdd" --params "model_${seed}_$level.params" > "$name.out" 2> "$name.log" \
+            || fail "training of die $seed at $level mV did not run: $(tail -2 "$name.log")"
+        if grep -q "^failed " "$name.out"; then
+            cat "$name.out" >> failed.txt
+            log "die $seed at $level mV: training ended in FAIL, cause $(awk '{ print $5 }' "$name.out")"
+        else
+            cat "$name.out" >> codes.txt
+        fi
     done
 done
 log "trained codes (die, level, D, E+, E-, trims at the pins): $(tr '\n' '/' < codes.txt)"
+[ -s codes.txt ] || fail "no die trained at any level"
 
 # Trip points with the trained codes
 run_searches check --codes codes.txt --ctle ctle.txt
 
 # Figures
 "$bin/offset" summary --measure-plan measure.plan --check-plan check.plan --measure-trips measure.trips \
-    --check-trips check.trips --ctle ctle.txt --levels "$levels" > summary.out 2> summary.err \
+    --check-trips check.trips --ctle ctle.txt --failed failed.txt --levels "$levels" > summary.out 2> summary.err \
     || fail "offset summary failed: $(cat summary.err)"
 grep -E '^[a-z0-9_]+ = ' summary.out || fail "offset summary printed no figures"
 

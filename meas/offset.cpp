@@ -150,7 +150,7 @@ Trip trip_of(const std::vector<Test>& tests, double allowed_overlap) {
 }
 
 std::vector<int> binary_trim_codes() {
-    return {1, 3, 7, 15, 31, 33, 35, 39, 47, 63};
+    return {3, 7, 15, 16, 31, 35, 39, 47, 48, 63};
 }
 
 std::vector<double> binary_trim_curve(const std::map<int, double>& trips) {
@@ -162,19 +162,25 @@ std::vector<double> binary_trim_curve(const std::map<int, double>& trips) {
     };
     std::vector<double> curve(64, 0.0);
     for (int sign = 0; sign < 2; ++sign) {
-        std::array<double, 5> weight{};
-        double below = trip(0);
-        for (int bit = 0; bit < 5; ++bit) {
-            const double with = trip((sign << 5) | ((2 << bit) - 1));
-            weight[bit] = with - below;
-            below = with;
-        }
-        for (int magnitude = 0; magnitude < 32; ++magnitude) {
-            double shift = 0.0;
-            for (int bit = 0; bit < 5; ++bit)
+        const int side = sign << 5;
+        const double zero = trip(0);
+
+        // Lower four bits by superposition; bits 0 and 1 share code 3 in a binary ratio
+        const double three = trip(side | 3) - zero;
+        const std::array<double, 4> weight{three / 3, 2 * three / 3, trip(side | 7) - trip(side | 3),
+                                           trip(side | 15) - trip(side | 7)};
+        std::array<double, 16> lower{};
+        for (int magnitude = 0; magnitude < 16; ++magnitude)
+            for (int bit = 0; bit < 4; ++bit)
                 if ((magnitude >> bit) & 1)
-                    shift += weight[bit];
-            curve[(sign << 5) | magnitude] = shift;
+                    lower[magnitude] += weight[bit];
+
+        // Bit 4 as measured alone, with the lower bits scaled so that code 31 is met
+        const double top = trip(side | 16) - zero;
+        const double scale = lower[15] != 0.0 ? (trip(side | 31) - trip(side | 16)) / lower[15] : 0.0;
+        for (int magnitude = 0; magnitude < 16; ++magnitude) {
+            curve[side | magnitude] = lower[magnitude];
+            curve[side | (16 + magnitude)] = top + lower[magnitude] * scale;
         }
     }
     return curve;

@@ -58,9 +58,9 @@ struct Trip {
 // search must have seen both decisions, and the two sets may overlap by at most allowed_overlap.
 Trip trip_of(const std::vector<Test>& tests, double allowed_overlap);
 
-// Trim curve of a sign-and-magnitude binary trim, the trip point's shift from code 0 at each pin code, by
-// superposition of bit weights read from the codes that switch on one bit more each: 0, 1, 3, 7, 15, 31 and
-// 33, 35, 39, 47, 63
+// Trim curve of a sign-and-magnitude binary trim, the trip point's shift from code 0 at each pin code, from
+// codes 0, 3, 7, 15, 16 and 31 of each sign. The lower four bits add up by superposition, and the upper half
+// is bit 4 alone plus the lower bits scaled to meet code 31, so that the major carry is measured.
 std::vector<int> binary_trim_codes();
 std::vector<double> binary_trim_curve(const std::map<int, double>& trips);
 

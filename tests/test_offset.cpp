@@ -112,27 +112,26 @@ gyre::test::Register garbled_fails("offset: garbled or one-sided input fails", [
               gyre::offset::Normal normal(1);
               gyre::offset::drawn_copy(pair_circuit, "pair_1", {}, normal, draws);
           }, "an inner subcircuit without a drawn copy passed");
-    throws([] { gyre::offset::binary_trim_curve({{0, 0.0}, {1, 0.002}}); }, "a curve with codes missing passed");
+    throws([] { gyre::offset::binary_trim_curve({{0, 0.0}, {3, 0.006}}); }, "a curve with codes missing passed");
     throws([] { gyre::offset::Schedule(1e-9, {{0.1, 1}}); }, "a one-cycle search passed");
 });
 
-gyre::test::Register trim_curve("offset: binary trim curve from the one-more-bit codes", [] {
-    // Bits of 2 mV a code on the plus side, 1.9 mV on the minus side, with a short top bit on the plus side
+gyre::test::Register trim_curve("offset: binary trim curve through the measured codes", [] {
+    // 2 mV a code on the plus side with a compressed top bit, 1.9 mV a code on the minus side
     std::map<int, double> trips{{0, 0.010}};
-    const double plus[5] = {0.002, 0.004, 0.008, 0.016, 0.030};
-    double sum = 0.0;
-    for (int bit = 0; bit < 5; ++bit) {
-        sum += plus[bit];
-        trips[(2 << bit) - 1] = 0.010 + sum;
-        trips[32 | ((2 << bit) - 1)] = 0.010 - 0.0019 * ((2 << bit) - 1);
+    for (int magnitude : {3, 7, 15, 16, 31}) {
+        trips[magnitude] = 0.010 + (magnitude < 16 ? 0.002 * magnitude : 0.027 + 0.0015 * (magnitude - 16));
+        trips[32 | magnitude] = 0.010 - 0.0019 * magnitude;
     }
     const auto curve = gyre::offset::binary_trim_curve(trips);
     near(curve[0], 0.0, 1e-12, "code 0");
-    near(curve[5], 0.002 + 0.008, 1e-12, "code 5");
-    near(curve[31], 0.060, 1e-12, "code 31");
+    near(curve[5], 0.010, 1e-12, "code 5");
+    near(curve[15], 0.030, 1e-12, "code 15");
+    near(curve[16], 0.027, 1e-12, "code 16");
+    near(curve[31], 0.027 + 0.0015 * 15, 1e-12, "code 31");
+    near(curve[32 | 20], -0.0019 * 20, 1e-12, "code -20");
     near(curve[63], -0.0019 * 31, 1e-12, "code -31");
-    near(curve[16] - curve[15], 0.030 - 0.030, 1e-12, "major carry");
-    near(gyre::offset::largest_trim_step(curve), 0.002, 1e-9, "largest step");
+    near(gyre::offset::largest_trim_step(curve), 0.003, 1e-9, "largest step, at the major carry");
 });
 
 }  // namespace

@@ -30,10 +30,24 @@ Kind kind_of(int slicer) { return static_cast<Kind>(slicer % 3); }
 // Shift of the trip point a trim code, used only to centre each search
 const double nominal_trim_step = 2.5e-3;
 
-// Every search starts at its expected trip point and reaches 128 mV either way in 11 tests, to 0.125 mV
+// Searches of each stage: the first cycle wakes the slicer, and each later one halves the step. Offsets at
+// trim 0 start at the DAC's setting and reach 128 mV either way to 0.125 mV. Trim codes start at the
+// measured trim-0 trip point plus the nominal step and reach 48 mV to 0.19 mV. Checks start at the
+// intended threshold and reach 256 mV to 0.25 mV.
 const double first_edge = 150e-12;
-const double search_range = 0.128;
-const int search_cycles = 12;
+struct Timing {
+    double range;
+    int cycles;
+};
+Timing timing_of(const std::string& stage) {
+    if (stage == "offsets")
+        return {0.128, 12};
+    if (stage == "trims")
+        return {0.048, 9};
+    if (stage == "check")
+        return {0.256, 12};
+    throw std::invalid_argument("--stage must be offsets, trims or check");
+}
 
 std::string instance_name(long seed, int slicer) {
     return "s" + std::to_string(seed) + "_" + slicer_names[slicer];
@@ -158,8 +172,9 @@ std::vector<Step> read_plan(const std::string& path) {
     return plan;
 }
 
-offset::Schedule schedule() {
-    return offset::Schedule(first_edge, {{search_range, search_cycles}});
+offset::Schedule schedule(const std::string& stage) {
+    const Timing timing = timing_of(stage);
+    return offset::Schedule(first_edge, {{timing.range, timing.cycles}});
 }
 
 // Codes found by the training, one line a seed and level
@@ -255,6 +270,13 @@ void draw(const gyre::Options& options) {
 struct Reference {
     double refp, refn;
 };
+Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins);
+
+// References at a level's nominal thresholds, D nearest half the level and E nearest the level
+Reference level_reference(const Dac& dac, Kind kind, int level) {
+    return reference_of(dac, kind, dac.nearest_d(level * 1e-3 / 2), dac.nearest_e(level * 1e-3));
+}
+
 Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins) {
     const auto& dl = dac.level[d];
     const auto& el = dac.level[e_pins];
@@ -265,28 +287,67 @@ Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins) {
     return {el[2], el[3]};
 }
 
-std::vector<Step> measure_plan(const std::vector<long>& seeds, const std::vector<int>& levels, const Dac& dac) {
+// Trip points of a plan by slicer and label; a check beyond the search's reach holds the farthest input tried
+std::set<std::string> beyond_reach;
+
+std::map<std::string, std::map<std::string, double>> read_trips(const std::string& path) {
+    std::map<std::string, std::map<std::string, double>> trips;
+    std::istringstream stream(gyre::read_text(path));
+    std::string line;
+    while (std::getline(stream, line)) {
+        const auto words = gyre::split(line);
+        if (words.empty())
+            continue;
+        double value = 0.0;
+        if (words.size() != 6 || !gyre::parse_number(words[3], value))
+            throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
+        if (words[5] != "found")
+            beyond_reach.insert(words[1] + " " + words[2]);
+        trips[words[1]][words[2]] = value;
+    }
+    return trips;
+}
+
+double lookup(const std::map<std::string, std::map<std::string, double>>& trips, const std::string& instance,
+              const std::string& label) {
+    const auto slicer = trips.find(instance);
+    if (slicer == trips.end())
+        throw std::runtime_error("no trip points for " + instance);
+    const auto found = slicer->second.find(label);
+    if (found == slicer->second.end())
+        throw std::runtime_error("no trip point " + label + " for " + instance);
+    return found->second;
+}
+
+std::vector<Step> offsets_plan(const std::vector<long>& seeds, const std::vector<int>& levels, const Dac& dac) {
     std::vector<Step> plan;
     for (long seed : seeds)
         for (int s = 0; s < 6; ++s) {
-            const Kind kind = kind_of(s);
             const std::string name = instance_name(seed, s);
-
-            // Trim 0 at each level's nominal thresholds, then the trim codes at the last level's
-            Reference ref{};
-            double threshold = 0.0;
             for (int level : levels) {
-                const int d = dac.nearest_d(level * 1e-3 / 2);
-                const int e = dac.nearest_e(level * 1e-3);
-                ref = reference_of(dac, kind, d, e);
-                threshold = ref.refp - ref.refn;
+                const Reference ref = level_reference(dac, kind_of(s), level);
+                const double threshold = ref.refp - ref.refn;
                 const std::string label = "t0_h" + std::to_string(level);
                 plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, 0, threshold, threshold});
             }
+        }
+    return plan;
+}
+
+std::vector<Step> trims_plan(const std::vector<long>& seeds, int base_level, const Dac& dac,
+                             const std::map<std::string, std::map<std::string, double>>& offsets) {
+    std::vector<Step> plan;
+    const std::string base_label = "t0_h" + std::to_string(base_level);
+    for (long seed : seeds)
+        for (int s = 0; s < 6; ++s) {
+            const std::string name = instance_name(seed, s);
+            const Reference ref = level_reference(dac, kind_of(s), base_level);
+            const double trip = lookup(offsets, name, base_label);
             for (int pins : offset::binary_trim_codes()) {
                 const std::string label = "c" + std::to_string(pins);
-                const double centre = threshold + trim_of_pins(pins) * nominal_trim_step;
-                plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, pins, centre, threshold});
+                const double centre = trip + trim_of_pins(pins) * nominal_trim_step;
+                plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, pins, centre,
+                                ref.refp - ref.refn});
             }
         }
     return plan;
@@ -307,10 +368,10 @@ std::vector<Step> check_plan(const std::vector<long>& seeds, const std::vector<i
 
             // Data slicers at +-D, error slicers at E+ and at E-, each with its trained trim
             for (int level : levels) {
+                // A die whose training failed at this level has nothing to check there
                 const auto found = codes.find({seed, level});
                 if (found == codes.end())
-                    throw std::runtime_error("no trained codes for seed " + std::to_string(seed) + " at " +
-                                             std::to_string(level) + " mV");
+                    continue;
                 const Trained& trained = found->second;
                 const double h = level * 1e-3;
                 for (int half = 0; half < (kind == error ? 2 : 1); ++half) {
@@ -337,13 +398,15 @@ void deck(const gyre::Options& options) {
     const std::string stage = options.text("stage");
 
     std::vector<Step> plan;
-    if (stage == "measure")
-        plan = measure_plan(seeds, levels, dac);
+    if (stage == "offsets")
+        plan = offsets_plan(seeds, levels, dac);
+    else if (stage == "trims")
+        plan = trims_plan(seeds, levels.back(), dac, read_trips(options.text("offsets")));
     else if (stage == "check")
         plan = check_plan(seeds, levels, dac, read_codes(options.text("codes")), read_ctle(options.text("ctle")));
-    else
-        throw std::invalid_argument("--stage must be measure or check");
-    const offset::Schedule timing = schedule();
+    if (plan.empty())
+        throw std::runtime_error("nothing to search in this deck");
+    const offset::Schedule timing = schedule(stage);
 
     // Plan, one search a line
     std::string plan_text;
@@ -404,7 +467,8 @@ void deck(const gyre::Options& options) {
 
 void trips(const gyre::Options& options) {
     const auto plan = read_plan(options.text("plan"));
-    const auto segment = schedule().segments().front();
+    const std::string stage = options.text("stage");
+    const auto segment = schedule(stage).segments().front();
     const auto wave = gyre::Waveform::read(options.text("wave"));
     const double vdd = options.number("vdd");
     const double overlap = options.number("overlap-mv", 0.5) * 1e-3;
@@ -413,48 +477,30 @@ void trips(const gyre::Options& options) {
     for (const auto& step : plan) {
         const auto x = wave.trace("v(x_" + step.instance + ")");
         const auto q = wave.trace("v(q_" + step.instance + ")");
+        const auto tests = offset::tests_of(x, q, segment, vdd);
         offset::Trip trip;
+        std::string status = "found";
         try {
-            trip = offset::trip_of(offset::tests_of(x, q, segment, vdd), overlap);
+            trip = offset::trip_of(tests, overlap);
         } catch (const std::exception& error) {
-            throw std::runtime_error(step.instance + ", search from " + std::to_string(step.centre * 1e3) +
-                                     " mV: " + error.what());
+            // A check beyond the search's reach still bounds the miss; any other failure stops the bench
+            const bool all_high = std::all_of(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 1; });
+            const bool all_low = std::all_of(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 0; });
+            if (stage != "check" || !(all_high || all_low))
+                throw std::runtime_error(step.instance + ", search from " + std::to_string(step.centre * 1e3) +
+                                         " mV: " + error.what());
+            status = all_high ? "below" : "above";
+            trip.value = tests.back().x;
+            for (const auto& t : tests)
+                trip.value = all_high ? std::min(trip.value, t.x) : std::max(trip.value, t.x);
         }
         char line[200];
-        std::snprintf(line, sizeof line, "%s %s %s %.6f %.6f\n", step.instance.c_str(), step.slicer.c_str(),
-                      step.label.c_str(), trip.value, trip.bracket);
+        std::snprintf(line, sizeof line, "%s %s %s %.6f %.6f %s\n", step.instance.c_str(), step.slicer.c_str(),
+                      step.label.c_str(), trip.value, trip.bracket, status.c_str());
         text += line;
     }
     gyre::write_text(options.text("out"), text);
     gyre::print_figure("trips", static_cast<double>(plan.size()));
-}
-
-// Trip points of a plan by slicer and label
-std::map<std::string, std::map<std::string, double>> read_trips(const std::string& path) {
-    std::map<std::string, std::map<std::string, double>> trips;
-    std::istringstream stream(gyre::read_text(path));
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = gyre::split(line);
-        if (words.empty())
-            continue;
-        double value = 0.0;
-        if (words.size() != 5 || !gyre::parse_number(words[3], value))
-            throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
-        trips[words[1]][words[2]] = value;
-    }
-    return trips;
-}
-
-double lookup(const std::map<std::string, std::map<std::string, double>>& trips, const std::string& instance,
-              const std::string& label) {
-    const auto slicer = trips.find(instance);
-    if (slicer == trips.end())
-        throw std::runtime_error("no trip points for " + instance);
-    const auto found = slicer->second.find(label);
-    if (found == slicer->second.end())
-        throw std::runtime_error("no trip point " + label + " for " + instance);
-    return found->second;
 }
 
 double mean_of(const std::vector<double>& values) {
@@ -523,8 +569,28 @@ void summary(const gyre::Options& options) {
         ctle_cal_max = std::max(ctle_cal_max, std::fabs(values.second));
     }
 
-    gyre::print_figure("samples", static_cast<double>(slicers.size()));
+    // A slicer counts as a sample only when it was checked at every level
+    std::map<std::string, std::set<std::string>> checked_levels;
+    for (const auto& step : check)
+        checked_levels[step.slicer].insert(step.label.substr(0, step.label.find('_')));
+    int samples = 0;
+    for (const auto& name : slicers)
+        if (checked_levels[name].size() == levels.size())
+            ++samples;
+    long failures = 0;
+    {
+        std::istringstream stream(gyre::read_text(options.text("failed")));
+        std::string line;
+        while (std::getline(stream, line))
+            if (!gyre::split(line).empty())
+                ++failures;
+    }
+
+    gyre::print_figure("drawn", static_cast<double>(slicers.size()));
+    gyre::print_figure("samples", samples);
+    gyre::print_figure("trainings_failed", static_cast<double>(failures));
     gyre::print_figure("trimmed_max_mv", trimmed_max * 1e3);
+    gyre::print_figure("checks_beyond_reach", static_cast<double>(beyond_reach.size()));
     for (const auto& [key, value] : worst_by)
         gyre::print_figure("trimmed_" + key + "_max_mv", value * 1e3);
     gyre::print_figure("untrimmed_max_mv", untrimmed_max * 1e3);
@@ -550,7 +616,7 @@ int main(int argc, char** argv) {
         const gyre::Options options(argc - 1, argv + 1,
                                     {"circuits", "seeds", "netlist", "record", "stage", "dac", "vdd", "cm", "levels",
                                      "codes", "ctle", "deck", "plan", "columns", "wave", "out", "overlap-mv",
-                                     "measure-plan", "check-plan", "measure-trips", "check-trips"},
+                                     "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed"},
                                     {});
         if (command == "draw")
             draw(options);

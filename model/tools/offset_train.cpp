@@ -23,7 +23,7 @@ const char* tool = "offset_train";
 // Items the offset bench does not measure. The clean pulse and linear interpolator leave the level loops
 // nothing but the offsets to take up; sensitivity and E's time constant only pace the training.
 const double pulse_step_ps = 5.0;
-const int pulse_points = 500;
+const int pulse_points = 640;
 const double pulse_centre_ps = 300.0;
 const double rolloff = 0.5;
 const double sensitivity_mv = 0.5;
@@ -75,7 +75,7 @@ Measured read_measured(const std::string& plan_path, const std::string& trips_pa
         double value = 0.0;
         if (words.empty())
             continue;
-        if (words.size() != 5 || !gyre::parse_number(words[3], value))
+        if (words.size() != 6 || !gyre::parse_number(words[3], value) || words[5] != "found")
             throw std::runtime_error(trips_path + ": unreadable trip line '" + line + "'");
         measured.trip[words[1]][words[2]] = value;
     }
@@ -184,9 +184,11 @@ int main(int argc, char** argv) {
         const model::Lock lock = model::train(run, 0, static_cast<uint64_t>(options.count("max-cycles", 400000)));
         gyre::progress(tool, "seed " + std::to_string(seed) + " at " + std::to_string(level) + " mV: " +
                                  model::state_name(lock.state) + " after " + std::to_string(lock.cycles) + " cycles");
-        if (!lock.locked)
-            throw std::runtime_error("training ended in " + std::string(model::state_name(lock.state)) + " (cause " +
-                                     std::to_string(lock.cause) + ")");
+        // A training that ends in FAIL is a result of the die, not an error of the tool
+        if (!lock.locked) {
+            std::printf("failed %ld %ld %d %d\n", seed, level, lock.state, lock.cause);
+            return;
+        }
         model::Codes registers = model::registers_of(lock.pins);
         registers[model::Bus::e] = lock.e_plus;
         const int e_plus = model::pins_of(registers)[model::Bus::e];

@@ -151,3 +151,11 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The logic bench's case ctle_offset_minus_3sigma misses since the model's noise generator changed (E+ 41, E- -43). | Not found; the level loop leaves the midpoint one code off at -9 mV with this noise sequence. | Open, listed in signoff/pending. |
 | After the unused floor option of the slicer search was removed, the characterisation stopped at its first search. | The script still passed `--floor 0` on every search. | The argument is gone from the script; the model bench at tt gives the same figures as before. |
 | The lane's crosstalk figure read 41.9% at tt from the model against 39.2% from the transistor front end. | The model's eye with the neighbours switching was 3.5 mV lower than the transistors'. | The lane bench takes the figure from two front-end transistor runs again, as the row states. |
+
+## Mismatch bench
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first mismatch deck stopped at its first clock edge with "timestep too small" (trouble with node ck_s11_even_hi), and with a 5 ps step cap each 10 ns pause cost about 2,000 time points. | Each slicer instance stepped through its trim codes and both levels' references in one run, so the trim lines (1 Mohm pull-ups) and the references (30 kohm, 50 fF) needed a pause with the clock held low before every search. | Every search is its own instance of the drawn slicer with static trims and references, which the operating point sets, so no search waits for a line to settle. |
+| A search read decided low at -22.49 mV and high at -23.13 mV (die 23, lower data slicer, trim code 31). | The first decision after the operating point can fall either way, and the search then stepped 64 mV the wrong way. | The first cycle of every search only wakes the slicer; its decision is not used. |
+| Searches run with a 10 ps or 20 ps step cap stopped early without an error line, or left the search's input unmoved. | The clock and the search's update windows were not resolved, so the runs were not valid. | The search decks keep the 5 ps step cap of the block characterisation, and every search must see both decisions or the bench fails. |
