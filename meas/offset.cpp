@@ -146,7 +146,7 @@ Trip trip_of(const std::vector<Test>& tests, double allowed_overlap) {
         text << "decided low at " << highest_low * 1e3 << " mV but high at " << lowest_high * 1e3 << " mV";
         throw std::runtime_error(text.str());
     }
-    return {(highest_low + lowest_high) / 2, std::fabs(lowest_high - highest_low)};
+    return {(highest_low + lowest_high) / 2, lowest_high - highest_low};
 }
 
 std::vector<int> binary_trim_codes() {

@@ -49,6 +49,7 @@ struct Test {
     int decision = -1;
 };
 
+// The bracket is negative where the decisions cross
 struct Trip {
     double value = 0.0;
     double bracket = 0.0;

@@ -31,10 +31,10 @@ Kind kind_of(int slicer) { return static_cast<Kind>(slicer % 3); }
 const double nominal_trim_step = 2.5e-3;
 
 // Searches of each stage: the first cycle wakes the slicer, and each later one halves the step. Offsets at
-// trim 0 start at the DAC's setting and reach 128 mV either way to 0.125 mV. Trim codes start at the
-// measured trim-0 trip point plus the nominal step and reach 48 mV to 0.19 mV. Checks start at the
-// intended threshold and reach 256 mV to 0.25 mV.
-const double first_edge = 150e-12;
+// trim 0 start at the DAC's setting and reach 128 mV either way within a 0.125 mV bracket. Trim codes start
+// at the measured trim-0 trip point plus the nominal step and reach 48 mV within 0.375 mV. Checks start at
+// the intended threshold and reach 256 mV within 0.25 mV.
+const double first_edge = 300e-12;
 struct Timing {
     double range;
     int cycles;
@@ -289,6 +289,7 @@ Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins) {
 
 // Trip points of a plan by slicer and label; a check beyond the search's reach holds the farthest input tried
 std::set<std::string> beyond_reach;
+double widest_crossing = 0.0;
 
 std::map<std::string, std::map<std::string, double>> read_trips(const std::string& path) {
     std::map<std::string, std::map<std::string, double>> trips;
@@ -301,8 +302,13 @@ std::map<std::string, std::map<std::string, double>> read_trips(const std::strin
         double value = 0.0;
         if (words.size() != 6 || !gyre::parse_number(words[3], value))
             throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
+        double bracket = 0.0;
+        if (!gyre::parse_number(words[4], bracket))
+            throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
         if (words[5] != "found")
             beyond_reach.insert(words[1] + " " + words[2]);
+        else
+            widest_crossing = std::max(widest_crossing, -bracket);
         trips[words[1]][words[2]] = value;
     }
     return trips;
@@ -471,7 +477,7 @@ void trips(const gyre::Options& options) {
     const auto segment = schedule(stage).segments().front();
     const auto wave = gyre::Waveform::read(options.text("wave"));
     const double vdd = options.number("vdd");
-    const double overlap = options.number("overlap-mv", 0.5) * 1e-3;
+    const double overlap = options.number("overlap-mv", 2.0) * 1e-3;
 
     std::string text;
     for (const auto& step : plan) {
@@ -591,6 +597,7 @@ void summary(const gyre::Options& options) {
     gyre::print_figure("trainings_failed", static_cast<double>(failures));
     gyre::print_figure("trimmed_max_mv", trimmed_max * 1e3);
     gyre::print_figure("checks_beyond_reach", static_cast<double>(beyond_reach.size()));
+    gyre::print_figure("search_crossing_max_mv", widest_crossing * 1e3);
     for (const auto& [key, value] : worst_by)
         gyre::print_figure("trimmed_" + key + "_max_mv", value * 1e3);
     gyre::print_figure("untrimmed_max_mv", untrimmed_max * 1e3);
