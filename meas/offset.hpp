@@ -81,9 +81,11 @@ class Schedule {
 public:
     static constexpr double period = 125e-12;
     static constexpr double clock_edge = 15e-12;
-    static constexpr double window_from = 75e-12;
+    // The decision is read just before the next clock edge, because a slow slicer near its trip point can
+    // still show the previous decision at 95 ps
+    static constexpr double window_from = 85e-12;
     static constexpr double window_width = 30e-12;
-    static constexpr double decision_at = 95e-12;
+    static constexpr double decision_at = 115e-12;
 
     Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles);
     const std::vector<Segment>& segments() const { return segments_; }

@@ -477,7 +477,8 @@ void trips(const gyre::Options& options) {
     const auto segment = schedule(stage).segments().front();
     const auto wave = gyre::Waveform::read(options.text("wave"));
     const double vdd = options.number("vdd");
-    const double overlap = options.number("overlap-mv", 2.0) * 1e-3;
+    // A check keeps any crossing, which only widens the figure's uncertainty and is printed with it
+    const double overlap = stage == "check" ? 1.0 : options.number("overlap-mv", 2.0) * 1e-3;
 
     std::string text;
     for (const auto& step : plan) {
