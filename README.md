@@ -36,6 +36,8 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Shortest sampling-clock pulse across the quadrant boundaries | 59.45 ps worst (ss) | 45 ps | schematic, bench pi |
 | Decision-path slack, bit and hi streams | 21.05 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 5.5 to 9.4 mV for the data slicers at H = 150 mV; 131 mV worst (error slicers at E-, tt); 12 (ss) to 48 (ff) slicers checked | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
+| Slicer trim range each way and largest step, worst drawn slicer | +-40.3 mV and 9.8 mV at tt, +-29.1 mV at ss, 11.3 mV at ff (not monotonic at code 16) | 40 mV, 3 mV | schematic, bench offset |
 | Logic bench, loops closed around the model | 21 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
 | Lane bench cost, training included | 15.4 to 16.4 CPU-minutes a corner | 20 | the CI run |
