@@ -159,3 +159,5 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The first mismatch deck stopped at its first clock edge with "timestep too small" (trouble with node ck_s11_even_hi), and with a 5 ps step cap each 10 ns pause cost about 2,000 time points. | Each slicer instance stepped through its trim codes and both levels' references in one run, so the trim lines (1 Mohm pull-ups) and the references (30 kohm, 50 fF) needed a pause with the clock held low before every search. | Every search is its own instance of the drawn slicer with static trims and references, which the operating point sets, so no search waits for a line to settle. |
 | A search read decided low at -22.49 mV and high at -23.13 mV (die 23, lower data slicer, trim code 31). | The first decision after the operating point can fall either way, and the search then stepped 64 mV the wrong way. | The first cycle of every search only wakes the slicer; its decision is not used. |
 | Searches run with a 10 ps or 20 ps step cap stopped early without an error line, or left the search's input unmoved. | The clock and the search's update windows were not resolved, so the runs were not valid. | The search decks keep the 5 ps step cap of the block characterisation, and every search must see both decisions or the bench fails. |
+| The search decks at ss_cold stopped at their operating point ("timestep too small", initial time point, node ck_s11_even_hi_t0_h150). | Twelve drawn slicers with cross-coupled latches have no defined DC state. | The search decks ramp the slicers' supply from 0 V over the first 100 ps, and the first clock edge comes at 300 ps. |
+| At ss a search decided low at 65.77 mV and high at 63.63 mV (die 11, upper data slicer, trim code -15), and at tt the untrimmed offsets read about 4 mV smaller than with a later read. | The decision was read 95 ps after the clock edge, while a slicer near its trip point can still be settling then. | Each decision is read 115 ps after its edge, just before the next one, and the search's update window moved to 85 to 115 ps. |

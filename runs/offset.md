@@ -2,9 +2,9 @@
 
 The offset bench draws eight dies, each with six slicers and one CTLE, measures every drawn slicer in ngspice, trains the logic on the model for each die at outer levels of 150 and 200 mV, and measures each slicer's trip point again with the codes that the logic found. Every figure comes from the schematic (transistors with estimated wire loads), except the codes, which come from the model with the Verilated logic. Each row was made by
 
-    /usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/lane.toml offset --corner C
+    /usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/lane.toml offset --corner C --out build/signoff/offset_C
 
-one corner at a time in the worktree, after `make -j2 all`.
+in the worktree, after `make -j2 all`. The CPU time is the user time of that command.
 
 ## How the bench works
 
