@@ -14,7 +14,7 @@ in the worktree, after `make -j2 all`. The CPU time is the user time of that com
 2. One operating-point deck holds the eight drawn CTLEs and one undrawn CTLE, each with its own bias and termination, at peaking code 0. It gives each die's differential output offset in normal mode and in cal, and the undrawn output common mode.
 3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point, with its midpoint at the CTLE's common mode (`dac.txt`).
 4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF as in the block characterisation. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient of 10 to 12 clock cycles at 8 GHz finds every instance's trip point. The first cycle only wakes the slicer. `build/bin/offset trips` reads the input at each clock edge and q 95 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. Near its trip point a slicer can decide low above an input that it decided high, by up to about 1 mV, because the previous decision moves the next one. The trip point is then the middle of the crossing, and `offset.search_crossing_max_mv` gives the widest crossing. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench. The check stage keeps every crossing, which then widens the uncertainty of that trip point, and keeps a trip point beyond the 256 mV reach as the farthest input tried, counted in `offset.checks_beyond_reach`. There is one deck a die for each stage.
-5. The offsets stage searches each slicer at trim 0 at the nominal thresholds of both levels (D nearest H/2, E nearest H). The trims stage then searches codes 3, 7, 15, 16, 31 and their negatives (35, 39, 47, 48, 63) at the 200 mV thresholds, each starting from the slicer's own trim-0 trip point plus 2.5 mV a code.
+5. The offsets stage searches each slicer at trim 0 at the nominal thresholds of both levels (D nearest H/2, E nearest H). The trims stage then searches codes 3, 7, 15, 16, 31 and their negatives (35, 39, 47, 48, 63) at the 200 mV thresholds, each starting from the slicer's own trim-0 trip point plus 2.5 mV a code. This one trim curve serves the training at both levels.
 6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm. The slicer offsets are the trip points at trim 0 less the DAC's differential setting, and the trim curves come from the searched codes (superposition of the lower four bits, bit 4 as measured alone). The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
 7. The check stage searches each slicer with its trained trim: the data slicers at +D and -D, and the error slicer once at E+ and once at E-, at both levels.
 
@@ -28,6 +28,8 @@ The trimmed offset of a slicer is the distance of its trip point, with the train
 | lower data | v - H/2 |
 | error, at E+ | v + H |
 | error, at E- | v - H |
+
+These follow the level loops of the architecture, which place E+ and E- on the outer levels, set D = (E+ - E-)/4 and move all six trims by the common part (E+ + E-)/2. As design review finding 13 asks, the distance is taken at the working thresholds and not at zero threshold, where offset_cal trims.
 
 `offset.trimmed_max_mv` is the largest distance over the 48 slicers, both levels and both error thresholds. `offset.untrimmed_max_mv` is the largest distance of a trip point at trim 0 from the DAC's own setting at the nominal thresholds, that is, the slicer's offset before any trim. A slicer counts in `offset.samples` only when its die trained and was checked at both levels. The trim's range each way is the move of the trip point from code 0 to +31 and to -31, and its step is the largest move between neighbouring magnitudes on either side, both the worst over the drawn slicers.
 
