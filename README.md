@@ -59,7 +59,7 @@ The second builds and passes the measurement and model tests:
 
     make test
 
-CI (`.ci/run`) installs its packages, builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic.
+CI (`.ci/run`) installs its packages, builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
 
 ## How training picks the codes
 
