@@ -109,7 +109,7 @@ plots: channel
 
 # Every bench at every corner with doubled wire loads, beside the same benches at wire = 1.
 # WIRE1_VALUES names the values.csv of an earlier whole run at wire = 1, so that only wire = 2 is run.
-WIRE_BENCHES ?= rl ctle pi thr decision model lane
+WIRE_BENCHES ?= rl ctle pi thr decision offset model lane
 WIRE_CORNERS ?= tt,ss,ss_cold,ff
 WIRE_JOBS ?= $(shell nproc)
 WIRE1_VALUES ?=
