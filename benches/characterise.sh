@@ -195,7 +195,12 @@ run_searches() {
 set wr_vecnames
 tran 5p $(figure stop "$tag.deck.out")
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
-        run_deck "$tag$round"
+        # ASAP7 can stop a search on a too-small step at a clock edge, so a 2 ps cap gets a second try
+        if ! ( run_deck "$tag$round" ); then
+            log "rerunning $tag$round with a 2 ps step cap"
+            sed -i 's/^tran 5p \([^ ]*\)$/tran 2p \1 0 2p/' "$tag$round.sp"
+            run_deck "$tag$round"
+        fi
         tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" \
             --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "$@"
         rm -f "$tag$round.dat"
