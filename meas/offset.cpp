@@ -5,6 +5,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <limits>
 #include <sstream>
 #include <stdexcept>
@@ -149,41 +150,47 @@ Trip trip_of(const std::vector<Test>& tests, double allowed_overlap) {
     return {(highest_low + lowest_high) / 2, lowest_high - highest_low};
 }
 
-std::vector<int> binary_trim_codes() {
-    return {3, 7, 15, 16, 31, 35, 39, 47, 48, 63};
+std::vector<int> trim_knots() {
+    return {15, 16, 31, 63};
 }
 
-std::vector<double> binary_trim_curve(const std::map<int, double>& trips) {
-    const auto trip = [&](int pins) {
-        const auto found = trips.find(pins);
-        if (found == trips.end())
-            throw std::runtime_error("trim code " + std::to_string(pins) + " was not measured");
-        return found->second;
-    };
+std::vector<double> trim_curve(const std::map<int, double>& trips) {
+    const auto found = trips.find(0);
+    if (found == trips.end())
+        throw std::runtime_error("trim code 0 was not measured");
+    const double zero = found->second;
     std::vector<double> curve(64, 0.0);
     for (int sign = 0; sign < 2; ++sign) {
         const int side = sign << 5;
-        const double zero = trip(0);
 
-        // Lower four bits by superposition; bits 0 and 1 share code 3 in a binary ratio
-        const double three = trip(side | 3) - zero;
-        const std::array<double, 4> weight{three / 3, 2 * three / 3, trip(side | 7) - trip(side | 3),
-                                           trip(side | 15) - trip(side | 7)};
-        std::array<double, 16> lower{};
-        for (int magnitude = 0; magnitude < 16; ++magnitude)
-            for (int bit = 0; bit < 4; ++bit)
-                if ((magnitude >> bit) & 1)
-                    lower[magnitude] += weight[bit];
+        // Knots of this sign by magnitude, code 0 shared
+        std::map<int, double> knots{{0, 0.0}};
+        for (const auto& [pins, trip] : trips)
+            if (pins != 0 && (pins & 32) == side)
+                knots[pins & 31] = trip - zero;
+        if (knots.find(31) == knots.end())
+            throw std::runtime_error("trim code " + std::to_string(side | 31) + " was not measured");
 
-        // Bit 4 as measured alone, with the lower bits scaled so that code 31 is met
-        const double top = trip(side | 16) - zero;
-        const double scale = lower[15] != 0.0 ? (trip(side | 31) - trip(side | 16)) / lower[15] : 0.0;
-        for (int magnitude = 0; magnitude < 16; ++magnitude) {
-            curve[side | magnitude] = lower[magnitude];
-            curve[side | (16 + magnitude)] = top + lower[magnitude] * scale;
+        // Straight lines between neighbouring knots
+        auto upper = knots.begin();
+        for (int magnitude = 1; magnitude < 32; ++magnitude) {
+            while (upper->first < magnitude)
+                ++upper;
+            const auto lower = std::prev(upper);
+            const double fraction = double(magnitude - lower->first) / (upper->first - lower->first);
+            curve[side | magnitude] = lower->second + fraction * (upper->second - lower->second);
         }
     }
     return curve;
+}
+
+ThresholdLine threshold_line(double threshold_plus, double trip_plus, double threshold_minus, double trip_minus) {
+    if (!(threshold_plus > 0.0 && threshold_minus < 0.0))
+        throw std::invalid_argument("the two thresholds must straddle zero");
+    ThresholdLine line;
+    line.gain = (trip_plus - trip_minus) / (threshold_plus - threshold_minus);
+    line.intercept = trip_plus - line.gain * threshold_plus;
+    return line;
 }
 
 double largest_trim_step(const std::vector<double>& curve) {

@@ -59,11 +59,18 @@ struct Trip {
 // search must have seen both decisions, and the two sets may overlap by at most allowed_overlap.
 Trip trip_of(const std::vector<Test>& tests, double allowed_overlap);
 
-// Trim curve of a sign-and-magnitude binary trim, the trip point's shift from code 0 at each pin code, from
-// codes 0, 3, 7, 15, 16 and 31 of each sign. The lower four bits add up by superposition, and the upper half
-// is bit 4 alone plus the lower bits scaled to meet code 31, so that the major carry is measured.
-std::vector<int> binary_trim_codes();
-std::vector<double> binary_trim_curve(const std::map<int, double>& trips);
+// Trim curve of a sign-and-magnitude trim, the trip point's shift from code 0 at each pin code, straight
+// between the measured codes of each sign. Codes 0, 31 and 63 must be among them. The bench measures 15
+// and 16 on the positive side only, so that one major carry is a measured step.
+std::vector<int> trim_knots();
+std::vector<double> trim_curve(const std::map<int, double>& trips);
+
+// Trip point as a straight line in the threshold, through the trip points at a positive and a negative one
+struct ThresholdLine {
+    double gain = 1.0;
+    double intercept = 0.0;
+};
+ThresholdLine threshold_line(double threshold_plus, double trip_plus, double threshold_minus, double trip_minus);
 
 // Largest move between neighbouring magnitudes of either sign, the steps from 0 included
 double largest_trim_step(const std::vector<double>& curve);

@@ -112,26 +112,31 @@ gyre::test::Register garbled_fails("offset: garbled or one-sided input fails", [
               gyre::offset::Normal normal(1);
               gyre::offset::drawn_copy(pair_circuit, "pair_1", {}, normal, draws);
           }, "an inner subcircuit without a drawn copy passed");
-    throws([] { gyre::offset::binary_trim_curve({{0, 0.0}, {3, 0.006}}); }, "a curve with codes missing passed");
+    throws([] { gyre::offset::trim_curve({{0, 0.0}, {31, 0.04}}); }, "a curve without code -31 passed");
     throws([] { gyre::offset::Schedule(1e-9, {{0.1, 1}}); }, "a one-cycle search passed");
 });
 
-gyre::test::Register trim_curve("offset: binary trim curve through the measured codes", [] {
-    // 2 mV a code on the plus side with a compressed top bit, 1.9 mV a code on the minus side
-    std::map<int, double> trips{{0, 0.010}};
-    for (int magnitude : {3, 7, 15, 16, 31}) {
-        trips[magnitude] = 0.010 + (magnitude < 16 ? 0.002 * magnitude : 0.027 + 0.0015 * (magnitude - 16));
-        trips[32 | magnitude] = 0.010 - 0.0019 * magnitude;
-    }
-    const auto curve = gyre::offset::binary_trim_curve(trips);
+gyre::test::Register trim_curve("offset: trim curve through the measured codes", [] {
+    // 1.3 mV a code on the plus side, 1.2 mV a code on the minus side with a bend at -16
+    const std::map<int, double> trips{{0, 0.010}, {31, 0.010 + 0.0013 * 31}, {48, 0.010 - 0.0012 * 16},
+                                      {63, 0.010 - 0.0012 * 16 - 0.0015 * 15}};
+    const auto curve = gyre::offset::trim_curve(trips);
     near(curve[0], 0.0, 1e-12, "code 0");
-    near(curve[5], 0.010, 1e-12, "code 5");
-    near(curve[15], 0.030, 1e-12, "code 15");
-    near(curve[16], 0.027, 1e-12, "code 16");
-    near(curve[31], 0.027 + 0.0015 * 15, 1e-12, "code 31");
-    near(curve[32 | 20], -0.0019 * 20, 1e-12, "code -20");
-    near(curve[63], -0.0019 * 31, 1e-12, "code -31");
-    near(gyre::offset::largest_trim_step(curve), 0.003, 1e-9, "largest step, at the major carry");
+    near(curve[5], 0.0013 * 5, 1e-12, "code 5");
+    near(curve[31], 0.0013 * 31, 1e-12, "code 31");
+    near(curve[32 | 8], -0.0012 * 8, 1e-12, "code -8");
+    near(curve[32 | 20], -0.0012 * 16 - 0.0015 * 4, 1e-12, "code -20");
+    near(curve[63], -0.0012 * 16 - 0.0015 * 15, 1e-12, "code -31");
+    near(gyre::offset::largest_trim_step(curve), 0.0015, 1e-9, "largest step, above the bend");
+    throws([] { gyre::offset::trim_curve({{31, 0.04}, {63, -0.04}}); }, "a curve without code 0 passed");
+});
+
+gyre::test::Register threshold_line("offset: threshold gain and intercept from E+ and E-", [] {
+    // Trips at 0.8 of the threshold plus 3 mV
+    const auto line = gyre::offset::threshold_line(0.2, 0.8 * 0.2 + 0.003, -0.19, -0.8 * 0.19 + 0.003);
+    near(line.gain, 0.8, 1e-12, "gain");
+    near(line.intercept, 0.003, 1e-12, "intercept");
+    throws([] { gyre::offset::threshold_line(0.2, 0.2, 0.1, 0.1); }, "two thresholds of one sign passed");
 });
 
 }  // namespace

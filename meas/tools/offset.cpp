@@ -28,24 +28,24 @@ enum Kind { upper, lower, error };
 Kind kind_of(int slicer) { return static_cast<Kind>(slicer % 3); }
 
 // Shift of the trip point a trim code, used only to centre each search
-const double nominal_trim_step = 2.5e-3;
+const double nominal_trim_step = 1.1e-3;
 
 // Searches of each stage: the first cycle wakes the slicer, and each later one halves the step. Offsets at
-// trim 0 start at the DAC's setting and reach 128 mV either way within a 0.125 mV bracket. Trim codes start
-// at the measured trim-0 trip point plus the nominal step and reach 48 mV within 0.375 mV. Checks start at
-// the intended threshold and reach 256 mV within 0.25 mV.
-const double first_edge = 300e-12;
+// trim 0 start at the DAC's setting and reach 64 mV either way within a 0.5 mV bracket. Trim codes start
+// at the measured trim-0 trip point plus the nominal step and reach 16 mV within 1 mV. Checks start at the
+// intended threshold and reach 32 mV within 0.5 mV, and a miss beyond that is kept as a bound.
+const double first_edge = 100e-12;
 struct Timing {
     double range;
     int cycles;
 };
 Timing timing_of(const std::string& stage) {
     if (stage == "offsets")
-        return {0.128, 12};
+        return {0.064, 9};
     if (stage == "trims")
-        return {0.048, 9};
+        return {0.016, 6};
     if (stage == "check")
-        return {0.256, 12};
+        return {0.032, 8};
     throw std::invalid_argument("--stage must be offsets, trims or check");
 }
 
@@ -127,7 +127,7 @@ struct Dac {
     }
     int nearest_e(double target) const {
         int best = 0;
-        for (int code = 1; code < 64; ++code)
+        for (int code = 1; code < 128; ++code)
             if (std::fabs(e(code) - target) < std::fabs(e(best) - target))
                 best = code;
         return best;
@@ -272,9 +272,17 @@ struct Reference {
 };
 Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins);
 
-// References at a level's nominal thresholds, D nearest half the level and E nearest the level
-Reference level_reference(const Dac& dac, Kind kind, int level) {
-    return reference_of(dac, kind, dac.nearest_d(level * 1e-3 / 2), dac.nearest_e(level * 1e-3));
+// References at a level's nominal thresholds, D nearest half the level and E nearest the level or its negative
+Reference level_reference(const Dac& dac, Kind kind, int level, bool minus = false) {
+    return reference_of(dac, kind, dac.nearest_d(level * 1e-3 / 2), dac.nearest_e((minus ? -level : level) * 1e-3));
+}
+
+// Label of a trim-0 search at a level; the error slicer has one at E+ and one at E-
+std::string zero_label(Kind kind, int level, bool minus = false) {
+    const std::string label = "t0_h" + std::to_string(level);
+    if (kind != error)
+        return label;
+    return label + (minus ? "_minus" : "_plus");
 }
 
 Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins) {
@@ -325,15 +333,16 @@ double lookup(const std::map<std::string, std::map<std::string, double>>& trips,
     return found->second;
 }
 
-std::vector<Step> offsets_plan(const std::vector<long>& seeds, const std::vector<int>& levels, const Dac& dac) {
+std::vector<Step> offsets_plan(const std::vector<long>& seeds, int base_level, const Dac& dac) {
     std::vector<Step> plan;
     for (long seed : seeds)
         for (int s = 0; s < 6; ++s) {
             const std::string name = instance_name(seed, s);
-            for (int level : levels) {
-                const Reference ref = level_reference(dac, kind_of(s), level);
+            const Kind kind = kind_of(s);
+            for (int half = 0; half < (kind == error ? 2 : 1); ++half) {
+                const Reference ref = level_reference(dac, kind, base_level, half == 1);
                 const double threshold = ref.refp - ref.refn;
-                const std::string label = "t0_h" + std::to_string(level);
+                const std::string label = zero_label(kind, base_level, half == 1);
                 plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, 0, threshold, threshold});
             }
         }
@@ -343,13 +352,12 @@ std::vector<Step> offsets_plan(const std::vector<long>& seeds, const std::vector
 std::vector<Step> trims_plan(const std::vector<long>& seeds, int base_level, const Dac& dac,
                              const std::map<std::string, std::map<std::string, double>>& offsets) {
     std::vector<Step> plan;
-    const std::string base_label = "t0_h" + std::to_string(base_level);
     for (long seed : seeds)
         for (int s = 0; s < 6; ++s) {
             const std::string name = instance_name(seed, s);
             const Reference ref = level_reference(dac, kind_of(s), base_level);
-            const double trip = lookup(offsets, name, base_label);
-            for (int pins : offset::binary_trim_codes()) {
+            const double trip = lookup(offsets, name, zero_label(kind_of(s), base_level));
+            for (int pins : offset::trim_knots()) {
                 const std::string label = "c" + std::to_string(pins);
                 const double centre = trip + trim_of_pins(pins) * nominal_trim_step;
                 plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, pins, centre,
@@ -405,7 +413,7 @@ void deck(const gyre::Options& options) {
 
     std::vector<Step> plan;
     if (stage == "offsets")
-        plan = offsets_plan(seeds, levels, dac);
+        plan = offsets_plan(seeds, levels.back(), dac);
     else if (stage == "trims")
         plan = trims_plan(seeds, levels.back(), dac, read_trips(options.text("offsets")));
     else if (stage == "check")
@@ -413,6 +421,14 @@ void deck(const gyre::Options& options) {
     if (plan.empty())
         throw std::runtime_error("nothing to search in this deck");
     const offset::Schedule timing = schedule(stage);
+
+    // Centre every reference pair on the CTLE's common mode, where the DAC's loop holds its midpoint in the
+    // lane. The DAC deck's operating point leaves the midpoint about 49 mV low, which scales every threshold.
+    for (auto& step : plan) {
+        const double threshold = step.refp - step.refn;
+        step.refp = cm + threshold / 2;
+        step.refn = cm - threshold / 2;
+    }
 
     // Plan, one search a line
     std::string plan_text;
@@ -490,16 +506,19 @@ void trips(const gyre::Options& options) {
         try {
             trip = offset::trip_of(tests, overlap);
         } catch (const std::exception& error) {
-            // A check beyond the search's reach still bounds the miss; any other failure stops the bench
-            const bool all_high = std::all_of(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 1; });
-            const bool all_low = std::all_of(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 0; });
-            if (stage != "check" || !(all_high || all_low))
+            // A check beyond the search's reach still bounds the miss; any other failure stops the bench. An
+            // undecided test near the end of the reach does not decide which side the trip point lies on.
+            const auto highs = std::count_if(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 1; });
+            const auto lows = std::count_if(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 0; });
+            if (stage != "check" || (highs > 0) == (lows > 0))
                 throw std::runtime_error(step.instance + ", search from " + std::to_string(step.centre * 1e3) +
                                          " mV: " + error.what());
+            const bool all_high = highs > 0;
             status = all_high ? "below" : "above";
-            trip.value = tests.back().x;
+            trip.value = all_high ? HUGE_VAL : -HUGE_VAL;
             for (const auto& t : tests)
-                trip.value = all_high ? std::min(trip.value, t.x) : std::max(trip.value, t.x);
+                if (t.decision == (all_high ? 1 : 0))
+                    trip.value = all_high ? std::min(trip.value, t.x) : std::max(trip.value, t.x);
         }
         char line[200];
         std::snprintf(line, sizeof line, "%s %s %s %.6f %.6f %s\n", step.instance.c_str(), step.slicer.c_str(),
@@ -533,8 +552,9 @@ void summary(const gyre::Options& options) {
     const auto ctle = read_ctle(options.text("ctle"));
     const auto levels = levels_of(options);
 
-    // Untrimmed offsets against the DAC's setting, by slicer kind, for the systematic and random parts
-    std::array<std::vector<double>, 3> untrimmed;
+    // Untrimmed offsets against the DAC's setting, by slicer kind and the error slicer's sign, for the
+    // systematic and random parts
+    std::array<std::vector<double>, 4> untrimmed;
     double untrimmed_max = 0.0;
     std::set<std::string> slicers;
     for (const auto& step : measure) {
@@ -542,18 +562,18 @@ void summary(const gyre::Options& options) {
         if (step.label.rfind("t0_", 0) != 0)
             continue;
         const double offset = lookup(measured, step.slicer, step.label) - (step.refp - step.refn);
-        untrimmed[kind_of(slicer_of(step.slicer))].push_back(offset);
+        const bool minus = step.label.size() > 6 && step.label.substr(step.label.size() - 6) == "_minus";
+        untrimmed[minus ? 3 : kind_of(slicer_of(step.slicer))].push_back(offset);
         untrimmed_max = std::max(untrimmed_max, std::fabs(offset));
     }
 
     // Trim range each way and largest step, worst over the slicers
     double range_plus = 1e9, range_minus = 1e9, step_max = 0.0;
-    const std::string base_label = "t0_h" + std::to_string(levels.back());
     for (const auto& name : slicers) {
-        std::map<int, double> trips{{0, lookup(measured, name, base_label)}};
-        for (int pins : offset::binary_trim_codes())
+        std::map<int, double> trips{{0, lookup(measured, name, zero_label(kind_of(slicer_of(name)), levels.back()))}};
+        for (int pins : offset::trim_knots())
             trips[pins] = lookup(measured, name, "c" + std::to_string(pins));
-        const auto curve = offset::binary_trim_curve(trips);
+        const auto curve = offset::trim_curve(trips);
         range_plus = std::min(range_plus, curve[31]);
         range_minus = std::min(range_minus, -curve[63]);
         step_max = std::max(step_max, offset::largest_trim_step(curve));
@@ -602,8 +622,8 @@ void summary(const gyre::Options& options) {
     for (const auto& [key, value] : worst_by)
         gyre::print_figure("trimmed_" + key + "_max_mv", value * 1e3);
     gyre::print_figure("untrimmed_max_mv", untrimmed_max * 1e3);
-    const std::array<const char*, 3> kinds{"upper", "lower", "error"};
-    for (int k = 0; k < 3; ++k) {
+    const std::array<const char*, 4> kinds{"upper", "lower", "error", "error_minus"};
+    for (int k = 0; k < 4; ++k) {
         gyre::print_figure("untrimmed_" + std::string(kinds[k]) + "_mean_mv", mean_of(untrimmed[k]) * 1e3);
         gyre::print_figure("untrimmed_" + std::string(kinds[k]) + "_sigma_mv", sigma_of(untrimmed[k]) * 1e3);
     }

@@ -129,20 +129,53 @@ int main(int argc, char** argv) {
                 throw std::runtime_error(options.text("dac") + ": not 128 codes");
         }
 
-        // Offsets at this level's thresholds and trim curves at the base level's, in mV
+        // Threshold gain of each error slicer, from its trip points at E+ and E- of the base level
+        const std::string base_label = "t0_h" + std::to_string(base_level);
+        const auto name_of = [&](int s) { return "s" + std::to_string(seed) + "_" + model::slicer_names[s]; };
+        std::array<double, model::slicer_count> gain{}, intercept{};
+        double die_gain = 0.0;
+        int error_slicers = 0;
+        for (int s = 2; s < model::slicer_count; s += 3) {
+            const std::string plus = base_label + "_plus", minus = base_label + "_minus";
+            const double trip_plus = find(measured.trip, name_of(s), plus);
+            const double trip_minus = find(measured.trip, name_of(s), minus);
+            const double threshold_plus = find(measured.threshold, name_of(s), plus);
+            const double threshold_minus = find(measured.threshold, name_of(s), minus);
+            const auto line = gyre::offset::threshold_line(threshold_plus, trip_plus, threshold_minus, trip_minus);
+            gain[s] = line.gain;
+            intercept[s] = line.intercept;
+            die_gain += gain[s];
+            ++error_slicers;
+        }
+        die_gain /= error_slicers;
+        if (!(die_gain > 0.5 && die_gain < 1.5))
+            throw std::runtime_error("threshold gain " + std::to_string(die_gain) + " of die " + std::to_string(seed) +
+                                     " is out of reach");
+
+        // The model takes one offset a slicer, so scale both DACs by the die's threshold gain and keep each
+        // slicer's intercept. An error slicer's own gain then leaves it (gain - die gain) * E off at E+ and the
+        // opposite at E-, and a data slicer is assumed to share the die's gain.
         std::array<double, model::slicer_count> offsets{};
         std::array<std::vector<double>, model::slicer_count> trims;
-        const std::string level_label = "t0_h" + std::to_string(level);
-        const std::string base_label = "t0_h" + std::to_string(base_level);
         for (int s = 0; s < model::slicer_count; ++s) {
-            const std::string name = "s" + std::to_string(seed) + "_" + model::slicer_names[s];
-            offsets[s] = (find(measured.trip, name, level_label) - find(measured.threshold, name, level_label)) * 1e3;
-            std::map<int, double> trips{{0, find(measured.trip, name, base_label)}};
-            for (int pins : gyre::offset::binary_trim_codes())
-                trips[pins] = find(measured.trip, name, "c" + std::to_string(pins));
-            for (double v : gyre::offset::binary_trim_curve(trips))
+            const bool is_error = s % 3 == 2;
+            const std::string zero = is_error ? base_label + "_plus" : base_label;
+            const double trip = find(measured.trip, name_of(s), zero);
+            offsets[s] = (is_error ? intercept[s] : trip - die_gain * find(measured.threshold, name_of(s), zero)) * 1e3;
+            std::map<int, double> trips{{0, trip}};
+            for (int pins : gyre::offset::trim_knots())
+                trips[pins] = find(measured.trip, name_of(s), "c" + std::to_string(pins));
+            for (double v : gyre::offset::trim_curve(trips))
                 trims[s].push_back(v * 1e3);
         }
+        char gains[160];
+        std::snprintf(gains, sizeof gains, "die %ld: threshold gain %.4f (even_err %.4f, odd_err %.4f)", seed, die_gain,
+                      gain[2], gain[5]);
+        gyre::progress(tool, gains);
+        for (double& v : dac_d)
+            v *= die_gain;
+        for (double& v : dac_e)
+            v *= die_gain;
 
         // Duobinary pulse of outer level H: two raised cosines one UI apart, each of height H/2
         const double ui_ps = 62.5;

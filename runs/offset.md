@@ -12,11 +12,19 @@ in the worktree, after `make -j2 all`. The CPU time is the user time of that com
 
 1. `build/bin/offset draw` copies `ctle`, `slicer` and `trim_dac` from `circuits/` once for each drawn block and adds `delvtrand` to every device. Each value is drawn from a normal distribution with sigma 10 mV over the root of the device's fin count, from a splitmix64 generator seeded with the die's number (11, 23, 37, 41, 53, 67, 79, 97). The CTLE is drawn first, then each slicer followed by its own trim. The list of draws is kept in `draws.txt`.
 2. One operating-point deck holds the eight drawn CTLEs and one undrawn CTLE, each with its own bias and termination, at peaking code 0. It gives each die's differential output offset in normal mode and in cal, and the undrawn output common mode.
-3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point, with its midpoint at the CTLE's common mode (`dac.txt`).
-4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF as in the block characterisation. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient of 10 to 12 clock cycles at 8 GHz finds every instance's trip point. The first cycle only wakes the slicer. `build/bin/offset trips` reads the input at each clock edge and q 95 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. Near its trip point a slicer can decide low above an input that it decided high, by up to about 1 mV, because the previous decision moves the next one. The trip point is then the middle of the crossing, and `offset.search_crossing_max_mv` gives the widest crossing. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench. The check stage keeps every crossing, which then widens the uncertainty of that trip point, and keeps a trip point beyond the 256 mV reach as the farthest input tried, counted in `offset.checks_beyond_reach`. There is one deck a die for each stage.
-5. The offsets stage searches each slicer at trim 0 at the nominal thresholds of both levels (D nearest H/2, E nearest H). The trims stage then searches codes 3, 7, 15, 16, 31 and their negatives (35, 39, 47, 48, 63) at the 200 mV thresholds, each starting from the slicer's own trim-0 trip point plus 2.5 mV a code. This one trim curve serves the training at both levels.
-6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm. The slicer offsets are the trip points at trim 0 less the DAC's differential setting, and the trim curves come from the searched codes (superposition of the lower four bits, bit 4 as measured alone). The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
+3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point (`dac.txt`). The searches take only its differential outputs. Each reference pair is centred on the CTLE's common mode, where the DAC's loop holds its midpoint in the lane (`runs/thr_dac.md`), because the operating point of this deck leaves the midpoint 49 mV low (design review finding 29).
+4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The first clock edge comes at 100 ps and its cycle only wakes the slicer. `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for each stage.
+5. The offsets stage searches each slicer at trim 0 at the 200 mV level's nominal thresholds (D nearest H/2, E nearest H): the data slicers at +D and -D, each error slicer once at +E and once at -E. The trims stage then searches codes +15, +16, +31 and -31 at the same thresholds (the error slicer at +E), each starting from the slicer's own trim-0 trip point plus 1.1 mV a code.
+6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm. Each error slicer's trip point is taken as a straight line in its threshold, through its trip points at +E and -E. The model takes one offset a slicer, so both DAC tables are scaled by the die's mean gain of its two error slicers, each error slicer gets its own intercept, and each data slicer gets its trip point less the scaled threshold. The trim curves are straight between the measured codes. The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
 7. The check stage searches each slicer with its trained trim: the data slicers at +D and -D, and the error slicer once at E+ and once at E-, at both levels.
+
+The searches resolve their trip points to these brackets:
+
+| Stage | Start | Reach either way (mV) | Cycles | Bracket (mV) |
+|---|---|---|---|---|
+| offsets | DAC setting | 64 | 9 | 0.5 |
+| trims | trim-0 trip point plus 1.1 mV a code | 16 | 6 | 1.0 |
+| check | intended threshold | 32 | 8 | 0.5 |
 
 ## Trimmed offset
 
@@ -31,7 +39,7 @@ The trimmed offset of a slicer is the distance of its trip point, with the train
 
 These follow the level loops of the architecture, which place E+ and E- on the outer levels, set D = (E+ - E-)/4 and move all six trims by the common part (E+ + E-)/2. As design review finding 13 asks, the distance is taken at the working thresholds and not at zero threshold, where offset_cal trims.
 
-`offset.trimmed_max_mv` is the largest distance over the 48 slicers, both levels and both error thresholds. `offset.untrimmed_max_mv` is the largest distance of a trip point at trim 0 from the DAC's own setting at the nominal thresholds, that is, the slicer's offset before any trim. A slicer counts in `offset.samples` only when its die trained and was checked at both levels. The trim's range each way is the move of the trip point from code 0 to +31 and to -31, and its step is the largest move between neighbouring magnitudes on either side, both the worst over the drawn slicers.
+`offset.trimmed_max_mv` is the largest distance over the 48 slicers, both levels and both error thresholds. `offset.untrimmed_max_mv` is the largest distance of a trip point at trim 0 from the DAC's own setting at the nominal thresholds, that is, the slicer's offset before any trim. A slicer counts in `offset.samples` only when its die trained and was checked at both levels. The trim's range each way is the move of the trip point from code 0 to +31 and to -31. Its step is the largest move between neighbouring magnitudes on the curve through the measured codes, so the step from +15 to +16 is measured and every other step is the mean over a span (0 to 15, 16 to 31, 0 to -31). Both are the worst over the drawn slicers. The per-code steps of the undrawn trim are in `runs/trim.md`.
 
 ## Check of DELVTRAND
 
@@ -62,42 +70,51 @@ A positive value lowers the threshold by that amount. The sign does not matter f
 
 ## Results
 
-The figures below come from the runs of the bench at commit 4917b86, which reads each decision 115 ps after its clock edge. The two slow corners ran side by side, then tt and ff, so each CPU time includes some sharing of the machine. Levels are the outer level H of the model's pulse.
+The figures below come from the bench with the changes above, at tt, ss, ff and ss_cold, two corners at a time on a shared machine. Levels are the outer level H of the model's pulse. A check whose trip point lies beyond the 32 mV reach is kept at the farthest input tried, so a trimmed offset of about 32 mV is a lower bound.
 
 | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|
-| `offset.samples` (dies trained and checked at both levels, times six) | 18 | 12 | 36 | 48 | at least 48 |
-| Trainings that ended in FAIL (trim at its end stop), of 16 | 6 | 9 | 3 | 0 | |
-| `offset.trimmed_max_mv` | 130.7 | 114.3 | 126.3 | 114.9 | 10 |
-| Data slicers after trim, H = 150 / 200 mV | 7.6 / 32.4 | 5.5 / 22.9 | 8.4 / 21.6 | 9.4 / 10.5 | |
-| Error slicers after trim at E+, H = 150 / 200 mV | 7.3 / 38.8 | 5.4 / 54.3 | 3.2 / 51.0 | 7.5 / 12.2 | |
-| Error slicers after trim at E-, H = 150 / 200 mV | 76.3 / 130.7 | 54.1 / 114.3 | 54.6 / 126.3 | 81.4 / 114.9 | |
-| `offset.untrimmed_max_mv` | 71.5 | 56.2 | 61.3 | 79.3 | reported |
-| Untrimmed mean and sigma, upper data (mV) | -19.7, 8.8 | -13.5, 8.5 | -14.9, 8.4 | -20.0, 8.7 | |
-| Untrimmed mean and sigma, lower data (mV) | +21.9, 4.7 | +15.5, 4.4 | +17.3, 4.3 | +22.2, 5.2 | |
-| Untrimmed mean and sigma, error (mV) | -44.4, 11.0 | -30.4, 10.9 | -34.7, 10.6 | -50.1, 12.8 | |
-| Drawn CTLE output offset, largest, normal / cal (mV) | 5.1 / 5.0 | 4.4 / 3.8 | 5.4 / 5.6 | 5.6 / 5.8 | |
-| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 40.3 / 40.5 | 29.1 / 29.6 | 32.7 / 32.9 | 65.1 / 65.0 | at least 40 each |
-| `offset.trim_step_max_mv` | 9.8 | 11.2 | 9.0 | 11.3 | at most 3 |
-| Step from code 15 to 16 and from -15 to -16, smallest (mV) | -9.8 / -9.8 | -9.4 / -11.2 | -6.0 / -9.0 | -11.3 / -11.3 | |
-| `offset.search_crossing_max_mv` | 0.4 | 5.3 | 0.7 | 0.2 | |
-| CPU time of the command (s) | 649 | 543 | 629 | 688 | about 240 |
+| `offset.samples` | 48 | 48 | @SC_SAMPLES@ | 48 | at least 48 |
+| Trainings that ended in FAIL, of 16 | 0 | 0 | @SC_FAILED@ | 0 | |
+| `offset.trimmed_max_mv` | 32.4 (bound) | 32.4 (bound) | @SC_TRIMMED@ | 32.3 (bound) | 10 |
+| Data slicers after trim, H = 150 / 200 mV | 5.4 / 32.4 | 10.6 / 32.4 | @SC_DATA@ | 5.3 / 31.5 | |
+| Error slicers after trim at E+ and E-, H = 150 / 200 mV | 7.9 / 32.4 | 12.1 / 32.4 | @SC_ERR@ | 8.0 / 32.3 | |
+| Checks beyond the 32 mV reach, of 128 | 33 | 38 | @SC_BEYOND@ | 16 | |
+| Dies whose E+ settled 11 or more codes short at H = 200 mV, of 8 | 7 | 8 | @SC_SHORT@ | 4 | |
+| `offset.untrimmed_max_mv` | 27.3 | 24.2 | @SC_UNTRIMMED@ | 37.2 | reported |
+| Untrimmed mean and sigma, upper data at +D (mV) | +3.4, 8.8 | +1.7, 9.2 | @SC_UP@ | +5.6, 10.2 | |
+| Untrimmed mean and sigma, lower data at -D (mV) | -1.4, 9.9 | 0.0, 10.1 | @SC_LO@ | -2.5, 12.4 | |
+| Untrimmed mean and sigma, error at +E (mV) | +6.2, 10.2 | +3.3, 10.5 | @SC_EP@ | +11.0, 14.2 | |
+| Untrimmed mean and sigma, error at -E (mV) | -7.0, 5.9 | -3.5, 6.7 | @SC_EM@ | -11.4, 9.5 | |
+| Threshold gain of the dies, from E+ and E- | 1.021 to 1.046 | 1.006 to 1.028 | @SC_GAIN@ | 1.043 to 1.067 | |
+| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 25.4 / 25.4 | 23.1 / 25.4 | @SC_RANGE@ | 25.4 / 25.4 | at least 40 each |
+| `offset.trim_step_max_mv` | 3.01 | 4.23 | @SC_STEP@ | 2.99 | at most 3 |
+| `offset.search_crossing_max_mv` | 0 | 1.6 | @SC_CROSS@ | 0 | |
+| CPU time of the command (s) | 293 | 274 | @SC_CPU@ | 314 | about 300 |
 
-The step from code 15 to 16 is taken from the searched trip points. A negative value means that the trim is not monotonic there.
+The tt run was made before one change to `offset trips`, which now ignores an undecided test when it decides on which side of the reach a check's trip point lies. Before it, the first ss run stopped at a check whose one undecided test sat among low decisions (die 41, odd lower data slicer, H = 200 mV). The change affects only a check that would otherwise have stopped the bench.
 
 ## What fails, and why
 
-The slicers' trip points sit below the DAC's setting by about a quarter of the threshold at every corner (design review finding 29): -13 to -20 mV for the upper data slicer at +D, +15 to +22 mV for the lower one at -D and -30 to -50 mV for the error slicer at +E, with a random part of 4 to 13 mV sigma on top. This systematic part sets every failure below.
-
-- The error slicers at E- miss by 54 to 131 mV. The model, like the block characterisation, gives each slicer one offset, measured at +E for the error slicer. On transistors the error slicer's offset changes sign with E, so at E- it sits about twice its offset away from where the model places it. The logic then sets E- for a slicer that does not exist.
-- At H = 200 mV the error slicer needs about +50 mV of trim at +E, beyond the trim's range at ss and ss_cold (29 to 33 mV) and at tt (40 mV). At ff (65 mV) every die trains. Trainings end in FAIL with the error slicer's trim at its end stop (cause 10 and 13), and those dies are not checked, so `offset.samples` falls short. Where the trim saturates, the level loop moves E+ and E- and with them D, and the data slicers at H = 200 mV miss by 10 to 32 mV.
-- At H = 150 mV the data slicers land within 5.5 to 9.4 mV of their intended thresholds and the error slicers at E+ within 3.2 to 7.5 mV, on the dies that trained.
-- The trim's range is short at the slow corners (29.1 mV at ss against 40 mV), and the trim is not monotonic at its major carry: code 16 moves the trip point 6 to 11 mV less than code 15 does, so the largest step is 9 to 11 mV against 3 mV.
+- At H = 200 mV the level loops in the model settle E+ at 32 to 37 codes (about 130 to 150 mV) on most dies, where the outer level needs about 48. The model and the transistors agree on where these codes put the slicers. At tt die 67, whose E+ reached 49, has its error slicers within 5.3 mV of v + H and v - H, while die 11 (E+ 35) has them more than 32 mV inside, at about 140 mV in the earlier run with a 64 mV reach. The data slicers follow, because D is a quarter of the span E+ - E-. Every `offset.trimmed_max_mv` above comes from these dies. On the earlier runs with the reference midpoint 49 mV low, die 11 at H = 150 mV showed the same limit. With both DAC tables in the model scaled by 1, 0.9 or 0.85, E+ settled at about 150, 151 and 146 mV at the slicer (43 codes at most), and with 0.8, 0.77 or 0.7 it settled at 102 to 105 mV where the outer level needed 47 codes or more. On most dies the loop therefore does not reach an outer level that needs more than about 45 codes. This is a behaviour of the model with the logic on the bench's clean pulse, and its cause is not found.
+- At H = 150 mV every die trains to within 5.4 mV (data) and 8.0 mV (error, both signs) of the intended thresholds at tt and ff, and within 10.6 and 12.1 mV at ss.
+- The trim moves the trip point 23 to 25 mV each way on this bench, against 40.4 to 62.6 mV on the single-slicer trim bench (`runs/trim.md`). Both drive the slicer with static references, but this bench's references come through 30 kohm and 50 fF, and its input through 200 ohm, where the trim bench uses the DAC's 25 kohm and 200 fF and the CTLE's 444 ohm. The cause of the difference is not found. Die 97's odd lower data slicer trains to code -31 at tt.
+- The step from +15 to +16 gives the largest step at every corner. At tt and ff it runs backwards by up to 3.01 and 2.99 mV (the trim is not monotonic at its major carry on those slicers), and at ss it runs from -0.88 to +4.23 mV.
 
 ## Cost
 
-Most of the bench's time goes to the search decks, whose cost is about 0.13 CPU-s for each slicer instance and clock cycle (about 220 Newton iterations a cycle with a 5 ps step cap, each over 53 devices an instance). At ss the offsets stage took 2 minutes, the trims stage 6 minutes, the 16 trainings a few seconds and the check stage under a minute. The bench therefore costs 9 to 11.5 CPU-minutes a corner against a budget of about 4. Larger step caps stopped the runs or froze the searches (`doc/failures.md`). Stepping each instance through the codes that only pull trim lines low, each search starting from the last, would cut the trims stage by an estimated fifth, which does not bring the bench to 4 minutes.
+The bench costs 274 to 314 CPU-s a corner. Most of it goes to the search decks, which cost about 0.7 CPU-ms a slicer instance and picosecond of simulated time. The stages search 64 instances at trim 0, 192 at the trim codes and 128 checks. The offsets stage searches only the 200 mV level, because the trip points are a straight line in the threshold and the check measures every slicer at its trained codes anyway. Further savings would come from fewer trim codes (the step from +15 to +16 alone costs 96 instances) or a shorter check reach.
 
 ## Earlier runs
 
-Before commit 4917b86 the bench read each decision 95 ps after its clock edge. At ss a slicer near its trip point then showed a decision that crossed a later one by 2.1 mV and stopped the bench, and at tt the untrimmed means were about 4 mV smaller (-15.5 mV upper, +17.6 mV lower, -37.4 mV error) and the trim range 49 mV. A slicer near its trip point can therefore still be settling 95 ps after its edge, and the figures above use the later read. With the earlier read, tt gave a trimmed offset of 126.9 mV (749 CPU-s) and ff 97.8 mV (767 CPU-s).
+These runs were made in the same way at tt.
+
+| Bench | Samples | Trainings in FAIL | Trimmed max (mV) | Trim range + / - (mV) | Largest step (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| Bench before these changes, with the switched-capacitor trim | 0 | 14 | 69.8 | 29.6 / 29.3 | 9.6 (curve by superposition) | 641 |
+| Offsets at +-E, reference midpoint 49 mV low, codes +-31 only | 48 | 0 | 32.4 (bound, 66 checks beyond reach) | 27.6 / 27.7 | not printed | 158 |
+| References centred, codes +-15, +-16, +-31, 64 mV check reach | 48 | 0 | 65.0 | 27.5 / 27.6 | 5.07 | 360 |
+
+With the reference midpoint 49 mV low, every threshold scaled by 0.76 to 0.78 (E+ and E- of each error slicer), as in the block characterisation (design review finding 29). The runs on the varactor trim, before any of these changes, gave trimmed offsets of 114 to 131 mV, all from the error slicers at E-, and cost 543 to 688 CPU-s a corner.
+
+The DAC-scale trials on die 11 used a copy of `offset_train` whose scale was forced through an environment variable, run in the first of these run folders with `--seed 11 --level 150 --base-level 200 --corner tt --vdd 0.7`. That copy is not kept.
