@@ -177,7 +177,7 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
     done
 }
 
-# Offsets at trim 0 at each outer level's thresholds, then the trim curves from there
+# Offsets at trim 0 at the 200 mV level's thresholds, the error slicers at both signs, then the trim curves
 run_searches offsets
 run_searches trims --offsets offsets.trips
 cat offsets.plan trims.plan > measure.plan

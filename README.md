@@ -37,11 +37,11 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Decision-path slack, bit and hi streams | 21.05 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
 | Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | within 5.3 to 10.6 mV (data) and 7.9 to 12.1 mV (error, E+ and E-) at H = 150 mV; beyond 32 mV at H = 200 mV, where the model's level loops settle E+ short of the outer level; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
-| Slicer trim range each way and largest step, worst drawn slicer | +-25.4 mV and 3.01 mV at tt, +23.1 / -25.4 mV and 4.23 mV at ss (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset |
+| Slicer trim range each way and largest step, worst drawn slicer | +-25.4 mV and 3.01 mV at tt, +23.1 / -25.4 mV and 4.23 mV at ss, 2.99 mV at ss_cold and ff (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset |
 | Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
 | Lane bench cost, training included | 11.6 to 13.9 CPU-minutes a corner | 20 | `signoff sim` one corner at a time, two at once (`runs/lane_step_cap.md`) |
-| Offset bench cost | 274 to 314 CPU-s a corner (293 at tt) | about 300 | `signoff sim` one corner at a time, two at once (`runs/offset.md`) |
+| Offset bench cost | 274 to 316 CPU-s a corner (293 at tt) | about 300 | `signoff sim` one corner at a time, two at once (`runs/offset.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).

@@ -74,36 +74,36 @@ The figures below come from the bench with the changes above, at tt, ss, ff and 
 
 | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|
-| `offset.samples` | 48 | 48 | @SC_SAMPLES@ | 48 | at least 48 |
-| Trainings that ended in FAIL, of 16 | 0 | 0 | @SC_FAILED@ | 0 | |
-| `offset.trimmed_max_mv` | 32.4 (bound) | 32.4 (bound) | @SC_TRIMMED@ | 32.3 (bound) | 10 |
-| Data slicers after trim, H = 150 / 200 mV | 5.4 / 32.4 | 10.6 / 32.4 | @SC_DATA@ | 5.3 / 31.5 | |
-| Error slicers after trim at E+ and E-, H = 150 / 200 mV | 7.9 / 32.4 | 12.1 / 32.4 | @SC_ERR@ | 8.0 / 32.3 | |
-| Checks beyond the 32 mV reach, of 128 | 33 | 38 | @SC_BEYOND@ | 16 | |
-| Dies whose E+ settled 11 or more codes short at H = 200 mV, of 8 | 7 | 8 | @SC_SHORT@ | 4 | |
-| `offset.untrimmed_max_mv` | 27.3 | 24.2 | @SC_UNTRIMMED@ | 37.2 | reported |
-| Untrimmed mean and sigma, upper data at +D (mV) | +3.4, 8.8 | +1.7, 9.2 | @SC_UP@ | +5.6, 10.2 | |
-| Untrimmed mean and sigma, lower data at -D (mV) | -1.4, 9.9 | 0.0, 10.1 | @SC_LO@ | -2.5, 12.4 | |
-| Untrimmed mean and sigma, error at +E (mV) | +6.2, 10.2 | +3.3, 10.5 | @SC_EP@ | +11.0, 14.2 | |
-| Untrimmed mean and sigma, error at -E (mV) | -7.0, 5.9 | -3.5, 6.7 | @SC_EM@ | -11.4, 9.5 | |
-| Threshold gain of the dies, from E+ and E- | 1.021 to 1.046 | 1.006 to 1.028 | @SC_GAIN@ | 1.043 to 1.067 | |
-| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 25.4 / 25.4 | 23.1 / 25.4 | @SC_RANGE@ | 25.4 / 25.4 | at least 40 each |
-| `offset.trim_step_max_mv` | 3.01 | 4.23 | @SC_STEP@ | 2.99 | at most 3 |
-| `offset.search_crossing_max_mv` | 0 | 1.6 | @SC_CROSS@ | 0 | |
-| CPU time of the command (s) | 293 | 274 | @SC_CPU@ | 314 | about 300 |
+| `offset.samples` | 48 | 48 | 48 | 48 | at least 48 |
+| Trainings that ended in FAIL, of 16 | 0 | 0 | 0 | 0 | |
+| `offset.trimmed_max_mv` | 32.4 (bound) | 32.4 (bound) | 32.3 (bound) | 32.3 (bound) | 10 |
+| Data slicers after trim, H = 150 / 200 mV | 5.4 / 32.4 | 10.6 / 32.4 | 7.8 / 32.3 | 5.3 / 31.5 | |
+| Error slicers after trim at E+ and E-, H = 150 / 200 mV | 7.9 / 32.4 | 12.1 / 32.4 | 8.5 / 32.3 | 8.0 / 32.3 | |
+| Checks beyond the 32 mV reach, of 128 | 33 | 38 | 31 | 16 | |
+| Dies whose E+ settled 11 or more codes short at H = 200 mV, of 8 | 7 | 8 | 7 | 4 | |
+| `offset.untrimmed_max_mv` | 27.3 | 24.2 | 25.8 | 37.2 | reported |
+| Untrimmed mean and sigma, upper data at +D (mV) | +3.4, 8.8 | +1.7, 9.2 | +2.3, 8.7 | +5.6, 10.2 | |
+| Untrimmed mean and sigma, lower data at -D (mV) | -1.4, 9.9 | 0.0, 10.1 | -0.3, 9.2 | -2.5, 12.4 | |
+| Untrimmed mean and sigma, error at +E (mV) | +6.2, 10.2 | +3.3, 10.5 | +4.2, 10.2 | +11.0, 14.2 | |
+| Untrimmed mean and sigma, error at -E (mV) | -7.0, 5.9 | -3.5, 6.7 | -4.6, 5.3 | -11.4, 9.5 | |
+| Threshold gain of the dies, from E+ and E- | 1.021 to 1.046 | 1.006 to 1.028 | 1.006 to 1.037 | 1.043 to 1.067 | |
+| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 25.4 / 25.4 | 23.1 / 25.4 | 25.4 / 25.4 | 25.4 / 25.4 | at least 40 each |
+| `offset.trim_step_max_mv` | 3.01 | 4.23 | 2.99 | 2.99 | at most 3 |
+| `offset.search_crossing_max_mv` | 0 | 1.6 | 0 | 0 | |
+| CPU time of the command (s) | 293 | 274 | 316 | 314 | about 300 |
 
 The tt run was made before one change to `offset trips`, which now ignores an undecided test when it decides on which side of the reach a check's trip point lies. Before it, the first ss run stopped at a check whose one undecided test sat among low decisions (die 41, odd lower data slicer, H = 200 mV). The change affects only a check that would otherwise have stopped the bench.
 
 ## What fails, and why
 
 - At H = 200 mV the level loops in the model settle E+ at 32 to 37 codes (about 130 to 150 mV) on most dies, where the outer level needs about 48. The model and the transistors agree on where these codes put the slicers. At tt die 67, whose E+ reached 49, has its error slicers within 5.3 mV of v + H and v - H, while die 11 (E+ 35) has them more than 32 mV inside, at about 140 mV in the earlier run with a 64 mV reach. The data slicers follow, because D is a quarter of the span E+ - E-. Every `offset.trimmed_max_mv` above comes from these dies. On the earlier runs with the reference midpoint 49 mV low, die 11 at H = 150 mV showed the same limit. With both DAC tables in the model scaled by 1, 0.9 or 0.85, E+ settled at about 150, 151 and 146 mV at the slicer (43 codes at most), and with 0.8, 0.77 or 0.7 it settled at 102 to 105 mV where the outer level needed 47 codes or more. On most dies the loop therefore does not reach an outer level that needs more than about 45 codes. This is a behaviour of the model with the logic on the bench's clean pulse, and its cause is not found.
-- At H = 150 mV every die trains to within 5.4 mV (data) and 8.0 mV (error, both signs) of the intended thresholds at tt and ff, and within 10.6 and 12.1 mV at ss.
+- At H = 150 mV every die trains to within 5.4 mV (data) and 8.0 mV (error, both signs) of the intended thresholds at tt and ff, 7.8 and 8.5 mV at ss_cold, and 10.6 and 12.1 mV at ss.
 - The trim moves the trip point 23 to 25 mV each way on this bench, against 40.4 to 62.6 mV on the single-slicer trim bench (`runs/trim.md`). Both drive the slicer with static references, but this bench's references come through 30 kohm and 50 fF, and its input through 200 ohm, where the trim bench uses the DAC's 25 kohm and 200 fF and the CTLE's 444 ohm. The cause of the difference is not found. Die 97's odd lower data slicer trains to code -31 at tt.
-- The step from +15 to +16 gives the largest step at every corner. At tt and ff it runs backwards by up to 3.01 and 2.99 mV (the trim is not monotonic at its major carry on those slicers), and at ss it runs from -0.88 to +4.23 mV.
+- The step from +15 to +16 gives the largest step at every corner. At tt, ss_cold and ff it runs backwards by up to 3.01, 2.99 and 2.99 mV (the trim is not monotonic at its major carry on those slicers), and at ss it runs from -0.88 to +4.23 mV. Each trip point of the trims stage lies within a 1 mV bracket, so each step is uncertain by up to 1 mV, and many slicers share one bracket because the trim varies little between slicers and corners.
 
 ## Cost
 
-The bench costs 274 to 314 CPU-s a corner. Most of it goes to the search decks, which cost about 0.7 CPU-ms a slicer instance and picosecond of simulated time. The stages search 64 instances at trim 0, 192 at the trim codes and 128 checks. The offsets stage searches only the 200 mV level, because the trip points are a straight line in the threshold and the check measures every slicer at its trained codes anyway. Further savings would come from fewer trim codes (the step from +15 to +16 alone costs 96 instances) or a shorter check reach.
+The bench costs 274 to 316 CPU-s a corner, 293 at tt. The two slowest corners, ff and ss_cold, exceed 300 CPU-s by 14 and 16 s. Most of it goes to the search decks, which cost about 0.7 CPU-ms a slicer instance and picosecond of simulated time. The stages search 64 instances at trim 0, 192 at the trim codes and 128 checks. The offsets stage searches only the 200 mV level, because the trip points are a straight line in the threshold and the check measures every slicer at its trained codes anyway. Further savings would come from fewer trim codes (the step from +15 to +16 alone costs 96 instances) or a shorter check reach.
 
 ## Earlier runs
 
