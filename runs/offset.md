@@ -96,7 +96,7 @@ The tt run was made before one change to `offset trips`, which now ignores an un
 
 ## What fails, and why
 
-- At H = 200 mV the level loops in the model settle E+ at 32 to 37 codes (about 130 to 150 mV) on most dies, where the outer level needs about 48. The model and the transistors agree on where these codes put the slicers. At tt die 67, whose E+ reached 49, has its error slicers within 5.3 mV of v + H and v - H, while die 11 (E+ 35) has them more than 32 mV inside, at about 140 mV in the earlier run with a 64 mV reach. The data slicers follow, because D is a quarter of the span E+ - E-. Every `offset.trimmed_max_mv` above comes from these dies. On the earlier runs with the reference midpoint 49 mV low, die 11 at H = 150 mV showed the same limit. With both DAC tables in the model scaled by 1, 0.9 or 0.85, E+ settled at about 150, 151 and 146 mV at the slicer (43 codes at most), and with 0.8, 0.77 or 0.7 it settled at 102 to 105 mV where the outer level needed 47 codes or more. On most dies the loop therefore does not reach an outer level that needs more than about 45 codes. This is a behaviour of the model with the logic on the bench's clean pulse, and its cause is not found.
+- At H = 200 mV the level loops in the model settle E+ at 32 to 38 codes (about 130 to 150 mV) on most dies, where the outer level needs 45 (ff) to 52 (ss) codes. The model and the transistors agree on where these codes put the slicers. At tt die 67, whose E+ reached 49, has its error slicers within 5.3 mV of v + H and v - H, while die 11 (E+ 35) has them more than 32 mV inside, at about 140 mV in the earlier run with a 64 mV reach. The data slicers follow, because D is a quarter of the span E+ - E-. Every `offset.trimmed_max_mv` above comes from these dies. On the earlier runs with the reference midpoint 49 mV low, die 11 at H = 150 mV showed the same limit. With both DAC tables in the model scaled by 1, 0.9 or 0.85, E+ settled at about 150, 151 and 146 mV at the slicer (43 codes at most), and with 0.8, 0.77 or 0.7 it settled at 102 to 105 mV where the outer level needed 47 codes or more. On most dies the loop therefore does not reach an outer level that needs more than about 45 codes. This is a behaviour of the model with the logic on the bench's clean pulse, and its cause is not found.
 - At H = 150 mV every die trains to within 5.4 mV (data) and 8.0 mV (error, both signs) of the intended thresholds at tt and ff, 7.8 and 8.5 mV at ss_cold, and 10.6 and 12.1 mV at ss.
 - The trim moves the trip point 23 to 25 mV each way on this bench, against 40.4 to 62.6 mV on the single-slicer trim bench (`runs/trim.md`). Both drive the slicer with static references, but this bench's references come through 30 kohm and 50 fF, and its input through 200 ohm, where the trim bench uses the DAC's 25 kohm and 200 fF and the CTLE's 444 ohm. The cause of the difference is not found. Die 97's odd lower data slicer trains to code -31 at tt.
 - The step from +15 to +16 gives the largest step at every corner. At tt, ss_cold and ff it runs backwards by up to 3.01, 2.99 and 2.99 mV (the trim is not monotonic at its major carry on those slicers), and at ss it runs from -0.88 to +4.23 mV. Each trip point of the trims stage lies within a 1 mV bracket, so each step is uncertain by up to 1 mV, and many slicers share one bracket because the trim varies little between slicers and corners.
