@@ -155,8 +155,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 29
      - The slicers' thresholds are off the DAC's setting when the reference pair and the signal pair see the CTLE's 444 ohm source: the block measurements read trip points 13 to 21 mV off D and 28 to 38 mV off E at trim 0, with the sign and size changing with corner.
      - serious
-     - Two effects were found, and neither is repaired. The block characterisation's offsets (-16.7, +16.7 and -35.6 mV at tt) come from its DAC deck, which settles both pairs' midpoint at 0.4538 V at every code, 48.6 mV below the CTLE's common mode that drives the signal, so its reference pair runs at a lower gm and its threshold scales by about 0.81. The trims trained on those offsets (+13, -11 and +23 codes at tt with the new trim) then move the lane's thresholds by the same amounts. Apart from that, the decision bench (six slicers on the DAC with its loop, signal at 0.5 V through 444 ohm) places the upper data and error thresholds above the DAC's outputs by 7.9 and 18.9 mV at tt, 1.5 and 5.8 mV at ss, 5.9 and 14.2 mV at ss_cold and 11.5 and 26.5 mV at ff, a gain of 1.02 to 1.13. A single slicer with the same source resistances and common modes but the DAC replaced by its 25 kohm and 200 fF trips within 0.5 to 4.1 mV at trim 0 at every corner (``runs/trim.md``), so the second effect comes from the shared references or the DAC's own loop and not from the slicer alone. Its cause is not found.
-     - Pending: the characterisation's DAC deck, the threshold gain among six slicers on the DAC, then the figures block_slicer_offset_* of the model bench and the lane at every corner with trained trims.
+     - Two effects were found. The first is repaired: the block characterisation's offsets (-16.7, +16.8 and -35.6 mV at tt) came from its DAC deck, which left out the CTLE whose diode-connected reference sets the bias line ictle. ictle rose to vdd and the DAC's loop settled both pairs' midpoint at 0.4538 V at every code, 48.6 mV below the CTLE's common mode that drives the signal, so the reference pairs ran at a lower gm and the thresholds scaled by about 0.81. The trims trained on those offsets (+11, -13 and +21 codes at tt) moved the lane's thresholds by the same amounts. With the CTLE in the deck the midpoint follows the common mode within 0.5 to 1.9 mV, the offsets at trim 0 read 0.0 to 2.5 mV at every corner and the trained trims lie within 2 codes of zero (``runs/blocks.md``). The second effect stands: the decision bench (six slicers on the DAC with its loop, signal at 0.5 V through 444 ohm) places the upper data and error thresholds above the DAC's outputs by 7.9 and 18.9 mV at tt, 1.5 and 5.8 mV at ss, 5.9 and 14.2 mV at ss_cold and 11.5 and 26.5 mV at ff, a gain of 1.02 to 1.13. A single slicer with the same source resistances and common modes but the DAC replaced by its 25 kohm and 200 fF trips within 0.5 to 4.1 mV at trim 0 at every corner (``runs/trim.md``), so that effect comes from the shared references or the DAC's own loop and not from the slicer alone. Its cause is not found.
+     - Model bench, figures block_slicer_offset_* at every corner (``runs/blocks.md``). Pending: the threshold gain among six slicers on the DAC, and the lane at every corner with the newly trained trims.
    * - 30
      - Over 16,000 bits the neighbours take 65% of the eye height at tt (136 to 47 mV) in the model, where the lane's 208-bit pattern shows 39%. Long model runs at +-200 ppm at tt count a few hundred errors in 10^7 bits.
      - serious

@@ -4,9 +4,26 @@
 
 Each run below is `signoff sim signoff/lane.toml model --corner C` from the worktree's root, one corner at a time on one core, on the schematic. The model bench runs `bash benches/characterise.sh --print` and then the model at +-200 ppm. All figures are from the schematic, and the model rows are from the model with the corner's measured parameters. Other designers' benches ran on the same machine at the same time, so a CPU figure can move by 15% between identical runs (the tt clock deck of the two-period sweep took 153 s, 158 s and 178 s in three runs).
 
+## Threshold DAC deck
+
+The DAC curve and E's step run the threshold DAC with the bias block and the CTLE on the bias line ictle, as in the lane top. The DAC's sense inputs (outp, outn) are held at the CTLE's output common mode that the code 0 pulse deck measured (0.5024 V at tt), which is also the common mode at which the slicer searches drive their inputs. The CTLE's own outputs are left to themselves, and its inputs sit at the termination's common mode.
+
+The deck used to leave the CTLE out. The bias block then pushed its 20 uA into ictle with no diode-connected device on it, so ictle rose to vdd, the error amplifier's tail and the vmid sink ran far above their 5 and 10 uA, and the loop could not pull vmid up (vmid 0.338 V with the amplifier's output g at 0.174 V). Both pairs' midpoint settled at 0.4538 V at every code, 48.6 mV below the common mode, so each reference pair ran at a lower gm than its signal pair. With the CTLE in place ictle sits at 0.343 V, vmid at 0.490 V and the midpoint at 0.50187 V at every code, 0.50 mV below the common mode, which agrees with the threshold bench. The thresholds themselves are unchanged (D 22 gives 88.02 mV against 87.99 mV, E 44 gives 176.01 mV against 175.97 mV).
+
+The fix was checked by hand with one operating point at code 0 in a copy of a tt run folder (`build/diag/dac`, the run's `dac_curve.sp` cut to its first code, with `v(ictle)`, `v(xdac.vmid)` and `v(xdac.g)` printed), once with each version of `benches/blocks/dac.sp`.
+
+| Corner | Offset at trim 0, hi / lo / err, before (mV) | After (mV) | One slicer at trim 0, D / E (`runs/trim.md`, mV) |
+|---|---|---|---|
+| tt | -16.695 / 16.836 / -35.617 | 0.789 / -0.742 / 1.758 | 1.33 / 3.30 |
+| ss | -13.445 / 12.930 / -28.273 | 1.164 / -1.914 / 2.508 | 0.45 / 1.95 |
+| ss_cold | -14.8 / 15.3 / -34.8 (earlier record) | 0.680 / -0.352 / 1.617 | 1.52 / 3.89 |
+| ff | -20.9 / 20.7 / -38.4 (earlier record) | 0.758 / 0.039 / 1.883 | 1.89 / 3.98 |
+
+The midpoint sits 1.55 mV above the CTLE's common mode of 0.4485 V at ss, 0.10 mV below 0.4669 V at ss_cold and 1.92 mV below 0.5566 V at ff. The earlier ss_cold and ff offsets are those of the headline table below, because the bench before the change stopped at ff (see CPU time) and was not run at ss_cold. At trim 0 the characterisation's trip points now lie within 1.2 mV of the single-slicer bench's at D and within 2.3 mV at E, at every corner, and both benches put the error slicer's trip above the data slicer's. The single-slicer figures were taken at the thresholds of `runs/trim.md` (D 98.8 mV and E 193.8 mV at ss, for example), and these at the codes trained here (D 24 at 90.9 mV and E 49 at 185.7 mV at ss). The rest of the difference comes from the two benches' sources (the searches drive the signal without the CTLE's 444 ohm and the references through 30 kohm with 50 fF) and their read times.
+
 ## Interpolator curve
 
-The lane's clock-and-data recovery changes the interpolator code about once every 78 periods at +-200 ppm, so the model needs the static code-to-instant curve of ck0 with the lane's own clock loads. The clock deck (`benches/blocks/clock.sp`) holds the bias block on vdd and the interpolator, converter, clock buffer, three slicers on each phase and the first divider on vddc, which it ramps from 0 V over 100 ps with the lane's clock drivers, as `benches/lane/supply.sp` does. It has no shunts and runs under KLU.
+The lane's clock-and-data recovery changes the interpolator code about once every 78 periods at +-200 ppm, so the model needs the static code-to-instant curve of ck0 with the lane's own clock loads. The clock deck (`benches/blocks/clock.sp`) holds the bias block on vdd and the interpolator, converter and clock buffer on vddc, which it ramps from 0 V over 100 ps with the lane's clock drivers, as `benches/lane/supply.sp` does. It loads ck0 and ck180 with 5.5 fF each in place of the three slicers on each phase and the first divider (see "Clock loads" below). It has no shunts and runs under KLU.
 
 The pins step through binary codes 0 to 63 in Gray code and back to code 0 (`pi_curve sources`). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing moved by more than 2 ps from the one before it.
 
@@ -38,11 +55,70 @@ The long-hold sweeps, the code 48 deck and the capacitor-load deck below are cop
 
 The three-period curve repeats from quadrant to quadrant within 0.08 ps at tt. At ss quadrants 0 and 2 agree within 0.03 ps, and so do 1 and 3, except at the steps into the next quadrant (up to 0.18 ps), while the two pairs differ by up to 0.37 ps at a step. The curve of `benches/pi.sp` scatters by up to 0.49 ps between the same step in different quadrants (step 10, 26, 42 and 58 read 1.55, 1.18, 1.45 and 1.67 ps at tt), so most of the difference to it lies in that bench's reading and stimulus. At tt the three-period curve lies 0.1 ps further from the long hold than the two-period one, because the next code's pins change about 100 ps before the chosen crossing.
 
-Replacing the six slicers and the divider on ck0 and ck180 by 7 fF each (the loads of `benches/pi.sp`) cut the tt clock deck from 158 to 69 CPU seconds with two periods a code. The steps moved by up to 0.19 ps (0.09 ps rms), every phase by about 0.6 ps and ck180's delay by 0.58 ps, and the model's errors at tt with that curve went from 490 and 586 to 264 and 332. The real loads stay.
+Replacing the six slicers and the divider on ck0 and ck180 by 7 fF each (the loads of `benches/pi.sp`) cut the tt clock deck from 158 to 69 CPU seconds with two periods a code. The steps moved by up to 0.19 ps (0.09 ps rms), every phase by about 0.6 ps and ck180's delay by 0.58 ps, and the model's errors at tt with that curve went from 490 and 586 to 264 and 332. That capacitor was too large for the rising edges, and the deck now uses 5.5 fF (below).
 
+### Clock loads
+
+The six slicers and the divider on ck0 and ck180 make up about half of the 790 devices of the clock deck, and every device is evaluated at every time point. A capacitor on each phase replaces them. Its value was chosen on short copies of the clock deck (`build/diag/clk`, codes 0 to 5, stopped at 3.3 ns, `tran 5p`) by comparing every ck0 and ck180 crossing after 1.2 ns with the deck that carries the real loads:
+
+| Load on each phase | Rising crossings of ck0, ck180 against the real loads, mean (min, max) (ps) | Falling crossings (ps) | CPU (s) |
+|---|---|---|---|
+| Three slicers and the divider (real) | | | 29.1 |
+| 5.5 fF | -0.01 (-0.08, 0.08) | -0.54 (-0.64, -0.46) | 14.4 |
+| 7 fF | 0.59 (0.47, 0.72) | | 14.6 |
+| 9 fF | 1.4 (1.2, 1.5) | | 13.8 |
+
+The rising edges, which the curve reads, match within 0.08 ps with 5.5 fF, but the falling edges come 0.54 ps early, because the slicers' clock input loads the falling edge more than the rising one and no linear capacitor fits both. The ck180 delay, which is taken from ck0's falling crossing, therefore moves by +0.55 ps. A 5.5 fF run with an 8 ps step instead of 5 ps saved only 5% and moved the crossings by up to 1.1 ps, so the step stays at 5 ps.
+
+In the whole sweep at tt the capacitors moved the 64 steps by up to 0.133 ps (0.084 ps rms) and every phase by -0.08 to +0.08 ps from the same bench with the real loads:
+
+| Figure at tt | Real loads | 5.5 fF |
+|---|---|---|
+| Smallest / largest step (ps) | 1.241 / 2.987 | 1.169 / 2.853 |
+| Latency (ps) | 278.25 | 278.5 |
+| Settled error, worst gap (ps) | 0.277, 0.477 | 0.278, 0.426 |
+| ck180 delay (ps) | -2.258 | -1.707 |
+| Clock deck CPU (s) | 181.6 | 82.3 |
+
+At ss the same comparison, base against this bench (the clock deck does not depend on the DAC deck), moved the steps by up to 0.152 ps (0.071 ps rms) and every phase by +0.70 to +0.88 ps, a common shift that the clock loop absorbs. The steps read 1.357 to 2.997 ps against 1.302 to 3.033 ps, the latency 299.5 ps against 299 ps and the ck180 delay -2.350 ps against -3.008 ps. The clock deck took 81.3 CPU seconds against 233.7 s.
 ## CPU time
 
-Both runs at tt. Before is the bench at commit 889a81a, after is this bench (`build/signoff/lane.sim.model/spec/model/tt/deck_times.txt`).
+Before is the bench at commit 40c89c5, run from a copy of the worktree (`build/diag/base`), and after is the bench with the CTLE in the DAC deck and 5.5 fF clock loads, run from the worktree (tt, ss) or from copies of it with the same files (`build/diag/newc` for ss_cold, `build/diag/newf` for ff). Every run was
+
+    /usr/bin/time -f "total %U %S %e" signoff sim signoff/lane.toml model --corner C
+
+in the root of its tree, on the schematic. Each run shared the machine with one or two other runs of this kind. The figures come from each run's `deck_times.txt`.
+
+| Decks at tt | CPU before (s) | CPU after (s) | What changed |
+|---|---|---|---|
+| Pulse responses, four CTLE codes | 15.8 | 13.7 | nothing (load noise) |
+| DAC curve, 128 operating points | 9.8 | 6.7 | CTLE on ictle |
+| E's step | 8.5 | 1.8 | before, the 50 ps run stopped and the 20 ps retry ran; after, the 50 ps run finished |
+| Trip points, 8 runs | 76.5 | 66.7 | nothing in the decks |
+| Sampling instant, 4 runs | 11.1 | 6.2 | nothing in the decks |
+| Sensitivity, settle and decide, 16 runs | 19.3 | 12.8 | nothing in the decks |
+| Interpolator sweep | 181.6 | 82.3 | 5.5 fF in place of six slicers and the divider |
+| All decks | 322.5 | 190.2 | |
+| Whole model bench (`/usr/bin/time`, user + system) | 333.3 | 201.8 | |
+
+The slicer searches' decks did not change. Their references now sit at the common mode instead of 48.6 mV below it, and the rest of their difference is load noise; a run with the old DAC deck and the new clock loads took 245.1 s in all.
+
+At ss the decks took 233.9 s against 362.3 s (interpolator sweep 81.3 s against 233.7 s, trip points 100.1 s against 86.9 s), and the whole model bench 243.1 s against 375.3 s.
+
+The bench before the change stopped at ff in its first trip search ("timestep too small" at 150 ps, the first clock edge, trouble with node xhi_0.xslicer.s, `build/diag/base`), so there is no before figure at ff. The bench after the change ran to the end at every corner:
+
+| Corner | All decks (s) | Interpolator sweep (s) | Trip points (s) | Whole model bench (s) |
+|---|---|---|---|---|
+| tt | 190.2 | 82.3 | 66.7 | 201.8 |
+| ss | 233.9 | 81.3 | 100.1 | 243.1 |
+| ss_cold | 262.5 | 126.6 | 80.2 | 276.0 |
+| ff | 313.9 | 99.7 | 159.6 | 323.6 |
+
+At ff the trip searches take 160 s, twice as long as at tt, and they now set the cost there. Their time steps were not examined.
+
+CPU time on this machine depends strongly on its load. A second tt run of the same bench, made while the load average stood near 4 instead of near 2, took 309.5 s in its decks (interpolator sweep 132.4 s, trip points 113.4 s, DAC curve 12.3 s) and 322.4 s in the whole model bench, with every figure identical to the first run. Every deck took about 1.6 times as long, so compare decks only within one run or under the same load.
+
+The table below is the earlier comparison, commit 889a81a against the three-period sweep, both at tt.
 
 | Decks | Runs before / after | CPU before (s) | CPU after (s) | What changed |
 |---|---|---|---|---|
@@ -73,6 +149,24 @@ The same figures before these changes are in `runs/signoff_round2.md`. Every oth
 At ff the two steps after code 14 of each quadrant read 0.02 and 0.97 ps, 0.00 and 0.97 ps, 1.00 and -0.01 ps and 0.95 and 0.02 ps, so one of codes 15 and 16 carries its neighbour's phase in every quadrant. No long-hold sweep was run at ff, so the ff curve is not checked.
 
 ## Model rows
+
+Noise 1 mV, jitter 0.5 ps, seed 1736012389, +-200 ppm, 10^7 checked bits after each lock, from the runs of the CPU table. At tt two more runs separate the two changes, each from its own copy of the worktree (`build/diag/dacfix` with only the new DAC deck, `build/diag/caps` with only the new clock loads). Trims are those that the training left on the even slicers (upper data, lower data, error).
+
+| Corner, bench | +200 ppm: locked, errors | -200 ppm: locked, errors | Error rate (-log10) | Trims at +200 ppm |
+|---|---|---|---|---|
+| tt, before | 1, 160 | 1, 136 | 5.26 | +11, -13, +21 |
+| tt, new clock loads only | 1, 73 | 1, 61 | 5.52 | +12, -12, +22 |
+| tt, new DAC deck only | 1, 488 | 1, 540 | 4.84 | 0, +2, -1 |
+| tt, both (this bench) | 1, 315 | 1, 344 | 5.05 | 0, +2, -1 |
+| ss, before | 1, 0 | 1, 0 | 11.78 | +8, -9, +14 |
+| ss, this bench | 1, 1 | 1, 0 | 9.37 | -1, +1, -1 |
+| ss_cold, this bench | 1, 0 | 1, 1 | 7.69 | -1, +1, -1 |
+| ff, this bench | 1, 4,289 | 1, 5,793 | 3.96 | 0, +2, -1 |
+
+The earlier records at ss_cold and ff (`signoff/pending` before this change) were 0 errors at +200 ppm and 0 at -200 ppm at ss_cold, and 2,385 and 3,281 at ff.
+
+Every locked run checked 10,000,064 bits, and model_ppm is met in every run. With the DAC deck repaired the trained trims are near zero, as the single-slicer bench predicts, and the error counts rise at tt. The model's error count at tt is known to move by a factor of two with a few tenths of a ps in the sampling instant or the interpolator steps, and the repaired deck also moves the sampling instants, the error slicer's from 3.50 to 4.51 ps at tt and the data slicer's from 6.90 to 5.90 ps at ss, so these counts do not rank the two decks. The earlier figures below are kept for reference.
+
 
 Noise 1 mV, jitter 0.5 ps, seed 1736012389, +-200 ppm, 10^7 checked bits after each lock. Before is `runs/signoff_round2.md` (tt repeated here at commit 889a81a with the same counts).
 
@@ -112,9 +206,9 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 | Trim curves | monotonic cubic over the magnitude through codes 0, 1, 2, 4, 8, 16 and 31 of each sign, checked at codes 21 and 44 (the run fails above 3 mV); the lower data slicer's curve is the upper's mirrored and checked at codes 16 and 48 | checks within 0.3 to 0.7 mV |
 | Sensitivity | half the span, rising and falling, between the level that settles q by 62.5 ps and the trip point read at 110 ps, 8 runs each | 0.031 mV (a figure at 0.0312 mV means below that) |
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
-| Threshold DAC curves | operating point at every D and E pin code | exact |
+| Threshold DAC curves | operating point at every D and E pin code, with the CTLE on ictle and the sense inputs at the CTLE's measured common mode | exact; midpoint 0.50 mV below the common mode at tt |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss |
+| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt |
 
 ## Findings
 
