@@ -158,7 +158,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With the new clock loop defaults the lane's training at ss gave E 44 and D 22 against 50 and 25 before. | CHECK passed straight after the first LOCK, with the phase still near the acquisition point, and the model tool read the codes at once, before the zero-level vote had moved the phase to the centre. | The model tool runs 20,000 cycles in RUN before it reads the codes; ss then gives E 51 and D 26 (`runs/model.md`). |
 | The lane's crosstalk figure read 41.9% at tt from the model against 39.2% from the transistor front end. | The model's eye with the neighbours switching was 3.5 mV lower than the transistors'. | The lane bench takes the figure from two front-end transistor runs again, as the row states. |
 | The characterisation read the slicers 16.7 mV off D and 35.6 mV off E at trim 0 at tt, and the trims trained on those offsets (+11, -13 and +21 codes) moved the lane's thresholds by as much. | The DAC deck fed the bias block's 20 uA into ictle without the CTLE, whose diode-connected mirror reference sets that line in the lane. ictle rose to vdd, the DAC's error amplifier tail and vmid sink ran far above their currents, and the midpoint settled at 0.4538 V at every code, 48.6 mV below the CTLE's common mode, so the reference pairs ran at a lower gm than the signal pairs. | The DAC deck places the CTLE on ictle as the lane top does. The midpoint sits 0.50 mV below the common mode, the offsets at trim 0 read +0.79, -0.74 and +1.76 mV at tt and the trained trims 0, +2 and -1 (`runs/blocks.md`). |
-| The characterisation cost 322 to 453 CPU seconds a corner, of which the interpolator sweep took 180 to 270 s. | The six slicers and the divider that load ck0 and ck180 made up about half of the sweep's 790 devices, and each is evaluated at every time point. | A 5.5 fF capacitor on each phase, which puts every rising crossing within 0.08 ps of the real loads. The tt run costs 190 s (`runs/blocks.md`). |
+| The characterisation cost 322 to 453 CPU seconds a corner, of which the interpolator sweep took 180 to 270 s. | The six slicers and the divider that load ck0 and ck180 made up about half of the sweep's 790 devices, and each is evaluated at every time point. | A 5.5 fF capacitor on each phase, which puts every rising crossing within 0.08 ps of the real loads. The tt run costs 190 s against 322 s before under the same load (`runs/blocks.md`). |
 
 ## Slicer trim
 

@@ -116,6 +116,15 @@ The bench before the change stopped at ff in its first trip search ("timestep to
 
 At ff the trip searches take 160 s, twice as long as at tt, and they now set the cost there. Their time steps were not examined.
 
+Both clock decks were also run whole at tt with `rusage all`, side by side from `build/diag/clk` (`full_real.sp` and `full_5f.sp`, the short decks above stopped at 25.94 ns):
+
+| Clock deck at tt | Time points | Rejected | Iterations | Analysis time (s) | Load time (s) | Time an iteration (ms) |
+|---|---|---|---|---|---|---|
+| Three slicers and the divider on each phase | 10,549 | 0 | 40,105 | 278.9 | 257.1 | 6.95 |
+| 5.5 fF on each phase | 10,549 | 0 | 36,485 | 116.7 | 106.3 | 3.20 |
+
+The 5 ps step cap sets the time points of both, and the saving comes from the devices that each iteration no longer loads.
+
 CPU time on this machine depends strongly on its load. A second tt run of the same bench, made while the load average stood near 4 instead of near 2, took 309.5 s in its decks (interpolator sweep 132.4 s, trip points 113.4 s, DAC curve 12.3 s) and 322.4 s in the whole model bench, with every figure identical to the first run. Every deck took about 1.6 times as long, so compare decks only within one run or under the same load.
 
 The table below is the earlier comparison, commit 889a81a against the three-period sweep, both at tt.
