@@ -144,7 +144,7 @@ The whole model bench took 268 s before and 416 s after. The interpolator sweep 
 
 ## Headline figures
 
-Slicer figures are for the upper data slicer at +D, the lower one at -D and the error slicer at +E, with D and E the codes nearest H/2 and H. Offsets are input referred against the DAC's own vdp - vdn or vep - ven at trim 0. The latency runs from the pins to the first ck0 crossing that a code can move, and ck180's delay is taken after ck0's fall.
+Slicer figures are for the upper data slicer at +D, the lower one at -D and the error slicer at +E, with D and E the codes nearest H/2 and H. Offsets are input referred against the DAC's own vdp - vdn or vep - ven at trim 0. The latency runs from the pins to the first ck0 crossing that a code can move, and ck180's delay is taken after ck0's fall. This table was taken before the DAC deck's repair and with the slicers and divider as clock loads; the offsets at trim 0 and the clock figures after the repair are in the sections above.
 
 | Corner | CTLE code | H (mV) | Offset hi, lo, err (mV) | Sampling instant data, err (ps) | Trim +31, -31 (mV) | Largest trim step (mV) | E time constant (ns) | PI step smallest, largest (ps) | PI latency (ps) | ck180 delay (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
