@@ -172,3 +172,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - minor
      - One code comes off the common step.
      - Logic bench cases ctle_offset_plus_3sigma, ctle_offset_minus_3sigma and e_peak_to_peak at nine noise seeds (``runs/logic.md``).
+   * - 33
+     - The plan gives the model one constant offset a slicer. A trip error that scales with the threshold, as the error slicer's does, has opposite signs at E+ and E-, so trims trained on the constant place the error slicer up to 54 to 131 mV off at E- in the mismatch run.
+     - serious
+     - The offset bench searches each drawn error slicer at +E and at -E, and its training fits a gain and an intercept to each (``runs/offset.md``). The lane's and the model bench's characterisation still take one offset a slicer, which holds only while the threshold gain stays small (finding 29).
+     - Rows offset_trimmed and offset_samples at every corner (``runs/signoff_ci_round3.md``).

@@ -22,26 +22,27 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss, ss_cold and ff | 0 in at least 127 | schematic, lane bench (`runs/lane_step_cap.md`) |
-| Eye at the slicer inputs, worse of two | 99.1 mV and 0.678 UI at ss, 92.5 mV and 0.647 UI at ss_cold (78.9 mV and 0.559 UI at tt, 50.3 mV and 0.355 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
-| Energy at tt, both supplies and the reference current | 0.127 pJ/bit (2.03 mW) | 0.8 pJ/bit | schematic, lane bench |
-| Model eye width against the lane's | 1.85 % at tt, 2.43 % at ss, 2.05 % at ss_cold, 0.26 % at ff | 20 % | model against schematic, lane bench |
-| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
-| Codes trained at tt | CTLE 3, PI 15, D 22, E 44, trims 7, -9, 15 on both phases | | model with the Verilated logic, trained as the lane bench trains them (`runs/model.md`); the lane bench has not been rerun with them |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 161 and 152 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 2,385 and 3,281 at ff | lock, 0 errors | model, model bench (`runs/model.md`) |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.3 at tt, 10^-7.3 at ss, 10^-7.2 at ss_cold, 10^-4.2 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt and ss_cold, 0 in 136 at ss; at ff the model's training on the lane's stimulus ends in FAIL, so no transistor deck runs there | 0 in at least 127 | schematic, lane bench in the CI run (`runs/signoff_ci_round3.md`) |
+| Eye at the slicer inputs, worse of two | 99.1 mV and 0.677 UI at ss, 93.3 mV and 0.651 UI at ss_cold (78.2 mV and 0.561 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
+| Energy at tt, both supplies and the reference current | 0.126 pJ/bit | 0.8 pJ/bit | schematic, lane bench |
+| Model eye width against the lane's | 1.41 % at tt, 2.29 % at ss, 1.50 % at ss_cold | 20 % | model against schematic, lane bench |
+| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold (55.87 % at ff in `runs/lane_step_cap.md`) | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
+| Codes trained at tt | CTLE 3, PI 14, D 22, E 44, trims 0, 2, -1 (hi, lo, error) | | model with the Verilated logic, lane bench |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 315 and 344 at tt, 1 and 0 at ss, 0 and 1 at ss_cold, 4,289 and 5,793 at ff | lock, 0 errors | model, model bench in the CI run |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.1 at tt, 10^-9.4 at ss, 10^-7.7 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 32.3 to 32.4 mV worst (a lower bound, at H = 200 mV, where the model's level loops settle E+ short of the outer level); within 5.3 to 10.6 mV (data) and 7.9 to 12.1 mV (error) at H = 150 mV; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
+| Slicer offset before trim, worst of 48 | 24.2 to 37.2 mV | reported | schematic, bench offset |
+| Slicer trim range each way and largest step, worst drawn slicer | +23.1 / -25.4 mV and 4.23 mV at ss, about +-25.4 mV and 2.99 to 3.01 mV elsewhere (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset (the one-slicer trim deck reads 40.4 to 62.6 mV, `runs/trim.md`) |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
-| Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi_settling.md`) |
+| Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi |
 | Shortest sampling-clock pulse across the quadrant boundaries | 59.45 ps worst (ss) | 45 ps | schematic, bench pi |
-| Decision-path slack, bit and hi streams | 21.05 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
-| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr (`runs/thr_dac.md`) |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | within 5.3 to 10.6 mV (data) and 7.9 to 12.1 mV (error, E+ and E-) at H = 150 mV; beyond 32 mV at H = 200 mV, where the model's level loops settle E+ short of the outer level; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
-| Slicer trim range each way and largest step, worst drawn slicer | +-25.4 mV and 3.01 mV at tt, +23.1 / -25.4 mV and 4.23 mV at ss, 2.99 mV at ss_cold and ff (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset |
+| Decision-path slack, bit and hi streams | 25.3 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr |
 | Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
-| Lane bench cost, training included | 11.6 to 13.9 CPU-minutes a corner | 20 | `signoff sim` one corner at a time, two at once (`runs/lane_step_cap.md`) |
-| Offset bench cost | 274 to 316 CPU-s a corner (293 at tt) | about 300 | `signoff sim` one corner at a time, two at once (`runs/offset.md`) |
+| Lane bench cost, training included | 13.3 to 14.5 CPU-minutes a corner | 20 | the CI run |
+| Whole CI | 20.1 minutes wall, 135.2 CPU-minutes on 8 cores | 150 CPU-minutes | the CI run |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).

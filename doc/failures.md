@@ -153,6 +153,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | Sensitivity extrapolated from decision time against overdrive read 0.16 uV. | Decision time is not linear in the log of the input over four decades. | A bisection on settling within 62.5 ps. |
 | The characterisation stopped at the DAC curve ("Too few parameters for subcircuit thr_dac"). | The DAC's new sense and bias pins were not in the characterisation's deck. | The deck feeds the DAC a bias and holds its sense inputs at the CTLE's measured common mode. |
 | The lane's main deck at ff stops between 2.1 and 7.2 ns with "timestep too small" (trouble with node iref or vddc). | Most likely a 5 ps step across a clock edge whose Newton iterate landed far off. The kit's BSIM-CMG devices have no voltage limiting and are evaluated at the last iterate, so no smaller step recovered; the named node and the warnings were incidental (`runs/ff_abort.md`). | A 4 ps step cap on the main deck at every corner. The deck now stops at 200 UI, so it costs 1.4% more at tt (`runs/lane_step_cap.md`). |
+| At ff the lane's own 0 ppm training ends in FAIL (cause 3, CHECK time-out after the retry) since the characterisation reads the slicers near zero offset and the interpolator curve statically; 3 of 4 noise seeds fail on the same model.params, and the +-200 ppm trainings lock. | Not found. The ff error-free window is about 8 ps wide (`runs/model.md`), and the failed CHECK was not traced. | Open, listed in signoff/pending under prbs_errors. |
 | The logic bench's case ctle_offset_minus_3sigma misses since the model's noise generator changed (E+ 41, E- -43). | The DAC takes the top bits of each tracked level, so each applied level sits half a code below its tracked value on average, and the common step summed the tracked values. The midpoint settled half a code low at every offset. | One code comes off the common step. 0 failures in 22 cases at nine noise seeds (`runs/logic.md`). |
 | After the unused floor option of the slicer search was removed, the characterisation stopped at its first search. | The script still passed `--floor 0` on every search. | The argument is gone from the script; the model bench at tt gives the same figures as before. |
 | With the new clock loop defaults the lane's training at ss gave E 44 and D 22 against 50 and 25 before. | CHECK passed straight after the first LOCK, with the phase still near the acquisition point, and the model tool read the codes at once, before the zero-level vote had moved the phase to the centre. | The model tool runs 20,000 cycles in RUN before it reads the codes; ss then gives E 51 and D 26 (`runs/model.md`). |
