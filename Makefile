@@ -109,13 +109,14 @@ plots: channel
 
 # Every bench at every corner with doubled wire loads, beside the same benches at wire = 1.
 # WIRE1_VALUES names the values.csv of an earlier whole run at wire = 1, so that only wire = 2 is run.
+# signoff sim exits non-zero when a row misses, so its status is ignored here: the table shows every missed or unmeasured row.
 WIRE_BENCHES ?= rl ctle pi thr decision offset model lane
 WIRE_CORNERS ?= tt,ss,ss_cold,ff
 WIRE_JOBS ?= $(shell nproc)
 WIRE1_VALUES ?=
 wire2: all
 	@mkdir -p $(BUILD)/plots
-	signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(if $(WIRE1_VALUES),2,1$(comma)2) \
+	-signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(if $(WIRE1_VALUES),2,1$(comma)2) \
 	    -j $(WIRE_JOBS) --out $(BUILD)/wire2
 	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml \
 	    --values $(BUILD)/wire2/spec/values.csv$(if $(WIRE1_VALUES),$(comma)$(WIRE1_VALUES)) \

@@ -16,7 +16,7 @@ set style fill solid 0.8 border -1
 set boxwidth 0.9
 set xtics rotate by -40 noenhanced
 set grid ytics
-set key top right
+set key bottom left
 set yrange [*<0:*]
 
 plot data using 2:xtic(1) title "wire = 1", \

@@ -76,7 +76,7 @@ int main(int argc, char** argv) {
         table << "| Row | Corner | Wire 1 | Wire 2 | Move | Unit | Limit | Margin at 1 | Margin at 2 | At wire 2 |\n";
         table << "|---|---|---|---|---|---|---|---|---|---|\n";
         int binding = 0, met1 = 0, met2 = 0, unmeasured = 0;
-        std::vector<std::string> lost;
+        std::vector<std::string> lost, unmeasured2;
         std::ostringstream plot;
         for (const auto& row : rows) {
             const auto found = figures.find(row.name);
@@ -89,7 +89,7 @@ int main(int argc, char** argv) {
             }
 
             // One line a corner, in corner order
-            bool row_met1 = true, row_met2 = true, any2 = false;
+            bool row_met1 = true, any1 = false, any2 = false, missed2 = false, gap2 = false;
             double worst1 = NAN, worst2 = NAN;
             for (const auto& corner : corner_order) {
                 const auto at = found->second.find(corner);
@@ -103,10 +103,16 @@ int main(int argc, char** argv) {
                       << " | " << (pair.has2 ? number(pair.value2) : "") << " | " << number(move) << " | "
                       << row.unit << " | " << gyre::limit_text(row) << " | " << number(margin1) << " | "
                       << number(margin2) << " | " << state(row, pair) << " |\n";
-                if (!pair.has1 || margin1 < 0.0)
-                    row_met1 = false;
-                if (!pair.has2 || margin2 < 0.0)
-                    row_met2 = false;
+                // Judge each row on the corners where its wire = 1 figure exists
+                if (pair.has1) {
+                    any1 = true;
+                    if (margin1 < 0.0)
+                        row_met1 = false;
+                    if (!pair.has2)
+                        gap2 = true;
+                    else if (margin2 < 0.0)
+                        missed2 = true;
+                }
                 any2 = any2 || pair.has2;
                 if (pair.has1 && !(margin1 >= worst1))
                     worst1 = margin1;
@@ -118,10 +124,13 @@ int main(int argc, char** argv) {
 
             // Count binding rows and note the worst corner's margin for the plot
             ++binding;
+            row_met1 = row_met1 && any1;
             met1 += row_met1;
-            met2 += row_met2 && any2;
-            if (row_met1 && !row_met2)
+            met2 += any1 && any2 && !missed2 && !gap2 && row_met1;
+            if (row_met1 && missed2)
                 lost.push_back(row.name);
+            else if (row_met1 && gap2)
+                unmeasured2.push_back(row.name);
             const double bound = std::fabs(row.has_min ? row.min : row.max);
             if (bound > 0.0 && !std::isnan(worst1) && !std::isnan(worst2))
                 plot << row.name << ' ' << 100.0 * worst1 / bound << ' ' << 100.0 * worst2 / bound << '\n';
@@ -138,6 +147,12 @@ int main(int argc, char** argv) {
         else {
             std::cout << "Binding rows met at wire = 1 and missed at wire = 2:";
             for (const auto& name : lost)
+                std::cout << ' ' << name;
+            std::cout << ".\n\n";
+        }
+        if (!unmeasured2.empty()) {
+            std::cout << "Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a bench that stopped, or one not run at wire = 2):";
+            for (const auto& name : unmeasured2)
                 std::cout << ' ' << name;
             std::cout << ".\n\n";
         }

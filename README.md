@@ -45,6 +45,22 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Whole CI | 20.1 minutes wall, 135.2 CPU-minutes on 8 cores | 150 CPU-minutes | the CI run |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
+### Wire loads doubled
+
+`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, with the wire = 1 figures from the CI run; margins in `doc/plots/wire_margin.png`). The slow corners lose their timing margin:
+
+| Row | wire = 1 | wire = 2 | Limit |
+|---|---|---|---|
+| Decision bit hold slack, ss / ss_cold | 26.8 / 38.0 ps | -56.8 / 14.1 ps | 15 ps |
+| Decision capture errors, ss | 0 | 12 | 0 |
+| Slicer q at 5 mV, ss / ss_cold | 42.0 / 40.3 ps | 55.7 / 45.6 ps | 45 ps |
+| Interpolator largest step, ss / ss_cold | 3.50 / 3.03 ps | 6.17 / 4.55 ps | 4 ps |
+| Interpolator smallest step, ss / ss_cold | 0.96 / 1.22 ps | -0.74 / -0.08 ps | 0 ps |
+| Return loss, worst | 11.35 dB | 11.14 dB | 10 dB |
+| CTLE peaking, worst | 6.45 dB | 6.16 dB | 4 dB |
+
+The lane itself still read 0 errors in its compared bits at tt and ss with doubled wires (eye 102.0 mV and 0.688 UI at ss, 0.142 pJ/bit at tt, from the bench's own output), but the table shows no lane figure, because signoff drops a row's values when one corner's run fails: at ss_cold the block characterisation stopped in its first slicer search, and at ff the lane's 0 ppm training failed as it does at wire = 1. The thr bench's E step measure found no 86% crossing at ss and ss_cold, and the offset bench stopped at ss on a trimmed search beyond its reach. No circuit has yet been given its margin back for doubled wires.
+
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
 
 Only a short run is simulated on transistors (the bit count is given with each error count), so it proves no low error rate. ngspice's devices are silent in transient, so the transistor eye has no device noise. The model adds 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, from seeded generators, and calls its error rate an estimate.
