@@ -124,6 +124,7 @@ wire2: all
 	    --plot $(BUILD)/plots/wire_margin.dat > $(BUILD)/wire2/wire_load.table
 	{ echo "# Wire loads doubled"; echo; \
 	  echo "Written by \`make wire2\` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met."; \
+	  $(if $(WIRE1_VALUES),echo; echo "The wire = 1 figures come from $(WIRE1_VALUES) (the values of an earlier whole sign-off run at the same commit).";) \
 	  echo; cat $(BUILD)/wire2/wire_load.table; } > runs/wire_load.md
 	gnuplot doc/plots/wire_margin.gp
 

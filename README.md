@@ -47,7 +47,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 ### Wire loads doubled
 
-`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, with the wire = 1 figures from the CI run; margins in `doc/plots/wire_margin.png`). The slow corners lose their timing margin:
+`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, with the wire = 1 figures from the CI run of `runs/signoff_ci_round3.md` at the same commit; margins in `doc/plots/wire_margin.png`). The slow corners lose their timing margin:
 
 | Row | wire = 1 | wire = 2 | Limit |
 |---|---|---|---|

@@ -2,6 +2,8 @@
 
 Written by `make wire2` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met.
 
+The wire = 1 figures come from build/wire1/values.csv (the values of an earlier whole sign-off run at the same commit).
+
 Command: `make wire2 WIRE_BENCHES='rl ctle pi thr decision offset model lane' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=build/wire1/values.csv`
 
 Binding rows met at every corner measured: 28 of 34 at wire = 1, 6 of 34 at wire = 2 (10 binding rows not measured by these benches).
