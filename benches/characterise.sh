@@ -46,14 +46,9 @@ pi_first=1.04e-9
 pi_hold=376.953125e-12
 pi_tail=400e-12
 
-fail() {
-    echo "characterise: $*" >&2
-    exit 1
-}
-
-log() {
-    echo "characterise: $*" >&2
-}
+bench=characterise
+title="block characterisation"
+source "$root/benches/ngspice.sh"
 
 # Check tools, decks and kit
 for tool in pulses slicer_search step_tau pi_curve blocks; do
@@ -67,38 +62,6 @@ done
 cd "$work"
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 : > deck_times.txt
-
-# Run one deck, insist that it finished, and keep its CPU time
-run_deck() {
-    local name=$1
-    log "ngspice $name"
-    /usr/bin/time -a -o deck_times.txt -f "$name %U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 \
-        || fail "ngspice $name exited non-zero, see $work/$name.log"
-    grep -q "^run_finished" "$name.log" || fail "ngspice $name did not finish, see $work/$name.log"
-    if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
-        fail "ngspice $name reported an error, see $work/$name.log"
-    fi
-}
-
-# Write a deck from the corner's header, the cells, parameters, bench files and a control block
-write_deck() {
-    local name=$1 params=$2 control=$3
-    shift 3
-    {
-        echo "* block characterisation, $name, corner $corner"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo "$params"
-        for part in "$@"; do
-            echo ".include $part"
-        done
-        echo ".control"
-        echo "$control"
-        echo "echo run_finished"
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-}
 
 # Run a tool into NAME.out, failing with its message
 tool() {
@@ -170,18 +133,13 @@ write_deck dac_step ".param incm=$ctle_cm" "set wr_singlescale
 set wr_vecnames
 tran 50p 40n
 wrdata dac_step.dat v(vep) v(ven)" "$decks/dac.sp" "$decks/dac_loads.sp" "$work/dac_step.inc"
-# ASAP7 can stop a run on a too-small step at the coarse one, so a finer step gets a second try
-if ! ( run_deck dac_step ); then
-    log "rerunning dac_step with a 20 ps step"
-    sed -i 's/^tran 50p /tran 20p /' dac_step.sp
-    run_deck dac_step
-fi
+run_deck_finer dac_step "tran 20p 40n"
 tool dac_step "$bin/step_tau" --wave dac_step.dat --signal "v(vep)" --minus "v(ven)" --start 1.01e-9
 log "E step time constant $(figure tau_ns dac_step.out) ns"
 
 # Run the rounds of one slicer search: TAG, kind, rounds, levels a run, then slicer_search options
 run_searches() {
-    local tag=$1 kind=$2 rounds=$3 levels=$4 round
+    local tag=$1 kind=$2 rounds=$3 levels=$4 round stop
     shift 4
     tool "$tag.plan" "$bin/slicer_search" plan --sites "$tag.sites" --kind "$kind" --state "$tag.state" \
         --instances "$tag.instances"
@@ -190,17 +148,13 @@ run_searches() {
     for ((round = 1; round <= rounds; round++)); do
         tool "$tag.deck" "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
             --first-edge "$first_edge" --levels "$levels" "$@"
+        stop=$(figure stop "$tag.deck.out")
         write_deck "$tag$round" ".param clock_delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.6e", t - 7.5e-12 }')" \
             "set wr_singlescale
 set wr_vecnames
-tran 5p $(figure stop "$tag.deck.out")
+tran 5p $stop
 wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
-        # ASAP7 can stop a search on a too-small step at a clock edge, so a 2 ps cap gets a second try
-        if ! ( run_deck "$tag$round" ); then
-            log "rerunning $tag$round with a 2 ps step cap"
-            sed -i 's/^tran 5p \([^ ]*\)$/tran 2p \1 0 2p/' "$tag$round.sp"
-            run_deck "$tag$round"
-        fi
+        run_deck_finer "$tag$round" "tran 2p $stop 0 2p"
         tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" \
             --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "$@"
         rm -f "$tag$round.dat"

@@ -17,14 +17,9 @@ seeds=11,23,37,41,53,67,79,97
 levels=150,200
 base_level=200
 
-fail() {
-    echo "offset: $*" >&2
-    exit 1
-}
-
-log() {
-    echo "offset: $*" >&2
-}
+bench=offset
+title="offset bench"
+source "$root/benches/ngspice.sh"
 
 # Check tools, decks and kit
 for tool in offset offset_train; do
@@ -37,37 +32,6 @@ done
 
 cd "$work"
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
-
-# Run one deck and insist that it finished
-run_deck() {
-    local name=$1
-    log "ngspice $name"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice $name exited non-zero, see $work/$name.log"
-    grep -q "^run_finished" "$name.log" || fail "ngspice $name did not finish, see $work/$name.log"
-    if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
-        fail "ngspice $name reported an error, see $work/$name.log"
-    fi
-}
-
-# Write a deck from the corner's header, the cells, the drawn copies, bench files and a control block
-write_deck() {
-    local name=$1 control=$2
-    shift 2
-    {
-        echo "* offset bench, $name, corner $corner"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".include $work/drawn.sp"
-        for part in "$@"; do
-            echo ".include $part"
-        done
-        echo ".control"
-        echo "$control"
-        echo "echo run_finished"
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-}
 
 # Draw the dies
 "$bin/offset" draw --circuits "$root/circuits" --seeds "$seeds" --netlist drawn.sp --record draws.txt > draw.out \
@@ -104,7 +68,7 @@ for seed in nominal ${seeds//,/ }; do
 let cal_$seed = 1000 * (v(outp_$seed) - v(outn_$seed))
 echo ctle_cal $seed \$&cal_$seed"
 done
-write_deck ctle "$control" "$decks/ctle.sp" "$work/ctle_copies.sp"
+write_deck ctle ".include $work/drawn.sp" "$control" "$decks/ctle.sp" "$work/ctle_copies.sp"
 run_deck ctle
 awk '$1 == "ctle_normal" && $2 != "nominal" { normal[$2] = $3 } $1 == "ctle_cal" && $2 != "nominal" { cal[$2] = $3 }
      END { for (s in normal) print s, normal[s], cal[s] }' ctle.log | sort -n > ctle.txt
@@ -143,7 +107,7 @@ echo dac_code $code \$&dp \$&dn \$&ep \$&en
 destroy all"$'\n'
 done
 echo ".param incm=$ctle_cm" > dac_params.sp
-write_deck dac "$control" "$work/dac_params.sp" "$decks/dac.sp"
+write_deck dac ".include $work/drawn.sp" "$control" "$work/dac_params.sp" "$decks/dac.sp"
 run_deck dac
 awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
 [ "$(wc -l < dac.txt)" -eq 128 ] || fail "DAC curve has $(wc -l < dac.txt) codes, not 128"
@@ -164,7 +128,7 @@ run_searches() {
             --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
             > "$name.deck.out" 2> "$name.deck.err" || fail "offset deck failed: $(cat "$name.deck.err")"
         stop=$(awk '$1 == "stop" { print $3 }' "$name.deck.out")
-        write_deck "$name" "set wr_singlescale
+        write_deck "$name" ".include $work/drawn.sp" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"

@@ -13,10 +13,7 @@ void Figures::read(const std::string& path) {
 }
 
 void Figures::add(const std::string& text, const std::string& source) {
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = split(line);
+    for (const auto& [line, words] : word_lines(text)) {
         if (words.size() < 3 || words[1] != "=")
             continue;
         std::vector<double> numbers;

@@ -35,6 +35,25 @@ inline std::vector<std::string> split(const std::string& line, char separator = 
     return words;
 }
 
+// One line of a table of words, kept whole for messages
+struct WordLine {
+    std::string text;
+    std::vector<std::string> words;
+};
+
+// Every line of a text that holds at least one word
+inline std::vector<WordLine> word_lines(const std::string& text) {
+    std::vector<WordLine> lines;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line)) {
+        auto words = split(line);
+        if (!words.empty())
+            lines.push_back({line, std::move(words)});
+    }
+    return lines;
+}
+
 // Whole word as a finite number, nothing left over
 inline bool parse_number(const std::string& word, double& number) {
     if (word.empty())

@@ -94,13 +94,8 @@ struct Dac {
 
     static Dac read(const std::string& path) {
         Dac dac;
-        std::istringstream stream(gyre::read_text(path));
-        std::string line;
         std::set<long> seen;
-        while (std::getline(stream, line)) {
-            const auto words = gyre::split(line);
-            if (words.empty())
-                continue;
+        for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
             long code = 0;
             std::array<double, 4> values{};
             bool ok = words.size() == 5 && gyre::parse_integer(words[0], code) && code >= 0 && code < 128;
@@ -148,12 +143,7 @@ struct Step {
 
 std::vector<Step> read_plan(const std::string& path) {
     std::vector<Step> plan;
-    std::istringstream stream(gyre::read_text(path));
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = gyre::split(line);
-        if (words.empty())
-            continue;
+    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
         Step step;
         long pins = 0;
         bool ok = words.size() == 8 && gyre::parse_number(words[3], step.refp) &&
@@ -187,12 +177,7 @@ struct Trained {
 
 std::map<std::pair<long, int>, Trained> read_codes(const std::string& path) {
     std::map<std::pair<long, int>, Trained> codes;
-    std::istringstream stream(gyre::read_text(path));
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = gyre::split(line);
-        if (words.empty())
-            continue;
+    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
         std::vector<long> values;
         for (const auto& word : words) {
             long value = 0;
@@ -216,12 +201,7 @@ std::map<std::pair<long, int>, Trained> read_codes(const std::string& path) {
 // CTLE offsets of each seed in mV: seed, normal, cal
 std::map<long, std::pair<double, double>> read_ctle(const std::string& path) {
     std::map<long, std::pair<double, double>> ctle;
-    std::istringstream stream(gyre::read_text(path));
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = gyre::split(line);
-        if (words.empty())
-            continue;
+    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
         long seed = 0;
         double normal = 0.0, cal = 0.0;
         if (words.size() != 3 || !gyre::parse_integer(words[0], seed) || !gyre::parse_number(words[1], normal) ||
@@ -301,12 +281,7 @@ double widest_crossing = 0.0;
 
 std::map<std::string, std::map<std::string, double>> read_trips(const std::string& path) {
     std::map<std::string, std::map<std::string, double>> trips;
-    std::istringstream stream(gyre::read_text(path));
-    std::string line;
-    while (std::getline(stream, line)) {
-        const auto words = gyre::split(line);
-        if (words.empty())
-            continue;
+    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
         double value = 0.0;
         if (words.size() != 6 || !gyre::parse_number(words[3], value))
             throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
@@ -604,14 +579,7 @@ void summary(const gyre::Options& options) {
     for (const auto& name : slicers)
         if (checked_levels[name].size() == levels.size())
             ++samples;
-    long failures = 0;
-    {
-        std::istringstream stream(gyre::read_text(options.text("failed")));
-        std::string line;
-        while (std::getline(stream, line))
-            if (!gyre::split(line).empty())
-                ++failures;
-    }
+    const auto failures = static_cast<long>(gyre::word_lines(gyre::read_text(options.text("failed"))).size());
 
     gyre::print_figure("drawn", static_cast<double>(slicers.size()));
     gyre::print_figure("samples", samples);

@@ -160,6 +160,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The lane's crosstalk figure read 41.9% at tt from the model against 39.2% from the transistor front end. | The model's eye with the neighbours switching was 3.5 mV lower than the transistors'. | The lane bench takes the figure from two front-end transistor runs again, as the row states. |
 | The characterisation read the slicers 16.7 mV off D and 35.6 mV off E at trim 0 at tt, and the trims trained on those offsets (+11, -13 and +21 codes) moved the lane's thresholds by as much. | The DAC deck fed the bias block's 20 uA into ictle without the CTLE, whose diode-connected mirror reference sets that line in the lane. ictle rose to vdd, the DAC's error amplifier tail and vmid sink ran far above their currents, and the midpoint settled at 0.4538 V at every code, 48.6 mV below the CTLE's common mode, so the reference pairs ran at a lower gm than the signal pairs. | The DAC deck places the CTLE on ictle as the lane top does. The midpoint sits 0.50 mV below the common mode, the offsets at trim 0 read +0.79, -0.74 and +1.76 mV at tt and the trained trims 0, +2 and -1 (`runs/blocks.md`). |
 | The characterisation cost 322 to 453 CPU seconds a corner, of which the interpolator sweep took 180 to 270 s. | The six slicers and the divider that load ck0 and ck180 made up about half of the sweep's 790 devices, and each is evaluated at every time point. | A 5.5 fF capacitor on each phase, which puts every rising crossing within 0.08 ps of the real loads. The tt run costs 190 s against 322 s before under the same load (`runs/blocks.md`). |
+| The ff lane bench stopped in the characterisation's first slicer search ("timestep too small" at 150 ps, node xhi_0.xslicer.s) once the new trim was in. | The same unlimited Newton step across a clock edge as in the lane's main deck, in a search deck run with a 5 ps step. | A search run that stops gets a second try with a 2 ps step cap, as E's step deck already had with 20 ps. |
 
 ## Slicer trim
 
@@ -190,3 +191,11 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | Each search centres its reference pair on the CTLE's common mode and keeps the DAC's differential setting, because the DAC's loop holds its midpoint there in the lane. The thresholds then trip at about 1.04 times the setting and all 16 trainings lock. |
 | The error slicers at E- missed by 54 to 131 mV after training. | The model takes one offset a slicer, and the bench gave it the error slicer's offset at +E, while the slicer's trip error scales with the threshold. | The bench measures each error slicer at +E and at -E. `offset_train` fits a gain and an intercept to each error slicer, scales both DAC tables in the model by the die's mean gain and gives each slicer its intercept. |
 | The offset bench cost 641 CPU-s at tt. | 48 slicers searched at ten trim codes and two levels, with 9 to 12 cycles a search and a 300 ps pause. | Offsets at trim 0 at the 200 mV level only, trim codes +15, +16, +31 and -31, shorter searches and a 100 ps pause. |
+
+## Wire-load study
+
+| What failed | Cause | Fix |
+|---|---|---|
+| `make wire2` stopped before writing its table. | signoff sim exits non-zero whenever a row misses, and make stopped on that status. | The target ignores the status of its signoff sim and writes the table, which marks every missed or unmeasured row. |
+| The first table counted the logic, reset and interpolator rows as lost at wire = 2. | It judged every corner of a row, while CI's run holds some rows at fewer corners and the logic benches do not run at wire = 2. | Misses are judged only at corners with a figure at both wire loads; rows without a wire = 2 figure are listed apart. |
+| With doubled wire loads the decision path fails its hold slack at ss (-56.8 ps, 12 capture errors) and ss_cold (14.1 ps), the slicer's q at 5 mV takes 55.7 ps at ss, the interpolator steps reach 6.17 ps and run backward at ss and ss_cold, and the characterisation stops at ss_cold (`runs/wire_load.md`). | Not analysed yet; the slow corners had 3 to 12 ps of margin on these rows at wire = 1. | Open, listed in signoff/pending under wire_load_study. |
