@@ -5,6 +5,13 @@ Vsupply vdd 0 {vdd}
 Iref vdd iref 20u
 Xbias iref ictle ipi vdd 0 bias
 Rpi ipi 0 15k
+Cw_ictle ictle 0 {0.2f*30*cfac*wire}
+
+* undrawn CTLE on the bias line for its mirror reference
+* The DAC's error amplifier tail and vmid sink mirror the CTLE's reference diode, so without it ictle
+* rises towards vdd and the loop leaves the references' midpoint about 49 mV low.
+Xterm inp inn vcm vdd 0 term
+Xctle inp inn ctle_outp ctle_outn 0 0 0 ictle vdd 0 ctle
 
 * CTLE outputs held at the undrawn CTLE's common mode
 Voutp outp 0 {incm}

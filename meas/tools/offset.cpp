@@ -397,14 +397,6 @@ void deck(const gyre::Options& options) {
         throw std::runtime_error("nothing to search in this deck");
     const offset::Schedule timing = schedule(stage);
 
-    // Centre every reference pair on the CTLE's common mode, where the DAC's loop holds its midpoint in the
-    // lane. The DAC deck's operating point leaves the midpoint about 49 mV low, which scales every threshold.
-    for (auto& step : plan) {
-        const double threshold = step.refp - step.refn;
-        step.refp = cm + threshold / 2;
-        step.refn = cm - threshold / 2;
-    }
-
     // Plan, one search a line
     std::string plan_text;
     for (const auto& step : plan) {

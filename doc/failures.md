@@ -188,7 +188,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | Searches run with a 10 ps or 20 ps step cap stopped early without an error line, or left the search's input unmoved. | The clock and the search's update windows were not resolved, so the runs were not valid. | The search decks keep the 5 ps step cap of the block characterisation, and every search must see both decisions or the bench fails. |
 | The search decks at ss_cold stopped at their operating point ("timestep too small", initial time point, node ck_s11_even_hi_t0_h150). | Twelve drawn slicers with cross-coupled latches have no defined DC state. | The search decks ramp the slicers' supply from 0 V over the first 100 ps, and the first clock edge comes at 300 ps. |
 | At ss a search decided low at 65.77 mV and high at 63.63 mV (die 11, upper data slicer, trim code -15), and at tt the untrimmed offsets read about 4 mV smaller than with a later read. | The decision was read 95 ps after the clock edge, while a slicer near its trip point can still be settling then. | Each decision is read 115 ps after its edge, just before the next one, and the search's update window moved to 85 to 115 ps. |
-| With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | Each search centres its reference pair on the CTLE's common mode and keeps the DAC's differential setting, because the DAC's loop holds its midpoint there in the lane. The thresholds then trip at about 1.04 times the setting and all 16 trainings lock. |
+| With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | The DAC deck carries an undrawn CTLE on the bias line, as the block characterisation's does, so the DAC's loop holds the midpoint at the CTLE's common mode and the searches take its outputs as they are. (A first fix re-centred each search's reference pair in the offset tool.) |
 | The error slicers at E- missed by 54 to 131 mV after training. | The model takes one offset a slicer, and the bench gave it the error slicer's offset at +E, while the slicer's trip error scales with the threshold. | The bench measures each error slicer at +E and at -E. `offset_train` fits a gain and an intercept to each error slicer, scales both DAC tables in the model by the die's mean gain and gives each slicer its intercept. |
 | The offset bench cost 641 CPU-s at tt. | 48 slicers searched at ten trim codes and two levels, with 9 to 12 cycles a search and a 300 ps pause. | Offsets at trim 0 at the 200 mV level only, trim codes +15, +16, +31 and -31, shorter searches and a 100 ps pause. |
 
