@@ -31,8 +31,8 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Training and 10^7 bits at +-200 ppm | locks at every corner; errors 315 and 344 at tt, 1 and 0 at ss, 0 and 1 at ss_cold, 4,289 and 5,793 at ff | lock, 0 errors | model, model bench in the CI run |
 | Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.1 at tt, 10^-9.4 at ss, 10^-7.7 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
 | Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 32.3 to 32.4 mV worst (a lower bound, at H = 200 mV, where the model's level loops settle E+ short of the outer level); within 5.3 to 10.6 mV (data) and 7.9 to 12.1 mV (error) at H = 150 mV; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
-| Slicer offset before trim, worst of 48 | 24.2 to 37.2 mV | reported | schematic, bench offset |
-| Slicer trim range each way and largest step, worst drawn slicer | +23.1 / -25.4 mV and 4.23 mV at ss, about +-25.4 mV and 2.99 to 3.01 mV elsewhere (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset (the one-slicer trim deck reads 40.4 to 62.6 mV, `runs/trim.md`) |
+| Slicer offset before trim, worst of 48 | 25.8 to 34.1 mV | reported | schematic, bench offset in the final CI run |
+| Slicer trim range each way and largest step, worst drawn slicer | about +-25.4 mV at every corner; 4.12 mV at ss, 3.14 mV at tt and 2.98 to 2.99 mV at ss_cold and ff (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset (the one-slicer trim deck reads 40.4 to 62.6 mV, `runs/trim.md`) |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
 | Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi |
@@ -41,8 +41,8 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr |
 | Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
-| Lane bench cost, training included | 13.3 to 14.5 CPU-minutes a corner | 20 | the CI run |
-| Whole CI | 20.1 minutes wall, 135.2 CPU-minutes on 8 cores | 150 CPU-minutes | the CI run |
+| Lane bench cost, training included | 10.9 to 11.8 CPU-minutes a corner | 20 | the final CI run |
+| Whole CI | 17.8 minutes wall, 116.7 CPU-minutes on 8 cores | 150 CPU-minutes | the final CI run (`runs/signoff_ci_round3.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 ### Wire loads doubled

@@ -31,3 +31,17 @@ Command: `bash .ci/run` in a fresh clone of main at commit c886a45, beside a cop
 | reset: unknown outputs | 0 | | | | 0 |
 
 At ff the model's 0 ppm training on the lane's own stimulus ended in FAIL (cause 3, CHECK time-out after the retry), so the lane bench stopped before its transistor deck and printed no lane figure there. A rerun of the model tool on the same model.params with three other noise seeds locked once (seed 1, PI code 20) and failed twice. The +-200 ppm trainings of the model bench locked at ff. The offset figures after trim are lower bounds, because the checks that miss by more than 32 mV stop at the farthest input tried (`runs/offset.md`).
+
+## Final run, after the review of the change
+
+The review after the run above gave the offset bench's DAC deck the CTLE on its bias line (it had the fault that the block characterisation's deck had, and the offset tool had re-centred the references in its place), one word-line reader in the offset tool, and ngspice helpers shared by the characterisation and offset scripts (`benches/ngspice.sh`). The same command was then run on commit e2c338d as CI has it (`rm -rf /tmp/ci && mkdir /tmp/ci && git clone -q . /tmp/ci/main && cp -r ../shared /tmp/ci/shared && cd /tmp/ci/main && HOME=$(mktemp -d) CI=true time bash .ci/run`). It exited 0 with SIGNOFF OPEN (28 of 44 spec items passed) and every failing row on the pending list, and `make test` passed 97 of 97. Wall time 17.8 minutes, CPU time 116.7 minutes (6,949 s user and 53 s system).
+
+Every figure of the table above was the same, except these:
+
+| Row | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| slicer offset after trim, worst of 48 (mV) | 32.36 | 32.40 | 32.31 | 32.32 |
+| slicer offset before trim, worst of 48 (mV) | 27.30 | 27.75 | 25.78 | 34.15 |
+| trim range, worst drawn slicer, + and - (mV) | 25.36, 25.40 | 25.34, 25.42 | 25.38, 25.43 | 25.41, 25.38 |
+| trim step, codes +15 to +16 (mV) | 3.14 | 4.12 | 2.98 | 2.99 |
+| lane bench CPU (minutes) | 10.9 | 11.1 | 11.8 | |
