@@ -205,8 +205,13 @@ double largest_trim_step(const std::vector<double>& curve) {
     return largest;
 }
 
-Schedule::Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles) {
-    double t = 0.0;
+Schedule::Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles, int warmup) {
+    if (warmup < 0)
+        throw std::invalid_argument("a negative count of warm-up cycles");
+    for (int n = 0; n < warmup; ++n)
+        warmup_edges_.push_back(pause + n * period);
+    // The first segment's first edge follows the last warm-up edge by one period
+    double t = warmup > 0 ? warmup * period : 0.0;
     for (const auto& [range, cycles] : ranges_and_cycles) {
         if (!(range > 0.0) || cycles < 2)
             throw std::invalid_argument("a segment needs a positive range and at least two cycles");
@@ -229,13 +234,15 @@ std::string Schedule::clock_pwl(double vdd) const {
     std::ostringstream text;
     text.precision(12);
     text << "PWL(0 0";
+    std::vector<double> edges = warmup_edges_;
     for (const auto& segment : segments_)
-        for (double edge : segment.edges) {
-            const double rise = edge - clock_edge / 2;
-            const double fall = rise + period / 2;
-            text << "\n+ " << rise << " 0 " << rise + clock_edge << " " << vdd << " " << fall << " " << vdd << " "
-                 << fall + clock_edge << " 0";
-        }
+        edges.insert(edges.end(), segment.edges.begin(), segment.edges.end());
+    for (double edge : edges) {
+        const double rise = edge - clock_edge / 2;
+        const double fall = rise + period / 2;
+        text << "\n+ " << rise << " 0 " << rise + clock_edge << " " << vdd << " " << fall << " " << vdd << " "
+             << fall + clock_edge << " 0";
+    }
     text << ")";
     return text.str();
 }

@@ -94,8 +94,11 @@ public:
     static constexpr double window_width = 30e-12;
     static constexpr double decision_at = 115e-12;
 
-    Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles);
+    // warmup clock cycles run before the first segment, with the search held, so that the slicer and its trim
+    // reach their clocked state; the first segment then follows without a pause
+    Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles, int warmup = 0);
     const std::vector<Segment>& segments() const { return segments_; }
+    const std::vector<double>& warmup_edges() const { return warmup_edges_; }
     double stop() const { return stop_; }
 
     // Clock: low in the pauses, edges at 50% at each test time
@@ -104,6 +107,7 @@ public:
     std::string gain_pwl() const;
 
 private:
+    std::vector<double> warmup_edges_;
     std::vector<Segment> segments_;
     double stop_ = 0.0;
 };

@@ -8,6 +8,24 @@
 
 namespace gyre::model {
 
+namespace {
+
+// Pins, status and the level loops' register as they stand
+void read_loops(Model& model, Lock& lock) {
+    lock.pins = model.pins();
+    const uint32_t status = model.read(reg::status);
+    lock.cause = reg::unsigned_field(status, 4, 4);
+    lock.retried = (status >> 9) & 1u;
+    const uint32_t levels = model.read(reg::levels);
+    lock.e_plus = reg::signed_field(levels, 0, 7);
+    lock.e_minus = reg::signed_field(levels, 8, 7);
+    lock.d = reg::unsigned_field(levels, 16, 6);
+    lock.common_trim = reg::signed_field(levels, 24, 6);
+    lock.freq_codes = reg::signed_field(model.read(reg::freq), 0, 20) / 1048576.0;
+}
+
+}  // namespace
+
 Lock train(Model& model, int ctle_code, uint64_t max_cycles, const std::vector<Write>& writes) {
     // Start from reset with the registers and the CTLE code written
     model.reset();
@@ -23,20 +41,20 @@ Lock train(Model& model, int ctle_code, uint64_t max_cycles, const std::vector<W
     lock.cycles = (model.words() - start) / 4;
     lock.state = model.state();
     lock.locked = lock.state == run_state;
-    lock.pins = model.pins();
-
-    // Read the loops' values
-    const uint32_t status = model.read(reg::status);
-    lock.cause = reg::unsigned_field(status, 4, 4);
-    lock.retried = (status >> 9) & 1u;
-    const uint32_t levels = model.read(reg::levels);
-    lock.e_plus = reg::signed_field(levels, 0, 7);
-    lock.e_minus = reg::signed_field(levels, 8, 7);
-    lock.d = reg::unsigned_field(levels, 16, 6);
-    lock.common_trim = reg::signed_field(levels, 24, 6);
-    lock.freq_codes = reg::signed_field(model.read(reg::freq), 0, 20) / 1048576.0;
+    read_loops(model, lock);
     return lock;
 }
+
+Lock settle(Model& model, const Lock& lock, uint64_t cycles) {
+    model.run_words(4 * cycles);
+    Lock settled = lock;
+    settled.cycles = lock.cycles + cycles;
+    settled.state = model.state();
+    settled.locked = settled.state == run_state;
+    read_loops(model, settled);
+    return settled;
+}
+
 
 std::vector<Write> parse_writes(const std::string& text) {
     std::vector<Write> writes;

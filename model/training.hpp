@@ -45,6 +45,10 @@ struct Write {
 // Reset, write the registers and the CTLE code, set the run bit, and wait for RUN or FAIL
 Lock train(Model& model, int ctle_code, uint64_t max_cycles, const std::vector<Write>& writes = {});
 
+// Run this many clk500 cycles on from RUN and read the loops again, as a user reads them in mission mode.
+// CHECK can pass while the phase and the levels still sit near their acquisition point.
+Lock settle(Model& model, const Lock& lock, uint64_t cycles);
+
 // Writes from text such as 0x07=0x00f02083,0x09=0x00d80027
 std::vector<Write> parse_writes(const std::string& text);
 

@@ -95,6 +95,25 @@ gyre::test::Register search_finds_trip("offset: a known trip point comes back fr
     near(schedule.stop(), 150e-12 + 12 * 125e-12, 1e-15, "stop time");
 });
 
+gyre::test::Register search_warmup("offset: warm-up cycles run the clock before the search and move it later", [] {
+    const gyre::offset::Schedule plain(150e-12, {{0.128, 12}});
+    const gyre::offset::Schedule warm(150e-12, {{0.128, 12}}, 8);
+    check(warm.warmup_edges().size() == 8, "eight warm-up edges");
+    near(warm.warmup_edges().front(), 150e-12, 1e-15, "first warm-up edge");
+    near(warm.segments().front().edges.front(), 150e-12 + 8 * 125e-12, 1e-15, "search follows the warm-up");
+    near(warm.stop(), plain.stop() + 8 * 125e-12, 1e-15, "stop time");
+    const std::string clock = warm.clock_pwl(0.7);
+    const auto rises = [](const std::string& text) {
+        size_t count = 0;
+        for (size_t at = text.find("\n+ "); at != std::string::npos; at = text.find("\n+ ", at + 1))
+            ++count;
+        return count;
+    };
+    check(rises(clock) == 20, "clock carries the warm-up and search edges");
+    check(rises(plain.clock_pwl(0.7)) == 12, "no warm-up edges by default");
+    throws([] { gyre::offset::Schedule(1e-9, {{0.1, 4}}, -1); }, "a negative warm-up passed");
+});
+
 gyre::test::Register garbled_fails("offset: garbled or one-sided input fails", [] {
     const gyre::offset::Schedule schedule(150e-12, {{0.128, 12}});
     const auto& segment = schedule.segments().front();

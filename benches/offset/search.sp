@@ -1,5 +1,6 @@
 * Slicer searches
 
-* The supply ramps from 0 V over the first 100 ps, so that every latch starts from a defined state. Each
-* slicer takes the shared clock through its own 25 ohm and 30 um of wire.
-Vsupply vdd 0 PWL(0 0 100p {vdd})
+* The supply is on from the operating point. A supply ramped from 0 V leaves the trim's idle capacitor lines,
+* which a 1 Mohm pull-up lifts, near 0 V for nanoseconds, and the trim then moved the trip point by 25 mV at
+* code 31 instead of 37 to 39 mV. Each slicer takes the shared clock through its own 25 ohm and 30 um of wire.
+Vsupply vdd 0 {vdd}

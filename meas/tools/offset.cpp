@@ -35,6 +35,9 @@ const double nominal_trim_step = 1.1e-3;
 // at the measured trim-0 trip point plus the nominal step and reach 16 mV within 1 mV. Checks start at the
 // intended threshold and reach 32 mV within 0.5 mV, and a miss beyond that is kept as a bound.
 const double first_edge = 100e-12;
+// Clock cycles before each search with the search held, from the operating point, so that the trim's idle
+// lines reach the level that the running clock pumps them to; the lane works at that level
+const int warmup_cycles = 8;
 struct Timing {
     double range;
     int cycles;
@@ -164,7 +167,7 @@ std::vector<Step> read_plan(const std::string& path) {
 
 offset::Schedule schedule(const std::string& stage) {
     const Timing timing = timing_of(stage);
-    return offset::Schedule(first_edge, {{timing.range, timing.cycles}});
+    return offset::Schedule(first_edge, {{timing.range, timing.cycles}}, warmup_cycles);
 }
 
 // Codes found by the training, one line a seed and level

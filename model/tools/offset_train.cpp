@@ -99,7 +99,7 @@ int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
         const gyre::Options options(argc, argv,
                                     {"plan", "trips", "dac", "ctle-mv", "ctle-cal-mv", "seed", "level", "base-level",
-                                     "corner", "vdd", "params", "max-cycles"},
+                                     "corner", "vdd", "params", "max-cycles", "settle-cycles"},
                                     {});
         const long seed = options.count("seed");
         const long level = options.count("level");
@@ -214,9 +214,15 @@ int main(int argc, char** argv) {
         const auto params = model::Params::read(options.text("params"));
         model::LinkOptions link;
         model::Model run(params, link, model::Pattern(0x22, {0x1234, 0x4321}), model::make_verilated_logic());
-        const model::Lock lock = model::train(run, 0, static_cast<uint64_t>(options.count("max-cycles", 400000)));
+        const model::Lock trained = model::train(run, 0, static_cast<uint64_t>(options.count("max-cycles", 400000)));
+        // The codes are taken as they stand after the loops have settled in RUN, where the slicers work
+        const model::Lock lock = trained.locked
+            ? model::settle(run, trained, static_cast<uint64_t>(options.count("settle-cycles", 40000)))
+            : trained;
         gyre::progress(tool, "seed " + std::to_string(seed) + " at " + std::to_string(level) + " mV: " +
-                                 model::state_name(lock.state) + " after " + std::to_string(lock.cycles) + " cycles");
+                                 model::state_name(trained.state) + " after " + std::to_string(trained.cycles) +
+                                 " cycles, E+ " + std::to_string(trained.e_plus) + " there and " +
+                                 std::to_string(lock.e_plus) + " after settling, " + model::state_name(lock.state));
         // A training that ends in FAIL is a result of the die, not an error of the tool
         if (!lock.locked) {
             std::printf("failed %ld %ld %d %d\n", seed, level, lock.state, lock.cause);
