@@ -28,11 +28,12 @@ enum Kind { upper, lower, error };
 Kind kind_of(int slicer) { return static_cast<Kind>(slicer % 3); }
 
 // Shift of the trip point a trim code, used only to centre each search
-const double nominal_trim_step = 1.1e-3;
+const double nominal_trim_step = 1.4e-3;
 
 // Searches of each stage: the first cycle wakes the slicer, and each later one halves the step. Offsets at
 // trim 0 start at the DAC's setting and reach 64 mV either way within a 0.5 mV bracket. Trim codes start
-// at the measured trim-0 trip point plus the nominal step and reach 16 mV within 1 mV. Checks start at the
+// at the measured trim-0 trip point plus the nominal step and reach 32 mV within 0.5 mV, because the error
+// slicers' trim moves up to 1.9 mV a code and the step limit is 3 mV. Checks start at the
 // intended threshold and reach 32 mV within 0.5 mV, and a miss beyond that is kept as a bound.
 const double first_edge = 100e-12;
 // Clock cycles before each search with the search held, from the operating point, so that the trim's idle
@@ -46,7 +47,7 @@ Timing timing_of(const std::string& stage) {
     if (stage == "offsets")
         return {0.064, 9};
     if (stage == "trims")
-        return {0.016, 6};
+        return {0.032, 8};
     if (stage == "check")
         return {0.032, 8};
     throw std::invalid_argument("--stage must be offsets, trims or check");
