@@ -191,6 +191,9 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | The DAC deck carries an undrawn CTLE on the bias line, as the block characterisation's does, so the DAC's loop holds the midpoint at the CTLE's common mode and the searches take its outputs as they are. (A first fix re-centred each search's reference pair in the offset tool.) |
 | The error slicers at E- missed by 54 to 131 mV after training. | The model takes one offset a slicer, and the bench gave it the error slicer's offset at +E, while the slicer's trip error scales with the threshold. | The bench measures each error slicer at +E and at -E. `offset_train` fits a gain and an intercept to each error slicer, scales both DAC tables in the model by the die's mean gain and gives each slicer its intercept. |
 | The offset bench cost 641 CPU-s at tt. | 48 slicers searched at ten trim codes and two levels, with 9 to 12 cycles a search and a 300 ps pause. | Offsets at trim 0 at the 200 mV level only, trim codes +15, +16, +31 and -31, shorter searches and a 100 ps pause. |
+| On the offset bench the trim moved the trip point 23 to 25 mV either way, against 40 to 63 mV on the single-slicer deck, and its step from +15 to +16 ran backwards on most slicers. | The search decks ramped the supply from 0 V. With the code's sign unselected, the idle select node and the five idle capacitor lines behind it are lifted only by 1 Mohm pull-ups, so they stayed near 0 V for nanoseconds and loaded the idle slicer node with every idle capacitor. | The searches start from the operating point and run eight clock cycles with the input held before each search, so that the trim is measured in the state that the running clock holds it in. |
+| At H = 200 mV the trained E+ sat 11 or more codes below the outer level on most dies, and every trimmed offset came from it. | `offset_train` took the codes as the sequencer entered RUN. The first LOCK holds the phase on the eye's late edge, where the outer level has come down to E's start value of 32 codes, and CHECK passes there on the clean pulse, so E+ rises to the outer level only in RUN (`runs/acquisition_trials.md`). | The codes are taken after 40,000 more cycles in RUN, as the lane bench takes its own. |
+| With the supply on from the operating point, a trims search found an error slicer's code +31 beyond its 16 mV reach. | The searches started from the trim-0 trip point plus 1.1 mV a code, while an error slicer's trim moves about 1.5 to 1.9 mV a code at E. | Trim searches start at 1.4 mV a code and reach 32 mV within 0.5 mV. |
 
 ## Wire-load study
 
