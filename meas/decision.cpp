@@ -379,12 +379,15 @@ PathFigures path_figures(const Waveform& wave, double vdd, const Pattern& patter
                 captures.push_back({t, "b"});
             std::sort(captures.begin(), captures.end());
 
-            // Take the changes each decision makes, up to the next decision's fastest q
+            // Take the changes each decision makes, from its own fastest q to the next decision's. The windows
+            // must not overlap: a late change after the next clock edge is still this decision's, and counting
+            // it as the next one's first change turned a late bit into a hold failure.
             std::vector<std::vector<Move>> own(count);
             for (std::size_t k = 0; k < count; ++k) {
+                const double start = edges[k] + figures.tq_min;
                 const double end = k + 1 < count ? edges[k + 1] + figures.tq_min : wave.time().back();
                 for (const auto& move : changes)
-                    if (move.time > edges[k] && move.time <= end)
+                    if (move.time > start && move.time <= end)
                         own[k].push_back(move);
             }
 

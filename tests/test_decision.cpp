@@ -240,6 +240,20 @@ TEST_CASE("path slack takes the worst decision early or late in the pattern") {
     }
 }
 
+TEST_CASE("a change after the next clock edge stays with its own decision") {
+    const dec::Timing timing;
+    const auto pattern = test_pattern();
+    const auto searches = found_at(100, -100, 200);
+    const auto limits = uniform_limits(20 * ps, -5 * ps);
+
+    // Decision 3's bit changes 135 ps after its edge, past the next edge at 125 ps but before that
+    // decision's fastest q at 145 ps
+    const auto figures =
+        dec::path_figures(synthetic_path(pattern, 3, 135 * ps), vdd, pattern, searches, limits, timing);
+    near(figures.setup.at("bit"), -35 * ps, 0.05 * ps, "setup slack of the late decision, 120 - 135 - 20 ps");
+    near(figures.hold.at("bit"), 70 * ps, 0.05 * ps, "hold slack of the next decision unchanged");
+}
+
 TEST_CASE("path slack uses each flop's own limit for each data sense") {
     const dec::Timing timing;
     const auto pattern = test_pattern();

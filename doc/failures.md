@@ -201,4 +201,5 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 |---|---|---|
 | `make wire2` stopped before writing its table. | signoff sim exits non-zero whenever a row misses, and make stopped on that status. | The target ignores the status of its signoff sim and writes the table, which marks every missed or unmeasured row. |
 | The first table counted the logic, reset and interpolator rows as lost at wire = 2. | It judged every corner of a row, while CI's run holds some rows at fewer corners and the logic benches do not run at wire = 2. | Misses are judged only at corners with a figure at both wire loads; rows without a wire = 2 figure are listed apart. |
+| With doubled wire loads the decision bench read a bit hold slack of -56.8 ps at ss, while the setup slack of the same stream stayed at 16.8 ps. | The bench gave each decision the changes from its own clock edge to the next decision's fastest q, so a change that came after the next clock edge belonged to both decisions, and a late bit counted as the next decision's first change. | Each decision's window starts at its own fastest q, so the windows do not overlap and a late change shows as a setup failure of its own decision. |
 | With doubled wire loads the decision path fails its hold slack at ss (-56.8 ps, 12 capture errors) and ss_cold (14.1 ps), the slicer's q at 5 mV takes 55.7 ps at ss, the interpolator steps reach 6.17 ps and run backward at ss and ss_cold, and the characterisation stops at ss_cold (`runs/wire_load.md`). | Not analysed yet; the slow corners had 3 to 12 ps of margin on these rows at wire = 1. | Open, listed in signoff/pending under wire_load_study. |
