@@ -118,3 +118,57 @@ Three settings of the local 4 GHz buffers were tried on the way, each at one cor
 | 2 fins, 0.25 fF | ss | 24.5 / 24.4 | 21.1 / 30.5 | met |
 | 2 fins, 0.25 fF | ff | | | the flop walk found no setup for flop b, see `doc/failures.md` |
 | 3 fins, 0.25 fF (final) | all four | see above | | met |
+
+## Doubled wire loads
+
+With every wire load doubled (`--at wire=2`) the path fails at ss (`runs/wire_load.md`). The run was repeated with
+
+    signoff sim signoff/lane.toml decision --corner ss --at wire=2 --out build/signoff/dec_ss_w2
+
+and gave the same figures (bit setup / hold 16.8 / -56.8 ps, 12 capture errors, 164 CPU-s). Its path deck was then rerun by hand from a copy of the run folder, with the divider and demux clock nodes saved, and set beside the same deck at wire = 1. Edges are read at half the supply.
+
+| Stage, even phase, rising capture of the bit demux (ps) | Wire = 1 | Wire = 2 |
+|---|---|---|
+| ck0 falling to the divider's master | 26.0 | 30.4 |
+| master to q4b (4-fin driver, 20 um) | 15.9 | 30.5 |
+| q4b to the demux's first stage (1 fin) | 22.1 | 30.8 |
+| first stage to clk4_loc (3 fins, 5 um) | 17.4 | 26.5 |
+| capture edges after the slicer clock edge | 147.0 to 164.4 | 183.5 to 204.8 |
+| slicer q, fastest / at 5 mV | 23.3 / 42.0 | 27.0 / 55.7 |
+| decoder copy, hi to qhid rising / falling | 52 to 54 / 38.6 to 38.7 | 78 to 88 / 39.7 to 43.0 |
+
+Both edges move, but not together. The capture clock moves 37 to 40 ps later, because three of its four stages drive nets whose load is mostly wire. The decoder's rising output, which came through two series pmos devices straight onto the 20 um to the demux, slows by 26 to 34 ps, while its falling output (the next decision's earliest change) moves by 1 to 4 ps. The slow decisions therefore end later and the fast ones do not start later, and the capture edge walks past the start of the next decision.
+
+The hold figure at ss falls by far more than the clock moves, because the bench books every change after the next slicer edge (up to the fastest q) as the next decision's first change. At ss a 5 mV decision (q at 55.7 ps) still moves the bit about 130 ps after its own edge, 5 ps past the next one, so that late change is counted as the next decision's start and the hold figure drops by most of the data window. This threshold is crossed only at the hot slow corner, where the pmos stack and the slicer are slowest, which is why ss loses 3.5 times as much hold as ss_cold. The ss_cold waveforms were not read by hand.
+
+### Attempts
+
+Each attempt was first run as the path deck alone from the copied run folders at ss, with the flop limits of the original run, and then measured as below.
+
+| Attempt | Wire | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Capture errors |
+|---|---|---|---|---|---|
+| none | 1 | 25.3 / 26.8 | 32.9 / 40.2 | 21.8 / 33.0 | 0 |
+| none | 2 | 16.8 / -56.8 | 18.7 / -54.4 | 27.9 / -59.0 | 12 |
+| 1: decoder as XNOR stacks and an output inverter (6 / 4 fins) | 1 | 13.2 / 24.4 | 39.5 / 39.0 | 27.5 / 37.2 | 0 |
+| 1 | 2 | 15.4 / 8.4 | 43.9 / 22.1 | 50.4 / 20.7 | 5 |
+| 2: as 1, inverter 8 / 6 fins, hib- and lob-gated stack devices 6 fins | 1 | 24.3 / 21.1 | 42.4 / 36.0 | 30.5 / 34.3 | 0 |
+| 2 | 2 | 27.4 / 3.9 | 50.9 / 15.1 | 57.5 / 13.6 | 10 |
+| 3: as 2, divider output drivers 8 fins, demux first-stage load 0.5 fF | 1 | 17.8 / 22.4 | 36.6 / 35.0 | 24.1 / 33.3 | 0 |
+| 3 | 2 | 13.1 / 15.6 | 36.2 / 24.4 | 41.2 / 22.9 | 4 |
+
+Attempt 1 added a stage to the path from hi through hib, and the bit lost 12 ps of setup at wire = 1. Attempt 2 widened only the devices on hib and lob, which load no slicer, so the slicer's q load is unchanged. It gives the setup back and moves the decoder's slow edge by a few ps with wire, but its faster data leaves the late capture clock even further behind the next decision. Attempt 3 moved the capture edges 9 to 17 ps earlier at wire = 2, but the a and b captures spread apart by 6 ps at wire = 1, and the bit's setup fell below 15 ps at wire = 2. Its figures use the flop limits of the original run, which its divider change moves, so it was not taken further.
+
+Attempt 2 is kept (`circuits/xor_dec.sp`). It does not change the divider or the demux, so its flop limits are the original run's, and the path deck alone predicts the bench's figures.
+
+### Runs with attempt 2
+
+Each row comes from
+
+    /usr/bin/time -f "cpu_user %U" signoff sim signoff/lane.toml decision --corner C --at wire=W --out build/signoff/final_C_wW
+
+| Corner | Wire | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Slicer q at 5 mV (ps) | Capture errors | Captures after the slicer edge (ps) | CPU time (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss | 2 | 27.4 / 3.9 | 50.9 / 15.1 | 57.5 / 13.6 | 55.9 | 10 | 183.5 to 204.8 | 184 |
+| ss_cold | 2 | 35.0 / 9.2 | 55.3 / 26.6 | 41.9 / 24.2 | 61.1 | 3 | 169.2 to 185.7 | 209 |
+
+At ss_cold the bit's hold fell from 14.1 to 9.2 ps and the capture errors rose from 2 to 3, while the hi and error streams gained hold. The slicer's q at 5 mV read 61.1 ps there against 45.6 ps before, with the slicer unchanged and its q load unchanged in gate area. The cause is not found. The decoder's stacks now drain into a small node that swings fast against q, where they drained into the 20 um before, so the Miller charge on q during a slow decision differs, but this was not checked. The wire = 1 runs at all four corners were started with the same command and are not recorded here. The bench cost 164 CPU-s at ss with wire = 2 before the change and 184 CPU-s after it, on a machine shared with other runs.
