@@ -170,5 +170,6 @@ Each row comes from
 |---|---|---|---|---|---|---|---|---|
 | ss | 2 | 27.4 / 3.9 | 50.9 / 15.1 | 57.5 / 13.6 | 55.9 | 10 | 183.5 to 204.8 | 184 |
 | ss_cold | 2 | 35.0 / 9.2 | 55.3 / 26.6 | 41.9 / 24.2 | 61.1 | 3 | 169.2 to 185.7 | 209 |
+| ss | 1 | 24.3 / 21.1 | 42.4 / 36.0 | 30.5 / 34.3 | 42.1 | 0 | 146.9 to 164.4 | 206 |
 
-At ss_cold the bit's hold fell from 14.1 to 9.2 ps and the capture errors rose from 2 to 3, while the hi and error streams gained hold. The slicer's q at 5 mV read 61.1 ps there against 45.6 ps before, with the slicer unchanged and its q load unchanged in gate area. The cause is not found. The decoder's stacks now drain into a small node that swings fast against q, where they drained into the 20 um before, so the Miller charge on q during a slow decision differs, but this was not checked. The wire = 1 runs at all four corners were started with the same command and are not recorded here. The bench cost 164 CPU-s at ss with wire = 2 before the change and 184 CPU-s after it, on a machine shared with other runs.
+At ss_cold the bit's hold fell from 14.1 to 9.2 ps and the capture errors rose from 2 to 3, while the hi and error streams gained hold. The slicer's q at 5 mV read 61.1 ps there against 45.6 ps before, with the slicer unchanged and its q load unchanged in gate area. The cause is not found. The decoder's stacks now drain into a small node that swings fast against q, where they drained into the 20 um before, so the Miller charge on q during a slow decision differs, but this was not checked. At ss with wire = 1 every row is met. The wire = 1 runs at tt, ss_cold and ff and the lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt`) were started and had not finished when this was written, so they are not recorded here. The bench cost 164 CPU-s at ss with wire = 2 before the change and 184 CPU-s after it, and 206 CPU-s at ss with wire = 1, on a machine shared with other runs. The decoder adds two devices to each of its six instances in the lane.
