@@ -172,4 +172,15 @@ Each row comes from
 | ss_cold | 2 | 35.0 / 9.2 | 55.3 / 26.6 | 41.9 / 24.2 | 61.1 | 3 | 169.2 to 185.7 | 209 |
 | ss | 1 | 24.3 / 21.1 | 42.4 / 36.0 | 30.5 / 34.3 | 42.1 | 0 | 146.9 to 164.4 | 206 |
 
-At ss_cold the bit's hold fell from 14.1 to 9.2 ps and the capture errors rose from 2 to 3, while the hi and error streams gained hold. The slicer's q at 5 mV read 61.1 ps there against 45.6 ps before, with the slicer unchanged and its q load unchanged in gate area. The cause is not found. The decoder's stacks now drain into a small node that swings fast against q, where they drained into the 20 um before, so the Miller charge on q during a slow decision differs, but this was not checked. At ss with wire = 1 every row is met. The wire = 1 runs at tt, ss_cold and ff and the lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt`) were started and had not finished when this was written, so they are not recorded here. The bench cost 164 CPU-s at ss with wire = 2 before the change and 184 CPU-s after it, and 206 CPU-s at ss with wire = 1, on a machine shared with other runs. The decoder adds two devices to each of its six instances in the lane.
+At ss_cold the bit's hold fell from 14.1 to 9.2 ps and the capture errors rose from 2 to 3, while the hi and error streams gained hold. The slicer's q at 5 mV read 61.1 ps there against 45.6 ps before, with the slicer unchanged and its q load unchanged in gate area. The cause is not found. The decoder's stacks now drain into a small node that swings fast against q, where they drained into the 20 um before, so the Miller charge on q during a slow decision differs, but this was not checked. At ss with wire = 1 every row is met. The wire = 1 runs at tt, ss_cold and ff and the lane bench at tt (`signoff sim signoff/lane.toml lane --corner tt`) were run afterwards in the same way at the same commit; their figures are in the table below. The bench cost 164 CPU-s at ss with wire = 2 before the change and 184 CPU-s after it, and 206 CPU-s at ss with wire = 1, on a machine shared with other runs. The decoder adds two devices to each of its six instances in the lane.
+
+| Corner | Wire | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Slicer q at 5 mV (ps) | Capture errors | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1 | 28.6 / 26.5 | 42.7 / 41.9 | 33.9 / 40.4 | 40.4 | 0 | 203 |
+| tt | 1 | 31.9 / 35.4 | 46.4 / 48.7 | 36.4 / 47.2 | 31.0 | 0 | 205 |
+| ff | 1 | 39.5 / 42.8 | 47.1 / 53.5 | 44.0 / 51.4 | 22.7 | 0 | 218 |
+
+Every decision row is met at wire = 1 at all four corners. The lane bench at tt with attempt 2 read 0 errors in 128 bits, eye 78.2 mV and 0.561 UI, energy 0.1271 pJ/bit (0.1264 before), model agreement 1.41% and crosstalk loss 39.22%, every row met, in 760 CPU-s.
+
+These figures were read before the bench's decision windows were made disjoint (`doc/failures.md`). Until then a change after the next clock edge counted also as the next decision's first change, which is how a late bit at ss with wire = 2 read as a hold slack of -56.8 ps.
+
