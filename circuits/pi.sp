@@ -15,12 +15,12 @@ Cw_u u vss {0.15f*cfac*wire}
 * Dynamic C2MOS flop with a complement output
 * The master drives while clk is low and the slave while clk is high. Both
 * nodes are refreshed every 125 ps.
-.subckt pi_flop d q qb clk clkb vdd vss params: nq=1 nqb=1
+.subckt pi_flop d q qb clk clkb vdd vss params: nm=1 nq=1 nqb=1
 .param fp=27n sdl=36n
-Nmp1 mp d vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, dynamic at 8 GHz
-Nmp2 m clk mp vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, dynamic at 8 GHz
-Nmn2 m clkb mn vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, dynamic at 8 GHz
-Nmn1 mn d vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, dynamic at 8 GHz
+Nmp1 mp d vdd vdd pmos_lvt nfin={nm} asej={nm*fp*sdl} adej={nm*fp*sdl} psej={2*(nm*fp+sdl)} pdej={2*(nm*fp+sdl)} $ set per flop by its setup time
+Nmp2 m clk mp vdd pmos_lvt nfin={nm} asej={nm*fp*sdl} adej={nm*fp*sdl} psej={2*(nm*fp+sdl)} pdej={2*(nm*fp+sdl)} $ as Nmp1
+Nmn2 m clkb mn vss nmos_lvt nfin={nm} asej={nm*fp*sdl} adej={nm*fp*sdl} psej={2*(nm*fp+sdl)} pdej={2*(nm*fp+sdl)} $ as Nmp1
+Nmn1 mn d vss vss nmos_lvt nfin={nm} asej={nm*fp*sdl} adej={nm*fp*sdl} psej={2*(nm*fp+sdl)} pdej={2*(nm*fp+sdl)} $ as Nmp1
 Nsp1 sp m vdd vdd pmos_lvt nfin={nq} asej={nq*fp*sdl} adej={nq*fp*sdl} psej={2*(nq*fp+sdl)} pdej={2*(nq*fp+sdl)} $ set per flop by its load
 Nsp2 q clkb sp vdd pmos_lvt nfin={nq} asej={nq*fp*sdl} adej={nq*fp*sdl} psej={2*(nq*fp+sdl)} pdej={2*(nq*fp+sdl)} $ as Nsp1
 Nsn2 q clk sn vss nmos_lvt nfin={nq} asej={nq*fp*sdl} adej={nq*fp*sdl} psej={2*(nq*fp+sdl)} pdej={2*(nq*fp+sdl)} $ as Nsp1
@@ -121,24 +121,31 @@ Nrcnp ryn rxn vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2
 Rfn ryn rxn {20k*rfac}
 
 * Delay the clock so that the controls switch between output crossings.
+* Each flop's master stops on clkb falling and its slave opens on clk rising,
+* so the inverter from clkb to clk adds to every setup time. Both drivers are
+* sized near fanout four to keep that skew and the edges short when the
+* clock wires are longer than estimated.
 Nrk1n rk1 ryp vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ delay stage
 Nrk1p rk1 ryp vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ delay stage
-Nrk2n rk2 rk1 vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ delay stage
-Nrk2p rk2 rk1 vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ delay stage
-Nrk3n rk3 rk2 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ delay stage
-Nrk3p rk3 rk2 vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ delay stage
-Nrk4n clkb rk3 vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ drives half the flop clocks
-Nrk4p clkb rk3 vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ drives half the flop clocks
-Nrk5n clk clkb vss vss nmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ drives the other half and the complement
-Nrk5p clk clkb vdd vdd pmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ drives the other half and the complement
+Nrk2n rk2 rk1 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ fanout of six into rk3
+Nrk2p rk2 rk1 vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ fanout of six into rk3
+Nrk3n rk3 rk2 vss vss nmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ fanout of five into the clkb driver
+Nrk3p rk3 rk2 vdd vdd pmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ as Nrk3n
+Nrk4n clkb rk3 vss vss nmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ 102 fins of flop clocks, the clk driver and 10 um of wire
+Nrk4p clkb rk3 vdd vdd pmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ as Nrk4n
+Nrk5n clk clkb vss vss nmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ 102 fins of flop clocks and 10 um of wire
+Nrk5p clk clkb vdd vdd pmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ as Nrk5n
 
 * retime the Gray bits
 * The slave and an inverter pair give both polarities of g3..g0, sized for
 * up to 60 fins of decoder gates. Bit 3 also drives every gate's first device.
-Xfa0 c0 g0r g0b clk clkb vdd vss pi_flop nq=2 nqb=4
-Xfa1 c1 g1r g1b clk clkb vdd vss pi_flop nq=2 nqb=5
-Xfa2 c2 g2r g2b clk clkb vdd vss pi_flop nq=2 nqb=6
-Xfa3 c3 g3r g3b clk clkb vdd vss pi_flop nq=2 nqb=4
+* The 3-fin slaves drive their complements near fanout three, so the decode
+* starts early enough to settle within the cycle at ss with doubled wires.
+* With 4-fin slaves the bench's operating point at ss does not converge.
+Xfa0 c0 g0r g0b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=4
+Xfa1 c1 g1r g1b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=5
+Xfa2 c2 g2r g2b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=6
+Xfa3 c3 g3r g3b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=4
 Ngb0n g0 g0b vss vss nmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ fanout of four
 Ngb0p g0 g0b vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ fanout of four
 Ngb1n g1 g1b vss vss nmos_lvt nfin=5 asej={5*fp*sdl} adej={5*fp*sdl} psej={2*(5*fp+sdl)} pdej={2*(5*fp+sdl)} $ fanout of four
@@ -147,8 +154,8 @@ Ngb2n g2 g2b vss vss nmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*
 Ngb2p g2 g2b vdd vdd pmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ fanout of four
 Ngb3n g3 g3b vss vss nmos_lvt nfin=12 asej={12*fp*sdl} adej={12*fp*sdl} psej={2*(12*fp+sdl)} pdej={2*(12*fp+sdl)} $ fanout of four into 15 gates
 Ngb3p g3 g3b vdd vdd pmos_lvt nfin=12 asej={12*fp*sdl} adej={12*fp*sdl} psej={2*(12*fp+sdl)} pdej={2*(12*fp+sdl)} $ fanout of four into 15 gates
-Xfa4 c4 g4 g4b clk clkb vdd vss pi_flop nq=1 nqb=1
-Xfa5 c5 g5 g5b clk clkb vdd vss pi_flop nq=1 nqb=1
+Xfa4 c4 g4 g4b clk clkb vdd vss pi_flop nq=2 nqb=2
+Xfa5 c5 g5 g5b clk clkb vdd vss pi_flop nq=2 nqb=2
 
 * decode the thermometer from the Gray bits
 * Each gate gives thjb, the complement of m >= j, where m is the binary count
@@ -284,38 +291,41 @@ Nth15p3 th15b g1b vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={
 Nth15p4 th15b g0b vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)}
 
 * quadrant parity, d4 = g5 xor g4
-Nxgn1 d4 g5 xgx1 vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgn2 xgx1 g4 vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgn3 d4 g5b xgx2 vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgn4 xgx2 g4b vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgp1 xgx3 g5 vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgp2 xgx3 g4 vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgp3 d4 g5b xgx3 vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
-Nxgp4 d4 g4b xgx3 vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ minimum, one load
+Nxgn1 d4 g5 xgx1 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgn2 xgx1 g4 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgn3 d4 g5b xgx2 vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgn4 xgx2 g4b vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgp1 xgx3 g5 vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgp2 xgx3 g4 vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgp3 d4 g5b xgx3 vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
+Nxgp4 d4 g4b xgx3 vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ one 2-fin flop master
 
 * retime the unit and sign controls
 * Unit 16 follows g5 xor g4. It adds the one unit that the reflected Gray count
 * lacks in quadrants 1 and 3, so every code step moves exactly one unit.
 * The I sign follows g4 and the Q sign follows g5. A control flop drives a
 * 6-fin switch from each output, so its slave and complement are 2 fins.
-Xfc1 th1b sel1b sel1 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc2 th2b sel2b sel2 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc3 th3b sel3b sel3 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc4 th4b sel4b sel4 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc5 th5b sel5b sel5 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc6 th6b sel6b sel6 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc7 th7b sel7b sel7 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc8 g3b sel8b sel8 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc9 th9b sel9b sel9 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc10 th10b sel10b sel10 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc11 th11b sel11b sel11 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc12 th12b sel12b sel12 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc13 th13b sel13b sel13 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc14 th14b sel14b sel14 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc15 th15b sel15b sel15 clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfc16 d4 sel16 sel16b clk clkb vdd vss pi_flop nq=2 nqb=2
-Xfci g4 invi invib clk clkb vdd vss pi_flop nq=1 nqb=1
-Xfcq g5 invq invqb clk clkb vdd vss pi_flop nq=1 nqb=1
+* Its 2-fin master settles within the half cycle that the clock skew leaves
+* it. A sign flop drives an 8-fin tail switch and its 1-fin hold from each
+* output, so its slave and complement are 4 fins.
+Xfc1 th1b sel1b sel1 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc2 th2b sel2b sel2 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc3 th3b sel3b sel3 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc4 th4b sel4b sel4 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc5 th5b sel5b sel5 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc6 th6b sel6b sel6 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc7 th7b sel7b sel7 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc8 g3b sel8b sel8 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc9 th9b sel9b sel9 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc10 th10b sel10b sel10 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc11 th11b sel11b sel11 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc12 th12b sel12b sel12 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc13 th13b sel13b sel13 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc14 th14b sel14b sel14 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc15 th15b sel15b sel15 clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfc16 d4 sel16 sel16b clk clkb vdd vss pi_flop nm=2 nq=2 nqb=2
+Xfci g4 invi invib clk clkb vdd vss pi_flop nm=2 nq=3 nqb=4
+Xfcq g5 invq invqb clk clkb vdd vss pi_flop nm=2 nq=3 nqb=4
 
 * local wire loads
 Cw_clk clk vss {0.2f*10*cfac*wire} $ 10 um across the flops
