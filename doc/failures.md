@@ -199,3 +199,5 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | `make wire2` stopped before writing its table. | signoff sim exits non-zero whenever a row misses, and make stopped on that status. | The target ignores the status of its signoff sim and writes the table, which marks every missed or unmeasured row. |
 | The first table counted the logic, reset and interpolator rows as lost at wire = 2. | It judged every corner of a row, while CI's run holds some rows at fewer corners and the logic benches do not run at wire = 2. | Misses are judged only at corners with a figure at both wire loads; rows without a wire = 2 figure are listed apart. |
 | With doubled wire loads the decision path fails its hold slack at ss (-56.8 ps, 12 capture errors) and ss_cold (14.1 ps), the slicer's q at 5 mV takes 55.7 ps at ss, the interpolator steps reach 6.17 ps and run backward at ss and ss_cold, and the characterisation stops at ss_cold (`runs/wire_load.md`). | Not analysed yet; the slow corners had 3 to 12 ps of margin on these rows at wire = 1. | Open, listed in signoff/pending under wire_load_study. |
+| With doubled wire loads the interpolator's steps reached 6.17 ps at ss and ran backward at ss and ss_cold. | The doubled clock wire slowed the 4- and 6-fin flop clock drivers (clk edge 37 ps instead of 23 ps at ss) and widened the skew from clkb to clk, and every decode node gained 0.15 fF. The slowest threshold gates and the sign flops then missed their capture edge, so some codes reached the mixer one or two cycles late and the bench read them half applied. | Clock drivers of 16 fins behind a 1, 2, 6-fin chain, 2-fin masters on the Gray, control and sign flops, 3-fin Gray slaves, 4-fin sign flop outputs and a 2-fin parity gate (`runs/pi.md`). |
+| With 4-fin Gray flop slaves the pi bench's operating point failed at ss with doubled wires ("timestep too small" after gmin and source stepping). | Not traced further. Operating points with one change undone at a time converged with 2- or 3-fin slaves and failed with 4. | 3-fin slaves. |

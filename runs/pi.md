@@ -1,0 +1,76 @@
+# Interpolator
+
+The interpolator's steps are measured by the bench `pi` (`benches/pi.sp`), which sweeps all 64 codes and the wrap and reads ck0 at its first rising edge 440 ps after the changing bit reaches the pins. The settling work at wire = 1 is in `runs/pi_settling.md`. Every figure here is from the schematic with estimated wire loads. Nothing is extracted.
+
+## Doubled wire loads
+
+With every wire load doubled (`--at wire=2`) the steps reached 6.17 ps at ss and 4.55 ps at ss_cold, and the curve ran backward at both (`runs/wire_load.md`). The sections below trace this to the retiming path, record the three attempts and give the final figures at both wire loads.
+
+### What moves the steps
+
+The run `signoff sim signoff/lane.toml pi --corner ss --at wire=2 --out build/signoff/pi_ss_w2` reproduced the sign-off figures (smallest step -0.74 ps, largest 6.17 ps, shortest ck0 pulse 59.42 ps, 204 CPU-s). Copies of its deck were then cut to the first 18 codes (`nseg = 18`), given `wrdata` of ck0, outp, outn, the retiming clocks, the Gray bits, the threshold gates and every control, and run with `ngspice -b run.sp` at wire = 1 and wire = 2. Each short run took about 80 CPU-s.
+
+The backward and doubled steps come in pairs (10 to 11 reads -0.11 ps and 11 to 12 reads 3.98 ps, 14 to 15 reads -0.47 ps and 16 to 17 reads 6.17 ps). The short runs show why. At wire = 2 some codes reach the mixer one or two cycles late, so the bench reads them before or while they are applied.
+
+| Quantity at ss | wire = 1 | wire = 2 |
+|---|---|---|
+| clk rising after the rising crossing of outp − outn (ps) | 92.0 | 112.6 |
+| clkb falling to clk rising, the skew of the flop clocks (ps) | 22.1 | 26.6 |
+| clk edge, 20 to 80% (ps) | 22.9 | 36.9 |
+| Latest threshold gate output after clk (ps) | 65 | 109 (89 where the Gray bit was not captured late) |
+| Control flop, clk to select (ps) | 28 to 29 | 38 to 66 |
+| Controls that missed their capture edge in codes 1 to 17 | none | 6 (sel4, sel7, sel11, sel14, sel15, invi) |
+| Latest control switch after the pin change (ps) | 330 | more than 430 (sel11, sel15) |
+
+The flop clocks carry 10 µm of wire each (2.2 fF at cfac 1.1, 4.4 fF at wire = 2), driven by 4-fin and 6-fin inverters, and clk is made from clkb by one inverter. Every flop's master stops when clkb falls and its slave opens when clk rises, so the skew between them adds to every setup time, and the slower edges add again. Each decode node also carries 0.15 fF of estimated wire, which doubles too. At ss the decode had the least slack at wire = 1 (outputs up to 65 ps after clk, which left about 60 ps before the next edge, as much as the control flops needed), so the doubled loads pushed the slowest gates (four-device stacks and the sign flops) past the capture edge. The steps at ss_cold moved less (4.55 ps at most), and that corner was not traced in short runs.
+
+The mixer outputs and the converter's inputs gain 0.15 fF each against 20 fF of output pole and 20 fF of coupling, which leaves the interpolator's swing at 133 to 134 mV. The ck0 wire (6.6 fF at wire = 1, 13.2 fF at wire = 2) moves ck0 by about 7 ps after the crossing at every code (66.6 to 73.6 ps). The tails settle within the cycle. At wire = 2 the crossing of outp − outn is within 0.04 ps of its final phase from the first cycle after a control switches, while ck0 overshoots by up to 0.37 ps and relaxes over three cycles through the converter's coupling, as at wire = 1 (`runs/pi_settling.md`). None of these moves a step by more than about 0.4 ps.
+
+### Attempts
+
+Each attempt was run as `signoff sim signoff/lane.toml pi --corner C --at wire=2 --out build/signoff/NAME` from the worktree's root.
+
+| Attempt | Change | Corner | Smallest step (ps) | Largest step (ps) | Shortest pulse (ps) | PI power (µW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 0 | circuit before | ss | -0.74 | 6.17 | 59.42 | 426 | 204 |
+| 1 | clock chain 1, 2, 4, 12, 12 fins (was 1, 1, 2, 4, 6) | ss | 0.43 | 4.80 | 57.73 | 450 | 196 |
+| 1 | same | ss_cold | 1.21 | 2.82 | 58.95 | 456 | 190 |
+| 2 | 2-fin masters on the Gray, control and sign flops, 4-fin Gray slaves, 4-fin sign flop outputs, 2-fin slaves on bits 4 and 5, 2-fin parity gate, clock chain 1, 2, 6, 16, 16 fins | ss | operating point failed | | | | 29 |
+| 2 | same | ss_cold | 1.39 | 2.90 | 59.51 | 472 | 229 |
+| 3 | as 2 with 3-fin Gray slaves | ss | 1.17 | 3.93 | 58.99 | 465 | 214 |
+
+Attempt 1 cut the clock skew at ss to 15.9 ps and the clk edge to 16.6 ps at wire = 2, but threshold gates 14 and 15 still settled 76 to 92 ps after clk, sel15 switched 409 ps after its pin change, 5 ps before the crossing that the bench reads, and the I sign flop's 1-fin output toggled three times on the quadrant change. Attempt 2 sped up every flop on the path, and its operating point failed at ss ("timestep too small" after gmin and source stepping). Operating points of the same deck with one change undone at a time found the 4-fin Gray slaves as the cause. They converge with 2 or 3 fins, so attempt 3 uses 3.
+
+The circuit of attempt 3 is the one kept.
+
+### Final figures
+
+Each run is `signoff sim signoff/lane.toml pi --corner C --out build/signoff/NAME`, with `--at wire=2` for wire = 2. The figures before come from `runs/pi_settling.md` (wire = 1, attempt 5) and `runs/wire_load.md` (wire = 2). CPU times were measured in this session on a shared machine. The times before are the run above (ss, wire = 2) and a plain `ngspice -b run.sp` of the tt deck with the earlier netlist (which reproduced 1.18, 3.20 and 60.05 ps and 495.6 µW), so the bench costs about 4% more at tt and 5% more at ss. The bench's device count is unchanged. `runs/netlists.md` gives 164 to 222 s for the earlier netlist under a lighter load.
+
+| Corner | Wire | Smallest step (ps), before / after | Largest step (ps), before / after | Shortest pulse (ps), before / after | PI power (µW), before / after | CPU (s), before / after |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1.18 / 1.18 | 3.20 / 3.14 | 60.05 / 60.27 | 496 / 529 | 234 / 243 |
+| ss | 1 | 0.96 / 1.20 | 3.50 / 3.57 | 59.45 / 58.72 | 416 / 446 | / 206 |
+| ss_cold | 1 | 1.22 / 1.22 | 3.03 / 3.07 | 59.85 / 59.66 | 426 / 452 | / 213 |
+| ff | 1 | 0.72 / 0.70 | 3.93 / 3.95 | 60.79 / 60.87 | 560 / 601 | / 196 |
+| tt | 2 | 1.10 / 1.11 | 3.02 / 3.05 | 59.96 / 59.89 | / 548 | / 232 |
+| ss | 2 | -0.74 / 1.17 | 6.17 / 3.93 | 59.42 / 58.99 | 426 / 465 | 204 / 214 |
+| ss_cold | 2 | -0.08 / 1.39 | 4.55 / 2.85 | 59.78 / 59.63 | / 471 | / 231 |
+| ff | 2 | 0.60 / 0.63 | 4.15 / 4.05 | 60.36 / 60.55 | / 620 | / 230 |
+
+Every row of the bench is met at every corner at both wire loads, except the largest step at ff (4.05 ps at wire = 2), where pi_max_step is not held. At ss with doubled wires the largest step comes at the first code of a quadrant (3.93 ps at 32 to 33, 3.70 ps at 16 to 17), where it was 3.57 ps and 3.45 ps at wire = 1. These are steps of the static curve. A copy of the ss deck at wire = 2 with `wrdata` of every control over all 64 codes and the wrap showed every control switching within 321 ps of its pin change and at least 118 ps before the output crossing that the bench reads. The extra power (26 to 41 µW at wire = 1) goes to the larger clock drivers and flop clock inputs.
+
+### Crossed corners
+
+The two crossings of `runs/crossed_corners.md` that missed pi_max_step were rerun on the kept circuit at wire = 1. Each deck is the sign-off deck of the ss run above with the model, temperature, supply, rfac and cfac edited as that record describes, run with `ngspice -b run.sp`.
+
+| Crossing | Largest step before (ps) | After |
+|---|---|---|
+| ff_highrc (ff, -40 °C, 0.735 V, rfac 1.15, cfac 1.10) | 4.024 | 4.071 ps, smallest 0.89 ps, shortest pulse 60.47 ps, 257 CPU-s |
+| ss_lowrc (ss, 125 °C, 0.665 V, rfac 0.85, cfac 0.90) | 4.016 | operating point failed ("timestep too small", trouble with node ip) |
+
+An operating point of the ss_lowrc deck (the `.control` block replaced by `op`) converges with the Gray slaves at 2 fins and fails at 3, as the ss deck at wire = 2 failed at 4. The three attempts were spent, so the 2-fin slaves were not tried in a full sweep.
+
+### Lane
+
+`signoff sim signoff/lane.toml lane --corner tt --out build/signoff/f_lane_tt` ran the characterisation (interpolator steps 1.28 to 2.78 ps at tt), the training and the transistor lane with the kept circuit. It trained the codes of before (CTLE 3, PI 14, D 22, E 44) and read 0 errors in 128 bits, an eye of 78.27 mV and 0.5615 UI, 0.1283 pJ/bit against the limit of 0.8 (0.126 before, `runs/signoff_ci_round3.md`) and a crosstalk height loss of 39.22%, in 765 CPU-s (10.9 CPU-minutes in that record, under a lighter load). The model bench and the lane at the other corners were not rerun.
