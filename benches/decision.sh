@@ -90,7 +90,9 @@ sed -e "s/EVEN_CLK4B/$even_clk4b/; s/EVEN_CLK4/$even_clk4/; s/ODD_CLK4B/$odd_clk
 path_saves="v(ck0) v(ck180)"
 for phase in even odd; do
     for node in qhi qlo qerr bit qhid qerrd; do path_saves+=" v(x$phase.$node)"; done
-    for demux in xdbit xdhi xderr; do path_saves+=" v(x$phase.$demux.clk4_loc) v(x$phase.$demux.clk4b_loc)"; done
+    for demux in xdbit xdhi xderr; do
+        path_saves+=" v(x$phase.$demux.clk4_loc) v(x$phase.$demux.clk4b_loc) v(x$phase.$demux.a_s) v(x$phase.$demux.b_s)"
+    done
 done
 "$bin" path-deck --state thresholds.txt --out inputs.sp > path.out
 run_deck path "$work/path_body.sp" ".include $work/inputs.sp" "$(figure stop path.out)" "$path_saves"

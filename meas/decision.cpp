@@ -372,6 +372,9 @@ PathFigures path_figures(const Waveform& wave, double vdd, const Pattern& patter
         for (const auto& stream : streams) {
             const auto data = wave.trace("x" + phase + "." + stream.node);
             const auto changes = moves(data, half);
+            const std::string demux = "x" + phase + "." + stream.demux;
+            const auto slave_a = wave.trace(demux + ".a_s");
+            const auto slave_b = wave.trace(demux + ".b_s");
             std::vector<std::pair<double, std::string>> captures;
             for (double t : rising(wave.trace("x" + phase + "." + stream.demux + ".clk4_loc"), vdd))
                 captures.push_back({t, "a"});
@@ -446,14 +449,19 @@ PathFigures path_figures(const Waveform& wave, double vdd, const Pattern& patter
             if (!found)
                 throw std::runtime_error(where + ": too few capture edges");
 
+            // A capture is judged by what its flop holds, read from the slave three quarters of a UI after the
+            // edge, well after its clock to q and before it can take the next word; the flop's own setup and
+            // hold limits are in the slacks
             for (const auto& [k, index] : best_pairs) {
                 const auto& [when, flop] = captures[index];
                 const double level = pattern.levels[k];
                 const bool want = stream.name == "bit" ? ((level > hi) != (level > lo)) : level > stream.threshold;
-                if ((data.at(when) > half) != want) {
+                const double held = when + 0.75 * timing.period;
+                const auto& slave = flop == "a" ? slave_a : slave_b;
+                if ((slave.at(held) > half) != want) {
                     ++figures.errors;
-                    std::fprintf(stderr, "decision: %s: wrong value at the capture of the decision at %.1f ps (%.1f mV)\n",
-                                 where.c_str(), edges[k] / ps, level);
+                    std::fprintf(stderr, "decision: %s: flop %s holds the wrong value for the decision at %.1f ps (%.1f mV)\n",
+                                 where.c_str(), flop.c_str(), edges[k] / ps, level);
                 }
                 const auto [setup, hold] = slack(k, when, flop);
                 if (!std::isnan(setup)) {

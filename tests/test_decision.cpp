@@ -94,12 +94,15 @@ gyre::Waveform synthetic_path(const dec::Pattern& pattern, std::size_t late, dou
         Signal ck{clock};
         Signal q[3] = {{"x" + phase + ".qhi"}, {"x" + phase + ".qlo"}, {"x" + phase + ".qerr"}};
         Signal streams[3] = {{"x" + phase + ".bit"}, {"x" + phase + ".qhid"}, {"x" + phase + ".qerrd"}};
-        Signal clocks[6];
+        Signal clocks[6], slaves[6];
         const char* demuxes[] = {"xdbit", "xdhi", "xderr"};
         for (int s = 0; s < 3; ++s) {
             clocks[2 * s].name = "x" + phase + "." + demuxes[s] + ".clk4_loc";
             clocks[2 * s + 1].name = "x" + phase + "." + demuxes[s] + ".clk4b_loc";
+            slaves[2 * s].name = "x" + phase + "." + demuxes[s] + ".a_s";
+            slaves[2 * s + 1].name = "x" + phase + "." + demuxes[s] + ".b_s";
         }
+        bool held[6] = {false, false, false, false, false, false};
         bool last[3] = {false, false, false}, last_stream[3] = {false, false, false};
         for (std::size_t k = 0; k < pattern.levels.size(); ++k) {
             const double edge = timing.first_sample() + shift + k * timing.period;
@@ -113,12 +116,20 @@ gyre::Waveform synthetic_path(const dec::Pattern& pattern, std::size_t late, dou
                 if (value[s] != last[s])
                     q[s].changes.push_back({edge + (pattern.slow[k] == names[s] ? 30 : 20) * ps, value[s]});
                 last[s] = value[s];
+                const double data_change = edge + (s == 0 && k == late ? late_delay : 60 * ps);
+                const bool before = last_stream[s];
                 if (stream[s] != last_stream[s])
-                    streams[s].changes.push_back({edge + (s == 0 && k == late ? late_delay : 60 * ps), stream[s]});
+                    streams[s].changes.push_back({data_change, stream[s]});
                 last_stream[s] = stream[s];
                 auto& capture = clocks[2 * s + k % 2];
                 capture.changes.push_back({edge + 120 * ps, true});
                 capture.changes.push_back({edge + 220 * ps, false});
+
+                // An ideal flop holds what the stream shows at its edge
+                const bool taken = data_change <= edge + 120 * ps ? stream[s] : before;
+                if (taken != held[2 * s + k % 2])
+                    slaves[2 * s + k % 2].changes.push_back({edge + 130 * ps, taken});
+                held[2 * s + k % 2] = taken;
             }
         }
         signals.push_back(ck);
@@ -127,6 +138,8 @@ gyre::Waveform synthetic_path(const dec::Pattern& pattern, std::size_t late, dou
         for (auto& signal : streams)
             signals.push_back(signal);
         for (auto& signal : clocks)
+            signals.push_back(signal);
+        for (auto& signal : slaves)
             signals.push_back(signal);
     }
     return build(signals, stop);
@@ -252,6 +265,7 @@ TEST_CASE("a change after the next clock edge stays with its own decision") {
         dec::path_figures(synthetic_path(pattern, 3, 135 * ps), vdd, pattern, searches, limits, timing);
     near(figures.setup.at("bit"), -35 * ps, 0.05 * ps, "setup slack of the late decision, 120 - 135 - 20 ps");
     near(figures.hold.at("bit"), 70 * ps, 0.05 * ps, "hold slack of the next decision unchanged");
+    check(figures.errors == 2, "the late decision is held wrong in both phases");
 }
 
 TEST_CASE("path slack uses each flop's own limit for each data sense") {

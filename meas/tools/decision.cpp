@@ -23,7 +23,7 @@ const char* const path_pattern = "0 hi- hi+ hi- 250 err+ err- err+ -250 lo- lo+ 
 constexpr double overdrive_mv = 5;
 
 double run_stop(std::size_t levels, const dec::Timing& timing) {
-    return timing.clock_start + (levels + 1) * timing.period;
+    return timing.clock_start + (levels + 2) * timing.period;
 }
 
 }  // namespace

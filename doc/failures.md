@@ -202,6 +202,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | `make wire2` stopped before writing its table. | signoff sim exits non-zero whenever a row misses, and make stopped on that status. | The target ignores the status of its signoff sim and writes the table, which marks every missed or unmeasured row. |
 | The first table counted the logic, reset and interpolator rows as lost at wire = 2. | It judged every corner of a row, while CI's run holds some rows at fewer corners and the logic benches do not run at wire = 2. | Misses are judged only at corners with a figure at both wire loads; rows without a wire = 2 figure are listed apart. |
 | With doubled wire loads the decision bench read a bit hold slack of -56.8 ps at ss, while the setup slack of the same stream stayed at 16.8 ps. | The bench gave each decision the changes from its own clock edge to the next decision's fastest q, so a change that came after the next clock edge belonged to both decisions, and a late bit counted as the next decision's first change. | Each decision's window starts at its own fastest q, so the windows do not overlap and a late change shows as a setup failure of its own decision. |
+| With doubled wire loads at ss the decision bench counted 10 capture errors while every bit, hi and error slack but one was positive. | It judged a capture by the data at the capture clock's midpoint, while the flop's own hold limit lets the data change up to 43 ps before that and still keeps the old value. | The bench reads what each flop holds, from its slave 94 ps after the capture edge, and the run stops one UI later so that the last capture can be read. At ss with doubled wires 2 captures are wrong, both 5 mV error decisions. |
 | With doubled wire loads the decision path fails its hold slack at ss (-56.8 ps, 12 capture errors) and ss_cold (14.1 ps), the slicer's q at 5 mV takes 55.7 ps at ss, the interpolator steps reach 6.17 ps and run backward at ss and ss_cold, and the characterisation stops at ss_cold (`runs/wire_load.md`). | Not analysed yet; the slow corners had 3 to 12 ps of margin on these rows at wire = 1. | Open, listed in signoff/pending under wire_load_study. |
 | With doubled wire loads the decision path at ss read bit hold -56.8 ps and 12 capture errors (`runs/wire_load.md`). | The capture clock moved 37 to 40 ps later through three wire-loaded stages (divider outputs, demux buffers), and the decoder's rising output, two series pmos devices onto 20 um, slowed by up to 34 ps while its falling output did not move. A 5 mV decision then still moved the bit past the next slicer edge. | The decoder drives its 20 um through an output inverter (8 and 6 fins) behind XNOR stacks. At ss the bit hold is 3.9 ps, the hi hold 15.1 ps and the errors 10; the late capture clock is still open (`runs/decision.md`, signoff/pending wire_load_study). |
 | A first decoder with an output inverter lost 12 ps of bit setup at ss with wire = 1. | The path from hi through hib gained a stage. | The devices on hib and lob, which load no slicer, are 6 fins. |

@@ -184,3 +184,16 @@ Every decision row is met at wire = 1 at all four corners. The lane bench at tt 
 
 These figures were read before the bench's decision windows were made disjoint (`doc/failures.md`). Until then a change after the next clock edge counted also as the next decision's first change, which is how a late bit at ss with wire = 2 read as a hold slack of -56.8 ps.
 
+### Capture check from the flops
+
+The capture check then read the data stream at the capture clock's midpoint crossing, which disagrees with the flop's own hold limit (up to 43 ps of negative hold at ss). It now reads what each capture flop holds, from its slave 94 ps after the capture edge, and the path deck runs one UI longer. Rerun at the same circuits with
+
+    /usr/bin/time -f "cpu_user %U" signoff sim signoff/lane.toml decision --corner ss --at wire=W --out build/signoff/dec3_ss_wW
+
+| Corner | Wire | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Slicer q at 5 mV (ps) | Capture errors | CPU time (s) |
+|---|---|---|---|---|---|---|---|
+| ss | 1 | 24.3 / 21.1 | 42.4 / 36.0 | 30.5 / 34.3 | 42.1 | 0 | 198 |
+| ss | 2 | 27.4 / 3.9 | 50.9 / 15.1 | 57.5 / 13.6 | 55.9 | 2 | 192 |
+
+The slacks are unchanged. The two wrong captures at ss with doubled wires are both 5 mV error decisions (the even and odd error slicers, 189.7 mV against a threshold of 184.7 mV), whose q comes 55.9 ps after the clock.
+
