@@ -178,6 +178,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The three-period sweep stopped at ss: a chosen crossing lay 1.49 ps off one period after the one before. | At code 48 the crossing before the chosen one overshoots by 1.6 ps; the chosen one is within 0.12 ps of the settled phase. | The sweep fails only above 2 ps. |
 | The clock deck of the characterisation needed 100 Mohm shunts for its operating point. | The unused sign pair's tail floated after a ramped supply, before the interpolator held it. | The deck ramps vddc from 0 V with the lane's clock drivers and has no shunts. |
 | Trip points at trim +31 moved by 1 mV when the search bracket was narrowed. | The set before each test moved with the bracket's low end, and the set's distance from the trip moves the next decision. | The set stays where it was (3 mV a trim step below the reference difference), and only the bracket narrows. |
+| The trim moved the trip point only 23 to 25 mV each way on the mismatch bench, with steps up to 4.2 mV at ss, against 40 to 63 mV on `benches/trim.sp`. | The capacitor lines of one sign shared a select node. With that sign idle, the node floated and the bit switches that were on joined it to every idle line, so the group sat wherever the supply ramp and the running clock left it (near 0 V after a ramp, lower with each clock cycle from the operating point), and the idle node carried a load that depended on the code and on how long the clock had run. | Each capacitor switch goes straight to vss, and its gate takes its bit through a transmission gate only while its sign is selected, with a pull-down holding it low otherwise. An idle line is then alone at any code. |
 
 ## Mismatch bench
 
@@ -191,6 +192,8 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | The DAC deck carries an undrawn CTLE on the bias line, as the block characterisation's does, so the DAC's loop holds the midpoint at the CTLE's common mode and the searches take its outputs as they are. (A first fix re-centred each search's reference pair in the offset tool.) |
 | The error slicers at E- missed by 54 to 131 mV after training. | The model takes one offset a slicer, and the bench gave it the error slicer's offset at +E, while the slicer's trip error scales with the threshold. | The bench measures each error slicer at +E and at -E. `offset_train` fits a gain and an intercept to each error slicer, scales both DAC tables in the model by the die's mean gain and gives each slicer its intercept. |
 | The offset bench cost 641 CPU-s at tt. | 48 slicers searched at ten trim codes and two levels, with 9 to 12 cycles a search and a 300 ps pause. | Offsets at trim 0 at the 200 mV level only, trim codes +15, +16, +31 and -31, shorter searches and a 100 ps pause. |
+| After the capacitor lines were gated, the trims stage stopped at tt and ss ("the search saw one decision only", die 11, even error slicer, code +31). | The stage centres each search at the trip point at code 0 plus 1.1 mV a code and reaches 16 mV either way, so code +-31 is searched only up to 50 mV from code 0, while the error slicers at E now move 47 to 56 mV. | Open. A build of the tool with 1.5 mV a code ran through at tt and ss (`runs/offset.md`). |
+| With the slicer's fixed load on a and b at 0.25 fF the offset bench stopped at ff in its offsets stage ("timestep too small" at 100 ps, node s of die 53's upper data slicer). | The kit's too-small step at a clock edge. The same deck stops with 0.3 fF and finishes with 0.2 fF, and the offsets stage has no second run with a finer tran line. | Open. |
 
 ## Wire-load study
 
@@ -199,3 +202,4 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | `make wire2` stopped before writing its table. | signoff sim exits non-zero whenever a row misses, and make stopped on that status. | The target ignores the status of its signoff sim and writes the table, which marks every missed or unmeasured row. |
 | The first table counted the logic, reset and interpolator rows as lost at wire = 2. | It judged every corner of a row, while CI's run holds some rows at fewer corners and the logic benches do not run at wire = 2. | Misses are judged only at corners with a figure at both wire loads; rows without a wire = 2 figure are listed apart. |
 | With doubled wire loads the decision path fails its hold slack at ss (-56.8 ps, 12 capture errors) and ss_cold (14.1 ps), the slicer's q at 5 mV takes 55.7 ps at ss, the interpolator steps reach 6.17 ps and run backward at ss and ss_cold, and the characterisation stops at ss_cold (`runs/wire_load.md`). | Not analysed yet; the slow corners had 3 to 12 ps of margin on these rows at wire = 1. | Open, listed in signoff/pending under wire_load_study. |
+| The slicer's q at 5 mV came 55.7 ps after the clock at ss with doubled wire loads, against 45 ps allowed. | The integrating nodes a and b carried a fixed 0.5 fF beside the pairs, the trim and their wire, and the doubled wires added to every one of the slicer's nodes. | The fixed load on a and b is 0.25 fF, which gives 41.6 ps at ss with doubled wires and 44.6 ps at ss with nominal ones. |

@@ -118,3 +118,36 @@ These runs were made in the same way at tt.
 With the reference midpoint 49 mV low, every threshold scaled by 0.76 to 0.78 (E+ and E- of each error slicer), as in the block characterisation (design review finding 29). The runs on the varactor trim, before any of these changes, gave trimmed offsets of 114 to 131 mV, all from the error slicers at E-, and cost 543 to 688 CPU-s a corner.
 
 The DAC-scale trials on die 11 used a copy of `offset_train` whose scale was forced through an environment variable, run in the first of these run folders with `--seed 11 --level 150 --base-level 200 --corner tt --vdd 0.7`. That copy is not kept.
+
+## Gated trim capacitor lines
+
+These runs follow the trim's redesign (`runs/trim.md`, gated capacitor lines), with the slicer's fixed load on a and b at 0.25 fF except where stated. The sign-off command above now stops at every corner in the trims stage: the error slicers at E move 47 to 58 mV from code 0 to code +31, while the stage centres each search 1.1 mV a code from the trim-0 trip point and reaches 16 mV either way, so it looks no further than 50 mV. The figures in the table therefore come from a copy of the worktree whose `build/bin/offset` was built from `meas/tools/offset.cpp` with `nominal_trim_step` at 1.5 mV and nothing else changed. That build is not committed. The command was the one above, run in that copy.
+
+| Figure | tt | ss, 0.5 fF load | tt, 0.5 fF load | Limit |
+|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | at least 48 |
+| Trainings that ended in FAIL, of 16 | 0 | 0 | 0 | |
+| `offset.trimmed_max_mv` | 8.91 | 8.97 | 8.40 | 10 |
+| Data slicers after trim, H = 150 / 200 mV | 4.82 / 5.33 | 5.44 / 5.35 | 5.44 / 5.33 | |
+| Error slicers after trim, H = 150 / 200 mV | 8.91 / 5.39 | 5.52 / 8.97 | 8.40 / 5.45 | |
+| Checks beyond the 32 mV reach, of 128 | 0 | 0 | 0 | |
+| `offset.untrimmed_max_mv` | 23.7 | 22.5 | 23.2 | reported |
+| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 40.84 / 40.89 | 39.61 / 40.69 | 39.81 / 38.83 | at least 40 each |
+| `offset.trim_step_max_mv` | 4.57 | 6.33 | 4.59 | at most 3 |
+| `offset.search_crossing_max_mv` | 0 | 1.50 | 0 | |
+| CPU time of the command (s) | 1323 | 1121 | 1139 | about 300 |
+
+Every die now trains to within 9 mV at both levels. The bench's codes are now taken after the level loops settle, and these runs do not separate that change's share from the trim's. The smallest range each way belongs to the data slicers in the direction that moves the trip point towards zero (upper data at code -31, lower data at code +31). The error slicers reach 47 to 58 mV. The step from +15 to +16 reads 1.5 to 2.5 mV on most slicers and up to 4.6 mV at tt, with two slicers stepping back by 0.55 mV. At ss, with the 0.5 fF load, it spread from -3.9 to +6.3 mV. Each end of the step lies within a 1 mV bracket, and the readings at tt fall on a grid 1 mV apart, so a single figure carries up to 1 mV of the search's resolution.
+
+The CPU times were taken on a machine shared with other runs (load about 6 on 8 cores) and are not comparable with the 274 to 316 CPU-s above. The decks of the trims and check stages took 34 to 137 CPU-s each, against 14 to 21 CPU-s for the offsets stage's decks in the same runs. The sign-off command with the committed tool, which stops after the first trims deck, took these times:
+
+| Corner | Stops at, 0.5 fF load | CPU (s) | Stops at | CPU (s) |
+|---|---|---|---|---|
+| tt | trims, die 11, even error slicer, code +31 | 228 | trims, die 11, even error slicer, code +31 | 228 |
+| ss | trims, die 11, even error slicer, code +31 | 232 | trims, die 11, even lower data slicer, code +31 | 308 |
+| ss_cold | trims, die 11, odd error slicer, code +31 | 233 | trims, die 11, even error slicer, code +31 | 257 |
+| ff | trims, die 11, even error slicer, code +31 | 255 | offsets, die 53, "timestep too small" at the first clock edge (node s of the even upper data slicer) | 112 |
+
+The ff stop with the 0.25 fF load is the kit's too-small step at a clock edge. Run by hand from a copy of that run folder, the same deck stopped in the same way with 0.3 fF and finished with 0.2 fF (die 53 only). The offsets stage runs its decks once, without the finer second tran line that other benches use on this failure.
+
+ss_cold and ff were not run with the 1.5 mV build, so neither range nor step is known there.

@@ -120,3 +120,48 @@ Each row is one `signoff sim signoff/lane.toml BENCH --corner C` at commit 73ae3
 | model, tt | characterisation passed its trim check (worst 0.108 mV); trims trained to +13, -11 and +23 codes; 145 and 154 errors in 10^7 bits at +200 and -200 ppm; estimated error rate 10^-5.36 | not recorded for the whole bench; its characterisation took 346 | 379, of which the characterisation 364 |
 
 The 1 Gohm keepers of aefef9d came after these runs. The characterisation's memory at tt (trip after a +50 mV decision less the trip after a -50 mV one) reads 0.70 mV (data) and 0.84 mV (error), against 0.30 and 0.33 mV in the first block run with the varactor trim (`runs/blocks.md`). The varactor trim's decision figures were bit setup 31.6, 21.1, 24.9 and 41.5 ps and slicer q 31.0, 42.8, 39.4 and 22.4 ps at tt, ss, ss_cold and ff, so the slicer is no slower. The thr figures are those of the run before the change to the last digit. The model bench's errors at +-200 ppm were 333 and 394 with the varactor trim; both runs miss the rows, which stay pending for the reasons in `runs/model.md`.
+
+## Gated capacitor lines
+
+The capacitor lines no longer share a select node. Each capacitor switch goes straight to vss, and its gate takes its bit through a one-fin transmission gate that conducts only while the line's sign is selected. A one-fin pull-down holds the gate low while the sign is idle. An idle line, whether its bit is off or its sign is idle, is then on its own at every code: it sits at vdd through its 1 Mohm pull-up and adds only its own 0.17 fF in series with its capacitor. The ten gates add 30 transistors and the two select switches are gone, so the block has 62. The resistor lines and every element value are unchanged.
+
+Before the change, with t5 low the negative select node nc had no driver, and the bit switches that were on joined it to the idle b lines of every set bit. That group sat wherever the supply ramp or the running clock left it, so the load on the idle node b depended on the code and on the number of clock cycles since the operating point.
+
+### Warm-up check
+
+The trims deck of die 11 at tt (data slicers at D of about 100 mV, error slicers at E of about 200 mV, 24 searches) was run by hand as described in `runs/offset.md`, once with 8 and once with 24 warm-up cycles. Both stimulus files were written by `build/bin/offset deck --stage trims --seeds 11 --levels 150,200 --dac dac.txt --vdd 0.7 --cm 0.502367 ...` from builds of `meas/tools/offset.cpp` with `warmup_cycles` 8 and 24, with every search centre moved to 1.5 mV a code from the trim-0 trip point (the committed 1.1 mV a code leaves the error slicers at code +31 beyond the search's reach, see `runs/offset.md`). The trip points were read with `offset trips` from the build that wrote each deck.
+
+| Difference, 24 less 8 cycles | Searches, of 24 |
+|---|---|
+| within 1.04 mV (one bracket step) | 17 |
+| 2.01 to 2.05 mV | 4 |
+| 3.08 to 3.09 mV | 3 |
+
+The 3 mV differences fall at codes +15 and +16 of the even upper data slicer and at +16 of the odd lower one, and none at +-31. The swing from code -31 to code +31 moved by +1.0, +1.0, -2.0, 0.0, +1.0 and -1.0 mV on the six slicers, with no common sign, where the shared select nodes lost 2.1 mV each way between 0 and 24 cycles. The trip points therefore do not agree within the 1 mV bracket at every search, and the remaining differences show no dependence on the code. Their cause was not found. The 30 kohm and 50 fF references of the search decks settle with a 1.5 ns time constant against the 1 and 3 ns of the two warm-ups, and the idle resistor lines of the small bits follow their node over a few hundred picoseconds, so both are candidates. With the new trim the offset bench needs no more warm-up than its present 8 cycles.
+
+The deck took 45.1 CPU-s with 8 cycles and 82.3 CPU-s with 24. The same 8-cycle deck drawn from the previous trim took 70.6 CPU-s on the same loaded machine.
+
+### Decision bench and the slicer's speed
+
+With doubled wire loads the decision bench at ss read the slicer's q 55.7 ps after the clock at 5 mV, against 45 ps allowed. The attempts below were each one `signoff sim signoff/lane.toml decision --corner ss --at wire=2`, with the gated trim in place. The first two were run in a copy of the worktree, so that the committed files stayed unchanged during the other runs.
+
+| Attempt | Slicer q at 5 mV, ss, wire = 2 (ps) | Bit hold (ps) | Capture errors | CPU (s) |
+|---|---|---|---|---|
+| none, 0.5 fF on a and b | 55.71 | -56.82 | 12 | 199 |
+| 1: fixed load on a and b cut from 0.5 to 0.25 fF | 41.60 | -57.06 | 17 | 202 |
+
+The first attempt meets the row, so no other was made. The trim capacitors are weighed against that fixed load, so cutting it raised the trim's range at tt from 39.8 / 38.8 to 40.8 / 40.9 mV on the offset bench (`runs/offset.md`). The hold and capture rows at wire = 2 still fail by about as much as before, and the capture errors rose from 12 to 17. The slicer's fastest decision there came 26.75 ps after the clock, against 27.01 ps with 0.5 fF, so the slicer takes 0.26 ps of the hold slack.
+
+Each row below is one `/usr/bin/time signoff sim signoff/lane.toml decision --corner C` (wire = 1) with the gated trim and the 0.25 fF load, except the first, which kept 0.5 fF. Every decision row is met at every corner.
+
+| Corner | Bit setup / hold (ps) | Upper data setup / hold (ps) | Error setup / hold (ps) | Slicer q at 5 mV (ps) | Fastest q (ps) | Threshold shifts hi / lo / err (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 0.5 fF | 32.52 / 45.67 | 42.86 / 51.63 | 29.62 / 49.73 | 30.85 | 17.21 | +8.20 / -9.61 / +19.28 | 228 |
+| tt | 32.90 / 45.23 | 43.19 / 51.24 | 29.93 / 49.33 | 30.43 | 16.82 | +8.67 / -10.08 / +20.10 | 219 |
+| ss | 24.63 / 26.15 | 33.38 / 39.84 | 22.81 / 32.72 | 44.58 | 22.90 | -2.58 / +3.05 / -2.87 | 237 |
+| ss_cold | 26.67 / 37.29 | 39.25 / 46.08 | 24.57 / 42.92 | 40.39 | 20.85 | +1.64 / -2.11 / +5.33 | 207 |
+| ff | 41.96 / 51.02 | 45.26 / 55.26 | 39.48 / 54.09 | 22.55 | 12.55 | +17.11 / -18.52 / +38.15 | 264 |
+
+At ss the slicer's q at 5 mV reads 44.58 ps at wire = 1 against 41.60 ps at wire = 2 and 42.00 ps before these changes. The figure is the slowest of the decisions 5 mV past each slicer's searched threshold, so it moves by a few picoseconds with the search's result, and 0.42 ps of margin at ss and wire = 1 is thin. The thresholds at ff lie 17.1 mV above D and 38.1 mV above E, against 11.5 and 26.5 mV before the changes, so the six slicers' threshold gain on the shared references (`slicer_threshold_gain` in signoff/pending) has grown at ff.
+
+The full trim curves of `benches/trim.sp` (`codestep` 1) at ss and ff were not run for this trim, and the trim's elements were not resized. The ranges at tt sit just above 40 mV, and the step from +15 to +16 reads up to 4.6 mV on the offset bench, where readings of 1.5 to 2.5 mV on most slicers, against a mean step of 1.3 mV, suggest that bit 4 acts up to about 1 mV more than bits 0 to 3 together.
