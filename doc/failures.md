@@ -192,7 +192,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With the switched-capacitor trim the bench still trained no die at both levels at tt (14 of 16 trainings ended in FAIL), and every slicer tripped about 23% of its threshold below the DAC's setting (+E at -42 mV, -E at +46 mV, error slicer at H = 200 mV). | The DAC deck's operating point leaves the reference pairs' midpoint at 0.4538 V, 49 mV below the CTLE's common mode at which the searches drive the signal pair, so the reference pair runs at a lower gm and every threshold scales by about 0.77 (design review finding 29). | The DAC deck carries an undrawn CTLE on the bias line, as the block characterisation's does, so the DAC's loop holds the midpoint at the CTLE's common mode and the searches take its outputs as they are. (A first fix re-centred each search's reference pair in the offset tool.) |
 | The error slicers at E- missed by 54 to 131 mV after training. | The model takes one offset a slicer, and the bench gave it the error slicer's offset at +E, while the slicer's trip error scales with the threshold. | The bench measures each error slicer at +E and at -E. `offset_train` fits a gain and an intercept to each error slicer, scales both DAC tables in the model by the die's mean gain and gives each slicer its intercept. |
 | The offset bench cost 641 CPU-s at tt. | 48 slicers searched at ten trim codes and two levels, with 9 to 12 cycles a search and a 300 ps pause. | Offsets at trim 0 at the 200 mV level only, trim codes +15, +16, +31 and -31, shorter searches and a 100 ps pause. |
-| After the capacitor lines were gated, the trims stage stopped at tt and ss ("the search saw one decision only", die 11, even error slicer, code +31). | The stage centres each search at the trip point at code 0 plus 1.1 mV a code and reaches 16 mV either way, so code +-31 is searched only up to 50 mV from code 0, while the error slicers at E now move 47 to 56 mV. | Open. A build of the tool with 1.5 mV a code ran through at tt and ss (`runs/offset.md`). |
+| After the capacitor lines were gated, the trims stage stopped at tt and ss ("the search saw one decision only", die 11, even error slicer, code +31). | The stage centres each search at the trip point at code 0 plus 1.1 mV a code and reaches 16 mV either way, so code +-31 is searched only up to 50 mV from code 0, while the error slicers at E now move 47 to 56 mV. | The trims stage centres each search at 1.4 mV a code and reaches 32 mV either way (bb379b8). A build with 1.5 mV a code and the old reach had run through at tt and ss (`runs/offset.md`). |
 | With the slicer's fixed load on a and b at 0.25 fF the offset bench stopped at ff in its offsets stage ("timestep too small" at 100 ps, node s of die 53's upper data slicer). | The kit's too-small step at a clock edge. The same deck stops with 0.3 fF and finishes with 0.2 fF, and the offsets stage has no second run with a finer tran line. | Open. |
 
 ## Wire-load study

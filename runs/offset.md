@@ -121,7 +121,7 @@ The DAC-scale trials on die 11 used a copy of `offset_train` whose scale was for
 
 ## Gated trim capacitor lines
 
-These runs follow the trim's redesign (`runs/trim.md`, gated capacitor lines), with the slicer's fixed load on a and b at 0.25 fF except where stated. The sign-off command above now stops at every corner in the trims stage: the error slicers at E move 47 to 58 mV from code 0 to code +31, while the stage centres each search 1.1 mV a code from the trim-0 trip point and reaches 16 mV either way, so it looks no further than 50 mV. The figures in the table therefore come from a copy of the worktree whose `build/bin/offset` was built from `meas/tools/offset.cpp` with `nominal_trim_step` at 1.5 mV and nothing else changed. That build is not committed. The command was the one above, run in that copy.
+These runs follow the trim's redesign (`runs/trim.md`, gated capacitor lines), with the slicer's fixed load on a and b at 0.25 fF except where stated. With the offset tool of commit c27df17 the sign-off command stops at every corner in the trims stage: the error slicers at E move 47 to 58 mV from code 0 to code +31, while that tool centres each search 1.1 mV a code from the trim-0 trip point and reaches 16 mV either way, so it looks no further than 50 mV. The figures in the table come from a copy of the worktree whose `build/bin/offset` was built from that commit's `meas/tools/offset.cpp` with `nominal_trim_step` at 1.5 mV and nothing else changed. That build is not committed. The command was the one above, run in that copy. Commit bb379b8 later moved the trims stage to 1.4 mV a code with a reach of 32 mV within 0.5 mV, and none of the runs in this section used it.
 
 | Figure | tt | ss, 0.5 fF load | tt, 0.5 fF load | Limit |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ These runs follow the trim's redesign (`runs/trim.md`, gated capacitor lines), w
 
 Every die now trains to within 9 mV at both levels. The bench's codes are now taken after the level loops settle, and these runs do not separate that change's share from the trim's. The smallest range each way belongs to the data slicers in the direction that moves the trip point towards zero (upper data at code -31, lower data at code +31). The error slicers reach 47 to 58 mV. The step from +15 to +16 reads 1.5 to 2.5 mV on most slicers and up to 4.6 mV at tt, with two slicers stepping back by 0.55 mV. At ss, with the 0.5 fF load, it spread from -3.9 to +6.3 mV. Each end of the step lies within a 1 mV bracket, and the readings at tt fall on a grid 1 mV apart, so a single figure carries up to 1 mV of the search's resolution.
 
-The CPU times were taken on a machine shared with other runs (load about 6 on 8 cores) and are not comparable with the 274 to 316 CPU-s above. The decks of the trims and check stages took 34 to 137 CPU-s each, against 14 to 21 CPU-s for the offsets stage's decks in the same runs. The sign-off command with the committed tool, which stops after the first trims deck, took these times:
+The CPU times were taken on a machine shared with other runs (load about 6 on 8 cores) and are not comparable with the 274 to 316 CPU-s above. The decks of the trims and check stages took 34 to 137 CPU-s each, against 14 to 21 CPU-s for the offsets stage's decks in the same runs. The sign-off command with the tool of c27df17, which stops after the first trims deck, took these times:
 
 | Corner | Stops at, 0.5 fF load | CPU (s) | Stops at | CPU (s) |
 |---|---|---|---|---|

@@ -129,7 +129,7 @@ Before the change, with t5 low the negative select node nc had no driver, and th
 
 ### Warm-up check
 
-The trims deck of die 11 at tt (data slicers at D of about 100 mV, error slicers at E of about 200 mV, 24 searches) was run by hand as described in `runs/offset.md`, once with 8 and once with 24 warm-up cycles. Both stimulus files were written by `build/bin/offset deck --stage trims --seeds 11 --levels 150,200 --dac dac.txt --vdd 0.7 --cm 0.502367 ...` from builds of `meas/tools/offset.cpp` with `warmup_cycles` 8 and 24, with every search centre moved to 1.5 mV a code from the trim-0 trip point (the committed 1.1 mV a code leaves the error slicers at code +31 beyond the search's reach, see `runs/offset.md`). The trip points were read with `offset trips` from the build that wrote each deck.
+The trims deck of die 11 at tt (data slicers at D of about 100 mV, error slicers at E of about 200 mV, 24 searches) was run by hand as described in `runs/offset.md`, once with 8 and once with 24 warm-up cycles. Both stimulus files were written by `build/bin/offset deck --stage trims --seeds 11 --levels 150,200 --dac dac.txt --vdd 0.7 --cm 0.502367 ...` from builds of `meas/tools/offset.cpp` with `warmup_cycles` 8 and 24, with every search centre moved to 1.5 mV a code from the trim-0 trip point (the 1.1 mV a code of commit c27df17 leaves the error slicers at code +31 beyond the search's reach, see `runs/offset.md`). The trip points were read with `offset trips` from the build that wrote each deck.
 
 | Difference, 24 less 8 cycles | Searches, of 24 |
 |---|---|
