@@ -151,3 +151,22 @@ The CPU times were taken on a machine shared with other runs (load about 6 on 8 
 The ff stop with the 0.25 fF load is the kit's too-small step at a clock edge. Run by hand from a copy of that run folder, the same deck stopped in the same way with 0.3 fF and finished with 0.2 fF (die 53 only). The offsets stage runs its decks once, without the finer second tran line that other benches use on this failure.
 
 ss_cold and ff were not run with the 1.5 mV build, so neither range nor step is known there.
+
+### With the trims stage of bb379b8
+
+The same command with the branch's own tool (trims stage at 1.4 mV a code, 32 mV reach within 0.5 mV), with the gated trim and the 0.25 fF load:
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| `offset.samples` | 48 | 48 | at least 48 |
+| Trainings that ended in FAIL, of 16 | 0 | 0 | |
+| `offset.trimmed_max_mv` | 8.41 | 8.99 | 10 |
+| Checks beyond the 32 mV reach, of 128 | 0 | 0 | |
+| `offset.untrimmed_max_mv` | 23.7 | 23.7 | reported |
+| `offset.trim_range_plus_mv` / `offset.trim_range_minus_mv` | 43.62 / 41.16 | 43.86 / 42.12 | at least 40 each |
+| `offset.trim_step_max_mv` | 3.17 | 4.12 | at most 3 |
+| `offset.search_crossing_max_mv` | 0 | 0.39 | |
+| CPU time of the command (s) | 1176 | 1331 | about 300 |
+
+The range and the trimmed offset are met at tt and ss, and the step from +15 to +16 misses at both. ss_cold and ff were not run with this tool. Its offsets stage is unchanged, so at ff it is expected to stop at die 53 as above.
+
