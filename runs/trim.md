@@ -165,3 +165,5 @@ Each row below is one `/usr/bin/time signoff sim signoff/lane.toml decision --co
 At ss the slicer's q at 5 mV reads 44.58 ps at wire = 1 against 41.60 ps at wire = 2 and 42.00 ps before these changes. The figure is the slowest of the decisions 5 mV past each slicer's searched threshold, so it moves by a few picoseconds with the search's result, and 0.42 ps of margin at ss and wire = 1 is thin. The thresholds at ff lie 17.1 mV above D and 38.1 mV above E, against 11.5 and 26.5 mV before the changes, so the six slicers' threshold gain on the shared references (`slicer_threshold_gain` in signoff/pending) has grown at ff.
 
 The full trim curves of `benches/trim.sp` (`codestep` 1) at ss and ff were not run for this trim, and the trim's elements were not resized. The ranges at tt sit just above 40 mV, and the step from +15 to +16 reads up to 4.6 mV on the offset bench, where readings of 1.5 to 2.5 mV on most slicers, against a mean step of 1.3 mV, suggest that bit 4 acts up to about 1 mV more than bits 0 to 3 together.
+
+With the trims stage of commit bb379b8 (0.5 mV brackets) the offset bench reads a range of 43.62 / 41.16 mV at tt and 43.86 / 42.12 mV at ss, and a step from +15 to +16 of 3.17 and 4.12 mV (`runs/offset.md`).
