@@ -178,6 +178,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The three-period sweep stopped at ss: a chosen crossing lay 1.49 ps off one period after the one before. | At code 48 the crossing before the chosen one overshoots by 1.6 ps; the chosen one is within 0.12 ps of the settled phase. | The sweep fails only above 2 ps. |
 | The clock deck of the characterisation needed 100 Mohm shunts for its operating point. | The unused sign pair's tail floated after a ramped supply, before the interpolator held it. | The deck ramps vddc from 0 V with the lane's clock drivers and has no shunts. |
 | Trip points at trim +31 moved by 1 mV when the search bracket was narrowed. | The set before each test moved with the bracket's low end, and the set's distance from the trip moves the next decision. | The set stays where it was (3 mV a trim step below the reference difference), and only the bracket narrows. |
+| The trim moved the trip point only 23 to 25 mV each way on the mismatch bench, with steps up to 4.2 mV at ss, against 40 to 63 mV on `benches/trim.sp`. | The capacitor lines of one sign shared a select node. With that sign idle, the node floated and the bit switches that were on joined it to every idle line, so the group sat wherever the supply ramp and the running clock left it (near 0 V after a ramp, lower with each clock cycle from the operating point), and the idle node carried a load that depended on the code and on how long the clock had run. | Each capacitor switch goes straight to vss, and its gate takes its bit through a transmission gate only while its sign is selected, with a pull-down holding it low otherwise. An idle line is then alone at any code. |
 
 ## Mismatch bench
 
@@ -194,6 +195,8 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | On the offset bench the trim moved the trip point 23 to 25 mV either way, against 40 to 63 mV on the single-slicer deck, and its step from +15 to +16 ran backwards on most slicers. | The search decks ramped the supply from 0 V. With the code's sign unselected, the idle select node and the five idle capacitor lines behind it are lifted only by 1 Mohm pull-ups, so they stayed near 0 V for nanoseconds and loaded the idle slicer node with every idle capacitor. | The searches start from the operating point and run eight clock cycles with the input held before each search, so that the trim is measured in the state that the running clock holds it in. |
 | At H = 200 mV the trained E+ sat 11 or more codes below the outer level on most dies, and every trimmed offset came from it. | `offset_train` took the codes as the sequencer entered RUN. The first LOCK holds the phase on the eye's late edge, where the outer level has come down to E's start value of 32 codes, and CHECK passes there on the clean pulse, so E+ rises to the outer level only in RUN (`runs/acquisition_trials.md`). | The codes are taken after 40,000 more cycles in RUN, as the lane bench takes its own. |
 | With the supply on from the operating point, a trims search found an error slicer's code +31 beyond its 16 mV reach. | The searches started from the trim-0 trip point plus 1.1 mV a code, while an error slicer's trim moves about 1.5 to 1.9 mV a code at E. | Trim searches start at 1.4 mV a code and reach 32 mV within 0.5 mV. |
+| After the capacitor lines were gated, the trims stage stopped at tt and ss ("the search saw one decision only", die 11, even error slicer, code +31). | The stage centres each search at the trip point at code 0 plus 1.1 mV a code and reaches 16 mV either way, so code +-31 is searched only up to 50 mV from code 0, while the error slicers at E now move 47 to 56 mV. | The trims stage centres each search at 1.4 mV a code and reaches 32 mV either way (bb379b8). A build with 1.5 mV a code and the old reach had run through at tt and ss (`runs/offset.md`). |
+| With the slicer's fixed load on a and b at 0.25 fF the offset bench stopped at ff in its offsets stage ("timestep too small" at 100 ps, node s of die 53's upper data slicer). | The kit's too-small step at a clock edge. The same deck stops with 0.3 fF and finishes with 0.2 fF, and the offsets stage has no second run with a finer tran line. | Open. |
 
 ## Wire-load study
 
@@ -208,3 +211,4 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | A first decoder with an output inverter lost 12 ps of bit setup at ss with wire = 1. | The path from hi through hib gained a stage. | The devices on hib and lob, which load no slicer, are 6 fins. |
 | With doubled wire loads the interpolator's steps reached 6.17 ps at ss and ran backward at ss and ss_cold. | The doubled clock wire slowed the 4- and 6-fin flop clock drivers (clk edge 37 ps instead of 23 ps at ss) and widened the skew from clkb to clk, and every decode node gained 0.15 fF. The slowest threshold gates and the sign flops then missed their capture edge, so some codes reached the mixer one or two cycles late and the bench read them half applied. | Clock drivers of 16 fins behind a 1, 2, 6-fin chain, 2-fin masters on the Gray, control and sign flops, 3-fin Gray slaves, 4-fin sign flop outputs and a 2-fin parity gate (`runs/pi.md`). |
 | With 4-fin Gray flop slaves the pi bench's operating point failed at ss with doubled wires ("timestep too small" after gmin and source stepping). | Not traced further. Operating points with one change undone at a time converged with 2- or 3-fin slaves and failed with 4. | 3-fin slaves. |
+| The slicer's q at 5 mV came 55.7 ps after the clock at ss with doubled wire loads, against 45 ps allowed. | The integrating nodes a and b carried a fixed 0.5 fF beside the pairs, the trim and their wire, and the doubled wires added to every one of the slicer's nodes. | The fixed load on a and b is 0.25 fF, which gives 41.6 ps at ss with doubled wires and 44.6 ps at ss with nominal ones. |
