@@ -112,18 +112,17 @@ run_deck dac
 awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
 [ "$(wc -l < dac.txt)" -eq 128 ] || fail "DAC curve has $(wc -l < dac.txt) codes, not 128"
 
-# Search decks, one a die: every search its own instance of a drawn slicer, with its own input, references
-# and static trim, so that no trim line or reference settles during the run
+# Search decks, one a die and part: every search its own instance of a drawn slicer, with its own input,
+# references and static trim, so that no trim line or reference settles during the run. A deck of about a
+# dozen instances costs least, because the operating point of a larger one grows faster than its size.
 run_searches() {
-    local stage=$1 seed name stop
-    shift
-    : > "$stage.plan"
-    : > "$stage.trips"
+    local stage=$1 part=$2 seed name stop
+    shift 2
     for seed in ${seeds//,/ }; do
         if [ "$stage" = check ] && ! awk -v s="$seed" '$1 == s { found = 1 } END { exit !found }' codes.txt; then
             continue
         fi
-        name=${stage}_$seed
+        name=${stage}_$seed${part:+_$part}
         "$bin/offset" deck --stage "$stage" --seeds "$seed" --levels "$levels" --dac dac.txt --vdd "$vdd" \
             --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
             > "$name.deck.out" 2> "$name.deck.err" || fail "offset deck failed: $(cat "$name.deck.err")"
@@ -132,7 +131,7 @@ run_searches() {
 set wr_vecnames
 tran 5p $stop
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
-        run_deck "$name"
+        run_deck_finer "$name" "tran 5p $stop 0 2p"
         "$bin/offset" trips --stage "$stage" --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"
@@ -142,8 +141,10 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
 }
 
 # Offsets at trim 0 at the 200 mV level's thresholds, the error slicers at both signs, then the trim curves
-run_searches offsets
-run_searches trims --offsets offsets.trips
+: > offsets.plan; : > offsets.trips; : > trims.plan; : > trims.trips; : > check.plan; : > check.trips
+run_searches offsets ""
+run_searches trims range --offsets offsets.trips --knots 31,63
+run_searches trims step --offsets offsets.trips --knots 15,16
 cat offsets.plan trims.plan > measure.plan
 cat offsets.trips trims.trips > measure.trips
 
@@ -171,7 +172,7 @@ log "trained codes (die, level, D, E+, E-, trims at the pins): $(tr '\n' '/' < c
 [ -s codes.txt ] || fail "no die trained at any level"
 
 # Trip points with the trained codes
-run_searches check --codes codes.txt --ctle ctle.txt
+run_searches check "" --codes codes.txt --ctle ctle.txt
 
 # Figures
 "$bin/offset" summary --measure-plan measure.plan --check-plan check.plan --measure-trips measure.trips \

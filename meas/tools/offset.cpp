@@ -36,20 +36,22 @@ const double nominal_trim_step = 1.4e-3;
 // slicers' trim moves up to 1.9 mV a code and the step limit is 3 mV. Checks start at the
 // intended threshold and reach 32 mV within 0.5 mV, and a miss beyond that is kept as a bound.
 const double first_edge = 100e-12;
-// Clock cycles before each search with the search held, from the operating point, so that the trim's idle
-// lines reach the level that the running clock pumps them to; the lane works at that level
-const int warmup_cycles = 8;
+// Each search follows clock cycles with the search held, from the operating point, so that the slicer and
+// its trim reach the state that the running clock holds them in. The check, which gives the trimmed offset,
+// takes eight; the offsets and trims stages take four, since their trip points only start the check's
+// searches, feed the model, or enter as differences between codes.
 struct Timing {
     double range;
     int cycles;
+    int warmup;
 };
 Timing timing_of(const std::string& stage) {
     if (stage == "offsets")
-        return {0.064, 9};
+        return {0.064, 9, 4};
     if (stage == "trims")
-        return {0.032, 8};
+        return {0.032, 8, 4};
     if (stage == "check")
-        return {0.032, 8};
+        return {0.032, 8, 8};
     throw std::invalid_argument("--stage must be offsets, trims or check");
 }
 
@@ -168,7 +170,7 @@ std::vector<Step> read_plan(const std::string& path) {
 
 offset::Schedule schedule(const std::string& stage) {
     const Timing timing = timing_of(stage);
-    return offset::Schedule(first_edge, {{timing.range, timing.cycles}}, warmup_cycles);
+    return offset::Schedule(first_edge, {{timing.range, timing.cycles}}, timing.warmup);
 }
 
 // Codes found by the training, one line a seed and level
@@ -329,14 +331,15 @@ std::vector<Step> offsets_plan(const std::vector<long>& seeds, int base_level, c
 }
 
 std::vector<Step> trims_plan(const std::vector<long>& seeds, int base_level, const Dac& dac,
-                             const std::map<std::string, std::map<std::string, double>>& offsets) {
+                             const std::map<std::string, std::map<std::string, double>>& offsets,
+                             const std::vector<int>& knots) {
     std::vector<Step> plan;
     for (long seed : seeds)
         for (int s = 0; s < 6; ++s) {
             const std::string name = instance_name(seed, s);
             const Reference ref = level_reference(dac, kind_of(s), base_level);
             const double trip = lookup(offsets, name, zero_label(kind_of(s), base_level));
-            for (int pins : offset::trim_knots()) {
+            for (int pins : knots) {
                 const std::string label = "c" + std::to_string(pins);
                 const double centre = trip + trim_of_pins(pins) * nominal_trim_step;
                 plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, pins, centre,
@@ -382,6 +385,21 @@ std::vector<Step> check_plan(const std::vector<long>& seeds, const std::vector<i
     return plan;
 }
 
+// Trim codes of one trims deck, by default every code that the trim curve is drawn through
+std::vector<int> knots_of(const gyre::Options& options) {
+    const auto all = offset::trim_knots();
+    if (!options.has("knots"))
+        return all;
+    std::vector<int> knots;
+    for (const auto& word : options.list("knots")) {
+        long pins = 0;
+        if (!gyre::parse_integer(word, pins) || std::find(all.begin(), all.end(), pins) == all.end())
+            throw std::invalid_argument("--knots takes trim codes among those of the trim curve, not '" + word + "'");
+        knots.push_back(static_cast<int>(pins));
+    }
+    return knots;
+}
+
 void deck(const gyre::Options& options) {
     const auto seeds = seeds_of(options);
     const auto levels = levels_of(options);
@@ -394,7 +412,7 @@ void deck(const gyre::Options& options) {
     if (stage == "offsets")
         plan = offsets_plan(seeds, levels.back(), dac);
     else if (stage == "trims")
-        plan = trims_plan(seeds, levels.back(), dac, read_trips(options.text("offsets")));
+        plan = trims_plan(seeds, levels.back(), dac, read_trips(options.text("offsets")), knots_of(options));
     else if (stage == "check")
         plan = check_plan(seeds, levels, dac, read_codes(options.text("codes")), read_ctle(options.text("ctle")));
     if (plan.empty())
@@ -608,7 +626,7 @@ int main(int argc, char** argv) {
         const gyre::Options options(argc - 1, argv + 1,
                                     {"circuits", "seeds", "netlist", "record", "stage", "dac", "vdd", "cm", "levels",
                                      "codes", "ctle", "deck", "plan", "columns", "wave", "out", "overlap-mv",
-                                     "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed"},
+                                     "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed", "knots"},
                                     {});
         if (command == "draw")
             draw(options);
