@@ -116,13 +116,13 @@ awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
 # references and static trim, so that no trim line or reference settles during the run. A deck of about a
 # dozen instances costs least, because the operating point of a larger one grows faster than its size.
 run_searches() {
-    local stage=$1 part=$2 seed name stop
+    local stage=$1 piece=$2 seed name stop
     shift 2
     for seed in ${seeds//,/ }; do
         if [ "$stage" = check ] && ! awk -v s="$seed" '$1 == s { found = 1 } END { exit !found }' codes.txt; then
             continue
         fi
-        name=${stage}_$seed${part:+_$part}
+        name=${stage}_$seed${piece:+_$piece}
         "$bin/offset" deck --stage "$stage" --seeds "$seed" --levels "$levels" --dac dac.txt --vdd "$vdd" \
             --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
             > "$name.deck.out" 2> "$name.deck.err" || fail "offset deck failed: $(cat "$name.deck.err")"
