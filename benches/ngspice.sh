@@ -36,7 +36,7 @@ run_deck_finer() {
 
 # Write a deck from the corner's header, the cells, extra lines, bench files and a control block
 write_deck() {
-    local name=$1 extra=$2 control=$3
+    local name=$1 extra=$2 control=$3 part
     shift 3
     {
         echo "* $title, $name, corner $corner"
