@@ -129,6 +129,12 @@ Nrk1n rk1 ryp vss vss nmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sd
 Nrk1p rk1 ryp vdd vdd pmos_lvt nfin=1 asej={fp*sdl} adej={fp*sdl} psej={2*(fp+sdl)} pdej={2*(fp+sdl)} $ delay stage
 Nrk2n rk2 rk1 vss vss nmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ fanout of six into rk3
 Nrk2p rk2 rk1 vdd vdd pmos_lvt nfin=2 asej={2*fp*sdl} adej={2*fp*sdl} psej={2*(2*fp+sdl)} pdej={2*(2*fp+sdl)} $ fanout of six into rk3
+
+* Pull rk2 up, so clk rests low at DC and every master follows its input.
+* ryp rests at its own trip point, and rk1 and rk2 at theirs, so without the
+* pull leakage sets the level of clk and the operating point fails at some
+* corners. The pull draws at most 8 uA and does not move the steps.
+Rrk2 vdd rk2 {100k*rfac} $ lifts rk2 about 0.17 V at DC, which settles rk3 and clk
 Nrk3n rk3 rk2 vss vss nmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ fanout of five into the clkb driver
 Nrk3p rk3 rk2 vdd vdd pmos_lvt nfin=6 asej={6*fp*sdl} adej={6*fp*sdl} psej={2*(6*fp+sdl)} pdej={2*(6*fp+sdl)} $ as Nrk3n
 Nrk4n clkb rk3 vss vss nmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={2*(16*fp+sdl)} pdej={2*(16*fp+sdl)} $ 102 fins of flop clocks, the clk driver and 10 um of wire
@@ -141,7 +147,6 @@ Nrk5p clk clkb vdd vdd pmos_lvt nfin=16 asej={16*fp*sdl} adej={16*fp*sdl} psej={
 * up to 60 fins of decoder gates. Bit 3 also drives every gate's first device.
 * The 3-fin slaves drive their complements near fanout three, so the decode
 * starts early enough to settle within the cycle at ss with doubled wires.
-* With 4-fin slaves the bench's operating point at ss does not converge.
 Xfa0 c0 g0r g0b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=4
 Xfa1 c1 g1r g1b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=5
 Xfa2 c2 g2r g2b clk clkb vdd vss pi_flop nm=2 nq=3 nqb=6

@@ -208,3 +208,4 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | A first decoder with an output inverter lost 12 ps of bit setup at ss with wire = 1. | The path from hi through hib gained a stage. | The devices on hib and lob, which load no slicer, are 6 fins. |
 | With doubled wire loads the interpolator's steps reached 6.17 ps at ss and ran backward at ss and ss_cold. | The doubled clock wire slowed the 4- and 6-fin flop clock drivers (clk edge 37 ps instead of 23 ps at ss) and widened the skew from clkb to clk, and every decode node gained 0.15 fF. The slowest threshold gates and the sign flops then missed their capture edge, so some codes reached the mixer one or two cycles late and the bench read them half applied. | Clock drivers of 16 fins behind a 1, 2, 6-fin chain, 2-fin masters on the Gray, control and sign flops, 3-fin Gray slaves, 4-fin sign flop outputs and a 2-fin parity gate (`runs/pi.md`). |
 | With 4-fin Gray flop slaves the pi bench's operating point failed at ss with doubled wires ("timestep too small" after gmin and source stepping). | Not traced further. Operating points with one change undone at a time converged with 2- or 3-fin slaves and failed with 4. | 3-fin slaves. |
+| With 3-fin Gray flop slaves the pi bench's operating point failed at the crossing ss_lowrc ("timestep too small" after gmin and source stepping). | The retiming clock had no settled DC level. The self-biased input stage rests at its trip point, and the balanced rk1 and rk2 behind it rested at theirs, so leakage and the shunts chose the level of clk, and gmin and source stepping could not carry the chain through its high gain. The slave size did not move the chain's levels and only decided whether the stepping got through, as with the 4-fin slaves at ss. | A 100 kΩ pull-up on rk2 settles clk low at DC, so every master follows its input (`runs/pi.md`). A 2-fin nmos in rk1 settled it too, but left the curve flat at ss_lowrc and the steps backward at ss with doubled wires. |

@@ -89,3 +89,16 @@ The operating points quoted for the threshold DAC come from copies of the hand-m
 The short sweeps were written with `python3 benches/gen/pi_bench.py build/crossed/short/pi10.sp 10 0`, given the same header for each corner and `wrdata wave.txt v(outp)-v(outn) v(ck0) v(ip)` after the transient, and run with `ngspice -b run.sp` in build/crossed/short/CORNER. The crossings were read from wave.txt with the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit). Each took about 55 CPU-seconds. That generator has since been removed. `benches/pi.sp` now computes the same sources in its control script, and `nseg` there sets the number of codes (`runs/netlists.md`).
 
 Each pi run took about 4.5 CPU-minutes and each thr run under a minute. The rl and ctle runs take about a second.
+
+## Interpolator after the retiming clock was sped up
+
+The retiming clock and flops of the interpolator were sped up for doubled wire loads, and its retiming chain was given a pull-up on rk2 so that its clock rests low at DC (`runs/pi.md`). Before the pull-up, the pi bench's operating point failed at ss_lowrc. The pi bench was rerun at both passive crossings with the kept circuit, in the same way as above from the run folder of `signoff sim signoff/lane.toml pi -j 1 --corner ss --at wire=2 --out build/signoff/pi_ss_w2` (its `cells.spice`) and of the ss run at wire = 1 (its `run.sp`, with wire = 1).
+
+| Bench | Figure | Limit | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| pi | `pi.codes` | ≥ 64 | 64, met | 64, met |
+| pi | `pi.min_step_ps` | ≥ 0 ps | 1.11, met | 0.89, met |
+| pi | `pi.max_step_ps` | ≤ 4 ps | **4.118, missed** | **4.069, missed** |
+| pi | `pi.min_pulse_ps` | ≥ 45 ps | 58.3, met | 60.5, met |
+
+The runs took 238 and 196 CPU-s. ff_hot_lowv was not rerun.

@@ -74,3 +74,64 @@ An operating point of the ss_lowrc deck (the `.control` block replaced by `op`) 
 ### Lane
 
 `signoff sim signoff/lane.toml lane --corner tt --out build/signoff/f_lane_tt` ran the characterisation (interpolator steps 1.28 to 2.78 ps at tt), the training and the transistor lane with the kept circuit. It trained the codes of before (CTLE 3, PI 14, D 22, E 44) and read 0 errors in 128 bits, an eye of 78.27 mV and 0.5615 UI, 0.1283 pJ/bit against the limit of 0.8 (0.126 before, `runs/signoff_ci_round3.md`) and a crosstalk height loss of 39.22%, in 765 CPU-s (10.9 CPU-minutes in that record, under a lighter load). The model bench and the lane at the other corners were not rerun.
+
+## Operating point at ss_lowrc
+
+With the circuit above, the pi bench's operating point failed at the crossing ss_lowrc (ss models, 125 °C, 0.665 V, rfac 0.85, cfac 0.90). Gmin stepping, source stepping and the transient operating point all failed, the last with "timestep too small" and trouble at node ip. The cause is the DC level of the retiming clock, and a 100 kΩ pull-up on rk2 fixes it.
+
+### Finding the loop
+
+Every operating point below is a copy of the ss sign-off deck of `signoff sim signoff/lane.toml pi -j 1 --corner ss --out build/signoff/pi_ss_before` (1.20 to 3.57 ps, shortest pulse 58.72 ps, 225 CPU-s, the figures of the circuit before). Its `.control` block was replaced by `op` and `print all`, rfac and cfac were set as runs/crossed_corners.md describes, and it was run with `ngspice -b run.sp` in build/diag/. The forcing sources, the shunt values and the cut-down benches exist only in these copies.
+
+| Deck | Result | CPU (s) |
+|---|---|---|
+| ss_lowrc as signed off | failed | 122 |
+| ss (rfac 1.15, cfac 1.10) | converged, dynamic gmin stepping | 4 |
+| ss_lowrc, interpolator alone, outputs loaded by 20 fF | failed | 112 |
+| ss_lowrc, converter and clock buffer alone, inputs at 0.5 V | converged | under 1 |
+| ss_lowrc, clk held at 0 V and clkb at vdd through 100 Ω | converged | 2.2 |
+| ss_lowrc, clk held at vdd and clkb at 0 V through 100 Ω | failed | 93 |
+| ss_lowrc, `.option rshunt=1e8` (the bench has 1e9) | converged, clk low | 2.1 |
+| ss_lowrc, `.option rshunt=1e7` | converged, clk low | 1.4 |
+| ss_lowrc, clk held low, 4-fin Gray slaves | converged | 2.0 |
+| ss_lowrc, 2-fin Gray slaves | converged, clk low | 2.1 |
+
+The converged operating point at ss shows why. The self-biased stage holds rxp and ryp at its own trip point (0.3258 V). rk1 and rk2 are balanced inverters of the same ratio, so they rest at their own trip points as well (0.3256 V and 0.3309 V), at the highest gain of each stage. Only rk3 (0.221 V) starts to resolve, and clkb (0.651 V) and clk (65 µV) follow it. The level of clk is therefore set by microvolts of offset from gate leakage and the shunts, amplified by four inverters. Stronger shunts alone moved rk3 from 0.237 V (clk held low) to 0.056 V and 0.0017 V. Gmin and source stepping must carry this chain through its highest gain, where microvolts decide whether clk lands high, low or between, and with clk goes the choice of which node of every flop floats. With clk held high the operating point fails as well. The size of the Gray slaves did not move the converged levels of the chain (rk1 to rk3 read the same with 2-fin slaves and with clk held low). It can only have changed whether the stepping found its way through, which explains why 2-fin slaves converged while 3-fin slaves failed at ss_lowrc and 4-fin slaves at ss. The stepping itself was not traced.
+
+With clk at rest low, each master follows its input and each slave's output holds the level that leakage gives it (0.20 to 0.31 V on g0r to g3r, which the complement inverters resolve). Both decks with clk held low converged in about 2 CPU-s.
+
+### Attempts
+
+Each attempt was checked with an operating point as above and then with `signoff sim signoff/lane.toml pi -j 1 --corner ss --at wire=2 --out build/signoff/pi_ss_w2` and a full sweep of the ss_lowrc deck made as runs/crossed_corners.md describes, from the same run folder's `cells.spice` (`ngspice -b run.sp` in build/crossed/hand/pi_ss_lowrc).
+
+| Attempt | Change | Operating point at ss_lowrc | ss, wire = 2 (ps) | ss_lowrc (ps) | CPU (s), ss wire = 2 / ss_lowrc |
+|---|---|---|---|---|---|
+| 1 | rk1 with a 2-fin nmos, so it trips lower and rests low at DC | converged (rk1 0.059 V), also with 4-fin Gray slaves at ss | steps -1.33 to 7.45, shortest pulse 58.57 | steps -0.13 to 0.14, shortest pulse 60.16 | 189 / 187 |
+| 2 | rk1 balanced again, 100 kΩ × rfac from vdd to rk2 | converged (rk2 0.503 V, rk3 3.5 mV, clk 43 µV) | steps 1.13 to 3.92, shortest pulse 59.10 | steps 1.11 to 4.12, shortest pulse 58.32 | 244 / 238 |
+
+Attempt 1 put the offset in front of the smallest swing in the chain. At ss_lowrc the curve no longer moved with the code, and at ss with doubled wires the steps ran backward again, so the retiming clock arrived late or not at all. This was not traced further in waveforms. Attempt 2 puts the offset one stage later, where the swing is already amplified. At DC it lifts rk2 by 0.17 V at ss_lowrc (a 200 kΩ pull lifted it by 0.13 V), which drives rk3 to the rail and leaves clk low. In operation it draws at most 8 µA, while rk2 is low. The circuit of attempt 2 is the one kept.
+
+### Final figures with the pull-up
+
+Each run is `signoff sim signoff/lane.toml pi -j 1 --corner C --out build/signoff/pi_C_w1`, with `--at wire=2` and the folder `pi_C_w2` at wire = 2. The figures before are those of the final table above, except ss at wire = 1, which is the run `pi_ss_before` of this section. CPU times are from `/usr/bin/time` around signoff sim, with other work running on the machine.
+
+| Corner | Wire | Smallest step (ps), before / after | Largest step (ps), before / after | Shortest pulse (ps), before / after | PI power (µW), before / after | CPU (s), before / after |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1.18 / 1.18 | 3.14 / 3.15 | 60.27 / 60.27 | 529 / 530 | 243 / 229 |
+| ss | 1 | 1.20 / 1.20 | 3.57 / 3.58 | 58.72 / 58.75 | 446 / 447 | 225 / 238 |
+| ss_cold | 1 | 1.22 / 1.22 | 3.07 / 3.07 | 59.66 / 59.65 | 452 / 454 | 213 / 251 |
+| ff | 1 | 0.70 / 0.70 | 3.95 / 3.95 | 60.87 / 60.86 | 601 / 603 | 196 / 231 |
+| ss | 2 | 1.17 / 1.13 | 3.93 / 3.92 | 58.99 / 59.10 | 465 / 466 | 214 / 244 |
+| ss_cold | 2 | 1.39 / 1.40 | 2.85 / 2.85 | 59.63 / 59.64 | 471 / 472 | 231 / 229 |
+| ff | 2 | 0.63 / 0.63 | 4.05 / 4.05 | 60.55 / 60.54 | 620 / 622 | 230 / 234 |
+
+Every row of the bench holds at every corner at wire = 1, and ss and ss_cold stay within 0 to 4 ps at wire = 2. The largest step at ff with doubled wires is still 4.05 ps. The pull-up adds 1 to 2 µW and no transistor. The CPU times moved by -6% to +18% against runs of the earlier netlist on a machine shared with other runs. The pair measured in this session at ss with wire = 1 read 225 s before and 238 s after (+6%). The transient has the same transistors and time step, but these runs cannot resolve a change of cost of a few percent.
+
+The two passive crossings were rerun with the pull-up at wire = 1, from the `cells.spice` of the ss run at wire = 2 and the `run.sp` of `pi_ss_before`, edited as `runs/crossed_corners.md` describes (`ngspice -b run.sp` in build/crossed/hand/pi_ss_lowrc and pi_ff_highrc).
+
+| Crossing | Smallest step (ps) | Largest step (ps) | Shortest pulse (ps) | PI power (µW) | CPU (s) |
+|---|---|---|---|---|---|
+| ss_lowrc | 1.11 | 4.118 | 58.32 | 451 | 238 |
+| ff_highrc | 0.89 | 4.069 | 60.46 | 601 | 196 |
+
+Both operating points converge by dynamic gmin stepping. The largest step still misses 4 ps at both crossings, by the converter's delay on a small interpolator swing that `runs/crossed_corners.md` describes. At ss_lowrc it is 4.118 ps against 4.016 ps before the retiming clock and flops were sped up.
