@@ -135,3 +135,5 @@ The two passive crossings were rerun with the pull-up at wire = 1, from the `cel
 | ff_highrc | 0.89 | 4.069 | 60.46 | 601 | 196 |
 
 Both operating points converge by dynamic gmin stepping. The largest step still misses 4 ps at both crossings, by the converter's delay on a small interpolator swing that `runs/crossed_corners.md` describes. At ss_lowrc it is 4.118 ps against 4.016 ps before the retiming clock and flops were sped up.
+
+`signoff sim signoff/lane.toml lane -j 1 --corner tt --out build/signoff/f_lane_tt` ran the characterisation (interpolator steps 1.28 to 2.78 ps at tt, as before), the training and the transistor lane with the pull-up. It trained the codes of before (CTLE 3, PI 14, D 22, E 44, trims 0, 2, -1) and read 0 errors in 128 bits, an eye of 78.27 mV and 0.5615 UI, 0.1291 pJ/bit (0.1283 before) and a crosstalk height loss of 39.22%, in 738 CPU-s (765 before). The model bench and the lane at the other corners were not rerun.
