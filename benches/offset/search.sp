@@ -4,3 +4,7 @@
 * which a 1 Mohm pull-up lifts, near 0 V for nanoseconds, and the trim then moved the trip point by 25 mV at
 * code 31 instead of 37 to 39 mV. Each slicer takes the shared clock through its own 25 ohm and 30 um of wire.
 Vsupply vdd 0 {vdd}
+
+* KLU finds the operating point of a dozen drawn slicers at ff where the default solver stops on a too-small
+* step; on the same deck at tt both give the trip points within 5 uV.
+.option klu
