@@ -170,3 +170,26 @@ The same command with the branch's own tool (trims stage at 1.4 mV a code, 32 mV
 
 The range and the trimmed offset are met at tt and ss, and the step from +15 to +16 misses at both. ss_cold and ff were not run with this tool. Its offsets stage is unchanged, so at ff it is expected to stop at die 53 as above.
 
+
+## Start and warm-up of the searches
+
+These runs compare how a search deck starts. Each is the trims deck of die 11 at tt for codes +31 and -31 (`trims_11_range.sp` of a run folder of the bench with the gated trim), run by hand with `ngspice -b` and read with `build/bin/offset trips --stage trims`. The variants are the supply on from the operating point (as the bench has it) or ramped from 0 V over 100 ps (as it had before), and 4 or 40 clock cycles with the search held before the search starts. The 40-cycle decks came from a copy of the offset tool with that warm-up, not kept. Trip points in mV, from the schematic:
+
+| Search | Operating point, 4 cycles | Ramp, 4 cycles | Operating point, 40 cycles | Ramp, 40 cycles |
+|---|---|---|---|---|
+| even upper data, +31 | 140.67 | 141.18 | 141.18 | 141.18 |
+| even upper data, -31 | 51.33 | 55.91 | 51.34 | 54.37 |
+| even lower data, +31 | -56.19 | -60.82 | -56.19 | -56.19 |
+| even lower data, -31 | -148.15 | -148.66 | -148.66 | -148.66 |
+| even error, +31 | 250.42 | 253.49 | 251.95 | 251.95 |
+| even error, -31 | 146.18 | 148.74 | 146.69 | 146.69 |
+| odd upper data, +31 | 146.79 | 148.33 | 147.82 | 147.82 |
+| odd upper data, -31 | 58.49 | 58.50 | 58.49 | 58.49 |
+| odd lower data, +31 | -64.98 | -65.46 | -65.46 | -65.46 |
+| odd lower data, -31 | -155.37 | -155.88 | -155.37 | -155.88 |
+| odd error, +31 | 264.25 | 267.83 | 265.29 | 266.81 |
+| odd error, -31 | 153.87 | 158.47 | 156.94 | 156.94 |
+
+From the operating point, four cycles leave the trip points within 1.5 mV of the 40-cycle ones but for one search at 3.1 mV. From the ramp, four cycles leave them up to 4.6 mV off, and two searches still differ by 1.5 and 3.0 mV between the two starts after 40 cycles (5 ns). Each search's references come from ideal sources through 30 kohm and 50 fF, a time constant of 1.5 ns, and the slicer's kickback moves them by an amount that builds up over several of those; this is the likeliest slow part, but it was not traced. The bench therefore starts from the operating point, runs four cycles before the offsets and trims searches and eight before the checks, and its trip points carry an uncertainty of up to about 3 mV from this settling on top of their brackets. The 40-cycle decks cost 90 CPU-s (operating point) and 68 CPU-s (ramp) against about 20 CPU-s for 4 cycles, so a longer warm-up would raise the bench's cost about four times.
+
+At ff the operating point of a trims deck with twelve drawn slicers failed under the default solver ("timestep too small", initial time point) and converged under KLU, so the search decks run under KLU. On the trims deck of die 11 at tt, KLU and the default solver gave every trip point within 5 uV at the same CPU time.
