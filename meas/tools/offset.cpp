@@ -468,6 +468,9 @@ void deck(const gyre::Options& options) {
             out << ((step.trim_pins >> bit) & 1 ? " vdd" : " 0");
         out << " q_" << name << " qb_" << name << " vdd 0 slicer_" << step.slicer << "\n";
         out << "Cq_" << name << " q_" << name << " 0 {1f + 1.5f + 0.2f*20*cfac*wire}\n";
+
+        // The output latch has no DC state of its own, so the operating point starts it low
+        out << ".nodeset v(q_" << name << ")=0 v(qb_" << name << ")=" << vdd << "\n";
         columns += " v(x_" + name + ") v(q_" + name + ")";
     }
     gyre::write_text(options.text("deck"), out.str());
