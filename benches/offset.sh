@@ -15,6 +15,11 @@ osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
 # Eight dies of six slicers and one CTLE each
 seeds=11,23,37,41,53,67,79,97
 levels=150,200
+
+# The carry from +15 to +16, where the trim's largest step lies, is searched on the first two dies only,
+# because the trim's steps vary little between drawn slicers and the searches cost most of the bench
+step_seeds=11,23
+searched_seeds=$seeds
 base_level=200
 
 bench=offset
@@ -118,7 +123,7 @@ awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
 run_searches() {
     local stage=$1 piece=$2 seed name stop
     shift 2
-    for seed in ${seeds//,/ }; do
+    for seed in ${searched_seeds//,/ }; do
         if [ "$stage" = check ] && ! awk -v s="$seed" '$1 == s { found = 1 } END { exit !found }' codes.txt; then
             continue
         fi
@@ -144,7 +149,7 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
 : > offsets.plan; : > offsets.trips; : > trims.plan; : > trims.trips; : > check.plan; : > check.trips
 run_searches offsets ""
 run_searches trims range --offsets offsets.trips --knots 31,63
-run_searches trims step --offsets offsets.trips --knots 15,16
+searched_seeds=$step_seeds run_searches trims step --offsets offsets.trips --knots 15,16
 cat offsets.plan trims.plan > measure.plan
 cat offsets.trips trims.trips > measure.trips
 

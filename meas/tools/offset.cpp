@@ -559,17 +559,30 @@ void summary(const gyre::Options& options) {
         untrimmed_max = std::max(untrimmed_max, std::fabs(offset));
     }
 
-    // Trim range each way and largest step, worst over the slicers
+    // Trim range each way, worst over the slicers, and the largest step over the slicers whose carry from
+    // +15 to +16 was searched
     double range_plus = 1e9, range_minus = 1e9, step_max = 0.0;
+    int step_slicers = 0;
     for (const auto& name : slicers) {
         std::map<int, double> trips{{0, lookup(measured, name, zero_label(kind_of(slicer_of(name)), levels.back()))}};
-        for (int pins : offset::trim_knots())
+        for (int pins : {31, 63})
             trips[pins] = lookup(measured, name, "c" + std::to_string(pins));
+        const auto found = measured.find(name);
+        const bool carry = found != measured.end() && found->second.count("c15") && found->second.count("c16");
+        if (carry)
+            for (int pins : {15, 16})
+                trips[pins] = lookup(measured, name, "c" + std::to_string(pins));
         const auto curve = offset::trim_curve(trips);
         range_plus = std::min(range_plus, curve[31]);
         range_minus = std::min(range_minus, -curve[63]);
-        step_max = std::max(step_max, offset::largest_trim_step(curve));
+        if (carry) {
+            step_max = std::max(step_max, offset::largest_trim_step(curve));
+            ++step_slicers;
+        }
     }
+    if (step_slicers < 12)
+        throw std::runtime_error("the carry from +15 to +16 was searched on " + std::to_string(step_slicers) +
+                                 " slicers, fewer than two dies");
 
     // Trimmed offsets against the intended thresholds, worst over slicers, levels and both error thresholds
     double trimmed_max = 0.0;
@@ -617,6 +630,7 @@ void summary(const gyre::Options& options) {
     gyre::print_figure("trim_range_plus_mv", range_plus * 1e3);
     gyre::print_figure("trim_range_minus_mv", range_minus * 1e3);
     gyre::print_figure("trim_step_max_mv", step_max * 1e3);
+    gyre::print_figure("trim_step_slicers", step_slicers);
 }
 
 }  // namespace
