@@ -8,3 +8,7 @@ Vsupply vdd 0 {vdd}
 * KLU finds the operating point of a dozen drawn slicers at ff where the default solver stops on a too-small
 * step; on the same deck at tt both give the trip points within 5 uV.
 .option klu
+
+* At ss_cold the operating point of drawn slicers finds some nodes held only by devices that are off and stops
+* on a singular matrix. A 1e12 ohm shunt on every node gives each a DC path; at tt it moves no trip point.
+.option rshunt=1e12
