@@ -17,7 +17,7 @@ seeds=11,23,37,41,53,67,79,97
 levels=150,200
 
 # The carry from +15 to +16, where the trim's largest step lies, is searched on the first two dies only,
-# because the trim's steps vary little between drawn slicers and the searches cost most of the bench
+# because the searches cost most of the bench
 step_seeds=11,23
 searched_seeds=$seeds
 base_level=200
@@ -134,7 +134,7 @@ run_searches() {
         stop=$(awk '$1 == "stop" { print $3 }' "$name.deck.out")
         write_deck "$name" ".include $work/drawn.sp" "set wr_singlescale
 set wr_vecnames
-tran 5p $stop
+tran 5p $stop 0 4p
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
         run_deck_finer "$name" "tran 5p $stop 0 2p"
         "$bin/offset" trips --stage "$stage" --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
