@@ -193,3 +193,25 @@ These runs compare how a search deck starts. Each is the trims deck of die 11 at
 From the operating point, four cycles leave the trip points within 1.5 mV of the 40-cycle ones but for one search at 3.1 mV. From the ramp, four cycles leave them up to 4.6 mV off, and two searches still differ by 1.5 and 3.0 mV between the two starts after 40 cycles (5 ns). Each search's references come from ideal sources through 30 kohm and 50 fF, a time constant of 1.5 ns, and the slicer's kickback moves them by an amount that builds up over several of those; this is the likeliest slow part, but it was not traced. The bench therefore starts from the operating point, runs four cycles before the offsets and trims searches and eight before the checks, and its trip points carry an uncertainty of up to about 3 mV from this settling on top of their brackets. The 40-cycle decks cost 90 CPU-s (operating point) and 68 CPU-s (ramp) against about 20 CPU-s for 4 cycles, so a longer warm-up would raise the bench's cost about four times.
 
 At ff the operating point of a trims deck with twelve drawn slicers failed under the default solver ("timestep too small", initial time point) and converged under KLU, so the search decks run under KLU. On the trims deck of die 11 at tt, KLU and the default solver gave every trip point within 5 uV at the same CPU time.
+
+## Runs with the gated trim and the present bench
+
+These runs used the gated trim of `runs/trim.md` (capacitor switches gated by their sign, slicer load 0.25 fF, elements as before the resizing), and the bench as described at the top of this page but for the differences named here. Each was
+
+    /usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/lane.toml offset --corner C --out build/signoff/offset_C.v3
+
+on main, two or three at a time on a machine shared with other runs. The tt run came before the search decks went under KLU, with shunts and latch nodesets, and before the carry was limited to two dies, so its step is the worst over 48 slicers. None of them had the 4 ps step cap; ff reran ten of its decks with a 2 ps cap.
+
+| Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 6.86 | 5.76 | 6.98 | 8.95 | at most 10 |
+| `offset.checks_beyond_reach` | 0 | 0 | 0 | 0 | |
+| `offset.untrimmed_max_mv` | 23.71 | 23.63 | 22.25 | 32.09 | reported |
+| `offset.trim_range_plus_mv` / `minus` | 43.62 / 43.68 | 44.13 / 44.79 | 37.99 / 37.56 | 39.58 / 35.96 | at least 40 |
+| `offset.trim_step_max_mv` (slicers) | 3.96 (48) | 2.04 (12) | 2.13 (12) | 9.10 (12) | at most 3 |
+| CPU time (s) | 853 | 672 | 695 | 1110 | |
+
+The trimmed offset is met at every corner, now that the model's codes are taken after the loops settle and the trim's idle lines stand alone. The range misses at ss_cold and ff, where the trim's elements, sized before the gating, lose gain.
+
+The step figure is not a reliable measure of the trim. It is the difference of two separate searches, each with its own instance, and the same slicer's step from +15 to +16 read 3.38 mV in one run at ss and 0.33 mV in this one (die 23, odd upper data slicer), and 1.89 and -0.14 mV on another. The one-slicer deck with a 40 uV bisection and the clock running reads every step of the same trim at 2.94 mV at most at ss and 2.26 mV at ff (`runs/trim.md`). The 9.10 mV at ff comes from one error slicer (die 11, odd) whose deck ran with a 2 ps cap after a 5 ps step failed; one ff check deck rerun with a 4 ps cap and with a 2 ps cap gave trip points up to 2.07 mV apart. The searches are therefore uncertain by about 2 mV from their start and their time step, on top of the 0.5 mV bracket, which does not matter for a trimmed offset of 6 to 9 mV against 10 but swamps a 3 mV step.
