@@ -177,3 +177,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - serious
      - The offset bench searches each drawn error slicer at +E and at -E, and its training fits a gain and an intercept to each (``runs/offset.md``). The lane's and the model bench's characterisation still take one offset a slicer, which holds only while the threshold gain stays small (finding 29).
      - Rows offset_trimmed and offset_samples at every corner (``runs/signoff_ci_round3.md``).
+   * - 34
+     - The plan lets the first LOCK acquire with the Mueller-Muller vote and a negative bias, which places the phase on the eye's late edge, and starts E+ and E- at +-32 codes. The phase then settles where the outer level has come down to E, so E stays at its start value through LOCK, and CHECK passes there on an open eye. At ff the late edge lies about 14 codes after the centre that the zero-level vote finds, outside that vote's capture range, so CHECK and the retry time out on the lane's stimulus; on a clean pulse E+ rises to the outer level only in RUN.
+     - serious
+     - Open. The offset bench and the lane bench take their codes after the loops have settled in RUN. Seven changes of the first LOCK's votes and bias were tried on the model; each that lets the lane train at ff loses lock at +200 or -200 ppm at some corner (``runs/acquisition_trials.md``).
+     - Row prbs_errors at ff (pending), and the offset bench's trained E+ at H = 200 mV (``runs/offset.md``).
