@@ -167,3 +167,16 @@ At ss the slicer's q at 5 mV reads 44.58 ps at wire = 1 against 41.60 ps at wire
 The full trim curves of `benches/trim.sp` (`codestep` 1) at ss and ff were not run for this trim, and the trim's elements were not resized. The ranges at tt sit just above 40 mV, and the step from +15 to +16 reads up to 4.6 mV on the offset bench, where readings of 1.5 to 2.5 mV on most slicers, against a mean step of 1.3 mV, suggest that bit 4 acts up to about 1 mV more than bits 0 to 3 together.
 
 With the trims stage of commit bb379b8 (0.5 mV brackets) the offset bench reads a range of 43.62 / 41.16 mV at tt and 43.86 / 42.12 mV at ss, and a step from +15 to +16 of 3.17 and 4.12 mV (`runs/offset.md`).
+
+### A resizing for the step, not taken
+
+A resizing of the gated trim was tried on a copy of the design: exactly binary resistors with a 1.36 Mohm LSB, a capacitor on each resistor line that gives it bit 0's time constant (0.16 to 2.32 fF), and bit 4's capacitor at 331 aF. It was sized on `benches/trim.sp` with eight clock cycles run before each test, because with the clock running an idle resistor line settles towards its node's average and draws part of its bit's current (the small bits' lines in about 0.3 ns, bit 4's in about 20 ps), which the deck without warm-up does not see: with the warm-up the carry at +16 rose by 0.7 to 1.1 mV and the range fell by 16 to 25%. Its figures, from the schematic:
+
+| Figure | ss | ff |
+|---|---|---|
+| Largest step at E, warm-up deck, codes 0, +-1, +-15, +-16, +-31 | 2.62 mV | 1.91 mV |
+| Range at E, warm-up deck | 67.0 / 60.3 mV | 55.7 / 49.3 mV |
+| Offset bench: range, step, trimmed offset | 51.9 / 51.9 mV, 2.40 mV, 5.48 mV (2.41 mV and 5.45 mV at tt) | 44.7 / 43.6 mV and 2.43 mV from the decks that finished |
+| Decision bench, slicer q at 5 mV, wire = 1 | 49.08 ps (45 allowed) | |
+
+The line capacitors hold their voltage through a decision and slow the common fall of a and b, so the slicer's q at ss missed its 45 ps (42.83 ps with the capacitors left out, a check that was not sized). It was not taken, because it trades a met timing row for the trim's step. The next attempt is a resizing without the line capacitors on the warm-up deck, for example bit 4 alone.
