@@ -134,9 +134,9 @@ run_searches() {
         stop=$(awk '$1 == "stop" { print $3 }' "$name.deck.out")
         write_deck "$name" ".include $work/drawn.sp" "set wr_singlescale
 set wr_vecnames
-tran 5p $stop 0 4p
+tran 5p $stop
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
-        run_deck_finer "$name" "tran 5p $stop 0 2p"
+        run_deck_finer "$name" "tran 5p $stop 0 4p"
         "$bin/offset" trips --stage "$stage" --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"

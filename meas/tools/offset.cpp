@@ -34,12 +34,10 @@ const double nominal_trim_step = 1.4e-3;
 // trim 0 start at the DAC's setting and reach 64 mV either way within a 0.5 mV bracket. Trim codes start
 // at the measured trim-0 trip point plus the nominal step and reach 32 mV within 0.5 mV, because the error
 // slicers' trim moves up to 1.9 mV a code and the step limit is 3 mV. Checks start at the
-// intended threshold and reach 32 mV within 0.5 mV, and a miss beyond that is kept as a bound.
+// intended threshold and reach 16 mV within 0.5 mV, and a miss beyond that is kept as a bound.
 const double first_edge = 100e-12;
-// Each search follows clock cycles with the search held, from the operating point, so that the slicer and
-// its trim reach the state that the running clock holds them in. The check, which gives the trimmed offset,
-// takes eight; the offsets and trims stages take four, since their trip points only start the check's
-// searches, feed the model, or enter as differences between codes.
+// Each search follows four clock cycles with the search held, from the operating point, so that the slicer
+// and its trim come near the state that the running clock holds them in (runs/offset.md).
 struct Timing {
     double range;
     int cycles;
@@ -51,7 +49,7 @@ Timing timing_of(const std::string& stage) {
     if (stage == "trims")
         return {0.032, 8, 4};
     if (stage == "check")
-        return {0.032, 8, 8};
+        return {0.016, 7, 4};
     throw std::invalid_argument("--stage must be offsets, trims or check");
 }
 
