@@ -22,44 +22,44 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt and ss_cold, 0 in 136 at ss; at ff the model's training on the lane's stimulus ends in FAIL, so no transistor deck runs there | 0 in at least 127 | schematic, lane bench in the CI run (`runs/signoff_ci_round3.md`) |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 1 in 136 at ff | 0 in at least 127 | schematic, lane bench in the CI run (`runs/signoff_ci_round4.md`) |
 | Eye at the slicer inputs, worse of two | 99.1 mV and 0.677 UI at ss, 93.3 mV and 0.651 UI at ss_cold (78.2 mV and 0.561 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
-| Energy at tt, both supplies and the reference current | 0.126 pJ/bit | 0.8 pJ/bit | schematic, lane bench |
-| Model eye width against the lane's | 1.41 % at tt, 2.29 % at ss, 1.50 % at ss_cold | 20 % | model against schematic, lane bench |
-| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold (55.87 % at ff in `runs/lane_step_cap.md`) | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
-| Codes trained at tt | CTLE 3, PI 14, D 22, E 44, trims 0, 2, -1 (hi, lo, error) | | model with the Verilated logic, lane bench |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 315 and 344 at tt, 1 and 0 at ss, 0 and 1 at ss_cold, 4,289 and 5,793 at ff | lock, 0 errors | model, model bench in the CI run |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.1 at tt, 10^-9.4 at ss, 10^-7.7 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 32.3 to 32.4 mV worst (a lower bound, at H = 200 mV, where the model's level loops settle E+ short of the outer level); within 5.3 to 10.6 mV (data) and 7.9 to 12.1 mV (error) at H = 150 mV; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
-| Slicer offset before trim, worst of 48 | 25.8 to 34.1 mV | reported | schematic, bench offset in the final CI run |
-| Slicer trim range each way and largest step, worst drawn slicer | about +-25.4 mV at every corner; 4.12 mV at ss, 3.14 mV at tt and 2.98 to 2.99 mV at ss_cold and ff (step between codes +15 and +16) | 40 mV, 3 mV | schematic, bench offset (the one-slicer trim deck reads 40.4 to 62.6 mV, `runs/trim.md`) |
+| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench |
+| Model eye width against the lane's | 1.37 % at tt, 2.23 % at ss, 1.62 % at ss_cold, 1.12 % at ff | 20 % | model against schematic, lane bench |
+| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
+| Codes trained at tt | CTLE 3, PI 15, D 22, E 44 | | model with the Verilated logic, lane bench |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 174 and 208 at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff | lock, 0 errors | model, model bench in the CI run |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 6.95 mV at tt, 5.87 mV at ss, 6.94 mV at ss_cold, 8.98 mV at ff; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
+| Slicer offset before trim, worst of 48 | 22.2 to 32.1 mV | reported | schematic, bench offset in the CI run |
+| Slicer trim range each way and largest step | range 43.6 to 44.8 mV at tt and ss, 37.6 to 38.0 mV at ss_cold, 34.4 to 38.1 mV at ff (worst of 48); step 1.95 to 2.13 mV at tt, ss and ss_cold and 9.10 mV at ff (dies 11 and 23, carry from +15 to +16, a figure uncertain by about 2 mV) | 40 mV, 3 mV | schematic, bench offset (the one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff, `runs/trim.md`) |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
-| Interpolator steps over 64 codes and the wrap | 0.96 to 3.50 ps at ss, 1.22 to 3.03 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi |
-| Shortest sampling-clock pulse across the quadrant boundaries | 59.45 ps worst (ss) | 45 ps | schematic, bench pi |
-| Decision-path slack, bit and hi streams | 25.3 ps worst (bit setup at ss) | 15 ps | schematic, bench decision (`runs/decision.md`) |
+| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi |
+| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision (`runs/decision.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr |
 | Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
 | Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
-| Lane bench cost, training included | 10.9 to 11.8 CPU-minutes a corner | 20 | the final CI run |
-| Whole CI | 17.8 minutes wall, 116.7 CPU-minutes on 8 cores | 150 CPU-minutes | the final CI run (`runs/signoff_ci_round3.md`) |
+| Lane bench cost, training included | 14.9 to 16.8 CPU-minutes a corner under the CI's load (12.7 at tt alone) | 20 | the CI run |
+| Whole CI | 25.6 minutes wall, 176.8 CPU-minutes on 8 cores, SIGNOFF FAIL on three stale pending rows since taken off | 150 CPU-minutes | the CI run (`runs/signoff_ci_round4.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
 
 ### Wire loads doubled
 
-`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, with the wire = 1 figures from the CI run of `runs/signoff_ci_round3.md` at the same commit; margins in `doc/plots/wire_margin.png`). The slow corners lose their timing margin:
+`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, margins in `doc/plots/wire_margin.png`). That run was made on the circuits before the repairs below and has not been repeated since; the last column comes from single bench runs at doubled wire loads after each repair.
 
-| Row | wire = 1 | wire = 2 | Limit |
-|---|---|---|---|
-| Decision bit hold slack, ss / ss_cold | 26.8 / 38.0 ps | -56.8 / 14.1 ps | 15 ps |
-| Decision capture errors, ss | 0 | 12 | 0 |
-| Slicer q at 5 mV, ss / ss_cold | 42.0 / 40.3 ps | 55.7 / 45.6 ps | 45 ps |
-| Interpolator largest step, ss / ss_cold | 3.50 / 3.03 ps | 6.17 / 4.55 ps | 4 ps |
-| Interpolator smallest step, ss / ss_cold | 0.96 / 1.22 ps | -0.74 / -0.08 ps | 0 ps |
-| Return loss, worst | 11.35 dB | 11.14 dB | 10 dB |
-| CTLE peaking, worst | 6.45 dB | 6.16 dB | 4 dB |
+| Row | wire = 1 (CI run) | wire = 2 before | wire = 2 after repair | Limit |
+|---|---|---|---|---|
+| Decision bit hold slack, ss | 20.6 ps | -56.8 ps | 3.9 ps (`runs/decision.md`) | 15 ps |
+| Decision capture errors, ss | 0 | 12 | 2, both 5 mV error decisions | 0 |
+| Slicer q at 5 mV, ss | 44.7 ps | 55.7 ps | 41.6 ps (`runs/trim.md`) | 45 ps |
+| Interpolator largest step, ss / ss_cold / ff | 3.58 / 3.07 / 3.95 ps | 6.17 / 4.55 / 4.15 ps | 3.92 / 2.85 / 4.05 ps (`runs/pi.md`) | 4 ps |
+| Interpolator smallest step, ss / ss_cold | 1.20 / 1.22 ps | -0.74 / -0.08 ps | 1.13 / 1.40 ps | 0 ps |
+| Return loss, worst | 11.35 dB | 11.14 dB | | 10 dB |
+| CTLE peaking, worst | 6.45 dB | 6.16 dB | | 4 dB |
 
-The lane itself still read 0 errors in its compared bits at tt and ss with doubled wires (eye 102.0 mV and 0.688 UI at ss, 0.142 pJ/bit at tt, from the bench's own output), but the table shows no lane figure, because signoff drops a row's values when one corner's run fails: at ss_cold the block characterisation stopped in its first slicer search, and at ff the lane's 0 ppm training failed as it does at wire = 1. The thr bench's E step measure found no 86% crossing at ss and ss_cold, and the offset bench stopped at ss on a trimmed search beyond its reach. No circuit has yet been given its margin back for doubled wires.
+The decoder now drives its wire through an output inverter, the slicer's fixed load on its integrating nodes is 0.25 fF, and the interpolator's retiming clock and flops are sized for the doubled wire. The decision figures after repair were measured before the slicer's load was cut, and the two repairs have not been run together at doubled wires. The capture clock through the dividers and the demultiplexer's buffers still arrives 37 to 40 ps later at ss with doubled wires, and the interpolator misses its 4 ps at ff by 0.05 ps; both stand in `signoff/pending` under wire_load_study after three recorded attempts each.
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
 
