@@ -176,7 +176,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The plan gives the model one constant offset a slicer. A trip error that scales with the threshold, as the error slicer's does, has opposite signs at E+ and E-, so trims trained on the constant place the error slicer up to 54 to 131 mV off at E- in the mismatch run.
      - serious
      - The offset bench searches each drawn error slicer at +E and at -E, and its training fits a gain and an intercept to each (``runs/offset.md``). The lane's and the model bench's characterisation still take one offset a slicer, which holds only while the threshold gain stays small (finding 29).
-     - Rows offset_trimmed and offset_samples at every corner (``runs/signoff_ci_round3.md``).
+     - Rows offset_trimmed and offset_samples at every corner (``runs/signoff_ci_round3.md``, ``runs/signoff_ci_round4.md``).
    * - 34
      - The plan lets the first LOCK acquire with the Mueller-Muller vote and a negative bias, which places the phase on the eye's late edge, and starts E+ and E- at +-32 codes. The phase then settles where the outer level has come down to E, so E stays at its start value through LOCK, and CHECK passes there on an open eye. At ff the late edge lies about 14 codes after the centre that the zero-level vote finds, outside that vote's capture range, so CHECK and the retry time out on the lane's stimulus; on a clean pulse E+ rises to the outer level only in RUN.
      - serious

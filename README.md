@@ -54,7 +54,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Decision bit hold slack, ss | 20.6 ps | -56.8 ps | 3.9 ps (`runs/decision.md`) | 15 ps |
 | Decision capture errors, ss | 0 | 12 | 2, both 5 mV error decisions | 0 |
 | Slicer q at 5 mV, ss | 44.7 ps | 55.7 ps | 41.6 ps (`runs/trim.md`) | 45 ps |
-| Interpolator largest step, ss / ss_cold / ff | 3.58 / 3.07 / 3.95 ps | 6.17 / 4.55 / 4.15 ps | 3.92 / 2.85 / 4.05 ps (`runs/pi.md`) | 4 ps |
+| Interpolator largest step, ss / ss_cold / ff | 3.58 / 3.07 / 3.95 ps (ff from `runs/pi.md`) | 6.17 / 4.55 / 4.15 ps | 3.92 / 2.85 / 4.05 ps (`runs/pi.md`) | 4 ps |
 | Interpolator smallest step, ss / ss_cold | 1.20 / 1.22 ps | -0.74 / -0.08 ps | 1.13 / 1.40 ps | 0 ps |
 | Return loss, worst | 11.35 dB | 11.14 dB | | 10 dB |
 | CTLE peaking, worst | 6.45 dB | 6.16 dB | | 4 dB |
