@@ -102,3 +102,11 @@ The retiming clock and flops of the interpolator were sped up for doubled wire l
 | pi | `pi.min_pulse_ps` | ≥ 45 ps | 58.3, met | 60.5, met |
 
 The runs took 238 and 196 CPU-s. ff_hot_lowv was not rerun.
+
+## Decision path at ff_hot_lowv
+
+The decision bench (slicers, decoders, dividers and demultiplexers with the threshold DAC and CTLE in front) had not been run at a crossing. It ran once at ff_hot_lowv with the circuits of this round (buffered decoder, gated trim, slicer load 0.25 fF), with
+
+    signoff sim signoff/lane.toml decision -j 1 --corner ff --at temp=125 --at vdd=0.665 --out build/crossed/decision_ff_hot_lowv
+
+in 177 CPU-s. Every row is met: bit setup and hold 32.55 and 35.25 ps, hi setup and hold 44.74 and 48.59 ps, error setup and hold 38.58 and 46.98 ps (at least 15), 0 wrong captures, slicer q at 5 mV 27.47 ps (at most 45). Like the other command benches it cannot take rfac and cfac from signoff, and it was not run at the two passive crossings.
