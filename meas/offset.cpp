@@ -184,6 +184,24 @@ std::vector<double> trim_curve(const std::map<int, double>& trips) {
     return curve;
 }
 
+std::map<int, double> searched_trims(double zero, const std::map<std::string, double>& labelled) {
+    std::map<int, double> trips{{0, zero}};
+    for (int pins : {31, 63}) {
+        const auto found = labelled.find("c" + std::to_string(pins));
+        if (found == labelled.end())
+            throw std::runtime_error("trim code " + std::to_string(pins) + " was not searched");
+        trips[pins] = found->second;
+    }
+    const auto low = labelled.find("c15"), high = labelled.find("c16");
+    if ((low == labelled.end()) != (high == labelled.end()))
+        throw std::runtime_error("only one side of the carry from +15 to +16 was searched");
+    if (low != labelled.end()) {
+        trips[15] = low->second;
+        trips[16] = high->second;
+    }
+    return trips;
+}
+
 ThresholdLine threshold_line(double threshold_plus, double trip_plus, double threshold_minus, double trip_minus) {
     if (!(threshold_plus > 0.0 && threshold_minus < 0.0))
         throw std::invalid_argument("the two thresholds must straddle zero");

@@ -65,6 +65,10 @@ Trip trip_of(const std::vector<Test>& tests, double allowed_overlap);
 std::vector<int> trim_knots();
 std::vector<double> trim_curve(const std::map<int, double>& trips);
 
+// Trip points by trim code from one slicer's searches, labelled c<pins>: codes +-31 always, the carry from
+// +15 to +16 where both were searched, and the trip point at code 0
+std::map<int, double> searched_trims(double zero, const std::map<std::string, double>& labelled);
+
 // Trip point as a straight line in the threshold, through the trip points at a positive and a negative one
 struct ThresholdLine {
     double gain = 1.0;

@@ -135,6 +135,16 @@ gyre::test::Register garbled_fails("offset: garbled or one-sided input fails", [
     throws([] { gyre::offset::Schedule(1e-9, {{0.1, 1}}); }, "a one-cycle search passed");
 });
 
+gyre::test::Register searched_trims("offset: trim codes from a slicer's searches, the carry only where searched", [] {
+    const auto plain = gyre::offset::searched_trims(0.1, {{"c31", 0.14}, {"c63", 0.06}, {"t0_h200", 0.1}});
+    check(plain.size() == 3 && plain.at(0) == 0.1 && plain.at(31) == 0.14 && plain.at(63) == 0.06, "codes 0 and +-31");
+    const auto carry = gyre::offset::searched_trims(0.1, {{"c31", 0.14}, {"c63", 0.06}, {"c15", 0.12}, {"c16", 0.121}});
+    check(carry.size() == 5 && carry.at(16) == 0.121, "the carry where searched");
+    throws([] { gyre::offset::searched_trims(0.1, {{"c31", 0.14}}); }, "a slicer without code -31 passed");
+    throws([] { gyre::offset::searched_trims(0.1, {{"c31", 0.14}, {"c63", 0.06}, {"c15", 0.12}}); },
+           "one side of the carry passed");
+});
+
 gyre::test::Register trim_curve("offset: trim curve through the measured codes", [] {
     // 1.3 mV a code on the plus side, 1.2 mV a code on the minus side with a bend at -16
     const std::map<int, double> trips{{0, 0.010}, {31, 0.010 + 0.0013 * 31}, {48, 0.010 - 0.0012 * 16},

@@ -562,14 +562,12 @@ void summary(const gyre::Options& options) {
     double range_plus = 1e9, range_minus = 1e9, step_max = 0.0;
     int step_slicers = 0;
     for (const auto& name : slicers) {
-        std::map<int, double> trips{{0, lookup(measured, name, zero_label(kind_of(slicer_of(name)), levels.back()))}};
-        for (int pins : {31, 63})
-            trips[pins] = lookup(measured, name, "c" + std::to_string(pins));
         const auto found = measured.find(name);
-        const bool carry = found != measured.end() && found->second.count("c15") && found->second.count("c16");
-        if (carry)
-            for (int pins : {15, 16})
-                trips[pins] = lookup(measured, name, "c" + std::to_string(pins));
+        if (found == measured.end())
+            throw std::runtime_error("no searches of " + name);
+        const auto trips = offset::searched_trims(
+            lookup(measured, name, zero_label(kind_of(slicer_of(name)), levels.back())), found->second);
+        const bool carry = trips.count(15) > 0;
         const auto curve = offset::trim_curve(trips);
         range_plus = std::min(range_plus, curve[31]);
         range_minus = std::min(range_minus, -curve[63]);

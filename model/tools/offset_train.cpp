@@ -162,14 +162,7 @@ int main(int argc, char** argv) {
             const std::string zero = is_error ? base_label + "_plus" : base_label;
             const double trip = find(measured.trip, name_of(s), zero);
             offsets[s] = (is_error ? intercept[s] : trip - die_gain * find(measured.threshold, name_of(s), zero)) * 1e3;
-            // Codes +-31 are searched on every slicer, the carry from +15 to +16 on some dies only
-            std::map<int, double> trips{{0, trip}};
-            for (int pins : {31, 63})
-                trips[pins] = find(measured.trip, name_of(s), "c" + std::to_string(pins));
-            const auto searched = measured.trip.find(name_of(s));
-            if (searched->second.count("c15") && searched->second.count("c16"))
-                for (int pins : {15, 16})
-                    trips[pins] = find(measured.trip, name_of(s), "c" + std::to_string(pins));
+            const auto trips = gyre::offset::searched_trims(trip, measured.trip.at(name_of(s)));
             for (double v : gyre::offset::trim_curve(trips))
                 trims[s].push_back(v * 1e3);
         }
