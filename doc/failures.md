@@ -198,6 +198,10 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | After the capacitor lines were gated, the trims stage stopped at tt and ss ("the search saw one decision only", die 11, even error slicer, code +31). | The stage centres each search at the trip point at code 0 plus 1.1 mV a code and reaches 16 mV either way, so code +-31 is searched only up to 50 mV from code 0, while the error slicers at E now move 47 to 56 mV. | The trims stage centres each search at 1.4 mV a code and reaches 32 mV either way (bb379b8). A build with 1.5 mV a code and the old reach had run through at tt and ss (`runs/offset.md`). |
 | With the slicer's fixed load on a and b at 0.25 fF the offset bench stopped at ff in its offsets stage ("timestep too small" at 100 ps, node s of die 53's upper data slicer). | The kit's too-small step at a clock edge. The same deck stops with 0.3 fF and finishes with 0.2 fF, and the offsets stage has no second run with a finer tran line. | Open. |
 
+| The first run with the trims stage split in two decks a die stopped at its second die ("syntax error" and a deck name with a path in it). | The bench's part variable was named `part`, which `write_deck` in benches/ngspice.sh also used as its loop variable without declaring it local, so the first deck overwrote it. | The bench's variable is `piece`, and `write_deck` declares its loop variable local. |
+| With the supply on from the operating point, search decks stopped at their operating point: a trims deck at ff ("timestep too small", initial time point) under the default solver and another under KLU, and an offsets deck at ss_cold on a singular matrix. | Each output latch has no DC state of its own, and at ss_cold some nodes are held only by devices that are off. | The decks run under KLU, set each output latch low with a nodeset and put a 1e12 ohm shunt on every node; at tt these move no trip point. |
+| The trim's step from +15 to +16 on one slicer read 3.38 mV in one run and 0.33 mV in another, and 9.10 mV on one error slicer at ff. | The step is the difference of two separate searches, each uncertain by about 2 mV from the search references' slow settling and the time step. | Not mended in the bench. The trim's steps are read on the one-slicer deck with the clock running (`runs/trim.md`); the offset_trim_step row stays pending with the reason. |
+
 ## Wire-load study
 
 | What failed | Cause | Fix |
@@ -213,3 +217,11 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With 4-fin Gray flop slaves the pi bench's operating point failed at ss with doubled wires ("timestep too small" after gmin and source stepping). | Not traced further. Operating points with one change undone at a time converged with 2- or 3-fin slaves and failed with 4. | 3-fin slaves. |
 | The slicer's q at 5 mV came 55.7 ps after the clock at ss with doubled wire loads, against 45 ps allowed. | The integrating nodes a and b carried a fixed 0.5 fF beside the pairs, the trim and their wire, and the doubled wires added to every one of the slicer's nodes. | The fixed load on a and b is 0.25 fF, which gives 41.6 ps at ss with doubled wires and 44.6 ps at ss with nominal ones. |
 | With 3-fin Gray flop slaves the pi bench's operating point failed at the crossing ss_lowrc ("timestep too small" after gmin and source stepping). | The retiming clock had no settled DC level. The self-biased input stage rests at its trip point, and the balanced rk1 and rk2 behind it rested at theirs, so leakage and the shunts chose the level of clk, and gmin and source stepping could not carry the chain through its high gain. The slave size did not move the chain's levels and only decided whether the stepping got through, as with the 4-fin slaves at ss. | A 100 kΩ pull-up on rk2 settles clk low at DC, so every master follows its input (`runs/pi.md`). A 2-fin nmos in rk1 settled it too, but left the curve flat at ss_lowrc and the steps backward at ss with doubled wires. |
+
+## Whole CI
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The round-4 CI run ended SIGNOFF FAIL on three pending rows (prbs_bits, model_agreement, xtalk_loss). | With the gated trim and the retimed interpolator the lane trained at ff for the first time, and those rows, which had stood for ff, no longer failed anywhere. | The three rows came off the pending list; prbs_errors carries the ff figure (1 error in 136 bits). |
+| That run took 176.8 CPU-minutes against 150. | The offset bench's warm-up and finer trims search doubled its cost, the lane ran its full deck at ff, and the lane and model benches each measured the same block characterisation at every corner (6.5 to 9 CPU-minutes a corner). | The characterisation is measured once a corner and kept in build/cache, keyed by every input, for the other bench (`benches/characterise.sh`). |
+
