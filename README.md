@@ -22,34 +22,34 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 1 in 136 at ff | 0 in at least 127 | schematic, lane bench in the CI run (`runs/signoff_ci_round4.md`) |
-| Eye at the slicer inputs, worse of two | 99.1 mV and 0.677 UI at ss, 93.3 mV and 0.651 UI at ss_cold (78.2 mV and 0.561 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench |
-| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench |
-| Model eye width against the lane's | 1.37 % at tt, 2.23 % at ss, 1.62 % at ss_cold, 1.12 % at ff | 20 % | model against schematic, lane bench |
-| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench |
-| Codes trained at tt | CTLE 3, PI 15, D 22, E 44 | | model with the Verilated logic, lane bench |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 174 and 208 at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff | lock, 0 errors | model, model bench in the CI run |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 6.95 mV at tt, 5.87 mV at ss, 6.94 mV at ss_cold, 8.98 mV at ff; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`) |
-| Slicer offset before trim, worst of 48 | 22.2 to 32.1 mV | reported | schematic, bench offset in the CI run |
-| Slicer trim range each way and largest step | range 43.6 to 44.8 mV at tt and ss, 37.6 to 38.0 mV at ss_cold, 34.4 to 38.1 mV at ff (worst of 48); step 1.95 to 2.13 mV at tt, ss and ss_cold and 9.10 mV at ff (dies 11 and 23, carry from +15 to +16, a figure uncertain by about 2 mV) | 40 mV, 3 mV | schematic, bench offset (the one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff, `runs/trim.md`) |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle |
-| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi.md`) |
-| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi |
-| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision (`runs/decision.md`) |
-| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr |
-| Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic (`runs/logic.md`) |
-| Outputs unknown after reset | 0 of 94 bits | 0 | Icarus, bench reset |
-| Lane bench cost, training included | 14.9 to 16.8 CPU-minutes a corner under the CI's load (12.7 at tt alone) | 20 | the CI run |
-| Whole CI | 25.6 minutes wall, 176.8 CPU-minutes on 8 cores, SIGNOFF FAIL on three stale pending rows since taken off | 150 CPU-minutes | the CI run (`runs/signoff_ci_round4.md`) |
-| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel` |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 1 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Eye at the slicer inputs, worse of two | 99.1 mV and 0.677 UI at ss, 93.3 mV and 0.651 UI at ss_cold (78.2 mV and 0.561 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Model eye width against the lane's | 1.37 % at tt, 2.23 % at ss, 1.62 % at ss_cold, 1.12 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Codes trained at tt | CTLE 3, PI 15, D 22, E 44 | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 174 and 208 at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 6.95 mV at tt, 5.87 mV at ss, 6.94 mV at ss_cold, 8.98 mV at ff; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Slicer offset before trim, worst of 48 | 22.2 to 32.1 mV | reported | schematic, bench offset, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Slicer trim range each way and largest step | range 43.6 to 44.8 mV at tt and ss, 37.6 to 38.0 mV at ss_cold, 34.4 to 38.1 mV at ff (worst of 48); step 1.95 to 2.13 mV at tt, ss and ss_cold and 9.10 mV at ff (dies 11 and 23, carry from +15 to +16, a figure uncertain by about 2 mV) | 40 mV, 3 mV | schematic, bench offset (the one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff, `runs/trim.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision (`runs/decision.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Outputs unknown after reset | 0 of 94 bits | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
+| Lane bench cost, training included | 12.6 to 15.0 CPU-minutes a corner under the CI's load | 20 | lane bench's own CPU time, CI run (`runs/signoff_ci_round5.md`) |
+| Whole CI | 18.8 minutes wall, 125.7 CPU-minutes on 8 cores, SIGNOFF OPEN | 150 CPU-minutes | the CI run (`runs/signoff_ci_round5.md`) |
+| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel`, CI run (`runs/signoff_ci_round5.md`) |
 
 ### Wire loads doubled
 
-`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, margins in `doc/plots/wire_margin.png`). That run was made on the circuits before the repairs below and has not been repeated since; the last column comes from single bench runs at doubled wire loads after each repair.
+`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, margins in `doc/plots/wire_margin.png`); every figure in the table below is from the schematic. That run was made on the circuits before the repairs below and has not been repeated since; the last column comes from single bench runs at doubled wire loads after each repair.
 
-| Row | wire = 1 (CI run) | wire = 2 before | wire = 2 after repair | Limit |
+| Row | wire = 1 (CI run, `runs/signoff_ci_round5.md`) | wire = 2 before (`runs/wire_load.md`) | wire = 2 after repair | Limit |
 |---|---|---|---|---|
 | Decision bit hold slack, ss | 20.6 ps | -56.8 ps | 3.9 ps (`runs/decision.md`) | 15 ps |
 | Decision capture errors, ss | 0 | 12 | 2, both 5 mV error decisions | 0 |
