@@ -67,7 +67,7 @@ Only a short run is simulated on transistors (the bit count is given with each e
 
 ## Setting up and running
 
-The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make. Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++, make, gawk and GNU time (the `time` package, whose `/usr/bin/time` records each ngspice deck's CPU time). Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up. The first builds the tools, the logic and the model, and runs the lane at the typical corner under `signoff sim`, which is the main job (about 16 CPU-minutes):
 
@@ -77,7 +77,7 @@ The second builds and passes the measurement and model tests:
 
     make test
 
-CI (`.ci/run`) installs its packages, builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
+CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and Verilator and Icarus Verilog where the machine lacks them), builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
 
 ## How training picks the codes
 
