@@ -29,7 +29,7 @@ endif
 comma := ,
 SPEED_PARAMS ?= tests/cases/synthetic.params
 
-.PHONY: all tools test lane channel plots training-plot clean model-speed wire2
+.PHONY: all tools test lane channel plots training-plot clean model-speed wire2 ci-table
 
 all: tools $(MODEL_TOOLS)
 
@@ -165,3 +165,8 @@ all: $(BUILD)/bin/logic_bench
 $(BUILD)/bin/logic_bench: tb/logic_bench.cpp $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(MODEL_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas -Imodel $< $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(LOGIC_LIBS) -o $@
+
+# Table of a sign-off run's figures by row and corner, for the CI records in runs/
+CI_VALUES ?= $(BUILD)/signoff/lane/values.csv
+ci-table: $(BUILD)/bin/ci_table
+	$(BUILD)/bin/ci_table --limits signoff/lane.limits.toml,signoff/lane.toml --values $(CI_VALUES)
