@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace gyre::model {
 
@@ -298,6 +299,114 @@ Word Link::next_word() {
         ++period_;
     }
     return word;
+}
+
+namespace {
+
+const std::vector<double>& checked_pulse(const std::vector<double>& pulse, const std::string& name) {
+    if (pulse.empty())
+        throw std::invalid_argument(name + " holds no samples");
+    for (size_t i = 0; i < pulse.size(); ++i)
+        if (!std::isfinite(pulse[i]))
+            throw std::invalid_argument(name + " sample " + std::to_string(i) + " is not a number");
+    return pulse;
+}
+
+// Pulses that reach the slicer at one CTLE code, the victim first
+std::vector<const std::vector<double>*> eye_pulses(const Params& params, int ctle_code, bool neighbours) {
+    if (ctle_code < 0 || ctle_code >= ctle_codes)
+        throw std::invalid_argument("CTLE code " + std::to_string(ctle_code) + " out of range");
+    if (!(params.ui_ps > 0.0) || !(params.pulse_step_ps > 0.0))
+        throw std::invalid_argument("the UI and the pulse step must be positive");
+    const std::string suffix = " at CTLE code " + std::to_string(ctle_code);
+    std::vector<const std::vector<double>*> pulses{
+        &checked_pulse(params.pulse_victim[ctle_code], "the victim's pulse" + suffix)};
+    if (neighbours)
+        for (int n = 0; n < neighbour_count; ++n)
+            pulses.push_back(&checked_pulse(params.pulse_neighbour[n][ctle_code],
+                                            "neighbour " + std::to_string(n + 1) + "'s pulse" + suffix));
+    return pulses;
+}
+
+// Sum of |pulse| over every symbol that reaches a sample at this delay, leaving out the ages listed
+double absolute_sum(const std::vector<double>& pulse, double step_ps, double ui_ps, double delay_ps, int skip_first,
+                    int skip_last) {
+    const double length = static_cast<double>(pulse.size()) * step_ps;
+    const auto first = static_cast<int>(-std::floor(delay_ps / ui_ps));
+    const auto last = static_cast<int>(std::ceil((length - delay_ps) / ui_ps));
+    double sum = 0.0;
+    for (int age = first; age <= last; ++age)
+        if (age < skip_first || age > skip_last)
+            sum += std::fabs(pulse_at(pulse, step_ps, delay_ps + age * ui_ps));
+    return sum;
+}
+
+}  // namespace
+
+// Level +1 sends +1 at ages 0 and 1, level 0 sends opposite symbols there, and the precoder lets every other
+// victim symbol take either sign. The lowest +1 sample is h0 + h1 - R and the highest 0 sample |h0 - h1| + R, with
+// R every other cursor's and the neighbours' absolute sum, so both eyes open 2 min(h0, h1) - 2 R.
+double peak_opening_mv(const Params& params, int ctle_code, bool neighbours, double delay_ps) {
+    const auto pulses = eye_pulses(params, ctle_code, neighbours);
+    const double ui = params.ui_ps;
+    const double step = params.pulse_step_ps;
+    const auto& victim = *pulses[0];
+    const double main = std::min(pulse_at(victim, step, delay_ps), pulse_at(victim, step, delay_ps + ui));
+    double rest = absolute_sum(victim, step, ui, delay_ps, 0, 1);
+    for (size_t line = 1; line < pulses.size(); ++line)
+        rest += absolute_sum(*pulses[line], step, ui, delay_ps, 1, 0);
+    return 2.0 * main - 2.0 * rest;
+}
+
+PeakEye peak_eye(const Params& params, int ctle_code, bool neighbours, double step_ps) {
+    if (!(step_ps > 0.0))
+        throw std::invalid_argument("the eye's delay step must be positive");
+    const auto pulses = eye_pulses(params, ctle_code, neighbours);
+
+    // Open the eye at every delay on the grid that a pulse reaches
+    size_t longest = 0;
+    for (const auto* pulse : pulses)
+        longest = std::max(longest, pulse->size());
+    const double span = static_cast<double>(longest) * params.pulse_step_ps;
+    const auto points = static_cast<size_t>(std::floor(span / step_ps)) + 1;
+    std::vector<double> opening(points);
+    for (size_t i = 0; i < points; ++i)
+        opening[i] = peak_opening_mv(params, ctle_code, neighbours, static_cast<double>(i) * step_ps);
+
+    // Height at the largest opening
+    const size_t best = static_cast<size_t>(std::max_element(opening.begin(), opening.end()) - opening.begin());
+    PeakEye eye;
+    eye.height_mv = opening[best];
+    eye.centre_ps = static_cast<double>(best) * step_ps;
+    if (eye.height_mv <= 0.0)
+        return eye;
+
+    // Walk out to the first closed point either side and interpolate the crossings
+    size_t left = best;
+    while (left > 0 && opening[left - 1] > 0.0)
+        --left;
+    size_t right = best;
+    while (right + 1 < points && opening[right + 1] > 0.0)
+        ++right;
+    if (left == 0 || right + 1 == points)
+        throw std::runtime_error("the peak-distortion eye is still open at the end of the pulse responses");
+    const double t_left =
+        (static_cast<double>(left) - opening[left] / (opening[left] - opening[left - 1])) * step_ps;
+    const double t_right =
+        (static_cast<double>(right) + opening[right] / (opening[right] - opening[right + 1])) * step_ps;
+    eye.width_ps = t_right - t_left;
+    eye.centre_ps = 0.5 * (t_left + t_right);
+    return eye;
+}
+
+int best_code(const std::vector<PeakEye>& eyes) {
+    if (eyes.empty())
+        throw std::invalid_argument("no eye to pick a code from");
+    int best = 0;
+    for (size_t code = 1; code < eyes.size(); ++code)
+        if (eyes[code].height_mv > eyes[static_cast<size_t>(best)].height_mv)
+            best = static_cast<int>(code);
+    return best;
 }
 
 Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,

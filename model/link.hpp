@@ -3,6 +3,7 @@
 
 #include <array>
 #include <cstdint>
+#include <string>
 #include <vector>
 
 #include "codes.hpp"
@@ -151,6 +152,22 @@ private:
     Gaussian jitter_;
     ErrorEstimate estimate_;
 };
+
+// Worst eye that the pulse responses allow, over every precoded victim pattern and every neighbour pattern
+struct PeakEye {
+    double height_mv = 0.0;
+    double width_ps = 0.0;
+    double centre_ps = 0.0;  // delay from the decided symbol's launch
+};
+
+// Opening of both level pairs at this delay after the decided symbol's launch
+double peak_opening_mv(const Params& params, int ctle_code, bool neighbours, double delay_ps);
+
+// Largest opening over the delay, and the span around it where the opening is positive
+PeakEye peak_eye(const Params& params, int ctle_code, bool neighbours, double step_ps = 0.25);
+
+// Code with the highest eye; the lower code wins a tie
+int best_code(const std::vector<PeakEye>& eyes);
 
 // Noiseless slicer input over a whole symbol list, as a waveform for the eye code
 Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,

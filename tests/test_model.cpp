@@ -342,6 +342,123 @@ TEST_CASE("model tool: a missing or garbled parameter file stops it with the rea
     fs::remove(garbled);
 }
 
+// Victim and neighbour pulses at every CTLE code, one level a UI
+std::map<std::string, std::string> pulse_params(const std::vector<double>& victim, const std::vector<double>& first,
+                                                const std::vector<double>& second) {
+    auto keys = flat_params();
+    for (int code = 0; code < 4; ++code) {
+        const std::string suffix = "_ctle" + std::to_string(code) + "_mv";
+        keys["pulse_victim" + suffix] = taps(victim);
+        keys["pulse_neighbour1" + suffix] = taps(first);
+        keys["pulse_neighbour2" + suffix] = taps(second);
+    }
+    return keys;
+}
+
+TEST_CASE("long-run eye: peak distortion of pulses computed by hand") {
+    // Cursors 100, 100, -30 after a UI of delay, neighbours -20 and +10: 200 - 2 x 30 - 2 x (20 + 10) = 80 mV.
+    // Each eye closes where the 2.5 ps ramps between samples cross zero: 61.538 ps (opening 520 f - 320 on the
+    // first ramp) and 123.0 ps (80 - 400 f on the second), and 61.25 and 123.375 ps with the neighbours quiet.
+    const auto params = model::Params::parse(text_of(pulse_params({0, 100, 100, -30}, {0, -20}, {0, 0, 10})), "t");
+    const auto eye = model::peak_eye(params, 0, true);
+    near(eye.height_mv, 80.0, 1e-9, "height, neighbours switching");
+    near(eye.width_ps, 123.0 - (60.0 + 2.5 * 320.0 / 520.0), 1e-6, "width, neighbours switching");
+    near(eye.centre_ps, 0.5 * (123.0 + 60.0 + 2.5 * 320.0 / 520.0), 1e-6, "centre, neighbours switching");
+    near(model::peak_opening_mv(params, 0, true, 92.0), 80.0, 1e-9, "opening inside the eye");
+    const auto quiet = model::peak_eye(params, 0, false);
+    near(quiet.height_mv, 140.0, 1e-9, "height, neighbours quiet");
+    near(quiet.width_ps, 123.375 - 61.25, 1e-6, "width, neighbours quiet");
+
+    // The neighbours swapped give the same eye
+    const auto swapped = model::Params::parse(text_of(pulse_params({0, 100, 100, -30}, {0, 0, 10}, {0, -20})), "t");
+    near(model::peak_eye(swapped, 0, true).height_mv, 80.0, 1e-9, "height, neighbours swapped");
+    near(model::peak_eye(swapped, 0, true).width_ps, eye.width_ps, 1e-9, "width, neighbours swapped");
+
+    // The smaller main cursor sets the opening in either order: 2 x 60 - 2 x 30 = 60 mV inside the UI
+    for (const auto& victim : {std::vector<double>{0, 60, 100, -30}, std::vector<double>{0, 100, 60, -30}}) {
+        const auto unequal = model::Params::parse(text_of(pulse_params(victim, {0}, {0})), "t");
+        near(model::peak_opening_mv(unequal, 0, false, 92.0), 60.0, 1e-9, "opening with unequal main cursors");
+    }
+}
+
+TEST_CASE("long-run eye: never above the eye that a long pattern shows") {
+    const auto params = model::Params::read((cases() / "synthetic.params").string());
+    auto lane = model::LanePattern::generated(2000, 40);
+    for (int code : {1, 2}) {
+        const auto peak = model::peak_eye(params, code, true);
+        const auto measured = model::model_eye(params, code, lane);
+        check(peak.height_mv <= measured.height * 1e3 + 1e-6,
+              "peak distortion " + std::to_string(peak.height_mv) + " mV above the 2000-bit eye " +
+                  std::to_string(measured.height * 1e3) + " mV at code " + std::to_string(code));
+        check(peak.height_mv > 0.5 * measured.height * 1e3, "peak distortion far below the 2000-bit eye");
+    }
+}
+
+TEST_CASE("long-run eye: the highest eye picks the code, in either order") {
+    auto eyes = [](const std::vector<double>& heights) {
+        std::vector<model::PeakEye> list;
+        for (double height : heights)
+            list.push_back({height, 10.0, 30.0});
+        return list;
+    };
+    check(model::best_code(eyes({5, 3, 1, -2})) == 0, "highest first");
+    check(model::best_code(eyes({-2, 1, 3, 5})) == 3, "highest last");
+    check(model::best_code(eyes({-9, -3, -7, -4})) == 1, "every eye closed");
+    check(model::best_code(eyes({1, 5, 3, 5})) == 1, "a tie goes to the lower code");
+    gyre::test::throws([] { model::best_code({}); }, "no eyes");
+}
+
+TEST_CASE("long-run eye: a missing or garbled pulse fails") {
+    auto keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys.erase("pulse_neighbour2_ctle2_mv");
+    has(error_of(keys), "missing key 'pulse_neighbour2_ctle2_mv'");
+    keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys["pulse_victim_ctle3_mv"].replace(0, 1, "0..1");
+    has(error_of(keys), "value 1 of 'pulse_victim_ctle3_mv' ('0..1') is not a number");
+
+    auto params = model::Params::parse(text_of(pulse_params({0, 100, 100}, {0}, {0})), "t");
+    params.pulse_neighbour[1][3].clear();
+    gyre::test::throws([&] { model::peak_eye(params, 3, true); }, "an empty neighbour pulse");
+    near(model::peak_eye(params, 3, false).height_mv, 200.0, 1e-9, "the quiet eye needs no neighbour pulse");
+    params.pulse_victim[0][40] = std::nan("");
+    gyre::test::throws([&] { model::peak_eye(params, 0, false); }, "a victim pulse that is not a number");
+    gyre::test::throws([&] { model::peak_eye(params, 4, false); }, "CTLE code 4");
+}
+
+TEST_CASE("model tool: prints the long-run eye and fails on a garbled pulse") {
+    const fs::path tool = fs::read_symlink("/proc/self/exe").parent_path() / "model";
+    check(fs::exists(tool), tool.string() + " is not built");
+    auto run = [&](const std::string& params, int& status) {
+        const std::string command = tool.string() + " --params " + params + " --no-offset-runs --no-lane 2>&1";
+        FILE* pipe = popen(command.c_str(), "r");
+        check(pipe != nullptr, "cannot start the model tool");
+        std::string output;
+        char buffer[512];
+        while (std::fgets(buffer, sizeof buffer, pipe))
+            output += buffer;
+        status = pclose(pipe);
+        return output;
+    };
+
+    // Figures of the code that the long-run eye picks
+    int status = 0;
+    const std::string output = run((cases() / "synthetic.params").string(), status);
+    check(status == 0, "the model tool failed on the synthetic parameters: " + output);
+    for (const char* name : {"long_eye_height_mv = ", "long_eye_width_ui = ", "long_eye_quiet_height_mv = ",
+                             "xtalk_height_loss_pct = ", "ctle_code = "})
+        has(output, name);
+
+    // A pulse value that is not a number stops it
+    auto keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys["pulse_neighbour1_ctle0_mv"] += " 1e";
+    const fs::path garbled = fs::temp_directory_path() / "gyre_model_garbled_pulse.params";
+    std::ofstream(garbled) << text_of(keys);
+    const std::string refused = run(garbled.string(), status);
+    fs::remove(garbled);
+    check(status != 0, "the model tool passed on a garbled pulse");
+    has(refused, "of 'pulse_neighbour1_ctle0_mv' ('1e') is not a number");
+}
+
 TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
     model::ErrorEstimate estimate;
     estimate.add(3.0);

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "cli.hpp"
 #include "registers.hpp"
@@ -140,24 +141,43 @@ int main(int argc, char** argv) {
         std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));
         gyre::print_figure("freq_offset_ppm", ppm);
 
-        // CTLE code from the option, else the one with the highest model eye
-        int ctle_code = -1;
-        double best = -1e9;
+        // Long-run eye of every CTLE code by peak distortion, with the neighbours switching and quiet
+        std::vector<model::PeakEye> switching, quiet;
         for (int code = 0; code < model::ctle_codes; ++code) {
-            const gyre::Eye eye = model::model_eye(params, code, lane);
-            gyre::progress(tool, "CTLE code " + std::to_string(code) + ": model eye " +
-                                     std::to_string(eye.height * 1e3) + " mV, " +
-                                     std::to_string(eye.width / lane.symbols.ui) + " UI");
-            if (eye.height > best) {
-                best = eye.height;
-                ctle_code = code;
-            }
+            switching.push_back(model::peak_eye(params, code, true));
+            quiet.push_back(model::peak_eye(params, code, false));
+            const gyre::Eye short_eye = model::model_eye(params, code, lane);
+            gyre::progress(tool, "CTLE code " + std::to_string(code) + ": long-run eye " +
+                                     std::to_string(switching.back().height_mv) + " mV, " +
+                                     std::to_string(switching.back().width_ps / params.ui_ps) + " UI; quiet " +
+                                     std::to_string(quiet.back().height_mv) + " mV; eye on the lane's " +
+                                     std::to_string(lane.symbols.count()) + " bits " +
+                                     std::to_string(short_eye.height * 1e3) + " mV, " +
+                                     std::to_string(short_eye.width / lane.symbols.ui) + " UI");
+            gyre::print_figure("long_eye_ctle" + std::to_string(code) + "_height_mv", switching.back().height_mv);
         }
+
+        // CTLE code from the option, else the one with the highest long-run eye
+        int ctle_code = model::best_code(lane.quiet_neighbours ? quiet : switching);
         if (options.has("ctle"))
             ctle_code = static_cast<int>(options.count("ctle"));
         if (ctle_code < 0 || ctle_code >= model::ctle_codes)
             throw std::invalid_argument("--ctle must be 0 to 3");
         gyre::print_figure("ctle_code", ctle_code);
+
+        // Long-run eye at that code, and the height that the neighbours take
+        const model::PeakEye& chosen = switching[static_cast<size_t>(ctle_code)];
+        const model::PeakEye& alone = quiet[static_cast<size_t>(ctle_code)];
+        gyre::print_figure("long_eye_height_mv", chosen.height_mv);
+        gyre::print_figure("long_eye_width_ui", chosen.width_ps / params.ui_ps);
+        gyre::print_figure("long_eye_latency_ui", gyre::latency_of(chosen.centre_ps, params.ui_ps));
+        gyre::print_figure("long_eye_phase_ps", gyre::phase_of(chosen.centre_ps, params.ui_ps));
+        gyre::print_figure("long_eye_quiet_height_mv", alone.height_mv);
+        gyre::print_figure("long_eye_quiet_width_ui", alone.width_ps / params.ui_ps);
+        if (alone.height_mv > 0.0)
+            gyre::print_figure("xtalk_height_loss_pct", (1.0 - chosen.height_mv / alone.height_mv) * 100.0);
+        else
+            gyre::progress(tool, "the quiet long-run eye is closed, so no crosstalk loss is printed");
 
         // Model eye on the lane's patterns and codes, noise and jitter off
         const gyre::Eye eye = model::model_eye(params, ctle_code, lane);
