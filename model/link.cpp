@@ -25,6 +25,12 @@ double wrap_half(double x, double period) {
     return x;
 }
 
+double log10_add(double a, double b) {
+    const double high = std::max(a, b);
+    const double low = std::min(a, b);
+    return high + std::log10(1.0 + std::pow(10.0, low - high));
+}
+
 }  // namespace
 
 // Terms more than 8 sigmas beyond the closest margin are dropped, each under 1e-14 of the largest.
@@ -38,9 +44,18 @@ void ErrorEstimate::add(double sigmas) {
     const double term = sigmas < 30.0 ? std::log10(0.5 * std::erfc(sigmas / std::sqrt(2.0)))
                                       : -0.5 * sigmas * sigmas / std::log(10.0) -
                                             std::log10(sigmas * std::sqrt(2.0 * M_PI));
-    const double high = std::max(term, log10_sum_);
-    const double low = std::min(term, log10_sum_);
-    log10_sum_ = high + std::log10(1.0 + std::pow(10.0, low - high));
+    log10_tails_ = log10_add(log10_tails_, term);
+}
+
+void ErrorEstimate::add_wrong() {
+    ++decisions_;
+    ++wrong_;
+}
+
+double ErrorEstimate::log10_sum() const {
+    if (wrong_ == 0)
+        return log10_tails_;
+    return log10_add(std::log10(static_cast<double>(wrong_)), log10_tails_);
 }
 
 Pattern::Pattern(uint32_t victim_seed, std::array<uint32_t, neighbour_count> neighbour_seeds)
@@ -230,11 +245,8 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
 
     // Tabulate this CTLE code's pulses on first use
     const int code = pins_[Bus::ctle];
-    if (tables_[0][code].taps() == 0) {
-        tables_[0][code] = PulseTable(params_.pulse_victim[code], params_.pulse_step_ps, ui);
-        for (int n = 0; n < neighbour_count; ++n)
-            tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
-    }
+    if (tables_[0][code].taps() == 0)
+        tabulate(code);
 
     // Superpose the victim and the neighbours on the grid phases that the instants need
     const int lines = options_.quiet_neighbours ? 1 : line_count;
@@ -255,6 +267,46 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
     }
 }
 
+// The decided symbol at each phase is the one whose two cursors, at that delay and a UI later, have the larger
+// smaller value, so the level follows the eye across the UI boundary as the clock drifts.
+void Link::tabulate(int code) {
+    const double ui = params_.ui_ps;
+    const auto& victim = params_.pulse_victim[code];
+    tables_[0][code] = PulseTable(victim, params_.pulse_step_ps, ui);
+    for (int n = 0; n < neighbour_count; ++n)
+        tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
+
+    const int ages = tables_[0][code].taps();
+    for (int phase = 0; phase <= PulseTable::phases; ++phase) {
+        const double tau = ui * phase / PulseTable::phases;
+        double best = -1e300;
+        for (int age = 0; age < ages; ++age) {
+            const double cursor = std::min(pulse_at(victim, params_.pulse_step_ps, tau + age * ui),
+                                           pulse_at(victim, params_.pulse_step_ps, tau + (age + 1) * ui));
+            if (cursor > best) {
+                best = cursor;
+                cursor_age_[code][phase] = age;
+            }
+        }
+    }
+}
+
+// Duobinary level of the symbol that a sample at t decides, from the symbols sent
+int Link::sent_level(double t_ps) {
+    const double ui = params_.ui_ps;
+    const int code = pins_[Bus::ctle];
+    if (tables_[0][code].taps() == 0)
+        tabulate(code);
+    const double position = std::floor(t_ps / ui);
+    const auto newest = static_cast<int64_t>(position);
+    const auto phase = std::clamp(static_cast<int>(std::lround((t_ps - position * ui) / ui * PulseTable::phases)), 0,
+                                  PulseTable::phases);
+    fill_to(newest);
+    const int64_t symbol = newest - cursor_age_[code][phase];
+    auto sent = [&](int64_t k) { return ring_[0][static_cast<size_t>((k % ring_size + ring_size) % ring_size)]; };
+    return static_cast<int>(std::lround((sent(symbol) + sent(symbol - 1)) / 2));
+}
+
 bool Link::slice(int slicer, double v_mv, double threshold_mv) {
     const double x = v_mv - threshold_mv - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
     if (std::fabs(x) >= params_.slicer_sensitivity_mv[slicer])
@@ -271,13 +323,25 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
                                          params_.slicer_aperture_ps[first_slicer + 2]};
     std::array<double, 3> v{};
     superpose(start_ps + jitter, aperture, v);
+
+    // Score the data slicers before noise: the upper one should read 1 on level +1, the lower one on 0 and +1
+    if (options_.estimate_errors && !pins_.cal) {
+        for (int s = 0; s < 2; ++s) {
+            const int slicer = first_slicer + s;
+            const int level = sent_level(start_ps + jitter + aperture[s]);
+            const bool want = s == 0 ? level > 0 : level >= 0;
+            const double x = v[s] - threshold[s] - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
+            if ((x > 0.0) != want)
+                estimate_.add_wrong();
+            else if (options_.noise_mv > 0.0)
+                estimate_.add(std::fabs(x) / options_.noise_mv);
+            else
+                estimate_.add_noiseless();
+        }
+    }
+
     std::array<bool, 3> q{};
     for (int s = 0; s < 3; ++s) {
-        if (options_.estimate_errors && s < 2 && options_.noise_mv > 0.0) {
-            const int slicer = first_slicer + s;
-            const double x = v[s] - threshold[s] - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
-            estimate_.add(std::fabs(x) / options_.noise_mv);
-        }
         if (options_.noise_mv > 0.0)
             v[s] += options_.noise_mv * noise_();
         q[s] = slice(first_slicer + s, v[s], threshold[s]);

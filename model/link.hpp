@@ -43,24 +43,33 @@ struct LinkOptions {
     uint64_t seed = 0x67797265;
     double launch_ps = 0.0;    // far end's bit 0 launch in the clock's time base
     bool quiet_neighbours = false;
-    bool estimate_errors = false;  // sum each data decision's chance of a noise error
+    bool estimate_errors = false;  // sum each data decision's chance of an error
 };
 
-// Log-domain sum of the chances that noise turns a data decision
+// Expected count of wrong data decisions, as a logarithm: each decision that is wrong before noise counts one,
+// and each right one the chance that noise turns it
 class ErrorEstimate {
 public:
     void clear() { *this = ErrorEstimate(); }
 
-    // Margin of a decision from its threshold, in noise sigmas
+    // Right decision, this many noise sigmas from its threshold
     void add(double sigmas);
 
-    double log10_sum() const { return log10_sum_; }
+    // Right decision with no noise to turn it
+    void add_noiseless() { ++decisions_; }
+
+    // Decision on the wrong side of its threshold before noise
+    void add_wrong();
+
+    double log10_sum() const;
     uint64_t decisions() const { return decisions_; }
+    uint64_t wrong() const { return wrong_; }
 
 private:
-    double log10_sum_ = -1e300;
+    double log10_tails_ = -1e300;
     double closest_ = 1e300;
     uint64_t decisions_ = 0;
+    uint64_t wrong_ = 0;
 };
 
 // One 2 GHz word, bit 0 earliest
@@ -125,11 +134,16 @@ private:
     void superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::array<double, 3>& v_mv);
     bool slice(int slicer, double v_mv, double threshold_mv);
     void fill_to(int64_t symbol);
+    void tabulate(int code);
+    int sent_level(double t_ps);
 
     const Params& params_;
     LinkOptions options_;
     Pattern pattern_;
     std::array<std::array<PulseTable, ctle_codes>, line_count> tables_;
+
+    // Age of the symbol whose level a sample decides, at each grid phase of each CTLE code
+    std::array<std::array<int, PulseTable::phases + 1>, ctle_codes> cursor_age_{};
 
     // Applied codes and their analog values
     Codes pins_;

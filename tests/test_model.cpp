@@ -476,6 +476,57 @@ TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
     check(above.decisions() == 1, "decisions counted");
 }
 
+TEST_CASE("error estimate: a wrong decision counts one, whatever its margin") {
+    model::ErrorEstimate estimate;
+    estimate.add_wrong();
+    near(estimate.log10_sum(), 0.0, 1e-12, "one wrong decision");
+    estimate.add(3.0);
+    estimate.add_wrong();
+    near(estimate.log10_sum(), std::log10(2.0 + 1.349898e-3), 1e-6, "two wrong and one 3 sigmas out");
+    estimate.add_noiseless();
+    check(estimate.decisions() == 4 && estimate.wrong() == 2, "decisions and wrong ones counted");
+}
+
+TEST_CASE("error estimate: decisions wrong before noise are counted, as the data bits show") {
+    // A third cursor of -150 mV against thresholds of +-100 mV puts some samples on the wrong side: level +1 after
+    // a +1 reads 50 mV, level 0 reads +-150 mV and level -1 after a -1 reads -50 mV. Every right sample is at least
+    // 50 sigmas from its threshold, so the estimate is the count of wrong ones.
+    auto keys = pulse_params({0, 100, 100, -150}, {0}, {0});
+    keys["dac_d_mv"] = repeat("100", 64);
+    keys["ctle_offset_mv"] = "0";
+    keys["clock_i_phase_ps"] = "31.25";
+    const auto params = model::Params::parse(text_of(keys), "test.params");
+    auto options = quiet_options();
+    options.noise_mv = 1.0;
+    options.estimate_errors = true;
+    model::Link link(params, options, model::Pattern(0x22, {0x1234, 0x4321}));
+
+    // Symbol k - 1 is decided at UI k, mid-UI, and each word holds UIs 8w + 128 onwards
+    const int words = 500;
+    const auto bits = gyre::prbs7(0x22).take(8 * words + 200);
+    const auto precoded = gyre::precode(bits);
+    auto symbol = [&](long k) { return k < 0 ? -1 : 2 * precoded[static_cast<size_t>(k)] - 1; };
+    uint64_t wrong = 0;
+    uint64_t bit_errors = 0;
+    for (int w = 0; w < words; ++w) {
+        const model::Word word = link.next_word();
+        for (int i = 0; i < 8; ++i) {
+            const long k = 128 + 8L * w + i;
+            const int level = (symbol(k - 1) + symbol(k - 2)) / 2;
+            const double v = 100.0 * symbol(k - 1) + 100.0 * symbol(k - 2) - 150.0 * symbol(k - 3);
+            wrong += static_cast<uint64_t>((v > 100.0) != (level > 0)) + ((v > -100.0) != (level >= 0));
+            bit_errors += static_cast<uint64_t>(((word.data >> i) & 1) != bits[static_cast<size_t>(k - 1)]);
+        }
+    }
+    const auto& estimate = link.estimate();
+    check(wrong > 400, "the pattern holds wrong decisions, " + std::to_string(wrong));
+    check(estimate.wrong() == wrong, std::to_string(estimate.wrong()) + " wrong decisions, " +
+                                         std::to_string(wrong) + " by hand");
+    check(bit_errors == wrong, std::to_string(bit_errors) + " data bits wrong, " + std::to_string(wrong) + " by hand");
+    check(estimate.decisions() == 2u * 8u * words, "two data decisions a UI");
+    near(estimate.log10_sum(), std::log10(static_cast<double>(wrong)), 1e-9, "estimated error count");
+}
+
 TEST_CASE("gaussian: unit sigma, zero mean and the tails of a normal") {
     model::Gaussian draw(0x67797265);
     const int count = 2000000;

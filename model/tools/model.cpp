@@ -1,4 +1,5 @@
 // Training at +-200 ppm and on the lane's own stimulus, long PRBS7 runs and the model's eye
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -29,10 +30,14 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
     gyre::print_figure(prefix + "freq_ppm", lock.freq_codes * (125.0 / 64) / 2000.0 * 1e6);
 }
 
+struct OffsetResult {
+    double ber_log10 = 0.0;  // estimate, 0 without lock
+};
+
 // One training at an offset, then the long run
-double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
-                  const std::vector<model::Write>& writes) {
+OffsetResult offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+                        int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
+                        const std::vector<model::Write>& writes) {
     model::LinkOptions options = base;
     options.ppm = ppm;
     options.estimate_errors = true;
@@ -42,10 +47,12 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
                              std::to_string(lock.cycles) + " clk500 cycles");
     print_codes(name + "_", lock);
+    OffsetResult result;
+
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
         gyre::print_figure(name + "_bits", 0);
-        return 0.0;
+        return result;
     }
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
@@ -56,9 +63,21 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     gyre::print_figure(name + "_stayed_in_run", count.stayed ? 1 : 0);
     gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
     gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
+
+    // Estimated rate beside the counted one, over the same bits
+    const auto& estimate = run.link().estimate();
     gyre::print_figure(name + "_ber_log10", count.ber_log10);
+    gyre::print_figure(name + "_estimate_bits", static_cast<double>(estimate.decisions() / 2));
+    gyre::print_figure(name + "_wrong_decisions", static_cast<double>(estimate.wrong()));
+    if (count.errors > 0 && count.bits > 0)
+        gyre::print_figure(name + "_counted_ber_log10",
+                           std::log10(static_cast<double>(count.errors) / static_cast<double>(count.bits)));
+    else
+        gyre::progress(tool, "no error counted in " + std::to_string(count.bits) + " bits, so no counted rate");
+
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
-    return count.ber_log10;
+    result.ber_log10 = count.ber_log10;
+    return result;
 }
 
 // Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
@@ -192,10 +211,10 @@ int main(int argc, char** argv) {
 
         // The error-rate estimate is the worse run's, and only when both locked
         if (!options.has("no-offset-runs")) {
-            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
-            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
-            if (plus < 0.0 && minus < 0.0)
-                gyre::print_figure("ber_exponent", -std::max(plus, minus));
+            const auto plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
+            const auto minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
+            if (plus.ber_log10 < 0.0 && minus.ber_log10 < 0.0)
+                gyre::print_figure("ber_exponent", -std::max(plus.ber_log10, minus.ber_log10));
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads, settle_cycles, writes);
