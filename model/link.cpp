@@ -365,6 +365,26 @@ Word Link::next_word() {
     return word;
 }
 
+PhaseRamp::PhaseRamp(const Link& link)
+    : periods_(link.periods()), sampling_ps_(link.sampling_ps()), interpolator_ps_(link.interpolator_ps()) {}
+
+double PhaseRamp::elapsed_ps(const Link& link) const {
+    if (link.periods() <= periods_)
+        throw std::runtime_error("phase ramp: the link ran no clock period since the start");
+    return static_cast<double>(link.periods() - periods_) * 2.0 * link.params().ui_ps;
+}
+
+double PhaseRamp::applied_ppm(const Link& link) const {
+    const double elapsed = elapsed_ps(link);
+    const double moved = (link.sampling_ps() - link.interpolator_ps()) - (sampling_ps_ - interpolator_ps_);
+    return (moved - elapsed) / elapsed * 1e6;
+}
+
+// A far end that runs fast moves the data earlier against the clock, so the loop steps the interpolator back
+double PhaseRamp::tracked_ppm(const Link& link) const {
+    return -(link.interpolator_ps() - interpolator_ps_) / elapsed_ps(link) * 1e6;
+}
+
 namespace {
 
 const std::vector<double>& checked_pulse(const std::vector<double>& pulse, const std::string& name) {

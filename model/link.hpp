@@ -121,6 +121,9 @@ public:
     double sampling_ps() const;
     uint64_t periods() const { return period_; }
     double error_threshold_mv() const { return e_mv_; }
+
+    // Interpolator's phase, followed through the wrap
+    double interpolator_ps() const { return pi_unwrapped_ps_; }
     ErrorEstimate& estimate() { return estimate_; }
     const LinkOptions& options() const { return options_; }
     const Params& params() const { return params_; }
@@ -165,6 +168,26 @@ private:
     Gaussian noise_;
     Gaussian jitter_;
     ErrorEstimate estimate_;
+};
+
+// Offset that a link applies, from the ramp of its sampling instant against the far end's symbols over a run.
+// The interpolator's own steps are taken out, so the ramp is the clock's alone.
+class PhaseRamp {
+public:
+    explicit PhaseRamp(const Link& link);
+
+    // Far end's offset, positive when it runs fast
+    double applied_ppm(const Link& link) const;
+
+    // Offset that the interpolator followed over the same span
+    double tracked_ppm(const Link& link) const;
+
+private:
+    double elapsed_ps(const Link& link) const;
+
+    uint64_t periods_;
+    double sampling_ps_;
+    double interpolator_ps_;
 };
 
 // Worst eye that the pulse responses allow, over every precoded victim pattern and every neighbour pattern

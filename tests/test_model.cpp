@@ -527,6 +527,30 @@ TEST_CASE("error estimate: decisions wrong before noise are counted, as the data
     near(estimate.log10_sum(), std::log10(static_cast<double>(wrong)), 1e-9, "estimated error count");
 }
 
+TEST_CASE("phase ramp: the offset that the link applies, with the interpolator's steps taken out") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    for (double ppm : {137.5, -200.0, 0.0}) {
+        auto options = quiet_options();
+        options.ppm = ppm;
+        model::Link link(params, options, model::Pattern(0x22, {0x1234, 0x4321}));
+        gyre::test::throws([&] { model::PhaseRamp(link).applied_ppm(link); }, "no clock period run");
+        const model::PhaseRamp ramp(link);
+
+        // Step the interpolator 10 codes on in the middle of 4000 clk500 cycles
+        model::Codes registers;
+        for (int word = 0; word < 16000; ++word) {
+            if (word % 1000 == 0 && word >= 6000 && word < 16000) {
+                registers[model::Bus::pi] = (word - 5000) / 1000;
+                link.apply(model::pins_of(registers));
+            }
+            link.next_word();
+        }
+        near(ramp.applied_ppm(link), ppm, 1e-6, "offset applied at " + std::to_string(ppm) + " ppm");
+        near(ramp.tracked_ppm(link), -10 * (125.0 / 64) / (16000 * 4 * 125.0) * 1e6, 1e-9,
+             "10 codes followed in 4000 cycles");
+    }
+}
+
 TEST_CASE("gaussian: unit sigma, zero mean and the tails of a normal") {
     model::Gaussian draw(0x67797265);
     const int count = 2000000;

@@ -31,7 +31,8 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 }
 
 struct OffsetResult {
-    double ber_log10 = 0.0;  // estimate, 0 without lock
+    double ber_log10 = 0.0;    // estimate, 0 without lock
+    double applied_ppm = 0.0;  // from the link's phase ramp over the whole run
 };
 
 // One training at an offset, then the long run
@@ -42,6 +43,7 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
     options.ppm = ppm;
     options.estimate_errors = true;
     model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
+    const model::PhaseRamp whole(run.link());
     gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
     const model::Lock lock = model::train(run, ctle_code, max_cycles, writes);
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
@@ -52,10 +54,13 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
         gyre::print_figure(name + "_bits", 0);
+        result.applied_ppm = whole.applied_ppm(run.link());
+        gyre::print_figure(name + "_applied_ppm", result.applied_ppm);
         return result;
     }
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
+    const model::PhaseRamp checked(run.link());
     const model::Count count = model::check(run, bits);
     gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
     gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
@@ -75,6 +80,10 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
     else
         gyre::progress(tool, "no error counted in " + std::to_string(count.bits) + " bits, so no counted rate");
 
+    // Offset that the link applied, and the one that the interpolator followed while the bits were counted
+    result.applied_ppm = whole.applied_ppm(run.link());
+    gyre::print_figure(name + "_applied_ppm", result.applied_ppm);
+    gyre::print_figure(name + "_tracked_ppm", checked.tracked_ppm(run.link()));
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
     result.ber_log10 = count.ber_log10;
     return result;
@@ -158,7 +167,6 @@ int main(int argc, char** argv) {
         gyre::print_figure("noise_mv", link.noise_mv);
         gyre::print_figure("jitter_ps", link.jitter_ps);
         std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));
-        gyre::print_figure("freq_offset_ppm", ppm);
 
         // Long-run eye of every CTLE code by peak distortion, with the neighbours switching and quiet
         std::vector<model::PeakEye> switching, quiet;
@@ -209,10 +217,13 @@ int main(int argc, char** argv) {
         gyre::print_figure("model_latency_ui", gyre::latency_of(eye.centre, ui));
         gyre::print_figure("model_phase_ps", gyre::phase_of(eye.centre, ui) * 1e12);
 
-        // The error-rate estimate is the worse run's, and only when both locked
+        // The error-rate estimate is the worse run's, and only when both locked. The offset figure is the smaller
+        // of the two that the link applied, signed so that a run that drifts the wrong way reads negative.
         if (!options.has("no-offset-runs")) {
+            gyre::progress(tool, "far end offset asked: " + std::to_string(ppm) + " ppm");
             const auto plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
             const auto minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
+            gyre::print_figure("freq_offset_ppm", std::min(plus.applied_ppm, -minus.applied_ppm));
             if (plus.ber_log10 < 0.0 && minus.ber_log10 < 0.0)
                 gyre::print_figure("ber_exponent", -std::max(plus.ber_log10, minus.ber_log10));
         }
