@@ -299,12 +299,16 @@ int Link::sent_level(double t_ps) {
         tabulate(code);
     const double position = std::floor(t_ps / ui);
     const auto newest = static_cast<int64_t>(position);
-    const auto phase = std::clamp(static_cast<int>(std::lround((t_ps - position * ui) / ui * PulseTable::phases)), 0,
-                                  PulseTable::phases);
+    const int phase = std::min(static_cast<int>((t_ps - position * ui) / ui * PulseTable::phases + 0.5),
+                               PulseTable::phases);
     fill_to(newest);
+
+    // Ring slots by mask, which also wraps the symbols before bit 0
+    static_assert((ring_size & (ring_size - 1)) == 0, "the symbol ring must hold a power of two");
     const int64_t symbol = newest - cursor_age_[code][phase];
-    auto sent = [&](int64_t k) { return ring_[0][static_cast<size_t>((k % ring_size + ring_size) % ring_size)]; };
-    return static_cast<int>(std::lround((sent(symbol) + sent(symbol - 1)) / 2));
+    const float sum = ring_[0][static_cast<size_t>(symbol & (ring_size - 1))] +
+                      ring_[0][static_cast<size_t>((symbol - 1) & (ring_size - 1))];
+    return sum > 1.0f ? 1 : sum < -1.0f ? -1 : 0;
 }
 
 bool Link::slice(int slicer, double v_mv, double threshold_mv) {
