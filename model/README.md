@@ -22,7 +22,17 @@ The trim shift is `trim_<slicer>_mv` at the slicer's trim pins. An input within 
 
 Noise is Gaussian at each slicer input and jitter is Gaussian on each clock edge (one draw for the three slicers of that edge). Both are drawn by a ziggurat (model/gaussian.hpp) on a 64-bit xorshift generator with a fixed default seed, and every tool prints the noise, jitter and seed that it used. A sigma of zero draws nothing.
 
-A run of 10⁷ bits shows no error rate below 10⁻⁷, so the model also estimates the rate. For every data decision it takes the noiseless margin x from the slicer's threshold, at the jittered instant, and adds the Gaussian tail Q(|x|/σ). The sum over the run, divided by the UIs, is the estimated rate. The sum is kept as a logarithm, and terms more than 8σ beyond the closest margin seen are dropped, because each is below 10⁻¹⁴ of the largest.
+A run of 10⁷ bits shows no error rate below 10⁻⁷, so the model also estimates the rate. Every data decision is scored before noise, at the jittered instant, against the symbol whose two main cursors it samples (at each phase inside the UI, the symbol age whose cursors at that delay and one UI later have the larger smaller value). The upper slicer should read 1 on level +1 and the lower slicer on levels 0 and +1. A decision on the wrong side of its threshold counts as one error. A right decision with noiseless margin x adds the Gaussian tail Q(|x|/σ). The sum over the run, divided by the UIs, is the estimated rate, printed beside the rate that the logic's checker counted in the same run. The tails are kept as a logarithm, and terms more than 8σ beyond the closest margin seen are dropped, because each is below 10⁻¹⁴ of the largest.
+
+## Long-run eye
+
+The CTLE code is picked on the worst eye that the pulse responses allow (peak distortion), which no finite pattern can beat. The precoder turns any bit sequence into any symbol sequence, so the level of UI k fixes only the two symbols on its main cursors h0 and h1 (at delay d and d + 1 UI after the symbol's launch). Level +1 sends +1 on both, level 0 sends opposite symbols, and every other victim symbol and every neighbour symbol is free. With R the sum of |h| over every other victim cursor and every neighbour cursor at delay d, the lowest sample of level +1 is h0 + h1 − R and the highest sample of level 0 is |h0 − h1| + R. Both eyes therefore open 2 min(h0, h1) − 2R at delay d.
+
+The height is the largest opening over d, on a 0.25 ps grid across the whole pulse. The width is the span around it where the opening is positive, between the interpolated zero crossings. The same eye with the neighbours quiet gives the height that crosstalk takes:
+
+xtalk_height_loss_pct = (1 − long_eye_height_mv / long_eye_quiet_height_mv) × 100
+
+A pattern of a few hundred bits holds few of the worst neighbour patterns. On the tt pulses of the first cut the eye on 400 bits read 79 mV and 0.57 UI, the eye on 16,000 bits 47 mV and 0.29 UI.
 
 ## The logic in the loop
 
@@ -61,7 +71,7 @@ model/codes.hpp holds the one table from register fields to pin bits, and its co
 
 When you run `build/bin/model --params model.params`, it runs, in order:
 
-1. the model's eye at the slicer inputs on the lane's patterns, with noise and jitter off, for each CTLE code, measured by meas/eye.cpp; the highest eye sets the CTLE code unless `--ctle` is given,
+1. the long-run eye of each CTLE code, with the neighbours switching and quiet; the highest eye with the neighbours switching sets the CTLE code unless `--ctle` is given (with `--quiet-neighbours`, the highest quiet eye), and the model's eye at the slicer inputs on the lane's patterns, with noise and jitter off, measured by meas/eye.cpp at that code,
 2. training from RESET at +200 ppm, then 10⁷ bits of PRBS7 counted by the logic's checker,
 3. the same at −200 ppm,
 4. a third training at 0 ppm on the lane's own symbols and time base (`--lane-symbols` names the stimulus tool's .symbols file), which prints the codes for the lane as pin bits. It first runs `--settle-cycles` clk500 cycles in RUN, so that the zero-level vote has moved the phase off the acquisition point, and then takes the PI code from the phase register averaged over 256 reads.
@@ -88,16 +98,23 @@ Every result is a `name = value` line on stdout, and progress goes to stderr. Th
 | `ppm_plus_locked`, `ppm_minus_locked` | 1 when training reached RUN |
 | `ppm_plus_errors`, `ppm_plus_bits` (and minus) | the logic's PRBS7 counts after lock |
 | `ppm_plus_reference_errors` (and minus) | the same bits counted by the model's own checker |
-| `ppm_plus_ber_log10` (and minus) | log10 of the error rate that noise would cause, estimated from the margins of the data decisions |
-| `ber_exponent` | minus the worse of the two, printed only when both runs locked |
+| `ppm_plus_ber_log10` (and minus) | log10 of the estimated error rate, from the decisions wrong before noise and the noise tails of the rest |
+| `ppm_plus_estimate_bits`, `ppm_plus_wrong_decisions` (and minus) | UIs that the estimate covers, and its decisions wrong before noise |
+| `ppm_plus_counted_ber_log10` (and minus) | log10 of the logic's errors over its bits in the same run, printed when it counted an error |
+| `ber_exponent` | minus the worse of the two estimates, printed only when both runs locked |
 | `ppm_plus_<bus>_code` (and minus) | codes at lock, as register values |
-| `freq_offset_ppm` | size of the offset in both runs |
+| `ppm_plus_applied_ppm` (and minus) | far end's offset that the link applied over the whole run, from the ramp of its sampling instant against the far end's symbols with the interpolator's steps taken out |
+| `ppm_plus_tracked_ppm` (and minus) | offset that the interpolator followed while the bits were counted |
+| `freq_offset_ppm` | the smaller of `ppm_plus_applied_ppm` and minus `ppm_minus_applied_ppm`, printed after both runs, so that a run that drifts the wrong way reads negative |
 | `noise_mv`, `jitter_ps`, `seed` | what the runs assumed |
 | `lane_<bus>_pins` | codes for the lane, as pin bits |
 | `lane_phase_codes` | the averaged phase register, in PI codes |
+| `long_eye_height_mv`, `long_eye_width_ui` | long-run eye at the chosen CTLE code, neighbours switching |
+| `long_eye_quiet_height_mv`, `xtalk_height_loss_pct` | the same eye with the neighbours quiet, and the share of its height that the neighbours take |
+| `long_eye_ctle<code>_height_mv` | long-run eye of each CTLE code, neighbours switching |
 | `model_eye_height_mv`, `model_eye_width_ui` | the model's eye on the lane's patterns and CTLE code |
 
-The bench `model` (benches/model.sh) runs benches/characterise.sh at the corner to write model.params, then the tool without the lane's training, and prints its figures as the model rows.
+The long-run eye's figures come before any training, so they are printed in every mode, with or without `--lane-symbols`, `--no-lane` or `--no-offset-runs`. The bench `model` (benches/model.sh) runs benches/characterise.sh at the corner to write model.params, then the tool without the lane's training, and prints its figures as the model rows.
 
 ## Fixed-code sweep
 
