@@ -240,3 +240,64 @@ The lane bench reads its codes from a training at 0 ppm on its own stimulus (`bu
 | ff | 53, 17, 34, 8, -6, 12 | 21, 17, 34, 7, -7, 11 | 21, 18, 36, 7, -7, 11 |
 
 PI codes 32 apart sample the same instant of the next UI. The lane bench itself was not rerun with these codes.
+
+## Long-run eye, error estimate and applied offset at tt and ff
+
+These runs are from the model, with the block characterisation of this branch (the same decks as main at 637493d) and rx_top as merged at 637493d. Noise 1 mV, jitter 0.5 ps, seed 1736012389.
+
+`signoff sim signoff/lane.toml model --corner tt -j 1 --out build/signoff/model_tt` (408 CPU seconds) and `signoff sim signoff/lane.toml model --corner ff -j 1 --out build/signoff/model_ff` (561 CPU seconds) ran the new tool. Each model.params was then copied to build/compare, and the tool at 637493d, built from an export of that commit, ran on it with `model --params C.params --no-lane`. The tt pulses are the same as those of tests/cases/model_tt.params. The model step took 16.1 s (old) and 16.0 s (new) at tt, and 16.0 s and 15.5 s at ff.
+
+### Long-run eye of each CTLE code
+
+The long-run eye is the peak-distortion eye of model/README.md. The 16,000-bit eye is measured by meas/eye.cpp on the model's waveform (`build/bin/model_sweep --params C.params --ctle N --eye-bits 16000 --first 1 --last 0`, about 70 CPU seconds a code), and the 400-bit eye is the one that picked the code before.
+
+| Corner, CTLE code | Long-run eye (mV, UI) | Quiet long-run eye (mV, UI) | 16,000 bits (mV, UI) | 400 bits (mV, UI) |
+|---|---|---|---|---|
+| tt, 0 | −79.3, 0 | −33.8, 0 | | −2.2, 0 |
+| tt, 1 | −67.1, 0 | −4.9, 0 | | 9.5, 0.114 |
+| tt, 2 | 7.8, 0.048 | 100.0, 0.581 | 55.7, 0.427 | 67.9, 0.553 |
+| tt, 3 | 2.6, 0.014 | 106.0, 0.599 | 47.0, 0.290 | 68.2, 0.474 |
+| ff, 0 | −71.3, 0 | −28.3, 0 | | −3.6, 0 |
+| ff, 1 | −67.9, 0 | −11.4, 0 | | 2.7, 0.043 |
+| ff, 2 | −21.1, 0 | 64.8, 0.407 | | 41.5, 0.333 |
+| ff, 3 | −5.0, 0 | 93.0, 0.548 | 38.3, 0.247 | 48.3, 0.339 |
+
+The long-run eye picks CTLE code 2 at tt, where the 400-bit eye picked code 3, and code 3 at ff as before. The 16,000-bit eye agrees with the pick at tt. The worst case is far below 16,000 bits because every cursor counts at its worst sign. At tt, at the long-run eye's centre, the victim's cursors other than h0 and h1 sum to 30 mV (code 2) and 36 mV (code 3) in magnitude, 19 mV of it beyond the eighth cursor, where the pulse keeps a tail of about 0.2 mV a UI out to 48 UI. The two neighbours add 46 mV (code 2) and 52 mV (code 3). At code 2, 2 × 79.6 − 2 × (29.8 + 24.5 + 21.6) gives the 7.8 mV. At ff the eye is closed at every code with the neighbours switching, so the figures read a negative height and zero width, and xtalk_height_loss_pct reads over 100%.
+
+### Model bench, old against new
+
+| Figure | tt old | tt new | ff old | ff new |
+|---|---|---|---|---|
+| ctle_code | 3 | 2 | 3 | 3 |
+| long_eye_height_mv, long_eye_width_ui | | 7.82, 0.048 | | −4.98, 0 |
+| long_eye_quiet_height_mv | | 99.95 | | 93.01 |
+| xtalk_height_loss_pct | | 92.2 | | 105.4 |
+| model_eye_height_mv, model_eye_width_ui (400 bits) | 68.2, 0.474 | 67.9, 0.553 | 48.3, 0.339 | 48.3, 0.339 |
+| ppm_plus_locked, training cycles | 1, 21,641 | 1, 20,621 | 1, 43,118 | 1, 43,118 |
+| ppm_plus_errors in 10,000,064 bits | 174 | 22 | 3,879 | 3,879 |
+| ppm_plus_counted_ber_log10 | (−4.76) | −5.66 | (−3.41) | −3.41 |
+| ppm_plus_ber_log10 (estimate) | −5.27 | −5.53 | −4.07 | −3.37 |
+| ppm_plus_wrong_decisions | | 22 | | 3,798 |
+| ppm_plus_applied_ppm, ppm_plus_tracked_ppm | | 200, 199.996 | | 200, 199.998 |
+| ppm_minus_locked, training cycles | 1, 42,470 | 1, 42,470 | 1, 43,518 | 1, 43,518 |
+| ppm_minus_errors in 10,000,064 bits | 208 | 16 | 4,412 | 4,412 |
+| ppm_minus_counted_ber_log10 | (−4.68) | −5.80 | (−3.36) | −3.36 |
+| ppm_minus_ber_log10 (estimate) | −5.24 | −5.72 | −4.04 | −3.31 |
+| ppm_minus_wrong_decisions | | 14 | | 4,373 |
+| ppm_minus_applied_ppm, ppm_minus_tracked_ppm | | −200, −199.999 | | −200, −199.9995 |
+| freq_offset_ppm (row model_ppm) | 200 (the option) | 200 (measured) | 200 (the option) | 200 (measured) |
+| ber_exponent (stretch row ber) | 5.24 | 5.53 | 4.04 | 3.31 |
+
+The old tool printed no counted rate, and the figures in parentheses are the old run's errors over its bits. At ff the CTLE code is the same, and the old and new tools train and decide identically, so only the estimate moves: it was 0.7 decades below the counted rate and now lies within 0.05 decades of it. At tt code 2 cuts the errors from 174 and 208 to 22 and 16, and the estimate again follows the count. Rows model_errors_plus and model_errors_minus still miss at both corners.
+
+The bench's eyescan_agreement row reads "not measured" at both corners, because no tool prints eyescan_width_error_pct yet.
+
+### Codes for the lane
+
+`build/bin/model --params C.params --lane-symbols stim.inc.symbols --neighbour-seeds 0x1234,0x4321 --no-offset-runs`, with stim.inc.symbols written by `build/bin/stimulus --out stim.inc --bits 208 --ui 62.5e-12 --edge 20e-12 --swing 1.2 --cm 0.35 --victim-seed 0x22 --neighbour-seeds 0x1234,0x4321 --min-settle 40`, prints the long-run eye's four figures in this mode too. The lane bench itself was not run.
+
+| Corner | Tool | CTLE | PI | D | E+ | Trims even hi, lo | Model eye on the lane's 208 bits (mV, UI) |
+|---|---|---|---|---|---|---|---|
+| tt | old | 3 | 15 | 22 | 44 | 0, 2 | 79.0, 0.569 |
+| tt | new | 2 | 15 | 20 | 40 | −1, 1 | 68.9, 0.559 |
+| ff | old and new | 3 | 21 | 18 | 36 | 0, 2 | 51.1, 0.354 |
