@@ -288,7 +288,7 @@ The long-run eye picks CTLE code 2 at tt, where the 400-bit eye picked code 3, a
 | freq_offset_ppm (row model_ppm) | 200 (the option) | 200 (measured) | 200 (the option) | 200 (measured) |
 | ber_exponent (stretch row ber) | 5.24 | 5.53 | 4.04 | 3.31 |
 
-The old tool printed no counted rate, and the figures in parentheses are the old run's errors over its bits. At ff the CTLE code is the same, and the old and new tools train and decide identically, so only the estimate moves: it was 0.7 decades below the counted rate and now lies within 0.05 decades of it. At tt code 2 cuts the errors from 174 and 208 to 22 and 16, and the estimate again follows the count. Rows model_errors_plus and model_errors_minus still miss at both corners.
+The old tool printed no counted rate, and the figures in parentheses are the old run's errors over its bits. At ff the CTLE code is the same, and the old and new tools train and decide identically, so only the estimate moves: it was 0.7 decades below the counted rate and now lies within 0.05 decades of it. At tt code 2 cuts the errors from 174 and 208 to 22 and 16, and the estimate lies within 0.13 decades of the count. Rows model_errors_plus and model_errors_minus still miss at both corners.
 
 The bench's eyescan_agreement row reads "not measured" at both corners, because no tool prints eyescan_width_error_pct yet.
 
