@@ -381,6 +381,46 @@ TEST_CASE("long-run eye: peak distortion of pulses computed by hand") {
     }
 }
 
+TEST_CASE("long-run eye: every pattern enumerated gives the same worst case") {
+    const auto params =
+        model::Params::parse(text_of(pulse_params({0, 60, 100, -30, 12}, {5, -20}, {0, 0, 10, -4})), "t");
+    const int ages = 8;  // ages -2 to 5 hold every symbol that reaches these delays
+    for (double delay : {62.0, 92.0, 123.7, 150.3, 180.0}) {
+        // Extremes of one line's contribution over all its symbols, with the victim's ages 0 and 1 set by the level
+        // held (2 for a neighbour, which holds nothing)
+        auto extreme = [&](const std::vector<double>& pulse, int held, bool lowest) {
+            double best = lowest ? 1e300 : -1e300;
+            for (int pattern = 0; pattern < (1 << ages); ++pattern) {
+                const int first = pattern >> 2 & 1;
+                const int second = pattern >> 3 & 1;
+                if ((held == 1 && !(first && second)) || (held == 0 && first == second) ||
+                    (held == -1 && (first || second)))
+                    continue;
+                double sum = 0.0;
+                for (int bit = 0; bit < ages; ++bit)
+                    sum += ((pattern >> bit & 1) ? 1.0 : -1.0) * model::pulse_at(pulse, 2.5, delay + (bit - 2) * ui);
+                best = lowest ? std::min(best, sum) : std::max(best, sum);
+            }
+            return best;
+        };
+        const auto& victim = params.pulse_victim[0];
+        double low_plus = extreme(victim, 1, true);
+        double high_zero = extreme(victim, 0, false);
+        double low_zero = extreme(victim, 0, true);
+        double high_minus = extreme(victim, -1, false);
+        for (int n = 0; n < 2; ++n) {
+            const auto& pulse = params.pulse_neighbour[n][0];
+            low_plus += extreme(pulse, 2, true);
+            high_zero += extreme(pulse, 2, false);
+            low_zero += extreme(pulse, 2, true);
+            high_minus += extreme(pulse, 2, false);
+        }
+        const double opening = model::peak_opening_mv(params, 0, true, delay);
+        near(opening, low_plus - high_zero, 1e-9, "upper opening at " + std::to_string(delay) + " ps");
+        near(opening, low_zero - high_minus, 1e-9, "lower opening at " + std::to_string(delay) + " ps");
+    }
+}
+
 TEST_CASE("long-run eye: never above the eye that a long pattern shows") {
     const auto params = model::Params::read((cases() / "synthetic.params").string());
     auto lane = model::LanePattern::generated(2000, 40);
