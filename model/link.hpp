@@ -124,6 +124,7 @@ public:
 
     // Interpolator's phase, followed through the wrap
     double interpolator_ps() const { return pi_unwrapped_ps_; }
+
     ErrorEstimate& estimate() { return estimate_; }
     const LinkOptions& options() const { return options_; }
     const Params& params() const { return params_; }
