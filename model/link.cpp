@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace gyre::model {
 
@@ -24,6 +25,12 @@ double wrap_half(double x, double period) {
     return x;
 }
 
+double log10_add(double a, double b) {
+    const double high = std::max(a, b);
+    const double low = std::min(a, b);
+    return high + std::log10(1.0 + std::pow(10.0, low - high));
+}
+
 }  // namespace
 
 // Terms more than 8 sigmas beyond the closest margin are dropped, each under 1e-14 of the largest.
@@ -37,9 +44,18 @@ void ErrorEstimate::add(double sigmas) {
     const double term = sigmas < 30.0 ? std::log10(0.5 * std::erfc(sigmas / std::sqrt(2.0)))
                                       : -0.5 * sigmas * sigmas / std::log(10.0) -
                                             std::log10(sigmas * std::sqrt(2.0 * M_PI));
-    const double high = std::max(term, log10_sum_);
-    const double low = std::min(term, log10_sum_);
-    log10_sum_ = high + std::log10(1.0 + std::pow(10.0, low - high));
+    log10_tails_ = log10_add(log10_tails_, term);
+}
+
+void ErrorEstimate::add_wrong() {
+    ++decisions_;
+    ++wrong_;
+}
+
+double ErrorEstimate::log10_sum() const {
+    if (wrong_ == 0)
+        return log10_tails_;
+    return log10_add(std::log10(static_cast<double>(wrong_)), log10_tails_);
 }
 
 Pattern::Pattern(uint32_t victim_seed, std::array<uint32_t, neighbour_count> neighbour_seeds)
@@ -229,11 +245,8 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
 
     // Tabulate this CTLE code's pulses on first use
     const int code = pins_[Bus::ctle];
-    if (tables_[0][code].taps() == 0) {
-        tables_[0][code] = PulseTable(params_.pulse_victim[code], params_.pulse_step_ps, ui);
-        for (int n = 0; n < neighbour_count; ++n)
-            tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
-    }
+    if (tables_[0][code].taps() == 0)
+        tabulate(code);
 
     // Superpose the victim and the neighbours on the grid phases that the instants need
     const int lines = options_.quiet_neighbours ? 1 : line_count;
@@ -254,6 +267,50 @@ void Link::superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::
     }
 }
 
+// The decided symbol at each phase is the one whose two cursors, at that delay and a UI later, have the larger
+// smaller value, so the level follows the eye across the UI boundary as the clock drifts.
+void Link::tabulate(int code) {
+    const double ui = params_.ui_ps;
+    const auto& victim = params_.pulse_victim[code];
+    tables_[0][code] = PulseTable(victim, params_.pulse_step_ps, ui);
+    for (int n = 0; n < neighbour_count; ++n)
+        tables_[n + 1][code] = PulseTable(params_.pulse_neighbour[n][code], params_.pulse_step_ps, ui);
+
+    const int ages = tables_[0][code].taps();
+    for (int phase = 0; phase <= PulseTable::phases; ++phase) {
+        const double tau = ui * phase / PulseTable::phases;
+        double best = -1e300;
+        for (int age = 0; age < ages; ++age) {
+            const double cursor = std::min(pulse_at(victim, params_.pulse_step_ps, tau + age * ui),
+                                           pulse_at(victim, params_.pulse_step_ps, tau + (age + 1) * ui));
+            if (cursor > best) {
+                best = cursor;
+                cursor_age_[code][phase] = age;
+            }
+        }
+    }
+}
+
+// Duobinary level of the symbol that a sample at t decides, from the symbols sent
+int Link::sent_level(double t_ps) {
+    const double ui = params_.ui_ps;
+    const int code = pins_[Bus::ctle];
+    if (tables_[0][code].taps() == 0)
+        tabulate(code);
+    const double position = std::floor(t_ps / ui);
+    const auto newest = static_cast<int64_t>(position);
+    const int phase = std::min(static_cast<int>((t_ps - position * ui) / ui * PulseTable::phases + 0.5),
+                               PulseTable::phases);
+    fill_to(newest);
+
+    // Ring slots by mask, which also wraps the symbols before bit 0
+    static_assert((ring_size & (ring_size - 1)) == 0, "the symbol ring must hold a power of two");
+    const int64_t symbol = newest - cursor_age_[code][phase];
+    const float sum = ring_[0][static_cast<size_t>(symbol & (ring_size - 1))] +
+                      ring_[0][static_cast<size_t>((symbol - 1) & (ring_size - 1))];
+    return sum > 1.0f ? 1 : sum < -1.0f ? -1 : 0;
+}
+
 bool Link::slice(int slicer, double v_mv, double threshold_mv) {
     const double x = v_mv - threshold_mv - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
     if (std::fabs(x) >= params_.slicer_sensitivity_mv[slicer])
@@ -270,13 +327,25 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
                                          params_.slicer_aperture_ps[first_slicer + 2]};
     std::array<double, 3> v{};
     superpose(start_ps + jitter, aperture, v);
+
+    // Score the data slicers before noise: the upper one should read 1 on level +1, the lower one on 0 and +1
+    if (options_.estimate_errors && !pins_.cal) {
+        for (int s = 0; s < 2; ++s) {
+            const int slicer = first_slicer + s;
+            const int level = sent_level(start_ps + jitter + aperture[s]);
+            const bool want = s == 0 ? level > 0 : level >= 0;
+            const double x = v[s] - threshold[s] - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
+            if ((x > 0.0) != want)
+                estimate_.add_wrong();
+            else if (options_.noise_mv > 0.0)
+                estimate_.add(std::fabs(x) / options_.noise_mv);
+            else
+                estimate_.add_noiseless();
+        }
+    }
+
     std::array<bool, 3> q{};
     for (int s = 0; s < 3; ++s) {
-        if (options_.estimate_errors && s < 2 && options_.noise_mv > 0.0) {
-            const int slicer = first_slicer + s;
-            const double x = v[s] - threshold[s] - params_.slicer_offset_mv[slicer] - trim_mv_[slicer];
-            estimate_.add(std::fabs(x) / options_.noise_mv);
-        }
         if (options_.noise_mv > 0.0)
             v[s] += options_.noise_mv * noise_();
         q[s] = slice(first_slicer + s, v[s], threshold[s]);
@@ -298,6 +367,134 @@ Word Link::next_word() {
         ++period_;
     }
     return word;
+}
+
+PhaseRamp::PhaseRamp(const Link& link)
+    : periods_(link.periods()), sampling_ps_(link.sampling_ps()), interpolator_ps_(link.interpolator_ps()) {}
+
+double PhaseRamp::elapsed_ps(const Link& link) const {
+    if (link.periods() <= periods_)
+        throw std::runtime_error("phase ramp: the link ran no clock period since the start");
+    return static_cast<double>(link.periods() - periods_) * 2.0 * link.params().ui_ps;
+}
+
+double PhaseRamp::applied_ppm(const Link& link) const {
+    const double elapsed = elapsed_ps(link);
+    const double moved = (link.sampling_ps() - link.interpolator_ps()) - (sampling_ps_ - interpolator_ps_);
+    return (moved - elapsed) / elapsed * 1e6;
+}
+
+// A far end that runs fast moves the data earlier against the clock, so the loop steps the interpolator back
+double PhaseRamp::tracked_ppm(const Link& link) const {
+    return -(link.interpolator_ps() - interpolator_ps_) / elapsed_ps(link) * 1e6;
+}
+
+namespace {
+
+const std::vector<double>& checked_pulse(const std::vector<double>& pulse, const std::string& name) {
+    if (pulse.empty())
+        throw std::invalid_argument(name + " holds no samples");
+    for (size_t i = 0; i < pulse.size(); ++i)
+        if (!std::isfinite(pulse[i]))
+            throw std::invalid_argument(name + " sample " + std::to_string(i) + " is not a number");
+    return pulse;
+}
+
+// Pulses that reach the slicer at one CTLE code, the victim first
+std::vector<const std::vector<double>*> eye_pulses(const Params& params, int ctle_code, bool neighbours) {
+    if (ctle_code < 0 || ctle_code >= ctle_codes)
+        throw std::invalid_argument("CTLE code " + std::to_string(ctle_code) + " out of range");
+    if (!(params.ui_ps > 0.0) || !(params.pulse_step_ps > 0.0))
+        throw std::invalid_argument("the UI and the pulse step must be positive");
+    const std::string suffix = " at CTLE code " + std::to_string(ctle_code);
+    std::vector<const std::vector<double>*> pulses{
+        &checked_pulse(params.pulse_victim[ctle_code], "the victim's pulse" + suffix)};
+    if (neighbours)
+        for (int n = 0; n < neighbour_count; ++n)
+            pulses.push_back(&checked_pulse(params.pulse_neighbour[n][ctle_code],
+                                            "neighbour " + std::to_string(n + 1) + "'s pulse" + suffix));
+    return pulses;
+}
+
+// Sum of |pulse| over every symbol that reaches a sample at this delay, leaving out the ages listed
+double absolute_sum(const std::vector<double>& pulse, double step_ps, double ui_ps, double delay_ps, int skip_first,
+                    int skip_last) {
+    const double length = static_cast<double>(pulse.size()) * step_ps;
+    const auto first = static_cast<int>(-std::floor(delay_ps / ui_ps));
+    const auto last = static_cast<int>(std::ceil((length - delay_ps) / ui_ps));
+    double sum = 0.0;
+    for (int age = first; age <= last; ++age)
+        if (age < skip_first || age > skip_last)
+            sum += std::fabs(pulse_at(pulse, step_ps, delay_ps + age * ui_ps));
+    return sum;
+}
+
+}  // namespace
+
+// Level +1 sends +1 at ages 0 and 1, level 0 sends opposite symbols there, and the precoder lets every other
+// victim symbol take either sign. The lowest +1 sample is h0 + h1 - R and the highest 0 sample |h0 - h1| + R, with
+// R every other cursor's and the neighbours' absolute sum, so both eyes open 2 min(h0, h1) - 2 R.
+double peak_opening_mv(const Params& params, int ctle_code, bool neighbours, double delay_ps) {
+    const auto pulses = eye_pulses(params, ctle_code, neighbours);
+    const double ui = params.ui_ps;
+    const double step = params.pulse_step_ps;
+    const auto& victim = *pulses[0];
+    const double main = std::min(pulse_at(victim, step, delay_ps), pulse_at(victim, step, delay_ps + ui));
+    double rest = absolute_sum(victim, step, ui, delay_ps, 0, 1);
+    for (size_t line = 1; line < pulses.size(); ++line)
+        rest += absolute_sum(*pulses[line], step, ui, delay_ps, 1, 0);
+    return 2.0 * main - 2.0 * rest;
+}
+
+PeakEye peak_eye(const Params& params, int ctle_code, bool neighbours, double step_ps) {
+    if (!(step_ps > 0.0))
+        throw std::invalid_argument("the eye's delay step must be positive");
+    const auto pulses = eye_pulses(params, ctle_code, neighbours);
+
+    // Open the eye at every delay on the grid that a pulse reaches
+    size_t longest = 0;
+    for (const auto* pulse : pulses)
+        longest = std::max(longest, pulse->size());
+    const double span = static_cast<double>(longest) * params.pulse_step_ps;
+    const auto points = static_cast<size_t>(std::floor(span / step_ps)) + 1;
+    std::vector<double> opening(points);
+    for (size_t i = 0; i < points; ++i)
+        opening[i] = peak_opening_mv(params, ctle_code, neighbours, static_cast<double>(i) * step_ps);
+
+    // Height at the largest opening
+    const size_t best = static_cast<size_t>(std::max_element(opening.begin(), opening.end()) - opening.begin());
+    PeakEye eye;
+    eye.height_mv = opening[best];
+    eye.centre_ps = static_cast<double>(best) * step_ps;
+    if (eye.height_mv <= 0.0)
+        return eye;
+
+    // Walk out to the first closed point either side and interpolate the crossings
+    size_t left = best;
+    while (left > 0 && opening[left - 1] > 0.0)
+        --left;
+    size_t right = best;
+    while (right + 1 < points && opening[right + 1] > 0.0)
+        ++right;
+    if (left == 0 || right + 1 == points)
+        throw std::runtime_error("the peak-distortion eye is still open at the end of the pulse responses");
+    const double t_left =
+        (static_cast<double>(left) - opening[left] / (opening[left] - opening[left - 1])) * step_ps;
+    const double t_right =
+        (static_cast<double>(right) + opening[right] / (opening[right] - opening[right + 1])) * step_ps;
+    eye.width_ps = t_right - t_left;
+    eye.centre_ps = 0.5 * (t_left + t_right);
+    return eye;
+}
+
+int best_code(const std::vector<PeakEye>& eyes) {
+    if (eyes.empty())
+        throw std::invalid_argument("no eye to pick a code from");
+    int best = 0;
+    for (size_t code = 1; code < eyes.size(); ++code)
+        if (eyes[code].height_mv > eyes[static_cast<size_t>(best)].height_mv)
+            best = static_cast<int>(code);
+    return best;
 }
 
 Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,

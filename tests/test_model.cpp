@@ -342,6 +342,163 @@ TEST_CASE("model tool: a missing or garbled parameter file stops it with the rea
     fs::remove(garbled);
 }
 
+// Victim and neighbour pulses at every CTLE code, one level a UI
+std::map<std::string, std::string> pulse_params(const std::vector<double>& victim, const std::vector<double>& first,
+                                                const std::vector<double>& second) {
+    auto keys = flat_params();
+    for (int code = 0; code < 4; ++code) {
+        const std::string suffix = "_ctle" + std::to_string(code) + "_mv";
+        keys["pulse_victim" + suffix] = taps(victim);
+        keys["pulse_neighbour1" + suffix] = taps(first);
+        keys["pulse_neighbour2" + suffix] = taps(second);
+    }
+    return keys;
+}
+
+TEST_CASE("long-run eye: peak distortion of pulses computed by hand") {
+    // Cursors 100, 100, -30 after a UI of delay, neighbours -20 and +10: 200 - 2 x 30 - 2 x (20 + 10) = 80 mV.
+    // Each eye closes where the 2.5 ps ramps between samples cross zero: 61.538 ps (opening 520 f - 320 on the
+    // first ramp) and 123.0 ps (80 - 400 f on the second), and 61.25 and 123.375 ps with the neighbours quiet.
+    const auto params = model::Params::parse(text_of(pulse_params({0, 100, 100, -30}, {0, -20}, {0, 0, 10})), "t");
+    const auto eye = model::peak_eye(params, 0, true);
+    near(eye.height_mv, 80.0, 1e-9, "height, neighbours switching");
+    near(eye.width_ps, 123.0 - (60.0 + 2.5 * 320.0 / 520.0), 1e-6, "width, neighbours switching");
+    near(eye.centre_ps, 0.5 * (123.0 + 60.0 + 2.5 * 320.0 / 520.0), 1e-6, "centre, neighbours switching");
+    near(model::peak_opening_mv(params, 0, true, 92.0), 80.0, 1e-9, "opening inside the eye");
+    const auto quiet = model::peak_eye(params, 0, false);
+    near(quiet.height_mv, 140.0, 1e-9, "height, neighbours quiet");
+    near(quiet.width_ps, 123.375 - 61.25, 1e-6, "width, neighbours quiet");
+
+    // The neighbours swapped give the same eye
+    const auto swapped = model::Params::parse(text_of(pulse_params({0, 100, 100, -30}, {0, 0, 10}, {0, -20})), "t");
+    near(model::peak_eye(swapped, 0, true).height_mv, 80.0, 1e-9, "height, neighbours swapped");
+    near(model::peak_eye(swapped, 0, true).width_ps, eye.width_ps, 1e-9, "width, neighbours swapped");
+
+    // The smaller main cursor sets the opening in either order: 2 x 60 - 2 x 30 = 60 mV inside the UI
+    for (const auto& victim : {std::vector<double>{0, 60, 100, -30}, std::vector<double>{0, 100, 60, -30}}) {
+        const auto unequal = model::Params::parse(text_of(pulse_params(victim, {0}, {0})), "t");
+        near(model::peak_opening_mv(unequal, 0, false, 92.0), 60.0, 1e-9, "opening with unequal main cursors");
+    }
+}
+
+TEST_CASE("long-run eye: every pattern enumerated gives the same worst case") {
+    const auto params =
+        model::Params::parse(text_of(pulse_params({0, 60, 100, -30, 12}, {5, -20}, {0, 0, 10, -4})), "t");
+    const int ages = 8;  // ages -2 to 5 hold every symbol that reaches these delays
+    for (double delay : {62.0, 92.0, 123.7, 150.3, 180.0}) {
+        // Extremes of one line's contribution over all its symbols, with the victim's ages 0 and 1 set by the level
+        // held (2 for a neighbour, which holds nothing)
+        auto extreme = [&](const std::vector<double>& pulse, int held, bool lowest) {
+            double best = lowest ? 1e300 : -1e300;
+            for (int pattern = 0; pattern < (1 << ages); ++pattern) {
+                const int first = pattern >> 2 & 1;
+                const int second = pattern >> 3 & 1;
+                if ((held == 1 && !(first && second)) || (held == 0 && first == second) ||
+                    (held == -1 && (first || second)))
+                    continue;
+                double sum = 0.0;
+                for (int bit = 0; bit < ages; ++bit)
+                    sum += ((pattern >> bit & 1) ? 1.0 : -1.0) * model::pulse_at(pulse, 2.5, delay + (bit - 2) * ui);
+                best = lowest ? std::min(best, sum) : std::max(best, sum);
+            }
+            return best;
+        };
+        const auto& victim = params.pulse_victim[0];
+        double low_plus = extreme(victim, 1, true);
+        double high_zero = extreme(victim, 0, false);
+        double low_zero = extreme(victim, 0, true);
+        double high_minus = extreme(victim, -1, false);
+        for (int n = 0; n < 2; ++n) {
+            const auto& pulse = params.pulse_neighbour[n][0];
+            low_plus += extreme(pulse, 2, true);
+            high_zero += extreme(pulse, 2, false);
+            low_zero += extreme(pulse, 2, true);
+            high_minus += extreme(pulse, 2, false);
+        }
+        const double opening = model::peak_opening_mv(params, 0, true, delay);
+        near(opening, low_plus - high_zero, 1e-9, "upper opening at " + std::to_string(delay) + " ps");
+        near(opening, low_zero - high_minus, 1e-9, "lower opening at " + std::to_string(delay) + " ps");
+    }
+}
+
+TEST_CASE("long-run eye: never above the eye that a long pattern shows") {
+    const auto params = model::Params::read((cases() / "synthetic.params").string());
+    auto lane = model::LanePattern::generated(2000, 40);
+    for (int code : {1, 2}) {
+        const auto peak = model::peak_eye(params, code, true);
+        const auto measured = model::model_eye(params, code, lane);
+        check(peak.height_mv <= measured.height * 1e3 + 1e-6,
+              "peak distortion " + std::to_string(peak.height_mv) + " mV above the 2000-bit eye " +
+                  std::to_string(measured.height * 1e3) + " mV at code " + std::to_string(code));
+        check(peak.height_mv > 0.5 * measured.height * 1e3, "peak distortion far below the 2000-bit eye");
+    }
+}
+
+TEST_CASE("long-run eye: the highest eye picks the code, in either order") {
+    auto eyes = [](const std::vector<double>& heights) {
+        std::vector<model::PeakEye> list;
+        for (double height : heights)
+            list.push_back({height, 10.0, 30.0});
+        return list;
+    };
+    check(model::best_code(eyes({5, 3, 1, -2})) == 0, "highest first");
+    check(model::best_code(eyes({-2, 1, 3, 5})) == 3, "highest last");
+    check(model::best_code(eyes({-9, -3, -7, -4})) == 1, "every eye closed");
+    check(model::best_code(eyes({1, 5, 3, 5})) == 1, "a tie goes to the lower code");
+    gyre::test::throws([] { model::best_code({}); }, "no eyes");
+}
+
+TEST_CASE("long-run eye: a missing or garbled pulse fails") {
+    auto keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys.erase("pulse_neighbour2_ctle2_mv");
+    has(error_of(keys), "missing key 'pulse_neighbour2_ctle2_mv'");
+    keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys["pulse_victim_ctle3_mv"].replace(0, 1, "0..1");
+    has(error_of(keys), "value 1 of 'pulse_victim_ctle3_mv' ('0..1') is not a number");
+
+    auto params = model::Params::parse(text_of(pulse_params({0, 100, 100}, {0}, {0})), "t");
+    params.pulse_neighbour[1][3].clear();
+    gyre::test::throws([&] { model::peak_eye(params, 3, true); }, "an empty neighbour pulse");
+    near(model::peak_eye(params, 3, false).height_mv, 200.0, 1e-9, "the quiet eye needs no neighbour pulse");
+    params.pulse_victim[0][40] = std::nan("");
+    gyre::test::throws([&] { model::peak_eye(params, 0, false); }, "a victim pulse that is not a number");
+    gyre::test::throws([&] { model::peak_eye(params, 4, false); }, "CTLE code 4");
+}
+
+TEST_CASE("model tool: prints the long-run eye and fails on a garbled pulse") {
+    const fs::path tool = fs::read_symlink("/proc/self/exe").parent_path() / "model";
+    check(fs::exists(tool), tool.string() + " is not built");
+    auto run = [&](const std::string& params, int& status) {
+        const std::string command = tool.string() + " --params " + params + " --no-offset-runs --no-lane 2>&1";
+        FILE* pipe = popen(command.c_str(), "r");
+        check(pipe != nullptr, "cannot start the model tool");
+        std::string output;
+        char buffer[512];
+        while (std::fgets(buffer, sizeof buffer, pipe))
+            output += buffer;
+        status = pclose(pipe);
+        return output;
+    };
+
+    // Figures of the code that the long-run eye picks
+    int status = 0;
+    const std::string output = run((cases() / "synthetic.params").string(), status);
+    check(status == 0, "the model tool failed on the synthetic parameters: " + output);
+    for (const char* name : {"long_eye_height_mv = ", "long_eye_width_ui = ", "long_eye_quiet_height_mv = ",
+                             "xtalk_height_loss_pct = ", "ctle_code = "})
+        has(output, name);
+
+    // A pulse value that is not a number stops it
+    auto keys = pulse_params({0, 100, 100}, {0}, {0});
+    keys["pulse_neighbour1_ctle0_mv"] += " 1e";
+    const fs::path garbled = fs::temp_directory_path() / "gyre_model_garbled_pulse.params";
+    std::ofstream(garbled) << text_of(keys);
+    const std::string refused = run(garbled.string(), status);
+    fs::remove(garbled);
+    check(status != 0, "the model tool passed on a garbled pulse");
+    has(refused, "of 'pulse_neighbour1_ctle0_mv' ('1e') is not a number");
+}
+
 TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
     model::ErrorEstimate estimate;
     estimate.add(3.0);
@@ -357,6 +514,81 @@ TEST_CASE("error estimate: Gaussian tails summed in the log domain") {
     above.add(30.001);
     near(above.log10_sum() - below.log10_sum(), -30.0 * 0.002 / std::log(10.0), 2e-3, "tail across 30 sigmas");
     check(above.decisions() == 1, "decisions counted");
+}
+
+TEST_CASE("error estimate: a wrong decision counts one, whatever its margin") {
+    model::ErrorEstimate estimate;
+    estimate.add_wrong();
+    near(estimate.log10_sum(), 0.0, 1e-12, "one wrong decision");
+    estimate.add(3.0);
+    estimate.add_wrong();
+    near(estimate.log10_sum(), std::log10(2.0 + 1.349898e-3), 1e-6, "two wrong and one 3 sigmas out");
+    estimate.add_noiseless();
+    check(estimate.decisions() == 4 && estimate.wrong() == 2, "decisions and wrong ones counted");
+}
+
+TEST_CASE("error estimate: decisions wrong before noise are counted, as the data bits show") {
+    // A third cursor of -150 mV against thresholds of +-100 mV puts some samples on the wrong side: level +1 after
+    // a +1 reads 50 mV, level 0 reads +-150 mV and level -1 after a -1 reads -50 mV. Every right sample is at least
+    // 50 sigmas from its threshold, so the estimate is the count of wrong ones.
+    auto keys = pulse_params({0, 100, 100, -150}, {0}, {0});
+    keys["dac_d_mv"] = repeat("100", 64);
+    keys["ctle_offset_mv"] = "0";
+    keys["clock_i_phase_ps"] = "31.25";
+    const auto params = model::Params::parse(text_of(keys), "test.params");
+    auto options = quiet_options();
+    options.noise_mv = 1.0;
+    options.estimate_errors = true;
+    model::Link link(params, options, model::Pattern(0x22, {0x1234, 0x4321}));
+
+    // Symbol k - 1 is decided at UI k, mid-UI, and each word holds UIs 8w + 128 onwards
+    const int words = 500;
+    const auto bits = gyre::prbs7(0x22).take(8 * words + 200);
+    const auto precoded = gyre::precode(bits);
+    auto symbol = [&](long k) { return k < 0 ? -1 : 2 * precoded[static_cast<size_t>(k)] - 1; };
+    uint64_t wrong = 0;
+    uint64_t bit_errors = 0;
+    for (int w = 0; w < words; ++w) {
+        const model::Word word = link.next_word();
+        for (int i = 0; i < 8; ++i) {
+            const long k = 128 + 8L * w + i;
+            const int level = (symbol(k - 1) + symbol(k - 2)) / 2;
+            const double v = 100.0 * symbol(k - 1) + 100.0 * symbol(k - 2) - 150.0 * symbol(k - 3);
+            wrong += static_cast<uint64_t>((v > 100.0) != (level > 0)) + ((v > -100.0) != (level >= 0));
+            bit_errors += static_cast<uint64_t>(((word.data >> i) & 1) != bits[static_cast<size_t>(k - 1)]);
+        }
+    }
+    const auto& estimate = link.estimate();
+    check(wrong > 400, "the pattern holds wrong decisions, " + std::to_string(wrong));
+    check(estimate.wrong() == wrong, std::to_string(estimate.wrong()) + " wrong decisions, " +
+                                         std::to_string(wrong) + " by hand");
+    check(bit_errors == wrong, std::to_string(bit_errors) + " data bits wrong, " + std::to_string(wrong) + " by hand");
+    check(estimate.decisions() == 2u * 8u * words, "two data decisions a UI");
+    near(estimate.log10_sum(), std::log10(static_cast<double>(wrong)), 1e-9, "estimated error count");
+}
+
+TEST_CASE("phase ramp: the offset that the link applies, with the interpolator's steps taken out") {
+    const auto params = model::Params::parse(text_of(flat_params()), "test.params");
+    for (double ppm : {137.5, -200.0, 0.0}) {
+        auto options = quiet_options();
+        options.ppm = ppm;
+        model::Link link(params, options, model::Pattern(0x22, {0x1234, 0x4321}));
+        gyre::test::throws([&] { model::PhaseRamp(link).applied_ppm(link); }, "no clock period run");
+        const model::PhaseRamp ramp(link);
+
+        // Step the interpolator 10 codes on in the middle of 4000 clk500 cycles
+        model::Codes registers;
+        for (int word = 0; word < 16000; ++word) {
+            if (word % 1000 == 0 && word >= 6000 && word < 16000) {
+                registers[model::Bus::pi] = (word - 5000) / 1000;
+                link.apply(model::pins_of(registers));
+            }
+            link.next_word();
+        }
+        near(ramp.applied_ppm(link), ppm, 1e-6, "offset applied at " + std::to_string(ppm) + " ppm");
+        near(ramp.tracked_ppm(link), -10 * (125.0 / 64) / (16000 * 4 * 125.0) * 1e6, 1e-9,
+             "10 codes followed in 4000 cycles");
+    }
 }
 
 TEST_CASE("gaussian: unit sigma, zero mean and the tails of a normal") {

@@ -1,7 +1,9 @@
 // Training at +-200 ppm and on the lane's own stimulus, long PRBS7 runs and the model's eye
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "cli.hpp"
 #include "registers.hpp"
@@ -28,26 +30,37 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
     gyre::print_figure(prefix + "freq_ppm", lock.freq_codes * (125.0 / 64) / 2000.0 * 1e6);
 }
 
+struct OffsetResult {
+    double ber_log10 = 0.0;    // estimate, 0 without lock
+    double applied_ppm = 0.0;  // from the link's phase ramp over the whole run
+};
+
 // One training at an offset, then the long run
-double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
-                  int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
-                  const std::vector<model::Write>& writes) {
+OffsetResult offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
+                        int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
+                        const std::vector<model::Write>& writes) {
     model::LinkOptions options = base;
     options.ppm = ppm;
     options.estimate_errors = true;
     model::Model run(params, options, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
+    const model::PhaseRamp whole(run.link());
     gyre::progress(tool, "training from RESET at " + std::to_string(ppm) + " ppm");
     const model::Lock lock = model::train(run, ctle_code, max_cycles, writes);
     gyre::progress(tool, std::string("stopped in ") + model::state_name(lock.state) + " after " +
                              std::to_string(lock.cycles) + " clk500 cycles");
     print_codes(name + "_", lock);
+    OffsetResult result;
+
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
         gyre::print_figure(name + "_bits", 0);
-        return 0.0;
+        result.applied_ppm = whole.applied_ppm(run.link());
+        gyre::print_figure(name + "_applied_ppm", result.applied_ppm);
+        return result;
     }
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
+    const model::PhaseRamp checked(run.link());
     const model::Count count = model::check(run, bits);
     gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
     gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
@@ -55,9 +68,25 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     gyre::print_figure(name + "_stayed_in_run", count.stayed ? 1 : 0);
     gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
     gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
+
+    // Estimated rate beside the counted one, over the same bits
+    const auto& estimate = run.link().estimate();
     gyre::print_figure(name + "_ber_log10", count.ber_log10);
+    gyre::print_figure(name + "_estimate_bits", static_cast<double>(estimate.decisions() / 2));
+    gyre::print_figure(name + "_wrong_decisions", static_cast<double>(estimate.wrong()));
+    if (count.errors > 0 && count.bits > 0)
+        gyre::print_figure(name + "_counted_ber_log10",
+                           std::log10(static_cast<double>(count.errors) / static_cast<double>(count.bits)));
+    else
+        gyre::progress(tool, "no error counted in " + std::to_string(count.bits) + " bits, so no counted rate");
+
+    // Offset that the link applied, and the one that the interpolator followed while the bits were counted
+    result.applied_ppm = whole.applied_ppm(run.link());
+    gyre::print_figure(name + "_applied_ppm", result.applied_ppm);
+    gyre::print_figure(name + "_tracked_ppm", checked.tracked_ppm(run.link()));
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
-    return count.ber_log10;
+    result.ber_log10 = count.ber_log10;
+    return result;
 }
 
 // Training at 0 ppm on the lane's symbols and time base; the codes go to the lane as pin bits
@@ -138,26 +167,44 @@ int main(int argc, char** argv) {
         gyre::print_figure("noise_mv", link.noise_mv);
         gyre::print_figure("jitter_ps", link.jitter_ps);
         std::printf("seed = %llu\n", static_cast<unsigned long long>(link.seed));
-        gyre::print_figure("freq_offset_ppm", ppm);
 
-        // CTLE code from the option, else the one with the highest model eye
-        int ctle_code = -1;
-        double best = -1e9;
+        // Long-run eye of every CTLE code by peak distortion, with the neighbours switching and quiet
+        std::vector<model::PeakEye> switching, quiet;
         for (int code = 0; code < model::ctle_codes; ++code) {
-            const gyre::Eye eye = model::model_eye(params, code, lane);
-            gyre::progress(tool, "CTLE code " + std::to_string(code) + ": model eye " +
-                                     std::to_string(eye.height * 1e3) + " mV, " +
-                                     std::to_string(eye.width / lane.symbols.ui) + " UI");
-            if (eye.height > best) {
-                best = eye.height;
-                ctle_code = code;
-            }
+            switching.push_back(model::peak_eye(params, code, true));
+            quiet.push_back(model::peak_eye(params, code, false));
+            const gyre::Eye short_eye = model::model_eye(params, code, lane);
+            gyre::progress(tool, "CTLE code " + std::to_string(code) + ": long-run eye " +
+                                     std::to_string(switching.back().height_mv) + " mV, " +
+                                     std::to_string(switching.back().width_ps / params.ui_ps) + " UI; quiet " +
+                                     std::to_string(quiet.back().height_mv) + " mV; eye on the lane's " +
+                                     std::to_string(lane.symbols.count()) + " bits " +
+                                     std::to_string(short_eye.height * 1e3) + " mV, " +
+                                     std::to_string(short_eye.width / lane.symbols.ui) + " UI");
+            gyre::print_figure("long_eye_ctle" + std::to_string(code) + "_height_mv", switching.back().height_mv);
         }
+
+        // CTLE code from the option, else the one with the highest long-run eye
+        int ctle_code = model::best_code(lane.quiet_neighbours ? quiet : switching);
         if (options.has("ctle"))
             ctle_code = static_cast<int>(options.count("ctle"));
         if (ctle_code < 0 || ctle_code >= model::ctle_codes)
             throw std::invalid_argument("--ctle must be 0 to 3");
         gyre::print_figure("ctle_code", ctle_code);
+
+        // Long-run eye at that code, and the height that the neighbours take
+        const model::PeakEye& chosen = switching[static_cast<size_t>(ctle_code)];
+        const model::PeakEye& alone = quiet[static_cast<size_t>(ctle_code)];
+        gyre::print_figure("long_eye_height_mv", chosen.height_mv);
+        gyre::print_figure("long_eye_width_ui", chosen.width_ps / params.ui_ps);
+        gyre::print_figure("long_eye_latency_ui", gyre::latency_of(chosen.centre_ps, params.ui_ps));
+        gyre::print_figure("long_eye_phase_ps", gyre::phase_of(chosen.centre_ps, params.ui_ps));
+        gyre::print_figure("long_eye_quiet_height_mv", alone.height_mv);
+        gyre::print_figure("long_eye_quiet_width_ui", alone.width_ps / params.ui_ps);
+        if (alone.height_mv > 0.0)
+            gyre::print_figure("xtalk_height_loss_pct", (1.0 - chosen.height_mv / alone.height_mv) * 100.0);
+        else
+            gyre::progress(tool, "the quiet long-run eye is closed, so no crosstalk loss is printed");
 
         // Model eye on the lane's patterns and codes, noise and jitter off
         const gyre::Eye eye = model::model_eye(params, ctle_code, lane);
@@ -170,12 +217,15 @@ int main(int argc, char** argv) {
         gyre::print_figure("model_latency_ui", gyre::latency_of(eye.centre, ui));
         gyre::print_figure("model_phase_ps", gyre::phase_of(eye.centre, ui) * 1e12);
 
-        // The error-rate estimate is the worse run's, and only when both locked
+        // The error-rate estimate is the worse run's, and only when both locked. The offset figure is the smaller
+        // of the two that the link applied, signed so that a run that drifts the wrong way reads negative.
         if (!options.has("no-offset-runs")) {
-            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
-            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
-            if (plus < 0.0 && minus < 0.0)
-                gyre::print_figure("ber_exponent", -std::max(plus, minus));
+            gyre::progress(tool, "far end offset asked: " + std::to_string(ppm) + " ppm");
+            const auto plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
+            const auto minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
+            gyre::print_figure("freq_offset_ppm", std::min(plus.applied_ppm, -minus.applied_ppm));
+            if (plus.ber_log10 < 0.0 && minus.ber_log10 < 0.0)
+                gyre::print_figure("ber_exponent", -std::max(plus.ber_log10, minus.ber_log10));
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads, settle_cycles, writes);
