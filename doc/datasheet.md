@@ -1,0 +1,280 @@
+# gyre-duo datasheet
+
+gyre-duo is a 16 Gb/s duobinary receive slice for the host-facing electrical input of an optical module's retimer. It is designed on the ASAP7 predictive FinFET kit with low-threshold devices (nmos_lvt, pmos_lvt) at 0.7 V. The far end sends precoded NRZ, and the host channel together with one CTLE stage shapes each pulse into the duobinary 1+D response. The slicers therefore see three levels (-H, 0 and +H, where H is the outer level). Two data slicers at +D and -D, with D half the outer level, and their XOR decode every bit on its own, so a wrong decision never propagates. Sampling is half rate, with an even and an odd phase at 8 GHz. A 1:4 demultiplexer on each stream hands the logic 24 bits and a 2 GHz clock, and the logic turns them into 32-bit words at 500 MHz, calibrates the slicers, adapts the outer level and recovers the clock.
+
+The design is pre-layout. Every transistor figure in this datasheet comes from the schematic with estimated wire loads, and every other figure from the C++ link model or the logic. No figure is extracted, because no analog layout is drawn on ASAP7.
+
+| Property | Value |
+|---|---|
+| Data rate | 16 Gb/s, UI 62.5 ps |
+| Line code at the far end | precoded NRZ, p(k) = b(k) xor p(k-1) |
+| Decisions | three levels, half rate, two data slicers and one error slicer a phase |
+| Outputs of the analog lane | data, hi and err, 8 bits each at 2 GHz, and clk2g |
+| Outputs of the logic | 32-bit words at 500 MHz and a register port |
+| Interpolator | 64 codes per 8 GHz period, 1.95 ps a code |
+| Supply | 0.7 V +-5 % (vdd and vddc) |
+| Junction temperature | -40 to 125 °C |
+| Frequency offset of the far end | +-200 ppm, trained on the model |
+| Energy | at most 0.8 pJ/bit at tt (specification), see [Energy by block](#energy-by-block) |
+
+## Block diagram
+
+```
+far end -- channel --> pad+ESD -> term -> CTLE -+-> even: hi lo err [zero] -> XOR --+
+(bench)   (3 pairs)                  ^          +-> odd:  hi lo err [zero] -> XOR --+
+                                 vcm, bias   thr_dac (+-D, E)   trim_dac a slicer   |
+I,Q 8 GHz (bench) -> pi -> cml2cmos -> clkbuf (ck0, ck180) -> slicers              |
+iref (bench) -> bias      +-> div2: 4 GHz I, Q -> div2: 2 GHz (clk2g)              |
+                                   demux 1:4 a stream <-----------------------------+
+                                                 | data, hi, err [, zero] 8 bits each, clk2g
+                          rx_top: deser2g -> words at 500 MHz, sequencer, regs,
+                          PRBS7, offset_cal, level_adapt, mm_cdr, eye_scan -> codes
+```
+
+The parts in brackets (a zero-threshold slicer a phase with its trim and demultiplexer) are in the logic and the link model but not yet in the circuits. The eye scan (eye_scan) is in the logic.
+
+The front end (pads, termination, bias, CTLE and threshold DAC) runs from vdd. The clocked domain (interpolator, converter, clock buffers, slicers, decoders, dividers and demultiplexers) runs from its own pin vddc. Each slicer is a StrongARM latch with a signal pair and a reference pair, an SR latch behind it and its own trim DAC on its integrating nodes. The threshold DAC is one resistor ladder with two tap selectors and a common-mode loop that holds its midpoint at the CTLE's output common mode. The interpolator is current mode, with a quadrant select and a 16-unit thermometer weight, and it retimes its code on a clock taken from its own output. The logic is synthesisable SystemVerilog (`rtl/`).
+
+## Pins
+
+### Lane top (`circuits/lane.sp`, subcircuit `lane`)
+
+Static code pins take CMOS levels (0 V or vdd) and are driven by the logic's outputs of the same name.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rxp, rxn | input | Differential data from the channel, AC coupled outside the IP. Each pin has a 150 fF pad, ESD clamps to both rails and 50 Ω to the internal common mode. |
+| ip, in, qp, qn | input | Quadrature 8 GHz clocks (I and Q), CML with a 0.3 V swing below vddc |
+| iref | input | Reference current, 20 µA sourced into the pin from vdd. It biases the CTLE and the interpolator. |
+| pk1, pk0 | input | CTLE peaking code, 0 to 3 |
+| cal | input | High steers the CTLE's tails into a matched dummy pair, so its output sits at zero differential at its normal common mode |
+| d5 to d0 | input | Data threshold D, unsigned, 4 mV differential a code. The data slicers trip at +D and -D. |
+| e6 to e0 | input | Error threshold E, two's complement (-64 to +63), 4 mV differential a code |
+| teh5 to teh0, tel5 to tel0, tee5 to tee0 | input | Trims of the even phase's upper, lower and error slicers, sign and magnitude (-31 to +31), bit 5 set for a negative trim |
+| toh5 to toh0, tol5 to tol0, toe5 to toe0 | input | Trims of the odd phase's slicers, as for the even phase |
+| c5 to c0 | input | Interpolator code, Gray coded, 64 codes per 8 GHz period |
+| data7 to data0 | output | Decoded bits at 2 GHz. Bit 0 is the earliest. The even phase gives bits 0, 2, 4 and 6 and the odd phase bits 1, 3, 5 and 7. |
+| hi7 to hi0 | output | Upper data slicer's decisions (above +D), in the order of data |
+| err7 to err0 | output | Error slicer's decisions (above E), in the order of data |
+| clk2g | output | 2 GHz word clock. The logic captures the outputs on its rising edge. |
+| vdd | supply | Front end, 0.7 V |
+| vddc | supply | Clocked domain, 0.7 V |
+| vss | ground | |
+
+The zero-threshold slicers are not in `circuits/lane.sp` yet. Until they are built, the lane has no zero output and no zero trims, and the lane bench applies every other code that the logic trains on the model.
+
+### Logic top (`rtl/rx_top.sv`, module `rx_top`)
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk2g | 1 | input | 2 GHz word clock from the lane |
+| rst_n | 1 | input | Asynchronous reset, active low |
+| data_in, hi_in, err_in | 8 each | input | The lane's data, hi and err outputs |
+| zero_in | 8 | input | Zero slicers' decisions, in the order of data (no lane output drives it yet) |
+| clk500 | 1 | output | 500 MHz logic clock, clk2g divided by four |
+| reg_write | 1 | input | Register write strobe, one clk500 cycle |
+| reg_addr | 8 | input | Register address |
+| reg_wdata | 32 | input | Register write data |
+| reg_rdata | 32 | output | Register read data, one clk500 cycle after the address |
+| pi_gray | 6 | output | Interpolator code, Gray, to c5 to c0 |
+| d_code | 6 | output | D, to d5 to d0 |
+| e_code | 7 | output | E, two's complement, to e6 to e0 |
+| trim_even_hi, trim_even_lo, trim_even_err | 6 each | output | Even trims, sign and magnitude, to teh, tel and tee |
+| trim_odd_hi, trim_odd_lo, trim_odd_err | 6 each | output | Odd trims, to toh, tol and toe |
+| trim_even_zero, trim_odd_zero | 6 each | output | Zero slicers' trims (no lane input takes them yet) |
+| ctle_pk | 2 | output | CTLE peaking code, to pk1 and pk0 |
+| ctle_cal | 1 | output | CTLE calibration, to cal |
+| state | 3 | output | Sequencer state, as in STATUS |
+
+Every output is driven from a flip-flop on clk500, one cycle after the register or loop value that it shows. The logic converts its two's-complement fields to the pin formats itself (`rtl/rx_pkg.sv`), and the link model and the lane bench use the one table in `model/codes.hpp` for the same conversion.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| vdd, vddc | 0.7 V +-5 % (0.665 to 0.735 V) |
+| Temperature | -40 to 125 °C |
+| Reference current | 20 µA into iref |
+| Clocks | I and Q at 8 GHz, 90° apart, CML 0.3 V swing below vddc, 50 Ω per side, 20 ps edges |
+| Outer level H at the slicers | 150 to 200 mV differential |
+| Frequency offset of the far end | +-200 ppm |
+
+The design is judged at four corners. Resistors scale with rfac and capacitors with cfac, and every corner sets wire = 1 (the wire-load study uses wire = 2).
+
+| Corner | Process | vdd, vddc | Temperature | rfac | cfac |
+|---|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 °C | 1.00 | 1.00 |
+| ss | ss | 0.665 V | 125 °C | 1.15 | 1.10 |
+| ss_cold | ss | 0.665 V | -40 °C | 1.15 | 1.10 |
+| ff | ff | 0.735 V | -40 °C | 0.85 | 0.90 |
+
+Mismatch is a threshold offset on every device (DELVTRAND), drawn from a seeded normal with a sigma of 10 mV at one fin, scaled by the inverse square root of the fin count. The offset bench draws eight dies of six slicers, 48 slicers a corner.
+
+The benches drive the lane as follows. The far end is a driver of 600 mVppd, 50 Ω per side, with 20 ps edges (10 to 90 %), sending PRBS7 on the victim. The channel is the project's own model of host stripline and module connector: three differential pairs (neighbour, victim, neighbour), each conductor an RLGC ladder with skin-effect and dielectric loss, a connector section that couples each neighbour to the victim, and the module's AC coupling of 100 nF per conductor. Its SDD21 is -14.01 dB at 8 GHz and its far-end crosstalk peaks at 5.00 % of the neighbours' 600 mV swing (`make channel`, `runs/block_benches.md`). The neighbours send PRBS15 from their own seeds, with edges aligned to the victim's, which puts their crosstalk at the sampling instant. No compliance with a standard is claimed.
+
+Only short runs are simulated on transistors, so a transistor error count (given with its bit count) proves no low error rate. ngspice's devices are silent in transient, so the transistor eye has no device noise. The link model adds 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, and its error rate is an estimate.
+
+## Bringing the lane up
+
+1. Bring vdd up with the reference current and let the front end reach its DC state. The 100 nF input coupling holds the common mode for microseconds, so the front end must not be ramped with the clocked domain.
+2. Ramp vddc from 0 V with the clocks running. The benches ramp it over 100 ps, which gives every latch and divider a defined start without shunt resistors. Slower ramps have not been simulated.
+3. Hold rst_n low, release it, and wait at least 10 clk2g cycles before the first register write.
+4. Write the CTLE code and any register that you want to differ from its reset value. Training does not choose the CTLE code. The lane bench picks it from the model's long-run eye at each code, as firmware would, and code 3 (the reset value) was picked at tt in the run of the results table.
+5. Set `run` in CONTROL.
+6. Poll STATUS until `state` reads RUN (4) or FAIL (5). In FAIL, `cause` tells you why.
+7. In RUN, write `clear_counts` and read PRBS_ERRORS and PRBS_BITS, or RULE_VIOLATIONS for traffic other than PRBS7.
+
+Clearing `run` returns the sequencer to RESET from any state. Setting it again starts a new training with a fresh calibration.
+
+### How training works
+
+The sequencer steps through the states below and stops in RUN or FAIL.
+
+| State | Code | What happens | Leaves for |
+|---|---|---|---|
+| RESET | 0 | Codes are held at zero, and the PI code walks to `pi_init`. | CAL when `run` is set |
+| CAL | 1 | `ctle_cal` is set with D = 0 and E = 0, and each of the eight slicers' trims is stepped in turn until its decisions change side. | LOCK, or FAIL on an end stop or the CAL time-out |
+| LOCK | 2 | The level loop and the clock loop run. The integral path starts once the levels have settled. | CHECK after `lock_dwell`, or a retry on the LOCK time-out |
+| CHECK | 3 | The PRBS7 checker seeds itself and must see 256 error-free words in a row. | RUN, or a retry on the CHECK time-out |
+| RUN | 4 | The loops keep tracking, and the checker and the rule-violation counter count. | RESET when `run` is cleared |
+| FAIL | 5 | Every code is frozen, and the cause is in STATUS. | RESET when `run` is cleared |
+
+On the first LOCK or CHECK time-out the sequencer retries LOCK once. It walks the PI code 16 codes later, one code a cycle, clears the integral path and restarts the level loop's settling count. A second time-out ends in FAIL. With `check_rules` set, CHECK counts words without a duobinary rule violation (+H next to -H) instead of error-free PRBS7 words.
+
+Calibration takes one decision a word from each slicer (UI 0 for the even phase and UI 1 for the odd phase), in the order of the fail causes. At each step it waits `settle_cycles` and sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction, and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL.
+
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. The discarded cycles cover at least five time constants of the DAC's step. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that, and the levels count as settled after twice `settle_pairs` pairs. From then on 1/16 of E+ + E- is added at the end of every pair to a common trim that moves all eight trims, which removes the common offset of the CTLE and slicers. D is (E+ - E-)/4, rounded.
+
+The clock loop takes its votes from the zero slicers, one a phase at threshold 0. A UI decided 0 after an outer level holds h1 - h0 times the sign of that level, so the zero slicer tells whether the sampling instant is early (h1 > h0) or late. The mean vote is zero where the two cursors are equal. The vote restores the phase from both sides of the eye, is counted in every cycle on both phases (about 8 votes a cycle on PRBS7) and does not depend on E. Late votes minus early votes drive a second-order loop (proportional path 2^kp / 16384 code and integral path 2^ki x 2^-20 code a cycle, each for 1/16 vote). The phase register keeps 2^-20 code, and the PI code moves at most one code a cycle. The first LOCK uses the large MM_LOCK gains, which hold the phase against 200 ppm while the integral path learns the frequency, and the retry, CHECK and RUN use the MM gains. The bias counts only in cycles without any vote, where it walks the phase until votes appear, and it does not move the lock point. 200 ppm is 0.20 code a 500 MHz cycle.
+
+### Fail causes
+
+| Cause | Meaning |
+|---|---|
+| 0 | none |
+| 1 | CAL time-out |
+| 2 | LOCK time-out after the retry |
+| 3 | CHECK time-out after the retry |
+| 8 + n | trim of slicer n at its end stop, n = 0 even_hi, 1 even_lo, 2 even_err, 3 odd_hi, 4 odd_lo, 5 odd_err, 6 even_zero, 7 odd_zero |
+
+## Eye scan
+
+The eye scan maps the eye at the error slicer in RUN while the link keeps carrying data. It counts one row of 32 cells at a time. A row holds E at one DAC code and steps the sampling phase over one UI, from 16 PI codes before the clock loop's code to 15 after it, so column 16 is the loop's own phase. Row r sets E to `scan_base` + r (held at +63).
+
+1. Write SCAN with `scan_start` set and the other fields as you want them, and keep the fields unchanged until the scan ends.
+2. Poll SCAN_STATUS until `scan_ready` is set.
+3. Read SCAN_CELLS_0 to SCAN_CELLS_3. Cell 8n + i is in bits 4i + 3 to 4i of SCAN_CELLS_n.
+4. Write SCAN with `scan_next` set. The scan steps E by one code and counts the next row. After the 32nd row E returns to the level loop.
+
+For each cell the clock loop first tracks at its own code for 64 cycles. Its votes are then held and the scan's offset steps to the cell's column one code a cycle, while the learned frequency keeps turning the phase. After 4 cycles the cell counts for `scan_cycles` cycles on UIs 0 to 15 of every word, and the offset then steps back to zero. The votes are held for at most `scan_cycles` + 40 cycles a cell (232 by default), which keeps the frequency path's drift under half a code. The offset never steps in a cycle in which the loop's code moves, so the PI code at the pins moves at most one code a cycle. The PRBS7 checker and the rule-violation counter pause while the votes are held and keep running free, so a bit slip shows up as errors after the cell. While a row waits to be read, the loop tracks and the counts go on. If the sequencer leaves RUN, the scan takes its offset back one code a cycle and stops.
+
+A UI counts in a cell when the error slicer disagrees with the data decision at that E. For E >= 0 the error slicer must read above E exactly on UIs decided +H, and for E < 0 exactly on UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. Keep `scan_checker` clear on traffic other than PRBS7. At the row where E equals the data threshold the two slicers agree, so that row shows only the rule and checker terms. A cell holds the bit length of its count: 0 for none and n for 2^(n-1) to 2^n - 1 UIs.
+
+The bathtub read from the scan's map at tt goes in `doc/plots/eye_scan.png`. It has not been made yet, and the row that compares the scan's eye width with the model's (eyescan_agreement) is open.
+
+## Registers
+
+The register port runs on clk500. To write, set `reg_addr` and `reg_wdata` with `reg_write` high for one cycle. To read, set `reg_addr`, and `reg_rdata` shows the register one cycle later. Every address holds one 32-bit register. Bits not listed read as zero and ignore writes, and addresses not listed read as zero. Signed fields are two's complement.
+
+| Address | Name | Access | Reset value |
+|---|---|---|---|
+| 0x00 | CONTROL | read and write | 0x0000_0000 |
+| 0x01 | STATUS | read only | 0x0000_0000 |
+| 0x02 | CTLE | read and write | 0x0000_0003 |
+| 0x03 | TIMEOUTS | read and write | 0x0004_4020 |
+| 0x04 | CAL | read and write | 0x0000_2040 |
+| 0x05 | LEVEL | read and write | 0x1018_0080 |
+| 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
+| 0x07 | MM | read and write | 0x00F8_2025 |
+| 0x08 | PI_INIT | read and write | 0x0000_0000 |
+| 0x09 | MM_LOCK | read and write | 0x00F8_0027 |
+| 0x0A | SCAN | read and write | 0x0004_C004 |
+| 0x0B | SCAN_STATUS | read only | 0x0000_0000 |
+| 0x0C to 0x0F | SCAN_CELLS_0 to SCAN_CELLS_3 | read only | 0x0000_0000 |
+| 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
+| 0x11 | PRBS_BITS | read only | 0x0000_0000 |
+| 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
+| 0x13 | LEVELS | read only | 0x0000_0000 |
+| 0x14 | TRIMS_EVEN | read only | 0x0000_0000 |
+| 0x15 | TRIMS_ODD | read only | 0x0000_0000 |
+| 0x16 | PHASE | read only | 0x0000_0000 |
+| 0x17 | FREQ | read only | 0x0000_0000 |
+
+| Register | Bits | Field | Meaning (reset value) |
+|---|---|---|---|
+| CONTROL | 0 | `run` | starts training from RESET; clearing it returns to RESET |
+| CONTROL | 1 | `check_rules` | CHECK uses duobinary rule violations instead of the PRBS7 checker |
+| CONTROL | 2 | `clear_counts` | writing 1 clears PRBS_ERRORS, PRBS_BITS and RULE_VIOLATIONS; reads as 0 |
+| STATUS | 2:0 | `state` | sequencer state |
+| STATUS | 7:4 | `cause` | fail cause |
+| STATUS | 8 | `locked` | state is RUN |
+| STATUS | 9 | `retried` | the one retry of LOCK has been used |
+| STATUS | 10 | `settled` | the level loop has settled |
+| STATUS | 11 | `seeded` | the PRBS7 checker is seeded |
+| CTLE | 1:0 | `ctle_pk` | CTLE peaking code (3) |
+| TIMEOUTS | 7:0 | `cal_timeout` | CAL time-out in units of 1024 cycles (32) |
+| TIMEOUTS | 15:8 | `lock_timeout` | LOCK time-out in units of 1024 cycles (64) |
+| TIMEOUTS | 23:16 | `check_timeout` | CHECK time-out in units of 1024 cycles (4) |
+| CAL | 7:0 | `step_words` | decisions summed at each trim step (64) |
+| CAL | 15:8 | `settle_cycles` | cycles waited after each trim step (32) |
+| LEVEL | 11:0 | `block_cycles` | length of each E+ or E- block in cycles (128) |
+| LEVEL | 23:16 | `discard_cycles` | cycles of votes discarded after each swap (24) |
+| LEVEL | 31:24 | `settle_pairs` | block pairs in the coarse step, and half the pairs before the levels count as settled (16) |
+| LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` when LOCK is entered (32) |
+| MM | 2:0 | `kp` | proportional gain exponent after the first LOCK (5) |
+| MM | 6:4 | `ki` | integral gain exponent after the first LOCK (2) |
+| MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
+| MM | 23:16 | `mm_bias` | signed bias in 1/16 vote after the first LOCK, added in cycles without a vote; positive moves the phase earlier (-8) |
+| PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from (0) |
+| MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
+| MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
+| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK, in cycles without a vote (-8) |
+| SCAN | 0 | `scan_start` | writing 1 in RUN starts a scan; reads as 0 |
+| SCAN | 1 | `scan_next` | writing 1 releases a ready row and steps E; reads as 0 |
+| SCAN | 2 | `scan_rules` | duobinary rule violations count in the cells (1) |
+| SCAN | 3 | `scan_checker` | PRBS7 checker errors count in the cells, for PRBS7 traffic only (0) |
+| SCAN | 15:8 | `scan_cycles` | cycles counted a cell, 16 UIs a cycle, 0 for 256 (192) |
+| SCAN | 22:16 | `scan_base` | signed E code of row 0 (4) |
+| SCAN_STATUS | 0 | `scan_busy` | a scan is running |
+| SCAN_STATUS | 1 | `scan_ready` | the row is complete and waits to be read |
+| SCAN_STATUS | 12:8 | `scan_row` | row being counted or waiting, 0 to 31 |
+| SCAN_CELLS_n | 4i + 3:4i | cell 8n + i | bit length of the cell's count, column 8n + i; zero until the first row is complete |
+| PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
+| PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
+| RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
+| LEVELS | 6:0 | `e_plus` | signed E+ DAC code |
+| LEVELS | 14:8 | `e_minus` | signed E- DAC code |
+| LEVELS | 21:16 | `d` | D DAC code |
+| LEVELS | 29:24 | `common_trim` | signed common trim added to every slicer |
+| TRIMS_EVEN | 5:0, 13:8, 21:16, 29:24 | `even_hi`, `even_lo`, `even_err`, `even_zero` | signed trims as applied, common part included |
+| TRIMS_ODD | 5:0, 13:8, 21:16, 29:24 | `odd_hi`, `odd_lo`, `odd_err`, `odd_zero` | signed trims as applied, common part included |
+| PHASE | 25:0 | `phase` | phase register, binary PI code in bits 25:20 and fraction in 2^-20 code in bits 19:0 |
+| FREQ | 19:0 | `freq` | signed integral path in 2^-20 code a cycle |
+
+The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_counts`, and count only in RUN, apart from the eye scan's cells. During an eye scan the PI pins carry the loop's code plus the scan's offset and the E pins carry the row's code, while PHASE keeps showing the loop's own phase.
+
+## Results
+
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. A row names the bench and figure that made it. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. That run met every gating row whose figure its record leaves out (31 of its 44 gating rows passed, and the 13 that failed are the open rows below).
+
+Table: figures of the CI sign-off run of round 5 (`runs/signoff_ci_round5.md`, tabled in `runs/signoff_ci_round4.md`), which reproduced round 4's figures to the last printed digit. They will be replaced by the figures of the final sign-off run.
+
+RESULTS_TABLE
+
+The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff, and the model's checked runs are 10^7 bits after each lock. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, from 2 x 10^7 simulated bits a corner. The trained codes at tt were CTLE 3, PI 15, D 22 and E 44.
+
+## Energy by block
+
+ENERGY_SECTION
+
+## Wire loads doubled
+
+WIRE_SECTION
+
+## Plots
+
+PLOTS_SECTION
+
+## Open rows
+
+OPEN_SECTION
