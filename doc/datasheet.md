@@ -13,7 +13,7 @@ The design is pre-layout. Every transistor figure in this datasheet comes from t
 | Outputs of the logic | 32-bit words at 500 MHz and a register port |
 | Interpolator | 64 codes per 8 GHz period, 1.95 ps a code |
 | Supply | 0.7 V +-5 % (vdd and vddc) |
-| Junction temperature | -40 to 125 °C |
+| Temperature | -40 to 125 °C |
 | Frequency offset of the far end | +-200 ppm, trained on the model |
 | Energy | at most 0.8 pJ/bit at tt (specification), see [Energy by block](#energy-by-block) |
 
@@ -31,9 +31,9 @@ iref (bench) -> bias      +-> div2: 4 GHz I, Q -> div2: 2 GHz (clk2g)           
                           PRBS7, offset_cal, level_adapt, mm_cdr, eye_scan -> codes
 ```
 
-The parts in brackets (a zero-threshold slicer a phase with its trim and demultiplexer) are in the logic and the link model but not yet in the circuits. The eye scan (eye_scan) is in the logic.
+The parts in brackets (a zero-threshold slicer a phase with its trim and demultiplexer) are in the logic and the link model but not yet in the circuits. The eye scan (eye_scan) is part of the logic.
 
-The front end (pads, termination, bias, CTLE and threshold DAC) runs from vdd. The clocked domain (interpolator, converter, clock buffers, slicers, decoders, dividers and demultiplexers) runs from its own pin vddc. Each slicer is a StrongARM latch with a signal pair and a reference pair, an SR latch behind it and its own trim DAC on its integrating nodes. The threshold DAC is one resistor ladder with two tap selectors and a common-mode loop that holds its midpoint at the CTLE's output common mode. The interpolator is current mode, with a quadrant select and a 16-unit thermometer weight, and it retimes its code on a clock taken from its own output. The logic is synthesisable SystemVerilog (`rtl/`).
+The front end (pads, termination, bias, CTLE and threshold DAC) runs from vdd. The clocked domain (interpolator, converter, clock buffers, slicers, decoders, dividers and demultiplexers) runs from its own pin vddc. Each slicer is a StrongARM latch with a signal pair and a reference pair, an SR latch behind it and its own trim DAC on its integrating nodes. The threshold DAC holds D and E on R-2R ladders, with a common-mode loop that keeps their midpoint at the CTLE's output common mode. The interpolator is current mode, with a quadrant select and a 16-unit thermometer weight, and it retimes its code on a clock taken from its own output. The logic is synthesisable SystemVerilog (`rtl/`).
 
 ## Pins
 
@@ -116,8 +116,8 @@ Only short runs are simulated on transistors, so a transistor error count (given
 
 ## Bringing the lane up
 
-1. Bring vdd up with the reference current and let the front end reach its DC state. The 100 nF input coupling holds the common mode for microseconds, so the front end must not be ramped with the clocked domain.
-2. Ramp vddc from 0 V with the clocks running. The benches ramp it over 100 ps, which gives every latch and divider a defined start without shunt resistors. Slower ramps have not been simulated.
+1. Bring vdd up with the reference current and let the front end reach its DC state. The 100 nF input coupling would hold a wrong common mode for microseconds after a ramp, so the benches start the front end at its DC state. A ramp of vdd has not been simulated.
+2. Ramp vddc from 0 V. The benches ramp it over 100 ps, with the clock drivers following it, which gives every latch and divider a defined start without shunt resistors. Slower ramps have not been simulated.
 3. Hold rst_n low, release it, and wait at least 10 clk2g cycles before the first register write.
 4. Write the CTLE code and any register that you want to differ from its reset value. Training does not choose the CTLE code. The lane bench picks it from the model's long-run eye at each code, as firmware would, and code 3 (the reset value) was picked at tt in the run of the results table.
 5. Set `run` in CONTROL.
@@ -265,16 +265,87 @@ The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff, and the mo
 
 ## Energy by block
 
-ENERGY_SECTION
+The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 5). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
+
+| Block | Power at tt (mW) | Bench | Budget at tt (mW) |
+|---|---|---|---|
+| CTLE | 0.623 | ctle | 0.9 |
+| Threshold DAC, D 20 and E +40, common-mode loop included | 0.038 | thr | 0.2 with the trims, bias and vcm |
+| Interpolator with its input buffers and the 20 µA reference | 0.530 | pi | 1.5 |
+| cml2cmos | 0.040 | pi | 1.5 with the clock buffers |
+| Clock buffers | 0.162 | pi | |
+| The rest: slicers and trims, decoders, dividers, demultiplexers, bias, termination | 0.655 | lane less the above | 2.1 (slicers 1.2, XOR and demux 0.6, dividers 0.3) |
+| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 5 | 6.2 (0.39 pJ/bit) |
+
+Because the rest is taken by difference, it also carries the difference between the block benches' loads and the lane's. The pi bench counts the reference current, which the lane counts once at vdd. Every block lies within its budget.
 
 ## Wire loads doubled
 
-WIRE_SECTION
+`make wire2` reran the rl, ctle, pi, thr, decision, offset, model and lane benches at every corner with every estimated wire load doubled (`runs/wire_load.md`, schematic, with the margins plotted in `doc/plots/wire_margin.png`). Only rl, ctle, pi and decision gave figures at wire = 2. The run was made at commit 04c6a79 and predates four circuit changes: the decoder's output inverter, the interpolator's faster retiming drivers and flops, the gated slicer trim with the slicer's fixed load on its integrating nodes cut to 0.25 fF, and the pull-up that holds the interpolator's retiming clock low at DC. Its wire = 1 column comes from an earlier sign-off run at the same commit, not from the run of the results table. Its decision figures were also read before the decision bench's windows were made disjoint, which turned a late bit at ss into a hold slack of -56.8 ps (`runs/decision.md`). The last column gives single bench runs at wire = 2 after the repairs, each with its record.
+
+| Row | Corner | Wire = 1 | Wire = 2 (`runs/wire_load.md`) | Wire = 2 after the repairs | Limit |
+|---|---|---|---|---|---|
+| return_loss | ss_cold | 11.35 dB | 11.14 dB | | at least 10 dB |
+| ctle_peaking | ss | 6.45 dB | 6.16 dB | | at least 4 dB |
+| pi_monotonic | ss | 0.96 ps | -0.74 ps | 1.17 ps (`runs/pi.md`) | at least 0 ps |
+| pi_monotonic | ss_cold | 1.22 ps | -0.08 ps | 1.39 ps (`runs/pi.md`) | at least 0 ps |
+| pi_max_step | ss | 3.50 ps | 6.17 ps | 3.93 ps (`runs/pi.md`) | at most 4 ps |
+| pi_max_step | ss_cold | 3.03 ps | 4.55 ps | 2.85 ps (`runs/pi.md`) | at most 4 ps |
+| pi_max_step | ff | | 4.15 ps | 4.05 ps (`runs/pi.md`) | at most 4 ps |
+| pi_glitch | ss | 59.45 ps | 59.42 ps | 58.99 ps (`runs/pi.md`) | at least 45 ps |
+| decision_bit_hold | ss | 26.84 ps | -56.83 ps | 3.9 ps (`runs/decision.md`) | at least 15 ps |
+| decision_hi_hold | ss | 40.24 ps | -54.35 ps | 15.1 ps (`runs/decision.md`) | at least 15 ps |
+| decision_capture | ss | 0 | 12 | 2 (`runs/decision.md`) | 0 |
+| decision_slicer_tq | ss | 42.00 ps | 55.73 ps | 41.60 ps (`runs/trim.md`) | at most 45 ps |
+| decision_bit_hold | ss_cold | 37.95 ps | 14.12 ps | 9.2 ps (`runs/decision.md`) | at least 15 ps |
+| decision_slicer_tq | ss_cold | 40.27 ps | 45.62 ps | 61.1 ps (`runs/decision.md`) | at most 45 ps |
+
+With doubled wires the capture clock through the dividers and the demultiplexer's buffers arrives 37 to 40 ps later at ss, and the two wrong captures that remain there are 5 mV error decisions. The decision figures after the repairs were measured before the slicer's fixed load was cut. The slicer's 41.60 ps comes from a run in which the bit hold read -57.06 ps with 17 wrong captures (`runs/trim.md`). No run at doubled wires holds every repair. The thr, offset, model and lane benches have no figure at wire = 2.
 
 ## Plots
 
-PLOTS_SECTION
+Each plot names its source and the command that makes it. None of them comes from the run of the results table.
+
+![Lane eye at tt](plots/lane_eye.png)
+
+The eye at the slicer inputs at tt, neighbours switching (schematic, `make lane` then `make plots`). It was last made at commit a6af5bb, before this round's circuit changes, so its opening differs from the eye rows above.
+
+![Channel loss](plots/channel_loss.png)
+
+The channel's SDD21 on the victim pair (channel model, `make channel`). The channel has not changed since the plot was made.
+
+![Training trace](plots/training.png)
+
+Training at tt with the far end 200 ppm fast (model with the Verilated logic on `tests/cases/model_tt.params`, `make training-plot`). It shows E+, E- and D settling and the unwrapped phase turning against the offset. It was made at commit ec049c7 with the Mueller-Muller acquisition and the zero-level vote on the error slicer, before the zero slicers.
+
+![Wire-load margins](plots/wire_margin.png)
+
+The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2`, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
+
+The bathtub read from the eye scan's map at tt (`doc/plots/eye_scan.png`) and the routed logic from the OpenROAD flow (`doc/plots/flow.png`) are not made yet.
 
 ## Open rows
 
-OPEN_SECTION
+A row that is not met, and every part not built yet, stands in `signoff/pending` with its reason. In the terms of this datasheet they are as follows.
+
+| Row or part | Where it stands | Reason |
+|---|---|---|
+| prbs_errors | 1 error in 136 bits at ff on transistors, 0 in 128 at tt, ss and ss_cold | The first LOCK places the phase on the eye's late edge, which at ff lies outside the zero-level vote's capture range. Seven trials of that acquisition are in `runs/acquisition_trials.md`. |
+| model_errors_plus, model_errors_minus | 174 and 208 errors in 10^7 bits at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff (model) | The error-free window of the sampling phase is a few PI codes wide at tt and about 8 ps at ff. Crosstalk over long runs, a fixed D at half the outer level and the interpolator's bends, which the code sweeps through at 200 ppm, set it (`runs/model.md`). |
+| offset_trim_range_plus, offset_trim_range_minus | 37.99 and 37.56 mV at ss_cold, 38.06 and 34.40 mV at ff, against 40 mV | The gated trim's elements were sized before the gating and lose gain at the cold and fast corners. A resizing that met the range slowed the slicer's q at ss to 49.1 ps and was not taken (`runs/offset.md`, `runs/trim.md`). |
+| offset_trim_step | 9.10 mV at ff against 3 mV | The figure is the difference of two separate searches, each uncertain by about 2 mV. The one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff. |
+| xtalk_loss (stretch) | 55.87 % at ff against 40 % | The front end at CTLE code 3 loses that much of its eye height to the switching neighbours at ff. |
+| ber (stretch) | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold and 10^-4.0 at ff against 10^-12 | An estimate from 1 mV of noise and 0.5 ps of jitter, 2 x 10^7 simulated bits a corner. |
+| acquisition_ss | 4 of 96 trainings over 48 noise seeds end in FAIL at ss (cause 3) | The first LOCK slips before the integral path starts. The seed of the model bench locks at every corner. |
+| eye_scan, eyescan_agreement | no scan width in the run of the results table | The eye scan was not built at that run. Its width on the model is not recorded yet. |
+| logic | 4,938 ASAP7 cells before the eye scan (Yosys estimate) | The logic's budget with the eye scan is 6,000 cells. |
+| flow, flow_drc, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | not built | The OpenROAD flow script for the logic is not built yet. |
+| Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them. |
+| fault_circuit_model, fault_circuit, fault_logic, fault_layout | not built | The planted faults are not built yet. Nothing analog is drawn on ASAP7, so the layout fault will be carried by the flow's layout. |
+| model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | |
+| wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | The study predates this round's circuit changes and has not been rerun. The decision path at ss and the interpolator's largest step at ff still miss at doubled wires after three attempts each. |
+| crossed_pi_max_step | 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90, and 4.069 ps at ff, -40 °C, 0.735 V with rfac 1.15 and cfac 1.10, against 4 ps | The converter's delay follows the interpolator's edge amplitude. No locked corner covers these crossings (`runs/crossed_corners.md`). |
+| slicer_threshold_gain | thresholds -2.6 to 17.1 mV above D and -2.9 to 38.1 mV above E, ss to ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found, while one slicer on the DAC trips within 0.5 to 4.1 mV (`runs/trim.md`). |
+| characterisation_pi_ff | steps of about 0 and 1 ps after code 14 of every quadrant at ff | The characterisation's interpolator curve at ff is not checked against a long hold (`runs/blocks.md`). |
+
+The prbs_errors, model_errors and acquisition_ss figures were made with the Mueller-Muller acquisition and the zero-level vote on the error slicer. The zero-slicer vote described under [How training works](#how-training-works) replaces both, and the next sign-off run judges these rows with it.
