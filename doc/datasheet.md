@@ -39,7 +39,7 @@ The front end (pads, termination, bias, CTLE and threshold DAC) runs from vdd. T
 
 ### Lane top (`circuits/lane.sp`, subcircuit `lane`)
 
-Static code pins take CMOS levels (0 V or vdd) and are driven by the logic's outputs of the same name.
+The static code pins take CMOS levels (0 V or vdd), and the logic's code outputs drive them as the logic top's table shows.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -143,7 +143,7 @@ On the first LOCK or CHECK time-out the sequencer retries LOCK once. It walks th
 
 Calibration takes one decision a word from each slicer (UI 0 for the even phase and UI 1 for the odd phase), in the order of the fail causes. At each step it waits `settle_cycles` and sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction, and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL.
 
-The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. The discarded cycles cover at least five time constants of the DAC's step. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that, and the levels count as settled after twice `settle_pairs` pairs. From then on 1/16 of E+ + E- is added at the end of every pair to a common trim that moves all eight trims, which removes the common offset of the CTLE and slicers. D is (E+ - E-)/4, rounded.
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. The default of 24 cycles (48 ns) is more than five times the 6 ns that the thr bench allows for the time constant of E's step. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that, and the levels count as settled after twice `settle_pairs` pairs. From then on 1/16 of E+ + E- is added at the end of every pair to a common trim that moves all eight trims, which removes the common offset of the CTLE and slicers. D is (E+ - E-)/4, rounded.
 
 The clock loop takes its votes from the zero slicers, one a phase at threshold 0. A UI decided 0 after an outer level holds h1 - h0 times the sign of that level, so the zero slicer tells whether the sampling instant is early (h1 > h0) or late. The mean vote is zero where the two cursors are equal. The vote restores the phase from both sides of the eye, is counted in every cycle on both phases (about 8 votes a cycle on PRBS7) and does not depend on E. Late votes minus early votes drive a second-order loop (proportional path 2^kp / 16384 code and integral path 2^ki x 2^-20 code a cycle, each for 1/16 vote). The phase register keeps 2^-20 code, and the PI code moves at most one code a cycle. The first LOCK uses the large MM_LOCK gains, which hold the phase against 200 ppm while the integral path learns the frequency, and the retry, CHECK and RUN use the MM gains. The bias counts only in cycles without any vote, where it walks the phase until votes appear, and it does not move the lock point. 200 ppm is 0.20 code a 500 MHz cycle.
 
@@ -168,9 +168,9 @@ The eye scan maps the eye at the error slicer in RUN while the link keeps carryi
 
 For each cell the clock loop first tracks at its own code for 64 cycles. Its votes are then held and the scan's offset steps to the cell's column one code a cycle, while the learned frequency keeps turning the phase. After 4 cycles the cell counts for `scan_cycles` cycles on UIs 0 to 15 of every word, and the offset then steps back to zero. The votes are held for at most `scan_cycles` + 40 cycles a cell (232 by default), which keeps the frequency path's drift under half a code. The offset never steps in a cycle in which the loop's code moves, so the PI code at the pins moves at most one code a cycle. The PRBS7 checker and the rule-violation counter pause while the votes are held and keep running free, so a bit slip shows up as errors after the cell. While a row waits to be read, the loop tracks and the counts go on. If the sequencer leaves RUN, the scan takes its offset back one code a cycle and stops.
 
-A UI counts in a cell when the error slicer disagrees with the data decision at that E. For E >= 0 the error slicer must read above E exactly on UIs decided +H, and for E < 0 exactly on UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. Keep `scan_checker` clear on traffic other than PRBS7. At the row where E equals the data threshold the two slicers agree, so that row shows only the rule and checker terms. A cell holds the bit length of its count: 0 for none and n for 2^(n-1) to 2^n - 1 UIs.
+A UI counts in a cell when the error slicer disagrees with the data decision at that E. For E >= 0 the error slicer agrees when it reads above E on exactly the UIs decided +H, and for E < 0 when it reads above E on exactly the UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. Keep `scan_checker` clear on traffic other than PRBS7. At the row where E equals the data threshold the two slicers agree, so that row shows only the rule and checker terms. A cell holds the bit length of its count: 0 for none and n for 2^(n-1) to 2^n - 1 UIs.
 
-The bathtub read from the scan's map at tt goes in `doc/plots/eye_scan.png`. It has not been made yet, and the row that compares the scan's eye width with the model's (eyescan_agreement) is open.
+The bathtub read from the scan's map belongs in `doc/plots/eye_scan.png`. It has not been made yet, and the row that compares the scan's eye width with the model's (eyescan_agreement) is open.
 
 ## Registers
 
@@ -281,7 +281,7 @@ Because the rest is taken by difference, it also carries the difference between 
 
 ## Wire loads doubled
 
-`make wire2` reran the rl, ctle, pi, thr, decision, offset, model and lane benches at every corner with every estimated wire load doubled (`runs/wire_load.md`, schematic, with the margins plotted in `doc/plots/wire_margin.png`). Only rl, ctle, pi and decision gave figures at wire = 2. The run was made at commit 04c6a79 and predates four circuit changes: the decoder's output inverter, the interpolator's faster retiming drivers and flops, the gated slicer trim with the slicer's fixed load on its integrating nodes cut to 0.25 fF, and the pull-up that holds the interpolator's retiming clock low at DC. Its wire = 1 column comes from an earlier sign-off run at the same commit, not from the run of the results table. Its decision figures were also read before the decision bench's windows were made disjoint, which turned a late bit at ss into a hold slack of -56.8 ps (`runs/decision.md`). The last column gives single bench runs at wire = 2 after the repairs, each with its record.
+`make wire2` reran the rl, ctle, pi, thr, decision, offset, model and lane benches at every corner with every estimated wire load doubled (`runs/wire_load.md`, schematic, with the margins plotted in `doc/plots/wire_margin.png`). Only rl, ctle, pi and decision gave figures at wire = 2. The run was made at commit 04c6a79 and predates four circuit changes: the decoder's output inverter, the interpolator's faster retiming drivers and flops, the gated slicer trim with the slicer's fixed load on its integrating nodes cut to 0.25 fF, and the pull-up that holds the interpolator's retiming clock low at DC. Its wire = 1 column comes from an earlier sign-off run at the same commit, not from the run of the results table. Some of the decision figures at wire = 2 were read before the decision bench's windows were made disjoint, which is how a late bit at ss read as a hold slack of -56.8 ps (`runs/decision.md`). The last column gives single bench runs at wire = 2 after the repairs, each with its record.
 
 | Row | Corner | Wire = 1 | Wire = 2 (`runs/wire_load.md`) | Wire = 2 after the repairs | Limit |
 |---|---|---|---|---|---|
@@ -304,7 +304,7 @@ With doubled wires the capture clock through the dividers and the demultiplexer'
 
 ## Plots
 
-Each plot names its source and the command that makes it. None of them comes from the run of the results table.
+The text under each plot names its source, the command that makes it and the commit that it was made at. None of them comes from the run of the results table.
 
 ![Lane eye at tt](plots/lane_eye.png)
 
@@ -312,7 +312,7 @@ The eye at the slicer inputs at tt, neighbours switching (schematic, `make lane`
 
 ![Channel loss](plots/channel_loss.png)
 
-The channel's SDD21 on the victim pair (channel model, `make channel`). The channel has not changed since the plot was made.
+The channel's SDD21 on the victim pair (channel model, `make channel`). It was made at commit 39d4419, and the channel has not changed since.
 
 ![Training trace](plots/training.png)
 
@@ -320,9 +320,9 @@ Training at tt with the far end 200 ppm fast (model with the Verilated logic on 
 
 ![Wire-load margins](plots/wire_margin.png)
 
-The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2`, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
+The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2` at commit 04c6a79, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
 
-The bathtub read from the eye scan's map at tt (`doc/plots/eye_scan.png`) and the routed logic from the OpenROAD flow (`doc/plots/flow.png`) are not made yet.
+The bathtub read from the eye scan's map (`doc/plots/eye_scan.png`) and the routed logic from the OpenROAD flow (`doc/plots/flow.png`) are not made yet.
 
 ## Open rows
 
@@ -342,7 +342,7 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 | flow, flow_drc, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | not built | The OpenROAD flow script for the logic is not built yet. |
 | Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them. |
 | fault_circuit_model, fault_circuit, fault_logic, fault_layout | not built | The planted faults are not built yet. Nothing analog is drawn on ASAP7, so the layout fault will be carried by the flow's layout. |
-| model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | |
+| model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | Measured by `make model-speed`, a benchmark outside CI. |
 | wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | The study predates this round's circuit changes and has not been rerun. The decision path at ss and the interpolator's largest step at ff still miss at doubled wires after three attempts each. |
 | crossed_pi_max_step | 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90, and 4.069 ps at ff, -40 °C, 0.735 V with rfac 1.15 and cfac 1.10, against 4 ps | The converter's delay follows the interpolator's edge amplitude. No locked corner covers these crossings (`runs/crossed_corners.md`). |
 | slicer_threshold_gain | thresholds -2.6 to 17.1 mV above D and -2.9 to 38.1 mV above E, ss to ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found, while one slicer on the DAC trips within 0.5 to 4.1 mV (`runs/trim.md`). |
