@@ -255,11 +255,65 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Results
 
-Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. A row names the bench and figure that made it. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. That run met every gating row whose figure its record leaves out (31 of its 44 gating rows passed, and the 13 that failed are the open rows below).
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The Figure column names the bench and figure that made each row. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. That run met every gating row whose figure its record leaves out (31 of its 44 gating rows passed, and the 13 that failed are the open rows below).
 
-Table: figures of the CI sign-off run of round 5 (`runs/signoff_ci_round5.md`, tabled in `runs/signoff_ci_round4.md`), which reproduced round 4's figures to the last printed digit. They will be replaced by the figures of the final sign-off run.
+Table: figures of the CI sign-off run of round 5 (`runs/signoff_ci_round5.md`, tabled in `runs/signoff_ci_round4.md`), which reproduced round 4's figures to the last printed digit. They will be replaced by the figures of the final sign-off run. The table is laid out as `make ci-table` prints it from a run's values.csv (`meas/tools/ci_table.cpp`), with the figures typed from those records, because that run's values.csv was not kept.
 
-RESULTS_TABLE
+| Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| prbs_errors_tt | schematic | lane.errors | 0 | | | | at most 0 errors |
+| prbs_bits_tt | schematic | lane.bits | 128 | | | | at least 127 bits |
+| prbs_errors | schematic | lane.errors | 0 | 0 | 0 | 1 (missed) | at most 0 errors |
+| prbs_bits | schematic | lane.bits | 128 | 128 | 128 | 136 | at least 127 bits |
+| eye_height | schematic | lane.eye_height_mv | | 99.1 | 93.3 | | at least 30 mV |
+| eye_width | schematic | lane.eye_width_ui | | 0.677 | 0.65 | | at least 0.25 UI |
+| energy | schematic | lane.energy_pj_per_bit | 0.128 | | | | at most 0.8 pJ/bit |
+| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.37 | 2.23 | 1.62 | 1.12 | at most 20 % |
+| xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 39.22 | 31.89 | 39.19 | 55.87 (missed) | at most 40 % |
+| offset_trimmed | schematic | offset.trimmed_max_mv | 6.95 | 5.87 | 6.94 | 8.98 | at most 10 mV |
+| offset_samples | schematic | offset.samples | 48 | 48 | 48 | 48 | at least 48 slicers |
+| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.71 | 23.63 | 22.25 | 32.09 | reported mV |
+| ctle_peaking | schematic | ctle.peaking_db | | 6.45 | 7.47 | | at least 4 dB |
+| pi_monotonic | schematic | pi.min_step_ps | | 1.2 | 1.22 | | at least 0 ps |
+| pi_max_step | schematic | pi.max_step_ps | | 3.58 | 3.07 | | at most 4 ps |
+| pi_codes | schematic | pi.codes | | | | | at least 64 codes |
+| pi_glitch | schematic | pi.min_pulse_ps | 60.27 | 58.75 | 59.65 | 60.86 | at least 45 ps |
+| return_loss | schematic | rl.min_db | 12.99 | 11.37 | 11.35 | 14.04 | at least 10 dB |
+| model_lock_plus | model | model.ppm_plus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
+| model_errors_plus | model | model.ppm_plus_errors | 174 (missed) | 1 (missed) | 53 (missed) | 3879 (missed) | at most 0 errors |
+| model_bits_plus | model | model.ppm_plus_bits | | | | | at least 1e+07 bits |
+| model_lock_minus | model | model.ppm_minus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
+| model_errors_minus | model | model.ppm_minus_errors | 208 (missed) | 0 | 0 | 4412 (missed) | at most 0 errors |
+| model_bits_minus | model | model.ppm_minus_bits | | | | | at least 1e+07 bits |
+| model_ppm | model | model.freq_offset_ppm | | | | | at least 200 ppm |
+| eyescan_agreement | model | model.eyescan_width_error_pct | | | | | at most 20 % |
+| ber (stretch) | model | model.ber_exponent | 5.24 (missed) | 11 (missed) | 6.14 (missed) | 4.04 (missed) | at least 12 -log10 |
+| logic_bench | logic RTL | logic.failures | 0 | | | | at most 0 failures |
+| logic_cases | logic RTL | logic.cases | 22 | | | | at least 6 cases |
+| reset_unknowns | logic RTL in Icarus | reset.unknown_outputs | 0 | | | | at most 0 outputs |
+| flow_drc | routed logic | flow.drc_errors | | | | | at most 0 violations |
+| setup_slow | routed logic | flow.setup_slack_slow_ps | | | | | at least 0 ps |
+| hold_slow | routed logic | flow.hold_slack_slow_ps | | | | | at least 0 ps |
+| setup_fast | routed logic | flow.setup_slack_fast_ps | | | | | at least 0 ps |
+| hold_fast | routed logic | flow.hold_slack_fast_ps | | | | | at least 0 ps |
+| flow_derate | routed logic | flow.derate_pct | | | | | at least 5 % |
+| thr_cm | schematic | thr.cm_difference_mv | 0.52 | 1.58 | 0.11 | 1.94 | at most 10 mV |
+| thr_d_step (stretch) | schematic | thr.d_step_mv | | | | | 3.6 to 4.4 mV |
+| thr_e_step (stretch) | schematic | thr.e_step_mv | | | | | 3.6 to 4.4 mV |
+| thr_e_tau (stretch) | schematic | thr.e_tau_ns | | | | | at most 6 ns |
+| thr_power | schematic | thr.dac_power_uw | | | | | at most 100 uW |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.71 | 28.69 | 39.69 | at least 15 ps |
+| decision_bit_hold | schematic | decision.bit_hold_ps | 34.94 | 20.58 | 25.85 | 42.52 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 46.73 | 41.79 | 42.85 | 47.32 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 48.3 | 35.63 | 41.46 | 53.24 | at least 15 ps |
+| decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
+| decision_slicer_tq | schematic | decision.slicer_tq_ps | | 44.67 | 40.49 | | at most 45 ps |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | | | | | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | | | | | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | | | | | reported ps |
+| offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 43.62 | 44.13 | 37.99 (missed) | 38.06 (missed) | at least 40 mV |
+| offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 43.68 | 44.79 | 37.56 (missed) | 34.4 (missed) | at least 40 mV |
+| offset_trim_step | schematic | offset.trim_step_max_mv | 1.95 | 2.04 | 2.13 | 9.1 (missed) | at most 3 mV |
 
 The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff, and the model's checked runs are 10^7 bits after each lock. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, from 2 x 10^7 simulated bits a corner. The trained codes at tt were CTLE 3, PI 15, D 22 and E 44.
 
