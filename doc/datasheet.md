@@ -255,7 +255,7 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Results
 
-Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The Figure column names the bench and figure that made each row. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. That run met every gating row whose figure its record leaves out (31 of its 44 gating rows passed, and the 13 that failed are the open rows below).
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The Figure column names the bench and figure that made each row. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. In that run 31 of the 44 gating rows passed. The 13 that failed are prbs_errors, model_errors_plus, model_errors_minus, the three trim rows, eyescan_agreement and the six flow rows, all of them open rows below, so every other gating row with an empty cell was met.
 
 Table: figures of the CI sign-off run of round 5 (`runs/signoff_ci_round5.md`, tabled in `runs/signoff_ci_round4.md`), which reproduced round 4's figures to the last printed digit. They will be replaced by the figures of the final sign-off run. The table is laid out as `make ci-table` prints it from a run's values.csv (`meas/tools/ci_table.cpp`), with the figures typed from those records, because that run's values.csv was not kept.
 
