@@ -166,4 +166,19 @@ std::string limit_text(const LimitRow& row) {
     return "reported";
 }
 
+std::string row_source(const LimitRow& row) {
+    // Read the words before the first comma, less any parenthesis
+    const std::string lead = trim(row.about.substr(0, row.about.find(',')));
+    const std::string kind = trim(lead.substr(0, lead.find('(')));
+
+    // Name the transistor rows after their netlist, since nothing analog is laid out
+    if (kind == "transistors")
+        return "schematic";
+    if (kind == "model against transistors")
+        return "model against schematic";
+    if (kind == "model" || kind == "logic RTL" || kind == "logic RTL in Icarus" || kind == "routed logic")
+        return kind;
+    throw std::runtime_error("row " + row.name + ": about does not begin with its source ('" + lead + "')");
+}
+
 }  // namespace gyre

@@ -40,4 +40,7 @@ double row_margin(const LimitRow& row, double value);
 // The limit as text, for example "at least 10" or "3.6 to 4.4"
 std::string limit_text(const LimitRow& row);
 
+// Where the row's figure comes from (schematic, model, logic), read from the start of its about text
+std::string row_source(const LimitRow& row);
+
 }  // namespace gyre

@@ -69,3 +69,24 @@ TEST_CASE("wire load rejects garbled or missing input") {
     throws([] { gyre::read_limit_rows({scratch("bad_min.toml", "[[spec]]\nname = \"a\"\nfigure = \"b\"\nmin = ten\n")}); },
            "word as bound");
 }
+
+TEST_CASE("wire load names each row's source from its about text") {
+    gyre::LimitRow row;
+    row.name = "prbs_errors";
+    row.about = "transistors (schematic with estimated wire loads), neighbours switching";
+    check(gyre::row_source(row) == "schematic", "transistors with a parenthesis");
+    row.about = "transistors, worse of the two eyes";
+    check(gyre::row_source(row) == "schematic", "plain transistors");
+    row.about = "model against transistors, eye width";
+    check(gyre::row_source(row) == "model against schematic", "agreement row");
+    row.about = "model, far end 200 ppm fast";
+    check(gyre::row_source(row) == "model", "model row");
+    row.about = "logic RTL in Icarus, outputs unknown after reset";
+    check(gyre::row_source(row) == "logic RTL in Icarus", "reset row");
+    row.about = "routed logic, worst setup slack";
+    check(gyre::row_source(row) == "routed logic", "flow row");
+    row.about = "";
+    throws([&] { gyre::row_source(row); }, "no about text");
+    row.about = "transistor lane, eye";
+    throws([&] { gyre::row_source(row); }, "unknown source");
+}

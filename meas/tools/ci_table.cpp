@@ -35,10 +35,11 @@ int main(int argc, char** argv) {
             throw std::runtime_error("no figures in " + options.text("values"));
 
         // Print one line a row, marking each miss
-        std::printf("| Row | Figure | tt | ss | ss_cold | ff | Limit |\n|---|---|---|---|---|---|---|\n");
+        std::printf("| Row | Source | Figure | tt | ss | ss_cold | ff | Limit |\n|---|---|---|---|---|---|---|---|\n");
         for (const auto& row : rows) {
             const auto found = figures.find(row.name);
-            std::printf("| %s%s | %s |", row.name.c_str(), row.stretch ? " (stretch)" : "", row.figure.c_str());
+            std::printf("| %s%s | %s | %s |", row.name.c_str(), row.stretch ? " (stretch)" : "",
+                        gyre::row_source(row).c_str(), row.figure.c_str());
             for (const auto& corner : corner_order) {
                 if (found == figures.end() || !found->second.count(corner)) {
                     std::printf(" |");
