@@ -147,6 +147,10 @@ The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes o
 
 The clock loop takes its votes from the zero slicers, one a phase at threshold 0. A UI decided 0 after an outer level holds h1 - h0 times the sign of that level, so the zero slicer tells whether the sampling instant is early (h1 > h0) or late. The mean vote is zero where the two cursors are equal. The vote restores the phase from both sides of the eye, is counted in every cycle on both phases (about 8 votes a cycle on PRBS7) and does not depend on E. Late votes minus early votes drive a second-order loop (proportional path 2^kp / 16384 code and integral path 2^ki x 2^-20 code a cycle, each for 1/16 vote). The phase register keeps 2^-20 code, and the PI code moves at most one code a cycle. The first LOCK uses the large MM_LOCK gains, which hold the phase against 200 ppm while the integral path learns the frequency, and the retry, CHECK and RUN use the MM gains. The bias counts only in cycles without any vote, where it walks the phase until votes appear, and it does not move the lock point. 200 ppm is 0.20 code a 500 MHz cycle.
 
+### How the benches choose the lane's codes
+
+Every code that the transistor lane runs with comes from the logic trained on the link model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's and slicers' offsets, the trim curves, the slicers' sensitivity and sampling instants, the threshold DAC's curves and the time constant of E's step, and the 64-code interpolator curve against the bench's I clock. The model then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. It picks the CTLE code from its eye at each code and writes it before `run`. The PI code is the phase register averaged over 256 reads after 20,000 cycles in RUN, and D, E and the trims are what the logic drives then. `build/bin/lane_sources` turns these into the deck's sources through the table in `model/codes.hpp`. The model bench (`benches/model.sh`) makes the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
+
 ### Fail causes
 
 | Cause | Meaning |
@@ -159,7 +163,7 @@ The clock loop takes its votes from the zero slicers, one a phase at threshold 0
 
 ## Eye scan
 
-The eye scan maps the eye at the error slicer in RUN while the link keeps carrying data. It counts one row of 32 cells at a time. A row holds E at one DAC code and steps the sampling phase over one UI, from 16 PI codes before the clock loop's code to 15 after it, so column 16 is the loop's own phase. Row r sets E to `scan_base` + r (held at +63).
+The eye scan maps the eye at the error slicer in RUN while the link keeps carrying data. It counts one row of 32 cells at a time. A row holds E at one DAC code and steps the sampling phase over one UI, from 16 PI codes before the clock loop's code to 15 after it, so column 16 is the loop's own phase. Row r sets E to `scan_base` + r, at most +63.
 
 1. Write SCAN with `scan_start` set and the other fields as you want them, and keep the fields unchanged until the scan ends.
 2. Poll SCAN_STATUS until `scan_ready` is set.
