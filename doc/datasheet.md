@@ -2,7 +2,7 @@
 
 gyre-duo is a 16 Gb/s duobinary receive slice for the host-facing electrical input of an optical module's retimer. It is designed on the ASAP7 predictive FinFET kit with low-threshold devices (nmos_lvt, pmos_lvt) at 0.7 V. The far end sends precoded NRZ, and the host channel together with one CTLE stage shapes each pulse into the duobinary 1+D response. The slicers therefore see three levels (-H, 0 and +H, where H is the outer level). Two data slicers at +D and -D, with D half the outer level, and their XOR decode every bit on its own, so a wrong decision never propagates. Sampling is half rate, with an even and an odd phase at 8 GHz. A 1:4 demultiplexer on each stream hands the logic 24 bits and a 2 GHz clock, and the logic turns them into 32-bit words at 500 MHz, calibrates the slicers, adapts the outer level and recovers the clock.
 
-The design is pre-layout. Every transistor figure in this datasheet comes from the schematic with estimated wire loads, and every other figure from the C++ link model or the logic. No figure is extracted, because no analog layout is drawn on ASAP7.
+The design is pre-layout. Every transistor figure in this datasheet comes from the schematic with estimated wire loads, and every other figure from the C++ link model, the logic or the channel model. No figure is extracted, because no analog layout is drawn on ASAP7.
 
 | Property | Value |
 |---|---|
