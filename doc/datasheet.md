@@ -8,7 +8,7 @@ The design is pre-layout. Every transistor figure in this datasheet comes from t
 |---|---|
 | Data rate | 16 Gb/s, UI 62.5 ps |
 | Line code at the far end | precoded NRZ, p(k) = b(k) xor p(k-1) |
-| Decisions | three levels, half rate, two data slicers and one error slicer a phase |
+| Decisions | three levels, half rate, two data slicers and one error slicer a phase, and a zero slicer a phase in the logic and model |
 | Outputs of the analog lane | data, hi and err, 8 bits each at 2 GHz, and clk2g |
 | Outputs of the logic | 32-bit words at 500 MHz and a register port |
 | Interpolator | 64 codes per 8 GHz period, 1.95 ps a code |
@@ -172,7 +172,7 @@ The eye scan maps the eye at the error slicer in RUN while the link keeps carryi
 
 For each cell the clock loop first tracks at its own code for 64 cycles. Its votes are then held and the scan's offset steps to the cell's column one code a cycle, while the learned frequency keeps turning the phase. After 4 cycles the cell counts for `scan_cycles` cycles on UIs 0 to 15 of every word, and the offset then steps back to zero. The votes are held for at most `scan_cycles` + 40 cycles a cell (232 by default), which keeps the frequency path's drift under half a code. The offset never steps in a cycle in which the loop's code moves, so the PI code at the pins moves at most one code a cycle. The PRBS7 checker and the rule-violation counter pause while the votes are held and keep running free, so a bit slip shows up as errors after the cell. While a row waits to be read, the loop tracks and the counts go on. If the sequencer leaves RUN, the scan takes its offset back one code a cycle and stops.
 
-A UI counts in a cell when the error slicer disagrees with the data decision at that E. For E >= 0 the error slicer agrees when it reads above E on exactly the UIs decided +H, and for E < 0 when it reads above E on exactly the UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. Keep `scan_checker` clear on traffic other than PRBS7. At the row where E equals the data threshold the two slicers agree, so that row shows only the rule and checker terms. A cell holds the bit length of its count: 0 for none and n for 2^(n-1) to 2^n - 1 UIs.
+A UI counts in a cell when the error slicer disagrees with the data decision at that E. For E >= 0 the error slicer agrees when it reads above E on exactly the UIs decided +H, and for E < 0 when it reads above E on exactly the UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. Keep `scan_checker` clear on traffic other than PRBS7. At the row where E equals the data threshold the two slicers agree, so that row shows only the rule and checker terms. A cell holds the bit length of its count: 0 for none and n for 2^(n-1) to 2^n - 1 UIs. Neighbouring columns are one PI code (1.95 ps) apart, so the empty cells of a row give the eye's width at that row's E, and the counts along a row form its bathtub.
 
 The bathtub read from the scan's map belongs in `doc/plots/eye_scan.png`. It has not been made yet, and the row that compares the scan's eye width with the model's (eyescan_agreement) is open.
 
