@@ -1,6 +1,6 @@
 # Energy by block at tt
 
-The block benches that print a power were run at tt at commit 14ec50e, whose circuits are those of the round-5 CI run (no file under circuits/, benches/ or signoff/ has changed since its commit c30cb84), one bench at a time on one core of a shared machine. Every figure is from the schematic with estimated wire loads. The lane's total is the lane bench's energy in that CI run (`runs/signoff_ci_round5.md`).
+The block benches that print a power were run at tt at commit 14ec50e, whose circuits are those of the round-5 CI run (since its commit c30cb84 no file under circuits/ or benches/ has changed, and under signoff/ only the pending list), one bench at a time on one core of a shared machine. Every figure is from the schematic with estimated wire loads. The lane's total is the lane bench's energy in that CI run (`runs/signoff_ci_round5.md`).
 
     signoff sim signoff/lane.toml ctle --corner tt -j 1 --out build/signoff/doc_ctle
     signoff sim signoff/lane.toml thr --corner tt -j 1 --out build/signoff/doc_thr
