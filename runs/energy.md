@@ -30,3 +30,5 @@ Each bench measures its block on its own supply with its own loads:
 | Lane, vdd and vddc with the reference current | 2.048 (0.128 pJ/bit) | lane bench, CI round 5 | 6.2 (0.39 pJ/bit) |
 
 The lane's power is its printed energy times 16 Gb/s, so it carries the rounding of 0.128 pJ/bit (about 0.008 mW). The rest holds the slicers with their trims, the decoders, the dividers, the demultiplexers, the bias block and the termination's common-mode divider. Because it is taken by difference, it also carries the difference between the benches' loads and the lane's and the reference current counted in both the pi bench and the lane. Every block lies within its budget, and the lane uses a third of the architecture's budget and a sixth of the specification's 0.8 pJ/bit (12.8 mW).
+
+Where the round-5 record prints the same figure at tt, these runs agree with it to its last digit (thr.cm_difference_mv 0.52 mV, pi.min_pulse_ps 60.27 ps).
