@@ -58,27 +58,6 @@ for deck in front clock dac dac_loads slicer; do
     [ -f "$decks/$deck.sp" ] || fail "missing $decks/$deck.sp"
 done
 [ -f "$osdi" ] || fail "missing $osdi"
-command -v flock > /dev/null || fail "flock is not on PATH"
-
-# The lane and model benches measure the same blocks at each corner. The first of them to get here measures
-# them and keeps the results under build/cache, keyed by every input, and the other waits and takes them.
-key=$({ cat "$header"; tail -n +2 "$netlist"; echo "$vdd $corner"
-        cat "$root/benches/characterise.sh" "$root/benches/ngspice.sh" "$decks"/*.sp "$bin"/* "$osdi"; } \
-      | sha256sum | cut -c1-32)
-cache=$root/build/cache/characterise/$key
-mkdir -p "$(dirname "$cache")"
-exec {cache_lock}> "$cache.lock"
-flock "$cache_lock"
-if [ -f "$cache/done" ]; then
-    cp "$cache/model.params" "$cache/headline.out" "$cache/deck_times.txt" "$work/"
-    log "took the blocks measured at this corner by another bench from $cache"
-    if (( print )); then
-        cat "$work/headline.out"
-        echo "cpu_seconds = 0.0"
-    fi
-    exit 0
-fi
-
 cd "$work"
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 : > deck_times.txt
@@ -228,14 +207,6 @@ tool headline "$bin/blocks" params --corner "$corner" --vdd "$vdd" --ui-ps "$ui_
     --pulses "$pulse_files" --lsb-mv "$lsb_mv" --log dac_curve.log --out model.params \
     --figures ctle_op.out,dac_step.out,trip.out,timing.out,settle.out,decide.out,pi_curve.out
 cat headline.err >&2
-# Keep the results for the other bench at this corner
-rm -rf "$cache.new"
-mkdir "$cache.new"
-cp model.params headline.out deck_times.txt "$cache.new/"
-touch "$cache.new/done"
-rm -rf "$cache"
-mv "$cache.new" "$cache"
-
 cpu_seconds=$(awk '{ s += $2 + $3 } END { printf "%.1f", s }' deck_times.txt)
 log "wrote $work/model.params, $cpu_seconds CPU seconds in ngspice"
 if (( print )); then
