@@ -136,29 +136,66 @@ run_deck_finer dac_step "tran 20p 40n"
 tool dac_step "$bin/step_tau" --wave dac_step.dat --signal "v(vep)" --minus "v(ven)" --start 1.01e-9
 log "E step time constant $(figure tau_ns dac_step.out) ns"
 
-# Run the rounds of one slicer search: TAG, kind, rounds, levels a run, then slicer_search options
+# Run the rounds of slicer searches that share one deck a round: NAME, rounds, levels a run, then each
+# search as "tag kind options", its options going to slicer_search's deck and update steps
 run_searches() {
-    local tag=$1 kind=$2 rounds=$3 levels=$4 round stop
-    shift 4
-    tool "$tag.plan" "$bin/slicer_search" plan --sites "$tag.sites" --kind "$kind" --state "$tag.state" \
-        --instances "$tag.instances"
-    local columns
-    columns=$(awk '$1 == "columns" { $1 = ""; $2 = ""; print }' "$tag.plan.out")
+    local name=$1 rounds=$2 levels=$3 round stop spec tag kind delay columns=""
+    shift 3
+    local -a specs=("$@") options parts=()
+    for spec in "${specs[@]}"; do
+        read -r tag kind _ <<< "$spec"
+        tool "$tag.plan" "$bin/slicer_search" plan --sites "$tag.sites" --kind "$kind" --state "$tag.state" \
+            --instances "$tag.instances"
+        columns+=$(awk '$1 == "columns" { $1 = ""; $2 = ""; print }' "$tag.plan.out")
+        parts+=("$work/$tag.instances" "$work/$tag.drive")
+    done
+    delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.6e", t - 7.5e-12 }')
     for ((round = 1; round <= rounds; round++)); do
-        tool "$tag.deck" "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
-            --first-edge "$first_edge" --levels "$levels" "$@"
-        stop=$(figure stop "$tag.deck.out")
-        write_deck "$tag$round" ".param clock_delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.6e", t - 7.5e-12 }')" \
-            "set wr_singlescale
+        stop=0
+        for spec in "${specs[@]}"; do
+            read -r -a options <<< "$spec"
+            tag=${options[0]}
+            options=("${options[@]:2}")
+            tool "$tag.deck" "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
+                --first-edge "$first_edge" --levels "$levels" "${options[@]}"
+            stop=$(awk -v a="$stop" -v b="$(figure stop "$tag.deck.out")" 'BEGIN { print (b > a ? b : a) }')
+        done
+
+        # Solve each search's operating point once in its own deck, because every round starts from the
+        # same inputs and the searches' slicers share only the supply and clock. Every round takes them as
+        # a nodeset, which saves the gmin stepping of about 260 iterations a deck. The settle and decide
+        # slicers together fall back to source stepping, at ten times the cost of their two decks.
+        if [ "$round" -eq 1 ]; then
+            for spec in "${specs[@]}"; do
+                read -r tag _ <<< "$spec"
+                write_deck "${tag}_op" ".param clock_delay=$delay" "op
+wrnodev ${tag}_op.ic" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
+                run_deck "${tag}_op"
+                grep -q '^\.ic ' "${tag}_op.ic" || fail "no node voltages in ${tag}_op.ic"
+            done
+            for spec in "${specs[@]}"; do
+                read -r tag _ <<< "$spec"
+                cat "${tag}_op.ic"
+            done | awk '$1 == ".ic" && !seen[$2]++ { $1 = ".nodeset"; print }' > "$name.nodeset"
+        fi
+        write_deck "$name$round" ".param clock_delay=$delay" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop
-wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
-        run_deck_finer "$tag$round" "tran 2p $stop 0 2p"
-        tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" \
-            --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "$@"
-        rm -f "$tag$round.dat"
+wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}" "$work/$name.nodeset"
+        run_deck_finer "$name$round" "tran 2p $stop 0 2p"
+        for spec in "${specs[@]}"; do
+            read -r -a options <<< "$spec"
+            tag=${options[0]}
+            options=("${options[@]:2}")
+            tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$name$round.dat" \
+                --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "${options[@]}"
+        done
+        rm -f "$name$round.dat"
     done
-    tool "$tag" "$bin/slicer_search" report --state "$tag.state"
+    for spec in "${specs[@]}"; do
+        read -r tag _ <<< "$spec"
+        tool "$tag" "$bin/slicer_search" report --state "$tag.state"
+    done
 }
 
 # Trip points: the upper data and error slicers at the knots of the trim interpolation and two direct
@@ -173,20 +210,20 @@ wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/
         echo "lo_$code $vdn $vdp $code light"
     done
 } > trip.sites
-run_searches trip trip "$trip_rounds" 1 --inside --check 110e-12
+run_searches trip "$trip_rounds" 1 "trip trip --inside --check 110e-12"
 
 # Sampling instant, and sensitivity from the level that settles q within the half period and the trip
 # point read 110 ps after the edge, each direction after a 50 mV set of the other sign
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
 printf 'ahi %s %s 0 real %s\naerr %s %s 0 real %s\n' "$vdp" "$vdn" "$hi_trip" "$vep" "$ven" "$err_trip" > timing.sites
-run_searches timing aperture "$timing_rounds" 4
+run_searches timing "$timing_rounds" 4 "timing aperture"
 for tag in settle decide; do
     printf '%s_hi %s %s 0 real %s\n%s_err %s %s 0 real %s\n' "$tag" "$vdp" "$vdn" "$hi_trip" "$tag" "$vep" "$ven" \
         "$err_trip" > "$tag.sites"
 done
-run_searches settle sensitivity "$sens_rounds" 1 --inside --check "${ui_ps}e-12"
-run_searches decide sensitivity "$sens_rounds" 1 --inside --check 110e-12
+run_searches sensitivity "$sens_rounds" 1 "settle sensitivity --inside --check ${ui_ps}e-12" \
+    "decide sensitivity --inside --check 110e-12"
 
 # Interpolator curve: binary codes in turn, Gray at the pins
 tool pi_codes "$bin/pi_curve" sources --codes 64 --first "$pi_first" --hold "$pi_hold" --vdd "$vdd" --out pi_codes.inc
