@@ -161,27 +161,14 @@ run_searches() {
             stop=$(awk -v a="$stop" -v b="$(figure stop "$tag.deck.out")" 'BEGIN { print (b > a ? b : a) }')
         done
 
-        # Solve each search's operating point once in its own deck, because every round starts from the
-        # same inputs and the searches' slicers share only the supply and clock. Every round takes them as
-        # a nodeset, which saves the gmin stepping of about 260 iterations a deck. The settle and decide
-        # slicers together fall back to source stepping, at ten times the cost of their two decks.
-        if [ "$round" -eq 1 ]; then
-            for spec in "${specs[@]}"; do
-                read -r tag _ <<< "$spec"
-                write_deck "${tag}_op" ".param clock_delay=$delay" "op
-wrnodev ${tag}_op.ic" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
-                run_deck "${tag}_op"
-                grep -q '^\.ic ' "${tag}_op.ic" || fail "no node voltages in ${tag}_op.ic"
-            done
-            for spec in "${specs[@]}"; do
-                read -r tag _ <<< "$spec"
-                cat "${tag}_op.ic"
-            done | awk '$1 == ".ic" && !seen[$2]++ { $1 = ".nodeset"; print }' > "$name.nodeset"
-        fi
-        write_deck "$name$round" ".param clock_delay=$delay" "set wr_singlescale
+        # The direct Newton attempt at the operating point fails before gmin stepping, so noopiter skips it
+        # (about 100 of 270 iterations). Without it the settle and decide slicers together fall back to
+        # source stepping, at ten times the cost.
+        write_deck "$name$round" ".param clock_delay=$delay
+.option noopiter" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop
-wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}" "$work/$name.nodeset"
+wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}"
         run_deck_finer "$name$round" "tran 2p $stop 0 2p"
         for spec in "${specs[@]}"; do
             read -r -a options <<< "$spec"
