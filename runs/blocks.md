@@ -249,3 +249,69 @@ The offsets at trim 0 are not the slicer's. The characterisation's DAC deck (`da
 - At ss an interpolator step moves two ck0 crossings, which means the controls switch during an output crossing there, not between crossings.
 - The slicer's threshold scales with the reference pair's common mode (`doc/design_review.rst`, finding 29), and a decision moves the next trip point by up to 1.9 mV at ss.
 - The trim bits do not add: the curve is interpolated over the magnitude.
+
+## Cost without a shared result
+
+Every bench now measures the blocks in its own run folder. The cache under `build/cache` (commit 64eb35e), through which the lane and model benches shared one characterisation a corner, is removed from `benches/characterise.sh`, together with its key, lock and copy-out.
+
+Two changes to the slicer searches keep every figure and cut the work of the searches a little:
+
+- Every search deck carries `.option noopiter`. The direct Newton attempt at the operating point failed in every deck before gmin stepping took over, so skipping it saves about 100 of 270 operating-point iterations a deck. A trip deck at tt takes 531 iterations instead of 632 (165 instead of 266 at the operating point, 366 in the transient over 119 time points), and one at ff 651 instead of 751.
+- The settle and decide searches share one deck a round (`sensitivity1` to `sensitivity8`) instead of two, 27 decks a corner instead of 35. At ff one shared deck took 883 iterations and the two separate decks 880 each, so the sharing only saves the decks' fixed costs. Without `noopiter` the shared deck's operating point falls back to source stepping (2,516 iterations at tt).
+
+### Runs
+
+Before is the base set (main at 637493d), run as
+
+    signoff sim signoff/lane.toml model --corner tt,ss,ss_cold,ff -j 4 --out /work/scratch/model_base
+
+and after is this bench, run from the worktree's root one corner at a time, two corners at once, as
+
+    signoff sim signoff/lane.toml model --corner C -j 1 --out build/signoff/char2_C
+
+Both sets ran while other designers' benches loaded the machine (load average 9 to 12 on 8 cores), so every deck took about twice its time on a quiet machine (compare the tables under CPU time above). The figures are the sums of each run's `deck_times.txt` (user plus system CPU seconds), which the bench prints as `cpu_seconds`. All figures are from the schematic.
+
+| Corner | Decks before / after | Pulses (s) | DAC curve and E step (s) | Trip points (s) | Sampling instant (s) | Settle and decide (s) | Interpolator sweep (s) | All decks before (s) | All decks after (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 35 / 27 | 19.5 / 25.6 | 15.1 / 17.4 | 166.0 / 168.5 | 25.2 / 20.7 | 54.6 / 41.0 | 159.8 / 161.2 | 440.2 | 434.4 |
+| ss | 35 / 27 | 21.5 / 20.1 | 9.3 / 10.3 | 164.1 / 155.4 | 21.5 / 16.6 | 57.6 / 38.8 | 161.4 / 167.3 | 435.2 | 408.5 |
+| ss_cold | 35 / 27 | 21.7 / 23.5 | 24.2 / 28.1 | 252.5 / 161.5 | 18.6 / 18.8 | 51.8 / 48.2 | 182.8 / 159.6 | 551.5 | 439.7 |
+| ff | 35 / 27 | 19.8 / 19.9 | 11.9 / 11.5 | 233.8 / 193.1 | 22.8 / 16.4 | 60.2 / 60.1 | 173.2 / 184.5 | 521.8 | 485.5 |
+
+Under this load the characterisation still costs 408 to 486 CPU seconds a corner, far over the 240 s aim. The differences between the two sets lie mostly within the load's scatter (the pulse decks, which did not change, moved by up to 31%). The interpolator sweep and the trip searches take about 35% of the time each.
+
+### Figures
+
+`model.params` is byte for byte the same as before at tt, ss_cold and ff. At ss one figure moved: the upper data slicer's offset, by 0.016 mV, one step of the decide search's last bracket. The model (`build/bin/model --params model.params --no-lane`, run by the bench at +-200 ppm, noise 1 mV, jitter 0.5 ps, seed 1736012389) gives the same counts from both files:
+
+| Corner | Errors at +200 ppm, before / after | Errors at -200 ppm, before / after |
+|---|---|---|
+| tt | 174 / 174 | 208 / 208 |
+| ss | 1 / 1 | 0 / 0 |
+| ss_cold | 53 / 53 | 0 / 0 |
+| ff | 3,879 / 3,879 | 4,412 / 4,412 |
+
+Every run locked at both offsets and checked 10,000,064 bits. The parameter files were compared entry by entry with
+
+    awk -f pdiff.awk BASE/model.params NEW/model.params
+
+where `pdiff.awk` prints the largest absolute difference of every list of values (kept in `build/diag`, not in the project).
+
+### Attempts that were dropped
+
+Each of these was run by hand with `ngspice -b` on copies of run-folder decks in `build/diag`, with `rusage all` in the control block.
+
+| Attempt | Cost | What it did to the figures | Why it was dropped |
+|---|---|---|---|
+| Operating point solved once in its own deck, and given to every round as `.nodeset` | 4 iterations at the operating point instead of 266; a tt trip deck took 15.1 s of analysis instead of 25.8 s | identical at tt | At ff every trip deck stopped at the first clock edge ("timestep too small" at 150 ps, node `xhi_0.xslicer.s`), also with `.ic` in place of `.nodeset`. The retry with `tran 2p` passed, but each failed attempt cost about 41 s. |
+| Clock phase sources as expressions of time, without breakpoints (codes 0 to 5, 3.3 ns at tt) | 699 time points instead of 1,321, 10.7 s instead of 17.5 s | crossings of ck0 and ck180 moved by -0.06 to +0.53 ps | The steps would move by up to half a ps. |
+| Two periods and a 64th a code in the interpolator sweep | 135.6 s (tt) and 141.0 s (ff) instead of 161.2 s and 184.5 s | tt: the curve fails its own check (a chosen crossing 2.15 ps from settled); ff: worst gap 1.15 ps against 0.08 ps, steps moved by up to 1.3 ps | The second crossing after a step has not settled at tt or ff. |
+| One slicer a deck instead of 33 (ff) | 484 transient iterations over 122 time points, as with 33 slicers | none | The iterations a time point belong to every slicer, so splitting saves nothing. |
+
+The operating point that `.nodeset` reaches differs from the one gmin stepping reaches by up to 42 uV at the slicers' tail nodes, which sit between devices that are off while the clock is low. The operating point with `noopiter` differs by as much and passes at ff, so the nodeset's own handling, not the size of the difference, stops the run. This was not pursued further.
+
+A 1 ps step reference of the same 3.3 ns clock deck puts the bench's ck0 crossings 0.29 to 0.61 ps late (mean 0.50 ps) and those without breakpoints 0.49 to 1.02 ps late. The 5 ps step of the interpolator sweep therefore carries about 0.3 ps of spread in its crossings, which is of the size that moves the model's error count by a factor of two.
+
+### Where the time goes
+
+A trip deck runs 33 slicers over two clock cycles, and every slicer is 26 devices and a trim DAC of 62. At tt each Newton iteration costs about 31 ms, almost all of it in loading the FinFET models, and a deck takes about 530 iterations; at ff the transient needs four iterations a time point instead of three. The eight rounds of bisection on a bracket of 100 mV (up to 193 mV at trim code 31) are what leave the trip points within 0.2 to 0.4 mV. The interpolator sweep holds 64 codes for three periods each over 25.9 ns with 466 devices, and its time points come from the 5 ps step limit and the phase sources' corners. Neither can be shortened without changing what it measures, as the table above shows, so the remaining choices are fewer trip rounds (each round is an eighth of the trip searches) or a faster machine for these benches.
