@@ -306,6 +306,7 @@ Each of these was run by hand with `ngspice -b` on copies of run-folder decks in
 | Operating point solved once in its own deck, and given to every round as `.nodeset` | 4 iterations at the operating point instead of 266; a tt trip deck took 15.1 s of analysis instead of 25.8 s | identical at tt | At ff every trip deck stopped at the first clock edge ("timestep too small" at 150 ps, node `xhi_0.xslicer.s`), also with `.ic` in place of `.nodeset`. The retry with `tran 2p` passed, but each failed attempt cost about 41 s. |
 | Clock phase sources as expressions of time, without breakpoints (codes 0 to 5, 3.3 ns at tt) | 699 time points instead of 1,321, 10.7 s instead of 17.5 s | crossings of ck0 and ck180 moved by -0.06 to +0.53 ps | The steps would move by up to half a ps. |
 | Two periods and a 64th a code in the interpolator sweep | 135.6 s (tt) and 141.0 s (ff) instead of 161.2 s and 184.5 s | tt: the curve fails its own check (a chosen crossing 2.15 ps from settled); ff: worst gap 1.15 ps against 0.08 ps, steps moved by up to 1.3 ps | The second crossing after a step has not settled at tt or ff. |
+| Seven trip rounds instead of eight (tt and ff, `build/diag/r7`, a copy of the worktree with `trip_rounds=7`) | trip decks 151.4 s (tt) and 172.3 s (ff) against 168.5 s and 193.1 s, within the load's scatter | trip points moved by up to 0.377 mV (hi_63), settle and decide levels by up to 0.023 mV, sampling instants by 0.17 ps; model errors 249 and 316 at tt (against 174 and 208), 3,450 and 4,572 at ff (against 3,879 and 4,412) | The sampling-instant search centres on the trip point, so a coarser trip point moves the sampling instant and with it the model's error counts. |
 | One slicer a deck instead of 33 (ff) | 484 transient iterations over 122 time points, as with 33 slicers | none | The iterations a time point belong to every slicer, so splitting saves nothing. |
 
 The operating point that `.nodeset` reaches differs from the one gmin stepping reaches by up to 42 uV at the slicers' tail nodes, which sit between devices that are off while the clock is low. The operating point with `noopiter` differs by as much and passes at ff, so the nodeset's own handling, not the size of the difference, stops the run. This was not pursued further.
