@@ -299,7 +299,7 @@ where `pdiff.awk` prints the largest absolute difference of every list of values
 
 ### Attempts that were dropped
 
-Each of these was run by hand with `ngspice -b` on copies of run-folder decks in `build/diag`, with `rusage all` in the control block.
+Each of these was run by hand with `ngspice -b` on copies of run-folder decks in `build/diag`, with `rusage all` in the control block, except the seven-round trip, which ran the whole model bench from a copy of the worktree (`signoff sim signoff/lane.toml model --corner C -j 1 --out build/signoff/r7_C`). The two-period sweeps took their sources from `build/bin/pi_curve sources --codes 64 --first 1.04e-9 --hold 251.953125e-12 --vdd V --out pi_codes.inc` and their curve from `pi_curve curve` with the bench's other options. Gmin and source stepping settings other than `noopiter` were also tried on the trip deck's operating point: with `gminsteps=0` it took 200 iterations (source stepping) and with `gminsteps=3` 215, against 165.
 
 | Attempt | Cost | What it did to the figures | Why it was dropped |
 |---|---|---|---|
