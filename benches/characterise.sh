@@ -58,27 +58,6 @@ for deck in front clock dac dac_loads slicer; do
     [ -f "$decks/$deck.sp" ] || fail "missing $decks/$deck.sp"
 done
 [ -f "$osdi" ] || fail "missing $osdi"
-command -v flock > /dev/null || fail "flock is not on PATH"
-
-# The lane and model benches measure the same blocks at each corner. The first of them to get here measures
-# them and keeps the results under build/cache, keyed by every input, and the other waits and takes them.
-key=$({ cat "$header"; tail -n +2 "$netlist"; echo "$vdd $corner"
-        cat "$root/benches/characterise.sh" "$root/benches/ngspice.sh" "$decks"/*.sp "$bin"/* "$osdi"; } \
-      | sha256sum | cut -c1-32)
-cache=$root/build/cache/characterise/$key
-mkdir -p "$(dirname "$cache")"
-exec {cache_lock}> "$cache.lock"
-flock "$cache_lock"
-if [ -f "$cache/done" ]; then
-    cp "$cache/model.params" "$cache/headline.out" "$cache/deck_times.txt" "$work/"
-    log "took the blocks measured at this corner by another bench from $cache"
-    if (( print )); then
-        cat "$work/headline.out"
-        echo "cpu_seconds = 0.0"
-    fi
-    exit 0
-fi
-
 cd "$work"
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 : > deck_times.txt
@@ -157,29 +136,53 @@ run_deck_finer dac_step "tran 20p 40n"
 tool dac_step "$bin/step_tau" --wave dac_step.dat --signal "v(vep)" --minus "v(ven)" --start 1.01e-9
 log "E step time constant $(figure tau_ns dac_step.out) ns"
 
-# Run the rounds of one slicer search: TAG, kind, rounds, levels a run, then slicer_search options
+# Run the rounds of slicer searches that share one deck a round: NAME, rounds, levels a run, then each
+# search as "tag kind options", its options going to slicer_search's deck and update steps
 run_searches() {
-    local tag=$1 kind=$2 rounds=$3 levels=$4 round stop
-    shift 4
-    tool "$tag.plan" "$bin/slicer_search" plan --sites "$tag.sites" --kind "$kind" --state "$tag.state" \
-        --instances "$tag.instances"
-    local columns
-    columns=$(awk '$1 == "columns" { $1 = ""; $2 = ""; print }' "$tag.plan.out")
+    local name=$1 rounds=$2 levels=$3 round stop spec tag kind delay columns=""
+    shift 3
+    local -a specs=("$@") options parts=()
+    for spec in "${specs[@]}"; do
+        read -r tag kind _ <<< "$spec"
+        tool "$tag.plan" "$bin/slicer_search" plan --sites "$tag.sites" --kind "$kind" --state "$tag.state" \
+            --instances "$tag.instances"
+        columns+=$(awk '$1 == "columns" { $1 = ""; $2 = ""; print }' "$tag.plan.out")
+        parts+=("$work/$tag.instances" "$work/$tag.drive")
+    done
+    delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.6e", t - 7.5e-12 }')
     for ((round = 1; round <= rounds; round++)); do
-        tool "$tag.deck" "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
-            --first-edge "$first_edge" --levels "$levels" "$@"
-        stop=$(figure stop "$tag.deck.out")
-        write_deck "$tag$round" ".param clock_delay=$(awk -v t="$first_edge" 'BEGIN { printf "%.6e", t - 7.5e-12 }')" \
-            "set wr_singlescale
+        stop=0
+        for spec in "${specs[@]}"; do
+            read -r -a options <<< "$spec"
+            tag=${options[0]}
+            options=("${options[@]:2}")
+            tool "$tag.deck" "$bin/slicer_search" deck --state "$tag.state" --out "$tag.drive" --cm "$ctle_cm" \
+                --first-edge "$first_edge" --levels "$levels" "${options[@]}"
+            stop=$(awk -v a="$stop" -v b="$(figure stop "$tag.deck.out")" 'BEGIN { print (b > a ? b : a) }')
+        done
+
+        # The direct Newton attempt at the operating point fails before gmin stepping, so noopiter skips it
+        # (about 100 of 270 iterations). Without it the settle and decide slicers together fall back to
+        # source stepping, at ten times the cost.
+        write_deck "$name$round" ".param clock_delay=$delay
+.option noopiter" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop
-wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/$tag.drive"
-        run_deck_finer "$tag$round" "tran 2p $stop 0 2p"
-        tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$tag$round.dat" \
-            --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "$@"
-        rm -f "$tag$round.dat"
+wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}"
+        run_deck_finer "$name$round" "tran 2p $stop 0 2p"
+        for spec in "${specs[@]}"; do
+            read -r -a options <<< "$spec"
+            tag=${options[0]}
+            options=("${options[@]:2}")
+            tool "$tag.update" "$bin/slicer_search" update --state "$tag.state" --wave "$name$round.dat" \
+                --first-edge "$first_edge" --levels "$levels" --vdd "$vdd" "${options[@]}"
+        done
+        rm -f "$name$round.dat"
     done
-    tool "$tag" "$bin/slicer_search" report --state "$tag.state"
+    for spec in "${specs[@]}"; do
+        read -r tag _ <<< "$spec"
+        tool "$tag" "$bin/slicer_search" report --state "$tag.state"
+    done
 }
 
 # Trip points: the upper data and error slicers at the knots of the trim interpolation and two direct
@@ -194,20 +197,20 @@ wrdata $tag$round.dat$columns" "$decks/slicer.sp" "$work/$tag.instances" "$work/
         echo "lo_$code $vdn $vdp $code light"
     done
 } > trip.sites
-run_searches trip trip "$trip_rounds" 1 --inside --check 110e-12
+run_searches trip "$trip_rounds" 1 "trip trip --inside --check 110e-12"
 
 # Sampling instant, and sensitivity from the level that settles q within the half period and the trip
 # point read 110 ps after the edge, each direction after a 50 mV set of the other sign
 hi_trip=$(figure hi_0 trip.out)
 err_trip=$(figure err_0 trip.out)
 printf 'ahi %s %s 0 real %s\naerr %s %s 0 real %s\n' "$vdp" "$vdn" "$hi_trip" "$vep" "$ven" "$err_trip" > timing.sites
-run_searches timing aperture "$timing_rounds" 4
+run_searches timing "$timing_rounds" 4 "timing aperture"
 for tag in settle decide; do
     printf '%s_hi %s %s 0 real %s\n%s_err %s %s 0 real %s\n' "$tag" "$vdp" "$vdn" "$hi_trip" "$tag" "$vep" "$ven" \
         "$err_trip" > "$tag.sites"
 done
-run_searches settle sensitivity "$sens_rounds" 1 --inside --check "${ui_ps}e-12"
-run_searches decide sensitivity "$sens_rounds" 1 --inside --check 110e-12
+run_searches sensitivity "$sens_rounds" 1 "settle sensitivity --inside --check ${ui_ps}e-12" \
+    "decide sensitivity --inside --check 110e-12"
 
 # Interpolator curve: binary codes in turn, Gray at the pins
 tool pi_codes "$bin/pi_curve" sources --codes 64 --first "$pi_first" --hold "$pi_hold" --vdd "$vdd" --out pi_codes.inc
@@ -228,14 +231,6 @@ tool headline "$bin/blocks" params --corner "$corner" --vdd "$vdd" --ui-ps "$ui_
     --pulses "$pulse_files" --lsb-mv "$lsb_mv" --log dac_curve.log --out model.params \
     --figures ctle_op.out,dac_step.out,trip.out,timing.out,settle.out,decide.out,pi_curve.out
 cat headline.err >&2
-# Keep the results for the other bench at this corner
-rm -rf "$cache.new"
-mkdir "$cache.new"
-cp model.params headline.out deck_times.txt "$cache.new/"
-touch "$cache.new/done"
-rm -rf "$cache"
-mv "$cache.new" "$cache"
-
 cpu_seconds=$(awk '{ s += $2 + $3 } END { printf "%.1f", s }' deck_times.txt)
 log "wrote $work/model.params, $cpu_seconds CPU seconds in ngspice"
 if (( print )); then
