@@ -16,6 +16,8 @@ const std::array<Field, bus_count> fields{{
     {"trim_odd_lo", 6, Format::sign_magnitude, -31, 31},
     {"trim_odd_err", 6, Format::sign_magnitude, -31, 31},
     {"ctle", 2, Format::binary, 0, 3},
+    {"trim_even_zero", 6, Format::sign_magnitude, -31, 31},
+    {"trim_odd_zero", 6, Format::sign_magnitude, -31, 31},
 }};
 
 uint32_t to_pins(const Field& field, int value) {

@@ -18,8 +18,21 @@ struct Field {
 };
 
 // Every coded pin bus, in the order of Codes below
-enum Bus { pi, d, e, trim_even_hi, trim_even_lo, trim_even_err, trim_odd_hi, trim_odd_lo, trim_odd_err, ctle };
-constexpr int bus_count = 10;
+enum Bus {
+    pi,
+    d,
+    e,
+    trim_even_hi,
+    trim_even_lo,
+    trim_even_err,
+    trim_odd_hi,
+    trim_odd_lo,
+    trim_odd_err,
+    ctle,
+    trim_even_zero,
+    trim_odd_zero
+};
+constexpr int bus_count = 12;
 extern const std::array<Field, bus_count> fields;
 
 // Register value to pin bits and back; each throws on a value outside the field

@@ -40,4 +40,9 @@ inline int unsigned_field(uint32_t value, int shift, int width) {
     return static_cast<int>((value >> shift) & ((1u << width) - 1u));
 }
 
+// PHASE register in PI codes, 2^-20 code a step
+inline double phase_codes(uint32_t value) {
+    return unsigned_field(value, 0, 26) / 1048576.0;
+}
+
 }  // namespace gyre::model::reg

@@ -88,14 +88,37 @@ Count check(Model& model, uint64_t bits) {
     model.checker().restart();
     model.link().estimate().clear();
 
+    // Even phase against the far end's symbols, unwrapped, so that a slip shows as a step of a UI
+    const Params& params = model.link().params();
+    const double period = 2.0 * params.ui_ps;
+    auto phase_now = [&] {
+        return model.link().sampling_ps() - static_cast<double>(model.link().periods()) * period +
+               params.slicer_aperture_ps[0];
+    };
+    double low = phase_now();
+    double high = low;
+    double sum = 0.0;
+    uint64_t reads = 0;
+
     // Run in slices until the logic's checker has counted enough bits
     Count count;
     const uint64_t slice = 1u << 20;
     for (int guard = 0; count.bits < bits && guard < 64; ++guard) {
         const uint64_t left = bits - count.bits;
-        model.run_ui(std::max<uint64_t>(std::min(left, slice), 256));
+        const uint64_t words = (std::max<uint64_t>(std::min(left, slice), 256) + 7) / 8;
+        for (uint64_t done = 0; done < words; done += 64) {
+            model.run_words(std::min<uint64_t>(64, words - done));
+            const double phase = phase_now();
+            low = std::min(low, phase);
+            high = std::max(high, phase);
+            sum += phase;
+            ++reads;
+        }
         count.bits = model.read(reg::prbs_bits);
     }
+    const double mean = std::fmod(sum / static_cast<double>(std::max<uint64_t>(reads, 1)), params.ui_ps);
+    count.phase_ps = mean < 0.0 ? mean + params.ui_ps : mean;
+    count.wander_ps = high - low;
     count.errors = model.read(reg::prbs_errors);
     count.rule_violations = model.read(reg::rule_violations);
     count.reference_errors = model.checker().errors();
@@ -110,7 +133,7 @@ double average_phase(Model& model, int reads) {
     double first = 0.0;
     double sum = 0.0;
     for (int i = 0; i < reads; ++i) {
-        const double phase = reg::unsigned_field(model.read(reg::phase), 0, 16) / 1024.0;
+        const double phase = reg::phase_codes(model.read(reg::phase));
         if (i == 0)
             first = phase;
         sum += std::remainder(phase - first, 64.0);

@@ -34,6 +34,8 @@ struct Count {
     uint64_t rule_violations = 0;
     double ber_log10 = 0.0;  // noise errors expected a bit, from the margins of the data decisions
     bool stayed = false;  // still in RUN at the end
+    double phase_ps = 0.0;   // even phase's mean sampling instant in the UI, aperture included
+    double wander_ps = 0.0;  // its peak-to-peak over the run
 };
 
 // Register written before training starts
@@ -52,7 +54,7 @@ Lock settle(Model& model, const Lock& lock, uint64_t cycles);
 // Writes from text such as 0x07=0x00f02083,0x09=0x00d80027
 std::vector<Write> parse_writes(const std::string& text);
 
-// Clear the counts and check at least this many bits in RUN
+// Clear the counts and check at least this many bits in RUN; the sampling phase is read every 16 clk500 cycles
 Count check(Model& model, uint64_t bits);
 
 // Phase register averaged over this many reads, in PI codes modulo 64

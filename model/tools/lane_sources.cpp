@@ -16,8 +16,9 @@ namespace {
 
 const char* tool = "lane_sources";
 
-// Deck node prefix of each bus, in the order of model::Bus
-const std::array<const char*, model::bus_count> prefixes{"c", "d", "e", "teh", "tel", "tee", "toh", "tol", "toe", "pk"};
+// Deck node prefix of each bus, in the order of model::Bus; the lane deck has no zero slicers yet
+const std::array<const char*, model::bus_count> prefixes{"c",   "d",   "e",   "teh", "tel",   "tee",
+                                                         "toh", "tol", "toe", "pk",  nullptr, nullptr};
 
 std::map<std::string, double> read_figures(const std::string& path) {
     std::ifstream file(path);
@@ -77,7 +78,8 @@ int main(int argc, char** argv) {
         // Write the sources, calibration off
         std::string text = "* code pins from the model's training\n";
         for (int bus = 0; bus < model::bus_count; ++bus)
-            text += bus_sources(model::fields[bus], prefixes[bus], static_cast<uint32_t>(pins.value[bus]));
+            if (prefixes[bus] != nullptr)
+                text += bus_sources(model::fields[bus], prefixes[bus], static_cast<uint32_t>(pins.value[bus]));
         text += "Vcal cal 0 0\n";
         std::ofstream out(options.text("out"));
         if (!(out << text) || !out.flush())

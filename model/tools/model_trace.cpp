@@ -17,7 +17,7 @@ const char* tool = "model_trace";
 
 int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
-        const gyre::Options options(argc, argv, {"params", "ctle", "ppm", "cycles", "every", "noise-mv", "jitter-ps", "seed"},
+        const gyre::Options options(argc, argv, {"params", "ctle", "ppm", "cycles", "every", "noise-mv", "jitter-ps", "seed", "registers"},
                                     {});
         const auto params = model::Params::read(options.text("params"));
         model::LinkOptions link;
@@ -37,6 +37,9 @@ int main(int argc, char** argv) {
         const auto lane = model::LanePattern::generated(400, 40);
         model::Model run(params, link, model::Pattern(0x22, lane.neighbour_seeds), model::make_verilated_logic());
         run.reset();
+        if (options.has("registers"))
+            for (const model::Write& write : model::parse_writes(options.text("registers")))
+                run.write(write.address, write.value);
         run.write(model::reg::ctle, static_cast<uint32_t>(ctle_code));
         run.write(model::reg::control, model::reg::run);
         gyre::progress(tool, "tracing " + std::to_string(cycles) + " clk500 cycles at " + std::to_string(link.ppm) +
@@ -54,7 +57,7 @@ int main(int argc, char** argv) {
             const uint32_t levels = run.read(model::reg::levels);
             const uint32_t phase = run.read(model::reg::phase);
             const double time_us = (run.words() - start) * 0.5e-3;
-            const double code = model::reg::unsigned_field(phase, 0, 16) / 1024.0;
+            const double code = model::reg::phase_codes(phase);
             double step = code - last;
             step -= 64.0 * std::floor((step + 32.0) / 64.0);
             unwrapped += step;
