@@ -165,6 +165,8 @@ void Link::apply(const Codes& pins) {
     e_target_mv_ = params_.dac_e_mv[pins[Bus::e]];
     for (int s = 0; s < slicer_count; ++s)
         trim_mv_[s] = params_.trim_mv[s][pins.value[Bus::trim_even_hi + s]];
+    zero_trim_mv_[0] = params_.trim_mv[Slicer::even_err][pins[Bus::trim_even_zero]];
+    zero_trim_mv_[1] = params_.trim_mv[Slicer::odd_err][pins[Bus::trim_odd_zero]];
     e_step_ = 1.0 - std::exp(-params_.ui_ps / (params_.dac_e_tau_ns * 1e3));
     pins_ = pins;
 }
@@ -270,6 +272,7 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
                                          params_.slicer_aperture_ps[first_slicer + 2]};
     std::array<double, 3> v{};
     superpose(start_ps + jitter, aperture, v);
+    const double zero_mv = v[2];
     std::array<bool, 3> q{};
     for (int s = 0; s < 3; ++s) {
         if (options_.estimate_errors && s < 2 && options_.noise_mv > 0.0) {
@@ -281,7 +284,16 @@ Link::Decision Link::decide(double start_ps, int first_slicer) {
             v[s] += options_.noise_mv * noise_();
         q[s] = slice(first_slicer + s, v[s], threshold[s]);
     }
-    return {q[0], q[1], q[2]};
+
+    // Zero slicer, the error slicer's twin at threshold 0 with its own trim
+    const int phase = first_slicer == Slicer::even_hi ? 0 : 1;
+    const int twin = first_slicer + 2;
+    bool& zero = previous_zero_[phase];
+    const double x = zero_mv - params_.slicer_offset_mv[twin] - zero_trim_mv_[phase] +
+                     (options_.noise_mv > 0.0 ? options_.noise_mv * noise_() : 0.0);
+    if (std::fabs(x) >= params_.slicer_sensitivity_mv[twin])
+        zero = x > 0.0;
+    return {q[0], q[1], q[2], zero};
 }
 
 Word Link::next_word() {
@@ -295,6 +307,7 @@ Word Link::next_word() {
         word.hi |= static_cast<uint8_t>(first.hi << bit | second.hi << (bit + 1));
         word.data |= static_cast<uint8_t>((first.hi ^ first.lo) << bit | (second.hi ^ second.lo) << (bit + 1));
         word.err |= static_cast<uint8_t>(first.err << bit | second.err << (bit + 1));
+        word.zero |= static_cast<uint8_t>(first.zero << bit | second.zero << (bit + 1));
         ++period_;
     }
     return word;

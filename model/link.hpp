@@ -67,6 +67,7 @@ struct Word {
     uint8_t data = 0;
     uint8_t hi = 0;
     uint8_t err = 0;
+    uint8_t zero = 0;
 };
 
 // Pulse samples on a fixed grid of phases inside the UI, oldest symbol's tap first
@@ -117,7 +118,7 @@ public:
 
 private:
     struct Decision {
-        bool hi, lo, err;
+        bool hi, lo, err, zero;
     };
 
     Decision decide(double start_ps, int first_slicer);
@@ -140,6 +141,8 @@ private:
     double e_step_ = 0.0;
     std::array<double, slicer_count> trim_mv_{};
     std::array<bool, slicer_count> previous_{};
+    std::array<double, 2> zero_trim_mv_{};
+    std::array<bool, 2> previous_zero_{};
 
     // Symbols sent as +-1, each written twice so that every window is contiguous; callers may look back 16k UI
     static constexpr int ring_size = 16384;

@@ -56,6 +56,8 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     gyre::print_figure(name + "_reference_errors", static_cast<double>(count.reference_errors));
     gyre::print_figure(name + "_reference_bits", static_cast<double>(count.reference_bits));
     gyre::print_figure(name + "_ber_log10", count.ber_log10);
+    gyre::print_figure(name + "_phase_ps", count.phase_ps);
+    gyre::print_figure(name + "_wander_codes", count.wander_ps / (2.0 * params.ui_ps / 64.0));
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
     return count.ber_log10;
 }
