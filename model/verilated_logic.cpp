@@ -35,6 +35,7 @@ public:
         top_->data_in = word.data;
         top_->hi_in = word.hi;
         top_->err_in = word.err;
+        top_->zero_in = word.zero;
         top_->clk2g = 1;
         top_->eval();
         top_->clk2g = 0;
@@ -53,6 +54,8 @@ public:
         pins[Bus::trim_odd_lo] = top_->trim_odd_lo;
         pins[Bus::trim_odd_err] = top_->trim_odd_err;
         pins[Bus::ctle] = top_->ctle_pk;
+        pins[Bus::trim_even_zero] = top_->trim_even_zero;
+        pins[Bus::trim_odd_zero] = top_->trim_odd_zero;
         pins.cal = top_->ctle_cal;
         return pins;
     }

@@ -6,17 +6,19 @@ module deser2g (
   input  logic [7:0]  data_in,
   input  logic [7:0]  hi_in,
   input  logic [7:0]  err_in,
+  input  logic [7:0]  zero_in,
   output logic        clk500,
   output logic        rst500_n,
   output logic [31:0] data_word,
   output logic [31:0] hi_word,
-  output logic [31:0] err_word
+  output logic [31:0] err_word,
+  output logic [31:0] zero_word
 );
 
   logic [1:0]  reset_sync;
   logic        divider_rst_n;
   logic [1:0]  phase;
-  logic [31:0] data_shift, hi_shift, err_shift;
+  logic [31:0] data_shift, hi_shift, err_shift, zero_shift;
 
   // Release reset on a clk2g rising edge
   always_ff @(posedge clk2g or negedge rst_n)
@@ -44,11 +46,12 @@ module deser2g (
     else
       rst500_n <= 1'b1;
 
-  // Shift in the three streams, earliest byte lowest
+  // Shift in the four streams, earliest byte lowest
   always_ff @(posedge clk2g) begin
     data_shift <= {data_in, data_shift[31:8]};
     hi_shift   <= {hi_in, hi_shift[31:8]};
     err_shift  <= {err_in, err_shift[31:8]};
+    zero_shift <= {zero_in, zero_shift[31:8]};
   end
 
   // Hand the last four bytes to the clk500 domain
@@ -56,6 +59,7 @@ module deser2g (
     data_word <= data_shift;
     hi_word   <= hi_shift;
     err_word  <= err_shift;
+    zero_word <= zero_shift;
   end
 
 endmodule

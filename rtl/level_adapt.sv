@@ -14,9 +14,7 @@ module level_adapt (
   input  logic [7:0]  discard_cycles,
   input  logic [7:0]  settle_pairs,
   input  logic [5:0]  e_init,
-  input  logic        zero_timing,
   output logic        upper,
-  output logic        zero_block,
   output logic        vote_valid,
   output logic        settled,
   output logic [6:0]  e_code,
@@ -95,7 +93,6 @@ module level_adapt (
       pair_count  <= '0;
       voting      <= 1'b0;
       upper       <= 1'b1;
-      zero_block  <= 1'b0;
     end else if (clear) begin
       e_plus      <= '0;
       e_minus     <= '0;
@@ -104,7 +101,6 @@ module level_adapt (
       pair_count  <= '0;
       voting      <= 1'b0;
       upper       <= 1'b1;
-      zero_block  <= 1'b0;
     end else if (start || restart) begin
       if (start) begin
         e_plus  <= {1'b0, e_init, 8'd0};
@@ -114,22 +110,20 @@ module level_adapt (
       pair_count  <= '0;
       voting      <= 1'b0;
       upper       <= 1'b1;
-      zero_block  <= 1'b0;
     end else if (active) begin
-      if (voting && !zero_block) begin
+      if (voting) begin
         if (upper)
           e_plus <= e_limited;
         else
           e_minus <= e_limited;
       end
 
-      // Blocks run E+, E-, then E = 0 for the zero-level timing votes when those are on
+      // Alternate E+ and E- blocks
       if (block_end) begin
         block_count <= '0;
         voting      <= 1'b0;
-        upper       <= !upper && (zero_block || !zero_timing);
-        zero_block  <= !upper && !zero_block && zero_timing;
-        if (!upper && !zero_block) begin
+        upper       <= !upper;
+        if (!upper) begin
           if (pair_count != 9'h1ff)
             pair_count <= pair_count + 9'd1;
           if (settled)
@@ -145,7 +139,7 @@ module level_adapt (
   // DAC codes from the top bits
   assign e_plus_code  = e_plus[14:8];
   assign e_minus_code = e_minus[14:8];
-  assign e_code       = zero_block ? 7'd0 : upper ? e_plus_code : e_minus_code;
+  assign e_code       = upper ? e_plus_code : e_minus_code;
 
   // D = (E+ - E-) / 4, rounded and clamped to 0..63
   assign code_span = {e_plus_code[6], e_plus_code, 1'b0} - {e_minus_code[6], e_minus_code, 1'b0};

@@ -1,48 +1,52 @@
-// Mueller-Muller clock recovery
+// Clock recovery
 
 module mm_cdr (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        loop_on,
   input  logic        integrate,
+  input  logic        hold,
   input  logic        slew,
   input  logic [5:0]  target,
   input  logic        clear_freq,
   input  logic [31:0] data_word,
   input  logic [31:0] hi_word,
   input  logic [31:0] err_word,
+  input  logic [31:0] zero_word,
   input  logic        upper,
-  input  logic        zero_timing,
-  input  logic        zero_block,
+  input  logic        zero_slicer,
   input  logic        vote_valid,
   input  logic [2:0]  kp,
   input  logic [2:0]  ki,
   input  logic [7:0]  bias,
   output logic [5:0]  pi_code,
-  output logic [15:0] phase,
+  output logic [25:0] phase,
   output logic [19:0] freq
 );
 
   import rx_pkg::*;
 
-  localparam logic signed [20:0] FREQ_MAX = 21'sh7ffff;
-  localparam logic signed [20:0] FREQ_MIN = -21'sh80000;
+  localparam logic signed [20:0] FREQ_MAX  = 21'sh7ffff;
+  localparam logic signed [20:0] FREQ_MIN  = -21'sh80000;
+  localparam logic signed [25:0] STEP_MAX = 26'sh0fffff;
+  localparam logic signed [25:0] STEP_MIN = -26'sh0fffff;
 
-  logic [CLOCK_UIS:0]  same_level, at_zero, above;
+  logic [31:0]        same_level, at_zero, above;
   logic [31:0]        level_plus, level_minus;
   logic [31:0]        vote_early, vote_late;
   logic               counting;
+  logic [5:0]         late_count, early_count;
+  logic               no_votes;
   logic signed [10:0] net_votes;
-  logic signed [17:0] proportional;
+  logic signed [25:0] proportional;
   logic signed [17:0] integral_step;
-  logic signed [17:0] phase_step;
-  logic signed [15:0] phase_limited;
+  logic signed [25:0] phase_step;
   logic signed [20:0] freq_next;
   logic [5:0]         code_distance;
 
   // Levels of each UI, mirrored while E tracks -H
   always_comb
-    for (int k = 0; k <= CLOCK_UIS; k++) begin
+    for (int k = 0; k < 32; k++) begin
       at_zero[k]    = data_word[k];
       same_level[k] = !data_word[k] && (upper ? hi_word[k] : !hi_word[k]);
       above[k]      = upper ? err_word[k] : !err_word[k];
@@ -51,39 +55,42 @@ module mm_cdr (
   assign level_plus  = hi_word & ~data_word;
   assign level_minus = ~hi_word & ~data_word;
 
-  // z(k) = e(k) s(k+1) on UIs at the tracked level, late when positive.
-  // With zero_timing, the sign of each UI at 0 after an outer level instead, read with E = 0;
-  // it is zero where the two cursors are equal.
+  // Partial-response vote e(k) (a(k+1) - a(k-2)) on UIs at the tracked level, late when positive.
+  // a(k+1) is +1 for a next UI at that level and a(k-2) is +1 for a previous one, so only UIs
+  // with exactly one outer-level neighbour vote. Its mean is zero where h(-1) = h(2).
+  // With zero_slicer, the sign of each UI at 0 after an outer level from the zero slicer
+  // instead; it is zero where h0 = h1.
   always_comb begin
     vote_late  = '0;
     vote_early = '0;
-    for (int k = 0; k < CLOCK_UIS; k++)
-      if (zero_timing) begin
-        vote_late[k + 1]  = data_word[k + 1] && (err_word[k + 1] ? level_minus[k] : level_plus[k]);
-        vote_early[k + 1] = data_word[k + 1] && (err_word[k + 1] ? level_plus[k] : level_minus[k]);
+    for (int k = 1; k < CLOCK_UIS; k++)
+      if (zero_slicer) begin
+        vote_late[k]  = data_word[k] && (zero_word[k] ? level_minus[k - 1] : level_plus[k - 1]);
+        vote_early[k] = data_word[k] && (zero_word[k] ? level_plus[k - 1] : level_minus[k - 1]);
       end else begin
-        vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] : at_zero[k + 1]);
-        vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] : same_level[k + 1]);
+        vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] && at_zero[k - 1]
+                                                   : at_zero[k + 1] && same_level[k - 1]);
+        vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] && same_level[k - 1]
+                                                   : same_level[k + 1] && at_zero[k - 1]);
       end
   end
 
-  assign counting = vote_valid && (zero_timing ? zero_block : !zero_block);
+  assign counting = loop_on && !hold && (zero_slicer || vote_valid);
 
-  // Net votes in 1/16 vote, bias added
-  assign net_votes = counting ?
-                     {1'b0, popcount32(vote_late), 4'd0} - {1'b0, popcount32(vote_early), 4'd0} +
-                     {{3{bias[7]}}, bias} :
-                     11'sd0;
+  // Net votes in 1/16 vote. The bias is added only in cycles without a vote, so that a loop
+  // started where the eye is closed walks until votes appear, and the lock point does not move.
+  assign late_count  = popcount32(vote_late);
+  assign early_count = popcount32(vote_early);
+  assign no_votes    = late_count == 6'd0 && early_count == 6'd0;
+  assign net_votes   = !counting ? 11'sd0 :
+                       no_votes ? {{3{bias[7]}}, bias} :
+                       {1'b0, late_count, 4'd0} - {1'b0, early_count, 4'd0};
 
-  // Proportional path in 1/1024 code, integral path in 2^-20 code a cycle
-  assign proportional  = $signed({{7{net_votes[10]}}, net_votes} << kp) >>> 4;
+  // Proportional path 2^kp / 16384 code a 1/16 vote, integral path 2^ki x 2^-20 code a cycle, both in 2^-20 code
+  assign proportional  = {{15{net_votes[10]}}, net_votes} << ({1'b0, kp} + 4'd6);
   assign integral_step = {{7{net_votes[10]}}, net_votes} << ki;
   assign freq_next     = {freq[19], freq} - {{3{integral_step[17]}}, integral_step};
-  assign phase_step    = {{8{freq[19]}}, freq[19:10]} - proportional;
-
-  // Never more than one code a cycle
-  assign phase_limited = phase_step > 18'sd1023 ? 16'sd1023 :
-                         phase_step < -18'sd1023 ? -16'sd1023 : phase_step[15:0];
+  assign phase_step    = {{6{freq[19]}}, freq} - proportional;
 
   assign code_distance = target - pi_code;
 
@@ -94,17 +101,18 @@ module mm_cdr (
     end else begin
       if (clear_freq)
         freq <= '0;
-      else if (loop_on && integrate)
+      else if (integrate && counting)
         freq <= freq_next > FREQ_MAX ? FREQ_MAX[19:0] : freq_next < FREQ_MIN ? FREQ_MIN[19:0] : freq_next[19:0];
 
+      // Never more than one code a cycle
       if (slew) begin
         if (code_distance != 6'd0)
-          phase <= {code_distance[5] ? pi_code - 6'd1 : pi_code + 6'd1, 10'd0};
+          phase <= {code_distance[5] ? pi_code - 6'd1 : pi_code + 6'd1, 20'd0};
       end else if (loop_on) begin
-        phase <= phase + phase_limited;
+        phase <= phase + (phase_step > STEP_MAX ? STEP_MAX : phase_step < STEP_MIN ? STEP_MIN : phase_step);
       end
     end
 
-  assign pi_code = phase[15:10];
+  assign pi_code = phase[25:20];
 
 endmodule

@@ -8,12 +8,13 @@ module offset_cal (
   input  logic [1:0]  data_pair,
   input  logic [1:0]  hi_pair,
   input  logic [1:0]  err_pair,
+  input  logic [1:0]  zero_pair,
   input  logic [7:0]  step_words,
   input  logic [7:0]  settle_cycles,
   output logic        done,
   output logic        fail,
   output logic [2:0]  fail_slicer,
-  output logic [35:0] trims
+  output logic [47:0] trims
 );
 
   import rx_pkg::*;
@@ -26,8 +27,8 @@ module offset_cal (
   logic        first;
   logic        direction_up;
   logic [8:0]  votes;
-  logic [5:0]  sample;
-  logic [5:0]  trim [6];
+  logic [7:0]  sample;
+  logic [5:0]  trim [8];
   logic [5:0]  trim_now;
   logic        reads_high;
   logic        direction;
@@ -40,6 +41,8 @@ module offset_cal (
   assign sample[3] = hi_pair[1];
   assign sample[4] = data_pair[1] ^ hi_pair[1];
   assign sample[5] = err_pair[1];
+  assign sample[6] = zero_pair[0];
+  assign sample[7] = zero_pair[1];
 
   // Step until the majority changes side, failing at an end stop
   assign trim_now   = trim[slicer];
@@ -58,14 +61,14 @@ module offset_cal (
       done         <= 1'b0;
       fail         <= 1'b0;
       fail_slicer  <= '0;
-      for (int i = 0; i < 6; i++)
+      for (int i = 0; i < 8; i++)
         trim[i] <= '0;
     end else if (clear || !active) begin
       step <= IDLE;
       if (clear) begin
         done <= 1'b0;
         fail <= 1'b0;
-        for (int i = 0; i < 6; i++)
+        for (int i = 0; i < 8; i++)
           trim[i] <= '0;
       end
     end else begin
@@ -98,7 +101,7 @@ module offset_cal (
           direction_up <= direction;
           count        <= '0;
           if (!first && reads_high != direction_up) begin
-            if (slicer == 3'd5) begin
+            if (slicer == 3'd7) begin
               step <= FINISHED;
               done <= 1'b1;
             end else begin
@@ -121,7 +124,7 @@ module offset_cal (
     end
 
   always_comb
-    for (int i = 0; i < 6; i++)
+    for (int i = 0; i < 8; i++)
       trims[6 * i +: 6] = trim[i];
 
 endmodule

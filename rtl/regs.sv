@@ -11,7 +11,7 @@ module regs (
   // Control fields
   output logic        run,
   output logic        check_rules,
-  output logic        zero_timing,
+  output logic        zero_slicer,
   output logic        clear_counts,
   output logic [1:0]  ctle_peaking,
   output logic [7:0]  cal_timeout,
@@ -45,9 +45,8 @@ module regs (
   input  logic [6:0]  e_minus,
   input  logic [5:0]  d_code,
   input  logic [5:0]  common_trim,
-  input  logic [35:0] trims,
-  input  logic [15:0] phase,
-  input  logic [5:0]  pi_code,
+  input  logic [47:0] trims,
+  input  logic [25:0] phase,
   input  logic [19:0] freq
 );
 
@@ -78,7 +77,7 @@ module regs (
     if (!rst_n) begin
       run            <= 1'b0;
       check_rules    <= 1'b0;
-      zero_timing    <= 1'b1;
+      zero_slicer    <= 1'b0;
       clear_counts   <= 1'b0;
       ctle_peaking   <= 2'd3;
       cal_timeout    <= 8'd32;
@@ -93,13 +92,11 @@ module regs (
       kp             <= 3'd3;
       ki             <= 3'd0;
       lock_dwell     <= 8'd32;
-      // -16 moves the zero-level lock point about 1 ps later, onto the error-free window's centre
-      mm_bias        <= 8'hf0;
+      mm_bias        <= 8'h00;
       pi_init        <= 6'd0;
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
-      // -40 moves the phase 0.25 code a cycle, faster than the 0.20 of a far end 200 ppm slow
-      bias_lock      <= 8'hd8;
+      bias_lock      <= 8'h00;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
       if (reg_write)
@@ -127,7 +124,7 @@ module regs (
           ADDR_MM: begin
             kp          <= reg_wdata[2:0];
             ki          <= reg_wdata[6:4];
-            zero_timing <= reg_wdata[7];
+            zero_slicer <= reg_wdata[7];
             lock_dwell <= reg_wdata[15:8];
             mm_bias    <= reg_wdata[23:16];
           end
@@ -154,16 +151,16 @@ module regs (
         ADDR_CAL:             reg_rdata <= {16'd0, settle_cycles, step_words};
         ADDR_LEVEL:           reg_rdata <= {settle_pairs, discard_cycles, 4'd0, block_cycles};
         ADDR_LEVEL_INIT:      reg_rdata <= {26'd0, e_init};
-        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, zero_timing, ki, 1'b0, kp};
+        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, zero_slicer, ki, 1'b0, kp};
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
         ADDR_MM_LOCK:         reg_rdata <= {8'd0, bias_lock, 9'd0, ki_lock, 1'b0, kp_lock};
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;
         ADDR_PRBS_BITS:       reg_rdata <= prbs_bits;
         ADDR_RULE_VIOLATIONS: reg_rdata <= {16'd0, rule_violations};
         ADDR_LEVELS:          reg_rdata <= {2'd0, common_trim, 2'd0, d_code, 1'b0, e_minus, 1'b0, e_plus};
-        ADDR_TRIMS_EVEN:      reg_rdata <= {10'd0, trims[17:12], 2'd0, trims[11:6], 2'd0, trims[5:0]};
-        ADDR_TRIMS_ODD:       reg_rdata <= {10'd0, trims[35:30], 2'd0, trims[29:24], 2'd0, trims[23:18]};
-        ADDR_PHASE:           reg_rdata <= {10'd0, pi_code, phase};
+        ADDR_TRIMS_EVEN:      reg_rdata <= {2'd0, trims[41:36], 2'd0, trims[17:12], 2'd0, trims[11:6], 2'd0, trims[5:0]};
+        ADDR_TRIMS_ODD:       reg_rdata <= {2'd0, trims[47:42], 2'd0, trims[35:30], 2'd0, trims[29:24], 2'd0, trims[23:18]};
+        ADDR_PHASE:           reg_rdata <= {6'd0, phase};
         ADDR_FREQ:            reg_rdata <= {12'd0, freq};
         default:              reg_rdata <= '0;
       endcase

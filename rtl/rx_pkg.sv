@@ -24,6 +24,8 @@ package rx_pkg;
   localparam int SLICER_ODD_HI   = 3;
   localparam int SLICER_ODD_LO   = 4;
   localparam int SLICER_ODD_ERR  = 5;
+  localparam int SLICER_EVEN_ZERO = 6;
+  localparam int SLICER_ODD_ZERO  = 7;
 
   // Trim end stops, -31 and +31
   localparam logic [5:0] TRIM_MAX = 6'b011111;

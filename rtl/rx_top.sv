@@ -6,6 +6,7 @@ module rx_top (
   input  logic [7:0]  data_in,
   input  logic [7:0]  hi_in,
   input  logic [7:0]  err_in,
+  input  logic [7:0]  zero_in,
   output logic        clk500,
   input  logic        reg_write,
   input  logic [7:0]  reg_addr,
@@ -20,6 +21,8 @@ module rx_top (
   output logic [5:0]  trim_odd_hi,
   output logic [5:0]  trim_odd_lo,
   output logic [5:0]  trim_odd_err,
+  output logic [5:0]  trim_even_zero,
+  output logic [5:0]  trim_odd_zero,
   output logic [1:0]  ctle_pk,
   output logic        ctle_cal,
   output logic [2:0]  state
@@ -28,10 +31,10 @@ module rx_top (
   import rx_pkg::*;
 
   logic        rst500_n;
-  logic [31:0] data_word, hi_word, err_word;
+  logic [31:0] data_word, hi_word, err_word, zero_word;
 
   // Register fields
-  logic        run, check_rules, clear_counts, zero_timing;
+  logic        run, check_rules, clear_counts, zero_slicer;
   logic [7:0]  cal_timeout, lock_timeout, check_timeout;
   logic [7:0]  step_words, settle_cycles;
   logic [11:0] block_cycles;
@@ -42,7 +45,6 @@ module rx_top (
   logic [2:0]  kp_lock, ki_lock;
   logic [7:0]  bias_lock;
   logic        acquiring;
-  logic        zero_votes;
   logic [5:0]  pi_init;
 
   // Sequencer controls
@@ -56,13 +58,13 @@ module rx_top (
   logic        checker_enable, count_enable, count_clear;
 
   // Loop state
-  logic [35:0] cal_trims;
-  logic [35:0] trims;
-  logic        upper, zero_block, vote_valid, settled;
+  logic [47:0] cal_trims;
+  logic [47:0] trims;
+  logic        upper, vote_valid, settled;
   logic [6:0]  level_e, e_plus, e_minus;
   logic [5:0]  level_d, common_trim;
   logic [5:0]  pi_code;
-  logic [15:0] phase;
+  logic [25:0] phase;
   logic [19:0] freq;
 
   // Checker and rule violations
@@ -80,11 +82,13 @@ module rx_top (
     .data_in   (data_in),
     .hi_in     (hi_in),
     .err_in    (err_in),
+    .zero_in   (zero_in),
     .clk500    (clk500),
     .rst500_n  (rst500_n),
     .data_word (data_word),
     .hi_word   (hi_word),
-    .err_word  (err_word)
+    .err_word  (err_word),
+    .zero_word (zero_word)
   );
 
   regs registers (
@@ -96,7 +100,7 @@ module rx_top (
     .reg_rdata       (reg_rdata),
     .run             (run),
     .check_rules     (check_rules),
-    .zero_timing     (zero_timing),
+    .zero_slicer     (zero_slicer),
     .clear_counts    (clear_counts),
     .ctle_peaking    (ctle_pk),
     .cal_timeout     (cal_timeout),
@@ -130,7 +134,6 @@ module rx_top (
     .common_trim     (common_trim),
     .trims           (trims),
     .phase           (phase),
-    .pi_code         (pi_code),
     .freq            (freq)
   );
 
@@ -178,6 +181,7 @@ module rx_top (
     .data_pair     (data_word[1:0]),
     .hi_pair       (hi_word[1:0]),
     .err_pair      (err_word[1:0]),
+    .zero_pair     (zero_word[1:0]),
     .step_words    (step_words),
     .settle_cycles (settle_cycles),
     .done          (cal_done),
@@ -200,9 +204,7 @@ module rx_top (
     .discard_cycles (discard_cycles),
     .settle_pairs   (settle_pairs),
     .e_init         (e_init),
-    .zero_timing    (zero_votes),
     .upper          (upper),
-    .zero_block     (zero_block),
     .vote_valid     (vote_valid),
     .settled        (settled),
     .e_code         (level_e),
@@ -215,23 +217,21 @@ module rx_top (
   // Acquisition gains and bias in the first LOCK, tracking ones in the retry and after
   assign acquiring = state == STATE_LOCK && !retried;
 
-  // Zero-level timing votes once the frequency has been learned
-  assign zero_votes = zero_timing && !acquiring;
-
   mm_cdr clock_loop (
     .clk        (clk500),
     .rst_n      (rst500_n),
     .loop_on    (loop_on),
     .integrate  (integrate),
+    .hold       (1'b0),
     .slew       (slew),
     .target     (slew_target),
     .clear_freq (clear_freq),
     .data_word  (data_word),
     .hi_word    (hi_word),
     .err_word   (err_word),
+    .zero_word  (zero_word),
     .upper       (upper),
-    .zero_timing (zero_votes),
-    .zero_block  (zero_block),
+    .zero_slicer (zero_slicer),
     .vote_valid  (vote_valid),
     .kp         (acquiring ? kp_lock : kp),
     .ki         (acquiring ? ki_lock : ki),
@@ -280,7 +280,7 @@ module rx_top (
     end
 
   // Trims with the common part, clamped to -31..+31
-  for (genvar i = 0; i < 6; i++) begin : trim_clamp
+  for (genvar i = 0; i < 8; i++) begin : trim_clamp
     logic signed [6:0] sum;
     assign sum = {cal_trims[6 * i + 5], cal_trims[6 * i +: 6]} + {common_trim[5], common_trim};
     assign trims[6 * i +: 6] = sum > 7'sd31 ? TRIM_MAX : sum < -7'sd31 ? TRIM_MIN : sum[5:0];
@@ -298,6 +298,8 @@ module rx_top (
       trim_odd_hi   <= '0;
       trim_odd_lo   <= '0;
       trim_odd_err  <= '0;
+      trim_even_zero <= '0;
+      trim_odd_zero  <= '0;
       ctle_cal      <= 1'b0;
     end else begin
       pi_gray       <= pi_to_pins(pi_code);
@@ -309,6 +311,8 @@ module rx_top (
       trim_odd_hi   <= trim_to_pins(trims[6 * SLICER_ODD_HI +: 6]);
       trim_odd_lo   <= trim_to_pins(trims[6 * SLICER_ODD_LO +: 6]);
       trim_odd_err  <= trim_to_pins(trims[6 * SLICER_ODD_ERR +: 6]);
+      trim_even_zero <= trim_to_pins(trims[6 * SLICER_EVEN_ZERO +: 6]);
+      trim_odd_zero  <= trim_to_pins(trims[6 * SLICER_ODD_ZERO +: 6]);
       ctle_cal      <= cal_active;
     end
 

@@ -161,7 +161,7 @@ module sequencer (
   assign loop_on        = level_active && !walking;
   assign integrate      = loop_on && level_settled;
   assign slew           = state == STATE_RESET || state == STATE_CAL || (state == STATE_LOCK && walking);
-  assign clear_freq     = state == STATE_RESET || state == STATE_CAL;
+  assign clear_freq     = slew;
   assign checker_enable = state == STATE_CHECK || state == STATE_RUN;
   assign count_enable   = state == STATE_RUN;
 

@@ -65,7 +65,8 @@ public:
     double level_codes = 40.0;          // H in DAC codes
     double noise_codes = 1.0;           // Gaussian sigma at the slicers
     double common_offset_codes = 0.0;   // CTLE output offset in normal mode
-    double offsets[6] = {};             // slicer offsets in trim codes, even_hi even_lo even_err odd_hi odd_lo odd_err
+    double offsets[8] = {};             // slicer offsets in trim codes, even_hi even_lo even_err odd_hi odd_lo odd_err,
+                                        // then even_zero odd_zero
     long cycles = 0;                    // clk500 cycles
     int largest_pi_step = 0;
 
@@ -74,7 +75,7 @@ public:
         top.reg_write = 0;
         top.reg_addr = 0;
         top.reg_wdata = 0;
-        top.data_in = top.hi_in = top.err_in = 0;
+        top.data_in = top.hi_in = top.err_in = top.zero_in = 0;
 
         // Reset from the first evaluation, with no falling edge on rst_n
         top.rst_n = 0;
@@ -133,7 +134,7 @@ public:
 private:
     // Eight UIs at 2 GHz from the current codes, then one clk2g period
     void step2g() {
-        unsigned data = 0, hi = 0, err = 0;
+        unsigned data = 0, hi = 0, err = 0, zero = 0;
         for (int ui = 0; ui < 8; ++ui) {
             const int slicer = (ui & 1) ? 3 : 0;
             const double v = top.ctle_cal ? 0.0 : symbol() * level_codes + common_offset_codes;
@@ -144,13 +145,17 @@ private:
             const bool upper = v + noise() + offsets[slicer] > d + trim_from_pins(trims[slicer]);
             const bool lower = v + noise() + offsets[slicer + 1] > -d + trim_from_pins(trims[slicer + 1]);
             const bool error = v + noise() + offsets[slicer + 2] > e + trim_from_pins(trims[slicer + 2]);
+            const unsigned zero_trim = (ui & 1) ? top.trim_odd_zero : top.trim_even_zero;
+            const bool at_zero = v + noise() + offsets[6 + (ui & 1)] > trim_from_pins(zero_trim);
             data |= static_cast<unsigned>(upper ^ lower) << ui;
             hi |= static_cast<unsigned>(upper) << ui;
             err |= static_cast<unsigned>(error) << ui;
+            zero |= static_cast<unsigned>(at_zero) << ui;
         }
         top.data_in = static_cast<uint8_t>(data);
         top.hi_in = static_cast<uint8_t>(hi);
         top.err_in = static_cast<uint8_t>(err);
+        top.zero_in = static_cast<uint8_t>(zero);
 
         const bool clk500_before = top.clk500;
         top.clk2g = 1;
