@@ -1,0 +1,32 @@
+# Clock-loop vote at ±200 ppm
+
+The clock loop needs a timing vote that is counted in most cycles, restores the phase from both sides of the eye from acquisition on, and centres both phases. Two votes were compared on the model before one was built:
+
+- (a) a partial-response Mueller-Muller vote on the outer-level error samples, e(k) (a(k+1) − a(k−2)) on every UI decided at the level that E tracks, mirrored for −H, whose mean is zero where h(−1) = h(2). It needs no new circuit and is counted in the E+ and E− blocks (104 of every 128 cycles).
+- (b) a fourth slicer per phase at zero threshold, the error slicer's twin with its own trim and demultiplexer, so 32 more bits reach the logic at 2 GHz. Its vote is the sign of every UI decided 0 after an outer level, which holds h1 − h0, and it is counted in every cycle on both phases.
+
+Both votes ran in the same build (commit c6f93f7, where bit 7 of MM selected the zero-slicer vote), with the same loop: acquisition gains in the first LOCK (`kp_lock` 7, `ki_lock` 2), tracking gains after it (`kp` 3, `ki` 0), and a bias of −8 that counts only in cycles without a vote. In the model the zero slicer takes the error slicer's offset, sensitivity, aperture and trim table, and the logic calibrates it like the other six. No circuit of the zero slicer exists yet. Every figure here comes from the model with the Verilated logic, on the block figures of the model bench at commit 637493d (`/work/scratch/model_base/spec/model/C/model.params`), with 1 mV of noise and 0.5 ps of jitter.
+
+## Commands
+
+    build/bin/model --params P --no-lane --registers 0x07=0x00f82003,0x09=0x00f80027      (a)
+    build/bin/model --params P --no-lane --registers 0x07=0x00f82083,0x09=0x00f80027      (b)
+    build/bin/model_trace --params P --ctle C --ppm 0 --cycles 60000 --every 250 --registers 0x07=0x00f82003,0x09=0x00f80027
+    build/bin/model_sweep --params P --ctle C --d D --e E --trim-hi H --trim-lo L --trim-err R --bits 1000000
+
+Each model run trains from RESET at +200 and at −200 ppm and, once in RUN, checks 10^7 bits. The phase figures are the even phase's sampling instant in the UI, aperture included, read every 16 clk500 cycles over the checked run; the wander is its peak-to-peak in PI codes of 1.95 ps (2 UI over 64 codes). The sweep holds the PI code fixed at 0 ppm and counts errors over 10^6 bits at each code, with the CTLE code, D, E and trims of the zero-slicer lock at that corner (tt: CTLE 3, D 22, E 44, trims −1, 1, −1; ss: 3, 26, 51, −1, 1, −1; ss_cold: 2, 26, 52, −1, 1, −1; ff: 3, 18, 36, 0, 2, −1). The lock point of vote (a) comes from the training trace at 0 ppm, averaged over the reads from 60 µs to 120 µs, because it reached RUN at no corner at ±200 ppm.
+
+## Results
+
+| Corner | Error-free window of the sweep (10^6 bits a code) | Before (zero-level vote, commit 637493d), errors + / − | (a) at ±200 ppm | (a) lock point at 0 ppm | (b) errors in 10^7 bits, + / − | (b) phase, + / − | (b) wander, + / − |
+|---|---|---|---|---|---|---|---|
+| tt | 38.6 to 40.3 ps (16 errors at 37.2 ps, 66 at 42.1 ps) | 174 / 208 | FAIL at both, frequency learned −3.9 and −0.5 ppm | 22.3 ps | 479 / 443 | 38.25 / 38.63 ps | 3.46 / 3.27 codes |
+| ss | 43.1 to 49.3 ps (12 at 41.0 ps, 9 at 50.7 ps) | 1 / 0 | FAIL at both, +35.0 and +49.1 ppm | 48.2 ps | 0 / 0 | 44.88 / 45.25 ps | 3.19 / 3.19 codes |
+| ss_cold | 39.4 to 43.8 ps (195 at 37.5 ps, 6 at 45.7 ps) | 53 / 0 | FAIL at both, +28.2 and +36.3 ppm | 42.1 ps | 0 / 0 | 41.73 / 42.10 ps | 2.48 / 2.45 codes |
+| ff | 34.1 ps, one code (590 at 31.4 ps, 354 at 37.7 ps) | 3,879 / 4,412 | FAIL at both, +17.1 and +18.5 ppm | 18.9 ps | FAIL (CHECK time-out after the retry, frequency −198.2 ppm) / 4,960 | — / 34.03 ps | — / 4.86 codes |
+
+Vote (a) reached RUN at no corner and at neither offset. Every run ended in FAIL with cause 3 (CHECK time-out after the retry), and the integral path learned 17 to 49 ppm instead of ∓200. At tt and ff its lock point lies 15 to 16 ps ahead of the error-free window. Read off the victim pulses at CTLE code 3 of the same parameter files, h(−1) is 0.07 mV (tt) and 0.03 mV (ff) where h0 = h1, while h(2) is −6.4 mV and −3.6 mV, so h(−1) = h(2) only 19.5 ps (tt) and 23.8 ps (ff) before that point, where the eye is closed. The vote needs exactly one outer-level neighbour, so it has few votes near its lock point and too little gain to hold 200 ppm while the frequency is learned.
+
+Vote (b) learned the frequency within 3 ppm at every corner and trained at both offsets at tt, ss and ss_cold and at −200 ppm at ff. Its lock point lies inside the sweep's window at ss and ss_cold and on the window's single code at ff, and 1.0 to 1.4 ps ahead of the window's centre at tt. It took ss_cold from 53 errors to 0 and kept ss at 0. At tt and ff the window itself is about 4 ps wide, near two PI steps, so the loop's wander of 3.3 to 4.9 codes (it dithers across steps of 1.6 to 3.6 ps) takes it outside. The CHECK at ff +200 ppm timed out because the error rate at the window (about 5 × 10^−4) rarely allows 256 clean words in a row. These misses come from the eye and the interpolator's steps, and no vote that places the phase would clear them.
+
+The zero-slicer vote (b) was built. The odd phase's error slicer held at zero was not run, for the reason in the design review (too few votes at +200 ppm, one phase centred).
