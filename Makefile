@@ -135,7 +135,7 @@ clean:
 RTL_FILES := $(shell cat rtl/files.f)
 LOGIC_BUILD := $(BUILD)/logic
 LOGIC_VERILATOR := verilator --cc --exe --build -j 1 -Wall -CFLAGS "-O1 -std=c++17 -I$(CURDIR)/meas -I$(CURDIR)/tb"
-LOGIC_TESTS := $(LOGIC_BUILD)/prbs_pair/test_prbs $(LOGIC_BUILD)/rx_top/test_sequencer
+LOGIC_TESTS := $(LOGIC_BUILD)/prbs_pair/test_prbs $(LOGIC_BUILD)/rx_top/test_sequencer $(LOGIC_BUILD)/mm_cdr/test_clock_loop
 
 .PHONY: logic-lint logic-test logic-synth
 
@@ -150,6 +150,10 @@ $(LOGIC_BUILD)/prbs_pair/test_prbs: $(RTL_FILES) tb/prbs_pair.sv tb/test_prbs.cp
 $(LOGIC_BUILD)/rx_top/test_sequencer: $(RTL_FILES) tb/test_sequencer.cpp tb/rx_harness.hpp tb/check.hpp meas/prbs.hpp
 	$(LOGIC_VERILATOR) -Mdir $(LOGIC_BUILD)/rx_top -o test_sequencer \
 	    -f rtl/files.f tb/test_sequencer.cpp --top-module rx_top
+
+$(LOGIC_BUILD)/mm_cdr/test_clock_loop: rtl/rx_pkg.sv rtl/mm_cdr.sv tb/test_clock_loop.cpp tb/check.hpp
+	$(LOGIC_VERILATOR) -Wno-UNUSEDPARAM -Wno-UNUSEDSIGNAL -Mdir $(LOGIC_BUILD)/mm_cdr -o test_clock_loop \
+	    rtl/rx_pkg.sv rtl/mm_cdr.sv tb/test_clock_loop.cpp --top-module mm_cdr
 
 logic-test: $(LOGIC_TESTS)
 	@status=0; for test in $(LOGIC_TESTS); do echo "== $$test"; $$test || status=1; done; exit $$status

@@ -14,8 +14,6 @@ module level_adapt (
   input  logic [7:0]  discard_cycles,
   input  logic [7:0]  settle_pairs,
   input  logic [5:0]  e_init,
-  output logic        upper,
-  output logic        vote_valid,
   output logic        settled,
   output logic [6:0]  e_code,
   output logic [6:0]  e_plus_code,
@@ -37,6 +35,7 @@ module level_adapt (
   logic [11:0]        block_next;
   logic [8:0]         pair_count;
   logic               voting;
+  logic               upper;
   logic               coarse;
   logic               block_end;
   logic [31:0]        selected;
@@ -74,7 +73,6 @@ module level_adapt (
   assign settled    = pair_count >= {settle_pairs, 1'b0};
   assign block_next = block_count + 12'd1;
   assign block_end  = block_next == block_cycles;
-  assign vote_valid = active && voting;
 
   // Common part moves the trims, once a pair of blocks.
   // The DAC takes the top bits, so on average each level sits half a code below its tracked value,

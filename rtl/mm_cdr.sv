@@ -11,11 +11,7 @@ module mm_cdr (
   input  logic        clear_freq,
   input  logic [31:0] data_word,
   input  logic [31:0] hi_word,
-  input  logic [31:0] err_word,
   input  logic [31:0] zero_word,
-  input  logic        upper,
-  input  logic        zero_slicer,
-  input  logic        vote_valid,
   input  logic [2:0]  kp,
   input  logic [2:0]  ki,
   input  logic [7:0]  bias,
@@ -26,16 +22,15 @@ module mm_cdr (
 
   import rx_pkg::*;
 
-  localparam logic signed [20:0] FREQ_MAX  = 21'sh7ffff;
-  localparam logic signed [20:0] FREQ_MIN  = -21'sh80000;
+  localparam logic signed [20:0] FREQ_MAX = 21'sh7ffff;
+  localparam logic signed [20:0] FREQ_MIN = -21'sh80000;
   localparam logic signed [25:0] STEP_MAX = 26'sh0fffff;
   localparam logic signed [25:0] STEP_MIN = -26'sh0fffff;
 
-  logic [31:0]        same_level, at_zero, above;
   logic [31:0]        level_plus, level_minus;
   logic [31:0]        vote_early, vote_late;
-  logic               counting;
   logic [5:0]         late_count, early_count;
+  logic               counting;
   logic               no_votes;
   logic signed [10:0] net_votes;
   logic signed [25:0] proportional;
@@ -44,47 +39,30 @@ module mm_cdr (
   logic signed [20:0] freq_next;
   logic [5:0]         code_distance;
 
-  // Levels of each UI, mirrored while E tracks -H
-  always_comb
-    for (int k = 0; k < 32; k++) begin
-      at_zero[k]    = data_word[k];
-      same_level[k] = !data_word[k] && (upper ? hi_word[k] : !hi_word[k]);
-      above[k]      = upper ? err_word[k] : !err_word[k];
-    end
-
   assign level_plus  = hi_word & ~data_word;
   assign level_minus = ~hi_word & ~data_word;
 
-  // Partial-response vote e(k) (a(k+1) - a(k-2)) on UIs at the tracked level, late when positive.
-  // a(k+1) is +1 for a next UI at that level and a(k-2) is +1 for a previous one, so only UIs
-  // with exactly one outer-level neighbour vote. Its mean is zero where h(-1) = h(2).
-  // With zero_slicer, the sign of each UI at 0 after an outer level from the zero slicer
-  // instead; it is zero where h0 = h1.
+  // A UI decided 0 after an outer level holds h1 - h0 times that level's sign, so the zero
+  // slicer reads late when the sample has the sign of the level before it.
   always_comb begin
     vote_late  = '0;
     vote_early = '0;
-    for (int k = 1; k < CLOCK_UIS; k++)
-      if (zero_slicer) begin
-        vote_late[k]  = data_word[k] && (zero_word[k] ? level_minus[k - 1] : level_plus[k - 1]);
-        vote_early[k] = data_word[k] && (zero_word[k] ? level_plus[k - 1] : level_minus[k - 1]);
-      end else begin
-        vote_late[k]  = same_level[k] && (above[k] ? same_level[k + 1] && at_zero[k - 1]
-                                                   : at_zero[k + 1] && same_level[k - 1]);
-        vote_early[k] = same_level[k] && (above[k] ? at_zero[k + 1] && same_level[k - 1]
-                                                   : same_level[k + 1] && at_zero[k - 1]);
-      end
+    for (int k = 1; k < 32; k++) begin
+      vote_late[k]  = data_word[k] && (zero_word[k] ? level_minus[k - 1] : level_plus[k - 1]);
+      vote_early[k] = data_word[k] && (zero_word[k] ? level_plus[k - 1] : level_minus[k - 1]);
+    end
   end
 
-  assign counting = loop_on && !hold && (zero_slicer || vote_valid);
-
-  // Net votes in 1/16 vote. The bias is added only in cycles without a vote, so that a loop
-  // started where the eye is closed walks until votes appear, and the lock point does not move.
+  assign counting    = loop_on && !hold;
   assign late_count  = popcount32(vote_late);
   assign early_count = popcount32(vote_early);
   assign no_votes    = late_count == 6'd0 && early_count == 6'd0;
-  assign net_votes   = !counting ? 11'sd0 :
-                       no_votes ? {{3{bias[7]}}, bias} :
-                       {1'b0, late_count, 4'd0} - {1'b0, early_count, 4'd0};
+
+  // Net votes in 1/16 vote. The bias counts only in cycles without a vote, so that a loop
+  // started where the eye is closed walks until votes appear, and the lock point does not move.
+  assign net_votes = !counting ? 11'sd0 :
+                     no_votes ? {{3{bias[7]}}, bias} :
+                     {1'b0, late_count, 4'd0} - {1'b0, early_count, 4'd0};
 
   // Proportional path 2^kp / 16384 code a 1/16 vote, integral path 2^ki x 2^-20 code a cycle, both in 2^-20 code
   assign proportional  = {{15{net_votes[10]}}, net_votes} << ({1'b0, kp} + 4'd6);
@@ -94,6 +72,7 @@ module mm_cdr (
 
   assign code_distance = target - pi_code;
 
+  // While held, the integral path alone turns the phase
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase <= '0;

@@ -11,7 +11,6 @@ module regs (
   // Control fields
   output logic        run,
   output logic        check_rules,
-  output logic        zero_slicer,
   output logic        clear_counts,
   output logic [1:0]  ctle_peaking,
   output logic [7:0]  cal_timeout,
@@ -77,7 +76,6 @@ module regs (
     if (!rst_n) begin
       run            <= 1'b0;
       check_rules    <= 1'b0;
-      zero_slicer    <= 1'b0;
       clear_counts   <= 1'b0;
       ctle_peaking   <= 2'd3;
       cal_timeout    <= 8'd32;
@@ -92,11 +90,11 @@ module regs (
       kp             <= 3'd3;
       ki             <= 3'd0;
       lock_dwell     <= 8'd32;
-      mm_bias        <= 8'h00;
+      mm_bias        <= 8'hf8;
       pi_init        <= 6'd0;
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
-      bias_lock      <= 8'h00;
+      bias_lock      <= 8'hf8;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
       if (reg_write)
@@ -124,7 +122,6 @@ module regs (
           ADDR_MM: begin
             kp          <= reg_wdata[2:0];
             ki          <= reg_wdata[6:4];
-            zero_slicer <= reg_wdata[7];
             lock_dwell <= reg_wdata[15:8];
             mm_bias    <= reg_wdata[23:16];
           end
@@ -151,7 +148,7 @@ module regs (
         ADDR_CAL:             reg_rdata <= {16'd0, settle_cycles, step_words};
         ADDR_LEVEL:           reg_rdata <= {settle_pairs, discard_cycles, 4'd0, block_cycles};
         ADDR_LEVEL_INIT:      reg_rdata <= {26'd0, e_init};
-        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, zero_slicer, ki, 1'b0, kp};
+        ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, 1'b0, ki, 1'b0, kp};
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
         ADDR_MM_LOCK:         reg_rdata <= {8'd0, bias_lock, 9'd0, ki_lock, 1'b0, kp_lock};
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;

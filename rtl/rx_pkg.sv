@@ -31,9 +31,8 @@ package rx_pkg;
   localparam logic [5:0] TRIM_MAX = 6'b011111;
   localparam logic [5:0] TRIM_MIN = 6'b100001;
 
-  // UIs of each word that vote in the level loop and in the clock loop
+  // UIs of each word that vote in the level loop
   localparam int LEVEL_UIS = 16;
-  localparam int CLOCK_UIS = 31;
 
   // Binary PI code to Gray code
   function automatic logic [5:0] pi_to_pins(input logic [5:0] code);

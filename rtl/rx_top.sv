@@ -34,7 +34,7 @@ module rx_top (
   logic [31:0] data_word, hi_word, err_word, zero_word;
 
   // Register fields
-  logic        run, check_rules, clear_counts, zero_slicer;
+  logic        run, check_rules, clear_counts;
   logic [7:0]  cal_timeout, lock_timeout, check_timeout;
   logic [7:0]  step_words, settle_cycles;
   logic [11:0] block_cycles;
@@ -60,7 +60,7 @@ module rx_top (
   // Loop state
   logic [47:0] cal_trims;
   logic [47:0] trims;
-  logic        upper, vote_valid, settled;
+  logic        settled;
   logic [6:0]  level_e, e_plus, e_minus;
   logic [5:0]  level_d, common_trim;
   logic [5:0]  pi_code;
@@ -100,7 +100,6 @@ module rx_top (
     .reg_rdata       (reg_rdata),
     .run             (run),
     .check_rules     (check_rules),
-    .zero_slicer     (zero_slicer),
     .clear_counts    (clear_counts),
     .ctle_peaking    (ctle_pk),
     .cal_timeout     (cal_timeout),
@@ -204,8 +203,6 @@ module rx_top (
     .discard_cycles (discard_cycles),
     .settle_pairs   (settle_pairs),
     .e_init         (e_init),
-    .upper          (upper),
-    .vote_valid     (vote_valid),
     .settled        (settled),
     .e_code         (level_e),
     .e_plus_code    (e_plus),
@@ -217,6 +214,7 @@ module rx_top (
   // Acquisition gains and bias in the first LOCK, tracking ones in the retry and after
   assign acquiring = state == STATE_LOCK && !retried;
 
+  // The hold input is for the eye scan
   mm_cdr clock_loop (
     .clk        (clk500),
     .rst_n      (rst500_n),
@@ -228,11 +226,7 @@ module rx_top (
     .clear_freq (clear_freq),
     .data_word  (data_word),
     .hi_word    (hi_word),
-    .err_word   (err_word),
     .zero_word  (zero_word),
-    .upper       (upper),
-    .zero_slicer (zero_slicer),
-    .vote_valid  (vote_valid),
     .kp         (acquiring ? kp_lock : kp),
     .ki         (acquiring ? ki_lock : ki),
     .bias       (acquiring ? bias_lock : mm_bias),

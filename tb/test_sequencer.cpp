@@ -32,9 +32,9 @@ void reset_values() {
         {logic_test::REG_CONTROL, 0x00000000u, "CONTROL"},   {logic_test::REG_STATUS, 0x00000000u, "STATUS"},
         {logic_test::REG_CTLE, 0x00000003u, "CTLE"},         {logic_test::REG_TIMEOUTS, 0x00044020u, "TIMEOUTS"},
         {logic_test::REG_CAL, 0x00002040u, "CAL"},           {logic_test::REG_LEVEL, 0x10180080u, "LEVEL"},
-        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f02083u, "MM"},
+        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f82003u, "MM"},
         {logic_test::REG_PI_INIT, 0x00000000u, "PI_INIT"},
-        {logic_test::REG_MM_LOCK, 0x00d80027u, "MM_LOCK"},
+        {logic_test::REG_MM_LOCK, 0x00f80027u, "MM_LOCK"},
     };
     for (const auto& entry : expected) {
         const uint32_t value = bench.read(entry.address);
@@ -48,8 +48,8 @@ void reset_values() {
 void training_on_prbs7() {
     std::puts("training on PRBS7 with slicer offsets and a 3-code CTLE offset");
     RxBench bench;
-    const double offsets[6] = {5.5, -3.5, 2.5, -7.5, 0.5, 9.5};
-    for (int i = 0; i < 6; ++i)
+    const double offsets[8] = {5.5, -3.5, 2.5, -7.5, 0.5, 9.5, -4.5, 6.5};
+    for (int i = 0; i < 8; ++i)
         bench.offsets[i] = offsets[i];
     bench.common_offset_codes = 3.0;
     bench.write(logic_test::REG_PI_INIT, 20);
@@ -66,10 +66,11 @@ void training_on_prbs7() {
     }
     tally.check(bench.state() == logic_test::STATE_LOCK, "calibration ends in LOCK");
     tally.check(cal_pins, "ctle_cal set, D and E zero throughout CAL");
-    const unsigned trims[6] = {bench.top.trim_even_hi, bench.top.trim_even_lo, bench.top.trim_even_err,
-                               bench.top.trim_odd_hi, bench.top.trim_odd_lo, bench.top.trim_odd_err};
+    const unsigned trims[8] = {bench.top.trim_even_hi,  bench.top.trim_even_lo, bench.top.trim_even_err,
+                               bench.top.trim_odd_hi,   bench.top.trim_odd_lo,  bench.top.trim_odd_err,
+                               bench.top.trim_even_zero, bench.top.trim_odd_zero};
     bool trims_close = true;
-    for (int i = 0; i < 6; ++i) {
+    for (int i = 0; i < 8; ++i) {
         const int trim = logic_test::trim_from_pins(trims[i]);
         std::printf("  slicer %d: offset %+.1f, trim %+d\n", i, offsets[i], trim);
         trims_close = trims_close && std::fabs(trim - offsets[i]) <= 1.5;
@@ -105,6 +106,7 @@ void check_timeout_and_retry() {
     bench.traffic = RxBench::Traffic::Random;
     bench.write(logic_test::REG_CONTROL, 1);
     tally.check(bench.run_until(logic_test::STATE_CHECK, 100000), "reaches CHECK");
+    const int learned = logic_test::signed_field(bench.read(logic_test::REG_FREQ), 0, 20);
     tally.check(bench.run_until(logic_test::STATE_LOCK, 10000), "CHECK time-out goes back to LOCK");
     const int start = bench.pi_code();
     int walked = 0;
@@ -118,6 +120,9 @@ void check_timeout_and_retry() {
     }
     std::printf("  retry walked from %d to %d\n", start, bench.pi_code());
     tally.check(walked == 16 && bench.pi_code() == ((start + 16) & 63), "retry walks 16 codes one at a time");
+    const int cleared = logic_test::signed_field(bench.read(logic_test::REG_FREQ), 0, 20);
+    std::printf("  integral path %d before the retry, %d after its walk\n", learned, cleared);
+    tally.check(learned != 0 && cleared == 0, "retry clears the integral path");
     tally.check((bench.read(logic_test::REG_STATUS) >> 9) & 1u, "retried bit set");
     tally.check(bench.run_until(logic_test::STATE_FAIL, 100000), "second time-out ends in FAIL");
     report(bench, "at FAIL");

@@ -11,28 +11,27 @@ You start training by setting `run` after the other registers are written. The s
 | State | Code | What happens | Leaves for |
 |---|---|---|---|
 | RESET | 0 | codes held at zero, PI code walks to `pi_init` | CAL when `run` is set |
-| CAL | 1 | `ctle_cal` set, D = 0 and E = 0, each slicer's trim stepped in turn until its decisions change side | LOCK, or FAIL on an end stop or the CAL time-out |
+| CAL | 1 | `ctle_cal` set, D = 0 and E = 0, each of the eight slicers' trims stepped in turn until its decisions change side | LOCK, or FAIL on an end stop or the CAL time-out |
 | LOCK | 2 | level loop and clock loop run; the integral path starts once the levels have settled | CHECK after `lock_dwell`, or a retry on the LOCK time-out |
 | CHECK | 3 | the PRBS7 checker seeds itself and must see 256 error-free words in a row | RUN, or a retry on the CHECK time-out |
 | RUN | 4 | loops keep tracking; the checker and the rule-violation counter count | RESET when `run` is cleared |
 | FAIL | 5 | every code frozen, cause in STATUS | RESET when `run` is cleared |
 
-On the first LOCK or CHECK time-out the sequencer retries LOCK once. It walks the PI code 16 codes later, one code a cycle, and restarts the level loop's settling count before the clock loop runs again. The integral path keeps the frequency that it has learned. A second time-out ends in FAIL.
+On the first LOCK or CHECK time-out the sequencer retries LOCK once. It walks the PI code 16 codes later, one code a cycle, and restarts the level loop's settling count before the clock loop runs again. The integral path is cleared while the code walks, so the retry learns the frequency afresh instead of keeping a wrong one. A second time-out ends in FAIL.
 
 With `check_rules` set, CHECK counts words without a duobinary rule violation instead of error-free PRBS7 words, for traffic other than PRBS7.
 
-Calibration takes one decision a word from each slicer (UI 0 for the even phase, UI 1 for the odd phase). For each step it waits `settle_cycles`, then sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction (a positive sum raises the trim), and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL with that slicer in the cause.
+Calibration takes one decision a word from each slicer (UI 0 for the even phase, UI 1 for the odd phase), in the order of the fail causes below. For each step it waits `settle_cycles`, then sums `step_words` decisions as +1 for a one and -1 for a zero. The first sum sets the direction (a positive sum raises the trim), and the slicer is done at the first step whose sum has the other sign. A slicer that would have to step past -31 or +31 ends calibration in FAIL with that slicer in the cause.
 
-The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. With `zero_timing` set, a third block with E = 0 follows every E- block, for the clock loop's votes. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all six calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 0 to 30 in the clock loop.
+The level loop alternates E between E+ (votes on UIs decided +H) and E- (votes on UIs decided -H) in blocks of `block_cycles`, and ignores the first `discard_cycles` of every block. Each vote moves the tracked level by 1/16 code for the first `settle_pairs` block pairs and by 1/256 code after that. The levels count as settled after twice `settle_pairs` pairs. From then on, at the end of every pair, 1/16 of E+ + E- (in 1/256 code) is added to the common trim, which is added to all eight calibrated trims. D is (E+ - E-)/4, rounded, from the DAC codes. UIs 0 to 15 of every word vote in the level loop, and UIs 1 to 31 in the clock loop.
 
-The clock loop counts late votes and early votes. Their difference in 1/16 vote, plus the bias, drives the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The phase moves less than one code a cycle, so the PI code changes by at most one code a cycle. The loop has two kinds of vote.
+The clock loop takes its votes from the zero slicers, one a phase at threshold 0 with its own trim. A UI decided 0 after an outer level holds h1 - h0 times the sign of that level, so the zero slicer tells whether the sampling instant is early (h1 > h0) or late, and the mean vote is zero where the two cursors are equal. The vote restores the phase from both sides of the eye, is counted in every cycle on both phases (about 8 votes a cycle on PRBS7), and does not depend on E, so it runs through the level loop's block swaps.
 
-- The Mueller-Muller vote z = e(k) s(k+1) is counted in the E+ and E- blocks, on UIs at the level that E is tracking. It is late when positive, and its mean is zero where the precursor is zero.
-- The zero-level vote is counted in the E = 0 blocks, on UIs decided 0 that follow an outer level. Such a UI holds h1 - h0 times the sign of the outer level before it, so the error slicer at zero tells whether the sampling instant is early (h1 > h0) or late. Its mean is zero where the two cursors are equal.
+Late votes minus early votes, in 1/16 vote, drive the phase down (earlier) through the proportional path, 2^kp / 16384 code for each 1/16 vote, and through the integral path, 2^ki x 2^-20 code a cycle for each 1/16 vote. The integral path starts once the levels have settled. The phase register keeps 2^-20 code, and its step is limited to just under one code a cycle, so the PI code changes by at most one code a cycle. The first LOCK uses the MM_LOCK gains, whose large proportional gain holds the phase against a 200 ppm offset while the integral path learns the frequency, and the retry, CHECK and RUN use the MM gains. The same vote places the phase throughout.
 
-The first LOCK always uses the Mueller-Muller vote with the MM_LOCK gains and bias. Their large gain and negative bias hold the phase against a 200 ppm offset while the integral path learns the frequency. Note that a causal pulse has no precursor on the early side of the eye, so the mean Mueller-Muller vote is zero across the open eye, and a negative bias is needed to give the loop a restoring force from that side. That bias places the lock point on the eye's late edge. Against a far end that runs slow it alone holds the phase until the integral path starts, so it must move the phase faster than the offset: with `kp_lock` = 7 a bias of b moves the phase b x 2^7 / 16384 code in each counted cycle, and 104 of every 128 cycles are counted. The default of -40 gives 0.25 code a cycle against the 0.20 of 200 ppm.
+The bias is added only in cycles that hold no vote at all. This happens when the loop starts where the eye is closed and no UI is decided 0, which would otherwise leave the loop without a restoring force, and the bias then walks the phase until votes appear. It does not move the lock point. The default of -8 moves the phase 1/16 code a cycle with `kp_lock` = 7.
 
-The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (the default) they use the zero-level vote, which centres the phase where h0 = h1. On the ff and tt block measurements that point lies 1 to 2 ps ahead of the centre of the error-free window, and the default bias of -16 holds the phase about that much later.
+The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) for the eye scan. While it is high, no vote counts and the integral path stops learning, but the learned frequency keeps turning the phase.
 
 ## Register map
 
@@ -45,9 +44,9 @@ The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (
 | 0x04 | CAL | read and write | 0x0000_2040 |
 | 0x05 | LEVEL | read and write | 0x1018_0080 |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
-| 0x07 | MM | read and write | 0x00F0_2083 |
+| 0x07 | MM | read and write | 0x00F8_2003 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
-| 0x09 | MM_LOCK | read and write | 0x00D8_0027 |
+| 0x09 | MM_LOCK | read and write | 0x00F8_0027 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
@@ -82,13 +81,12 @@ The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (
 | LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` codes when LOCK is entered (32) |
 | MM | 2:0 | `kp` | proportional gain exponent after the first LOCK (3) |
 | MM | 6:4 | `ki` | integral gain exponent after the first LOCK (0) |
-| MM | 7 | `zero_timing` | zero-level vote after the first LOCK (1) |
 | MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
-| MM | 23:16 | `mm_bias` | signed, added to every counted cycle's vote difference in 1/16 vote after the first LOCK; a positive bias moves the lock point earlier (-16) |
+| MM | 23:16 | `mm_bias` | signed, in 1/16 vote, added after the first LOCK in cycles without a vote; a positive bias moves the phase earlier (-8) |
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
 | MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
 | MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
-| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK (-40) |
+| MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK, in cycles without a vote (-8) |
 | PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
 | PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
 | RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
@@ -96,10 +94,9 @@ The retry, CHECK and RUN use the MM gains and bias, and with `zero_timing` set (
 | LEVELS | 14:8 | `e_minus` | signed E- DAC code |
 | LEVELS | 21:16 | `d` | D DAC code |
 | LEVELS | 29:24 | `common_trim` | signed common trim added to every slicer |
-| TRIMS_EVEN | 5:0, 13:8, 21:16 | `even_hi`, `even_lo`, `even_err` | signed trims as applied, common part included |
-| TRIMS_ODD | 5:0, 13:8, 21:16 | `odd_hi`, `odd_lo`, `odd_err` | signed trims as applied, common part included |
-| PHASE | 15:0 | `phase` | phase register, code in bits 15:10 and fraction in 1/1024 code in bits 9:0 |
-| PHASE | 21:16 | `pi_code` | binary PI code (the pins carry its Gray code one cycle later) |
+| TRIMS_EVEN | 5:0, 13:8, 21:16, 29:24 | `even_hi`, `even_lo`, `even_err`, `even_zero` | signed trims as applied, common part included |
+| TRIMS_ODD | 5:0, 13:8, 21:16, 29:24 | `odd_hi`, `odd_lo`, `odd_err`, `odd_zero` | signed trims as applied, common part included |
+| PHASE | 25:0 | `phase` | phase register, binary PI code in bits 25:20 (the pins carry its Gray code one cycle later) and fraction in 2^-20 code in bits 19:0 |
 | FREQ | 19:0 | `freq` | signed integral path in 2^-20 code a cycle (200 ppm is about 0.2 code a cycle) |
 
 The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_counts`, and count only in RUN.
@@ -112,7 +109,7 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 | 1 | CAL time-out |
 | 2 | LOCK time-out after the retry |
 | 3 | CHECK time-out after the retry |
-| 8 + n | trim of slicer n at its end stop, n = 0 even_hi, 1 even_lo, 2 even_err, 3 odd_hi, 4 odd_lo, 5 odd_err |
+| 8 + n | trim of slicer n at its end stop, n = 0 even_hi, 1 even_lo, 2 even_err, 3 odd_hi, 4 odd_lo, 5 odd_err, 6 even_zero, 7 odd_zero |
 
 ## Reset
 
