@@ -108,8 +108,23 @@ int main(int argc, char** argv) {
         const gyre::Options options(argc, argv,
                                     {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
                                      "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles"},
-                                    {"no-offset-runs", "no-lane", "quiet-neighbours"});
-        const auto params = model::Params::read(options.text("params"));
+                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi"});
+        auto params = model::Params::read(options.text("params"));
+
+        // Interpolator curve replaced by its best straight line of slope 2 UI over 64 codes, for the share of its bends
+        if (options.has("straight-pi")) {
+            const double step = 2.0 * params.ui_ps / 64.0;
+            double unwrapped = params.pi_phase_ps[0];
+            double offset = 0.0;
+            for (int code = 0; code < 64; ++code) {
+                if (code > 0)
+                    unwrapped += std::remainder(params.pi_phase_ps[code] - params.pi_phase_ps[code - 1], 2.0 * params.ui_ps);
+                offset += (unwrapped - step * code) / 64.0;
+            }
+            for (int code = 0; code < 64; ++code)
+                params.pi_phase_ps[code] = offset + step * code;
+            gyre::print_figure("straight_pi_offset_ps", offset);
+        }
         model::LinkOptions link;
         link.noise_mv = options.number("noise-mv", link.noise_mv);
         link.jitter_ps = options.number("jitter-ps", link.jitter_ps);
