@@ -86,18 +86,19 @@ int start(model::Model& run, const std::vector<std::pair<uint8_t, uint32_t>>& wr
 
 int pi_code(const model::Model& run) { return run.codes()[model::Bus::pi]; }
 
-void lock_cases(Bench& bench, double ppm) {
+// Lock from every eighth PI code; cases on other pulses than the bench's carry their corner in the name
+void lock_cases(Bench& bench, const model::Params& params, const std::string& label, double ppm) {
     for (int code = 0; code < 64; code += 8) {
         model::LinkOptions link = bench.link;
         link.ppm = ppm;
-        model::Model run(bench.params, link, model::Pattern(0x22, {0x1234, 0x4321}), model::make_verilated_logic());
+        model::Model run(params, link, model::Pattern(0x22, {0x1234, 0x4321}), model::make_verilated_logic());
         const int state = start(run, {{model::reg::pi_init, static_cast<uint32_t>(code)}}, train_cycles);
         model::Count count;
         if (state == model::run_state)
             count = model::check(run, checked_bits);
         const uint32_t status = run.read(model::reg::status);
         const bool pass = state == model::run_state && count.stayed && count.errors == 0 && count.bits >= checked_bits;
-        bench.result(format(ppm > 0 ? "lock_plus_%02.0f" : "lock_minus_%02.0f", code), pass,
+        bench.result(label + format(ppm > 0 ? "lock_plus_%02.0f" : "lock_minus_%02.0f", code), pass,
                      format("state %.0f, cause %.0f, %.0f errors in %.0f bits, PI %.0f", state,
                             model::reg::unsigned_field(status, 4, 4), static_cast<double>(count.errors),
                             static_cast<double>(count.bits), pi_code(run)));
@@ -228,7 +229,7 @@ void planted_burst(Bench& bench) {
 
 int main(int argc, char** argv) {
     return gyre::run_tool("logic_bench", [&] {
-        const gyre::Options options(argc, argv, {"params", "noise-mv", "jitter-ps", "seed"}, {});
+        const gyre::Options options(argc, argv, {"params", "lock-params", "noise-mv", "jitter-ps", "seed"}, {});
         Bench bench;
         bench.params = model::Params::read(options.text("params"));
         bench.link.noise_mv = options.number("noise-mv", bench.link.noise_mv);
@@ -236,8 +237,17 @@ int main(int argc, char** argv) {
         bench.link.seed = static_cast<uint64_t>(options.number("seed", static_cast<double>(bench.link.seed)));
         gyre::progress("logic_bench", "params " + options.text("params") + ", corner " + bench.params.corner);
 
-        lock_cases(bench, 200.0);
-        lock_cases(bench, -200.0);
+        lock_cases(bench, bench.params, "", 200.0);
+        lock_cases(bench, bench.params, "", -200.0);
+
+        // Lock cases on characterised pulses
+        if (options.has("lock-params"))
+            for (const std::string& path : options.list("lock-params")) {
+                const auto params = model::Params::read(path);
+                gyre::progress("logic_bench", "lock cases on " + path + ", corner " + params.corner);
+                lock_cases(bench, params, params.corner + "_", 200.0);
+                lock_cases(bench, params, params.corner + "_", -200.0);
+            }
         calibration_cannot_succeed(bench);
         ctle_offset(bench, 9.0);
         ctle_offset(bench, -9.0);
