@@ -67,10 +67,12 @@ int main(int argc, char** argv) {
         if (integer_figure(figures, "lane_locked", path) != 1)
             throw std::runtime_error("the model's training on the lane's stimulus did not reach RUN");
 
-        // Read the pins, and refuse any pattern that no register value drives
+        // Read the pins of the deck's buses, and refuse any pattern that no register value drives
         model::Codes pins;
         for (int bus = 0; bus < model::bus_count; ++bus)
-            pins.value[bus] = integer_figure(figures, std::string("lane_") + model::fields[bus].name + "_pins", path);
+            if (prefixes[bus] != nullptr)
+                pins.value[bus] =
+                    integer_figure(figures, std::string("lane_") + model::fields[bus].name + "_pins", path);
         const model::Codes registers = model::registers_of(pins);
         if (model::pins_of(registers).value != pins.value)
             throw std::runtime_error("a pin pattern in " + path + " is no register value (negative zero trim)");
@@ -87,6 +89,7 @@ int main(int argc, char** argv) {
 
         // Print the codes as register values
         for (int bus = 0; bus < model::bus_count; ++bus)
-            gyre::print_figure(std::string(model::fields[bus].name) + "_code", registers.value[bus]);
+            if (prefixes[bus] != nullptr)
+                gyre::print_figure(std::string(model::fields[bus].name) + "_code", registers.value[bus]);
     });
 }
