@@ -9,7 +9,7 @@ module reset_tb;
 
   logic        clk2g = 1'b0;
   logic        rst_n;
-  logic [7:0]  data_in, hi_in, err_in;
+  logic [7:0]  data_in, hi_in, err_in, zero_in;
   logic        reg_write;
   logic [7:0]  reg_addr;
   logic [31:0] reg_wdata;
@@ -20,12 +20,13 @@ module reset_tb;
   logic [6:0]  e_code;
   logic [5:0]  trim_even_hi, trim_even_lo, trim_even_err;
   logic [5:0]  trim_odd_hi, trim_odd_lo, trim_odd_err;
+  logic [5:0]  trim_even_zero, trim_odd_zero;
   logic [1:0]  ctle_pk;
   logic        ctle_cal;
   logic [2:0]  state;
 
-  logic [93:0] outputs;
-  logic [23:0] pattern;
+  logic [105:0] outputs;
+  logic [31:0] pattern;
   int          unknown;
 
   rx_top dut (.*);
@@ -33,6 +34,7 @@ module reset_tb;
   assign outputs = {clk500, reg_rdata, pi_gray, d_code, e_code,
                     trim_even_hi, trim_even_lo, trim_even_err,
                     trim_odd_hi, trim_odd_lo, trim_odd_err,
+                    trim_even_zero, trim_odd_zero,
                     ctle_pk, ctle_cal, state};
 
   // 2 GHz clock
@@ -40,15 +42,16 @@ module reset_tb;
 
   // Demultiplexer bits change on the falling edge, from a fixed-seed LFSR
   always @(negedge clk2g) begin
-    pattern <= {pattern[22:0], pattern[23] ^ pattern[22] ^ pattern[21] ^ pattern[16]};
-    {data_in, hi_in, err_in} <= pattern;
+    pattern <= {pattern[30:0], pattern[31] ^ pattern[21] ^ pattern[1] ^ pattern[0]};
+    {data_in, hi_in, err_in, zero_in} <= pattern;
   end
 
   initial begin
-    pattern   = 24'h5a3c96;
+    pattern   = 32'h5a3c96e1;
     data_in   = 8'h00;
     hi_in     = 8'h00;
     err_in    = 8'h00;
+    zero_in   = 8'h00;
     reg_write = 1'b0;
     reg_addr  = 8'h01;
     reg_wdata = 32'h0;
