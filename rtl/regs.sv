@@ -87,8 +87,8 @@ module regs (
       discard_cycles <= 8'd24;
       settle_pairs   <= 8'd16;
       e_init         <= 6'd32;
-      kp             <= 3'd3;
-      ki             <= 3'd0;
+      kp             <= 3'd5;
+      ki             <= 3'd2;
       lock_dwell     <= 8'd32;
       mm_bias        <= 8'hf8;
       pi_init        <= 6'd0;

@@ -32,7 +32,7 @@ void reset_values() {
         {logic_test::REG_CONTROL, 0x00000000u, "CONTROL"},   {logic_test::REG_STATUS, 0x00000000u, "STATUS"},
         {logic_test::REG_CTLE, 0x00000003u, "CTLE"},         {logic_test::REG_TIMEOUTS, 0x00044020u, "TIMEOUTS"},
         {logic_test::REG_CAL, 0x00002040u, "CAL"},           {logic_test::REG_LEVEL, 0x10180080u, "LEVEL"},
-        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f82003u, "MM"},
+        {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f82025u, "MM"},
         {logic_test::REG_PI_INIT, 0x00000000u, "PI_INIT"},
         {logic_test::REG_MM_LOCK, 0x00f80027u, "MM_LOCK"},
     };

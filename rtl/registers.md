@@ -44,7 +44,7 @@ The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) f
 | 0x04 | CAL | read and write | 0x0000_2040 |
 | 0x05 | LEVEL | read and write | 0x1018_0080 |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 |
-| 0x07 | MM | read and write | 0x00F8_2003 |
+| 0x07 | MM | read and write | 0x00F8_2025 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
 | 0x09 | MM_LOCK | read and write | 0x00F8_0027 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
@@ -79,8 +79,8 @@ The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) f
 | LEVEL | 23:16 | `discard_cycles` | cycles of votes discarded after each swap (24) |
 | LEVEL | 31:24 | `settle_pairs` | block pairs in the coarse step, and half the pairs before the levels count as settled (16) |
 | LEVEL_INIT | 5:0 | `e_init` | E+ starts at +`e_init` and E- at -`e_init` codes when LOCK is entered (32) |
-| MM | 2:0 | `kp` | proportional gain exponent after the first LOCK (3) |
-| MM | 6:4 | `ki` | integral gain exponent after the first LOCK (0) |
+| MM | 2:0 | `kp` | proportional gain exponent after the first LOCK (5) |
+| MM | 6:4 | `ki` | integral gain exponent after the first LOCK (2) |
 | MM | 15:8 | `lock_dwell` | cycles of the integral path before CHECK, in units of 256 (32) |
 | MM | 23:16 | `mm_bias` | signed, in 1/16 vote, added after the first LOCK in cycles without a vote; a positive bias moves the phase earlier (-8) |
 | PI_INIT | 5:0 | `pi_init` | binary PI code that training starts from |
