@@ -1,6 +1,6 @@
 # Logic runs
 
-These runs were made on the RTL in `rtl/` with Verilator 5.046, Icarus Verilog 13.0 and Yosys 0.69. None of them bears on an analog corner. The logic bench runs the C++ link model with `tests/cases/synthetic.params`, which no circuit produced, with 1 mV of noise and 0.5 ps of jitter.
+These runs were made on the RTL in `rtl/` with Verilator 5.046, Icarus Verilog 13.0 and Yosys 0.69. None of them bears on an analog corner. The logic bench runs the C++ link model with `tests/cases/synthetic.params`, which no circuit produced, with 1 mV of noise and 0.5 ps of jitter, and its lock cases also on `tests/cases/model_tt.params` and `tests/cases/model_ff.params`, the block figures of the model bench at 637493d (schematic). The figures below are for the clock loop with the zero-slicer vote (`runs/clock_vote.md`).
 
 ## Figures
 
@@ -8,11 +8,11 @@ These runs were made on the RTL in `rtl/` with Verilator 5.046, Icarus Verilog 1
 |---|---|---|
 | Verilator lint warnings on `rx_top` with `-Wall` | 0 | `make logic-lint` |
 | Icarus build of every RTL and testbench file | accepted | `bash tb/reset.sh`, and `iverilog -g2012` on `tb/prbs_pair.sv` |
-| Unknown output bits 64 clk2g cycles after reset, of 94 | 0 | `signoff sim signoff/lane.toml reset --corner tt` |
-| Verilator unit tests | 9 passed, 0 failed (PRBS7 pair); 39 passed, 0 failed (sequencer) | `make logic-test` |
-| Logic bench on the model | 0 failures in 22 cases | `signoff sim signoff/lane.toml logic --corner tt` (7.3 CPU seconds) |
-| Generic cells after `synth -top rx_top` | 5,544 | `make logic-synth` |
-| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 4,938 | Yosys `synth`, `dfflegalize`, `dfflibmap` and `abc` on the ORFS asap7 Liberty files, not the flow (command below) |
+| Unknown output bits 64 clk2g cycles after reset, of 106 | 0 | `signoff sim signoff/lane.toml reset -j 1` |
+| Verilator unit tests | 9 passed, 0 failed (PRBS7 pair); 40 passed, 0 failed (sequencer); 12 passed, 0 failed (clock loop) | `make logic-test` |
+| Logic bench on the model | 28 failures in 54 cases: the 22 cases on the synthetic pulses pass, and 28 of the 32 lock cases on the tt and ff pulses are listed misses | `signoff sim signoff/lane.toml logic -j 1` (about 23 CPU seconds) |
+| Generic cells after `synth -top rx_top` | 5,626 (5,544 before the zero-slicer vote) | `make logic-synth` |
+| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 4,892 (4,938 before the zero-slicer vote) | Yosys `synth`, `dfflegalize`, `dfflibmap` and `abc` on the ORFS asap7 Liberty files, not the flow (command below) |
 
 The reset test was checked against a planted fault: with the phase register of `mm_cdr` reset to an unknown value, it reports `unknown_outputs = 6` (the Gray PI code).
 
@@ -20,15 +20,28 @@ The reset test was checked against a planted fault: with the phase register of `
 
 | Case | Result on the synthetic parameters |
 |---|---|
-| Lock from PI codes 0, 8, ..., 56 at +200 ppm, then 200,032 bits | RUN every time, 0 errors; PI code 12 to 13 or 45 at the end |
-| Lock from PI codes 0, 8, ..., 56 at -200 ppm, then 200,032 bits | RUN every time, 0 errors; PI code 20 or 52 to 53 at the end |
+| Lock from PI codes 0, 8, ..., 56 at +200 ppm, then 200,032 bits | RUN every time, 0 errors |
+| Lock from PI codes 0, 8, ..., 56 at -200 ppm, then 200,032 bits | RUN every time, 0 errors |
 | odd_lo offset of -66.5 mV against a trim reach of 46.5 mV | FAIL with cause 12 (odd_lo at its end stop) |
-| CTLE offset of +9 mV and -9 mV | RUN, 0 errors, E+ 42 and E- -42 (midpoint 0 mV) both, common trim +4 and -8 |
+| CTLE offset of +9 mV and -9 mV | RUN, 0 errors, E+ 41 and E- -42 (midpoint -2.0 mV) both, common trim +4 and -8 |
 | E at lock, +200 ppm, 200 reads over 20,000 cycles | E+ 41 to 42, E- -42 to -41 |
 | LOCK time-out of 1024 cycles | retry walks 16 codes one a cycle, FAIL with cause 2, no step above one code |
 | 7 data bits flipped over three 2 GHz words in RUN | 7 errors counted |
 
-## Clock loop on the tt blocks
+## Lock cases on the tt and ff pulses
+
+The same lock cases run on the tt and ff parameter files, named with the corner (`tt_lock_plus_08` and so on). A case passes when training reaches RUN and 200,032 bits then carry no error, as on the synthetic pulses. The figures are from `signoff sim signoff/lane.toml logic -j 1`.
+
+| Cases | Reach RUN | Pass | Errors in 200,032 bits |
+|---|---|---|---|
+| tt, +200 ppm, from PI codes 0, 8, ..., 56 | 8 of 8 | 0 | 3 to 7 |
+| tt, -200 ppm | 8 of 8 | 4 (from codes 0, 8, 48 and 56) | 0 to 6 |
+| ff, +200 ppm | 8 of 8 | 0 | 37 to 48 |
+| ff, -200 ppm | 8 of 8 | 0 | 30 to 37 |
+
+With the tracking gains that stood before (`kp` 3, `ki` 0) the loop reached RUN in every tt case and in 11 of the 16 ff cases (the others ended in FAIL with cause 3), with 4 to 11 errors at tt and 88 to 105 at ff. The errors come from the pulses, not the loop: with neighbours quiet the model counts no error at either corner (`runs/clock_vote.md`).
+
+## Clock loop on the tt blocks (before the zero-slicer vote)
 
 Two more parameter files were used, both from the model.params that `signoff sim signoff/lane.toml blocks --corner tt` writes (`build/signoff/lane.sim.blocks/spec/blocks/tt/model.params`, schematic). The first is `tests/cases/synthetic.params` with its four victim pulses replaced by the tt pulses (resampled from 1.25 ps to 5 ps), every other entry unchanged. The second is that model.params whole. Each was run with `build/bin/logic_bench --params FILE`.
 
