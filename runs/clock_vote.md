@@ -87,6 +87,6 @@ At tt and ff the model puts the remaining errors on the neighbours' crosstalk an
 | ff | `--quiet-neighbours` | 0 / 0 | 4.75 / 4.33 |
 | ff | both | 0 / 0 | 2.09 / 2.11 |
 
-A straight interpolator removes 89 % of the errors at tt and 95 % at ff, and quiet neighbours remove all of them at both corners. The two are not separate shares of one total: the crosstalk narrows the window to about two PI steps, and the bends then walk the sampling instant out of it. The same runs with the first gains (`kp` 3, `ki` 0, `build/vote` outputs of the comparison build's successor at 0eef965) gave 7 / 6 and 44 / 42 errors with the straight interpolator, 0 / 0 with quiet neighbours, and a wander of 1.5 to 1.6 codes with the straight interpolator. The loop's own wander is therefore about 1.6 to 2.5 codes peak to peak, within the ±2 codes of the architecture's budget, and the rest of the measured wander is the interpolator's bends.
+A straight interpolator removes 89 % of the errors at tt and 95 % at ff, and quiet neighbours remove all of them at both corners. The two are not separate shares of one total: the crosstalk narrows the window to about two PI steps, and the bends then walk the sampling instant out of it. The same runs with the first gains (`kp` 3, `ki` 0, at 5533a1c) gave 7 / 6 and 44 / 42 errors with the straight interpolator, 0 / 0 with quiet neighbours, and a wander of 1.5 to 1.6 codes with the straight interpolator. The loop's own wander is therefore about 1.6 to 2.5 codes peak to peak, within the ±2 codes of the architecture's budget, and the rest of the measured wander is the interpolator's bends.
 
 Three attempts were made on the loop for the tt and ff error rows: the zero-slicer vote itself (459 / 384 at tt, no lock / 4,756 at ff), higher tracking gains (`kp` 5 and `ki` 2: 292 / 149 and 2,349 / 1,453, now the defaults), and `kp` 6 with `ki` 2 (353 / 146 and 2,212 / 809). None reaches 0, and the runs above place the cause in the eye and the interpolator.
