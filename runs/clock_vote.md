@@ -90,3 +90,14 @@ At tt and ff the model puts the remaining errors on the neighbours' crosstalk an
 A straight interpolator removes 89 % of the errors at tt and 95 % at ff, and quiet neighbours remove all of them at both corners. The two are not separate shares of one total: the crosstalk narrows the window to about two PI steps, and the bends then walk the sampling instant out of it. The same runs with the first gains (`kp` 3, `ki` 0, at 5533a1c) gave 7 / 6 and 44 / 42 errors with the straight interpolator, 0 / 0 with quiet neighbours, and a wander of 1.5 to 1.6 codes with the straight interpolator. The loop's own wander is therefore about 1.6 to 2.5 codes peak to peak, within the ±2 codes of the architecture's budget, and the rest of the measured wander is the interpolator's bends.
 
 Three attempts were made on the loop for the tt and ff error rows: the zero-slicer vote itself (459 / 384 at tt, no lock / 4,756 at ff), higher tracking gains (`kp` 5 and `ki` 2: 292 / 149 and 2,349 / 1,453, now the defaults), and `kp` 6 with `ki` 2 (353 / 146 and 2,212 / 809). None reaches 0, and the runs above place the cause in the eye and the interpolator.
+
+## Lane at tt and ff
+
+The lane bench trains on the model at 0 ppm with the lane's own stimulus and runs the transistor lane with the codes that it finds (`signoff sim signoff/lane.toml lane --corner C -j 1 --out build/signoff/vote_lane_C`, schematic). The zero slicers exist only in the model, and the lane deck takes no code for them.
+
+| Corner | PI code (averaged phase) | D, E, CTLE | PRBS7 errors | Bench CPU |
+|---|---|---|---|---|
+| tt | 14 (14.25) | 22, 45, 3 | 0 in 128 bits | 9.5 min |
+| ff | 20 (20.21) | 18, 36, 3 | 0 in 136 bits (1 in 136 before) | 10.6 min |
+
+Both PI codes lie on the sweep's error-free codes (14 and 15 at tt, 20 at ff). The other rows of those runs read as before: eye 78.2 mV and 0.561 UI at tt and 49.1 mV and 0.363 UI at ff, model agreement 1.52 % and 2.23 %, xtalk_loss 39.22 % and 55.87 % (missed at ff, as before).
