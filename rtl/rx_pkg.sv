@@ -24,14 +24,15 @@ package rx_pkg;
   localparam int SLICER_ODD_HI   = 3;
   localparam int SLICER_ODD_LO   = 4;
   localparam int SLICER_ODD_ERR  = 5;
+  localparam int SLICER_EVEN_ZERO = 6;
+  localparam int SLICER_ODD_ZERO  = 7;
 
   // Trim end stops, -31 and +31
   localparam logic [5:0] TRIM_MAX = 6'b011111;
   localparam logic [5:0] TRIM_MIN = 6'b100001;
 
-  // UIs of each word that vote in the level loop and in the clock loop
+  // UIs of each word that vote in the level loop
   localparam int LEVEL_UIS = 16;
-  localparam int CLOCK_UIS = 31;
 
   // Binary PI code to Gray code
   function automatic logic [5:0] pi_to_pins(input logic [5:0] code);
