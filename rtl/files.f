@@ -6,5 +6,6 @@ rtl/offset_cal.sv
 rtl/level_adapt.sv
 rtl/mm_cdr.sv
 rtl/sequencer.sv
+rtl/eye_scan.sv
 rtl/regs.sv
 rtl/rx_top.sv

@@ -16,6 +16,7 @@ module mm_cdr (
   input  logic [2:0]  ki,
   input  logic [7:0]  bias,
   output logic [5:0]  pi_code,
+  output logic        code_moves,
   output logic [25:0] phase,
   output logic [19:0] freq
 );
@@ -38,6 +39,7 @@ module mm_cdr (
   logic signed [25:0] phase_step;
   logic signed [20:0] freq_next;
   logic [5:0]         code_distance;
+  logic [25:0]        phase_next;
 
   assign level_plus  = hi_word & ~data_word;
   assign level_minus = ~hi_word & ~data_word;
@@ -72,6 +74,19 @@ module mm_cdr (
 
   assign code_distance = target - pi_code;
 
+  // Never more than one code a cycle
+  always_comb begin
+    phase_next = phase;
+    if (slew) begin
+      if (code_distance != 6'd0)
+        phase_next = {code_distance[5] ? pi_code - 6'd1 : pi_code + 6'd1, 20'd0};
+    end else if (loop_on)
+      phase_next = phase + (phase_step > STEP_MAX ? STEP_MAX : phase_step < STEP_MIN ? STEP_MIN : phase_step);
+  end
+
+  // The eye scan steps its offset only in cycles where this is low
+  assign code_moves = phase_next[25:20] != pi_code;
+
   // While held, the integral path alone turns the phase
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -83,13 +98,7 @@ module mm_cdr (
       else if (integrate && counting)
         freq <= freq_next > FREQ_MAX ? FREQ_MAX[19:0] : freq_next < FREQ_MIN ? FREQ_MIN[19:0] : freq_next[19:0];
 
-      // Never more than one code a cycle
-      if (slew) begin
-        if (code_distance != 6'd0)
-          phase <= {code_distance[5] ? pi_code - 6'd1 : pi_code + 6'd1, 20'd0};
-      end else if (loop_on) begin
-        phase <= phase + (phase_step > STEP_MAX ? STEP_MAX : phase_step < STEP_MIN ? STEP_MIN : phase_step);
-      end
+      phase <= phase_next;
     end
 
   assign pi_code = phase[25:20];

@@ -10,6 +10,7 @@ module prbs7_chk (
   input  logic [31:0] data,
   output logic        seeded,
   output logic        word_clean,
+  output logic [15:0] mismatches,
   output logic [31:0] error_count,
   output logic [31:0] bit_count
 );
@@ -54,6 +55,7 @@ module prbs7_chk (
 
   assign word_errors = popcount32(expected ^ data);
   assign word_clean  = seeded && (word_errors == 6'd0);
+  assign mismatches  = seeded ? expected[15:0] ^ data[15:0] : '0;
 
   // Saturating counts
   assign error_sum = {1'b0, error_count} + {27'd0, word_errors};

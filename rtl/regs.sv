@@ -30,6 +30,12 @@ module regs (
   output logic [2:0]  ki_lock,
   output logic [7:0]  bias_lock,
   output logic [5:0]  pi_init,
+  output logic        scan_start,
+  output logic        scan_next,
+  output logic        scan_rules,
+  output logic        scan_checker,
+  output logic [7:0]  scan_cycles,
+  output logic [6:0]  scan_base,
 
   // Read-back
   input  logic [2:0]  state,
@@ -46,7 +52,12 @@ module regs (
   input  logic [5:0]  common_trim,
   input  logic [47:0] trims,
   input  logic [25:0] phase,
-  input  logic [19:0] freq
+  input  logic [19:0] freq,
+  input  logic        scan_busy,
+  input  logic        scan_ready,
+  input  logic [4:0]  scan_row,
+  input  logic        scan_filled,
+  input  logic [127:0] scan_cells
 );
 
   import rx_pkg::*;
@@ -62,6 +73,12 @@ module regs (
   localparam logic [7:0] ADDR_MM              = 8'h07;
   localparam logic [7:0] ADDR_PI_INIT         = 8'h08;
   localparam logic [7:0] ADDR_MM_LOCK         = 8'h09;
+  localparam logic [7:0] ADDR_SCAN            = 8'h0a;
+  localparam logic [7:0] ADDR_SCAN_STATUS     = 8'h0b;
+  localparam logic [7:0] ADDR_SCAN_CELLS_0    = 8'h0c;
+  localparam logic [7:0] ADDR_SCAN_CELLS_1    = 8'h0d;
+  localparam logic [7:0] ADDR_SCAN_CELLS_2    = 8'h0e;
+  localparam logic [7:0] ADDR_SCAN_CELLS_3    = 8'h0f;
   localparam logic [7:0] ADDR_PRBS_ERRORS     = 8'h10;
   localparam logic [7:0] ADDR_PRBS_BITS       = 8'h11;
   localparam logic [7:0] ADDR_RULE_VIOLATIONS = 8'h12;
@@ -95,8 +112,16 @@ module regs (
       kp_lock        <= 3'd7;
       ki_lock        <= 3'd2;
       bias_lock      <= 8'hf8;
+      scan_start     <= 1'b0;
+      scan_next      <= 1'b0;
+      scan_rules     <= 1'b1;
+      scan_checker   <= 1'b0;
+      scan_cycles    <= 8'd192;
+      scan_base      <= 7'd4;
     end else begin
       clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[2];
+      scan_start   <= reg_write && reg_addr == ADDR_SCAN && reg_wdata[0];
+      scan_next    <= reg_write && reg_addr == ADDR_SCAN && reg_wdata[1];
       if (reg_write)
         case (reg_addr)
           ADDR_CONTROL: begin
@@ -131,6 +156,12 @@ module regs (
             ki_lock   <= reg_wdata[6:4];
             bias_lock <= reg_wdata[23:16];
           end
+          ADDR_SCAN: begin
+            scan_rules   <= reg_wdata[2];
+            scan_checker <= reg_wdata[3];
+            scan_cycles  <= reg_wdata[15:8];
+            scan_base    <= reg_wdata[22:16];
+          end
           default: ;
         endcase
     end
@@ -151,6 +182,12 @@ module regs (
         ADDR_MM:              reg_rdata <= {8'd0, mm_bias, lock_dwell, 1'b0, ki, 1'b0, kp};
         ADDR_PI_INIT:         reg_rdata <= {26'd0, pi_init};
         ADDR_MM_LOCK:         reg_rdata <= {8'd0, bias_lock, 9'd0, ki_lock, 1'b0, kp_lock};
+        ADDR_SCAN:            reg_rdata <= {9'd0, scan_base, scan_cycles, 4'd0, scan_checker, scan_rules, 2'd0};
+        ADDR_SCAN_STATUS:     reg_rdata <= {19'd0, scan_row, 6'd0, scan_ready, scan_busy};
+        ADDR_SCAN_CELLS_0:    reg_rdata <= scan_filled ? scan_cells[31:0] : '0;
+        ADDR_SCAN_CELLS_1:    reg_rdata <= scan_filled ? scan_cells[63:32] : '0;
+        ADDR_SCAN_CELLS_2:    reg_rdata <= scan_filled ? scan_cells[95:64] : '0;
+        ADDR_SCAN_CELLS_3:    reg_rdata <= scan_filled ? scan_cells[127:96] : '0;
         ADDR_PRBS_ERRORS:     reg_rdata <= prbs_errors;
         ADDR_PRBS_BITS:       reg_rdata <= prbs_bits;
         ADDR_RULE_VIOLATIONS: reg_rdata <= {16'd0, rule_violations};

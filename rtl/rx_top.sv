@@ -46,6 +46,9 @@ module rx_top (
   logic [7:0]  bias_lock;
   logic        acquiring;
   logic [5:0]  pi_init;
+  logic        scan_start, scan_next, scan_rules, scan_checker;
+  logic [7:0]  scan_cycles;
+  logic [6:0]  scan_base;
 
   // Sequencer controls
   logic [3:0]  cause;
@@ -66,6 +69,17 @@ module rx_top (
   logic [5:0]  pi_code;
   logic [25:0] phase;
   logic [19:0] freq;
+  logic        code_moves;
+
+  // Eye scan
+  logic        scan_hold, scan_level_hold, scan_e_override;
+  logic [6:0]  scan_e;
+  logic [5:0]  scan_pi;
+  logic        scan_busy, scan_ready;
+  logic [4:0]  scan_row;
+  logic        scan_filled;
+  logic [127:0] scan_cells;
+  logic [15:0] prbs_mismatches;
 
   // Checker and rule violations
   logic        seeded, prbs_clean;
@@ -119,6 +133,12 @@ module rx_top (
     .ki_lock         (ki_lock),
     .bias_lock       (bias_lock),
     .pi_init         (pi_init),
+    .scan_start      (scan_start),
+    .scan_next       (scan_next),
+    .scan_rules      (scan_rules),
+    .scan_checker    (scan_checker),
+    .scan_cycles     (scan_cycles),
+    .scan_base       (scan_base),
     .state           (state),
     .cause           (cause),
     .retried         (retried),
@@ -133,7 +153,12 @@ module rx_top (
     .common_trim     (common_trim),
     .trims           (trims),
     .phase           (phase),
-    .freq            (freq)
+    .freq            (freq),
+    .scan_busy       (scan_busy),
+    .scan_ready      (scan_ready),
+    .scan_row        (scan_row),
+    .scan_filled     (scan_filled),
+    .scan_cells      (scan_cells)
   );
 
   sequencer control (
@@ -195,7 +220,7 @@ module rx_top (
     .clear          (level_clear),
     .start          (level_start),
     .restart        (level_restart),
-    .active         (level_active),
+    .active         (level_active && !scan_level_hold),
     .data_word      (data_word),
     .hi_word        (hi_word),
     .err_word       (err_word),
@@ -214,13 +239,12 @@ module rx_top (
   // Acquisition gains and bias in the first LOCK, tracking ones in the retry and after
   assign acquiring = state == STATE_LOCK && !retried;
 
-  // The hold input is for the eye scan
   mm_cdr clock_loop (
     .clk        (clk500),
     .rst_n      (rst500_n),
     .loop_on    (loop_on),
     .integrate  (integrate),
-    .hold       (1'b0),
+    .hold       (scan_hold),
     .slew       (slew),
     .target     (slew_target),
     .clear_freq (clear_freq),
@@ -231,21 +255,22 @@ module rx_top (
     .ki         (acquiring ? ki_lock : ki),
     .bias       (acquiring ? bias_lock : mm_bias),
     .pi_code    (pi_code),
+    .code_moves (code_moves),
     .phase      (phase),
     .freq       (freq)
   );
 
-  // The pause input is for the eye scan
   prbs7_chk prbs_check (
     .clk          (clk500),
     .rst_n        (rst500_n),
     .enable       (checker_enable),
     .count_enable (count_enable),
     .clear        (count_clear || clear_counts),
-    .pause        (1'b0),
+    .pause        (scan_hold),
     .data         (data_word),
     .seeded       (seeded),
     .word_clean   (prbs_clean),
+    .mismatches   (prbs_mismatches),
     .error_count  (prbs_errors),
     .bit_count    (prbs_bits)
   );
@@ -269,9 +294,39 @@ module rx_top (
       last_minus <= level_minus[31];
       if (count_clear || clear_counts)
         rule_violations <= '0;
-      else if (count_enable)
+      else if (count_enable && !scan_hold)
         rule_violations <= violation_sum[16] ? '1 : violation_sum[15:0];
     end
+
+  // Scan in RUN only, E and the PI code overridden at the pins
+  eye_scan scan (
+    .clk         (clk500),
+    .rst_n       (rst500_n),
+    .enable      (state == STATE_RUN),
+    .start       (scan_start),
+    .next        (scan_next),
+    .rules_on    (scan_rules),
+    .checker_on  (scan_checker),
+    .cell_cycles (scan_cycles),
+    .base_row    (scan_base),
+    .loop_code   (pi_code),
+    .loop_moves  (code_moves),
+    .data_word   (data_word[15:0]),
+    .hi_word     (hi_word[15:0]),
+    .err_word    (err_word[15:0]),
+    .violations  (violations[15:0]),
+    .mismatches  (prbs_mismatches),
+    .hold        (scan_hold),
+    .level_hold  (scan_level_hold),
+    .e_override  (scan_e_override),
+    .e_code      (scan_e),
+    .pi_code     (scan_pi),
+    .busy        (scan_busy),
+    .row_ready   (scan_ready),
+    .row         (scan_row),
+    .filled      (scan_filled),
+    .cells       (scan_cells)
+  );
 
   // Trims with the common part, clamped to -31..+31
   for (genvar i = 0; i < 8; i++) begin : trim_clamp
@@ -296,9 +351,9 @@ module rx_top (
       trim_odd_zero  <= '0;
       ctle_cal      <= 1'b0;
     end else begin
-      pi_gray       <= pi_to_pins(pi_code);
+      pi_gray       <= pi_to_pins(scan_pi);
       d_code        <= level_d;
-      e_code        <= e_to_pins(level_e);
+      e_code        <= e_to_pins(scan_e_override ? scan_e : level_e);
       trim_even_hi  <= trim_to_pins(trims[6 * SLICER_EVEN_HI +: 6]);
       trim_even_lo  <= trim_to_pins(trims[6 * SLICER_EVEN_LO +: 6]);
       trim_even_err <= trim_to_pins(trims[6 * SLICER_EVEN_ERR +: 6]);

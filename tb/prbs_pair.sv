@@ -11,6 +11,7 @@ module prbs_pair (
   output logic [31:0] sent,
   output logic        seeded,
   output logic        word_clean,
+  output logic [15:0] mismatches,
   output logic [31:0] error_count,
   output logic [31:0] bit_count
 );
@@ -34,6 +35,7 @@ module prbs_pair (
     .data         (sent ^ error_mask),
     .seeded       (seeded),
     .word_clean   (word_clean),
+    .mismatches   (mismatches),
     .error_count  (error_count),
     .bit_count    (bit_count)
   );

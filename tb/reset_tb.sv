@@ -70,6 +70,17 @@ module reset_tb;
       if ($isunknown(outputs[i]))
         unknown++;
     $display("reset: %0d output bits checked after %0d clk2g cycles", $bits(outputs), RUN_CYCLES);
+
+    // Read the eye scan's registers too
+    for (int address = 8'h0a; address <= 8'h0f; address++) begin
+      reg_addr = 8'(address);
+      repeat (16) @(posedge clk2g);
+      #100;
+      for (int i = 0; i < 32; i++)
+        if ($isunknown(reg_rdata[i]))
+          unknown++;
+    end
+    $display("reset: eye scan registers 0x0a to 0x0f read");
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

@@ -107,11 +107,13 @@ int main() {
         tally.check(unclean == 0 && pair.dut.error_count == 0, "1000 clean words, no errors");
 
         const uint32_t burst[2] = {0xf0000000u, 0x0000007fu};
+        bool marked = true;
         for (uint32_t mask : burst) {
             pair.dut.error_mask = mask;
             pair.dut.eval();
             if (pair.dut.word_clean)
                 ++unclean;
+            marked = marked && pair.dut.mismatches == (mask & 0xffffu);
             pair.cycle();
         }
         pair.dut.error_mask = 0;
@@ -123,6 +125,7 @@ int main() {
         tally.check(pair.dut.error_count == static_cast<uint32_t>(planted), "burst counted exactly");
         tally.check(pair.dut.bit_count == 2002u * 32u, "bits counted exactly");
         tally.check(unclean == 0, "both burst words flagged");
+        tally.check(marked, "mismatches mark the burst's bits among UIs 0 to 15");
 
         // Pause holds the counts while the reference keeps running
         pair.dut.pause = 1;

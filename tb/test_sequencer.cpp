@@ -35,6 +35,9 @@ void reset_values() {
         {logic_test::REG_LEVEL_INIT, 0x00000020u, "LEVEL_INIT"}, {logic_test::REG_MM, 0x00f82025u, "MM"},
         {logic_test::REG_PI_INIT, 0x00000000u, "PI_INIT"},
         {logic_test::REG_MM_LOCK, 0x00f80027u, "MM_LOCK"},
+        {logic_test::REG_SCAN, 0x0004c004u, "SCAN"},        {logic_test::REG_SCAN_STATUS, 0x00000000u, "SCAN_STATUS"},
+        {logic_test::REG_SCAN_CELLS, 0x00000000u, "SCAN_CELLS_0"},
+        {logic_test::REG_SCAN_CELLS + 3, 0x00000000u, "SCAN_CELLS_3"},
     };
     for (const auto& entry : expected) {
         const uint32_t value = bench.read(entry.address);
@@ -148,6 +151,65 @@ void lock_timeout() {
     tally.check(((status >> 4) & 15u) == 2u && ((status >> 9) & 1u), "cause is the LOCK time-out after one retry");
 }
 
+void eye_scan_rows() {
+    std::puts("eye scan in RUN: 32 rows from E = 24, 16 cycles a cell, read as each row is ready");
+    RxBench bench;
+    bench.write(logic_test::REG_CONTROL, 1);
+    tally.check(bench.run_until(logic_test::STATE_RUN, 200000), "training reaches RUN");
+    bench.run(2000);
+    bench.write(logic_test::REG_CONTROL, 1 | 4);
+    const int levels_before = static_cast<int>(bench.read(logic_test::REG_LEVELS));
+
+    // Base row 24, 16 cycles a cell, rule and checker terms on
+    const uint32_t fields = (24u << 16) | (16u << 8) | 4u | 8u;
+    bench.largest_pi_step = 0;
+    bench.write(logic_test::REG_SCAN, fields | 1u);
+    int map[32][32] = {};
+    int rows = 0;
+    bool in_order = true;
+    for (long guard = 0; guard < 400000 && rows < 32; guard += 64) {
+        bench.run(64);
+        const uint32_t status = bench.read(logic_test::REG_SCAN_STATUS);
+        if (!(status & 2u))
+            continue;
+        in_order = in_order && static_cast<int>((status >> 8) & 31u) == rows;
+        for (int word = 0; word < 4; ++word) {
+            const uint32_t cells = bench.read(static_cast<uint8_t>(logic_test::REG_SCAN_CELLS + word));
+            for (int cell = 0; cell < 8; ++cell)
+                map[rows][8 * word + cell] = static_cast<int>((cells >> (4 * cell)) & 15u);
+        }
+        bench.write(logic_test::REG_SCAN, fields | 2u);
+        ++rows;
+    }
+    bench.run(200);
+    const uint32_t status = bench.read(logic_test::REG_SCAN_STATUS);
+    tally.check(rows == 32 && in_order && (status & 3u) == 0u, "32 rows read in order, then idle");
+
+    // Slicers with no timing: every cell of a row alike, open below E = 36, closed from E = 41 (H = 40)
+    bool open = true, closed = true;
+    for (int row = 0; row < 32; ++row)
+        for (int column = 0; column < 32; ++column) {
+            if (24 + row <= 36 && map[row][column] != 0)
+                open = false;
+            if (24 + row >= 41 && map[row][column] == 0)
+                closed = false;
+        }
+    std::printf("  row E = 40: cells %d %d %d, row E = 44: cells %d %d %d\n", map[16][0], map[16][16], map[16][31],
+                map[20][0], map[20][16], map[20][31]);
+    tally.check(open, "cells clean while E lies inside the upper eye");
+    tally.check(closed, "cells count from E = 41 up");
+    tally.check(bench.largest_pi_step <= 1, "PI code moved at most one code a cycle during the scan");
+
+    // Levels frozen during the scan, no errors counted at zero offset, still in RUN
+    const uint32_t errors = bench.read(logic_test::REG_PRBS_ERRORS);
+    const uint32_t bits = bench.read(logic_test::REG_PRBS_BITS);
+    std::printf("  %u errors in %u bits counted with the scan running\n", static_cast<unsigned>(errors),
+                static_cast<unsigned>(bits));
+    tally.check(errors == 0 && bits > 0 && bench.state() == logic_test::STATE_RUN, "no errors counted, still in RUN");
+    tally.check(static_cast<int>(bench.read(logic_test::REG_LEVELS)) == levels_before, "levels held through the scan");
+    tally.check(logic_test::e_from_pins(bench.top.e_code) != 24 + 31, "E handed back to the level loop");
+}
+
 void calibration_end_stop() {
     std::puts("calibration that cannot succeed: odd_lo offset of 40 trim codes");
     RxBench bench;
@@ -180,6 +242,7 @@ int main() {
     training_on_prbs7();
     check_timeout_and_retry();
     lock_timeout();
+    eye_scan_rows();
     calibration_end_stop();
     calibration_timeout();
     return tally.finish();

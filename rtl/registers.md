@@ -31,7 +31,26 @@ Late votes minus early votes, in 1/16 vote, drive the phase down (earlier) throu
 
 The bias is added only in cycles that hold no vote at all. This happens when the loop starts where the eye is closed and no UI is decided 0, which would otherwise leave the loop without a restoring force, and the bias then walks the phase until votes appear. It does not move the lock point. The default of -8 moves the phase 1/16 code a cycle with `kp_lock` = 7.
 
-The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) for the eye scan. While it is high, no vote counts and the integral path stops learning, but the learned frequency keeps turning the phase.
+The clock loop has a hold input (`hold` on `mm_cdr`) for the eye scan. While it is high, no vote counts and the integral path stops learning, but the learned frequency keeps turning the phase.
+
+## Eye scan
+
+The eye scan maps the eye at the error slicer in RUN, one row of 32 cells at a time, while the link keeps carrying data. A row holds E at one DAC code and steps the sampling phase over one UI, from 16 PI codes before the clock loop's code to 15 codes after it, so column 16 is the loop's own phase. Row r sets E to `scan_base` + r (held at +63), so 32 rows cover 32 consecutive E codes.
+
+You start a scan by writing SCAN with `scan_start` set and the other fields as you want them. Keep the fields unchanged until the scan ends. For each cell the scan works as follows:
+
+1. The clock loop tracks at its own code for 64 cycles.
+2. The votes are held (`hold` on `mm_cdr`) and the offset steps to the cell's column, one code a cycle. The learned frequency keeps turning the phase, and the offset never steps in a cycle in which the loop's code moves, so the PI code at the pins still moves at most one code a cycle.
+3. After 4 cycles for the words at the new code to arrive, the cell counts `scan_cycles` cycles on UIs 0 to 15 of every word.
+4. The offset steps back to zero, one code a cycle, and 4 more cycles pass before the votes count again.
+
+A cell holds the votes for at most `scan_cycles` + 40 cycles (232 with the default of 192), which keeps the frequency path's drift under half a code. The PRBS7 checker and the rule-violation counter pause their counts for the same time and keep running free, so a bit slip shows up as errors after the cell. Between cells and while a row waits, the loop tracks and the counts go on.
+
+A UI counts in a cell when the error slicer disagrees with the data decision at that E: for E >= 0 the error slicer must read above E exactly on UIs decided +H, and for E < 0 exactly on UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule (+H next to -H) also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. The checker term is for PRBS7 traffic only, and on other traffic it must stay off. At the row where E equals the data threshold the error slicer and the data slicer agree, so that row shows only the rule and checker terms.
+
+A cell holds the bit length of its count: 0 for none, n for 2^(n-1) to 2^n - 1 UIs. After the 32nd cell the row is ready (`scan_ready`), and the scan waits at zero offset with the loop tracking until you write SCAN with `scan_next` set. It then steps E by one code for the next row. After the 32nd row E goes back to the level loop, and its votes restart 32 cycles later. The level loop stands still from the scan's start to that point. If the sequencer leaves RUN, the scan takes its offset back one code a cycle and stops.
+
+SCAN_CELLS_0 to SCAN_CELLS_3 hold the row, eight cells a word, cell 8n + i of SCAN_CELLS_n in bits 4i + 3 to 4i. They read as zero until the first row is complete. The row's flip-flops take a gated clock, because asap7 has no enable flip-flop.
 
 ## Register map
 
@@ -47,6 +66,9 @@ The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) f
 | 0x07 | MM | read and write | 0x00F8_2025 |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 |
 | 0x09 | MM_LOCK | read and write | 0x00F8_0027 |
+| 0x0A | SCAN | read and write | 0x0004_C004 |
+| 0x0B | SCAN_STATUS | read only | 0x0000_0000 |
+| 0x0C to 0x0F | SCAN_CELLS_0 to SCAN_CELLS_3 | read only | 0x0000_0000 |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 |
@@ -87,6 +109,16 @@ The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) f
 | MM_LOCK | 2:0 | `kp_lock` | proportional gain exponent in the first LOCK (7) |
 | MM_LOCK | 6:4 | `ki_lock` | integral gain exponent in the first LOCK (2) |
 | MM_LOCK | 23:16 | `bias_lock` | signed bias in the first LOCK, in cycles without a vote (-8) |
+| SCAN | 0 | `scan_start` | writing 1 in RUN starts a scan; reads as 0 |
+| SCAN | 1 | `scan_next` | writing 1 releases a ready row and steps E; reads as 0 |
+| SCAN | 2 | `scan_rules` | duobinary rule violations count in the cells (1) |
+| SCAN | 3 | `scan_checker` | PRBS7 checker errors count in the cells, for PRBS7 traffic only (0) |
+| SCAN | 15:8 | `scan_cycles` | cycles counted a cell, 16 UIs a cycle, 0 for 256 (192) |
+| SCAN | 22:16 | `scan_base` | signed E code of row 0 (4) |
+| SCAN_STATUS | 0 | `scan_busy` | a scan is running |
+| SCAN_STATUS | 1 | `scan_ready` | the row is complete and waits to be read |
+| SCAN_STATUS | 12:8 | `scan_row` | row being counted or waiting, 0 to 31 |
+| SCAN_CELLS_n | 4i + 3:4i | cell 8n + i | bit length of the cell's count, column 8n + i |
 | PRBS_ERRORS | 31:0 | `prbs_errors` | bit errors counted in RUN, saturating |
 | PRBS_BITS | 31:0 | `prbs_bits` | bits checked in RUN, saturating |
 | RULE_VIOLATIONS | 15:0 | `rule_violations` | UIs at +H next to -H counted in RUN, saturating |
@@ -99,7 +131,7 @@ The clock loop has a hold input (`hold` on `mm_cdr`, tied low in this version) f
 | PHASE | 25:0 | `phase` | phase register, binary PI code in bits 25:20 (the pins carry its Gray code one cycle later) and fraction in 2^-20 code in bits 19:0 |
 | FREQ | 19:0 | `freq` | signed integral path in 2^-20 code a cycle (200 ppm is about 0.2 code a cycle) |
 
-The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_counts`, and count only in RUN.
+The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_counts`, and count only in RUN, apart from the eye scan's cells.
 
 ## Fail causes
 
@@ -117,4 +149,4 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Latency
 
-Every pin is driven from a flip-flop on clk500, one cycle after the register or loop value that it shows. The words that the loops see are the last four 2 GHz words captured before the clk500 rising edge.
+Every pin is driven from a flip-flop on clk500, one cycle after the register or loop value that it shows. During an eye scan the PI pins carry the loop's code plus the scan's offset, and the E pins the row's code, while PHASE keeps showing the loop's own phase. The words that the loops see are the last four 2 GHz words captured before the clk500 rising edge.
