@@ -17,6 +17,9 @@ public:
         bits_ = 0;
     }
 
+    // Paused, the reference keeps running but nothing is counted
+    void pause(bool paused) { paused_ = paused; }
+
     void take(uint8_t word) {
         for (int i = 0; i < 8; ++i) {
             const int bit = (word >> i) & 1;
@@ -26,7 +29,10 @@ public:
                     prbs_ = gyre::Prbs(7, 6, state_ ? state_ : 1u);
                 continue;
             }
-            errors_ += static_cast<uint64_t>(prbs_.next() != bit);
+            const bool wrong = prbs_.next() != bit;
+            if (paused_)
+                continue;
+            errors_ += static_cast<uint64_t>(wrong);
             ++bits_;
         }
     }
@@ -40,6 +46,7 @@ private:
     gyre::Prbs prbs_ = gyre::prbs7();
     uint64_t errors_ = 0;
     uint64_t bits_ = 0;
+    bool paused_ = false;
 };
 
 }  // namespace gyre::model

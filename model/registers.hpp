@@ -15,6 +15,9 @@ constexpr uint8_t level_init = 0x06;
 constexpr uint8_t mm = 0x07;
 constexpr uint8_t pi_init = 0x08;
 constexpr uint8_t mm_lock = 0x09;
+constexpr uint8_t scan = 0x0a;
+constexpr uint8_t scan_status = 0x0b;
+constexpr uint8_t scan_cells = 0x0c;
 constexpr uint8_t prbs_errors = 0x10;
 constexpr uint8_t prbs_bits = 0x11;
 constexpr uint8_t rule_violations = 0x12;
@@ -28,6 +31,10 @@ constexpr uint8_t freq = 0x17;
 constexpr uint32_t run = 1u << 0;
 constexpr uint32_t check_rules = 1u << 1;
 constexpr uint32_t clear_counts = 1u << 2;
+
+// SCAN_STATUS bits
+constexpr uint32_t scan_busy = 1u << 0;
+constexpr uint32_t scan_ready = 1u << 1;
 
 // Signed field of width bits at shift
 inline int signed_field(uint32_t value, int shift, int width) {

@@ -83,7 +83,7 @@ std::vector<Write> parse_writes(const std::string& text) {
     return writes;
 }
 
-Count check(Model& model, uint64_t bits) {
+Count check(Model& model, uint64_t bits, const std::function<void()>& middle) {
     model.write(reg::control, reg::run | reg::clear_counts);
     model.checker().restart();
     model.link().estimate().clear();
@@ -102,8 +102,13 @@ Count check(Model& model, uint64_t bits) {
 
     // Run in slices until the logic's checker has counted enough bits
     Count count;
-    const uint64_t slice = 1u << 20;
+    const uint64_t slice = middle ? std::min<uint64_t>(1u << 20, std::max<uint64_t>(bits / 2, 256)) : 1u << 20;
+    bool middle_done = !middle;
     for (int guard = 0; count.bits < bits && guard < 64; ++guard) {
+        if (!middle_done && count.bits >= bits / 2) {
+            middle();
+            middle_done = true;
+        }
         const uint64_t left = bits - count.bits;
         const uint64_t words = (std::max<uint64_t>(std::min(left, slice), 256) + 7) / 8;
         for (uint64_t done = 0; done < words; done += 64) {

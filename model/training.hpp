@@ -3,6 +3,7 @@
 
 #include <array>
 #include <cstdint>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -54,8 +55,9 @@ Lock settle(Model& model, const Lock& lock, uint64_t cycles);
 // Writes from text such as 0x07=0x00f02083,0x09=0x00d80027
 std::vector<Write> parse_writes(const std::string& text);
 
-// Clear the counts and check at least this many bits in RUN; the sampling phase is read every 16 clk500 cycles
-Count check(Model& model, uint64_t bits);
+// Clear the counts and check at least this many bits in RUN; the sampling phase is read every 16 clk500 cycles.
+// middle, when given, runs once half the bits are counted, outside the phase reads.
+Count check(Model& model, uint64_t bits, const std::function<void()>& middle = {});
 
 // Phase register averaged over this many reads, in PI codes modulo 64
 double average_phase(Model& model, int reads);

@@ -53,7 +53,7 @@ module eye_scan (
   logic [5:0]         offset;
   logic [5:0]         target;
   logic [11:0]        count;
-  logic [15:0]        expected, counted;
+  logic [15:0]        reference, expected, counted;
   logic [5:0]         counted_ones;
   logic [3:0]         log_count;
   logic signed [7:0]  row_sum;
@@ -71,10 +71,12 @@ module eye_scan (
   assign row_sum = {base_row[6], base_row} + {3'd0, row};
   assign e_code  = row_sum > 8'sd63 ? 7'd63 : row_sum[6:0];
 
-  // Error slicer against the data decisions on UIs 0 to 15, both phases, as in the level loop.
-  // It reads above E for +H when E >= 0, and for +H and 0 when E < 0.
-  assign expected = e_code[6] ? (hi_word | data_word) : (hi_word & ~data_word);
-  assign counted  = (err_word ^ expected) | (rules_on ? violations : '0) | (checker_on ? mismatches : '0);
+  // Reference of each UI on UIs 0 to 15, both phases, as in the level loop: the data decisions, or with the
+  // checker's term the PRBS7 checker's own bits (1 for level 0), with the sign of an outer level from the
+  // slicers. The error slicer must read above E on +H when E >= 0, and on +H and 0 when E < 0.
+  assign reference = data_word ^ (checker_on ? mismatches : '0);
+  assign expected  = e_code[6] ? (reference | hi_word) : (~reference & (data_word ^ hi_word));
+  assign counted   = (err_word ^ expected) | (rules_on ? violations : '0);
   assign counted_ones = popcount32({16'd0, counted});
 
   // Count as a 4-bit log, the bit length of the count

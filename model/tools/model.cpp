@@ -4,7 +4,9 @@
 #include <string>
 
 #include "cli.hpp"
+#include "eye_scan.hpp"
 #include "registers.hpp"
+#include "scan.hpp"
 #include "training.hpp"
 
 namespace model = gyre::model;
@@ -28,10 +30,19 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
     gyre::print_figure(prefix + "freq_ppm", lock.freq_codes * (125.0 / 64) / 2000.0 * 1e6);
 }
 
+// Eye scan held in the middle of a long run
+struct ScanOutcome {
+    bool checker = true;
+    bool rules = false;
+    bool complete = false;
+    double width_ui = 0.0;
+    std::string map_path;  // where the map goes, none when empty
+};
+
 // One training at an offset, then the long run
 double offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
                   int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
-                  const std::vector<model::Write>& writes) {
+                  const std::vector<model::Write>& writes, ScanOutcome& scan) {
     model::LinkOptions options = base;
     options.ppm = ppm;
     options.estimate_errors = true;
@@ -47,8 +58,24 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
         return 0.0;
     }
 
+    // The scan maps the upper eye when the far end runs fast and the lower one when it runs slow. On PRBS7 the
+    // checker's bits are the reference and the rule term stays off, so that the map is the eye at the error
+    // slicer labelled by the symbols sent, as the model's own eye is.
+    model::ScanRun scan_run;
+    model::ScanSettings settings;
+    settings.checker = scan.checker;
+    settings.rules = scan.rules;
+    auto middle = [&] {
+        const uint32_t levels = run.read(model::reg::levels);
+        settings.base_code = model::centred_base(model::reg::signed_field(levels, ppm > 0 ? 0 : 8, 7));
+        gyre::progress(tool, "eye scan from E = " + std::to_string(settings.base_code) + " in the middle of the run");
+        scan_run = model::run_scan(run, settings);
+        gyre::progress(tool, "eye scan read " + std::to_string(scan_run.rows) + " rows in " +
+                                 std::to_string(scan_run.cycles) + " clk500 cycles");
+    };
+
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
-    const model::Count count = model::check(run, bits);
+    const model::Count count = model::check(run, bits, middle);
     gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
     gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
     gyre::print_figure(name + "_rule_violations", static_cast<double>(count.rule_violations));
@@ -59,6 +86,21 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     gyre::print_figure(name + "_phase_ps", count.phase_ps);
     gyre::print_figure(name + "_wander_codes", count.wander_ps / (2.0 * params.ui_ps / 64.0));
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
+
+    // Scan map and its width
+    gyre::print_figure(name + "_scan_rows", scan_run.rows);
+    gyre::print_figure(name + "_scan_cycles", static_cast<double>(scan_run.cycles));
+    gyre::print_figure(name + "_scan_base_code", settings.base_code);
+    scan.complete = scan_run.complete;
+    if (scan_run.complete) {
+        const gyre::ScanWidth width = gyre::scan_width(scan_run.map);
+        scan.width_ui = width.width_ui;
+        gyre::print_figure(name + "_scan_width_ui", width.width_ui);
+        gyre::print_figure(name + "_scan_centre_column", width.centre_column);
+        gyre::print_figure(name + "_scan_centre_code", settings.base_code + width.centre_row);
+        if (!scan.map_path.empty())
+            gyre::write_scan_map(scan_run.map, scan.map_path);
+    }
     return count.ber_log10;
 }
 
@@ -107,8 +149,9 @@ int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
         const gyre::Options options(argc, argv,
                                     {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
-                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles"},
-                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi"});
+                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles",
+                                     "scan-maps"},
+                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi", "scan-no-checker", "scan-rules"});
         auto params = model::Params::read(options.text("params"));
 
         // Interpolator curve replaced by its best straight line of slope 2 UI over 64 codes, for the share of its bends
@@ -189,10 +232,28 @@ int main(int argc, char** argv) {
 
         // The error-rate estimate is the worse run's, and only when both locked
         if (!options.has("no-offset-runs")) {
-            const double plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
-            const double minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
+            ScanOutcome upper, lower;
+            upper.checker = lower.checker = !options.has("scan-no-checker");
+            upper.rules = lower.rules = options.has("scan-rules");
+            if (options.has("scan-maps")) {
+                upper.map_path = options.text("scan-maps") + "_upper.map";
+                lower.map_path = options.text("scan-maps") + "_lower.map";
+            }
+            const double plus =
+                offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes, upper);
+            const double minus =
+                offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes, lower);
             if (plus < 0.0 && minus < 0.0)
                 gyre::print_figure("ber_exponent", -std::max(plus, minus));
+
+            // Scan width, the narrower eye, against the model's own eye
+            if (upper.complete && lower.complete) {
+                const double width = gyre::worse_width(upper.width_ui, lower.width_ui);
+                gyre::print_figure("eyescan_width_ui", width);
+                gyre::print_figure("eyescan_width_error_pct", gyre::width_error_pct(width, eye.width / ui));
+            } else {
+                gyre::progress(tool, "an eye scan did not complete, so no scan width is printed");
+            }
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads, settle_cycles, writes);

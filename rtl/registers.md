@@ -46,7 +46,7 @@ You start a scan by writing SCAN with `scan_start` set and the other fields as y
 
 A cell holds the votes for at most `scan_cycles` + 40 cycles (232 with the default of 192), which keeps the frequency path's drift under half a code. The PRBS7 checker and the rule-violation counter pause their counts for the same time and keep running free, so a bit slip shows up as errors after the cell. Between cells and while a row waits, the loop tracks and the counts go on.
 
-A UI counts in a cell when the error slicer disagrees with the data decision at that E: for E >= 0 the error slicer must read above E exactly on UIs decided +H, and for E < 0 exactly on UIs not decided -H. With `scan_rules` set, a UI that breaks the duobinary rule (+H next to -H) also counts, and with `scan_checker` set, so does a UI that the PRBS7 checker finds wrong. The checker term is for PRBS7 traffic only, and on other traffic it must stay off. At the row where E equals the data threshold the error slicer and the data slicer agree, so that row shows only the rule and checker terms.
+A UI counts in a cell when the error slicer disagrees with the reference at that E: for E >= 0 the error slicer must read above E exactly on UIs whose reference is +H, and for E < 0 exactly on UIs whose reference is not -H. The reference is the data decision. With `scan_checker` set it is the PRBS7 checker's own bit instead (level 0 or an outer level), with the sign of an outer level from the slicers, so that the cells count the eye at the error slicer against the symbols sent. The checker's reference is for PRBS7 traffic only, and on other traffic it must stay off. With `scan_rules` set, a UI that breaks the duobinary rule (+H next to -H) also counts. Note that the data slicers move with the scan's offset, since one interpolator clocks every slicer. Without the checker the row where E equals the data threshold therefore reads clean wherever the two slicers agree, and only the rule term shows the data slicers' errors.
 
 A cell holds the bit length of its count: 0 for none, n for 2^(n-1) to 2^n - 1 UIs. After the 32nd cell the row is ready (`scan_ready`), and the scan waits at zero offset with the loop tracking until you write SCAN with `scan_next` set. It then steps E by one code for the next row. After the 32nd row E goes back to the level loop, and its votes restart 32 cycles later. The level loop stands still from the scan's start to that point. If the sequencer leaves RUN, the scan takes its offset back one code a cycle and stops.
 
@@ -112,7 +112,7 @@ SCAN_CELLS_0 to SCAN_CELLS_3 hold the row, eight cells a word, cell 8n + i of SC
 | SCAN | 0 | `scan_start` | writing 1 in RUN starts a scan; reads as 0 |
 | SCAN | 1 | `scan_next` | writing 1 releases a ready row and steps E; reads as 0 |
 | SCAN | 2 | `scan_rules` | duobinary rule violations count in the cells (1) |
-| SCAN | 3 | `scan_checker` | PRBS7 checker errors count in the cells, for PRBS7 traffic only (0) |
+| SCAN | 3 | `scan_checker` | the PRBS7 checker's bits are the cells' reference, for PRBS7 traffic only (0) |
 | SCAN | 15:8 | `scan_cycles` | cycles counted a cell, 16 UIs a cycle, 0 for 256 (192) |
 | SCAN | 22:16 | `scan_base` | signed E code of row 0 (4) |
 | SCAN_STATUS | 0 | `scan_busy` | a scan is running |
