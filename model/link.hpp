@@ -23,6 +23,9 @@ public:
     // Lead with these bits and precoded symbols, then continue the same PRBS7
     void lead_with(const std::vector<int>& bits, const std::vector<int>& precoded);
 
+    // Victim bits from PRBS15 instead of PRBS7, for traffic that the checker cannot follow
+    void victim_prbs15(uint32_t seed) { victim_ = gyre::prbs15(seed); }
+
     // Bit 0 victim, bits 1 and 2 the neighbours; 1 is a +1 symbol
     unsigned next();
 

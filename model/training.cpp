@@ -104,12 +104,17 @@ Count check(Model& model, uint64_t bits, const std::function<void()>& middle) {
     Count count;
     const uint64_t slice = middle ? std::min<uint64_t>(1u << 20, std::max<uint64_t>(bits / 2, 256)) : 1u << 20;
     bool middle_done = !middle;
-    for (int guard = 0; count.bits < bits && guard < 64; ++guard) {
+    uint64_t target = bits;
+    for (int guard = 0; count.bits < target && guard < 64; ++guard) {
+        // Bits that the logic counts inside middle's span lengthen the run, so that those outside it reach bits
         if (!middle_done && count.bits >= bits / 2) {
             middle();
             middle_done = true;
+            const uint64_t inside = model.read(reg::prbs_bits) - count.bits;
+            target += inside;
+            count.middle_bits = inside;
         }
-        const uint64_t left = bits - count.bits;
+        const uint64_t left = target - count.bits;
         const uint64_t words = (std::max<uint64_t>(std::min(left, slice), 256) + 7) / 8;
         for (uint64_t done = 0; done < words; done += 64) {
             model.run_words(std::min<uint64_t>(64, words - done));

@@ -33,6 +33,7 @@ struct Count {
     uint64_t reference_errors = 0;
     uint64_t reference_bits = 0;
     uint64_t rule_violations = 0;
+    uint64_t middle_bits = 0;  // counted by the logic while the middle step ran
     double ber_log10 = 0.0;  // noise errors expected a bit, from the margins of the data decisions
     bool stayed = false;  // still in RUN at the end
     double phase_ps = 0.0;   // even phase's mean sampling instant in the UI, aperture included

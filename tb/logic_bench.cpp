@@ -1,6 +1,7 @@
 // Logic bench: rx_top's loops closed around the link model
 
 #include <algorithm>
+#include <cstdlib>
 #include <cstdio>
 #include <memory>
 #include <string>
@@ -9,6 +10,7 @@
 #include "cli.hpp"
 #include "model.hpp"
 #include "registers.hpp"
+#include "scan.hpp"
 #include "training.hpp"
 
 namespace model = gyre::model;
@@ -49,6 +51,47 @@ private:
     std::unique_ptr<model::Logic> inner_;
     std::vector<Flip> flips_;
     uint64_t cycles_ = 0;
+};
+
+// Logic that keeps the largest step of the PI code from one clk500 edge to the next
+class PiWatch : public model::Logic {
+public:
+    explicit PiWatch(std::unique_ptr<model::Logic> inner) : inner_(std::move(inner)) {}
+
+    void watch() {
+        largest_ = 0;
+        steps_ = 0;
+        last_ = code();
+    }
+    int largest() const { return largest_; }
+    uint64_t steps() const { return steps_; }
+
+    void hold_reset(bool asserted) override { inner_->hold_reset(asserted); }
+    void cycle(const model::Word& word) override {
+        const bool before = inner_->clk500();
+        inner_->cycle(word);
+        if (before || !inner_->clk500())
+            return;
+        const int now = code();
+        int step = std::abs(now - last_);
+        step = std::min(step, 64 - step);
+        largest_ = std::max(largest_, step);
+        steps_ += step != 0;
+        last_ = now;
+    }
+    model::Codes pins() const override { return inner_->pins(); }
+    int state() const override { return inner_->state(); }
+    bool clk500() const override { return inner_->clk500(); }
+    void drive_port(bool write, uint8_t address, uint32_t data) override { inner_->drive_port(write, address, data); }
+    uint32_t read_data() const override { return inner_->read_data(); }
+
+private:
+    int code() const { return model::registers_of(inner_->pins())[model::Bus::pi]; }
+
+    std::unique_ptr<model::Logic> inner_;
+    int largest_ = 0;
+    int last_ = 0;
+    uint64_t steps_ = 0;
 };
 
 struct Bench {
@@ -225,6 +268,91 @@ void planted_burst(Bench& bench) {
                  format("planted %.0f, counted %.0f errors in %.0f bits", planted, errors, bits));
 }
 
+// Eye scan with a reader that waits 100 us (50,000 clk500 cycles) before each row
+void scan_slow_reader(Bench& bench) {
+    model::LinkOptions link = bench.link;
+    link.ppm = 200.0;
+    model::Model run(bench.params, link, model::Pattern(0x22, {0x1234, 0x4321}), model::make_verilated_logic());
+    const int state = start(run, {}, train_cycles);
+    if (state != model::run_state) {
+        bench.result("scan_slow_reader", false, format("training ended in state %.0f", state));
+        return;
+    }
+
+    run.write(model::reg::control, model::reg::run | model::reg::clear_counts);
+    model::ScanSettings settings;
+    settings.checker = true;
+    settings.reader_delay = 50000;
+    settings.max_cycles = 4000000;
+    const model::ScanRun scan = model::run_scan(run, settings);
+    const uint32_t scan_errors = run.read(model::reg::prbs_errors);
+
+    // The checker ran free through the scan, so a slip would show here
+    const model::Count count = model::check(run, checked_bits);
+    const bool pass = scan.complete && scan_errors == 0 && count.stayed && count.errors == 0 &&
+                      count.bits >= checked_bits;
+    bench.result("scan_slow_reader", pass,
+                 format("+200 ppm, %.0f rows in %.0f cycles, %.0f errors counted during the scan, ", scan.rows,
+                        static_cast<double>(scan.cycles), scan_errors) +
+                     format("%.0f errors in %.0f bits after it", static_cast<double>(count.errors),
+                            static_cast<double>(count.bits)));
+}
+
+// Eye scan on PRBS15 traffic: training checks the duobinary rule, the scan runs without the checker or rule terms
+void scan_other_traffic(Bench& bench) {
+    model::LinkOptions link = bench.link;
+    link.ppm = -200.0;
+    model::Pattern pattern(0x22, {0x1234, 0x4321});
+    pattern.victim_prbs15(0x2f1d);
+    model::Model run(bench.params, link, pattern, model::make_verilated_logic());
+    run.reset();
+    run.write(model::reg::control, model::reg::run | model::reg::check_rules);
+    const int state = run.run_until(model::run_state, model::fail_state, train_cycles);
+    if (state != model::run_state) {
+        bench.result("scan_prbs15_traffic", false, format("training ended in state %.0f", state));
+        return;
+    }
+
+    model::ScanSettings settings;
+    settings.rules = false;
+    settings.checker = false;
+    settings.base_code = model::centred_base(model::reg::signed_field(run.read(model::reg::levels), 0, 7));
+    const model::ScanRun scan = model::run_scan(run, settings);
+    run.write(model::reg::control, model::reg::run | model::reg::check_rules | model::reg::clear_counts);
+    run.run_words(4 * 20000);
+    const uint32_t violations = run.read(model::reg::rule_violations);
+    double width = -1.0;
+    if (scan.complete)
+        width = gyre::scan_width(scan.map).width_ui;
+    const bool pass = scan.complete && width > 0.0 && width < 1.0 && run.state() == model::run_state && violations == 0;
+    bench.result("scan_prbs15_traffic", pass,
+                 format("-200 ppm, %.0f rows, eye %.3f UI wide, %.0f rule violations in 20000 cycles after it",
+                        scan.rows, width, violations));
+}
+
+// The PI code at the pins during a scan at +200 ppm, where the loop's code moves about every fifth cycle
+void scan_code_steps(Bench& bench) {
+    model::LinkOptions link = bench.link;
+    link.ppm = 200.0;
+    auto watch = std::make_unique<PiWatch>(model::make_verilated_logic());
+    PiWatch* logic = watch.get();
+    model::Model run(bench.params, link, model::Pattern(0x22, {0x1234, 0x4321}), std::move(watch));
+    const int state = start(run, {}, train_cycles);
+    if (state != model::run_state) {
+        bench.result("scan_code_steps", false, format("training ended in state %.0f", state));
+        return;
+    }
+
+    model::ScanSettings settings;
+    settings.checker = true;
+    logic->watch();
+    const model::ScanRun scan = model::run_scan(run, settings);
+    const bool pass = scan.complete && logic->largest() <= 1;
+    bench.result("scan_code_steps", pass,
+                 format("+200 ppm, %.0f rows in %.0f cycles, %.0f code steps, largest %.0f code a cycle", scan.rows,
+                        static_cast<double>(scan.cycles), static_cast<double>(logic->steps()), logic->largest()));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -254,6 +382,9 @@ int main(int argc, char** argv) {
         e_at_lock(bench);
         timeout_and_retry(bench);
         planted_burst(bench);
+        scan_slow_reader(bench);
+        scan_other_traffic(bench);
+        scan_code_steps(bench);
 
         for (const auto& name : bench.misses)
             std::printf("miss: %s\n", name.c_str());

@@ -32,6 +32,7 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 
 // Eye scan held in the middle of a long run
 struct ScanOutcome {
+    bool run = true;
     bool checker = true;
     bool rules = false;
     bool complete = false;
@@ -75,7 +76,7 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     };
 
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
-    const model::Count count = model::check(run, bits, middle);
+    const model::Count count = scan.run ? model::check(run, bits, middle) : model::check(run, bits);
     gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
     gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
     gyre::print_figure(name + "_rule_violations", static_cast<double>(count.rule_violations));
@@ -89,6 +90,7 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
 
     // Scan map and its width
     gyre::print_figure(name + "_scan_rows", scan_run.rows);
+    gyre::print_figure(name + "_scan_span_bits", static_cast<double>(count.middle_bits));
     gyre::print_figure(name + "_scan_cycles", static_cast<double>(scan_run.cycles));
     gyre::print_figure(name + "_scan_base_code", settings.base_code);
     scan.complete = scan_run.complete;
@@ -151,7 +153,7 @@ int main(int argc, char** argv) {
                                     {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
                                      "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles",
                                      "scan-maps"},
-                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi", "scan-no-checker", "scan-rules"});
+                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi", "scan-no-checker", "scan-rules", "no-scan"});
         auto params = model::Params::read(options.text("params"));
 
         // Interpolator curve replaced by its best straight line of slope 2 UI over 64 codes, for the share of its bends
@@ -235,6 +237,7 @@ int main(int argc, char** argv) {
             ScanOutcome upper, lower;
             upper.checker = lower.checker = !options.has("scan-no-checker");
             upper.rules = lower.rules = options.has("scan-rules");
+            upper.run = lower.run = !options.has("no-scan");
             if (options.has("scan-maps")) {
                 upper.map_path = options.text("scan-maps") + "_upper.map";
                 lower.map_path = options.text("scan-maps") + "_lower.map";
