@@ -29,7 +29,7 @@ endif
 comma := ,
 SPEED_PARAMS ?= tests/cases/synthetic.params
 
-.PHONY: all tools test lane channel plots training-plot clean model-speed wire2
+.PHONY: all tools test lane channel plots training-plot eye-scan-plot clean model-speed wire2
 
 all: tools $(MODEL_TOOLS)
 
@@ -93,6 +93,16 @@ training-plot: $(BUILD)/bin/model_trace
 	@mkdir -p $(BUILD)/plots
 	$(BUILD)/bin/model_trace --params tests/cases/model_tt.params --cycles 40000 --every 50 > $(BUILD)/plots/training.dat
 	gnuplot doc/plots/training.gp
+
+# Eye-scan maps from the model's long runs at tt and ss, plotted
+eye-scan-plot: $(BUILD)/bin/model
+	@mkdir -p $(BUILD)/plots
+	for corner in tt ss; do \
+	    $(BUILD)/bin/model --params tests/cases/model_$$corner.params --no-lane --scan-maps $(BUILD)/plots/eye_scan_$$corner \
+	        > $(BUILD)/plots/eye_scan_$$corner.out || exit 1; \
+	    grep -E '^(eyescan|ppm_(plus|minus)_scan_width)' $(BUILD)/plots/eye_scan_$$corner.out; \
+	done
+	gnuplot doc/plots/eye_scan.gp
 
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt

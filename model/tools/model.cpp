@@ -89,6 +89,8 @@ double offset_run(const model::Params& params, const model::LinkOptions& base, c
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
 
     // Scan map and its width
+    if (!scan.run)
+        return count.ber_log10;
     gyre::print_figure(name + "_scan_rows", scan_run.rows);
     gyre::print_figure(name + "_scan_span_bits", static_cast<double>(count.middle_bits));
     gyre::print_figure(name + "_scan_cycles", static_cast<double>(scan_run.cycles));
