@@ -29,7 +29,7 @@ endif
 comma := ,
 SPEED_PARAMS ?= tests/cases/synthetic.params
 
-.PHONY: all tools test lane channel plots training-plot eye-scan-plot clean model-speed wire2
+.PHONY: all tools test lane channel plots training-plot clean model-speed wire2
 
 all: tools $(MODEL_TOOLS)
 
@@ -95,6 +95,7 @@ training-plot: $(BUILD)/bin/model_trace
 	gnuplot doc/plots/training.gp
 
 # Eye-scan maps from the model's long runs at tt and ss, plotted
+.PHONY: eye-scan-plot
 eye-scan-plot: $(BUILD)/bin/model
 	@mkdir -p $(BUILD)/plots
 	for corner in tt ss; do \
