@@ -71,9 +71,9 @@ module eye_scan (
   assign row_sum = {base_row[6], base_row} + {3'd0, row};
   assign e_code  = row_sum > 8'sd63 ? 7'd63 : row_sum[6:0];
 
-  // Reference of each UI on UIs 0 to 15, both phases, as in the level loop: the data decisions, or with the
-  // checker's term the PRBS7 checker's own bits (1 for level 0), with the sign of an outer level from the
-  // slicers. The error slicer must read above E on +H when E >= 0, and on +H and 0 when E < 0.
+  // Reference of UIs 0 to 15, both phases, as in the level loop: the data decisions, or with checker_on the
+  // PRBS7 checker's own bits (1 for level 0), with the sign of an outer level from the slicers. The error
+  // slicer must read above E on +H when E >= 0, and on +H and 0 when E < 0.
   assign reference = data_word ^ (checker_on ? mismatches : '0);
   assign expected  = e_code[6] ? (reference | hi_word) : (~reference & (data_word ^ hi_word));
   assign counted   = (err_word ^ expected) | (rules_on ? violations : '0);

@@ -44,7 +44,7 @@ You start a scan by writing SCAN with `scan_start` set and the other fields as y
 3. After 4 cycles for the words at the new code to arrive, the cell counts `scan_cycles` cycles on UIs 0 to 15 of every word.
 4. The offset steps back to zero, one code a cycle, and 4 more cycles pass before the votes count again.
 
-A cell holds the votes for at most `scan_cycles` + 40 cycles (232 with the default of 192), which keeps the frequency path's drift under half a code. The PRBS7 checker and the rule-violation counter pause their counts for the same time and keep running free, so a bit slip shows up as errors after the cell. Between cells and while a row waits, the loop tracks and the counts go on.
+A cell holds the votes for `scan_cycles` + 8 cycles and the offset's two walks. Each walk is at most 16 codes, and it waits out the cycles in which the loop's code moves, about one in five at 200 ppm, so with the default of 192 the hold stays near 240 cycles, under half a code of the frequency path's drift. The PRBS7 checker and the rule-violation counter pause their counts for the same time and keep running free, so a bit slip shows up as errors after the cell. Between cells and while a row waits, the loop tracks and the counts go on.
 
 A UI counts in a cell when the error slicer disagrees with the reference at that E: for E >= 0 the error slicer must read above E exactly on UIs whose reference is +H, and for E < 0 exactly on UIs whose reference is not -H. The reference is the data decision. With `scan_checker` set it is the PRBS7 checker's own bit instead (level 0 or an outer level), with the sign of an outer level from the slicers, so that the cells count the eye at the error slicer against the symbols sent. The checker's reference is for PRBS7 traffic only, and on other traffic it must stay off. With `scan_rules` set, a UI that breaks the duobinary rule (+H next to -H) also counts. Note that the data slicers move with the scan's offset, since one interpolator clocks every slicer. Without the checker the row where E equals the data threshold therefore reads clean wherever the two slicers agree, and only the rule term shows the data slicers' errors.
 

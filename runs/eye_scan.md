@@ -1,6 +1,6 @@
 # Eye scan
 
-The eye scan (`rtl/eye_scan.sv`, registers in `rtl/registers.md`) maps the eye at the error slicer in RUN, one row of 32 cells at a time. For each cell it holds the clock loop's votes while the learned frequency keeps turning the phase, steps its own offset to the cell's PI code one code a cycle (never in a cycle in which the loop's code moves), counts disagreeing UIs over `scan_cycles` cycles of 16 UIs, steps the offset back, and lets the loop track for 64 cycles before the next cell. The votes are held for at most `scan_cycles` + 40 cycles a cell, 232 with the default of 192. The checker and rule-violation counts pause while the votes are held. After 32 cells the scan waits at zero offset, with the loop tracking, until the row is read, then steps E by one code.
+The eye scan (`rtl/eye_scan.sv`, registers in `rtl/registers.md`) maps the eye at the error slicer in RUN, one row of 32 cells at a time. For each cell it holds the clock loop's votes while the learned frequency keeps turning the phase, steps its own offset to the cell's PI code one code a cycle (never in a cycle in which the loop's code moves), counts disagreeing UIs over `scan_cycles` cycles of 16 UIs, steps the offset back, and lets the loop track for 64 cycles before the next cell. The votes are held for `scan_cycles` + 8 cycles a cell and the offset's walks out and back, near 240 cycles with the default of 192. The checker and rule-violation counts pause while the votes are held. After 32 cells the scan waits at zero offset, with the loop tracking, until the row is read, then steps E by one code.
 
 These runs were made on the RTL at this record's commit with Verilator 5.046, Icarus Verilog 13.0, Yosys 0.69 and gnuplot 5. Model figures come from the C++ link model with the Verilated logic inside, on block figures measured on the schematic. None of them is from a transistor run of the lane.
 
