@@ -48,9 +48,10 @@ The scan's eye width is the clean run of cells through the centre column at the 
 |---|---|---|---|---|---|---|---|
 | tt | `signoff sim signoff/lane.toml model --corner tt -j 1 --out build/signoff/scan_tt` | 0.156 / 0.219 | 0.156 | 0.474 | 67.1 | 312 / 197 | 12,251,392 / 12,251,680 |
 | ss | `make eye-scan-plot` (`tests/cases/model_ss.params`) | 0.313 / 0.406 | 0.313 | 0.622 | 49.8 | 0 / 0 | 12,252,128 / 12,251,072 |
-| ss_cold | `build/bin/model --params P --no-lane --scan-maps full_ss_cold` at 01b8dc0 | 0.344 / 0.344 | 0.344 | 0.614 | 44.0 | 0 / 0 | 10,000,064 / 10,000,064 |
+| ss_cold | `build/bin/model --params P --no-lane --scan-maps cur_ss_cold` | 0.344 / 0.344 | 0.344 | 0.614 | 44.0 | 0 / 0 | 12,252,224 / 12,252,160 |
+| ff | the same with P at ff | 0.156 / 0.094 | 0.094 | 0.339 | 72.4 | 3,177 / 2,133 | 12,252,448 / 12,251,840 |
 
-P is `/work/scratch/model_base/spec/model/ss_cold/model.params`, the ss_cold block figures of the model bench at 637493d. The ss_cold run predates the lengthened run, so its bits include those counted inside the scan's span. The model bench's row eyescan_agreement misses at tt with 67.07% against 20%. The other corners were not run through the bench, and ff was not run with the scan.
+P is `/work/scratch/model_base/spec/model/C/model.params`, the block figures of the model bench at 637493d for corner C. The model bench's row eyescan_agreement misses at tt with 67.07% against 20%. The other corners were not run through the bench. At ff the model's own checker counts 2,401 and 1,393 errors outside the scans, against 2,349 and 1,453 without a scan in `runs/clock_vote.md`.
 
 At tt the bench's other model rows read as below. The logic's counts include the 2.25 × 10^6 bits counted inside each scan's span, and the reference counts skip the whole scan.
 
@@ -97,4 +98,4 @@ Cells read at the data slicers' own threshold also see the data slicers, which m
 
 ## Not run
 
-The lane bench, the flow and `signoff run` were not run. The gated clock of the scan's row has not been through the OpenROAD flow, which is not built yet. The scan was not run at ff, and at ss and ss_cold only through the model tool.
+The lane bench, the flow and `signoff run` were not run. The gated clock of the scan's row has not been through the OpenROAD flow, which is not built yet. The model bench with the scan ran at tt only, and ss, ss_cold and ff only through the model tool.
