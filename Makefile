@@ -174,6 +174,22 @@ logic-synth:
 	yosys -p "read_slang $(RTL_FILES) --top rx_top; synth -top rx_top; stat" > $(LOGIC_BUILD)/synth.log 2>&1
 	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " generic cells" }' $(LOGIC_BUILD)/synth.log
 
+# Cell estimate on the asap7 RVT TT libraries of the ORFS platform, not the flow. The eye scan's
+# row takes a latch-gated clock, so dfflegalize must keep the latch.
+ASAP7_LIB ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
+.PHONY: logic-asap7
+logic-asap7:
+	@mkdir -p $(LOGIC_BUILD)/asap7
+	for kind in SIMPLE AO OA INVBUF; do \
+	    zcat $(ASAP7_LIB)/asap7sc7p5t_$${kind}_RVT_TT_nldm_*.lib.gz > $(LOGIC_BUILD)/asap7/$$kind.lib || exit 1; \
+	done
+	cp $(ASAP7_LIB)/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib $(LOGIC_BUILD)/asap7/SEQ.lib
+	cd $(LOGIC_BUILD)/asap7 && yosys -p "read_slang $(addprefix $(CURDIR)/,$(RTL_FILES)) --top rx_top; synth -top rx_top; \
+	    dfflegalize -cell \$$_DFF_P_ 01 -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01 -cell \$$_DLATCH_N_ x -cell \$$_DLATCH_P_ x; \
+	    dfflibmap -liberty SEQ.lib; abc -liberty SIMPLE.lib -liberty AO.lib -liberty OA.lib -liberty INVBUF.lib -liberty SEQ.lib; \
+	    opt_clean; stat" > synth.log 2>&1
+	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " asap7 cells" }' $(LOGIC_BUILD)/asap7/synth.log
+
 # Logic bench around the link model
 all: $(BUILD)/bin/logic_bench
 

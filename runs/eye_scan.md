@@ -12,17 +12,12 @@ These runs were made on the RTL at this record's commit with Verilator 5.046, Ic
 | Verilator unit tests | 10 passed (PRBS7 pair), 52 passed (sequencer, 12 of them on the scan and its registers), 12 passed (clock loop), 0 failed | `make logic-test` |
 | Unknown bits 64 clk2g cycles after reset, 106 pins and the six scan registers read in turn | 0 | `bash tb/reset.sh` |
 | Generic cells after `synth -top rx_top` | 6,762 (5,626 before the scan) | `make logic-synth` |
-| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 5,715 (4,892 before the scan), against 6,000 | command below |
-| `eye_scan` alone, same mapping | 752 | same command with `--top eye_scan` on `rtl/rx_pkg.sv rtl/eye_scan.sv` |
+| Cells mapped to the ASAP7 RVT TT libraries, an estimate | 5,715 (4,892 before the scan), against 6,000 | `make logic-asap7` |
+| `eye_scan` alone, same mapping | 752 | the same Yosys script with `--top eye_scan` on `rtl/rx_pkg.sv rtl/eye_scan.sv` |
 
 The scan adds 823 ASAP7 cells, more than the 600 to 700 that the architecture expected. Its row of 128 bits takes a clock gated by a latch, because asap7 has no enable flip-flop: a 128-bit row with an enable mux and asynchronous reset maps to 512 cells, with the gated clock to 130. The cells count UIs 0 to 15 of each word, as the level loop does, which saved 110 cells against all 32. The four row words in the register port's read mux cost about 120 cells.
 
-The ASAP7 estimate is the command of `runs/logic.md` with two latch types allowed in `dfflegalize`, from a folder holding the Liberty files named there. Without them Yosys stops on the gated clock's latch.
-
-    yosys -p "read_slang $(sed 's|^|ROOT/|' rtl/files.f) --top rx_top; synth -top rx_top; \
-        dfflegalize -cell \$_DFF_P_ 01 -cell \$_DFF_PN0_ 01 -cell \$_DFF_PN1_ 01 -cell \$_DLATCH_N_ x -cell \$_DLATCH_P_ x; \
-        dfflibmap -liberty SEQ.lib; abc -liberty SIMPLE.lib -liberty AO.lib -liberty OA.lib -liberty INVBUF.lib \
-        -liberty SEQ.lib; opt_clean; stat"
+The ASAP7 estimate is `make logic-asap7`, the command of `runs/logic.md` run on the Liberty files of the ORFS asap7 platform, with two latch types allowed in `dfflegalize`. Without them Yosys stops on the gated clock's latch.
 
 The reset test was checked against a planted fault: with the row words read whether or not a row is complete, it reports `unknown_outputs = 32`.
 
