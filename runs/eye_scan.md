@@ -15,7 +15,7 @@ These runs were made on the RTL at this record's commit with Verilator 5.046, Ic
 | Cells mapped to the ASAP7 RVT TT libraries, an estimate | 5,715 (4,892 before the scan), against 6,000 | `make logic-asap7` |
 | `eye_scan` alone, same mapping | 752 | the same Yosys script with `--top eye_scan` on `rtl/rx_pkg.sv rtl/eye_scan.sv` |
 
-The scan adds 823 ASAP7 cells, more than the 600 to 700 that the architecture expected. Its row of 128 bits takes a clock gated by a latch, because asap7 has no enable flip-flop: a 128-bit row with an enable mux and asynchronous reset maps to 512 cells, with the gated clock to 130. The cells count UIs 0 to 15 of each word, as the level loop does, which saved 110 cells against all 32. The four row words in the register port's read mux cost about 120 cells.
+The scan adds 823 ASAP7 cells, more than the 600 to 700 that the architecture expected. Its row of 128 bits takes a clock gated by a latch, because asap7 has no enable flip-flop: a 128-bit row with an enable mux and asynchronous reset maps to 512 cells, with the gated clock to 130. The cells count UIs 0 to 15 of each word, as the level loop does, which saved about 140 cells against all 32. The four row words in the register port's read mux cost about 120 cells.
 
 The ASAP7 estimate is `make logic-asap7`, the command of `runs/logic.md` run on the Liberty files of the ORFS asap7 platform, with two latch types allowed in `dfflegalize`. Without them Yosys stops on the gated clock's latch.
 
