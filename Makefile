@@ -94,6 +94,17 @@ training-plot: $(BUILD)/bin/model_trace
 	$(BUILD)/bin/model_trace --params tests/cases/model_tt.params --cycles 40000 --every 50 > $(BUILD)/plots/training.dat
 	gnuplot doc/plots/training.gp
 
+# Eye-scan maps from the model's long runs at tt and ss, plotted
+.PHONY: eye-scan-plot
+eye-scan-plot: $(BUILD)/bin/model
+	@mkdir -p $(BUILD)/plots
+	for corner in tt ss; do \
+	    $(BUILD)/bin/model --params tests/cases/model_$$corner.params --no-lane --scan-maps $(BUILD)/plots/eye_scan_$$corner \
+	        > $(BUILD)/plots/eye_scan_$$corner.out || exit 1; \
+	    grep -E '^(eyescan|ppm_(plus|minus)_scan_width)' $(BUILD)/plots/eye_scan_$$corner.out; \
+	done
+	gnuplot doc/plots/eye_scan.gp
+
 lane: all
 	signoff sim signoff/lane.toml lane --corner tt
 
@@ -162,6 +173,22 @@ logic-synth:
 	@mkdir -p $(LOGIC_BUILD)
 	yosys -p "read_slang $(RTL_FILES) --top rx_top; synth -top rx_top; stat" > $(LOGIC_BUILD)/synth.log 2>&1
 	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " generic cells" }' $(LOGIC_BUILD)/synth.log
+
+# Cell estimate on the asap7 RVT TT libraries of the ORFS platform, not the flow. The eye scan's
+# row takes a latch-gated clock, so dfflegalize must keep the latch.
+ASAP7_LIB ?= /opt/orfs/flow/platforms/asap7/lib/NLDM
+.PHONY: logic-asap7
+logic-asap7:
+	@mkdir -p $(LOGIC_BUILD)/asap7
+	for kind in SIMPLE AO OA INVBUF; do \
+	    zcat $(ASAP7_LIB)/asap7sc7p5t_$${kind}_RVT_TT_nldm_*.lib.gz > $(LOGIC_BUILD)/asap7/$$kind.lib || exit 1; \
+	done
+	cp $(ASAP7_LIB)/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib $(LOGIC_BUILD)/asap7/SEQ.lib
+	cd $(LOGIC_BUILD)/asap7 && yosys -p "read_slang $(addprefix $(CURDIR)/,$(RTL_FILES)) --top rx_top; synth -top rx_top; \
+	    dfflegalize -cell \$$_DFF_P_ 01 -cell \$$_DFF_PN0_ 01 -cell \$$_DFF_PN1_ 01 -cell \$$_DLATCH_N_ x -cell \$$_DLATCH_P_ x; \
+	    dfflibmap -liberty SEQ.lib; abc -liberty SIMPLE.lib -liberty AO.lib -liberty OA.lib -liberty INVBUF.lib -liberty SEQ.lib; \
+	    opt_clean; stat" > synth.log 2>&1
+	@awk '/Printing statistics/ { found = 1 } found && / cells$$/ { cells = $$1 } END { if (!cells) exit 1; print "rx_top: " cells " asap7 cells" }' $(LOGIC_BUILD)/asap7/synth.log
 
 # Logic bench around the link model
 all: $(BUILD)/bin/logic_bench

@@ -6,7 +6,9 @@
 #include <vector>
 
 #include "cli.hpp"
+#include "eye_scan.hpp"
 #include "registers.hpp"
+#include "scan.hpp"
 #include "training.hpp"
 
 namespace model = gyre::model;
@@ -35,10 +37,20 @@ struct OffsetResult {
     double applied_ppm = 0.0;  // from the link's phase ramp over the whole run
 };
 
+// Eye scan held in the middle of a long run
+struct ScanOutcome {
+    bool run = true;
+    bool checker = true;
+    bool rules = false;
+    bool complete = false;
+    double width_ui = 0.0;
+    std::string map_path;  // where the map goes, none when empty
+};
+
 // One training at an offset, then the long run
 OffsetResult offset_run(const model::Params& params, const model::LinkOptions& base, const model::LanePattern& lane,
                         int ctle_code, double ppm, uint64_t bits, uint64_t max_cycles, const std::string& name,
-                        const std::vector<model::Write>& writes) {
+                        const std::vector<model::Write>& writes, ScanOutcome& scan) {
     model::LinkOptions options = base;
     options.ppm = ppm;
     options.estimate_errors = true;
@@ -59,9 +71,25 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
         return result;
     }
 
+    // The scan maps the upper eye when the far end runs fast and the lower one when it runs slow. On PRBS7 the
+    // checker's bits are the reference and the rule term stays off, so that the map is the eye at the error
+    // slicer labelled by the symbols sent, as the model's own eye is.
+    model::ScanRun scan_run;
+    model::ScanSettings settings;
+    settings.checker = scan.checker;
+    settings.rules = scan.rules;
+    auto middle = [&] {
+        const uint32_t levels = run.read(model::reg::levels);
+        settings.base_code = model::centred_base(model::reg::signed_field(levels, ppm > 0 ? 0 : 8, 7));
+        gyre::progress(tool, "eye scan from E = " + std::to_string(settings.base_code) + " in the middle of the run");
+        scan_run = model::run_scan(run, settings);
+        gyre::progress(tool, "eye scan read " + std::to_string(scan_run.rows) + " rows in " +
+                                 std::to_string(scan_run.cycles) + " clk500 cycles");
+    };
+
     gyre::progress(tool, "checking " + std::to_string(bits) + " bits at " + std::to_string(ppm) + " ppm");
     const model::PhaseRamp checked(run.link());
-    const model::Count count = model::check(run, bits);
+    const model::Count count = scan.run ? model::check(run, bits, middle) : model::check(run, bits);
     gyre::print_figure(name + "_errors", static_cast<double>(count.errors));
     gyre::print_figure(name + "_bits", static_cast<double>(count.bits));
     gyre::print_figure(name + "_rule_violations", static_cast<double>(count.rule_violations));
@@ -88,6 +116,24 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
     gyre::print_figure(name + "_wander_codes", count.wander_ps / (2.0 * params.ui_ps / 64.0));
     print_codes(name + "_end_", model::Lock{count.stayed, run.state(), 0, false, 0, run.pins(), 0, 0, 0, 0, 0.0});
     result.ber_log10 = count.ber_log10;
+
+    // Scan map and its width
+    if (!scan.run)
+        return result;
+    gyre::print_figure(name + "_scan_rows", scan_run.rows);
+    gyre::print_figure(name + "_scan_span_bits", static_cast<double>(count.middle_bits));
+    gyre::print_figure(name + "_scan_cycles", static_cast<double>(scan_run.cycles));
+    gyre::print_figure(name + "_scan_base_code", settings.base_code);
+    scan.complete = scan_run.complete;
+    if (scan_run.complete) {
+        const gyre::ScanWidth width = gyre::scan_width(scan_run.map);
+        scan.width_ui = width.width_ui;
+        gyre::print_figure(name + "_scan_width_ui", width.width_ui);
+        gyre::print_figure(name + "_scan_centre_column", width.centre_column);
+        gyre::print_figure(name + "_scan_centre_code", settings.base_code + width.centre_row);
+        if (!scan.map_path.empty())
+            gyre::write_scan_map(scan_run.map, scan.map_path);
+    }
     return result;
 }
 
@@ -136,8 +182,9 @@ int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
         const gyre::Options options(argc, argv,
                                     {"params", "ctle", "noise-mv", "jitter-ps", "seed", "bits", "ppm",
-                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles"},
-                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi"});
+                                     "lane-symbols", "neighbour-seeds", "max-cycles", "phase-reads", "registers", "settle-cycles",
+                                     "scan-maps"},
+                                    {"no-offset-runs", "no-lane", "quiet-neighbours", "straight-pi", "scan-no-checker", "scan-rules", "no-scan"});
         auto params = model::Params::read(options.text("params"));
 
         // Interpolator curve replaced by its best straight line of slope 2 UI over 64 codes, for the share of its bends
@@ -238,11 +285,30 @@ int main(int argc, char** argv) {
         // of the two that the link applied, signed so that a run that drifts the wrong way reads negative.
         if (!options.has("no-offset-runs")) {
             gyre::progress(tool, "far end offset asked: " + std::to_string(ppm) + " ppm");
-            const auto plus = offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes);
-            const auto minus = offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes);
+            ScanOutcome upper, lower;
+            upper.checker = lower.checker = !options.has("scan-no-checker");
+            upper.rules = lower.rules = options.has("scan-rules");
+            upper.run = lower.run = !options.has("no-scan");
+            if (options.has("scan-maps")) {
+                upper.map_path = options.text("scan-maps") + "_upper.map";
+                lower.map_path = options.text("scan-maps") + "_lower.map";
+            }
+            const auto plus =
+                offset_run(params, link, lane, ctle_code, +ppm, bits, max_cycles, "ppm_plus", writes, upper);
+            const auto minus =
+                offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes, lower);
             gyre::print_figure("freq_offset_ppm", std::min(plus.applied_ppm, -minus.applied_ppm));
             if (plus.ber_log10 < 0.0 && minus.ber_log10 < 0.0)
                 gyre::print_figure("ber_exponent", -std::max(plus.ber_log10, minus.ber_log10));
+
+            // Scan width, the narrower eye, against the model's own eye
+            if (upper.complete && lower.complete) {
+                const double width = gyre::worse_width(upper.width_ui, lower.width_ui);
+                gyre::print_figure("eyescan_width_ui", width);
+                gyre::print_figure("eyescan_width_error_pct", gyre::width_error_pct(width, eye.width / ui));
+            } else {
+                gyre::progress(tool, "an eye scan did not complete, so no scan width is printed");
+            }
         }
         if (!options.has("no-lane"))
             lane_run(params, link, lane, ctle_code, max_cycles, reads, settle_cycles, writes);
