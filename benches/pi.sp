@@ -122,6 +122,9 @@ foreach bit 0 1 2 3 4 5
   alter vc$bit pwl = points
 end
 
+* Keep only the traces read below. With every node kept, each vector lookup
+* in the loops searches the whole plot and the readout costs about 40 s.
+save v(ip) v(ck0) v(ck) v(vpi) i(vpi) i(vcv) i(vck)
 tran 0.5p $&tstop 0 4p
 
 * check that the run finished
