@@ -8,14 +8,17 @@ decks=$root/benches/decision
 work=${SIGNOFF_DIR:?the decision bench runs under signoff}
 vdd=${SIGNOFF_VDD:?}
 osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
-search_steps=8
+# Seven bisection steps over +-60 mV leave each threshold within 0.47 mV. The far side before each
+# trial stays 15 mV + 45 % of the nominal below it, where eight steps over that whole span ran before.
+search_steps=7
+bracket_mv=60
 # A 5 ps step cap with seven search steps put the error slicer's threshold 3.7 mV low at tt, 3 ps stays
 # within 0.5 mV and 0.4 ps of a 1 ps cap.
 max_step=3p
-# The toggle walks in 1.5 ps steps from 51 ps before to 4.5 ps after each capture edge, which brackets the
-# flop's setup (at most 41 ps) and hold (at most -2.4 ps) at every corner.
-ramp_first=-51
-ramp_tests=38
+# The toggle walks in 1.5 ps steps from 45 ps before to 4.5 ps after each capture edge, which brackets the
+# flop's setup (at most 37.8 ps) and hold (at most -2.3 ps) at every corner.
+ramp_first=-45
+ramp_tests=34
 
 log() { echo "decision: $*" >&2; }
 fail() { log "$*"; exit 1; }
@@ -23,7 +26,8 @@ figure() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
 
 [ -x "$bin" ] || fail "missing $bin (run make first)"
 cd "$work"
-printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
+: > deck_times.txt
+printf 'osdi %s\nset num_threads=1\nset norefvalue\n' "$osdi" > .spiceinit
 
 # Write a deck from the corner's cells, a bench body and its sources, then run it to the end
 run_deck() {
@@ -50,7 +54,8 @@ echo run_finished
 .end
 DECK
     log "ngspice $name"
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice $name exited non-zero, see $work/$name.log"
+    /usr/bin/time -a -o deck_times.txt -f "$name %U %S" ngspice -b "$name.sp" > "$name.log" 2>&1 \
+        || fail "ngspice $name exited non-zero, see $work/$name.log"
     grep -q "^run_finished" "$name.log" || fail "ngspice $name did not finish, see $work/$name.log"
     if grep -qiE "^error|simulation interrupted|timestep too small" "$name.log"; then
         fail "ngspice $name reported an error, see $work/$name.log"
@@ -68,7 +73,7 @@ run_deck flop "$decks/flop.sp" ".include $work/toggles.sp" "$(figure stop ramp.o
 
 # Find each slicer's threshold by bisection
 search_saves="v(ck0) v(vdp) v(vdn) v(vep) v(ven) v(qhie) v(qloe) v(qerre)"
-"$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45
+"$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45 --bracket-mv "$bracket_mv"
 for ((step = 0; step < search_steps; step++)); do
     "$bin" search --state thresholds.txt --out levels.sp > search.out
     run_deck "threshold$step" "$decks/threshold.sp" ".include $work/levels.sp" "$(figure stop search.out)" \
@@ -97,3 +102,8 @@ done
 "$bin" path-deck --state thresholds.txt --out inputs.sp > path.out
 run_deck path "$work/path_body.sp" ".include $work/inputs.sp" "$(figure stop path.out)" "$path_saves"
 "$bin" path --state thresholds.txt --limits limits.txt --wave path.txt --vdd "$vdd"
+
+# Report the CPU time of each kind of deck
+awk '{ kind = $1; sub(/[0-9]+$/, "", kind); sub(/_edges$/, "", kind); cpu[kind] += $2 + $3; total += $2 + $3 }
+     END { printf "decision: deck CPU flop walk %.1f s, search %.1f s, path %.1f s, all %.1f s\n",
+           cpu["flop"], cpu["threshold"], cpu["path"], total }' deck_times.txt >&2
