@@ -8,10 +8,7 @@ decks=$root/benches/decision
 work=${SIGNOFF_DIR:?the decision bench runs under signoff}
 vdd=${SIGNOFF_VDD:?}
 osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
-# Seven bisection steps over +-60 mV leave each threshold within 0.47 mV. The far side before each
-# trial stays 15 mV + 45 % of the nominal below it, where eight steps over that whole span ran before.
-search_steps=7
-bracket_mv=60
+search_steps=8
 # A 5 ps step cap with seven search steps put the error slicer's threshold 3.7 mV low at tt, 3 ps stays
 # within 0.5 mV and 0.4 ps of a 1 ps cap.
 max_step=3p
@@ -73,7 +70,7 @@ run_deck flop "$decks/flop.sp" ".include $work/toggles.sp" "$(figure stop ramp.o
 
 # Find each slicer's threshold by bisection
 search_saves="v(ck0) v(vdp) v(vdn) v(vep) v(ven) v(qhie) v(qloe) v(qerre)"
-"$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45 --bracket-mv "$bracket_mv"
+"$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45
 for ((step = 0; step < search_steps; step++)); do
     "$bin" search --state thresholds.txt --out levels.sp > search.out
     run_deck "threshold$step" "$decks/threshold.sp" ".include $work/levels.sp" "$(figure stop search.out)" \

@@ -221,15 +221,11 @@ std::vector<double> phase_samples(const Trace& clock, double vdd, double shift, 
     return samples;
 }
 
-std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, double share, double bracket_mv) {
+std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, double share) {
     std::vector<Search> searches;
     for (const auto& [name, nominal] : {std::pair<std::string, double>{"hi", d_mv}, {"lo", -d_mv}, {"err", e_mv}}) {
-        const double reach = margin_mv + share * std::fabs(nominal);
-        if (!(bracket_mv > 0 && bracket_mv <= reach))
-            throw std::invalid_argument("the " + name + " bracket of" + format(" %g mV", bracket_mv) +
-                                        " must lie within the far side's" + format(" %g mV", reach));
-        const double low = nominal - bracket_mv, high = nominal + bracket_mv;
-        searches.push_back({name, nominal, low, high, low, high, reach});
+        const double width = margin_mv + share * std::fabs(nominal);
+        searches.push_back({name, nominal, nominal - width, nominal + width, nominal - width, nominal + width});
     }
     return searches;
 }
@@ -239,7 +235,7 @@ std::string write_searches(const std::vector<Search>& searches) {
     text.precision(12);
     for (const auto& s : searches)
         text << s.name << ' ' << s.nominal << ' ' << s.low << ' ' << s.high << ' ' << s.start_low << ' '
-             << s.start_high << ' ' << s.reach << '\n';
+             << s.start_high << '\n';
     return text.str();
 }
 
@@ -253,10 +249,9 @@ std::vector<Search> read_searches(const std::string& text, const std::string& so
             continue;
         Search s;
         s.name = words[0];
-        if (words.size() != 7 || !parse_number(words[1], s.nominal) || !parse_number(words[2], s.low) ||
+        if (words.size() != 6 || !parse_number(words[1], s.nominal) || !parse_number(words[2], s.low) ||
             !parse_number(words[3], s.high) || !parse_number(words[4], s.start_low) ||
-            !parse_number(words[5], s.start_high) || !parse_number(words[6], s.reach) || !(s.low < s.high) ||
-            !(s.reach > 0))
+            !parse_number(words[5], s.start_high) || !(s.low < s.high))
             throw std::runtime_error(source + ": cannot read '" + line + "'");
         searches.push_back(s);
     }
@@ -266,10 +261,10 @@ std::vector<Search> read_searches(const std::string& text, const std::string& so
 }
 
 std::vector<double> search_levels(const std::vector<Search>& searches, double overdrive_mv) {
-    // Start each trial from the far side, beyond the first bracket
+    // Start each trial from the far side of the first bracket
     std::vector<double> levels{0};
     for (const auto& s : searches) {
-        levels.push_back(s.nominal - (s.reach + overdrive_mv));
+        levels.push_back(s.nominal - (s.width() + overdrive_mv));
         levels.push_back(s.trial());
     }
     levels.push_back(0);

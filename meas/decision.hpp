@@ -85,13 +85,11 @@ struct Search {
     double high;
     double start_low;
     double start_high;
-    double reach;  // far side's distance below the nominal, before the overdrive
+    double width() const { return (start_high - start_low) / 2; }
     double trial() const { return (low + high) / 2; }
 };
 
-// Each trial follows a level reach + overdrive below the nominal, reach = margin + share * |nominal|.
-// The bracket spans the nominal +- bracket_mv and must lie within the reach.
-std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, double share, double bracket_mv);
+std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, double share);
 std::string write_searches(const std::vector<Search>& searches);
 std::vector<Search> read_searches(const std::string& text, const std::string& source);
 std::vector<double> search_levels(const std::vector<Search>& searches, double overdrive_mv);

@@ -74,7 +74,7 @@ gyre::Waveform build(const std::vector<Signal>& signals, double stop) {
 }
 
 std::vector<dec::Search> found_at(double hi, double lo, double err) {
-    auto searches = dec::start_searches(100, 200, 15, 0.45, 60);
+    auto searches = dec::start_searches(100, 200, 15, 0.45);
     const double found[] = {hi, lo, err};
     for (int i = 0; i < 3; ++i) {
         searches[i].low = found[i] - 0.25;
@@ -194,15 +194,12 @@ TEST_CASE("crossings carry their sense") {
 
 TEST_CASE("threshold bisection moves the bracket toward the threshold") {
     const dec::Timing timing;
-    auto searches = dec::start_searches(100, 200, 15, 0.45, 60);
+    auto searches = dec::start_searches(100, 200, 15, 0.45);
     near(searches[0].low, 40, 1e-9, "hi bracket starts 60 mV below");
-    near(searches[2].high, 260, 1e-9, "error bracket starts 60 mV above");
+    near(searches[2].high, 305, 1e-9, "error bracket starts 105 mV above");
     const auto levels = dec::search_levels(searches, 5);
     check(levels.size() == 8, "a level before and after the three slicers' reset and trial");
     near(levels[1], 35, 1e-9, "hi reset 5 mV below its bracket");
-    near(levels[3], -165, 1e-9, "lo reset 5 mV beyond its far side");
-    near(levels[5], 90, 1e-9, "error reset 110 mV below its nominal, beyond its bracket");
-    near(levels[6], 200, 1e-9, "error's first trial at its nominal");
 
     // Hi and error thresholds below their trials, lo above
     const double thresholds[] = {90, -80, 230};
@@ -301,13 +298,9 @@ TEST_CASE("limits and search files reject garbled or missing lines") {
     throws([] { dec::read_limits("a+ 20\na- 21 -4\nb+ 22 -3\nb- 23 -2\n", "limits"); }, "a short line");
     throws([] { dec::read_limits("a+ 20 x\na- 21 -4\nb+ 22 -3\nb- 23 -2\n", "limits"); }, "a word for a number");
     throws([] { dec::read_searches("", "state"); }, "an empty search state");
-    throws([] { dec::read_searches("hi 100 40 nan 40 160 60\n", "state"); }, "a garbled search state");
-    throws([] { dec::read_searches("hi 100 90 80 40 160 60\n", "state"); }, "an upside-down bracket");
-    throws([] { dec::read_searches("hi 100 40 160 40 160\n", "state"); }, "a search state without its reach");
-    throws([] { dec::start_searches(100, 200, 15, 0.45, 61); }, "a bracket beyond the far side");
-    const auto kept = dec::read_searches(dec::write_searches(dec::start_searches(100, 200, 15, 0.45, 60)), "state");
-    near(kept[2].reach, 105, 1e-9, "the error search keeps its reach through the state file");
-    const auto searches = dec::start_searches(100, 200, 15, 0.45, 60);
+    throws([] { dec::read_searches("hi 100 40 nan 40 160\n", "state"); }, "a garbled search state");
+    throws([] { dec::read_searches("hi 100 90 80 40 160\n", "state"); }, "an upside-down bracket");
+    const auto searches = dec::start_searches(100, 200, 15, 0.45);
     throws([&] { dec::pattern_levels({"0", "mid+"}, searches, 5); }, "a pattern entry of no slicer");
     throws([&] { dec::pattern_levels({"0", "hi"}, searches, 5); }, "a pattern entry without a sign");
 }

@@ -35,7 +35,7 @@ int main(int argc, char** argv) {
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"wave", "vdd", "out", "state", "limits", "first", "tests", "step", "d-mv", "e-mv",
-                                     "margin-mv", "share", "bracket-mv"},
+                                     "margin-mv", "share"},
                                     {});
         const dec::Timing timing;
         dec::Ramp ramp;
@@ -68,8 +68,7 @@ int main(int argc, char** argv) {
         } else if (step == "start") {
             gyre::write_text(options.text("state"),
                        dec::write_searches(dec::start_searches(options.number("d-mv"), options.number("e-mv"),
-                                                               options.number("margin-mv"), options.number("share"),
-                                                               options.number("bracket-mv"))));
+                                                               options.number("margin-mv"), options.number("share"))));
         } else if (step == "search") {
             // Write the input for the next bisection step
             const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
