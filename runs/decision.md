@@ -197,3 +197,36 @@ The capture check then read the data stream at the capture clock's midpoint cros
 
 The slacks are unchanged. The two wrong captures at ss with doubled wires are both 5 mV error decisions (the even and odd error slicers, 189.7 mV against a threshold of 184.7 mV), whose q comes 55.9 ps after the clock.
 
+
+## Bench cost
+
+The bench's CPU time goes to three kinds of deck. The figures below come from the run at ss of main at 637493d (`signoff sim signoff/lane.toml decision --corner ss -j 1 --out /work/scratch/dec_ss`, wall time of each deck from its files) and from copies of its decks run with `rusage all` after the transient (`/usr/bin/time ngspice -b DECK.sp` in build/exp/dec). The machine carried a load of 8 to 11 on 8 cores, so every time here is higher than on a quiet machine.
+
+| Deck at ss | Simulated | Time points | Cost |
+|---|---|---|---|
+| `flop_edges`, still clocks | 1.2 ns | 505 | 5 s wall |
+| `flop`, walk of 38 tests | 10.35 ns | 5202 | 48 s wall |
+| `threshold0` to `threshold7`, one bisection step each | 1.23 ns each | 573 | 12.5 CPU-s each: operating point 1.1 s (145 iterations), transient 15.7 s wall, 1854 iterations, 3.2 a point |
+| `path`, both phase slices | 3.3 ns | 1578 | 86 s wall, about 20 ms of device load an iteration |
+
+Device load takes 85 to 90% of every deck, so a deck costs what it simulates, and the operating points are small. The step cap binds on more than half of the points (870 of 1577 in the path deck, 335 of 572 in a search deck).
+
+### Changes
+
+| Part | Before | After | Effect |
+|---|---|---|---|
+| Flop walk | 38 tests from -51 ps | 34 tests from -45 ps, on the same grid and with the same data sense at every offset | 1 ns less of the walk deck; the largest setup time at any corner is 37.8 ps (ss) |
+| Deck logs | progress line of every time point | `set norefvalue` | logs shrink, figures unchanged |
+| CPU record | none | each deck's CPU time in `deck_times.txt`, summed by kind in the command log | |
+
+A setup time beyond the walk's reach stops the bench with an error, because the walk then finds no clean capture at its early end.
+
+### Attempts not taken
+
+| Change | Corner | Result |
+|---|---|---|
+| Seven search steps over +-60 mV for all three slicers, each trial still started from the far side 15 mV + 45 % of the nominal below it | ss, ff | one search deck less; thresholds within 0.41 mV of the eight steps (resolution 0.47 mV against 0.23 mV for hi and lo); every slack within 1.0 ps, but the slicer's q at 5 mV moved 0.89 ps at ss (44.67 to 43.78 ps) |
+| Path deck at a 6 ps cap | ss | 1042 points and 3860 iterations, 69.8 CPU-s; slicer q at 5 mV 1.4 ps slower, bit setup 1.2 ps larger |
+| Path deck with the clock sources as behavioural trapezoids without breakpoints, 3 ps cap | ss | every figure within 0.06 ps of the bench, 1247 points and 4710 iterations against 1578 and 5552, 91.0 CPU-s against 99.4 CPU-s for the bench's deck run just before it |
+
+At ss the seven steps put the hi and lo thresholds 0.23 mV higher, and the slicer's q at 5 mV, which is taken 5 mV past those thresholds, moved by 0.89 ps, about 4 ps a mV. With the hi and lo thresholds known within 0.47 mV instead of 0.23 mV, that figure would be known within about 1.8 ps instead of 0.9 ps. The figure sits 0.3 ps under its limit of 45 ps, so the eight steps were kept. The clock sources without breakpoints save 15% of the path deck's iterations at most. That is 10 to 20 CPU-s a corner, and it would change every deck's stimulus, so it was left for a later change together with the interpolator's sources (`runs/pi.md`). The search cannot lose more steps at the same resolution: six steps would need a bracket of +-32 mV, and the error threshold at ff lies 38 mV from its nominal. A search with two or more trials a slicer a deck needs more simulated time than bisection for the same resolution, because each trial takes two levels of 125 ps. Dropping the leading zero level of the search decks would move every trial 125 ps closer to the clocks' start, where the DAC's outputs still move by 0.3 mV, so it was not tried.

@@ -137,3 +137,48 @@ The two passive crossings were rerun with the pull-up at wire = 1, from the `cel
 Both operating points converge by dynamic gmin stepping. The largest step still misses 4 ps at both crossings, by the converter's delay on a small interpolator swing that `runs/crossed_corners.md` describes. At ss_lowrc it is 4.118 ps against 4.016 ps before the retiming clock and flops were sped up.
 
 `signoff sim signoff/lane.toml lane -j 1 --corner tt --out build/signoff/f_lane_tt` ran the characterisation (interpolator steps 1.28 to 2.78 ps at tt, as before), the training and the transistor lane with the pull-up. It trained the codes of before (CTLE 3, PI 14, D 22, E 44, trims 0, 2, -1) and read 0 errors in 128 bits, an eye of 78.27 mV and 0.5615 UI, 0.1291 pJ/bit (0.1283 before) and a crosstalk height loss of 39.22%, in 738 CPU-s (765 before). The model bench and the lane at the other corners were not rerun.
+
+## Bench cost
+
+The bench runs one transient of 30.2 ns (65 codes at 440 ps, after 1 ns of start) and then reads every ck0 crossing in the deck's control script. The costs below were measured on a cut copy of the ss deck of `signoff sim signoff/lane.toml pi --corner ss -j 1 --out /work/scratch/pi_ss` (main at 637493d) with `nseg = 10` (codes 0 to 9, 5.68 ns), `rusage all` after the transient and before the figures, and `wrdata` of ck0. It was run as `/usr/bin/time ngspice -b short.sp` with the run folder's `.spiceinit`, on a machine with a load of 8 to 11 on 8 cores, so every CPU time here is higher than on a quiet machine.
+
+| Part of the 10-code deck at ss | Figure |
+|---|---|
+| Operating point | about 850 iterations, 4 to 5 s |
+| Transient | 2624 time points, 8707 iterations (3.3 a point), 39.6 s, of which 34.8 s is device load |
+| Readout of the ck0 crossings | 7.6 s (2.9 ms a time point) |
+| Whole deck | 47.9 CPU-s |
+
+The time step never comes from the truncation error. Each of the eight corners of the four input pulses in a period is a breakpoint, where ngspice cuts the step to a tenth (0.4 ps) and then doubles it back to the 4 ps cap (0.4, 0.8, 1.6, 3.2, 4 ps). The deck takes 56 points a period, where the cap alone would give 32.
+
+The readout is slow because ngspice keeps every node of the circuit, and every vector named in the readout loops is looked up by name among all of them. The bench now saves only the traces that it reads (`save v(ip) v(ck0) v(ck) v(vpi) i(vpi) i(vcv) i(vck)`). On the 10-code deck this cut the readout from 7.6 s to 0.8 s and the whole deck from 47.9 to 39.4 CPU-s with the same figures to the last digit. The full deck reads 13989 time points, so the readout falls from about 40 s to about 4 s.
+
+### Step control
+
+Each setting below was run on the 10-code deck at ss with the saved traces and compared with the same deck at a 1 ps cap. The steps are those of codes 0 to 9.
+
+| Setting | Time points | CPU (s) | Smallest / largest step (ps) | Steps less those at 1 ps (ps) |
+|---|---|---|---|---|
+| 4 ps cap, pulse sources (the bench) | 2624 | 39.4 | 1.199 / 2.493 | -0.155 to +0.182 |
+| 8 ps cap, pulse sources | 1918 | 36.3 | 1.231 / 2.561 | -0.316 to +0.480 |
+| 4 ps cap, inputs as behavioural sources of the same trapezoids, without breakpoints | 1478 | 28.0 | 1.330 / 2.511 | -0.095 to +0.097 |
+| 3 ps cap, same sources without breakpoints | 1957 | 39.2 | 1.329 / 2.535 | -0.026 to +0.039 |
+| 1 ps cap, pulse sources (reference) | 6782 | 99.7 | 1.320 / 2.534 | |
+
+The 8 ps cap moves the steps by up to 0.48 ps and is not usable. The sources without breakpoints at the 4 ps cap cost 28% less and come closer to the 1 ps reference than the pulse sources do on these ten codes (every step within 0.10 ps of it, against 0.18 ps). The bench's own error against the reference is therefore larger than the 0.1 ps allowed for a change of the bench. The full sweep decides, because its rows take the smallest and largest step of all 64 codes and the wrap. The sources without breakpoints were run over the full sweep, at ss from a copy of the ss run's deck (`ngspice -b nb4_ss.sp` in build/exp/pifull) and at ss_cold and ff with the changed bench (`signoff sim signoff/lane.toml pi --corner C -j 1 --out build/signoff/pinb_C`).
+
+| Corner | Smallest step (ps), pulse sources / without breakpoints | Largest step (ps) | Shortest pulse (ps) | CPU (s) |
+|---|---|---|---|---|
+| ss | 1.199 / 1.285 | 3.582 / 3.616 | 58.754 / 58.755 | 229.5 / 176.9 |
+| ss_cold | 1.221 / 1.415 | 3.070 / 2.884 | 59.652 / 59.627 | 267.9 / 157.3 |
+| ff | 0.703 / 0.341 | 3.949 / 3.818 | 60.858 / 60.786 | 258.9 / 162.6 |
+
+The figures with pulse sources are those of the runs below. At ss_cold both held steps move by 0.19 ps, and at ff the smallest step moves by 0.36 ps, so the change was not taken. Which of the two is nearer the truth over the full sweep was not settled: that needs the full sweep at a 1 ps cap at each corner, about four times the bench's cost.
+
+### Dwell
+
+Each code is read at the first rising edge of ck0 at least 440 ps after its changing bit reaches the pins, and the next changing bit can arrive as early as 405 ps after the last one (the dwell of 440 ps less up to 35 ps of bit skew). The read can therefore come up to 565 ps after a change, while the next code can reach ck0 no earlier than about 200 ps after its own change (one retiming cycle of 125 ps, the control flop, the converter and the clock buffer, an estimate not traced in waveforms). At ss the controls of a code switch 200 to 330 ps after its pins (`runs/pi_settling.md`), so the read needs the whole 440 ps and the dwell has about 40 ps of margin. The mixer's tails settle within a cycle, but the retiming latency sets both times, so the dwell and the read delay were kept.
+
+### Runs
+
+Each run is `/usr/bin/time signoff sim signoff/lane.toml pi --corner C -j 1 --out build/signoff/NAME`. The runs before are from the bench at main 637493d (the ss run is the one in /work/scratch/pi_ss, whose CPU time was not recorded), the runs after from this branch.
