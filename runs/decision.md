@@ -230,3 +230,18 @@ A setup time beyond the walk's reach stops the bench with an error, because the 
 | Path deck with the clock sources as behavioural trapezoids without breakpoints, 3 ps cap | ss | every figure within 0.06 ps of the bench, 1247 points and 4710 iterations against 1578 and 5552, 91.0 CPU-s against 99.4 CPU-s for the bench's deck run just before it |
 
 At ss the seven steps put the hi and lo thresholds 0.23 mV higher, and the slicer's q at 5 mV, which is taken 5 mV past those thresholds, moved by 0.89 ps, about 4 ps a mV. With the hi and lo thresholds known within 0.47 mV instead of 0.23 mV, that figure would be known within about 1.8 ps instead of 0.9 ps. The figure sits 0.3 ps under its limit of 45 ps, so the eight steps were kept. The clock sources without breakpoints save 15% of the path deck's iterations at most. That is 10 to 20 CPU-s a corner, and it would change every deck's stimulus, so it was left for a later change together with the interpolator's sources (`runs/pi.md`). The search cannot lose more steps at the same resolution: six steps would need a bracket of +-32 mV, and the error threshold at ff lies 38 mV from its nominal. A search with two or more trials a slicer a deck needs more simulated time than bisection for the same resolution, because each trial takes two levels of 125 ps. Dropping the leading zero level of the search decks would move every trial 125 ps closer to the clocks' start, where the DAC's outputs still move by 0.3 mV, so it was not tried.
+
+### Runs
+
+Each run is `/usr/bin/time signoff sim signoff/lane.toml decision --corner C -j 1 --out build/signoff/NAME`. The ss run before is the one in /work/scratch/dec_ss (main at 637493d, CPU time not recorded). The ff run before used the same bench at this branch's start. Its script was edited while it ran, so bash stopped it after the path deck, and its last step was run by hand on that run's files with the measurement tool built from the same commit (`decision path --state thresholds.txt --limits limits.txt --wave path.txt --vdd 0.735`).
+
+| Corner | Bench | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Slicer q at 5 mV, slowest / fastest (ps) | Capture flop setup / hold (ps) | Hi / lo / error threshold shift (mV) | Capture errors | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | before | 24.711 / 20.578 | 41.790 / 35.626 | 27.861 / 33.934 | 109.614 | 44.675 / 23.109 | 37.807 / -8.372 | -2.578 / 3.047 / -2.871 | 0 | not recorded |
+| ss | after | 24.711 / 20.578 | 41.787 / 35.628 | 27.861 / 33.937 | 109.62 | 44.675 / 23.109 | 37.800 / -8.372 | -2.578 / 3.047 / -2.871 | 0 | 285.0 |
+| ff | before | 39.686 / 42.521 | 47.321 / 53.242 | 44.015 / 51.255 | 83.008 | 22.674 / 12.741 | 19.714 / -2.348 | 17.109 / -18.516 / 38.145 | 0 | 293.8 |
+| ff | after | 39.667 / 42.521 | 47.300 / 53.261 | 44.015 / 51.255 | 82.99 | 22.674 / 12.741 | 19.733 / -2.348 | 17.109 / -18.516 / 38.145 | 0 | 258.9 |
+| tt | after | 32.285 / 34.943 | 46.727 / 48.304 | 36.765 / 46.823 | 91.409 | 30.576 / 17.008 | 28.742 / -5.360 | 8.672 / -10.078 / 20.098 | 0 | 308.2 |
+| ss_cold | after | 28.738 / 25.853 | 42.895 / 44.352 | 33.820 / 40.282 | 101.41 | 40.495 / 21.039 | 34.716 / -5.173 | 1.641 / -2.109 / 5.332 | 0 | 271.5 |
+
+Every corner ran to the end. The thresholds are the same before and after, and the largest move of any timing figure is 0.02 ps (hi setup and bit setup at ff, the capture flop's setup at ff), because the shorter walk keeps every probe of the flop at the same offset. The CPU times were taken with a load of 9 to 12 on 8 cores and are 30 to 80% above the 164 to 206 CPU-s of earlier runs on a quieter machine. The decks' own CPU times in the runs after were 33 to 48 s for the flop walk, 108 to 149 s for the eight search decks and 101 to 126 s for the path deck. The shorter walk saves about 4 CPU-s a corner, so the bench costs about what it did, against the aim of 2 CPU-minutes. The path deck alone costs close to that aim, and every cut of the path or the search that was tried either moved a figure (the search's resolution, the path's step cap) or saved little (the sources without breakpoints).

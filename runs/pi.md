@@ -182,3 +182,14 @@ Each code is read at the first rising edge of ck0 at least 440 ps after its chan
 ### Runs
 
 Each run is `/usr/bin/time signoff sim signoff/lane.toml pi --corner C -j 1 --out build/signoff/NAME`. The runs before are from the bench at main 637493d (the ss run is the one in /work/scratch/pi_ss, whose CPU time was not recorded), the runs after from this branch.
+
+| Corner | Bench | Smallest step (ps) | Largest step (ps) | Shortest pulse (ps) | Duty (%) | PI / converter / buffer power (µW) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss | before | 1.19878 | 3.58217 | 58.7537 | 49.76 | 447.36 / 34.89 / 152.86 | not recorded |
+| ss | after | 1.19878 | 3.58217 | 58.7537 | 49.76 | 447.36 / 34.89 / 152.86 | 229.5 |
+| ff | before | 0.70327 | 3.9492 | 60.858 | 50.248 | 603.29 / 53.01 / 174.12 | 258.9 |
+| ff | after | 0.70327 | 3.9492 | 60.858 | 50.248 | 603.29 / 53.01 / 174.12 | 218.0 |
+| tt | after | 1.1752 | 3.1464 | 60.269 | 50.082 | 530.41 / 40.04 / 161.57 | 236.8 |
+| ss_cold | after | 1.2209 | 3.0697 | 59.652 | 50.242 | 453.84 / 25.35 / 148.98 | 267.9 |
+
+Every figure is the same to the last printed digit before and after, and every corner ran to the end with 64 codes. The tt and ss_cold figures also match the last table of the section on the pull-up. The CPU times were taken with a load of 9 to 12 on 8 cores, and runs of the same deck moved by 20% between them, so they show the saving only roughly. The saving of the readout is about 36 CPU-s a corner (40 s less 4 s, scaled from the 10-code deck), and keeping fewer traces also made the transient about 9% cheaper on that deck. From the 225 CPU-s a corner that the bench took on a quieter machine, this leaves an estimated 170 to 190 CPU-s, against the aim of 2 CPU-minutes. The sources without breakpoints would save a further quarter, but they move the held steps by 0.19 ps at ss_cold.
