@@ -149,7 +149,7 @@ The bench runs one transient of 30.2 ns (65 codes at 440 ps, after 1 ns of start
 | Readout of the ck0 crossings | 7.6 s (2.9 ms a time point) |
 | Whole deck | 47.9 CPU-s |
 
-The time step never comes from the truncation error. Each of the eight corners of the four input pulses in a period is a breakpoint, where ngspice cuts the step to a tenth (0.4 ps) and then doubles it back to the 4 ps cap (0.4, 0.8, 1.6, 3.2, 4 ps). The deck takes 56 points a period, where the cap alone would give 32.
+On this deck the truncation error never sets the time step. Each of the eight corners of the four input pulses in a period is a breakpoint, where ngspice cuts the step to a tenth (0.4 ps) and then doubles it back to the 4 ps cap (0.4, 0.8, 1.6, 3.2, 4 ps). The deck takes 56 points a period, where the cap alone would give 32.
 
 The readout is slow because ngspice keeps every node of the circuit, and every vector named in the readout loops is looked up by name among all of them. The bench now saves only the traces that it reads (`save v(ip) v(ck0) v(ck) v(vpi) i(vpi) i(vcv) i(vck)`). On the 10-code deck this cut the readout from 7.6 s to 0.8 s and the whole deck from 47.9 to 39.4 CPU-s with the same figures to the last digit. The full deck reads 13989 time points, so the readout falls from about 40 s to about 4 s.
 
