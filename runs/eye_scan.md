@@ -17,7 +17,7 @@ These runs were made on the RTL at this record's commit with Verilator 5.046, Ic
 
 The scan adds 823 ASAP7 cells, more than the 600 to 700 that the architecture expected. Its row of 128 bits takes a clock gated by a latch, because asap7 has no enable flip-flop: a 128-bit row with an enable mux and asynchronous reset maps to 512 cells, with the gated clock to 130. The cells count UIs 0 to 15 of each word, as the level loop does, which saved about 140 cells against all 32. The four row words in the register port's read mux cost about 120 cells.
 
-The ASAP7 estimate is `make logic-asap7`, the command of `runs/logic.md` run on the Liberty files of the ORFS asap7 platform, with two latch types allowed in `dfflegalize`. Without them Yosys stops on the gated clock's latch.
+The ASAP7 estimate is `make logic-asap7`, the command of `runs/logic.md` run on the Liberty files of the ORFS asap7 platform, with two latch types allowed in `dfflegalize`. Without them Yosys stops on the gated clock's latch. The estimate moves with the form of the source: two equivalent ways of writing the slew step in `mm_cdr` read 5,758 and 5,762 cells. Icarus notes that `mm_cdr`'s combinational block is sensitive to every bit of `code_distance`, which does not change what it computes.
 
 The reset test was checked against a planted fault: with the row words read whether or not a row is complete, it reports `unknown_outputs = 32`.
 
