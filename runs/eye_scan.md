@@ -23,7 +23,7 @@ The reset test was checked against a planted fault: with the row words read whet
 
 ## Logic bench cases
 
-`signoff sim signoff/lane.toml logic --corner tt -j 1 --out build/signoff/scan_logic` ran 57 cases with 28 failures in 69 CPU seconds. The 28 failures are the lock cases on the tt and ff pulses listed in `runs/logic.md`, and the three scan cases pass. They run on `tests/cases/synthetic.params` with 1 mV of noise and 0.5 ps of jitter.
+`signoff sim signoff/lane.toml logic --corner tt -j 1 --out build/signoff/scan_logic` ran 57 cases with 28 failures in 69 CPU seconds, against about 23 CPU seconds for the 54 cases before the scan (`runs/logic.md`, not rerun on this build). Most of the difference is the slow reader's 1.9 × 10^6 cycles. The 28 failures are the lock cases on the tt and ff pulses listed in `runs/logic.md`, and the three scan cases pass. They run on `tests/cases/synthetic.params` with 1 mV of noise and 0.5 ps of jitter.
 
 | Case | What it does | Result |
 |---|---|---|
