@@ -19,7 +19,7 @@ min_compared=127
 # bits and the pipeline still holds 16 or 17 words (128 or 136 bits) at any clk2g phase.
 main_bits=200
 neighbour_seeds=0x1234,0x4321
-# The stimulus's edges already hold the step to 2.5 ps on average, and a 10 ps cap saved nothing over 5 ps.
+# With no source breakpoints in the main deck, this cap sets nearly every step.
 # A 5 ps cap stopped the ff deck at a clock edge ("timestep too small"). The kit's BSIM-CMG devices have
 # no voltage limiting, and a step that failed there never recovered. With 4 ps every corner runs to the end.
 max_step=4e-12
@@ -90,6 +90,26 @@ for run in front quiet; do
         --from-ui "$settle" --to-ui $(( data_bits - 16 )) > "$run.eye" || fail "eye failed on the $run run"
 done
 
+# Rewrite the stimulus's PWL sources as behavioural pwl() sources for the main deck
+# The waveforms are the same, but a behavioural source sets no breakpoints. Each PWL corner is one, after
+# which ngspice cuts the step to a tenth, and the edges of three lanes would set a third of the time points.
+awk '
+    function flush() {
+        if (name == "") return
+        sub(/\).*/, "", body)
+        count = split(body, fields, /[ \t]+/)
+        text = ""
+        for (k = 1; k <= count; k++) if (fields[k] != "") text = text ", " fields[k]
+        print name " " node " 0 V = pwl(time" text ")"
+        name = ""
+    }
+    /^V[^ ]* [^ ]* 0 PWL\(/ { flush(); name = "B" substr($1, 2); node = $2; body = $0; sub(/^[^(]*\(/, "", body); next }
+    /^\+/ && name != "" { body = body " " substr($0, 2); next }
+    { flush(); print }
+    END { flush() }
+' stimulus.inc > stimulus_main.inc
+[ "$(grep -c '^B' stimulus_main.inc)" -eq "$(grep -c '^V' stimulus.inc)" ] || fail "stimulus rewrite lost a source"
+
 # Write the code sources from the trained pins
 "$bin/lane_sources" --figures model.out --out codes.inc > codes.out 2> codes.err \
     || fail "lane_sources failed: $(cat codes.err)"
@@ -112,7 +132,7 @@ settle_to=$(calc "printf \"%.4e\", (1 + $settle + $latency) * $ui")
     echo ".include $root/channel/far_end.sp"
     echo ".include $root/channel/channel.sp"
     echo ".include $decks/link.sp"
-    echo ".include $work/stimulus.inc"
+    echo ".include $work/stimulus_main.inc"
     cat "$decks/main.sp"
     cat <<DECK
 .control

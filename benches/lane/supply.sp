@@ -10,8 +10,12 @@ Vclock vclock 0 PWL(0 0 100p {vdd})
 Rclock vclock vddc 0.1
 
 * quadrature 8 GHz clocks, 20 ps edges (25 ps full swing)
-Vphase_i phase_i 0 PULSE(0 1 0 25p 25p 37.5p 125p)
-Vphase_q phase_q 0 PULSE(0 1 31.25p 25p 25p 37.5p 125p)
+* Behavioural trapezoids set no breakpoints. A PULSE source's corners are breakpoints, after each of which
+* ngspice cuts the step to a tenth, and eight corners every 125 ps set most of the lane deck's time points.
+.func phase_wrap(t) {t - 125p*floor(t/125p)}
+.func trapezoid(t) {max(0, min(min(1, t/25p), (87.5p - t)/25p))}
+Bphase_i phase_i 0 V = trapezoid(phase_wrap(time))
+Bphase_q phase_q 0 V = trapezoid(phase_wrap(time - 31.25p))
 
 * CML drivers on the clocked supply, 0.3 V swing below it, 50 ohm per side
 * They ramp with vddc and sit near the interpolator's input bias, so its 30 fF input couplings start
