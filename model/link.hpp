@@ -3,6 +3,7 @@
 
 #include <array>
 #include <cstdint>
+#include <string>
 #include <vector>
 
 #include "codes.hpp"
@@ -42,24 +43,33 @@ struct LinkOptions {
     uint64_t seed = 0x67797265;
     double launch_ps = 0.0;    // far end's bit 0 launch in the clock's time base
     bool quiet_neighbours = false;
-    bool estimate_errors = false;  // sum each data decision's chance of a noise error
+    bool estimate_errors = false;  // sum each data decision's chance of an error
 };
 
-// Log-domain sum of the chances that noise turns a data decision
+// Expected count of wrong data decisions, as a logarithm: each decision that is wrong before noise counts one,
+// and each right one the chance that noise turns it
 class ErrorEstimate {
 public:
     void clear() { *this = ErrorEstimate(); }
 
-    // Margin of a decision from its threshold, in noise sigmas
+    // Right decision, this many noise sigmas from its threshold
     void add(double sigmas);
 
-    double log10_sum() const { return log10_sum_; }
+    // Right decision with no noise to turn it
+    void add_noiseless() { ++decisions_; }
+
+    // Decision on the wrong side of its threshold before noise
+    void add_wrong();
+
+    double log10_sum() const;
     uint64_t decisions() const { return decisions_; }
+    uint64_t wrong() const { return wrong_; }
 
 private:
-    double log10_sum_ = -1e300;
+    double log10_tails_ = -1e300;
     double closest_ = 1e300;
     uint64_t decisions_ = 0;
+    uint64_t wrong_ = 0;
 };
 
 // One 2 GHz word, bit 0 earliest
@@ -111,6 +121,9 @@ public:
     double sampling_ps() const;
     uint64_t periods() const { return period_; }
     double error_threshold_mv() const { return e_mv_; }
+
+    // Interpolator's phase, followed through the wrap
+    double interpolator_ps() const { return pi_unwrapped_ps_; }
     ErrorEstimate& estimate() { return estimate_; }
     const LinkOptions& options() const { return options_; }
     const Params& params() const { return params_; }
@@ -124,11 +137,16 @@ private:
     void superpose(double t_ps, const std::array<double, 3>& offsets_ps, std::array<double, 3>& v_mv);
     bool slice(int slicer, double v_mv, double threshold_mv);
     void fill_to(int64_t symbol);
+    void tabulate(int code);
+    int sent_level(double t_ps);
 
     const Params& params_;
     LinkOptions options_;
     Pattern pattern_;
     std::array<std::array<PulseTable, ctle_codes>, line_count> tables_;
+
+    // Age of the symbol whose level a sample decides, at each grid phase of each CTLE code
+    std::array<std::array<int, PulseTable::phases + 1>, ctle_codes> cursor_age_{};
 
     // Applied codes and their analog values
     Codes pins_;
@@ -151,6 +169,42 @@ private:
     Gaussian jitter_;
     ErrorEstimate estimate_;
 };
+
+// Offset that a link applies, from the ramp of its sampling instant against the far end's symbols over a run.
+// The interpolator's own steps are taken out, so the ramp is the clock's alone.
+class PhaseRamp {
+public:
+    explicit PhaseRamp(const Link& link);
+
+    // Far end's offset, positive when it runs fast
+    double applied_ppm(const Link& link) const;
+
+    // Offset that the interpolator followed over the same span
+    double tracked_ppm(const Link& link) const;
+
+private:
+    double elapsed_ps(const Link& link) const;
+
+    uint64_t periods_;
+    double sampling_ps_;
+    double interpolator_ps_;
+};
+
+// Worst eye that the pulse responses allow, over every precoded victim pattern and every neighbour pattern
+struct PeakEye {
+    double height_mv = 0.0;
+    double width_ps = 0.0;
+    double centre_ps = 0.0;  // delay from the decided symbol's launch
+};
+
+// Opening of both level pairs at this delay after the decided symbol's launch
+double peak_opening_mv(const Params& params, int ctle_code, bool neighbours, double delay_ps);
+
+// Largest opening over the delay, and the span around it where the opening is positive
+PeakEye peak_eye(const Params& params, int ctle_code, bool neighbours, double step_ps = 0.25);
+
+// Code with the highest eye; the lower code wins a tie
+int best_code(const std::vector<PeakEye>& eyes);
 
 // Noiseless slicer input over a whole symbol list, as a waveform for the eye code
 Trace slicer_waveform(const Params& params, int ctle_code, const std::vector<int>& precoded,
