@@ -58,38 +58,6 @@ settle=$(sed -n '1s/.*settle=\([0-9]*\).*/\1/p' stimulus.inc.symbols)
     --no-offset-runs > model.out 2> model.err || fail "model failed: $(tail -3 model.err)"
 ctle_code=$(figure ctle_code model.out)
 
-# Run the front end at the trained CTLE code with the neighbours switching and quiet, for the crosstalk loss
-# The front-end runs keep a 2 ps cap, because 5 ps moved the crosstalk figure by 0.6 points.
-"$bin/stimulus" --out quiet.inc --bits "$data_bits" --ui "$ui" --edge 20e-12 --swing 1.2 --cm 0.35 \
-    --victim-seed 0x22 --neighbour-seeds "$neighbour_seeds" --min-settle "$settle_min" --quiet-neighbours > quiet.out 2>&1 \
-    || fail "stimulus failed: $(cat quiet.out)"
-front_stop=$(calc "printf \"%.4e\", ($data_bits + 1) * $ui")
-for run in front quiet; do
-    stimulus_file=stimulus.inc
-    [ "$run" = quiet ] && stimulus_file=quiet.inc
-    {
-        echo "* lane bench, $run end, corner ${SIGNOFF_CORNER:-unknown}"
-        echo ".include $header"
-        echo ".include $netlist"
-        echo ".option klu"
-        echo ".param pk1=$(( ctle_code >> 1 )) pk0=$(( ctle_code & 1 )) cslicer=1f"
-        echo ".include $decks/supply.sp"
-        echo ".include $root/channel/far_end.sp"
-        echo ".include $root/channel/channel.sp"
-        echo ".include $decks/link.sp"
-        echo ".include $work/$stimulus_file"
-        cat "$decks/front.sp"
-        printf '.control\nset wr_singlescale\nset wr_vecnames\ntran 1p %s 0 2p\nwrdata %s.dat v(outp) v(outn)\necho run_finished\n.endc\n.end\n' \
-            "$front_stop" "$run"
-    } > "$run.sp"
-    log "ngspice $run"
-    ngspice -b "$run.sp" > "$run.log" 2>&1 || fail "ngspice $run exited non-zero, see $work/$run.log"
-    grep -q "^run_finished" "$run.log" || fail "ngspice $run did not finish, see $work/$run.log"
-    ! grep -qiE "^error|simulation interrupted|timestep too small" "$run.log" || fail "ngspice $run reported an error"
-    "$bin/eye" --wave "$run.dat" --plus "v(outp)" --minus "v(outn)" --symbols stimulus.inc.symbols \
-        --from-ui "$settle" --to-ui $(( data_bits - 16 )) > "$run.eye" || fail "eye failed on the $run run"
-done
-
 # Rewrite the stimulus's PWL sources as behavioural pwl() sources for the main deck
 # The waveforms are the same, but a behavioural source sets no breakpoints. Each PWL corner is one, after
 # which ngspice cuts the step to a tenth, and the edges of three lanes would set a third of the time points.
@@ -190,7 +158,7 @@ echo "energy_pj_per_bit = $(figure energy_pj_per_bit energy.out)"
 echo "power_mw = $(figure power_mw energy.out)"
 echo "model_eye_width_error_pct = $(calc "e = ($model_width - $width) / $width * 100; printf \"%.2f\", e < 0 ? -e : e")"
 echo "model_eye_width_ui = $model_width"
-echo "xtalk_height_loss_pct = $(calc "printf \"%.2f\", (1 - $(figure eye_height_mv front.eye) / $(figure eye_height_mv quiet.eye)) * 100")"
+echo "xtalk_height_loss_pct = $(figure xtalk_height_loss_pct model.out)"
 echo "pad_mean_mv = $pad_mean_mv"
 echo "ctle_code = $ctle_code"
 for bus in pi d e trim_even_hi trim_even_lo trim_even_err trim_odd_hi trim_odd_lo trim_odd_err; do
