@@ -33,6 +33,8 @@ figure() {
     echo "$value"
 }
 calc() { awk "BEGIN { $1 }"; }
+# Children's CPU seconds from a file written by the shell's own `times`
+cpu_seconds() { awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s }' "$1"; }
 
 # Check tools and kit
 for tool in stimulus model lane_sources eye edges bitcheck energy; do
@@ -44,6 +46,7 @@ done
 mkdir -p "$work/blocks"
 SIGNOFF_DIR=$work/blocks bash "$root/benches/characterise.sh" || fail "block characterisation failed"
 cd "$work"
+times > cpu_blocks.txt
 printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 
 # Write the stimulus: precoded PRBS7 on the victim, PRBS15 on the neighbours
@@ -119,7 +122,7 @@ echo run_finished
 DECK
 } > main.sp
 log "ngspice main, to $stop s"
-ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
+/usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
 grep -q "^run_finished" main.log || fail "ngspice main did not finish, see $work/main.log"
 ! grep -qiE "^error|simulation interrupted|timestep too small" main.log || fail "ngspice main reported an error, see $work/main.log"
 
@@ -145,7 +148,9 @@ skip_words=$(awk -v t="$skip_from" '$1 == "edge" && $3 < t { n++ } END { print n
 "$bin/energy" --wave main.dat --current supply_current --vdd "$vdd" --from "$settle_to" --to "$stop" --bitrate 16e9 > energy.out \
     || fail "energy failed"
 times > cpu_times.txt
-log "CPU time of all runs $(awk 'NR == 2 { n = split($1 " " $2, t, /[ ms]+/); for (i = 1; i < n; i += 2) s += t[i] * 60 + t[i + 1]; printf "%.1f", s / 60 }' cpu_times.txt) minutes"
+total_cpu=$(cpu_seconds cpu_times.txt)
+own_cpu=$(calc "printf \"%.1f\", $total_cpu - $(cpu_seconds cpu_blocks.txt)")
+log "CPU time of all runs $(calc "printf \"%.1f\", $total_cpu / 60") minutes, after the blocks $own_cpu s, main deck $(awk 'END { printf "%.1f", $1 + $2 }' main.cpu) s"
 
 # Figures
 width=$(figure eye_width_ui main.eye)
