@@ -77,3 +77,85 @@ The energy sums vdd (with the reference current) and vddc.
 The errors at ss and ss_cold come from the decision path, not from the slicer input. Every wrong bit was sent at level 0 or −1, the two levels on either side of the lower data threshold, and the wrong bits go both ways. At the eye centre the slicer-input waveform gives the right decision for every compared UI, with at least 27 mV (ss) and 41 mV (ss_cold) to the nearer threshold. No sampling instant makes the ideal decisions match the outputs, on a 5 ps grid for both phases together or a 2.5 ps grid for each phase on its own. The fewest mismatches are 19 at ss and 13 at ss_cold, equal to the errors. The errors fall on both phases and on six (ss) and seven (ss_cold) of the eight output bits, and the same UIs fail at ss with PI code 41 and with PI code 42.
 
 CPU time varies with the machine's load. An earlier ss run of the same decks, with a 5 ps cap on the front-end runs, took 12.9 minutes (main deck 617 s) and gave the same 19 errors with PI code 41.
+
+## Main deck without source breakpoints
+
+Every corner of a PULSE or PWL source is a breakpoint. After each one ngspice restarts at first order with a tenth of the smaller of its last step and the gap to the next breakpoint, and the step then at most doubles. The main deck had eight such corners every 125 ps: the I and Q clock trapezoids, and the stimulus's edges (at k UI and k UI + 25 ps), which fall on the I clock's corners. The gaps alternate between 25 ps and 6.25 ps, so the deck averaged 2.2 ps a step under its 4 ps cap, and the cap hardly mattered.
+
+The main deck now drives the same waveforms from behavioural sources, which set no breakpoints. The clock trapezoids are B sources on `time` in `benches/lane/supply.sp`, and the bench rewrites the stimulus's PWL sources as `pwl(time, ...)` B sources for the main deck (`stimulus_main.inc`). In small decks each rewritten source matches its original within 1e-14 V. With no breakpoints the 4 ps cap sets nearly every step. The circuits, the cap, the stop time (200 UI), the tolerances and KLU are unchanged.
+
+### Where the time went
+
+Each row is `signoff sim signoff/lane.toml lane --corner C -j 1 --out build/signoff/lane_C_before` at commit 637493d, two corners at a time. The ff run's shell script was edited while it ran, so it stopped after its main deck. Its figures come from the bench's own `edges`, `bitcheck`, `eye` and `energy` commands, run on that folder with the bench's arguments. The deck counts come from ngspice's `rusage all`. Its times there follow the wall clock, and exceed the bench's CPU time when the machine is busy, so CPU time comes from `/usr/bin/time` around the whole bench.
+
+| Part of the bench | tt | ff |
+|---|---|---|
+| characterisation, ngspice CPU (s) | 459.5 | 545.7 |
+| model training (wall, s) | 2 | 2 |
+| front-end decks, switching and quiet (wall, s) | 20 and 19 | 19 and 18 |
+| main deck operating point (wall, s) | 5.1 | 2.3 |
+| main deck time points, rejected | 5,648, 1 | 5,666, 7 |
+| main deck iterations (transient) | 21,496 | 24,520 |
+| main deck transient (wall, s) | 486.8 | 537.8 |
+| device load, share of the transient | 88% | 88% |
+| whole bench CPU (s) | 963.9 | 1,102.9 |
+| after the characterisation, CPU (s) | 504.4 | 557.2 |
+
+The operating point takes 1% of the main deck, so a start from `.ic` could save at most a few seconds. The print step (1 ps) only sets the first step once the cap is given, so it was left alone and not run.
+
+### The same codes, before and after
+
+The "after" runs are the same bench with only the breakpoints removed (`--out build/signoff/lane_C_nobp`). They took the blocks of the "before" runs from the characterisation's cache in build/cache, so the codes and trims are the same, and they still ran the front-end decks. Every run in the next section measured its own blocks. Figures are from the schematic, except the model eye width.
+
+| Figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| errors in compared bits | 0 in 128 | 0 in 128 | 1 in 136 | 1 in 136 |
+| eye height (mV) | 78.84 | 77.32 | 50.27 | 50.68 |
+| eye width (UI) | 0.5617 | 0.5599 | 0.3584 | 0.3568 |
+| energy (pJ/bit) | 0.12835 | 0.12828 | 0.14819 | 0.14841 |
+| model eye width error (%) | 1.37 | 1.71 | 1.12 | 0.66 |
+| pad mean (mV) | -0.196 | -0.273 | -0.249 | -0.328 |
+| main deck time points, rejected | 5,648, 1 | 3,160, 4 | 5,666, 7 | 3,179, 9 |
+| main deck iterations | 21,496 | 14,296 | 24,520 | 17,025 |
+| codes (CTLE, PI, D, E) | 3, 15, 22, 44 | same | 3, 21, 18, 36 | same |
+| trims (hi, lo, err), both phases | 0, 2, -1 | same | 0, 2, -1 | same |
+
+Time points fall by 44% and iterations by 31 to 33%. The iterations a time point rise from 3.8 to 4.5 (tt) and from 4.3 to 5.4 (ff), because every step is now near the cap. The machine's load rose between the runs, and each iteration's load, factor and solve times all grew by 21 to 33% together, so the iterations are the comparable measure of cost.
+
+The error at ff is there before the change too. It is a miss of the current design at ff, not an effect of the step control.
+
+To judge the step, the tt main deck without breakpoints was also run with a 2 ps cap (`build/diag/tt2p`, `ngspice -b main.sp`, 6,293 time points, 24,010 iterations, 558 CPU s). It reads 0 errors in 128, an eye of 79.22 mV and 0.5515 UI, and 0.12812 pJ/bit. Against it the old deck reads the eye height 0.4 mV low and the new one 1.9 mV (2.4%) low. Both read the eye width 0.01 UI wide and the energy within 0.2%. The eye height is now read slightly pessimistically. A linear interpolation of the slicer input between 4 ps points alone accounts for about 0.5 mV of that.
+
+## Crosstalk loss from the model's long-run eye
+
+The front-end decks with the neighbours switching and quiet are gone. Row xtalk_loss now takes `xtalk_height_loss_pct` from the model, by peak distortion on the corner's transistor pulse responses with and without the neighbours. The bench fails if the model does not print it. The model also picks the CTLE code on that long-run eye, so the codes below differ from the runs above.
+
+Each row is `signoff sim signoff/lane.toml lane --corner C -j 1 --out build/signoff/lane_C`, two corners at a time, with every part of the bench measured in its own run.
+
+| Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|
+| errors in compared bits | 0 in 128 | 0 in 128 | 0 in 128 | 1 in 136 | 0 in at least 127 |
+| eye height, worse of two (mV) | 66.48 | 99.59 | 91.90 | 50.68 | at least 30 |
+| eye width, worse of two (UI) | 0.550 | 0.678 | 0.652 | 0.357 | at least 0.25 |
+| energy (pJ/bit) | 0.1285 | 0.1132 | 0.1070 | 0.1484 | at most 0.8 |
+| model eye width error (%) | 1.53 | 2.41 | 1.37 | 0.66 | at most 20 |
+| pad mean (mV) | -0.273 | -0.221 | -0.221 | -0.328 | within 5 |
+| crosstalk height loss, model (%) | 92.18 | 81.53 | 88.20 | 105.36 | at most 40 (stretch) |
+| long-run eye height, switching and quiet, model (mV) | 7.82, 99.95 | 22.91, 124.02 | 14.51, 122.91 | -4.98, 93.01 | |
+| codes (CTLE, PI, D, E) | 2, 15, 20, 40 | 3, 5, 26, 51 | 2, 6, 26, 52 | 3, 21, 18, 36 | |
+| trims (hi, lo, err), both phases | -1, 1, -2 | -1, 1, -1 | 0, 2, 0 | 0, 2, -1 | |
+| main deck time points, rejected | 3,160, 4 | 3,161, 5 | 3,161, 5 | 3,179, 9 | |
+| main deck iterations | 14,310 | 13,083 | 13,812 | 17,025 | |
+| characterisation, ngspice CPU (s) | 470.4 | 501.8 | 588.0 | 529.8 | |
+| after the characterisation, CPU (s) | 386.9 | 307.2 | 342.1 | 424.2 | |
+| whole bench CPU (minutes) | 14.3 | 13.5 | 15.6 | 15.9 | |
+
+The crosstalk row misses at every corner. The long-run eye holds the neighbours' worst patterns, which the 200-bit front-end runs did not (those read 39.22% at tt and 55.87% at ff). At ff the long-run eye with the neighbours switching is closed.
+
+The part after the characterisation is now 5.1 to 7.1 CPU-minutes, against 8.4 (tt) and 9.3 (ff) before, and the main deck is all but a few seconds of it (340.0 of 342.1 s at ss_cold, from the bench's own log). The machine ran at a load of about 10 on 8 cores throughout, and an iteration cost about 25 ms of CPU against 21.5 ms in the 4 ps runs of `runs/lane_step_cap.md`. At that speed the ff part would take about 6.2 minutes. With the characterisation under 4 minutes, the whole bench comes to 9 to 11 CPU-minutes a corner.
+
+The bench now logs its CPU time after the characterisation and that of the main deck. The "after" figures at ss_cold come from that log. The other corners ran before it was added, and their figure is the whole bench's CPU less the characterisation's.
+
+### A larger cap
+
+Without breakpoints the 4 ps cap sets the step, so a larger cap is the next saving. The ff main deck of `build/signoff/lane_ff`, run in a copy with a 5 ps cap (`build/diag/ff5p`, `ngspice -b main.sp`), stopped at 2.663 ns with "Timestep too small ... trouble with node iref", after singular-matrix warnings on an internal node of a demultiplexer latch (`xl.xodd.xdhi.xe0s`). The deck with breakpoints and a 5 ps cap had stopped at 7.22 ns (`runs/ff_abort.md`). The breakpoints' small steps after each clock corner seem to have helped the start of each edge, so the 4 ps cap without them has less margin than the old deck had. It ran to the end at all four corners above. The same ff deck with a 4.5 ps cap (`build/diag/ff45`) ran to the end with 2,841 time points and 15,961 iterations, 6% fewer iterations than at 4 ps, and read the same error, 50.61 mV and 0.350 UI. That saving does not pay for the lost margin, so the cap stays at 4 ps.
