@@ -63,7 +63,7 @@ ctle_code=$(figure ctle_code model.out)
 
 # Rewrite the stimulus's PWL sources as behavioural pwl() sources for the main deck
 # The waveforms are the same, but a behavioural source sets no breakpoints. Each PWL corner is one, after
-# which ngspice cuts the step to a tenth, and the three lanes' edges put one on every 25 ps or less.
+# which ngspice cuts the step to a tenth, and the three lanes' edges put them 25 ps and 37.5 ps apart.
 awk '
     function flush() {
         if (name == "") return
