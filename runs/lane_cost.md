@@ -101,7 +101,7 @@ Each row is `signoff sim signoff/lane.toml lane --corner C -j 1 --out build/sign
 | whole bench CPU (s) | 963.9 | 1,102.9 |
 | after the characterisation, CPU (s) | 504.4 | 557.2 |
 
-The operating point takes 1% of the main deck, so a start from `.ic` could save at most a few seconds. The print step (1 ps) only sets the first step once the cap is given, so it was left alone and not run.
+The operating point takes 1% of the main deck, so a start from `.ic` could save at most a few seconds. The print step (1 ps) only sets the first step once the cap is given. The tt main deck without breakpoints, cut to 1.5 ns (`build/diag/cut_t1` and `cut_t4`, `ngspice -b main.sp`), took 388 time points and 1,685 iterations with `tran 1p` and 386 and 1,682 with `tran 4p`, so the print step stays.
 
 ### The same codes, before and after
 
