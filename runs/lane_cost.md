@@ -152,10 +152,10 @@ Each row is `signoff sim signoff/lane.toml lane --corner C -j 1 --out build/sign
 
 The crosstalk row misses at every corner. The long-run eye holds the neighbours' worst patterns, which the 200-bit front-end runs did not (those read 39.22% at tt and 55.87% at ff). At ff the long-run eye with the neighbours switching is closed.
 
-The part after the characterisation is now 5.1 to 7.1 CPU-minutes, against 8.4 (tt) and 9.3 (ff) before, and the main deck is all but a few seconds of it (340.0 of 342.1 s at ss_cold, from the bench's own log). The machine ran at a load of about 10 on 8 cores throughout, and an iteration cost about 25 ms of CPU against 21.5 ms in the 4 ps runs of `runs/lane_step_cap.md`. At that speed the ff part would take about 6.2 minutes. With the characterisation under 4 minutes, the whole bench comes to 9 to 11 CPU-minutes a corner.
+The part after the characterisation is now 5.1 to 7.1 CPU-minutes, against 8.4 (tt) and 9.3 (ff) before, and the main deck is all but a few seconds of it (340.0 of 342.1 s at ss_cold, from the bench's own log). The machine ran at a load of about 10 on 8 cores throughout, and an iteration cost about 25 ms of CPU against 21.5 ms in the 4 ps runs of `runs/lane_step_cap.md`. At that speed the ff part would take about 6.2 minutes. With the characterisation under 4 minutes, the whole bench would come to 9 to 11 CPU-minutes a corner.
 
-The bench now logs its CPU time after the characterisation and that of the main deck. The "after" figures at ss_cold come from that log. The other corners ran before it was added, and their figure is the whole bench's CPU less the characterisation's.
+The bench now logs its CPU time after the characterisation and that of the main deck. The "after" figures at ss_cold come from that log. The other corners ran before it was added, and their figure is the whole bench's CPU less the characterisation's ngspice CPU, so it also holds a few seconds of the characterisation's own tools.
 
 ### A larger cap
 
-Without breakpoints the 4 ps cap sets the step, so a larger cap is the next saving. The ff main deck of `build/signoff/lane_ff`, run in a copy with a 5 ps cap (`build/diag/ff5p`, `ngspice -b main.sp`), stopped at 2.663 ns with "Timestep too small ... trouble with node iref", after singular-matrix warnings on an internal node of a demultiplexer latch (`xl.xodd.xdhi.xe0s`). The deck with breakpoints and a 5 ps cap had stopped at 7.22 ns (`runs/ff_abort.md`). The breakpoints' small steps after each clock corner seem to have helped the start of each edge, so the 4 ps cap without them has less margin than the old deck had. It ran to the end at all four corners above. The same ff deck with a 4.5 ps cap (`build/diag/ff45`) ran to the end with 2,841 time points and 15,961 iterations, 6% fewer iterations than at 4 ps, and read the same error, 50.61 mV and 0.350 UI. That saving does not pay for the lost margin, so the cap stays at 4 ps.
+Without breakpoints the 4 ps cap sets the step, so a larger cap is the next saving. The ff main deck of `build/signoff/lane_ff`, run in a copy with a 5 ps cap (`build/diag/ff5p`, `ngspice -b main.sp`), stopped at 2.663 ns with "Timestep too small ... trouble with node iref", after singular-matrix warnings on an internal node of `xl.xodd.xdhi.xe0s`. The deck with breakpoints and a 5 ps cap had stopped at 7.22 ns (`runs/ff_abort.md`). This suggests that the small steps after each clock corner helped the old deck through the edges, and that the 4 ps cap without them has less margin than before. The inference rests on these two runs only. It ran to the end at all four corners above. The same ff deck with a 4.5 ps cap (`build/diag/ff45`) ran to the end with 2,841 time points and 15,961 iterations, 6% fewer iterations than at 4 ps, and read 1 error in 136, 50.61 mV and 0.350 UI. That saving does not pay for the lost margin, so the cap stays at 4 ps.
