@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had no part in it and who read only the requirements and the plan. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added cases 12 to 16; nothing was simulated for them at the time. The table gives each fault, its severity, the fix carried into the design and what covers it. "Pending" names the part that will cover it and stands in ``signoff/pending`` until then.
+The plan was reviewed before design work began, by reviewers who had no part in it and who read only the requirements and the plan. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added cases 12 to 16; nothing was simulated for them at the time. Cases 17 to 34 came from the review of the first lane and of the training chain, and cases 35 to 51 from the review of the second lane; the numbers of that review are kept, so that the gaps (36, 38, 40, 41, 42, 47) are the circuit findings that are still to be taken. The table gives each fault, its severity, the fix carried into the design and what covers it. "Pending" names the part that will cover it and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -40,18 +40,18 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 6
      - Freezing the loop for an eye scan while the far end runs 200 ppm off slips a bit within about 2,500 UI.
      - serious
-     - The scan stops only the loop's updates and keeps the integral path turning the phase; release removes the offset one code a cycle and reseeds the checker.
-     - Pending: the 10^7-bit model runs at +-200 ppm with one scan each.
+     - The scan holds only the loop's votes, for about 240 cycles a cell, while the learned frequency keeps turning the phase; the checker pauses and runs free without a reseed, so a slip would show as errors after the scan.
+     - Model rows at +-200 ppm, each 10^7-bit run holding one scan in its middle (``runs/eye_scan.md``).
    * - 7
      - Eye-scan rows 16 mV apart miss the eye's tips, so a 0.25 UI eye reads 0.12 UI.
      - serious
      - E steps one code at a time over 32 rows from a base register.
-     - Pending: row eyescan_agreement.
+     - Row eyescan_agreement (pending: the scan reads the eye over 3,072 UI a cell, where the model's own eye holds 400 bits).
    * - 8
      - A full 2,048-bit scan map pushes the logic to about 11,000 cells.
      - serious
      - The scan holds one row of 32 cells and waits for it to be read.
-     - Pending: the flow bench's cell count.
+     - Cell count of the logic, 5,715 ASAP7 cells with the scan against 6,000 (``make logic-asap7``, ``runs/eye_scan.md``); the flow bench's cell count.
    * - 9
      - StrongARM plus SR latch overrun the half period for small inputs.
      - serious
@@ -86,12 +86,12 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The eye scan waits for the host with the loop frozen; 1 ppm of residual frequency error moves the phase 1.6 UI by the next row.
      - serious
      - The loop is frozen only while a row is counted; while waiting, the offset is removed, E restored and the loop tracks.
-     - Pending: a model case with a slow reader.
+     - Logic bench case scan_slow_reader (50,000 cycles between row reads, 0 errors after the scan).
    * - 16
      - The eye scan reads a closed eye on ordinary traffic, because the free-running PRBS7 checker disagrees with half the bits.
      - serious
      - The checker term sits behind a register bit, off for ordinary traffic; with it off, the scan counts error-slicer disagreements and duobinary rule violations.
-     - Pending: a model scan with data other than PRBS7.
+     - Logic bench case scan_prbs15_traffic (checker and rule terms off).
    * - 17
      - No defined start: at ss the whole lane had no operating point under either solver (node xl.ck0), at ss_cold none (node iref), at ff only under the default solver. Cross-coupled pairs and dynamic flip-flops have no DC state, and 100 Mohm shunts stood in.
      - serious
@@ -141,12 +141,12 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The eye scan inside the 10^7-bit runs would stop the data decisions while a row is counted.
      - serious
      - The checker has a pause input and runs free without a reseed.
-     - Pending: the eye scan is not built yet.
+     - Model rows at +-200 ppm with the scan in each run; the counted bits outside the scan reach 10^7.
    * - 27
      - The Mueller-Muller vote as planned cannot centre the clock on the real pulse: the precursor one UI ahead of the duobinary sampling point is 0.1 mV across the whole open eye at tt, so the mean vote is 0.00 to 0.03 there and a bias puts the lock on the eye's late edge.
      - serious
-     - The Mueller-Muller vote acquires in the first LOCK. From the retry on, a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level, which reads h1 - h0) centres the phase where h0 = h1. MM bit 7 switches back to the plain vote. This changes the architecture's clock loop and is recorded here for that reason.
-     - Logic bench on the synthetic pulses and on the tt pulses (``runs/logic.md``: 20 misses of 22 with the plain vote, 0 with both).
+     - The Mueller-Muller vote is gone. A fourth slicer per phase at zero threshold, the error slicer's twin with its own trim, gives the sign of every UI decided 0 after an outer level, which reads h1 - h0 and crosses zero where h0 = h1 (finding 39).
+     - Logic bench lock cases on the synthetic, tt and ff pulses (``runs/logic.md``); model rows at +-200 ppm (``runs/clock_vote.md``).
    * - 28
      - A two-state simulator starts every flip-flop at zero, so a reset derived inside the logic never asserted and training failed at once under Verilator.
      - minor
@@ -180,5 +180,60 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 34
      - The plan lets the first LOCK acquire with the Mueller-Muller vote and a negative bias, which places the phase on the eye's late edge, and starts E+ and E- at +-32 codes. The phase then settles where the outer level has come down to E, so E stays at its start value through LOCK, and CHECK passes there on an open eye. At ff the late edge lies about 14 codes after the centre that the zero-level vote finds, outside that vote's capture range, so CHECK and the retry time out on the lane's stimulus; on a clean pulse E+ rises to the outer level only in RUN.
      - serious
-     - Open. The offset bench and the lane bench take their codes after the loops have settled in RUN. Seven changes of the first LOCK's votes and bias were tried on the model; each that lets the lane train at ff loses lock at +200 or -200 ppm at some corner (``runs/acquisition_trials.md``).
-     - Row prbs_errors at ff (pending), and the offset bench's trained E+ at H = 200 mV (``runs/offset.md``).
+     - The zero-slicer vote counts from the first LOCK on, from both sides of the eye, and the acquisition bias counts only in cycles without a vote, so it no longer places the phase (finding 39).
+     - Model lock rows at +-200 ppm at every corner and the lane's 0 ppm training at ff (``runs/clock_vote.md``).
+   * - 35
+     - The lane and model benches shared one block characterisation a corner through a cache under build/cache, whose key left out the channel's files, so a channel edit would have trained on stale pulses. Without it CI took about 177 CPU-minutes.
+     - serious
+     - The cache is removed and each bench measures its own blocks. The search decks skip the direct Newton attempt that always failed, the settle and decide searches share a deck, the lane's main deck runs without source breakpoints and without the two front-end decks, the offset bench's searches are shorter, and the interpolator bench keeps only the traces it reads.
+     - CPU time of each bench in ``runs/blocks.md``, ``runs/lane_cost.md``, ``runs/offset.md``, ``runs/pi.md`` and ``runs/decision.md``; the whole CI's in its record. Pending: the CI's cost (ci_cost).
+   * - 37
+     - The CTLE code was picked on a 400-bit eye, which holds few of the worst neighbour patterns.
+     - serious
+     - The code is picked on the long-run eye, the worst case that the victim's and both neighbours' pulse responses allow (peak distortion), which costs under a second for the four codes. Its height and width and the crosstalk loss on it are printed at every corner.
+     - Model figures long_eye_height_mv, long_eye_width_ui and xtalk_height_loss_pct at every corner; tests in ``tests/test_model.cpp`` against every pattern enumerated.
+   * - 39
+     - The zero-level vote counted in 104 of every 384 cycles, so the phase drifted up to 25 codes between counts at 200 ppm, and the first LOCK's one-sided vote landed 14 codes late at ff; a retry kept a wrong frequency.
+     - serious
+     - Two votes were compared on the model at every corner and +-200 ppm. A partial-response Mueller-Muller vote on the outer-level error samples reached RUN at no corner, because h(-1) = h(2) lies 19.5 to 23.8 ps ahead of the error-free window. A zero-threshold slicer per phase, counted on every UI in every cycle on both phases from acquisition on, learned the frequency within 3 ppm at every corner and was built in the logic and the model. The integral path is cleared while a retry walks its 16 codes. The circuits of the zero slicers are not built yet.
+     - ``runs/clock_vote.md``; model lock rows at every corner; logic bench lock cases from every eighth PI code at +-200 ppm on the tt and ff pulses; direct tests of mm_cdr in ``make logic-test``. Pending: the zero slicers' circuits.
+   * - 43
+     - The estimated error rate scored a decision that was wrong before noise as a near miss, so ss_cold counted 53 errors in 10^7 and printed 10^-6.1.
+     - serious
+     - Each data decision is scored against the symbol that it samples: a wrong one counts as an error and the right ones add their noise tails. The estimate is printed beside the counted rate of the same run.
+     - Model test with a third cursor that puts about 3,000 decisions on the wrong side, checked against a hand count.
+   * - 44
+     - Row model_ppm printed the command line's offset before any run, so it could not fail.
+     - serious
+     - Each run prints the offset that the link applied, measured from its phase ramp with the interpolator's steps taken out, and the row reads the smaller of the two runs.
+     - Model test of the phase ramp at 137.5, -200 and 0 ppm; row model_ppm.
+   * - 45
+     - The code that picks the worst offset figures had no test, and README figures cited CI records that held no figures.
+     - serious
+     - The arithmetic moved into ``meas/offset.cpp`` with tests of unequal slicers in both orders, a slicer checked at one level only, and missing and garbled input. Each CI record holds its own table, printed by ``make ci-table`` from that run's values.
+     - ``make test``; the CI records in ``runs/``.
+   * - 46
+     - The logic bench locked only on synthetic pulses with a precursor that the real pulses lack, and CI did not install the time package that the benches run.
+     - serious
+     - Lock cases from every eighth initial PI code at +-200 ppm on the tt and ff parameter files of the model bench (``tests/cases/model_tt.params``, ``model_ff.params``, their generator named in each). CI installs time.
+     - Logic bench (listed misses where a lock case counts errors after lock); ``.ci/run``.
+   * - 48
+     - Holding the odd phase's error slicer at zero leaves about 4 outer-level votes a cycle, too few to hold the acquisition bias at +200 ppm, and centres the odd phase only.
+     - serious
+     - Dropped; the zero slicer per phase was built instead (finding 39).
+     - Not run, for the reason given.
+   * - 49
+     - The eye scan cannot keep the loop tracking while a cell is counted, because one interpolator clocks every slicer; with the votes held the frequency path drifts 0.001 to 0.002 code a cycle.
+     - serious
+     - The votes are held about 240 cycles a cell, after which the offset returns and the loop tracks before the next cell; a row waits to be read at zero offset. The phase register keeps 2^-20 code.
+     - Logic bench case scan_slow_reader; model rows at +-200 ppm with a scan in each run.
+   * - 50
+     - The eye scan needs about 600 to 700 cells, where the logic stood at 4,938 of 5,000.
+     - moderate
+     - The logic's budget is 6,000 cells. The scan's 128-bit row takes a latch-gated clock, because ASAP7 has no enable flip-flop (130 cells against 512 with an enable multiplexer). The scan added 823 cells.
+     - ``make logic-asap7`` (5,715 cells); the flow bench's cell count.
+   * - 51
+     - Releasing the scan's offset one code a cycle while the loop also steps would move the PI code by two in one cycle.
+     - minor
+     - The offset steps only in cycles where the loop's code stands still.
+     - Logic bench case scan_code_steps (77,380 steps during a scan, none over one code).
