@@ -223,5 +223,25 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | What failed | Cause | Fix |
 |---|---|---|
 | The round-4 CI run ended SIGNOFF FAIL on three pending rows (prbs_bits, model_agreement, xtalk_loss). | With the gated trim and the retimed interpolator the lane trained at ff for the first time, and those rows, which had stood for ff, no longer failed anywhere. | The three rows came off the pending list; prbs_errors carries the ff figure (1 error in 136 bits). |
-| That run took 176.8 CPU-minutes against 150. | The offset bench's warm-up and finer trims search doubled its cost, the lane ran its full deck at ff, and the lane and model benches each measured the same block characterisation at every corner (6.5 to 9 CPU-minutes a corner). | The characterisation is measured once a corner and kept in build/cache, keyed by every input, for the other bench (`benches/characterise.sh`). |
+| That run took 176.8 CPU-minutes against 150. | The offset bench's warm-up and finer trims search doubled its cost, the lane ran its full deck at ff, and the lane and model benches each measured the same block characterisation at every corner (6.5 to 9 CPU-minutes a corner). | First fixed by a cache under build/cache that let one bench take the other's characterisation. That was reverted, because benches share no results and the key left out the channel's files: each bench measures its own blocks, and the decks were made cheaper instead (see Cost without a shared cache). |
+
+## Cost without a shared cache
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Slicer-search decks started from a `.nodeset` of one solved operating point stopped at ff's first clock edge ("timestep too small" at 150 ps). | The nodeset's start differs by up to 42 uV at the slicers' tail nodes, between devices that are off while the clock is low, and the kit's BSIM-CMG devices have no voltage limiting. | `.option noopiter` instead, which skips only the direct Newton attempt that always failed (`runs/blocks.md`). |
+| Two periods a code in the characterisation's interpolator sweep failed the curve's own settle check at tt (2.15 ps) and moved the ff steps by up to 1.3 ps. | The second crossing after a code step has not settled. | Kept at three periods and a 64th a code. |
+| The lane's main deck without source breakpoints stopped at ff with a 5 ps step cap ("timestep too small", node iref). | As above; the breakpoints had been holding the step short at every clock corner. | The 4 ps cap stays; the deck runs to the end at all four corners (`runs/lane_cost.md`). |
+| Seven search steps in the decision bench moved the slicer's q at 5 mV by 0.89 ps at ss, where it sits 0.3 ps under its 45 ps limit. | The last bracket doubles the search's uncertainty. | Eight steps kept (`runs/decision.md`). |
+| Behavioural input sources in the interpolator bench moved the held steps by 0.19 to 0.36 ps. | The bench's breakpoints shape its step control, so its figures carry up to 0.18 ps of numerical error against a 1 ps reference. | Not taken; a 1 ps reference sweep at each corner would settle which is nearer (`runs/pi.md`). |
+| An edit of a bench script while a run read it stopped that run with a syntax error. | bash reads its script as it runs. | Scripts in use are replaced by renaming a new file over them. |
+
+## Clock loop and eye scan
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A partial-response Mueller-Muller vote on the outer-level error samples reached RUN at no corner and at neither offset. | On the real pulse h(-1) is near 0.07 mV where h0 = h1, so h(-1) = h(2) falls 19.5 to 23.8 ps ahead of the error-free window, and the vote has few counts near its lock point. | A zero-threshold slicer per phase, counted on every UI (`runs/clock_vote.md`). |
+| The zero-slicer vote with the first gains (kp 3, ki 0) failed to lock at ff and +200 ppm. | Too little proportional and no integral gain after LOCK to hold 200 ppm while the window is about 4 ps wide. | kp 5, ki 2 by default; ff locks at both offsets in 3 of 3 seeds. |
+| The first eye-scan maps showed the data slicers' error-free window, not the error slicer's eye. | One interpolator clocks every slicer, so the data decisions that served as the reference moved with the scan's offset. | The checker's own bits are the reference behind SCAN bit scan_checker. |
+| The model's mid-run scan never ran on short runs. | The whole run fitted in one slice. | The slice is capped at half the bits. |
 
