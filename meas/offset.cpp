@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <iterator>
 #include <limits>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -221,6 +222,239 @@ double largest_trim_step(const std::vector<double>& curve) {
             largest = std::max(largest, std::fabs(curve[(sign << 5) | (magnitude + 1)] - from));
         }
     return largest;
+}
+
+Kind kind_of(const std::string& slicer) {
+    const auto words = split(slicer, '_');
+    if (words.size() == 3 && words[0].size() > 1 && words[0][0] == 's' &&
+        words[0].find_first_not_of("0123456789", 1) == std::string::npos && (words[1] == "even" || words[1] == "odd")) {
+        if (words[2] == "hi")
+            return Kind::upper;
+        if (words[2] == "lo")
+            return Kind::lower;
+        if (words[2] == "err")
+            return Kind::error;
+    }
+    throw std::runtime_error("no slicer in the name '" + slicer + "'");
+}
+
+std::string zero_label(Kind kind, int level, bool minus) {
+    const std::string label = "t0_h" + std::to_string(level);
+    if (kind != Kind::error)
+        return label;
+    return label + (minus ? "_minus" : "_plus");
+}
+
+std::vector<Search> parse_plan(const std::string& text, const std::string& source) {
+    std::vector<Search> plan;
+    std::set<std::string> instances;
+    for (const auto& [line, words] : word_lines(text)) {
+        Search search;
+        long pins = 0;
+        const bool ok = words.size() == 8 && parse_number(words[3], search.refp) &&
+                        parse_number(words[4], search.refn) && parse_integer(words[5], pins) && pins >= 0 &&
+                        pins < 64 && parse_number(words[6], search.centre) && parse_number(words[7], search.intended);
+        if (!ok)
+            throw std::runtime_error(source + ": unreadable plan line '" + line + "'");
+        search.instance = words[0];
+        search.slicer = words[1];
+        search.label = words[2];
+        search.trim_pins = static_cast<int>(pins);
+        kind_of(search.slicer);
+        if (!instances.insert(search.instance).second)
+            throw std::runtime_error(source + ": search " + search.instance + " planned twice");
+        plan.push_back(search);
+    }
+    if (plan.empty())
+        throw std::runtime_error(source + ": empty plan");
+    return plan;
+}
+
+TripTable parse_trips(const std::string& text, const std::string& source) {
+    TripTable trips;
+    for (const auto& [line, words] : word_lines(text)) {
+        Searched trip;
+        const bool ok = words.size() == 6 && parse_number(words[3], trip.value) &&
+                        parse_number(words[4], trip.bracket) &&
+                        (words[5] == "found" || words[5] == "below" || words[5] == "above");
+        if (!ok)
+            throw std::runtime_error(source + ": unreadable trip line '" + line + "'");
+        trip.found = words[5] == "found";
+        if (!trips[words[1]].emplace(words[2], trip).second)
+            throw std::runtime_error(source + ": trip point " + words[2] + " of " + words[1] + " given twice");
+    }
+    if (trips.empty())
+        throw std::runtime_error(source + ": no trip points");
+    return trips;
+}
+
+std::map<long, CtleOffset> parse_ctle(const std::string& text, const std::string& source) {
+    std::map<long, CtleOffset> ctle;
+    for (const auto& [line, words] : word_lines(text)) {
+        long seed = 0;
+        CtleOffset offset;
+        if (words.size() != 3 || !parse_integer(words[0], seed) || !parse_number(words[1], offset.normal) ||
+            !parse_number(words[2], offset.cal) || !ctle.emplace(seed, offset).second)
+            throw std::runtime_error(source + ": unreadable CTLE line '" + line + "'");
+    }
+    if (ctle.empty())
+        throw std::runtime_error(source + ": no CTLE offsets");
+    return ctle;
+}
+
+namespace {
+
+const Searched& lookup(const TripTable& trips, const std::string& slicer, const std::string& label) {
+    const auto found_slicer = trips.find(slicer);
+    if (found_slicer == trips.end())
+        throw std::runtime_error("no trip points for " + slicer);
+    const auto found = found_slicer->second.find(label);
+    if (found == found_slicer->second.end())
+        throw std::runtime_error("no trip point " + label + " for " + slicer);
+    return found->second;
+}
+
+bool ends_with(const std::string& text, const std::string& tail) {
+    return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
+}
+
+double mean_of(const std::vector<double>& values) {
+    double sum = 0.0;
+    for (double v : values)
+        sum += v;
+    return sum / values.size();
+}
+
+double sigma_of(const std::vector<double>& values) {
+    if (values.size() < 2)
+        return 0.0;
+    const double mean = mean_of(values);
+    double sum = 0.0;
+    for (double v : values)
+        sum += (v - mean) * (v - mean);
+    return std::sqrt(sum / (values.size() - 1));
+}
+
+// Level and sign of a check label h<level>_plus or h<level>_minus
+std::pair<int, bool> check_label(const std::string& label) {
+    const auto underscore = label.find('_');
+    long level = 0;
+    const std::string sign = underscore == std::string::npos ? "" : label.substr(underscore + 1);
+    if (label.size() < 2 || label[0] != 'h' || !parse_integer(label.substr(1, underscore - 1), level) ||
+        (sign != "plus" && sign != "minus"))
+        throw std::runtime_error("unreadable check label '" + label + "'");
+    return {static_cast<int>(level), sign == "minus"};
+}
+
+}  // namespace
+
+Summary summarise(const std::vector<Search>& measure_plan, const TripTable& measured,
+                  const std::vector<Search>& check_plan, const TripTable& checked, const std::vector<int>& levels,
+                  int base_level, const std::map<long, CtleOffset>& ctle, int step_slicers) {
+    Summary summary;
+    if (levels.empty())
+        throw std::invalid_argument("no outer levels given");
+
+    // Checks beyond reach and crossed decisions over every search
+    for (const TripTable* table : {&measured, &checked})
+        for (const auto& [slicer, labels] : *table)
+            for (const auto& [label, trip] : labels) {
+                if (trip.found)
+                    summary.crossing_max = std::max(summary.crossing_max, -trip.bracket);
+                else
+                    ++summary.beyond_reach;
+            }
+
+    // Untrimmed offsets against the DAC's setting, by kind and the error slicer's sign
+    std::set<std::string> slicers;
+    std::map<std::string, std::vector<double>> untrimmed{
+        {"upper", {}}, {"lower", {}}, {"error", {}}, {"error_minus", {}}};
+    for (const auto& search : measure_plan) {
+        const Searched& trip = lookup(measured, search.slicer, search.label);
+        if (!trip.found)
+            throw std::runtime_error(search.instance + ": a measuring search left its reach");
+        slicers.insert(search.slicer);
+        if (search.label.rfind("t0_", 0) != 0)
+            continue;
+        const double offset = trip.value - (search.refp - search.refn);
+        const Kind kind = kind_of(search.slicer);
+        const std::string group = kind == Kind::upper ? "upper"
+                                  : kind == Kind::lower ? "lower"
+                                  : ends_with(search.label, "_minus") ? "error_minus"
+                                                                      : "error";
+        untrimmed[group].push_back(offset);
+        summary.untrimmed_max = std::max(summary.untrimmed_max, std::fabs(offset));
+    }
+    for (const auto& [group, offsets] : untrimmed) {
+        if (offsets.empty())
+            throw std::runtime_error("no untrimmed offsets of the " + group + " slicers");
+        summary.untrimmed_mean[group] = mean_of(offsets);
+        summary.untrimmed_sigma[group] = sigma_of(offsets);
+    }
+    summary.drawn = static_cast<int>(slicers.size());
+
+    // Trim range, worst over the slicers, and the largest step where the carry was searched
+    summary.range_plus = std::numeric_limits<double>::infinity();
+    summary.range_minus = std::numeric_limits<double>::infinity();
+    for (const auto& name : slicers) {
+        std::map<std::string, double> labelled;
+        for (const auto& [label, trip] : measured.at(name))
+            labelled[label] = trip.value;
+        const double zero = lookup(measured, name, zero_label(kind_of(name), base_level)).value;
+        const auto trips = searched_trims(zero, labelled);
+        const auto curve = trim_curve(trips);
+        summary.range_plus = std::min(summary.range_plus, curve[31]);
+        summary.range_minus = std::min(summary.range_minus, -curve[63]);
+        if (trips.count(15) > 0) {
+            summary.step_max = std::max(summary.step_max, largest_trim_step(curve));
+            ++summary.step_slicers;
+        }
+    }
+    if (summary.step_slicers < step_slicers)
+        throw std::runtime_error("the carry from +15 to +16 was searched on " + std::to_string(summary.step_slicers) +
+                                 " slicers, not " + std::to_string(step_slicers));
+
+    // Trimmed offsets against the intended thresholds, worst over slicers, levels and both error thresholds
+    std::map<std::string, std::map<int, std::set<bool>>> signs_checked;
+    for (const auto& search : check_plan) {
+        const auto [level, minus] = check_label(search.label);
+        const Kind kind = kind_of(search.slicer);
+        if (std::find(levels.begin(), levels.end(), level) == levels.end())
+            throw std::runtime_error(search.instance + ": checked at a level of " + std::to_string(level) +
+                                     " mV, which is not among the bench's levels");
+        if (slicers.count(search.slicer) == 0)
+            throw std::runtime_error(search.instance + ": a checked slicer that was never measured");
+        if (minus && kind != Kind::error)
+            throw std::runtime_error(search.instance + ": a data slicer checked at E-");
+        if (!signs_checked[search.slicer][level].insert(minus).second)
+            throw std::runtime_error(search.instance + ": checked twice");
+        const double miss = std::fabs(lookup(checked, search.slicer, search.label).value - search.intended);
+        summary.trimmed_max = std::max(summary.trimmed_max, miss);
+        double& worst = summary.trimmed_max_by[(kind == Kind::error ? "error_h" : "data_h") + std::to_string(level)];
+        worst = std::max(worst, miss);
+    }
+
+    // A slicer is a sample only when it was checked at every level; one checked at some is reported
+    for (const auto& name : slicers) {
+        const size_t signs = kind_of(name) == Kind::error ? 2 : 1;
+        size_t levels_checked = 0;
+        for (const auto& [level, checked_signs] : signs_checked[name]) {
+            if (checked_signs.size() != signs)
+                throw std::runtime_error(name + ": the error slicer was checked at one sign only at " +
+                                         std::to_string(level) + " mV");
+            ++levels_checked;
+        }
+        if (levels_checked == levels.size())
+            ++summary.samples;
+        else if (levels_checked > 0)
+            ++summary.partly_checked;
+    }
+
+    for (const auto& [seed, offset] : ctle) {
+        summary.ctle_max_mv = std::max(summary.ctle_max_mv, std::fabs(offset.normal));
+        summary.ctle_cal_max_mv = std::max(summary.ctle_cal_max_mv, std::fabs(offset.cal));
+    }
+    return summary;
 }
 
 Schedule::Schedule(double pause, const std::vector<std::pair<double, int>>& ranges_and_cycles, int warmup) {

@@ -79,6 +79,70 @@ ThresholdLine threshold_line(double threshold_plus, double trip_plus, double thr
 // Largest move between neighbouring magnitudes of either sign, the steps from 0 included
 double largest_trim_step(const std::vector<double>& curve);
 
+// Kind of a slicer from its name s<seed>_<even|odd>_<hi|lo|err>
+enum class Kind { upper, lower, error };
+Kind kind_of(const std::string& slicer);
+
+// Label of a trim-0 search at a level; the error slicer has one at E+ and one at E-
+std::string zero_label(Kind kind, int level, bool minus = false);
+
+// One search of a plan: one instance of a drawn slicer at one threshold and trim code, static through the run
+struct Search {
+    std::string instance;
+    std::string slicer;
+    std::string label;
+    double refp = 0.0;
+    double refn = 0.0;
+    int trim_pins = 0;
+    double centre = 0.0;
+    double intended = 0.0;
+};
+std::vector<Search> parse_plan(const std::string& text, const std::string& source);
+
+// One searched trip point. A check beyond its search's reach keeps the farthest input tried.
+struct Searched {
+    double value = 0.0;
+    double bracket = 0.0;
+    bool found = true;
+};
+using TripTable = std::map<std::string, std::map<std::string, Searched>>;
+TripTable parse_trips(const std::string& text, const std::string& source);
+
+// CTLE output offsets of each die in mV, in normal mode and in cal
+struct CtleOffset {
+    double normal = 0.0;
+    double cal = 0.0;
+};
+std::map<long, CtleOffset> parse_ctle(const std::string& text, const std::string& source);
+
+// Figures of the bench, in volts
+struct Summary {
+    int drawn = 0;
+    int samples = 0;
+    int partly_checked = 0;
+    int beyond_reach = 0;
+    double crossing_max = 0.0;
+    double trimmed_max = 0.0;
+    std::map<std::string, double> trimmed_max_by;
+    double untrimmed_max = 0.0;
+    std::map<std::string, double> untrimmed_mean;
+    std::map<std::string, double> untrimmed_sigma;
+    double ctle_max_mv = 0.0;
+    double ctle_cal_max_mv = 0.0;
+    double range_plus = 0.0;
+    double range_minus = 0.0;
+    double step_max = 0.0;
+    int step_slicers = 0;
+};
+
+// The trim-0 searches of the measure plan sit at base_level. The trim's range is the worst over every
+// measured slicer and its step the worst over the slicers whose carry was searched, of which there must
+// be at least step_slicers. Each check is taken against its intended threshold, and a slicer is a sample
+// only when it was checked at every level, the error slicer at E+ and E-.
+Summary summarise(const std::vector<Search>& measure_plan, const TripTable& measured,
+                  const std::vector<Search>& check_plan, const TripTable& checked, const std::vector<int>& levels,
+                  int base_level, const std::map<long, CtleOffset>& ctle, int step_slicers);
+
 // Search timing: segments of test cycles, each after a pause with the clock low. The first cycle of a
 // segment only wakes the slicer, because the first decision after the operating point can fall either way.
 struct Segment {

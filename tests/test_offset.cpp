@@ -1,5 +1,6 @@
 // Mismatch bench tests
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <string>
 #include <vector>
@@ -166,6 +167,201 @@ gyre::test::Register threshold_line("offset: threshold gain and intercept from E
     near(line.gain, 0.8, 1e-12, "gain");
     near(line.intercept, 0.003, 1e-12, "intercept");
     throws([] { gyre::offset::threshold_line(0.2, 0.2, 0.1, 0.1); }, "two thresholds of one sign passed");
+});
+
+// Plan and trip lines of one die's two slicers at the 200 mV level, checked at 150 and 200 mV
+struct BenchText {
+    std::string measure_plan, measure_trips, check_plan, check_trips;
+};
+
+std::string plan_line(const std::string& slicer, const std::string& label, double threshold, int pins,
+                      double intended) {
+    char line[200];
+    std::snprintf(line, sizeof line, "%s_%s %s %s %.6f %.6f %d %.6f %.6f\n", slicer.c_str(), label.c_str(),
+                  slicer.c_str(), label.c_str(), 0.5 + threshold / 2, 0.5 - threshold / 2, pins, intended, intended);
+    return line;
+}
+
+std::string trip_line(const std::string& slicer, const std::string& label, double value,
+                      const std::string& status = "found") {
+    char line[200];
+    std::snprintf(line, sizeof line, "%s_%s %s %s %.6f 0.000250 %s\n", slicer.c_str(), label.c_str(), slicer.c_str(),
+                  label.c_str(), value, status.c_str());
+    return line;
+}
+
+// An upper data slicer with a given offset, trim gain a code each way, a carry step and checked misses
+struct Slicer {
+    std::string name;
+    double offset;
+    double plus_per_code;
+    double minus_per_code;
+    double carry;
+    double miss_150;
+    double miss_200;
+};
+
+void add(BenchText& text, const Slicer& slicer) {
+    const double d = 0.1;
+    const double zero = d + slicer.offset;
+    text.measure_plan += plan_line(slicer.name, "t0_h200", d, 0, d);
+    text.measure_trips += trip_line(slicer.name, "t0_h200", zero);
+    const std::vector<std::pair<int, double>> codes{{31, zero + 31 * slicer.plus_per_code},
+                                                    {63, zero - 31 * slicer.minus_per_code},
+                                                    {15, zero + 15 * slicer.plus_per_code},
+                                                    {16, zero + 15 * slicer.plus_per_code + slicer.carry}};
+    for (const auto& [pins, trip] : codes) {
+        const std::string label = "c" + std::to_string(pins);
+        text.measure_plan += plan_line(slicer.name, label, d, pins, d);
+        text.measure_trips += trip_line(slicer.name, label, trip);
+    }
+    for (const auto& [level, miss] : {std::pair<int, double>{150, slicer.miss_150}, {200, slicer.miss_200}}) {
+        if (std::isnan(miss))
+            continue;
+        const std::string label = "h" + std::to_string(level) + "_plus";
+        text.check_plan += plan_line(slicer.name, label, level * 1e-3 / 2, 5, level * 1e-3 / 2);
+        text.check_trips += trip_line(slicer.name, label, level * 1e-3 / 2 + miss);
+    }
+}
+
+// Error slicers at E+ and E- with a fixed offset, so that every group of untrimmed offsets is filled
+void add_error(BenchText& text, const std::string& name) {
+    for (const char* sign : {"plus", "minus"}) {
+        const double e = sign[0] == 'p' ? 0.2 : -0.2;
+        const std::string label = std::string("t0_h200_") + sign;
+        text.measure_plan += plan_line(name, label, e, 0, e);
+        text.measure_trips += trip_line(name, label, e + 0.004);
+        for (int level : {150, 200}) {
+            const std::string check = "h" + std::to_string(level) + "_" + sign;
+            const double intended = (sign[0] == 'p' ? 1 : -1) * level * 1e-3;
+            text.check_plan += plan_line(name, check, intended, 0, intended);
+            text.check_trips += trip_line(name, check, intended + 0.001);
+        }
+    }
+    for (const auto& [pins, trip] : {std::pair<int, double>{31, 0.25}, {63, 0.15}}) {
+        const std::string label = "c" + std::to_string(pins);
+        text.measure_plan += plan_line(name, label, 0.2, pins, 0.2);
+        text.measure_trips += trip_line(name, label, trip);
+    }
+}
+
+// Lower data slicer at -D, offset -3 mV, trim +-45 mV
+void add_lower(BenchText& text, const std::string& name) {
+    text.measure_plan += plan_line(name, "t0_h200", -0.1, 0, -0.1);
+    text.measure_trips += trip_line(name, "t0_h200", -0.103);
+    text.measure_plan += plan_line(name, "c31", -0.1, 31, -0.1) + plan_line(name, "c63", -0.1, 63, -0.1);
+    text.measure_trips += trip_line(name, "c31", -0.058) + trip_line(name, "c63", -0.148);
+    for (int level : {150, 200}) {
+        const std::string label = "h" + std::to_string(level) + "_plus";
+        text.check_plan += plan_line(name, label, -level * 1e-3 / 2, 0, -level * 1e-3 / 2);
+        text.check_trips += trip_line(name, label, -level * 1e-3 / 2 - 0.002);
+    }
+}
+
+gyre::offset::Summary summarise(const BenchText& text, int step_slicers = 2) {
+    return gyre::offset::summarise(gyre::offset::parse_plan(text.measure_plan, "measure plan"),
+                                   gyre::offset::parse_trips(text.measure_trips, "measure trips"),
+                                   gyre::offset::parse_plan(text.check_plan, "check plan"),
+                                   gyre::offset::parse_trips(text.check_trips, "check trips"), {150, 200}, 200,
+                                   {{11, {1.5, -2.5}}, {23, {-3.0, 0.5}}}, step_slicers);
+}
+
+// Upper data slicers of unequal figures: the first has the larger offset, range minus and step and the
+// smaller range plus, the second the larger trimmed miss
+const Slicer first{"s11_even_hi", 0.021, 1.3e-3, 1.2e-3, 3.5e-3, 4e-3, -2e-3};
+const Slicer second{"s23_odd_hi", -0.008, 1.5e-3, 1.6e-3, 1.9e-3, -1e-3, -7e-3};
+
+gyre::test::Register summary_picks_worst("offset: the summary takes the worst slicer in either order", [] {
+    for (bool swapped : {false, true}) {
+        BenchText text;
+        add(text, swapped ? second : first);
+        add(text, swapped ? first : second);
+        add_error(text, "s11_even_err");
+        add_lower(text, "s11_even_lo");
+        const auto result = summarise(text);
+        const std::string order = swapped ? " (second slicer first)" : " (first slicer first)";
+        check(result.drawn == 4 && result.samples == 4 && result.partly_checked == 0, "samples" + order);
+        near(result.untrimmed_max, 0.021, 1e-9, "untrimmed offset" + order);
+        near(result.trimmed_max, 0.007, 1e-9, "trimmed offset" + order);
+        near(result.trimmed_max_by.at("data_h150"), 0.004, 1e-9, "data at 150 mV" + order);
+        near(result.trimmed_max_by.at("data_h200"), 0.007, 1e-9, "data at 200 mV" + order);
+        near(result.trimmed_max_by.at("error_h200"), 0.001, 1e-9, "error at 200 mV" + order);
+        near(result.range_plus, 31 * 1.3e-3, 1e-9, "range plus" + order);
+        near(result.range_minus, 31 * 1.2e-3, 1e-9, "range minus" + order);
+        near(result.step_max, 3.5e-3, 1e-9, "step" + order);
+        check(result.step_slicers == 2, "slicers with the carry" + order);
+        near(result.untrimmed_mean.at("upper"), (0.021 - 0.008) / 2, 1e-9, "upper mean" + order);
+        near(result.untrimmed_mean.at("lower"), -0.003, 1e-9, "lower mean" + order);
+        near(result.untrimmed_mean.at("error"), 0.004, 1e-9, "error mean at E+" + order);
+        near(result.untrimmed_mean.at("error_minus"), 0.004, 1e-9, "error mean at E-" + order);
+        near(result.ctle_max_mv, 3.0, 1e-12, "CTLE offset" + order);
+        near(result.ctle_cal_max_mv, 2.5, 1e-12, "CTLE offset in cal" + order);
+    }
+});
+
+gyre::test::Register summary_one_level("offset: a slicer checked at one level is no sample and is reported", [] {
+    BenchText text;
+    Slicer once = second;
+    once.miss_200 = std::nan("");
+    add(text, first);
+    add(text, once);
+    add_error(text, "s11_even_err");
+    add_lower(text, "s11_even_lo");
+    const auto result = summarise(text);
+    check(result.samples == 3, "a slicer checked at one level counted as a sample");
+    check(result.partly_checked == 1, "the slicer checked at one level not reported");
+
+    // An error slicer checked at E+ only fails
+    BenchText one_sign = text;
+    const auto at = one_sign.check_plan.find("s11_even_err_h150_minus");
+    one_sign.check_plan.erase(at, one_sign.check_plan.find('\n', at) - at + 1);
+    throws([&] { summarise(one_sign); }, "an error slicer checked at one sign passed");
+});
+
+gyre::test::Register summary_bad_input("offset: a missing or garbled input to the summary fails", [] {
+    BenchText text;
+    add(text, first);
+    add(text, second);
+    add_error(text, "s11_even_err");
+    add_lower(text, "s11_even_lo");
+    summarise(text);
+
+    // Missing inputs
+    BenchText missing_check = text;
+    missing_check.check_trips = trip_line(first.name, "h150_plus", 0.075);
+    throws([&] { summarise(missing_check); }, "a check without its trip point passed");
+    BenchText missing_code = text;
+    const auto at = missing_code.measure_trips.find("s23_odd_hi_c63");
+    missing_code.measure_trips.erase(at, missing_code.measure_trips.find('\n', at) - at + 1);
+    throws([&] { summarise(missing_code); }, "a slicer without code -31 passed");
+    throws([&] { summarise(text, 3); }, "too few slicers with the carry passed");
+    throws([] { gyre::offset::parse_trips("", "trips"); }, "an empty trips file passed");
+    throws([] { gyre::offset::parse_plan("", "plan"); }, "an empty plan passed");
+    throws([] { gyre::offset::parse_ctle("", "ctle"); }, "an empty CTLE file passed");
+
+    // Garbled inputs
+    throws([] { gyre::offset::parse_trips("s11_even_hi_c31 s11_even_hi c31 0.14x 0.0002 found\n", "trips"); },
+           "a garbled trip point passed");
+    throws([] { gyre::offset::parse_trips("s11_even_hi_c31 s11_even_hi c31 0.14 0.0002 maybe\n", "trips"); },
+           "an unknown search status passed");
+    throws([] { gyre::offset::parse_trips("s11_even_hi_c31 s11_even_hi c31 0.14 0.0002\n", "trips"); },
+           "a short trip line passed");
+    throws([] { gyre::offset::parse_plan("s11_even_hi_c31 s11_even_hi c31 0.55 0.45 99 0.1 0.1\n", "plan"); },
+           "a trim code beyond 63 passed");
+    throws([] { gyre::offset::parse_plan("x_c31 s11_upper c31 0.55 0.45 31 0.1 0.1\n", "plan"); },
+           "a plan line without a slicer name passed");
+    throws([] { gyre::offset::parse_ctle("11 1.5\n", "ctle"); }, "a short CTLE line passed");
+    BenchText twice = text;
+    twice.check_trips += trip_line(first.name, "h150_plus", 0.075);
+    throws([&] { summarise(twice); }, "a trip point given twice passed");
+    BenchText wrong_level = text;
+    wrong_level.check_plan += plan_line(first.name, "h175_plus", 0.0875, 0, 0.0875);
+    wrong_level.check_trips += trip_line(first.name, "h175_plus", 0.0875);
+    throws([&] { summarise(wrong_level); }, "a check at an unknown level passed");
+    BenchText beyond = text;
+    const auto found = beyond.measure_trips.find("found");
+    beyond.measure_trips.replace(found, 5, "above");
+    throws([&] { summarise(beyond); }, "a measuring search beyond its reach passed");
 });
 
 }  // namespace

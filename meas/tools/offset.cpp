@@ -24,8 +24,10 @@ namespace {
 const char* tool = "offset";
 
 const std::array<const char*, 6> slicer_names{"even_hi", "even_lo", "even_err", "odd_hi", "odd_lo", "odd_err"};
-enum Kind { upper, lower, error };
-Kind kind_of(int slicer) { return static_cast<Kind>(slicer % 3); }
+using offset::Kind;
+Kind kind_of(int slicer) {
+    return slicer % 3 == 0 ? Kind::upper : slicer % 3 == 1 ? Kind::lower : Kind::error;
+}
 
 // Shift of the trip point a trim code, used only to centre each search
 const double nominal_trim_step = 1.4e-3;
@@ -55,15 +57,6 @@ Timing timing_of(const std::string& stage) {
 
 std::string instance_name(long seed, int slicer) {
     return "s" + std::to_string(seed) + "_" + slicer_names[slicer];
-}
-
-// Slicer index from an instance name s<seed>_<slicer>
-int slicer_of(const std::string& instance) {
-    const std::string name = instance.substr(instance.find('_') + 1);
-    for (int s = 0; s < 6; ++s)
-        if (name == slicer_names[s])
-            return s;
-    throw std::runtime_error("no slicer in the name " + instance);
 }
 
 std::vector<long> seeds_of(const gyre::Options& options) {
@@ -133,37 +126,10 @@ struct Dac {
     }
 };
 
-// One search: one instance of a drawn slicer at one threshold and trim code, static through the run
-struct Step {
-    std::string instance;
-    std::string slicer;
-    std::string label;
-    double refp = 0.0;
-    double refn = 0.0;
-    int trim_pins = 0;
-    double centre = 0.0;
-    double intended = 0.0;
-};
+using Step = offset::Search;
 
 std::vector<Step> read_plan(const std::string& path) {
-    std::vector<Step> plan;
-    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
-        Step step;
-        long pins = 0;
-        bool ok = words.size() == 8 && gyre::parse_number(words[3], step.refp) &&
-                  gyre::parse_number(words[4], step.refn) && gyre::parse_integer(words[5], pins) &&
-                  gyre::parse_number(words[6], step.centre) && gyre::parse_number(words[7], step.intended);
-        if (!ok)
-            throw std::runtime_error(path + ": unreadable plan line '" + line + "'");
-        step.instance = words[0];
-        step.slicer = words[1];
-        step.label = words[2];
-        step.trim_pins = static_cast<int>(pins);
-        plan.push_back(step);
-    }
-    if (plan.empty())
-        throw std::runtime_error(path + ": empty plan");
-    return plan;
+    return offset::parse_plan(gyre::read_text(path), path);
 }
 
 offset::Schedule schedule(const std::string& stage) {
@@ -202,18 +168,8 @@ std::map<std::pair<long, int>, Trained> read_codes(const std::string& path) {
     return codes;
 }
 
-// CTLE offsets of each seed in mV: seed, normal, cal
-std::map<long, std::pair<double, double>> read_ctle(const std::string& path) {
-    std::map<long, std::pair<double, double>> ctle;
-    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
-        long seed = 0;
-        double normal = 0.0, cal = 0.0;
-        if (words.size() != 3 || !gyre::parse_integer(words[0], seed) || !gyre::parse_number(words[1], normal) ||
-            !gyre::parse_number(words[2], cal))
-            throw std::runtime_error(path + ": unreadable CTLE line '" + line + "'");
-        ctle[seed] = {normal, cal};
-    }
-    return ctle;
+std::map<long, offset::CtleOffset> read_ctle(const std::string& path) {
+    return offset::parse_ctle(gyre::read_text(path), path);
 }
 
 void draw(const gyre::Options& options) {
@@ -261,55 +217,28 @@ Reference level_reference(const Dac& dac, Kind kind, int level, bool minus = fal
     return reference_of(dac, kind, dac.nearest_d(level * 1e-3 / 2), dac.nearest_e((minus ? -level : level) * 1e-3));
 }
 
-// Label of a trim-0 search at a level; the error slicer has one at E+ and one at E-
-std::string zero_label(Kind kind, int level, bool minus = false) {
-    const std::string label = "t0_h" + std::to_string(level);
-    if (kind != error)
-        return label;
-    return label + (minus ? "_minus" : "_plus");
-}
-
 Reference reference_of(const Dac& dac, Kind kind, int d, int e_pins) {
     const auto& dl = dac.level[d];
     const auto& el = dac.level[e_pins];
-    if (kind == upper)
+    if (kind == Kind::upper)
         return {dl[0], dl[1]};
-    if (kind == lower)
+    if (kind == Kind::lower)
         return {dl[1], dl[0]};
     return {el[2], el[3]};
 }
 
-// Trip points of a plan by slicer and label; a check beyond the search's reach holds the farthest input tried
-std::set<std::string> beyond_reach;
-double widest_crossing = 0.0;
-
-std::map<std::string, std::map<std::string, double>> read_trips(const std::string& path) {
-    std::map<std::string, std::map<std::string, double>> trips;
-    for (const auto& [line, words] : gyre::word_lines(gyre::read_text(path))) {
-        double value = 0.0;
-        if (words.size() != 6 || !gyre::parse_number(words[3], value))
-            throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
-        double bracket = 0.0;
-        if (!gyre::parse_number(words[4], bracket))
-            throw std::runtime_error(path + ": unreadable trip line '" + line + "'");
-        if (words[5] != "found")
-            beyond_reach.insert(words[1] + " " + words[2]);
-        else
-            widest_crossing = std::max(widest_crossing, -bracket);
-        trips[words[1]][words[2]] = value;
-    }
-    return trips;
+offset::TripTable read_trips(const std::string& path) {
+    return offset::parse_trips(gyre::read_text(path), path);
 }
 
-double lookup(const std::map<std::string, std::map<std::string, double>>& trips, const std::string& instance,
-              const std::string& label) {
+double lookup(const offset::TripTable& trips, const std::string& instance, const std::string& label) {
     const auto slicer = trips.find(instance);
     if (slicer == trips.end())
         throw std::runtime_error("no trip points for " + instance);
     const auto found = slicer->second.find(label);
     if (found == slicer->second.end())
         throw std::runtime_error("no trip point " + label + " for " + instance);
-    return found->second;
+    return found->second.value;
 }
 
 std::vector<Step> offsets_plan(const std::vector<long>& seeds, int base_level, const Dac& dac) {
@@ -318,10 +247,10 @@ std::vector<Step> offsets_plan(const std::vector<long>& seeds, int base_level, c
         for (int s = 0; s < 6; ++s) {
             const std::string name = instance_name(seed, s);
             const Kind kind = kind_of(s);
-            for (int half = 0; half < (kind == error ? 2 : 1); ++half) {
+            for (int half = 0; half < (kind == Kind::error ? 2 : 1); ++half) {
                 const Reference ref = level_reference(dac, kind, base_level, half == 1);
                 const double threshold = ref.refp - ref.refn;
-                const std::string label = zero_label(kind, base_level, half == 1);
+                const std::string label = offset::zero_label(kind, base_level, half == 1);
                 plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, 0, threshold, threshold});
             }
         }
@@ -329,14 +258,14 @@ std::vector<Step> offsets_plan(const std::vector<long>& seeds, int base_level, c
 }
 
 std::vector<Step> trims_plan(const std::vector<long>& seeds, int base_level, const Dac& dac,
-                             const std::map<std::string, std::map<std::string, double>>& offsets,
+                             const offset::TripTable& offsets,
                              const std::vector<int>& knots) {
     std::vector<Step> plan;
     for (long seed : seeds)
         for (int s = 0; s < 6; ++s) {
             const std::string name = instance_name(seed, s);
             const Reference ref = level_reference(dac, kind_of(s), base_level);
-            const double trip = lookup(offsets, name, zero_label(kind_of(s), base_level));
+            const double trip = lookup(offsets, name, offset::zero_label(kind_of(s), base_level));
             for (int pins : knots) {
                 const std::string label = "c" + std::to_string(pins);
                 const double centre = trip + trim_of_pins(pins) * nominal_trim_step;
@@ -349,13 +278,13 @@ std::vector<Step> trims_plan(const std::vector<long>& seeds, int base_level, con
 
 std::vector<Step> check_plan(const std::vector<long>& seeds, const std::vector<int>& levels, const Dac& dac,
                              const std::map<std::pair<long, int>, Trained>& codes,
-                             const std::map<long, std::pair<double, double>>& ctle) {
+                             const std::map<long, offset::CtleOffset>& ctle) {
     std::vector<Step> plan;
     for (long seed : seeds) {
         const auto found_ctle = ctle.find(seed);
         if (found_ctle == ctle.end())
             throw std::runtime_error("no CTLE offset for seed " + std::to_string(seed));
-        const double ctle_v = found_ctle->second.first * 1e-3;
+        const double ctle_v = found_ctle->second.normal * 1e-3;
         for (int s = 0; s < 6; ++s) {
             const Kind kind = kind_of(s);
             const std::string name = instance_name(seed, s);
@@ -368,11 +297,11 @@ std::vector<Step> check_plan(const std::vector<long>& seeds, const std::vector<i
                     continue;
                 const Trained& trained = found->second;
                 const double h = level * 1e-3;
-                for (int half = 0; half < (kind == error ? 2 : 1); ++half) {
+                for (int half = 0; half < (kind == Kind::error ? 2 : 1); ++half) {
                     const int e_pins = half == 0 ? trained.e_plus : trained.e_minus;
                     const Reference ref = reference_of(dac, kind, trained.d, e_pins);
                     const double intended =
-                        ctle_v + (kind == upper ? h / 2 : kind == lower ? -h / 2 : half == 0 ? h : -h);
+                        ctle_v + (kind == Kind::upper ? h / 2 : kind == Kind::lower ? -h / 2 : half == 0 ? h : -h);
                     const std::string label = "h" + std::to_string(level) + (half == 0 ? "_plus" : "_minus");
                     plan.push_back({name + "_" + label, name, label, ref.refp, ref.refn, trained.trim[s], intended,
                                     intended});
@@ -519,114 +448,34 @@ void trips(const gyre::Options& options) {
     gyre::print_figure("trips", static_cast<double>(plan.size()));
 }
 
-double mean_of(const std::vector<double>& values) {
-    double sum = 0.0;
-    for (double v : values)
-        sum += v;
-    return sum / values.size();
-}
-
-double sigma_of(const std::vector<double>& values) {
-    const double m = mean_of(values);
-    double sum = 0.0;
-    for (double v : values)
-        sum += (v - m) * (v - m);
-    return values.size() > 1 ? std::sqrt(sum / (values.size() - 1)) : 0.0;
-}
-
 void summary(const gyre::Options& options) {
-    const auto measure = read_plan(options.text("measure-plan"));
-    const auto check = read_plan(options.text("check-plan"));
-    const auto measured = read_trips(options.text("measure-trips"));
-    const auto checked = read_trips(options.text("check-trips"));
-    const auto ctle = read_ctle(options.text("ctle"));
     const auto levels = levels_of(options);
-
-    // Untrimmed offsets against the DAC's setting, by slicer kind and the error slicer's sign, for the
-    // systematic and random parts
-    std::array<std::vector<double>, 4> untrimmed;
-    double untrimmed_max = 0.0;
-    std::set<std::string> slicers;
-    for (const auto& step : measure) {
-        slicers.insert(step.slicer);
-        if (step.label.rfind("t0_", 0) != 0)
-            continue;
-        const double offset = lookup(measured, step.slicer, step.label) - (step.refp - step.refn);
-        const bool minus = step.label.size() > 6 && step.label.substr(step.label.size() - 6) == "_minus";
-        untrimmed[minus ? 3 : kind_of(slicer_of(step.slicer))].push_back(offset);
-        untrimmed_max = std::max(untrimmed_max, std::fabs(offset));
-    }
-
-    // Trim range each way, worst over the slicers, and the largest step over the slicers whose carry from
-    // +15 to +16 was searched
-    double range_plus = 1e9, range_minus = 1e9, step_max = 0.0;
-    int step_slicers = 0;
-    for (const auto& name : slicers) {
-        const auto found = measured.find(name);
-        if (found == measured.end())
-            throw std::runtime_error("no searches of " + name);
-        const auto trips = offset::searched_trims(
-            lookup(measured, name, zero_label(kind_of(slicer_of(name)), levels.back())), found->second);
-        const bool carry = trips.count(15) > 0;
-        const auto curve = offset::trim_curve(trips);
-        range_plus = std::min(range_plus, curve[31]);
-        range_minus = std::min(range_minus, -curve[63]);
-        if (carry) {
-            step_max = std::max(step_max, offset::largest_trim_step(curve));
-            ++step_slicers;
-        }
-    }
-    if (step_slicers < 12)
-        throw std::runtime_error("the carry from +15 to +16 was searched on " + std::to_string(step_slicers) +
-                                 " slicers, fewer than two dies");
-
-    // Trimmed offsets against the intended thresholds, worst over slicers, levels and both error thresholds
-    double trimmed_max = 0.0;
-    std::map<std::string, double> worst_by;
-    for (const auto& step : check) {
-        const double miss = std::fabs(lookup(checked, step.slicer, step.label) - step.intended);
-        trimmed_max = std::max(trimmed_max, miss);
-        const std::string level = step.label.substr(1, step.label.find('_') - 1);
-        const std::string key = (kind_of(slicer_of(step.slicer)) == error ? "error_h" : "data_h") + level;
-        worst_by[key] = std::max(worst_by[key], miss);
-    }
-
-    double ctle_max = 0.0, ctle_cal_max = 0.0;
-    for (const auto& [seed, values] : ctle) {
-        ctle_max = std::max(ctle_max, std::fabs(values.first));
-        ctle_cal_max = std::max(ctle_cal_max, std::fabs(values.second));
-    }
-
-    // A slicer counts as a sample only when it was checked at every level
-    std::map<std::string, std::set<std::string>> checked_levels;
-    for (const auto& step : check)
-        checked_levels[step.slicer].insert(step.label.substr(0, step.label.find('_')));
-    int samples = 0;
-    for (const auto& name : slicers)
-        if (checked_levels[name].size() == levels.size())
-            ++samples;
+    const auto result = offset::summarise(read_plan(options.text("measure-plan")), read_trips(options.text("measure-trips")),
+                                          read_plan(options.text("check-plan")), read_trips(options.text("check-trips")),
+                                          levels, levels.back(), read_ctle(options.text("ctle")),
+                                          static_cast<int>(options.count("step-slicers", 12)));
     const auto failures = static_cast<long>(gyre::word_lines(gyre::read_text(options.text("failed"))).size());
 
-    gyre::print_figure("drawn", static_cast<double>(slicers.size()));
-    gyre::print_figure("samples", samples);
+    gyre::print_figure("drawn", result.drawn);
+    gyre::print_figure("samples", result.samples);
+    gyre::print_figure("slicers_partly_checked", result.partly_checked);
     gyre::print_figure("trainings_failed", static_cast<double>(failures));
-    gyre::print_figure("trimmed_max_mv", trimmed_max * 1e3);
-    gyre::print_figure("checks_beyond_reach", static_cast<double>(beyond_reach.size()));
-    gyre::print_figure("search_crossing_max_mv", widest_crossing * 1e3);
-    for (const auto& [key, value] : worst_by)
+    gyre::print_figure("trimmed_max_mv", result.trimmed_max * 1e3);
+    gyre::print_figure("checks_beyond_reach", result.beyond_reach);
+    gyre::print_figure("search_crossing_max_mv", result.crossing_max * 1e3);
+    for (const auto& [key, value] : result.trimmed_max_by)
         gyre::print_figure("trimmed_" + key + "_max_mv", value * 1e3);
-    gyre::print_figure("untrimmed_max_mv", untrimmed_max * 1e3);
-    const std::array<const char*, 4> kinds{"upper", "lower", "error", "error_minus"};
-    for (int k = 0; k < 4; ++k) {
-        gyre::print_figure("untrimmed_" + std::string(kinds[k]) + "_mean_mv", mean_of(untrimmed[k]) * 1e3);
-        gyre::print_figure("untrimmed_" + std::string(kinds[k]) + "_sigma_mv", sigma_of(untrimmed[k]) * 1e3);
+    gyre::print_figure("untrimmed_max_mv", result.untrimmed_max * 1e3);
+    for (const char* group : {"upper", "lower", "error", "error_minus"}) {
+        gyre::print_figure("untrimmed_" + std::string(group) + "_mean_mv", result.untrimmed_mean.at(group) * 1e3);
+        gyre::print_figure("untrimmed_" + std::string(group) + "_sigma_mv", result.untrimmed_sigma.at(group) * 1e3);
     }
-    gyre::print_figure("ctle_offset_max_mv", ctle_max);
-    gyre::print_figure("ctle_cal_offset_max_mv", ctle_cal_max);
-    gyre::print_figure("trim_range_plus_mv", range_plus * 1e3);
-    gyre::print_figure("trim_range_minus_mv", range_minus * 1e3);
-    gyre::print_figure("trim_step_max_mv", step_max * 1e3);
-    gyre::print_figure("trim_step_slicers", step_slicers);
+    gyre::print_figure("ctle_offset_max_mv", result.ctle_max_mv);
+    gyre::print_figure("ctle_cal_offset_max_mv", result.ctle_cal_max_mv);
+    gyre::print_figure("trim_range_plus_mv", result.range_plus * 1e3);
+    gyre::print_figure("trim_range_minus_mv", result.range_minus * 1e3);
+    gyre::print_figure("trim_step_max_mv", result.step_max * 1e3);
+    gyre::print_figure("trim_step_slicers", result.step_slicers);
 }
 
 }  // namespace
@@ -639,7 +488,8 @@ int main(int argc, char** argv) {
         const gyre::Options options(argc - 1, argv + 1,
                                     {"circuits", "seeds", "netlist", "record", "stage", "dac", "vdd", "cm", "levels",
                                      "codes", "ctle", "deck", "plan", "columns", "wave", "out", "overlap-mv",
-                                     "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed", "knots"},
+                                     "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed", "knots",
+                                     "step-slicers"},
                                     {});
         if (command == "draw")
             draw(options);
