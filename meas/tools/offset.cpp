@@ -33,13 +33,15 @@ Kind kind_of(int slicer) {
 const double nominal_trim_step = 1.4e-3;
 
 // Searches of each stage: the first cycle wakes the slicer, and each later one halves the step. Offsets at
-// trim 0 start at the DAC's setting and reach 64 mV either way within a 0.5 mV bracket. Trim codes start
+// trim 0 start at the DAC's setting and reach 48 mV either way within a 0.75 mV bracket. Trim codes start
 // at the measured trim-0 trip point plus the nominal step and reach 32 mV within 0.5 mV, because the error
-// slicers' trim moves up to 1.9 mV a code and the step limit is 3 mV. Checks start at the
-// intended threshold and reach 16 mV within 0.5 mV, and a miss beyond that is kept as a bound.
-const double first_edge = 100e-12;
-// Each search follows four clock cycles with the search held, from the operating point, so that the slicer
-// and its trim come near the state that the running clock holds them in (runs/offset.md).
+// slicers' trim moves up to 1.9 mV a code and the step limit is 3 mV. Checks start at the intended
+// threshold and reach 16 mV within 1 mV, and a miss beyond that is kept as a bound.
+const double first_edge = 25e-12;
+
+// Each search follows two clock cycles with the search held, from the operating point, so that the slicer
+// and its trim come near the state that the running clock holds them in. Four such cycles moved no trip
+// point of a trims deck by more than 1 mV, and none moved 2 of 12 by 3 to 5 mV (runs/offset.md).
 struct Timing {
     double range;
     int cycles;
@@ -47,11 +49,11 @@ struct Timing {
 };
 Timing timing_of(const std::string& stage) {
     if (stage == "offsets")
-        return {0.064, 9, 4};
+        return {0.048, 8, 2};
     if (stage == "trims")
-        return {0.032, 8, 4};
+        return {0.032, 8, 2};
     if (stage == "check")
-        return {0.016, 7, 4};
+        return {0.016, 6, 2};
     throw std::invalid_argument("--stage must be offsets, trims or check");
 }
 
@@ -396,8 +398,9 @@ void deck(const gyre::Options& options) {
         out << " q_" << name << " qb_" << name << " vdd 0 slicer_" << step.slicer << "\n";
         out << "Cq_" << name << " q_" << name << " 0 {1f + 1.5f + 0.2f*20*cfac*wire}\n";
 
-        // The output latch has no DC state of its own, so the operating point starts it low
-        out << ".nodeset v(q_" << name << ")=0 v(qb_" << name << ")=" << vdd << "\n";
+        // The output latch has no DC state of its own, so the operating point holds it low. A nodeset left
+        // half the latches high and took ten times the iterations on a trims deck at tt.
+        out << ".ic v(q_" << name << ")=0 v(qb_" << name << ")=" << vdd << "\n";
         columns += " v(x_" + name + ") v(q_" + name + ")";
     }
     gyre::write_text(options.text("deck"), out.str());
