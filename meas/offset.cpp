@@ -503,13 +503,13 @@ std::string Schedule::gain_pwl() const {
     const double ramp = 1e-12;
     std::ostringstream text;
     text.precision(12);
-    text << "PWL(0 0";
+    text << "pwl(time, 0, 0";
     for (const auto& segment : segments_)
         for (int n = 1; n < segment.cycles; ++n) {
             const double from = segment.edges[n] + window_from;
             const double rate = segment.range / std::pow(2.0, n) / (window_width - ramp);
-            text << "\n+ " << from << " 0 " << from + ramp << " " << rate << " " << from + window_width - ramp << " "
-                 << rate << " " << from + window_width << " 0";
+            text << ",\n+ " << from << ", 0, " << from + ramp << ", " << rate << ", " << from + window_width - ramp
+                 << ", " << rate << ", " << from + window_width << ", 0";
         }
     text << ")";
     return text.str();

@@ -171,7 +171,8 @@ public:
 
     // Clock: low in the pauses, edges at 50% at each test time
     std::string clock_pwl(double vdd) const;
-    // Update rate of the search in V/s, from the second cycle on, halving every cycle within a segment
+    // Update rate of the search in V/s, from the second cycle on, halving every cycle within a segment, as a
+    // function of time for a B source
     std::string gain_pwl() const;
 
 private:

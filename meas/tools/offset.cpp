@@ -364,7 +364,9 @@ void deck(const gyre::Options& options) {
     out.precision(12);
     out << "* Slicer searches, " << stage << ", written by build/bin/offset deck\n";
     out << "Vck ckx 0 " << timing.clock_pwl(vdd) << "\n";
-    out << "Vgain gain 0 " << timing.gain_pwl() << "\n";
+    // The rate is a B source, because each corner of a PWL source is a breakpoint after which ngspice
+    // restarts at a tenth of a picosecond; the searches take about 20% fewer iterations this way.
+    out << "Bgain gain 0 V=" << timing.gain_pwl() << "\n";
 
     std::string columns;
     for (const auto& step : plan) {
