@@ -115,6 +115,34 @@ gyre::test::Register search_warmup("offset: warm-up cycles run the clock before 
     throws([] { gyre::offset::Schedule(1e-9, {{0.1, 4}}, -1); }, "a negative warm-up passed");
 });
 
+gyre::test::Register search_rate("offset: each search cycle's rate moves the input by half the step before", [] {
+    const gyre::offset::Schedule schedule(25e-12, {{0.032, 8}}, 2);
+    const std::string text = schedule.gain_pwl();
+    check(text.rfind("pwl(time, 0, 0", 0) == 0, "the rate is not a function of time");
+
+    // Read the corners and integrate each window
+    std::vector<double> values;
+    std::string number;
+    for (char c : text.substr(text.find(',') + 1)) {
+        if (c == ',' || c == ')') {
+            values.push_back(std::stod(number));
+            number.clear();
+        } else if (c != ' ' && c != '\n' && c != '+') {
+            number += c;
+        }
+    }
+    check(values.size() == 2 + 7 * 8, "four corners a cycle after the first");
+    const auto& segment = schedule.segments().front();
+    for (int n = 1; n < 8; ++n) {
+        double area = 0.0;
+        const size_t first = 2 + 8 * (n - 1);
+        for (size_t i = first; i + 2 < first + 8; i += 2)
+            area += (values[i + 2] - values[i]) * (values[i + 1] + values[i + 3]) / 2;
+        near(values[first], segment.edges[n] + gyre::offset::Schedule::window_from, 1e-15, "window start");
+        near(area, 0.032 / std::pow(2.0, n), 1e-9, "move of cycle " + std::to_string(n));
+    }
+});
+
 gyre::test::Register garbled_fails("offset: garbled or one-sided input fails", [] {
     const gyre::offset::Schedule schedule(150e-12, {{0.128, 12}});
     const auto& segment = schedule.segments().front();
