@@ -132,13 +132,14 @@ run_searches() {
             --cm "$ctle_cm" --deck "$name.stimulus.sp" --plan "$name.plan" --columns "$name.columns" "$@" \
             > "$name.deck.out" 2> "$name.deck.err" || fail "offset deck failed: $(cat "$name.deck.err")"
         stop=$(awk '$1 == "stop" { print $3 }' "$name.deck.out")
-        # A 5 ps cap lands a time point exactly at the middle of each clock edge, where ASAP7 at ff stopped
-        # the run with a too-small step on 11 of 34 decks; 4.9 ps steps past it
+        # Every deck runs with a 4 ps cap. At ff a 5 ps cap stopped 11 of 34 decks with a too-small step at
+        # the middle of a clock edge, and a 4.9 ps cap moved trip points by up to 8 mV from those found with
+        # 4 ps and 2 ps caps.
         write_deck "$name" ".include $work/drawn.sp" "set wr_singlescale
 set wr_vecnames
-tran 5p $stop 0 4.9p
+tran 5p $stop 0 4p
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
-        run_deck_finer "$name" "tran 5p $stop 0 4p"
+        run_deck_finer "$name" "tran 5p $stop 0 2p"
         "$bin/offset" trips --stage "$stage" --plan "$name.plan" --wave "$name.dat" --vdd "$vdd" --out "$name.trips" \
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"

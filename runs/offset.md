@@ -13,7 +13,7 @@ in the worktree, after `make -j2 all`. The CPU time is the user time of that com
 1. `build/bin/offset draw` copies `ctle`, `slicer` and `trim_dac` from `circuits/` once for each drawn block and adds `delvtrand` to every device. Each value is drawn from a normal distribution with sigma 10 mV over the root of the device's fin count, from a splitmix64 generator seeded with the die's number (11, 23, 37, 41, 53, 67, 79, 97). The CTLE is drawn first, then each slicer followed by its own trim. The list of draws is kept in `draws.txt`.
 2. One operating-point deck holds the eight drawn CTLEs and one undrawn CTLE, each with its own bias and termination, at peaking code 0. It gives each die's differential output offset in normal mode and in cal, and the undrawn output common mode.
 3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point (`dac.txt`). The searches take only its differential outputs. The deck carries an undrawn CTLE on the bias line ictle, because the DAC's loop mirrors the CTLE's reference diode; without it the loop left the references' midpoint 49 mV low (design review finding 29), and the searches at first re-centred each reference pair on the CTLE's common mode instead. The searches now take the DAC's own outputs.
-4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and four clock cycles run with the input held before the search starts, so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch set low for the operating point, which otherwise failed at ff and ss_cold. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A deck stopped by a too-small time step is run once more with a 4 ps cap (at ff a 5 ps step stopped ten of 33 decks at a clock edge). A cap on every deck cost about 30% more CPU time.
+4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and two clock cycles run with the input held before the search starts (four until the changes of "Cost of the bench" below), so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch held low (`.ic`) for the operating point, which otherwise failed at ff and ss_cold. The search's rate is a B source of time, and the time step is capped at 4.9 ps. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A deck stopped by a too-small time step is run once more with a 4 ps cap. With a 5 ps cap this happened to 10 or 11 of 34 decks at ff, and the 4.9 ps cap avoids it (see "Cost of the bench").
 5. The offsets stage searches each slicer at trim 0 at the 200 mV level's nominal thresholds (D nearest H/2, E nearest H): the data slicers at +D and -D, each error slicer once at +E and once at -E. The trims stage then searches codes +31 and -31 on every slicer and the carry from +15 to +16 on the slicers of dies 11 and 23 (every slicer type, 12 slicers), at the same thresholds (the error slicer at +E), each starting from the slicer's own trim-0 trip point plus 1.4 mV a code. The carry is searched on two dies only because the searches cost most of the bench.
 6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm, and takes the codes after 40,000 more clk500 cycles in RUN. CHECK passes while E+ is still near its start value, because the first LOCK holds the phase on the eye's late edge (`runs/acquisition_trials.md`). Each error slicer's trip point is taken as a straight line in its threshold, through its trip points at +E and -E. The model takes one offset a slicer, so both DAC tables are scaled by the die's mean gain of its two error slicers, each error slicer gets its own intercept, and each data slicer gets its trip point less the scaled threshold. The trim curves are straight between the measured codes (0, +-31, and +15 and +16 where searched). The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
 7. The check stage searches each slicer with its trained trim: the data slicers at +D and -D, and the error slicer once at E+ and once at E-, at both levels.
@@ -22,9 +22,9 @@ The searches resolve their trip points to these brackets:
 
 | Stage | Start | Reach either way (mV) | Cycles | Bracket (mV) |
 |---|---|---|---|---|
-| offsets | DAC setting | 64 | 9 | 0.5 |
+| offsets | DAC setting | 48 | 8 | 0.75 |
 | trims | trim-0 trip point plus 1.4 mV a code | 32 | 8 | 0.5 |
-| check | intended threshold | 16 | 7 | 0.5 |
+| check | intended threshold | 16 | 6 | 1 |
 
 ## Trimmed offset
 
