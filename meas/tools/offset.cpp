@@ -40,8 +40,8 @@ const double nominal_trim_step = 1.4e-3;
 const double first_edge = 25e-12;
 
 // Each search follows two clock cycles with the search held, from the operating point, so that the slicer
-// and its trim come near the state that the running clock holds them in. Four such cycles moved no trip
-// point of a trims deck by more than 1 mV, and none moved 2 of 12 by 3 to 5 mV (runs/offset.md).
+// and its trim come near the state that the running clock holds them in. On a trims deck two cycles kept
+// every trip point within 1 mV of four, where none moved two of twelve by 3 to 5 mV (runs/offset.md).
 struct Timing {
     double range;
     int cycles;

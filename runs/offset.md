@@ -215,3 +215,108 @@ on main, two or three at a time on a machine shared with other runs. The tt run 
 The trimmed offset is met at every corner, now that the model's codes are taken after the loops settle and the trim's idle lines stand alone. The range misses at ss_cold and ff, where the trim's elements, sized before the gating, lose gain.
 
 The step figure is not a reliable measure of the trim. It is the difference of two separate searches, each with its own instance, and the same slicer's step from +15 to +16 read 3.38 mV in one run at ss and 0.33 mV in this one (die 23, odd upper data slicer), and 1.89 and -0.14 mV on another. The one-slicer deck with a 40 uV bisection and the clock running reads every step of the same trim at 2.94 mV at most at ss and 2.26 mV at ff (`runs/trim.md`). The 9.10 mV at ff comes from one error slicer (die 11, odd) whose deck ran with a 2 ps cap after a 5 ps step failed; one ff check deck rerun with a 4 ps cap and with a 2 ps cap gave trip points up to 2.07 mV apart. The searches are therefore uncertain by about 2 mV from their start and their time step, on top of the 0.5 mV bracket, which does not matter for a trimmed offset of 6 to 9 mV against 10 but swamps a 3 mV step.
+
+## Cost of the bench
+
+The bench cost 668 CPU-s at tt and 868 CPU-s at ff before the changes below, on a machine shared with other runs (load 10 to 12 on 8 cores). You can read each deck's CPU time from `deck_times.txt` in the run folder. The time went to the search decks:
+
+| Part | tt (CPU-s) | ff (CPU-s) |
+|---|---|---|
+| offsets stage, 8 decks | 146 | 150 |
+| trims stage, 10 decks | 221 | 273 |
+| check stage, 8 decks | 253 | 418 |
+| DAC deck | 26 | 12 |
+| CTLE deck, training and tools | 23 | 14 |
+| Runs stopped by a too-small step, included above | 0 | 201 (11 decks) |
+
+`rusage` on the offsets deck of die 11 at tt showed where a deck's time goes. The operating point took 1.2 s of 22.8 s. The transient took 671 time points over 1.725 ns and 2,211 iterations, 89% of it in device load. 226 points sat at the 5 ps cap and covered 65% of the time, and the rest clustered after the breakpoints of the clock and of the search's rate. After a breakpoint ngspice restarts at a tenth of the time to the next one, so each 1 ps corner of the rate cost about seven points. On the trims deck of die 11 at tt the operating point took 1,174 iterations (about 10 CPU-s), because the nodeset on each output latch did not hold and dynamic gmin stepping crept down. At ff 7 of 8 check decks and 4 other decks stopped at the first clock edge after 10 to 25 CPU-s and ran again with a 4 ps cap.
+
+### Changes
+
+| Change | Effect on cost | Effect on trip points |
+|---|---|---|
+| Two clock cycles with the input held before each search instead of four, and the first edge at 25 ps instead of 100 ps | trims deck of die 11 at tt: 1,997 to 1,712 iterations | same deck: 10 of 12 unchanged, the others 0.51 and 1.02 mV; ff, die 97: none over 1.04 mV |
+| Offsets searches reach 48 mV in 8 cycles instead of 64 mV in 9 | one cycle fewer on 64 searches | bracket 0.75 mV instead of 0.5 mV |
+| Checks take 6 cycles instead of 7 | one cycle fewer on 128 searches | bracket 1 mV instead of 0.5 mV |
+| Each output latch held low for the operating point with `.ic` instead of `.nodeset` | trims deck of die 11 at tt: operating point in about 80 iterations instead of 1,174 | the operating point differs only in the latches' states and by 0.2 mV on floating tail nodes; ff, die 97: every trip point unchanged |
+| The search's rate as a B source of time instead of a PWL source | offsets deck of die 11 at tt: 671 to 499 time points, 2,211 to 1,799 iterations | same deck: within 0.13 mV on the data slicers, +2.13 and +3.24 mV on the error slicers at +E, -0.49 and +0.96 mV at -E |
+| A 4 ps step cap on every search deck, 2 ps where that stops | about 10% more time points on decks that passed at 5 ps, none stopped at ff | see below |
+
+These were tried and dropped:
+
+- Ramps of 10 ps on the search's rate (instead of 1 ps) saved 12% of the iterations but moved the trims deck's error slicers at code +31 by +5.67 and +6.71 mV at tt. The input's path during the reset phase moves the next decision, most at the error slicers' large inputs.
+- One warm-up cycle moved one trip point of the trims deck by 3.07 mV, and none at all moved two by 4.62 and 3.07 mV.
+- A 10 ps cap stopped the offsets deck of die 11 at tt at the first clock edges, and a 6 ps cap stopped the check deck of die 79 at ff.
+- The DAC deck as one DC sweep of all codes took 34,885 iterations and no less time than 128 operating points.
+- Source stepping instead of gmin stepping found the trims deck's operating point at tt in 116 iterations but failed at ff.
+
+### Step cap and the figures at ff
+
+A 5 ps cap puts a time point exactly at the middle of each clock edge (the first steps after the edge's breakpoint, 0.5, 1, 2 and 4 ps, add up to its half-width of 7.5 ps), and that is where ASAP7 stopped the ff decks. A 4.9 ps cap steps past it. With 4.9 ps, the ff run of e929c09 read the trim's range as 43.63 and 43.60 mV and its step as 2.44 mV, inside the limits that the same bench missed before. The trims deck of die 97 at ff, run by hand from the earlier run folder with three caps, shows why:
+
+| Search, ff | 4 ps cap (mV) | 4.9 ps cap (mV) | 2 ps cap (mV) |
+|---|---|---|---|
+| even upper data, +31 | 164.44 | 167.53 | 163.41 |
+| even upper data, -31 | 74.56 | 73.56 | 77.12 |
+| even lower data, +31 | -62.07 | -56.45 | -60.55 |
+| even lower data, -31 | -145.80 | -148.35 | -145.30 |
+| even error, +31 | 264.84 | 269.97 | 271.49 |
+| even error, -31 | 162.67 | 157.56 | 161.63 |
+| odd upper data, +31 | 122.45 | 121.43 | 121.92 |
+| odd upper data, -31 | 40.78 | 32.58 | 39.22 |
+| odd lower data, +31 | -59.53 | -57.98 | -62.09 |
+| odd lower data, -31 | -149.39 | -152.97 | -148.38 |
+| odd error, +31 | 271.48 | 278.65 | 278.64 |
+| odd error, -31 | 169.31 | 165.22 | 168.78 |
+
+The 4 ps and 2 ps caps agree within 3.6 mV, and the 4.9 ps cap moves the odd upper data slicer at -31 by 8.2 mV, which alone lifts that slicer's range from 34.4 to 43.6 mV. The ff misses of the earlier runs all came from decks that ran again with the 4 ps cap, while decks that passed at 5 ps read ranges near 43.4 mV, the 1.4 mV a code by which each search is centred. At tt the same comparison on the trims deck of die 11 moved no trip point by more than 2.56 mV between 5 ps and 4 ps. The bench therefore runs every search deck with a 4 ps cap, so that no figure depends on which decks happened to stop. The trip points still carry about 3 mV from the time step, which matters for the step figure and the range, whose limits are 3 mV and 40 mV.
+
+### Before and after
+
+Each column is one run of
+
+    /usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/lane.toml offset --corner C -j 1 --out build/signoff/offset_C_TAG
+
+one at a time in the worktree after `make -j2 all`, at the commit named. The "before" runs used commit 5fc4750, which changes only the summary's code; the ff one ran from a copy of that commit. The middle columns are the steps on the way, and the "after" columns are the bench as it now stands. All figures are from the schematic, but for the codes, which come from the model with the Verilated logic. CPU time is the bench's own `cpu_seconds`, the user and system time of every child. The machine ran other work at a load of 10 to 12 on 8 cores throughout, and a deck's CPU time varied by up to 30% between runs on the same input.
+
+| Figure | tt before | tt, b67fc69 | tt after | ff before | ff, e929c09 | ff after | Limit |
+|---|---|---|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | 48 | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 6.949 | 7.668 | 6.457 | 8.984 | 6.699 | 6.431 | at most 10 |
+| `offset.untrimmed_max_mv` | 23.705 | 22.590 | 23.352 | 32.090 | 24.465 | 28.568 | reported |
+| `offset.trim_range_plus_mv` | 43.622 | 43.622 | 43.623 | 38.057 | 43.631 | 43.650 | at least 40 |
+| `offset.trim_range_minus_mv` | 43.682 | 43.681 | 43.665 | 34.400 | 43.597 | 41.654 | at least 40 |
+| `offset.trim_step_max_mv` (12 slicers) | 1.947 | 2.419 | 2.389 | 9.101 | 2.438 | 2.389 | at most 3 |
+| Decks run again after a too-small step | 0 | 0 | 0 | 11 | 0 | 0 | |
+| CPU time (s) | 668.4 | 525.9 | 472.7 | 867.7 | 586.2 | 555.8 | |
+| CPU time (min) | 11.1 | 8.8 | 7.9 | 14.5 | 9.8 | 9.3 | 8 aimed at |
+
+Commit b67fc69 has the warm-up, the shorter searches, the latches held by `.ic` and a 4.9 ps cap, e929c09 adds the B source, and 754fbad (after) replaces the 4.9 ps cap with 4 ps. The before figures at tt and ff repeat those of `runs/signoff_ci_round4.md` to the last digit.
+
+The CPU time after the changes went to these parts:
+
+| Part | tt (CPU-s) | ff (CPU-s) |
+|---|---|---|
+| offsets stage, 8 decks | 112 | 121 |
+| trims stage, 10 decks | 175 | 227 |
+| check stage, 8 decks | 140 | 168 |
+| DAC deck | 27 | 21 |
+| CTLE deck, training and tools | 19 | 18 |
+
+The bench now costs 7.9 CPU-minutes at tt and 9.3 at ff, against 11.1 and 14.5 before. It meets 8 minutes at tt only, and the 6 minutes aimed at nowhere. The remaining cost is the transient of 312 slicer instances, each evaluated at every time point, and the cuts that would go further (shorter ramps of the rate, fewer warm-up cycles, a coarser cap) moved trip points by 3 to 8 mV above.
+
+At tt every figure stayed within the searches' uncertainty: the trimmed offset moved by -0.49 mV, the untrimmed offset by -0.35 mV, the ranges by less than 0.02 mV and the step by +0.44 mV.
+
+### Figures at ff
+
+At ff the trimmed offset fell from 8.98 to 6.43 mV, and the trim's range (38.06 and 34.40 mV before, 43.65 and 41.65 mV after) and step (9.10 mV before, 2.39 mV after) moved from misses to passes. These moves come from the searches, not from the trim, and the two passes must not be read as met. The smallest range before was the odd upper data slicer of die 97 at code -31. Its trip point in each run:
+
+| Run | Trim-0 trip point (mV) | Search start at -31 (mV) | Cap | Trip point at -31 (mV) |
+|---|---|---|---|---|
+| before, bench (deck run again) | 75.18 | 31.78 | 4 ps | 40.78 |
+| before's deck, by hand | 75.18 | 31.78 | 2 ps | 39.22 |
+| before's deck, by hand | 75.18 | 31.78 | 4.9 ps | 32.58 |
+| e929c09 | 78.14 | 34.74 | 4.9 ps | 34.54 |
+| after | 77.62 | 34.22 | 4 ps | 33.98 |
+
+On one deck the 2 ps and 4 ps caps agree, so the time step alone does not explain the after run. Its trip point lies 0.24 mV below the search's start, and four of the five smallest ranges at ff after the change read 43.64 mV, which is the start of 1.4 mV a code plus the first bracket. A search ends at its start when its first tests, at the start, decide one way and all later tests the other. That happens when the trip point drifts during the search, for example while the references (30 kohm and 50 fF, 1.35 ns at ff) settle from the slicer's kickback, and then the bisection no longer follows the trip point. The earlier runs saw the same effect as the 3.38 and 0.33 mV readings of one step (above). Of the 120 trims searches, 28 (tt) and 26 (ff) ended within 0.6 mV of their start before the change, and 19 (tt) and 36 (ff) after it. A trims search at ff is therefore repeatable only to about 7 mV on some slicers, and the range and step at ff stay unresolved until the searches settle before they start or confirm their start at the end. The 4 ps cap removes the dependence on which decks happened to stop, which gave the earlier ff misses, but not this one.
