@@ -229,7 +229,7 @@ The bench cost 668 CPU-s at tt and 868 CPU-s at ff before the changes below, on 
 | CTLE deck, training and tools | 23 | 14 |
 | Runs stopped by a too-small step, included above | 0 | 201 (11 decks) |
 
-`rusage` on the offsets deck of die 11 at tt showed where a deck's time goes. The operating point took 1.2 s of 22.8 s. The transient took 671 time points over 1.725 ns and 2,211 iterations, 89% of it in device load. 226 points sat at the 5 ps cap and covered 65% of the time, and the rest clustered after the breakpoints of the clock and of the search's rate. After a breakpoint ngspice restarts at a tenth of the time to the next one, so each 1 ps corner of the rate cost about seven points. On the trims deck of die 11 at tt the operating point took 1,174 iterations (about 10 CPU-s), because the nodeset on each output latch did not hold and dynamic gmin stepping crept down. At ff 7 of 8 check decks and 4 other decks stopped at the first clock edge after 10 to 25 CPU-s and ran again with a 4 ps cap.
+`rusage` on the offsets deck of die 11 at tt showed where a deck's time goes. The operating point took 1.2 s of 22.8 s. The transient took 671 time points over 1.725 ns and 2,211 iterations, 91% of it in device load. 226 points sat at the 5 ps cap and covered 65% of the time, and the rest clustered after the breakpoints of the clock and of the search's rate. After a breakpoint ngspice restarts at a tenth of the time to the next one, so the rate's corners, 1 ps apart, each start a run of very short steps. On the trims deck of die 11 at tt the operating point took 1,174 iterations (about 10 CPU-s), because the nodeset on each output latch did not hold and dynamic gmin stepping crept down. At ff 7 of 8 check decks and 4 other decks stopped after 5 to 25 CPU-s (the two examined at the first clock edge, 100 ps) and ran again with a 4 ps cap.
 
 ### Changes
 
@@ -240,7 +240,7 @@ The bench cost 668 CPU-s at tt and 868 CPU-s at ff before the changes below, on 
 | Checks take 6 cycles instead of 7 | one cycle fewer on 128 searches | bracket 1 mV instead of 0.5 mV |
 | Each output latch held low for the operating point with `.ic` instead of `.nodeset` | trims deck of die 11 at tt: operating point in about 80 iterations instead of 1,174 | the operating point differs only in the latches' states and by 0.2 mV on floating tail nodes; ff, die 97: every trip point unchanged |
 | The search's rate as a B source of time instead of a PWL source | offsets deck of die 11 at tt: 671 to 499 time points, 2,211 to 1,799 iterations | same deck: within 0.13 mV on the data slicers, +2.13 and +3.24 mV on the error slicers at +E, -0.49 and +0.96 mV at -E |
-| A 4 ps step cap on every search deck, 2 ps where that stops | about 10% more time points on decks that passed at 5 ps, none stopped at ff | see below |
+| A 4 ps step cap on every search deck, 2 ps where that stops | about 10% more time points than 5 ps, estimated from the points at the cap, and no deck stopped at ff | see below |
 
 These were tried and dropped:
 
@@ -252,7 +252,7 @@ These were tried and dropped:
 
 ### Step cap and the figures at ff
 
-A 5 ps cap puts a time point exactly at the middle of each clock edge (the first steps after the edge's breakpoint, 0.5, 1, 2 and 4 ps, add up to its half-width of 7.5 ps), and that is where ASAP7 stopped the ff decks. A 4.9 ps cap steps past it. With 4.9 ps, the ff run of e929c09 read the trim's range as 43.63 and 43.60 mV and its step as 2.44 mV, inside the limits that the same bench missed before. The trims deck of die 97 at ff, run by hand from the earlier run folder with three caps, shows why:
+A 5 ps cap puts a time point exactly at the middle of each clock edge (the first steps after the edge's breakpoint, 0.5, 1, 2 and 4 ps, add up to its half-width of 7.5 ps), and that is where ASAP7 stopped the two ff decks examined. A 4.9 ps cap stepped past it on the three ff decks that had stopped. With 4.9 ps, the ff run of e929c09 read the trim's range as 43.63 and 43.60 mV and its step as 2.44 mV, inside the limits that the same bench missed before. The trims deck of die 97 at ff, run by hand from the earlier run folder with three caps, shows why:
 
 | Search, ff | 4 ps cap (mV) | 4.9 ps cap (mV) | 2 ps cap (mV) |
 |---|---|---|---|
