@@ -320,3 +320,20 @@ At ff the trimmed offset fell from 8.98 to 6.43 mV, and the trim's range (38.06 
 | after | 77.62 | 34.22 | 4 ps | 33.98 |
 
 On one deck the 2 ps and 4 ps caps agree, so the time step alone does not explain the after run. Its trip point lies 0.24 mV below the search's start, and four of the five smallest ranges at ff after the change read 43.64 mV, which is the start of 1.4 mV a code plus the first bracket. A search ends at its start when its first tests, at the start, decide one way and all later tests the other. That happens when the trip point drifts during the search, for example while the references (30 kohm and 50 fF, 1.35 ns at ff) settle from the slicer's kickback, and then the bisection no longer follows the trip point. The earlier runs saw the same effect as the 3.38 and 0.33 mV readings of one step (above). Of the 120 trims searches, 28 (tt) and 26 (ff) ended within 0.6 mV of their start before the change, and 19 (tt) and 36 (ff) after it. A trims search at ff is therefore repeatable only to about 7 mV on some slicers, and the range and step at ff stay unresolved until the searches settle before they start or confirm their start at the end. The 4 ps cap removes the dependence on which decks happened to stop, which gave the earlier ff misses, but not this one.
+
+### ss_cold
+
+ss_cold was run once after the changes, with the same command at 754fbad. It was not run before them on this branch, so its "before" column repeats the round-4 CI run of `runs/signoff_ci_round4.md`.
+
+| Figure | ss_cold, round 4 | ss_cold after | Limit |
+|---|---|---|---|
+| `offset.samples` | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 6.94 | 7.433 | at most 10 |
+| `offset.untrimmed_max_mv` | 22.25 | 21.941 | reported |
+| `offset.trim_range_plus_mv` | 37.99 | 39.817 | at least 40 |
+| `offset.trim_range_minus_mv` | 37.56 | 38.744 | at least 40 |
+| `offset.trim_step_max_mv` (12 slicers) | 2.13 | 2.058 | at most 3 |
+| Decks run again after a too-small step | not recorded | 0 | |
+| CPU time (min) | 10.2 | 8.8 | 8 aimed at |
+
+The range still misses both ways at ss_cold, by 0.18 and 1.26 mV, against 2.01 and 2.44 mV in round 4. The move of 1.2 to 1.8 mV lies within the searches' uncertainty at this corner and is not a change of the trim.
