@@ -81,9 +81,9 @@ CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and V
 
 ## How training picks the codes
 
-Every code that the transistor lane runs with comes from the logic trained on the model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own undrawn blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's offsets, the slicers' offsets, trim curves, sensitivity and sampling instants, the threshold DAC's curves and E's time constant, and the 64-code interpolator curve against the bench's I clock. These go into `model.params`. The model tool then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. The CTLE code is a register, and the model picks it from its eye at each code, as firmware would. The PI code is the phase register averaged over 256 reads after 20,000 cycles in RUN, and D, E and the six trims are what the logic drives then. `build/bin/lane_sources` turns the pin codes into the deck's sources through the one table of register fields and pin formats (`model/codes.hpp`: Gray PI code, sign-and-magnitude trims, two's-complement E), and the whole lane then runs with them. The model bench (`benches/model.sh`) runs the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
+Every code that the transistor lane runs with comes from the logic trained on the model at the same corner. The lane bench (`benches/lane.sh`) first measures the corner's own undrawn blocks (`benches/characterise.sh`): the pulse responses of the victim and both neighbours at the slicer inputs for each CTLE code, the CTLE's offsets, the slicers' offsets, trim curves, sensitivity and sampling instants, the threshold DAC's curves and E's time constant, and the 64-code interpolator curve against the bench's I clock. These go into `model.params`. The model tool then trains rx_top from RESET at 0 ppm on the lane's own symbols and time base. The CTLE code is a register, and the model picks it, as firmware would, on the long-run eye at each code: the worst case that the victim's and both neighbours' pulse responses allow (peak distortion). The PI code is the phase register averaged over 256 reads after 20,000 cycles in RUN, and D, E and the six trims are what the logic drives then. `build/bin/lane_sources` turns the pin codes into the deck's sources through the one table of register fields and pin formats (`model/codes.hpp`: Gray PI code, sign-and-magnitude trims, two's-complement E), and the whole lane then runs with them. The model bench (`benches/model.sh`) runs the same measurements and trains at +200 and -200 ppm, with 10^7 checked bits after each lock.
 
-The clock loop acquires with the Mueller-Muller vote and, after the first LOCK, centres the phase with a zero-level vote (the error slicer at E = 0 on UIs decided 0 after an outer level reads h1 - h0). The plain Mueller-Muller vote sees no precursor across the open eye of the real pulse, so it has no lock point inside the eye (`doc/design_review.rst`, finding 27). Bit 7 of register MM selects the plain vote.
+The clock loop's timing vote comes from a fourth slicer per phase at zero threshold, the error slicer's twin with its own trim. On every UI decided 0 after an outer level its sign reads h1 - h0, which crosses zero where h0 = h1, so the vote restores the phase from both sides of the eye, on both phases and in every cycle from the first LOCK on. A partial-response Mueller-Muller vote on the error samples was compared with it on the model and reached RUN at no corner (`runs/clock_vote.md`). The zero slicers are in the logic and the model, which gives them the error slicer's measured figures; their circuits are not built yet (`signoff/pending`).
 
 ## Registers
 
@@ -98,16 +98,19 @@ The register port runs on clk500: set `reg_addr` and `reg_wdata` with `reg_write
 | 0x04 | CAL | read and write | 0x0000_2040 | trim step length and settling |
 | 0x05 | LEVEL | read and write | 0x1018_0080 | E block length, discarded cycles, coarse pairs |
 | 0x06 | LEVEL_INIT | read and write | 0x0000_0020 | starting E+ and E- |
-| 0x07 | MM | read and write | 0x00F0_2083 | clock loop gains, zero-level vote, lock dwell, bias |
+| 0x07 | MM | read and write | 0x00F8_2025 | clock loop gains, lock dwell, bias |
 | 0x08 | PI_INIT | read and write | 0x0000_0000 | starting PI code |
-| 0x09 | MM_LOCK | read and write | 0x00D8_0027 | clock loop gains and bias in the first LOCK |
+| 0x09 | MM_LOCK | read and write | 0x00F8_0027 | clock loop gains and bias in the first LOCK |
+| 0x0A | SCAN | read and write | 0x0004_C004 | eye scan start, cell length, base row, checker and rule terms |
+| 0x0B | SCAN_STATUS | read only | 0x0000_0000 | scan busy, row ready, row index |
+| 0x0C to 0x0F | SCAN_CELLS_0 to 3 | read only | 0x0000_0000 | the scan's row, eight 4-bit log counts a word |
 | 0x10 | PRBS_ERRORS | read only | 0x0000_0000 | checker errors in RUN |
 | 0x11 | PRBS_BITS | read only | 0x0000_0000 | checker bits in RUN |
 | 0x12 | RULE_VIOLATIONS | read only | 0x0000_0000 | +H next to -H in RUN |
 | 0x13 | LEVELS | read only | 0x0000_0000 | E+, E-, D, common trim |
-| 0x14 | TRIMS_EVEN | read only | 0x0000_0000 | even slicers' trims |
-| 0x15 | TRIMS_ODD | read only | 0x0000_0000 | odd slicers' trims |
-| 0x16 | PHASE | read only | 0x0000_0000 | phase register and binary PI code |
+| 0x14 | TRIMS_EVEN | read only | 0x0000_0000 | even slicers' trims, zero slicer included |
+| 0x15 | TRIMS_ODD | read only | 0x0000_0000 | odd slicers' trims, zero slicer included |
+| 0x16 | PHASE | read only | 0x0000_0000 | phase register to 2^-20 code |
 | 0x17 | FREQ | read only | 0x0000_0000 | integral path |
 
 ## Project layout
