@@ -696,4 +696,52 @@ std::vector<std::pair<int, double>> trim_check(const std::vector<std::pair<int, 
     return checks;
 }
 
+ScaledTrim scaled_trim(const std::vector<double>& twin, const std::vector<std::pair<int, double>>& trips) {
+    if (twin.size() != 64)
+        throw std::runtime_error("twin trim curve has " + std::to_string(twin.size()) + " codes, not 64");
+    auto find = [&](int code) {
+        for (const auto& [measured, trip] : trips)
+            if (measured == code)
+                return trip;
+        throw std::runtime_error("trim code " + std::to_string(code) + " was not measured");
+    };
+    for (const auto& [code, trip] : trips)
+        if (code < 0 || code > 63 || !std::isfinite(trip))
+            throw std::runtime_error("trim code " + std::to_string(code) + " out of range or not a number");
+    const double zero = find(0);
+
+    // Fit each sign through magnitudes 4 and 31
+    ScaledTrim out;
+    double gain[2];
+    double intercept[2];
+    for (int sign = 0; sign < 2; ++sign) {
+        const int low = sign * 32 + 4;
+        const int high = sign * 32 + 31;
+        const double run = twin[high] - twin[low];
+        if (!(std::fabs(run) > 0))
+            throw std::runtime_error("twin trim curve is flat between codes " + std::to_string(low) + " and " +
+                                     std::to_string(high));
+        gain[sign] = (find(high) - find(low)) / run;
+        intercept[sign] = find(low) - zero - gain[sign] * twin[low];
+    }
+    out.gain_plus = gain[0];
+    out.gain_minus = gain[1];
+    out.intercept_plus = intercept[0];
+    out.intercept_minus = intercept[1];
+
+    // Scale the twin's curve, code 0 of each sign at 0
+    out.curve.assign(64, 0.0);
+    for (int code = 0; code < 64; ++code)
+        if (code % 32 != 0)
+            out.curve[code] = gain[code / 32] * twin[code] + intercept[code / 32];
+
+    // Check the other measured codes
+    for (const auto& [code, trip] : trips) {
+        const int magnitude = code % 32;
+        if (magnitude != 0 && magnitude != 4 && magnitude != 31)
+            out.checks.push_back({code, out.curve[code] - (trip - zero)});
+    }
+    return out;
+}
+
 }  // namespace gyre
