@@ -139,7 +139,7 @@ log "E step time constant $(figure tau_ns dac_step.out) ns"
 # Run the rounds of slicer searches that share one deck a round: NAME, rounds, levels a run, then each
 # search as "tag kind options", its options going to slicer_search's deck and update steps
 run_searches() {
-    local name=$1 rounds=$2 levels=$3 round stop spec tag kind delay columns=""
+    local name=$1 rounds=$2 levels=$3 round stop spec tag kind delay columns="" step=5p
     shift 3
     local -a specs=("$@") options parts=()
     for spec in "${specs[@]}"; do
@@ -169,7 +169,18 @@ run_searches() {
 set wr_vecnames
 tran 5p $stop
 wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}"
-        run_deck_finer "$name$round" "tran 2p $stop 0 2p"
+
+        # A search whose deck once stopped on a too-small step at the first clock edge keeps the finer
+        # step for its later rounds, because the failed attempt costs about twice the finer run
+        if [ "$step" = 5p ]; then
+            run_deck_finer "$name$round" "tran 2p $stop 0 2p"
+            if grep -q "^tran 2p" "$name$round.sp"; then
+                step=2p
+            fi
+        else
+            sed -i "s/^tran .*/tran 2p $stop 0 2p/" "$name$round.sp"
+            run_deck "$name$round"
+        fi
         for spec in "${specs[@]}"; do
             read -r -a options <<< "$spec"
             tag=${options[0]}
