@@ -114,16 +114,17 @@ d_code=$(figure d_code ctle.out)
 e_code=$(figure e_code ctle.out)
 log "CTLE code $(figure ctle_code ctle.out), outer level $(figure outer_mv ctle.out) mV, D code $d_code, E code $e_code"
 
-# Threshold DAC curves: every D and E pin code at the operating point
-tool dac_deck "$bin/blocks" dac-deck --vdd "$vdd" --sources dac_sources.inc --control dac_control.txt
-# The direct Newton attempt fails at every code before gmin stepping, so noopiter skips it (a third
-# of the run, same results)
+# Threshold DAC curves: both R-2R ladders at code 0, each bit and the checks at the operating point,
+# the other codes by superposition. The direct Newton attempt fails at every code before gmin stepping,
+# so noopiter skips it (a third of the run, same results).
+tool dac_deck "$bin/blocks" dac-deck --vdd "$vdd" --d-code "$d_code" --e-code "$e_code" --sources dac_sources.inc \
+    --control dac_control.txt
 write_deck dac_curve ".param incm=$ctle_cm
 .option noopiter" "$(cat dac_control.txt)" "$decks/dac.sp" "$work/dac_sources.inc"
 run_deck dac_curve
 tool dac "$bin/blocks" dac --log dac_curve.log --d-code "$d_code" --e-code "$e_code"
 read -r vdp vdn vep ven <<< "$(figure vdp_v dac.out) $(figure vdn_v dac.out) $(figure vep_v dac.out) $(figure ven_v dac.out)"
-log "D gives $(figure d_threshold_mv dac.out) mV, E gives $(figure e_threshold_mv dac.out) mV"
+log "D gives $(figure d_threshold_mv dac.out) mV, E gives $(figure e_threshold_mv dac.out) mV, direct codes within $(figure superposition_error_mv dac.out) mV of superposition"
 
 # E's step response from -E to +E with the reference loads
 tool dac_step_sources "$bin/blocks" dac-step --d-code "$d_code" --e-code "$e_code" --vdd "$vdd" --at 1e-9 \

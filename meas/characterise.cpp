@@ -97,50 +97,116 @@ std::string dac_sources() {
     return text.str();
 }
 
-std::string dac_control(double vdd) {
+std::vector<std::pair<int, int>> dac_points(int d_code, int e_code) {
+    if (d_code < 0 || d_code > 63 || e_code < 0 || e_code > 63)
+        throw std::invalid_argument("D and E codes run from 0 to 63");
+    std::vector<int> codes{0, 1, 2, 4, 8, 16, 32, 64, 63, 127};
+    for (int code : {d_code, e_code, (128 - e_code) & 127})
+        if (std::find(codes.begin(), codes.end(), code) == codes.end())
+            codes.push_back(code);
+    std::vector<std::pair<int, int>> points;
+    for (int code : codes)
+        points.push_back({std::min(code, 63), code});
+    return points;
+}
+
+std::string dac_control(double vdd, const std::vector<std::pair<int, int>>& points) {
     std::ostringstream text;
-    for (int code = 0; code < 128; ++code) {
-        if (code < 64) {
-            const auto levels = pin_levels(6, code, vdd);
-            for (int i = 0; i < 6; ++i)
-                text << "alter vd" << 5 - i << " dc = " << levels[i] << "\n";
-        }
-        const auto levels = pin_levels(7, code, vdd);
+    for (const auto& [d_code, e_code] : points) {
+        const auto d = pin_levels(6, d_code, vdd);
+        for (int i = 0; i < 6; ++i)
+            text << "alter vd" << 5 - i << " dc = " << d[i] << "\n";
+        const auto e = pin_levels(7, e_code, vdd);
         for (int i = 0; i < 7; ++i)
-            text << "alter ve" << 6 - i << " dc = " << levels[i] << "\n";
+            text << "alter ve" << 6 - i << " dc = " << e[i] << "\n";
         text << "op\nlet dp = v(vdp)\nlet dn = v(vdn)\nlet ep = v(vep)\nlet en = v(ven)\n"
-             << "echo dac_code " << code << " $&dp $&dn $&ep $&en\ndestroy all\n";
+             << "echo dac_point " << d_code << " " << e_code << " $&dp $&dn $&ep $&en\ndestroy all\n";
     }
     return text.str();
 }
 
-DacCurve read_dac_curve(const std::string& log, const std::string& source) {
+namespace {
+
+// One ladder's two outputs over its codes from code 0 and the bit codes; measured codes keep their
+// values, and the worst differential distance of a non-bit code from superposition is returned
+template <size_t N>
+double ladder_curve(std::array<double, N>& plus, std::array<double, N>& minus, const std::array<bool, N>& measured,
+                    const std::string& name, const std::string& source) {
+    size_t bits = 0;
+    while ((size_t{1} << bits) < N)
+        ++bits;
+    if (!measured[0])
+        throw std::runtime_error(source + ": " + name + " code 0 was not measured");
+    for (size_t bit = 0; bit < bits; ++bit)
+        if (!measured[size_t{1} << bit])
+            throw std::runtime_error(source + ": " + name + " code " + std::to_string(1 << bit) + " was not measured");
+    double worst = 0;
+    for (size_t code = 1; code < N; ++code) {
+        double p = plus[0];
+        double m = minus[0];
+        for (size_t bit = 0; bit < bits; ++bit)
+            if (code >> bit & 1) {
+                p += plus[size_t{1} << bit] - plus[0];
+                m += minus[size_t{1} << bit] - minus[0];
+            }
+        if (measured[code])
+            worst = std::max(worst, std::fabs((plus[code] - minus[code]) - (p - m)) * 1e3);
+        else {
+            plus[code] = p;
+            minus[code] = m;
+        }
+    }
+    return worst;
+}
+
+}  // namespace
+
+DacCurve read_dac_curve(const std::string& log, const std::string& source, double tolerance_mv) {
     DacCurve curve;
-    std::array<bool, 128> seen{};
+    std::array<bool, 64> seen_d{};
+    std::array<bool, 128> seen_e{};
     std::istringstream stream(log);
     std::string text;
+    size_t count = 0;
     while (std::getline(stream, text)) {
         const auto words = split(text);
-        if (words.empty() || words[0] != "dac_code")
+        if (words.empty() || words[0] != "dac_point")
             continue;
-        long code = 0;
+        long d = 0;
+        long e = 0;
         double v[4];
-        bool good = words.size() == 6 && parse_integer(words[1], code) && code >= 0 && code < 128;
+        bool good = words.size() == 7 && parse_integer(words[1], d) && d >= 0 && d < 64 && parse_integer(words[2], e) &&
+                    e >= 0 && e < 128;
         for (int i = 0; good && i < 4; ++i)
-            good = parse_number(words[static_cast<size_t>(i) + 2], v[i]);
-        if (!good || seen[static_cast<size_t>(code)])
-            throw std::runtime_error(source + ": bad or repeated line '" + text + "'");
-        seen[static_cast<size_t>(code)] = true;
-        if (code < 64) {
-            curve.vdp[static_cast<size_t>(code)] = v[0];
-            curve.vdn[static_cast<size_t>(code)] = v[1];
+            good = parse_number(words[static_cast<size_t>(i) + 3], v[i]);
+        if (!good)
+            throw std::runtime_error(source + ": bad line '" + text + "'");
+        ++count;
+
+        // Keep the first op of each code
+        const auto dc = static_cast<size_t>(d);
+        const auto ec = static_cast<size_t>(e);
+        if (!seen_d[dc]) {
+            seen_d[dc] = true;
+            curve.vdp[dc] = v[0];
+            curve.vdn[dc] = v[1];
         }
-        curve.vep[static_cast<size_t>(code)] = v[2];
-        curve.ven[static_cast<size_t>(code)] = v[3];
+        if (!seen_e[ec]) {
+            seen_e[ec] = true;
+            curve.vep[ec] = v[2];
+            curve.ven[ec] = v[3];
+        }
     }
-    const auto count = std::count(seen.begin(), seen.end(), true);
-    if (count != 128)
-        throw std::runtime_error(source + ": DAC curve has " + std::to_string(count) + " codes, not 128");
+    if (count == 0)
+        throw std::runtime_error(source + ": no DAC operating points");
+
+    // Fill in by superposition and check the direct codes
+    const double worst_d = ladder_curve(curve.vdp, curve.vdn, seen_d, "D", source);
+    const double worst_e = ladder_curve(curve.vep, curve.ven, seen_e, "E", source);
+    curve.worst_check_mv = std::max(worst_d, worst_e);
+    if (!(curve.worst_check_mv <= tolerance_mv))
+        throw std::runtime_error(source + ": a direct DAC code lies " + std::to_string(curve.worst_check_mv) +
+                                 " mV from the bit codes' superposition");
     return curve;
 }
 
@@ -289,6 +355,7 @@ BlockResults block_results(const BlockInputs& in) {
     h += line("dac_d_step_mv", (dac_d[63] - dac_d[0]) / 63, "%.3f");
     h += line("dac_e_step_mv", (dac_e[63] - dac_e[64]) / 127, "%.3f");
     h += line("dac_e_tau_ns", f.number("tau_ns"));
+    h += line("dac_superposition_error_mv", dac.worst_check_mv, "%.4f");
     for (const char* name : {"pi_largest_step_ps", "pi_smallest_step_ps", "pi_latency_ps", "pi_settled_error_ps", "pi_worst_gap_ps",
                              "pi_return_error_ps", "ck180_delay_ps", "clock_i_phase_ps"})
         h += line(name, f.number(name));

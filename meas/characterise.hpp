@@ -27,18 +27,24 @@ std::string pulse_drive(double ui, double window, std::vector<double>& launches)
 // Pin levels of a bus value, most significant bit first
 std::vector<double> pin_levels(int width, int value, double high);
 
-// Operating points of every D and E pin code: sources and the control block
+// Threshold DAC operating points as pin codes of D and E. Both ladders are measured at code 0 and every
+// single bit, which gives every code by superposition, and at their full codes and the working codes (E
+// at both signs) to check it. E's code k comes with D at k, or 63 from E's sign bit on.
+std::vector<std::pair<int, int>> dac_points(int d_code, int e_code);
 std::string dac_sources();
-std::string dac_control(double vdd);
+std::string dac_control(double vdd, const std::vector<std::pair<int, int>>& points);
 
-// DAC outputs per pin code, from the lines dac_code code vdp vdn vep ven of the run's log
+// DAC outputs per pin code from the lines dac_point d e vdp vdn vep ven of the run's log. Codes that were
+// not measured come from the bit codes by superposition; the measured ones keep their own values, and
+// the run fails if one lies further than the tolerance from superposition in its differential output.
 struct DacCurve {
     std::array<double, 64> vdp{};
     std::array<double, 64> vdn{};
     std::array<double, 128> vep{};
     std::array<double, 128> ven{};
+    double worst_check_mv = 0.0;
 };
-DacCurve read_dac_curve(const std::string& log, const std::string& source);
+DacCurve read_dac_curve(const std::string& log, const std::string& source, double tolerance_mv = 0.05);
 
 // E's pins stepping from -E to +E at a time, D's pins held
 std::string dac_step_sources(int d_code, int e_code, double vdd, double at);

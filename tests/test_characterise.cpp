@@ -20,14 +20,15 @@ gyre::Figures figures_of(const std::string& text) {
     return figures;
 }
 
-// DAC log lines with D at 4 mV and E at 4 mV a code about 0.5 V, E in two's complement
-std::string dac_log() {
+// DAC log lines at the ops of D 22 and E 44, D and E at 4 mV a code about 0.5 V, E in two's complement
+std::string dac_log(double bend = 0.0) {
     std::string text = "Circuit: dac\n";
-    for (int code = 0; code < 128; ++code) {
-        const double d = code < 64 ? code * 0.004 : 0.0;
-        const double e = (code < 64 ? code : code - 128) * 0.004;
-        text += "dac_code " + std::to_string(code) + " " + std::to_string(0.5 + d / 2) + " " +
-                std::to_string(0.5 - d / 2) + " " + std::to_string(0.5 + e / 2) + " " + std::to_string(0.5 - e / 2) + "\n";
+    for (const auto& [d_code, e_code] : gyre::dac_points(22, 44)) {
+        const double d = d_code * 0.004 + (d_code == 63 ? bend : 0.0);
+        const double e = (e_code < 64 ? e_code : e_code - 128) * 0.004;
+        text += "dac_point " + std::to_string(d_code) + " " + std::to_string(e_code) + " " +
+                std::to_string(0.5 + d / 2) + " " + std::to_string(0.5 - d / 2) + " " + std::to_string(0.5 + e / 2) +
+                " " + std::to_string(0.5 - e / 2) + "\n";
     }
     return text;
 }
@@ -73,13 +74,28 @@ TEST_CASE("pulse drive places one UI on each line one window apart") {
 TEST_CASE("DAC decks and curve") {
     const auto levels = gyre::pin_levels(7, 5, 0.7);
     check(levels.size() == 7 && levels[4] == 0.7 && levels[5] == 0.0 && levels[6] == 0.7, "5 on seven pins");
-    const auto control = gyre::dac_control(0.7);
+    const auto points = gyre::dac_points(22, 44);
+    check(points.size() == 13, "eight bit codes, two full codes and three working codes");
+    check(points[7] == std::make_pair(63, 64) && points[9] == std::make_pair(63, 127), "E's sign bit with D at 63");
+    check(points[10] == std::make_pair(22, 22) && points[12] == std::make_pair(63, 84), "working codes, E at -44");
+    check(gyre::dac_points(16, 32).size() == 11, "working codes that are bit codes are not repeated");
+    const auto control = gyre::dac_control(0.7, points);
     check(control.find("alter ve6 dc = 0.7\n") != std::string::npos, "E's sign pin set");
-    check(control.find("echo dac_code 127 ") != std::string::npos, "last code printed");
+    check(control.find("echo dac_point 63 84 ") != std::string::npos, "last point printed");
     const auto curve = gyre::read_dac_curve(dac_log(), "log");
-    near(curve.vdp[20] - curve.vdn[20], 0.080, 1e-6, "D 20");
+    near(curve.vdp[20] - curve.vdn[20], 0.080, 1e-6, "D 20 by superposition");
+    near(curve.vdp[22] - curve.vdn[22], 0.088, 1e-6, "D 22 direct");
     near(curve.vep[100] - curve.ven[100], -0.112, 1e-6, "E pins 100 are -28");
-    throws([] { gyre::read_dac_curve("dac_code 0 0.5 0.5 0.5 0.5\n", "short"); }, "missing codes");
+    near(curve.vep[84] - curve.ven[84], -0.176, 1e-6, "E pins 84 are -44");
+    check(curve.worst_check_mv < 0.002, "direct codes on the superposition");
+
+    // D 63 bent by 0.03 mV passes and shows, by 0.1 mV fails
+    near(gyre::read_dac_curve(dac_log(0.00003), "log").worst_check_mv, 0.03, 0.002, "small bend reported");
+    throws([] { gyre::read_dac_curve(dac_log(0.0001), "log"); }, "bend over 0.05 mV");
+    throws([] { gyre::read_dac_curve("dac_point 0 0 0.5 0.5 0.5 0.5\n", "short"); }, "missing bit codes");
+    throws([] { gyre::read_dac_curve("dac_point 0 0 0.5 0.5 0.5\n", "short"); }, "short line");
+    throws([] { gyre::read_dac_curve("Circuit: dac\n", "empty"); }, "no points");
+    throws([] { gyre::dac_points(64, 10); }, "D code out of range");
     const auto step = gyre::dac_step_sources(20, 40, 0.7, 1e-9);
     check(step.find("Ve6 e6 0 PWL(0 0.7 1e-09 0.7 1.02e-09 0)") != std::string::npos, "E's sign from -40 to +40: " + step);
     check(step.find("Vd4 d4 0 0.7") != std::string::npos, "D 20 holds pin 4");

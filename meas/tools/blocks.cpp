@@ -49,10 +49,13 @@ int main(int argc, char** argv) {
             gyre::print_figure("d_code", choice.d_code);
             gyre::print_figure("e_code", choice.e_code);
         } else if (step == "dac-deck") {
-            // Write the pin sources and an operating point for every pin code
+            // Write the pin sources and the operating points of the bit codes and the checks
             const double vdd = options.number("vdd");
+            const auto points = gyre::dac_points(static_cast<int>(options.count("d-code")),
+                                                 static_cast<int>(options.count("e-code")));
             gyre::write_text(options.text("sources"), gyre::dac_sources());
-            gyre::write_text(options.text("control"), gyre::dac_control(vdd));
+            gyre::write_text(options.text("control"), gyre::dac_control(vdd, points));
+            gyre::print_figure("points", static_cast<double>(points.size()));
         } else if (step == "dac") {
             // Give the reference pairs at the working codes
             const std::string log = options.text("log");
@@ -67,6 +70,7 @@ int main(int argc, char** argv) {
             gyre::print_figure("ven_v", curve.ven[e]);
             gyre::print_figure("d_threshold_mv", (curve.vdp[d] - curve.vdn[d]) * 1e3);
             gyre::print_figure("e_threshold_mv", (curve.vep[e] - curve.ven[e]) * 1e3);
+            gyre::print_figure("superposition_error_mv", curve.worst_check_mv);
         } else if (step == "dac-step") {
             // Write E's step from -E to +E with D held
             gyre::write_text(options.text("out"),
