@@ -197,15 +197,12 @@ wrdata $name$round.dat$columns" "$decks/slicer.sp" "${parts[@]}"
     done
 }
 
-# Trip points: the upper data slicer at the knots of the trim interpolation and two direct codes to
-# check it, the error slicer at codes 0, +-4 and +-31 to scale the upper curve and +-16 to check that, the
-# lower data slicer at code 0 and one code of each sign. Each test comes in the cycle after a set below
-# the bracket, so that every decision has the same history.
+# Trip points: the upper data and error slicers at the knots of the trim interpolation and two direct
+# codes to check it, the lower data slicer at code 0 and one code of each sign. Each test comes in the
+# cycle after a set below the bracket, so that every decision has the same history.
 {
     for code in 0 1 2 4 8 16 31 33 34 36 40 48 63 21 44; do
         echo "hi_$code $vdp $vdn $code light"
-    done
-    for code in 0 4 31 36 63 16 48; do
         echo "err_$code $vep $ven $code light"
     done
     for code in 0 16 48; do

@@ -139,17 +139,4 @@ std::vector<double> trim_curve(const std::vector<std::pair<int, double>>& trips)
 // The interpolated value at each measured code that is not a knot, against the measured one
 std::vector<std::pair<int, double>> trim_check(const std::vector<std::pair<int, double>>& trips);
 
-// Trim curve of a slicer measured at a few codes, from its twin's full curve in the same unit. On each
-// sign the shift from code 0 is a gain times the twin's shift plus an intercept, through magnitudes 4 and
-// 31, which must be measured for both signs along with code 0. Every other measured code is a check.
-struct ScaledTrim {
-    std::vector<double> curve;
-    double gain_plus = 0.0;
-    double gain_minus = 0.0;
-    double intercept_plus = 0.0;
-    double intercept_minus = 0.0;
-    std::vector<std::pair<int, double>> checks;
-};
-ScaledTrim scaled_trim(const std::vector<double>& twin, const std::vector<std::pair<int, double>>& trips);
-
 }  // namespace gyre

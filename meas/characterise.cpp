@@ -269,18 +269,7 @@ BlockResults block_results(const BlockInputs& in) {
         return curve;
     };
     const auto trim_hi = trim_of("hi_");
-
-    // The error slicer is the upper data slicer's circuit at E, so its curve is the upper one's scaled on
-    // each sign through the few codes measured on it
-    auto err_trips = f.coded("err_");
-    for (auto& entry : err_trips)
-        entry.second *= 1e3;
-    const auto err_fit = scaled_trim(trim_hi, err_trips);
-    for (const auto& [code, difference] : err_fit.checks)
-        if (std::fabs(difference) > in.trim_tolerance_mv)
-            throw std::runtime_error("err_ trim: scaled curve misses code " + std::to_string(code) + " by " +
-                                     std::to_string(difference) + " mV");
-    const auto& trim_err = err_fit.curve;
+    const auto trim_err = trim_of("err_");
     std::vector<double> trim_lo(64);
     for (int code = 0; code < 64; ++code)
         trim_lo[static_cast<size_t>(code)] = -trim_hi[static_cast<size_t>(code ^ 32)];
@@ -295,8 +284,7 @@ BlockResults block_results(const BlockInputs& in) {
     std::string& p = out.params;
     p += "# Block measurements, corner " + in.corner + ", from benches/characterise.sh\n";
     p += "# Slicer figures come from one upper data slicer at +D, one error slicer at +E and one lower data slicer at -D;\n";
-    p += "# the six slicers are identical, so each odd slicer takes its even twin's figures. The error slicer's trim\n";
-    p += "# curve is the upper data slicer's, scaled on each sign through its own codes 4 and 31.\n";
+    p += "# the six slicers are identical, so each odd slicer takes its even twin's figures.\n";
     p += "corner = " + in.corner + "\n";
     p += line("vdd_v", in.vdd);
     p += line("ui_ps", in.ui_ps);
@@ -348,10 +336,6 @@ BlockResults block_results(const BlockInputs& in) {
     h += line("trim_step_max_mv", trim_step, "%.3f");
     h += line("trim_plus31_mv", trim_hi[31], "%.3f");
     h += line("trim_minus31_mv", trim_hi[63], "%.3f");
-    h += line("trim_err_gain_plus", err_fit.gain_plus, "%.4f");
-    h += line("trim_err_gain_minus", err_fit.gain_minus, "%.4f");
-    h += line("trim_err_intercept_plus_mv", err_fit.intercept_plus, "%.3f");
-    h += line("trim_err_intercept_minus_mv", err_fit.intercept_minus, "%.3f");
     h += line("dac_d_step_mv", (dac_d[63] - dac_d[0]) / 63, "%.3f");
     h += line("dac_e_step_mv", (dac_e[63] - dac_e[64]) / 127, "%.3f");
     h += line("dac_e_tau_ns", f.number("tau_ns"));
@@ -367,11 +351,6 @@ BlockResults block_results(const BlockInputs& in) {
                   (f.number("lo_16") - f.number("lo_0")) * 1e3, (f.number("lo_48") - f.number("lo_0")) * 1e3,
                   trim_lo[16], trim_lo[48]);
     out.notes = buffer;
-    for (const auto& [code, difference] : err_fit.checks) {
-        std::snprintf(buffer, sizeof buffer, "; error slicer, code %d: scaled curve %+.3f mV from direct", code,
-                      difference);
-        out.notes += buffer;
-    }
     return out;
 }
 

@@ -275,50 +275,6 @@ TEST_CASE("search states reject garbled lines") {
     throws([] { gyre::read_searches("# nothing\n", "x"); }, "empty state");
 }
 
-TEST_CASE("scaled trim fits a gain and an intercept on each sign of the twin's curve") {
-    std::vector<double> twin(64, 0.0);
-    for (int code = 1; code < 32; ++code) {
-        twin[code] = 2.0 * code - 0.02 * code * code;
-        twin[32 + code] = -(1.8 * code - 0.01 * code * code);
-    }
-    auto shift = [&](int code) {
-        if (code % 32 == 0)
-            return 0.0;
-        return code < 32 ? 1.25 * twin[code] - 0.3 : 1.1 * twin[code] + 0.2;
-    };
-    std::vector<std::pair<int, double>> trips;
-    for (int code : {0, 4, 31, 36, 63, 16, 48})
-        trips.push_back({code, 180.0 + shift(code)});
-    const auto fit = gyre::scaled_trim(twin, trips);
-    near(fit.gain_plus, 1.25, 1e-9, "gain above code 0");
-    near(fit.gain_minus, 1.1, 1e-9, "gain below code 0");
-    near(fit.intercept_plus, -0.3, 1e-9, "intercept above code 0");
-    near(fit.intercept_minus, 0.2, 1e-9, "intercept below code 0");
-    near(fit.curve[0], 0.0, 1e-12, "code 0");
-    near(fit.curve[32], 0.0, 1e-12, "negative zero");
-    near(fit.curve[11], shift(11), 1e-9, "positive code between fit codes");
-    near(fit.curve[32 + 27], shift(32 + 27), 1e-9, "negative code between fit codes");
-    check(fit.checks.size() == 2 && fit.checks[0].first == 16 && fit.checks[1].first == 48, "two check codes");
-    near(fit.checks[0].second, 0.0, 1e-9, "check at 16");
-
-    // Swapped signs give swapped gains
-    std::vector<double> mirrored(64);
-    for (int code = 0; code < 64; ++code)
-        mirrored[code] = twin[code ^ 32];
-    std::vector<std::pair<int, double>> swapped;
-    for (const auto& [code, trip] : trips)
-        swapped.push_back({code % 32 == 0 ? code : code ^ 32, trip});
-    const auto flipped = gyre::scaled_trim(mirrored, swapped);
-    near(flipped.gain_plus, 1.1, 1e-9, "gains follow the signs");
-    near(flipped.gain_minus, 1.25, 1e-9, "gains follow the signs");
-
-    trips.erase(trips.begin() + 2);
-    throws([&] { gyre::scaled_trim(twin, trips); }, "fit code 31 missing");
-    throws([&] { gyre::scaled_trim(std::vector<double>(63, 1.0), trips); }, "short twin curve");
-    throws([&] { gyre::scaled_trim(std::vector<double>(64, 0.0), {{0, 1}, {4, 2}, {31, 3}, {36, 1}, {63, 0}}); },
-           "flat twin curve");
-}
-
 TEST_CASE("trim curve interpolates each sign over the magnitude and keeps direct codes") {
     auto shift = [](int code) {
         const double m = code % 32;

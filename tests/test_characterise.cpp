@@ -147,10 +147,6 @@ TEST_CASE("block results gather offsets, sensitivities and trim curves") {
     for (int code : {0, 1, 2, 4, 8, 16, 31, 33, 34, 36, 40, 48, 63, 21, 44}) {
         const double shift = (code < 32 ? code : -(code - 32)) * 0.002;
         text += "hi_" + std::to_string(code) + " = " + std::to_string(d + 0.010 + shift) + "\n";
-    }
-    // Error slicer's trim 1.25 times the upper's above code 0, 1.1 times below
-    for (int code : {0, 4, 31, 36, 63, 16, 48}) {
-        const double shift = code < 32 ? code * 0.0025 : -(code - 32) * 0.0022;
         text += "err_" + std::to_string(code) + " = " + std::to_string(e + 0.010 + shift) + "\n";
     }
     text += "lo_0 = " + std::to_string(-d + 0.003) + "\nlo_16 = 0\nlo_48 = 0\n";
@@ -172,22 +168,10 @@ TEST_CASE("block results gather offsets, sensitivities and trim curves") {
     near(params.list("slicer_sensitivity_mv")[0], 0.3, 1e-4, "sensitivity from both directions");
     near(params.list("trim_even_hi_mv")[31], 62, 1e-3, "trim +31");
     near(params.list("trim_even_lo_mv")[31], 62, 1e-3, "lower slicer's +31 is the upper's -31 negated");
-    near(params.list("trim_even_err_mv")[31], 77.5, 1e-3, "error trim +31 scaled");
-    near(params.list("trim_even_err_mv")[32 + 10], -22, 1e-3, "error trim -10 scaled");
-    near(params.list("trim_odd_err_mv")[0], 0, 1e-12, "error trim code 0");
     near(params.list("dac_e_mv")[127], -4, 1e-3, "E at -1");
     check(params.list("pulse_victim_ctle3_mv").size() == 3, "pulses carried over");
     auto headline = figures_of(results.headline);
     near(headline.number("ctle_code"), 3, 0, "widest opening");
     near(headline.number("slicer_memory_hi_mv"), 0.4, 1e-3, "memory");
     near(headline.number("trim_step_max_mv"), 2, 1e-3, "largest trim step");
-    near(headline.number("trim_err_gain_plus"), 1.25, 1e-3, "error trim gain above code 0");
-    near(headline.number("trim_err_gain_minus"), 1.1, 1e-3, "error trim gain below code 0");
-
-    // A check code far off the scaled curve stops the run
-    auto bent = text;
-    const auto at = bent.find("err_16 = ");
-    bent.replace(at, bent.find('\n', at) - at, "err_16 = " + std::to_string(e + 0.010 + 0.045));
-    inputs.figures = figures_of(bent);
-    throws([&] { gyre::block_results(inputs); }, "error trim check off by 5 mV");
 }
