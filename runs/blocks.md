@@ -215,7 +215,7 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 | Trim curves | monotonic cubic over the magnitude through codes 0, 1, 2, 4, 8, 16 and 31 of each sign, checked at codes 21 and 44 (the run fails above 3 mV); the lower data slicer's curve is the upper's mirrored and checked at codes 16 and 48 | checks within 0.3 to 0.7 mV |
 | Sensitivity | half the span, rising and falling, between the level that settles q by 62.5 ps and the trip point read at 110 ps, 8 runs each | 0.031 mV (a figure at 0.0312 mV means below that) |
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
-| Threshold DAC curves | operating point at every D and E pin code, with the CTLE on ictle and the sense inputs at the CTLE's measured common mode | exact; midpoint 0.50 mV below the common mode at tt |
+| Threshold DAC curves | operating points at code 0, every single bit, the full codes and the working codes (E at both signs), with the CTLE on ictle and the sense inputs at the CTLE's measured common mode; the other codes by superposition of the bit codes, which must meet every direct code within 0.05 mV | within 0.012 mV of an operating point at every code; midpoint 0.50 mV below the common mode at tt |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
 | Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt |
 
@@ -316,3 +316,80 @@ A 1 ps step reference of the same 3.3 ns clock deck puts the bench's ck0 crossin
 ### Where the time goes
 
 A trip deck runs 33 slicers over two clock cycles, and every slicer is 26 devices and a trim DAC of 62. At tt each Newton iteration costs about 31 ms, almost all of it in loading the FinFET models, and a deck takes about 530 iterations; at ff the transient needs four iterations a time point instead of three. The eight rounds of bisection on a bracket of 100 mV (up to 193 mV at trim code 31) are what leave the trip points within 0.2 to 0.4 mV. The interpolator sweep holds 64 codes for three periods each over 25.9 ns with 466 devices, and its time points come from the 5 ps step limit and the phase sources' corners. Neither can be shortened without changing what it measures, as the table above shows, so the remaining choices are fewer trip rounds (each round is an eighth of the trip searches) or a faster machine for these benches.
+
+## Second cut of the cost
+
+The threshold DAC deck now solves 13 operating points instead of 128. Each R-2R ladder is linear in its code, so the bench measures both ladders at code 0 and at every single bit and builds the other codes by superposition (`blocks dac`, `read_dac_curve` in `meas/characterise.cpp`). It also measures the full codes (D 63, E 127) and the working codes (D, +E and -E), keeps their direct values and fails if one of them lies more than 0.05 mV from superposition in its differential output. Each operating point sets E's pins to code k and D's to k, or to 63 once E's sign bit is set, as the 128-point deck did, so the 13 operating points are the same circuits as before and give the same values to the last printed digit. The slicer searches therefore see the same reference pairs.
+
+Superposition was checked against the 128-point curves of the base set (`/work/scratch/model_base/spec/model/C/dac_curve.log`):
+
+| Corner | Worst differential error, D / E (mV) | Worst single-ended error, vep / ven (mV) |
+|---|---|---|
+| tt | 0.005 / 0.006 | 0.086 / 0.086 |
+| ss | 0.012 / 0.010 | 0.142 / 0.140 |
+| ss_cold | 0.004 / 0.005 | 0.083 / 0.082 |
+| ff | 0.004 / 0.004 | 0.057 / 0.057 |
+
+The single-ended values move with the common-mode loop, so they are taken only at the measured codes, where the searches read them. The model reads only the differential tables (`dac_d_mv`, `dac_e_mv`).
+
+A search whose deck stops on a too-small step at the first clock edge and passes with `tran 2p` now keeps `tran 2p` for its later rounds. The failed attempt costs about twice the finer run, so this only limits the cost of a corner where the failure repeats. No run below needed the finer step.
+
+### Runs
+
+Before is the bench at main's head (f86495b, `build/signoff/char2_C`, the last table of "Cost without a shared result"), and after is this bench, each run from the worktree's root one corner at a time, two corners at once, as
+
+    signoff sim signoff/lane.toml model --corner C -j 1 --out build/signoff/char3_C
+
+Other designers' benches loaded the machine (load average 9 to 11 on 8 cores). The figures are the sums of each run's `deck_times.txt`. All figures are from the schematic.
+
+| Corner | Pulses (s) | DAC curve (s) | DAC curve and E step (s) | Trip points (s) | Sampling instant (s) | Settle and decide (s) | Interpolator sweep (s) | All decks before / after (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.6 / 18.8 | 12.2 / 0.9 | 17.4 / 4.5 | 168.5 / 147.7 | 20.7 / 17.9 | 41.0 / 51.3 | 161.2 / 181.5 | 434.4 / 421.7 |
+| ss | 20.1 / 21.5 | 5.8 / 0.7 | 10.3 / 6.9 | 155.4 / 125.9 | 16.6 / 12.2 | 38.8 / 30.9 | 167.3 / 132.4 | 408.5 / 329.8 |
+| ss_cold | 23.5 / 25.3 | 24.1 / 3.3 | 28.1 / 9.2 | 161.5 / 124.6 | 18.8 / 13.2 | 48.2 / 40.1 | 159.6 / 134.8 | 439.7 / 347.2 |
+| ff | 19.9 / 18.8 | 7.5 / 0.7 | 11.5 / 4.2 | 193.1 / 163.2 | 16.4 / 24.3 | 60.1 / 72.3 | 184.5 / 167.1 | 485.5 / 449.9 |
+
+Only the DAC curve changed. It saves 5 to 21 s a corner; every other difference, up to 21% on decks that did not change, is the machine's load. The characterisation still costs 330 to 450 CPU seconds a corner under this load, over the 240 s aim.
+
+### Figures
+
+Every figure of `model.params` is the same as before at every corner except the DAC tables, which move by up to 0.006 mV at tt, 0.012 mV at ss, 0.005 mV at ss_cold and 0.004 mV at ff. The headline gains `dac_superposition_error_mv` (0.005, 0.008, 0.003 and 0.002 mV). The model bench's counts, with the model at main's head (which differs from the one of the base set) and the base set's parameters run by hand as `build/bin/model --params model.params --no-lane` in `build/diag/model_C`:
+
+| Corner | Errors at +200 / -200 ppm, base parameters | This bench |
+|---|---|---|
+| tt | 22 / 16 | 28 / 21 |
+| ss | 1 / 0 | 1 / 0 |
+| ss_cold | 53 / 0 | 53 / 0 |
+| ff | 3,879 / 4,412 | 3,860 / 4,457 |
+
+Every run locked at both offsets and checked 10,000,064 bits. The tt counts moved with DAC tables that moved by 0.006 mV, which shows again that the model's error count cannot rank a measurement's accuracy.
+
+### Attempts that were dropped
+
+**Fewer slicers in the trip decks.** The upper data slicer and the error slicer are the same circuit with the same trim DAC, so the error slicer's trim curve was built from the upper one's full curve, scaled on each sign by a gain and an intercept through the error slicer's own codes +-4 and +-31, and checked at +-16 (the run would fail above 3 mV). The trip decks then carried 25 slicers instead of 33 (error slicer at codes 0, 4, 16, 31, 36, 48 and 63). It was run as `signoff sim signoff/lane.toml model --corner tt -j 1 --out build/signoff/char3a_tt` at commit f54cdc0, and at ff as `... --corner ff -j 1 --out build/signoff/char3b_ff` at commit d96ac89, which keeps the finer step after a failure. The ff run stopped after its settle and decide searches because the script was edited while it ran, so it gives trip points and their cost only.
+
+| Figure | tt | ff |
+|---|---|---|
+| Trip decks, 8 rounds (s) | 100.2, against 168.5 | 227.7, against 193.1 |
+| Trip points against the 33-slicer deck | the same to the last digit | -2.31 to +3.77 mV (every round ran at `tran 2p`) |
+| Error slicer's trim table against the direct curve | up to 0.54 mV (code 10), 0.23 mV rms | |
+| Model errors at +200 / -200 ppm, base parameters against these | 22 / 16 against 10 / 6 | |
+
+At ff every round's deck stopped at the first clock edge ("timestep too small" at 150 ps, node `xhi_0.xslicer.s`), as the nodeset attempt did, after 35 to 42 CPU seconds, and passed with `tran 2p`. The finer step moved the ff trip points by about 1 mV at code 0 and by up to 3.8 mV at code -31, far beyond the searches' 0.2 to 0.4 mV, and the trip decks cost more than before. Six changes to the ff deck were tried by hand on copies of its round decks (`build/diag/ff`, `ngspice -b`):
+
+| Change to the 25-slicer ff deck | Result |
+|---|---|
+| Slicers in the 33-slicer deck's order | stops at 150 ps |
+| `.option method=gear` | stops at 150 ps |
+| `.option rshunt=1e12` | stops at 150 ps |
+| Largest step 4 ps | passes (15.0 s), but at tt 10 of the 25 last-round decisions differ from those of 5 ps and of 2 ps, which agree with each other |
+| Breakpoints every 1 ps over the first clock edge | passes, with the same decisions as `tran 2p` at ff and as 5 ps at tt, but 189 time points against 119 at tt (2.5 ps spacing: 146) |
+| Without `noopiter` | passes (17.8 s), and gives back the 100 operating-point iterations that `noopiter` saves |
+
+None of these leaves the figures in place at a lower cost, so the trip decks keep 33 slicers. The scaled curve itself would hold: built from the base set's trip points, it lies within 0.74 mV of every directly measured code at every corner, the error tables move by up to 0.74 mV (0.28 mV rms), and the model gives 1 / 0 errors at ss (base 1 / 0), 0 / 0 at ss_cold (base 53 / 0) and 3,774 / 4,461 at ff (base 3,879 / 4,412). That preview was made with `build/bin/blocks params` on copies of the base run folders and `build/bin/model --params model.params --no-lane`.
+
+**One DC sweep of a code source.** A source swept from 0 to 127 in steps of 1 drove the pins through B sources (bit b is `floor((code + 0.5) / 2^b) - 2 floor((code + 0.5) / 2^(b+1))`). The sweep's continuation failed at every code and fell back to gmin stepping, so it took 21.8 s against 12.1 s for the 128 operating points at tt; with `.option itl2=200` it took 38.1 s and with `rshunt=1e12` 51.0 s.
+
+**The operating point once per search.** Every round of a search solves its own operating point (165 of about 530 iterations in a trip deck), because each round's set level differs. Reusing it failed at ff in the first round of attempts (`.nodeset`, above), and the ff deck's sensitivity to the operating point shown in the table above leaves no safe way to share it.
+
+The ff trip decks sit close to the first-edge failure: removing slicers, reordering or changing the operating point's solution moves a deck across it. Since removing slicers left every trip point at tt in place, the 2 ps runs suggest that the ff trip points depend on the time step by about 1 mV, which the bench's stated 0.2 to 0.4 mV does not include. At tt 5 ps and 2 ps gave the same decisions in the one deck compared.
