@@ -155,14 +155,17 @@ logic-lint:
 
 # The PRBS pair uses only part of rx_pkg, so its unused parameters are expected
 $(LOGIC_BUILD)/prbs_pair/test_prbs: $(RTL_FILES) tb/prbs_pair.sv tb/test_prbs.cpp tb/check.hpp meas/prbs.hpp
+	@mkdir -p $(dir $@)
 	$(LOGIC_VERILATOR) -Wno-UNUSEDPARAM -Mdir $(LOGIC_BUILD)/prbs_pair -o test_prbs \
 	    rtl/rx_pkg.sv rtl/prbs7_gen.sv rtl/prbs7_chk.sv tb/prbs_pair.sv tb/test_prbs.cpp --top-module prbs_pair
 
 $(LOGIC_BUILD)/rx_top/test_sequencer: $(RTL_FILES) tb/test_sequencer.cpp tb/rx_harness.hpp tb/check.hpp meas/prbs.hpp
+	@mkdir -p $(dir $@)
 	$(LOGIC_VERILATOR) -Mdir $(LOGIC_BUILD)/rx_top -o test_sequencer \
 	    -f rtl/files.f tb/test_sequencer.cpp --top-module rx_top
 
 $(LOGIC_BUILD)/mm_cdr/test_clock_loop: rtl/rx_pkg.sv rtl/mm_cdr.sv tb/test_clock_loop.cpp tb/check.hpp
+	@mkdir -p $(dir $@)
 	$(LOGIC_VERILATOR) -Wno-UNUSEDPARAM -Wno-UNUSEDSIGNAL -Mdir $(LOGIC_BUILD)/mm_cdr -o test_clock_loop \
 	    rtl/rx_pkg.sv rtl/mm_cdr.sv tb/test_clock_loop.cpp --top-module mm_cdr
 
