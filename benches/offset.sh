@@ -144,12 +144,43 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"
         cat "$name.plan" >> "$stage.plan"
+        recheck "$name"
         cat "$name.trips" >> "$stage.trips"
     done
 }
 
+# Search once more every search of a deck that ended at its start, after the references have settled
+# further, and keep a trip point only where the re-check converged
+recheck() {
+    local name=$1 again=${1}_recheck stop undecided
+    undecided=$(awk '$1 == "undecided" { print $3 }' "$name.trips.out")
+    [ -n "$undecided" ] || fail "offset trips printed no count of undecided searches for $name"
+    [ "$undecided" -gt 0 ] || return 0
+    log "$name: $undecided searches undecided, re-checking them"
+    "$bin/offset" recheck --stage "$stage" --plan "$name.plan" --trips "$name.trips" --vdd "$vdd" --cm "$ctle_cm" \
+        --deck "$again.stimulus.sp" --out "$again.plan" --columns "$again.columns" > "$again.deck.out" \
+        2> "$again.deck.err" || fail "offset recheck failed: $(cat "$again.deck.err")"
+    stop=$(awk '$1 == "stop" { print $3 }' "$again.deck.out")
+    write_deck "$again" ".include $work/drawn.sp" "set wr_singlescale
+set wr_vecnames
+tran 5p $stop 0 4p
+wrdata $again.dat $(cat "$again.columns")" "$decks/search.sp" "$work/$again.stimulus.sp"
+    run_deck_finer "$again" "tran 5p $stop 0 2p"
+    "$bin/offset" trips --stage recheck --plan "$again.plan" --wave "$again.dat" --vdd "$vdd" --out "$again.trips" \
+        > "$again.trips.out" 2> "$again.trips.err" || fail "offset trips failed: $(cat "$again.trips.err")"
+    rm -f "$again.dat"
+    "$bin/offset" confirm --trips "$name.trips" --rechecks "$again.trips" --out "$name.confirmed.trips" \
+        > "$again.confirm.out" 2> "$again.confirm.err" || fail "offset confirm failed: $(cat "$again.confirm.err")"
+    [ -s "$again.confirm.err" ] && log "$(cat "$again.confirm.err")"
+    mv "$name.trips" "$name.first.trips"
+    mv "$name.confirmed.trips" "$name.trips"
+    awk -v stage="$stage" '$1 == "rechecked" { r = $3 } $1 == "confirmed" { c = $3 } $1 == "undecided" { u = $3 }
+        END { print stage, r, c, u }' "$again.confirm.out" >> rechecks.txt
+}
+
 # Offsets at trim 0 at the 200 mV level's thresholds, the error slicers at both signs, then the trim curves
 : > offsets.plan; : > offsets.trips; : > trims.plan; : > trims.trips; : > check.plan; : > check.trips
+: > rechecks.txt
 run_searches offsets ""
 run_searches trims range --offsets offsets.trips --knots 31,63
 searched_seeds=$step_seeds run_searches trims step --offsets offsets.trips --knots 15,16
@@ -186,7 +217,12 @@ run_searches check "" --codes codes.txt --ctle ctle.txt
 "$bin/offset" summary --measure-plan measure.plan --check-plan check.plan --measure-trips measure.trips \
     --check-trips check.trips --ctle ctle.txt --failed failed.txt --levels "$levels" > summary.out 2> summary.err \
     || fail "offset summary failed: $(cat summary.err)"
+[ -s summary.err ] && log "$(cat summary.err)"
 grep -E '^[a-z0-9_]+ = ' summary.out || fail "offset summary printed no figures"
+
+# Searches that ended at their start, and those of them that stayed undecided after their re-check
+awk '{ r += $2; c += $3; u += $4 } END { printf "searches_rechecked = %d\nsearches_confirmed = %d\nsearches_undecided = %d\n", r, c, u }' \
+    rechecks.txt
 
 # CPU time of every child
 times > times.txt

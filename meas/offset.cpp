@@ -151,6 +151,38 @@ Trip trip_of(const std::vector<Test>& tests, double allowed_overlap) {
     return {(highest_low + lowest_high) / 2, lowest_high - highest_low};
 }
 
+bool converged(const std::vector<Test>& tests, double resolution) {
+    if (tests.size() < 2 || tests.front().decision < 0)
+        return false;
+
+    // Final bracket, and the one the tests after the first set alone
+    double highest_low = -HUGE_VAL, lowest_high = HUGE_VAL;
+    double later_low = -HUGE_VAL, later_high = HUGE_VAL;
+    for (size_t n = 0; n < tests.size(); ++n) {
+        const Test& test = tests[n];
+        if (test.decision == 0) {
+            highest_low = std::max(highest_low, test.x);
+            if (n > 0)
+                later_low = std::max(later_low, test.x);
+        } else if (test.decision == 1) {
+            lowest_high = std::min(lowest_high, test.x);
+            if (n > 0)
+                later_high = std::min(later_high, test.x);
+        }
+    }
+    if (!std::isfinite(later_low) || !std::isfinite(later_high))
+        return false;
+    if (later_low != highest_low || later_high != lowest_high)
+        return false;
+    return std::fabs((highest_low + lowest_high) / 2 - tests.front().x) > resolution;
+}
+
+double recheck_start(double start, double result, double offset) {
+    if (!(offset > 0.0))
+        throw std::invalid_argument("a re-check needs a positive offset from the result");
+    return result < start ? result - offset : result + offset;
+}
+
 std::vector<int> trim_knots() {
     return {15, 16, 31, 63};
 }
@@ -270,22 +302,77 @@ std::vector<Search> parse_plan(const std::string& text, const std::string& sourc
     return plan;
 }
 
-TripTable parse_trips(const std::string& text, const std::string& source) {
-    TripTable trips;
+std::vector<TripLine> parse_trip_lines(const std::string& text, const std::string& source) {
+    std::vector<TripLine> lines;
     for (const auto& [line, words] : word_lines(text)) {
-        Searched trip;
-        const bool ok = words.size() == 6 && parse_number(words[3], trip.value) &&
-                        parse_number(words[4], trip.bracket) &&
-                        (words[5] == "found" || words[5] == "below" || words[5] == "above");
+        TripLine entry;
+        const bool ok = words.size() == 6 && parse_number(words[3], entry.trip.value) &&
+                        parse_number(words[4], entry.trip.bracket) &&
+                        (words[5] == "found" || words[5] == "below" || words[5] == "above" || words[5] == "undecided");
         if (!ok)
             throw std::runtime_error(source + ": unreadable trip line '" + line + "'");
-        trip.found = words[5] == "found";
-        if (!trips[words[1]].emplace(words[2], trip).second)
-            throw std::runtime_error(source + ": trip point " + words[2] + " of " + words[1] + " given twice");
+        entry.instance = words[0];
+        entry.slicer = words[1];
+        entry.label = words[2];
+        entry.status = words[5];
+        entry.trip.found = entry.status == "found" || entry.status == "undecided";
+        entry.trip.decided = entry.status != "undecided";
+        lines.push_back(entry);
     }
-    if (trips.empty())
+    if (lines.empty())
         throw std::runtime_error(source + ": no trip points");
+    return lines;
+}
+
+std::string format_trip_line(const TripLine& line) {
+    char text[256];
+    std::snprintf(text, sizeof text, "%s %s %s %.6f %.6f %s\n", line.instance.c_str(), line.slicer.c_str(),
+                  line.label.c_str(), line.trip.value, line.trip.bracket, line.status.c_str());
+    return text;
+}
+
+TripTable parse_trips(const std::string& text, const std::string& source) {
+    TripTable trips;
+    for (const auto& line : parse_trip_lines(text, source))
+        if (!trips[line.slicer].emplace(line.label, line.trip).second)
+            throw std::runtime_error(source + ": trip point " + line.label + " of " + line.slicer + " given twice");
     return trips;
+}
+
+Confirmation confirm(const std::vector<TripLine>& first, const std::vector<TripLine>& rechecks) {
+    std::map<std::pair<std::string, std::string>, const TripLine*> by_search;
+    for (const auto& recheck : rechecks)
+        if (!by_search.emplace(std::make_pair(recheck.slicer, recheck.label), &recheck).second)
+            throw std::runtime_error("search " + recheck.label + " of " + recheck.slicer + " re-checked twice");
+
+    Confirmation result;
+    for (const auto& line : first) {
+        const auto found = by_search.find({line.slicer, line.label});
+        if (line.status != "undecided") {
+            if (found != by_search.end())
+                throw std::runtime_error(line.instance + ": re-checked, but its search was not undecided");
+            result.lines.push_back(line);
+            continue;
+        }
+        if (found == by_search.end())
+            throw std::runtime_error(line.instance + ": undecided and never re-checked");
+        ++result.rechecked;
+        const TripLine& recheck = *found->second;
+        by_search.erase(found);
+        TripLine kept = line;
+        if (recheck.status == "found") {
+            kept.trip = recheck.trip;
+            kept.status = "found";
+            ++result.confirmed;
+        } else {
+            result.undecided.push_back(line.instance);
+        }
+        result.lines.push_back(kept);
+    }
+    if (!by_search.empty())
+        throw std::runtime_error("a re-check of " + by_search.begin()->first.first + " " +
+                                 by_search.begin()->first.second + " matches no search");
+    return result;
 }
 
 std::map<long, CtleOffset> parse_ctle(const std::string& text, const std::string& source) {
@@ -376,6 +463,12 @@ Summary summarise(const std::vector<Search>& measure_plan, const TripTable& meas
         slicers.insert(search.slicer);
         if (search.label.rfind("t0_", 0) != 0)
             continue;
+        if (!trip.decided)
+            for (const char* figure : {"untrimmed_max_mv", "untrimmed_upper_mean_mv", "untrimmed_upper_sigma_mv",
+                                       "untrimmed_lower_mean_mv", "untrimmed_lower_sigma_mv", "untrimmed_error_mean_mv",
+                                       "untrimmed_error_sigma_mv", "untrimmed_error_minus_mean_mv",
+                                       "untrimmed_error_minus_sigma_mv"})
+                summary.undecided[figure].insert(search.instance);
         const double offset = trip.value - (search.refp - search.refn);
         const Kind kind = kind_of(search.slicer);
         const std::string group = kind == Kind::upper ? "upper"
@@ -398,17 +491,34 @@ Summary summarise(const std::vector<Search>& measure_plan, const TripTable& meas
     summary.range_minus = std::numeric_limits<double>::infinity();
     for (const auto& name : slicers) {
         std::map<std::string, double> labelled;
-        for (const auto& [label, trip] : measured.at(name))
+        std::set<std::string> undecided;
+        for (const auto& [label, trip] : measured.at(name)) {
             labelled[label] = trip.value;
-        const double zero = lookup(measured, name, zero_label(kind_of(name), base_level)).value;
+            if (!trip.decided)
+                undecided.insert(label);
+        }
+        const std::string zero_at = zero_label(kind_of(name), base_level);
+        const double zero = lookup(measured, name, zero_at).value;
         const auto trips = searched_trims(zero, labelled);
         const auto curve = trim_curve(trips);
         summary.range_plus = std::min(summary.range_plus, curve[31]);
         summary.range_minus = std::min(summary.range_minus, -curve[63]);
-        if (trips.count(15) > 0) {
+        const bool carry = trips.count(15) > 0;
+        if (carry) {
             summary.step_max = std::max(summary.step_max, largest_trim_step(curve));
             ++summary.step_slicers;
         }
+
+        // Figures that rest on an undecided search of this slicer
+        const auto flag = [&](const std::string& figure, std::initializer_list<std::string> labels) {
+            for (const auto& label : labels)
+                if (undecided.count(label) > 0)
+                    summary.undecided[figure].insert(name + "_" + label);
+        };
+        flag("trim_range_plus_mv", {zero_at, "c31"});
+        flag("trim_range_minus_mv", {zero_at, "c63"});
+        if (carry)
+            flag("trim_step_max_mv", {zero_at, "c15", "c16", "c31", "c63"});
     }
     if (summary.step_slicers < step_slicers)
         throw std::runtime_error("the carry from +15 to +16 was searched on " + std::to_string(summary.step_slicers) +
@@ -428,10 +538,16 @@ Summary summarise(const std::vector<Search>& measure_plan, const TripTable& meas
             throw std::runtime_error(search.instance + ": a data slicer checked at E-");
         if (!signs_checked[search.slicer][level].insert(minus).second)
             throw std::runtime_error(search.instance + ": checked twice");
-        const double miss = std::fabs(lookup(checked, search.slicer, search.label).value - search.intended);
+        const Searched& trip = lookup(checked, search.slicer, search.label);
+        const double miss = std::fabs(trip.value - search.intended);
+        const std::string group = (kind == Kind::error ? "error_h" : "data_h") + std::to_string(level);
         summary.trimmed_max = std::max(summary.trimmed_max, miss);
-        double& worst = summary.trimmed_max_by[(kind == Kind::error ? "error_h" : "data_h") + std::to_string(level)];
+        double& worst = summary.trimmed_max_by[group];
         worst = std::max(worst, miss);
+        if (!trip.decided) {
+            summary.undecided["trimmed_max_mv"].insert(search.instance);
+            summary.undecided["trimmed_" + group + "_max_mv"].insert(search.instance);
+        }
     }
 
     // A slicer is a sample only when it was checked at every level; one checked at some is reported

@@ -3,6 +3,7 @@
 
 #include <cstdint>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -59,6 +60,15 @@ struct Trip {
 // search must have seen both decisions, and the two sets may overlap by at most allowed_overlap.
 Trip trip_of(const std::vector<Test>& tests, double allowed_overlap);
 
+// Whether a search followed its trip point. A search whose trip point drifts while it runs ends at its own
+// start, because its first test decides one way and every later test the other. It is undecided when its
+// result lies within one resolution of its start, when its start is an edge of its final bracket, or when
+// the tests after the first saw one decision only.
+bool converged(const std::vector<Test>& tests, double resolution);
+
+// Start of the re-check of an undecided search, offset from its result on the side away from its start
+double recheck_start(double start, double result, double offset);
+
 // Trim curve of a sign-and-magnitude trim, the trip point's shift from code 0 at each pin code, straight
 // between the measured codes of each sign. Codes 0, 31 and 63 must be among them. The bench measures 15
 // and 16 on the positive side only, so that one major carry is a measured step.
@@ -100,13 +110,36 @@ struct Search {
 std::vector<Search> parse_plan(const std::string& text, const std::string& source);
 
 // One searched trip point. A check beyond its search's reach keeps the farthest input tried.
+// An undecided search keeps its value for the log only.
 struct Searched {
     double value = 0.0;
     double bracket = 0.0;
     bool found = true;
+    bool decided = true;
 };
 using TripTable = std::map<std::string, std::map<std::string, Searched>>;
 TripTable parse_trips(const std::string& text, const std::string& source);
+
+// One line of a trips file: instance, slicer, label, value, bracket and found, below, above or undecided
+struct TripLine {
+    std::string instance;
+    std::string slicer;
+    std::string label;
+    Searched trip;
+    std::string status = "found";
+};
+std::vector<TripLine> parse_trip_lines(const std::string& text, const std::string& source);
+std::string format_trip_line(const TripLine& line);
+
+// Each undecided search takes its re-check's result where the re-check converged and stays undecided
+// otherwise. Every undecided search must have exactly one re-check, and every re-check an undecided search.
+struct Confirmation {
+    std::vector<TripLine> lines;
+    int rechecked = 0;
+    int confirmed = 0;
+    std::vector<std::string> undecided;
+};
+Confirmation confirm(const std::vector<TripLine>& first, const std::vector<TripLine>& rechecks);
 
 // CTLE output offsets of each die in mV, in normal mode and in cal
 struct CtleOffset {
@@ -133,6 +166,9 @@ struct Summary {
     double range_minus = 0.0;
     double step_max = 0.0;
     int step_slicers = 0;
+    // Figures that rest on an undecided search, by the figure's name, with those searches; such a figure
+    // has no value
+    std::map<std::string, std::set<std::string>> undecided;
 };
 
 // The trim-0 searches of the measure plan sit at base_level. The trim's range is the worst over every

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -23,9 +24,10 @@ const std::string pair_circuit =
     "Xload a b vss load\n"
     ".ends pair\n";
 
-// Run the bench's search on an ideal slicer with the given trip point and return its tests
-std::vector<gyre::offset::Test> ideal_search(double trip, double centre, const gyre::offset::Segment& segment,
-                                             double vdd) {
+// Run the bench's search on an ideal slicer whose trip point moves from first_trip to later_trip after the
+// search's first test, and return its tests
+std::vector<gyre::offset::Test> drifting_search(double first_trip, double later_trip, double centre,
+                                                const gyre::offset::Segment& segment, double vdd) {
     gyre::Trace x, q;
     double level = centre;
     double decision = 0.0;
@@ -37,7 +39,7 @@ std::vector<gyre::offset::Test> ideal_search(double trip, double centre, const g
         const double edge = segment.edges[n];
         x.time.push_back(edge);
         x.value.push_back(level);
-        decision = level > trip ? vdd : 0.0;
+        decision = level > (n <= 1 ? first_trip : later_trip) ? vdd : 0.0;
         q.time.push_back(edge + 30e-12);
         q.value.push_back(decision);
         if (n > 0)
@@ -48,6 +50,12 @@ std::vector<gyre::offset::Test> ideal_search(double trip, double centre, const g
         q.value.push_back(decision);
     }
     return gyre::offset::tests_of(x, q, segment, vdd);
+}
+
+// The same search on a slicer whose trip point stays put
+std::vector<gyre::offset::Test> ideal_search(double trip, double centre, const gyre::offset::Segment& segment,
+                                             double vdd) {
+    return drifting_search(trip, trip, centre, segment, vdd);
 }
 
 gyre::test::Register draw_is_reproducible("offset: the seeded draw repeats and moves with the seed", [] {
@@ -195,6 +203,92 @@ gyre::test::Register threshold_line("offset: threshold gain and intercept from E
     near(line.gain, 0.8, 1e-12, "gain");
     near(line.intercept, 0.003, 1e-12, "intercept");
     throws([] { gyre::offset::threshold_line(0.2, 0.2, 0.1, 0.1); }, "two thresholds of one sign passed");
+});
+
+// Searches of the trims stage and of the re-check, as the bench times them
+const gyre::offset::Schedule trims_schedule(25e-12, {{0.032, 8}}, 2);
+const gyre::offset::Schedule recheck_schedule(25e-12, {{0.016, 7}}, 8);
+const double trims_resolution = 0.5e-3;
+
+gyre::test::Register search_converged("offset: a search that follows its trip point converges", [] {
+    const auto& segment = trims_schedule.segments().front();
+    for (double trip : {0.0123, -0.0071, 0.0021, -0.0262}) {
+        const auto tests = ideal_search(trip, 0.0, segment, 0.7);
+        check(gyre::offset::converged(tests, trims_resolution), "a search to " + std::to_string(trip) + " V undecided");
+        near(gyre::offset::trip_of(tests, 2e-3).value, trip, 0.25e-3, "trip point");
+    }
+});
+
+gyre::test::Register search_stuck("offset: a search that ends at its start is undecided", [] {
+    const auto& segment = trims_schedule.segments().front();
+
+    // The first test decides high and the trip point then moves 6 mV above the start, in both directions
+    for (double sign : {1.0, -1.0}) {
+        const double start = 0.034;
+        const auto tests = drifting_search(start - sign * 0.002, start + sign * 0.006, start, segment, 0.7);
+        const auto trip = gyre::offset::trip_of(tests, 2e-3);
+        near(trip.value, start - sign * 0.25e-3, 1e-6, "the stuck search's result");
+        check(!gyre::offset::converged(tests, trims_resolution), "a search stuck at its start converged");
+    }
+
+    // A trip point within the last step of the start cannot be told from a stuck one
+    check(!gyre::offset::converged(ideal_search(0.0002, 0.0, segment, 0.7), trims_resolution),
+          "a result within one resolution of the start converged");
+});
+
+gyre::test::Register search_recheck("offset: a re-check from the far side confirms or leaves a search undecided", [] {
+    const auto& segment = recheck_schedule.segments().front();
+
+    // Re-check starts 2 mV beyond the result, away from the first start
+    near(gyre::offset::recheck_start(0.034, 0.03375, 2e-3), 0.03175, 1e-12, "re-check below a result below");
+    near(gyre::offset::recheck_start(0.034, 0.03425, 2e-3), 0.03625, 1e-12, "re-check above a result above");
+    throws([] { gyre::offset::recheck_start(0.034, 0.03375, 0.0); }, "a re-check without an offset passed");
+
+    // The settled trip point lies 6 mV above the first start, and the re-check finds it
+    const double start = gyre::offset::recheck_start(0.034, 0.03375, 2e-3);
+    const auto tests = ideal_search(0.040, start, segment, 0.7);
+    check(gyre::offset::converged(tests, 0.5e-3), "the re-check did not converge");
+    const auto trip = gyre::offset::trip_of(tests, 2e-3);
+    near(trip.value, 0.040, 0.25e-3, "re-checked trip point");
+
+    // The re-checked value replaces the undecided one; a re-check stuck in turn leaves it undecided
+    const std::string first = "s97_odd_hi_c63 s97_odd_hi c63 0.033750 0.000500 undecided\n"
+                              "s97_odd_hi_c31 s97_odd_hi c31 0.122450 0.000500 found\n"
+                              "s97_odd_lo_c63 s97_odd_lo c63 -0.149390 0.000500 undecided\n";
+    char line[200];
+    std::snprintf(line, sizeof line, "s97_odd_hi_c63_r s97_odd_hi c63 %.6f %.6f found\n", trip.value, trip.bracket);
+    const std::string rechecks = std::string(line) + "s97_odd_lo_c63_r s97_odd_lo c63 -0.151000 0.000500 undecided\n";
+    const auto result = gyre::offset::confirm(gyre::offset::parse_trip_lines(first, "first"),
+                                              gyre::offset::parse_trip_lines(rechecks, "rechecks"));
+    check(result.rechecked == 2 && result.confirmed == 1, "re-checks counted");
+    check(result.undecided == std::vector<std::string>{"s97_odd_lo_c63"}, "the search left undecided");
+    check(result.lines.size() == 3, "every search kept");
+    near(result.lines[0].trip.value, 0.040, 0.25e-3, "confirmed value");
+    check(result.lines[0].status == "found" && result.lines[0].instance == "s97_odd_hi_c63", "confirmed line");
+    check(result.lines[2].status == "undecided", "an unconfirmed search lost its status");
+    const auto table = gyre::offset::parse_trips(gyre::offset::format_trip_line(result.lines[2]), "kept");
+    check(!table.at("s97_odd_lo").at("c63").decided && table.at("s97_odd_lo").at("c63").found,
+          "an undecided line read back as decided");
+});
+
+gyre::test::Register search_recheck_bad_input("offset: missing or garbled search output fails", [] {
+    check(!gyre::offset::converged({}, 0.5e-3), "a search without tests converged");
+    check(!gyre::offset::converged({{0.0, -1}, {-0.016, 0}, {-0.008, 1}, {-0.012, 0}}, 0.5e-3),
+          "a search whose first test was undecided converged");
+    check(!gyre::offset::converged({{0.0, 1}, {-0.016, -1}, {-0.008, -1}}, 0.5e-3),
+          "a search with undecided later tests converged");
+
+    const auto lines = [](const std::string& text) { return gyre::offset::parse_trip_lines(text, "trips"); };
+    const std::string undecided = "s11_even_hi_c31 s11_even_hi c31 0.140000 0.000500 undecided\n";
+    const std::string found = "s11_even_hi_c63 s11_even_hi c63 0.060000 0.000500 found\n";
+    const std::string recheck = "s11_even_hi_c31_r s11_even_hi c31 0.145000 0.000500 found\n";
+    throws([&] { gyre::offset::confirm(lines(undecided), lines(found)); }, "a re-check of a decided search passed");
+    throws([&] { gyre::offset::confirm(lines(undecided + found), lines(found)); },
+           "an undecided search without its re-check passed");
+    throws([&] { gyre::offset::confirm(lines(undecided), lines(recheck + recheck)); }, "a re-check given twice passed");
+    throws([&] { lines("s11_even_hi_c31_r s11_even_hi c31 0.145000 0.000500 stuck\n"); }, "an unknown status passed");
+    throws([&] { lines("s11_even_hi_c31_r s11_even_hi c31 nan? 0.000500 found\n"); }, "a garbled value passed");
+    throws([&] { lines(""); }, "an empty re-check passed");
 });
 
 // Plan and trip lines of one die's two slicers at the 200 mV level, checked at 150 and 200 mV
@@ -390,6 +484,43 @@ gyre::test::Register summary_bad_input("offset: a missing or garbled input to th
     const auto found = beyond.measure_trips.find("found");
     beyond.measure_trips.replace(found, 5, "above");
     throws([&] { summarise(beyond); }, "a measuring search beyond its reach passed");
+});
+
+gyre::test::Register summary_undecided("offset: a figure that rests on an undecided search has no value", [] {
+    BenchText text;
+    add(text, first);
+    add(text, second);
+    add_error(text, "s11_even_err");
+    add_lower(text, "s11_even_lo");
+    check(summarise(text).undecided.empty(), "figures undecided with every search found");
+
+    // Code +31 of one slicer undecided: the range plus and the step, nothing else
+    BenchText plus = text;
+    const auto at = plus.measure_trips.find("s23_odd_hi_c31");
+    const auto end = plus.measure_trips.find('\n', at);
+    plus.measure_trips.replace(plus.measure_trips.rfind("found", end), 5, "undecided");
+    const auto result = summarise(plus);
+    check(result.undecided.size() == 2, "only the figures on code +31 undecided");
+    check(result.undecided.at("trim_range_plus_mv") == std::set<std::string>{"s23_odd_hi_c31"}, "range plus");
+    check(result.undecided.count("trim_step_max_mv") == 1, "the step of a carry slicer");
+
+    // An undecided check: the trimmed offset and its group only
+    BenchText checked = text;
+    const auto check_at = checked.check_trips.find("s11_even_hi_h200_plus");
+    checked.check_trips.replace(checked.check_trips.find("found", check_at), 5, "undecided");
+    const auto trimmed = summarise(checked);
+    check(trimmed.undecided.size() == 2 && trimmed.undecided.count("trimmed_max_mv") == 1 &&
+              trimmed.undecided.count("trimmed_data_h200_max_mv") == 1,
+          "an undecided check");
+
+    // An undecided trim-0 search: every untrimmed figure and both ranges
+    BenchText zero = text;
+    const auto zero_at = zero.measure_trips.find("s11_even_lo_t0_h200");
+    zero.measure_trips.replace(zero.measure_trips.find("found", zero_at), 5, "undecided");
+    const auto untrimmed = summarise(zero);
+    check(untrimmed.undecided.count("untrimmed_max_mv") == 1 && untrimmed.undecided.count("trim_range_plus_mv") == 1 &&
+              untrimmed.undecided.count("trim_range_minus_mv") == 1 && untrimmed.undecided.count("trim_step_max_mv") == 0,
+          "an undecided trim-0 search");
 });
 
 }  // namespace

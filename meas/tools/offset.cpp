@@ -54,8 +54,21 @@ Timing timing_of(const std::string& stage) {
         return {0.032, 8, 2};
     if (stage == "check")
         return {0.016, 6, 2};
-    throw std::invalid_argument("--stage must be offsets, trims or check");
+    if (stage == "recheck")
+        return {0.016, 7, 8};
+    throw std::invalid_argument("--stage must be offsets, trims, check or recheck");
 }
+
+// Final bracket of a search that converged, the step before its last test
+double resolution_of(const std::string& stage) {
+    const Timing timing = timing_of(stage);
+    return timing.range / std::pow(2.0, timing.cycles - 2);
+}
+
+// An undecided search is searched once more from a start this many resolutions beyond its result, after
+// eight warm-up cycles, so that the references (30 kohm and 50 fF) have settled closer to their clocked
+// state. The re-check reaches 16 mV within 0.5 mV.
+const double recheck_offset = 4.0;
 
 std::string instance_name(long seed, int slicer) {
     return "s" + std::to_string(seed) + "_" + slicer_names[slicer];
@@ -329,6 +342,9 @@ std::vector<int> knots_of(const gyre::Options& options) {
     return knots;
 }
 
+void write_searches(const std::vector<Step>& plan, const std::string& stage, double vdd, double cm,
+                    const std::string& plan_path, const gyre::Options& options);
+
 void deck(const gyre::Options& options) {
     const auto seeds = seeds_of(options);
     const auto levels = levels_of(options);
@@ -348,6 +364,13 @@ void deck(const gyre::Options& options) {
         throw std::runtime_error("nothing to search in this deck");
     const offset::Schedule timing = schedule(stage);
 
+    write_searches(plan, stage, vdd, cm, options.text("plan"), options);
+}
+
+void write_searches(const std::vector<Step>& plan, const std::string& stage, double vdd, double cm,
+                    const std::string& plan_path, const gyre::Options& options) {
+    const offset::Schedule timing = schedule(stage);
+
     // Plan, one search a line
     std::string plan_text;
     for (const auto& step : plan) {
@@ -357,7 +380,7 @@ void deck(const gyre::Options& options) {
                       step.intended);
         plan_text += line;
     }
-    gyre::write_text(options.text("plan"), plan_text);
+    gyre::write_text(plan_path, plan_text);
 
     // Shared clock and search rate
     std::ostringstream out;
@@ -419,6 +442,8 @@ void trips(const gyre::Options& options) {
     const double vdd = options.number("vdd");
     // A check keeps any crossing, which only widens the figure's uncertainty and is printed with it
     const double overlap = stage == "check" ? 1.0 : options.number("overlap-mv", 2.0) * 1e-3;
+    const double resolution = resolution_of(stage);
+    int undecided = 0;
 
     std::string text;
     for (const auto& step : plan) {
@@ -429,7 +454,23 @@ void trips(const gyre::Options& options) {
         std::string status = "found";
         try {
             trip = offset::trip_of(tests, overlap);
+            if (!offset::converged(tests, resolution)) {
+                status = "undecided";
+                ++undecided;
+                gyre::progress(tool, step.instance + ": search from " + std::to_string(step.centre * 1e3) +
+                                         " mV ended undecided at " + std::to_string(trip.value * 1e3) + " mV");
+            }
         } catch (const std::exception& error) {
+            // A re-check that failed leaves its search undecided
+            if (stage == "recheck") {
+                gyre::progress(tool, step.instance + ": re-check from " + std::to_string(step.centre * 1e3) +
+                                         " mV: " + error.what());
+                trip.value = step.centre;
+                status = "undecided";
+                ++undecided;
+                text += offset::format_trip_line({step.instance, step.slicer, step.label, {trip.value, 0.0}, status});
+                continue;
+            }
             // A check beyond the search's reach still bounds the miss; any other failure stops the bench. An
             // undecided test near the end of the reach does not decide which side the trip point lies on.
             const auto highs = std::count_if(tests.begin(), tests.end(), [](const auto& t) { return t.decision == 1; });
@@ -444,13 +485,55 @@ void trips(const gyre::Options& options) {
                 if (t.decision == (all_high ? 1 : 0))
                     trip.value = all_high ? std::min(trip.value, t.x) : std::max(trip.value, t.x);
         }
-        char line[200];
-        std::snprintf(line, sizeof line, "%s %s %s %.6f %.6f %s\n", step.instance.c_str(), step.slicer.c_str(),
-                      step.label.c_str(), trip.value, trip.bracket, status.c_str());
-        text += line;
+        text += offset::format_trip_line({step.instance, step.slicer, step.label, {trip.value, trip.bracket}, status});
     }
     gyre::write_text(options.text("out"), text);
     gyre::print_figure("trips", static_cast<double>(plan.size()));
+    gyre::print_figure("undecided", undecided);
+}
+
+// Re-check deck for the undecided searches of one deck
+void recheck(const gyre::Options& options) {
+    const std::string stage = options.text("stage");
+    const auto first_plan = read_plan(options.text("plan"));
+    const auto first_trips = offset::parse_trip_lines(gyre::read_text(options.text("trips")), options.text("trips"));
+    std::map<std::string, offset::TripLine> by_instance;
+    for (const auto& line : first_trips)
+        by_instance[line.instance] = line;
+
+    std::vector<Step> plan;
+    for (const auto& step : first_plan) {
+        const auto found = by_instance.find(step.instance);
+        if (found == by_instance.end())
+            throw std::runtime_error("no trip point for the planned search " + step.instance);
+        if (found->second.status != "undecided")
+            continue;
+        Step again = step;
+        again.instance = step.instance + "_r";
+        again.centre = offset::recheck_start(step.centre, found->second.trip.value,
+                                             recheck_offset * resolution_of(stage));
+        plan.push_back(again);
+    }
+    if (plan.empty())
+        throw std::runtime_error("no undecided search to re-check");
+    write_searches(plan, "recheck", options.number("vdd"), options.number("cm"), options.text("out"), options);
+}
+
+// Undecided searches replaced by their confirmed re-checks
+void confirm(const gyre::Options& options) {
+    const auto first = offset::parse_trip_lines(gyre::read_text(options.text("trips")), options.text("trips"));
+    const auto rechecks =
+        offset::parse_trip_lines(gyre::read_text(options.text("rechecks")), options.text("rechecks"));
+    const auto result = offset::confirm(first, rechecks);
+    std::string text;
+    for (const auto& line : result.lines)
+        text += offset::format_trip_line(line);
+    gyre::write_text(options.text("out"), text);
+    for (const auto& instance : result.undecided)
+        gyre::progress(tool, instance + " stays undecided after its re-check");
+    gyre::print_figure("rechecked", result.rechecked);
+    gyre::print_figure("confirmed", result.confirmed);
+    gyre::print_figure("undecided", static_cast<double>(result.undecided.size()));
 }
 
 void summary(const gyre::Options& options) {
@@ -461,25 +544,39 @@ void summary(const gyre::Options& options) {
                                           static_cast<int>(options.count("step-slicers", 12)));
     const auto failures = static_cast<long>(gyre::word_lines(gyre::read_text(options.text("failed"))).size());
 
+    // A figure that rests on an undecided search gets no value
+    const auto figure = [&](const std::string& name, double value) {
+        const auto found = result.undecided.find(name);
+        if (found == result.undecided.end()) {
+            gyre::print_figure(name, value);
+            return;
+        }
+        std::string searches;
+        for (const auto& instance : found->second)
+            searches += " " + instance;
+        gyre::progress(tool, name + " has no value, because these searches stayed undecided after their re-check:" +
+                                 searches);
+    };
+
     gyre::print_figure("drawn", result.drawn);
     gyre::print_figure("samples", result.samples);
     gyre::print_figure("slicers_partly_checked", result.partly_checked);
     gyre::print_figure("trainings_failed", static_cast<double>(failures));
-    gyre::print_figure("trimmed_max_mv", result.trimmed_max * 1e3);
+    figure("trimmed_max_mv", result.trimmed_max * 1e3);
     gyre::print_figure("checks_beyond_reach", result.beyond_reach);
     gyre::print_figure("search_crossing_max_mv", result.crossing_max * 1e3);
     for (const auto& [key, value] : result.trimmed_max_by)
-        gyre::print_figure("trimmed_" + key + "_max_mv", value * 1e3);
-    gyre::print_figure("untrimmed_max_mv", result.untrimmed_max * 1e3);
+        figure("trimmed_" + key + "_max_mv", value * 1e3);
+    figure("untrimmed_max_mv", result.untrimmed_max * 1e3);
     for (const char* group : {"upper", "lower", "error", "error_minus"}) {
-        gyre::print_figure("untrimmed_" + std::string(group) + "_mean_mv", result.untrimmed_mean.at(group) * 1e3);
-        gyre::print_figure("untrimmed_" + std::string(group) + "_sigma_mv", result.untrimmed_sigma.at(group) * 1e3);
+        figure("untrimmed_" + std::string(group) + "_mean_mv", result.untrimmed_mean.at(group) * 1e3);
+        figure("untrimmed_" + std::string(group) + "_sigma_mv", result.untrimmed_sigma.at(group) * 1e3);
     }
     gyre::print_figure("ctle_offset_max_mv", result.ctle_max_mv);
     gyre::print_figure("ctle_cal_offset_max_mv", result.ctle_cal_max_mv);
-    gyre::print_figure("trim_range_plus_mv", result.range_plus * 1e3);
-    gyre::print_figure("trim_range_minus_mv", result.range_minus * 1e3);
-    gyre::print_figure("trim_step_max_mv", result.step_max * 1e3);
+    figure("trim_range_plus_mv", result.range_plus * 1e3);
+    figure("trim_range_minus_mv", result.range_minus * 1e3);
+    figure("trim_step_max_mv", result.step_max * 1e3);
     gyre::print_figure("trim_step_slicers", result.step_slicers);
 }
 
@@ -488,13 +585,13 @@ void summary(const gyre::Options& options) {
 int main(int argc, char** argv) {
     return gyre::run_tool(tool, [&] {
         if (argc < 2)
-            throw std::invalid_argument("usage: offset draw|deck|trips|summary [options]");
+            throw std::invalid_argument("usage: offset draw|deck|trips|recheck|confirm|summary [options]");
         const std::string command = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"circuits", "seeds", "netlist", "record", "stage", "dac", "vdd", "cm", "levels",
                                      "codes", "ctle", "deck", "plan", "columns", "wave", "out", "overlap-mv",
                                      "measure-plan", "check-plan", "measure-trips", "check-trips", "offsets", "failed", "knots",
-                                     "step-slicers"},
+                                     "step-slicers", "trips", "rechecks"},
                                     {});
         if (command == "draw")
             draw(options);
@@ -504,6 +601,10 @@ int main(int argc, char** argv) {
             trips(options);
         else if (command == "summary")
             summary(options);
+        else if (command == "recheck")
+            recheck(options);
+        else if (command == "confirm")
+            confirm(options);
         else
             throw std::invalid_argument("unknown command '" + command + "'");
     });

@@ -75,7 +75,9 @@ Measured read_measured(const std::string& plan_path, const std::string& trips_pa
         double value = 0.0;
         if (words.empty())
             continue;
-        if (words.size() != 6 || !gyre::parse_number(words[3], value) || words[5] != "found")
+        // An undecided trip point only sets up the model; the check stage measures the trained slicers anew
+        if (words.size() != 6 || !gyre::parse_number(words[3], value) ||
+            (words[5] != "found" && words[5] != "undecided"))
             throw std::runtime_error(trips_path + ": unreadable trip line '" + line + "'");
         measured.trip[words[1]][words[2]] = value;
     }
