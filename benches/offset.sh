@@ -171,7 +171,9 @@ wrdata $again.dat $(cat "$again.columns")" "$decks/search.sp" "$work/$again.stim
     rm -f "$again.dat"
     "$bin/offset" confirm --trips "$name.trips" --rechecks "$again.trips" --out "$name.confirmed.trips" \
         > "$again.confirm.out" 2> "$again.confirm.err" || fail "offset confirm failed: $(cat "$again.confirm.err")"
-    [ -s "$again.confirm.err" ] && log "$(cat "$again.confirm.err")"
+    if [ -s "$again.confirm.err" ]; then
+        log "$(cat "$again.confirm.err")"
+    fi
     mv "$name.trips" "$name.first.trips"
     mv "$name.confirmed.trips" "$name.trips"
     awk -v stage="$stage" '$1 == "rechecked" { r = $3 } $1 == "confirmed" { c = $3 } $1 == "undecided" { u = $3 }
@@ -217,7 +219,9 @@ run_searches check "" --codes codes.txt --ctle ctle.txt
 "$bin/offset" summary --measure-plan measure.plan --check-plan check.plan --measure-trips measure.trips \
     --check-trips check.trips --ctle ctle.txt --failed failed.txt --levels "$levels" > summary.out 2> summary.err \
     || fail "offset summary failed: $(cat summary.err)"
-[ -s summary.err ] && log "$(cat summary.err)"
+if [ -s summary.err ]; then
+    log "$(cat summary.err)"
+fi
 grep -E '^[a-z0-9_]+ = ' summary.out || fail "offset summary printed no figures"
 
 # Searches that ended at their start, and those of them that stayed undecided after their re-check

@@ -362,8 +362,6 @@ void deck(const gyre::Options& options) {
         plan = check_plan(seeds, levels, dac, read_codes(options.text("codes")), read_ctle(options.text("ctle")));
     if (plan.empty())
         throw std::runtime_error("nothing to search in this deck");
-    const offset::Schedule timing = schedule(stage);
-
     write_searches(plan, stage, vdd, cm, options.text("plan"), options);
 }
 

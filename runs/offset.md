@@ -13,7 +13,7 @@ in the worktree, after `make -j2 all`. The CPU time is the user time of that com
 1. `build/bin/offset draw` copies `ctle`, `slicer` and `trim_dac` from `circuits/` once for each drawn block and adds `delvtrand` to every device. Each value is drawn from a normal distribution with sigma 10 mV over the root of the device's fin count, from a splitmix64 generator seeded with the die's number (11, 23, 37, 41, 53, 67, 79, 97). The CTLE is drawn first, then each slicer followed by its own trim. The list of draws is kept in `draws.txt`.
 2. One operating-point deck holds the eight drawn CTLEs and one undrawn CTLE, each with its own bias and termination, at peaking code 0. It gives each die's differential output offset in normal mode and in cal, and the undrawn output common mode.
 3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point (`dac.txt`). The searches take only its differential outputs. The deck carries an undrawn CTLE on the bias line ictle, because the DAC's loop mirrors the CTLE's reference diode; without it the loop left the references' midpoint 49 mV low (design review finding 29), and the searches at first re-centred each reference pair on the CTLE's common mode instead. The searches now take the DAC's own outputs.
-4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and two clock cycles run with the input held before the search starts (four until the changes of "Cost of the bench" below), so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch held low (`.ic`) for the operating point, which otherwise failed at ff and ss_cold. The search's rate is a B source of time, and the time step is capped at 4.9 ps. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A deck stopped by a too-small time step is run once more with a 4 ps cap. With a 5 ps cap this happened to 10 or 11 of 34 decks at ff, and the 4.9 ps cap avoids it (see "Cost of the bench").
+4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and two clock cycles run with the input held before the search starts (four until the changes of "Cost of the bench" below), so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch held low (`.ic`) for the operating point, which otherwise failed at ff and ss_cold. The search's rate is a B source of time, and the time step is capped at 4.9 ps. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A search that ends at its own start is undecided and is searched once more (see "Undecided searches" below). A deck stopped by a too-small time step is run once more with a 4 ps cap. With a 5 ps cap this happened to 10 or 11 of 34 decks at ff, and the 4.9 ps cap avoids it (see "Cost of the bench").
 5. The offsets stage searches each slicer at trim 0 at the 200 mV level's nominal thresholds (D nearest H/2, E nearest H): the data slicers at +D and -D, each error slicer once at +E and once at -E. The trims stage then searches codes +31 and -31 on every slicer and the carry from +15 to +16 on the slicers of dies 11 and 23 (every slicer type, 12 slicers), at the same thresholds (the error slicer at +E), each starting from the slicer's own trim-0 trip point plus 1.4 mV a code. The carry is searched on two dies only because the searches cost most of the bench.
 6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm, and takes the codes after 40,000 more clk500 cycles in RUN. CHECK passes while E+ is still near its start value, because the first LOCK holds the phase on the eye's late edge (`runs/acquisition_trials.md`). Each error slicer's trip point is taken as a straight line in its threshold, through its trip points at +E and -E. The model takes one offset a slicer, so both DAC tables are scaled by the die's mean gain of its two error slicers, each error slicer gets its own intercept, and each data slicer gets its trip point less the scaled threshold. The trim curves are straight between the measured codes (0, +-31, and +15 and +16 where searched). The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
 7. The check stage searches each slicer with its trained trim: the data slicers at +D and -D, and the error slicer once at E+ and once at E-, at both levels.
@@ -337,3 +337,38 @@ ss_cold was run once after the changes, with the same command at 754fbad. It was
 | CPU time (min) | 10.2 | 8.8 | 8 aimed at |
 
 The range still misses both ways at ss_cold, by 0.18 and 1.26 mV, against 2.01 and 2.44 mV in round 4. The move of 1.2 to 1.8 mV lies within the searches' uncertainty at this corner and is not a change of the trim.
+
+## Undecided searches
+
+A search is undecided when it does not follow its trip point. `offset trips` marks a search undecided when its result lies within one resolution (its final bracket) of its start, when its start is an edge of its final bracket, or when the tests after the first saw one decision only. This catches the search whose first test decides one way and every later test the other, because the trip point drifted while it ran. It also catches a trip point that truly lies within one resolution of the start, which the search cannot tell apart.
+
+Every undecided search is searched once more in the same bench run, in a re-check deck of the die's undecided searches that follows the deck that found them. The re-check starts four resolutions beyond the first result, on the side away from the first start, runs eight warm-up cycles instead of two so that the references (30 kohm and 50 fF) have longer to settle, and then reaches 16 mV in 7 cycles within 0.5 mV. `offset confirm` replaces the undecided trip point with the re-check's result when the re-check converged by the same rule, and leaves it undecided otherwise. A figure that rests on a search still undecided gets no value, and the summary logs the figure and its searches (for example `offset: trim_range_minus_mv has no value, because these searches stayed undecided after their re-check: s97_odd_hi_c63`). An undecided trim-0 search removes the untrimmed figures and both ranges of its slicer, an undecided code the range of its sign (and the step on a slicer whose carry is searched), and an undecided check the trimmed offset. The training still takes an undecided trip point, because the check stage measures the trained slicers anew. The bench prints the counts as `offset.searches_rechecked`, `offset.searches_confirmed` and `offset.searches_undecided`, and `rechecks.txt` in the run folder keeps them by deck.
+
+Each column is one run of
+
+    /usr/bin/time -f "%U user %S sys %e wall" signoff sim signoff/lane.toml offset --corner C -j 1 --out build/signoff/offset2_C
+
+in the worktree at b1cf342 after `make -j2 all`, ff and ss_cold at the same time and tt after them. All figures are from the schematic, but for the codes, which come from the model with the Verilated logic. The earlier columns are the runs at 754fbad ("Before and after" and "ss_cold" above).
+
+| Figure | ff, 754fbad | ff | ss_cold, 754fbad | ss_cold | tt, 754fbad | tt | Limit |
+|---|---|---|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | 48 | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 6.431 | 6.424 | 7.433 | 7.717 | 6.457 | 7.416 | at most 10 |
+| `offset.untrimmed_max_mv` | 28.568 | 28.568 | 21.941 | 21.941 | 23.352 | 23.352 | reported |
+| `offset.trim_range_plus_mv` | 43.650 | 41.945 | 39.817 | 39.817 | 43.623 | 42.380 | at least 40 |
+| `offset.trim_range_minus_mv` | 41.654 | 41.654 | 38.744 | 38.744 | 43.665 | 40.974 | at least 40 |
+| `offset.trim_step_max_mv` (12 slicers) | 2.389 | 2.119 | 2.058 | 2.058 | 2.389 | 2.389 | at most 3 |
+| Searches undecided, of 312 | | 79 | | 52 | | 46 | |
+| of them trims searches, of 120 | | 35 | | 28 | | 15 | |
+| of them checks, of 128 | | 40 | | 19 | | 26 | |
+| Undecided after the re-check | | 0 | | 0 | | 0 | |
+| CPU time (s) | 555.8 | 621.5 | 528 | 592.4 | 472.7 | 470.8 | |
+| of it the re-check decks (s) | | 154.1 | | 99.2 | | 70.5 | |
+
+Every undecided search converged in its re-check, so every figure has a value. The earlier runs had no such rule, and 36 (ff) and 19 (tt) of their trims searches ended within 0.6 mV of their start. A re-check moved its trip point by 1.05 mV on average at ff, 1.13 mV at ss_cold and 1.22 mV at tt, and by up to 3.67 mV (ff, die 67, odd error slicer at E+ at 200 mV).
+
+At tt both ranges are now set by re-checked searches. The earlier 43.62 and 43.67 mV were searches that ended at their start, and their re-checks read 42.38 mV (die 37, odd lower data slicer at +31) and 40.97 mV (die 23, even upper data slicer at -31), 0.97 mV above the limit.
+
+At ff the range plus fell from 43.65 to 41.95 mV. In this run the first searches of three lower data slicers at code +31 ended at their start, 43.65 mV from the trim-0 trip point as in the earlier run, and their re-checks read them 1.7 mV further out. The range minus, 41.65 mV, comes from a search that converged (die 23, even upper data slicer). The odd upper data slicer of die 97 was undecided at -31 as in the earlier runs (33.98 mV, 0.24 mV below its start), and its re-check read 35.69 mV, a range of 41.93 mV. Run by hand from the run folder, the same re-check deck gave 35.69 mV again with the 4 ps cap and 38.66 mV with a 2 ps cap, and a re-check deck in which only one other search started 0.7 mV elsewhere gave 38.77 mV with the 4 ps cap. That slicer's range at ff therefore reads 38.9 to 41.9 mV depending on the time step alone, on both sides of the 40 mV limit. The re-check removes the stuck searches, but the trip points at ff still carry about 3 mV from the time step (see "Step cap and the figures at ff"), so the ff range stays within its uncertainty of the limit. At ss_cold the range still misses both ways, set by searches that converged. The step passes at every corner.
+
+The re-checks cost 154 CPU-s at ff, 99 CPU-s at ss_cold and 71 CPU-s at tt, 1.5 to 2.0 CPU-s a search, which is 25%, 17% and 15% of those runs. About half of them are checks, because each check starts at its intended threshold, where a trimmed slicer lies: 40 of 128 checks at ff ended within 1 mV of their start. The whole bench cost 10.4 CPU-minutes at ff, 9.9 at ss_cold and 7.8 at tt, against 9.3, 8.8 and 7.9 before. The other decks ran faster than in the earlier runs on a less loaded machine (load 5 to 6 on 8 cores), so the totals rose by less than the re-checks cost.
