@@ -372,3 +372,5 @@ At tt both ranges are now set by re-checked searches. The earlier 43.62 and 43.6
 At ff the range plus fell from 43.65 to 41.95 mV. In this run the first searches of three lower data slicers at code +31 ended at their start, 43.65 mV from the trim-0 trip point as in the earlier run, and their re-checks read them 1.7 mV further out. The range minus, 41.65 mV, comes from a search that converged (die 23, even upper data slicer). The odd upper data slicer of die 97 was undecided at -31 as in the earlier runs (33.98 mV, 0.24 mV below its start), and its re-check read 35.69 mV, a range of 41.93 mV. Run by hand from the run folder, the same re-check deck gave 35.69 mV again with the 4 ps cap and 38.66 mV with a 2 ps cap, and a re-check deck in which only one other search started 0.7 mV elsewhere gave 38.77 mV with the 4 ps cap. That slicer's range at ff therefore reads 38.9 to 41.9 mV depending on the time step alone, on both sides of the 40 mV limit. The re-check removes the stuck searches, but the trip points at ff still carry about 3 mV from the time step (see "Step cap and the figures at ff"), so the ff range stays within its uncertainty of the limit. At ss_cold the range still misses both ways, set by searches that converged. The step passes at every corner.
 
 The re-checks cost 154 CPU-s at ff, 99 CPU-s at ss_cold and 71 CPU-s at tt, 1.5 to 2.0 CPU-s a search, which is 25%, 17% and 15% of those runs. About half of them are checks, because each check starts at its intended threshold, where a trimmed slicer lies: 40 of 128 checks at ff ended within 1 mV of their start. The whole bench cost 10.4 CPU-minutes at ff, 9.9 at ss_cold and 7.8 at tt, against 9.3, 8.8 and 7.9 before. The other decks ran faster than in the earlier runs on a less loaded machine (load 5 to 6 on 8 cores), so the totals rose by less than the re-checks cost.
+
+The same command at 3a9565d (the re-check's log lines tidied, nothing else changed), with `--out build/signoff/offset3_C`, gave every figure and count of the ff and tt columns again to the last digit. Those two ran at the same time on a busier machine and cost 698.6 CPU-s (ff) and 625.6 CPU-s (tt), so the CPU time of one run is good to about 15% only.
