@@ -373,4 +373,4 @@ At ff the range plus fell from 43.65 to 41.95 mV. In this run the first searches
 
 The re-checks cost 154 CPU-s at ff, 99 CPU-s at ss_cold and 71 CPU-s at tt, 1.5 to 2.0 CPU-s a search, which is 25%, 17% and 15% of those runs. About half of them are checks, because each check starts at its intended threshold, where a trimmed slicer lies: 40 of 128 checks at ff ended within 1 mV of their start. The whole bench cost 10.4 CPU-minutes at ff, 9.9 at ss_cold and 7.8 at tt, against 9.3, 8.8 and 7.9 before. The other decks ran faster than in the earlier runs on a less loaded machine (load 5 to 6 on 8 cores), so the totals rose by less than the re-checks cost.
 
-The same command at 3a9565d (the re-check's log lines tidied, nothing else changed), with `--out build/signoff/offset3_C`, gave every figure and count of the ff and tt columns again to the last digit. Those two ran at the same time on a busier machine and cost 698.6 CPU-s (ff) and 625.6 CPU-s (tt), so the CPU time of one run is good to about 15% only.
+The same command at 3a9565d (the re-check's log lines tidied, nothing else changed), with `--out build/signoff/offset3_C`, gave every figure and count of the ff and tt columns again to the last digit. Those two ran at the same time and cost 698.6 CPU-s (ff) and 625.6 CPU-s (tt) for the same work as 621.5 and 470.8 CPU-s above, so the CPU time of one run varies by up to a third between runs.
