@@ -165,3 +165,19 @@ all: $(BUILD)/bin/logic_bench
 $(BUILD)/bin/logic_bench: tb/logic_bench.cpp $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(MODEL_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas -Imodel $< $(MODEL_OBJ) $(LOGIC_OBJ) $(MEAS_OBJ) $(LOGIC_LIBS) -o $@
+
+# Stock OpenROAD flow for rx_top on asap7, and a picture of the routed logic
+FLOW_WORK := $(BUILD)/flow
+FLOW_ODB := $(FLOW_WORK)/results/asap7/rx_top/base/6_final.odb
+FLOW_INPUTS := $(RTL_FILES) rtl/files.f flow/config.mk flow/synth.sdc flow/constraint.sdc flow/clk500_gate.tcl flow/run.sh
+
+.PHONY: flow flow-plot
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): $(FLOW_INPUTS)
+	bash flow/run.sh $(FLOW_WORK)
+
+flow-plot: $(FLOW_ODB)
+	FLOW_ODB=$(FLOW_ODB) FLOW_PNG=doc/plots/flow.png QT_QPA_PLATFORM=offscreen \
+	    openroad -no_init -no_splash -exit flow/plot.tcl
