@@ -19,8 +19,9 @@ write_spef $out/$corner.spef
 read_spef $out/$corner.spef
 
 # Check that Liberty and the SDC speak ps
-if { [sta::time_sta_ui 1e-12] != 1.0 } {
-  error "time unit is not 1 ps"
+set picosecond [sta::time_sta_ui 1e-12]
+if { abs($picosecond - 1.0) > 1e-6 } {
+  error "time unit is not 1 ps (1 ps reads $picosecond)"
 }
 
 # Write the worst slacks, and the paths behind them
