@@ -38,6 +38,10 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 0
 
+# Tie each flop's unused set input to one TIEHI net, which repair_design buffers, instead of
+# placing a tie cell for each of the 530 flops
+export SKIP_REPAIR_TIE_FANOUT = 1
+
 # Trim run time
 export SKIP_LAST_GASP         = 1
 export GPL_TIMING_DRIVEN      = 0
