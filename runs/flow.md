@@ -52,7 +52,35 @@ The tree builder crashes on a generated clock at a divider's own output, so clk5
 
 ## Figures
 
-FIGURES
+The run of record is
+
+    /usr/bin/time -f "cpu_user %U" signoff sim signoff/lane.toml flow --corner tt -j 1 --out build/signoff/flow
+
+on the RTL of this branch (rtl/ as at commit 9c4d045), with the settings above. Its CPU time by step, on one core beside other jobs:
+
+| Step | CPU time (s) |
+|---|---|
+| Yosys (canonicalize and synthesis) | 42 |
+| Synthesis database, floorplan, macro placement, taps, supply grid | 55 |
+| Global placement, pins, resizing, detailed placement | 85 |
+| Clock trees with hold repair | 69 |
+| Global routing (of which pin access 262 s) | 339 |
+| Detailed routing (pin access again, 240 s; first pass 480 s; second pass 112 s) | more than 840 |
+
+Pin access runs twice, once before global routing and again in the detailed router, and costs about 4 CPU-minutes each time on 7,100 instances of 207 distinct kinds. The first detailed-routing pass costs 8 CPU-minutes. The flow therefore takes about 27 CPU-minutes, not 10, and the bench's patience is set to 100 minutes (twice that on a machine 1.8 times slower).
+
+BENCH_FIGURES
+
+From the global-route database of the SLVT attempt, with the bench's own timing script (parasitics estimated from the global routes, since that database holds no detailed routes), the figures were:
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, slow / fast corner (ps) | +92.1 / +80.9 |
+| Worst hold slack, slow / fast corner (ps) | +14.6 / +11.3 |
+| Derate read back (%) | 5 |
+| Standard cells | 7,119, of them 532 TIEHI cells and 1 TIELO |
+
+That run still placed a tie cell for each flip-flop; the run of record shares one TIEHI net. Without the tie cells 6,586 cells remain: 530 asynchronous-reset flip-flops, which asap7 offers only with a QN output and so need an inverter each where Q is used, 192 plain flip-flops, 1,187 buffers and inverters, and the logic. That is over the plan's 5,000 cells, and over 6,000 before the eye scan is added. The estimate of 4,938 in `runs/logic.md` mapped to RVT TT cells with full adders and without the flow's buffers and repairs.
 
 ## Attempts on the way
 
