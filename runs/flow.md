@@ -69,7 +69,7 @@ on the RTL of this branch (rtl/ as at commit 9c4d045), with the settings above. 
 
 Pin access runs twice, once before global routing and again in the detailed router, and costs about 4 CPU-minutes each time on 7,100 instances of 207 distinct kinds. The first detailed-routing pass costs 8 CPU-minutes. The flow therefore takes about 27 CPU-minutes, not 10, and the bench's patience is set to 100 minutes (twice that on a machine 1.8 times slower).
 
-BENCH_FIGURES
+The run of record had not finished when this record was written: its detailed router had 1,620 violations after the first pass, 144 after the second and 63 after the third, and was in its fourth pass. Its figures (DRC count, routed slacks, derate and cell count) are therefore not yet measured, and the rows `flow_drc`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` and `flow_derate` stay open. `doc/plots/flow.png` was not made for the same reason; `make flow-plot` draws it from `build/flow` once the flow has finished there.
 
 From the global-route database of the SLVT attempt, with the bench's own timing script (parasitics estimated from the global routes, since that database holds no detailed routes), the figures were:
 
@@ -102,4 +102,4 @@ On RVT the worst path starts at the sequencer's state and `retried` registers, g
 
 ## What was not run
 
-`make lvs` was not run (it fails as installed). No KLayout DRC of the final GDS was run; the DRC figure is the detailed router's own.
+`make lvs` was not run (it fails as installed). The bench was not run to its end (see above). No KLayout DRC of the final GDS was run; the DRC figure is the detailed router's own.
