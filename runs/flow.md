@@ -69,7 +69,7 @@ on the RTL of this branch (rtl/ as at commit 9c4d045), with the settings above. 
 
 Pin access runs twice, once before global routing and again in the detailed router, and costs about 4 CPU-minutes each time on 7,100 instances of 207 distinct kinds. The first detailed-routing pass costs 8 CPU-minutes. The flow therefore takes about 27 CPU-minutes, not 10, and the bench's patience is set to 100 minutes (twice that on a machine 1.8 times slower).
 
-The run of record had not finished when this record was written: its detailed router had 1,620 violations after the first pass, 144 after the second and 63 after the third, and was in its fourth pass. Its figures (DRC count, routed slacks, derate and cell count) are therefore not yet measured, and the rows `flow_drc`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` and `flow_derate` stay open. `doc/plots/flow.png` was not made for the same reason; `make flow-plot` draws it from `build/flow` once the flow has finished there.
+The run of record had not finished when this record was written: its detailed router had 1,620 violations after the first pass, 144 after the second, 63 after the third and 1 after each of the next passes, and was still routing. Its figures (DRC count, routed slacks, derate and cell count) are therefore not yet measured, and the rows `flow_drc`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` and `flow_derate` stay open. `doc/plots/flow.png` was not made for the same reason; `make flow-plot` draws it from `build/flow` once the flow has finished there.
 
 From the global-route database of the SLVT attempt, with the bench's own timing script (parasitics estimated from the global routes, since that database holds no detailed routes), the figures were:
 
