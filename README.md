@@ -22,34 +22,37 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 1 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Eye at the slicer inputs, worse of two | 99.1 mV and 0.677 UI at ss, 93.3 mV and 0.651 UI at ss_cold (78.2 mV and 0.561 UI at tt) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Model eye width against the lane's | 1.37 % at tt, 2.23 % at ss, 1.62 % at ss_cold, 1.12 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Eye height lost to the neighbours | 39.22 % at tt, 31.89 % at ss, 39.19 % at ss_cold, 55.87 % at ff | 40 % (stretch) | schematic, front end with and without the neighbours, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Codes trained at tt | CTLE 3, PI 15, D 22, E 44 | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 174 and 208 at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold, 10^-4.0 at ff (estimate, from 2 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 6.95 mV at tt, 5.87 mV at ss, 6.94 mV at ss_cold, 8.98 mV at ff; 48 slicers checked at every corner | 10 mV | schematic with codes from the model, bench offset (`runs/offset.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Slicer offset before trim, worst of 48 | 22.2 to 32.1 mV | reported | schematic, bench offset, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Slicer trim range each way and largest step | range 43.6 to 44.8 mV at tt and ss, 37.6 to 38.0 mV at ss_cold, 34.4 to 38.1 mV at ff (worst of 48); step 1.95 to 2.13 mV at tt, ss and ss_cold and 9.10 mV at ff (dies 11 and 23, carry from +15 to +16, a figure uncertain by about 2 mV) | 40 mV, 3 mV | schematic, bench offset (the one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff, `runs/trim.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi (`runs/pi.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision (`runs/decision.md`), CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Logic bench, loops closed around the model | 22 of 22 cases pass | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Outputs unknown after reset | 0 of 94 bits | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round5.md`, figures tabled in `runs/signoff_ci_round4.md`) |
-| Lane bench cost, training included | 12.6 to 15.0 CPU-minutes a corner under the CI's load | 20 | lane bench's own CPU time, CI run (`runs/signoff_ci_round5.md`) |
-| Whole CI | 18.8 minutes wall, 125.7 CPU-minutes on 8 cores, SIGNOFF OPEN | 150 CPU-minutes | the CI run (`runs/signoff_ci_round5.md`) |
-| Channel SDD21 at 8 GHz, FEXT peak | -14.0 dB, 5.0 % | -14 +- 0.5 dB, 5 % | channel model, `make channel`, CI run (`runs/signoff_ci_round5.md`) |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 0 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Eye at the slicer inputs, worse of two | 99.4 mV and 0.678 UI at ss, 91.9 mV and 0.652 UI at ss_cold (66.5 mV and 0.550 UI at tt, 49.0 mV and 0.369 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Model eye width against the lane's | 1.54 % at tt, 2.48 % at ss, 1.36 % at ss_cold, 4.03 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Codes trained at tt | CTLE 2, PI 15, D 20, E 40, trims -1, 1, -1 on both phases | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 0 and 1 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,140 and 2,108 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round6.md`) |
+| Long-run eye (peak distortion) at the chosen CTLE code | 7.8 mV and 0.048 UI at tt, 22.9 mV and 0.125 UI at ss, 14.5 mV and 0.073 UI at ss_cold, closed at ff; 93 to 124 mV with the neighbours quiet | | model on the transistor pulse responses, model bench, CI run (`runs/signoff_ci_round6.md`) |
+| Eye height lost to the neighbours, long-run eye | 92.2 % at tt, 81.5 % at ss, 88.2 % at ss_cold, 105.4 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round6.md`) |
+| Eye-scan width against the model's own eye | 60.4 % at tt, 49.8 % at ss, 44.0 % at ss_cold, 72.4 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round6.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-7.6 at tt, 10^-15.4 at ss, 10^-19.7 at ss_cold, 10^-3.6 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round6.md`) |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 7.42 mV at tt, 6.36 mV at ss, 7.72 mV at ss_cold, 6.42 mV at ff | 10 mV | schematic with codes from the model, bench offset, CI run (`runs/signoff_ci_round6.md`) |
+| Slicer offset before trim, worst of 48 | 21.9 to 28.6 mV | reported | schematic, bench offset, CI run (`runs/signoff_ci_round6.md`) |
+| Slicer trim range each way and largest step | range 42.4 and 41.0 mV at tt, 44.9 and 43.4 mV at ss, 39.8 and 38.7 mV at ss_cold, 41.9 and 41.7 mV at ff (worst of 48; the ff range moves by about 3 mV with the time-step cap alone); step 2.06 to 2.39 mV | 40 mV, 3 mV | schematic, bench offset (`runs/offset.md`), CI run (`runs/signoff_ci_round6.md`) |
+| Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round6.md`) |
+| Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round6.md`) |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round6.md`) |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round6.md`) |
+| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
+| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, CI run (`runs/signoff_ci_round6.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round6.md`) |
+| Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +96.8 and +10.1 ps at the slow corner, +86.1 and +9.5 ps at the fast corner, with a 5 % derate; 8,374 cells | 0, 0 ps, 5 % | routed logic, bench flow, CI run (`runs/signoff_ci_round6.md`) |
+| Planted faults | 2 of 2 caught (the clock vote's sign, the threshold DAC's sink) | every fault caught | CI run (`runs/signoff_ci_round6.md`) |
+| Whole CI | 94.8 minutes wall, 257.9 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 133 passed | 100 CPU-minutes | the CI run (`runs/signoff_ci_round6.md`) |
+| Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round6.md`) |
 
 ### Wire loads doubled
 
 `make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, margins in `doc/plots/wire_margin.png`); every figure in the table below is from the schematic. That run was made on the circuits before the repairs below and has not been repeated since; the last column comes from single bench runs at doubled wire loads after each repair.
 
-| Row | wire = 1 (CI run, `runs/signoff_ci_round5.md`) | wire = 2 before (`runs/wire_load.md`) | wire = 2 after repair | Limit |
+| Row | wire = 1 (CI run, `runs/signoff_ci_round6.md`) | wire = 2 before (`runs/wire_load.md`) | wire = 2 after repair | Limit |
 |---|---|---|---|---|
 | Decision bit hold slack, ss | 20.6 ps | -56.8 ps | 3.9 ps (`runs/decision.md`) | 15 ps |
 | Decision capture errors, ss | 0 | 12 | 2, both 5 mV error decisions | 0 |
@@ -67,7 +70,7 @@ Only a short run is simulated on transistors (the bit count is given with each e
 
 ## Setting up and running
 
-The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++, make, gawk and GNU time (the `time` package, whose `/usr/bin/time` records each ngspice deck's CPU time). Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), g++, make, gawk and GNU time (the `time` package, whose `/usr/bin/time` records each ngspice deck's CPU time). Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up. The first builds the tools, the logic and the model, and runs the lane at the typical corner under `signoff sim`, which is the main job (about 16 CPU-minutes):
 
@@ -77,7 +80,7 @@ The second builds and passes the measurement and model tests:
 
     make test
 
-CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and Verilator and Icarus Verilog where the machine lacks them), builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test` and `make logic-synth` lint, test and synthesise the logic. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
+CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and Verilator and Icarus Verilog where the machine lacks them), builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test`, `make logic-synth` and `make logic-asap7` lint, test and synthesise the logic (the last maps it to ASAP7 cells for a count). `make flow` runs the logic through the stock OpenROAD flow (`flow/run.sh`, the same script that the flow bench runs), and `make flow-plot` draws the routed logic. `make eye-scan-plot` runs the model with the eye scan at tt and ss and plots its maps, and `make ci-table CI_VALUES=...` prints a sign-off run's figures by row and corner for the CI records. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
 
 ## How training picks the codes
 

@@ -259,71 +259,71 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Results
 
-Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The Figure column names the bench and figure that made each row. A cell is empty where the row does not cover that corner, where the row's part is not built yet, or where the run's record does not print the figure. In that run 31 of the 44 gating rows passed. The 13 that failed are prbs_errors, model_errors_plus, model_errors_minus, the three trim rows, eyescan_agreement and the six flow rows, all of them open rows below, so every other gating row with an empty cell was met.
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The crosstalk row reads "schematic" from its locked wording, but its figure comes from the model's long-run eye on the transistor pulse responses. A cell is empty where the row does not cover that corner. In this run 38 of the 44 gating rows passed, and the six that failed are the open rows below.
 
-Table: figures of the CI sign-off run of round 5 (`runs/signoff_ci_round5.md`, tabled in `runs/signoff_ci_round4.md`), which reproduced round 4's figures to the last printed digit. They will be replaced by the figures of the final sign-off run. The table is laid out as `make ci-table` prints it from a run's values.csv (`meas/tools/ci_table.cpp`), with the figures typed from those records, because that run's values.csv was not kept.
+Table: figures of the CI sign-off run of round 6 (`runs/signoff_ci_round6.md`), printed by `make ci-table` from that run's values.
 
 | Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|---|
 | prbs_errors_tt | schematic | lane.errors | 0 | | | | at most 0 errors |
 | prbs_bits_tt | schematic | lane.bits | 128 | | | | at least 127 bits |
-| prbs_errors | schematic | lane.errors | 0 | 0 | 0 | 1 (missed) | at most 0 errors |
+| prbs_errors | schematic | lane.errors | 0 | 0 | 0 | 0 | at most 0 errors |
 | prbs_bits | schematic | lane.bits | 128 | 128 | 128 | 136 | at least 127 bits |
-| eye_height | schematic | lane.eye_height_mv | | 99.1 | 93.3 | | at least 30 mV |
-| eye_width | schematic | lane.eye_width_ui | | 0.677 | 0.65 | | at least 0.25 UI |
-| energy | schematic | lane.energy_pj_per_bit | 0.128 | | | | at most 0.8 pJ/bit |
-| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.37 | 2.23 | 1.62 | 1.12 | at most 20 % |
-| xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 39.22 | 31.89 | 39.19 | 55.87 (missed) | at most 40 % |
-| offset_trimmed | schematic | offset.trimmed_max_mv | 6.95 | 5.87 | 6.94 | 8.98 | at most 10 mV |
+| eye_height | schematic | lane.eye_height_mv | | 99.44 | 91.91 | | at least 30 mV |
+| eye_width | schematic | lane.eye_width_ui | | 0.6782 | 0.6517 | | at least 0.25 UI |
+| energy | schematic | lane.energy_pj_per_bit | 0.1284 | | | | at most 0.8 pJ/bit |
+| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.54 | 2.48 | 1.36 | 4.03 | at most 20 % |
+| xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 92.18 (missed) | 81.53 (missed) | 88.2 (missed) | 105.4 (missed) | at most 40 % |
+| offset_trimmed | schematic | offset.trimmed_max_mv | 7.416 | 6.36 | 7.717 | 6.424 | at most 10 mV |
 | offset_samples | schematic | offset.samples | 48 | 48 | 48 | 48 | at least 48 slicers |
-| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.71 | 23.63 | 22.25 | 32.09 | reported mV |
-| ctle_peaking | schematic | ctle.peaking_db | | 6.45 | 7.47 | | at least 4 dB |
-| pi_monotonic | schematic | pi.min_step_ps | | 1.2 | 1.22 | | at least 0 ps |
-| pi_max_step | schematic | pi.max_step_ps | | 3.58 | 3.07 | | at most 4 ps |
-| pi_codes | schematic | pi.codes | | | | | at least 64 codes |
+| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.35 | 22.8 | 21.94 | 28.57 | reported mV |
+| ctle_peaking | schematic | ctle.peaking_db | | 6.454 | 7.472 | | at least 4 dB |
+| pi_monotonic | schematic | pi.min_step_ps | | 1.199 | 1.221 | | at least 0 ps |
+| pi_max_step | schematic | pi.max_step_ps | | 3.582 | 3.07 | | at most 4 ps |
+| pi_codes | schematic | pi.codes | | 64 | 64 | | at least 64 codes |
 | pi_glitch | schematic | pi.min_pulse_ps | 60.27 | 58.75 | 59.65 | 60.86 | at least 45 ps |
 | return_loss | schematic | rl.min_db | 12.99 | 11.37 | 11.35 | 14.04 | at least 10 dB |
 | model_lock_plus | model | model.ppm_plus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_plus | model | model.ppm_plus_errors | 174 (missed) | 1 (missed) | 53 (missed) | 3879 (missed) | at most 0 errors |
-| model_bits_plus | model | model.ppm_plus_bits | | | | | at least 1e+07 bits |
+| model_errors_plus | model | model.ppm_plus_errors | 0 | 0 | 0 | 3140 (missed) | at most 0 errors |
+| model_bits_plus | model | model.ppm_plus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
 | model_lock_minus | model | model.ppm_minus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_minus | model | model.ppm_minus_errors | 208 (missed) | 0 | 0 | 4412 (missed) | at most 0 errors |
-| model_bits_minus | model | model.ppm_minus_bits | | | | | at least 1e+07 bits |
-| model_ppm | model | model.freq_offset_ppm | | | | | at least 200 ppm |
-| eyescan_agreement | model | model.eyescan_width_error_pct | | | | | at most 20 % |
-| ber (stretch) | model | model.ber_exponent | 5.24 (missed) | 11 (missed) | 6.14 (missed) | 4.04 (missed) | at least 12 -log10 |
-| logic_bench | logic RTL | logic.failures | 0 | | | | at most 0 failures |
-| logic_cases | logic RTL | logic.cases | 22 | | | | at least 6 cases |
+| model_errors_minus | model | model.ppm_minus_errors | 1 (missed) | 1 (missed) | 0 | 2108 (missed) | at most 0 errors |
+| model_bits_minus | model | model.ppm_minus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
+| model_ppm | model | model.freq_offset_ppm | 200 | 200 | 200 | 200 | at least 200 ppm |
+| eyescan_agreement | model | model.eyescan_width_error_pct | 60.41 (missed) | 49.76 (missed) | 44.03 (missed) | 72.38 (missed) | at most 20 % |
+| ber (stretch) | model | model.ber_exponent | 7.557 (missed) | 15.42 | 19.74 | 3.585 (missed) | at least 12 -log10 |
+| logic_bench | logic RTL | logic.failures | 28 (missed) | | | | at most 0 failures |
+| logic_cases | logic RTL | logic.cases | 57 | | | | at least 6 cases |
 | reset_unknowns | logic RTL in Icarus | reset.unknown_outputs | 0 | | | | at most 0 outputs |
-| flow_drc | routed logic | flow.drc_errors | | | | | at most 0 violations |
-| setup_slow | routed logic | flow.setup_slack_slow_ps | | | | | at least 0 ps |
-| hold_slow | routed logic | flow.hold_slack_slow_ps | | | | | at least 0 ps |
-| setup_fast | routed logic | flow.setup_slack_fast_ps | | | | | at least 0 ps |
-| hold_fast | routed logic | flow.hold_slack_fast_ps | | | | | at least 0 ps |
-| flow_derate | routed logic | flow.derate_pct | | | | | at least 5 % |
-| thr_cm | schematic | thr.cm_difference_mv | 0.52 | 1.58 | 0.11 | 1.94 | at most 10 mV |
-| thr_d_step (stretch) | schematic | thr.d_step_mv | | | | | 3.6 to 4.4 mV |
-| thr_e_step (stretch) | schematic | thr.e_step_mv | | | | | 3.6 to 4.4 mV |
-| thr_e_tau (stretch) | schematic | thr.e_tau_ns | | | | | at most 6 ns |
-| thr_power | schematic | thr.dac_power_uw | | | | | at most 100 uW |
-| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.71 | 28.69 | 39.69 | at least 15 ps |
+| flow_drc | routed logic | flow.drc_errors | 0 | | | | at most 0 violations |
+| setup_slow | routed logic | flow.setup_slack_slow_ps | 96.83 | | | | at least 0 ps |
+| hold_slow | routed logic | flow.hold_slack_slow_ps | 10.1 | | | | at least 0 ps |
+| setup_fast | routed logic | flow.setup_slack_fast_ps | 86.09 | | | | at least 0 ps |
+| hold_fast | routed logic | flow.hold_slack_fast_ps | 9.48 | | | | at least 0 ps |
+| flow_derate | routed logic | flow.derate_pct | 5 | | | | at least 5 % |
+| thr_cm | schematic | thr.cm_difference_mv | 0.5242 | 1.582 | 0.1087 | 1.942 | at most 10 mV |
+| thr_d_step (stretch) | schematic | thr.d_step_mv | 4 | 3.8 | 3.8 | 4.2 | 3.6 to 4.4 mV |
+| thr_e_step (stretch) | schematic | thr.e_step_mv | 4 | 3.795 | 3.801 | 4.203 | 3.6 to 4.4 mV |
+| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.788 | 3.521 | 3.519 | 2.14 | at most 6 ns |
+| thr_power | schematic | thr.dac_power_uw | 38.19 | 31.05 | 30.41 | 48.48 | at most 100 uW |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.71 | 28.74 | 39.67 | at least 15 ps |
 | decision_bit_hold | schematic | decision.bit_hold_ps | 34.94 | 20.58 | 25.85 | 42.52 | at least 15 ps |
-| decision_hi_setup | schematic | decision.hi_setup_ps | 46.73 | 41.79 | 42.85 | 47.32 | at least 15 ps |
-| decision_hi_hold | schematic | decision.hi_hold_ps | 48.3 | 35.63 | 41.46 | 53.24 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 46.73 | 41.79 | 42.89 | 47.3 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 48.3 | 35.63 | 44.35 | 53.26 | at least 15 ps |
 | decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
 | decision_slicer_tq | schematic | decision.slicer_tq_ps | | 44.67 | 40.49 | | at most 45 ps |
-| decision_err_setup (stretch) | schematic | decision.err_setup_ps | | | | | at least 15 ps |
-| decision_err_hold (stretch) | schematic | decision.err_hold_ps | | | | | at least 15 ps |
-| decision_err_window (stretch) | schematic | decision.err_settle_ps | | | | | reported ps |
-| offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 43.62 | 44.13 | 37.99 (missed) | 38.06 (missed) | at least 40 mV |
-| offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 43.68 | 44.79 | 37.56 (missed) | 34.4 (missed) | at least 40 mV |
-| offset_trim_step | schematic | offset.trim_step_max_mv | 1.95 | 2.04 | 2.13 | 9.1 (missed) | at most 3 mV |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 36.76 | 27.86 | 33.82 | 44.01 | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.82 | 33.94 | 40.28 | 51.26 | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | 91.41 | 109.6 | 101.4 | 82.99 | reported ps |
+| offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 42.38 | 44.9 | 39.82 (missed) | 41.95 | at least 40 mV |
+| offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 40.97 | 43.41 | 38.74 (missed) | 41.65 | at least 40 mV |
+| offset_trim_step | schematic | offset.trim_step_max_mv | 2.389 | 2.144 | 2.058 | 2.119 | at most 3 mV |
 
-The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff, and the model's checked runs are 10^7 bits after each lock. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge, from 2 x 10^7 simulated bits a corner. The trained codes at tt were CTLE 3, PI 15, D 22 and E 44.
+The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 15, D 20 and E 40. The routed logic holds 8,374 cells, over the plan's 6,000.
 
 ## Energy by block
 
-The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 5). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
+The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 6, `runs/signoff_ci_round6.md`). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
 
 | Block | Power at tt (mW) | Bench | Budget at tt (mW) |
 |---|---|---|---|
@@ -333,7 +333,7 @@ The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128
 | cml2cmos | 0.040 | pi | 1.5 with the clock buffers |
 | Clock buffers | 0.162 | pi | |
 | The rest: slicers and trims, decoders, dividers, demultiplexers, bias, termination | 0.655 | lane less the above | 2.1 (slicers 1.2, XOR and demux 0.6, dividers 0.3) |
-| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 5 | 6.2 (0.39 pJ/bit) |
+| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 6 | 6.2 (0.39 pJ/bit) |
 
 Because the rest is taken by difference, it also carries the difference between the block benches' loads and the lane's. The pi bench counts the reference current, which the lane counts once at vdd. Every block lies within its budget.
 
@@ -362,7 +362,7 @@ With doubled wires the capture clock through the dividers and the demultiplexer'
 
 ## Plots
 
-The text under each plot names its source, the command that makes it and the commit that it was made at. None of them comes from the run of the results table.
+The text under each plot names its source, the command that makes it and the commit that it was made at. None of them comes from the run of the results table, except where it says so.
 
 ![Lane eye at tt](plots/lane_eye.png)
 
@@ -374,13 +374,19 @@ The channel's SDD21 on the victim pair (channel model, `make channel`). It was m
 
 ![Training trace](plots/training.png)
 
-Training at tt with the far end 200 ppm fast (model with the Verilated logic on `tests/cases/model_tt.params`, `make training-plot`). It shows E+, E- and D settling and the unwrapped phase turning against the offset. It was made at commit ec049c7 with the Mueller-Muller acquisition and the zero-level vote on the error slicer, before the zero slicers.
+Training at tt with the far end 200 ppm fast (model with the Verilated logic on `tests/cases/model_tt.params`, `make training-plot`). It shows E+, E- and D settling and the unwrapped phase turning against the offset, with the zero-slicer vote of this round.
 
 ![Wire-load margins](plots/wire_margin.png)
 
 The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2` at commit 04c6a79, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
 
-The bathtub read from the eye scan's map (`doc/plots/eye_scan.png`) and the routed logic from the OpenROAD flow (`doc/plots/flow.png`) are not made yet.
+![Eye-scan maps](plots/eye_scan.png)
+
+The eye scan's margin maps in the middle of the 10^7-bit runs, upper eye at +200 ppm and lower eye at -200 ppm, at tt and ss (model with the Verilated logic on the model bench's parameter files of those corners, `make eye-scan-plot`, `runs/eye_scan.md`). Each cell is the log count of the UIs in which the error slicer disagreed with the checker's bits over 3,072 UI. A white cell read no disagreement, so the white region is the eye that the scan sees over long runs with the neighbours switching.
+
+![Routed logic](plots/flow.png)
+
+The logic placed and routed by the stock OpenROAD flow for ASAP7 (routed logic, the flow bench of the CI run of round 6 at commit 151f19e, drawn by `flow/plot.tcl` from that run's final database; `make flow-plot` draws it from `build/flow`). It holds 8,374 cells with no DRC violation.
 
 ## Open rows
 
@@ -388,22 +394,20 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 
 | Row or part | Where it stands | Reason |
 |---|---|---|
-| prbs_errors | 1 error in 136 bits at ff on transistors, 0 in 128 at tt, ss and ss_cold | The first LOCK places the phase on the eye's late edge, which at ff lies outside the zero-level vote's capture range. Seven trials of that acquisition are in `runs/acquisition_trials.md`. |
-| model_errors_plus, model_errors_minus | 174 and 208 errors in 10^7 bits at tt, 1 and 0 at ss, 53 and 0 at ss_cold, 3,879 and 4,412 at ff (model) | The error-free window of the sampling phase is a few PI codes wide at tt and about 8 ps at ff. Crosstalk over long runs, a fixed D at half the outer level and the interpolator's bends, which the code sweeps through at 200 ppm, set it (`runs/model.md`). |
-| offset_trim_range_plus, offset_trim_range_minus | 37.99 and 37.56 mV at ss_cold, 38.06 and 34.40 mV at ff, against 40 mV | The gated trim's elements were sized before the gating and lose gain at the cold and fast corners. A resizing that met the range slowed the slicer's q at ss to 49.1 ps and was not taken (`runs/offset.md`, `runs/trim.md`). |
-| offset_trim_step | 9.10 mV at ff against 3 mV | The figure is the difference of two separate searches, each uncertain by about 2 mV. The one-slicer deck with the clock running reads every step within 2.94 mV at ss and 2.26 mV at ff. |
-| xtalk_loss (stretch) | 55.87 % at ff against 40 % | The front end at CTLE code 3 loses that much of its eye height to the switching neighbours at ff. |
-| ber (stretch) | 10^-5.2 at tt, 10^-11.0 at ss, 10^-6.1 at ss_cold and 10^-4.0 at ff against 10^-12 | An estimate from 1 mV of noise and 0.5 ps of jitter, 2 x 10^7 simulated bits a corner. |
-| acquisition_ss | 4 of 96 trainings over 48 noise seeds end in FAIL at ss (cause 3) | The first LOCK slips before the integral path starts. The seed of the model bench locks at every corner. |
-| eye_scan, eyescan_agreement | no scan width in the run of the results table | The eye scan was not built at that run. Its width on the model is not recorded yet. |
-| logic | 4,938 ASAP7 cells before the eye scan (Yosys estimate) | The logic's budget with the eye scan is 6,000 cells. |
-| flow, flow_drc, setup_slow, hold_slow, setup_fast, hold_fast, flow_derate | not built | The OpenROAD flow script for the logic is not built yet. |
-| Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them. |
-| fault_circuit_model, fault_circuit, fault_logic, fault_layout | not built | The planted faults are not built yet. Nothing analog is drawn on ASAP7, so the layout fault will be carried by the flow's layout. |
-| model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | Measured by `make model-speed`, a benchmark outside CI. |
-| wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | The study predates this round's circuit changes and has not been rerun. The decision path at ss and the interpolator's largest step at ff still miss at doubled wires after three attempts each. |
+| model_errors_plus, model_errors_minus | 0 and 1 errors in 10^7 bits at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,140 and 2,108 at ff (model) | At ff the long-run eye is closed at every CTLE code and one PI code is error-free. With the neighbours quiet the model counts no error, and with a straight interpolator curve about a twentieth of them, so the CTLE's pole and the interpolator's linearity, both still to be built, set these rows (`runs/clock_vote.md`). |
+| offset_trim_range_plus, offset_trim_range_minus | 39.8 and 38.7 mV at ss_cold against 40 mV; at ff 41.9 and 41.7 mV, within the 3 mV that the time step alone moves one slicer | The trim's elements are weighed against the input pair's gm and lose reach when cold. Its gain is to become a device ratio. |
+| eyescan_agreement | the scan's width is 44 to 72 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
+| logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses that reaches RUN and then counts errors, for the reasons under model_errors. |
+| Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them, and the model gives them the error slicer's figures. |
+| fault_circuit_model, fault_layout | not built | The model's rows come only from the model bench, and the flow bench costs about 27 CPU-minutes; a fault reruns its bench. |
+| CI cost | over its 100 CPU-minute budget | The block characterisation, which the lane and the model bench each run at every corner, costs 330 to 450 CPU-seconds a corner, and the flow about 27 CPU-minutes (`runs/blocks.md`, `runs/flow.md`). |
+| xtalk_loss (stretch) | 81.5 to 105.4 % on the long-run eye against 40 % | The CTLE still boosts the band where the neighbours' crosstalk lives. |
+| ber (stretch) | 10^-7.6 at tt and 10^-3.6 at ff against 10^-12 (estimate) | As under model_errors. |
+| CTLE pole, interpolator linearity, trim ratio | not built | The circuit changes that the second review asks for. |
+| wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | The study predates this round's circuit changes and has not been rerun. |
 | crossed_pi_max_step | 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90, and 4.069 ps at ff, -40 °C, 0.735 V with rfac 1.15 and cfac 1.10, against 4 ps | The converter's delay follows the interpolator's edge amplitude. No locked corner covers these crossings (`runs/crossed_corners.md`). |
-| slicer_threshold_gain | thresholds -2.6 to 17.1 mV above D and -2.9 to 38.1 mV above E, ss to ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found, while one slicer on the DAC trips within 0.5 to 4.1 mV (`runs/trim.md`). |
-| characterisation_pi_ff | steps of about 0 and 1 ps after code 14 of every quadrant at ff | The characterisation's interpolator curve at ff is not checked against a long hold (`runs/blocks.md`). |
-
-The prbs_errors, model_errors and acquisition_ss figures were made with the Mueller-Muller acquisition and the zero-level vote on the error slicer. The zero-slicer vote described under [How training works](#how-training-works) replaces both, and the next sign-off run judges these rows with it.
+| slicer_threshold_gain | thresholds -2.6 to 17.1 mV above D and -2.9 to 38.1 mV above E, ss to ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found (`runs/trim.md`). |
+| thr_cm_polarity | no check | The thr bench reads the common-mode loop at operating points only, so a loop with its amplifier's inputs swapped still reads balanced. |
+| model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | Measured by `make model-speed` before the zero slicers and the eye scan. |
+| Characterisation at ff | trip decks at the edge of a time-step failure, and an interpolator curve with steps near 0 and 1 ps after code 14 of each quadrant | Neither has been checked against a finer reference (`runs/blocks.md`). |
+| Logic size | 8,374 routed cells against the plan's 6,000 | asap7's reset flip-flops need an inverter each, the flow adds about 1,200 buffers and inverters, and the eye scan added about 800 cells. |

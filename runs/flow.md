@@ -69,7 +69,17 @@ on the RTL of this branch (rtl/ as at commit 9c4d045), with the settings above. 
 
 Pin access runs twice, once before global routing and again in the detailed router, and costs about 4 CPU-minutes each time on 7,100 instances of 207 distinct kinds. The first detailed-routing pass costs 8 CPU-minutes. The flow therefore takes about 27 CPU-minutes, not 10, and the bench's patience is set to 100 minutes (twice that on a machine 1.8 times slower).
 
-The run of record had not finished when this record was written: its detailed router had 1,620 violations after the first pass, 144 after the second, 63 after the third and 1 after each of the next passes, and was still routing. Its figures (DRC count, routed slacks, derate and cell count) are therefore not yet measured, and the rows `flow_drc`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast` and `flow_derate` stay open. `doc/plots/flow.png` was not made for the same reason; `make flow-plot` draws it from `build/flow` once the flow has finished there.
+The run of record here is the flow bench inside the round-6 CI run (`runs/signoff_ci_round6.md`, commit 151f19e, one core, the RTL with the zero-slicer vote and the eye scan), which finished with these figures (routed logic):
+
+| Figure | Value |
+|---|---|
+| `drc_errors` | 0 (1,901 violations after the first detailed-routing pass, 187, 91, then 0) |
+| `setup_slack_slow_ps`, `hold_slack_slow_ps` | +96.83, +10.10 |
+| `setup_slack_fast_ps`, `hold_slack_fast_ps` | +86.09, +9.48 |
+| `derate_pct` | 5 |
+| `cell_count` | 8,374 |
+
+Its steps took 4,244 s in all (ORFS's own elapsed times on one core): 514 s of global routing, 3,294 s of detailed routing and 134 s of clock trees. Since then `flow/run.sh` passes every core of the machine to the flow (`NUM_CORES` from `nproc`), because the flow ran alone for the last hour of that sign-off run. The routed cell count, 8,374, is over the plan's 6,000; it stands in `signoff/pending` (logic_cells).
 
 From the global-route database of the SLVT attempt, with the bench's own timing script (parasitics estimated from the global routes, since that database holds no detailed routes), the figures were:
 
