@@ -79,7 +79,7 @@ The run of record here is the flow bench inside the round-6 CI run (`runs/signof
 | `derate_pct` | 5 |
 | `cell_count` | 8,374 |
 
-Its steps took 4,244 s in all (ORFS's own elapsed times on one core): 514 s of global routing, 3,294 s of detailed routing and 134 s of clock trees. Since then `flow/run.sh` passes every core of the machine to the flow (`NUM_CORES` from `nproc`), because the flow ran alone for the last hour of that sign-off run. The routed cell count, 8,374, is over the plan's 6,000; it stands in `signoff/pending` (logic_cells).
+Its steps took 4,244 s in all (ORFS's own elapsed times on one core): 514 s of global routing, 3,294 s of detailed routing and 134 s of clock trees. The flow ran alone for the last hour of that sign-off run on one core. A run of the bench with `NUM_CORES` taken from `nproc` was tried afterwards: under signoff the router still reported one thread (`nproc` reads 1 there), so the change was not kept. The routed cell count, 8,374, is over the plan's 6,000; it stands in `signoff/pending` (logic_cells).
 
 From the global-route database of the SLVT attempt, with the bench's own timing script (parasitics estimated from the global routes, since that database holds no detailed routes), the figures were:
 

@@ -9,7 +9,7 @@ It built everything, passed `make test` (133 passed, 0 failed), checked the chan
 
 ## Cost
 
-The flow bench alone took about 71 minutes on one core (4,244 s summed over the flow's steps, 55 minutes of it in the detailed router and 8.6 in global routing), and it started 16 minutes into the sign-off run, so it set the wall time: the other benches had finished 30 minutes into the run, after which the flow ran alone. The lane and model benches each measured their own blocks at every corner, 330 to 500 CPU-s a corner. After this run the flow script was set to route on every core (`flow/run.sh`), which shortens the wall time but not the CPU time; see `runs/flow.md`.
+The flow bench alone took about 71 minutes on one core (4,244 s summed over the flow's steps, 55 minutes of it in the detailed router and 8.6 in global routing), and it started 16 minutes into the sign-off run, so it set the wall time: the other benches had finished 30 minutes into the run, after which the flow ran alone. The lane and model benches each measured their own blocks at every corner, 330 to 500 CPU-s a corner.
 
 ## Figures
 
