@@ -20,14 +20,30 @@ namespace {
 constexpr uint64_t train_cycles = 200000;
 constexpr uint64_t checked_bits = 200000;
 
-// Logic that flips chosen data bits on their way in, for a planted error burst
-class BurstLogic : public model::Logic {
+// Logic that passes everything to an inner logic, for the wrappers below to intercept
+class PassLogic : public model::Logic {
 public:
-    explicit BurstLogic(std::unique_ptr<model::Logic> inner) : inner_(std::move(inner)) {}
+    explicit PassLogic(std::unique_ptr<model::Logic> inner) : inner_(std::move(inner)) {}
+
+    void hold_reset(bool asserted) override { inner_->hold_reset(asserted); }
+    void cycle(const model::Word& word) override { inner_->cycle(word); }
+    model::Codes pins() const override { return inner_->pins(); }
+    int state() const override { return inner_->state(); }
+    bool clk500() const override { return inner_->clk500(); }
+    void drive_port(bool write, uint8_t address, uint32_t data) override { inner_->drive_port(write, address, data); }
+    uint32_t read_data() const override { return inner_->read_data(); }
+
+protected:
+    std::unique_ptr<model::Logic> inner_;
+};
+
+// Logic that flips chosen data bits on their way in, for a planted error burst
+class BurstLogic : public PassLogic {
+public:
+    using PassLogic::PassLogic;
 
     void plant(uint64_t word, uint8_t mask) { flips_.push_back({cycles_ + word, mask}); }
 
-    void hold_reset(bool asserted) override { inner_->hold_reset(asserted); }
     void cycle(const model::Word& word) override {
         model::Word taken = word;
         for (const auto& flip : flips_)
@@ -36,11 +52,6 @@ public:
         ++cycles_;
         inner_->cycle(taken);
     }
-    model::Codes pins() const override { return inner_->pins(); }
-    int state() const override { return inner_->state(); }
-    bool clk500() const override { return inner_->clk500(); }
-    void drive_port(bool write, uint8_t address, uint32_t data) override { inner_->drive_port(write, address, data); }
-    uint32_t read_data() const override { return inner_->read_data(); }
 
 private:
     struct Flip {
@@ -48,15 +59,14 @@ private:
         uint8_t mask;
     };
 
-    std::unique_ptr<model::Logic> inner_;
     std::vector<Flip> flips_;
     uint64_t cycles_ = 0;
 };
 
 // Logic that keeps the largest step of the PI code from one clk500 edge to the next
-class PiWatch : public model::Logic {
+class PiWatch : public PassLogic {
 public:
-    explicit PiWatch(std::unique_ptr<model::Logic> inner) : inner_(std::move(inner)) {}
+    using PassLogic::PassLogic;
 
     void watch() {
         largest_ = 0;
@@ -66,7 +76,6 @@ public:
     int largest() const { return largest_; }
     uint64_t steps() const { return steps_; }
 
-    void hold_reset(bool asserted) override { inner_->hold_reset(asserted); }
     void cycle(const model::Word& word) override {
         const bool before = inner_->clk500();
         inner_->cycle(word);
@@ -79,16 +88,10 @@ public:
         steps_ += step != 0;
         last_ = now;
     }
-    model::Codes pins() const override { return inner_->pins(); }
-    int state() const override { return inner_->state(); }
-    bool clk500() const override { return inner_->clk500(); }
-    void drive_port(bool write, uint8_t address, uint32_t data) override { inner_->drive_port(write, address, data); }
-    uint32_t read_data() const override { return inner_->read_data(); }
 
 private:
     int code() const { return model::registers_of(inner_->pins())[model::Bus::pi]; }
 
-    std::unique_ptr<model::Logic> inner_;
     int largest_ = 0;
     int last_ = 0;
     uint64_t steps_ = 0;
