@@ -35,7 +35,18 @@ void print_codes(const std::string& prefix, const model::Lock& lock) {
 struct OffsetResult {
     double ber_log10 = 0.0;    // estimate, 0 without lock
     double applied_ppm = 0.0;  // from the link's phase ramp over the whole run
+    int trim_largest = 0;      // largest trim code after training, in either direction
 };
+
+// Largest trained trim code over every slicer and the common trim
+int largest_trim(const model::Lock& lock) {
+    const model::Codes codes = model::registers_of(lock.pins);
+    int largest = std::abs(lock.common_trim);
+    for (int bus : {model::trim_even_hi, model::trim_even_lo, model::trim_even_err, model::trim_odd_hi,
+                    model::trim_odd_lo, model::trim_odd_err, model::trim_even_zero, model::trim_odd_zero})
+        largest = std::max(largest, std::abs(codes.value[bus]));
+    return largest;
+}
 
 // Eye scan held in the middle of a long run
 struct ScanOutcome {
@@ -62,6 +73,7 @@ OffsetResult offset_run(const model::Params& params, const model::LinkOptions& b
                              std::to_string(lock.cycles) + " clk500 cycles");
     print_codes(name + "_", lock);
     OffsetResult result;
+    result.trim_largest = largest_trim(lock);
 
     // Without lock no error count is printed, so that its row cannot pass
     if (!lock.locked) {
@@ -298,6 +310,7 @@ int main(int argc, char** argv) {
             const auto minus =
                 offset_run(params, link, lane, ctle_code, -ppm, bits, max_cycles, "ppm_minus", writes, lower);
             gyre::print_figure("freq_offset_ppm", std::min(plus.applied_ppm, -minus.applied_ppm));
+            gyre::print_figure("trim_largest_code", std::max(plus.trim_largest, minus.trim_largest));
             if (plus.ber_log10 < 0.0 && minus.ber_log10 < 0.0)
                 gyre::print_figure("ber_exponent", -std::max(plus.ber_log10, minus.ber_log10));
 
