@@ -42,9 +42,15 @@ first_edge=150e-12
 # step moves two crossings (about a third, then the rest and 0.4 ps more), so the third crossing is the
 # first settled one. The pins change 40 ps into the I period, away from the retiming clock's capture,
 # which rises near 86 ps into it at tt and 118 ps at ss. The sweep ends back at code 0.
+# The sweep covers one quadrant and the next quadrant's first code. The interpolator's quadrants differ
+# only in which buffer and sign carry the units, so the other 48 codes are placed a quarter period on,
+# and the run fails if code 16 lies more than the limit from code 0 a quarter period on.
 pi_first=1.04e-9
 pi_hold=376.953125e-12
 pi_tail=400e-12
+pi_codes=17
+pi_turn=64
+pi_quadrant_limit=0.5e-12
 
 bench=characterise
 title="block characterisation"
@@ -224,8 +230,9 @@ done
 run_searches sensitivity "$sens_rounds" 1 "settle sensitivity --inside --check ${ui_ps}e-12" \
     "decide sensitivity --inside --check 110e-12"
 
-# Interpolator curve: binary codes in turn, Gray at the pins
-tool pi_codes "$bin/pi_curve" sources --codes 64 --first "$pi_first" --hold "$pi_hold" --vdd "$vdd" --out pi_codes.inc
+# Interpolator curve: binary codes of one quadrant in turn, Gray at the pins
+tool pi_codes "$bin/pi_curve" sources --codes "$pi_codes" --first "$pi_first" --hold "$pi_hold" --vdd "$vdd" \
+    --out pi_codes.inc
 write_deck clock "" "set wr_singlescale
 set wr_vecnames
 tran 5p $(awk -v t="$(figure stop pi_codes.out)" -v tail="$pi_tail" 'BEGIN { printf "%.6e", t + tail }')
@@ -233,10 +240,11 @@ wrdata clock.dat v(ck0) v(ck180) v(phase_i)" "$decks/clock.sp" "$work/pi_codes.i
 run_deck clock
 # At ss the crossing before a quadrant's first code settles overshoots by 1.6 ps, so only a chosen
 # crossing that moved by more than 2 ps fails
-tool pi_curve "$bin/pi_curve" curve --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes 64 \
-    --reference phase_i --reference-level 0.5 --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --gap-limit 2e-12
+tool pi_curve "$bin/pi_curve" curve --wave clock.dat --first "$pi_first" --hold "$pi_hold" --codes "$pi_codes" \
+    --turn "$pi_turn" --quadrant-limit "$pi_quadrant_limit" --reference phase_i --reference-level 0.5 \
+    --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --gap-limit 2e-12
 rm -f clock.dat
-log "interpolator steps $(figure pi_smallest_step_ps pi_curve.out) to $(figure pi_largest_step_ps pi_curve.out) ps"
+log "interpolator steps $(figure pi_smallest_step_ps pi_curve.out) to $(figure pi_largest_step_ps pi_curve.out) ps, code 16 $(figure pi_quadrant_error_ps pi_curve.out) ps off"
 
 # Parameter file and headline figures
 tool headline "$bin/blocks" params --corner "$corner" --vdd "$vdd" --ui-ps "$ui_ps" --pulse-step-ps 1.25 \

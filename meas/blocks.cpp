@@ -158,9 +158,13 @@ std::vector<double> sweep_starts(size_t codes, double first, double hold) {
 }
 
 ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, const std::vector<double>& starts,
-                       size_t codes, double settle, double level, double period) {
+                       size_t codes, double settle, double level, double period, size_t turn) {
     if (codes < 2 || starts.size() != codes + 2 || !(period > 0))
         throw std::invalid_argument("clock curve needs two codes or more, the start of every segment and a period");
+    if (turn == 0)
+        turn = codes;
+    if (turn != codes && (turn % 4 != 0 || codes != turn / 4 + 1))
+        throw std::invalid_argument("a quadrant sweep holds a quarter of the codes of a period and the next quadrant's first");
     const auto i_edges = crossings(i_source, 0.0, Edge::rising);
     if (i_edges.empty())
         throw std::runtime_error("no rising crossing of the I source");
@@ -192,18 +196,26 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     // and code 0 returns to its own phase, the middle of the best span. A crossing that a code has just
     // moved lies a step or a part of one from its neighbour, and a latency a whole code out leaves code 0
     // a step away.
+    // A quadrant sweep anchors on its last code a quarter period after code 0 instead, because the jump
+    // back to code 0 does not settle within its hold.
+    const bool quadrant = turn != codes;
+    const size_t judged = quadrant ? codes : segments;
     auto unsettled = [&](const std::vector<double>& edges) {
         double cost = 0;
-        for (double edge : edges) {
-            const auto after = std::lower_bound(rises.begin(), rises.end(), edge);
+        for (size_t segment = 0; segment < judged; ++segment) {
+            const auto after = std::lower_bound(rises.begin(), rises.end(), edges[segment]);
             if (after == rises.begin())
                 return std::numeric_limits<double>::infinity();
-            const double gap = edge - *(after - 1) - period;
+            const double gap = edges[segment] - *(after - 1) - period;
             cost += gap * gap;
         }
-        return cost / static_cast<double>(edges.size());
+        return cost / static_cast<double>(judged);
     };
-    auto return_error = [&](const std::vector<double>& edges) { return centred(edges[codes] - edges[0], period); };
+    auto return_error = [&](const std::vector<double>& edges) {
+        if (quadrant)
+            return centred(edges[codes - 1] - edges[0] - period / 4, period);
+        return centred(edges[codes] - edges[0], period);
+    };
     const int tries = 1000;
     double best_cost = std::numeric_limits<double>::infinity();
     double best_low = 0;
@@ -226,19 +238,23 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     curve.latency = (best_low + best_high) / 2;
     assign(curve.latency, chosen);
     curve.settled_error = std::sqrt(unsettled(chosen));
-    for (double edge : chosen) {
-        const auto at = std::lower_bound(rises.begin(), rises.end(), edge);
-        curve.worst_gap = std::max(curve.worst_gap, std::fabs(edge - *(at - 1) - period));
+    for (size_t segment = 0; segment < judged; ++segment) {
+        const auto at = std::lower_bound(rises.begin(), rises.end(), chosen[segment]);
+        curve.worst_gap = std::max(curve.worst_gap, std::fabs(chosen[segment] - *(at - 1) - period));
     }
     curve.return_error = return_error(chosen);
     chosen.pop_back();
 
+    // Average ck180's delay over whole quadrants only
+    const size_t averaged = turn != codes ? turn / 4 : codes;
     double delay_sum = 0;
     double delay_min = std::numeric_limits<double>::infinity();
     double delay_max = -delay_min;
     for (size_t code = 0; code < codes; ++code) {
         const double rise = chosen[code];
         curve.phase.push_back(wrap(rise - i_edges.front(), period));
+        if (code >= averaged)
+            continue;
 
         // Find ck180's rising crossing nearest ck0's next falling crossing
         const auto fall = std::lower_bound(falls.begin(), falls.end(), rise);
@@ -254,14 +270,23 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         delay_min = std::min(delay_min, nearest);
         delay_max = std::max(delay_max, nearest);
     }
-    curve.ck180_delay = delay_sum / static_cast<double>(codes);
+    curve.ck180_delay = delay_sum / static_cast<double>(averaged);
     curve.ck180_spread = delay_max - delay_min;
+
+    // Place the other quadrants a quarter period apart
+    if (quadrant) {
+        const size_t quarter = turn / 4;
+        curve.quadrant_error = curve.return_error;
+        curve.phase.resize(quarter);
+        for (size_t code = quarter; code < turn; ++code)
+            curve.phase.push_back(wrap(curve.phase[code % quarter] + static_cast<double>(code / quarter) * period / 4, period));
+    }
 
     // Steps between neighbouring codes, with the wrap from the last code to the first
     curve.largest_step = -std::numeric_limits<double>::infinity();
     curve.smallest_step = std::numeric_limits<double>::infinity();
-    for (size_t code = 0; code < codes; ++code) {
-        const double step = centred(curve.phase[(code + 1) % codes] - curve.phase[code], period);
+    for (size_t code = 0; code < turn; ++code) {
+        const double step = centred(curve.phase[(code + 1) % turn] - curve.phase[code], period);
         curve.largest_step = std::max(curve.largest_step, step);
         curve.smallest_step = std::min(curve.smallest_step, step);
     }

@@ -35,6 +35,12 @@ StepFit fit_step(const Trace& trace, double start);
 // after its pins change. The latency, searched from settle over four periods, is the one at which the
 // chosen crossings move least from the crossings a period before them and code 0 returns to its own
 // phase. The worst gap is the largest of those last movements.
+//
+// A sweep over one quadrant (codes 0 to turn / 4, with turn the codes of a whole period) gives the other
+// quadrants by the interpolator's symmetry: code q * turn / 4 + k lies q quarter periods after code k.
+// It anchors the latency on code turn / 4 a quarter period after code 0, and leaves the jump back to
+// code 0 out of the settling figures. The quadrant error, also given as the return error, is code turn / 4
+// against code 0 a quarter period on.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
@@ -46,9 +52,10 @@ struct ClockCurve {
     double ck180_spread = 0.0;
     double largest_step = 0.0;
     double smallest_step = 0.0;
+    double quadrant_error = 0.0;
 };
 ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, const std::vector<double>& starts,
-                       size_t codes, double settle, double level, double period);
+                       size_t codes, double settle, double level, double period, size_t turn = 0);
 
 // Start of every segment of a sweep through the codes and back to code 0, each held hold; the last entry
 // ends the return to code 0

@@ -343,6 +343,8 @@ BlockResults block_results(const BlockInputs& in) {
     for (const char* name : {"pi_largest_step_ps", "pi_smallest_step_ps", "pi_latency_ps", "pi_settled_error_ps", "pi_worst_gap_ps",
                              "pi_return_error_ps", "ck180_delay_ps", "clock_i_phase_ps"})
         h += line(name, f.number(name));
+    if (f.has("pi_quadrant_error_ps"))
+        h += line("pi_quadrant_error_ps", f.number("pi_quadrant_error_ps"));
 
     // Checks worth a look in the log
     char buffer[200];

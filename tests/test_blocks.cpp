@@ -183,6 +183,61 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
            "codes past the run");
 }
 
+TEST_CASE("clock curve places the other quadrants from one") {
+    const double period = 125e-12;
+    const double hold = 3 * period + period / 64;
+    const double first = 1000e-12;
+    const double latency = 300e-12;
+    const double skew = 0.3e-12;
+    auto bend = [](int code) { return 0.4e-12 * std::sin(2 * M_PI * (code % 16) / 16.0); };
+    auto delay = [&](int code) { return 5e-12 + code * period / 64 + bend(code) + (code == 16 ? skew : 0.0); };
+    const auto starts = gyre::sweep_starts(17, first, hold);
+    auto code_at = [&](double t) {
+        const auto after = std::upper_bound(starts.begin(), starts.end() - 1, t);
+        return after == starts.begin() ? 0 : static_cast<int>(after - starts.begin() - 1) % 17;
+    };
+
+    // Settled edges only, ck180 0.5 ps after ck0's fall
+    gyre::Trace ck0, ck180, i_source;
+    double settled = 12.5e-12 + delay(0);
+    int code = 0;
+    for (int cycle = 0; cycle < 70; ++cycle) {
+        const int next = code_at(settled + period - latency);
+        settled += period + delay(next) - delay(code);
+        code = next;
+        const double fall = settled + period / 2;
+        for (auto [t, v] : {std::pair{settled - 5e-12, 0.0}, {settled + 5e-12, 0.7}, {fall - 5e-12, 0.7},
+                            {fall + 5e-12, 0.0}}) {
+            ck0.time.push_back(t);
+            ck0.value.push_back(v);
+        }
+        for (auto [t, v] : {std::pair{fall - 4.5e-12, 0.0}, {fall + 5.5e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
+                            {fall + period / 2 + 5e-12, 0.0}}) {
+            ck180.time.push_back(t);
+            ck180.value.push_back(v);
+        }
+        const double start = cycle * period;
+        for (auto [t, v] : {std::pair{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
+                            {start + 87.5e-12, -0.3}}) {
+            i_source.time.push_back(t);
+            i_source.value.push_back(v);
+        }
+    }
+    const auto curve = gyre::clock_curve(ck0, ck180, i_source, starts, 17, 0.0, 0.35, period, 64);
+    check(curve.phase.size() == 64, "every code of the period");
+    near(curve.phase[5], delay(5), 1e-15, "code 5 measured");
+    near(curve.phase[21], delay(5) + period / 4, 1e-15, "code 21 placed a quarter period on");
+    near(curve.phase[53], gyre::wrap(delay(5) + 3 * period / 4, period), 1e-15, "code 53 placed and wrapped");
+    near(curve.quadrant_error, skew, 1e-15, "code 16 against code 0 a quarter on");
+    near(curve.ck180_delay, 0.5e-12, 1e-15, "ck180 after ck0's fall");
+    near(curve.largest_step, period / 64 + bend(1) - bend(0), 1e-15, "largest step");
+    near(curve.smallest_step, period / 64 + bend(9) - bend(8), 1e-15, "smallest step");
+    near(curve.return_error, skew, 1e-15, "the anchor is code 16");
+    near(curve.worst_gap, 0, 1e-15, "every measured code settled");
+    throws([&] { gyre::clock_curve(ck0, ck180, i_source, starts, 17, 0.0, 0.35, period, 60); },
+           "a turn that is not four quadrants of the sweep");
+}
+
 TEST_CASE("Gray sources step one pin a code") {
     const auto starts = gyre::sweep_starts(8, 1e-9, 250e-12);
     check(starts.size() == 10, "eight codes, the return to code 0 and its end");

@@ -1,4 +1,5 @@
 // Interpolator code sweep and its curve against the I clock source
+#include <cmath>
 #include <cstdio>
 #include <stdexcept>
 #include <string>
@@ -14,7 +15,7 @@ int main(int argc, char** argv) {
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"wave", "first", "hold", "codes", "settle", "level", "period", "vdd", "out",
-                                     "reference", "reference-level", "gap-limit"},
+                                     "reference", "reference-level", "gap-limit", "turn", "quadrant-limit"},
                                     {});
         const double period = options.number("period", 125e-12);
         const auto codes = static_cast<size_t>(options.count("codes"));
@@ -36,12 +37,18 @@ int main(int argc, char** argv) {
         for (double& value : reference.value)
             value -= options.number("reference-level");
 
+        const auto turn = static_cast<size_t>(options.count("turn", static_cast<long>(codes)));
         const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, starts, codes,
-                                             options.number("settle", 0.0), options.number("level"), period);
+                                             options.number("settle", 0.0), options.number("level"), period, turn);
         const double limit = options.number("gap-limit");
         if (curve.worst_gap > limit)
             throw std::runtime_error("a chosen ck0 crossing lies " + std::to_string(curve.worst_gap * 1e12) +
                                      " ps off one period after the crossing before it, so some code had not settled");
+
+        // Check the symmetry that placed the other quadrants
+        if (turn != codes && !(std::fabs(curve.quadrant_error) <= options.number("quadrant-limit")))
+            throw std::runtime_error("the next quadrant's first code lies " + std::to_string(curve.quadrant_error * 1e12) +
+                                     " ps from code 0 a quarter period on, so the quadrants cannot be placed by symmetry");
         std::printf("pi_phase_ps =");
         for (double phase : curve.phase)
             std::printf(" %.3f", phase * 1e12);
@@ -55,5 +62,7 @@ int main(int argc, char** argv) {
         gyre::print_figure("ck180_spread_ps", curve.ck180_spread * 1e12);
         gyre::print_figure("pi_largest_step_ps", curve.largest_step * 1e12);
         gyre::print_figure("pi_smallest_step_ps", curve.smallest_step * 1e12);
+        if (turn != codes)
+            gyre::print_figure("pi_quadrant_error_ps", curve.quadrant_error * 1e12);
     });
 }
