@@ -236,6 +236,8 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     if (!std::isfinite(best_cost))
         throw std::runtime_error("no latency gives every code a rising crossing of ck0");
     curve.latency = (best_low + best_high) / 2;
+    curve.latency_low = best_low;
+    curve.latency_high = best_high;
     assign(curve.latency, chosen);
     curve.settled_error = std::sqrt(unsettled(chosen));
     for (size_t segment = 0; segment < judged; ++segment) {

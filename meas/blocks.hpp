@@ -44,6 +44,8 @@ StepFit fit_step(const Trace& trace, double start);
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
+    double latency_low = 0.0;
+    double latency_high = 0.0;
     double settled_error = 0.0;
     double worst_gap = 0.0;
     double return_error = 0.0;

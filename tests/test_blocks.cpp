@@ -233,6 +233,7 @@ TEST_CASE("clock curve places the other quadrants from one") {
     near(curve.largest_step, period / 64 + bend(1) - bend(0), 1e-15, "largest step");
     near(curve.smallest_step, period / 64 + bend(9) - bend(8), 1e-15, "smallest step");
     near(curve.return_error, skew, 1e-15, "the anchor is code 16");
+    check(curve.latency_low <= latency && latency <= curve.latency_high, "the span of equal latencies holds the true one");
     near(curve.worst_gap, 0, 1e-15, "every measured code settled");
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, starts, 17, 0.0, 0.35, period, 60); },
            "a turn that is not four quadrants of the sweep");

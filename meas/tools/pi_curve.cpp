@@ -55,6 +55,8 @@ int main(int argc, char** argv) {
         std::printf("\n");
         gyre::print_figure("clock_i_phase_ps", curve.i_phase * 1e12);
         gyre::print_figure("pi_latency_ps", curve.latency * 1e12);
+        gyre::print_figure("pi_latency_low_ps", curve.latency_low * 1e12);
+        gyre::print_figure("pi_latency_high_ps", curve.latency_high * 1e12);
         gyre::print_figure("pi_settled_error_ps", curve.settled_error * 1e12);
         gyre::print_figure("pi_worst_gap_ps", curve.worst_gap * 1e12);
         gyre::print_figure("pi_return_error_ps", curve.return_error * 1e12);

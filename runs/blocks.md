@@ -25,7 +25,7 @@ The midpoint sits 1.55 mV above the CTLE's common mode of 0.4485 V at ss, 0.10 m
 
 The lane's clock-and-data recovery changes the interpolator code about once every 78 periods at +-200 ppm, so the model needs the static code-to-instant curve of ck0 with the lane's own clock loads. The clock deck (`benches/blocks/clock.sp`) holds the bias block on vdd and the interpolator, converter and clock buffer on vddc, which it ramps from 0 V over 100 ps with the lane's clock drivers, as `benches/lane/supply.sp` does. It loads ck0 and ck180 with 5.5 fF each in place of the three slicers on each phase and the first divider (see "Clock loads" below). It has no shunts and runs under KLU.
 
-The pins step through binary codes 0 to 63 in Gray code and back to code 0 (`pi_curve sources`). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing moved by more than 2 ps from the one before it.
+The pins step through binary codes 0 to 16 in Gray code and back to code 0 (`pi_curve sources`), and the other quadrants are placed a quarter period apart (see "Interpolator curve from one quadrant" below). Each code is held three periods and a 64th (376.95 ps), so that the pins change at the same phase of the rotating retiming clock and every code reaches ck0 for exactly three periods. The pins change 40 ps into the I clock's period, away from the retiming clock's rising edge (86 ps into it at tt and 118 ps at ss). `pi_curve curve` gives each code the last ck0 crossing before the next code can arrive. It takes the latency at which the chosen crossings move least from the crossings a period before them and code 0 returns to its own phase, and it fails if a chosen crossing moved by more than 2 ps from the one before it.
 
 A long-hold sweep of codes 0 to 17 (each held four periods and a 64th, ck0 read at every crossing) shows why three periods are needed:
 
@@ -217,7 +217,7 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
 | Threshold DAC curves | operating points at code 0, every single bit, the full codes and the working codes (E at both signs), with the CTLE on ictle and the sense inputs at the CTLE's measured common mode; the other codes by superposition of the bit codes, which must meet every direct code within 0.05 mV | within 0.012 mV of an operating point at every code; midpoint 0.50 mV below the common mode at tt |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | codes 0 to 63 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt |
+| Interpolator curve | codes 0 to 16 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase; codes 17 to 63 placed from codes 1 to 15 a quarter period a quadrant on, latency anchored on code 16 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt; the placed codes lie within QUADMAX ps of the 64-code sweep |
 
 ## Findings
 
