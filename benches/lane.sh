@@ -109,7 +109,6 @@ settle_to=$(calc "printf \"%.4e\", (1 + $settle + $latency) * $ui")
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rxp) v(rxn) v(clk2g) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(xl.outp) v(xl.outn) i(vsupply) i(vclock)
 tran 1p $stop 0 $max_step
 let pad_difference = v(rxp) - v(rxn)
 meas tran pad_mean AVG pad_difference from=$settle_from to=$settle_to

@@ -248,7 +248,7 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
     chosen.pop_back();
 
     // Average ck180's delay over whole quadrants only
-    const size_t averaged = turn != codes ? turn / 4 : codes;
+    const size_t averaged = quadrant ? turn / 4 : codes;
     double delay_sum = 0;
     double delay_min = std::numeric_limits<double>::infinity();
     double delay_max = -delay_min;

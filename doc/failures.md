@@ -177,6 +177,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | With two periods a code the curve at ss still read steps of 0.30 to 3.55 ps. | At ss each step moves two crossings of ck0, so no crossing of a code had settled, and with the pins 8 ps after the retiming clock's edge some codes were taken a cycle late. | Three periods a code, pins 40 ps into the I period. |
 | The three-period sweep stopped at ss: a chosen crossing lay 1.49 ps off one period after the one before. | At code 48 the crossing before the chosen one overshoots by 1.6 ps; the chosen one is within 0.12 ps of the settled phase. | The sweep fails only above 2 ps. |
 | The clock deck of the characterisation needed 100 Mohm shunts for its operating point. | The unused sign pair's tail floated after a ramped supply, before the interpolator held it. | The deck ramps vddc from 0 V with the lane's clock drivers and has no shunts. |
+| The first one-quadrant interpolator sweep at tt chose a latency one period late (278.25 ps against 153 ps), and its steps lay up to 0.40 ps from the 64-code sweep. | The sweep anchored its latency on the return to code 0, a jump of a quarter period that does not settle within its three-period hold, so the chooser traded that crossing against the others. | The sweep anchors on code 16 a quarter period after code 0 and leaves the jump out of the settling figures. Codes 0 to 15 then match the 64-code sweep exactly at tt and ff (`runs/blocks.md`). |
 | Trip points at trim +31 moved by 1 mV when the search bracket was narrowed. | The set before each test moved with the bracket's low end, and the set's distance from the trip moves the next decision. | The set stays where it was (3 mV a trim step below the reference difference), and only the bracket narrows. |
 | The trim moved the trip point only 23 to 25 mV each way on the mismatch bench, with steps up to 4.2 mV at ss, against 40 to 63 mV on `benches/trim.sp`. | The capacitor lines of one sign shared a select node. With that sign idle, the node floated and the bit switches that were on joined it to every idle line, so the group sat wherever the supply ramp and the running clock left it (near 0 V after a ramp, lower with each clock cycle from the operating point), and the idle node carried a load that depended on the code and on how long the clock had run. | Each capacitor switch goes straight to vss, and its gate takes its bit through a transmission gate only while its sign is selected, with a pull-down holding it low otherwise. An idle line is then alone at any code. |
 

@@ -217,7 +217,7 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
 | Threshold DAC curves | operating points at code 0, every single bit, the full codes and the working codes (E at both signs), with the CTLE on ictle and the sense inputs at the CTLE's measured common mode; the other codes by superposition of the bit codes, which must meet every direct code within 0.05 mV | within 0.012 mV of an operating point at every code; midpoint 0.50 mV below the common mode at tt |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | codes 0 to 16 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase; codes 17 to 63 placed from codes 1 to 15 a quarter period a quadrant on, latency anchored on code 16 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt; the placed codes lie within QUADMAX ps of the 64-code sweep |
+| Interpolator curve | codes 0 to 16 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase; codes 17 to 63 placed from codes 1 to 15 a quarter period a quadrant on, latency anchored on code 16 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt; the placed codes lie within 0.06 ps (tt, ff) and 0.19 ps (ss_cold) of the 64-code sweep, whose later quadrants drift by as much |
 
 ## Findings
 
@@ -393,3 +393,94 @@ None of these leaves the figures in place at a lower cost, so the trip decks kee
 **The operating point once per search.** Every round of a search solves its own operating point (165 of about 530 iterations in a trip deck), because each round's set level differs. Reusing it failed at ff in the first round of attempts (`.nodeset`, above), and the ff deck's sensitivity to the operating point shown in the table above leaves no safe way to share it.
 
 The ff trip decks sit close to the first-edge failure: removing slicers, reordering or changing the operating point's solution moves a deck across it. Since removing slicers left every trip point at tt in place, the 2 ps runs suggest that the ff trip points depend on the time step by about 1 mV, which the bench's stated 0.2 to 0.4 mV does not include. At tt 5 ps and 2 ps gave the same decisions in the one deck compared.
+
+## Interpolator curve from one quadrant
+
+The interpolator's four quadrants use the same sixteen units, and they differ only in which buffer (I or Q) and which sign pair carry them, so code 16q + k lies q quarter periods after code k. The clock deck therefore sweeps codes 0 to 16 and back to code 0 (17 codes, 8.2 ns instead of 25.9 ns), and `pi_curve curve --turn 64` places codes 17 to 63 from codes 1 to 15 a quarter period a quadrant on. The measured code 16 anchors the latency in place of the return to code 0, because the jump of a quarter period back to code 0 does not settle within its three-period hold: with that anchor the first run at tt chose a latency one period late (278.25 ps against 153 ps), a chosen crossing lay 1.38 ps from the one before it, and the steps moved by up to 0.40 ps from the 64-code sweep. The jump is left out of the settling figures, and the run fails if code 16 lies more than 0.5 ps from code 0 a quarter period on (`pi_quadrant_error_ps`, also given as `pi_return_error_ps`). The tool now also prints the span of latencies that pick the same crossings (`pi_latency_low_ps`, `pi_latency_high_ps`), of which `pi_latency_ps` is the middle.
+
+The 64-code sweep of the round-6 CI run (`runs/signoff_ci_round6.md`) is the reference at every corner. The bench's figures are deterministic: the model bench at tt, rerun at commit b160424, wrote the same `model.params` byte for byte and printed the same rows.
+
+### Runs
+
+Before is the round-6 CI run and the bench at b160424, rerun on this machine. After is this bench. Every run was
+
+    /usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml BENCH --corner C -j 1 --out /work/scratch/char/RUN
+
+from a copy of the worktree, two runs at a time while other designers' benches loaded the machine (load average 8 to 11 on 8 cores, about the load of the CI run). Deck times are the sums of each run's `deck_times.txt`, and the bench times are user plus system CPU from `/usr/bin/time`. All figures are from the schematic, except the model's rows and the lane's model eye width.
+
+| Bench, corner | Run | Characterisation decks (s) | Of which the clock deck (s) | Whole bench (s) |
+|---|---|---|---|---|
+| model, tt | CI run | 447.3 | 207.2 | |
+| model, tt | before, rerun | 543.9 | 234.0 | 582.7 |
+| model, tt | after | 364.4 | 49.9 | 392.5 |
+| model, ff | CI run | 519.4 | 206.1 | |
+| model, ff | after | 388.0 | 66.3 | 423.5 |
+| model, ss_cold | CI run | 460.2 | 203.9 | |
+| model, ss_cold | after | 371.7 | 78.9 | 415.3 |
+| lane, tt | CI run | 533.0 | 195.4 | 846 |
+| lane, tt | before, rerun | 536.4 | 236.8 | 954.8 |
+| lane, tt | after | 343.7 | 70.4 | 760.6 |
+| lane, ff | CI run | 607.8 | 222.1 | 978 |
+| lane, ff | after | 389.0 | 74.0 | 872.1 |
+| lane, ss_cold | CI run | 537.0 | 208.3 | 834 |
+| lane, ss_cold | after | 359.3 | 68.7 | 783.0 |
+
+The CI run's whole-bench figures for the lane are its own log line (14.1, 16.3 and 13.9 CPU-minutes); the CI run gives none for the model bench. The clock deck now costs 50 to 79 s against 195 to 237 s, and the characterisation 344 to 389 s against 447 to 608 s. The other decks did not change, and their times moved only with the load (trip decks 185 to 210 s at tt in the reruns against 159 s in the CI run).
+
+The characterisation stays above 200 CPU-s a corner at this load. The trip searches (about 160 to 210 s) and the settle and decide searches (about 40 to 75 s) now take most of it. On a lightly loaded machine the same decks took about 0.4 times as long (190.2 s at tt in the first table under "CPU time" above, 82.3 s of it in the 64-code clock deck), and the characterisation would then come to about 135 s at tt. That figure is estimated from that table, not measured. The model bench's patience in `signoff/lane.toml` is now 26 minutes, twice its worst run here (423.5 s at ff) times 1.8, and the lane bench's 53 minutes (`runs/lane_cost.md`).
+
+### Figures
+
+The pulses, DAC tables, trip points, sampling instants, sensitivities, offsets and trim tables are the same to the last digit as before at every corner run, because only the clock deck changed. Only `pi_phase_ps` and `ck180_delay_ps` differ in `model.params`.
+
+| Figure | tt before / after | ff before / after | ss_cold before / after |
+|---|---|---|---|
+| Codes 0 to 15 against the 64-code sweep (ps) | 0.000 | 0.000 | 0.000 |
+| Codes 16 to 63, placed, largest difference (ps) | 0.054 | 0.056 | 0.191 |
+| Steps, largest / rms difference (ps) | 0.041 / 0.011 | 0.026 / 0.009 | 0.061 / 0.020 |
+| Smallest step (ps) | 1.282 / 1.288 | 0.883 / 0.892 | 1.489 / 1.489 |
+| Largest step (ps) | 2.781 / 2.762 | 3.662 / 3.662 | 2.866 / 2.841 |
+| ck180 delay (ps) | -1.676 / -1.674 | -1.212 / -1.207 | -1.962 / -2.003 |
+| Settled error, worst gap (ps) | 0.174, 0.353 / 0.191, 0.340 | 0.037, 0.078 / 0.037, 0.078 | 0.135, 0.294 / 0.120, 0.280 |
+| Return error before / quadrant error after (ps) | -0.032 / 0.007 | 0.008 / 0.007 | -0.021 / -0.051 |
+| Latency (ps), after with its span | 153 / 153 (153 to 153) | 387.5 / 314 (268 to 360) | 295.5 / 217.75 (172 to 263.5) |
+
+The 64-code sweep's later quadrants drift from its first by up to 0.19 ps at ss_cold and 0.29 ps at ss (codes 32 to 35 read 0.13 to 0.29 ps early at ss), and its last step, back to code 0, takes that drift up (2.79 ps at ss against 2.59 to 2.62 ps for the same step in the other quadrants). Every quadrant repeats the same steps within 0.06 ps, so the placed quadrants differ from the long sweep by its drift, within the curve's 0.2 ps accuracy. The model does not read the latency. It is the middle of the latencies that pick the same crossings, and with 17 codes that span is wider: at ff and ss_cold the 64-code sweep's latency lies 27.5 and 32 ps above the new span, while the chosen crossings of codes 0 to 15 are the same. At ff the 64-code sweep, rerun by hand with this `pi_curve` on a copy of the CI run's clock deck (`ngspice -b clock.sp`, 258.5 CPU-s, then `pi_curve curve --codes 64` with the bench's other options), gives the CI run's curve and figures to the last digit, and its span of equal latencies is the single value 387.5 ps. Both latencies give codes 0 to 15 the same phases to the printed 0.001 ps. A change of 73.5 ps moves some codes' chosen crossing by one period, to a crossing with the same settled phase, and the cost between them differs by hundredths of a ps, so the latency is defined only to within such a step. Only the headline prints it.
+
+The model bench's rows, from the model with the Verilated logic on each run's own `model.params` (noise 1 mV, jitter 0.5 ps, seed 1736012389, +-200 ppm):
+
+| Row | tt before / after | ff before / after | ss_cold before / after |
+|---|---|---|---|
+| model_lock_plus, model_lock_minus | 1, 1 / 1, 1 | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
+| model_errors_plus | 0 / 1 | 3,140 / 3,168 | 0 / 0 |
+| model_errors_minus | 1 / 0 | 2,108 / 2,097 | 0 / 0 |
+| model_bits_plus, model_bits_minus (10^6) | 12.251, 12.252 / 12.251, 12.252 | 12.251, 12.252 / 12.253, 12.252 | 12.252, 12.253 / 12.251, 12.251 |
+| model_ppm | 200 / 200 | 200 / 200 | 200 / 200 |
+| eyescan_agreement (%) | 60.41 / 60.41 | 72.38 / 53.97 | 44.03 / 49.12 |
+| ber (-log10) | 7.557 / 7.560 | 3.585 / 3.588 | 19.74 / 23.84 |
+
+The curve moved by at most 0.06 ps at tt and ff, and the rows still moved. At tt the one error in 1.2 x 10^7 bits changed sides, so model_errors_plus now misses and model_errors_minus is met, the reverse of before. The eye scan counts its width in whole interpolator codes (1/64 UI), and at ff the -200 ppm scan now reads 10 codes against 6; its row misses by 54% against 72%. As recorded under "Model rows" above, the model's counts move by a factor of two with a few tenths of a ps in the curve, so they cannot rank these curves; neither curve is the more accurate by these rows.
+
+The lane bench's figures are the same to the last digit at tt, ff and ss_cold as in the CI run, and so are its trained codes:
+
+| Lane figure | tt | ff | ss_cold |
+|---|---|---|---|
+| Errors in compared bits | 0 in 128 | 0 in 136 | 0 in 128 |
+| Eye height (mV), width (UI) | 66.482, 0.55018 | 49.015, 0.36929 | 91.912, 0.65173 |
+| Energy (pJ/bit) | 0.12835 | 0.14848 | 0.10707 |
+| Model eye width error (%) | 1.54 | 4.03 | 1.36 |
+| Crosstalk loss, model (%) | 92.178 | 105.36 | 88.198 |
+| Pad mean (mV) | -0.273 | -0.33 | -0.221 |
+| Codes (CTLE, PI, D, E), trims (hi, lo, err) | 2, 15, 20, 40; -1, 1, -1 | 3, 20, 18, 36; -1, 1, -2 | 2, 6, 26, 52; -1, 1, -1 |
+
+The lane's training reads the same curve to within its code steps, and picks the same codes from either.
+
+### Attempts that were dropped
+
+**Searches resumed from a saved state.** A trip or sensitivity search drives every round the same way until its test level's ramp begins 227.5 ps into the run, because the set level depends only on the site. One deck a search ran the operating point and the first clock edge, stopped with `stop when time > 222.5p` and saved its state with `snsave`, and every round loaded its own circuit and that state with `snload`, resumed, and had the start's points put in front of its wave. It was run as the model bench at tt and ff (`/work/scratch/char/c_model_C`, from a copy of the worktree with `benches/characterise.sh` of that attempt). At tt the characterisation's decks took 226.6 CPU-s against 400 s with full runs under the same load (start deck 14.8 s, rounds 7.4 to 11.1 s against 20 to 29 s), and 30 of the 33 trip points were the same; hi_0, hi_21 and lo_16 moved by one final bracket (-0.391, +0.637 and +0.578 mV). At ff 31 of the 33 trip points moved, by up to 5.3 mV, growing with the trim code (+4.5 mV at hi_31, -5.3 mV at err_63), with no round at the finer step. A hand check on the eighth trip deck of a tt run (`ngspice -b` on copies, with `rusage all`) showed that the resumed run departs from the uninterrupted one by about 1e-5 V at its first point, because the stop adds a time point, and the ff trip decks depend on their time steps by mV (see the dropped attempts of "Second cut of the cost"). Dropped; the searches run every round from time zero as before.
+
+**Fewer trip rounds from a narrower first bracket** was weighed and not run. The first two bisection levels of the trips at codes 8 to 31 lie within 1 to 2 mV of the trip point at some corners (err_8 1.2 mV at ss, hi_31 1.9 mV at tt and ss_cold, err_21 1.0 mV at ff, from the CI run's `trip.out`), so no fixed rule reproduces the first rounds' decisions, and a new bracket gives new final brackets. The seven-round attempt above shows what that does to the sampling instants and the model's counts.
+
+### Why the lane bench's characterisation cost more
+
+In the CI run the lane bench's characterisation took 519 to 608 CPU-s and the model bench's 447 to 519 s, with the same decks (they differ only in their folder paths) and the same `model.params` byte for byte at every corner. The lane bench measured its blocks first, from 23:19 to about 23:30, when every bench of the sign-off run had just started, and the model bench from 23:33 to 23:43. Each small deck took 1.2 to 1.8 times as long in the lane bench, while the clock decks, which ran last (23:26 to 23:30), took about the same in both. Rerun side by side on this machine at tt at commit b160424, the two characterisations took 536.4 s (lane) and 543.9 s (model). The difference is the machine's load when each bench ran, not its work.

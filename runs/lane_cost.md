@@ -159,3 +159,26 @@ The bench now logs its CPU time after the characterisation and that of the main 
 ### A larger cap
 
 Without breakpoints the 4 ps cap sets the step, so a larger cap is the next saving. The ff main deck of `build/signoff/lane_ff`, run in a copy with a 5 ps cap (`build/diag/ff5p`, `ngspice -b main.sp`), stopped at 2.663 ns with "Timestep too small ... trouble with node iref", after singular-matrix warnings on an internal node of `xl.xodd.xdhi.xe0s`. The deck with breakpoints and a 5 ps cap had stopped at 7.22 ns (`runs/ff_abort.md`). This suggests that the small steps after each clock corner helped the old deck through the edges, and that the 4 ps cap without them has less margin than before. The inference rests on these two runs only. It ran to the end at all four corners above. The same ff deck with a 4.5 ps cap (`build/diag/ff45`) ran to the end with 2,841 time points and 15,961 iterations, 6% fewer iterations than at 4 ps, and read 1 error in 136, 50.61 mV and 0.350 UI. That saving does not pay for the lost margin, so the cap stays at 4 ps.
+
+## Main deck against a 220 s aim
+
+In the round-6 CI run (`runs/signoff_ci_round6.md`) the main deck took 308.8 s at tt, 269.5 s at ss, 289.8 s at ss_cold and 363.5 s at ff, for 14,310, 13,078, 13,830 and 17,188 transient iterations, about 21 ms an iteration. Device load is 90% of it (tt: 443.6 of 493.1 s of transient analysis in the rerun below). At that speed 220 s allows about 10,400 iterations, 27% fewer than the tt deck takes and 40% fewer than the ff deck. Neither the step nor the span leaves that much:
+
+- The 4 ps cap sets nearly every step (3,160 time points over 12.56 ns at tt). A 5 ps cap stopped the ff deck at 2.66 ns, and 4.5 ps saved 6% of the iterations ("A larger cap" above).
+- The span is 201 UI: the settling bits (at least 40), the latency, the 24 UI pipeline and a compare window of 8.25 ns that must hold 16 words (128 bits, against the row's 127) at any clk2g phase. No part of it is spare.
+
+One change that leaves the solution alone was tried: a `save` of the 15 vectors the bench reads, before `tran`, so that ngspice keeps 15 vectors instead of 7,492. The tt main deck took 409.3 CPU-s against 409.5 s for the same 14,310 iterations, with every figure the same, so it was dropped. Both runs were `signoff sim signoff/lane.toml lane --corner tt -j 1` on this machine at a load average of 9 to 10, which also explains why the deck took 409 s here against 309 s in the CI run (28.6 against 21.6 ms an iteration).
+
+The main deck is unchanged. The lane bench's saving comes from its characterisation (`runs/blocks.md`, "Interpolator curve from one quadrant"):
+
+| Corner | Run | Characterisation (s) | Main deck (s) | Whole bench (s) |
+|---|---|---|---|---|
+| tt | CI run | 533.0 | 308.8 | 846 |
+| tt | before, rerun | 536.4 | 409.5 | 954.8 |
+| tt | after | 343.7 | 409.3 | 760.6 |
+| ff | CI run | 607.8 | 363.5 | 978 |
+| ff | after | 389.0 | 475.3 | 872.1 |
+| ss_cold | CI run | 537.0 | 289.8 | 834 |
+| ss_cold | after | 359.3 | 415.4 | 783.0 |
+
+Every run was `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml lane --corner C -j 1 --out /work/scratch/char/RUN` from a copy of the worktree, two runs at a time at a load average of 8 to 11. These three "after" runs still carried the `save` line, which leaves the solution and the iterations alone. The characterisation is the sum of the blocks' `deck_times.txt`, the main deck the bench's own `main.cpu`, and the whole bench the CPU of `/usr/bin/time` (for the CI run, the bench's own log line). The lane's figures are the same to the last digit as in the CI run at tt and ff (`runs/blocks.md`). The bench's patience in `signoff/lane.toml` is now 53 minutes, twice the worst run here (14.5 CPU-minutes at ff) times 1.8.
