@@ -167,7 +167,7 @@ In the round-6 CI run (`runs/signoff_ci_round6.md`) the main deck took 308.8 s a
 - The 4 ps cap sets nearly every step (3,160 time points over 12.56 ns at tt). A 5 ps cap stopped the ff deck at 2.66 ns, and 4.5 ps saved 6% of the iterations ("A larger cap" above).
 - The span is 201 UI: the settling bits (at least 40), the latency, the 24 UI pipeline and a compare window of 8.25 ns that must hold 16 words (128 bits, against the row's 127) at any clk2g phase. No part of it is spare.
 
-One change that leaves the solution alone was tried: a `save` of the 15 vectors the bench reads, before `tran`, so that ngspice keeps 15 vectors instead of 7,492. The tt main deck took 409.3 CPU-s against 409.5 s for the same 14,310 iterations, with every figure the same, so it was dropped. Both runs were `signoff sim signoff/lane.toml lane --corner tt -j 1` on this machine at a load average of 9 to 10, which also explains why the deck took 409 s here against 309 s in the CI run (28.6 against 21.6 ms an iteration).
+One change that leaves the solution alone was tried: a `save` of the 15 vectors the bench reads, before `tran`, so that ngspice keeps 15 vectors instead of every node and branch current (7,492 equations). The tt main deck took 409.3 CPU-s against 409.5 s for the same 14,310 iterations, with every figure the same, so it was dropped. Both runs were `signoff sim signoff/lane.toml lane --corner tt -j 1` on this machine at a load average of 9 to 10, which also explains why the deck took 409 s here against 309 s in the CI run (28.6 against 21.6 ms an iteration).
 
 The main deck is unchanged. The lane bench's saving comes from its characterisation (`runs/blocks.md`, "Interpolator curve from one quadrant"):
 
@@ -181,4 +181,4 @@ The main deck is unchanged. The lane bench's saving comes from its characterisat
 | ss_cold | CI run | 537.0 | 289.8 | 834 |
 | ss_cold | after | 359.3 | 415.4 | 783.0 |
 
-Every run was `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml lane --corner C -j 1 --out /work/scratch/char/RUN` from a copy of the worktree, two runs at a time at a load average of 8 to 11. These three "after" runs still carried the `save` line, which leaves the solution and the iterations alone. The characterisation is the sum of the blocks' `deck_times.txt`, the main deck the bench's own `main.cpu`, and the whole bench the CPU of `/usr/bin/time` (for the CI run, the bench's own log line). The lane's figures are the same to the last digit as in the CI run at tt and ff (`runs/blocks.md`). The bench's patience in `signoff/lane.toml` is now 53 minutes, twice the worst run here (14.5 CPU-minutes at ff) times 1.8.
+Every run was `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml lane --corner C -j 1 --out /work/scratch/char/RUN` from a copy of the worktree, two runs at a time at a load average of 8 to 11. These three "after" runs still carried the `save` line, which leaves the solution and the iterations alone. The characterisation is the sum of the blocks' `deck_times.txt`, the main deck the bench's own `main.cpu`, and the whole bench the CPU of `/usr/bin/time` (for the CI run, the bench's own log line). The lane's figures are the same to the last digit as in the CI run at tt, ff and ss_cold (`runs/blocks.md`). The bench's patience in `signoff/lane.toml` is now 53 minutes, twice the worst run here (14.5 CPU-minutes at ff) times 1.8.
