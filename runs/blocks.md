@@ -217,7 +217,7 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 | Sampling instant | input steps 5 mV across the trip point at a tried offset from the clock edge, up then down; four rounds of four offsets over -30 to +40 ps | 0.1 ps |
 | Threshold DAC curves | operating points at code 0, every single bit, the full codes and the working codes (E at both signs), with the CTLE on ictle and the sense inputs at the CTLE's measured common mode; the other codes by superposition of the bit codes, which must meet every direct code within 0.05 mV | within 0.012 mV of an operating point at every code; midpoint 0.50 mV below the common mode at tt |
 | E's time constant | -E to +E step with the two error slicers and 50 um of wire on each output; single-pole fit over 39 ns | fit error below 0.02 mV rms at tt |
-| Interpolator curve | codes 0 to 16 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase; codes 17 to 63 placed from codes 1 to 15 a quarter period a quadrant on, latency anchored on code 16 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt; the placed codes lie within 0.06 ps (tt, ff) and 0.19 ps (ss_cold) of the 64-code sweep, whose later quadrants drift by as much |
+| Interpolator curve | codes 0 to 16 and back to 0, three periods and a 64th each, third crossing after the code first moves ck0, 5.5 fF on each clock phase; codes 17 to 63 placed from codes 1 to 15 a quarter period a quadrant on, latency anchored on code 16 | 0.2 ps against a four-period hold, codes 0 to 16 at tt and ss (with the slicers and divider as loads); the capacitors move the steps by up to 0.13 ps at tt; the placed codes lie within 0.06 ps (tt, ff), 0.19 ps (ss_cold) and 0.29 ps (ss) of the 64-code sweep, whose later quadrants drift by as much |
 
 ## Findings
 
@@ -415,6 +415,9 @@ from a copy of the worktree, two runs at a time while other designers' benches l
 | model, tt | after | 364.4 | 49.9 | 392.5 |
 | model, ff | CI run | 519.4 | 206.1 | |
 | model, ff | after | 388.0 | 66.3 | 423.5 |
+| model, tt | after, final tree | 436.9 | 82.7 | 482.0 |
+| model, ss | CI run | 428.8 | 200.5 | |
+| model, ss | after, final tree | 403.6 | 86.3 | 451.8 |
 | model, ss_cold | CI run | 460.2 | 203.9 | |
 | model, ss_cold | after | 371.7 | 78.9 | 415.3 |
 | lane, tt | CI run | 533.0 | 195.4 | 846 |
@@ -425,9 +428,9 @@ from a copy of the worktree, two runs at a time while other designers' benches l
 | lane, ss_cold | CI run | 537.0 | 208.3 | 834 |
 | lane, ss_cold | after | 359.3 | 68.7 | 783.0 |
 
-The CI run's whole-bench figures for the lane are its own log line (14.1, 16.3 and 13.9 CPU-minutes); the CI run gives none for the model bench. The clock deck now costs 50 to 79 s against 195 to 237 s, and the characterisation 344 to 389 s against 447 to 608 s. The other decks did not change, and their times moved only with the load (trip decks 185 to 210 s at tt in the reruns against 159 s in the CI run).
+The two tt runs after the change did the same work (the same `model.params` byte for byte) and took 392.5 and 482.0 s, which shows the load's scatter. The CI run's whole-bench figures for the lane are its own log line (14.1, 16.3 and 13.9 CPU-minutes); the CI run gives none for the model bench. The clock deck now costs 50 to 87 s against 195 to 237 s, and the characterisation 344 to 437 s against 429 to 608 s. The other decks did not change, and their times moved only with the load (trip decks 185 to 210 s at tt in the reruns against 159 s in the CI run).
 
-The characterisation stays above 200 CPU-s a corner at this load. The trip searches (about 160 to 210 s) and the settle and decide searches (about 40 to 75 s) now take most of it. On a lightly loaded machine the same decks took about 0.4 times as long (190.2 s at tt in the first table under "CPU time" above, 82.3 s of it in the 64-code clock deck), and the characterisation would then come to about 135 s at tt. That figure is estimated from that table, not measured. The model bench's patience in `signoff/lane.toml` is now 26 minutes, twice its worst run here (423.5 s at ff) times 1.8, and the lane bench's 53 minutes (`runs/lane_cost.md`).
+The characterisation stays above 200 CPU-s a corner at this load. The trip searches (about 160 to 210 s) and the settle and decide searches (about 40 to 75 s) now take most of it. On a lightly loaded machine the same decks took about 0.4 times as long (190.2 s at tt in the first table under "CPU time" above, 82.3 s of it in the 64-code clock deck), and the characterisation would then come to about 135 s at tt. That figure is estimated from that table, not measured. The model bench's patience in `signoff/lane.toml` is now 29 minutes, twice its worst run here (482.0 s at tt) times 1.8, and the lane bench's 53 minutes (`runs/lane_cost.md`).
 
 ### Figures
 
@@ -444,6 +447,8 @@ The pulses, DAC tables, trip points, sampling instants, sensitivities, offsets a
 | Settled error, worst gap (ps) | 0.174, 0.353 / 0.191, 0.340 | 0.037, 0.078 / 0.037, 0.078 | 0.135, 0.294 / 0.120, 0.280 |
 | Return error before / quadrant error after (ps) | -0.032 / 0.007 | 0.008 / 0.007 | -0.021 / -0.051 |
 | Latency (ps), after with its span | 153 / 153 (153 to 153) | 387.5 / 314 (268 to 360) | 295.5 / 217.75 (172 to 263.5) |
+
+At ss, run once more at the end with the final tree, codes 0 to 15 again match the 64-code sweep exactly, the placed codes lie within 0.292 ps of it and the steps within 0.163 ps (the step into the next quadrant, 2.937 ps against 3.021 ps), code 16 lies 0.160 ps from code 0 a quarter period on, the latency is 238.75 ps as before (span 177.5 to 300 ps), and the ck180 delay reads -2.422 ps against -2.404 ps. The model's rows there: 0 and 1 errors as before, ber 17.16 against 15.42, eyescan_agreement 39.7% against 49.8%.
 
 The 64-code sweep's later quadrants drift from its first by up to 0.19 ps at ss_cold and 0.29 ps at ss (codes 32 to 35 read 0.13 to 0.29 ps early at ss), and its last step, back to code 0, takes that drift up (2.79 ps at ss against 2.59 to 2.62 ps for the same step in the other quadrants). Every quadrant repeats the same steps within 0.06 ps, so the placed quadrants differ from the long sweep by its drift, within the curve's 0.2 ps accuracy. The model does not read the latency. It is the middle of the latencies that pick the same crossings, and with 17 codes that span is wider: at ff and ss_cold the 64-code sweep's latency lies 27.5 and 32 ps above the new span, while the chosen crossings of codes 0 to 15 are the same. At ff the 64-code sweep, rerun by hand with this `pi_curve` on a copy of the CI run's clock deck (`ngspice -b clock.sp`, 258.5 CPU-s, then `pi_curve curve --codes 64` with the bench's other options), gives the CI run's curve and figures to the last digit, and its span of equal latencies is the single value 387.5 ps. Both latencies give codes 0 to 15 the same phases to the printed 0.001 ps. A change of 73.5 ps moves some codes' chosen crossing by one period, to a crossing with the same settled phase, and the cost between them differs by hundredths of a ps, so the latency is defined only to within such a step. Only the headline prints it.
 
