@@ -396,7 +396,7 @@ The ff trip decks sit close to the first-edge failure: removing slicers, reorder
 
 ## Interpolator curve from one quadrant
 
-The interpolator's four quadrants use the same sixteen units, and they differ only in which buffer (I or Q) and which sign pair carry them, so code 16q + k lies q quarter periods after code k. The clock deck therefore sweeps codes 0 to 16 and back to code 0 (17 codes, 8.2 ns instead of 25.9 ns), and `pi_curve curve --turn 64` places codes 17 to 63 from codes 1 to 15 a quarter period a quadrant on. The measured code 16 anchors the latency in place of the return to code 0, because the jump of a quarter period back to code 0 does not settle within its three-period hold: with that anchor the first run at tt chose a latency one period late (278.25 ps against 153 ps), a chosen crossing lay 1.38 ps from the one before it, and the steps moved by up to 0.40 ps from the 64-code sweep. The jump is left out of the settling figures, and the run fails if code 16 lies more than 0.5 ps from code 0 a quarter period on (`pi_quadrant_error_ps`, also given as `pi_return_error_ps`). The tool now also prints the span of latencies that pick the same crossings (`pi_latency_low_ps`, `pi_latency_high_ps`), of which `pi_latency_ps` is the middle.
+The interpolator's four quadrants use the same sixteen units, and they differ only in which buffer (I or Q) and which sign pair carry them, so code 16q + k lies q quarter periods after code k. The clock deck therefore sweeps codes 0 to 16 and back to code 0 (17 codes, 8.2 ns instead of 25.9 ns), and `pi_curve curve --turn 64` places codes 16 to 63 from codes 0 to 15 a quarter period a quadrant on. The measured code 16 anchors the latency in place of the return to code 0, because the jump of a quarter period back to code 0 does not settle within its three-period hold: with that anchor the first run at tt chose a latency one period late (278.25 ps against 153 ps), a chosen crossing lay 1.38 ps from the one before it, and the steps moved by up to 0.40 ps from the 64-code sweep. The jump is left out of the settling figures, and the run fails if code 16 lies more than 0.5 ps from code 0 a quarter period on (`pi_quadrant_error_ps`, also given as `pi_return_error_ps`). The tool now also prints the span of latencies that pick the same crossings (`pi_latency_low_ps`, `pi_latency_high_ps`), of which `pi_latency_ps` is the middle.
 
 The 64-code sweep of the round-6 CI run (`runs/signoff_ci_round6.md`) is the reference at every corner. The bench's figures are deterministic: the model bench at tt, rerun at commit b160424, wrote the same `model.params` byte for byte and printed the same rows.
 
