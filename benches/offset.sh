@@ -42,6 +42,14 @@ printf 'osdi %s\nset num_threads=1\n' "$osdi" > .spiceinit
 "$bin/offset" draw --circuits "$root/circuits" --seeds "$seeds" --netlist drawn.sp --record draws.txt > draw.out \
     2> draw.err || fail "draw failed: $(cat draw.err)"
 samples=$(awk '$1 == "samples" { print $3 }' draw.out)
+
+# Split the drawn copies by die, so that each search deck reads only its own die's thirteen subcircuits
+for seed in ${seeds//,/ }; do
+    awk -v die="_s${seed}_" '$1 == ".subckt" { keep = index($2 "_", die) > 0 } keep { print } $1 == ".ends" { keep = 0 }' \
+        drawn.sp > "drawn_$seed.sp"
+    [ "$(grep -c '^\.subckt' "drawn_$seed.sp")" -eq 13 ] || fail "drawn_$seed.sp does not hold the die's 13 drawn subcircuits"
+done
+[ "$(cat drawn_*.sp | grep -c '^\.subckt')" -eq "$(grep -c '^\.subckt' drawn.sp)" ] || fail "the dies' drawn files do not add up to drawn.sp"
 log "$samples slicers and their CTLEs drawn, $(awk '$1 == "devices_drawn" { print $3 }' draw.out) devices"
 
 # CTLE offsets of each die at the operating point, in normal mode and in cal, beside an undrawn CTLE for the
@@ -112,7 +120,7 @@ echo dac_code $code \$&dp \$&dn \$&ep \$&en
 destroy all"$'\n'
 done
 echo ".param incm=$ctle_cm" > dac_params.sp
-write_deck dac ".include $work/drawn.sp" "$control" "$work/dac_params.sp" "$decks/dac.sp"
+write_deck dac "" "$control" "$work/dac_params.sp" "$decks/dac.sp"
 run_deck dac
 awk '$1 == "dac_code" { print $2, $3, $4, $5, $6 }' dac.log > dac.txt
 [ "$(wc -l < dac.txt)" -eq 128 ] || fail "DAC curve has $(wc -l < dac.txt) codes, not 128"
@@ -135,7 +143,7 @@ run_searches() {
         # Every deck runs with a 4 ps cap. At ff a 5 ps cap stopped 11 of 34 decks with a too-small step at
         # the middle of a clock edge, and a 4.9 ps cap moved trip points by up to 8 mV from those found with
         # 4 ps and 2 ps caps.
-        write_deck "$name" ".include $work/drawn.sp" "set wr_singlescale
+        write_deck "$name" ".include $work/drawn_$seed.sp" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop 0 4p
 wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulus.sp"
@@ -144,7 +152,7 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
             > "$name.trips.out" 2> "$name.trips.err" || fail "offset trips failed: $(cat "$name.trips.err")"
         rm -f "$name.dat"
         cat "$name.plan" >> "$stage.plan"
-        recheck "$name"
+        recheck "$name" "$seed"
         cat "$name.trips" >> "$stage.trips"
     done
 }
@@ -152,7 +160,7 @@ wrdata $name.dat $(cat "$name.columns")" "$decks/search.sp" "$work/$name.stimulu
 # Search once more every search of a deck that ended at its start, after the references have settled
 # further, and keep a trip point only where the re-check converged
 recheck() {
-    local name=$1 again=${1}_recheck stop undecided
+    local name=$1 seed=$2 again=${1}_recheck stop undecided
     undecided=$(awk '$1 == "undecided" { print $3 }' "$name.trips.out")
     [ -n "$undecided" ] || fail "offset trips printed no count of undecided searches for $name"
     [ "$undecided" -gt 0 ] || return 0
@@ -161,7 +169,7 @@ recheck() {
         --deck "$again.stimulus.sp" --out "$again.plan" --columns "$again.columns" > "$again.deck.out" \
         2> "$again.deck.err" || fail "offset recheck failed: $(cat "$again.deck.err")"
     stop=$(awk '$1 == "stop" { print $3 }' "$again.deck.out")
-    write_deck "$again" ".include $work/drawn.sp" "set wr_singlescale
+    write_deck "$again" ".include $work/drawn_$seed.sp" "set wr_singlescale
 set wr_vecnames
 tran 5p $stop 0 4p
 wrdata $again.dat $(cat "$again.columns")" "$decks/search.sp" "$work/$again.stimulus.sp"
