@@ -10,10 +10,10 @@ in the worktree, after `make -j2 all`. The CPU time is the user time of that com
 
 `benches/offset.sh` runs these steps in its run folder.
 
-1. `build/bin/offset draw` copies `ctle`, `slicer` and `trim_dac` from `circuits/` once for each drawn block and adds `delvtrand` to every device. Each value is drawn from a normal distribution with sigma 10 mV over the root of the device's fin count, from a splitmix64 generator seeded with the die's number (11, 23, 37, 41, 53, 67, 79, 97). The CTLE is drawn first, then each slicer followed by its own trim. The list of draws is kept in `draws.txt`.
+1. `build/bin/offset draw` copies `ctle`, `slicer` and `trim_dac` from `circuits/` once for each drawn block and adds `delvtrand` to every device. Each value is drawn from a normal distribution with sigma 10 mV over the root of the device's fin count, from a splitmix64 generator seeded with the die's number (11, 23, 37, 41, 53, 67, 79, 97). The CTLE is drawn first, then each slicer followed by its own trim. The list of draws is kept in `draws.txt`. The copies are then split by die into `drawn_<seed>.sp`, and each search deck reads only its own die's.
 2. One operating-point deck holds the eight drawn CTLEs and one undrawn CTLE, each with its own bias and termination, at peaking code 0. It gives each die's differential output offset in normal mode and in cal, and the undrawn output common mode.
 3. One deck steps the undrawn threshold DAC through all 128 pin codes at its operating point (`dac.txt`). The searches take only its differential outputs. The deck carries an undrawn CTLE on the bias line ictle, because the DAC's loop mirrors the CTLE's reference diode; without it the loop left the references' midpoint 49 mV low (design review finding 29), and the searches at first re-centred each reference pair on the CTLE's common mode instead. The searches now take the DAC's own outputs.
-4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and two clock cycles run with the input held before the search starts (four until the changes of "Cost of the bench" below), so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch held low (`.ic`) for the operating point, which otherwise failed at ff and ss_cold. The search's rate is a B source of time, and the time step is capped at 4.9 ps. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A search that ends at its own start is undecided and is searched once more (see "Undecided searches" below). A deck stopped by a too-small time step is run once more with a 4 ps cap. With a 5 ps cap this happened to 10 or 11 of 34 decks at ff, and the 4.9 ps cap avoids it (see "Cost of the bench").
+4. The search decks measure trip points. Every search is its own instance of a drawn slicer with static trim pins and static references, which come from ideal sources through 30 kohm and 50 fF. Each instance has its own input. A bench integrator steps the input against the decision held in q by half as much every cycle, so that one transient finds every instance's trip point. The supply is on from the operating point, and two clock cycles run with the input held before the search starts (four until the changes of "Cost of the bench" below), so that the slicer and its trim are measured near the state that the running clock holds them in (see "Start and warm-up of the searches" below). The decks run under KLU with a 1e12 ohm shunt on every node and each output latch held low (`.ic`) for the operating point, which otherwise failed at ff and ss_cold. Their operating points, like those of the CTLE and DAC decks, go straight to gmin stepping in steps of 6 (see "Where the time goes"). The search's rate is a B source of time, and the time step is capped at 4.9 ps. (Until these changes the supply ramped from 0 V over 100 ps, and the trim's idle capacitor lines stayed near 0 V for nanoseconds.) `build/bin/offset trips` reads the input at each clock edge and q 115 ps later, and takes the trip point as the middle between the highest input decided low and the lowest input decided high. A search that saw only one decision, or whose decisions cross by more than 2 mV, stops the bench, except in the check stage, which keeps a trip point beyond its reach as the farthest input tried and counts it in `offset.checks_beyond_reach`. There is one deck a die for the offsets and check stages and two for the trims stage, because a deck of about a dozen instances costs least: the operating point of a larger one grows faster than its size. A search that ends at its own start is undecided and is searched once more (see "Undecided searches" below). A deck stopped by a too-small time step is run once more with a 4 ps cap. With a 5 ps cap this happened to 10 or 11 of 34 decks at ff, and the 4.9 ps cap avoids it (see "Cost of the bench").
 5. The offsets stage searches each slicer at trim 0 at the 200 mV level's nominal thresholds (D nearest H/2, E nearest H): the data slicers at +D and -D, each error slicer once at +E and once at -E. The trims stage then searches codes +31 and -31 on every slicer and the carry from +15 to +16 on the slicers of dies 11 and 23 (every slicer type, 12 slicers), at the same thresholds (the error slicer at +E), each starting from the slicer's own trim-0 trip point plus 1.4 mV a code. The carry is searched on two dies only because the searches cost most of the bench.
 6. `build/bin/offset_train` writes a `model.params` file for each die and level and trains rx_top from RESET at 0 ppm, and takes the codes after 40,000 more clk500 cycles in RUN. CHECK passes while E+ is still near its start value, because the first LOCK holds the phase on the eye's late edge (`runs/acquisition_trials.md`). Each error slicer's trip point is taken as a straight line in its threshold, through its trip points at +E and -E. The model takes one offset a slicer, so both DAC tables are scaled by the die's mean gain of its two error slicers, each error slicer gets its own intercept, and each data slicer gets its trip point less the scaled threshold. The trim curves are straight between the measured codes (0, +-31, and +15 and +16 where searched). The CTLE offsets are the die's own. The pulse is a clean duobinary pulse (two raised cosines one UI apart, roll-off 0.5, each H/2 high) with quiet neighbours, the interpolator curve is linear, the sensitivity is 0.5 mV and E's time constant is 3 ns, because the bench measures none of these and they only pace the training. A training that ends in FAIL leaves that die unchecked at that level.
 7. The check stage searches each slicer with its trained trim: the data slicers at +D and -D, and the error slicer once at E+ and once at E-, at both levels.
@@ -374,3 +374,87 @@ At ff the range plus fell from 43.65 to 41.95 mV. In this run the first searches
 The re-checks cost 154 CPU-s at ff, 99 CPU-s at ss_cold and 71 CPU-s at tt, 1.5 to 2.0 CPU-s a search, which is 25%, 17% and 15% of those runs. About half of them are checks, because each check starts at its intended threshold, where a trimmed slicer lies: 40 of 128 checks at ff ended within 1 mV of their start. The whole bench cost 10.4 CPU-minutes at ff, 9.9 at ss_cold and 7.8 at tt, against 9.3, 8.8 and 7.9 before. The other decks ran faster than in the earlier runs on a less loaded machine (load 5 to 6 on 8 cores), so the totals rose by less than the re-checks cost.
 
 The same command at 3a9565d (the re-check's log lines tidied, nothing else changed), with `--out build/signoff/offset3_C`, gave every figure and count of the ff and tt columns again to the last digit. Those two ran at the same time and cost 698.6 CPU-s (ff) and 625.6 CPU-s (tt) for the same work as 621.5 and 470.8 CPU-s above, so the CPU time of one run varies by up to a third between runs.
+
+## Where the time goes
+
+The CI run of record (`runs/signoff_ci_round6.md`) cost 687.6 CPU-s at tt, 631.3 at ss, 716.3 at ss_cold and 762.9 at ff, by the bench's own `cpu_seconds`. Its decks' times are in `deck_times.txt` of each corner's run folder. At tt the search decks took 523 CPU-s and their re-checks 103, the DAC deck 31, the CTLE deck 4, and the training and tools the remaining 26.
+
+To see where a search deck spends its time, the trims deck of die 11 at tt (`trims_11_range.sp` of that run folder) was run by hand with `ngspice -b`, with `rusage all` added before `echo run_finished`:
+
+| Part | Iterations | CPU |
+|---|---|---|
+| Reading the netlist and expanding subcircuits | | 0.10 to 0.16 s |
+| Operating point | 127 | 7% of the analysis |
+| Transient, 454 time points over 1.275 ns | 1,584 | 93% of the analysis |
+| Device load (BSIM-CMG through OSDI) in both | | 92% of the analysis |
+
+Start-up and the operating point are therefore small, and nearly all the time goes to evaluating the transistors at each Newton iteration of the transient. The step is at its 4 ps cap everywhere but after the clock's breakpoints, where ngspice restarts at 0.4 ps and doubles. The transient's work grows with the count of slicer instances times their clock cycles, not with the count of decks:
+
+| Deck, tt | Instances | Transient iterations | Operating point iterations |
+|---|---|---|---|
+| one search of the trims deck of die 11 | 1 | 1,511 | |
+| trims deck of die 11 | 12 | 1,584 | 127 |
+| trims decks of dies 11 and 23 merged | 24 | 1,599 | 120 |
+| check decks of all eight dies merged, ff, operating point only | 128 | | 91 |
+
+Merging the decks of several dies saves only the start-up of each ngspice, about 0.1 CPU-s a deck, because the operating point's iterations stay near 100 while each iteration costs in proportion to the devices. The merged trims deck gave every trip point of both dies to the microvolt. A search deck costs about 0.13 CPU-s an instance and clock cycle at a load of about 8 on the machine's 8 cores and 0.20 at a load of 11. The same deck took 15.6 and 24.7 CPU-s at those two loads.
+
+At tt the bench runs 64 offsets searches and 120 trims searches of 10.2 cycles each, 128 checks of 8.2 cycles and, in the run of record, 46 re-checks of 15.2 cycles, about 3,600 instance cycles in all. Every search needs its two warm-up cycles, the cycle that wakes the slicer and one cycle a test, and the tests of each stage are the fewest that reach its reach within its bracket. Only the re-checks, 15% of the bench at tt and a quarter at ff, come from how the searches start.
+
+### Changes kept
+
+| Change | Effect on cost | Effect on figures |
+|---|---|---|
+| Every deck goes straight to gmin stepping (`.option noopiter`) in steps of 6 (`gminfactor=6`) | DAC deck at tt: 33,593 to 7,597 iterations, 28.0 to 8.6 CPU-s. Trims deck of die 11 at tt: operating point in 73 iterations instead of 127. CTLE deck at tt: 1,642 to 104 iterations | every trip point of the trims deck of die 11 unchanged. DAC outputs the same in all six printed digits at tt and ff, up to 30 uV on six codes at ss and two at ss_cold. CTLE offsets within a nanovolt |
+| Each search deck reads only its own die's 13 drawn subcircuits (`drawn_<seed>.sp`), and the DAC deck, which uses no drawn subcircuit, none | about 0.07 CPU-s a deck, some 60 decks a corner | none, the subcircuits are the same text |
+
+In the tt run before the change the direct Newton of the operating point failed on every DAC code, on both CTLE operating points and on every search deck, each of which then went on to dynamic gmin stepping. On the DAC deck the direct attempts cost about 110 iterations a code. Steps of 6 rather than ngspice's 10 took fewer iterations at every corner. The count depends on the factor unevenly (at tt 14,059 with 4, 7,936 with 5, 7,597 with 6 and 20,367 with 8 on the DAC deck), so another factor must be checked at every corner before it is used.
+
+These were tried and dropped:
+
+| Trial | Cost | Trip points and figures |
+|---|---|---|
+| 8 ps cap on the trims deck of die 11 at tt | 1,405 iterations instead of 1,584 | error slicers at code +31 moved by +7.58 and +11.34 mV |
+| No cap (50 ps) on the same deck | | stopped at 300 ps |
+| Clock as a B source of time, so that its edges set no breakpoints, 4 ps cap, whole bench at tt | 514.8 CPU-s instead of 699.1 (327 time points and 1,213 iterations on the trims deck of die 11 instead of 454 and 1,584) | `trim_range_plus_mv` 42.380 to 41.175, `trim_range_minus_mv` 40.974 to 40.253, `trim_step_max_mv` 2.389 to 2.909, `untrimmed_max_mv` 23.352 to 24.071, `trimmed_max_mv` 7.416 to 6.924 |
+| DAC deck as one DC sweep through the codes in Gray order, one pin changing a step | 45,225 iterations | stopped on a failed operating point |
+| Decks of two dies or of all eight | start-up only | see above |
+
+The B-source clock moves the ranges by 1.2 and 0.7 mV and the step by 0.5 mV, beyond the trims stage's 0.5 mV, so it is not kept although it cuts a quarter of the cost. It ran from a copy of the worktree at 7481ad1 whose `offset deck` wrote the clock's PWL points into `Bck ckx 0 V=pwl(time, ...)`. That copy is not kept.
+
+### Before and after
+
+Each run is
+
+    /usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml offset --corner C -j 1 --out /work/scratch/offset/RUN
+
+in the worktree after `make -j2 all`, one or two at a time on a machine shared with other work (load 8 to 11 on 8 cores). The CPU time is user plus system time of that command. All figures are from the schematic, but for the codes, which come from the model with the Verilated logic.
+
+| Figure | tt, CI | tt before | tt, 7481ad1 | tt after | ss_cold, CI | ss_cold after | ff, CI | ff after | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 7.416 | 7.416 | 7.416 | 7.416 | 7.717 | 7.717 | 6.424 | 6.424 | at most 10 |
+| `offset.checks_beyond_reach` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| `offset.untrimmed_max_mv` | 23.352 | 23.352 | 23.352 | 23.352 | 21.941 | 21.941 | 28.568 | 28.568 | reported |
+| `offset.trim_range_plus_mv` | 42.380 | 42.380 | 42.380 | 42.380 | 39.817 | 39.817 | 41.945 | 41.945 | at least 40 |
+| `offset.trim_range_minus_mv` | 40.974 | 40.974 | 40.974 | 40.974 | 38.744 | 38.744 | 41.654 | 41.654 | at least 40 |
+| `offset.trim_step_max_mv` (12 slicers) | 2.389 | 2.389 | 2.389 | 2.389 | 2.058 | 2.058 | 2.119 | 2.119 | at most 3 |
+| Searches re-checked, of 312 | 46 | 46 | 46 | 46 | 52 | 51 | 79 | 79 | |
+| CPU time (s) | 687.6 | 756.4 | 699.1 | 653.3 | 716.3 | 684.2 | 762.9 | 764.1 | |
+| of it the DAC deck (s) | 31.3 | 28.0 | 8.6 | 8.4 | 41.5 | 15.5 | 23.3 | 12.4 | |
+
+The CI columns are the run of record, whose CPU time is the bench's `cpu_seconds` on the CI's 8 cores. "tt before" is b160424, the branch's start, and "after" is 531cb77. Every measured figure above is the same before and after, to the last printed digit. The one printed figure that moved is `offset.untrimmed_error_minus_mean_mv` at ss_cold, from 3.1536 to 3.1533 mV (its sigma from 8.1314 to 8.1315 mV), because the DAC's outputs moved by microvolts on two codes and one trim-0 search at E- with them by 5 uV. The same microvolts changed the trained codes of die 11 at 200 mV (E+ 54 to 53, each trim by one code) and of die 23 at 150 mV (D 20 to 19, E- 89 to 90), and with them one check fewer ended at its start. The level loops thus settle on either of two neighbouring codes from inputs that differ by microvolts. No printed figure rests on those dies' checks.
+
+The runs shared the machine with other work, so the CPU time of the same bench varied by up to a third: the check decks took 159.0 CPU-s in the CI run at ff and 208.7 CPU-s in the run after, for the same searches to the microvolt. The changes took 11 to 26 CPU-s off the DAC deck, 1 to 3 off the CTLE deck, about 40% of each search deck's operating point (some 3% of the bench) and 0.07 CPU-s off the start-up of each deck. In all they save about 45 CPU-s a corner, some 6% of the bench. The bench's patience in `signoff/lane.toml` is 46 minutes, twice the 12.7 CPU-minutes of the slowest run (ff) times 1.8. The runs at tt show 756.4 CPU-s before and 653.3 after, and the rest of that difference is the machine's load, which fell from 10 or 11 to about 8 between them.
+
+### Floor of the present searches
+
+A bench of 180 CPU-s a corner would leave about 140 CPU-s for the searches once the DAC deck, the CTLE deck and the 16 trainings (about 21 CPU-s) are paid, that is 700 to 1,100 instance cycles at 0.13 to 0.20 CPU-s each. The bench's figures need 312 searches (64 at trim 0, 96 at codes +-31, 24 at codes +15 and +16, 128 checks), and each needs its warm-up and wake cycles (three) and its tests (five to seven), about 2,900 instance cycles before any re-check. The searches already hold the fewest tests that their reaches and brackets allow, so the cost can only fall further by changing how each slicer is simulated or how many cycles it runs, and every such change tried moved the trip points by more than the brackets:
+
+| Change | Saving | Moved |
+|---|---|---|
+| Clock edges without breakpoints | 26% of the bench at tt | ranges by up to 1.2 mV, step by 0.5 mV |
+| One cycle fewer before the first test (earlier trials, above) | about 10% | trip points by up to 3.1 mV |
+| 8 ps step cap | 11% of the iterations | error slicers by up to 11 mV |
+
+The re-checks (15% of the bench at tt, a quarter at ff) could be avoided by starting each search away from where its trip point is expected, but that changes the path of every search in its stage, and at tt the ranges are set by re-checked searches, so it was not tried.
