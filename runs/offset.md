@@ -418,9 +418,10 @@ These were tried and dropped:
 | No cap (50 ps) on the same deck | | stopped at 300 ps |
 | Clock as a B source of time, so that its edges set no breakpoints, 4 ps cap, whole bench at tt | 514.8 CPU-s instead of 699.1 (327 time points and 1,213 iterations on the trims deck of die 11 instead of 454 and 1,584) | `trim_range_plus_mv` 42.380 to 41.175, `trim_range_minus_mv` 40.974 to 40.253, `trim_step_max_mv` 2.389 to 2.909, `untrimmed_max_mv` 23.352 to 24.071, `trimmed_max_mv` 7.416 to 6.924 |
 | DAC deck as one DC sweep through the codes in Gray order, one pin changing a step | 45,225 iterations | stopped on a failed operating point |
+| The same clock, whole bench at ss_cold | 560.2 CPU-s instead of 684.2 | `untrimmed_max_mv` 21.941 to 23.289, `trim_step_max_mv` 2.058 to 2.666, `trim_range_minus_mv` 38.744 to 39.245, `trimmed_max_mv` 7.717 to 6.904 |
 | Decks of two dies or of all eight | start-up only | see above |
 
-The B-source clock moves the ranges by 1.2 and 0.7 mV and the step by 0.5 mV, beyond the trims stage's 0.5 mV, so it is not kept although it cuts a quarter of the cost. It ran from a copy of the worktree at 7481ad1 whose `offset deck` wrote the clock's PWL points into `Bck ckx 0 V=pwl(time, ...)`. That copy is not kept.
+The B-source clock moves the ranges by 1.2 and 0.7 mV and the step by 0.5 mV at tt, and the untrimmed offset by 1.3 mV and the step by 0.6 mV at ss_cold, beyond the brackets of the trims stage (0.5 mV) and the offsets stage (0.75 mV), so it is not kept although it cuts a quarter of the cost. It ran from a copy of the worktree at 7481ad1 whose `offset deck` wrote the clock's PWL points into `Bck ckx 0 V=pwl(time, ...)`. That copy is not kept.
 
 ### Before and after
 
@@ -430,20 +431,20 @@ Each run is
 
 in the worktree after `make -j2 all`, one or two at a time on a machine shared with other work (load 8 to 11 on 8 cores). The CPU time is user plus system time of that command. All figures are from the schematic, but for the codes, which come from the model with the Verilated logic.
 
-| Figure | tt, CI | tt before | tt, 7481ad1 | tt after | ss_cold, CI | ss_cold after | ff, CI | ff after | Limit |
-|---|---|---|---|---|---|---|---|---|---|
-| `offset.samples` | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | at least 48 |
-| `offset.trimmed_max_mv` | 7.416 | 7.416 | 7.416 | 7.416 | 7.717 | 7.717 | 6.424 | 6.424 | at most 10 |
-| `offset.checks_beyond_reach` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
-| `offset.untrimmed_max_mv` | 23.352 | 23.352 | 23.352 | 23.352 | 21.941 | 21.941 | 28.568 | 28.568 | reported |
-| `offset.trim_range_plus_mv` | 42.380 | 42.380 | 42.380 | 42.380 | 39.817 | 39.817 | 41.945 | 41.945 | at least 40 |
-| `offset.trim_range_minus_mv` | 40.974 | 40.974 | 40.974 | 40.974 | 38.744 | 38.744 | 41.654 | 41.654 | at least 40 |
-| `offset.trim_step_max_mv` (12 slicers) | 2.389 | 2.389 | 2.389 | 2.389 | 2.058 | 2.058 | 2.119 | 2.119 | at most 3 |
-| Searches re-checked, of 312 | 46 | 46 | 46 | 46 | 52 | 51 | 79 | 79 | |
-| CPU time (s) | 687.6 | 756.4 | 699.1 | 653.3 | 716.3 | 684.2 | 762.9 | 764.1 | |
-| of it the DAC deck (s) | 31.3 | 28.0 | 8.6 | 8.4 | 41.5 | 15.5 | 23.3 | 12.4 | |
+| Figure | tt, CI | tt before | tt, 7481ad1 | tt after | ss, CI | ss after | ss_cold, CI | ss_cold after | ff, CI | ff after | Limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `offset.samples` | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | 48 | at least 48 |
+| `offset.trimmed_max_mv` | 7.416 | 7.416 | 7.416 | 7.416 | 6.360 | 6.508 | 7.717 | 7.717 | 6.424 | 6.424 | at most 10 |
+| `offset.checks_beyond_reach` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| `offset.untrimmed_max_mv` | 23.352 | 23.352 | 23.352 | 23.352 | 22.799 | 22.799 | 21.941 | 21.941 | 28.568 | 28.568 | reported |
+| `offset.trim_range_plus_mv` | 42.380 | 42.380 | 42.380 | 42.380 | 44.903 | 44.903 | 39.817 | 39.817 | 41.945 | 41.945 | at least 40 |
+| `offset.trim_range_minus_mv` | 40.974 | 40.974 | 40.974 | 40.974 | 43.408 | 43.408 | 38.744 | 38.744 | 41.654 | 41.654 | at least 40 |
+| `offset.trim_step_max_mv` (12 slicers) | 2.389 | 2.389 | 2.389 | 2.389 | 2.144 | 2.144 | 2.058 | 2.058 | 2.119 | 2.119 | at most 3 |
+| Searches re-checked, of 312 | 46 | 46 | 46 | 46 | 23 | 22 | 52 | 51 | 79 | 79 | |
+| CPU time (s) | 687.6 | 756.4 | 699.1 | 653.3 | 631.3 | 586.6 | 716.3 | 684.2 | 762.9 | 764.1 | |
+| of it the DAC deck (s) | 31.3 | 28.0 | 8.6 | 8.4 | 20.5 | 5.5 | 41.5 | 15.5 | 23.3 | 12.4 | |
 
-The CI columns are the run of record, whose CPU time is the bench's `cpu_seconds` on the CI's 8 cores. "tt before" is b160424, the branch's start, and "after" is 531cb77. Every measured figure above is the same before and after, to the last printed digit. The one printed figure that moved is `offset.untrimmed_error_minus_mean_mv` at ss_cold, from 3.1536 to 3.1533 mV (its sigma from 8.1314 to 8.1315 mV), because the DAC's outputs moved by microvolts on two codes and one trim-0 search at E- with them by 5 uV. The same microvolts changed the trained codes of die 11 at 200 mV (E+ 54 to 53, each trim by one code) and of die 23 at 150 mV (D 20 to 19, E- 89 to 90), and with them one check fewer ended at its start. The level loops thus settle on either of two neighbouring codes from inputs that differ by microvolts. No printed figure rests on those dies' checks.
+The CI columns are the run of record, whose CPU time is the bench's `cpu_seconds` on the CI's 8 cores. "tt before" is b160424, the branch's start, and "after" is 531cb77, with ss run last. Every measured figure above is the same before and after at tt, ss_cold and ff, to the last printed digit. At ss the DAC's outputs moved by up to 30 uV on five codes, die 11 at 200 mV then trained to D 26 instead of 27 and E+ 52 instead of 53, with each trim one code away, and its checks moved `offset.trimmed_max_mv` from 6.360 to 6.508 mV, within the checks' 1 mV bracket. The other printed figure that moved is `offset.untrimmed_error_minus_mean_mv` at ss_cold, from 3.1536 to 3.1533 mV (its sigma from 8.1314 to 8.1315 mV), because the DAC's outputs moved by microvolts on two codes and one trim-0 search at E- with them by 5 uV. The same microvolts changed the trained codes of die 11 at 200 mV (E+ 54 to 53, each trim by one code) and of die 23 at 150 mV (D 20 to 19, E- 89 to 90), and with them one check fewer ended at its start. The level loops thus settle on either of two neighbouring codes from inputs that differ by microvolts. No printed figure at ss_cold rests on those dies' checks.
 
 The runs shared the machine with other work, so the CPU time of the same bench varied by up to a third: the check decks took 159.0 CPU-s in the CI run at ff and 208.7 CPU-s in the run after, for the same searches to the microvolt. The changes took 11 to 26 CPU-s off the DAC deck, 1 to 3 off the CTLE deck, about 40% of each search deck's operating point (some 3% of the bench) and 0.07 CPU-s off the start-up of each deck. In all they save about 45 CPU-s a corner, some 6% of the bench. The bench's patience in `signoff/lane.toml` is 46 minutes, twice the 12.7 CPU-minutes of the slowest run (ff) times 1.8. The runs at tt show 756.4 CPU-s before and 653.3 after, and the rest of that difference is the machine's load, which fell from 10 or 11 to about 8 between them.
 
