@@ -37,6 +37,6 @@ Cw_vdn vdn 0 {0.2f*50*cfac*wire} $ 50 um
 Cw_vep vep 0 {0.2f*50*cfac*wire} $ 50 um
 Cw_ven ven 0 {0.2f*50*cfac*wire} $ 50 um
 
-* Every code's operating point fails the direct Newton and ends in gmin stepping, so skip the direct attempt and
-* step gmin by 6 rather than 10, which took a quarter to a half of the iterations on the 128 codes
+* Every code's operating point failed the direct Newton and ended in gmin stepping, so skip the direct attempt and
+* step gmin by 6 rather than 10. At tt the 128 codes took 7,597 iterations instead of 33,593.
 .option noopiter gminfactor=6

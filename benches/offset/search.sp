@@ -13,6 +13,6 @@ Vsupply vdd 0 {vdd}
 * on a singular matrix. A 1e12 ohm shunt on every node gives each a DC path; at tt it moves no trip point.
 .option rshunt=1e12
 
-* The direct Newton of the operating point never converges on these decks, so go straight to gmin stepping, in
-* steps of 6 rather than 10, which halved its iterations at every corner and left every trip point unchanged.
+* The direct Newton of the operating point failed on every deck, so go straight to gmin stepping, in steps of 6
+* rather than 10. On a trims deck at tt this took 73 iterations instead of 127 and left every trip point unchanged.
 .option noopiter gminfactor=6
