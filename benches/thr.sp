@@ -62,8 +62,12 @@ Re1 e1x e1 1k
 Re0 e0x e0 1k
 
 * 8 GHz clocks, 15 ps edges, through 25 ohm, starting once the slicers' supply is up
-Vck0 ck0x 0 pulse(0 {vdd} 175p 15p 15p 47.5p 125p)
-Vck1 ck1x 0 pulse(0 {vdd} 237.5p 15p 15p 47.5p 125p)
+* Write the clocks as behavioural trapezoids. A pulse source puts a breakpoint on each of
+* its corners, and the cut steps after them cost a quarter of the transient's iterations.
+Bck0 ck0x 0 v={vdd}*(time >= 175p ? max(0, min(1, min(time - 175p - 125p*floor((time - 175p)/125p),
++ 77.5p - (time - 175p - 125p*floor((time - 175p)/125p)))/15p)) : 0)
+Bck1 ck1x 0 v={vdd}*(time >= 237.5p ? max(0, min(1, min(time - 237.5p - 125p*floor((time - 237.5p)/125p),
++ 77.5p - (time - 237.5p - 125p*floor((time - 237.5p)/125p)))/15p)) : 0)
 Rck0 ck0x ck0 25
 Rck1 ck1x ck180 25
 Cw_ck0 ck0 0 {0.2f*30*cfac*wire}
@@ -165,7 +169,8 @@ set dmv2 = "$&dmv2"
 set emv2 = "$&emv2"
 
 * run the clocked slicers from the operating point at D 20 and E +40, E steps at 0.5 ns
-* A 10 ps step cap stops the run at tt (timestep too small at iref), so keep 5 ps.
+* A 10 ps step cap stops the run at tt (timestep too small at iref), and 6 ps at ff
+* without the clocks' breakpoints, so keep 5 ps.
 let tstop = 8e-9
 tran 1p 8n 0 5p
 

@@ -45,6 +45,31 @@ The common-mode figure moves by at most 0.08 mV and the time constant by at most
 
 The first ss_cold run printed the figures but judged none of them, because `signoff` took 0.19 mV against a 10 mV bar for a lost unit prefix. The bench now lists `cm_difference_mv` in `as_printed`.
 
+## Clocks without breakpoints
+
+The transient's cost is almost all device evaluation. At tt the four operating points take 2.1 CPU-s together and the 8 ns transient 51 s, in 2311 time points and 8684 iterations (`rusage` in a copy of the tt deck, `ngspice -b run.sp`). Every figure that the transient gives needs its whole span: the 86% point of E's step comes at 7.55 ns at ss, and the clocked midpoints are averaged over 7 to 8 ns. The clock sources were therefore changed instead of the span.
+
+Each corner of the two pulse clocks was a breakpoint, and after each one ngspice cuts the step to a tenth and doubles it back to the cap. The clocks are now behavioural trapezoids of the same timing and edges, which set no breakpoints. The 5 ps cap stays. At tt the transient then takes 1619 time points and 6459 iterations, a quarter fewer. Larger caps were tried with the new clocks and dropped:
+
+| Clocks | Step cap | Corner | Outcome |
+|---|---|---|---|
+| behavioural | 8 ps | tt, ss, ss_cold | ran, 1024 points and 5154 iterations at tt, figures as below within 0.01 mV and 0.003 ns |
+| behavioural | 8 ps | ff | timestep too small at `xbias.pgate` at 0.18 ns |
+| behavioural | 6 ps | ff | timestep too small at `iref` at 1.0 ns |
+| behavioural, gear integration | 8 ps | ff | timestep too small at `iref` at 0.18 ns |
+| behavioural | 10 ps | tt | timestep too small at `iref` at 2.0 ns |
+
+Each row below comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml thr --corner C -j 1 --out DIR`. The figures before are those of the round-6 CI run (`runs/signoff_ci_round6.md`), whose bench is the same as this one's before the change. All figures are from the schematic.
+
+| Corner | Clocked midpoints D / E, 7 to 8 ns (mV), before / after | E's 63% point (ns), before / after | E's 86% point (ns), before / after | `thr.e_tau_ns`, before / after | CPU after (s) |
+|---|---|---|---|---|---|
+| tt | -0.1140 / -0.4620, -0.1131 / -0.4600 | 3.2979 / 3.2980 | 6.0778 / 6.0769 | 2.78792 / 2.7880 | 61.4 |
+| ss | 1.9902 / 1.7499, 1.9907 / 1.7498 | 4.0309 / 4.0309 | 7.5465 / 7.5470 | 3.5209 / 3.5209 | 60.5 |
+| ss_cold | 0.2902 / 0.0145, 0.2875 / 0.0133 | 4.0289 / 4.0291 | 7.5415 / 7.5418 | 3.51891 / 3.5191 | 63.3 |
+| ff | -1.7429 / -2.1774, -1.7467 / -2.1804 | 2.6503 / 2.6500 | 4.7826 / 4.7823 | 2.14027 / 2.1401 | 64.8 |
+
+The figures from the operating points (`cm_difference_mv`, both steps and the DAC's power) are the same to every printed digit. The clocked midpoints move by at most 0.004 mV and the time constant by at most 0.0002 ns. The CPU times after were taken with a load of 9 to 11 on 8 cores, where the same deck varies by a third from run to run, so the iteration count is the better measure of the saving. The CI run of record took 55 s of wall time a corner.
+
 ## Operating points by hand
 
 An operating point of the DAC with the CTLE, bias and termination (no slicers) at each corner, run as plain `ngspice -b` with the corner's model file, temperature and parameters prepended, gave the CTLE's output common mode and each pair's midpoint over D in {0, 20, 63} and E in {-64, -40, 0, 40, 63}. The same deck with the previous DAC (outputs scaled from vdd, ladders driven straight from the code pins) is shown for comparison.
