@@ -4,8 +4,12 @@
 Vddc vddc 0 pwl(0 0 100p {vdd})
 
 * sampling clock at the slicers, 50 ohm and 15 ps edges, started after the supply
-Vck0 ck0_drv 0 pulse(0 {vdd} 300p 15p 15p 47.5p 125p)
-Vck180 ck180_drv 0 pulse(0 {vdd} 362.5p 15p 15p 47.5p 125p)
+* Behavioural trapezoids set no breakpoints, which saves a fifth of the walk's time points.
+* The search decks keep pulse sources, because there a changed time grid moves a threshold.
+Bck0 ck0_drv 0 v={vdd}*(time >= 300p ? max(0, min(1, min(time - 300p - 125p*floor((time - 300p)/125p),
++ 77.5p - (time - 300p - 125p*floor((time - 300p)/125p)))/15p)) : 0)
+Bck180 ck180_drv 0 v={vdd}*(time >= 362.5p ? max(0, min(1, min(time - 362.5p - 125p*floor((time - 362.5p)/125p),
++ 77.5p - (time - 362.5p - 125p*floor((time - 362.5p)/125p)))/15p)) : 0)
 Rck0 ck0_drv ck0 50
 Rck180 ck180_drv ck180 50
 Cck0 ck0 0 {6f + 0.2f*30*cfac*wire} $ three slicer clock pins and the 30 um spine

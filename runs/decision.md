@@ -245,3 +245,50 @@ Each run is `/usr/bin/time signoff sim signoff/lane.toml decision --corner C -j 
 | ss_cold | after | 28.738 / 25.853 | 42.895 / 44.352 | 33.820 / 40.282 | 101.41 | 40.495 / 21.039 | 34.716 / -5.173 | 1.641 / -2.109 / 5.332 | 0 | 271.5 |
 
 Every corner ran to the end. The thresholds are the same before and after, and the largest move of any timing figure is 0.02 ps (hi setup and bit setup at ff, the capture flop's setup at ff), because the shorter walk keeps every probe of the flop at the same offset. The CPU times were taken with a load of 9 to 12 on 8 cores and are 30 to 80% above the 164 to 206 CPU-s of earlier runs on a quieter machine. The decks' own CPU times in the runs after were 33 to 48 s for the flop walk, 108 to 149 s for the eight search decks and 101 to 126 s for the path deck. The shorter walk saves about 4 CPU-s a corner, so the bench costs about what it did, against the aim of 2 CPU-minutes. The path deck alone costs close to that aim, and every cut of the path or the search that was tried either moved a figure (the search's resolution, the path's step cap) or saved little (the sources without breakpoints).
+
+## Cost, second round
+
+### Where the time goes
+
+A copy of the last search deck of a tt run (`threshold7.sp` in `signoff sim signoff/lane.toml decision --corner tt -j 1 --out /work/scratch/bench/dec_tt_base`) was run with `rusage all` after the transient (`/usr/bin/time ngspice -b t7.sp` in /work/scratch/bench/decx). Its transient takes 573 time points and 1921 iterations, and the matrix load, which is the evaluation of the 684 transistors, is 18.8 s of its 20.6 s. Factoring and solving take 1.1 s. The other decks are alike, so a deck costs its time points times its iterations a point times its transistors, and no solver setting helps:
+
+| Setting on the same deck | Iterations | CPU (s) |
+|---|---|---|
+| as the bench | 1921 | 19.1 |
+| KLU instead of Sparse | 1921 | 19.9 |
+| `.option bypass=1` | 1921 | 18.5 |
+| `.option reltol=3e-3` | 1857 | 18.1 |
+
+Each of the six slicers carries its 62-transistor trim DAC, so 372 of the search deck's 684 transistors and 372 of the path deck's are trim DACs held at code 0. They are evaluated at every iteration like the others.
+
+### Attempts
+
+| Change | Corners | Time points | Outcome |
+|---|---|---|---|
+| every clock as a behavioural trapezoid, without breakpoints | tt | search deck 573 to 469 (1921 to 1664 iterations), path 1578 to 1247, walk 4782 to 3826 | the hi and error thresholds moved by one bisection cell (8.672 to 8.203 mV and 20.098 to 19.277 mV), the slicer's q at 5 mV by 0.16 ps |
+| search over 2^6 of its 2^8 cells, centred on the threshold that the DAC's output at the operating point predicts (1.075 times the output), with the trials started from the same level | ss_cold, ff | two search decks fewer | thresholds moved by up to three cells: at ff hi 17.109 to 18.516 mV, lo -18.516 to -19.922 mV, error 38.145 to 37.324 mV; at ss_cold hi 1.641 to 1.172 mV |
+| clocks of the path and walk decks as behavioural trapezoids, the search's kept as pulses | ss_cold, ff | path 1578 to 1247, walk 4782 to 3795 | thresholds unchanged, hi setup slack at ff 47.300 to 48.449 ps, error hold at ff 51.255 to 50.759 ps, every other figure within 0.42 ps |
+| clocks of the walk deck alone as behavioural trapezoids | all four | walk 4782 to about 3800 | kept, see below |
+
+The narrowed search tests the same grid as the whole one, so with a threshold that depended only on the trial level it would have ended on the same cell. It did not, so each trial also depends on what the other slicers decided earlier in the same deck. The likely path is the slicers' kickback onto the DAC's outputs, which settle with a time constant of 2 to 3.5 ns (`runs/thr_dac.md`), longer than a search deck, but this was not checked. The search's thresholds are therefore reproducible to about 1.4 mV under a change of its trial sequence, three times its cell, and the slicer's q at 5 mV moves about 4 ps a mV. At ss that figure stands 0.33 ps under its limit of 45 ps.
+
+The path deck with behavioural clocks moved the hi setup slack at ff by 1.15 ps, more than the 0.4 ps that earlier changes of this bench were held to, so only the walk deck changed. The walk's limits move by at most 0.1 ps, well inside its 1.5 ps step.
+
+### Runs
+
+Each row after comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml decision --corner C -j 1 --out /work/scratch/bench/dec_C_f`, with the walk deck's clocks as behavioural trapezoids. The rows before are the round-6 CI run (`runs/signoff_ci_round6.md`), whose bench is this one before the change, and their CPU time is the sum over its decks from the run's log. The run `dec_tt_base` of the bench before the change on this machine gave the CI run's figures to the last digit in 318.8 CPU-s. All figures are from the schematic.
+
+| Corner | Bench | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Capture flop setup / hold (ps) | Walk time points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 32.285 / 34.943 | 46.727 / 48.304 | 36.765 / 46.823 | 91.409 | 28.742 / -5.360 | 4782 | 304.3 |
+| tt | after | 32.283 / 34.854 | 46.792 / 48.254 | 36.763 / 46.734 | 91.505 | 28.646 / -5.271 | 3826 | 332.7 |
+| ss | before | 24.711 / 20.578 | 41.787 / 35.628 | 27.861 / 33.937 | 109.621 | 37.800 / -8.372 | 4661 | 285.4 |
+| ss | after | 24.732 / 20.564 | 41.744 / 35.668 | 27.882 / 33.976 | 109.595 | 37.827 / -8.358 | 3715 | 301.9 |
+| ss_cold | before | 28.738 / 25.853 | 42.895 / 44.352 | 33.820 / 40.282 | 101.412 | 34.716 / -5.173 | 4775 | 304.9 |
+| ss_cold | after | 28.799 / 25.851 | 42.943 / 44.289 | 33.916 / 40.280 | 101.473 | 34.655 / -5.171 | 3795 | 344.8 |
+| ff | before | 39.667 / 42.521 | 47.300 / 53.261 | 44.015 / 51.255 | 82.990 | 19.733 / -2.348 | 4762 | 276.3 |
+| ff | after | 39.720 / 42.494 | 47.386 / 53.216 | 44.115 / 51.228 | 83.042 | 19.680 / -2.321 | 3818 | 344.5 |
+
+The thresholds, the DAC's outputs and both slicer q figures are the same to every printed digit, since the search and path decks did not change, and no capture was wrong. Every timing figure moves by at most 0.10 ps. The CPU times after were taken with a load of 9 to 11 on 8 cores, where the search decks alone took 145 to 158 CPU-s against 135 to 145 in the CI run, so they do not show the saving. Run side by side with the deck before it (`ngspice -b flop.sp` in /work/scratch/bench/flopcmp), the walk deck at tt took 35.5 CPU-s and 13863 iterations against 46.2 CPU-s and 16452 iterations, 11 CPU-s less.
+
+The bench therefore still costs about 4.5 to 5 CPU-minutes a corner. A third of the cost would need the search or the path decks to change, and every change of either that was tried moved a threshold or a slack past what the bench resolves.

@@ -193,3 +193,23 @@ Each run is `/usr/bin/time signoff sim signoff/lane.toml pi --corner C -j 1 --ou
 | ss_cold | after | 1.2209 | 3.0697 | 59.652 | 50.242 | 453.84 / 25.35 / 148.98 | 267.9 |
 
 Every figure is the same to the last printed digit before and after, and every corner ran to the end with 64 codes. The tt and ss_cold figures also match the last table of the section on the pull-up. The CPU times were taken with a load of 9 to 12 on 8 cores, and runs of the same deck moved by 20% between them, so they show the saving only roughly. The saving of the readout is about 36 CPU-s a corner (40 s less 4 s, scaled from the 10-code deck), and keeping fewer traces also made the transient about 9% cheaper on that deck. From the 225 CPU-s a corner that the bench took on a quieter machine, this leaves an estimated 170 to 190 CPU-s, against the aim of 2 CPU-minutes. The sources without breakpoints would save a further quarter, but they move the held steps by 0.19 ps at ss_cold.
+
+### Latency of a code and a shorter dwell
+
+Every rising edge of ck0 was read, with its phase, from copies of the round-6 CI run's decks at ss and ff (`ngspice -b trace.sp`, the bench's deck with a loop that prints each crossing, in /work/scratch/bench/pix). A code is counted as reaching ck0 at the first edge whose phase has moved by more than 30% of its step.
+
+| Corner | Code reaches ck0 after its pins (ps) | Code read after its pins (ps) | Phase of a held code after its read, largest move (ps) |
+|---|---|---|---|
+| ss | 275 to 402 | 444 to 564 | 0.41 |
+| ff | 274 to 400 | 441 to 564 | 0.45 |
+
+Both corners give the same latency, because the code is retimed twice on the interpolator's own clock, so it moves with the cycle and not with the corner. The bench's stretch rule assumes that a code can reach ck0 160 ps after its pins. With the measured latency, a dwell of about 330 ps would still keep the next code away from ck0 until the read. At ss the code arrives in two parts one cycle apart (for example 1.6 ps of a 3.0 ps step at 401 ps and the rest at 528 ps), so the read cannot come earlier than 440 ps. A held code's phase also moves by up to 0.45 ps from one edge to the next, so each step rests on the one edge that the bench reads.
+
+The same decks were run with a dwell of 350 ps (`ngspice -b d350.sp`). The sweep took 11400 time points against 13989, and its figures were these:
+
+| Corner | Smallest step (ps), 440 / 350 ps | Largest step (ps) | Shortest pulse (ps) | Duty (%) | PI power (µW) |
+|---|---|---|---|---|---|
+| ss | 1.1988 / 1.2445 | 3.5822 / 3.4118 | 58.754 / 58.723 | 49.76 / 49.73 | 447.4 / 448.6 |
+| ff | 0.7033 / 0.7895 | 3.9492 / 3.9243 | 60.858 / 60.781 | 50.25 / 50.28 | 603.3 / 604.9 |
+
+The largest step at ss moves by 0.17 ps and the smallest at ff by 0.09 ps. Every code is read at another edge of its own 0.45 ps wander, so the change was not taken. With that wander the bench cannot be made much cheaper without moving its figures: the 440 ps dwell and its breakpoints are what hold each step where it was, and the sweep spends about 88% of its time evaluating devices.

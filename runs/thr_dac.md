@@ -68,7 +68,7 @@ Each row below comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim 
 | ss_cold | 0.2902 / 0.0145, 0.2875 / 0.0133 | 4.0289 / 4.0291 | 7.5415 / 7.5418 | 3.51891 / 3.5191 | 63.3 |
 | ff | -1.7429 / -2.1774, -1.7467 / -2.1804 | 2.6503 / 2.6500 | 4.7826 / 4.7823 | 2.14027 / 2.1401 | 64.8 |
 
-The figures from the operating points (`cm_difference_mv`, both steps and the DAC's power) are the same to every printed digit. The clocked midpoints move by at most 0.004 mV and the time constant by at most 0.0002 ns. The CPU times after were taken with a load of 9 to 11 on 8 cores, where the same deck varies by a third from run to run, so the iteration count is the better measure of the saving. The CI run of record took 55 s of wall time a corner.
+The figures from the operating points (`cm_difference_mv`, both steps and the DAC's power) are the same to every printed digit. The clocked midpoints move by at most 0.004 mV and the time constant by at most 0.0002 ns. The CPU times after were taken with a load of 9 to 11 on 8 cores, where the same deck varies by a third from run to run, so the iteration count is the better measure of the saving. The decks before and after at tt, run side by side (`ngspice -b run.sp` in /work/scratch/bench/thrcmp), took 72.7 and 56.3 CPU-s. The CI run of record took 55 s of wall time a corner, so the bench now takes about 42 s on a quiet machine, not the 30 s that a third of the whole CI's cost would need.
 
 ## Operating points by hand
 
