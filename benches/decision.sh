@@ -9,6 +9,10 @@ work=${SIGNOFF_DIR:?the decision bench runs under signoff}
 vdd=${SIGNOFF_VDD:?}
 osdi=${PDK_ROOT:?}/asap7/models/osdi/bsimcmg.osdi
 search_steps=8
+# The search then runs over 2^6 of its 2^8 cells around the threshold that the DAC's output predicts, and
+# ends on the same cell. Over the four corners the thresholds lie 1.02 to 1.13 times the DAC's output.
+narrow_steps=6
+threshold_gain=1.075
 # A 5 ps step cap with seven search steps put the error slicer's threshold 3.7 mV low at tt, 3 ps stays
 # within 0.5 mV and 0.4 ps of a 1 ps cap.
 max_step=3p
@@ -68,16 +72,54 @@ run_deck flop_edges "$decks/flop.sp" "Vd d_drv 0 0" 1.2e-9 "$flop_saves"
 run_deck flop "$decks/flop.sp" ".include $work/toggles.sp" "$(figure stop ramp.out)" "$flop_saves"
 "$bin" flop --wave flop.txt --vdd "$vdd" --first "$ramp_first" --tests "$ramp_tests" --out limits.txt
 
+# Read the DAC's outputs at the operating point
+cat > threshold_op.sp <<DECK
+* decision bench, threshold_op, corner ${SIGNOFF_CORNER:-unknown}
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/circuits/phase.sp
+.param fp=27n sdl=36n
+.include $decks/threshold.sp
+Voutp outp_drv 0 0.5
+Voutn outn_drv 0 0.5
+.control
+set num_threads=1
+op
+let dac_d = 1000*(v(vdp) - v(vdn))
+let dac_e = 1000*(v(vep) - v(ven))
+echo "dac_op \$&dac_d \$&dac_e"
+.endc
+.end
+DECK
+log "ngspice threshold_op"
+/usr/bin/time -a -o deck_times.txt -f "threshold_op %U %S" ngspice -b threshold_op.sp > threshold_op.log 2>&1 \
+    || fail "ngspice threshold_op exited non-zero, see $work/threshold_op.log"
+read -r dac_d dac_e < <(awk '$1 == "dac_op" { print $2, $3 }' threshold_op.log)
+[ -n "${dac_e:-}" ] || fail "no DAC outputs in $work/threshold_op.log"
+log "DAC at the operating point: D $dac_d mV, E $dac_e mV"
+
 # Find each slicer's threshold by bisection
 search_saves="v(ck0) v(vdp) v(vdn) v(vep) v(ven) v(qhie) v(qloe) v(qerre)"
+deck=0
+search() {
+    local steps=$1 step
+    for ((step = 0; step < steps; step++, deck++)); do
+        "$bin" search --state thresholds.txt --out levels.sp > search.out
+        run_deck "threshold$deck" "$decks/threshold.sp" ".include $work/levels.sp" "$(figure stop search.out)" \
+            "$search_saves"
+        "$bin" update --state thresholds.txt --wave "threshold$deck.txt" --vdd "$vdd"
+    done
+}
 "$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45
-for ((step = 0; step < search_steps; step++)); do
-    "$bin" search --state thresholds.txt --out levels.sp > search.out
-    run_deck "threshold$step" "$decks/threshold.sp" ".include $work/levels.sp" "$(figure stop search.out)" \
-        "$search_saves"
-    "$bin" update --state thresholds.txt --wave "threshold$step.txt" --vdd "$vdd"
-done
-"$bin" thresholds --state thresholds.txt --wave "threshold$((search_steps - 1)).txt" --vdd "$vdd"
+"$bin" narrow --state thresholds.txt --dac-d-mv "$dac_d" --dac-e-mv "$dac_e" --gain "$threshold_gain" \
+    --steps "$narrow_steps" --full-steps "$search_steps"
+search "$narrow_steps"
+if ! "$bin" inside --state thresholds.txt; then
+    log "a threshold lies on the edge of its narrowed bracket, so search the whole range"
+    "$bin" start --state thresholds.txt --d-mv 100 --e-mv 200 --margin-mv 15 --share 0.45
+    search "$search_steps"
+fi
+"$bin" thresholds --state thresholds.txt --wave "threshold$((deck - 1)).txt" --vdd "$vdd"
 
 # Take the demux clocks from the lane and run the path
 read -r even_clk4 even_clk4b odd_clk4 odd_clk4b < <(awk '
@@ -101,6 +143,7 @@ run_deck path "$work/path_body.sp" ".include $work/inputs.sp" "$(figure stop pat
 "$bin" path --state thresholds.txt --limits limits.txt --wave path.txt --vdd "$vdd"
 
 # Report the CPU time of each kind of deck
-awk '{ kind = $1; sub(/[0-9]+$/, "", kind); sub(/_edges$/, "", kind); cpu[kind] += $2 + $3; total += $2 + $3 }
+awk '{ kind = $1; sub(/[0-9]+$/, "", kind); sub(/_edges$/, "", kind); sub(/_op$/, "", kind); cpu[kind] += $2 + $3
+       total += $2 + $3 }
      END { printf "decision: deck CPU flop walk %.1f s, search %.1f s, path %.1f s, all %.1f s\n",
            cpu["flop"], cpu["threshold"], cpu["path"], total }' deck_times.txt >&2

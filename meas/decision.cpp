@@ -225,17 +225,37 @@ std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, d
     std::vector<Search> searches;
     for (const auto& [name, nominal] : {std::pair<std::string, double>{"hi", d_mv}, {"lo", -d_mv}, {"err", e_mv}}) {
         const double width = margin_mv + share * std::fabs(nominal);
-        searches.push_back({name, nominal, nominal - width, nominal + width, nominal - width, nominal + width});
+        searches.push_back(
+            {name, nominal, nominal - width, nominal + width, nominal - width, nominal + width, width});
     }
     return searches;
 }
+
+void narrow_searches(std::vector<Search>& searches, const std::map<std::string, double>& predicted_mv, int steps,
+                     int full_steps) {
+    if (steps < 1 || steps > full_steps || full_steps > 30)
+        throw std::invalid_argument("cannot narrow a bisection of " + std::to_string(full_steps) + " steps to " +
+                                    std::to_string(steps));
+    const long cells = 1L << full_steps, kept = 1L << steps;
+    for (auto& s : searches) {
+        const auto found = predicted_mv.find(s.name);
+        if (found == predicted_mv.end() || !std::isfinite(found->second))
+            throw std::runtime_error("no predicted threshold for the " + s.name + " slicer");
+        const double bottom = s.nominal - s.reach, cell = 2 * s.reach / cells;
+        const long first = std::clamp(std::lround((found->second - bottom) / cell) - kept / 2, 0L, cells - kept);
+        s.low = s.start_low = bottom + first * cell;
+        s.high = s.start_high = bottom + (first + kept) * cell;
+    }
+}
+
+bool inside(const Search& search) { return search.low > search.start_low && search.high < search.start_high; }
 
 std::string write_searches(const std::vector<Search>& searches) {
     std::ostringstream text;
     text.precision(12);
     for (const auto& s : searches)
         text << s.name << ' ' << s.nominal << ' ' << s.low << ' ' << s.high << ' ' << s.start_low << ' '
-             << s.start_high << '\n';
+             << s.start_high << ' ' << s.reach << '\n';
     return text.str();
 }
 
@@ -249,9 +269,10 @@ std::vector<Search> read_searches(const std::string& text, const std::string& so
             continue;
         Search s;
         s.name = words[0];
-        if (words.size() != 6 || !parse_number(words[1], s.nominal) || !parse_number(words[2], s.low) ||
+        if (words.size() != 7 || !parse_number(words[1], s.nominal) || !parse_number(words[2], s.low) ||
             !parse_number(words[3], s.high) || !parse_number(words[4], s.start_low) ||
-            !parse_number(words[5], s.start_high) || !(s.low < s.high))
+            !parse_number(words[5], s.start_high) || !parse_number(words[6], s.reach) || !(s.low < s.high) ||
+            !(s.start_low <= s.low && s.high <= s.start_high) || !(s.reach > 0))
             throw std::runtime_error(source + ": cannot read '" + line + "'");
         searches.push_back(s);
     }
@@ -264,7 +285,7 @@ std::vector<double> search_levels(const std::vector<Search>& searches, double ov
     // Start each trial from the far side of the first bracket
     std::vector<double> levels{0};
     for (const auto& s : searches) {
-        levels.push_back(s.nominal - (s.width() + overdrive_mv));
+        levels.push_back(s.nominal - (s.reach + overdrive_mv));
         levels.push_back(s.trial());
     }
     levels.push_back(0);
@@ -294,7 +315,7 @@ void update_searches(std::vector<Search>& searches, const Waveform& wave, double
 
 double found_threshold(const std::vector<Search>& searches, const std::string& name) {
     const auto& s = find_search(searches, name);
-    if (s.low <= s.start_low || s.high >= s.start_high)
+    if (!inside(s))
         throw std::runtime_error("the " + name + " slicer's threshold is outside" + format(" %.0f", s.start_low) +
                                  format(" to %.0f mV", s.start_high));
     return (s.low + s.high) / 2;

@@ -77,7 +77,8 @@ std::string input_sources(const std::vector<double>& levels_mv, const Timing& ti
 std::vector<double> phase_samples(const Trace& clock, double vdd, double shift, std::size_t count,
                                   const Timing& timing);
 
-// Threshold bisection of the hi, lo and error slicers
+// Threshold bisection of the hi, lo and error slicers. Every trial starts from reach plus the
+// overdrive below the nominal threshold, whatever the bracket.
 struct Search {
     std::string name;
     double nominal;
@@ -85,11 +86,17 @@ struct Search {
     double high;
     double start_low;
     double start_high;
-    double width() const { return (start_high - start_low) / 2; }
+    double reach;
     double trial() const { return (low + high) / 2; }
 };
 
 std::vector<Search> start_searches(double d_mv, double e_mv, double margin_mv, double share);
+
+// Narrow each bracket to 2^steps cells of a bisection of full_steps over the whole reach, placed
+// on that bisection's own grid around the predicted threshold, so both end on the same cell.
+void narrow_searches(std::vector<Search>& searches, const std::map<std::string, double>& predicted_mv, int steps,
+                     int full_steps);
+bool inside(const Search& search);
 std::string write_searches(const std::vector<Search>& searches);
 std::vector<Search> read_searches(const std::string& text, const std::string& source);
 std::vector<double> search_levels(const std::vector<Search>& searches, double overdrive_mv);

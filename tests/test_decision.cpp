@@ -221,6 +221,43 @@ TEST_CASE("threshold bisection moves the bracket toward the threshold") {
     throws([&] { dec::found_threshold(searches, "hi"); }, "a bracket still at its start");
 }
 
+TEST_CASE("a narrowed bisection ends on the cell of the whole one") {
+    auto bisect = [](std::vector<dec::Search> searches, const double* thresholds, int steps) {
+        for (int step = 0; step < steps; ++step)
+            for (std::size_t i = 0; i < searches.size(); ++i) {
+                auto& s = searches[i];
+                (s.trial() > thresholds[i] ? s.high : s.low) = s.trial();
+            }
+        return searches;
+    };
+    const auto whole = dec::start_searches(100, 200, 15, 0.45);
+    const double cases[][3] = {{108.6, -110.1, 220.1}, {97.4, -96.9, 197.1}, {117.2, -118.6, 238.2}, {101.0, -99.0, 200.0}};
+    for (const auto& thresholds : cases) {
+        auto narrow = whole;
+        dec::narrow_searches(narrow, {{"hi", 1.075 * 100}, {"lo", -1.075 * 100}, {"err", 1.075 * 200}}, 6, 8);
+        near(narrow[0].start_high - narrow[0].start_low, 30, 1e-9, "hi over 64 of 256 cells");
+        near(narrow[2].start_high - narrow[2].start_low, 52.5, 1e-9, "error over 64 of 256 cells");
+        near(dec::search_levels(narrow, 5)[1], 35, 1e-9, "hi trial still starts 65 mV below nominal");
+        const auto full = bisect(whole, thresholds, 8), short_search = bisect(narrow, thresholds, 6);
+        for (const std::string name : {"hi", "lo", "err"})
+            check(dec::found_threshold(full, name) == dec::found_threshold(short_search, name),
+                  "same threshold as the whole bisection");
+    }
+
+    // A threshold beyond the narrowed bracket leaves the search on its edge
+    auto narrow = whole;
+    dec::narrow_searches(narrow, {{"hi", 175}, {"lo", -170}, {"err", 300}}, 6, 8);
+    near(narrow[0].start_high, 160, 1e-9, "bracket kept inside the whole range");
+    near(narrow[1].start_low, -160, 1e-9, "lo bracket kept inside the whole range");
+    const double far[] = {100, -100, 200};
+    const auto ended = bisect(narrow, far, 6);
+    check(!dec::inside(ended[0]) && !dec::inside(ended[1]), "a search that ends on its edge is not inside");
+    throws([&] { dec::found_threshold(ended, "hi"); }, "no threshold from a search on its edge");
+    throws([&] { dec::narrow_searches(narrow, {{"hi", 100}, {"lo", -100}}, 6, 8); }, "a slicer without a prediction");
+    throws([&] { dec::narrow_searches(narrow, {{"hi", 100}, {"lo", -100}, {"err", 200}}, 9, 8); },
+           "more steps than the whole search");
+}
+
 TEST_CASE("path slack from known decision and capture times") {
     const dec::Timing timing;
     const auto pattern = test_pattern();
@@ -298,8 +335,10 @@ TEST_CASE("limits and search files reject garbled or missing lines") {
     throws([] { dec::read_limits("a+ 20\na- 21 -4\nb+ 22 -3\nb- 23 -2\n", "limits"); }, "a short line");
     throws([] { dec::read_limits("a+ 20 x\na- 21 -4\nb+ 22 -3\nb- 23 -2\n", "limits"); }, "a word for a number");
     throws([] { dec::read_searches("", "state"); }, "an empty search state");
-    throws([] { dec::read_searches("hi 100 40 nan 40 160\n", "state"); }, "a garbled search state");
-    throws([] { dec::read_searches("hi 100 90 80 40 160\n", "state"); }, "an upside-down bracket");
+    throws([] { dec::read_searches("hi 100 40 nan 40 160 60\n", "state"); }, "a garbled search state");
+    throws([] { dec::read_searches("hi 100 90 80 40 160 60\n", "state"); }, "an upside-down bracket");
+    throws([] { dec::read_searches("hi 100 40 160 40 160\n", "state"); }, "a search state without its reach");
+    throws([] { dec::read_searches("hi 100 30 160 40 160 60\n", "state"); }, "a bracket beyond its start");
     const auto searches = dec::start_searches(100, 200, 15, 0.45);
     throws([&] { dec::pattern_levels({"0", "mid+"}, searches, 5); }, "a pattern entry of no slicer");
     throws([&] { dec::pattern_levels({"0", "hi"}, searches, 5); }, "a pattern entry without a sign");

@@ -31,11 +31,12 @@ double run_stop(std::size_t levels, const dec::Timing& timing) {
 int main(int argc, char** argv) {
     return gyre::run_tool("decision", [&] {
         if (argc < 2)
-            throw std::invalid_argument("give a step: ramp, flop, start, search, update, thresholds, path-deck or path");
+            throw std::invalid_argument(
+                "give a step: ramp, flop, start, narrow, search, update, inside, thresholds, path-deck or path");
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"wave", "vdd", "out", "state", "limits", "first", "tests", "step", "d-mv", "e-mv",
-                                     "margin-mv", "share"},
+                                     "margin-mv", "share", "dac-d-mv", "dac-e-mv", "gain", "steps", "full-steps"},
                                     {});
         const dec::Timing timing;
         dec::Ramp ramp;
@@ -69,6 +70,25 @@ int main(int argc, char** argv) {
             gyre::write_text(options.text("state"),
                        dec::write_searches(dec::start_searches(options.number("d-mv"), options.number("e-mv"),
                                                                options.number("margin-mv"), options.number("share"))));
+        } else if (step == "narrow") {
+            // Centre each bracket on the threshold that the DAC's output predicts
+            auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
+            const double gain = options.number("gain");
+            const double d_mv = options.number("dac-d-mv"), e_mv = options.number("dac-e-mv");
+            dec::narrow_searches(searches, {{"hi", gain * d_mv}, {"lo", -gain * d_mv}, {"err", gain * e_mv}},
+                                 static_cast<int>(options.count("steps")), static_cast<int>(options.count("full-steps")));
+            for (const auto& search : searches) {
+                char line[96];
+                std::snprintf(line, sizeof line, "%s slicer searched over %.2f to %.2f mV", search.name.c_str(),
+                              search.start_low, search.start_high);
+                gyre::progress("decision", line);
+            }
+            gyre::write_text(options.text("state"), dec::write_searches(searches));
+        } else if (step == "inside") {
+            // Fail when a search ended on the edge of its bracket
+            const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));
+            for (const auto& search : searches)
+                dec::found_threshold(searches, search.name);
         } else if (step == "search") {
             // Write the input for the next bisection step
             const auto searches = dec::read_searches(gyre::read_text(options.text("state")), options.text("state"));

@@ -7,7 +7,7 @@ These runs time the path from the slicer's clock edge to the demultiplexer's cap
 The bench is `benches/decision.sh`. It instantiates the decks in `benches/decision/` and leaves the stimulus, the search and the measurement to `build/bin/decision` (`meas/decision.cpp`), so you must run `make` first. It runs three kinds of deck in its run folder:
 
 1. `flop_edges` and `flop` hold both dividers and one demultiplexer (`flop.sp`). A data toggle walks in 1.5 ps steps from 51 ps before to 4.5 ps after each capture edge of flops a and b (38 tests). The setup and hold time of each flop and data sense are read where the capture stops being clean (right value, clock-to-output within 10 % of the fastest).
-2. `threshold0` to `threshold7` hold the clock buffer, the dividers, the threshold DAC and six slicers with their decoders, fed through the CTLE's 444 ohm loads (`threshold.sp` on `front.sp`). A bisection of eight steps finds each slicer's own threshold at D = 25 and E = 50.
+2. `threshold_op` and `threshold0` to `threshold5` hold the clock buffer, the dividers, the threshold DAC and six slicers with their decoders, fed through the CTLE's 444 ohm loads (`threshold.sp` on `front.sp`). A bisection finds each slicer's own threshold at D = 25 and E = 50 on the grid of eight steps, in six steps around the threshold that the DAC's output at the operating point predicts (see "Search on a narrowed bracket").
 3. `path` holds the clock buffer, both dividers, the threshold DAC and both phase slices (`path.sp`, `circuits/phase.sp`, with the demux clocks read from `circuits/lane.sp`). It is fed with decisions 5 mV past each found threshold and at 250 mV.
 
 The threshold DAC senses its common mode on the slicer inputs and takes its bias from a 20 uA reference into a 4-fin diode on `ictle`, as `benches/slicer.sp` does.
@@ -261,34 +261,46 @@ A copy of the last search deck of a tt run (`threshold7.sp` in `signoff sim sign
 
 Each of the six slicers carries its 62-transistor trim DAC, so 372 of the search deck's 684 transistors and 372 of the path deck's are trim DACs held at code 0. They are evaluated at every iteration like the others.
 
+### Search on a narrowed bracket
+
+The whole search bisects eight times over +-60 mV (hi, lo) and +-105 mV (error) around the nominal thresholds, so it ends on one of 256 cells, 0.469 and 0.820 mV wide. The bench now first solves the search deck's operating point (`threshold_op`, with both inputs at 0.5 V) and predicts each threshold as 1.075 times the DAC's output there. It then bisects six times over 64 cells of the same grid, placed around the prediction, and every trial still starts from the level of the whole search (65 mV below nominal for hi). Each trial lies on a grid point of the whole search, and a trial's outcome depends only on its level, so both searches end on the same cell. A search that ends on the edge of its narrowed bracket is repeated over the whole range, so a wrong prediction costs time but never moves a threshold.
+
+| Corner | DAC output at the operating point, D / E (mV) | Brackets, hi / lo / error (mV) | Threshold less nominal, hi / lo / error (mV) |
+|---|---|---|---|
+| tt | 100.01 / 200.00 | 92.50 to 122.50 / -122.50 to -92.50 / 188.52 to 241.02 | 8.672 / -10.078 / 20.098 |
+| ss | 94.79 / 189.57 | 86.88 to 116.88 / -116.88 to -86.88 / 177.85 to 230.35 | -2.578 / 3.047 / -2.871 |
+| ss_cold | 95.05 / 190.06 | 87.34 to 117.34 / -117.34 to -87.34 / 177.85 to 230.35 | 1.641 / -2.109 / 5.332 |
+| ff | 105.14 / 210.22 | 98.12 to 128.12 / -128.12 to -98.12 / 200.00 to 252.50 | 17.109 / -18.516 / 38.145 |
+
+Over the four corners the thresholds lie 1.02 to 1.13 times the DAC's output, so each one sits at least 9 mV (hi, lo) and 14 mV (error) inside its bracket. The runs with doubled wire loads were not repeated, and a threshold outside its bracket there costs the whole search. The DAC outputs that the bench prints come from the last search deck, whose trials now differ, and they move by up to 0.003 mV.
+
 ### Attempts
 
 | Change | Corners | Time points | Outcome |
 |---|---|---|---|
 | every clock as a behavioural trapezoid, without breakpoints | tt | search deck 573 to 469 (1921 to 1664 iterations), path 1578 to 1247, walk 4782 to 3826 | the hi and error thresholds moved by one bisection cell (8.672 to 8.203 mV and 20.098 to 19.277 mV), the slicer's q at 5 mV by 0.16 ps |
-| search over 2^6 of its 2^8 cells, centred on the threshold that the DAC's output at the operating point predicts (1.075 times the output), with the trials started from the same level | ss_cold, ff | two search decks fewer | thresholds moved by up to three cells: at ff hi 17.109 to 18.516 mV, lo -18.516 to -19.922 mV, error 38.145 to 37.324 mV; at ss_cold hi 1.641 to 1.172 mV |
+| the same with the narrowed search | ss_cold, ff | as above | thresholds moved by up to three cells: at ff hi 17.109 to 18.516 mV, lo -18.516 to -19.922 mV, error 38.145 to 37.324 mV; at ss_cold hi 1.641 to 1.172 mV |
 | clocks of the path and walk decks as behavioural trapezoids, the search's kept as pulses | ss_cold, ff | path 1578 to 1247, walk 4782 to 3795 | thresholds unchanged, hi setup slack at ff 47.300 to 48.449 ps, error hold at ff 51.255 to 50.759 ps, every other figure within 0.42 ps |
-| clocks of the walk deck alone as behavioural trapezoids | all four | walk 4782 to about 3800 | kept, see below |
+| clocks of the walk deck alone as behavioural trapezoids | all four | walk 4782 to about 3800 | kept |
+| narrowed search, clocks of the search decks as pulses | all four | two search decks fewer | kept, thresholds the same to every digit |
 
-The narrowed search tests the same grid as the whole one, so with a threshold that depended only on the trial level it would have ended on the same cell. It did not, so each trial also depends on what the other slicers decided earlier in the same deck. The likely path is the slicers' kickback onto the DAC's outputs, which settle with a time constant of 2 to 3.5 ns (`runs/thr_dac.md`), longer than a search deck, but this was not checked. The search's thresholds are therefore reproducible to about 1.4 mV under a change of its trial sequence, three times its cell, and the slicer's q at 5 mV moves about 4 ps a mV. At ss that figure stands 0.33 ps under its limit of 45 ps.
-
-The path deck with behavioural clocks moved the hi setup slack at ff by 1.15 ps, more than the 0.4 ps that earlier changes of this bench were held to, so only the walk deck changed. The walk's limits move by at most 0.1 ps, well inside its 1.5 ps step.
+Without the clocks' breakpoints the search decks take another time grid, and a threshold moved by up to 1.4 mV, three times its cell. The cause was not traced. The slicer's q at 5 mV moves about 4 ps a mV, and at ss it stands 0.33 ps under its limit of 45 ps, so the search decks keep their pulse sources. The path deck with behavioural clocks moved the hi setup slack at ff by 1.15 ps, more than the 0.4 ps that earlier changes of this bench were held to, so it keeps them too. The walk's limits move by at most 0.1 ps with behavioural clocks, well inside its 1.5 ps step.
 
 ### Runs
 
-Each row after comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml decision --corner C -j 1 --out /work/scratch/bench/dec_C_f`, with the walk deck's clocks as behavioural trapezoids. The rows before are the round-6 CI run (`runs/signoff_ci_round6.md`), whose bench is this one before the change, and their CPU time is the sum over its decks from the run's log. The run `dec_tt_base` of the bench before the change on this machine gave the CI run's figures to the last digit in 318.8 CPU-s. All figures are from the schematic.
+Each row after comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml decision --corner C -j 1 --out /work/scratch/bench/dec_C_n6p`, with the narrowed search and the walk deck's clocks as behavioural trapezoids. The rows before are the round-6 CI run (`runs/signoff_ci_round6.md`), whose bench is this one before the change, and their CPU time is the sum over its decks from the run's log. The run `dec_tt_base` of the bench before the change on this machine gave the CI run's figures to the last digit in 318.8 CPU-s. All figures are from the schematic.
 
-| Corner | Bench | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Capture flop setup / hold (ps) | Walk time points | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | before | 32.285 / 34.943 | 46.727 / 48.304 | 36.765 / 46.823 | 91.409 | 28.742 / -5.360 | 4782 | 304.3 |
-| tt | after | 32.283 / 34.854 | 46.792 / 48.254 | 36.763 / 46.734 | 91.505 | 28.646 / -5.271 | 3826 | 332.7 |
-| ss | before | 24.711 / 20.578 | 41.787 / 35.628 | 27.861 / 33.937 | 109.621 | 37.800 / -8.372 | 4661 | 285.4 |
-| ss | after | 24.732 / 20.564 | 41.744 / 35.668 | 27.882 / 33.976 | 109.595 | 37.827 / -8.358 | 3715 | 301.9 |
-| ss_cold | before | 28.738 / 25.853 | 42.895 / 44.352 | 33.820 / 40.282 | 101.412 | 34.716 / -5.173 | 4775 | 304.9 |
-| ss_cold | after | 28.799 / 25.851 | 42.943 / 44.289 | 33.916 / 40.280 | 101.473 | 34.655 / -5.171 | 3795 | 344.8 |
-| ff | before | 39.667 / 42.521 | 47.300 / 53.261 | 44.015 / 51.255 | 82.990 | 19.733 / -2.348 | 4762 | 276.3 |
-| ff | after | 39.720 / 42.494 | 47.386 / 53.216 | 44.115 / 51.228 | 83.042 | 19.680 / -2.321 | 3818 | 344.5 |
+| Corner | Bench | Bit setup / hold (ps) | Hi setup / hold (ps) | Error setup / hold (ps) | Error window (ps) | Capture flop setup / hold (ps) | Search decks | Walk time points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 32.285 / 34.943 | 46.727 / 48.304 | 36.765 / 46.823 | 91.409 | 28.742 / -5.360 | 8 | 4782 | 304.3 |
+| tt | after | 32.283 / 34.854 | 46.792 / 48.254 | 36.763 / 46.734 | 91.505 | 28.646 / -5.271 | 6 | 3826 | 313.9 |
+| ss | before | 24.711 / 20.578 | 41.787 / 35.628 | 27.861 / 33.937 | 109.621 | 37.800 / -8.372 | 8 | 4661 | 285.4 |
+| ss | after | 24.732 / 20.564 | 41.744 / 35.668 | 27.882 / 33.976 | 109.595 | 37.827 / -8.358 | 6 | 3715 | 300.0 |
+| ss_cold | before | 28.738 / 25.853 | 42.895 / 44.352 | 33.820 / 40.282 | 101.412 | 34.716 / -5.173 | 8 | 4775 | 304.9 |
+| ss_cold | after | 28.799 / 25.851 | 42.943 / 44.289 | 33.916 / 40.280 | 101.473 | 34.655 / -5.171 | 6 | 3795 | 304.4 |
+| ff | before | 39.667 / 42.521 | 47.300 / 53.261 | 44.015 / 51.255 | 82.990 | 19.733 / -2.348 | 8 | 4762 | 276.3 |
+| ff | after | 39.720 / 42.494 | 47.386 / 53.216 | 44.115 / 51.228 | 83.042 | 19.680 / -2.321 | 6 | 3818 | 313.3 |
 
-The thresholds, the DAC's outputs and both slicer q figures are the same to every printed digit, since the search and path decks did not change, and no capture was wrong. Every timing figure moves by at most 0.10 ps. The CPU times after were taken with a load of 9 to 11 on 8 cores, where the search decks alone took 145 to 158 CPU-s against 135 to 145 in the CI run, so they do not show the saving. Run side by side with the deck before it (`ngspice -b flop.sp` in /work/scratch/bench/flopcmp), the walk deck at tt took 35.5 CPU-s and 13863 iterations against 46.2 CPU-s and 16452 iterations, 11 CPU-s less.
+The thresholds and both slicer q figures are the same to every printed digit, and no capture was wrong. Every timing figure moves by at most 0.10 ps, all of it from the walk's limits. The CPU times after were taken with a load of 7 to 11 on 8 cores, where the path deck alone took 148 to 158 CPU-s against 104 to 116 in the CI run, so they do not show the saving. Two runs side by side measure it better. The walk deck at tt took 35.5 CPU-s and 13863 iterations against 46.2 CPU-s and 16452 iterations before (`ngspice -b flop.sp` in /work/scratch/bench/flopcmp, the decks of the run after and of the CI run). The six search decks and the operating point took 131, 123, 109 and 103 CPU-s at tt, ss, ss_cold and ff, where the eight decks of the whole search took 156, 145, 158 and 158 CPU-s in runs of the walk change alone under the same load (`dec_C_f`).
 
-The bench therefore still costs about 4.5 to 5 CPU-minutes a corner. A third of the cost would need the search or the path decks to change, and every change of either that was tried moved a threshold or a slack past what the bench resolves.
+The saving is therefore about 11 CPU-s in the walk and a fifth to a third of the search, about 40 CPU-s a corner together, which leaves the bench at about 4 CPU-minutes a corner on a quiet machine, against a target of 1.5. A third of the cost would need the path deck or the search's remaining decks to change, and every change of either that was tried moved a threshold or a slack past what the bench resolves.

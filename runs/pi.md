@@ -213,3 +213,5 @@ The same decks were run with a dwell of 350 ps (`ngspice -b d350.sp`). The sweep
 | ff | 0.7033 / 0.7895 | 3.9492 / 3.9243 | 60.858 / 60.781 | 50.25 / 50.28 | 603.3 / 604.9 |
 
 The largest step at ss moves by 0.17 ps and the smallest at ff by 0.09 ps. Every code is read at another edge of its own 0.45 ps wander, so the change was not taken. With that wander the bench cannot be made much cheaper without moving its figures: the 440 ps dwell and its breakpoints are what hold each step where it was, and the sweep spends about 88% of its time evaluating devices.
+
+The bench itself is unchanged. `/usr/bin/time signoff sim signoff/lane.toml pi --corner tt -j 1 --out /work/scratch/bench/pi_tt` gave the CI run's figures to the last digit in 238.9 CPU-s, with a load of 8 on 8 cores.

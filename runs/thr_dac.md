@@ -58,6 +58,7 @@ Each corner of the two pulse clocks was a breakpoint, and after each one ngspice
 | behavioural | 6 ps | ff | timestep too small at `iref` at 1.0 ns |
 | behavioural, gear integration | 8 ps | ff | timestep too small at `iref` at 0.18 ns |
 | behavioural | 10 ps | tt | timestep too small at `iref` at 2.0 ns |
+| pulse | 8 ps | tt, ff | ran, 1806 points and 6976 iterations at tt, more iterations than the behavioural clocks at 5 ps |
 
 Each row below comes from `/usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml thr --corner C -j 1 --out DIR`. The figures before are those of the round-6 CI run (`runs/signoff_ci_round6.md`), whose bench is the same as this one's before the change. All figures are from the schematic.
 
