@@ -234,3 +234,29 @@ TEST_CASE("tools fail on bad options and input") {
         check(result.figures.empty() && result.edges.empty(), "failed run printed figures: " + line);
     }
 }
+
+TEST_CASE("ci table prints only measured rows when asked") {
+    Scratch scratch;
+    const auto limits = scratch.write("limits.toml",
+                                      "[[spec]]\nname = \"kept\"\nfigure = \"a.x_mv\"\nmax = 10\nunit = \"mV\"\nabout = \"transistors, kept\"\n\n"
+                                      "[[spec]]\nname = \"absent\"\nfigure = \"b.y_mv\"\nmin = 1\nunit = \"mV\"\nabout = \"model, absent\"\n");
+    const auto values = scratch.write("values.csv", "row,where,value,unit,netlist\nkept,tt,12.5,mV,schematic\n");
+    const auto rows_printed = [&](const std::string& extra) {
+        const std::string command = (tool_dir() / "ci_table").string() + " --limits " + limits + " --values " + values +
+                                    extra + " 2>/dev/null";
+        FILE* pipe = popen(command.c_str(), "r");
+        check(pipe != nullptr, "cannot start ci_table");
+        std::vector<std::string> lines;
+        std::array<char, 512> line;
+        while (std::fgets(line.data(), static_cast<int>(line.size()), pipe))
+            lines.emplace_back(line.data());
+        check(pclose(pipe) == 0, "ci_table failed");
+        return lines;
+    };
+
+    const auto all = rows_printed("");
+    check(all.size() == 4, "header, rule and both rows");
+    check(all[2].find("12.5 (missed)") != std::string::npos, "a figure over its max is marked");
+    const auto measured = rows_printed(" --measured");
+    check(measured.size() == 3 && measured[2].find("| kept ") == 0, "only the measured row");
+}

@@ -23,7 +23,7 @@ std::string number(double value) {
 
 int main(int argc, char** argv) {
     return gyre::run_tool("ci_table", [&] {
-        const gyre::Options options(argc, argv, {"limits", "values"}, {});
+        const gyre::Options options(argc, argv, {"limits", "values"}, {"measured"});
         const auto rows = gyre::read_limit_rows(options.list("limits"));
 
         // Gather the figures at wire = 1 by row and corner
@@ -34,10 +34,12 @@ int main(int argc, char** argv) {
         if (figures.empty())
             throw std::runtime_error("no figures in " + options.text("values"));
 
-        // Print one line a row, marking each miss
+        // Print one line a row, marking each miss; with --measured, only rows that the run measured
         std::printf("| Row | Source | Figure | tt | ss | ss_cold | ff | Limit |\n|---|---|---|---|---|---|---|---|\n");
         for (const auto& row : rows) {
             const auto found = figures.find(row.name);
+            if (options.has("measured") && found == figures.end())
+                continue;
             std::printf("| %s%s | %s | %s |", row.name.c_str(), row.stretch ? " (stretch)" : "",
                         gyre::row_source(row).c_str(), row.figure.c_str());
             for (const auto& corner : corner_order) {
