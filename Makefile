@@ -118,24 +118,27 @@ plots: channel
 	gnuplot doc/plots/lane_eye.gp
 	gnuplot -e "data='$(BUILD)/channel/channel_ac.txt'" doc/plots/channel_loss.gp
 
-# Every bench at every corner with doubled wire loads, beside the same benches at wire = 1.
-# WIRE1_VALUES names the values.csv of an earlier whole run at wire = 1, so that only wire = 2 is run.
+# Every bench at every corner with doubled wire loads, beside the same benches at wire = 1, from both the
+# sign-off's and the long regression's configurations.
+# WIRE1_VALUES names the values.csv of earlier whole runs at wire = 1, so that only wire = 2 is run.
 # signoff sim exits non-zero when a row misses, so its status is ignored here: the table shows every missed or unmeasured row.
-WIRE_BENCHES ?= rl ctle pi thr decision offset model lane
+WIRE_BENCHES ?= rl ctle thr model lane
+WIRE_LONG_BENCHES ?= pi decision offset
 WIRE_CORNERS ?= tt,ss,ss_cold,ff
 WIRE_JOBS ?= $(shell nproc)
 WIRE1_VALUES ?=
+WIRE_AT = $(if $(WIRE1_VALUES),2,1$(comma)2)
 wire2: all
 	@mkdir -p $(BUILD)/plots
-	-signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(if $(WIRE1_VALUES),2,1$(comma)2) \
-	    -j $(WIRE_JOBS) --out $(BUILD)/wire2
-	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml \
-	    --values $(BUILD)/wire2/spec/values.csv$(if $(WIRE1_VALUES),$(comma)$(WIRE1_VALUES)) \
-	    --command "make wire2 WIRE_BENCHES='$(WIRE_BENCHES)' WIRE_CORNERS=$(WIRE_CORNERS)$(if $(WIRE1_VALUES), WIRE1_VALUES=$(WIRE1_VALUES))" \
+	-signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(WIRE_AT) -j $(WIRE_JOBS) --out $(BUILD)/wire2
+	-signoff sim signoff/long.toml $(WIRE_LONG_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(WIRE_AT) -j $(WIRE_JOBS) --out $(BUILD)/wire2_long
+	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml,signoff/long.toml \
+	    --values $(BUILD)/wire2/spec/values.csv,$(BUILD)/wire2_long/spec/values.csv$(if $(WIRE1_VALUES),$(comma)$(WIRE1_VALUES)) \
+	    --command "make wire2 WIRE_BENCHES='$(WIRE_BENCHES)' WIRE_LONG_BENCHES='$(WIRE_LONG_BENCHES)' WIRE_CORNERS=$(WIRE_CORNERS)$(if $(WIRE1_VALUES), WIRE1_VALUES=$(WIRE1_VALUES))" \
 	    --plot $(BUILD)/plots/wire_margin.dat > $(BUILD)/wire2/wire_load.table
 	{ echo "# Wire loads doubled"; echo; \
 	  echo "Written by \`make wire2\` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met."; \
-	  $(if $(WIRE1_VALUES),echo; echo "The wire = 1 figures come from $(WIRE1_VALUES) (the values of an earlier whole sign-off run at the same commit).";) \
+	  $(if $(WIRE1_VALUES),echo; echo "The wire = 1 figures come from $(WIRE1_VALUES) (the values of earlier whole runs at the same commit).";) \
 	  echo; cat $(BUILD)/wire2/wire_load.table; } > runs/wire_load.md
 	gnuplot doc/plots/wire_margin.gp
 
