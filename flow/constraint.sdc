@@ -21,7 +21,7 @@ set_load 2 [all_outputs]
 # Time the demultiplexer words from clk2g's falling edge, on which the demultiplexers launch.
 # Their outputs change 184 to 193 ps after it at ss and 89 to 92 ps after it at ff
 # (runs/netlists.md, word timing: benches/demux_timing.sp on the netlists of d20bd22).
-set lane_inputs [get_ports {data_in[*] hi_in[*] err_in[*]}]
+set lane_inputs [get_ports {data_in[*] hi_in[*] err_in[*] zero_in[*]}]
 set_input_delay -clock clk2g -clock_fall -max 193 $lane_inputs
 set_input_delay -clock clk2g -clock_fall -min 89 $lane_inputs
 
