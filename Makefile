@@ -210,12 +210,16 @@ FLOW_WORK := $(BUILD)/flow
 FLOW_ODB := $(FLOW_WORK)/results/asap7/rx_top/base/6_final.odb
 FLOW_INPUTS := $(RTL_FILES) rtl/files.f flow/config.mk flow/synth.sdc flow/constraint.sdc flow/clk500_gate.tcl flow/run.sh
 
-.PHONY: flow flow-plot
+.PHONY: flow flow-plot flow-check
 
 flow: $(FLOW_ODB)
 
 $(FLOW_ODB): $(FLOW_INPUTS)
 	bash flow/run.sh $(FLOW_WORK)
+
+# Worst slack at both corners after synthesis and floorplan, in a few CPU-minutes
+flow-check:
+	bash flow/check.sh $(BUILD)/flow_check
 
 flow-plot: $(FLOW_ODB)
 	FLOW_ODB=$(FLOW_ODB) FLOW_PNG=doc/plots/flow.png QT_QPA_PLATFORM=offscreen \
