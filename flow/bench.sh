@@ -11,8 +11,9 @@ orfs=$work/orfs
 command -v openroad > /dev/null || { echo "flow: no openroad" >&2; exit 1; }
 mkdir -p "$work"
 
-# Route the logic in this run's own folder
-bash "$root/flow/run.sh" "$orfs" finish > "$work/flow.log" 2>&1 \
+# Route the logic in this run's own folder. The figures need neither fill nor the final
+# report, so the flow stops after detailed routing.
+bash "$root/flow/run.sh" "$orfs" 5_2_route > "$work/flow.log" 2>&1 \
     || { tail -30 "$work/flow.log" >&2; echo "flow: the flow failed" >&2; exit 1; }
 echo "flow: routed" >&2
 
@@ -30,7 +31,7 @@ for corner in slow fast; do
     upper=$(echo "$corner" | tr a-z A-Z)
     echo "flow: timing at the $corner corner" >&2
     FLOW_CORNER=$corner FLOW_OUT=$work FLOW_LIBS="$(setting "${upper}_LIB_FILES")" \
-    FLOW_ODB=$results/6_final.odb FLOW_SDC=$root/flow/constraint.sdc \
+    FLOW_ODB=$results/5_2_route.odb FLOW_SDC=$root/flow/constraint.sdc \
     FLOW_RC_TCL=$(setting SET_RC_TCL) FLOW_RCX_RULES=$(setting RCX_RULES) \
         openroad -no_init -no_splash -exit "$root/flow/corner_sta.tcl" > "$work/sta_$corner.log" 2>&1 \
         || { tail -20 "$work/sta_$corner.log" >&2; echo "flow: timing at $corner failed" >&2; exit 1; }
