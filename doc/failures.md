@@ -259,6 +259,6 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The clock tree builder left clk500's 622 sinks without a tree. | A buffer inserted after the divider read to it as a tree already built (CTS-0105). | The inverter that synthesis puts after the divider (asap7's reset flip-flops have only QN) is named clk500_gate and carries the generated clock. |
 | The clock loop's update path missed 500 MHz at the slow corner by about 650 ps on RVT cells, and by 1,420 ps with the full-adder cells. | The two 32-bit vote counts, the gain shift, the clamp and the phase adder form a path of about 48 cells, and the full adders made each count a chain. | SLVT cells and no adder map (`runs/flow.md`). |
 | `zero_in` had no input delay, so its eight paths into `deser2g` were not timed (`check_setup` listed them as unconstrained endpoints). | The SDC's list of demultiplexer words named `data_in`, `hi_in` and `err_in` only. | `zero_in` takes the same input delays, since the zero slicer's demultiplexer has the same launch range. |
-| The flow's hold repair placed 922 BUFx2 on the transfers from clk2g into clk500's word registers. | In a session with both corners the timer takes clk500's source path (clk2g tree, divider, `clk500_gate`) at slow-corner delays in the fast corner too, so clk500 arrives about 125 ps late there and the word registers show up to 58 ps of hold violation that the fast corner alone does not show. | Not fixed in the tool. The HB4xp67 hold buffer does the same repair with 340 cells, and the bench times each corner in a session of its own (`runs/flow.md`). |
+| The flow's hold repair placed 922 BUFx2 on the transfers from clk2g into clk500's word registers. | In a session with both corners the timer takes clk500's source path (clk2g tree, divider, `clk500_gate`) at slow-corner delays in the fast corner too, so clk500 arrives about 125 ps late there and the word registers show up to 58 ps of hold violation that the fast corner alone does not show. | Not fixed in the tool. The flow repairs at the slow corner alone, with the HB4xp67 hold buffer (226 of them), and the bench and `make flow-check` time each corner in a session of its own (`runs/flow.md`). |
 | A planted fault with the threshold DAC's amplifier inputs swapped was not caught. | The thr bench reads the common-mode loop at operating points, and the operating point lands on the positive loop's balanced point. | Not fixed; the planted circuit fault is a sink with ten times its fins instead, and the missing check stands in `signoff/pending` (thr_cm_polarity). |
 
