@@ -157,7 +157,7 @@ The hold repair at the slow corner alone (above) already took 226 HB4xp67 where 
 
 ## Slack check
 
-`make flow-check` (`flow/check.sh`) runs synthesis and the floorplan step with the flow's own settings in `build/flow_check`, emptied first, then times `2_1_floorplan.odb` at each corner in a session of its own (`flow/floorplan_sta.tcl`: that corner's Liberty, `flow/constraint.sdc`, placement parasitics, which are none before placement, and ideal clocks). It prints the worst setup and hold slack at each corner and fails with a line `FAIL: negative setup slack at the slow corner (...)` (or hold, or fast) on any negative figure. A missing figure or a flow that stops fails too. The floorplan step already repairs setup at both corners, so the check catches a clock, a constraint or a library that the 500 MHz logic or the input paths cannot meet, without waiting for placement and routing. Placement would add about 50 s (the five placement steps of the bench's run), which would take the run with the fault below past 3 CPU-minutes.
+`make flow-check` (`flow/check.sh`) runs synthesis and the floorplan step with the flow's own settings in `build/flow_check`, emptied first, then times `2_1_floorplan.odb` at each corner in a session of its own (`flow/floorplan_sta.tcl`: that corner's Liberty, `flow/constraint.sdc`, placement parasitics, which are none before placement, and ideal clocks). It prints the worst setup and hold slack at each corner and fails with a line `FAIL: negative setup slack at the slow corner (...)` (or hold, or fast) on any negative figure. A missing figure or a flow that stops fails too. The floorplan step already repairs setup at the slow corner, so the check catches a clock, a constraint or a library that the 500 MHz logic or the input paths cannot meet, without waiting for placement and routing. Placement would add about 50 s (the five placement steps of the bench's run), which would take the run with the fault below past 3 CPU-minutes.
 
 | Run | Setup, slow (ps) | Hold, slow (ps) | Setup, fast (ps) | Hold, fast (ps) | CPU (s) |
 |---|---|---|---|---|---|
@@ -168,7 +168,7 @@ The planted fault (`[[fault]] clk500_edges` in `signoff/lane.toml`) defines clk5
 
 ## Earlier attempts
 
-These attempts, before the run of record, chose the cells and the clk500 gate. Each attempt ran the same flow script by hand (`bash flow/run.sh build/flow`) with the setting named, on one core beside other jobs. The slack is the worst setup slack at the slow corner with the derate, as the flow's own repair reported it, or as `report_checks` gave it in a session on the stage's database.
+These attempts, before the round-6 run of record, chose the cells and the clk500 gate. Each attempt ran the same flow script by hand (`bash flow/run.sh build/flow`) with the setting named, on one core beside other jobs. The slack is the worst setup slack at the slow corner with the derate, as the flow's own repair reported it, or as `report_checks` gave it in a session on the stage's database.
 
 | Attempt | Stage | Worst setup slack, slow corner (ps) | Cells after synthesis |
 |---|---|---|---|
