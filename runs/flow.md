@@ -64,7 +64,7 @@ The platform's `DONT_USE_CELLS` is set with `=` in its own `config.mk`, which th
 
 Pin access finds, for every pin of every cell, the vias by which the router reaches it. It runs once in global routing (`pin_access` in `global_route.tcl`) and again at the start of detailed routing. Most of its time goes into the rows of abutting cells: for each pair of neighbours it checks every pair of their access patterns for spacing violations. With one site of padding on each side no cell has a neighbour, every group holds one cell, and the check has nothing to do. Pin access then took 35 to 52 s where it took 387 s, and `-no_pin_access` saves its second run in the detailed router.
 
-The detailed router's first pass routes every net, and each later pass reroutes the regions that still hold a violation. In this round's two bench runs the first pass took 20.8 and 19.6 CPU-minutes, and the first run's second pass 21.1 (13.1 and 18.9 in the round-6 run). Padding did not reduce the violations that the first pass leaves (1,784 and 1,887 against 1,901), so the second pass had as much to do. The same fraction of the first pass took about the same time at 25% and at 45% utilisation, with and without padding, and with a tenth of the PDN's vias (attempts A to D below). Sampling the router with `perf` showed its time spread over the maze search, the spacing-cost updates and memory allocation, with no single part to remove. These passes set the bench's floor, far above 10 CPU-minutes.
+The detailed router's first pass routes every net, and each later pass reroutes the regions that still hold a violation. In this round's two bench runs the first pass took 20.8 and 19.6 CPU-minutes and the second 21.1 and 22.9 (13.1 and 18.9 in the round-6 run). Padding did not reduce the violations that the first pass leaves (1,784 and 1,887 against 1,901), so the second pass had as much to do. The same fraction of the first pass took about the same time at 25% and at 45% utilisation, with and without padding, and with a tenth of the PDN's vias (attempts A to D below). Sampling the router with `perf` showed its time spread over the maze search, the spacing-cost updates and memory allocation, with no single part to remove. These passes set the bench's floor, far above 10 CPU-minutes.
 
 Hold repair in a session with both corners times clk500's source path (the clk2g tree, the divider flip-flop and `clk500_gate`) with slow-corner delays at the fast corner too, so clk500 reaches the word registers about 125 ps late there. The word registers then show up to 58 ps of hold violation, which a session of the fast corner alone does not show (about +75 ps before repair), and the repair buffers them (922 BUFx2 in the round-6 run, 340 HB4xp67 with the same two corners and this round's other settings). The flow therefore repairs at the slow corner alone, which also halves the Liberty files that every step loads. The bench and the slack check time each corner in a session of its own, so their figures never carried the error.
 
@@ -96,7 +96,7 @@ on the RTL of the round-6 run (`rtl/` unchanged since commit 151f19e), with the 
 | Fill, density fill, GDS and final report | 113.8 | not run |
 | Timing at both corners and the figures | not logged | not measured, the run had not finished |
 
-The run had finished 1 pass of the detailed router (1,175 CPU-s, leaving 1,887 violations) when this record was written, and was stopped; the bench's own time and figures with these settings are therefore not known. Everything up to detailed routing fell from 838 s to 218 s, and the router's passes alone keep the bench far above 10 CPU-minutes.
+The run had finished 6 passes of the detailed router (1,175, 1,371, 672, 177, 22, 6 CPU-s, leaving 1,887, 150, 92, 5, 2, 2 violations) when this record was written, and was stopped; the bench's own time and figures with these settings are therefore not known. Everything up to detailed routing fell from 838 s to 218 s, and the router's passes alone keep the bench far above 10 CPU-minutes.
 
 ## Attempts of this round
 
@@ -114,7 +114,7 @@ Each attempt ran `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=... NU
 | F | E, ABC's area script (`ABC_AREA = 1`) | 7,297 cells (980 um2) against 7,116 (1,010 um2), stopped | | | | | | |
 | G | E, repair at the slow corner alone | 66.7 | 23.3 | 49.2 | 24.5 | 79.3 | stopped; worst hold on the global routes +9.56 ps fast, +22.56 ps slow | 226 HB4xp67 |
 | bench, E's settings (`--out /work/scratch/layout/RUN1`) | | 63.6 | 30.1 | 46.2 | 58.4 | 70.3 (35) | first pass 1,250 s (1,784 violations), second 1,263 s (141); ended from outside during the third pass, no figures | 340 HB4xp67 |
-| bench, G's settings (`--out /work/scratch/layout/RUN2`) | repair at the slow corner alone | 57.4 | 21.6 | 47.0 | 17.7 | 74.5 (48) | passes of 1,175 s, leaving 1,887 violations; stopped before the end | 226 HB4xp67 |
+| bench, G's settings (`--out /work/scratch/layout/RUN2`) | repair at the slow corner alone | 57.4 | 21.6 | 47.0 | 17.7 | 74.5 (48) | passes of 1,175, 1,371, 672, 177, 22, 6 s, leaving 1,887, 150, 92, 5, 2, 2 violations; stopped before the end | 226 HB4xp67 |
 
 Lower utilisation alone (A) made the die larger, the clk500 tree longer and the hold repair larger, and changed neither pin access nor the router's pace. Padding (C) took pin access from 6 minutes to under one. The PDN's vias (D) made no difference and were left as the platform draws them. ABC's area script (F) gave more cells, not fewer, and was dropped. No attempt brought the detailed router's first pass near 10 CPU-minutes.
 
