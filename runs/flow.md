@@ -70,7 +70,7 @@ Hold repair in a session with both corners times clk500's source path (the clk2g
 
 ## Figures
 
-The bench run of this round was
+The run of record of this round is
 
     /usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml flow --corner tt -j 1 --out /work/scratch/layout/RUN2
 
@@ -78,12 +78,12 @@ on the RTL of the round-6 run (`rtl/` unchanged since commit 151f19e), with the 
 
 | Figure | Round 6 (run of record before) | This round |
 |---|---|---|
-| `drc_errors` | 0 (1,901 violations after the first pass, then 187, 91, 0) | not measured, the run had not finished |
-| `setup_slack_slow_ps`, `hold_slack_slow_ps` | +96.83, +10.10 | not measured, the run had not finished |
-| `setup_slack_fast_ps`, `hold_slack_fast_ps` | +86.09, +9.48 | not measured, the run had not finished |
-| `derate_pct` | 5 | not measured, the run had not finished |
-| `cell_count` | 8,374 | not measured, the run had not finished |
-| CPU, the whole bench (s) | 4,244 over the flow's steps; the timing sessions were not logged | not measured, the run had not finished |
+| `drc_errors` | 0 (1,901 violations after the first pass, then 187, 91, 0) | 0 (1,887 violations after the first pass, then 150, 92, 5, 2, 2, 0) |
+| `setup_slack_slow_ps`, `hold_slack_slow_ps` | +96.83, +10.10 | +53.09, +20.41 |
+| `setup_slack_fast_ps`, `hold_slack_fast_ps` | +86.09, +9.48 | +61.84, +7.80 |
+| `derate_pct` | 5 | 5 |
+| `cell_count` | 8,374 | 7,680 |
+| CPU, the whole bench (s) | 4,244 over the flow's steps; the timing sessions were not logged | 4,010 (66.8 minutes; wall 4,014 s) |
 
 | Step | Round 6, CPU (s) | This round, CPU (s) |
 |---|---|---|
@@ -92,11 +92,11 @@ on the RTL of the round-6 run (`rtl/` unchanged since commit 151f19e), with the 
 | Placement | 109.6 | 47.0 |
 | Clock trees with hold repair | 133.4 | 17.7 |
 | Global routing (of which pin access) | 513.1 (387) | 74.5 (48) |
-| Detailed routing (of which pin access) | 3,291.7 (437) | not measured, the run had not finished |
+| Detailed routing (of which pin access) | 3,291.7 (437) | 3,698.4 (none, `-no_pin_access`) |
 | Fill, density fill, GDS and final report | 113.8 | not run |
-| Timing at both corners and the figures | not logged | not measured, the run had not finished |
+| Timing at both corners and the figures | not logged | 92.9 |
 
-The run had finished 6 passes of the detailed router (1,175, 1,371, 672, 177, 22, 6 CPU-s, leaving 1,887, 150, 92, 5, 2, 2 violations) when this record was written, and was stopped; the bench's own time and figures with these settings are therefore not known. Everything up to detailed routing fell from 838 s to 218 s, and the router's passes alone keep the bench far above 10 CPU-minutes.
+The bench took 66.8 CPU-minutes against about 71 in the round-6 run. Everything up to detailed routing fell from 838 s to 218 s, but the detailed router's passes (1,175, 1,371, 672, 177, 22, 6, 188 s, leaving 1,887, 150, 92, 5, 2, 2, 0 violations) make up 92% of the bench, so it stays 6.7 times over the 10 CPU-minutes aimed at.
 
 ## Attempts of this round
 
@@ -114,7 +114,7 @@ Each attempt ran `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=... NU
 | F | E, ABC's area script (`ABC_AREA = 1`) | 7,297 cells (980 um2) against 7,116 (1,010 um2), stopped | | | | | | |
 | G | E, repair at the slow corner alone | 66.7 | 23.3 | 49.2 | 24.5 | 79.3 | stopped; worst hold on the global routes +9.56 ps fast, +22.56 ps slow | 226 HB4xp67 |
 | bench, E's settings (`--out /work/scratch/layout/RUN1`) | | 63.6 | 30.1 | 46.2 | 58.4 | 70.3 (35) | first pass 1,250 s (1,784 violations), second 1,263 s (141); ended from outside during the third pass, no figures | 340 HB4xp67 |
-| bench, G's settings (`--out /work/scratch/layout/RUN2`) | repair at the slow corner alone | 57.4 | 21.6 | 47.0 | 17.7 | 74.5 (48) | passes of 1,175, 1,371, 672, 177, 22, 6 s, leaving 1,887, 150, 92, 5, 2, 2 violations; stopped before the end | 226 HB4xp67 |
+| bench, G's settings (`--out /work/scratch/layout/RUN2`), the run of record | repair at the slow corner alone | 57.4 | 21.6 | 47.0 | 17.7 | 74.5 (48) | passes of 1,175, 1,371, 672, 177, 22, 6, 188 s, leaving 1,887, 150, 92, 5, 2, 2, 0 violations; 3,698.4 in all | 226 HB4xp67 |
 
 Lower utilisation alone (A) made the die larger, the clk500 tree longer and the hold repair larger, and changed neither pin access nor the router's pace. Padding (C) took pin access from 6 minutes to under one. The PDN's vias (D) made no difference and were left as the platform draws them. ABC's area script (F) gave more cells, not fewer, and was dropped. No attempt brought the detailed router's first pass near 10 CPU-minutes.
 
