@@ -80,7 +80,17 @@ The second builds and passes the measurement and model tests:
 
     make test
 
-CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and Verilator and Icarus Verilog where the machine lacks them), builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time. `make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test`, `make logic-synth` and `make logic-asap7` lint, test and synthesise the logic (the last maps it to ASAP7 cells for a count). `make flow` runs the logic through the stock OpenROAD flow (`flow/run.sh`, the same script that the flow bench runs), and `make flow-plot` draws the routed logic. `make eye-scan-plot` runs the model with the eye scan at tt and ss and plots its maps, and `make ci-table CI_VALUES=...` prints a sign-off run's figures by row and corner for the CI records. `make wire2` reruns every corner bench at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
+CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and Verilator and Icarus Verilog where the machine lacks them), builds everything, runs `make test`, checks the channel model and then runs `signoff run signoff/lane.toml` whole, prints `signoff/pending` and its own wall and CPU time.
+
+### Sign-off and the long regression
+
+The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `signoff/long.toml`. Both configurations include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
+
+    make long
+
+runs the long regression with `signoff sim` at every corner and writes `runs/long.md`, a table of its rows by corner with every miss marked. Run it before a release and after any change to the interpolator, the slicers, the trim, the decision path, the demultiplexers or the logic. The locked rows of those benches stand in `signoff/pending` with their latest figures, because the CI run does not measure them. `make flow-check` is the short check of the logic's constraints that CI keeps for its planted fault: synthesis and the floorplan, then the worst setup and hold slack of the floorplanned logic at both corners (about 2 CPU-minutes).
+
+`make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test`, `make logic-synth` and `make logic-asap7` lint, test and synthesise the logic (the last maps it to ASAP7 cells for a count). `make flow` runs the logic through the stock OpenROAD flow to the final GDS (`flow/run.sh`; the flow bench stops after detailed routing), and `make flow-plot` draws the routed logic. `make eye-scan-plot` runs the model with the eye scan at tt and ss and plots its maps, and `make ci-table CI_VALUES=...` prints a sign-off run's figures by row and corner for the CI records. `make wire2` reruns every corner bench of both configurations at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
 
 ## How training picks the codes
 
