@@ -1,7 +1,9 @@
 // Block measurement tests
 #include <algorithm>
 #include <cmath>
+#include <initializer_list>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "blocks.hpp"
@@ -12,6 +14,14 @@ using gyre::test::near;
 using gyre::test::throws;
 
 namespace {
+
+// Append corner points to a piecewise-linear trace
+void add_points(gyre::Trace& trace, std::initializer_list<std::pair<double, double>> points) {
+    for (const auto& [t, v] : points) {
+        trace.time.push_back(t);
+        trace.value.push_back(v);
+    }
+}
 
 gyre::Trace sampled(double from, double to, double step, double (*f)(double)) {
     gyre::Trace trace;
@@ -150,21 +160,12 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
         code = next;
         const double rise = settled - (since == 0 ? 0.5e-12 : since == 1 ? 0.2e-12 : 0.0);
         const double fall = rise + period / 2;
-        for (auto [t, v] : {std::pair{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}}) {
-            ck0.time.push_back(t);
-            ck0.value.push_back(v);
-        }
-        for (auto [t, v] : {std::pair{fall - 4e-12, 0.0}, {fall + 6e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
-                            {fall + period / 2 + 5e-12, 0.0}}) {
-            ck180.time.push_back(t);
-            ck180.value.push_back(v);
-        }
+        add_points(ck0, {{rise - 5e-12, 0.0}, {rise + 5e-12, 0.7}, {fall - 5e-12, 0.7}, {fall + 5e-12, 0.0}});
+        add_points(ck180, {{fall - 4e-12, 0.0}, {fall + 6e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
+                            {fall + period / 2 + 5e-12, 0.0}});
         const double start = cycle * period;
-        for (auto [t, v] : {std::pair{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
-                            {start + 87.5e-12, -0.3}}) {
-            i_source.time.push_back(t);
-            i_source.value.push_back(v);
-        }
+        add_points(i_source, {{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
+                            {start + 87.5e-12, -0.3}});
     }
     const auto curve = gyre::clock_curve(ck0, ck180, i_source, starts, 64, 0.0, 0.35, period);
     near(curve.i_phase, 12.5e-12, 1e-15, "I source crossing");
@@ -206,22 +207,13 @@ TEST_CASE("clock curve places the other quadrants from one") {
         settled += period + delay(next) - delay(code);
         code = next;
         const double fall = settled + period / 2;
-        for (auto [t, v] : {std::pair{settled - 5e-12, 0.0}, {settled + 5e-12, 0.7}, {fall - 5e-12, 0.7},
-                            {fall + 5e-12, 0.0}}) {
-            ck0.time.push_back(t);
-            ck0.value.push_back(v);
-        }
-        for (auto [t, v] : {std::pair{fall - 4.5e-12, 0.0}, {fall + 5.5e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
-                            {fall + period / 2 + 5e-12, 0.0}}) {
-            ck180.time.push_back(t);
-            ck180.value.push_back(v);
-        }
+        add_points(ck0, {{settled - 5e-12, 0.0}, {settled + 5e-12, 0.7}, {fall - 5e-12, 0.7},
+                            {fall + 5e-12, 0.0}});
+        add_points(ck180, {{fall - 4.5e-12, 0.0}, {fall + 5.5e-12, 0.7}, {fall + period / 2 - 5e-12, 0.7},
+                            {fall + period / 2 + 5e-12, 0.0}});
         const double start = cycle * period;
-        for (auto [t, v] : {std::pair{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
-                            {start + 87.5e-12, -0.3}}) {
-            i_source.time.push_back(t);
-            i_source.value.push_back(v);
-        }
+        add_points(i_source, {{start, -0.3}, {start + 25e-12, 0.3}, {start + 62.5e-12, 0.3},
+                            {start + 87.5e-12, -0.3}});
     }
     const auto curve = gyre::clock_curve(ck0, ck180, i_source, starts, 17, 0.0, 0.35, period, 64);
     check(curve.phase.size() == 64, "every code of the period");
