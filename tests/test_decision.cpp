@@ -40,7 +40,7 @@ std::vector<dec::Probe> ramp_probes() {
 struct Signal {
     std::string name;
     bool start = false;
-    std::vector<std::pair<double, bool>> changes;
+    std::vector<std::pair<double, bool>> changes = {};
 
     double at(double t) const {
         double value = start ? vdd : 0;
@@ -322,7 +322,7 @@ TEST_CASE("path figures fail on a missing signal") {
     const dec::Timing timing;
     const auto pattern = test_pattern();
     const auto searches = found_at(100, -100, 200);
-    const auto wave = build({{"ck0", false, {}}, {"ck180", false, {}}}, 2000 * ps);
+    const auto wave = build({{"ck0"}, {"ck180"}}, 2000 * ps);
     throws([&] { dec::path_figures(wave, vdd, pattern, searches, uniform_limits(20 * ps, -5 * ps), timing); },
            "path without its slicer outputs");
 }
