@@ -22,31 +22,32 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 0 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Eye at the slicer inputs, worse of two | 99.4 mV and 0.678 UI at ss, 91.9 mV and 0.652 UI at ss_cold (66.5 mV and 0.550 UI at tt, 49.0 mV and 0.369 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Model eye width against the lane's | 1.54 % at tt, 2.48 % at ss, 1.36 % at ss_cold, 4.03 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Codes trained at tt | CTLE 2, PI 15, D 20, E 40, trims -1, 1, -1 on both phases | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 0 and 1 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,140 and 2,108 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round6.md`) |
-| Long-run eye (peak distortion) at the chosen CTLE code | 7.8 mV and 0.048 UI at tt, 22.9 mV and 0.125 UI at ss, 14.5 mV and 0.073 UI at ss_cold, closed at ff; 93 to 124 mV with the neighbours quiet | | model on the transistor pulse responses, model bench, CI run (`runs/signoff_ci_round6.md`) |
-| Eye height lost to the neighbours, long-run eye | 92.2 % at tt, 81.5 % at ss, 88.2 % at ss_cold, 105.4 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round6.md`) |
-| Eye-scan width against the model's own eye | 60.4 % at tt, 49.8 % at ss, 44.0 % at ss_cold, 72.4 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round6.md`) |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-7.6 at tt, 10^-15.4 at ss, 10^-19.7 at ss_cold, 10^-3.6 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round6.md`) |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 0 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Eye at the slicer inputs, worse of two | 99.6 mV and 0.678 UI at ss, 91.9 mV and 0.652 UI at ss_cold (66.5 mV and 0.550 UI at tt, 49.0 mV and 0.369 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Model eye width against the lane's | 1.54 % at tt, 2.41 % at ss, 1.36 % at ss_cold, 4.03 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Codes trained at tt | CTLE 2, PI 15, D 20, E 40, trims -1, 1, -1 on both phases | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Largest trim code trained on the slicers without mismatch | 1 at tt | 4 codes | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round7.md`) |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 1 and 0 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,168 and 2,097 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round7.md`) |
+| Long-run eye (peak distortion) at the chosen CTLE code | 7.8 mV and 0.048 UI at tt, 22.9 mV and 0.125 UI at ss, 14.5 mV and 0.073 UI at ss_cold, closed at ff; 93 to 124 mV with the neighbours quiet | | model on the transistor pulse responses, model bench, CI run (`runs/signoff_ci_round7.md`) |
+| Eye height lost to the neighbours, long-run eye | 92.2 % at tt, 81.5 % at ss, 88.2 % at ss_cold, 105.4 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round7.md`) |
+| Eye-scan width against the model's own eye | 60.4 % at tt, 39.7 % at ss, 49.1 % at ss_cold, 54.0 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round7.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-7.6 at tt, 10^-17.2 at ss, 10^-23.8 at ss_cold, 10^-3.6 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round7.md`) |
 | Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 7.42 mV at tt, 6.36 mV at ss, 7.72 mV at ss_cold, 6.42 mV at ff | 10 mV | schematic with codes from the model, bench offset, CI run (`runs/signoff_ci_round6.md`) |
 | Slicer offset before trim, worst of 48 | 21.9 to 28.6 mV | reported | schematic, bench offset, CI run (`runs/signoff_ci_round6.md`) |
 | Slicer trim range each way and largest step | range 42.4 and 41.0 mV at tt, 44.9 and 43.4 mV at ss, 39.8 and 38.7 mV at ss_cold, 41.9 and 41.7 mV at ff (worst of 48; the ff range moves by about 3 mV with the time-step cap alone); step 2.06 to 2.39 mV | 40 mV, 3 mV | schematic, bench offset (`runs/offset.md`), CI run (`runs/signoff_ci_round6.md`) |
-| Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round6.md`) |
-| Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round6.md`) |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round6.md`) |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round6.md`) |
+| Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round7.md`) |
+| Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round7.md`) |
+| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round7.md`) |
+| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round7.md`) |
 | Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
 | Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
 | Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, CI run (`runs/signoff_ci_round6.md`) |
-| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round6.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round7.md`) |
 | Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +96.8 and +10.1 ps at the slow corner, +86.1 and +9.5 ps at the fast corner, with a 5 % derate; 8,374 cells | 0, 0 ps, 5 % | routed logic, bench flow, CI run (`runs/signoff_ci_round6.md`) |
-| Planted faults | 2 of 2 caught (the clock vote's sign, the threshold DAC's sink) | every fault caught | CI run (`runs/signoff_ci_round6.md`) |
-| Whole CI | 94.8 minutes wall, 257.9 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 133 passed | 100 CPU-minutes | the CI run (`runs/signoff_ci_round6.md`) |
-| Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round6.md`) |
+| Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round7.md`) |
+| Whole CI | 28.3 minutes wall, 115.7 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 136 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round7.md`) |
+| Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round7.md`) |
 
 ### Wire loads doubled
 

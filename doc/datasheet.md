@@ -323,7 +323,7 @@ The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff. Each of th
 
 ## Energy by block
 
-The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 6, `runs/signoff_ci_round6.md`). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
+The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 7, `runs/signoff_ci_round7.md`). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
 
 | Block | Power at tt (mW) | Bench | Budget at tt (mW) |
 |---|---|---|---|
@@ -333,7 +333,7 @@ The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128
 | cml2cmos | 0.040 | pi | 1.5 with the clock buffers |
 | Clock buffers | 0.162 | pi | |
 | The rest: slicers and trims, decoders, dividers, demultiplexers, bias, termination | 0.655 | lane less the above | 2.1 (slicers 1.2, XOR and demux 0.6, dividers 0.3) |
-| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 6 | 6.2 (0.39 pJ/bit) |
+| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 7 | 6.2 (0.39 pJ/bit) |
 
 Because the rest is taken by difference, it also carries the difference between the block benches' loads and the lane's. The pi bench counts the reference current, which the lane counts once at vdd. Every block lies within its budget.
 
@@ -394,13 +394,13 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 
 | Row or part | Where it stands | Reason |
 |---|---|---|
-| model_errors_plus, model_errors_minus | 0 and 1 errors in 10^7 bits at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,140 and 2,108 at ff (model) | At ff the long-run eye is closed at every CTLE code and one PI code is error-free. With the neighbours quiet the model counts no error, and with a straight interpolator curve about a twentieth of them, so the CTLE's pole and the interpolator's linearity, both still to be built, set these rows (`runs/clock_vote.md`). |
-| offset_trim_range_plus, offset_trim_range_minus | 39.8 and 38.7 mV at ss_cold against 40 mV; at ff 41.9 and 41.7 mV, within the 3 mV that the time step alone moves one slicer | The trim's elements are weighed against the input pair's gm and lose reach when cold. Its gain is to become a device ratio. |
-| eyescan_agreement | the scan's width is 44 to 72 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
+| model_errors_plus, model_errors_minus | 1 and 0 errors in 10^7 bits at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,168 and 2,097 at ff (model, CI run of round 7) | At ff the long-run eye is closed at every CTLE code and one PI code is error-free. With the neighbours quiet the model counts no error, and with a straight interpolator curve about a twentieth of them, so the CTLE's pole and the interpolator's linearity, both still to be built, set these rows (`runs/clock_vote.md`). |
+| offset_trim_range_plus, offset_trim_range_minus (long regression) | 39.8 and 38.7 mV at ss_cold against 40 mV; at ff 41.9 and 41.7 mV, within the 3 mV that the time step alone moves one slicer | The trim's elements are weighed against the input pair's gm and lose reach when cold. Its gain is to become a device ratio. |
+| eyescan_agreement | the scan's width is 40 to 60 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
 | logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses that reaches RUN and then counts errors, for the reasons under model_errors. |
 | Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them, and the model gives them the error slicer's figures. |
-| fault_circuit_model, fault_layout | not built | The model's rows come only from the model bench, and the flow bench costs about 27 CPU-minutes; a fault reruns its bench. |
-| CI cost | over its 100 CPU-minute budget | The block characterisation, which the lane and the model bench each run at every corner, costs 330 to 450 CPU-seconds a corner, and the flow about 27 CPU-minutes (`runs/blocks.md`, `runs/flow.md`). |
+| CI cost | 115.7 CPU-minutes against 100 (`runs/signoff_ci_round7.md`) | The lane and model benches each measure the corner's blocks, 400 to 490 CPU-s a corner, and the lane's transistor deck takes 360 to 480 s more. The interpolator, decision, mismatch and flow benches run in the long regression instead. |
+| Long-regression rows | not judged in CI | The locked rows of the interpolator, mismatch and flow benches stand in `signoff/pending` with the figures of `runs/long.md`. |
 | xtalk_loss (stretch) | 81.5 to 105.4 % on the long-run eye against 40 % | The CTLE still boosts the band where the neighbours' crosstalk lives. |
 | ber (stretch) | 10^-7.6 at tt and 10^-3.6 at ff against 10^-12 (estimate) | As under model_errors. |
 | CTLE pole, interpolator linearity, trim ratio | not built | The circuit changes that the second review asks for. |
@@ -410,4 +410,4 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 | thr_cm_polarity | no check | The thr bench reads the common-mode loop at operating points only, so a loop with its amplifier's inputs swapped still reads balanced. |
 | model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | Measured by `make model-speed` before the zero slicers and the eye scan. |
 | Characterisation at ff | trip decks at the edge of a time-step failure, and an interpolator curve with steps near 0 and 1 ps after code 14 of each quadrant | Neither has been checked against a finer reference (`runs/blocks.md`). |
-| Logic size | 8,374 routed cells against the plan's 6,000 | asap7's reset flip-flops need an inverter each, the flow adds about 1,200 buffers and inverters, and the eye scan added about 800 cells. |
+| Logic size | 7,680 routed cells against the plan's 6,000 (flow bench, `runs/flow.md`) | The 622 asynchronous-reset flip-flops each need an inverter on asap7, the clock loop's six 32-bit popcounts hold about a third of the logic, and the register read-back multiplexer about 1,000 gates. |
