@@ -237,3 +237,18 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - minor
      - The offset steps only in cycles where the loop's code stands still.
      - Logic bench case scan_code_steps (77,380 steps during a scan, none over one code).
+   * - 52
+     - The whole CI took 258 CPU-minutes on 8 cores and did not finish within 120 minutes on the 2-core CI machine. The flow's detailed router alone took about 55 CPU-minutes on one core.
+     - serious
+     - Each bench was cut where its figures stayed within their resolution (about a fifth in all), and the interpolator, decision, mismatch and flow benches moved to the long regression (``signoff/long.toml``, ``make long``), whose locked rows stand in ``signoff/pending`` with their figures.
+     - ``runs/signoff_ci_round7.md`` (115.7 CPU-minutes, 28.3 minutes wall) and ``runs/long.md``. Pending: the CI's cost (ci_cost).
+   * - 53
+     - ``zero_in`` had no input delay in the flow's constraints, so its paths into the deserialiser were never timed.
+     - moderate
+     - It takes the same input delays as the other three demultiplexer words.
+     - The flow bench's slacks at both corners (``runs/flow.md``).
+   * - 54
+     - With both corners' Liberty in one session, the flow timed clk500's source path at slow-corner delays in the fast corner and repaired hold violations that were not there, with about 700 needless buffers.
+     - moderate
+     - The flow repairs at the slow corner alone; the bench still times each corner in its own session.
+     - 226 hold buffers instead of 922 and a fast-corner hold slack of +7.8 ps (``runs/flow.md``).
