@@ -208,17 +208,18 @@ CI_VALUES ?= $(BUILD)/signoff/lane/values.csv
 ci-table: $(BUILD)/bin/ci_table
 	$(BUILD)/bin/ci_table --limits signoff/lane.limits.toml,signoff/lane.toml --values $(CI_VALUES)
 
-# Long regression: the benches that CI cannot hold, at every corner, into runs/long.md.
-# signoff sim exits non-zero when a row misses, so its status is ignored here: the table marks every miss,
-# and a figure that no run printed stays blank.
-LONG_BENCHES ?= pi decision offset flow
+# Long regression: the benches that CI cannot hold, the corner benches at every corner and the flow once,
+# into runs/long.md. signoff sim exits non-zero when a row misses, so its status is ignored here: the table
+# marks every miss, and a figure that no run printed stays blank.
+LONG_BENCHES ?= pi decision offset
 LONG_JOBS ?= $(shell nproc)
 long: all
 	-signoff sim signoff/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff -j $(LONG_JOBS) --out $(BUILD)/long
+	-signoff sim signoff/long.toml flow --corner tt -j 1 --out $(BUILD)/long_flow
 	{ echo "# Long regression"; echo; \
-	  echo "Written by \`make long\` (\`signoff sim signoff/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff\`) with meas/tools/ci_table.cpp, at commit $$(git rev-parse --short HEAD). \"schematic\" is transistors with estimated wire loads, \"model\" the link model with the Verilated logic, \"routed logic\" the flow's routed database."; \
+	  echo "Written by \`make long\` (\`signoff sim signoff/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff\` and \`signoff sim signoff/long.toml flow --corner tt\`) with meas/tools/ci_table.cpp, at commit $$(git rev-parse --short HEAD). \"schematic\" is transistors with estimated wire loads, \"model\" the link model with the Verilated logic, \"routed logic\" the flow's routed database."; \
 	  echo; $(BUILD)/bin/ci_table --measured --limits signoff/lane.limits.toml,signoff/long.toml \
-	      --values $(BUILD)/long/spec/values.csv; } > runs/long.md
+	      --values $(BUILD)/long/spec/values.csv,$(BUILD)/long_flow/spec/values.csv; } > runs/long.md
 
 # Stock OpenROAD flow for rx_top on asap7, and a picture of the routed logic
 FLOW_WORK := $(BUILD)/flow

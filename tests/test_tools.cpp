@@ -259,4 +259,8 @@ TEST_CASE("ci table prints only measured rows when asked") {
     check(all[2].find("12.5 (missed)") != std::string::npos, "a figure over its max is marked");
     const auto measured = rows_printed(" --measured");
     check(measured.size() == 3 && measured[2].find("| kept ") == 0, "only the measured row");
+
+    const auto second = scratch.write("second.csv", "row,where,value,unit,netlist\nabsent,ss,2,mV,schematic\n");
+    const auto both = rows_printed("," + second + " --measured");
+    check(both.size() == 4 && both[3].find("| absent ") == 0, "rows from a second values file");
 }

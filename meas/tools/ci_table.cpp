@@ -28,9 +28,10 @@ int main(int argc, char** argv) {
 
         // Gather the figures at wire = 1 by row and corner
         std::map<std::string, std::map<std::string, double>> figures;
-        for (const auto& entry : gyre::read_row_values(options.text("values")))
-            if (entry.wire == 1.0)
-                figures[entry.row][entry.corner] = entry.value;
+        for (const auto& path : options.list("values"))
+            for (const auto& entry : gyre::read_row_values(path))
+                if (entry.wire == 1.0)
+                    figures[entry.row][entry.corner] = entry.value;
         if (figures.empty())
             throw std::runtime_error("no figures in " + options.text("values"));
 
