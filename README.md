@@ -135,11 +135,12 @@ The register port runs on clk500: set `reg_addr` and `reg_wdata` with `reg_write
 | `channel/` | the channel model and the bench's far end |
 | `benches/` | ngspice decks, the block characterisation and the lane's and model's command benches |
 | `rtl/` | the logic, one SystemVerilog module a file, and its register map |
+| `flow/` | the stock OpenROAD flow's settings and constraints for the logic, its bench and the constraint check |
 | `tb/` | the Icarus reset test, Verilator unit tests and the logic bench around the model |
 | `model/` | the C++ link model, the register and pin table, and its tools |
 | `meas/` | C++ measurement code and its command-line tools |
 | `tests/` | measurement and model tests (`cases/` holds inputs the project writes, `fixtures/` and `faults/` are kept for outside files and planted faults) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration (`lane.toml`), the long regression (`long.toml`), their shared cells and simulator settings, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
 | `runs/` | recorded runs, each with the command that made it |
 
