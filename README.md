@@ -33,16 +33,16 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Eye height lost to the neighbours, long-run eye | 92.2 % at tt, 81.5 % at ss, 88.2 % at ss_cold, 105.4 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round7.md`) |
 | Eye-scan width against the model's own eye | 60.4 % at tt, 39.7 % at ss, 49.1 % at ss_cold, 54.0 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round7.md`) |
 | Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-7.6 at tt, 10^-17.2 at ss, 10^-23.8 at ss_cold, 10^-3.6 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 7.42 mV at tt, 6.36 mV at ss, 7.72 mV at ss_cold, 6.42 mV at ff | 10 mV | schematic with codes from the model, bench offset, CI run (`runs/signoff_ci_round6.md`) |
-| Slicer offset before trim, worst of 48 | 21.9 to 28.6 mV | reported | schematic, bench offset, CI run (`runs/signoff_ci_round6.md`) |
-| Slicer trim range each way and largest step | range 42.4 and 41.0 mV at tt, 44.9 and 43.4 mV at ss, 39.8 and 38.7 mV at ss_cold, 41.9 and 41.7 mV at ff (worst of 48; the ff range moves by about 3 mV with the time-step cap alone); step 2.06 to 2.39 mV | 40 mV, 3 mV | schematic, bench offset (`runs/offset.md`), CI run (`runs/signoff_ci_round6.md`) |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 7.42 mV at tt, 6.51 mV at ss, 7.72 mV at ss_cold, 6.42 mV at ff | 10 mV | schematic with codes from the model, bench offset, long regression (`runs/long.md`) |
+| Slicer offset before trim, worst of 48 | 21.9 to 28.6 mV | reported | schematic, bench offset, long regression (`runs/long.md`) |
+| Slicer trim range each way and largest step | range 42.4 and 41.0 mV at tt, 44.9 and 43.4 mV at ss, 39.8 and 38.7 mV at ss_cold, 41.9 and 41.7 mV at ff (worst of 48; the ff range moves by about 3 mV with the time-step cap alone); step 2.06 to 2.39 mV | 40 mV, 3 mV | schematic, bench offset (`runs/offset.md`), long regression (`runs/long.md`) |
 | Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round7.md`) |
 | Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round7.md`) |
 | Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round7.md`) |
 | CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round7.md`) |
-| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
-| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, CI run (`runs/signoff_ci_round6.md`) |
-| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, CI run (`runs/signoff_ci_round6.md`) |
+| Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi, long regression (`runs/long.md`) |
+| Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, long regression (`runs/long.md`) |
+| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, long regression (`runs/long.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round7.md`) |
 | Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +96.8 and +10.1 ps at the slow corner, +86.1 and +9.5 ps at the fast corner, with a 5 % derate; 8,374 cells | 0, 0 ps, 5 % | routed logic, bench flow, CI run (`runs/signoff_ci_round6.md`) |
 | Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round7.md`) |
