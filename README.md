@@ -44,7 +44,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, long regression (`runs/long.md`) |
 | Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, long regression (`runs/long.md`) |
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round7.md`) |
-| Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +96.8 and +10.1 ps at the slow corner, +86.1 and +9.5 ps at the fast corner, with a 5 % derate; 8,374 cells | 0, 0 ps, 5 % | routed logic, bench flow, CI run (`runs/signoff_ci_round6.md`) |
+| Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow, long regression (`runs/long.md`) |
 | Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round7.md`) |
 | Whole CI | 28.3 minutes wall, 115.7 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 136 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round7.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round7.md`) |

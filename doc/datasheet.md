@@ -259,9 +259,11 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Results
 
-Every row of the specification (`signoff/lane.limits.toml`) and of the project's own block rows (`signoff/lane.toml`, from thr_cm on) is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, and "model against schematic" the model's eye width compared with the transistor lane's. The crosstalk row reads "schematic" from its locked wording, but its figure comes from the model's long-run eye on the transistor pulse responses. A cell is empty where the row does not cover that corner. In this run 38 of the 44 gating rows passed, and the six that failed are the open rows below.
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own rows is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, "model against schematic" the model's eye width compared with the transistor lane's, and "routed logic" the flow's routed database. The crosstalk row reads "schematic" from its locked wording, but its figure comes from the model's long-run eye on the transistor pulse responses. A cell is empty where the row does not cover that corner.
 
-Table: figures of the CI sign-off run of round 6 (`runs/signoff_ci_round6.md`), printed by `make ci-table` from that run's values.
+The sign-off run in CI covers the lane, model, block and logic benches. In that run 20 of the 36 gating items passed, and the 16 that failed are the open rows below, 12 of them the locked rows of the long regression, which CI does not run.
+
+Table: figures of the CI sign-off run of round 7 (`runs/signoff_ci_round7.md`), printed by `ci_table --measured` from that run's values.
 
 | Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|---|
@@ -269,57 +271,71 @@ Table: figures of the CI sign-off run of round 6 (`runs/signoff_ci_round6.md`), 
 | prbs_bits_tt | schematic | lane.bits | 128 | | | | at least 127 bits |
 | prbs_errors | schematic | lane.errors | 0 | 0 | 0 | 0 | at most 0 errors |
 | prbs_bits | schematic | lane.bits | 128 | 128 | 128 | 136 | at least 127 bits |
-| eye_height | schematic | lane.eye_height_mv | | 99.44 | 91.91 | | at least 30 mV |
-| eye_width | schematic | lane.eye_width_ui | | 0.6782 | 0.6517 | | at least 0.25 UI |
+| eye_height | schematic | lane.eye_height_mv | | 99.59 | 91.91 | | at least 30 mV |
+| eye_width | schematic | lane.eye_width_ui | | 0.6778 | 0.6517 | | at least 0.25 UI |
 | energy | schematic | lane.energy_pj_per_bit | 0.1284 | | | | at most 0.8 pJ/bit |
-| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.54 | 2.48 | 1.36 | 4.03 | at most 20 % |
+| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.54 | 2.41 | 1.36 | 4.03 | at most 20 % |
 | xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 92.18 (missed) | 81.53 (missed) | 88.2 (missed) | 105.4 (missed) | at most 40 % |
-| offset_trimmed | schematic | offset.trimmed_max_mv | 7.416 | 6.36 | 7.717 | 6.424 | at most 10 mV |
-| offset_samples | schematic | offset.samples | 48 | 48 | 48 | 48 | at least 48 slicers |
-| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.35 | 22.8 | 21.94 | 28.57 | reported mV |
 | ctle_peaking | schematic | ctle.peaking_db | | 6.454 | 7.472 | | at least 4 dB |
-| pi_monotonic | schematic | pi.min_step_ps | | 1.199 | 1.221 | | at least 0 ps |
-| pi_max_step | schematic | pi.max_step_ps | | 3.582 | 3.07 | | at most 4 ps |
-| pi_codes | schematic | pi.codes | | 64 | 64 | | at least 64 codes |
-| pi_glitch | schematic | pi.min_pulse_ps | 60.27 | 58.75 | 59.65 | 60.86 | at least 45 ps |
 | return_loss | schematic | rl.min_db | 12.99 | 11.37 | 11.35 | 14.04 | at least 10 dB |
 | model_lock_plus | model | model.ppm_plus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_plus | model | model.ppm_plus_errors | 0 | 0 | 0 | 3140 (missed) | at most 0 errors |
+| model_errors_plus | model | model.ppm_plus_errors | 1 (missed) | 0 | 0 | 3168 (missed) | at most 0 errors |
 | model_bits_plus | model | model.ppm_plus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
 | model_lock_minus | model | model.ppm_minus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_minus | model | model.ppm_minus_errors | 1 (missed) | 1 (missed) | 0 | 2108 (missed) | at most 0 errors |
+| model_errors_minus | model | model.ppm_minus_errors | 0 | 1 (missed) | 0 | 2097 (missed) | at most 0 errors |
 | model_bits_minus | model | model.ppm_minus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
 | model_ppm | model | model.freq_offset_ppm | 200 | 200 | 200 | 200 | at least 200 ppm |
-| eyescan_agreement | model | model.eyescan_width_error_pct | 60.41 (missed) | 49.76 (missed) | 44.03 (missed) | 72.38 (missed) | at most 20 % |
-| ber (stretch) | model | model.ber_exponent | 7.557 (missed) | 15.42 | 19.74 | 3.585 (missed) | at least 12 -log10 |
+| eyescan_agreement | model | model.eyescan_width_error_pct | 60.41 (missed) | 39.71 (missed) | 49.12 (missed) | 53.97 (missed) | at most 20 % |
+| ber (stretch) | model | model.ber_exponent | 7.56 (missed) | 17.16 | 23.84 | 3.588 (missed) | at least 12 -log10 |
 | logic_bench | logic RTL | logic.failures | 28 (missed) | | | | at most 0 failures |
 | logic_cases | logic RTL | logic.cases | 57 | | | | at least 6 cases |
 | reset_unknowns | logic RTL in Icarus | reset.unknown_outputs | 0 | | | | at most 0 outputs |
-| flow_drc | routed logic | flow.drc_errors | 0 | | | | at most 0 violations |
-| setup_slow | routed logic | flow.setup_slack_slow_ps | 96.83 | | | | at least 0 ps |
-| hold_slow | routed logic | flow.hold_slack_slow_ps | 10.1 | | | | at least 0 ps |
-| setup_fast | routed logic | flow.setup_slack_fast_ps | 86.09 | | | | at least 0 ps |
-| hold_fast | routed logic | flow.hold_slack_fast_ps | 9.48 | | | | at least 0 ps |
-| flow_derate | routed logic | flow.derate_pct | 5 | | | | at least 5 % |
 | thr_cm | schematic | thr.cm_difference_mv | 0.5242 | 1.582 | 0.1087 | 1.942 | at most 10 mV |
 | thr_d_step (stretch) | schematic | thr.d_step_mv | 4 | 3.8 | 3.8 | 4.2 | 3.6 to 4.4 mV |
 | thr_e_step (stretch) | schematic | thr.e_step_mv | 4 | 3.795 | 3.801 | 4.203 | 3.6 to 4.4 mV |
 | thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.788 | 3.521 | 3.519 | 2.14 | at most 6 ns |
 | thr_power | schematic | thr.dac_power_uw | 38.19 | 31.05 | 30.41 | 48.48 | at most 100 uW |
-| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.71 | 28.74 | 39.67 | at least 15 ps |
-| decision_bit_hold | schematic | decision.bit_hold_ps | 34.94 | 20.58 | 25.85 | 42.52 | at least 15 ps |
-| decision_hi_setup | schematic | decision.hi_setup_ps | 46.73 | 41.79 | 42.89 | 47.3 | at least 15 ps |
-| decision_hi_hold | schematic | decision.hi_hold_ps | 48.3 | 35.63 | 44.35 | 53.26 | at least 15 ps |
+| trim_centre | model | model.trim_largest_code | 1 | | | | at most 4 codes |
+
+The interpolator, decision-path, mismatch and flow benches run in the long regression (`make long`, `signoff/long.toml`).
+
+Table: figures of the long regression at commit 66ebd3d (`runs/long.md`).
+
+| Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| offset_trimmed | schematic | offset.trimmed_max_mv | 7.416 | 6.508 | 7.717 | 6.424 | at most 10 mV |
+| offset_samples | schematic | offset.samples | 48 | 48 | 48 | 48 | at least 48 slicers |
+| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.35 | 22.8 | 21.94 | 28.57 | reported mV |
+| pi_monotonic | schematic | pi.min_step_ps | 1.175 | 1.199 | 1.221 | 0.7033 | at least 0 ps |
+| pi_max_step | schematic | pi.max_step_ps | 3.146 | 3.582 | 3.07 | 3.949 | at most 4 ps |
+| pi_codes | schematic | pi.codes | 64 | 64 | 64 | 64 | at least 64 codes |
+| pi_glitch | schematic | pi.min_pulse_ps | 60.27 | 58.75 | 59.65 | 60.86 | at least 45 ps |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.73 | 28.8 | 39.72 | at least 15 ps |
+| decision_bit_hold | schematic | decision.bit_hold_ps | 34.85 | 20.56 | 25.85 | 42.49 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 46.79 | 41.74 | 42.94 | 47.39 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 48.25 | 35.67 | 44.29 | 53.22 | at least 15 ps |
 | decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
-| decision_slicer_tq | schematic | decision.slicer_tq_ps | | 44.67 | 40.49 | | at most 45 ps |
-| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 36.76 | 27.86 | 33.82 | 44.01 | at least 15 ps |
-| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.82 | 33.94 | 40.28 | 51.26 | at least 15 ps |
-| decision_err_window (stretch) | schematic | decision.err_settle_ps | 91.41 | 109.6 | 101.4 | 82.99 | reported ps |
+| decision_slicer_tq | schematic | decision.slicer_tq_ps | 30.58 | 44.67 | 40.49 | 22.67 | at most 45 ps |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 36.76 | 27.88 | 33.92 | 44.12 | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.73 | 33.98 | 40.28 | 51.23 | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | 91.51 | 109.6 | 101.5 | 83.04 | reported ps |
 | offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 42.38 | 44.9 | 39.82 (missed) | 41.95 | at least 40 mV |
 | offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 40.97 | 43.41 | 38.74 (missed) | 41.65 | at least 40 mV |
 | offset_trim_step | schematic | offset.trim_step_max_mv | 2.389 | 2.144 | 2.058 | 2.119 | at most 3 mV |
 
-The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 15, D 20 and E 40. The routed logic holds 8,374 cells, over the plan's 6,000.
+Table: the flow bench's figures at tt on the routed logic, from the same long regression (`runs/long.md`).
+
+| Row | Figure | Value | Limit |
+|---|---|---|---|
+| flow_drc | flow.drc_errors | 0 | at most 0 violations |
+| setup_slow | flow.setup_slack_slow_ps | 53.09 | at least 0 ps |
+| hold_slow | flow.hold_slack_slow_ps | 20.41 | at least 0 ps |
+| setup_fast | flow.setup_slack_fast_ps | 61.84 | at least 0 ps |
+| hold_fast | flow.hold_slack_fast_ps | 7.8 | at least 0 ps |
+| flow_derate | flow.derate_pct | 5 | at least 5 % |
+| (cell count) | flow.cell_count | 7,680 | 6,000 in the plan |
+
+The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 15, D 20 and E 40. The routed logic holds 7,680 cells, over the plan's 6,000.
 
 ## Energy by block
 
