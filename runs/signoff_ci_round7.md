@@ -7,7 +7,7 @@ Command, as CI has it, in a fresh clone of main at commit bf5829f beside a copy 
 
 It built everything, passed `make test` (136 passed, 0 failed), checked the channel model (SDD21 -14.01 dB at 8 GHz, FEXT peak 5.00 %, pulse against the IFFT of S21 0.08 % rms) and ran `signoff run signoff/lane.toml`, which ended SIGNOFF OPEN: 20 of 36 spec items passed, every failing row is on the pending list, and all four planted faults were caught. The script exited 0. Wall time 28.3 minutes (1,698 s by the script's own clock), CPU time 115.7 minutes (6,863 s user and 78 s system), against the 100 CPU-minutes that CI must stay under.
 
-This run is the first with the long regression split off: the interpolator, decision, mismatch and flow benches are in `signoff/long.toml` and ran afterwards with `make long` (`runs/long.md`), so 12 locked rows of those benches fail here with "there is no [[bench]]" and stand in `signoff/pending` with their latest figures. The later commits on main change documents, records and two test files (a helper for the block tests' traces and a default for the decision tests' signals), which `make test` passed after the change (136 passed, 0 failed).
+This run is the first with the long regression split off: the interpolator, decision, mismatch and flow benches are in `signoff/long.toml` and ran afterwards with `make long` (`runs/long.md`), so 12 locked rows of those benches fail here with "there is no [[bench]]" and stand in `signoff/pending` with their latest figures. The later commits on main change documents, records, the `make long` target (the flow once, at tt), `ci_table` (several values files) with its test, and two test files (a helper for the block tests' traces and a default for the decision tests' signals). A fresh clone of the last of them built and passed `make test` (136 passed, 0 failed); the whole CI was not rerun on it.
 
 ## Cost
 
