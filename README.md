@@ -46,7 +46,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round7.md`) |
 | Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow, long regression (`runs/long.md`) |
 | Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round7.md`) |
-| Whole CI | 28.3 minutes wall, 115.7 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 136 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round7.md`) |
+| Whole CI | 25.4 and 28.3 minutes wall, 102.8 and 115.7 CPU-minutes on 8 cores (two runs of the same work), SIGNOFF OPEN, `make test` 136 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round7.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round7.md`) |
 
 ### Wire loads doubled

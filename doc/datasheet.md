@@ -415,7 +415,7 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 | eyescan_agreement | the scan's width is 40 to 60 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
 | logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses that reaches RUN and then counts errors, for the reasons under model_errors. |
 | Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them, and the model gives them the error slicer's figures. |
-| CI cost | 115.7 CPU-minutes against 100 (`runs/signoff_ci_round7.md`) | The lane and model benches each measure the corner's blocks, 400 to 490 CPU-s a corner, and the lane's transistor deck takes 360 to 480 s more. The interpolator, decision, mismatch and flow benches run in the long regression instead. |
+| CI cost | 102.8 and 115.7 CPU-minutes in two runs against 100 (`runs/signoff_ci_round7.md`) | The lane and model benches each measure the corner's blocks, 400 to 490 CPU-s a corner, and the lane's transistor deck takes 360 to 480 s more. The interpolator, decision, mismatch and flow benches run in the long regression instead. |
 | Long-regression rows | not judged in CI | The locked rows of the interpolator, mismatch and flow benches stand in `signoff/pending` with the figures of `runs/long.md`. |
 | xtalk_loss (stretch) | 81.5 to 105.4 % on the long-run eye against 40 % | The CTLE still boosts the band where the neighbours' crosstalk lives. |
 | ber (stretch) | 10^-7.6 at tt and 10^-3.6 at ff against 10^-12 (estimate) | As under model_errors. |

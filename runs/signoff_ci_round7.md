@@ -58,3 +58,7 @@ Printed by `build/bin/ci_table --measured --limits signoff/lane.limits.toml,sign
 | trim_centre | model | model.trim_largest_code | 1 | | | | at most 4 codes |
 
 Other figures of this run: the lane's trained codes at tt were CTLE 2, PI 15, D 20, E 40, trims -1, 1, -1 on both phases; the model bench chose CTLE code 2 at tt and ss_cold and 3 at ss and ff, where the long-run eye was 7.8 mV and 0.048 UI at tt, 22.9 mV and 0.125 UI at ss, 14.5 mV and 0.073 UI at ss_cold and closed (-5.0 mV) at ff. The planted faults were caught as follows: clock_vote_sign by `make logic-test` ("FAIL: 16 late votes move the phase"), thr_sink_fins by row thr_cm (102.9 mV at tt), clk500_edges by `make flow-check` ("FAIL: negative setup slack at the slow corner") and slicer_pair_fins by row trim_centre (21 codes at tt).
+
+## Rerun at the final commit
+
+The same command at commit 823bbb3 (the last code change; later commits change only documents and records) ended the same way: exit 0, SIGNOFF OPEN with 20 of 36 spec items (826 s) and 4 of 4 planted faults (416 s), `make test` 136 passed, and every value in `build/signoff/lane/spec/values.csv` identical to the run above. Wall time 25.4 minutes (1,524 s by the script's own clock), CPU time 102.8 minutes (6,096 s user and 71 s system), still over the 100 CPU-minute budget. The two runs' CPU times differ by 11 % for the same work, with nothing else running on the machine.
