@@ -240,3 +240,43 @@ flow-check:
 flow-plot: $(FLOW_ODB)
 	FLOW_ODB=$(FLOW_ODB) FLOW_PNG=doc/plots/flow.png QT_QPA_PLATFORM=offscreen \
 	    openroad -no_init -no_splash -exit flow/plot.tcl
+
+# Crossed corners: each block's shortest bench at the crossings of the specification's ranges that no
+# locked corner covers, into the generated section of runs/crossed_corners.md. Each entry of
+# CROSSED_CORNERS names a corner of signoff/crossed.toml and the locked corner whose restricted rows it
+# takes. signoff sim exits non-zero when a row misses, so its status is recorded, not obeyed.
+CROSSED_BENCHES ?= rl ctle thr pi decision
+CROSSED_CORNERS ?= ff_hot_lowv=ff ss_lowrc=ss ss_cold_lowrc=ss_cold ff_highrc=ff
+CROSSED_JOBS ?= $(shell nproc)
+empty :=
+space := $(empty) $(empty)
+CROSSED_NAMES = $(subst $(space),$(comma),$(strip $(foreach corner,$(CROSSED_CORNERS),$(firstword $(subst =, ,$(corner))))))
+CROSSED_MAP = $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS)))
+CROSSED_OUT := $(BUILD)/crossed
+.PHONY: crossed
+crossed: all
+	rm -rf $(CROSSED_OUT)
+	@mkdir -p $(CROSSED_OUT)
+	@for bench in $(CROSSED_BENCHES); do \
+	    echo "crossed: $$bench at $(CROSSED_NAMES)"; \
+	    status=0; \
+	    /usr/bin/time -f "%U %S" -o $(CROSSED_OUT)/$$bench.time signoff sim signoff/crossed.toml $$bench \
+	        --corner $(CROSSED_NAMES) -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/$$bench || status=$$?; \
+	    echo "$$bench $$status $$(tail -1 $(CROSSED_OUT)/$$bench.time)" >> $(CROSSED_OUT)/cpu.txt; \
+	done
+	$(BUILD)/bin/ci_table --corners $(CROSSED_MAP) --benches $(subst $(space),$(comma),$(strip $(CROSSED_BENCHES))) \
+	    --limits signoff/lane.limits.toml,signoff/lane.toml,signoff/long.toml \
+	    --values $$(ls $(CROSSED_OUT)/*/spec/values.csv | paste -sd, -) > $(CROSSED_OUT)/table.md
+	{ echo "<!-- make crossed: begin -->"; echo; \
+	  echo "Written by \`make crossed\` at commit $$(git rev-parse --short HEAD), with \`CROSSED_JOBS=$(CROSSED_JOBS)\`. Each bench ran as \`signoff sim signoff/crossed.toml BENCH --corner $(CROSSED_NAMES) -j $(CROSSED_JOBS)\`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners ($(CROSSED_MAP)), and elsewhere its figure is marked \"not held\". A row that a bench did not print where it holds reads \"missing\"."; \
+	  echo; echo "| Bench | CPU (s) | signoff sim exit status |"; echo "|---|---|---|"; \
+	  awk '{ printf "| %s | %.0f | %s |\n", $$1, $$3 + $$4, $$2 }' $(CROSSED_OUT)/cpu.txt; \
+	  echo; cat $(CROSSED_OUT)/table.md; echo; echo "<!-- make crossed: end -->"; } > $(CROSSED_OUT)/section.md
+	awk -v section=$(CROSSED_OUT)/section.md \
+	    '/^<!-- make crossed: begin -->$$/ { while ((getline line < section) > 0) print line; skip = 1; found++; next } \
+	     /^<!-- make crossed: end -->$$/ { skip = 0; ended++; next } \
+	     !skip { print } \
+	     END { if (found != 1 || ended != 1) { print "crossed: runs/crossed_corners.md needs one generated section" > "/dev/stderr"; exit 1 } }' \
+	    runs/crossed_corners.md > $(CROSSED_OUT)/crossed_corners.md
+	mv $(CROSSED_OUT)/crossed_corners.md runs/crossed_corners.md
+	@echo "crossed: runs/crossed_corners.md written"
