@@ -43,6 +43,24 @@ double toml_number(const std::string& value, const std::string& where) {
     return number;
 }
 
+// One-line TOML array of strings, such as ["ss", "ss_cold"]
+std::vector<std::string> toml_strings(const std::string& raw, const std::string& where) {
+    const auto close = raw.find(']');
+    const std::string value = trim(close == std::string::npos ? raw : raw.substr(0, close + 1));
+    if (value.size() < 2 || value.front() != '[' || value.back() != ']')
+        throw std::runtime_error(where + ": '" + trim(raw) + "' is not a one-line list");
+    std::vector<std::string> words;
+    for (const auto& item : split(value.substr(1, value.size() - 2), ',')) {
+        const std::string word = trim(item);
+        if (word.size() < 3 || word.front() != '"' || word.back() != '"')
+            throw std::runtime_error(where + ": '" + word + "' is not a quoted name");
+        words.push_back(word.substr(1, word.size() - 2));
+    }
+    if (words.empty())
+        throw std::runtime_error(where + ": empty list");
+    return words;
+}
+
 std::string format(double number) {
     std::ostringstream text;
     text << number;
@@ -98,6 +116,8 @@ std::vector<LimitRow> read_limit_rows(const std::vector<std::string>& paths) {
                 row.max = toml_number(value, where);
             } else if (key == "stretch")
                 row.stretch = value == "true";
+            else if (key == "corners")
+                row.corners = toml_strings(text.substr(equals + 1), where);
         }
     }
     for (const auto& row : rows)
@@ -143,6 +163,10 @@ std::vector<RowValue> read_row_values(const std::string& path) {
     if (values.empty())
         throw std::runtime_error(path + ": no values");
     return values;
+}
+
+bool holds_at(const LimitRow& row, const std::string& corner) {
+    return row.corners.empty() || std::find(row.corners.begin(), row.corners.end(), corner) != row.corners.end();
 }
 
 double row_margin(const LimitRow& row, double value) {

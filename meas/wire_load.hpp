@@ -16,6 +16,7 @@ struct LimitRow {
     double min = 0.0;
     double max = 0.0;
     bool stretch = false;
+    std::vector<std::string> corners;
 
     bool bounded() const { return has_min || has_max; }
     bool binding() const { return bounded() && !stretch; }
@@ -33,6 +34,9 @@ std::vector<LimitRow> read_limit_rows(const std::vector<std::string>& paths);
 
 // signoff's values.csv; a place without a wire setting is taken as wire = 1
 std::vector<RowValue> read_row_values(const std::string& path);
+
+// Whether the row holds at a corner; a row that names no corners holds at all
+bool holds_at(const LimitRow& row, const std::string& corner);
 
 // Distance to the nearer bound in the row's unit, positive when the row is met
 double row_margin(const LimitRow& row, double value);

@@ -264,3 +264,49 @@ TEST_CASE("ci table prints only measured rows when asked") {
     const auto both = rows_printed("," + second + " --measured");
     check(both.size() == 4 && both[3].find("| absent ") == 0, "rows from a second values file");
 }
+
+TEST_CASE("ci table holds restricted rows at the crossings that take their corners") {
+    Scratch scratch;
+    const auto limits = scratch.write("limits.toml",
+                                      "[[spec]]\nname = \"step\"\nfigure = \"pi.max_step_ps\"\nmax = 4\nunit = \"ps\"\n"
+                                      "about = \"transistors, largest step\"\ncorners = [\"ss\", \"ss_cold\"]\n\n"
+                                      "[[spec]]\nname = \"loss\"\nfigure = \"rl.min_db\"\nmin = 10\nunit = \"dB\"\n"
+                                      "about = \"transistors, return loss\"\n\n"
+                                      "[[spec]]\nname = \"errors\"\nfigure = \"model.errors\"\nmax = 0\nunit = \"errors\"\n"
+                                      "about = \"model, errors\"\n");
+    const auto values = scratch.write("values.csv", "row,where,value,unit,netlist\n"
+                                                    "step,slow_x,4.1,ps,schematic\nstep,fast_x,4.2,ps,schematic\n"
+                                                    "loss,fast_x,9.5,dB,schematic\nloss,slow_x,11,dB,schematic\n");
+    const auto table = [&](const std::string& extra, int& status) {
+        const std::string command = (tool_dir() / "ci_table").string() + " --limits " + limits + " --values " + values +
+                                    extra + " 2>/dev/null";
+        FILE* pipe = popen(command.c_str(), "r");
+        check(pipe != nullptr, "cannot start ci_table");
+        std::vector<std::string> lines;
+        std::array<char, 512> line;
+        while (std::fgets(line.data(), static_cast<int>(line.size()), pipe))
+            lines.emplace_back(line.data());
+        status = pclose(pipe);
+        return lines;
+    };
+
+    // Both orders of the columns
+    int status = 0;
+    const auto lines = table(" --corners slow_x=ss,fast_x=ff,cold_x=ss_cold --benches pi,rl", status);
+    check(status == 0, "ci_table with crossings failed");
+    check(lines.size() == 4, "header, rule and the two rows of pi and rl");
+    check(lines[0].find("| slow_x | fast_x | cold_x |") != std::string::npos, "columns named after the crossings");
+    check(lines[2].find("| 4.1 (missed) | 4.2 (not held) | missing |") != std::string::npos,
+          "restricted row judged at the slow crossings only, and missing where it holds");
+    check(lines[2].find("at most 4 ps, at ss, ss_cold") != std::string::npos, "limit names the row's corners");
+    check(lines[3].find("| 11 | 9.5 (missed) | missing |") != std::string::npos, "unrestricted row judged everywhere");
+    const auto swapped = table(" --corners fast_x=ff,slow_x=ss --benches rl,pi", status);
+    check(status == 0 && swapped[2].find("| 4.2 (not held) | 4.1 (missed) |") != std::string::npos, "columns in the order given");
+
+    // Bad options and figures at no listed corner
+    for (const std::string extra : {" --corners slow_x=ss --benches flow", " --corners =ss --benches pi",
+                                    " --corners slow_x= --benches pi", " --corners tt_x=tt --benches pi,rl"}) {
+        table(extra, status);
+        check(status != 0, "should fail:" + extra);
+    }
+}

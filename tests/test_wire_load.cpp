@@ -37,6 +37,24 @@ TEST_CASE("wire load reads spec rows with their bounds") {
     check(gyre::limit_text(rows[1]) == "3.6 to 4.4", "range text");
 }
 
+TEST_CASE("wire load reads the corners that a row holds at") {
+    const auto path = scratch("corners.toml",
+                              "[[spec]]\nname = \"pi_max_step\"\nfigure = \"pi.max_step_ps\"\nmax = 4\n"
+                              "corners = [\"ss\", \"ss_cold\"] # slow only\n\n"
+                              "[[spec]]\nname = \"return_loss\"\nfigure = \"rl.min_db\"\nmin = 10\n");
+    const auto rows = gyre::read_limit_rows({path});
+    check(rows[0].corners.size() == 2 && rows[0].corners[1] == "ss_cold", "two corners read");
+    check(gyre::holds_at(rows[0], "ss") && gyre::holds_at(rows[0], "ss_cold"), "holds at its corners");
+    check(!gyre::holds_at(rows[0], "ff") && !gyre::holds_at(rows[0], "tt"), "not at the others");
+    check(rows[1].corners.empty() && gyre::holds_at(rows[1], "ff"), "a row without corners holds everywhere");
+    throws([] { gyre::read_limit_rows({scratch("bad_corners.toml", "[[spec]]\nname = \"a\"\nfigure = \"b.c\"\ncorners = \"ss\"\n")}); },
+           "corners not a list");
+    throws([] { gyre::read_limit_rows({scratch("bare_corners.toml", "[[spec]]\nname = \"a\"\nfigure = \"b.c\"\ncorners = [ss]\n")}); },
+           "unquoted corner");
+    throws([] { gyre::read_limit_rows({scratch("empty_corners.toml", "[[spec]]\nname = \"a\"\nfigure = \"b.c\"\ncorners = []\n")}); },
+           "empty corner list");
+}
+
 TEST_CASE("wire load margin is positive when met, on either bound") {
     gyre::LimitRow row;
     row.has_min = true;
