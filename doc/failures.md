@@ -265,3 +265,10 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The flow's hold repair placed 922 BUFx2 on the transfers from clk2g into clk500's word registers. | In a session with both corners the timer takes clk500's source path (clk2g tree, divider, `clk500_gate`) at slow-corner delays in the fast corner too, so clk500 arrives about 125 ps late there and the word registers show up to 58 ps of hold violation that the fast corner alone does not show. | Not fixed in the tool. The flow repairs at the slow corner alone, with the HB4xp67 hold buffer (226 of them), and the bench and `make flow-check` time each corner in a session of its own (`runs/flow.md`). |
 | A planted fault with the threshold DAC's amplifier inputs swapped was not caught. | The thr bench reads the common-mode loop at operating points, and the operating point lands on the positive loop's balanced point. | Not fixed; the planted circuit fault is a sink with ten times its fins instead, and the missing check stands in `signoff/pending` (thr_cm_polarity). |
 
+
+## Crossed corners
+
+| What failed | Cause | Fix |
+|---|---|---|
+| `signoff sim --at rfac=0.85 --at cfac=0.90` stopped on the rl, ctle, thr and pi benches ("the deck of bench rl never uses {rfac}"), so the passive crossings were first run by hand. | signoff checks that a deck names each parameter that `--at` sets, and these decks use rfac only through their cells. | The crossings are `[[corner]]` entries of `signoff/crossed.toml`, whose rfac and cfac signoff passes to the cells as it does for the locked corners, and `make crossed` runs them (`runs/crossed_corners.md`). |
+| The interpolator's largest step is 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90. | The converter's delay follows the slope and swing of the interpolator's output, and the swing falls with rfac while the tail current stays fixed. Up to 2.4 ps of a ck0 step is the converter's delay. | Open. The interpolator's linearity work (design review finding 38) is to make the converter's delay independent of the interpolator's edge. |

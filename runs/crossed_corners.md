@@ -1,52 +1,92 @@
-# Front end and clock path at the crossed corners
+# Blocks at the crossed corners
 
-The locked corners pair each process with its own supply, temperature and passives. The specification's ranges (0.7 V ±5%, −40 to 125 °C, resistors ±15%, capacitors ±10%) also allow three crossings that no locked corner covers. Each block's shortest sign-off bench was run once at each of them, on the schematic (transistors with estimated wire loads, wire = 1). The slow and cold crossing is the locked ss_cold and was not rerun.
+The locked corners pair each process with its own supply, temperature and passives. The specification's ranges (0.7 V ±5%, −40 to 125 °C, resistors ±15%, capacitors ±10%) also allow crossings that no locked corner covers. `make crossed` runs each block's shortest bench once at four of them, on the schematic (transistors with estimated wire loads, wire = 1), outside CI.
 
-| Crossing | Process | vdd | temp | rfac | cfac |
-|---|---|---|---|---|---|
-| ff_hot_lowv | ff | 0.665 V | 125 °C | 0.85 | 0.90 |
-| ss_lowrc | ss | 0.665 V | 125 °C | 0.85 | 0.90 |
-| ff_highrc | ff | 0.735 V | −40 °C | 1.15 | 1.10 |
+| Crossing | Process | vdd | temp | rfac | cfac | Takes the rows of | Why it is run |
+|---|---|---|---|---|---|---|---|
+| ff_hot_lowv | ff | 0.665 V | 125 °C | 0.85 | 0.90 | ff | Fast devices at the low supply and the hot end, with short resistors and small capacitors. The locked ff is cold at the high supply. Here every resistor load gives its least swing from the highest currents, and the clock path and slicers have the least headroom that the fast process sees. |
+| ss_lowrc | ss | 0.665 V | 125 °C | 0.85 | 0.90 | ss | The locked ss with the passives the other way. Slow devices with short loads give the least gain and swing of the resistor-loaded stages (CTLE peaking, interpolator amplitude), and the CTLE's output common mode sits closest to the supply, where the threshold DAC's loop must follow it. |
+| ss_cold_lowrc | ss | 0.665 V | −40 °C | 0.85 | 0.90 | ss_cold | The locked ss_cold with the passives the other way. It adds the cold end to ss_lowrc, where the thresholds are highest, the slicers are slowest to resolve and the CTLE's common mode is highest. |
+| ff_highrc | ff | 0.735 V | −40 °C | 1.15 | 1.10 | ff | The locked ff with the passives the other way. Fast devices with long loads and large capacitors give the largest swings and the slowest RC poles where the devices are fastest, the highest termination for the return loss and the most CTLE peaking. |
+
+A row that the locked limits hold at some corners only (the slow corners, for the CTLE's peaking, the interpolator and the slicer's clock-to-q) holds at the crossings that take those corners, so at ss_lowrc and ss_cold_lowrc. At the fast crossings its figure is printed and marked "not held".
+
+## Running it
+
+    make crossed CROSSED_JOBS=1
+
+The target runs `signoff sim signoff/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc` for each bench in turn, and then replaces the generated section below with the new figures. `CROSSED_BENCHES` (default `rl ctle thr pi decision`) picks the benches, `CROSSED_CORNERS` the crossings with the locked corner that each takes its rows from, and `CROSSED_JOBS` the parallel runs of one bench. A rerun of one block after a circuit change, such as `make crossed CROSSED_BENCHES=ctle`, rewrites the section with that bench alone, so compare it with the committed section through `git diff`.
+
+`signoff/crossed.toml` includes `signoff/lane.toml` and `signoff/long.toml`, so the benches, cells and rows are exactly those of CI and of the long regression, and it adds the crossings as its own `[[corner]]` entries. signoff passes their rfac and cfac to the cells as it does for the locked corners. The benches cover these blocks:
+
+| Bench | Blocks | Cost a crossing (CPU-s, this run) |
+|---|---|---|
+| rl | bias, pad_esd, term, ctle | 0.5 |
+| ctle | bias, term, ctle | 0.5 |
+| thr | bias, pad_esd, term, ctle, thr_dac, six clocked slicers with trim_dac, xor_dec | 63 |
+| pi | pi, cml2cmos, clkbuf, from `signoff/long.toml` | 294 |
+| decision | thr_dac, slicer, trim_dac, xor_dec, clkbuf, div2, demux, from `signoff/long.toml` | 275 |
+
+The bias cell is in rl, ctle and thr. The pi and decision benches take their reference currents from their own sources, as in the long regression.
 
 ## Results
 
-Every block is held to the locked rows' limits and to thr_cm at every crossing.
+<!-- make crossed: begin -->
 
-| Bench | Figure | Limit | ff_hot_lowv | ss_lowrc | ff_highrc |
-|---|---|---|---|---|---|
-| rl | `rl.min_db` | ≥ 10 dB | 14.05, met | 14.12, met | 11.26, met |
-| ctle | `ctle.peaking_db` | ≥ 4 dB | 5.43, met | 4.70, met | 8.73, met |
-| pi | `pi.codes` | ≥ 64 | 64, met | 64, met | 64, met |
-| pi | `pi.min_step_ps` | ≥ 0 ps | 1.20, met | 1.02, met | 0.88, met |
-| pi | `pi.max_step_ps` | ≤ 4 ps | 3.10, met | **4.016, missed** | **4.024, missed** |
-| pi | `pi.min_pulse_ps` | ≥ 45 ps | 60.2, met | 59.4, met | 60.2, met |
-| thr | `thr.cm_difference_mv` | ≤ 10 mV | 1.24, met | 9.76, met | 0.62, met |
+Written by `make crossed` at commit f6643dd, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim signoff/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
 
-Other figures from the same runs:
+| Bench | CPU (s) | signoff sim exit status |
+|---|---|---|
+| rl | 2 | 0 |
+| ctle | 2 | 0 |
+| thr | 252 | 0 |
+| pi | 1177 | 1 |
+| decision | 1101 | 0 |
 
-| Figure | ff_hot_lowv | ss_lowrc | ff_highrc |
-|---|---|---|---|
-| CTLE output common mode (V) | 0.482 | 0.505 | 0.494 |
-| CTLE DC gain (dB) | −3.83 | −4.01 | −2.68 |
-| CTLE power (mW) | 0.646 | 0.563 | 0.694 |
-| Threshold DAC midpoint, clocked, D / E (mV) | −1.29 / −1.20 | −9.85 / −9.72 | +0.51 / +0.61 |
-| D step / E step (mV) | 3.800 / 3.797 | 3.801 / 3.788 | 4.199 / 4.207 |
-| E time constant (ns) | 2.13 | 2.14 | 3.52 |
-| Duty at the converter (%) | 50.00 | 49.56 | 50.24 |
-| PI / converter / clock buffer power (µW) | 485 / 50 / 145 | 420 / 38 / 135 | 558 / 50 / 197 |
+| Row | Source | Figure | ff_hot_lowv | ss_lowrc | ss_cold_lowrc | ff_highrc | Limit |
+|---|---|---|---|---|---|---|---|
+| ctle_peaking | schematic | ctle.peaking_db | 5.429 (not held) | 4.705 | 5.333 | 8.732 (not held) | at least 4 dB, at ss, ss_cold |
+| pi_monotonic | schematic | pi.min_step_ps | 1.206 (not held) | 1.11 | 1.248 | 0.8939 (not held) | at least 0 ps, at ss, ss_cold |
+| pi_max_step | schematic | pi.max_step_ps | 3.107 (not held) | 4.118 (missed) | 2.865 | 4.069 (not held) | at most 4 ps, at ss, ss_cold |
+| pi_codes | schematic | pi.codes | 64 (not held) | 64 | 64 | 64 (not held) | at least 64 codes, at ss, ss_cold |
+| pi_glitch | schematic | pi.min_pulse_ps | 60.22 | 58.32 | 59.99 | 60.46 | at least 45 ps |
+| return_loss | schematic | rl.min_db | 14.05 | 14.12 | 14.11 | 11.26 | at least 10 dB |
+| thr_cm | schematic | thr.cm_difference_mv | 1.244 | 9.764 | 8.327 | 0.6224 | at most 10 mV |
+| thr_d_step (stretch) | schematic | thr.d_step_mv | 3.8 | 3.801 | 3.801 | 4.199 | 3.6 to 4.4 mV |
+| thr_e_step (stretch) | schematic | thr.e_step_mv | 3.797 | 3.788 | 3.795 | 4.207 | 3.6 to 4.4 mV |
+| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.14 | 2.138 | 2.137 | 3.524 | at most 6 ns |
+| thr_power | schematic | thr.dac_power_uw | 40.81 | 39.59 | 39.02 | 37.45 | at most 100 uW |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 32.54 | 23.42 | 27.4 | 39.08 | at least 15 ps |
+| decision_bit_hold | schematic | decision.bit_hold_ps | 35.21 | 22.97 | 30.88 | 39.56 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 44.8 | 40.8 | 41.7 | 49.73 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 48.54 | 40.76 | 45.95 | 50.86 | at least 15 ps |
+| decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
+| decision_slicer_tq | schematic | decision.slicer_tq_ps | 27.47 (not held) | 40.5 | 38.33 | 23.25 (not held) | at most 45 ps, at ss, ss_cold |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 38.58 | 29.15 | 30.51 | 43.24 | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.95 | 38.67 | 44.55 | 48.01 | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | 88.53 | 104.2 | 96.91 | 84.07 | reported ps |
 
-## Misses and narrow margins
+<!-- make crossed: end -->
 
-The interpolator misses its 4 ps largest step at both passive crossings, by 0.016 ps at ss_lowrc and 0.024 ps at ff_highrc. The locked corners give 3.50 ps (ss) and 3.93 ps (ff). All 64 codes and the wrap are monotonic, and the shortest ck0 pulse keeps 14 ps of margin. The steps repeat the same pattern in all four quadrants, so neither settling nor the decoder sets them.
+Every row is met at every crossing where it holds, except the interpolator's largest step at ss_lowrc (4.118 ps against 4 ps). The interpolator's largest step at ff_highrc (4.069 ps) is over 4 ps too, at a fast crossing where the row does not hold. The threshold DAC's common mode keeps 0.24 mV of margin at ss_lowrc and 1.67 mV at ss_cold_lowrc, and the CTLE's peaking keeps 0.70 dB at ss_lowrc.
 
-| Code step in each quadrant | ss_lowrc (ps) | ff_highrc (ps) | ff_hot_lowv (ps) |
-|---|---|---|---|
-| first (0→1, 16→17, 32→33, 48→49) | 4.02, 3.17, 3.83, 3.76 | 1.53, 2.05, 2.32, 2.10 | 2.34, 2.41, 2.52, 2.41 |
-| fourth (3→4, 19→20, 35→36, 51→52) | 1.75, 1.64, 1.74, 1.84 | 3.87, 4.02, 3.97, 3.89 | 3.10, 3.10, 3.03, 3.05 |
-| middle (8→9 and the like) | 1.10 to 1.20 | 1.37 to 1.53 | 1.41 to 1.52 |
-| last before the boundary | 3.01 to 3.28 | 1.43 to 1.74 | 1.59 to 1.85 |
+Other figures that the same runs printed (schematic):
 
-Short sweeps of codes 0 to 9 split each ck0 step into the interpolator's own step (the rising crossing of outp − outn) and the change of the delay from that crossing to ck0 through cml2cmos and clkbuf. Up to code 8 they reproduce the full sweeps' steps within 0.01 ps, and the last step (8→9) differs by up to 0.15 ps.
+| Figure | ff_hot_lowv | ss_lowrc | ss_cold_lowrc | ff_highrc |
+|---|---|---|---|---|
+| CTLE output common mode (V) | 0.482 | 0.505 | 0.518 | 0.494 |
+| CTLE DC gain (dB) | −3.83 | −4.01 | −3.44 | −2.68 |
+| CTLE power (mW) | 0.646 | 0.563 | 0.517 | 0.694 |
+| Threshold DAC midpoint less CTLE common mode at the end of the transient, D / E (mV) | −0.91 / −1.22 | −9.46 / −9.63 | −8.07 / −8.27 | +1.12 / +0.64 |
+| Duty cycle at ck0 (%) | 50.00 | 49.58 | 50.04 | 50.24 |
+| PI / converter / clock buffer power (µW) | 521 / 50 / 145 | 451 / 38 / 135 | 455 / 25 / 130 | 601 / 50 / 197 |
+| Slicer thresholds less D, hi / lo, and less E (mV) | +0.7 / −3.0, +3.7 | −3.5 / +3.5, −5.3 | +0.7 / −1.2, +3.7 | +18.0 / −19.5, +40.6 |
+
+## Interpolator's largest step
+
+The interpolator misses its 4 ps largest step at ss_lowrc (4.118 ps) and stands over it at ff_highrc (4.069 ps), against 3.58 ps at the locked ss and 3.95 ps at the locked ff (`runs/long.md`). Both figures are the same as the hand-made runs of the previous record, on the same circuits. At ss_cold_lowrc the largest step is 2.865 ps. All 64 codes and the wrap are monotonic, and the shortest ck0 pulse keeps at least 13 ps of margin at every crossing.
+
+Short sweeps of codes 0 to 9, made before the interpolator's retiming clock was sped up (when the full sweeps gave 4.016 ps at ss_lowrc and 4.024 ps at ff_highrc), split each ck0 step into the interpolator's own step (the rising crossing of outp − outn) and the change of the delay from that crossing to ck0 through cml2cmos and clkbuf.
 
 | Corner | Largest ck0 step in codes 0 to 9 (ps) | Interpolator's own step (ps) | Converter and buffer delay, before and after (ps) | Delay over codes 0 to 9 (ps) | Amplitude of outp − outn (mV) | Slope at the crossing (mV/ps) |
 |---|---|---|---|---|---|---|
@@ -56,57 +96,35 @@ Short sweeps of codes 0 to 9 split each ck0 step into the interpolator's own ste
 | ff | 3.77 (5→6) | 2.03 | 40.3 → 42.1 | 32.5 to 42.1 | 142 to 152 | 4.1 to 15.2 |
 
 - The interpolator's output crossing does not move evenly with the code, and its slope at the crossing changes by a factor of two to four over a quarter of a quadrant. The converter's delay follows that slope and the swing, so it moves by 7 to 10 ps over codes 0 to 9 at every corner. Where the delay grows in the same direction as the crossing moves, the two add up in one ck0 step.
-- At ss_lowrc, 2.4 ps of the 4.02 ps step at 0→1 is the converter's delay. The interpolator's amplitude there is 76 to 104 mV against 120 to 142 mV at ss, because its 320 µA tail is fixed while Rop (800 Ω × rfac) is 26% lower. On the smaller, slower edge the converter's delay depends more on the code, and at ss the same step adds only 0.1 ps.
-- At ff_highrc, 2.2 ps of the 3.87 ps step at 3→4 is the converter's delay, and the full sweep reaches 4.02 ps at 19→20. At the locked ff the converter adds 1.8 ps to the largest step of the short sweep, and the full sweep stands at 3.93 ps. The output pole (Rop × Cop) is 65% longer at ff_highrc than at ff, which moves the largest step by only 0.1 ps, but that is enough to cross the limit.
-- A repair must make the converter's delay independent of the interpolator's edge, or give the interpolator more swing at low rfac.
+- At ss_lowrc, 2.4 ps of the 4.02 ps step at 0→1 is the converter's delay. The interpolator's amplitude there is 76 to 104 mV against 120 to 142 mV at ss, because its 320 µA tail is fixed while Rop (800 Ω × rfac) is 26% lower. On the smaller, slower edge the converter's delay depends more on the code.
+- At ff_highrc, 2.2 ps of the 3.87 ps step at 3→4 is the converter's delay. The output pole (Rop × Cop) is 65% longer than at ff, which moves the largest step by about 0.1 ps, enough to cross 4 ps.
+- The same mechanism bends the curve at the locked ff (design review finding 38). A limiting stage before the converter, or a converter whose delay does not depend on the interpolator's edge, would remove both the bend and these misses, and more swing at low rfac would help at ss_lowrc.
 
-The threshold DAC meets thr_cm at ss_lowrc, but with only 0.24 mV of margin (9.76 mV, and 9.85 mV with the slicers clocked against 1.58 mV at the locked ss). The short load resistors lift the CTLE's output common mode to 0.505 V, only 0.16 V below the supply. The DAC's loop must then raise vmid to 0.523 V, so the 4-fin PMOS Nout has 0.142 V of Vds and needs its gate g at 0.322 V. The error amplifier can pull g only to 0.083 V above its tail (tl at 0.239 V), so Ninb leaves saturation and the loop gain collapses, which leaves ms 9.7 mV below cs. At the locked ss, g sits 0.196 V above the tail. The 0.24 mV of margin is left before any offset of the error amplifier is counted.
+The steps repeat the same pattern in all four quadrants, so neither settling nor the decoder sets them. The short sweeps used the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit).
 
-The CTLE keeps 0.70 dB of peaking margin at ss_lowrc, the least of any corner run. The return loss keeps 1.26 dB of margin at ff_highrc, where the termination resistors are 15% high and every capacitor 10% high.
+## Threshold DAC's common mode at the slow crossings
 
-## How the runs were made
+The threshold DAC meets thr_cm at both slow crossings, but with 0.24 mV of margin at ss_lowrc and 1.67 mV at ss_cold_lowrc, against 1.58 mV and 0.11 mV of error at the locked ss and ss_cold. Operating points of the thr deck (its `.control` block replaced by `op` and a print of the named nodes, run with `ngspice -b` from each run folder of this run, and at the locked corners from the same decks with rfac 1.15 and cfac 1.10) show the cause:
 
-The crossing ff_hot_lowv changes only temperature and supply, which `signoff sim --at` accepts, so it ran under signoff from the worktree's root:
-
-    signoff sim signoff/lane.toml BENCH -j 1 --corner ff --at temp=125 --at vdd=0.665 --out build/crossed/BENCH_ff_hot_lowv
-
-for BENCH in rl, ctle, thr and pi. The run's header showed `.temp 125.0`, `.param vdd=0.665` and the ff model file.
-
-signoff cannot set rfac or cfac on these benches. Both `--at rfac=0.85 --at cfac=0.90` (on ss) and `--at rfac=1.15 --at cfac=1.10` (on ff) stop at once with `SIGNOFF ERROR: the deck of bench rl never uses {rfac}, which this row or its corners set` (exit 2), and the same for ctle, thr and pi. The decks use rfac only through the cells, which signoff does not count. The two passive crossings were therefore run by hand with plain ngspice. Each used the ff_hot_lowv run folder's own `run.sp`, `cells.spice` and `.spiceinit`, with the model file, `.temp` and the `vdd`, `rfac` and `cfac` parameters changed in the header and again in the parameter block that signoff writes at the end of the deck:
-
-    src=build/crossed/BENCH_ff_hot_lowv/spec/BENCH/ff_temp_125.0_vdd_0.665
-    dir=build/crossed/hand/BENCH_ss_lowrc
-    mkdir -p $dir && cp $src/cells.spice build/crossed/BENCH_ff_hot_lowv/spice/.spiceinit $dir/
-    sed -e 's|7nm_FF.pm|7nm_SS.pm|' -e 's|^\.temp .*|.temp 125.0|' \
-        -e 's|^\.param vdd=.*|.param vdd=0.665|' -e 's|^\.param rfac=.*|.param rfac=0.85|' \
-        -e 's|^\.param cfac=.*|.param cfac=0.9|' $src/run.sp > $dir/run.sp
-    cd $dir && ngspice -b run.sp > run.log
-
-ff_highrc used `7nm_FF.pm`, `.temp -40.0`, `vdd=0.735`, `rfac=1.15` and `cfac=1.1` in the same way. Every log was checked for the figures and for the bench's own "transient stopped" error. The same edit to the locked ss values (`rfac=1.15`, `cfac=1.1`) reproduced `signoff sim signoff/lane.toml rl ctle --corner ss` exactly (11.369 dB and 6.454 dB), and an operating point of the thr deck edited in the same way gave a D midpoint of +1.50 mV, against the +1.51 mV that `runs/thr_dac.md` gives at ss.
-
-The operating points quoted for the threshold DAC come from copies of the hand-made decks with the `.control` block replaced by `op` and a `print` of the named nodes (v(xdac.vmid), v(xdac.g), v(xdac.tl), v(xdac.ms), v(xdac.cs) and the CTLE outputs).
-
-The short sweeps were written with `python3 benches/gen/pi_bench.py build/crossed/short/pi10.sp 10 0`, given the same header for each corner and `wrdata wave.txt v(outp)-v(outn) v(ck0) v(ip)` after the transient, and run with `ngspice -b run.sp` in build/crossed/short/CORNER. The crossings were read from wave.txt with the bench's own reference (the second rising crossing of ip at 0.45 V) and read point (the first ck0 rise 440 ps after the changing bit). Each took about 55 CPU-seconds. That generator has since been removed. `benches/pi.sp` now computes the same sources in its control script, and `nseg` there sets the number of codes (`runs/netlists.md`).
-
-Each pi run took about 4.5 CPU-minutes and each thr run under a minute. The rl and ctle runs take about a second.
-
-## Interpolator after the retiming clock was sped up
-
-The retiming clock and flops of the interpolator were sped up for doubled wire loads, and its retiming chain was given a pull-up on rk2 so that its clock rests low at DC (`runs/pi.md`). Before the pull-up, the pi bench's operating point failed at ss_lowrc. The pi bench was rerun at both passive crossings with the kept circuit, in the same way as above from the run folder of `signoff sim signoff/lane.toml pi -j 1 --corner ss --at wire=2 --out build/signoff/pi_ss_w2` (its `cells.spice`) and of the ss run at wire = 1 (its `run.sp`, with wire = 1).
-
-| Bench | Figure | Limit | ss_lowrc | ff_highrc |
+| Node (V) | ss | ss_lowrc | ss_cold | ss_cold_lowrc |
 |---|---|---|---|---|
-| pi | `pi.codes` | ≥ 64 | 64, met | 64, met |
-| pi | `pi.min_step_ps` | ≥ 0 ps | 1.11, met | 0.89, met |
-| pi | `pi.max_step_ps` | ≤ 4 ps | **4.118, missed** | **4.069, missed** |
-| pi | `pi.min_pulse_ps` | ≥ 45 ps | 58.3, met | 60.5, met |
+| CTLE output common mode, cs | 0.449 | 0.505 | 0.467 | 0.518 |
+| DAC's sensed midpoint, ms | 0.450 | 0.495 | 0.467 | 0.510 |
+| vmid, drain of the 4-fin PMOS Nout | 0.381 | 0.523 | 0.434 | 0.570 |
+| Error amplifier output g, gate of Nout | 0.392 | 0.322 | 0.318 | 0.264 |
+| Error amplifier tail tl | 0.197 | 0.239 | 0.167 | 0.208 |
+| g − tl, drain to source of Ninb | 0.196 | 0.083 | 0.152 | 0.056 |
+| ms − cs (mV) | +1.5 | −9.7 | −0.1 | −8.3 |
 
-The runs took 238 and 196 CPU-s. ff_hot_lowv was not rerun.
+The short load resistors lift the CTLE's output common mode by 51 to 56 mV at the slow crossings. To follow it, vmid must rise by 136 to 142 mV, which leaves Nout 0.142 V (ss_lowrc) and 0.095 V (ss_cold_lowrc) of drain to source, and its gate must fall to 0.322 and 0.264 V. The error amplifier can pull g only to 83 and 56 mV above its tail, so Ninb leaves saturation, the loop's gain collapses and ms stays 8 to 10 mV below cs. These margins are left before any offset of the error amplifier is counted. More headroom for Nout (more fins, so that its gate can stay higher) or for the error amplifier's input pair would restore the loop's gain. The circuits were not changed here.
 
-## Decision path at ff_hot_lowv
+## Other blocks
 
-The decision bench (slicers, decoders, dividers and demultiplexers with the threshold DAC and CTLE in front) had not been run at a crossing. It ran once at ff_hot_lowv with the circuits of this round (buffered decoder, gated trim, slicer load 0.25 fF), with
+- The CTLE keeps 0.70 dB of peaking margin at ss_lowrc, the least of any corner run. The CTLE's low-pass pole, still to be built (design review finding 36), lowers the gain at 4 GHz, so rerun `make crossed CROSSED_BENCHES=ctle` on it.
+- The return loss keeps 1.26 dB of margin at ff_highrc, where the termination resistors are 15% high and every capacitor 10% high, against 1.37 dB at the locked ss.
+- The decision path meets every row at every crossing. Its least setup and hold slacks (23.4 and 23.0 ps on the bit streams) are at ss_lowrc, against 24.7 and 20.6 ps at the locked ss, and the slicer's clock-to-q at 5 mV is 40.5 ps at ss_lowrc against 45 ps.
+- At ff_highrc the six slicers on the DAC trip 18.0 to 19.5 mV outside ±D and 40.6 mV above E (D 105.8 mV, E 211.3 mV), a gain of 1.17 to 1.19 like the one that the locked ff shows and whose cause is not found (signoff/pending, slicer_threshold_gain).
 
-    signoff sim signoff/lane.toml decision -j 1 --corner ff --at temp=125 --at vdd=0.665 --out build/crossed/decision_ff_hot_lowv
+## Earlier runs
 
-in 177 CPU-s. Every row is met: bit setup and hold 32.55 and 35.25 ps, hi setup and hold 44.74 and 48.59 ps, error setup and hold 38.58 and 46.98 ps (at least 15), 0 wrong captures, slicer q at 5 mV 27.47 ps (at most 45). Like the other command benches it cannot take rfac and cfac from signoff, and it was not run at the two passive crossings.
+The previous record ran the two passive crossings with plain ngspice, because `signoff sim --at rfac=...` stops with "the deck of bench rl never uses {rfac}, which this row or its corners set" on decks that use rfac only through their cells, and it did not run ss_cold_lowrc or the decision bench at the passive crossings. The corners of `signoff/crossed.toml` reproduce those runs: 11.258 dB return loss at ff_highrc, 4.705 dB peaking and 9.764 mV thr_cm at ss_lowrc, 4.118 and 4.069 ps largest steps at ss_lowrc and ff_highrc, and the decision bench's figures at ff_hot_lowv within 0.06 ps.
