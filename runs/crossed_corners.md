@@ -4,9 +4,9 @@ The locked corners pair each process with its own supply, temperature and passiv
 
 | Crossing | Process | vdd | temp | rfac | cfac | Takes the rows of | Why it is run |
 |---|---|---|---|---|---|---|---|
-| ff_hot_lowv | ff | 0.665 V | 125 °C | 0.85 | 0.90 | ff | Fast devices at the low supply and the hot end, with short resistors and small capacitors. The locked ff is cold at the high supply. Here every resistor load gives its least swing from the highest currents, and the clock path and slicers have the least headroom that the fast process sees. |
+| ff_hot_lowv | ff | 0.665 V | 125 °C | 0.85 | 0.90 | ff | Fast devices at the low supply and the hot end, with short resistors and small capacitors. The locked ff is cold at the high supply. Here every resistor load is 15% short, so the CML stages swing less, and the clock path and slicers have the least headroom that the fast process sees. |
 | ss_lowrc | ss | 0.665 V | 125 °C | 0.85 | 0.90 | ss | The locked ss with the passives the other way. Slow devices with short loads give the least gain and swing of the resistor-loaded stages (CTLE peaking, interpolator amplitude), and the CTLE's output common mode sits closest to the supply, where the threshold DAC's loop must follow it. |
-| ss_cold_lowrc | ss | 0.665 V | −40 °C | 0.85 | 0.90 | ss_cold | The locked ss_cold with the passives the other way. It adds the cold end to ss_lowrc, where the thresholds are highest, the slicers are slowest to resolve and the CTLE's common mode is highest. |
+| ss_cold_lowrc | ss | 0.665 V | −40 °C | 0.85 | 0.90 | ss_cold | The locked ss_cold with the passives the other way. It adds the cold end to ss_lowrc, where the device thresholds are highest and the CTLE's output common mode is the highest of any corner run. |
 | ff_highrc | ff | 0.735 V | −40 °C | 1.15 | 1.10 | ff | The locked ff with the passives the other way. Fast devices with long loads and large capacitors give the largest swings and the slowest RC poles where the devices are fastest, the highest termination for the return loss and the most CTLE peaking. |
 
 A row that the locked limits hold at some corners only (the slow corners, for the CTLE's peaking, the interpolator and the slicer's clock-to-q) holds at the crossings that take those corners, so at ss_lowrc and ss_cold_lowrc. At the fast crossings its figure is printed and marked "not held".
