@@ -27,15 +27,16 @@ Ntailn srcn tgmain vss vss nmos_lvt nfin=90 asej={90*fp*sdl} adej={90*fp*sdl} ps
 Rdeg srcp srcn {1150*rfac}
 
 * switched peaking capacitors
-* pk1 weighs three times pk0 so that code 3 still flattens the pulse at ff, where every RC is
-* about 25% shorter. Code 2 is the flattest at tt.
-Cpk0p srcp pk0p {50f*cfac}
+* pk1 weighs about three times pk0 so that code 3 still flattens the pulse at ff, where every RC is
+* about 25% shorter. Both grew by a third with the output pole, which takes about 1.3 dB of the
+* peaking at 4 GHz at ss.
+Cpk0p srcp pk0p {60f*cfac}
 Nsw0p pk0p pk0 vss vss nmos_lvt nfin=48 asej={48*fp*sdl} adej={48*fp*sdl} psej={2*(48*fp+sdl)} pdej={2*(48*fp+sdl)} $ on resistance well below the capacitor reactance at 4 GHz
-Cpk0n srcn pk0n {50f*cfac}
+Cpk0n srcn pk0n {60f*cfac}
 Nsw0n pk0n pk0 vss vss nmos_lvt nfin=48 asej={48*fp*sdl} adej={48*fp*sdl} psej={2*(48*fp+sdl)} pdej={2*(48*fp+sdl)} $ on resistance well below the capacitor reactance at 4 GHz
-Cpk1p srcp pk1p {150f*cfac}
+Cpk1p srcp pk1p {200f*cfac}
 Nsw1p pk1p pk1 vss vss nmos_lvt nfin=144 asej={144*fp*sdl} adej={144*fp*sdl} psej={2*(144*fp+sdl)} pdej={2*(144*fp+sdl)} $ on resistance well below the capacitor reactance at 4 GHz
-Cpk1n srcn pk1n {150f*cfac}
+Cpk1n srcn pk1n {200f*cfac}
 Nsw1n pk1n pk1 vss vss nmos_lvt nfin=144 asej={144*fp*sdl} adej={144*fp*sdl} psej={2*(144*fp+sdl)} pdej={2*(144*fp+sdl)} $ on resistance well below the capacitor reactance at 4 GHz
 
 * dummy pair for cal
@@ -50,6 +51,12 @@ Rdegd dsrcp dsrcn {1150*rfac}
 * loads, 0.2 V drop at 450 uA
 Rlp vdd outp {444*rfac}
 Rln vdd outn {444*rfac}
+
+* output pole
+* The pole after the peaking sits near 6 GHz at tt with the slicers and the route, so that channel and
+* CTLE fall toward the duobinary null at 8 GHz instead of lifting the neighbours' crosstalk there.
+* Across the outputs it loads the common mode and the DAC's sense not at all.
+Cpole outp outn {15f*cfac} $ 30 fF a side for the differential signal
 
 * local wires
 Cw_calb calb vss {0.15f*cfac*wire}
