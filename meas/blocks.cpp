@@ -40,13 +40,35 @@ size_t samples_per_ui(double step, double ui) {
 
 }  // namespace
 
-std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet) {
+std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet,
+                                  double period) {
     if (!(step > 0) || count == 0 || !(quiet > 0))
         throw std::invalid_argument("pulse step, count and quiet window must be positive");
-    const double base = mean(trace, launch - quiet, launch);
+    if (!(period >= 0))
+        throw std::invalid_argument("the baseline's period must not be negative");
     std::vector<double> pulse(count);
-    for (size_t i = 0; i < count; ++i)
-        pulse[i] = trace.at(launch + static_cast<double>(i) * step) - base;
+
+    // Flat baseline: the mean over the quiet window
+    if (period == 0.0) {
+        const double base = mean(trace, launch - quiet, launch);
+        for (size_t i = 0; i < count; ++i)
+            pulse[i] = trace.at(launch + static_cast<double>(i) * step) - base;
+        return pulse;
+    }
+
+    // Periodic baseline: the quiet periods' mean at each sample's phase
+    const double periods = std::round(quiet / period);
+    if (periods < 1 || std::fabs(quiet - periods * period) > 1e-6 * quiet)
+        throw std::invalid_argument("the quiet window must hold a whole number of baseline periods");
+    const int whole = static_cast<int>(periods);
+    for (size_t i = 0; i < count; ++i) {
+        const double offset = static_cast<double>(i) * step;
+        const double phase = wrap(offset, period);
+        double base = 0.0;
+        for (int m = 1; m <= whole; ++m)
+            base += trace.at(launch - m * period + phase);
+        pulse[i] = trace.at(launch + offset) - base / whole;
+    }
     return pulse;
 }
 

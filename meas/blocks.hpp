@@ -9,8 +9,11 @@
 
 namespace gyre {
 
-// Pulse response sampled on a fixed grid from launch, less the quiet level before it
-std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet);
+// Pulse response sampled on a fixed grid from launch, less the quiet level before it. With a period, the
+// quiet window holds whole periods and each sample loses the mean of the quiet samples at its own phase, so
+// that a periodic disturbance such as clocked slicers' kickback drops out.
+std::vector<double> extract_pulse(const Trace& trace, double launch, double step, size_t count, double quiet,
+                                  double period = 0.0);
 
 // Outer duobinary level of a pulse: the best sum of two samples one UI apart, and the ISI left at that phase
 struct DuobinaryLevel {

@@ -69,7 +69,7 @@ std::vector<double> pin_levels(int width, int value, double high) {
     return levels;
 }
 
-std::string pulse_drive(double ui, double window, std::vector<double>& launches) {
+std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead) {
     const char* lines[] = {"v", "1", "2"};
     const double ramp = 25e-12;
     std::ostringstream text;
@@ -77,7 +77,7 @@ std::string pulse_drive(double ui, double window, std::vector<double>& launches)
     launches.clear();
     for (int n = 0; n < 3; ++n) {
         // One UI of +1, 0.3 V on each open-circuit leg about 0.35 V, 25 ps ramps
-        const double t = ui + n * window;
+        const double t = lead + ui + n * window;
         launches.push_back(t);
         const std::string name = lines[n];
         text << "Vt" << name << "p s" << name << "p 0 PWL(0 0.35 " << t << " 0.35 " << t + ramp << " 0.65 " << t + ui

@@ -100,6 +100,27 @@ TEST_CASE("pulse extraction removes the quiet level and keeps the sign") {
     throws([&] { gyre::extract_pulse(trace, 100e-12, 1.25e-12, 400, 40e-12); }, "pulse past the run");
 }
 
+TEST_CASE("pulse extraction removes a periodic kickback at each sample's phase") {
+    // A 125 ps sawtooth of 6 mV under an 80 mV UI from 600 ps
+    const auto trace = sampled(0, 1200e-12, 0.25e-12, [](double t) {
+        const double saw = 0.006 * gyre::wrap(t, 125e-12) / 125e-12;
+        return 0.010 + saw + (t > 600e-12 && t < 662.5e-12 ? 0.080 : 0.0);
+    });
+    const auto pulse = gyre::extract_pulse(trace, 600e-12, 1.25e-12, 400, 250e-12, 125e-12);
+    near(pulse[10], 0.080, 1e-6, "inside the UI");
+    near(pulse[60], 0.0, 1e-6, "after the UI, late in a period");
+    near(pulse[119], 0.0, 1e-6, "after the UI, just before a period ends");
+    near(pulse[399], 0.0, 1e-6, "last sample");
+
+    // A flat baseline leaves the sawtooth in, up to half its height
+    const auto flat = gyre::extract_pulse(trace, 600e-12, 1.25e-12, 400, 250e-12);
+    check(std::fabs(flat[119]) > 0.002, "the flat baseline keeps the kickback");
+    throws([&] { gyre::extract_pulse(trace, 600e-12, 1.25e-12, 400, 200e-12, 125e-12); },
+           "quiet window not a whole number of periods");
+    throws([&] { gyre::extract_pulse(trace, 200e-12, 1.25e-12, 400, 250e-12, 125e-12); }, "quiet periods before the run");
+    throws([&] { gyre::extract_pulse(trace, 600e-12, 1.25e-12, 400, 250e-12, -125e-12); }, "negative period");
+}
+
 TEST_CASE("duobinary level sums two cursors one UI apart in either order") {
     const double step = 1.25e-12;
     std::vector<double> pulse(50 * 6, 0.0);

@@ -69,6 +69,12 @@ TEST_CASE("pulse drive places one UI on each line one window apart") {
     check(text.find("Vt1p s1p 0 PWL(0 0.35 3.3125e-09 0.35 3.3375e-09 0.65 3.375e-09 0.65 3.4e-09 0.35)") !=
               std::string::npos,
           "neighbour 1's plus leg: " + text);
+
+    // A lead moves every launch and leaves the spacing
+    const auto led = gyre::pulse_drive(62.5e-12, 3.25e-9, launches, 500e-12);
+    near(launches[0], 562.5e-12, 1e-18, "victim after the lead");
+    near(launches[2] - launches[0], 6.5e-9, 1e-18, "windows kept");
+    check(led.find("Vtvp svp 0 PWL(0 0.35 5.625e-10 0.35 ") != std::string::npos, "victim's plus leg: " + led);
 }
 
 TEST_CASE("DAC decks and curve") {

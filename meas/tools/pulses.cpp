@@ -11,7 +11,7 @@
 int main(int argc, char** argv) {
     return gyre::run_tool("pulses", [&] {
         const gyre::Options options(argc, argv,
-                                    {"wave", "plus", "minus", "launch", "names", "step", "count", "quiet", "ui", "outer"},
+                                    {"wave", "plus", "minus", "launch", "names", "step", "count", "quiet", "ui", "outer", "period"},
                                     {});
         const auto names = options.list("names");
         const auto launches = options.list("launch");
@@ -21,6 +21,7 @@ int main(int argc, char** argv) {
         const long count = options.count("count");
         const double quiet = options.number("quiet");
         const double ui = options.number("ui");
+        const double period = options.number("period", 0.0);
 
         // Read the differential signal at the slicer inputs
         const auto wave = gyre::Waveform::read(options.text("wave"));
@@ -32,7 +33,7 @@ int main(int argc, char** argv) {
             double launch = 0;
             if (!gyre::parse_number(launches[n], launch))
                 throw std::invalid_argument("launch time '" + launches[n] + "' is not a number");
-            const auto pulse = gyre::extract_pulse(signal, launch, step, static_cast<size_t>(count), quiet);
+            const auto pulse = gyre::extract_pulse(signal, launch, step, static_cast<size_t>(count), quiet, period);
             std::printf("%s =", names[n].c_str());
             for (double v : pulse)
                 std::printf(" %.4f", v * 1e3);
