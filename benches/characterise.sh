@@ -23,10 +23,15 @@ done
 ui_ps=62.5
 lsb_mv=4
 
-# Pulse runs: each line's window 52 UI, samples every 1.25 ps over 48 UI
+# Pulse runs: each line's window 52 UI, samples every 1.25 ps over 48 UI. The eight clocked slicers on the
+# CTLE start at 175 ps, so the first launch waits 500 ps, and each pulse loses the mean of the two clock
+# periods before its launch at its own phase, which takes out their periodic kickback.
 pulse_window_ui=52
 pulse_count=2400
 pulse_step=1.25e-12
+pulse_lead_ps=500
+pulse_quiet=250e-12
+clock_period=125e-12
 
 # Slicer searches: one test a run for trip points and sensitivities, rounds of four offsets for the
 # sampling instant. Eight rounds leave the trip points within 0.2 to 0.4 mV, under the 1 mV noise
@@ -84,11 +89,15 @@ figure() {
 }
 
 # Pulse responses at each CTLE code; the CTLE's offsets and common mode at code 0's operating point
-tool pulse_drive "$bin/blocks" pulse-drive --ui-ps "$ui_ps" --window-ui "$pulse_window_ui" --out pulse_drive.inc
+tool pulse_drive "$bin/blocks" pulse-drive --ui-ps "$ui_ps" --window-ui "$pulse_window_ui" --lead-ps "$pulse_lead_ps" \
+    --out pulse_drive.inc
 launch=$(figure launch pulse_drive.out)
 for code in 0 1 2 3; do
     control="set wr_singlescale
 set wr_vecnames
+op
+let ref_cm = (v(outp) + v(outn)) / 2
+alter vref_cm dc = \$&ref_cm
 tran 2.5p $(figure stop pulse_drive.out)
 wrdata pulse$code.dat v(outp) v(outn)"
     if [ "$code" -eq 0 ]; then
@@ -103,12 +112,12 @@ op
 let ctle_cal = 1000 * (v(outp) - v(outn))
 echo ctle_cal_offset_mv = \$&ctle_cal"
     fi
-    write_deck "pulse$code" ".param pk1=$((code >> 1)) pk0=$((code & 1)) cslicer=1f" "$control" \
+    write_deck "pulse$code" ".param pk1=$((code >> 1)) pk0=$((code & 1))" "$control" \
         "$root/channel/far_end.sp" "$root/channel/channel.sp" "$decks/front.sp" "$work/pulse_drive.inc"
     run_deck "pulse$code"
     tool "pulse$code" "$bin/pulses" --wave "pulse$code.dat" --plus "v(outp)" --minus "v(outn)" --launch "$launch" \
         --names "pulse_victim_ctle${code}_mv,pulse_neighbour1_ctle${code}_mv,pulse_neighbour2_ctle${code}_mv" \
-        --step "$pulse_step" --count "$pulse_count" --quiet 40e-12 --ui "${ui_ps}e-12" \
+        --step "$pulse_step" --count "$pulse_count" --quiet "$pulse_quiet" --period "$clock_period" --ui "${ui_ps}e-12" \
         --outer "pulse_victim_ctle${code}_mv"
     rm -f "pulse$code.dat"
 done
