@@ -28,8 +28,8 @@ Rdeg srcp srcn {1150*rfac}
 
 * switched peaking capacitors
 * pk1 weighs about three times pk0 so that code 3 still flattens the pulse at ff, where every RC is
-* about 25% shorter. Both grew by a third with the output pole, which takes about 1.3 dB of the
-* peaking at 4 GHz at ss.
+* about 25% shorter. Both grew by about a third to make up the peaking at 4 GHz that the output
+* pole takes.
 Cpk0p srcp pk0p {60f*cfac}
 Nsw0p pk0p pk0 vss vss nmos_lvt nfin=48 asej={48*fp*sdl} adej={48*fp*sdl} psej={2*(48*fp+sdl)} pdej={2*(48*fp+sdl)} $ on resistance well below the capacitor reactance at 4 GHz
 Cpk0n srcn pk0n {60f*cfac}
@@ -53,8 +53,9 @@ Rlp vdd outp {444*rfac}
 Rln vdd outn {444*rfac}
 
 * output pole
-* The pole after the peaking sits near 6 GHz at tt with the slicers and the route, so that channel and
-* CTLE fall toward the duobinary null at 8 GHz instead of lifting the neighbours' crosstalk there.
+* The pole after the peaking puts the gain's peak near 5.5 GHz at tt with the slicers and the route,
+* so that channel and CTLE fall toward the duobinary null at 8 GHz instead of lifting the neighbours'
+* crosstalk there.
 * Across the outputs it loads the common mode and the DAC's sense not at all.
 Cpole outp outn {15f*cfac} $ 30 fF a side for the differential signal
 

@@ -20,6 +20,8 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | CTLE DC gain 1.5 dB low at tt and 3.3 dB spread between ss and ss_cold | Dummy pair gates tied to vdd. In normal mode the dummy devices sat in triode (gds 0.53 mS each) and, through the dummy degeneration resistor, put about 4.7 kohm across the outputs, a value that moves strongly with corner | Dummy gates driven from cal, so the dummy pair is off in normal mode |
 | Output common mode 15 to 19 mV lower in cal than in normal mode | Dummy sources sit near 0.36 V instead of 0.20 V, so the dummy tails see more drain voltage and carry about 8% more current | Dummy tails 83 fins instead of 90; cal and normal common modes now agree within 3 mV at every corner |
 | ff pulse under-equalised at code 3 with binary 1:2 peaking capacitors (H 135 mV, h2 5 mV) | rfac 0.85 and cfac 0.90 shorten every RC by about 25%, moving the zero up | pk1 weighs three times pk0 (50 and 150 fF per side). Code 2 is the flattest at tt, code 3 flattens ff |
+| The neighbours took 92% of the long-run eye at tt and closed it at ff (7.8 mV at tt, -5.0 mV at ff), and the model counted about 3,000 errors in 10^7 bits at ff | The CTLE's gain rose up to 9.35 GHz (code 3 at tt: 6.9 dB over DC at 4 GHz, 8.7 dB at 8 GHz), so channel and CTLE kept half the DC amplitude at 8 GHz, where 1+D has its null and the far-end crosstalk of the neighbours' edges lives | A 15 fF capacitor across the outputs puts a pole near 6 GHz after the peaking, and the peaking capacitors grew to 60 and 200 fF a side to keep the slow corners' peaking. The gain now peaks at 5.6 GHz at tt (4.1 GHz at ss, 7.5 GHz at ff) and no longer rises from 4 to 8 GHz at tt (`runs/ctle.md`) |
+| The CTLE bench and the pulse decks loaded the CTLE with 1 fF for each of six slicer inputs | The slicer did not exist when the decks were written | Both carry the eight slicers of the plan with the threshold DAC's sense; the pulse decks clock them at 8 GHz and take out their periodic kickback. The pulses moved by up to 2.7 mV, and the four decks cost about 600 CPU seconds instead of 20 (`runs/ctle.md`) |
 
 ## Decision blocks
 
