@@ -121,25 +121,27 @@ Each cell gives the figure after the change, then before it.
 
 The "before" figures are the CI record of round 7, except the quiet eyes, which come from a rerun of the old CTLE's pulse decks that reproduced its long-run eyes. At ss the eye lost 5 mV, because the pole sits near 4 GHz there and takes some of the victim's own opening, while the neighbours' share stayed the same. The remaining errors at ff come with the interpolator's bends, which this change does not touch. The lane bench at ss is in the next section.
 
-## Lane bench at ss after the change
+## Lane bench at ss and ff after the change
 
-    signoff sim signoff/lane.toml lane --corner ss -j 1 --out /work/scratch/ctle/lane_ss_1
+    signoff sim signoff/lane.toml lane --corner C -j 1 --out /work/scratch/ctle/lane_C_1
 
-| Figure | After | Before (CI record of round 7) |
+Each cell gives the figure after the change, then before it (CI record of round 7).
+
+| Figure | ss | ff |
 |---|---|---|
-| lane.errors, lane.bits (schematic) | 0 in 136 | 0 in 128 |
-| lane.eye_height_mv (schematic) | 97.72 | 99.59 |
-| lane.eye_width_ui (schematic) | 0.698 | 0.678 |
-| lane.model_eye_width_error_pct (model against schematic) | 0.47 | 2.41 |
-| lane.xtalk_height_loss_pct (model on schematic pulses) | 82.06 | 81.53 |
-| lane.energy_pj_per_bit (schematic) | 0.1126 | |
-| Trained CTLE code | 2 | |
-| Characterisation CPU (s) | 919 | about 396 |
-| Main deck CPU (s) | 367 | 356 |
-| Bench CPU (minutes) | 21.6 | 12.6 |
+| lane.errors in lane.bits (schematic) | 0 in 136, 0 in 128 | 0 in 136, 0 in 136 |
+| lane.eye_height_mv (schematic) | 97.72, 99.59 | 70.41, not a row at ff |
+| lane.eye_width_ui (schematic) | 0.698, 0.678 | 0.664, not a row at ff |
+| lane.model_eye_width_error_pct (model against schematic) | 0.47, 2.41 | 0.86, 4.03 |
+| lane.xtalk_height_loss_pct (model on schematic pulses) | 82.06, 81.53 | 72.35, 105.4 |
+| lane.energy_pj_per_bit (schematic) | 0.1126 | 0.1493 |
+| Trained CTLE code | 2 | 2 |
+| Characterisation CPU (s) | 919, about 396 | 928, about 486 |
+| Main deck CPU (s) | 367, 356 | 398, 481 |
+| Bench CPU (minutes) | 21.6, 12.6 | 22.2, 16.2 |
 
-The lane bench now costs over the plan's 20 CPU-minutes a corner, and at ff it will reach about 27. Its patience went from 60 to 100 minutes and the model bench's from 35 to 70, so that each stays at least twice its CPU time times 1.8.
+The lane bench now costs over the plan's 20 CPU-minutes a corner. Its patience went from 60 to 100 minutes and the model bench's from 35 to 70, so that each stays at least twice its CPU time times 1.8.
 
 ## Not run
 
-The lane bench at tt and ss_cold, the whole CI, `make long` and `make wire2` were not run after the change. The decision bench (benches/decision/front.sp) drives its slicers through 444 ohm in place of the CTLE and does not carry the new 15 fF pole capacitor. The thr bench still has six slicers on the CTLE and the DAC.
+The lane bench at tt and ss_cold, the ctle bench with the pulse decks' slicers at wire = 2, the whole CI, `make long` and `make wire2` were not run after the change. The decision bench (benches/decision/front.sp) drives its slicers through 444 ohm in place of the CTLE and does not carry the new 15 fF pole capacitor. The thr bench still has six slicers on the CTLE and the DAC.
