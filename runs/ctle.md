@@ -144,4 +144,4 @@ The lane bench now costs over the plan's 20 CPU-minutes a corner. Its patience w
 
 ## Not run
 
-The lane bench at tt and ss_cold, the ctle bench with the pulse decks' slicers at wire = 2, the whole CI, `make long` and `make wire2` were not run after the change. The decision bench (benches/decision/front.sp) drives its slicers through 444 ohm in place of the CTLE and does not carry the new 15 fF pole capacitor. The thr bench still has six slicers on the CTLE and the DAC.
+The lane bench at tt and ss_cold, any bench at wire = 2, the whole CI, `make long` and `make wire2` were not run after the change. The decision bench (benches/decision/front.sp) drives its slicers through 444 ohm in place of the CTLE and does not carry the new 15 fF pole capacitor. The thr bench still has six slicers on the CTLE and the DAC.
