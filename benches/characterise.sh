@@ -244,7 +244,7 @@ tool pi_curve "$bin/pi_curve" curve --wave clock.dat --first "$pi_first" --hold 
     --turn "$pi_turn" --quadrant-limit "$pi_quadrant_limit" --reference phase_i --reference-level 0.5 \
     --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --gap-limit 2e-12
 rm -f clock.dat
-log "interpolator steps $(figure pi_smallest_step_ps pi_curve.out) to $(figure pi_largest_step_ps pi_curve.out) ps, code 16 $(figure pi_quadrant_error_ps pi_curve.out) ps off"
+log "interpolator steps $(figure pi_smallest_step_ps pi_curve.out) to $(figure pi_largest_step_ps pi_curve.out) ps, INL $(figure pi_inl_ps pi_curve.out) ps, code 16 $(figure pi_quadrant_error_ps pi_curve.out) ps off (one quadrant measured, the other three placed by symmetry)"
 
 # Parameter file and headline figures
 tool headline "$bin/blocks" params --corner "$corner" --vdd "$vdd" --ui-ps "$ui_ps" --pulse-step-ps 1.25 \

@@ -216,6 +216,34 @@ while k < nseg - 1
   let k = k + 1
 end
 
+* Unwrap the curve from code 0 and measure its deviation from a slope of
+* one period over 64 codes, half its span
+let devmin = 1e3
+let devmax = -1e3
+let unwrapped = phase[0]
+let k = 0
+while k < nseg - 1
+  if k > 0
+    let step = phase[k] - phase[k-1]
+    if step > 62.5
+      let step = step - 125
+    end
+    if step <= -62.5
+      let step = step + 125
+    end
+    let unwrapped = unwrapped + step
+  end
+  let deviation = unwrapped - k*125/64
+  if deviation < devmin
+    let devmin = deviation
+  end
+  if deviation > devmax
+    let devmax = deviation
+  end
+  let k = k + 1
+end
+let inl = (devmax - devmin)/2
+
 * find the shortest high or low pulse
 let minpulse = 1e3
 let k = 1
@@ -253,6 +281,7 @@ let codes = found - 1
 echo "codes = $&codes"
 echo "min_step_ps = $&minstep"
 echo "max_step_ps = $&maxstep"
+echo "inl_ps = $&inl"
 echo "min_pulse_ps = $&minpulse"
 echo "duty_pct = $&duty"
 echo "pi_power_uw = $&pipw"

@@ -292,6 +292,18 @@ ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_sour
         curve.largest_step = std::max(curve.largest_step, step);
         curve.smallest_step = std::min(curve.smallest_step, step);
     }
+
+    // Deviation from a straight line of one period over the turn
+    double unwrapped = 0;
+    double lowest = 0;
+    double highest = 0;
+    for (size_t code = 1; code < turn; ++code) {
+        unwrapped += centred(curve.phase[code] - curve.phase[code - 1], period);
+        const double deviation = unwrapped - static_cast<double>(code) * period / static_cast<double>(turn);
+        lowest = std::min(lowest, deviation);
+        highest = std::max(highest, deviation);
+    }
+    curve.inl = (highest - lowest) / 2;
     return curve;
 }
 

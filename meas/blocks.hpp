@@ -41,6 +41,9 @@ StepFit fit_step(const Trace& trace, double start);
 // It anchors the latency on code turn / 4 a quarter period after code 0, and leaves the jump back to
 // code 0 out of the settling figures. The quadrant error, also given as the return error, is code turn / 4
 // against code 0 a quarter period on.
+//
+// The integral nonlinearity is half the span of each code's phase less code x period / turn, with the
+// curve unwrapped from code 0.
 struct ClockCurve {
     std::vector<double> phase;
     double latency = 0.0;
@@ -55,6 +58,7 @@ struct ClockCurve {
     double largest_step = 0.0;
     double smallest_step = 0.0;
     double quadrant_error = 0.0;
+    double inl = 0.0;
 };
 ClockCurve clock_curve(const Trace& ck0, const Trace& ck180, const Trace& i_source, const std::vector<double>& starts,
                        size_t codes, double settle, double level, double period, size_t turn = 0);

@@ -340,7 +340,7 @@ BlockResults block_results(const BlockInputs& in) {
     h += line("dac_e_step_mv", (dac_e[63] - dac_e[64]) / 127, "%.3f");
     h += line("dac_e_tau_ns", f.number("tau_ns"));
     h += line("dac_superposition_error_mv", dac.worst_check_mv, "%.4f");
-    for (const char* name : {"pi_largest_step_ps", "pi_smallest_step_ps", "pi_latency_ps", "pi_settled_error_ps", "pi_worst_gap_ps",
+    for (const char* name : {"pi_largest_step_ps", "pi_smallest_step_ps", "pi_inl_ps", "pi_latency_ps", "pi_settled_error_ps", "pi_worst_gap_ps",
                              "pi_return_error_ps", "ck180_delay_ps", "clock_i_phase_ps"})
         h += line(name, f.number(name));
     if (f.has("pi_quadrant_error_ps"))

@@ -179,6 +179,7 @@ TEST_CASE("clock curve takes each code's settled crossing and wraps") {
     near(curve.settled_error, 0.2e-12, 0.01e-12, "each chosen crossing 0.2 ps past one period after the one before");
     near(curve.worst_gap, 0.2e-12, 1e-15, "the last movement of any code");
     near(curve.ck180_delay, 1e-12, 1e-15, "ck180 after ck0's fall");
+    near(curve.inl, (0.875e-12 + 63 * 0.003125e-12) / 2, 1e-15, "code 40 high, code 63 low against one period over 64 codes");
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, gyre::sweep_starts(80, first, hold), 80, 0.0, 0.35,
                                                 period); },
            "codes past the run");
@@ -227,6 +228,7 @@ TEST_CASE("clock curve places the other quadrants from one") {
     near(curve.return_error, skew, 1e-15, "the anchor is code 16");
     check(curve.latency_low <= latency && latency <= curve.latency_high, "the span of equal latencies holds the true one");
     near(curve.worst_gap, 0, 1e-15, "every measured code settled");
+    near(curve.inl, 0.4e-12, 1e-15, "the bend repeated in every quadrant");
     throws([&] { gyre::clock_curve(ck0, ck180, i_source, starts, 17, 0.0, 0.35, period, 60); },
            "a turn that is not four quadrants of the sweep");
 }

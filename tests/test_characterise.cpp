@@ -139,7 +139,7 @@ TEST_CASE("block results gather offsets, sensitivities and trim curves") {
 
     // Trip points 10 mV above the thresholds, trims of 2 mV a step
     std::string text = "ctle_offset_mv = 0.1\nctle_cal_offset_mv = -0.1\ntau_ns = 3\npi_phase_ps = 1 2 3\n"
-                       "ck180_delay_ps = -2\nclock_i_phase_ps = 12.5\npi_largest_step_ps = 3\npi_smallest_step_ps = 1\n"
+                       "ck180_delay_ps = -2\nclock_i_phase_ps = 12.5\npi_largest_step_ps = 3\npi_smallest_step_ps = 1\npi_inl_ps = 0.5\n"
                        "pi_latency_ps = 300\npi_settled_error_ps = 0.1\npi_worst_gap_ps = 0.2\npi_return_error_ps = 0.1\n"
                        "ahi = 4.5e-12\naerr = 4.8e-12\n";
     const double d = 0.092;

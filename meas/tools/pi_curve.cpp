@@ -40,6 +40,8 @@ int main(int argc, char** argv) {
         const auto turn = static_cast<size_t>(options.count("turn", static_cast<long>(codes)));
         const auto curve = gyre::clock_curve(wave.trace("ck0"), wave.trace("ck180"), reference, starts, codes,
                                              options.number("settle", 0.0), options.number("level"), period, turn);
+        if (turn != codes)
+            gyre::progress("pi_curve", "measured codes 0 to " + std::to_string(codes - 1) + ", the other quadrants placed by symmetry");
         const double limit = options.number("gap-limit");
         if (curve.worst_gap > limit)
             throw std::runtime_error("a chosen ck0 crossing lies " + std::to_string(curve.worst_gap * 1e12) +
@@ -64,6 +66,7 @@ int main(int argc, char** argv) {
         gyre::print_figure("ck180_spread_ps", curve.ck180_spread * 1e12);
         gyre::print_figure("pi_largest_step_ps", curve.largest_step * 1e12);
         gyre::print_figure("pi_smallest_step_ps", curve.smallest_step * 1e12);
+        gyre::print_figure("pi_inl_ps", curve.inl * 1e12);
         if (turn != codes)
             gyre::print_figure("pi_quadrant_error_ps", curve.quadrant_error * 1e12);
     });
