@@ -136,6 +136,14 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | ck0 overshot by 0.3 to 0.5 ps after each code. | Unit sources in triode on the loaded side moved the output common mode 1.3 mV a code, which the converter's coupling passed on. | 6-fin unit switches. |
 | The idle sign pair's tail floated, and its level after power-up depended on leakage. | Nothing held the tail of the deselected pair. | A 1-fin pmos to the supply on each tail, gated by its select. |
 
+## Interpolator linearity
+
+| What failed | Cause | Fix |
+|---|---|---|
+| pi_inl at every corner: the curve bends by 2.30 ps at tt, 1.73 ps at ss, 1.41 ps at ss_cold and 3.65 ps at ff against 1 ps. | Fully switched edges with equal weights into a 16 ps output pole: the phase runs fast while the sum's crossing passes the later axis's edge, and the converter's delay follows the code's waveform. | Not fixed. Three attempts in `runs/pi.md`. |
+| Three poles and three limiting stages held the bend within 0.42 ps at tt and 0.34 ps at ff with static codes, but read 1.99 and 3.20 ps at ss and ss_cold, with a step of -3.33 ps, once the bench stepped the code. | Not traced. Filtering the limiters' bias and a later read did not change it. | Dropped. |
+| A weight law other than equal weights cannot serve every quadrant. | The decode turns the units on in the order 1 to 16 in even quadrants and off in the order 15 to 1 and then 16 in odd ones. | Not fixed. A tangent law needs a unit count of m + d4 (`runs/pi.md`). |
+
 ## Lane start and cost
 
 | What failed | Cause | Fix |

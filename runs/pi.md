@@ -215,3 +215,49 @@ The same decks were run with a dwell of 350 ps (`ngspice -b d350.sp`). The sweep
 The largest step at ss moves by 0.17 ps and the smallest at ff by 0.09 ps. Every code is read at another edge of its own 0.45 ps wander, so the change was not taken. With that wander the bench cannot be made much cheaper without moving its figures: the 440 ps dwell and its breakpoints are what hold each step where it was, and the sweep spends about 88% of its time evaluating devices.
 
 The bench itself is unchanged. `/usr/bin/time signoff sim signoff/lane.toml pi --corner tt -j 1 --out /work/scratch/bench/pi_tt` gave the CI run's figures to the last digit in 238.9 CPU-s, with a load of 8 on 8 cores.
+
+## Integral nonlinearity
+
+At ±200 ppm the clock loop walks through every code, so each bend of the curve moves the sampling instant by its size. The bench now prints the bend as `pi.inl_ps`: with the slope fixed at one period over 64 codes, it is half the span of phase(k) − k × 125/64 ps over codes 0 to 63, the curve unwrapped from code 0. Row `pi_inl` in `signoff/long.toml` holds it within 1 ps at every corner. The characterisation's `pi_curve curve` prints the same figure for its curve as `pi_inl_ps`, and its log line says that codes 0 to 16 are measured and the other quadrants placed by symmetry (test cases in `tests/test_blocks.cpp`).
+
+### Figures of the circuit as it stands
+
+Every figure is from the schematic. The tt and ff runs are `/usr/bin/time signoff sim signoff/long.toml pi --corner C -j 1 --out /work/scratch/pi/after_C` with the new figure. The ss and ss_cold figures were computed with the same formula from the `curve` lines of the long regression's run recorded in `runs/long.md` (same circuit and bench), and were not rerun.
+
+| Corner | pi.inl_ps | Smallest / largest step (ps) | CPU (s) |
+|---|---|---|---|
+| tt | 2.299 | 1.175 / 3.146 | 273.2 |
+| ss | 1.729 (from the recorded curve) | 1.199 / 3.582 | not rerun |
+| ss_cold | 1.409 (from the recorded curve) | 1.221 / 3.070 | not rerun |
+| ff | 3.649 | 0.703 / 3.949 | 287.9 |
+
+Row `pi_inl` is missed at every corner. The other rows read as before to the last digit at tt and ff. The same bench before the change took 329.6 CPU-s at ff under a heavier load, so the added arithmetic costs nothing that the load's scatter shows.
+
+### Characterisation's ff curve against a long hold
+
+`runs/blocks.md` reported steps of about 0 and 1 ps after code 14 of every quadrant at ff. That reading came from the 64-code sweep, before the characterisation measured one quadrant. The clock deck of the characterisation (`benches/blocks/clock.sp`, the ff header and the current bias, pi, cml2cmos and clkbuf) was run by hand in /work/scratch/pi/hold_ff with the sweep's own hold (three periods and a 64th) and with a hold of eight periods and a 64th, each followed by `pi_curve curve --codes 17 --turn 64` as in `benches/characterise.sh`.
+
+| Hold | Steps after code 14 (ps) | Smallest / largest step (ps) | pi_inl_ps | Worst gap (ps) | CPU of the deck (s) |
+|---|---|---|---|---|---|
+| 3 periods and a 64th | 0.973, 0.893 | 0.892 / 3.662 | 3.090 | 0.078 | 69.5 |
+| 8 periods and a 64th | 0.974, 0.892 | 0.893 / 3.657 | 3.093 | 0.003 | 167.9 |
+
+Every code of the sweep lies within 0.02 ps of the long hold, so the sweep is right at ff and was not changed. The characterisation reads 3.09 ps of bend where the bench reads 3.65 ps; the two decks differ in their stimulus (25 ps against 20 ps edges), loads and supply ramp.
+
+### Attempts
+
+The attempts were first run on a cut of the interpolator (input buffers, mixer and units with their selects held by ideal sources, then the converter and clock buffer with the bench's loads), one static code at a time, 2 to 3 ns a code, reading ck0's rising crossing against the I source in three successive periods. These runs, in /work/scratch/pi/core, are outside CI and hold codes 0 to 16 (and 0 to 32 where noted). They also give the crossing of the sum before the limiting stages. A behavioural calculation (Python, ideal sources, neither schematic nor model) guided the choices. The cut of the unchanged circuit reads 1.98 ps at tt.
+
+1. Integrating mixer output. Equal weights on switched currents into a load whose time constant is long against a quadrant give a triangle whose crossing is linear in the code, and its slope at the crossing is the same for every code. The output swing falls as the time constant grows, to 30 to 60 mV at 100 to 180 ps, and the converter then lost or moved crossings. With 1.2 kohm and 60 fF and one limiting stage the cut read 1.04 ps at tt, 0.92 at ff, 0.96 at ss and 1.37 at ss_cold, but the sum itself bent by 1.1 to 2.2 ps and ck0 moved by up to 1.3 ps between periods at ss with the code held. Larger currents and sharper buffers (0.67 to 8 ps at tt) did not help. Dropped.
+2. Near-sinusoid by filtering, with weights fitted to the decode's unit order (codes 0 to 32). The decode turns on units 1 to 15 and then unit 16 in even quadrants, and turns off 15 to 1 and then 16 in odd ones, so no unequal weight law can mirror in every quadrant. Fitted weights (8, 7, 7, 5, 5, 5, 5, 5, 5, 5, 5, 6, 5, 8, 8, 9 fins) leave 0.44 ps on a pure sine in the behavioural calculation. On the cut with one and two limiting stages the steps of the filtered sum were 0.30 to 0.34 ps a fin all through, which is the sign that equal weights suit that waveform. Dropped for attempt 3.
+3. Equal weights, three poles and three limiting stages. The mixer's load became 800 ohm and 15 fF, followed by two sections of 2 kohm and 10 fF and three differential stages (two of 120 µA into 2.2 kohm, one of 320 µA into 800 ohm, the converter's drive of before). On the cut (codes 0 to 32) the filtered sum bent by 0.30 ps at tt, 0.39 at ff, 0.51 at ss_cold and 1.68 at ss, and ck0 by 0.42, 0.34, 0.98 and 0.93 ps. In the whole interpolator, with the code stepped by the bench, it failed:
+
+| Run (`signoff sim signoff/long.toml pi --corner C`) | ss: inl / smallest / largest step (ps) | ss_cold: inl / smallest / largest step (ps) | PI power ss / ss_cold (µW) |
+|---|---|---|---|
+| attempt 3, /work/scratch/pi/new_C | 1.989 / 0.574 / 3.136 | 3.199 / -3.334 / 3.048 | 772.7 / 782.9 |
+| with the limiters' bias filtered (20 kohm, 50 fF), new2_C | 1.995 / 0.564 / 3.159 | 3.217 / -3.371 / 3.054 | 772.7 / 782.9 |
+| also reading 565 ps after each code instead of 440 ps, new3_C | 2.750 / -1.011 / 6.460 | 3.048 / -3.647 / 2.665 | 771.5 / 781.8 |
+
+The stepped curve scatters by about ±0.5 ps from step to step where the cut with static codes was smooth, and code 0 lies 3.3 ps late at ss_cold. Neither the bias kick of a switching unit nor the read delay is the cause, and the cause was not traced. The attempt was dropped, and the circuit is unchanged. The best figures are those of the circuit as it stands above.
+
+A law that suits a near-sinusoid (the tangent law) needs the decode to turn on unit j for m + d4 ≥ j, with m the count of g3 to g0 and d4 = g5 xor g4, for example a 2:1 selector ahead of each control flop (about 66 devices, 15% of the interpolator). With the decode as it is, equal weights are the only law that serves every quadrant.
