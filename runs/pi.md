@@ -261,3 +261,7 @@ The attempts were first run on a cut of the interpolator (input buffers, mixer a
 The stepped curve scatters by about ±0.5 ps from step to step where the cut with static codes was smooth, and code 0 lies 3.3 ps late at ss_cold. Neither the bias kick of a switching unit nor the read delay is the cause, and the cause was not traced. The attempt was dropped, and the circuit is unchanged. The best figures are those of the circuit as it stands above.
 
 A law that suits a near-sinusoid (the tangent law) needs the decode to turn on unit j for m + d4 ≥ j, with m the count of g3 to g0 and d4 = g5 xor g4, for example a 2:1 selector ahead of each control flop (about 66 devices, 15% of the interpolator). With the decode as it is, equal weights are the only law that serves every quadrant.
+
+### Model bench with the new figure
+
+`/usr/bin/time signoff sim signoff/lane.toml model --corner tt -j 1 --out /work/scratch/pi/model_tt` ran the characterisation with the new log line ("interpolator steps 1.288 to 2.762 ps, INL 1.839 ps, code 16 0.007 ps off (one quadrant measured, the other three placed by symmetry)") and printed `block_pi_inl_ps`. The model counted 1 and 0 errors at +200 and −200 ppm, as in `runs/signoff_ci_round7.md`, in 403.0 CPU-s, of which 67.8 s was the clock deck. The circuit is unchanged, so the model bench was not run at ff.
