@@ -24,12 +24,7 @@ Nra a clk vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+
 Nrb b clk vdd vdd pmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} $ matches Nra
 
 * offset trim on a and b
-Xtrim t5 t4 t3 t2 t1 t0 a b vdd vss trim_dac
-
-* fixed load on a and b, which the trim capacitors are weighed against
-* 0.5 fF here left q 55.7 ps after the clock at 5 mV at ss with doubled wire loads.
-Cta a vss {0.25f*cfac}
-Ctb b vss {0.25f*cfac}
+Xtrim t5 t4 t3 t2 t1 t0 a b s vdd vss trim_dac
 
 * output inverters, skewed high to catch the falling side early
 Niap xan xa vdd vdd pmos_lvt nfin=4 asej={4*fp*sdl} adej={4*fp*sdl} psej={2*(4*fp+sdl)} pdej={2*(4*fp+sdl)} $ rises fast into the 10-fin driver
