@@ -1,12 +1,12 @@
 * Slicer trim, a small pair on the tail
 .subckt trim_dac t5 t4 t3 t2 t1 t0 a b s vdd vss
 .param fp=27n sdl=36n
-.param rbit=22Meg units=220 mid=0.72
+.param rbit=25.2Meg units=252 mid=0.72
 
 * trim pair beside the input pair
 * The pair shares the input devices' tail and sits near their gate voltage, so its input-referred gain is
 * its fin ratio to one input device (0.3), and the trim's step is 0.3 x 2 vdd/units whatever gm does.
-Ntra a ga s vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} $ 0.3 of an input device, about 1.9 mV a code
+Ntra a ga s vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} $ 0.3 of an input device, about 1.7 mV a code
 Ntrb b gb s vss nmos_lvt nfin=3 asej={3*fp*sdl} adej={3*fp*sdl} psej={2*(3*fp+sdl)} pdej={2*(3*fp+sdl)} $ matches Ntra
 
 * magnitude ladders, binary conductances from the bits into vp and from their complements into vn
@@ -28,7 +28,7 @@ Rnu vdd vn {rbit/(mid*units - 31)*rfac}
 Rnd vn vss {rbit/(units*(1-mid))*rfac}
 
 * bit complements
-Nc4p c4 t4 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, drives 1.4 Mohm
+Nc4p c4 t4 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, drives 1.6 Mohm
 Nc4n c4 t4 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ static, minimum
 Nc3p c3 t3 vdd vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
 Nc3n c3 t3 vss vss nmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp+sdl)} pdej={2*(1*fp+sdl)} $ minimum
