@@ -180,6 +180,9 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The first one-quadrant interpolator sweep at tt chose a latency one period late (278.25 ps against 153 ps), and its steps lay up to 0.40 ps from the 64-code sweep. | The sweep anchored its latency on the return to code 0, a jump of a quarter period that does not settle within its three-period hold, so the chooser traded that crossing against the others. | The sweep anchors on code 16 a quarter period after code 0 and leaves the jump out of the settling figures. Codes 0 to 15 then match the 64-code sweep exactly at tt and ff (`runs/blocks.md`). |
 | Trip points at trim +31 moved by 1 mV when the search bracket was narrowed. | The set before each test moved with the bracket's low end, and the set's distance from the trip moves the next decision. | The set stays where it was (3 mV a trim step below the reference difference), and only the bracket narrows. |
 | The trim moved the trip point only 23 to 25 mV each way on the mismatch bench, with steps up to 4.2 mV at ss, against 40 to 63 mV on `benches/trim.sp`. | The capacitor lines of one sign shared a select node. With that sign idle, the node floated and the bit switches that were on joined it to every idle line, so the group sat wherever the supply ramp and the running clock left it (near 0 V after a ramp, lower with each clock cycle from the operating point), and the idle node carried a load that depended on the code and on how long the clock had run. | Each capacitor switch goes straight to vss, and its gate takes its bit through a transmission gate only while its sign is selected, with a pull-down holding it low otherwise. An idle line is then alone at any code. |
+| The trim reached only 37.99 / 37.56 mV at ss_cold and 38.06 / 34.40 mV at ff on the mismatch bench, and a uniform resizing pushed its step past 3 mV at ss. | Capacitors on one node and resistors on the other are weighed against the input pair's gm, which rises in the cold. The capacitors' binary weights also rest on each line's 0.17 fF parasitic, which doubles at wire = 2. | A 3-fin pair on the slicer's tail beside the input devices, its gates driven from two complementary resistor ladders, so the gain is a fin ratio and the weights are conductance ratios. The trim moves 45.9 to 56.5 mV each way on the mismatch bench at every corner and at wire = 2 (`runs/trim.md`). |
+| A trim pair with one gate on a ladder and the other held at the code-0 level stepped from 1.5 mV at code 1 to 2.6 mV at code 31 (ss and ss_cold, E threshold), and the characterisation's curve through its knots missed code 25 by 0.7 mV. | Only one gate moved, so the pair's mean gate voltage and its gm rose with the code. | A second ladder on the complements of the bits lowers the other gate as much as the first raises its own. The steps at ss now lie within 2.08 to 2.21 mV at 220 units. |
+| The slicer's q at 5 mV rose from 44.67 to 46.50 ps at ss (45 allowed) with the trim pair in place. | The pair's source junctions and its gate capacitance, held by the gate decoupling, load the tail node. | The slicer's 0.25 fF fixed loads on a and b, which only weighed the trim capacitors, are removed: 43.71 ps. |
 
 ## Mismatch bench
 
@@ -202,6 +205,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The first run with the trims stage split in two decks a die stopped at its second die ("syntax error" and a deck name with a path in it). | The bench's part variable was named `part`, which `write_deck` in benches/ngspice.sh also used as its loop variable without declaring it local, so the first deck overwrote it. | The bench's variable is `piece`, and `write_deck` declares its loop variable local. |
 | With the supply on from the operating point, search decks stopped at their operating point: a trims deck at ff ("timestep too small", initial time point) under the default solver and another under KLU, and an offsets deck at ss_cold on a singular matrix. | Each output latch has no DC state of its own, and at ss_cold some nodes are held only by devices that are off. | The decks run under KLU, set each output latch low with a nodeset and put a 1e12 ohm shunt on every node; at tt these move no trip point. |
 | The trim's step from +15 to +16 on one slicer read 3.38 mV in one run and 0.33 mV in another, and 9.10 mV on one error slicer at ff. | The step is the difference of two separate searches, each uncertain by about 2 mV from the search references' slow settling and the time step. | Not mended in the bench. The trim's steps are read on the one-slicer deck with the clock running (`runs/trim.md`); the offset_trim_step row stays pending with the reason. |
+| After the trim change the trimmed offset read 10.4 to 14.8 mV at every corner (10 allowed), against 6.4 to 7.7 mV before. | Every larger reading is on die 41, whose two error slicers trip 397 and 437 mV apart at +-E (ss_cold). E+ and E- are shared by a die's error slicers, so the trim centres each slicer but cannot give both the same span. The trim has fewer devices to draw, so every slicer after the first draws other values than before, and this die is part of the new sample. The same draws with the previous trim put the two spans at 396 and 433 mV. | Open: the spread of the error slicers' threshold gain (slicer_threshold_gain). |
 
 ## Wire-load study
 

@@ -180,3 +180,122 @@ A resizing of the gated trim was tried on a copy of the design: exactly binary r
 | Decision bench, slicer q at 5 mV, wire = 1 | 49.08 ps (45 allowed) | |
 
 The line capacitors hold their voltage through a decision and slow the common fall of a and b, so the slicer's q at ss missed its 45 ps (42.83 ps with the capacitors left out, a check that was not sized). It was not taken, because it trades a met timing row for the trim's step. The next attempt is a resizing without the line capacitors on the warm-up deck, for example bit 4 alone.
+
+## Trim pair on the tail
+
+The switched capacitors and resistors are replaced by a trim pair whose gain is a device ratio (design review findings 40 and 41). Two 3-fin devices (Ntra on a, Ntrb on b) share the slicer's tail node s with the four 10-fin input devices, so a gate difference v on the pair moves the trip point by about 0.3 v at every corner. The gates are driven from two resistor ladders. Each ladder has binary conductances from the magnitude bits (vp) or from their complements (vn) and a fixed divider to vdd and vss, and every resistor always ends on a level at vdd or vss. Each node's conductance is then the same at every code, and vp rises and vn falls by exactly vdd/252 a code from 0.72 vdd. Four 1-fin pmos switches put vp on gb and vn on ga for a positive code (t5 low) and the reverse for a negative one. A 1 fF capacitor on each gate holds the dip that the tail's fall couples in through Cgs. With the ladders' 100 kohm source resistance (times rfac) the gates recover with a time constant of about 0.13 ns, an estimate that was not measured.
+
+The trim_dac subcircuit gains the pin s, the slicer's tail node, after b. The slicer's ports, the trim's code pins and their sign-and-magnitude meaning are unchanged. The slicer's fixed loads Cta and Ctb (0.25 fF on a and b) are removed, because they only set the weight of the trim capacitors.
+
+| Devices | Before | After |
+|---|---|---|
+| trim_dac, transistors | 62 | 18 |
+| trim_dac, resistors / capacitors (wire loads included) | 30 / 51 | 14 / 12 |
+| slicer with its trim, transistors | 87 | 43 |
+| characterisation trip deck (33 slicers), transistors in slicers | 2,871 | 1,419 |
+| lane deck (six slicers), transistors in slicers | 522 | 258 |
+
+### Single-slicer bench
+
+Each row is one run of `benches/trim.sp` with the script of the section "Bench" above, extended by a seventh argument for `wire`, for example `run.sh ss_cold 52 200f 31 c220_ss_cold_52`. With `codestep` 31 only codes 0 and +-31 are searched, so the step columns give the mean step over each half of the range. Every figure comes from the schematic. The CPU times are those of one deck, run two at a time on a machine that other work shared.
+
+| Attempt | Corner, threshold code | Offset at code 0 (mV) | Range + / - (mV) | Step, largest / smallest (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| previous trim (5982551) | ss_cold, D 26 | +1.67 | 54.44 / 48.74 | 1.76 / 1.57 (mean) | 119 |
+| previous trim | ff, D 18 | +1.98 | 49.24 / 46.01 | 1.59 / 1.48 (mean) | 115 |
+| 1: 4-fin pair, one ladder (vm on the raised gate, code-0 level on the other), 156 units | ss_cold, D 26 | +2.20 | 81.91 / 75.11 | 2.64 / 2.42 (mean) | 65 |
+| 1 | ff, D 18 | +2.23 | 75.36 / 71.66 | 2.43 / 2.31 (mean) | 56 |
+| 2: 3-fin pair, one ladder, 156 units | tt, D 22 / E 44 | +1.80 / +3.98 | 58.96 / 57.16, 61.69 / 59.51 | 1.99 (mean) | 33 / 29 |
+| 2 | ss, D 26 / E 51 | +1.64 / +3.45 | 63.39 / 62.46, 63.29 / 63.16 | 2.04 (mean) | 20 / 19 |
+| 2 | ss_cold, D 26 / E 52 | +2.20 / +4.95 | 60.71 / 56.89, 64.19 / 62.36 | 2.07 (mean) | 32 / 30 |
+| 2 | ff, D 18 / E 36 | +2.27 / +4.55 | 56.06 / 54.09, 59.04 / 56.29 | 1.90 (mean) | 48 / 34 |
+| 2, every code (`codestep` 1) | ss, E 51 | +3.45 | 63.27 / 63.17 | 2.59 / 1.51 | 301 |
+| 2, every code | ss_cold, E 52 | +4.95 | 64.17 / 62.35 | 2.61 / 1.51 | 402 |
+| 3: 3-fin pair, complementary ladders, 312 units (`codestep` 8) | ss_cold, E 52 | +4.95 | 45.80 / 45.00 | 1.51 / 1.40 | 108 |
+| 3, 240 units (`codestep` 8) | ss_cold, E 52 | +4.98 | 58.62 / 57.70 | 1.95 / 1.77 | 86 |
+| 3, 240 units (`codestep` 8) | ff, D 18 | +2.27 | 49.27 / 48.50 | 1.61 / 1.51 | 90 |
+| 3, 220 units | tt, D 22 / E 44 | +1.83 / +4.02 | 59.96 / 58.99, 61.94 / 60.51 | 2.00 (mean) | 32 / 24 |
+| 3, 220 units | ss, D 26 / E 51 | +1.70 / +3.52 | 65.89 / 65.61, 65.61 / 65.94 | 2.13 (mean) | 34 / 38 |
+| 3, 220 units | ss_cold, D 26 / E 52 | +2.23 / +4.98 | 61.09 / 58.74, 63.59 / 62.61 | 2.05 (mean) | 31 / 35 |
+| 3, 220 units | ff, D 18 / E 36 | +2.27 / +4.58 | 53.64 / 52.71, 55.41 / 53.96 | 1.79 (mean) | 63 / 56 |
+| 3, 220 units, every code | ss, E 51 | +3.52 | 65.63 / 65.93 | 2.21 / 2.08 | 353 |
+| 3, 220 units, wire = 2 | ss, E 51 | +3.33 | 65.06 / 65.24 | 2.10 (mean) | 31 |
+| 3, 220 units, wire = 2 | ss_cold, E 52 | +3.52 | 63.46 / 62.04 | 2.05 (mean) | 31 |
+| 3, 220 units, wire = 2 | ff, D 18 | +1.55 | 52.84 / 52.09 | 1.70 (mean) | 59 |
+| 4: 220 units, Cta and Ctb removed | ss, E 51 | +3.64 | 65.41 / 66.06 | 2.13 (mean) | 41 |
+| 4 | ff, D 18 | +2.33 | 53.46 / 52.59 | 1.72 (mean) | 67 |
+
+Attempts 1 and 2 were dropped. The 4-fin pair reached 72 to 82 mV, more than the step limit leaves room for. With one ladder only one gate moves, so the pair's mean gate voltage and gm grow with the code, and the steps grew from 1.51 mV at code 1 to 2.61 mV at code 31. The block characterisation's curve through the codes 0, 1, 2, 4, 8, 16 and 31 then missed code 25 by 0.71 mV and code 21 by 0.49 mV. With complementary ladders the largest and smallest steps lie within 7% of each other. The ladders were then set to 220 units, whose ranges at 52.7 to 65.9 mV and mean steps of 1.70 to 2.13 mV kept the spread between ss (largest gain) and ff (smallest) at 1.25. Removing Cta and Ctb moved neither range by more than 0.5 mV, as a fin ratio should not.
+
+The mismatch bench reads the step from +15 to +16 as the difference of two searches whose brackets end at 0.5 mV. At tt with 220 units it read 1.40, 1.89, 2.39 and 2.88 mV on slicers whose mean steps were 1.8 to 1.9 mV, so a reading can lie up to about 1 mV above the true step. The ladders were therefore set to 252 units (commit b93f016), about 1.7 mV a code at tt, which leaves room for that error at ss, where the gain is highest. That is the final trim. `bash benches/trim.sh CORNER` runs it at D and E:
+
+| Corner | D, offset at code 0 / range + / - (mV) | E, offset at code 0 / range + / - (mV) | Mean step, largest (mV) | CPU (s) |
+|---|---|---|---|---|
+| tt | +1.86 / 52.46 / 51.84 | +4.08 / 53.76 / 52.99 | 1.73 | 118 |
+| ss | +1.73 / 57.66 / 57.49 | +3.61 / 57.21 / 57.61 | 1.86 | 51 |
+| ss_cold | +2.33 / 53.51 / 51.86 | +5.14 / 55.11 / 54.84 | 1.78 | 122 |
+| ff | +2.33 / 46.76 / 46.14 | +4.70 / 47.91 / 47.11 | 1.55 | 109 |
+| ff, wire = 2 (`run.sh ff 18 200f 31 w2f_ff_18 2`) | +1.58 / 46.06 / 45.54 | not run | 1.49 | 38 |
+
+The range at the final sizing is 45.5 to 57.7 mV each way, and the mean step 1.49 to 1.86 mV. Every code was searched (`codestep` 1) only at 220 units, where the steps at ss (E) lay between 2.08 and 2.21 mV and none ran backwards. The final ladders only scale the gate voltage by 220/252, so their steps at ss are expected near 1.8 to 1.9 mV, but that curve was not run.
+
+`benches/trim.sh` writes the corner's header (model card, temperature, vdd, rfac, cfac, the CTLE's output common mode and the D and E codes of the corner, or the typical corner's codes at the three crossings of `runs/crossed_corners.md`) in front of `benches/trim.sp`, runs it once at D and once at E with `codestep` 31 unless a second argument sets it, and prints each threshold's figures (`trim_codeN_range_plus_mv` and the like), then `trim_range_min_mv`, `trim_step_max_mv` and `cpu_seconds`. It fails on a missing figure, a search without a trip point, a run that stopped early, or a range under 40 mV or a step over 3 mV. It writes into `build/trim/CORNER` and costs 50 to 120 CPU-s a corner. It was not run at the crossings.
+
+### Mismatch bench
+
+Each row is one `/usr/bin/time signoff sim signoff/long.toml offset --corner C -j 1 --out /work/scratch/trim/RUN` with the final trim (b93f016), two at a time, its CPU the user and system time that `/usr/bin/time` printed. "Before" is the long regression's run of record at 5982551 (`runs/long.md`), its CPU the bench's own `cpu_seconds`. Every figure comes from the schematic with drawn mismatch.
+
+| Corner (run folder) | Range + / - (mV) | Step (mV) | Trimmed offset (mV) | Untrimmed (mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt, before | 42.38 / 40.97 | 2.389 | 7.416 | 23.35 | 733 |
+| tt (off3_tt) | 51.04 / 52.61 | 2.887 | 10.424 | 33.878 | 309 |
+| ss, before | 44.90 / 43.41 | 2.144 | 6.508 | 22.80 | 685 |
+| ss (off3_ss) | 55.80 / 56.51 | 2.742 | 12.801 | 35.398 | 323 |
+| ss_cold, before | 39.82 / 38.74 | 2.058 | 7.717 | 21.94 | 778 |
+| ss_cold (off3_sscold) | 51.04 / 51.52 | 2.398 | 11.428 | 32.304 | 334 |
+| ff, before | 41.95 / 41.65 | 2.119 | 6.424 | 28.57 | 895 |
+| ff (off3_ff) | 45.85 / 49.57 | 2.389 | 14.836 | 46.333 | 373 |
+| ff, wire = 2 (off3_ff_w2) | 46.33 / 47.60 | 1.894 | 12.338 | 40.366 | 352 |
+
+Two earlier runs at 220 units read 58.01 / 59.04 mV, 2.885 mV and 10.424 mV at tt (off_tt), and 58.99 / 59.01 mV, 2.552 mV and 13.341 mV at ss_cold (off2_sscold). A run at ss_cold with Cta and Ctb still in place read 59.07 / 59.01 mV, 2.408 mV and 12.382 mV (off_sscold). The bench's CPU time fell by more than half because each drawn slicer carries 44 fewer transistors.
+
+The ranges and steps meet their rows at every corner and at wire = 2. The trimmed offset misses its 10 mV at every corner. Every reading above 7.5 mV comes from die 41, whose two error slicers trip 397.7 and 437.6 mV apart at +-E (ss_cold). E+ and E- are shared by a die's error slicers, so the trim centres each slicer but cannot give both the same span, and each is left about 10 mV off at one of the signs. Without die 41 the worst reading would be 6.8 to 7.5 mV. The die is part of the sample because the trim has fewer devices to draw, so every slicer after the first draws other values than before. To check that the spread is the slicers' own, the ss_cold offsets decks of all eight dies were run again by hand on the same drawn slicers with the previous trim (undrawn) swapped in. The spans of die 41's error slicers came out at 396.4 and 432.6 mV against 396.3 and 435.6 mV with the new trim. Over the 16 error slicers the spread of the spans was 9.55 mV with the previous trim and 10.62 mV with the new one, and no span moved by more than 3.6 mV. The trim pair's own mismatch (sigma 5.8 mV on each 3-fin device, 0.3 of it at the input) moved the trip points at code 0 by 2.6 to 2.7 mV (sigma of the change) on the data slicers.
+
+### Decision bench
+
+| Run | Slicer q at 5 mV (ps) | Fastest q (ps) | Bit setup / hold (ps) | Capture errors | CPU (s) |
+|---|---|---|---|---|---|
+| ss, previous trim (`runs/long.md`) | 44.67 | | 24.73 / 20.56 | | |
+| ss, trim pair with Cta and Ctb (dec_ss) | 46.50 | 22.88 | 25.04 / 20.10 | 0 | 177 |
+| ss, trim pair without them (dec_ss_nocta) | 43.71 | 22.32 | 25.16 / 19.45 | 0 | 208 |
+| ss_cold, previous trim (`runs/long.md`) | 40.49 | | 28.80 / 25.85 | | |
+| ss_cold, trim pair without them (dec_sscold, b93f016) | 39.18 | 20.00 | 29.24 / 24.54 | 0 | 146 |
+
+The decision bench ties every trim to code 0, where both gates sit at 0.72 vdd behind 100 kohm (times rfac) at either ladder sizing, so its figures hold for the final trim. With the trim pair on the tail the slicer missed its 45 ps at ss while Cta and Ctb remained. Without them it meets the row with 1.3 ps to spare at ss, 0.96 ps faster than with the previous trim, and reads 39.18 ps at ss_cold. The bit hold slack fell by 1.1 to 1.3 ps against the previous trim and keeps 4.4 ps of margin at ss.
+
+### Model bench and the planted fault
+
+Each row is one `/usr/bin/time signoff sim signoff/lane.toml model --corner C -j 1 --out /work/scratch/trim/RUN`. The fault run used a copy of the tree at b93f016 with `tests/faults/slicer_pair_fins.patch` applied by `git apply`. The figures are the model's, on blocks measured from the schematic at the corner.
+
+| Run | trim_centre (codes) | Errors at +200 / -200 ppm | Trim +31 / -31, characterisation (mV) | CPU (s) |
+|---|---|---|---|---|
+| tt, previous trim (modelbase_tt, a copy of 5982551) | 1 | 1 / 0 | +57.56 / -53.53 | 427 |
+| tt (model4_tt) | 2 | 0 / 0 | +52.65 / -52.41 | 286 |
+| tt, slicer_pair_fins applied (model4_tt_fault) | 21 (missed, as it must) | 3 / 5 | | 253 |
+| ss_cold (model4_sscold) | 2 | 0 / 0 | | 307 |
+
+At 220 units the same benches read 2 codes with 1 / 2 errors at tt (model_tt), 18 codes with the fault (model_tt_fault) and 2 codes with 0 / 0 errors at ss_cold (model_sscold). The previous trim's fault run in the CI record read 21 codes. The error counts at tt move by one or two between runs that differ only in the slicers' measured figures, because the long-run eye at tt is 7.8 mV at every one of these runs.
+
+### Cost
+
+The two tt model benches above ran side by side, so their CPU times compare directly. The block characterisation's ngspice time (its `deck_times.txt`) fell from 394.6 to 245.6 CPU-s:
+
+| Decks | Previous trim (s) | Trim pair (s) |
+|---|---|---|
+| trip searches (33 slicers a deck) | 211.6 | 98.5 |
+| sensitivity searches | 57.1 | 29.2 |
+| sampling-instant searches | 22.5 | 13.5 |
+| interpolator, pulses, DAC (no slicer) | 103.4 | 104.4 |
+| total | 394.6 | 245.6 |
+
+The characterisation runs eight times in CI (lane and model benches at four corners), so the change should save about 8 x 149 s, 20 CPU-minutes, of the 102.8. The lane deck's six slicers lose 264 transistors of about 2,175, which was not measured. A whole CI run was not made.
