@@ -237,9 +237,17 @@ The mismatch bench reads the step from +15 to +16 as the difference of two searc
 | ff | +2.33 / 46.76 / 46.14 | +4.70 / 47.91 / 47.11 | 1.55 | 109 |
 | ff, wire = 2 (`run.sh ff 18 200f 31 w2f_ff_18 2`) | +1.58 / 46.06 / 45.54 | not run | 1.49 | 38 |
 
-The range at the final sizing is 45.5 to 57.7 mV each way, and the mean step 1.49 to 1.86 mV. Every code was searched (`codestep` 1) only at 220 units, where the steps at ss (E) lay between 2.08 and 2.21 mV and none ran backwards. The final ladders only scale the gate voltage by 220/252, so their steps at ss are expected near 1.8 to 1.9 mV, but that curve was not run.
+The range at the final sizing is 45.5 to 57.7 mV each way, and the mean step 1.49 to 1.86 mV. Every code at ss and E 51 (`run.sh ss 51 200f 1 full252_ss_51`, 224 CPU-s) stepped by 1.80 to 1.91 mV, with none backwards and a range of 57.23 / 57.60 mV. The other corners' curves were searched at codes 0 and +-31 only.
 
-`benches/trim.sh` writes the corner's header (model card, temperature, vdd, rfac, cfac, the CTLE's output common mode and the D and E codes of the corner, or the typical corner's codes at the three crossings of `runs/crossed_corners.md`) in front of `benches/trim.sp`, runs it once at D and once at E with `codestep` 31 unless a second argument sets it, and prints each threshold's figures (`trim_codeN_range_plus_mv` and the like), then `trim_range_min_mv`, `trim_step_max_mv` and `cpu_seconds`. It fails on a missing figure, a search without a trip point, a run that stopped early, or a range under 40 mV or a step over 3 mV. It writes into `build/trim/CORNER` and costs 50 to 120 CPU-s a corner. It was not run at the crossings.
+`benches/trim.sh` writes the corner's header (model card, temperature, vdd, rfac, cfac, the CTLE's output common mode and the D and E codes of the corner, or the typical corner's codes at the three crossings of `runs/crossed_corners.md`) in front of `benches/trim.sp`, runs it once at D and once at E with `codestep` 31 unless a second argument sets it, and prints each threshold's figures (`trim_codeN_range_plus_mv` and the like), then `trim_range_min_mv`, `trim_step_max_mv` and `cpu_seconds`. It fails on a missing figure, a search without a trip point, a run that stopped early, or a range under 40 mV or a step over 3 mV. It writes into `build/trim/CORNER` and costs 50 to 120 CPU-s a corner. At the crossings it read:
+
+| Crossing | D 22, offset at code 0 / range + / - (mV) | E 44, offset at code 0 / range + / - (mV) | Mean step, largest (mV) | CPU (s) |
+|---|---|---|---|---|
+| ss_lowrc | +1.30 / 42.44 / 42.64 | +2.70 / 42.26 / 42.36 | 1.38 | 64 |
+| ff_highrc | +2.92 / 66.89 / 63.36 | +6.39 / 69.71 / 68.09 | 2.25 | 48 |
+| ff_hot_lowv | +1.20 / 48.91 / 48.81 | +3.20 / 48.76 / 48.94 | 1.58 | 56 |
+
+The gain follows the gap between the trim gates' level (0.72 vdd) and the CTLE's output common mode, at which the input devices work: about 0.6% a millivolt. The gates sit 30 mV above the common mode at ss and 28 mV below it at ff, but 26 mV below it at ss_lowrc (0.479 against 0.505 V), where the range keeps only 2.3 mV of margin, and 35 mV above it at ff_highrc. A gate level taken from the common mode of the slicer's own inputs would remove most of this spread. It was not tried, because it needs a connection to the signal or reference pins that the trim does not have.
 
 ### Mismatch bench
 
