@@ -131,8 +131,8 @@ WIRE_AT = $(if $(WIRE1_VALUES),2,1$(comma)2)
 wire2: all
 	@mkdir -p $(BUILD)/plots
 	-signoff sim signoff/lane.toml $(WIRE_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(WIRE_AT) -j $(WIRE_JOBS) --out $(BUILD)/wire2
-	-signoff sim signoff/long.toml $(WIRE_LONG_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(WIRE_AT) -j $(WIRE_JOBS) --out $(BUILD)/wire2_long
-	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml,signoff/long.toml \
+	-signoff sim benches/long.toml $(WIRE_LONG_BENCHES) --corner $(WIRE_CORNERS) --at wire=$(WIRE_AT) -j $(WIRE_JOBS) --out $(BUILD)/wire2_long
+	$(BUILD)/bin/wire_table --limits signoff/lane.limits.toml,signoff/lane.toml,benches/long.toml \
 	    --values $(BUILD)/wire2/spec/values.csv,$(BUILD)/wire2_long/spec/values.csv$(if $(WIRE1_VALUES),$(comma)$(WIRE1_VALUES)) \
 	    --command "make wire2 WIRE_BENCHES='$(WIRE_BENCHES)' WIRE_LONG_BENCHES='$(WIRE_LONG_BENCHES)' WIRE_CORNERS=$(WIRE_CORNERS)$(if $(WIRE1_VALUES), WIRE1_VALUES=$(WIRE1_VALUES))" \
 	    --plot $(BUILD)/plots/wire_margin.dat > $(BUILD)/wire2/wire_load.table
@@ -210,16 +210,18 @@ ci-table: $(BUILD)/bin/ci_table
 
 # Long regression: the benches that CI cannot hold, the corner benches at every corner and the flow once,
 # into runs/long.md. signoff sim exits non-zero when a row misses, so its status is ignored here: the table
-# marks every miss, and a figure that no run printed stays blank.
+# marks every miss, and a figure that no run printed stays blank. LONG_FLOW=no leaves the flow out when the
+# logic and its flow scripts have not changed since its last run; the record then says so.
 LONG_BENCHES ?= pi decision offset
 LONG_JOBS ?= $(shell nproc)
+LONG_FLOW ?= yes
 long: all
-	-signoff sim signoff/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff -j $(LONG_JOBS) --out $(BUILD)/long
-	-signoff sim signoff/long.toml flow --corner tt -j 1 --out $(BUILD)/long_flow
+	-signoff sim benches/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff -j $(LONG_JOBS) --out $(BUILD)/long
+	$(if $(filter yes,$(LONG_FLOW)),-signoff sim benches/long.toml flow --corner tt -j 1 --out $(BUILD)/long_flow)
 	{ echo "# Long regression"; echo; \
-	  echo "Written by \`make long\` (\`signoff sim signoff/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff\` and \`signoff sim signoff/long.toml flow --corner tt\`) with meas/tools/ci_table.cpp, at commit $$(git rev-parse --short HEAD). \"schematic\" is transistors with estimated wire loads, \"model\" the link model with the Verilated logic, \"routed logic\" the flow's routed database."; \
-	  echo; $(BUILD)/bin/ci_table --measured --limits signoff/lane.limits.toml,signoff/long.toml \
-	      --values $(BUILD)/long/spec/values.csv,$(BUILD)/long_flow/spec/values.csv; } > runs/long.md
+	  echo "Written by \`make long LONG_FLOW=$(LONG_FLOW)\` (\`signoff sim benches/long.toml $(LONG_BENCHES) --corner tt,ss,ss_cold,ff\`$(if $(filter yes,$(LONG_FLOW)), and \`signoff sim benches/long.toml flow --corner tt\`)) with meas/tools/ci_table.cpp, at commit $$(git rev-parse --short HEAD). \"schematic\" is transistors with estimated wire loads, \"model\" the link model with the Verilated logic, \"routed logic\" the flow's routed database.$(if $(filter yes,$(LONG_FLOW)),, The flow was not run, so its rows are blank here.)"; \
+	  echo; $(BUILD)/bin/ci_table --measured --limits signoff/lane.limits.toml,benches/long.toml \
+	      --values $(BUILD)/long/spec/values.csv$(if $(filter yes,$(LONG_FLOW)),$(comma)$(BUILD)/long_flow/spec/values.csv); } > runs/long.md
 
 # Stock OpenROAD flow for rx_top on asap7, and a picture of the routed logic
 FLOW_WORK := $(BUILD)/flow
@@ -243,7 +245,7 @@ flow-plot: $(FLOW_ODB)
 
 # Crossed corners: each block's shortest bench at the crossings of the specification's ranges that no
 # locked corner covers, into the generated section of runs/crossed_corners.md. Each entry of
-# CROSSED_CORNERS names a corner of signoff/crossed.toml and the locked corner whose restricted rows it
+# CROSSED_CORNERS names a corner of benches/crossed.toml and the locked corner whose restricted rows it
 # takes. signoff sim exits non-zero when a row misses, so its status is recorded, not obeyed.
 CROSSED_BENCHES ?= rl ctle thr pi decision
 CROSSED_CORNERS ?= ff_hot_lowv=ff ss_lowrc=ss ss_cold_lowrc=ss_cold ff_highrc=ff
@@ -260,15 +262,15 @@ crossed: all
 	@for bench in $(CROSSED_BENCHES); do \
 	    echo "crossed: $$bench at $(CROSSED_NAMES)"; \
 	    status=0; \
-	    /usr/bin/time -f "%U %S" -o $(CROSSED_OUT)/$$bench.time signoff sim signoff/crossed.toml $$bench \
+	    /usr/bin/time -f "%U %S" -o $(CROSSED_OUT)/$$bench.time signoff sim benches/crossed.toml $$bench \
 	        --corner $(CROSSED_NAMES) -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/$$bench || status=$$?; \
 	    echo "$$bench $$status $$(tail -1 $(CROSSED_OUT)/$$bench.time)" >> $(CROSSED_OUT)/cpu.txt; \
 	done
 	$(BUILD)/bin/ci_table --corners $(CROSSED_MAP) --benches $(subst $(space),$(comma),$(strip $(CROSSED_BENCHES))) \
-	    --limits signoff/lane.limits.toml,signoff/lane.toml,signoff/long.toml \
+	    --limits signoff/lane.limits.toml,signoff/lane.toml,benches/long.toml \
 	    --values $$(ls $(CROSSED_OUT)/*/spec/values.csv | paste -sd, -) > $(CROSSED_OUT)/table.md
 	{ echo "<!-- make crossed: begin -->"; echo; \
-	  echo "Written by \`make crossed\` at commit $$(git rev-parse --short HEAD), with \`CROSSED_JOBS=$(CROSSED_JOBS)\`. Each bench ran as \`signoff sim signoff/crossed.toml BENCH --corner $(CROSSED_NAMES) -j $(CROSSED_JOBS)\`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners ($(CROSSED_MAP)), and elsewhere its figure is marked \"not held\". A row that a bench did not print where it holds reads \"missing\"."; \
+	  echo "Written by \`make crossed\` at commit $$(git rev-parse --short HEAD), with \`CROSSED_JOBS=$(CROSSED_JOBS)\`. Each bench ran as \`signoff sim benches/crossed.toml BENCH --corner $(CROSSED_NAMES) -j $(CROSSED_JOBS)\`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners ($(CROSSED_MAP)), and elsewhere its figure is marked \"not held\". A row that a bench did not print where it holds reads \"missing\"."; \
 	  echo; echo "| Bench | CPU (s) | signoff sim exit status |"; echo "|---|---|---|"; \
 	  awk '{ printf "| %s | %.0f | %s |\n", $$1, $$3 + $$4, $$2 }' $(CROSSED_OUT)/cpu.txt; \
 	  echo; cat $(CROSSED_OUT)/table.md; echo; echo "<!-- make crossed: end -->"; } > $(CROSSED_OUT)/section.md

@@ -240,7 +240,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 52
      - The whole CI took 258 CPU-minutes on 8 cores and did not finish within 120 minutes on the 2-core CI machine. The flow's detailed router alone took about 55 CPU-minutes on one core.
      - serious
-     - Each bench was cut where its figures stayed within their resolution (about a fifth in all), and the interpolator, decision, mismatch and flow benches moved to the long regression (``signoff/long.toml``, ``make long``), whose locked rows stand in ``signoff/pending`` with their figures.
+     - Each bench was cut where its figures stayed within their resolution (about a fifth in all), and the interpolator, decision, mismatch and flow benches moved to the long regression (``benches/long.toml``, ``make long``), whose locked rows stand in ``signoff/pending`` with their figures.
      - ``runs/signoff_ci_round7.md`` (115.7 CPU-minutes, 28.3 minutes wall) and ``runs/long.md``. Pending: the CI's cost (ci_cost).
    * - 53
      - ``zero_in`` had no input delay in the flow's constraints, so its paths into the deserialiser were never timed.

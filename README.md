@@ -85,7 +85,7 @@ CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and V
 
 ### Sign-off and the long regression
 
-The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `signoff/long.toml`. Both configurations include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
+The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `benches/long.toml`. Both configurations include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
 
     make long
 

@@ -297,7 +297,7 @@ Table: figures of the CI sign-off run of round 7 (`runs/signoff_ci_round7.md`), 
 | thr_power | schematic | thr.dac_power_uw | 38.19 | 31.05 | 30.41 | 48.48 | at most 100 uW |
 | trim_centre | model | model.trim_largest_code | 1 | | | | at most 4 codes |
 
-The interpolator, decision-path, mismatch and flow benches run in the long regression (`make long`, `signoff/long.toml`).
+The interpolator, decision-path, mismatch and flow benches run in the long regression (`make long`, `benches/long.toml`).
 
 Table: figures of the long regression at commit 66ebd3d (`runs/long.md`).
 

@@ -239,7 +239,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 |---|---|---|
 | The round-4 CI run ended SIGNOFF FAIL on three pending rows (prbs_bits, model_agreement, xtalk_loss). | With the gated trim and the retimed interpolator the lane trained at ff for the first time, and those rows, which had stood for ff, no longer failed anywhere. | The three rows came off the pending list; prbs_errors carries the ff figure (1 error in 136 bits). |
 | That run took 176.8 CPU-minutes against 150. | The offset bench's warm-up and finer trims search doubled its cost, the lane ran its full deck at ff, and the lane and model benches each measured the same block characterisation at every corner (6.5 to 9 CPU-minutes a corner). | First fixed by a cache under build/cache that let one bench take the other's characterisation. That was reverted, because benches share no results and the key left out the channel's files: each bench measures its own blocks, and the decks were made cheaper instead (see Cost without a shared cache). |
-| The round-6 CI run did not finish within CI's 120 minutes on the 2-core CI machine: its sign-off alone took 6,768 s there. | 257.9 CPU-minutes on this machine: the flow's detailed router (about 55 CPU-minutes on one core, which also set the wall time), the block characterisation in the lane and model benches at every corner, and the mismatch, decision and interpolator benches (about 40, 19 and 13 CPU-minutes). Each bench's cost was cut only where its figures stayed within their resolution, which saved about a fifth. | The interpolator, decision, mismatch and flow benches moved to the long regression (`signoff/long.toml`, `make long`, `runs/long.md`), and their locked rows stand in `signoff/pending` with their latest figures. CI keeps the lane, model, block, logic and reset benches and the four planted faults (`runs/signoff_ci_round7.md`). |
+| The round-6 CI run did not finish within CI's 120 minutes on the 2-core CI machine: its sign-off alone took 6,768 s there. | 257.9 CPU-minutes on this machine: the flow's detailed router (about 55 CPU-minutes on one core, which also set the wall time), the block characterisation in the lane and model benches at every corner, and the mismatch, decision and interpolator benches (about 40, 19 and 13 CPU-minutes). Each bench's cost was cut only where its figures stayed within their resolution, which saved about a fifth. | The interpolator, decision, mismatch and flow benches moved to the long regression (`benches/long.toml`, `make long`, `runs/long.md`), and their locked rows stand in `signoff/pending` with their latest figures. CI keeps the lane, model, block, logic and reset benches and the four planted faults (`runs/signoff_ci_round7.md`). |
 | The first `make long` ran the flow four times, once for each corner, and three of the runs were stopped by hand. | `signoff sim` with a list of corners runs a bench without corners at each of them. | The target runs the corner benches at every corner and the flow once, at tt, into its own folder (`runs/long.md`). |
 
 ## Cost without a shared cache
@@ -284,5 +284,5 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 
 | What failed | Cause | Fix |
 |---|---|---|
-| `signoff sim --at rfac=0.85 --at cfac=0.90` stopped on the rl, ctle, thr and pi benches ("the deck of bench rl never uses {rfac}"), so the passive crossings were first run by hand. | signoff checks that a deck names each parameter that `--at` sets, and these decks use rfac only through their cells. | The crossings are `[[corner]]` entries of `signoff/crossed.toml`, whose rfac and cfac signoff passes to the cells as it does for the locked corners, and `make crossed` runs them (`runs/crossed_corners.md`). |
+| `signoff sim --at rfac=0.85 --at cfac=0.90` stopped on the rl, ctle, thr and pi benches ("the deck of bench rl never uses {rfac}"), so the passive crossings were first run by hand. | signoff checks that a deck names each parameter that `--at` sets, and these decks use rfac only through their cells. | The crossings are `[[corner]]` entries of `benches/crossed.toml`, whose rfac and cfac signoff passes to the cells as it does for the locked corners, and `make crossed` runs them (`runs/crossed_corners.md`). |
 | The interpolator's largest step is 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90. | The converter's delay follows the slope and swing of the interpolator's output, and the swing falls with rfac while the tail current stays fixed. Up to 2.4 ps of a ck0 step is the converter's delay. | Open. The interpolator's linearity work (design review finding 38) is to make the converter's delay independent of the interpolator's edge. |

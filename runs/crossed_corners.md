@@ -15,17 +15,17 @@ A row that the locked limits hold at some corners only (the slow corners, for th
 
     make crossed CROSSED_JOBS=1
 
-The target runs `signoff sim signoff/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc` for each bench in turn, and then replaces the generated section below with the new figures. `CROSSED_BENCHES` (default `rl ctle thr pi decision`) picks the benches, `CROSSED_CORNERS` the crossings with the locked corner that each takes its rows from, and `CROSSED_JOBS` the parallel runs of one bench. A rerun of one block after a circuit change, such as `make crossed CROSSED_BENCHES=ctle`, rewrites the section with that bench alone, so compare it with the committed section through `git diff`.
+The target runs `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc` for each bench in turn, and then replaces the generated section below with the new figures. `CROSSED_BENCHES` (default `rl ctle thr pi decision`) picks the benches, `CROSSED_CORNERS` the crossings with the locked corner that each takes its rows from, and `CROSSED_JOBS` the parallel runs of one bench. A rerun of one block after a circuit change, such as `make crossed CROSSED_BENCHES=ctle`, rewrites the section with that bench alone, so compare it with the committed section through `git diff`.
 
-`signoff/crossed.toml` includes `signoff/lane.toml` and `signoff/long.toml`, so the benches, cells and rows are exactly those of CI and of the long regression, and it adds the crossings as its own `[[corner]]` entries. signoff passes their rfac and cfac to the cells as it does for the locked corners. The benches cover these blocks:
+`benches/crossed.toml` includes `signoff/lane.toml` and `benches/long.toml`, so the benches, cells and rows are exactly those of CI and of the long regression, and it adds the crossings as its own `[[corner]]` entries. signoff passes their rfac and cfac to the cells as it does for the locked corners. The benches cover these blocks:
 
 | Bench | Blocks | Cost a crossing (CPU-s, this run) |
 |---|---|---|
 | rl | bias, pad_esd, term, ctle | 0.5 |
 | ctle | bias, term, ctle | 0.5 |
 | thr | bias, pad_esd, term, ctle, thr_dac, six clocked slicers with trim_dac, xor_dec | 63 |
-| pi | pi, cml2cmos, clkbuf, from `signoff/long.toml` | 294 |
-| decision | thr_dac, slicer, trim_dac, xor_dec, clkbuf, div2, demux, from `signoff/long.toml` | 275 |
+| pi | pi, cml2cmos, clkbuf, from `benches/long.toml` | 294 |
+| decision | thr_dac, slicer, trim_dac, xor_dec, clkbuf, div2, demux, from `benches/long.toml` | 275 |
 
 The bias cell is in rl, ctle and thr. The pi and decision benches take their reference currents from their own sources, as in the long regression.
 
@@ -33,7 +33,7 @@ The bias cell is in rl, ctle and thr. The pi and decision benches take their ref
 
 <!-- make crossed: begin -->
 
-Written by `make crossed` at commit f6643dd, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim signoff/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
+Written by `make crossed` at commit f6643dd, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
 
 | Bench | CPU (s) | signoff sim exit status |
 |---|---|---|
@@ -127,4 +127,4 @@ The short load resistors lift the CTLE's output common mode by 51 to 56 mV at th
 
 ## Earlier runs
 
-The previous record ran the two passive crossings with plain ngspice, because `signoff sim --at rfac=...` stops with "the deck of bench rl never uses {rfac}, which this row or its corners set" on decks that use rfac only through their cells, and it did not run ss_cold_lowrc or the decision bench at the passive crossings. The corners of `signoff/crossed.toml` reproduce those runs: 11.258 dB return loss at ff_highrc, 4.705 dB peaking and 9.764 mV thr_cm at ss_lowrc, 4.118 and 4.069 ps largest steps at ss_lowrc and ff_highrc, and the decision bench's figures at ff_hot_lowv within 0.06 ps.
+The previous record ran the two passive crossings with plain ngspice, because `signoff sim --at rfac=...` stops with "the deck of bench rl never uses {rfac}, which this row or its corners set" on decks that use rfac only through their cells, and it did not run ss_cold_lowrc or the decision bench at the passive crossings. The corners of `benches/crossed.toml` reproduce those runs: 11.258 dB return loss at ff_highrc, 4.705 dB peaking and 9.764 mV thr_cm at ss_lowrc, 4.118 and 4.069 ps largest steps at ss_lowrc and ff_highrc, and the decision bench's figures at ff_hot_lowv within 0.06 ps.
