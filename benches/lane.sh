@@ -21,8 +21,10 @@ main_bits=200
 neighbour_seeds=0x1234,0x4321
 # With no source breakpoints in the main deck, this cap sets nearly every step.
 # A 5 ps cap stopped the ff deck at a clock edge ("timestep too small"). The kit's BSIM-CMG devices have
-# no voltage limiting, and a step that failed there never recovered. With 4 ps every corner runs to the end.
+# no voltage limiting, and a step that failed there never recovered. With the trim pair on the slicers' tails
+# the ff deck also stops at 4 ps, so a deck that stops at a too-small step runs once more at 3 ps.
 max_step=4e-12
+retry_step=3e-12
 
 fail() { echo "lane: $*" >&2; exit 1; }
 log() { echo "lane: $*" >&2; }
@@ -123,6 +125,18 @@ DECK
 } > main.sp
 log "ngspice main, to $stop s"
 /usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
+
+# Rerun a deck that stopped at a too-small step once with the finer cap, and count both runs' CPU
+if grep -qi "timestep too small" main.log && ! grep -q "^run_finished" main.log; then
+    log "ngspice main stopped at a too-small step, rerunning with a $retry_step s cap"
+    mv main.log main_stopped.log
+    mv main.cpu main_stopped.cpu
+    sed -i "s/^tran 1p $stop 0 $max_step\$/tran 1p $stop 0 $retry_step/" main.sp
+    grep -q "^tran 1p $stop 0 $retry_step\$" main.sp || fail "could not set the finer step in $work/main.sp"
+    /usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
+    awk 'NR == FNR { u = $1; s = $2; next } { print $1 + u, $2 + s }' main_stopped.cpu main.cpu > main_both.cpu
+    mv main_both.cpu main.cpu
+fi
 grep -q "^run_finished" main.log || fail "ngspice main did not finish, see $work/main.log"
 ! grep -qiE "^error|simulation interrupted|timestep too small" main.log || fail "ngspice main reported an error, see $work/main.log"
 
