@@ -26,7 +26,11 @@ lsb_mv=4
 # Pulse runs: each line's window 52 UI, samples every 1.25 ps over 48 UI. The eight clocked slicers on the
 # CTLE start at 175 ps, so the first launch waits 500 ps, and each pulse loses the mean of the two clock
 # periods before its launch at its own phase, which takes out their periodic kickback.
+# Only the victim and neighbour 1 are launched, and neighbour 2 takes neighbour 1's pulse. The channel is
+# mirror-symmetric, and the two neighbours' pulses of the three-line runs agree within the pulses'
+# resolution at every corner (runs/blocks.md, "Slicer-loaded pulse decks").
 pulse_window_ui=52
+pulse_lines=2
 pulse_count=2400
 pulse_step=1.25e-12
 pulse_lead_ps=500
@@ -90,7 +94,7 @@ figure() {
 
 # Pulse responses at each CTLE code; the CTLE's offsets and common mode at code 0's operating point
 tool pulse_drive "$bin/blocks" pulse-drive --ui-ps "$ui_ps" --window-ui "$pulse_window_ui" --lead-ps "$pulse_lead_ps" \
-    --out pulse_drive.inc
+    --lines "$pulse_lines" --out pulse_drive.inc
 launch=$(figure launch pulse_drive.out)
 for code in 0 1 2 3; do
     control="set wr_singlescale

@@ -69,17 +69,27 @@ std::vector<double> pin_levels(int width, int value, double high) {
     return levels;
 }
 
-std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead) {
-    const char* lines[] = {"v", "1", "2"};
+std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead, int lines) {
+    if (lines < 2 || lines > 3)
+        throw std::invalid_argument("the pulse runs launch two or three lines");
+    const char* names[] = {"v", "1", "2"};
     const double ramp = 25e-12;
     std::ostringstream text;
     text.precision(9);
     launches.clear();
     for (int n = 0; n < 3; ++n) {
+        const std::string name = names[n];
+
+        // Hold a line that is not launched at its idle level
+        if (n >= lines) {
+            text << "Vt" << name << "p s" << name << "p 0 0.35\n";
+            text << "Vt" << name << "n s" << name << "n 0 0.35\n";
+            continue;
+        }
+
         // One UI of +1, 0.3 V on each open-circuit leg about 0.35 V, 25 ps ramps
         const double t = lead + ui + n * window;
         launches.push_back(t);
-        const std::string name = lines[n];
         text << "Vt" << name << "p s" << name << "p 0 PWL(0 0.35 " << t << " 0.35 " << t + ramp << " 0.65 " << t + ui
              << " 0.65 " << t + ui + ramp << " 0.35)\n";
         text << "Vt" << name << "n s" << name << "n 0 PWL(0 0.35 " << t << " 0.35 " << t + ramp << " 0.05 " << t + ui

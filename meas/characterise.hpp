@@ -21,8 +21,9 @@ struct CtleChoice {
 };
 CtleChoice choose_ctle(const std::vector<Figures>& pulses, double lsb_mv);
 
-// Single-UI pulses on the victim, then neighbour 1, then neighbour 2, one window apart from the lead and one UI on
-std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead = 0.0);
+// Single-UI pulses on the victim, then neighbour 1, then neighbour 2, one window apart from the lead and one UI on.
+// With two lines neighbour 2 stays idle.
+std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead = 0.0, int lines = 3);
 
 // Pin levels of a bus value, most significant bit first
 std::vector<double> pin_levels(int width, int value, double high);

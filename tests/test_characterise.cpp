@@ -75,6 +75,15 @@ TEST_CASE("pulse drive places one UI on each line one window apart") {
     near(launches[0], 562.5e-12, 1e-18, "victim after the lead");
     near(launches[2] - launches[0], 6.5e-9, 1e-18, "windows kept");
     check(led.find("Vtvp svp 0 PWL(0 0.35 5.625e-10 0.35 ") != std::string::npos, "victim's plus leg: " + led);
+
+    // Two lines leave neighbour 2 idle and keep the first two launches
+    const auto two = gyre::pulse_drive(62.5e-12, 3.25e-9, launches, 500e-12, 2);
+    check(launches.size() == 2, "two launches");
+    near(launches[1], 562.5e-12 + 3.25e-9, 1e-18, "neighbour 1 one window on");
+    check(two.find("Vt2p s2p 0 0.35\n") != std::string::npos && two.find("Vt2n s2n 0 0.35\n") != std::string::npos,
+          "neighbour 2 idle: " + two);
+    check(two.find("Vt1p s1p 0 PWL(0 0.35 3.8125e-09 ") != std::string::npos, "neighbour 1's plus leg: " + two);
+    throws([&] { gyre::pulse_drive(62.5e-12, 3.25e-9, launches, 0.0, 1); }, "one line");
 }
 
 TEST_CASE("DAC decks and curve") {

@@ -28,20 +28,25 @@ int main(int argc, char** argv) {
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"pulses", "lsb-mv", "vdd", "sources", "control", "log", "d-code", "e-code", "at",
-                                     "out", "corner", "figures", "ui-ps", "pulse-step-ps", "window-ui", "lead-ps"},
+                                     "out", "corner", "figures", "ui-ps", "pulse-step-ps", "window-ui", "lead-ps", "lines"},
                                     {});
 
         if (step == "pulse-drive") {
-            // Write the three lines' pulses and give their launch times and the run's end
+            // Write the lines' pulses and give the three lines' launch times and the run's end
             const double ui = options.number("ui-ps") * 1e-12;
             const double window = options.number("window-ui") * ui;
             const double lead = options.number("lead-ps", 0.0) * 1e-12;
+            const long lines = options.count("lines", 3);
             if (!(lead >= 0))
                 throw std::invalid_argument("the lead must not be negative");
             std::vector<double> launches;
-            gyre::write_text(options.text("out"), gyre::pulse_drive(ui, window, launches, lead));
-            std::printf("launch = %.9g,%.9g,%.9g\n", launches[0], launches[1], launches[2]);
-            gyre::print_figure("stop", launches[0] + 3 * window);
+            gyre::write_text(options.text("out"), gyre::pulse_drive(ui, window, launches, lead, static_cast<int>(lines)));
+
+            // With two lines, neighbour 2 is read from neighbour 1's launch, the channel's mirror image
+            const double second = launches.size() == 3 ? launches[2] : launches[1];
+            std::printf("launch = %.9g,%.9g,%.9g\n", launches[0], launches[1], second);
+            gyre::print_figure("lines", static_cast<double>(lines));
+            gyre::print_figure("stop", launches.back() + window);
         } else if (step == "ctle") {
             // Choose the CTLE code and the working thresholds
             const auto choice = gyre::choose_ctle(read_pulses(options), options.number("lsb-mv"));
