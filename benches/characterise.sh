@@ -27,8 +27,7 @@ lsb_mv=4
 # CTLE start at 175 ps, so the first launch waits 500 ps, and each pulse loses the mean of the two clock
 # periods before its launch at its own phase, which takes out their periodic kickback.
 # Only the victim and neighbour 1 are launched, and neighbour 2 takes neighbour 1's pulse. The channel is
-# mirror-symmetric, and the two neighbours' pulses of the three-line runs agree within the pulses'
-# resolution at every corner (runs/blocks.md, "Slicer-loaded pulse decks").
+# mirror-symmetric, and the two neighbours' pulses of three-line runs agree within 0.34 mV at every corner.
 pulse_window_ui=52
 pulse_lines=2
 pulse_count=2400

@@ -208,7 +208,7 @@ Every lane row is met at tt. The whole lane bench took 728 CPU seconds, 332 s of
 
 | Measurement | How | Accuracy |
 |---|---|---|
-| Pulse responses | One deck a CTLE code, a single UI of +1 on the victim, then neighbour 1, then neighbour 2, each 52 UI apart; `tran 2.5p`; the quiet level over the 40 ps before each launch is removed; samples every 1.25 ps over 48 UI | within 0.45 mV of a 1 ps run at tt |
+| Pulse responses | One deck a CTLE code with the eight clocked slicers on the CTLE, a single UI of +1 on the victim, then on neighbour 1, 52 UI apart; neighbour 2 takes neighbour 1's pulse; `tran 2.5p`; the mean of the two clock periods before each launch, at each sample's phase, is removed; samples every 1.25 ps over 48 UI | within 0.45 mV of a 1 ps run at tt (capacitor loads); neighbour 2 within 0.34 mV of its own launch at every corner ("Slicer-loaded pulse decks") |
 | CTLE offsets and output common mode | operating point of the code 0 deck, cal low and high | exact for the undrawn lane |
 | Slicer trip points | bisection, 8 runs, one test a run in the cycle after a set; 15 codes of the upper data and error slicers, 3 of the lower; each bracket spans 40 mV below and 60 mV above the reference difference, widened 3 mV a trim step on the side the trim moves the trip, and the set lies 3 mV a step lower still at every code | 0.2 mV at trim 0, 0.4 mV at code 31, plus the slicer's memory |
 | Offsets | mean of the trip points after a -50 mV and a +50 mV set, trim 0, at the working threshold | 0.03 mV bisection, plus the memory's asymmetry |
@@ -489,3 +489,109 @@ The lane's training reads the same curve to within its code steps, and picks the
 ### Why the lane bench's characterisation cost more
 
 In the CI run the lane bench's characterisation took 519 to 608 CPU-s and the model bench's 447 to 519 s, with the same decks (they differ only in their folder paths) and the same `model.params` byte for byte at every corner. The lane bench measured its blocks first, from 23:19 to about 23:30, when every bench of the sign-off run had just started, and the model bench from 23:33 to 23:43. Each small deck took 1.2 to 1.8 times as long in the lane bench, while the clock decks, which ran last (23:26 to 23:30), took about the same in both. Rerun side by side on this machine at tt at commit b160424, the two characterisations took 536.4 s (lane) and 543.9 s (model). The difference is the machine's load when each bench ran, not its work.
+
+## Slicer-loaded pulse decks
+
+The pulse decks now load the CTLE with its eight clocked slicers and the threshold DAC's common-mode sense, as the lane does, in place of 6 fF capacitors. With the earlier 62-device trims the four decks took 629 CPU-s at tt and 639 s at ff. With the 18-device trim (a 3-fin pair on the slicer's tail, `runs/trim.md`) each deck holds about 370 devices, of which the eight slicers with their trims are 344.
+
+Every deck below runs under `signoff sim` or by hand with `ngspice -b` on copies of run-folder decks in `/work/scratch/cost/diag`, with `rusage all` in the control block where stated. All figures are from the schematic, except the model's rows, which come from the model with each run's own `model.params`.
+
+### Where the time goes
+
+`rusage all` on the tt code 0 deck (three lines, stopped at 10.31 ns):
+
+| Figure | Value |
+|---|---|
+| Time points, accepted / rejected | 4,177 / 5 |
+| Transient iterations | 15,182 (3.6 a point) |
+| Analysis time (s) | 72.5 |
+| Of which device load (s) | 59.9 |
+| Factor and solve (s) | 6.0 |
+
+The 2.5 ps step cap sets the time points (10.31 ns / 2.5 ps = 4,125), and the slicers' devices take most of the load time. A deck's cost therefore follows its length and its device count, not its tolerances.
+
+### Two lines a deck
+
+The channel is mirror-symmetric, so neighbour 2's pulse is neighbour 1's. Each deck now launches only the victim and neighbour 1 (`blocks pulse-drive --lines 2`), holds neighbour 2's far-end sources at their idle 0.35 V, and stops one window after neighbour 1's launch (7.06 ns instead of 10.31 ns). The tool prints neighbour 1's launch for neighbour 2, so `pulses` cuts the same samples for both names and the parameter file keeps all three lines.
+
+The run up to neighbour 1's window is the same circuit with the same sources and the same 2.5 ps cap, so the victim's and neighbour 1's pulses are identical to the three-line deck's to the last printed digit (checked at tt and ff). Only neighbour 2 moves, by the difference between the two neighbours in the three-line decks. That difference was measured once at every corner from three-line decks with the present circuits (tt and ff from the model bench's base runs, ss and ss_cold by hand from copies of the tt decks with each corner's header):
+
+| Corner | Largest difference between the two neighbours' pulses, codes 0 / 1 / 2 / 3 (mV) | Neighbour 1's peak, code 0 / 3 (mV) |
+|---|---|---|
+| tt | 0.340 / 0.201 / 0.258 / 0.325 | 3.76 / 9.12 |
+| ss | 0.210 / 0.209 / 0.199 / 0.177 | 3.89 / 8.47 |
+| ss_cold | 0.266 / 0.252 / 0.246 / 0.242 | 4.07 / 10.22 |
+| ff | 0.266 / 0.233 / 0.236 / 0.248 | 3.72 / 9.08 |
+
+Every difference lies within the pulses' 0.45 mV. It is larger than the 0.12 mV of the capacitor-loaded decks because the slicers' kickback depends on their decisions, and the zero slicers decide on the residual near 0 V, so the periodic baseline does not remove all of it. Over the second half of each window the two neighbours' lines and the victim's each carry about 0.2 to 0.3 mV of it.
+
+### Runs
+
+Before is the tree at 77d0059 (leaner trim, three lines), after is this bench (two lines), each run as
+
+    /usr/bin/time -f "cpu %U+%S s wall %e s" signoff sim signoff/lane.toml model --corner C -j 1 --out /work/scratch/cost/RUN
+
+with RUN base_tt, base_ff, final_tt and final_ff. The after runs were made from a copy of the tree with this bench's files. Other benches loaded the machine throughout, and the load changed between runs: decks that did not change took 0.6 to 1.9 times as long from one run to another. The deck times therefore do not compare across runs, and the change's own saving was measured with the tt code 0 deck in both forms, run side by side (`/work/scratch/cost/diag`, `p3.sp` and `p2.sp`).
+
+| Run | Pulses (s) | DAC curve and E step (s) | Trip points (s) | Sampling instant (s) | Settle and decide (s) | Interpolator sweep (s) | All decks (s) | Whole bench (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, before (`base_tt`) | 320.9 | 5.0 | 85.9 | 12.6 | 31.8 | 64.1 | 520.4 | 562.8 |
+| tt, after (`final_tt`) | 221.6 | 3.5 | 78.1 | 10.8 | 29.0 | 55.9 | 398.8 | 431.5 |
+| ff, before (`base_ff`) | 314.8 | 5.1 | 144.7 | 12.1 | 24.6 | 38.4 | 539.7 | 564.5 |
+| ff, after (`final_ff`) | 210.0 | 3.0 | 199.6 | 22.5 | 49.7 | 66.5 | 551.4 | 584.2 |
+
+The decks are the sums of each run's `deck_times.txt`, including the failed 5 ps attempts of the first trip and sampling-instant rounds at ff, which rerun at `tran 2p` in both runs. The whole bench is user plus system CPU from `/usr/bin/time`. The after run at ff met a heavier load than its before run (the unchanged searches took 1.4 to 2 times as long), so its total says nothing about the change.
+
+Side by side, the tt code 0 deck in both forms:
+
+| Deck | Time points | Transient iterations | Analysis time (s) | CPU (s) |
+|---|---|---|---|---|
+| Three lines (`p3.sp`), stop 10.31 ns | 4,182 | 15,182 | 93.7 | 95.3 |
+| Two lines (`p2.sp`), stop 7.06 ns | 2,866 | 10,406 | 73.7 | 76.8 |
+
+The two-line deck does 68.5% of the work of the three-line one (points and iterations alike). The CPU ratio of this pair (0.81) carries the load's scatter, while the model bench's pulse decks at tt, run under about the same load (the unchanged interpolator sweep took 64.1 s and 55.9 s), took 221.6 s against 320.9 s (0.69). The two-line decks therefore save about 100 CPU-s a characterisation at tt and ff under this machine's usual load.
+
+### Figures
+
+`model.params` of each after run differs from its before run only in the four `pulse_neighbour2_ctle*_mv` lines, by the differences in the table above. Every other line, the trip points and the headline figures are the same to the last digit at tt and ff.
+
+| Row | tt before / after | ff before / after |
+|---|---|---|
+| model_lock_plus, model_lock_minus | 1, 1 / 1, 1 | 1, 1 / 1, 1 |
+| model_errors_plus | 0 / 0 | 3 / 4 |
+| model_errors_minus | 0 / 0 | 13 / 16 |
+| model_bits_plus, model_bits_minus (10^6) | 12.252, 12.251 / 12.252, 12.252 | 12.252, 12.251 / 12.252, 12.252 |
+| model_ppm | 200 / 200 | 200 / 200 |
+| eyescan_agreement (%) | 33.33 / 29.22 | 51.39 / 50.04 |
+| ber (-log10) | 35.74 / 44.93 | 7.85 / 8.18 |
+| trim_centre (codes) | 2 / 2 | 2 / 2 |
+
+Only the neighbours' pulses moved, by at most 0.34 mV on a sample, and the model's rows moved with them. As recorded under "Model rows", the model's counts move by a factor of two with changes of this size, so they do not rank the two forms.
+
+### Cost in CI
+
+The CI run at commit 823bbb3 (102.8 CPU-minutes, `runs/signoff_ci_round7.md`) ran the characterisation nine times (the lane and model benches at four corners, and the model bench once more in the slicer_pair_fins fault) with the 62-device trims and capacitor-loaded pulse decks. Its decks, from that run's `deck_times.txt`, took 3,345 CPU-s in all, 31 to 39 s of each in the pulse decks and 190 to 234 s in the trip decks.
+
+The estimate below takes each corner's characterisation from the after runs above, whose unchanged interpolator sweep took about as long as the CI run's (44 to 68 s). ss and ss_cold were not run through the bench with the new trim and pulse decks; their figures are the CI run's decks with the pulse decks replaced by 220 s and the trip, sampling-instant and settle-and-decide decks scaled by their tt ratios after to CI (0.37, 0.72 and 0.71).
+
+| Characterisation | CI run (s) | Estimate now (s) |
+|---|---|---|
+| tt, model, lane and fault | 361.5, 363.9, 369.6 | 399 each |
+| ss, model and lane | 344.7, 364.1 | about 390 each |
+| ss_cold, model and lane | 355.1, 381.1 | about 400 each |
+| ff, model and lane | 410.6, 394.7 | 440 (from `base_ff`) to 551 (`final_ff`) each |
+| All nine | 3,345 | 3,650 to 3,870 |
+
+CI would then take about 108 to 112 CPU-minutes, 5 to 9 more than the CI run. With three-line decks it would take about 15 CPU-minutes more. The leaner trim pays for part of the slicer-loaded decks (the tt trip decks take 78 s against 209 s in the CI run), but at ff every trip round still reruns at `tran 2p` after the first round stops at the first clock edge, and those decks take 145 to 200 s. The estimate carries the load's scatter of up to a third, and it is not a measured CI run.
+
+### Attempts that were dropped
+
+**A looser relative tolerance.** The three-line tt code 0 deck with `.option reltol=3e-3` took 14,579 transient iterations against 15,182 (4% fewer) and 77.7 s of analysis against 72.5 s, within the load's scatter. It moved the lines by up to 0.24 mV and the derived figures more (residual 0.56 mV, opening 1.12 mV, outer phase one sample), for no saving.
+
+**Gear integration.** The two-line tt code 0 deck with `.option method=gear` took 2,870 time points and 10,557 iterations, as the trapezoidal rule does (2,866 and 10,406), because the step cap sets the points. It moved the victim's pulse by up to 0.41 mV, its residual by 0.99 mV and its opening by 2.06 mV. Dropped.
+
+**Fewer knots in the trim curve.** The trim's ladders step its pair's gates by equal voltages, so the curve is nearly straight, and the trip decks could measure the upper data and error slicers at magnitudes 0, 8 and 31 of each sign and the two check codes only (17 slicers a deck instead of 33). Rebuilt from the base runs' trip points, the three-knot tables lie within 0.21 and 0.34 mV (hi, err) of the seven-knot tables at tt and within 0.22 and 0.21 mV at ff. It was run with the two-line pulses as `new_tt` and `new_ff` in `/work/scratch/cost`. At tt every common trip point stayed the same to the last digit, the tables moved by up to 0.34 mV and the largest trim step from 2.161 to 2.313 mV, and the trip decks took 25.1 s against 85.9 s (in a run under a lighter load). At ff the 33-slicer trip decks stop on a too-small step at the first clock edge and rerun every round at `tran 2p`, while the 17-slicer decks passed at 5 ps, so the ff trip points moved by up to 3.2 mV (hi_21), the trim tables by up to 2.0 mV, the error slicer's sampling instant from 2.72 to 4.52 ps and the offsets by up to 0.78 mV, and the model counted 168 and 143 errors against 3 and 13. This is the ff decks' dependence on the time step recorded under "Second cut of the cost". Dropped; the trip decks keep 33 slicers.
+
+### Not run
+
+No change to the slicer netlist was made in these decks. The eight trims at code 0 carry 128 static devices (inverters and switches that only hold the pair's gates), a third of each deck's devices, and a stand-in for them would cut the decks by about a third, but the decks would then no longer load the CTLE with the lane's slicers. `trtol` and `chgtol` were not tried, because the step cap, not the truncation error, sets the time points.
