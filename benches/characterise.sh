@@ -28,7 +28,9 @@ lsb_mv=4
 # periods before its launch at its own phase, which takes out their periodic kickback.
 # Only the victim and neighbour 1 are launched, and neighbour 2 takes neighbour 1's pulse. The channel is
 # mirror-symmetric, and the two neighbours' pulses of three-line runs agree within 0.34 mV at every corner.
+# The runs end with neighbour 1's last sample, 2400 samples of 1.25 ps after its launch.
 pulse_window_ui=52
+pulse_span_ui=48
 pulse_lines=2
 pulse_count=2400
 pulse_step=1.25e-12
@@ -93,7 +95,7 @@ figure() {
 
 # Pulse responses at each CTLE code; the CTLE's offsets and common mode at code 0's operating point
 tool pulse_drive "$bin/blocks" pulse-drive --ui-ps "$ui_ps" --window-ui "$pulse_window_ui" --lead-ps "$pulse_lead_ps" \
-    --lines "$pulse_lines" --out pulse_drive.inc
+    --lines "$pulse_lines" --span-ui "$pulse_span_ui" --out pulse_drive.inc
 launch=$(figure launch pulse_drive.out)
 for code in 0 1 2 3; do
     control="set wr_singlescale

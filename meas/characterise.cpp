@@ -98,6 +98,14 @@ std::string pulse_drive(double ui, double window, std::vector<double>& launches,
     return text.str();
 }
 
+double pulse_stop(const std::vector<double>& launches, double window, double span) {
+    if (launches.empty())
+        throw std::invalid_argument("no launch to end the pulse runs after");
+    if (!(span >= 0) || span > window)
+        throw std::invalid_argument("the samples' span must lie within the window");
+    return launches.back() + (span > 0 ? span : window);
+}
+
 std::string dac_sources() {
     std::ostringstream text;
     for (int bit = 5; bit >= 0; --bit)

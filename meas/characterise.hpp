@@ -25,6 +25,10 @@ CtleChoice choose_ctle(const std::vector<Figures>& pulses, double lsb_mv);
 // With two lines neighbour 2 stays idle.
 std::string pulse_drive(double ui, double window, std::vector<double>& launches, double lead = 0.0, int lines = 3);
 
+// End of the pulse runs: the last line's samples end span after its launch, and no later line needs its quiet
+// window. A span of 0 keeps the whole window.
+double pulse_stop(const std::vector<double>& launches, double window, double span = 0.0);
+
 // Pin levels of a bus value, most significant bit first
 std::vector<double> pin_levels(int width, int value, double high);
 

@@ -84,6 +84,12 @@ TEST_CASE("pulse drive places one UI on each line one window apart") {
           "neighbour 2 idle: " + two);
     check(two.find("Vt1p s1p 0 PWL(0 0.35 3.8125e-09 ") != std::string::npos, "neighbour 1's plus leg: " + two);
     throws([&] { gyre::pulse_drive(62.5e-12, 3.25e-9, launches, 0.0, 1); }, "one line");
+
+    // The runs end with the last line's samples, or with its window
+    near(gyre::pulse_stop(launches, 3.25e-9, 3e-9), 3.8125e-9 + 3e-9, 1e-18, "end of the samples");
+    near(gyre::pulse_stop(launches, 3.25e-9), 3.8125e-9 + 3.25e-9, 1e-18, "end of the window");
+    throws([&] { gyre::pulse_stop(launches, 3.25e-9, 4e-9); }, "span past the window");
+    throws([&] { gyre::pulse_stop({}, 3.25e-9); }, "no launch");
 }
 
 TEST_CASE("DAC decks and curve") {

@@ -28,7 +28,7 @@ int main(int argc, char** argv) {
         const std::string step = argv[1];
         const gyre::Options options(argc - 1, argv + 1,
                                     {"pulses", "lsb-mv", "vdd", "sources", "control", "log", "d-code", "e-code", "at",
-                                     "out", "corner", "figures", "ui-ps", "pulse-step-ps", "window-ui", "lead-ps", "lines"},
+                                     "out", "corner", "figures", "ui-ps", "pulse-step-ps", "window-ui", "lead-ps", "lines", "span-ui"},
                                     {});
 
         if (step == "pulse-drive") {
@@ -46,7 +46,7 @@ int main(int argc, char** argv) {
             const double second = launches.size() == 3 ? launches[2] : launches[1];
             std::printf("launch = %.9g,%.9g,%.9g\n", launches[0], launches[1], second);
             gyre::print_figure("lines", static_cast<double>(lines));
-            gyre::print_figure("stop", launches.back() + window);
+            gyre::print_figure("stop", gyre::pulse_stop(launches, window, options.number("span-ui", 0.0) * ui));
         } else if (step == "ctle") {
             // Choose the CTLE code and the working thresholds
             const auto choice = gyre::choose_ctle(read_pulses(options), options.number("lsb-mv"));

@@ -512,7 +512,7 @@ The 2.5 ps step cap sets the time points (10.31 ns / 2.5 ps = 4,125), and the sl
 
 ### Two lines a deck
 
-The channel is mirror-symmetric, so neighbour 2's pulse is neighbour 1's. Each deck now launches only the victim and neighbour 1 (`blocks pulse-drive --lines 2`), holds neighbour 2's far-end sources at their idle 0.35 V, and stops one window after neighbour 1's launch (7.06 ns instead of 10.31 ns). The tool prints neighbour 1's launch for neighbour 2, so `pulses` cuts the same samples for both names and the parameter file keeps all three lines.
+The channel is mirror-symmetric, so neighbour 2's pulse is neighbour 1's. Each deck now launches only the victim and neighbour 1 (`blocks pulse-drive --lines 2`), holds neighbour 2's far-end sources at their idle 0.35 V, and stops with neighbour 1's last sample, 48 UI after its launch (6.81 ns instead of 10.31 ns, `--span-ui 48`), because no later launch needs the quiet window after it. The tool prints neighbour 1's launch for neighbour 2, so `pulses` cuts the same samples for both names and the parameter file keeps all three lines.
 
 The run up to neighbour 1's window is the same circuit with the same sources and the same 2.5 ps cap, so the victim's and neighbour 1's pulses are identical to the three-line deck's to the last printed digit (checked at tt and ff). Only neighbour 2 moves, by the difference between the two neighbours in the three-line decks. That difference was measured once at every corner from three-line decks with the present circuits (tt and ff from the model bench's base runs, ss and ss_cold by hand from copies of the tt decks with each corner's header):
 
@@ -541,6 +541,8 @@ with RUN base_tt, base_ff, final_tt and final_ff. The after runs were made from 
 | ff, after (`final_ff`) | 210.0 | 3.0 | 199.6 | 22.5 | 49.7 | 66.5 | 551.4 | 584.2 |
 
 The decks are the sums of each run's `deck_times.txt`, including the failed 5 ps attempts of the first trip and sampling-instant rounds at ff, which rerun at `tran 2p` in both runs. The whole bench is user plus system CPU from `/usr/bin/time`. The after run at ff met a heavier load than its before run (the unchanged searches took 1.4 to 2 times as long), so its total says nothing about the change.
+
+The after runs stopped one window after neighbour 1's launch (7.06 ns). The bench now stops 250 ps earlier, at neighbour 1's last sample; rerun at tt and ff (`span_tt`, `span_ff`), it gave the same pulse files to the last digit as `final_tt` and `final_ff`, for 3.5% fewer time points in the pulse decks. The only other line of `model.params` that moved is `ctle_offset_mv` (-1.9e-8 against -2.6e-8 mV at tt), whose operating point starts from the transient's last point. The model's rows were the same at both corners.
 
 Side by side, the tt code 0 deck in both forms:
 
@@ -582,7 +584,7 @@ The estimate below takes each corner's characterisation from the after runs abov
 | ff, model and lane | 410.6, 394.7 | 440 (from `base_ff`) to 551 (`final_ff`) each |
 | All nine | 3,345 | 3,650 to 3,870 |
 
-CI would then take about 108 to 112 CPU-minutes, 5 to 9 more than the CI run. With three-line decks it would take about 15 CPU-minutes more. The leaner trim pays for part of the slicer-loaded decks (the tt trip decks take 78 s against 209 s in the CI run), but at ff every trip round still reruns at `tran 2p` after the first round stops at the first clock edge, and those decks take 145 to 200 s. The estimate carries the load's scatter of up to a third, and it is not a measured CI run.
+CI would then take about 108 to 112 CPU-minutes, 5 to 9 more than the CI run, and about one minute less with the earlier stop of the pulse decks (about 7 s a characterisation). With three-line decks it would take about 15 CPU-minutes more. The leaner trim pays for part of the slicer-loaded decks (the tt trip decks take 78 s against 209 s in the CI run), but at ff every trip round still reruns at `tran 2p` after the first round stops at the first clock edge, and those decks take 145 to 200 s. The estimate carries the load's scatter of up to a third, and it is not a measured CI run.
 
 ### Attempts that were dropped
 
