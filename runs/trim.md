@@ -307,3 +307,14 @@ The two tt model benches above ran side by side, so their CPU times compare dire
 | total | 394.6 | 245.6 |
 
 The characterisation runs eight times in CI (lane and model benches at four corners), so the change should save about 8 x 149 s, 20 CPU-minutes, of the 102.8. The lane deck's six slicers lose 264 transistors of about 2,175, which was not measured. A whole CI run was not made.
+
+### Lane bench
+
+| Run | Result | CPU (s) |
+|---|---|---|
+| `signoff sim signoff/lane.toml lane --corner tt -j 1 --out /work/scratch/trim/lane_tt` | 0 errors in 128 bits, eye 66.51 mV and 0.545 UI, 0.127 pJ/bit, model agreement 2.57%; main deck 377 s | 584 |
+| `signoff sim signoff/lane.toml lane --corner ff -j 1 --out /work/scratch/trim/lane_ff` | main deck stopped at 2.097 ns, "Timestep too small", trouble with node iref; no figure | 398 |
+| the ff run's `main.sp` by hand with a 3 ps step cap instead of 4 ps (lffA) | ran to the end; the bench's own bit check (`edges`, `bitcheck` as in `benches/lane.sh`) read 0 errors in 136 bits | 450 (main deck) |
+| the ff run's `main.sp` by hand with 2 fF gate decoupling in the trim, 4 ps cap (lffB) | stopped early without an error line, 48 bits compared; dropped | 281 (main deck) |
+
+The CI record at 5982551 has the lane at tt and ff at 828 and 972 CPU-s, the main decks at 406 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss and ss_cold lanes were not run.
