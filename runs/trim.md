@@ -317,4 +317,7 @@ The characterisation runs eight times in CI (lane and model benches at four corn
 | the ff run's `main.sp` by hand with a 3 ps step cap instead of 4 ps (lffA) | ran to the end; the bench's own bit check (`edges`, `bitcheck` as in `benches/lane.sh`) read 0 errors in 136 bits | 450 (main deck) |
 | the ff run's `main.sp` by hand with 2 fF gate decoupling in the trim, 4 ps cap (lffB) | stopped early without an error line, 48 bits compared; dropped | 281 (main deck) |
 
-The CI record at 5982551 has the lane at tt and ff at 828 and 972 CPU-s, the main decks at 406 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss and ss_cold lanes were not run.
+| `signoff sim signoff/lane.toml lane --corner ss -j 1 --out /work/scratch/trim/lane_ss` | 0 errors in 128 bits, eye 99.66 mV and 0.677 UI, 0.112 pJ/bit, model agreement 2.31% | 523 |
+| `signoff sim signoff/lane.toml lane --corner ss_cold -j 1 --out /work/scratch/trim/lane_ss_cold` | main deck stopped at its initial time point, "Timestep too small", trouble with node iref, after singular-matrix warnings at a divider's internal node (xl.xdiv4.xslave); no figure | 335 |
+
+The CI record at 5982551 has the lane at tt, ss, ss_cold and ff at 828, 756, 828 and 972 CPU-s, the main decks at 406, 356, 403 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss_cold stop comes at the initial point, where the clocked supply vddc is still 0 V while the code pins sit at vdd, so the trim's pmos switches see pins and ladder nodes above their n-well. The previous trim's transmission gates took the pins the same way, and the cause of the new stop was not found. Both stops leave the lane's rows unmeasured at those corners.
