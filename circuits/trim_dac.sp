@@ -56,6 +56,12 @@ Nsbn gb t5b vn vdd pmos_lvt nfin=1 asej={1*fp*sdl} adej={1*fp*sdl} psej={2*(1*fp
 Cga ga vss {1f*cfac}
 Cgb gb vss {1f*cfac}
 
+* gate keepers
+* While the lane ramps vddc from 0 V every sign switch is off and the gates float, so the operating point
+* at ss_cold failed. 1 Gohm against the ladders' 100 kohm moves both gates alike by 0.01%.
+Rkga ga vss {1G*rfac}
+Rkgb gb vss {1G*rfac}
+
 * local wire loads
 Cw_c4 c4 vss {0.15f*cfac*wire}
 Cw_c3 c3 vss {0.15f*cfac*wire}
