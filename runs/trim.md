@@ -190,7 +190,7 @@ The trim_dac subcircuit gains the pin s, the slicer's tail node, after b. The sl
 | Devices | Before | After |
 |---|---|---|
 | trim_dac, transistors | 62 | 18 |
-| trim_dac, resistors / capacitors (wire loads included) | 30 / 51 | 14 / 12 |
+| trim_dac, resistors / capacitors (wire loads included) | 30 / 51 | 16 / 12 |
 | slicer with its trim, transistors | 87 | 43 |
 | characterisation trip deck (33 slicers), transistors in slicers | 2,871 | 1,419 |
 | lane deck (six slicers), transistors in slicers | 522 | 258 |
@@ -321,3 +321,5 @@ The characterisation runs eight times in CI (lane and model benches at four corn
 | `signoff sim signoff/lane.toml lane --corner ss_cold -j 1 --out /work/scratch/trim/lane_ss_cold` | main deck stopped at its initial time point, "Timestep too small", trouble with node iref, after singular-matrix warnings at a divider's internal node (xl.xdiv4.xslave); no figure | 335 |
 
 The CI record at 5982551 has the lane at tt, ss, ss_cold and ff at 828, 756, 828 and 972 CPU-s, the main decks at 406, 356, 403 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss_cold stop comes at the initial point, where the clocked supply vddc is still 0 V while the code pins sit at vdd, so the trim's pmos switches see pins and ladder nodes above their n-well. The previous trim's transmission gates took the pins the same way, and the cause of the new stop was not found. Both stops leave the lane's rows unmeasured at those corners.
+
+The ss_cold stop came from the trim. At the initial point vddc is 0 V, every sign switch is off and the pair's gates float. The ss_cold deck cut to 30 ps (`tran 1p 30p 0 4e-12`) stopped the same way after 64 CPU-s as it was (lscA), and passed its operating point and ran to its end in 6 CPU-s with a 1 Gohm keeper from each gate to vss (lscB). The keepers are in commit 3354ca3. Against the ladders' 100 kohm they move both gates alike by 0.01%, about 50 uV, so the trim's figures above, measured at b93f016 without them, were not run again.
