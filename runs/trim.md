@@ -322,4 +322,11 @@ The characterisation runs eight times in CI (lane and model benches at four corn
 
 The CI record at 5982551 has the lane at tt, ss, ss_cold and ff at 828, 756, 828 and 972 CPU-s, the main decks at 406, 356, 403 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss_cold stop comes at the initial point, where the clocked supply vddc is still 0 V while the code pins sit at vdd, so the trim's pmos switches see pins and ladder nodes above their n-well. The previous trim's transmission gates took the pins the same way, and the cause of the new stop was not found. Both stops leave the lane's rows unmeasured at those corners.
 
-The ss_cold stop came from the trim. At the initial point vddc is 0 V, every sign switch is off and the pair's gates float. The ss_cold deck cut to 30 ps (`tran 1p 30p 0 4e-12`) stopped the same way after 64 CPU-s as it was (lscA), and passed its operating point and ran to its end in 6 CPU-s with a 1 Gohm keeper from each gate to vss (lscB). The keepers are in commit 3354ca3. Against the ladders' 100 kohm they move both gates alike by 0.01%, about 50 uV, so the trim's figures above, measured at b93f016 without them, were not run again.
+The ss_cold stop came from the trim. At the initial point vddc is 0 V, every sign switch is off and the pair's gates float. The ss_cold deck cut to 30 ps (`tran 1p 30p 0 4e-12`) stopped the same way after 64 CPU-s as it was (lscA), and passed its operating point and ran to its end in 6 CPU-s with a 1 Gohm keeper from each gate to vss (lscB). The keepers are in commit 3354ca3. Against the ladders' 100 kohm they move both gates alike by 0.01%, about 50 uV, so the trim's figures above, measured at b93f016 without them, were not run again. With the keepers:
+
+| Run (3354ca3) | Result | CPU (s) |
+|---|---|---|
+| `signoff sim signoff/lane.toml lane --corner ss_cold -j 1 --out /work/scratch/trim/lane2_ss_cold` | 0 errors in 128 bits, eye 91.84 mV and 0.651 UI, 0.106 pJ/bit, model agreement 1.53%; main deck 284 s | 518 |
+| `signoff sim signoff/lane.toml lane --corner ff -j 1 --out /work/scratch/trim/lane2_ff` | main deck stopped at 2.097 ns as before, "Timestep too small", trouble with node iref; no figure | 342 |
+
+The ff lane therefore still needs a finer step cap than the bench's 4 ps. The tt and ss lanes were not run again with the keepers.
