@@ -190,7 +190,7 @@ The trim_dac subcircuit gains the pin s, the slicer's tail node, after b. The sl
 | Devices | Before | After |
 |---|---|---|
 | trim_dac, transistors | 62 | 18 |
-| trim_dac, resistors / capacitors (wire loads included) | 30 / 51 | 14 / 12 |
+| trim_dac, resistors / capacitors (wire loads included) | 30 / 51 | 16 / 12 |
 | slicer with its trim, transistors | 87 | 43 |
 | characterisation trip deck (33 slicers), transistors in slicers | 2,871 | 1,419 |
 | lane deck (six slicers), transistors in slicers | 522 | 258 |
@@ -307,3 +307,26 @@ The two tt model benches above ran side by side, so their CPU times compare dire
 | total | 394.6 | 245.6 |
 
 The characterisation runs eight times in CI (lane and model benches at four corners), so the change should save about 8 x 149 s, 20 CPU-minutes, of the 102.8. The lane deck's six slicers lose 264 transistors of about 2,175, which was not measured. A whole CI run was not made.
+
+### Lane bench
+
+| Run | Result | CPU (s) |
+|---|---|---|
+| `signoff sim signoff/lane.toml lane --corner tt -j 1 --out /work/scratch/trim/lane_tt` | 0 errors in 128 bits, eye 66.51 mV and 0.545 UI, 0.127 pJ/bit, model agreement 2.57%; main deck 377 s | 584 |
+| `signoff sim signoff/lane.toml lane --corner ff -j 1 --out /work/scratch/trim/lane_ff` | main deck stopped at 2.097 ns, "Timestep too small", trouble with node iref; no figure | 398 |
+| the ff run's `main.sp` by hand with a 3 ps step cap instead of 4 ps (lffA) | ran to the end; the bench's own bit check (`edges`, `bitcheck` as in `benches/lane.sh`) read 0 errors in 136 bits | 450 (main deck) |
+| the ff run's `main.sp` by hand with 2 fF gate decoupling in the trim, 4 ps cap (lffB) | stopped early without an error line, 48 bits compared; dropped | 281 (main deck) |
+
+| `signoff sim signoff/lane.toml lane --corner ss -j 1 --out /work/scratch/trim/lane_ss` | 0 errors in 128 bits, eye 99.66 mV and 0.677 UI, 0.112 pJ/bit, model agreement 2.31% | 523 |
+| `signoff sim signoff/lane.toml lane --corner ss_cold -j 1 --out /work/scratch/trim/lane_ss_cold` | main deck stopped at its initial time point, "Timestep too small", trouble with node iref, after singular-matrix warnings at a divider's internal node (xl.xdiv4.xslave); no figure | 335 |
+
+The CI record at 5982551 has the lane at tt, ss, ss_cold and ff at 828, 756, 828 and 972 CPU-s, the main decks at 406, 356, 403 and 481 s. The ff stop is the kit's stop at a clock edge of `runs/ff_abort.md`, which circuit changes move or hide. The ss_cold stop comes at the initial point, where the clocked supply vddc is still 0 V while the code pins sit at vdd, so the trim's pmos switches see pins and ladder nodes above their n-well. The previous trim's transmission gates took the pins the same way, and the cause of the new stop was not found. Both stops leave the lane's rows unmeasured at those corners.
+
+The ss_cold stop came from the trim. At the initial point vddc is 0 V, every sign switch is off and the pair's gates float. The ss_cold deck cut to 30 ps (`tran 1p 30p 0 4e-12`) stopped the same way after 64 CPU-s as it was (lscA), and passed its operating point and ran to its end in 6 CPU-s with a 1 Gohm keeper from each gate to vss (lscB). The keepers are in commit 3354ca3. Against the ladders' 100 kohm they move both gates alike by 0.01%, about 50 uV, so the trim's figures above, measured at b93f016 without them, were not run again. With the keepers:
+
+| Run (3354ca3) | Result | CPU (s) |
+|---|---|---|
+| `signoff sim signoff/lane.toml lane --corner ss_cold -j 1 --out /work/scratch/trim/lane2_ss_cold` | 0 errors in 128 bits, eye 91.84 mV and 0.651 UI, 0.106 pJ/bit, model agreement 1.53%; main deck 284 s | 518 |
+| `signoff sim signoff/lane.toml lane --corner ff -j 1 --out /work/scratch/trim/lane2_ff` | main deck stopped at 2.097 ns as before, "Timestep too small", trouble with node iref; no figure | 342 |
+
+The ff lane therefore still needs a finer step cap than the bench's 4 ps. The tt and ss lanes were not run again with the keepers.
