@@ -127,7 +127,7 @@ log "ngspice main, to $stop s"
 /usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
 
 # Rerun a deck that stopped at a too-small step once with the finer cap, and count both runs' CPU
-if grep -qi "timestep too small" main.log && ! grep -q "^run_finished" main.log; then
+if grep -qi "timestep too small" main.log; then
     log "ngspice main stopped at a too-small step, rerunning with a $retry_step s cap"
     mv main.log main_stopped.log
     mv main.cpu main_stopped.cpu
