@@ -124,9 +124,11 @@ echo run_finished
 DECK
 } > main.sp
 log "ngspice main, to $stop s"
-/usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
+status=0
+/usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || status=$?
 
-# Rerun a deck that stopped at a too-small step once with the finer cap, and count both runs' CPU
+# Rerun a deck that stopped at a too-small step once with the finer cap, and count both runs' CPU.
+# ngspice may exit with 0 or 1 after such a stop.
 if grep -qi "timestep too small" main.log; then
     log "ngspice main stopped at a too-small step, rerunning with a $retry_step s cap"
     mv main.log main_stopped.log
@@ -136,6 +138,8 @@ if grep -qi "timestep too small" main.log; then
     /usr/bin/time -o main.cpu -f "%U %S" ngspice -b main.sp > main.log 2>&1 || fail "ngspice main exited non-zero, see $work/main.log"
     awk 'NR == FNR { u = $1; s = $2; next } { print $1 + u, $2 + s }' main_stopped.cpu main.cpu > main_both.cpu
     mv main_both.cpu main.cpu
+elif (( status != 0 )); then
+    fail "ngspice main exited with $status, see $work/main.log"
 fi
 grep -q "^run_finished" main.log || fail "ngspice main did not finish, see $work/main.log"
 ! grep -qiE "^error|simulation interrupted|timestep too small" main.log || fail "ngspice main reported an error, see $work/main.log"

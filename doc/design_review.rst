@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reviewers who had no part in it and who read only the requirements and the plan. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added cases 12 to 16; nothing was simulated for them at the time. Cases 17 to 34 came from the review of the first lane and of the training chain, and cases 35 to 51 from the review of the second lane; the numbers of that review are kept, so that the gaps (36, 38, 40, 41, 42, 47) are the circuit findings that are still to be taken. The table gives each fault, its severity, the fix carried into the design and what covers it. "Pending" names the part that will cover it and stands in ``signoff/pending`` until then.
+The plan was reviewed before design work began, by reviewers who had no part in it and who read only the requirements and the plan. They worked concrete cases through it and reported only faults they could show. A second reading of the plan added cases 12 to 16; nothing was simulated for them at the time. Cases 17 to 34 came from the review of the first lane and of the training chain, and cases 35 to 51 from the review of the second lane; the numbers of that review are kept. The table gives each fault, its severity, the fix carried into the design and what covers it. "Pending" names the part that will cover it and stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -187,16 +187,41 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - serious
      - The cache is removed and each bench measures its own blocks. The search decks skip the direct Newton attempt that always failed, the settle and decide searches share a deck, the lane's main deck runs without source breakpoints and without the two front-end decks, the offset bench's searches are shorter, and the interpolator bench keeps only the traces it reads.
      - CPU time of each bench in ``runs/blocks.md``, ``runs/lane_cost.md``, ``runs/offset.md``, ``runs/pi.md`` and ``runs/decision.md``; the whole CI's in its record. Pending: the CI's cost (ci_cost).
+   * - 36
+     - The CTLE boosted up to 9.35 GHz (tt, code 3: +3.6 dB at 4 GHz, +5.45 dB at 8 GHz), so channel and CTLE passed half the DC amplitude at 8 GHz, where 1+D has its null and the neighbours' crosstalk lives; over 16,000 bits the eye fell from 136 mV with quiet neighbours to 47 mV.
+     - serious
+     - A 15 fF capacitor across the outputs sets a pole after the peaking, at 5.55 GHz at tt, 4.13 GHz at ss and 7.51 GHz at ff with the slicers on the outputs, and the peaking capacitors grew by a third (60 and 200 fF). The gain no longer rises from 4 to 8 GHz at tt; at ff it still rises 1.4 dB. A larger degeneration resistor over-equalised the pulse at every corner and was not taken, and a second pole did no better than one. The model's errors at +-200 ppm fell from 3,168 and 2,097 to single and low double figures at ff and to 0 elsewhere.
+     - ``benches/ctle.sp`` prints gain_8g_db and peak_ghz at every corner; row ctle_peaking (5.97 dB at ss, 7.16 dB at ss_cold); the model rows and the long-run eye (``runs/ctle.md``). Pending: the model rows at ff and the stretch row xtalk_loss (72 to 82 %), where the neighbours' far-end crosstalk still reaches the slicers as a doublet that one pole does not remove.
    * - 37
      - The CTLE code was picked on a 400-bit eye, which holds few of the worst neighbour patterns.
      - serious
      - The code is picked on the long-run eye, the worst case that the victim's and both neighbours' pulse responses allow (peak distortion), which costs under a second for the four codes. Its height and width and the crosstalk loss on it are printed at every corner.
      - Model figures long_eye_height_mv, long_eye_width_ui and xtalk_height_loss_pct at every corner; tests in ``tests/test_model.cpp`` against every pattern enumerated.
+   * - 38
+     - The interpolator bent +-3.2 ps at ff (switched edges, equal weights, and a converter whose delay follows the output amplitude). The loop walks every code at 200 ppm; a straight curve cut the errors 16 times at tt and 80 times at ff.
+     - serious
+     - Not yet fixed. The bend is measured (pi.inl_ps, half the span of the curve less its straight line of one period over 64 codes): 2.30 ps at tt, 1.73 at ss, 1.41 at ss_cold and 3.65 at ff. Three attempts were made and dropped: an integrating mixer load, a filtered near-sinusoid with fitted weights, and equal weights with three poles and three limiting stages, which met 1 ps with static codes but not with the code stepped. The decode turns units on in one order in even quadrants and off in the other in odd ones, so only equal weights serve every quadrant until the decode counts the same way in each.
+     - Row pi_inl of the long regression (``benches/long.toml``) at every corner; the characterisation's curve against an eight-period hold at ff, within 0.02 ps at every code (``runs/pi.md``). Pending: pi_inl.
    * - 39
      - The zero-level vote counted in 104 of every 384 cycles, so the phase drifted up to 25 codes between counts at 200 ppm, and the first LOCK's one-sided vote landed 14 codes late at ff; a retry kept a wrong frequency.
      - serious
      - Two votes were compared on the model at every corner and +-200 ppm. A partial-response Mueller-Muller vote on the outer-level error samples reached RUN at no corner, because h(-1) = h(2) lies 19.5 to 23.8 ps ahead of the error-free window. A zero-threshold slicer per phase, counted on every UI in every cycle on both phases from acquisition on, learned the frequency within 3 ppm at every corner and was built in the logic and the model. The integral path is cleared while a retry walks its 16 codes. The circuits of the zero slicers are not built yet.
      - ``runs/clock_vote.md``; model lock rows at every corner; logic bench lock cases from every eighth PI code at +-200 ppm on the tt and ff pulses; direct tests of mm_cdr in ``make logic-test``. Pending: the zero slicers' circuits.
+   * - 40
+     - The trim's reach fell to 34.4 to 38.1 mV at -40 C (ss_cold, ff), because its elements were weighed against the input pair's gm; a uniform resizing pushed the step past 3 mV at ss.
+     - serious
+     - The trim is a 3-fin pair on the slicer's tail beside the 10-fin input devices, so its input-referred gain is the fin ratio (0.3). Two complementary resistor ladders of 252 units move its gates vdd/252 a code in opposite directions from 0.72 vdd, so every code step is equal. The trim has 18 transistors instead of 62, which also halves the characterisation's trip decks.
+     - Rows offset_trim_range_plus, offset_trim_range_minus and offset_trim_step of the long regression: 45.85 to 56.51 mV and at most 2.887 mV at every corner; ``benches/trim.sh`` at the corners and the crossings (``runs/trim.md``).
+   * - 41
+     - The trim capacitors' binary weights rested on a 0.17 fF line parasitic; at wire = 2 they became 20:9.3:4.4:2:1.
+     - minor
+     - The capacitors are gone. The ladders' resistors are each tied to a rail level at every code, so each gate's conductance and the weights do not depend on the wires.
+     - The mismatch bench at ff with wire = 2: 46.33 and 47.60 mV, step 1.894 mV (``runs/trim.md``); ``make wire2``.
+   * - 42
+     - The CTLE's benches and the pulse decks loaded it with fixed capacitors, not its slicers.
+     - minor
+     - The CTLE, return-loss and pulse decks load the CTLE with the plan's eight slicers (six and the two zero slicers) and the threshold DAC's common-mode sense. The AC benches run at both clock states and report the worse; the pulse decks clock the slicers at 8 GHz and remove their periodic kickback with a baseline taken at each sample's phase. To keep CI within its time, each pulse deck launches the victim and one neighbour and gives the other neighbour the same pulse, because the channel is mirror-symmetric (the two differ by at most 0.34 mV, within the pulses' 0.45 mV).
+     - ``benches/ctle.sp``, ``benches/rl.sp`` and ``benches/blocks/front.sp``; the neighbours' symmetry at every corner in ``runs/blocks.md``.
    * - 43
      - The estimated error rate scored a decision that was wrong before noise as a near miss, so ss_cold counted 53 errors in 10^7 and printed 10^-6.1.
      - serious
@@ -217,6 +242,11 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - serious
      - Lock cases from every eighth initial PI code at +-200 ppm on the tt and ff parameter files of the model bench (``tests/cases/model_tt.params``, ``model_ff.params``, their generator named in each). CI installs time.
      - Logic bench (listed misses where a lock case counts errors after lock); ``.ci/run``.
+   * - 47
+     - The plan's first fix for the interpolator (ramps of half a quadrant) leaves a dead zone at mid-quadrant with steps near 14 ps, and tangent-law weights on triangles still bend +-1.4 ps.
+     - serious
+     - Neither was built. The attempts of finding 38 matched the weights to the waveform (a triangle from an integrating load, and a rounded waveform between a triangle and a sine with equal weights); neither held 1 ps with the code stepped.
+     - Row pi_inl at every corner (``runs/pi.md``). Pending: pi_inl.
    * - 48
      - Holding the odd phase's error slicer at zero leaves about 4 outer-level votes a cycle, too few to hold the acquisition bias at +200 ppm, and centres the odd phase only.
      - serious
@@ -252,3 +282,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - moderate
      - The flow repairs at the slow corner alone; the bench still times each corner in its own session.
      - 226 hold buffers instead of 922 and a fast-corner hold slack of +7.8 ps (``runs/flow.md``).
+   * - 55
+     - The mismatch bench's trimmed offset reads 10.42 to 14.84 mV against 10 at every corner with the trim pair, all of it from one die whose two error slicers trip 397.7 and 437.6 mV apart at +-E (ss_cold). A die's error slicers share E+ and E-, so the trim centres each but cannot give both the same span.
+     - serious
+     - Not yet fixed. The span is the slicer's threshold gain, which follows the match of its reference and signal pairs (finding 29); the same draws with the previous trim give the same spans within 3.6 mV. A fix is an outer level for each error slicer, or larger reference and signal pairs.
+     - Row offset_trimmed of the long regression (``runs/long.md``, ``runs/trim.md``). Pending: offset_trimmed and slicer_threshold_gain.

@@ -83,6 +83,18 @@ double figure(const Run& result, const std::string& name) {
 }
 
 // Supply current of -1.5 mA and a 0 to 0.7 V ramp that peaks at 1 ns
+// Run a command and keep its output lines and exit status
+std::vector<std::string> output_lines(const std::string& command, int& status) {
+    FILE* pipe = popen(command.c_str(), "r");
+    check(pipe != nullptr, "cannot start " + command);
+    std::vector<std::string> lines;
+    std::array<char, 512> line;
+    while (std::fgets(line.data(), static_cast<int>(line.size()), pipe))
+        lines.emplace_back(line.data());
+    status = pclose(pipe);
+    return lines;
+}
+
 std::string ramp_wave() {
     return " time v(a) v(b) i(vdd)\n"
            " 0 0 0.7 -1.5e-3\n"
@@ -244,13 +256,9 @@ TEST_CASE("ci table prints only measured rows when asked") {
     const auto rows_printed = [&](const std::string& extra) {
         const std::string command = (tool_dir() / "ci_table").string() + " --limits " + limits + " --values " + values +
                                     extra + " 2>/dev/null";
-        FILE* pipe = popen(command.c_str(), "r");
-        check(pipe != nullptr, "cannot start ci_table");
-        std::vector<std::string> lines;
-        std::array<char, 512> line;
-        while (std::fgets(line.data(), static_cast<int>(line.size()), pipe))
-            lines.emplace_back(line.data());
-        check(pclose(pipe) == 0, "ci_table failed");
+        int status = 0;
+        const auto lines = output_lines(command, status);
+        check(status == 0, "ci_table failed");
         return lines;
     };
 
@@ -280,14 +288,7 @@ TEST_CASE("ci table holds restricted rows at the crossings that take their corne
     const auto table = [&](const std::string& extra, int& status) {
         const std::string command = (tool_dir() / "ci_table").string() + " --limits " + limits + " --values " + values +
                                     extra + " 2>/dev/null";
-        FILE* pipe = popen(command.c_str(), "r");
-        check(pipe != nullptr, "cannot start ci_table");
-        std::vector<std::string> lines;
-        std::array<char, 512> line;
-        while (std::fgets(line.data(), static_cast<int>(line.size()), pipe))
-            lines.emplace_back(line.data());
-        status = pclose(pipe);
-        return lines;
+        return output_lines(command, status);
     };
 
     // Both orders of the columns

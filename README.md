@@ -85,13 +85,13 @@ CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and V
 
 ### Sign-off and the long regression
 
-The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `benches/long.toml`. Both configurations include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
+The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `benches/long.toml`. `signoff/` holds only the configuration that CI runs; the long regression's configuration and that of the crossed corners (`benches/crossed.toml`) lie beside the benches they list. All of them include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
 
     make long
 
-runs the long regression with `signoff sim` at every corner and writes `runs/long.md`, a table of its rows by corner with every miss marked. Run it before a release and after any change to the interpolator, the slicers, the trim, the decision path, the demultiplexers or the logic. The locked rows of those benches stand in `signoff/pending` with their latest figures, because the CI run does not measure them. `make flow-check` is the short check of the logic's constraints that CI keeps for its planted fault: synthesis and the floorplan, then the worst setup and hold slack of the floorplanned logic at both corners (about 2 CPU-minutes).
+runs the long regression with `signoff sim` at every corner and writes `runs/long.md`, a table of its rows by corner with every miss marked. `make long LONG_FLOW=no` leaves out the flow (about 62 CPU-minutes on one core) when the logic and its flow scripts have not changed since its last run. Run it before a release and after any change to the interpolator, the slicers, the trim, the decision path, the demultiplexers or the logic. The locked rows of those benches stand in `signoff/pending` with their latest figures, because the CI run does not measure them. `make flow-check` is the short check of the logic's constraints that CI keeps for its planted fault: synthesis and the floorplan, then the worst setup and hold slack of the floorplanned logic at both corners (about 2 CPU-minutes).
 
-`make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test`, `make logic-synth` and `make logic-asap7` lint, test and synthesise the logic (the last maps it to ASAP7 cells for a count). `make flow` runs the logic through the stock OpenROAD flow to the final GDS (`flow/run.sh`; the flow bench stops after detailed routing), and `make flow-plot` draws the routed logic. `make eye-scan-plot` runs the model with the eye scan at tt and ss and plots its maps, and `make ci-table CI_VALUES=...` prints a sign-off run's figures by row and corner for the CI records. `make wire2` reruns every corner bench of both configurations at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
+`make model-speed` prints the model's bits a second with the logic in the loop (a benchmark, not a test). `make logic-lint`, `make logic-test`, `make logic-synth` and `make logic-asap7` lint, test and synthesise the logic (the last maps it to ASAP7 cells for a count). `make flow` runs the logic through the stock OpenROAD flow to the final GDS (`flow/run.sh`; the flow bench stops after detailed routing), and `make flow-plot` draws the routed logic. `make eye-scan-plot` runs the model with the eye scan at tt and ss and plots its maps, and `make ci-table CI_VALUES=...` prints a sign-off run's figures by row and corner for the CI records. `make crossed` runs each block's shortest bench (rl, ctle, thr, pi and decision) once at four crossings of the specification's ranges that no locked corner covers, such as slow silicon at 125 °C and low supply with short resistors and small capacitors, and writes its table into `runs/crossed_corners.md` (about 42 CPU-minutes, outside CI). `benches/trim.sh CORNER` measures one slicer's trim range and step at a corner or crossing (about 2 CPU-minutes). `make wire2` reruns every corner bench of both configurations at every corner with the wire loads doubled (`--at wire=2`) and writes `runs/wire_load.md`, a table of every row at both wire loads with its margin, and `doc/plots/wire_margin.png`. It costs about as much CPU time as CI's sign-off run for each wire load, so it is a make target and not part of CI.
 
 ## How training picks the codes
 

@@ -193,7 +193,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | The trim reached only 37.99 / 37.56 mV at ss_cold and 38.06 / 34.40 mV at ff on the mismatch bench, and a uniform resizing pushed its step past 3 mV at ss. | Capacitors on one node and resistors on the other are weighed against the input pair's gm, which rises in the cold. The capacitors' binary weights also rest on each line's 0.17 fF parasitic, which doubles at wire = 2. | A 3-fin pair on the slicer's tail beside the input devices, its gates driven from two complementary resistor ladders, so the gain is a fin ratio and the weights are conductance ratios. The trim moves 45.9 to 56.5 mV each way on the mismatch bench at every corner and at wire = 2 (`runs/trim.md`). |
 | A trim pair with one gate on a ladder and the other held at the code-0 level stepped from 1.5 mV at code 1 to 2.6 mV at code 31 (ss and ss_cold, E threshold), and the characterisation's curve through its knots missed code 25 by 0.7 mV. | Only one gate moved, so the pair's mean gate voltage and its gm rose with the code. | A second ladder on the complements of the bits lowers the other gate as much as the first raises its own. The steps at ss now lie within 2.08 to 2.21 mV at 220 units. |
 | The slicer's q at 5 mV rose from 44.67 to 46.50 ps at ss (45 allowed) with the trim pair in place. | The pair's source junctions and its gate capacitance, held by the gate decoupling, load the tail node. | The slicer's 0.25 fF fixed loads on a and b, which only weighed the trim capacitors, are removed: 43.71 ps. |
-| With the trim pair the lane's main deck at ff stopped at 2.097 ns ("Timestep too small", trouble with node iref) under its 4 ps step cap. | The kit's stop at a clock edge (`runs/ff_abort.md`), which circuit changes move or hide. 2 fF of gate decoupling in the trim instead of 1 fF stopped the same deck elsewhere. | Open. The same deck with a 3 ps cap runs to the end with 0 errors in 136 bits (`runs/trim.md`). |
+| With the trim pair the lane's main deck at ff stopped at 2.097 ns ("Timestep too small", trouble with node iref) under its 4 ps step cap. | The kit's stop at a clock edge (`runs/ff_abort.md`), which circuit changes move or hide. 2 fF of gate decoupling in the trim instead of 1 fF stopped the same deck elsewhere. | The lane bench reruns a main deck that stops at a too-small step once with a 3 ps cap, and counts both runs' CPU. The same deck with a 3 ps cap runs to the end with 0 errors in 136 bits (`runs/trim.md`). |
 | With the trim pair the lane's main deck at ss_cold stopped at its initial time point ("Timestep too small", trouble with node iref, singular-matrix warnings at xl.xdiv4.xslave). | At the initial point vddc is 0 V, so every sign switch of the trim is off and the pair's gates have no DC path. | A 1 Gohm keeper from each gate to vss. The deck cut to 30 ps then passed its operating point in 6 CPU-s, against a stop after 64 CPU-s without them. |
 
 ## Mismatch bench
