@@ -170,15 +170,10 @@ set emv2 = "$&emv2"
 
 * run the clocked slicers from the operating point at D 20 and E +40, E steps at 0.5 ns
 * A 10 ps step cap stops the run at tt (timestep too small at iref), and 6 ps at ff
-* without the clocks' breakpoints, so keep 5 ps. The ff deck with a weak sink in the DAC's loop also stops at
-* 5 ps (iref), so a run that stops is run once more at 3 ps.
+* without the clocks' breakpoints. With the trim pair on the slicers' tails and a weak sink in the DAC's loop
+* the ff deck also stops at 5 ps, so keep 3 ps.
 let tstop = 8e-9
-tran 1p 8n 0 5p
-let tend = time[length(time)-1]
-if tend < 8e-9*0.999
-  echo "transient stopped at $&tend, rerunning with a 3 ps cap"
-  tran 1p 8n 0 3p
-end
+tran 1p 8n 0 3p
 
 * check that the run finished
 let tend = time[length(time)-1]
