@@ -211,13 +211,11 @@ echo "midpoint less CTLE common mode, D then E, clocked, 7 to 8 ns (mV): $&dmv $
 * time constant of E's step, between the operating points at +40 and -40
 let ediff = v(vep) - v(ven)
 let e_start = ediff[0]
+* The 63% point alone: a 86% point lies past the 8 ns window for a time constant over 3.75 ns (ss at wire = 2)
 let e63 = e_start + 0.632*($e_end - e_start)
-let e86 = e_start + 0.865*($e_end - e_start)
 meas tran e_t63 when ediff=e63 fall=1 td=0.5n
-meas tran e_t86 when ediff=e86 fall=1 td=0.5n
 let tau = (e_t63 - 0.51e-9)*1e9
-let tau2 = (e_t86 - 0.51e-9)*1e9/2
-echo "E at +40 and -40 (V): $&e_start $e_end, time constant from the 86% point (ns): $&tau2"
+echo "E at +40 and -40 (V): $&e_start $e_end"
 echo "e_tau_ns = $&tau"
 
 * DAC power at the operating point, D 20 and E +40

@@ -243,6 +243,7 @@ Each entry gives what failed, its cause and its fix. Entries stay after the fix,
 | That run took 176.8 CPU-minutes against 150. | The offset bench's warm-up and finer trims search doubled its cost, the lane ran its full deck at ff, and the lane and model benches each measured the same block characterisation at every corner (6.5 to 9 CPU-minutes a corner). | First fixed by a cache under build/cache that let one bench take the other's characterisation. That was reverted, because benches share no results and the key left out the channel's files: each bench measures its own blocks, and the decks were made cheaper instead (see Cost without a shared cache). |
 | The round-6 CI run did not finish within CI's 120 minutes on the 2-core CI machine: its sign-off alone took 6,768 s there. | 257.9 CPU-minutes on this machine: the flow's detailed router (about 55 CPU-minutes on one core, which also set the wall time), the block characterisation in the lane and model benches at every corner, and the mismatch, decision and interpolator benches (about 40, 19 and 13 CPU-minutes). Each bench's cost was cut only where its figures stayed within their resolution, which saved about a fifth. | The interpolator, decision, mismatch and flow benches moved to the long regression (`benches/long.toml`, `make long`, `runs/long.md`), and their locked rows stand in `signoff/pending` with their latest figures. CI keeps the lane, model, block, logic and reset benches and the four planted faults (`runs/signoff_ci_round7.md`). |
 | The first `make long` ran the flow four times, once for each corner, and three of the runs were stopped by hand. | `signoff sim` with a list of corners runs a bench without corners at each of them. | The target runs the corner benches at every corner and the flow once, at tt, into its own folder (`runs/long.md`). |
+| The round-8 CI run ended SIGNOFF FAIL: the lane at ff gave no figure, and the planted fault thr_sink_fins was not caught. | With the trim pair the ff main deck stopped at a too-small step (6.35 ns, node iref), and this time ngspice exited with 1, which the bench failed on before it reached its rerun at 3 ps. The thr deck with the fault's weak sink stopped at ff at its 5 ps cap (2.62 ns, iref), so the fault's run gave no value; a rerun inside the deck did not help, because signoff reads the stop in the log and fails the run. | The lane bench reruns on a too-small step whatever ngspice's exit status. The thr deck runs at a 3 ps cap from the start; the faulted deck at ff then reads 92.6 mV (`runs/signoff_ci_round8.md`). |
 
 ## Cost without a shared cache
 

@@ -2,99 +2,127 @@
 
 Written by `make wire2` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met.
 
-The wire = 1 figures come from build/wire1/values.csv (the values of an earlier whole sign-off run at the same commit).
+The wire = 1 figures come from /work/scratch/ci15/values.csv,build/long/spec/values.csv,/work/scratch/lane_ff15/spec/values.csv (the values of earlier whole runs at the same commit).
 
-Command: `make wire2 WIRE_BENCHES='rl ctle pi thr decision offset model lane' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=build/wire1/values.csv`
+Command: `make wire2 WIRE_BENCHES='rl ctle thr model lane' WIRE_LONG_BENCHES='pi decision offset' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=/work/scratch/ci15/values.csv,build/long/spec/values.csv,/work/scratch/lane_ff15/spec/values.csv`
 
-Binding rows met at every corner measured: 28 of 34 at wire = 1, 6 of 34 at wire = 2 (10 binding rows not measured by these benches).
-Binding rows met at wire = 1 and missed at wire = 2: pi_monotonic pi_max_step decision_bit_hold decision_hi_hold decision_capture decision_slicer_tq.
+Binding rows met at every corner measured: 34 of 40 at wire = 1, 21 of 40 at wire = 2 (6 binding rows not measured by these benches).
+Binding rows met at wire = 1 and missed at wire = 2: pi_max_step decision_bit_hold decision_hi_hold decision_capture decision_slicer_tq.
 
-Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a bench that stopped, or one not run at wire = 2): prbs_errors_tt prbs_bits_tt eye_height eye_width energy offset_samples model_lock_plus model_bits_plus model_lock_minus model_bits_minus model_ppm logic_bench logic_cases reset_unknowns thr_cm thr_power.
+Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a bench that stopped, or one not run at wire = 2): offset_samples logic_cases reset_unknowns thr_cm thr_power offset_trim_range_plus offset_trim_range_minus offset_trim_step.
 
 | Row | Corner | Wire 1 | Wire 2 | Move | Unit | Limit | Margin at 1 | Margin at 2 | At wire 2 |
 |---|---|---|---|---|---|---|---|---|---|
-| prbs_errors_tt | tt | 0 |  |  | errors | at most 0 | 0 |  | not measured |
-| prbs_bits_tt | tt | 128 |  |  | bits | at least 127 | 1 |  | not measured |
-| prbs_errors | | | | | errors | at most 0 | | | not measured |
-| prbs_bits | | | | | bits | at least 127 | | | not measured |
-| eye_height | ss | 99.14 |  |  | mV | at least 30 | 69.14 |  | not measured |
-| eye_height | ss_cold | 93.35 |  |  | mV | at least 30 | 63.35 |  | not measured |
-| eye_width | ss | 0.677 |  |  | UI | at least 0.25 | 0.427 |  | not measured |
-| eye_width | ss_cold | 0.6509 |  |  | UI | at least 0.25 | 0.4009 |  | not measured |
-| energy | tt | 0.1264 |  |  | pJ/bit | at most 0.8 | 0.6736 |  | not measured |
-| model_agreement | | | | | % | at most 20 | | | not measured |
-| xtalk_loss | | | | | % | at most 40 | | | not measured |
-| offset_trimmed | tt | 32.36 |  |  | mV | at most 10 | -22.36 |  | not measured |
-| offset_trimmed | ss | 32.4 |  |  | mV | at most 10 | -22.4 |  | not measured |
-| offset_trimmed | ss_cold | 32.31 |  |  | mV | at most 10 | -22.31 |  | not measured |
-| offset_trimmed | ff | 32.32 |  |  | mV | at most 10 | -22.32 |  | not measured |
+| prbs_errors_tt | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_errors_tt | ss |  | 0 |  | errors | at most 0 |  | 0 | met |
+| prbs_errors_tt | ss_cold |  | 32 |  | errors | at most 0 |  | -32 | missed |
+| prbs_errors_tt | ff | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_bits_tt | tt | 128 | 128 | 0 | bits | at least 127 | 1 | 1 | met |
+| prbs_bits_tt | ss |  | 128 |  | bits | at least 127 |  | 1 | met |
+| prbs_bits_tt | ss_cold |  | 136 |  | bits | at least 127 |  | 9 | met |
+| prbs_bits_tt | ff | 136 | 136 | 0 | bits | at least 127 | 9 | 9 | met |
+| prbs_errors | tt |  | 0 |  | errors | at most 0 |  | 0 | met |
+| prbs_errors | ss |  | 0 |  | errors | at most 0 |  | 0 | met |
+| prbs_errors | ss_cold |  | 32 |  | errors | at most 0 |  | -32 | missed |
+| prbs_errors | ff | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_bits | tt |  | 128 |  | bits | at least 127 |  | 1 | met |
+| prbs_bits | ss |  | 128 |  | bits | at least 127 |  | 1 | met |
+| prbs_bits | ss_cold |  | 136 |  | bits | at least 127 |  | 9 | met |
+| prbs_bits | ff | 136 | 136 | 0 | bits | at least 127 | 9 | 9 | met |
+| eye_height | tt |  | 95.68 |  | mV | at least 30 |  | 65.68 | met |
+| eye_height | ss | 101 | 95.1 | -5.95 | mV | at least 30 | 71.05 | 65.1 | met |
+| eye_height | ss_cold | 118.1 | 114.3 | -3.816 | mV | at least 30 | 88.08 | 84.26 | met |
+| eye_height | ff | 69.66 | 74.37 | 4.709 | mV | at least 30 | 39.66 | 44.37 | met |
+| eye_width | tt |  | 0.7142 |  | UI | at least 0.25 |  | 0.4642 | met |
+| eye_width | ss | 0.6588 | 0.6915 | 0.03266 | UI | at least 0.25 | 0.4088 | 0.4415 | met |
+| eye_width | ss_cold | 0.6925 | 0.6939 | 0.001369 | UI | at least 0.25 | 0.4425 | 0.4439 | met |
+| eye_width | ff | 0.6649 | 0.7036 | 0.03866 | UI | at least 0.25 | 0.4149 | 0.4536 | met |
+| energy | tt | 0.1277 | 0.1433 | 0.01564 | pJ/bit | at most 0.8 | 0.6723 | 0.6567 | met |
+| energy | ss |  | 0.1267 |  | pJ/bit | at most 0.8 |  | 0.6733 | met |
+| energy | ss_cold |  | 0.1206 |  | pJ/bit | at most 0.8 |  | 0.6794 | met |
+| energy | ff | 0.1461 | 0.1633 | 0.01721 | pJ/bit | at most 0.8 | 0.6539 | 0.6367 | met |
+| model_agreement | tt |  | 0.5 |  | % | at most 20 |  | 19.5 | met |
+| model_agreement | ss |  | 0.54 |  | % | at most 20 |  | 19.46 | met |
+| model_agreement | ss_cold |  | 2.42 |  | % | at most 20 |  | 17.58 | met |
+| model_agreement | ff | 1.51 | 2.26 | 0.75 | % | at most 20 | 18.49 | 17.74 | met |
+| xtalk_loss | tt |  | 77.42 |  | % | at most 40 |  | -37.42 | missed (stretch) |
+| xtalk_loss | ss |  | 89.64 |  | % | at most 40 |  | -49.64 | missed (stretch) |
+| xtalk_loss | ss_cold |  | 83.32 |  | % | at most 40 |  | -43.32 | missed (stretch) |
+| xtalk_loss | ff | 82.86 | 74.91 | -7.947 | % | at most 40 | -42.86 | -34.91 | missed (stretch) |
+| offset_trimmed | tt | 10.42 |  |  | mV | at most 10 | -0.424 |  | not measured |
+| offset_trimmed | ss | 12.8 |  |  | mV | at most 10 | -2.801 |  | not measured |
+| offset_trimmed | ss_cold | 11.43 |  |  | mV | at most 10 | -1.428 |  | not measured |
+| offset_trimmed | ff | 14.84 |  |  | mV | at most 10 | -4.836 |  | not measured |
 | offset_samples | tt | 48 |  |  | slicers | at least 48 | 0 |  | not measured |
 | offset_samples | ss | 48 |  |  | slicers | at least 48 | 0 |  | not measured |
 | offset_samples | ss_cold | 48 |  |  | slicers | at least 48 | 0 |  | not measured |
 | offset_samples | ff | 48 |  |  | slicers | at least 48 | 0 |  | not measured |
-| offset_untrimmed | tt | 27.3 |  |  | mV | reported |  |  | not measured |
-| offset_untrimmed | ss | 24.22 |  |  | mV | reported |  |  | not measured |
-| offset_untrimmed | ss_cold | 25.79 |  |  | mV | reported |  |  | not measured |
-| offset_untrimmed | ff | 37.22 |  |  | mV | reported |  |  | not measured |
-| ctle_peaking | tt |  | 6.689 |  | dB | at least 4 |  | 2.689 | met |
-| ctle_peaking | ss | 6.454 | 6.159 | -0.2952 | dB | at least 4 | 2.454 | 2.159 | met |
-| ctle_peaking | ss_cold | 7.472 | 7.171 | -0.3012 | dB | at least 4 | 3.472 | 3.171 | met |
-| ctle_peaking | ff |  | 6.015 |  | dB | at least 4 |  | 2.015 | met |
-| pi_monotonic | tt |  | 1.101 |  | ps | at least 0 |  | 1.101 | met |
-| pi_monotonic | ss | 0.9575 | -0.7408 | -1.698 | ps | at least 0 | 0.9575 | -0.7408 | **missed, met at wire = 1** |
-| pi_monotonic | ss_cold | 1.216 | -0.07806 | -1.294 | ps | at least 0 | 1.216 | -0.07806 | **missed, met at wire = 1** |
-| pi_monotonic | ff |  | 0.6018 |  | ps | at least 0 |  | 0.6018 | met |
-| pi_max_step | tt |  | 3.022 |  | ps | at most 4 |  | 0.9775 | met |
-| pi_max_step | ss | 3.498 | 6.173 | 2.674 | ps | at most 4 | 0.5015 | -2.173 | **missed, met at wire = 1** |
-| pi_max_step | ss_cold | 3.029 | 4.546 | 1.517 | ps | at most 4 | 0.9706 | -0.5459 | **missed, met at wire = 1** |
-| pi_max_step | ff |  | 4.148 |  | ps | at most 4 |  | -0.1479 | missed |
-| pi_codes | tt |  | 64 |  | codes | at least 64 |  | 0 | met |
+| offset_untrimmed | tt | 33.88 |  |  | mV | reported |  |  | not measured |
+| offset_untrimmed | ss | 35.4 |  |  | mV | reported |  |  | not measured |
+| offset_untrimmed | ss_cold | 32.3 |  |  | mV | reported |  |  | not measured |
+| offset_untrimmed | ff | 46.33 |  |  | mV | reported |  |  | not measured |
+| ctle_peaking | tt |  | 6.725 |  | dB | at least 4 |  | 2.725 | met |
+| ctle_peaking | ss | 5.969 | 5.532 | -0.4374 | dB | at least 4 | 1.969 | 1.532 | met |
+| ctle_peaking | ss_cold | 7.164 | 6.715 | -0.449 | dB | at least 4 | 3.164 | 2.715 | met |
+| ctle_peaking | ff |  | 6.575 |  | dB | at least 4 |  | 2.575 | met |
+| pi_monotonic | tt | 1.175 | 1.105 | -0.07074 | ps | at least 0 | 1.175 | 1.105 | met |
+| pi_monotonic | ss | 1.199 | 1.127 | -0.07185 | ps | at least 0 | 1.199 | 1.127 | met |
+| pi_monotonic | ss_cold | 1.221 | 1.398 | 0.1771 | ps | at least 0 | 1.221 | 1.398 | met |
+| pi_monotonic | ff | 0.7033 | 0.6328 | -0.07048 | ps | at least 0 | 0.7033 | 0.6328 | met |
+| pi_max_step | tt | 3.146 | 3.051 | -0.09506 | ps | at most 4 | 0.8536 | 0.9486 | met |
+| pi_max_step | ss | 3.582 | 3.915 | 0.333 | ps | at most 4 | 0.4178 | 0.08487 | met |
+| pi_max_step | ss_cold | 3.07 | 2.853 | -0.2163 | ps | at most 4 | 0.9303 | 1.147 | met |
+| pi_max_step | ff | 3.949 | 4.052 | 0.103 | ps | at most 4 | 0.05081 | -0.0522 | **missed, met at wire = 1** |
+| pi_codes | tt | 64 | 64 | 0 | codes | at least 64 | 0 | 0 | met |
 | pi_codes | ss | 64 | 64 | 0 | codes | at least 64 | 0 | 0 | met |
 | pi_codes | ss_cold | 64 | 64 | 0 | codes | at least 64 | 0 | 0 | met |
-| pi_codes | ff |  | 64 |  | codes | at least 64 |  | 0 | met |
-| pi_glitch | tt | 60.05 | 59.96 | -0.0907 | ps | at least 45 | 15.05 | 14.96 | met |
-| pi_glitch | ss | 59.45 | 59.42 | -0.0302 | ps | at least 45 | 14.45 | 14.42 | met |
-| pi_glitch | ss_cold | 59.85 | 59.78 | -0.0761 | ps | at least 45 | 14.85 | 14.78 | met |
-| pi_glitch | ff | 60.79 | 60.36 | -0.4294 | ps | at least 45 | 15.79 | 15.36 | met |
-| return_loss | tt | 12.99 | 12.75 | -0.2367 | dB | at least 10 | 2.986 | 2.75 | met |
-| return_loss | ss | 11.37 | 11.16 | -0.21 | dB | at least 10 | 1.369 | 1.159 | met |
-| return_loss | ss_cold | 11.35 | 11.14 | -0.2057 | dB | at least 10 | 1.345 | 1.14 | met |
-| return_loss | ff | 14.04 | 13.82 | -0.2257 | dB | at least 10 | 4.041 | 3.816 | met |
-| model_lock_plus | tt | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_plus | ss | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_plus | ss_cold | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_plus | ff | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_errors_plus | tt | 315 |  |  | errors | at most 0 | -315 |  | not measured |
-| model_errors_plus | ss | 1 |  |  | errors | at most 0 | -1 |  | not measured |
-| model_errors_plus | ss_cold | 0 |  |  | errors | at most 0 | 0 |  | not measured |
-| model_errors_plus | ff | 4289 |  |  | errors | at most 0 | -4289 |  | not measured |
-| model_bits_plus | tt | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_plus | ss | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_plus | ss_cold | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_plus | ff | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_lock_minus | tt | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_minus | ss | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_minus | ss_cold | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_lock_minus | ff | 1 |  |  | flag | at least 1 | 0 |  | not measured |
-| model_errors_minus | tt | 344 |  |  | errors | at most 0 | -344 |  | not measured |
-| model_errors_minus | ss | 0 |  |  | errors | at most 0 | 0 |  | not measured |
-| model_errors_minus | ss_cold | 1 |  |  | errors | at most 0 | -1 |  | not measured |
-| model_errors_minus | ff | 5793 |  |  | errors | at most 0 | -5793 |  | not measured |
-| model_bits_minus | tt | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_minus | ss | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_minus | ss_cold | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_bits_minus | ff | 1e+07 |  |  | bits | at least 1e+07 | 64 |  | not measured |
-| model_ppm | tt | 200 |  |  | ppm | at least 200 | 0 |  | not measured |
-| model_ppm | ss | 200 |  |  | ppm | at least 200 | 0 |  | not measured |
-| model_ppm | ss_cold | 200 |  |  | ppm | at least 200 | 0 |  | not measured |
-| model_ppm | ff | 200 |  |  | ppm | at least 200 | 0 |  | not measured |
-| eyescan_agreement | | | | | % | at most 20 | | | not measured |
-| ber | tt | 5.051 |  |  | -log10 | at least 12 | -6.949 |  | not measured |
-| ber | ss | 9.373 |  |  | -log10 | at least 12 | -2.627 |  | not measured |
-| ber | ss_cold | 7.686 |  |  | -log10 | at least 12 | -4.314 |  | not measured |
-| ber | ff | 3.961 |  |  | -log10 | at least 12 | -8.039 |  | not measured |
-| logic_bench | tt | 0 |  |  | failures | at most 0 | 0 |  | not measured |
-| logic_cases | tt | 22 |  |  | cases | at least 6 | 16 |  | not measured |
+| pi_codes | ff | 64 | 64 | 0 | codes | at least 64 | 0 | 0 | met |
+| pi_glitch | tt | 60.27 | 59.89 | -0.3806 | ps | at least 45 | 15.27 | 14.89 | met |
+| pi_glitch | ss | 58.75 | 59.1 | 0.3458 | ps | at least 45 | 13.75 | 14.1 | met |
+| pi_glitch | ss_cold | 59.65 | 59.64 | -0.0086 | ps | at least 45 | 14.65 | 14.64 | met |
+| pi_glitch | ff | 60.86 | 60.54 | -0.3211 | ps | at least 45 | 15.86 | 15.54 | met |
+| return_loss | tt | 13.02 | 12.78 | -0.2407 | dB | at least 10 | 3.019 | 2.779 | met |
+| return_loss | ss | 11.41 | 11.19 | -0.2194 | dB | at least 10 | 1.408 | 1.188 | met |
+| return_loss | ss_cold | 11.39 | 11.18 | -0.2171 | dB | at least 10 | 1.393 | 1.176 | met |
+| return_loss | ff | 14.04 | 13.81 | -0.2206 | dB | at least 10 | 4.035 | 3.815 | met |
+| model_lock_plus | tt | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_plus | ss | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_plus | ss_cold | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_plus | ff | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_errors_plus | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_plus | ss | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_plus | ss_cold | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_plus | ff | 184 | 0 | -184 | errors | at most 0 | -184 | 0 | met |
+| model_bits_plus | tt | 1.225e+07 | 1.225e+07 | 576 | bits | at least 1e+07 | 2.251e+06 | 2.252e+06 | met |
+| model_bits_plus | ss | 1.225e+07 | 1.225e+07 | 1024 | bits | at least 1e+07 | 2.25e+06 | 2.251e+06 | met |
+| model_bits_plus | ss_cold | 1.225e+07 | 1.225e+07 | -1216 | bits | at least 1e+07 | 2.253e+06 | 2.252e+06 | met |
+| model_bits_plus | ff | 1.225e+07 | 1.225e+07 | -256 | bits | at least 1e+07 | 2.251e+06 | 2.251e+06 | met |
+| model_lock_minus | tt | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_minus | ss | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_minus | ss_cold | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_lock_minus | ff | 1 | 1 | 0 | flag | at least 1 | 0 | 0 | met |
+| model_errors_minus | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_minus | ss | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_minus | ss_cold | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| model_errors_minus | ff | 139 | 4 | -135 | errors | at most 0 | -139 | -4 | missed |
+| model_bits_minus | tt | 1.225e+07 | 1.225e+07 | 384 | bits | at least 1e+07 | 2.252e+06 | 2.253e+06 | met |
+| model_bits_minus | ss | 1.225e+07 | 1.225e+07 | 160 | bits | at least 1e+07 | 2.251e+06 | 2.251e+06 | met |
+| model_bits_minus | ss_cold | 1.225e+07 | 1.225e+07 | 1984 | bits | at least 1e+07 | 2.251e+06 | 2.253e+06 | met |
+| model_bits_minus | ff | 1.225e+07 | 1.225e+07 | 352 | bits | at least 1e+07 | 2.252e+06 | 2.252e+06 | met |
+| model_ppm | tt | 200 | 200 | 0 | ppm | at least 200 | 0 | 0 | met |
+| model_ppm | ss | 200 | 200 | 0 | ppm | at least 200 | 0 | 0 | met |
+| model_ppm | ss_cold | 200 | 200 | 0 | ppm | at least 200 | 0 | 0 | met |
+| model_ppm | ff | 200 | 200 | 0 | ppm | at least 200 | 0 | 0 | met |
+| eyescan_agreement | tt | 33.94 | 29.81 | -4.13 | % | at most 20 | -13.94 | -9.811 | missed |
+| eyescan_agreement | ss | 34.77 | 31.09 | -3.68 | % | at most 20 | -14.77 | -11.09 | missed |
+| eyescan_agreement | ss_cold | 25.87 | 27.7 | 1.83 | % | at most 20 | -5.868 | -7.698 | missed |
+| eyescan_agreement | ff | 50.04 | 41.86 | -8.187 | % | at most 20 | -30.04 | -21.86 | missed |
+| ber | tt | 44.94 | 32.38 | -12.56 | -log10 | at least 12 | 32.94 | 20.38 | met (stretch) |
+| ber | ss | 25.06 | 22.02 | -3.042 | -log10 | at least 12 | 13.06 | 10.02 | met (stretch) |
+| ber | ss_cold | 76.57 | 90.34 | 13.77 | -log10 | at least 12 | 64.57 | 78.34 | met (stretch) |
+| ber | ff | 4.85 | 10.59 | 5.736 | -log10 | at least 12 | -7.15 | -1.414 | missed (stretch) |
+| logic_bench | tt | 28 |  |  | failures | at most 0 | -28 |  | not measured |
+| logic_cases | tt | 57 |  |  | cases | at least 6 | 51 |  | not measured |
 | reset_unknowns | tt | 0 |  |  | outputs | at most 0 | 0 |  | not measured |
 | flow_drc | | | | | violations | at most 0 | | | not measured |
 | setup_slow | | | | | ps | at least 0 | | | not measured |
@@ -122,51 +150,59 @@ Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a
 | thr_power | ss | 31.05 |  |  | uW | at most 100 | 68.95 |  | not measured |
 | thr_power | ss_cold | 30.41 |  |  | uW | at most 100 | 69.59 |  | not measured |
 | thr_power | ff | 48.48 |  |  | uW | at most 100 | 51.52 |  | not measured |
-| decision_bit_setup | tt | 32.52 | 29.42 | -3.1 | ps | at least 15 | 17.52 | 14.42 | met |
-| decision_bit_setup | ss | 25.29 | 16.83 | -8.459 | ps | at least 15 | 10.29 | 1.834 | met |
-| decision_bit_setup | ss_cold | 26.56 | 23.2 | -3.358 | ps | at least 15 | 11.56 | 8.197 | met |
-| decision_bit_setup | ff | 41.73 | 38.6 | -3.129 | ps | at least 15 | 26.73 | 23.6 | met |
-| decision_bit_hold | tt | 45.67 | 33.93 | -11.74 | ps | at least 15 | 30.67 | 18.93 | met |
-| decision_bit_hold | ss | 26.84 | -56.83 | -83.67 | ps | at least 15 | 11.84 | -71.83 | **missed, met at wire = 1** |
-| decision_bit_hold | ss_cold | 37.95 | 14.12 | -23.83 | ps | at least 15 | 22.95 | -0.8811 | **missed, met at wire = 1** |
-| decision_bit_hold | ff | 51.34 | 48.67 | -2.663 | ps | at least 15 | 36.34 | 33.67 | met |
-| decision_hi_setup | tt | 42.86 | 37.43 | -5.432 | ps | at least 15 | 27.86 | 22.43 | met |
-| decision_hi_setup | ss | 32.94 | 18.73 | -14.22 | ps | at least 15 | 17.94 | 3.725 | met |
-| decision_hi_setup | ss_cold | 39.13 | 34.66 | -4.477 | ps | at least 15 | 24.13 | 19.66 | met |
-| decision_hi_setup | ff | 45.05 | 45.48 | 0.4284 | ps | at least 15 | 30.05 | 30.48 | met |
-| decision_hi_hold | tt | 51.63 | 47.55 | -4.075 | ps | at least 15 | 36.63 | 32.55 | met |
-| decision_hi_hold | ss | 40.24 | -54.35 | -94.59 | ps | at least 15 | 25.24 | -69.35 | **missed, met at wire = 1** |
-| decision_hi_hold | ss_cold | 46.5 | 42.21 | -4.294 | ps | at least 15 | 31.5 | 27.21 | met |
-| decision_hi_hold | ff | 55.46 | 54.07 | -1.391 | ps | at least 15 | 40.46 | 39.07 | met |
+| trim_centre | tt | 2 | 2 | 0 | codes | at most 4 | 2 | 2 | met |
+| trim_centre | ss |  | 2 |  | codes | at most 4 |  | 2 | met |
+| trim_centre | ss_cold |  | 2 |  | codes | at most 4 |  | 2 | met |
+| trim_centre | ff |  | 2 |  | codes | at most 4 |  | 2 | met |
+| pi_inl | tt | 2.299 | 2.17 | -0.1284 | ps | at most 1 | -1.299 | -1.17 | missed |
+| pi_inl | ss | 1.729 | 1.907 | 0.1783 | ps | at most 1 | -0.7289 | -0.9072 | missed |
+| pi_inl | ss_cold | 1.409 | 1.032 | -0.3771 | ps | at most 1 | -0.4086 | -0.03154 | missed |
+| pi_inl | ff | 3.649 | 3.45 | -0.1986 | ps | at most 1 | -2.649 | -2.45 | missed |
+| decision_bit_setup | tt | 33.12 | 39.44 | 6.32 | ps | at least 15 | 18.12 | 24.44 | met |
+| decision_bit_setup | ss | 25.17 | 37.39 | 12.22 | ps | at least 15 | 10.17 | 22.39 | met |
+| decision_bit_setup | ss_cold | 29.24 | 38.23 | 8.991 | ps | at least 15 | 14.24 | 23.23 | met |
+| decision_bit_setup | ff | 39.87 | 42.59 | 2.719 | ps | at least 15 | 24.87 | 27.59 | met |
+| decision_bit_hold | tt | 33.75 | 20.12 | -13.63 | ps | at least 15 | 18.75 | 5.122 | met |
+| decision_bit_hold | ss | 19.45 | 20.18 | 0.7361 | ps | at least 15 | 4.449 | 5.185 | met |
+| decision_bit_hold | ss_cold | 24.54 | 7.104 | -17.43 | ps | at least 15 | 9.537 | -7.896 | **missed, met at wire = 1** |
+| decision_bit_hold | ff | 41.81 | 34.21 | -7.602 | ps | at least 15 | 26.81 | 19.21 | met |
+| decision_hi_setup | tt | 47.67 | 54.52 | 6.85 | ps | at least 15 | 32.67 | 39.52 | met |
+| decision_hi_setup | ss | 41.4 | 60.17 | 18.77 | ps | at least 15 | 26.4 | 45.17 | met |
+| decision_hi_setup | ss_cold | 43.36 | 55.52 | 12.16 | ps | at least 15 | 28.36 | 40.52 | met |
+| decision_hi_setup | ff | 47.54 | 53.34 | 5.803 | ps | at least 15 | 32.54 | 38.34 | met |
+| decision_hi_hold | tt | 47.46 | 35.7 | -11.75 | ps | at least 15 | 32.46 | 20.7 | met |
+| decision_hi_hold | ss | 34.83 | 14.07 | -20.76 | ps | at least 15 | 19.83 | -0.9331 | **missed, met at wire = 1** |
+| decision_hi_hold | ss_cold | 43.2 | 25.08 | -18.12 | ps | at least 15 | 28.2 | 10.08 | met |
+| decision_hi_hold | ff | 52.61 | 46.14 | -6.479 | ps | at least 15 | 37.61 | 31.14 | met |
 | decision_capture | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
-| decision_capture | ss | 0 | 12 | 12 | errors | at most 0 | 0 | -12 | **missed, met at wire = 1** |
+| decision_capture | ss | 0 | 10 | 10 | errors | at most 0 | 0 | -10 | **missed, met at wire = 1** |
 | decision_capture | ss_cold | 0 | 2 | 2 | errors | at most 0 | 0 | -2 | **missed, met at wire = 1** |
 | decision_capture | ff | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
-| decision_slicer_tq | tt |  | 35.68 |  | ps | at most 45 |  | 9.323 | met |
-| decision_slicer_tq | ss | 42 | 55.73 | 13.73 | ps | at most 45 | 3.002 | -10.73 | **missed, met at wire = 1** |
-| decision_slicer_tq | ss_cold | 40.27 | 45.62 | 5.352 | ps | at most 45 | 4.728 | -0.6235 | **missed, met at wire = 1** |
-| decision_slicer_tq | ff |  | 25.94 |  | ps | at most 45 |  | 19.06 | met |
-| decision_err_setup | tt | 29.62 | 28.17 | -1.456 | ps | at least 15 | 14.62 | 13.17 | met (stretch) |
-| decision_err_setup | ss | 21.85 | 27.91 | 6.057 | ps | at least 15 | 6.849 | 12.91 | met (stretch) |
-| decision_err_setup | ss_cold | 24.45 | 42.85 | 18.4 | ps | at least 15 | 9.448 | 27.85 | met (stretch) |
-| decision_err_setup | ff | 39.38 | 37.84 | -1.537 | ps | at least 15 | 24.38 | 22.84 | met (stretch) |
-| decision_err_hold | tt | 49.73 | 39.65 | -10.09 | ps | at least 15 | 34.73 | 24.65 | met (stretch) |
-| decision_err_hold | ss | 33 | -59.04 | -92.04 | ps | at least 15 | 18 | -74.04 | missed (stretch) |
-| decision_err_hold | ss_cold | 43.42 | 40.64 | -2.776 | ps | at least 15 | 28.42 | 25.64 | met (stretch) |
-| decision_err_hold | ff | 54.41 | 52.32 | -2.085 | ps | at least 15 | 39.41 | 37.32 | met (stretch) |
-| decision_err_window | tt | 91.42 | 110.3 | 18.84 | ps | reported |  |  | reported |
-| decision_err_window | ss | 109.7 | 135.5 | 25.74 | ps | reported |  |  | reported |
-| decision_err_window | ss_cold | 101.4 | 131.3 | 29.9 | ps | reported |  |  | reported |
-| decision_err_window | ff | 83 | 94.62 | 11.61 | ps | reported |  |  | reported |
-| offset_trim_range_plus | tt | 25.36 |  |  | mV | at least 40 | -14.64 |  | not measured |
-| offset_trim_range_plus | ss | 23.11 |  |  | mV | at least 40 | -16.89 |  | not measured |
-| offset_trim_range_plus | ss_cold | 25.38 |  |  | mV | at least 40 | -14.62 |  | not measured |
-| offset_trim_range_plus | ff | 25.41 |  |  | mV | at least 40 | -14.59 |  | not measured |
-| offset_trim_range_minus | tt | 25.4 |  |  | mV | at least 40 | -14.6 |  | not measured |
-| offset_trim_range_minus | ss | 25.38 |  |  | mV | at least 40 | -14.62 |  | not measured |
-| offset_trim_range_minus | ss_cold | 25.43 |  |  | mV | at least 40 | -14.57 |  | not measured |
-| offset_trim_range_minus | ff | 25.38 |  |  | mV | at least 40 | -14.62 |  | not measured |
-| offset_trim_step | tt | 3.014 |  |  | mV | at most 3 | -0.014 |  | not measured |
-| offset_trim_step | ss | 4.225 |  |  | mV | at most 3 | -1.225 |  | not measured |
-| offset_trim_step | ss_cold | 2.994 |  |  | mV | at most 3 | 0.006 |  | not measured |
-| offset_trim_step | ff | 2.991 |  |  | mV | at most 3 | 0.009 |  | not measured |
+| decision_slicer_tq | tt | 28.56 | 33.59 | 5.032 | ps | at most 45 | 16.44 | 11.41 | met |
+| decision_slicer_tq | ss | 43.74 | 41.26 | -2.485 | ps | at most 45 | 1.255 | 3.741 | met |
+| decision_slicer_tq | ss_cold | 39.18 | 46.01 | 6.832 | ps | at most 45 | 5.822 | -1.01 | **missed, met at wire = 1** |
+| decision_slicer_tq | ff | 21.95 | 23.63 | 1.681 | ps | at most 45 | 23.05 | 21.37 | met |
+| decision_err_setup | tt | 38.77 | 44.33 | 5.559 | ps | at least 15 | 23.77 | 29.33 | met (stretch) |
+| decision_err_setup | ss | 28.77 | 61.48 | 32.71 | ps | at least 15 | 13.77 | 46.48 | met (stretch) |
+| decision_err_setup | ss_cold | 35.28 | 61.17 | 25.89 | ps | at least 15 | 20.28 | 46.17 | met (stretch) |
+| decision_err_setup | ff | 44.82 | 47.32 | 2.501 | ps | at least 15 | 29.82 | 32.32 | met (stretch) |
+| decision_err_hold | tt | 46.39 | 33.28 | -13.11 | ps | at least 15 | 31.39 | 18.28 | met (stretch) |
+| decision_err_hold | ss | 33.3 | 12.84 | -20.46 | ps | at least 15 | 18.3 | -2.165 | missed (stretch) |
+| decision_err_hold | ss_cold | 41.11 | 24.04 | -17.07 | ps | at least 15 | 26.11 | 9.039 | met (stretch) |
+| decision_err_hold | ff | 51.28 | 43.22 | -8.059 | ps | at least 15 | 36.28 | 28.22 | met (stretch) |
+| decision_err_window | tt | 91.53 | 110.1 | 18.62 | ps | reported |  |  | reported |
+| decision_err_window | ss | 109.6 | 143 | 33.34 | ps | reported |  |  | reported |
+| decision_err_window | ss_cold | 101.5 | 131.5 | 30.02 | ps | reported |  |  | reported |
+| decision_err_window | ff | 83.06 | 92.4 | 9.345 | ps | reported |  |  | reported |
+| offset_trim_range_plus | tt | 51.04 |  |  | mV | at least 40 | 11.04 |  | not measured |
+| offset_trim_range_plus | ss | 55.8 |  |  | mV | at least 40 | 15.8 |  | not measured |
+| offset_trim_range_plus | ss_cold | 51.04 |  |  | mV | at least 40 | 11.04 |  | not measured |
+| offset_trim_range_plus | ff | 45.85 |  |  | mV | at least 40 | 5.853 |  | not measured |
+| offset_trim_range_minus | tt | 52.6 |  |  | mV | at least 40 | 12.6 |  | not measured |
+| offset_trim_range_minus | ss | 56.51 |  |  | mV | at least 40 | 16.51 |  | not measured |
+| offset_trim_range_minus | ss_cold | 51.52 |  |  | mV | at least 40 | 11.52 |  | not measured |
+| offset_trim_range_minus | ff | 49.57 |  |  | mV | at least 40 | 9.571 |  | not measured |
+| offset_trim_step | tt | 2.887 |  |  | mV | at most 3 | 0.113 |  | not measured |
+| offset_trim_step | ss | 2.742 |  |  | mV | at most 3 | 0.258 |  | not measured |
+| offset_trim_step | ss_cold | 2.398 |  |  | mV | at most 3 | 0.602 |  | not measured |
+| offset_trim_step | ff | 2.389 |  |  | mV | at most 3 | 0.611 |  | not measured |
