@@ -33,38 +33,39 @@ The bias cell is in rl, ctle and thr. The pi and decision benches take their ref
 
 <!-- make crossed: begin -->
 
-Written by `make crossed` at commit f6643dd, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
+Written by `make crossed` at commit 6f0a9aa, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
 
 | Bench | CPU (s) | signoff sim exit status |
 |---|---|---|
-| rl | 2 | 0 |
-| ctle | 2 | 0 |
-| thr | 252 | 0 |
-| pi | 1177 | 1 |
-| decision | 1101 | 0 |
+| rl | 7 | 0 |
+| ctle | 12 | 0 |
+| thr | 159 | 0 |
+| pi | 795 | 1 |
+| decision | 788 | 0 |
 
 | Row | Source | Figure | ff_hot_lowv | ss_lowrc | ss_cold_lowrc | ff_highrc | Limit |
 |---|---|---|---|---|---|---|---|
-| ctle_peaking | schematic | ctle.peaking_db | 5.429 (not held) | 4.705 | 5.333 | 8.732 (not held) | at least 4 dB, at ss, ss_cold |
+| ctle_peaking | schematic | ctle.peaking_db | 5.882 (not held) | 5.004 | 5.818 | 8.583 (not held) | at least 4 dB, at ss, ss_cold |
 | pi_monotonic | schematic | pi.min_step_ps | 1.206 (not held) | 1.11 | 1.248 | 0.8939 (not held) | at least 0 ps, at ss, ss_cold |
 | pi_max_step | schematic | pi.max_step_ps | 3.107 (not held) | 4.118 (missed) | 2.865 | 4.069 (not held) | at most 4 ps, at ss, ss_cold |
 | pi_codes | schematic | pi.codes | 64 (not held) | 64 | 64 | 64 (not held) | at least 64 codes, at ss, ss_cold |
 | pi_glitch | schematic | pi.min_pulse_ps | 60.22 | 58.32 | 59.99 | 60.46 | at least 45 ps |
-| return_loss | schematic | rl.min_db | 14.05 | 14.12 | 14.11 | 11.26 | at least 10 dB |
+| return_loss | schematic | rl.min_db | 14.05 | 14.12 | 14.11 | 11.32 | at least 10 dB |
 | thr_cm | schematic | thr.cm_difference_mv | 1.244 | 9.764 | 8.327 | 0.6224 | at most 10 mV |
 | thr_d_step (stretch) | schematic | thr.d_step_mv | 3.8 | 3.801 | 3.801 | 4.199 | 3.6 to 4.4 mV |
 | thr_e_step (stretch) | schematic | thr.e_step_mv | 3.797 | 3.788 | 3.795 | 4.207 | 3.6 to 4.4 mV |
-| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.14 | 2.138 | 2.137 | 3.524 | at most 6 ns |
+| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.14 | 2.139 | 2.138 | 3.524 | at most 6 ns |
 | thr_power | schematic | thr.dac_power_uw | 40.81 | 39.59 | 39.02 | 37.45 | at most 100 uW |
-| decision_bit_setup | schematic | decision.bit_setup_ps | 32.54 | 23.42 | 27.4 | 39.08 | at least 15 ps |
-| decision_bit_hold | schematic | decision.bit_hold_ps | 35.21 | 22.97 | 30.88 | 39.56 | at least 15 ps |
-| decision_hi_setup | schematic | decision.hi_setup_ps | 44.8 | 40.8 | 41.7 | 49.73 | at least 15 ps |
-| decision_hi_hold | schematic | decision.hi_hold_ps | 48.54 | 40.76 | 45.95 | 50.86 | at least 15 ps |
+| pi_inl | schematic | pi.inl_ps | 2.176 (missed) | 2.492 (missed) | 1.434 (missed) | 2.75 (missed) | at most 1 ps |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 32.45 | 23.81 | 27.66 | 39.5 | at least 15 ps |
+| decision_bit_hold | schematic | decision.bit_hold_ps | 34.61 | 22.14 | 29.8 | 38.79 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 45.42 | 40.47 | 42 | 50.15 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 47.99 | 40.16 | 45.18 | 50.1 | at least 15 ps |
 | decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
-| decision_slicer_tq | schematic | decision.slicer_tq_ps | 27.47 (not held) | 40.5 | 38.33 | 23.25 (not held) | at most 45 ps, at ss, ss_cold |
-| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 38.58 | 29.15 | 30.51 | 43.24 | at least 15 ps |
-| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.95 | 38.67 | 44.55 | 48.01 | at least 15 ps |
-| decision_err_window (stretch) | schematic | decision.err_settle_ps | 88.53 | 104.2 | 96.91 | 84.07 | reported ps |
+| decision_slicer_tq | schematic | decision.slicer_tq_ps | 26.67 (not held) | 40.87 | 36.56 | 22.65 (not held) | at most 45 ps, at ss, ss_cold |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 39.46 | 28.72 | 32.32 | 43.9 | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.89 | 38.61 | 44 | 48.2 | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | 88.56 | 104.2 | 96.93 | 84.09 | reported ps |
 
 <!-- make crossed: end -->
 

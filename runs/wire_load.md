@@ -2,7 +2,7 @@
 
 Written by `make wire2` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met.
 
-The wire = 1 figures come from /work/scratch/ci15/values.csv,build/long/spec/values.csv,/work/scratch/lane_ff15/spec/values.csv (the values of earlier whole runs at the same commit).
+The wire = 1 figures come from three earlier runs with the same circuits: the CI run at 22dd7f6 (`runs/signoff_ci_round8.md`, whose lane at ff gave no figure there, so the lane's wire = 1 rows at tt, ss and ss_cold are blank here), `make long LONG_FLOW=no` at a7c436b (`runs/long.md`, before the trim's 1 Gohm gate keepers, which move both gates by about 50 uV) and the lane bench at ff at 485937d (`signoff sim signoff/lane.toml lane --corner ff`). The wire = 2 runs are at 485937d; the thr bench there ran at the 3 ps step cap of 372aa63 for tt and ff and at ss and ss_cold gave no figure, because its 86% check fell past the window (since removed; rerun at ss and ss_cold with wire = 2 it reads thr_cm 1.58 and 0.11 mV and a time constant of 3.85 ns).
 
 Command: `make wire2 WIRE_BENCHES='rl ctle thr model lane' WIRE_LONG_BENCHES='pi decision offset' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=/work/scratch/ci15/values.csv,build/long/spec/values.csv,/work/scratch/lane_ff15/spec/values.csv`
 
