@@ -190,8 +190,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
    * - 36
      - The CTLE boosted up to 9.35 GHz (tt, code 3: +3.6 dB at 4 GHz, +5.45 dB at 8 GHz), so channel and CTLE passed half the DC amplitude at 8 GHz, where 1+D has its null and the neighbours' crosstalk lives; over 16,000 bits the eye fell from 136 mV with quiet neighbours to 47 mV.
      - serious
-     - A 15 fF capacitor across the outputs sets a pole after the peaking, at 5.55 GHz at tt, 4.13 GHz at ss and 7.51 GHz at ff with the slicers on the outputs, and the peaking capacitors grew by a third (60 and 200 fF). The gain no longer rises from 4 to 8 GHz at tt; at ff it still rises 1.4 dB. A larger degeneration resistor over-equalised the pulse at every corner and was not taken, and a second pole did no better than one. The model's errors at +-200 ppm fell from 3,168 and 2,097 to single and low double figures at ff and to 0 elsewhere.
-     - ``benches/ctle.sp`` prints gain_8g_db and peak_ghz at every corner; row ctle_peaking (5.97 dB at ss, 7.16 dB at ss_cold); the model rows and the long-run eye (``runs/ctle.md``). Pending: the model rows at ff and the stretch row xtalk_loss (72 to 82 %), where the neighbours' far-end crosstalk still reaches the slicers as a doublet that one pole does not remove.
+     - A 15 fF capacitor across the outputs sets a pole after the peaking, at 5.55 GHz at tt, 4.13 GHz at ss and 7.51 GHz at ff with the slicers on the outputs, and the peaking capacitors grew by a third (60 and 200 fF). The gain no longer rises from 4 to 8 GHz at tt; at ff it still rises 1.4 dB. A larger degeneration resistor over-equalised the pulse at every corner and was not taken, and a second pole did no better than one. The model's errors at +-200 ppm fell from 3,168 and 2,097 to 184 and 139 at ff in the CI run (3 to 16 in single runs of the same circuits before the trim's gate keepers) and to 0 at tt, ss and ss_cold.
+     - ``benches/ctle.sp`` prints gain_8g_db and peak_ghz at every corner; row ctle_peaking (5.97 dB at ss, 7.16 dB at ss_cold); the model rows and the long-run eye (``runs/ctle.md``, ``runs/signoff_ci_round8.md``). Pending: the model rows at ff and the stretch row xtalk_loss (78 to 94 %), where the neighbours' far-end crosstalk still reaches the slicers as a doublet that one pole does not remove.
    * - 37
      - The CTLE code was picked on a 400-bit eye, which holds few of the worst neighbour patterns.
      - serious

@@ -22,48 +22,54 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt, ss and ss_cold, 0 in 136 at ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Eye at the slicer inputs, worse of two | 99.6 mV and 0.678 UI at ss, 91.9 mV and 0.652 UI at ss_cold (66.5 mV and 0.550 UI at tt, 49.0 mV and 0.369 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Model eye width against the lane's | 1.54 % at tt, 2.41 % at ss, 1.36 % at ss_cold, 4.03 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Codes trained at tt | CTLE 2, PI 15, D 20, E 40, trims -1, 1, -1 on both phases | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Largest trim code trained on the slicers without mismatch | 1 at tt | 4 codes | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 1 and 0 at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,168 and 2,097 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Long-run eye (peak distortion) at the chosen CTLE code | 7.8 mV and 0.048 UI at tt, 22.9 mV and 0.125 UI at ss, 14.5 mV and 0.073 UI at ss_cold, closed at ff; 93 to 124 mV with the neighbours quiet | | model on the transistor pulse responses, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Eye height lost to the neighbours, long-run eye | 92.2 % at tt, 81.5 % at ss, 88.2 % at ss_cold, 105.4 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round7.md`) |
-| Eye-scan width against the model's own eye | 60.4 % at tt, 39.7 % at ss, 49.1 % at ss_cold, 54.0 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-7.6 at tt, 10^-17.2 at ss, 10^-23.8 at ss_cold, 10^-3.6 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round7.md`) |
-| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 7.42 mV at tt, 6.51 mV at ss, 7.72 mV at ss_cold, 6.42 mV at ff | 10 mV | schematic with codes from the model, bench offset, long regression (`runs/long.md`) |
-| Slicer offset before trim, worst of 48 | 21.9 to 28.6 mV | reported | schematic, bench offset, long regression (`runs/long.md`) |
-| Slicer trim range each way and largest step | range 42.4 and 41.0 mV at tt, 44.9 and 43.4 mV at ss, 39.8 and 38.7 mV at ss_cold, 41.9 and 41.7 mV at ff (worst of 48; the ff range moves by about 3 mV with the time-step cap alone); step 2.06 to 2.39 mV | 40 mV, 3 mV | schematic, bench offset (`runs/offset.md`), long regression (`runs/long.md`) |
-| Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round7.md`) |
-| Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round7.md`) |
-| Differential return loss, 10 MHz to 8 GHz | 11.35 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round7.md`) |
-| CTLE peaking at 4 GHz, code 3 | 6.45 dB at ss, 7.47 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round7.md`) |
+| PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt and ss_cold, 0 in 136 at ss and ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Eye at the slicer inputs, worse of two | 101.0 mV and 0.659 UI at ss, 118.1 mV and 0.693 UI at ss_cold (98.3 mV and 0.708 UI at tt, 69.7 mV and 0.665 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Model eye width against the lane's | 0.18 % at tt, 4.77 % at ss, 4.77 % at ss_cold, 1.51 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Codes trained at tt | CTLE 2, PI 19, D 22, E 43 | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Largest trim code trained on the slicers without mismatch | 2 at tt | 4 codes | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round8.md`) |
+| Training and 10^7 bits at +-200 ppm | locks at every corner; errors 0 and 0 at tt, ss and ss_cold, 184 and 139 at ff | lock, 0 errors | model, model bench, CI run (`runs/signoff_ci_round8.md`) |
+| Long-run eye (peak distortion) at the chosen CTLE code | 25.7 mV and 0.162 UI at tt, 6.3 mV and 0.066 UI at ss, 24.8 mV and 0.163 UI at ss_cold, 17.9 mV and 0.127 UI at ff; 101 to 125 mV with the neighbours quiet | | model on the transistor pulse responses, model bench, CI run (`runs/signoff_ci_round8.md`) |
+| Eye height lost to the neighbours, long-run eye | 77.9 % at tt, 93.7 % at ss, 80.2 % at ss_cold, 82.9 % at ff | 40 % (stretch) | model on the transistor pulse responses, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Eye-scan width against the model's own eye | 33.9 % at tt, 34.8 % at ss, 25.9 % at ss_cold, 50.0 % at ff | 20 % | model with the Verilated logic, model bench, CI run (`runs/signoff_ci_round8.md`) |
+| Estimated error rate, 1 mV noise and 0.5 ps jitter assumed | 10^-44.9 at tt, 10^-25.1 at ss, 10^-76.6 at ss_cold, 10^-4.9 at ff (estimate, about 2.4 x 10^7 simulated bits a corner) | 10^-12 (stretch) | model, model bench, CI run (`runs/signoff_ci_round8.md`) |
+| Slicer offset after trim, 48 drawn slicers, H = 150 and 200 mV | 10.42 mV at tt, 12.80 mV at ss, 11.43 mV at ss_cold, 14.84 mV at ff, all from one die whose two error slicers share E+ and E- with spans 40 mV apart (6.8 to 7.5 mV without it) | 10 mV | schematic with codes from the model, bench offset, long regression (`runs/long.md`) |
+| Slicer offset before trim, worst of 48 | 32.3 to 46.3 mV | reported | schematic, bench offset, long regression (`runs/long.md`) |
+| Slicer trim range each way and largest step | range 51.0 and 52.6 mV at tt, 55.8 and 56.5 mV at ss, 51.0 and 51.5 mV at ss_cold, 45.9 and 49.6 mV at ff (worst of 48); step 2.39 to 2.89 mV | 40 mV, 3 mV | schematic, bench offset, long regression (`runs/long.md`) |
+| Logic bench, loops closed around the model | 29 of 57 cases pass; the 28 listed misses are lock cases on the tt and ff pulses of round 7 that count errors after lock | no failure | model with the Verilated logic, bench logic, CI run (`runs/signoff_ci_round8.md`) |
+| Outputs unknown after reset | 0 | 0 | Icarus logic simulation, bench reset, CI run (`runs/signoff_ci_round8.md`) |
+| Differential return loss, 10 MHz to 8 GHz, CTLE loaded by its slicers | 11.39 dB worst (ss_cold) | 10 dB | schematic, bench rl, CI run (`runs/signoff_ci_round8.md`) |
+| CTLE peaking at 4 GHz, code 3, loaded by its eight slicers | 5.97 dB at ss, 7.16 dB at ss_cold | 4 dB | schematic, bench ctle, CI run (`runs/signoff_ci_round8.md`) |
+| CTLE gain at 8 GHz over DC and peak frequency, code 3 | 7.07 dB and 5.55 GHz at tt, 4.69 dB and 4.13 GHz at ss, 6.30 dB and 4.62 GHz at ss_cold, 8.21 dB and 7.51 GHz at ff | reported | schematic, bench ctle (`runs/ctle.md`) |
 | Interpolator steps over 64 codes and the wrap | 1.20 to 3.58 ps at ss, 1.22 to 3.07 ps at ss_cold | monotonic, at most 4 ps | schematic, bench pi, long regression (`runs/long.md`) |
+| Interpolator bend from its straight line | 2.30 ps at tt, 1.73 ps at ss, 1.41 ps at ss_cold, 3.65 ps at ff | 1 ps (project row) | schematic, bench pi, long regression (`runs/long.md`) |
 | Shortest sampling-clock pulse across the quadrant boundaries | 58.75 ps worst (ss) | 45 ps | schematic, bench pi, long regression (`runs/long.md`) |
-| Decision-path slack, bit and hi streams | 20.6 ps worst (bit hold at ss); slicer q at 5 mV 44.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, long regression (`runs/long.md`) |
-| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round7.md`) |
-| Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow, long regression (`runs/long.md`) |
-| Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round7.md`) |
-| Whole CI | 25.4 and 28.3 minutes wall, 102.8 and 115.7 CPU-minutes on 8 cores (two runs of the same work), SIGNOFF OPEN, `make test` 136 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round7.md`) |
-| Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round7.md`) |
+| Decision-path slack, bit and hi streams | 19.5 ps worst (bit hold at ss); slicer q at 5 mV 43.7 ps at ss | 15 ps; 45 ps | schematic, bench decision, long regression (`runs/long.md`) |
+| Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round8.md`) |
+| Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow (`runs/flow.md`; the logic and flow scripts have not changed since) |
+| Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round8.md`) |
+| Whole CI | 25.9 minutes wall, 96.3 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
+| Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round8.md`) |
 
 ### Wire loads doubled
 
-`make wire2` reran every corner bench at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, margins in `doc/plots/wire_margin.png`); every figure in the table below is from the schematic. That run was made on the circuits before the repairs below and has not been repeated since; the last column comes from single bench runs at doubled wire loads after each repair.
+`make wire2` reran every corner bench of both configurations at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, wire = 2 at commit 485937d, margins in `doc/plots/wire_margin.png`). The wire = 1 column comes from the CI run, the long regression and a lane run at ff on the same circuits.
 
-| Row | wire = 1 (CI run, `runs/signoff_ci_round6.md`) | wire = 2 before (`runs/wire_load.md`) | wire = 2 after repair | Limit |
+| Row | Corner | wire = 1 | wire = 2 | Limit |
 |---|---|---|---|---|
-| Decision bit hold slack, ss | 20.6 ps | -56.8 ps | 3.9 ps (`runs/decision.md`) | 15 ps |
-| Decision capture errors, ss | 0 | 12 | 2, both 5 mV error decisions | 0 |
-| Slicer q at 5 mV, ss | 44.7 ps | 55.7 ps | 41.6 ps (`runs/trim.md`) | 45 ps |
-| Interpolator largest step, ss / ss_cold / ff | 3.58 / 3.07 / 3.95 ps (ff from `runs/pi.md`) | 6.17 / 4.55 / 4.15 ps | 3.92 / 2.85 / 4.05 ps (`runs/pi.md`) | 4 ps |
-| Interpolator smallest step, ss / ss_cold | 1.20 / 1.22 ps | -0.74 / -0.08 ps | 1.13 / 1.40 ps | 0 ps |
-| Return loss, worst | 11.35 dB | 11.14 dB | | 10 dB |
-| CTLE peaking, worst | 6.45 dB | 6.16 dB | | 4 dB |
+| PRBS7 errors on the lane | ss_cold | 0 in 128 | 32 in 136, eye 114 mV and 0.69 UI | 0 |
+| Eye at the slicer inputs, worse corner | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
+| Decision bit hold slack | ss_cold | 24.5 ps | 7.1 ps | 15 ps |
+| Decision hi hold slack | ss | 34.8 ps | 14.1 ps | 15 ps |
+| Decision capture errors | ss, ss_cold | 0, 0 | 10, 2 | 0 |
+| Slicer q at 5 mV | ss_cold | 39.2 ps | 46.0 ps | 45 ps |
+| Interpolator largest step | ss | 3.58 ps | 3.92 ps | 4 ps |
+| Return loss, worst | ss_cold | 11.39 dB | 11.18 dB | 10 dB |
+| CTLE peaking, worst | ss | 5.97 dB | 5.53 dB | 4 dB |
+| Model errors at +-200 ppm | ff | 184, 139 | 0, 4 | 0 |
+| Trim range and step, worst | ff | 45.9 mV, 2.39 mV | 46.3 mV, 1.89 mV | 40 mV, 3 mV |
 
-The decoder now drives its wire through an output inverter, the slicer's fixed load on its integrating nodes is 0.25 fF, and the interpolator's retiming clock and flops are sized for the doubled wire. The decision figures after repair were measured before the slicer's load was cut, and the two repairs have not been run together at doubled wires. The capture clock through the dividers and the demultiplexer's buffers still arrives 37 to 40 ps later at ss with doubled wires, and the interpolator misses its 4 ps at ff by 0.05 ps; both stand in `signoff/pending` under wire_load_study after three recorded attempts each.
+With doubled wires the capture clock through the dividers and the demultiplexer's buffers arrives later at the slow corners, so the decision path loses its hold slack and the lane at ss_cold captures wrong words from an open eye. The mismatch bench stopped at ss on a search beyond its reach, so its rows have no value there. These stand in `signoff/pending` under wire_load_study; the decision path's three recorded repair attempts were made on an earlier round's circuits.
 
 What is not met yet, and why, stands in `signoff/pending`. The eye at the slicer inputs at tt is in `doc/plots/lane_eye.png`, the channel's loss in `doc/plots/channel_loss.png` and the training trace at tt in `doc/plots/training.png` (`make training-plot`).
 
@@ -73,7 +79,7 @@ Only a short run is simulated on transistors (the bit count is given with each e
 
 The project needs the sign-off command `signoff` that is installed on the machine, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (for the logic's flow), g++, make, gawk and GNU time (the `time` package, whose `/usr/bin/time` records each ngspice deck's CPU time). Only `SIGNOFF PASS`, the last line of a `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, two commands do all the set-up. The first builds the tools, the logic and the model, and runs the lane at the typical corner under `signoff sim`, which is the main job (about 16 CPU-minutes):
+On a fresh machine, two commands do all the set-up. The first builds the tools, the logic and the model, and runs the lane at the typical corner under `signoff sim`, which is the main job (about 10 CPU-minutes):
 
     make lane
 
@@ -85,7 +91,7 @@ CI (`.ci/run`) installs its packages (g++, make, gawk, coreutils and time, and V
 
 ### Sign-off and the long regression
 
-The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 130 CPU-minutes, over half of it the detailed router), so they form the long regression in `benches/long.toml`. `signoff/` holds only the configuration that CI runs; the long regression's configuration and that of the crossed corners (`benches/crossed.toml`) lie beside the benches they list. All of them include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
+The sign-off configuration `signoff/lane.toml` holds the benches that CI runs: the lane and the model at every corner, the return-loss, CTLE and threshold DAC benches, the logic bench and the reset test, with the four planted faults. The interpolator, decision-path, mismatch and flow benches cost more CPU time than CI can hold (together about 115 CPU-minutes, over half of it the detailed router), so they form the long regression in `benches/long.toml`. `signoff/` holds only the configuration that CI runs; the long regression's configuration and that of the crossed corners (`benches/crossed.toml`) lie beside the benches they list. All of them include the locked rows and share the cells and simulator settings of `signoff/lane.common.toml`.
 
     make long
 
@@ -133,14 +139,14 @@ The register port runs on clk500: set `reg_addr` and `reg_wdata` with `reg_write
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the phase slice and lane top above them |
 | `channel/` | the channel model and the bench's far end |
-| `benches/` | ngspice decks, the block characterisation and the lane's and model's command benches |
+| `benches/` | ngspice decks, the block characterisation, the lane's and model's command benches, and the configurations of the long regression (`long.toml`) and the crossed corners (`crossed.toml`) |
 | `rtl/` | the logic, one SystemVerilog module a file, and its register map |
 | `flow/` | the stock OpenROAD flow's settings and constraints for the logic, its bench and the constraint check |
 | `tb/` | the Icarus reset test, Verilator unit tests and the logic bench around the model |
 | `model/` | the C++ link model, the register and pin table, and its tools |
 | `meas/` | C++ measurement code and its command-line tools |
 | `tests/` | measurement and model tests (`cases/` holds inputs the project writes, `fixtures/` and `faults/` are kept for outside files and planted faults) |
-| `signoff/` | the sign-off configuration (`lane.toml`), the long regression (`long.toml`), their shared cells and simulator settings, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration that CI runs (`lane.toml`), the cells and simulator settings that every configuration shares, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
 | `runs/` | recorded runs, each with the command that made it |
 

@@ -259,71 +259,72 @@ The PRBS7 and rule-violation counts are cleared on entry to RUN and by `clear_co
 
 ## Results
 
-Every row of the specification (`signoff/lane.limits.toml`) and of the project's own rows is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, "model against schematic" the model's eye width compared with the transistor lane's, and "routed logic" the flow's routed database. The crosstalk row reads "schematic" from its locked wording, but its figure comes from the model's long-run eye on the transistor pulse responses. A cell is empty where the row does not cover that corner.
+Every row of the specification (`signoff/lane.limits.toml`) and of the project's own rows is listed by corner. "schematic" means transistors with estimated wire loads, "model" the link model with the Verilated logic on block figures measured at the same corner, "model against schematic" the model's eye width compared with the transistor lane's, and "routed logic" the flow's routed database. The crosstalk row reads "schematic" from its locked wording, but its figure comes from the model's long-run eye on the transistor pulse responses. A cell is empty where the row does not cover that corner, and "not held" marks a figure printed at a corner where its row does not hold.
 
-The sign-off run in CI covers the lane, model, block and logic benches. In that run 20 of the 36 gating items passed, and the 16 that failed are the open rows below, 12 of them the locked rows of the long regression, which CI does not run.
+The sign-off run in CI covers the lane, model, block and logic benches. In that run 20 of 36 gating items passed, and the 16 that failed are the open rows below, 12 of them the locked rows of the long regression, which CI does not run.
 
-Table: figures of the CI sign-off run of round 7 (`runs/signoff_ci_round7.md`), printed by `ci_table --measured` from that run's values.
+Table: figures of the CI sign-off run of round 8 (`runs/signoff_ci_round8.md`), printed by `ci_table --measured` from that run's values.
 
 | Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_tt | schematic | lane.errors | 0 | | | | at most 0 errors |
-| prbs_bits_tt | schematic | lane.bits | 128 | | | | at least 127 bits |
+| prbs_errors_tt | schematic | lane.errors | 0 | | | | at most 0 errors, at tt |
+| prbs_bits_tt | schematic | lane.bits | 128 | | | | at least 127 bits, at tt |
 | prbs_errors | schematic | lane.errors | 0 | 0 | 0 | 0 | at most 0 errors |
-| prbs_bits | schematic | lane.bits | 128 | 128 | 128 | 136 | at least 127 bits |
-| eye_height | schematic | lane.eye_height_mv | | 99.59 | 91.91 | | at least 30 mV |
-| eye_width | schematic | lane.eye_width_ui | | 0.6778 | 0.6517 | | at least 0.25 UI |
-| energy | schematic | lane.energy_pj_per_bit | 0.1284 | | | | at most 0.8 pJ/bit |
-| model_agreement | model against schematic | lane.model_eye_width_error_pct | 1.54 | 2.41 | 1.36 | 4.03 | at most 20 % |
-| xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 92.18 (missed) | 81.53 (missed) | 88.2 (missed) | 105.4 (missed) | at most 40 % |
-| ctle_peaking | schematic | ctle.peaking_db | | 6.454 | 7.472 | | at least 4 dB |
-| return_loss | schematic | rl.min_db | 12.99 | 11.37 | 11.35 | 14.04 | at least 10 dB |
+| prbs_bits | schematic | lane.bits | 128 | 136 | 128 | 136 | at least 127 bits |
+| eye_height | schematic | lane.eye_height_mv | | 101 | 118.1 | | at least 30 mV, at ss, ss_cold |
+| eye_width | schematic | lane.eye_width_ui | | 0.6588 | 0.6925 | | at least 0.25 UI, at ss, ss_cold |
+| energy | schematic | lane.energy_pj_per_bit | 0.1277 | | | | at most 0.8 pJ/bit, at tt |
+| model_agreement | model against schematic | lane.model_eye_width_error_pct | 0.18 | 4.77 | 4.77 | 1.51 | at most 20 % |
+| xtalk_loss (stretch) | schematic | lane.xtalk_height_loss_pct | 77.95 (missed) | 93.75 (missed) | 80.18 (missed) | 82.86 (missed) | at most 40 % |
+| ctle_peaking | schematic | ctle.peaking_db | | 5.969 | 7.164 | | at least 4 dB, at ss, ss_cold |
+| return_loss | schematic | rl.min_db | 13.02 | 11.41 | 11.39 | 14.04 | at least 10 dB |
 | model_lock_plus | model | model.ppm_plus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_plus | model | model.ppm_plus_errors | 1 (missed) | 0 | 0 | 3168 (missed) | at most 0 errors |
+| model_errors_plus | model | model.ppm_plus_errors | 0 | 0 | 0 | 184 (missed) | at most 0 errors |
 | model_bits_plus | model | model.ppm_plus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
 | model_lock_minus | model | model.ppm_minus_locked | 1 | 1 | 1 | 1 | at least 1 flag |
-| model_errors_minus | model | model.ppm_minus_errors | 0 | 1 (missed) | 0 | 2097 (missed) | at most 0 errors |
+| model_errors_minus | model | model.ppm_minus_errors | 0 | 0 | 0 | 139 (missed) | at most 0 errors |
 | model_bits_minus | model | model.ppm_minus_bits | 1.225e+07 | 1.225e+07 | 1.225e+07 | 1.225e+07 | at least 1e+07 bits |
 | model_ppm | model | model.freq_offset_ppm | 200 | 200 | 200 | 200 | at least 200 ppm |
-| eyescan_agreement | model | model.eyescan_width_error_pct | 60.41 (missed) | 39.71 (missed) | 49.12 (missed) | 53.97 (missed) | at most 20 % |
-| ber (stretch) | model | model.ber_exponent | 7.56 (missed) | 17.16 | 23.84 | 3.588 (missed) | at least 12 -log10 |
-| logic_bench | logic RTL | logic.failures | 28 (missed) | | | | at most 0 failures |
-| logic_cases | logic RTL | logic.cases | 57 | | | | at least 6 cases |
-| reset_unknowns | logic RTL in Icarus | reset.unknown_outputs | 0 | | | | at most 0 outputs |
+| eyescan_agreement | model | model.eyescan_width_error_pct | 33.94 (missed) | 34.77 (missed) | 25.87 (missed) | 50.04 (missed) | at most 20 % |
+| ber (stretch) | model | model.ber_exponent | 44.94 | 25.06 | 76.57 | 4.85 (missed) | at least 12 -log10 |
+| logic_bench | logic RTL | logic.failures | 28 (missed) | | | | at most 0 failures, at tt |
+| logic_cases | logic RTL | logic.cases | 57 | | | | at least 6 cases, at tt |
+| reset_unknowns | logic RTL in Icarus | reset.unknown_outputs | 0 | | | | at most 0 outputs, at tt |
 | thr_cm | schematic | thr.cm_difference_mv | 0.5242 | 1.582 | 0.1087 | 1.942 | at most 10 mV |
 | thr_d_step (stretch) | schematic | thr.d_step_mv | 4 | 3.8 | 3.8 | 4.2 | 3.6 to 4.4 mV |
 | thr_e_step (stretch) | schematic | thr.e_step_mv | 4 | 3.795 | 3.801 | 4.203 | 3.6 to 4.4 mV |
-| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.788 | 3.521 | 3.519 | 2.14 | at most 6 ns |
+| thr_e_tau (stretch) | schematic | thr.e_tau_ns | 2.788 | 3.522 | 3.519 | 2.141 | at most 6 ns |
 | thr_power | schematic | thr.dac_power_uw | 38.19 | 31.05 | 30.41 | 48.48 | at most 100 uW |
-| trim_centre | model | model.trim_largest_code | 1 | | | | at most 4 codes |
+| trim_centre | model | model.trim_largest_code | 2 | | | | at most 4 codes, at tt |
 
 The interpolator, decision-path, mismatch and flow benches run in the long regression (`make long`, `benches/long.toml`).
 
-Table: figures of the long regression at commit 66ebd3d (`runs/long.md`).
+Table: figures of the long regression at commit a7c436b (`runs/long.md`), which has this round's circuits except the trim's 1 Gohm gate keepers (they move both trim gates by about 50 uV).
 
 | Row | Source | Figure | tt | ss | ss_cold | ff | Limit |
 |---|---|---|---|---|---|---|---|
-| offset_trimmed | schematic | offset.trimmed_max_mv | 7.416 | 6.508 | 7.717 | 6.424 | at most 10 mV |
+| offset_trimmed | schematic | offset.trimmed_max_mv | 10.42 (missed) | 12.8 (missed) | 11.43 (missed) | 14.84 (missed) | at most 10 mV |
 | offset_samples | schematic | offset.samples | 48 | 48 | 48 | 48 | at least 48 slicers |
-| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 23.35 | 22.8 | 21.94 | 28.57 | reported mV |
-| pi_monotonic | schematic | pi.min_step_ps | 1.175 | 1.199 | 1.221 | 0.7033 | at least 0 ps |
-| pi_max_step | schematic | pi.max_step_ps | 3.146 | 3.582 | 3.07 | 3.949 | at most 4 ps |
-| pi_codes | schematic | pi.codes | 64 | 64 | 64 | 64 | at least 64 codes |
+| offset_untrimmed (stretch) | schematic | offset.untrimmed_max_mv | 33.88 | 35.4 | 32.3 | 46.33 | reported mV |
+| pi_monotonic | schematic | pi.min_step_ps | 1.175 (not held) | 1.199 | 1.221 | 0.7033 (not held) | at least 0 ps, at ss, ss_cold |
+| pi_max_step | schematic | pi.max_step_ps | 3.146 (not held) | 3.582 | 3.07 | 3.949 (not held) | at most 4 ps, at ss, ss_cold |
+| pi_codes | schematic | pi.codes | 64 (not held) | 64 | 64 | 64 (not held) | at least 64 codes, at ss, ss_cold |
 | pi_glitch | schematic | pi.min_pulse_ps | 60.27 | 58.75 | 59.65 | 60.86 | at least 45 ps |
-| decision_bit_setup | schematic | decision.bit_setup_ps | 32.28 | 24.73 | 28.8 | 39.72 | at least 15 ps |
-| decision_bit_hold | schematic | decision.bit_hold_ps | 34.85 | 20.56 | 25.85 | 42.49 | at least 15 ps |
-| decision_hi_setup | schematic | decision.hi_setup_ps | 46.79 | 41.74 | 42.94 | 47.39 | at least 15 ps |
-| decision_hi_hold | schematic | decision.hi_hold_ps | 48.25 | 35.67 | 44.29 | 53.22 | at least 15 ps |
+| pi_inl | schematic | pi.inl_ps | 2.299 (missed) | 1.729 (missed) | 1.409 (missed) | 3.649 (missed) | at most 1 ps |
+| decision_bit_setup | schematic | decision.bit_setup_ps | 33.12 | 25.17 | 29.24 | 39.87 | at least 15 ps |
+| decision_bit_hold | schematic | decision.bit_hold_ps | 33.75 | 19.45 | 24.54 | 41.81 | at least 15 ps |
+| decision_hi_setup | schematic | decision.hi_setup_ps | 47.67 | 41.4 | 43.36 | 47.54 | at least 15 ps |
+| decision_hi_hold | schematic | decision.hi_hold_ps | 47.46 | 34.83 | 43.2 | 52.61 | at least 15 ps |
 | decision_capture | schematic | decision.capture_errors | 0 | 0 | 0 | 0 | at most 0 errors |
-| decision_slicer_tq | schematic | decision.slicer_tq_ps | 30.58 | 44.67 | 40.49 | 22.67 | at most 45 ps |
-| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 36.76 | 27.88 | 33.92 | 44.12 | at least 15 ps |
-| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.73 | 33.98 | 40.28 | 51.23 | at least 15 ps |
-| decision_err_window (stretch) | schematic | decision.err_settle_ps | 91.51 | 109.6 | 101.5 | 83.04 | reported ps |
-| offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 42.38 | 44.9 | 39.82 (missed) | 41.95 | at least 40 mV |
-| offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 40.97 | 43.41 | 38.74 (missed) | 41.65 | at least 40 mV |
-| offset_trim_step | schematic | offset.trim_step_max_mv | 2.389 | 2.144 | 2.058 | 2.119 | at most 3 mV |
+| decision_slicer_tq | schematic | decision.slicer_tq_ps | 28.56 (not held) | 43.74 | 39.18 | 21.95 (not held) | at most 45 ps, at ss, ss_cold |
+| decision_err_setup (stretch) | schematic | decision.err_setup_ps | 38.77 | 28.77 | 35.28 | 44.82 | at least 15 ps |
+| decision_err_hold (stretch) | schematic | decision.err_hold_ps | 46.39 | 33.3 | 41.11 | 51.28 | at least 15 ps |
+| decision_err_window (stretch) | schematic | decision.err_settle_ps | 91.53 | 109.6 | 101.5 | 83.06 | reported ps |
+| offset_trim_range_plus | schematic | offset.trim_range_plus_mv | 51.04 | 55.8 | 51.04 | 45.85 | at least 40 mV |
+| offset_trim_range_minus | schematic | offset.trim_range_minus_mv | 52.6 | 56.51 | 51.52 | 49.57 | at least 40 mV |
+| offset_trim_step | schematic | offset.trim_step_max_mv | 2.887 | 2.742 | 2.398 | 2.389 | at most 3 mV |
 
-Table: the flow bench's figures at tt on the routed logic, from the same long regression (`runs/long.md`).
+Table: the flow bench's figures at tt on the routed logic, from the long regression at commit 66ebd3d, which `runs/flow.md` also records; the logic and the flow scripts have not changed since.
 
 | Row | Figure | Value | Limit |
 |---|---|---|---|
@@ -335,11 +336,11 @@ Table: the flow bench's figures at tt on the routed logic, from the same long re
 | flow_derate | flow.derate_pct | 5 | at least 5 % |
 | (cell count) | flow.cell_count | 7,680 | 6,000 in the plan |
 
-The lane's compared bits are 128 at tt, ss and ss_cold and 136 at ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 15, D 20 and E 40. The routed logic holds 7,680 cells, over the plan's 6,000.
+The lane's compared bits are 128 at tt and ss_cold and 136 at ss and ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 19, D 22 and E 43. The routed logic holds 7,680 cells, over the plan's 6,000.
 
 ## Energy by block
 
-The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 7, `runs/signoff_ci_round7.md`). At the other corners it draws 0.113 pJ/bit at ss, 0.107 pJ/bit at ss_cold and 0.148 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
+The lane draws 2.04 mW at tt from vdd and vddc with the reference current, 0.128 pJ/bit at 16 Gb/s, against the specification's 0.8 pJ/bit (schematic, lane bench, CI run of round 8, `runs/signoff_ci_round8.md`). At the other corners it draws 0.112 pJ/bit at ss, 0.106 pJ/bit at ss_cold and 0.146 pJ/bit at ff in the same run. The blocks below come from their own benches at tt (schematic, `runs/energy.md`), each with its own supply and its estimated loads. The rest is the lane less those blocks.
 
 | Block | Power at tt (mW) | Bench | Budget at tt (mW) |
 |---|---|---|---|
@@ -348,33 +349,30 @@ The lane draws 2.05 mW at tt from vdd and vddc with the reference current, 0.128
 | Interpolator with its input buffers and the 20 µA reference | 0.530 | pi | 1.5 |
 | cml2cmos | 0.040 | pi | 1.5 with the clock buffers |
 | Clock buffers | 0.162 | pi | |
-| The rest: slicers and trims, decoders, dividers, demultiplexers, bias, termination | 0.655 | lane less the above | 2.1 (slicers 1.2, XOR and demux 0.6, dividers 0.3) |
-| Lane | 2.05 (0.128 pJ/bit) | lane, CI run of round 7 | 6.2 (0.39 pJ/bit) |
+| The rest: slicers and trims, decoders, dividers, demultiplexers, bias, termination | 0.647 | lane less the above | 2.1 (slicers 1.2, XOR and demux 0.6, dividers 0.3) |
+| Lane | 2.04 (0.128 pJ/bit) | lane, CI run of round 8 | 6.2 (0.39 pJ/bit) |
 
 Because the rest is taken by difference, it also carries the difference between the block benches' loads and the lane's. The pi bench counts the reference current, which the lane counts once at vdd. Every block lies within its budget.
 
 ## Wire loads doubled
 
-`make wire2` reran the rl, ctle, pi, thr, decision, offset, model and lane benches at every corner with every estimated wire load doubled (`runs/wire_load.md`, schematic, with the margins plotted in `doc/plots/wire_margin.png`). Only rl, ctle, pi and decision gave figures at wire = 2. The run was made at commit 04c6a79 and predates four circuit changes: the decoder's output inverter, the interpolator's faster retiming drivers and flops, the gated slicer trim with the slicer's fixed load on its integrating nodes cut to 0.25 fF, and the pull-up that holds the interpolator's retiming clock low at DC. Its wire = 1 column comes from an earlier sign-off run at the same commit, not from the run of the results table. Some of the decision figures at wire = 2 were read before the decision bench's windows were made disjoint, which is how a late bit at ss read as a hold slack of -56.8 ps (`runs/decision.md`). The last column gives single bench runs at wire = 2 after the repairs, each with its record.
+`make wire2` reran every corner bench of both configurations at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, wire = 2 at commit 485937d, margins in `doc/plots/wire_margin.png`). The wire = 1 column comes from the CI run, the long regression and a lane run at ff on the same circuits.
 
-| Row | Corner | Wire = 1 | Wire = 2 (`runs/wire_load.md`) | Wire = 2 after the repairs | Limit |
-|---|---|---|---|---|---|
-| return_loss | ss_cold | 11.35 dB | 11.14 dB | | at least 10 dB |
-| ctle_peaking | ss | 6.45 dB | 6.16 dB | | at least 4 dB |
-| pi_monotonic | ss | 0.96 ps | -0.74 ps | 1.17 ps (`runs/pi.md`) | at least 0 ps |
-| pi_monotonic | ss_cold | 1.22 ps | -0.08 ps | 1.39 ps (`runs/pi.md`) | at least 0 ps |
-| pi_max_step | ss | 3.50 ps | 6.17 ps | 3.93 ps (`runs/pi.md`) | at most 4 ps |
-| pi_max_step | ss_cold | 3.03 ps | 4.55 ps | 2.85 ps (`runs/pi.md`) | at most 4 ps |
-| pi_max_step | ff | | 4.15 ps | 4.05 ps (`runs/pi.md`) | at most 4 ps |
-| pi_glitch | ss | 59.45 ps | 59.42 ps | 58.99 ps (`runs/pi.md`) | at least 45 ps |
-| decision_bit_hold | ss | 26.84 ps | -56.83 ps | 3.9 ps (`runs/decision.md`) | at least 15 ps |
-| decision_hi_hold | ss | 40.24 ps | -54.35 ps | 15.1 ps (`runs/decision.md`) | at least 15 ps |
-| decision_capture | ss | 0 | 12 | 2 (`runs/decision.md`) | 0 |
-| decision_slicer_tq | ss | 42.00 ps | 55.73 ps | 41.60 ps (`runs/trim.md`) | at most 45 ps |
-| decision_bit_hold | ss_cold | 37.95 ps | 14.12 ps | 9.2 ps (`runs/decision.md`) | at least 15 ps |
-| decision_slicer_tq | ss_cold | 40.27 ps | 45.62 ps | 61.1 ps (`runs/decision.md`) | at most 45 ps |
+| Row | Corner | wire = 1 | wire = 2 | Limit |
+|---|---|---|---|---|
+| PRBS7 errors on the lane | ss_cold | 0 in 128 | 32 in 136, eye 114 mV and 0.69 UI | 0 |
+| Eye at the slicer inputs, worse corner | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
+| Decision bit hold slack | ss_cold | 24.5 ps | 7.1 ps | 15 ps |
+| Decision hi hold slack | ss | 34.8 ps | 14.1 ps | 15 ps |
+| Decision capture errors | ss, ss_cold | 0, 0 | 10, 2 | 0 |
+| Slicer q at 5 mV | ss_cold | 39.2 ps | 46.0 ps | 45 ps |
+| Interpolator largest step | ss | 3.58 ps | 3.92 ps | 4 ps |
+| Return loss, worst | ss_cold | 11.39 dB | 11.18 dB | 10 dB |
+| CTLE peaking, worst | ss | 5.97 dB | 5.53 dB | 4 dB |
+| Model errors at +-200 ppm | ff | 184, 139 | 0, 4 | 0 |
+| Trim range and step, worst | ff | 45.9 mV, 2.39 mV | 46.3 mV, 1.89 mV | 40 mV, 3 mV |
 
-With doubled wires the capture clock through the dividers and the demultiplexer's buffers arrives 37 to 40 ps later at ss, and the two wrong captures that remain there are 5 mV error decisions. The decision figures after the repairs were measured before the slicer's fixed load was cut. The slicer's 41.60 ps comes from a run in which the bit hold read -57.06 ps with 17 wrong captures (`runs/trim.md`). No run at doubled wires holds every repair. The thr, offset, model and lane benches have no figure at wire = 2.
+With doubled wires the capture clock through the dividers and the demultiplexer's buffers arrives later at the slow corners, so the decision path loses its hold slack and the lane at ss_cold captures wrong words from an open eye. The mismatch bench stopped at ss on a search beyond its reach, so its rows have no value there. These stand in `signoff/pending` under wire_load_study; the decision path's three recorded repair attempts were made on an earlier round's circuits.
 
 ## Plots
 
@@ -394,7 +392,7 @@ Training at tt with the far end 200 ppm fast (model with the Verilated logic on 
 
 ![Wire-load margins](plots/wire_margin.png)
 
-The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2` at commit 04c6a79, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
+The margin of each binding row at its worst corner at wire = 1 and wire = 2 (schematic, `make wire2` with wire = 2 at commit 485937d, `runs/wire_load.md`), from the run described under [Wire loads doubled](#wire-loads-doubled).
 
 ![Eye-scan maps](plots/eye_scan.png)
 
@@ -410,20 +408,19 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 
 | Row or part | Where it stands | Reason |
 |---|---|---|
-| model_errors_plus, model_errors_minus | 1 and 0 errors in 10^7 bits at tt, 0 and 1 at ss, 0 and 0 at ss_cold, 3,168 and 2,097 at ff (model, CI run of round 7) | At ff the long-run eye is closed at every CTLE code and one PI code is error-free. With the neighbours quiet the model counts no error, and with a straight interpolator curve about a twentieth of them, so the CTLE's pole and the interpolator's linearity, both still to be built, set these rows (`runs/clock_vote.md`). |
-| offset_trim_range_plus, offset_trim_range_minus (long regression) | 39.8 and 38.7 mV at ss_cold against 40 mV; at ff 41.9 and 41.7 mV, within the 3 mV that the time step alone moves one slicer | The trim's elements are weighed against the input pair's gm and lose reach when cold. Its gain is to become a device ratio. |
-| eyescan_agreement | the scan's width is 40 to 60 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
-| logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses that reaches RUN and then counts errors, for the reasons under model_errors. |
-| Zero slicers | in the logic and the model, not in the circuits | The lane's transistor deck runs without them, and the model gives them the error slicer's figures. |
-| CI cost | 102.8 and 115.7 CPU-minutes in two runs against 100 (`runs/signoff_ci_round7.md`) | The lane and model benches each measure the corner's blocks, 400 to 490 CPU-s a corner, and the lane's transistor deck takes 360 to 480 s more. The interpolator, decision, mismatch and flow benches run in the long regression instead. |
-| Long-regression rows | not judged in CI | The locked rows of the interpolator, mismatch and flow benches stand in `signoff/pending` with the figures of `runs/long.md`. |
-| xtalk_loss (stretch) | 81.5 to 105.4 % on the long-run eye against 40 % | The CTLE still boosts the band where the neighbours' crosstalk lives. |
-| ber (stretch) | 10^-7.6 at tt and 10^-3.6 at ff against 10^-12 (estimate) | As under model_errors. |
-| CTLE pole, interpolator linearity, trim ratio | not built | The circuit changes that the second review asks for. |
-| wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | The study predates this round's circuit changes and has not been rerun. |
-| crossed_pi_max_step | 4.118 ps at ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90, and 4.069 ps at ff, -40 °C, 0.735 V with rfac 1.15 and cfac 1.10, against 4 ps | The converter's delay follows the interpolator's edge amplitude. No locked corner covers these crossings (`runs/crossed_corners.md`). |
-| slicer_threshold_gain | thresholds -2.6 to 17.1 mV above D and -2.9 to 38.1 mV above E, ss to ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found (`runs/trim.md`). |
+| model_errors_plus, model_errors_minus | 0 errors in 10^7 bits at tt, ss and ss_cold; 184 and 139 at ff (model, CI run of round 8) | The CTLE's pole sits near 7.5 GHz at ff, so the gain still rises 1.4 dB to 8 GHz there, and the interpolator bends 3.65 ps. Single runs of the same circuits before the trim's gate keepers counted 3 to 16 at ff, so the error-free window there is a few PI steps wide. |
+| pi_inl (long regression) | the interpolator bends 1.41 to 3.65 ps from its straight line against 1 ps | Three attempts at a weight law matched to the mixer's waveform failed with the code stepped (`runs/pi.md`). The decode turns units on and off in opposite orders in even and odd quadrants, so only equal weights serve every quadrant. |
+| offset_trimmed (long regression) | 10.4 to 14.8 mV against 10 mV | One drawn die's two error slicers trip 40 mV apart in span at +-E and share E+ and E-, so no trim centres both (design review finding 55). Without that die the worst is 6.8 to 7.5 mV. |
+| eyescan_agreement | the scan's width is 26 to 50 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
+| logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses of round 7 that reaches RUN and then counts errors, for the reasons under model_errors. |
+| Zero slicers | in the logic, the model and the CTLE's loads, not in the lane's circuits | The lane's transistor deck runs with six slicers, and the model gives the zero slicers the error slicer's figures. |
+| Long-regression rows | not judged in CI | The locked rows of the interpolator, mismatch and flow benches stand in `signoff/pending` with the figures of `runs/long.md` and `runs/flow.md`. |
+| xtalk_loss (stretch) | 77.9 to 93.7 % on the long-run eye against 40 % | The neighbours' far-end crosstalk reaches the slicers as a doublet one UI apart that one pole after the peaking shrinks only a little. |
+| ber (stretch) | 10^-4.9 at ff against 10^-12 (estimate) | As under model_errors. |
+| wire_load_study | see [Wire loads doubled](#wire-loads-doubled) | With doubled wires the decision path's capture fails at the slow corners, and the lane at ss_cold captures wrong words from an open eye. |
+| crossed_pi_max_step | 4.118 ps at ss_lowrc (ss, 125 °C, 0.665 V with rfac 0.85 and cfac 0.90) against 4 ps | The converter's delay follows the interpolator's edge amplitude. No locked corner covers this crossing (`runs/crossed_corners.md`). |
+| slicer_threshold_gain | thresholds up to 40 mV above E at ff | Six slicers on the shared DAC show a gain of up to 1.18 at ff whose cause is not found (`runs/trim.md`). |
 | thr_cm_polarity | no check | The thr bench reads the common-mode loop at operating points only, so a loop with its amplifier's inputs swapped still reads balanced. |
 | model_speed | 1.2 to 1.9 million bits a second with the logic in the loop, against 10 million | Measured by `make model-speed` before the zero slicers and the eye scan. |
-| Characterisation at ff | trip decks at the edge of a time-step failure, and an interpolator curve with steps near 0 and 1 ps after code 14 of each quadrant | Neither has been checked against a finer reference (`runs/blocks.md`). |
+| Characterisation at ff | trip decks at the edge of a time-step failure | The ff trip rounds rerun at a 2 ps step, and fewer slicers a deck move the trip points by up to 3.2 mV (`runs/blocks.md`). |
 | Logic size | 7,680 routed cells against the plan's 6,000 (flow bench, `runs/flow.md`) | The 622 asynchronous-reset flip-flops each need an inverter on asap7, the clock loop's six 32-bit popcounts hold about a third of the logic, and the register read-back multiplexer about 1,000 gates. |

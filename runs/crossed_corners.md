@@ -33,7 +33,7 @@ The bias cell is in rl, ctle and thr. The pi and decision benches take their ref
 
 <!-- make crossed: begin -->
 
-Written by `make crossed` at commit 6f0a9aa, with `CROSSED_JOBS=1`. Each bench ran as `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
+Written by `make crossed` at commit 6f0a9aa, with `CROSSED_JOBS=1`; the benches ran from 372aa63, whose thr deck still printed an 86% check of E's step that 6f0a9aa removed (it did not fail at any crossing, and the figures do not depend on it). Each bench ran as `signoff sim benches/crossed.toml BENCH --corner ff_hot_lowv,ss_lowrc,ss_cold_lowrc,ff_highrc -j 1`, and meas/tools/ci_table.cpp printed the table. Every figure is from the schematic (transistors with estimated wire loads, wire = 1). A row that the locked limits hold at some corners only holds at the crossings that take those corners (ff_hot_lowv=ff,ss_lowrc=ss,ss_cold_lowrc=ss_cold,ff_highrc=ff), and elsewhere its figure is marked "not held". A row that a bench did not print where it holds reads "missing".
 
 | Bench | CPU (s) | signoff sim exit status |
 |---|---|---|
@@ -69,7 +69,7 @@ Written by `make crossed` at commit 6f0a9aa, with `CROSSED_JOBS=1`. Each bench r
 
 <!-- make crossed: end -->
 
-Every row is met at every crossing where it holds, except the interpolator's largest step at ss_lowrc (4.118 ps against 4 ps). The interpolator's largest step at ff_highrc (4.069 ps) is over 4 ps too, at a fast crossing where the row does not hold. The threshold DAC's common mode keeps 0.24 mV of margin at ss_lowrc and 1.67 mV at ss_cold_lowrc, and the CTLE's peaking keeps 0.70 dB at ss_lowrc.
+Every row is met at every crossing where it holds, except the interpolator's largest step at ss_lowrc (4.118 ps against 4 ps) and its bend, pi_inl, which misses at every crossing as it does at every locked corner (1.43 to 2.75 ps against 1 ps). The interpolator's largest step at ff_highrc (4.069 ps) is over 4 ps too, at a fast crossing where the row does not hold. The threshold DAC's common mode keeps 0.24 mV of margin at ss_lowrc and 1.67 mV at ss_cold_lowrc, and the CTLE's peaking keeps 1.00 dB at ss_lowrc.
 
 Other figures that the same runs printed (schematic):
 
@@ -121,7 +121,8 @@ The short load resistors lift the CTLE's output common mode by 51 to 56 mV at th
 
 ## Other blocks
 
-- The CTLE keeps 0.70 dB of peaking margin at ss_lowrc, the least of any corner run. The CTLE's low-pass pole, still to be built (design review finding 36), lowers the gain at 4 GHz, so rerun `make crossed CROSSED_BENCHES=ctle` on it.
+- The paragraphs above and the other figures' table were written on the run before the CTLE's output pole, its slicer loads and the trim pair; the results table is from the run on them. With the pole and the eight slicers the CTLE keeps 1.00 dB of peaking margin at ss_lowrc (5.00 dB), the least of any corner or crossing, against 0.70 dB before the pole, because its peaking capacitors grew with it.
+- The trim pair's range, from `benches/trim.sh` at three crossings (`runs/trim.md`): 42.3 mV at ss_lowrc, the thinnest margin, where the trim gates' level sits 26 mV under the CTLE's raised common mode; 63.4 mV at ff_highrc and 48.8 mV at ff_hot_lowv. It was not run at ss_cold_lowrc, and the script is not part of `make crossed`.
 - The return loss keeps 1.26 dB of margin at ff_highrc, where the termination resistors are 15% high and every capacitor 10% high, against 1.37 dB at the locked ss.
 - The decision path meets every row at every crossing. Its least setup and hold slacks (23.4 and 23.0 ps on the bit streams) are at ss_lowrc, against 24.7 and 20.6 ps at the locked ss, and the slicer's clock-to-q at 5 mV is 40.5 ps at ss_lowrc against 45 ps.
 - At ff_highrc the six slicers on the DAC trip 18.0 to 19.5 mV outside ±D and 40.6 mV above E (D 105.8 mV, E 211.3 mV), a gain of 1.17 to 1.19 like the one that the locked ff shows and whose cause is not found (signoff/pending, slicer_threshold_gain).

@@ -2,52 +2,52 @@
 
 Written by `make wire2` with meas/tools/wire_table.cpp. Every figure is from the schematic with estimated wire loads, except the model rows, which come from the model on block figures measured at the same corner and wire load. A margin is the distance to the nearer bound in the row's unit, positive when the row is met.
 
-The wire = 1 figures come from three earlier runs with the same circuits: the CI run at 22dd7f6 (`runs/signoff_ci_round8.md`, whose lane at ff gave no figure there, so the lane's wire = 1 rows at tt, ss and ss_cold are blank here), `make long LONG_FLOW=no` at a7c436b (`runs/long.md`, before the trim's 1 Gohm gate keepers, which move both gates by about 50 uV) and the lane bench at ff at 485937d (`signoff sim signoff/lane.toml lane --corner ff`). The wire = 2 runs are at 485937d; the thr bench there ran at the 3 ps step cap of 372aa63 for tt and ff and at ss and ss_cold gave no figure, because its 86% check fell past the window (since removed; rerun at ss and ss_cold with wire = 2 it reads thr_cm 1.58 and 0.11 mV and a time constant of 3.85 ns).
+The wire = 2 runs are those of `make wire2` at commit 485937d (the circuits of the CI run in `runs/signoff_ci_round8.md`). The wire = 1 figures come from that CI run at 84e548a and from `make long LONG_FLOW=no` at a7c436b (`runs/long.md`, before the trim's 1 Gohm gate keepers, which move both trim gates by about 50 uV). The thr bench's rows at wire = 2 come from `signoff sim signoff/lane.toml thr --corner C --at wire=2` at 6f0a9aa, because the runs of the target at ss and ss_cold gave no value (see the notes). The table was printed again from these values files with the command below and wire_table's own options.
 
-Command: `make wire2 WIRE_BENCHES='rl ctle thr model lane' WIRE_LONG_BENCHES='pi decision offset' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=/work/scratch/ci15/values.csv,build/long/spec/values.csv,/work/scratch/lane_ff15/spec/values.csv`
+Command: `make wire2 WIRE_BENCHES='rl ctle thr model lane' WIRE_LONG_BENCHES='pi decision offset' WIRE_CORNERS=tt,ss,ss_cold,ff WIRE1_VALUES=build/signoff/lane/spec/values.csv,build/long/spec/values.csv`
 
-Binding rows met at every corner measured: 34 of 40 at wire = 1, 21 of 40 at wire = 2 (6 binding rows not measured by these benches).
-Binding rows met at wire = 1 and missed at wire = 2: pi_max_step decision_bit_hold decision_hi_hold decision_capture decision_slicer_tq.
+Binding rows met at every corner measured: 34 of 40 at wire = 1, 22 of 40 at wire = 2 (6 binding rows not measured by these benches).
+Binding rows met at wire = 1 and missed at wire = 2: prbs_errors pi_max_step decision_bit_hold decision_hi_hold decision_capture decision_slicer_tq.
 
-Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a bench that stopped, or one not run at wire = 2): offset_samples logic_cases reset_unknowns thr_cm thr_power offset_trim_range_plus offset_trim_range_minus offset_trim_step.
+Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a bench that stopped, or one not run at wire = 2): offset_samples logic_cases reset_unknowns offset_trim_range_plus offset_trim_range_minus offset_trim_step.
 
 | Row | Corner | Wire 1 | Wire 2 | Move | Unit | Limit | Margin at 1 | Margin at 2 | At wire 2 |
 |---|---|---|---|---|---|---|---|---|---|
 | prbs_errors_tt | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
 | prbs_errors_tt | ss |  | 0 |  | errors | at most 0 |  | 0 | met |
 | prbs_errors_tt | ss_cold |  | 32 |  | errors | at most 0 |  | -32 | missed |
-| prbs_errors_tt | ff | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_errors_tt | ff |  | 0 |  | errors | at most 0 |  | 0 | met |
 | prbs_bits_tt | tt | 128 | 128 | 0 | bits | at least 127 | 1 | 1 | met |
 | prbs_bits_tt | ss |  | 128 |  | bits | at least 127 |  | 1 | met |
 | prbs_bits_tt | ss_cold |  | 136 |  | bits | at least 127 |  | 9 | met |
-| prbs_bits_tt | ff | 136 | 136 | 0 | bits | at least 127 | 9 | 9 | met |
-| prbs_errors | tt |  | 0 |  | errors | at most 0 |  | 0 | met |
-| prbs_errors | ss |  | 0 |  | errors | at most 0 |  | 0 | met |
-| prbs_errors | ss_cold |  | 32 |  | errors | at most 0 |  | -32 | missed |
+| prbs_bits_tt | ff |  | 136 |  | bits | at least 127 |  | 9 | met |
+| prbs_errors | tt | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_errors | ss | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
+| prbs_errors | ss_cold | 0 | 32 | 32 | errors | at most 0 | 0 | -32 | **missed, met at wire = 1** |
 | prbs_errors | ff | 0 | 0 | 0 | errors | at most 0 | 0 | 0 | met |
-| prbs_bits | tt |  | 128 |  | bits | at least 127 |  | 1 | met |
-| prbs_bits | ss |  | 128 |  | bits | at least 127 |  | 1 | met |
-| prbs_bits | ss_cold |  | 136 |  | bits | at least 127 |  | 9 | met |
+| prbs_bits | tt | 128 | 128 | 0 | bits | at least 127 | 1 | 1 | met |
+| prbs_bits | ss | 136 | 128 | -8 | bits | at least 127 | 9 | 1 | met |
+| prbs_bits | ss_cold | 128 | 136 | 8 | bits | at least 127 | 1 | 9 | met |
 | prbs_bits | ff | 136 | 136 | 0 | bits | at least 127 | 9 | 9 | met |
 | eye_height | tt |  | 95.68 |  | mV | at least 30 |  | 65.68 | met |
 | eye_height | ss | 101 | 95.1 | -5.95 | mV | at least 30 | 71.05 | 65.1 | met |
 | eye_height | ss_cold | 118.1 | 114.3 | -3.816 | mV | at least 30 | 88.08 | 84.26 | met |
-| eye_height | ff | 69.66 | 74.37 | 4.709 | mV | at least 30 | 39.66 | 44.37 | met |
+| eye_height | ff |  | 74.37 |  | mV | at least 30 |  | 44.37 | met |
 | eye_width | tt |  | 0.7142 |  | UI | at least 0.25 |  | 0.4642 | met |
 | eye_width | ss | 0.6588 | 0.6915 | 0.03266 | UI | at least 0.25 | 0.4088 | 0.4415 | met |
 | eye_width | ss_cold | 0.6925 | 0.6939 | 0.001369 | UI | at least 0.25 | 0.4425 | 0.4439 | met |
-| eye_width | ff | 0.6649 | 0.7036 | 0.03866 | UI | at least 0.25 | 0.4149 | 0.4536 | met |
+| eye_width | ff |  | 0.7036 |  | UI | at least 0.25 |  | 0.4536 | met |
 | energy | tt | 0.1277 | 0.1433 | 0.01564 | pJ/bit | at most 0.8 | 0.6723 | 0.6567 | met |
 | energy | ss |  | 0.1267 |  | pJ/bit | at most 0.8 |  | 0.6733 | met |
 | energy | ss_cold |  | 0.1206 |  | pJ/bit | at most 0.8 |  | 0.6794 | met |
-| energy | ff | 0.1461 | 0.1633 | 0.01721 | pJ/bit | at most 0.8 | 0.6539 | 0.6367 | met |
-| model_agreement | tt |  | 0.5 |  | % | at most 20 |  | 19.5 | met |
-| model_agreement | ss |  | 0.54 |  | % | at most 20 |  | 19.46 | met |
-| model_agreement | ss_cold |  | 2.42 |  | % | at most 20 |  | 17.58 | met |
+| energy | ff |  | 0.1633 |  | pJ/bit | at most 0.8 |  | 0.6367 | met |
+| model_agreement | tt | 0.18 | 0.5 | 0.32 | % | at most 20 | 19.82 | 19.5 | met |
+| model_agreement | ss | 4.77 | 0.54 | -4.23 | % | at most 20 | 15.23 | 19.46 | met |
+| model_agreement | ss_cold | 4.77 | 2.42 | -2.35 | % | at most 20 | 15.23 | 17.58 | met |
 | model_agreement | ff | 1.51 | 2.26 | 0.75 | % | at most 20 | 18.49 | 17.74 | met |
-| xtalk_loss | tt |  | 77.42 |  | % | at most 40 |  | -37.42 | missed (stretch) |
-| xtalk_loss | ss |  | 89.64 |  | % | at most 40 |  | -49.64 | missed (stretch) |
-| xtalk_loss | ss_cold |  | 83.32 |  | % | at most 40 |  | -43.32 | missed (stretch) |
+| xtalk_loss | tt | 77.95 | 77.42 | -0.5257 | % | at most 40 | -37.95 | -37.42 | missed (stretch) |
+| xtalk_loss | ss | 93.75 | 89.64 | -4.109 | % | at most 40 | -53.75 | -49.64 | missed (stretch) |
+| xtalk_loss | ss_cold | 80.18 | 83.32 | 3.138 | % | at most 40 | -40.18 | -43.32 | missed (stretch) |
 | xtalk_loss | ff | 82.86 | 74.91 | -7.947 | % | at most 40 | -42.86 | -34.91 | missed (stretch) |
 | offset_trimmed | tt | 10.42 |  |  | mV | at most 10 | -0.424 |  | not measured |
 | offset_trimmed | ss | 12.8 |  |  | mV | at most 10 | -2.801 |  | not measured |
@@ -130,26 +130,26 @@ Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a
 | setup_fast | | | | | ps | at least 0 | | | not measured |
 | hold_fast | | | | | ps | at least 0 | | | not measured |
 | flow_derate | | | | | % | at least 5 | | | not measured |
-| thr_cm | tt | 0.5242 |  |  | mV | at most 10 | 9.476 |  | not measured |
-| thr_cm | ss | 1.582 |  |  | mV | at most 10 | 8.418 |  | not measured |
-| thr_cm | ss_cold | 0.1087 |  |  | mV | at most 10 | 9.891 |  | not measured |
-| thr_cm | ff | 1.942 |  |  | mV | at most 10 | 8.058 |  | not measured |
-| thr_d_step | tt | 4 |  |  | mV | 3.6 to 4.4 | 0.4 |  | not measured |
-| thr_d_step | ss | 3.8 |  |  | mV | 3.6 to 4.4 | 0.2001 |  | not measured |
-| thr_d_step | ss_cold | 3.8 |  |  | mV | 3.6 to 4.4 | 0.2 |  | not measured |
-| thr_d_step | ff | 4.2 |  |  | mV | 3.6 to 4.4 | 0.2002 |  | not measured |
-| thr_e_step | tt | 4 |  |  | mV | 3.6 to 4.4 | 0.3998 |  | not measured |
-| thr_e_step | ss | 3.795 |  |  | mV | 3.6 to 4.4 | 0.1947 |  | not measured |
-| thr_e_step | ss_cold | 3.801 |  |  | mV | 3.6 to 4.4 | 0.2005 |  | not measured |
-| thr_e_step | ff | 4.203 |  |  | mV | 3.6 to 4.4 | 0.1971 |  | not measured |
-| thr_e_tau | tt | 2.788 |  |  | ns | at most 6 | 3.212 |  | not measured |
-| thr_e_tau | ss | 3.521 |  |  | ns | at most 6 | 2.479 |  | not measured |
-| thr_e_tau | ss_cold | 3.519 |  |  | ns | at most 6 | 2.481 |  | not measured |
-| thr_e_tau | ff | 2.14 |  |  | ns | at most 6 | 3.86 |  | not measured |
-| thr_power | tt | 38.19 |  |  | uW | at most 100 | 61.81 |  | not measured |
-| thr_power | ss | 31.05 |  |  | uW | at most 100 | 68.95 |  | not measured |
-| thr_power | ss_cold | 30.41 |  |  | uW | at most 100 | 69.59 |  | not measured |
-| thr_power | ff | 48.48 |  |  | uW | at most 100 | 51.52 |  | not measured |
+| thr_cm | tt | 0.5242 | 0.5242 | 0 | mV | at most 10 | 9.476 | 9.476 | met |
+| thr_cm | ss | 1.582 | 1.582 | 0 | mV | at most 10 | 8.418 | 8.418 | met |
+| thr_cm | ss_cold | 0.1087 | 0.1087 | 0 | mV | at most 10 | 9.891 | 9.891 | met |
+| thr_cm | ff | 1.942 | 1.942 | 0 | mV | at most 10 | 8.058 | 8.058 | met |
+| thr_d_step | tt | 4 | 4 | 0 | mV | 3.6 to 4.4 | 0.4 | 0.4 | met (stretch) |
+| thr_d_step | ss | 3.8 | 3.8 | 0 | mV | 3.6 to 4.4 | 0.2001 | 0.2001 | met (stretch) |
+| thr_d_step | ss_cold | 3.8 | 3.8 | 0 | mV | 3.6 to 4.4 | 0.2 | 0.2 | met (stretch) |
+| thr_d_step | ff | 4.2 | 4.2 | 0 | mV | 3.6 to 4.4 | 0.2002 | 0.2002 | met (stretch) |
+| thr_e_step | tt | 4 | 4 | 0 | mV | 3.6 to 4.4 | 0.3998 | 0.3998 | met (stretch) |
+| thr_e_step | ss | 3.795 | 3.795 | 0 | mV | 3.6 to 4.4 | 0.1947 | 0.1947 | met (stretch) |
+| thr_e_step | ss_cold | 3.801 | 3.801 | 0 | mV | 3.6 to 4.4 | 0.2005 | 0.2005 | met (stretch) |
+| thr_e_step | ff | 4.203 | 4.203 | 0 | mV | 3.6 to 4.4 | 0.1971 | 0.1971 | met (stretch) |
+| thr_e_tau | tt | 2.788 | 3.045 | 0.2561 | ns | at most 6 | 3.212 | 2.955 | met (stretch) |
+| thr_e_tau | ss | 3.522 | 3.846 | 0.3248 | ns | at most 6 | 2.478 | 2.154 | met (stretch) |
+| thr_e_tau | ss_cold | 3.519 | 3.844 | 0.3241 | ns | at most 6 | 2.481 | 2.156 | met (stretch) |
+| thr_e_tau | ff | 2.141 | 2.337 | 0.1958 | ns | at most 6 | 3.859 | 3.663 | met (stretch) |
+| thr_power | tt | 38.19 | 38.19 | 0 | uW | at most 100 | 61.81 | 61.81 | met |
+| thr_power | ss | 31.05 | 31.05 | 0 | uW | at most 100 | 68.95 | 68.95 | met |
+| thr_power | ss_cold | 30.41 | 30.41 | 0 | uW | at most 100 | 69.59 | 69.59 | met |
+| thr_power | ff | 48.48 | 48.48 | 0 | uW | at most 100 | 51.52 | 51.52 | met |
 | trim_centre | tt | 2 | 2 | 0 | codes | at most 4 | 2 | 2 | met |
 | trim_centre | ss |  | 2 |  | codes | at most 4 |  | 2 | met |
 | trim_centre | ss_cold |  | 2 |  | codes | at most 4 |  | 2 | met |
@@ -206,3 +206,10 @@ Binding rows met at wire = 1 with no figure at wire = 2 at one corner or more (a
 | offset_trim_step | ss | 2.742 |  |  | mV | at most 3 | 0.258 |  | not measured |
 | offset_trim_step | ss_cold | 2.398 |  |  | mV | at most 3 | 0.602 |  | not measured |
 | offset_trim_step | ff | 2.389 |  |  | mV | at most 3 | 0.611 |  | not measured |
+
+## Notes on this run
+
+- The mismatch bench at wire = 2 gave figures at tt and ff and part of them at ss_cold, but signoff wrote no values for its rows, because the ss run stopped: one error slicer's search at code 31 (s53_odd_err_c31, from 232.98 mV) saw one decision only, so its trip point lay beyond the search's reach and the bench failed, as it must. At ss_cold one search of 63 stayed undecided after its recheck, so the bench printed no trimmed offset there. The figures that the bench printed (`build/wire2_long`, schematic) were: trimmed offset 11.36 mV at tt and 12.34 mV at ff; offset before trim 32.2, 32.5 and 40.4 mV at tt, ss_cold and ff; trim range 50.05 and 51.55 mV at tt, 51.40 and 51.03 mV at ss_cold, 46.33 and 47.60 mV at ff; largest step 2.40, 2.11 and 1.89 mV.
+- The thr bench's runs of the target at ss and ss_cold gave no value, because its 86% check of E's step fell past the 8 ns window with doubled wires. With that check removed (6f0a9aa) the bench reads thr_cm 1.58 and 0.11 mV and E's time constant 3.85 and 3.84 ns there, and the same as the target's runs at tt and ff; those reruns fill the thr rows above.
+- The interpolator's largest step is held at ss and ss_cold only; the table marks its 4.052 ps at ff as a miss, where the locked row does not hold.
+- The lane at ss_cold with doubled wires counts 32 errors in 136 bits with an open eye (114 mV, 0.69 UI). The decision bench at the same corner and wire load shows why: the bit stream's hold slack falls to 7.1 ps, two decisions are captured wrongly, and the slicer's q at 5 mV takes 46.0 ps. The capture clock through the dividers and the demultiplexer's buffers arrives later with the doubled wires (`runs/decision.md`). No repair was attempted on this round's circuits.
