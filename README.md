@@ -48,12 +48,12 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round8.md`) |
 | Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow (`runs/flow.md`; the logic and flow scripts have not changed since) |
 | Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round8.md`) |
-| Whole CI | 25.9 minutes wall, 96.3 CPU-minutes on 8 cores, SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
+| Whole CI | 25.9 and 33.8 minutes wall, 96.3 and 126.0 CPU-minutes on 8 cores (two runs of the same work, the second with every deck a third slower), SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round8.md`) |
 
 ### Wire loads doubled
 
-`make wire2` reran every corner bench of both configurations at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, wire = 2 at commit 485937d, margins in `doc/plots/wire_margin.png`). The wire = 1 column comes from the CI run, the long regression and a lane run at ff on the same circuits.
+`make wire2` reran every corner bench of both configurations at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, wire = 2 at commit 485937d, margins in `doc/plots/wire_margin.png`). The wire = 1 column comes from the CI run (`runs/signoff_ci_round8.md`) and the long regression (`runs/long.md`) on the same circuits. Every figure is from the schematic, except the model errors, which come from the model on block figures measured at the same corner and wire load.
 
 | Row | Corner | wire = 1 | wire = 2 | Limit |
 |---|---|---|---|---|
