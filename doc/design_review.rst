@@ -287,3 +287,8 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - serious
      - Not yet fixed. The span is the slicer's threshold gain, which follows the match of its reference and signal pairs (finding 29); the same draws with the previous trim give the same spans within 3.6 mV. A fix is an outer level for each error slicer, or larger reference and signal pairs.
      - Row offset_trimmed of the long regression (``runs/long.md``, ``runs/trim.md``). Pending: offset_trimmed and slicer_threshold_gain.
+   * - 56
+     - The eye rows gave no bit count or seeds, the clocks' order was unstated, and the datasheet named CTLE code 3 as picked at tt.
+     - minor
+     - Both documents state them, and code 2.
+     - README and datasheet.

@@ -23,7 +23,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
 | PRBS7 errors, neighbours switching, codes from the trained logic | 0 in 128 bits at tt and ss_cold, 0 in 136 at ss and ff | 0 in at least 127 | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
-| Eye at the slicer inputs, worse of two | 101.0 mV and 0.659 UI at ss, 118.1 mV and 0.693 UI at ss_cold (98.3 mV and 0.708 UI at tt, 69.7 mV and 0.665 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
+| Eye at the slicer inputs, worse of two, largest opening over the lane run's 128 to 136 bits (victim PRBS7 from seed 0x22, neighbours PRBS15 from 0x1234 and 0x4321) | 101.0 mV and 0.659 UI at ss, 118.1 mV and 0.693 UI at ss_cold (98.3 mV and 0.708 UI at tt, 69.7 mV and 0.665 UI at ff) | 30 mV and 0.25 UI at ss and ss_cold | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
 | Energy at tt, both supplies and the reference current | 0.128 pJ/bit | 0.8 pJ/bit | schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
 | Model eye width against the lane's | 0.18 % at tt, 4.77 % at ss, 4.77 % at ss_cold, 1.51 % at ff | 20 % | model against schematic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
 | Codes trained at tt | CTLE 2, PI 19, D 22, E 43 | | model with the Verilated logic, lane bench, CI run (`runs/signoff_ci_round8.md`) |
@@ -51,6 +51,8 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Whole CI | 25.9 and 33.8 minutes wall, 96.3 and 126.0 CPU-minutes on 8 cores (two runs of the same work, the second with every deck a third slower), SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round8.md`) |
 
+The specification's eye rows are judged on the lane run. An eye over so few bits depends on which neighbour bits fall in it, so longer traffic closes it further, down to the long-run eye, the worst case over every pattern, which misses 30 mV and 0.25 UI at ss and ss_cold.
+
 ### Wire loads doubled
 
 `make wire2` reran every corner bench of both configurations at every corner with each estimated wire load doubled (`runs/wire_load.md`, schematic, wire = 2 at commit 485937d, margins in `doc/plots/wire_margin.png`). The wire = 1 column comes from the CI run (`runs/signoff_ci_round8.md`) and the long regression (`runs/long.md`) on the same circuits. Every figure is from the schematic, except the model errors, which come from the model on block figures measured at the same corner and wire load.
@@ -58,7 +60,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Row | Corner | wire = 1 | wire = 2 | Limit |
 |---|---|---|---|---|
 | PRBS7 errors on the lane | ss_cold | 0 in 128 | 32 in 136, eye 114 mV and 0.69 UI | 0 |
-| Eye at the slicer inputs, worse corner | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
+| Eye at the slicer inputs, worse corner, largest opening over the lane run's 128 to 136 bits | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
 | Decision bit hold slack | ss_cold | 24.5 ps | 7.1 ps | 15 ps |
 | Decision hi hold slack | ss | 34.8 ps | 14.1 ps | 15 ps |
 | Decision capture errors | ss, ss_cold | 0, 0 | 10, 2 | 0 |

@@ -44,7 +44,7 @@ The static code pins take CMOS levels (0 V or vdd), and the logic's code outputs
 | Pin | Direction | Function |
 |---|---|---|
 | rxp, rxn | input | Differential data from the channel, AC coupled outside the IP. Each pin has a 150 fF pad, ESD clamps to both rails and 50 Ω to the internal common mode. |
-| ip, in, qp, qn | input | Quadrature 8 GHz clocks (I and Q), CML with a 0.3 V swing below vddc |
+| ip, in, qp, qn | input | Quadrature 8 GHz clocks (I and Q), CML with a 0.3 V swing below vddc. Q lags I by a quarter period (31.25 ps), so a higher code moves the sampling clock later. |
 | iref | input | Reference current, 20 µA sourced into the pin from vdd. It biases the CTLE and the interpolator. |
 | pk1, pk0 | input | CTLE peaking code, 0 to 3 |
 | cal | input | High steers the CTLE's tails into a matched dummy pair, so its output sits at zero differential at its normal common mode |
@@ -95,7 +95,7 @@ Every output is driven from a flip-flop on clk500, one cycle after the register 
 | vdd, vddc | 0.7 V +-5 % (0.665 to 0.735 V) |
 | Temperature | -40 to 125 °C |
 | Reference current | 20 µA into iref |
-| Clocks | I and Q at 8 GHz, 90° apart, CML 0.3 V swing below vddc, 50 Ω per side, 20 ps edges |
+| Clocks | I and Q at 8 GHz, 90° apart, CML 0.3 V swing below vddc, 50 Ω per side, 20 ps edges. Q lags I by a quarter period (31.25 ps), so a higher code moves the sampling clock later. |
 | Outer level H at the slicers | 150 to 200 mV differential |
 | Frequency offset of the far end | +-200 ppm |
 
@@ -119,7 +119,7 @@ Only short runs are simulated on transistors, so a transistor error count (given
 1. Bring vdd up with the reference current and let the front end reach its DC state. The 100 nF input coupling would hold a wrong common mode for microseconds after a ramp, so the benches start the front end at its DC state. A ramp of vdd has not been simulated.
 2. Ramp vddc from 0 V. The benches ramp it over 100 ps, with the clock drivers following it, which gives every latch and divider a defined start without shunt resistors. Slower ramps have not been simulated.
 3. Hold rst_n low, release it, and wait at least 10 clk2g cycles before the first register write.
-4. Write the CTLE code and any register that you want to differ from its reset value. Training does not choose the CTLE code. The lane bench picks it from the model's long-run eye at each code, as firmware would, and code 3 (the reset value) was picked at tt in the run of the results table.
+4. Write the CTLE code and any register that you want to differ from its reset value. Training does not choose the CTLE code. The lane bench picks it from the model's long-run eye at each code, as firmware would, and code 2 was picked at tt in the run of the results table.
 5. Set `run` in CONTROL.
 6. Poll STATUS until `state` reads RUN (4) or FAIL (5). In FAIL, `cause` tells you why.
 7. In RUN, write `clear_counts` and read PRBS_ERRORS and PRBS_BITS, or RULE_VIOLATIONS for traffic other than PRBS7.
@@ -336,7 +336,7 @@ Table: the flow bench's figures at tt on the routed logic, from the long regress
 | flow_derate | flow.derate_pct | 5 | at least 5 % |
 | (cell count) | flow.cell_count | 7,680 | 6,000 in the plan |
 
-The lane's compared bits are 128 at tt and ss_cold and 136 at ss and ff. Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 19, D 22 and E 43. The routed logic holds 7,680 cells, over the plan's 6,000.
+The lane's compared bits are 128 at tt and ss_cold and 136 at ss and ff. The eye_height and eye_width rows give the largest opening over the lane run's 128 to 136 bits (victim PRBS7 from seed 0x22, neighbours PRBS15 from 0x1234 and 0x4321). The specification's eye rows are judged on the lane run. An eye over so few bits depends on which neighbour bits fall in it, so longer traffic closes it further, down to the long-run eye, the worst case over every pattern, which misses 30 mV and 0.25 UI at ss and ss_cold (6.3 mV and 0.066 UI at ss and 24.8 mV and 0.163 UI at ss_cold, model on the transistor pulse responses, same run). Each of the model's runs at +-200 ppm holds one eye scan in its middle, so the checker counts 1.225 x 10^7 bits, of which 10^7 lie outside the scan. The estimated error rate (ber) assumes 1 mV rms of noise at each slicer input and 0.5 ps rms of jitter on each sampling edge. The trained codes at tt were CTLE 2, PI 19, D 22 and E 43. The routed logic holds 7,680 cells, over the plan's 6,000.
 
 ## Energy by block
 
@@ -361,7 +361,7 @@ Because the rest is taken by difference, it also carries the difference between 
 | Row | Corner | wire = 1 | wire = 2 | Limit |
 |---|---|---|---|---|
 | PRBS7 errors on the lane | ss_cold | 0 in 128 | 32 in 136, eye 114 mV and 0.69 UI | 0 |
-| Eye at the slicer inputs, worse corner | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
+| Eye at the slicer inputs, worse corner, largest opening over the lane run's 128 to 136 bits | ss | 101.0 mV, 0.659 UI | 95.1 mV, 0.692 UI | 30 mV, 0.25 UI |
 | Decision bit hold slack | ss_cold | 24.5 ps | 7.1 ps | 15 ps |
 | Decision hi hold slack | ss | 34.8 ps | 14.1 ps | 15 ps |
 | Decision capture errors | ss, ss_cold | 0, 0 | 10, 2 | 0 |
