@@ -44,7 +44,7 @@ The static code pins take CMOS levels (0 V or vdd), and the logic's code outputs
 | Pin | Direction | Function |
 |---|---|---|
 | rxp, rxn | input | Differential data from the channel, AC coupled outside the IP. Each pin has a 150 fF pad, ESD clamps to both rails and 50 Ω to the internal common mode. |
-| ip, in, qp, qn | input | Quadrature 8 GHz clocks (I and Q), CML with a 0.3 V swing below vddc. Q lags I by a quarter period (31.25 ps), so a higher code moves the sampling clock later. |
+| ip, in, qp, qn | input | Quadrature 8 GHz clocks, Q a quarter period after I, CML with a 0.3 V swing below vddc |
 | iref | input | Reference current, 20 µA sourced into the pin from vdd. It biases the CTLE and the interpolator. |
 | pk1, pk0 | input | CTLE peaking code, 0 to 3 |
 | cal | input | High steers the CTLE's tails into a matched dummy pair, so its output sits at zero differential at its normal common mode |
