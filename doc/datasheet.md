@@ -414,7 +414,6 @@ A row that is not met, and every part not built yet, stands in `signoff/pending`
 | eyescan_agreement | the scan's width is 26 to 50 % narrower than the model's own 400-bit eye | The scan counts 3,072 UI a cell with noise, jitter and the neighbours, which the short eye misses. With quiet neighbours, a straight interpolator curve and no noise the two agree within 8 % (`runs/eye_scan.md`). |
 | logic_bench | 28 of 57 cases are listed misses | Every miss is a lock case on the tt or ff pulses of round 7 that reaches RUN and then counts errors, for the reasons under model_errors. |
 | Zero slicers | in the logic, the model and the CTLE's loads, not in the lane's circuits | The lane's transistor deck runs with six slicers, and the model gives the zero slicers the error slicer's figures. |
-| CI cost | 96.3 and 126.0 CPU-minutes in two runs of the same work against 100 (`runs/signoff_ci_round8.md`) | The lane and model benches each measure the corner's blocks, now with eight clocked slicers on the CTLE in the pulse decks; the second run found every deck a third slower. |
 | Long-regression rows | not judged in CI | The locked rows of the interpolator, mismatch and flow benches stand in `signoff/pending` with the figures of `runs/long.md` and `runs/flow.md`. |
 | xtalk_loss (stretch) | 77.9 to 93.7 % on the long-run eye against 40 % | The neighbours' far-end crosstalk reaches the slicers as a doublet one UI apart that one pole after the peaking shrinks only a little. |
 | ber (stretch) | 10^-4.9 at ff against 10^-12 (estimate) | As under model_errors. |

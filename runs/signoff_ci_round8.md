@@ -61,6 +61,10 @@ Printed by `build/bin/ci_table --measured --limits signoff/lane.limits.toml,sign
 
 The same command at commit 712c1b5, whose only change to a bench since 84e548a moves the CTLE and return-loss benches' common loads into one include (`benches/blocks/ctle_loads.sp`, same figures at every corner), ended the same way: exit 0, SIGNOFF OPEN with 20 of 36 spec items (1,246 s) and 4 of 4 planted faults (494 s), `make test` 139 passed. Wall time 33.8 minutes (2,028 s by the script's own clock), CPU time 126.0 minutes (7,484 s user and 75 s system), over the 100 CPU-minute budget. Every deck took about a third longer than in the run above, with nothing else running in this machine's view (the lane's main deck 356, 330, 352 and 702 s at tt, ss, ss_cold and ff against 283, 258, 277 and 576 s; the model bench's characterisation 476 to 519 s against 348 to 395 s), so the host gave this run less of each core. The same work has now cost 96.3 and 126.0 CPU-minutes here.
 
+## Rerun at c6b7b4b
+
+The same command at commit c6b7b4b, whose changes since 712c1b5 are to the README, the datasheet, the design review, the records and the pending list alone, ended the same way: exit 0, SIGNOFF OPEN with 20 of 36 spec items (467 s) and 4 of 4 planted faults (166 s), `make test` 139 passed, every figure of the table above the same. Wall time 12.4 minutes (742 s by the script's own clock), CPU time 44.2 minutes (2,614 s user and 37 s system), under the 100 CPU-minute budget. Every deck took about half as long as in the first run above, on a host booted 12 minutes before the run (the lane's main deck 139, 126, 135 and 293 s at tt, ss, ss_cold and ff; the model bench's characterisation decks 149 to 179 s against 348 to 395 s). The same work has cost 44.2, 96.3 and 126.0 CPU-minutes on this machine in three sessions.
+
 ## Earlier run, at 22dd7f6
 
 The same command at commit 22dd7f6 ended SIGNOFF FAIL (exit 1) after 22.7 minutes wall and 88.4 CPU-minutes (5,239 s user and 68 s system), with `make test` at 139 passed. Two things failed, and both were mended before the run above:
