@@ -186,7 +186,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The lane and model benches shared one block characterisation a corner through a cache under build/cache, whose key left out the channel's files, so a channel edit would have trained on stale pulses. Without it CI took about 177 CPU-minutes.
      - serious
      - The cache is removed and each bench measures its own blocks. The search decks skip the direct Newton attempt that always failed, the settle and decide searches share a deck, the lane's main deck runs without source breakpoints and without the two front-end decks, the offset bench's searches are shorter, and the interpolator bench keeps only the traces it reads.
-     - CPU time of each bench in ``runs/blocks.md``, ``runs/lane_cost.md``, ``runs/offset.md``, ``runs/pi.md`` and ``runs/decision.md``; the whole CI's in its record. The last run: 44.2 CPU-minutes (``runs/signoff_ci_round8.md``).
+     - CPU time of each bench in ``runs/blocks.md``, ``runs/lane_cost.md``, ``runs/offset.md``, ``runs/pi.md`` and ``runs/decision.md``; the whole CI's in its record. The runs at c6b7b4b and fc75150: 44.2 and 54.2 CPU-minutes (``runs/signoff_ci_round8.md``).
    * - 36
      - The CTLE boosted up to 9.35 GHz (tt, code 3: +3.6 dB at 4 GHz, +5.45 dB at 8 GHz), so channel and CTLE passed half the DC amplitude at 8 GHz, where 1+D has its null and the neighbours' crosstalk lives; over 16,000 bits the eye fell from 136 mV with quiet neighbours to 47 mV.
      - serious
@@ -271,7 +271,7 @@ The plan was reviewed before design work began, by reviewers who had no part in 
      - The whole CI took 258 CPU-minutes on 8 cores and did not finish within 120 minutes on the 2-core CI machine. The flow's detailed router alone took about 55 CPU-minutes on one core.
      - serious
      - Each bench was cut where its figures stayed within their resolution (about a fifth in all), and the interpolator, decision, mismatch and flow benches moved to the long regression (``benches/long.toml``, ``make long``), whose locked rows stand in ``signoff/pending`` with their figures.
-     - ``runs/signoff_ci_round7.md`` (115.7 CPU-minutes, 28.3 minutes wall) and ``runs/long.md``. The last run: 44.2 CPU-minutes (``runs/signoff_ci_round8.md``).
+     - ``runs/signoff_ci_round7.md`` (115.7 CPU-minutes, 28.3 minutes wall) and ``runs/long.md``. The runs at c6b7b4b and fc75150: 44.2 and 54.2 CPU-minutes (``runs/signoff_ci_round8.md``).
    * - 53
      - ``zero_in`` had no input delay in the flow's constraints, so its paths into the deserialiser were never timed.
      - moderate

@@ -48,7 +48,7 @@ Figures come from the schematic (transistors with estimated wire loads, no layou
 | Threshold DAC midpoint against the CTLE's common mode | 1.94 mV worst (ff) | 10 mV | schematic, bench thr, CI run (`runs/signoff_ci_round8.md`) |
 | Routed logic, stock OpenROAD flow | 0 DRC violations; setup and hold slack +53.1 and +20.4 ps at the slow corner, +61.8 and +7.8 ps at the fast corner, with a 5 % derate; 7,680 cells | 0, 0 ps, 5 % | routed logic, bench flow (`runs/flow.md`; the logic and flow scripts have not changed since) |
 | Planted faults | 4 of 4 caught (the clock vote's sign, the threshold DAC's sink, clk500 on the wrong edges, a slicer's input pair with too few fins) | every fault caught | CI run (`runs/signoff_ci_round8.md`) |
-| Whole CI | 12.4 minutes wall and 44.2 CPU-minutes on 8 cores in the last run; 25.9 and 33.8 minutes wall, 96.3 and 126.0 CPU-minutes in two earlier runs of the same circuits and benches on a slower host; SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
+| Whole CI | 12.4 and 14.8 minutes wall, 44.2 and 54.2 CPU-minutes on 8 cores in the runs at c6b7b4b and fc75150; 25.9 and 33.8 minutes wall, 96.3 and 126.0 CPU-minutes in two earlier runs of the same circuits and benches on a slower host; SIGNOFF OPEN, `make test` 139 passed; the long regression runs apart (`make long`) | 100 CPU-minutes | the CI run (`runs/signoff_ci_round8.md`) |
 | Channel SDD21 at 8 GHz, FEXT peak, pulse against the IFFT of S21 | -14.01 dB, 5.00 %, 0.08 % rms | -14 +- 0.5 dB, 5 %, 1 % | channel model, `make channel`, CI run (`runs/signoff_ci_round8.md`) |
 
 The specification's eye rows are judged on the lane run. An eye over so few bits depends on which neighbour bits fall in it, so longer traffic closes it further, down to the long-run eye, the worst case over every pattern, which misses 30 mV and 0.25 UI at ss and ss_cold.

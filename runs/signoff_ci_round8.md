@@ -65,6 +65,8 @@ The same command at commit 712c1b5, whose only change to a bench since 84e548a m
 
 The same command at commit c6b7b4b, whose changes since 712c1b5 are to the README, the datasheet, the design review, the records and the pending list alone, ended the same way: exit 0, SIGNOFF OPEN with 20 of 36 spec items (467 s) and 4 of 4 planted faults (166 s), `make test` 139 passed, every figure of the table above the same. Wall time 12.4 minutes (742 s by the script's own clock), CPU time 44.2 minutes (2,614 s user and 37 s system), under the 100 CPU-minute budget. Every deck took about half as long as in the first run above, on a host booted 12 minutes before the run (the lane's main deck 139, 126, 135 and 293 s at tt, ss, ss_cold and ff; the model bench's characterisation decks 149 to 179 s against 348 to 395 s). The same work has cost 44.2, 96.3 and 126.0 CPU-minutes on this machine in three sessions.
 
+The same command at fc75150, which drops ci_cost from the pending list and changes documents, ended the same way: exit 0, SIGNOFF OPEN with 20 of 36 spec items (575 s), the 16 failing rows exactly the pending list's lane:spec keys, 4 of 4 planted faults (202 s), `make test` 139 passed. Wall time 14.8 minutes (887 s by the script's own clock), CPU time 54.2 minutes (3,207 s user and 43 s system).
+
 ## Earlier run, at 22dd7f6
 
 The same command at commit 22dd7f6 ended SIGNOFF FAIL (exit 1) after 22.7 minutes wall and 88.4 CPU-minutes (5,239 s user and 68 s system), with `make test` at 139 passed. Two things failed, and both were mended before the run above:
